@@ -1,0 +1,7 @@
+"""Leaf cells, one file each. Each function returns the schematic as a Cell."""
+from .unit_cell import unit_cell
+from .dummy_cell import dummy_cell
+from .bias_cell import bias_cell
+from .resbias_ref import resbias_ref
+
+__all__ = ["unit_cell", "dummy_cell", "bias_cell", "resbias_ref"]
