@@ -1,0 +1,72 @@
+# kobias: build and sign off an N-unit driver (make N=8). Outputs go to build/nN/.
+# Each step is a file target, so a re-run redoes only what changed.
+N ?= 1
+BUILD ?= build/n$(N)
+TOP := driver_n$(N)
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+# The machine defaults to sky130A: every step runs on SG13G2.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHON_EXE ?= $(PYTHON)
+export OMP_NUM_THREADS := 1
+
+SRC := $(wildcard kobias/*.py kobias/*/*.py benches/*) Makefile
+
+.PHONY: all kit schematic gds drc lvs pex figures check report clean
+all: report
+
+kit:
+	@$(PYTHON) -m kobias.kit
+
+$(BUILD)/.units: $(SRC)
+	@$(PYTHON) -c "from kobias.sizing import check_units; check_units('$(N)')" || { echo "kobias: N must be 1..16, got '$(N)'" >&2; exit 2; }
+	@$(PYTHON) -m kobias.kit
+	@mkdir -p $(BUILD) && touch $@
+
+# schematic: xschem .sch/.sym, xschem's netlist (simulation) and the LVS CDL
+$(BUILD)/$(TOP).spice $(BUILD)/$(TOP).cdl &: $(BUILD)/.units
+	@echo "[kobias] schematic: xschem netlist of $(TOP)"
+	$(PYTHON) -m kobias.xschem --units $(N) --out $(BUILD)
+schematic: $(BUILD)/$(TOP).cdl
+
+# layout: SG13_dev PCells placed and wired with klayout.db
+$(BUILD)/$(TOP).gds: $(BUILD)/.units
+	@echo "[kobias] layout: $(TOP).gds"
+	$(PYTHON) -m kobias.layout --units $(N) --out $@
+gds: $(BUILD)/$(TOP).gds
+
+# DRC: kit's full KLayout deck, density off (a block, not a finished tile)
+$(BUILD)/drc/drc.json: $(BUILD)/$(TOP).gds
+	@echo "[kobias] DRC: $(TOP)"
+	$(PYTHON) -m kobias.signoff.drc $< $(BUILD)/drc
+drc: $(BUILD)/drc/drc.json
+
+# LVS: kit's KLayout deck, pins and device sizes, read from the .lvsdb cross-reference
+$(BUILD)/lvs/lvs.json: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl
+	@echo "[kobias] LVS: $(TOP)"
+	$(PYTHON) -m kobias.signoff.lvs $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/lvs
+lvs: $(BUILD)/lvs/lvs.json
+
+# extraction: Magic R-C, HBTs repaired and checked against the schematic
+$(BUILD)/pex/$(TOP).pex.spice: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/lvs/lvs.json
+	@echo "[kobias] extraction: $(TOP)"
+	$(PYTHON) -m kobias.signoff.pex $(BUILD)/$(TOP).gds $(BUILD)/pex --top $(TOP) --ref $(BUILD)/$(TOP).cdl
+pex: $(BUILD)/pex/$(TOP).pex.spice
+
+# figures: benches on the schematic and the extracted netlist
+$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice
+	@echo "[kobias] benches: $(TOP)"
+	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD)
+figures: $(BUILD)/figures.json
+
+# spec check and the sign-off report
+check: $(BUILD)/figures.json
+	$(PYTHON) -m kobias.spec --figures $(BUILD)/figures.json --units $(N)
+
+report: $(BUILD)/drc/drc.json $(BUILD)/lvs/lvs.json $(BUILD)/figures.json
+	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD)
+
+clean:
+	rm -rf $(BUILD)

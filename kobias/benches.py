@@ -1,0 +1,241 @@
+"""Benches driver: fills the ngspice decks in benches/, runs them, reads figures.
+
+Every run gets its own folder with the kit's .spiceinit beside the deck (ngspice
+reads the deck's folder first), one thread per run, and is a failure unless
+ngspice exits 0, prints no error and writes every figure the deck promises.
+"""
+from __future__ import annotations
+
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import asdict, dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+BENCH_DIR = Path(__file__).resolve().parent.parent / "benches"
+F0 = 900e6
+Z0 = 50.0
+
+# Bench supplies (bench conditions of every figure).
+VCC = 1.5  # collector supply of the brief
+VCAS = 1.8  # cascode gate: HBT Vce = Vcas - Vgs, about 0.7 V, far below BVceo 1.56 V
+VBIAS = 2.5  # bias feed
+# Knee voltage of the cascode stack (HBT Vce,sat plus the cascode's drop) that
+# sets the load line R_opt = (VCC - V_KNEE) / Icq of the ideal output match.
+V_KNEE = 0.5
+
+# Lines ngspice prints when a run did not do what the deck asked.
+FAIL_PATTERNS = re.compile(
+    r"(?im)^(?!.*warning).*\b(error|no convergence|timestep too small|singular matrix|"
+    r"could not find|not found|is missing|unknown subckt|aborted)\b"
+)
+
+
+class BenchError(RuntimeError):
+    """A bench that did not run cleanly: never read as a result."""
+
+
+class _Deck(Template):
+    delimiter = "%"  # ngspice uses $ and {} itself
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str = "typ"
+    hbt: str = "hbt_typ"
+    mos: str = "mos_tt"
+    res: str = "res_typ"
+    cap: str = "cap_typ"
+    temp: float = 27.0
+
+
+TYPICAL = Corner()
+
+
+def kit_env() -> dict:
+    from .kit import require_kit
+
+    env = dict(os.environ)
+    env.update(require_kit())
+    return env
+
+
+def _fill(name: str, **kw) -> str:
+    text = (BENCH_DIR / name).read_text()
+    try:
+        return _Deck(text).substitute(**kw)
+    except KeyError as e:
+        raise BenchError(f"bench {name}: no value for placeholder {e}") from None
+
+
+def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
+             **extra) -> dict[str, float]:
+    """Fill benches/<name> and the shared frame, run ngspice, return its 'kobias' lines."""
+    env = kit_env()
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    pdk = Path(env["PDK_ROOT"]) / "ihp-sg13g2"
+    shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
+    frame = _fill("common.inc", hbt=corner.hbt, mos=corner.mos, res=corner.res, cap=corner.cap,
+                  temp=corner.temp, netlist=Path(netlist).resolve(), vcc=VCC, vcas=VCAS,
+                  vbias=VBIAS, top=top)
+    (run_dir / "frame.inc").write_text(frame)
+    out = run_dir / "result.txt"
+    deck = _fill(name, frame="frame.inc", out=out.name, **extra)
+    (run_dir / name).write_text(deck)
+    p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    log = p.stdout + p.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    bad = FAIL_PATTERNS.search(log)
+    if p.returncode != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit code {p.returncode}"
+        raise BenchError(f"{name} in {run_dir}: ngspice failed: {why}")
+    values: dict[str, float] = {}
+    if out.exists():
+        for line in out.read_text().splitlines():
+            parts = line.split()
+            if len(parts) == 3 and parts[0] == "kobias":
+                values[parts[1]] = float(parts[2])
+    return values
+
+
+def _need(values: dict, keys: list[str], what: str) -> None:
+    missing = [k for k in keys if k not in values or not math.isfinite(values[k])]
+    if missing:
+        raise BenchError(f"{what}: ngspice wrote no {missing}")
+
+
+# ----------------------------------------------------------------- benches
+def icq(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -> dict:
+    v = run_deck("dc_op.sp", run_dir, netlist, top, corner)
+    _need(v, ["icq_a", "ivbias_a", "ivcc_a"], "dc_op")
+    return v
+
+
+def icq_tran(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -> float:
+    v = run_deck("tran_icq.sp", run_dir, netlist, top, corner)
+    _need(v, ["icq_tran_a"], "tran_icq")
+    return v["icq_tran_a"]
+
+
+def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
+            fstart: float = 100e6, fstop: float = 5e9, ppd: int = 20) -> tuple[np.ndarray, np.ndarray]:
+    """(f, S[f,2,2]) of the block with ideal choke and DC blocks, 50 ohm."""
+    run_deck("sp.sp", run_dir, netlist, top, corner, fstart=fstart, fstop=fstop, ppd=ppd)
+    data = Path(run_dir) / "result.txt"
+    if not data.exists():
+        raise BenchError("sp: ngspice wrote no S-parameters")
+    a = np.loadtxt(data, ndmin=2)
+    if a.shape[1] != 12:
+        raise BenchError(f"sp: expected 12 columns, got {a.shape[1]}")
+    f = a[:, 0]
+    s = np.empty((len(f), 2, 2), complex)
+    for k, (i, j) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
+        s[:, i, j] = a[:, 3 * k + 1] + 1j * a[:, 3 * k + 2]
+    if not np.all(np.isfinite(s)):
+        raise BenchError("sp: non-finite S-parameters")
+    return f, s
+
+
+def write_touchstone(path: Path, f: np.ndarray, s: np.ndarray, comment: str = "") -> None:
+    """Touchstone v1 .s2p, RI format, order S11 S21 S12 S22 per line."""
+    lines = [f"! {c}" for c in comment.splitlines()] + ["# Hz S RI R 50"]
+    for fk, sk in zip(f, s):
+        vals = [sk[0, 0], sk[1, 0], sk[0, 1], sk[1, 1]]
+        lines.append(f"{fk:.6e} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in vals))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------- two-port arithmetic
+def s_to_z(s: np.ndarray, z0: float = Z0) -> np.ndarray:
+    i = np.eye(2)
+    return z0 * (i + s) @ np.linalg.inv(i - s)
+
+
+def s_to_y(s: np.ndarray, z0: float = Z0) -> np.ndarray:
+    return np.linalg.inv(s_to_z(s, z0))
+
+
+def rollett_k(s: np.ndarray) -> np.ndarray:
+    """Rollett K per frequency (s[...,2,2])."""
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def interp_s(f: np.ndarray, s: np.ndarray, f0: float) -> np.ndarray:
+    out = np.empty((2, 2), complex)
+    for i in range(2):
+        for j in range(2):
+            out[i, j] = np.interp(f0, f, s[:, i, j].real) + 1j * np.interp(f0, f, s[:, i, j].imag)
+    return out
+
+
+@dataclass(frozen=True)
+class Match:
+    """The ideal external match at f0: load line at the output, conjugate input."""
+    f0: float
+    r_load: float  # load-line resistance seen by the block's output
+    l_out: float  # shunt inductance resonating the output capacitance (H)
+    z_source: complex  # impedance the block's input sees (= conj(Zin))
+    gt_db: float  # transducer gain predicted from the two-port parameters
+
+    def as_dict(self) -> dict:
+        d = asdict(self)
+        d["z_source"] = [self.z_source.real, self.z_source.imag]
+        return d
+
+
+def design_match(s0: np.ndarray, f0: float, icq_a: float) -> Match:
+    """Output: R_opt = (VCC - V_KNEE)/Icq with the output susceptance tuned out;
+    input: conjugate of the input impedance with that load. GT from Z-parameters."""
+    w = 2 * math.pi * f0
+    z = s_to_z(s0)
+    y = s_to_y(s0)
+    b_out = y[1, 1].imag
+    if b_out <= 0:
+        raise BenchError(f"output susceptance {b_out:.3e} S is not capacitive at {f0/1e6:.0f} MHz")
+    l_out = 1 / (w * b_out)
+    r_load = (VCC - V_KNEE) / icq_a
+    zl = 1 / (1 / r_load + 1 / (1j * w * l_out))
+    zin = z[0, 0] - z[0, 1] * z[1, 0] / (z[1, 1] + zl)
+    if zin.real <= 0:
+        raise BenchError(f"input resistance {zin.real:.1f} ohm is not positive: no passive match")
+    zs = zin.conjugate()
+    gt = transducer_gain(z, zs, zl)
+    return Match(f0=f0, r_load=r_load, l_out=l_out, z_source=zs, gt_db=10 * math.log10(gt))
+
+
+def transducer_gain(z: np.ndarray, zs: complex, zl: complex) -> float:
+    """GT of a two-port (Z-parameters) between source zs and load zl."""
+    num = 4 * zs.real * zl.real * abs(z[1, 0]) ** 2
+    den = abs((z[0, 0] + zs) * (z[1, 1] + zl) - z[0, 1] * z[1, 0]) ** 2
+    return num / den
+
+
+def matched_gain(run_dir: Path, netlist: Path, top: str, m: Match, corner: Corner = TYPICAL) -> float:
+    """Transducer gain (dB) simulated with the matching networks built from ideal elements."""
+    w = 2 * math.pi * m.f0
+    kin = math.sqrt(m.z_source.real / Z0)
+    kout = math.sqrt(m.r_load / Z0)
+    x = m.z_source.imag  # series reactance the input network must present
+    if x >= 0:
+        xin = f"LXIN sa sb {x / w:.6e}"
+    else:
+        xin = f"CXIN sa sb {-1 / (w * x):.6e}"
+    xout = f"LRES out lres {m.l_out:.6e}\nCRES lres 0 1"
+    v = run_deck("matched.sp", run_dir, netlist, top, corner, kin=f"{kin:.9g}", kout=f"{kout:.9g}",
+                 xin=xin, xout=xout, f0=m.f0)
+    _need(v, ["gt_lin"], "matched")
+    if v["gt_lin"] <= 0:
+        raise BenchError("matched: zero gain")
+    return 10 * math.log10(v["gt_lin"])

@@ -1,0 +1,52 @@
+"""kobias command line: `kobias build --units N` builds and signs off an N-unit driver.
+
+The build itself is the Makefile (one file target per step); this command checks
+its input before anything is written, then runs make and passes its progress
+lines through.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .sizing import SizingError, check_units
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def _parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="kobias", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="build and sign off an N-unit driver (build/nN)")
+    b.add_argument("--units", required=True, help="number of units, 1..16")
+    b.add_argument("--build-dir", help="output folder (default build/nN in the repository)")
+    b.add_argument("--target", default="report",
+                   help="make target: schematic, gds, drc, lvs, pex, figures, check, report (default)")
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = _parser()
+    a = ap.parse_args(argv)
+    try:
+        n = check_units(a.units)
+    except SizingError as e:
+        ap.error(str(e))  # exit 2, nothing written
+    from .kit import NoKit, require_kit
+
+    try:
+        env = dict(os.environ, **require_kit())
+    except NoKit as e:
+        print(f"kobias: {e}", file=sys.stderr)
+        return 3
+    build = Path(a.build_dir).resolve() if a.build_dir else REPO / "build" / f"n{n}"
+    cmd = ["make", "-C", str(REPO), f"N={n}", f"BUILD={build}", a.target]
+    print(f"[kobias] {' '.join(cmd)}", flush=True)
+    return subprocess.call(cmd, env=env, stdin=subprocess.DEVNULL)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
