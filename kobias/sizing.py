@@ -1,8 +1,10 @@
 """Device sizes for an N-unit driver: the one place every size comes from.
 
 First sizing (issue 2, the N=1 spine): a sound operating point, not yet the N=8
-rows. Units are fixed; the bias cell scales with N (R3 as 1/N, T2 area as N) so
-that Eq. (1) of the reference holds at every N.
+rows. Units are fixed. R2 and R3 keep Eq. (1) of the reference at every N; R2
+(and with it R3) halves from N=1 to N>=2, where R3 reaches the narrowest rppd
+that still draws it. The clamp and T2 do not scale with N yet: the N-scaling of
+the bias cell comes with the N=8 design.
 """
 from __future__ import annotations
 
@@ -66,7 +68,6 @@ class Sizes:
     r1_w: float = 1e-6
     r1_l: float = 4e-6
     r2_w: float = 0.5e-6
-    r2_l: float = 38e-6
     rb_w: float = 0.5e-6  # bleed from T2's emitter (keeps T2 near T1's density)
     rb_l: float = 20e-6
     c1_w: float = 10e-6  # C1 across R3: couples RF into T2 (reference, Sec. 2)
@@ -76,9 +77,12 @@ class Sizes:
     c2_w: float = 25e-6
     c2_l: float = 25e-6
 
+    t2_nx: int = 1
+
     @property
-    def t2_nx(self) -> int:
-        return min(10, self.t1_nx * self.n)
+    def r2_l(self) -> float:
+        target = 20e3 if self.n == 1 else 10e3
+        return rppd_length(target, self.r2_w)
 
     @property
     def r2_ohm(self) -> float:
