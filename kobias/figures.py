@@ -8,8 +8,11 @@ agree before it is written:
 The schematic-vs-extracted agreement (Icq within PEX_ICQ_TOL, gain within
 PEX_GAIN_TOL_DB) is a gate of its own, read by the spec checker as a row.
 
-Output: build/nN/figures.json ({row_id: {"value", "unit", "conditions"}}),
-build/nN/sp_<view>.s2p (Touchstone), build/nN/benches/<view>/<bench>/ run folders.
+The corners, temperatures and views run are those the spec's rows for this N
+name (plan_from_spec): the spec is the one source of them.
+
+Output: build/nN/figures.json (format: kobias/spec.py), Touchstone files
+build/nN/sp_<view>_<corner>_<T>C.s2p, run folders build/nN/benches/<corner>_<T>C/<view>/.
 """
 from __future__ import annotations
 
@@ -17,12 +20,14 @@ import argparse
 import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import benches as b
 from .sizing import check_units
+from .spec import DEFAULT_SPEC, Spec, load_spec
 
 # Independent-measure agreement: tight enough to catch a factor of 2, a sign or
 # a wrong source, loose enough for the analyses' own numerical differences.
@@ -57,7 +62,7 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     if icq_a <= 0:
         raise AgreementError(f"{view}: Icq {icq_a} A is not a current into the block")
     f, s = b.sparams(run / "sp", netlist, top, corner)
-    b.write_touchstone(out_dir / f"sp_{view}.s2p", f, s,
+    b.write_touchstone(out_dir / f"sp_{view}_{corner.name}_{corner.temp:g}C.s2p", f, s,
                        comment=f"kobias {top} {view} corner {corner.name} T={corner.temp} C\n"
                                f"VCC={b.VCC} VCAS={b.VCAS} VBIAS={b.VBIAS}, ideal choke and DC blocks")
     s0 = b.interp_s(f, s, b.F0)
@@ -77,35 +82,74 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     }
 
 
-def figures(n: int, build: Path, netlist: Path, pex: Path | None) -> dict:
+# Figures this module measures (the spec's `measure` names).
+MEASURES = ("icq_ma", "gain_db", "kmin", "pex_icq_delta_pct", "pex_gain_delta_db")
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What the spec asks of this N: corners, temperatures and views to run."""
+    corners: tuple[str, ...]
+    temps: tuple[float, ...]
+    views: tuple[str, ...]
+
+
+def plan_from_spec(spec: Spec, n: int) -> Plan:
+    """The union of the coverage axes of every row of this N that we measure; the
+    benches run exactly this, so the spec and the benches cannot drift apart."""
+    corners, temps, views = {"typ"}, {27.0}, {"schematic"}
+    for row in spec.rows_for(n):
+        if row.measure not in MEASURES:
+            continue
+        ax = row.axes()
+        corners |= set(ax.get("corner", ()))
+        temps |= {float(t) for t in ax.get("temp_c", ())}
+        views |= set(ax.get("view", ()))
+        if row.measure.startswith("pex_"):
+            views |= {"schematic", "extracted"}
+    order = {"typ": 0}
+    return Plan(corners=tuple(sorted(corners, key=lambda c: (order.get(c, 1), c))),
+                temps=tuple(sorted(temps)), views=tuple(v for v in ("schematic", "extracted") if v in views))
+
+
+def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
+    c = spec.corners[name]
+    return b.Corner(name=name, hbt=c["hbt"], mos=c["mos"], res=c["res"], cap=c["cap"], temp=temp)
+
+
+def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
+    """Run the plan; return figures.json content (measure -> list of measurements)."""
     top = f"driver_n{n}"
-    run_root = build / "benches"
-    cond = {"units": n, "f_hz": b.F0, "vcc_v": b.VCC, "vcas_v": b.VCAS, "vbias_v": b.VBIAS,
-            "corner": b.TYPICAL.name, "temp_c": b.TYPICAL.temp,
-            "match": "ideal: load line (VCC-V_KNEE)/Icq at the output, conjugate input",
-            "v_knee_v": b.V_KNEE}
-    views = {"schematic": netlist}
-    if pex is not None:
-        views["extracted"] = pex
-    meas = {}
-    for view, path in views.items():
-        print(f"[kobias] benches: {top} {view} ({path})", flush=True)
-        meas[view] = measure_view(view, path, top, run_root, build)
-    out: dict[str, dict] = {}
+    pl = plan_from_spec(spec, n)
+    missing = [v for v in pl.views if v not in netlists]
+    if missing:
+        raise b.BenchError(f"the spec asks for views {missing} that were not built")
+    out: dict[str, list] = {}
 
-    def put(row, value, unit, view, **extra):
-        out[row] = {"value": value, "unit": unit, "conditions": dict(cond, view=view, **extra)}
+    def put(measure, value, unit, **cond):
+        c = {"units": n, "f_hz": b.F0, "vcc_v": b.VCC, "vcas_v": b.VCAS, "vbias_v": b.VBIAS}
+        c.update(cond)
+        out.setdefault(measure, []).append({"value": float(value), "unit": unit, "conditions": c})
 
-    for view, m in meas.items():
-        sfx = "" if view == "schematic" else "_pex"
-        put(f"icq_ma{sfx}", m["icq_a"] * 1e3, "mA", view, check=f"tran {m['icq_tran_a']*1e3:.4f} mA")
-        put(f"gain_db{sfx}", m["gain_db"], "dB", view, check=f"two-port {m['gain_2port_db']:.3f} dB",
-            match=m["match"])
-        put(f"kmin{sfx}", m["kmin"], "", view, f_min_hz=m["kmin_f_hz"], band_hz=[100e6, 5e9])
-    if "extracted" in meas:
-        s_, e_ = meas["schematic"], meas["extracted"]
-        put("pex_icq_delta_pct", 100 * abs(e_["icq_a"] - s_["icq_a"]) / s_["icq_a"], "%", "both")
-        put("pex_gain_delta_db", abs(e_["gain_db"] - s_["gain_db"]), "dB", "both")
+    for cname in pl.corners:
+        for temp in pl.temps:
+            corner = corner_of(spec, cname, temp)
+            meas = {}
+            for view in pl.views:
+                print(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C", flush=True)
+                run_root = build / "benches" / f"{cname}_{temp:g}C"
+                meas[view] = m = measure_view(view, netlists[view], top, run_root, build, corner)
+                axes = {"corner": cname, "temp_c": temp, "view": view}
+                put("icq_ma", m["icq_a"] * 1e3, "mA", check=f"tran {m['icq_tran_a'] * 1e3:.5f} mA",
+                    ibias_ma=m["ibias_a"] * 1e3, **axes)
+                put("gain_db", m["gain_db"], "dB", check=f"two-port {m['gain_2port_db']:.4f} dB",
+                    match=m["match"], v_knee_v=b.V_KNEE, **axes)
+                put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=[100e6, 5e9], **axes)
+            if "extracted" in meas:
+                s_, e_ = meas["schematic"], meas["extracted"]
+                axes = {"corner": cname, "temp_c": temp}
+                put("pex_icq_delta_pct", 100 * abs(e_["icq_a"] - s_["icq_a"]) / s_["icq_a"], "%", **axes)
+                put("pex_gain_delta_db", abs(e_["gain_db"] - s_["gain_db"]), "dB", **axes)
     return out
 
 
@@ -115,28 +159,32 @@ def main(argv=None) -> int:
     ap.add_argument("--build", required=True, help="build folder of this N (build/nN)")
     ap.add_argument("--netlist", help="schematic netlist (default BUILD/driver_nN.spice)")
     ap.add_argument("--pex", help="extracted netlist (default BUILD/pex/driver_nN.pex.spice)")
+    ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
     a = ap.parse_args(argv)
     try:
         n = check_units(a.units)
     except ValueError as e:
         ap.error(str(e))
     build = Path(a.build)
-    net = Path(a.netlist or build / f"driver_n{n}.spice")
-    pex = Path(a.pex or build / "pex" / f"driver_n{n}.pex.spice")
-    for p in (net, pex):
+    netlists = {"schematic": Path(a.netlist or build / f"driver_n{n}.spice"),
+                "extracted": Path(a.pex or build / "pex" / f"driver_n{n}.pex.spice")}
+    for p in netlists.values():
         if not p.exists():
             print(f"kobias.figures: {p} does not exist (build it first)", file=sys.stderr)
             return 1
     try:
-        res = figures(n, build, net, pex)
+        res = figures(n, build, netlists, load_spec(a.spec))
     except (b.BenchError, AgreementError) as e:
         print(f"kobias.figures: FAILED: {e}", file=sys.stderr)
         return 1
     tmp = build / "figures.json.tmp"
     tmp.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     tmp.replace(build / "figures.json")
-    for k, v in sorted(res.items()):
-        print(f"[kobias] {k:22s} {v['value']:10.4f} {v['unit']}")
+    for k, ms in sorted(res.items()):
+        for m in ms:
+            c = m["conditions"]
+            print(f"[kobias] {k:20s} {m['value']:10.4f} {m['unit']:3s} {c['corner']} "
+                  f"{c['temp_c']:g} C {c.get('view', '')}")
     return 0
 
 

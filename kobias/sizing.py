@@ -53,7 +53,7 @@ class Sizes:
     n: int
     # unit cell: HBT, emitter ballast, cascode
     unit_nx: int = 2
-    rbal_w: float = 4e-6
+    rbal_w: float = 6e-6  # ~35 ohm: 38 mV at 1.1 mA, gain margin at N=1 (4 um gave 15.0 dB at wcs)
     rbal_l: float = 0.6e-6
     cas_w: float = 60e-6
     cas_l: float = 0.45e-6

@@ -1,0 +1,680 @@
+"""The specification as data: load spec/driver.yaml, hold measured figures against it.
+
+Spec file: spec/driver.yaml; its header documents every row field. `load_spec(path)`
+returns a `Spec` or raises `SpecError` with the file, the row and what is wrong.
+
+Figures file (build/nN/figures.json), written by kobias/figures.py for one build of
+N units: a JSON object, measure name -> one measurement or a list of measurements.
+
+    {
+      "icq_ma": [
+        {"value": 1.21, "unit": "mA",
+         "conditions": {"units": 1, "corner": "typ", "temp_c": 27, "view": "schematic"}},
+        {"value": 1.25, "unit": "mA",
+         "conditions": {"units": 1, "corner": "typ", "temp_c": 27, "view": "extracted"}}
+      ],
+      "pex_icq_delta_pct": {"value": 3.2, "unit": "%",
+                            "conditions": {"units": 1, "corner": "typ", "temp_c": 27}}
+    }
+
+- Keys are the rows' `measure` names (equal to the row id for the brief's rows; the
+  N=1 spine rows reuse them: row n1_icq_ma measures icq_ma). A key that names no row
+  for this N is listed as UNUSED in the printout.
+- "value": a finite number in the row's unit, as the bench measured it: for a band row
+  (kmin) the band's worst, for agreement rows the absolute difference.
+- "unit" (optional): if given it must equal the row's unit ("" = "1" = dimensionless);
+  a mismatch is an error, not a conversion.
+- "conditions": must hold "units" (= N of the build, so a file of another build is
+  refused) and the row's coverage axes: "corner" (a name from the spec's `corners`),
+  "temp_c" (number, C), "view" ("schematic" or "extracted"; the spec's `extraction`).
+  Other keys (e.g. "f_min_hz" of K's minimum) are printed, not checked.
+
+`check(spec, figures, units)` applies the rows whose `units` hold N. A gating row
+(binding or spine) is PASS only when every combination of its axes was measured and
+the worst measurement (lowest for sense min, highest for sense max) is inside the
+limit: >= / > for min, <= / < for max (strict rows exclude the limit itself). Anything
+else - no figure, a combination not measured - is NOT-YET-MET. Stretch rows print
+MEASURED / NOT-MEASURED and gate nothing.
+
+CLI:
+    python -m kobias.spec --figures build/n1/figures.json --units 1 [--spec FILE]
+    python -m kobias.spec --build-dir build [--spec FILE]     (every N the spec names)
+  prints one line per row, then the NOT-YET-MET list. Exit 0, or 1 when --release is
+  given (or the spec says released: true) and the list is not empty; 2 on bad input.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any
+
+import yaml
+
+SPEC_SCHEMA = "kobias-spec/1"
+DEFAULT_SPEC = Path(__file__).resolve().parent.parent / "spec" / "driver.yaml"
+
+N_MIN, N_MAX = 1, 16
+KINDS = ("binding", "stretch", "spine")
+GATING = ("binding", "spine")
+SENSES = ("min", "max")
+UNITS = ("dB", "dBm", "mA", "uA", "V", "mV", "1", "%", "deg", "um2")
+LOG_UNITS = ("dB", "dBm")  # a factor of 2 is 6 dB here, as the brief states
+DEG_STEP = 10.0  # the brief's factor-2 equivalent for phase rows
+DB_STEP = 6.0
+EXTRACTIONS = ("schematic", "extracted")
+CORNER_LIBS = {  # kit corner library -> its sections that are plain corners
+    "hbt": ("hbt_typ", "hbt_bcs", "hbt_wcs"),
+    "mos": ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"),
+    "res": ("res_typ", "res_bcs", "res_wcs"),
+    "cap": ("cap_typ", "cap_bcs", "cap_wcs"),
+}
+TYPICAL = "typ"
+# conditions key in the spec -> key in a measurement's conditions
+AXES = {"corners": "corner", "temperatures_c": "temp_c", "extraction": "view"}
+
+ROW_FIELDS = ("id", "kind", "units", "measure", "quantity", "brief", "limit", "revision",
+              "sense", "strict", "unit", "frequency_hz", "conditions")
+OPTIONAL_ROW_FIELDS = ("basis",)
+SNAKE = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+class SpecError(ValueError):
+    """A spec file that is malformed or incomplete."""
+
+
+class FiguresError(ValueError):
+    """A figures file that does not follow the format above."""
+
+
+# ---------------------------------------------------------------- data model
+
+
+@dataclass(frozen=True)
+class Revision:
+    limit: float
+    reason: str
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    kind: str
+    units: tuple[int, ...]
+    measure: str
+    quantity: str
+    brief: float | None
+    limit: float | None
+    revision: Revision | None
+    sense: str
+    strict: bool
+    unit: str
+    frequency_hz: float | tuple[float, float] | None
+    conditions: dict[str, Any]
+    basis: str | None = None
+
+    @property
+    def gates(self) -> bool:
+        return self.kind in GATING
+
+    @property
+    def relation(self) -> str:
+        if self.sense == "min":
+            return ">" if self.strict else ">="
+        return "<" if self.strict else "<="
+
+    def inside(self, value: float) -> bool:
+        """The exact comparison the brief's row states; no tolerance."""
+        if self.limit is None:
+            raise ValueError(f"{self.id}: no limit in force")
+        if self.sense == "min":
+            return value > self.limit if self.strict else value >= self.limit
+        return value < self.limit if self.strict else value <= self.limit
+
+    def margin(self, value: float) -> float:
+        """Distance to the limit in the row's unit, positive = inside."""
+        if self.limit is None:
+            raise ValueError(f"{self.id}: no limit in force")
+        return value - self.limit if self.sense == "min" else self.limit - value
+
+    def worse(self, a: float, b: float) -> bool:
+        """True if a is worse than b for this row's sense."""
+        return a < b if self.sense == "min" else a > b
+
+    def axes(self) -> dict[str, tuple]:
+        """Coverage axes: measurement-conditions key -> values to be measured."""
+        return {key: tuple(self.conditions[name]) for name, key in AXES.items()
+                if self.conditions.get(name)}
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    brief: str
+    released: bool
+    corners: dict[str, dict[str, str]]
+    rows: tuple[Row, ...]
+
+    def row(self, row_id: str) -> Row:
+        for r in self.rows:
+            if r.id == row_id:
+                return r
+        raise KeyError(f"no row {row_id!r} in {self.path}")
+
+    def rows_for(self, units: int) -> tuple[Row, ...]:
+        return tuple(r for r in self.rows if units in r.units)
+
+    def unit_counts(self) -> tuple[int, ...]:
+        return tuple(sorted({n for r in self.rows for n in r.units}))
+
+
+# ---------------------------------------------------------------- loading
+
+
+def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
+    """Read and validate a spec file; SpecError says what is wrong and where."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise SpecError(f"{path}: cannot read spec: {e.strerror}") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        raise SpecError(f"{path}: bad YAML: {e}") from None
+    return parse_spec(data, str(path))
+
+
+def parse_spec(data: Any, where: str = "<spec>") -> Spec:
+    if not isinstance(data, dict):
+        raise SpecError(f"{where}: the spec must be a mapping with schema, corners and rows")
+    for key in ("schema", "brief", "released", "corners", "rows"):
+        if key not in data:
+            raise SpecError(f"{where}: missing top-level field '{key}'")
+    if data["schema"] != SPEC_SCHEMA:
+        raise SpecError(f"{where}: schema must be {SPEC_SCHEMA!r}, got {data['schema']!r}")
+    if not isinstance(data["released"], bool):
+        raise SpecError(f"{where}: 'released' must be true or false")
+    corners = _parse_corners(data["corners"], where)
+    raw_rows = data["rows"]
+    if not isinstance(raw_rows, list) or not raw_rows:
+        raise SpecError(f"{where}: 'rows' must be a non-empty list")
+    rows = tuple(_parse_row(r, i, corners, where) for i, r in enumerate(raw_rows))
+    _check_unique(rows, where)
+    return Spec(path=where, brief=str(data["brief"]), released=data["released"],
+                corners=corners, rows=rows)
+
+
+def _parse_corners(raw: Any, where: str) -> dict[str, dict[str, str]]:
+    if not isinstance(raw, dict) or TYPICAL not in raw:
+        raise SpecError(f"{where}: 'corners' must be a mapping that names '{TYPICAL}'")
+    out = {}
+    for name, sections in raw.items():
+        if not isinstance(sections, dict) or set(sections) != set(CORNER_LIBS):
+            raise SpecError(f"{where}: corner {name!r} must give exactly {sorted(CORNER_LIBS)}")
+        for lib, section in sections.items():
+            if section not in CORNER_LIBS[lib]:
+                raise SpecError(f"{where}: corner {name!r}: {lib} section {section!r} "
+                                f"is not one of {CORNER_LIBS[lib]}")
+        out[str(name)] = dict(sections)
+    typ = out[TYPICAL]
+    if any(not typ[lib].endswith(("_typ", "_tt")) for lib in typ):
+        raise SpecError(f"{where}: corner '{TYPICAL}' must use the typical sections, got {typ}")
+    return out
+
+
+def _parse_row(raw: Any, index: int, corners: dict, where: str) -> Row:
+    at = f"{where}: row {index + 1}"
+    if not isinstance(raw, dict):
+        raise SpecError(f"{at}: a row must be a mapping")
+    if isinstance(raw.get("id"), str):
+        at = f"{where}: row '{raw['id']}'"
+    missing = [f for f in ROW_FIELDS if f not in raw]
+    if missing:
+        raise SpecError(f"{at}: missing field(s) {', '.join(missing)}")
+    unknown = sorted(set(raw) - set(ROW_FIELDS) - set(OPTIONAL_ROW_FIELDS))
+    if unknown:
+        raise SpecError(f"{at}: unknown field(s) {', '.join(unknown)}")
+    kind = _choice(raw["kind"], KINDS, "kind", at)
+    unit = _choice(raw["unit"], UNITS, "unit", at)
+    row = Row(
+        id=_snake(raw["id"], "id", at),
+        kind=kind,
+        units=_units(raw["units"], at),
+        measure=_snake(raw["measure"], "measure", at),
+        quantity=_text(raw["quantity"], "quantity", at),
+        brief=_number_or_none(raw["brief"], "brief", at),
+        limit=_number_or_none(raw["limit"], "limit", at),
+        revision=_revision(raw["revision"], at),
+        sense=_choice(raw["sense"], SENSES, "sense", at),
+        strict=_bool(raw["strict"], "strict", at),
+        unit=unit,
+        frequency_hz=_frequency(raw["frequency_hz"], at),
+        conditions=_conditions(raw["conditions"], kind, corners, at),
+        basis=_text(raw["basis"], "basis", at) if "basis" in raw else None,
+    )
+    _check_figures(row, at)
+    return row
+
+
+def _choice(value: Any, allowed: tuple[str, ...], name: str, at: str) -> str:
+    if value not in allowed:
+        raise SpecError(f"{at}: unknown {name} {value!r}; use one of {', '.join(allowed)}")
+    return value
+
+
+def _snake(value: Any, name: str, at: str) -> str:
+    if not isinstance(value, str) or not SNAKE.match(value):
+        raise SpecError(f"{at}: {name} must be a snake_case name, got {value!r}")
+    return value
+
+
+def _text(value: Any, name: str, at: str) -> str:
+    if not isinstance(value, str) or not value.strip():
+        raise SpecError(f"{at}: {name} must be non-empty text")
+    return value.strip()
+
+
+def _bool(value: Any, name: str, at: str) -> bool:
+    if not isinstance(value, bool):
+        raise SpecError(f"{at}: {name} must be true or false, got {value!r}")
+    return value
+
+
+def _number(value: Any, name: str, at: str) -> float:
+    # bool is an int in Python; 'yes' must not become 1.0
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{at}: {name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _number_or_none(value: Any, name: str, at: str) -> float | None:
+    return None if value is None else _number(value, name, at)
+
+
+def _units(value: Any, at: str) -> tuple[int, ...]:
+    ok = (isinstance(value, list) and value
+          and all(isinstance(n, int) and not isinstance(n, bool) and N_MIN <= n <= N_MAX
+                  for n in value)
+          and len(set(value)) == len(value))
+    if not ok:
+        raise SpecError(f"{at}: units must be a non-empty list of distinct N in "
+                        f"{N_MIN}..{N_MAX}, got {value!r}")
+    return tuple(value)
+
+
+def _revision(value: Any, at: str) -> Revision | None:
+    if value is None:
+        return None
+    if isinstance(value, list):
+        raise SpecError(f"{at}: one revision at most (a mapping {{limit, reason}}, not a list)")
+    if not isinstance(value, dict) or set(value) != {"limit", "reason"}:
+        raise SpecError(f"{at}: revision must be null or exactly {{limit, reason}}, got {value!r}")
+    return Revision(limit=_number(value["limit"], "revision limit", at),
+                    reason=_text(value["reason"], "revision reason", at))
+
+
+def _frequency(value: Any, at: str) -> float | tuple[float, float] | None:
+    if value is None:
+        return None
+    if isinstance(value, list):
+        if len(value) != 2:
+            raise SpecError(f"{at}: a frequency band must be [from, to], got {value!r}")
+        lo, hi = (_number(v, "frequency_hz", at) for v in value)
+        if not 0 < lo < hi:
+            raise SpecError(f"{at}: frequency band must rise from a positive start, got {value!r}")
+        return (lo, hi)
+    f = _number(value, "frequency_hz", at)
+    if f <= 0:
+        raise SpecError(f"{at}: frequency_hz must be positive, got {value!r}")
+    return f
+
+
+def _conditions(value: Any, kind: str, corners: dict, at: str) -> dict[str, Any]:
+    if not isinstance(value, dict):
+        raise SpecError(f"{at}: conditions must be a mapping")
+    cond = dict(value)
+    names = cond.get("corners", [])
+    if not isinstance(names, list) or any(n not in corners for n in names):
+        raise SpecError(f"{at}: conditions.corners must list names from 'corners' "
+                        f"({', '.join(corners)}), got {names!r}")
+    temps = cond.get("temperatures_c", [])
+    if not isinstance(temps, list):
+        raise SpecError(f"{at}: conditions.temperatures_c must be a list")
+    cond["temperatures_c"] = [_number(t, "temperature", at) for t in temps]
+    ext = cond.get("extraction", [])
+    if not isinstance(ext, list) or any(e not in EXTRACTIONS for e in ext):
+        raise SpecError(f"{at}: conditions.extraction must list {EXTRACTIONS}, got {ext!r}")
+    if kind in GATING:
+        _gating_conditions(cond, kind, at)
+    return cond
+
+
+def _gating_conditions(cond: dict, kind: str, at: str) -> None:
+    """The brief: each figure at typical and at least two extreme corners."""
+    names = cond.get("corners", [])
+    if TYPICAL not in names or len(set(names) - {TYPICAL}) < 2:
+        raise SpecError(f"{at}: a {kind} row needs corners '{TYPICAL}' and at least two "
+                        f"extremes, got {names!r}")
+    if "vcc_v" not in cond:
+        raise SpecError(f"{at}: a {kind} row must state conditions.vcc_v")
+    _number(cond["vcc_v"], "conditions.vcc_v", at)
+    if not cond.get("temperatures_c"):
+        raise SpecError(f"{at}: a {kind} row must list conditions.temperatures_c")
+    if kind == "binding" and "extracted" not in cond.get("extraction", []):
+        raise SpecError(f"{at}: a binding row must be met after extraction "
+                        f"(conditions.extraction must hold 'extracted')")
+
+
+def _check_figures(row: Row, at: str) -> None:
+    """Brief figure, limit in force and revision must agree (the brief's rules)."""
+    if row.kind == "binding" and row.brief is None:
+        raise SpecError(f"{at}: a binding row must keep the brief's figure ('brief')")
+    if row.kind == "spine":
+        if row.brief is not None or row.revision is not None or row.basis is None:
+            raise SpecError(f"{at}: a spine row has brief: null, revision: null and "
+                            f"states its 'basis'")
+    expected = row.revision.limit if row.revision else row.brief
+    if row.kind == "spine":
+        expected = row.limit
+    if row.limit != expected:
+        what = "revision.limit" if row.revision else "the brief's figure"
+        raise SpecError(f"{at}: limit {row.limit} must equal {what} ({expected})")
+    if row.gates and row.limit is None:
+        raise SpecError(f"{at}: a {row.kind} row needs a limit")
+    if row.revision and row.brief is not None:
+        _check_revision_step(row, at)
+
+
+def _check_revision_step(row: Row, at: str) -> None:
+    b, r = row.brief, row.revision.limit
+    if row.unit in LOG_UNITS:
+        ok, allowed = abs(r - b) <= DB_STEP, f"{DB_STEP:g} dB"
+    elif row.unit == "deg":
+        ok, allowed = abs(r - b) <= DEG_STEP, f"{DEG_STEP:g} deg"
+    else:
+        ok = b != 0 and r != 0 and (b > 0) == (r > 0) and 0.5 <= r / b <= 2.0
+        allowed = "a factor of 2"
+    if not ok:
+        raise SpecError(f"{at}: revision {b:g} -> {r:g} {row.unit} goes beyond {allowed}, "
+                        f"the most the brief allows")
+
+
+def _check_unique(rows: tuple[Row, ...], where: str) -> None:
+    seen: set[str] = set()
+    for r in rows:
+        if r.id in seen:
+            raise SpecError(f"{where}: duplicate row id '{r.id}'")
+        seen.add(r.id)
+    for n in sorted({n for r in rows for n in r.units}):
+        measures = [r.measure for r in rows if n in r.units]
+        dup = sorted({m for m in measures if measures.count(m) > 1})
+        if dup:
+            raise SpecError(f"{where}: measure(s) {', '.join(dup)} used by two rows for N={n}")
+
+
+# ---------------------------------------------------------------- figures
+
+
+@dataclass(frozen=True)
+class Measurement:
+    value: float
+    conditions: dict[str, Any]
+    unit: str | None = None
+
+
+def load_figures(path: str | Path, units: int) -> dict[str, list[Measurement]]:
+    """Read build/nN/figures.json; a missing file means nothing is measured yet."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise FiguresError(f"{path}: cannot read figures: {e}") from None
+    return parse_figures(data, units, str(path))
+
+
+def parse_figures(raw: Any, units: int, where: str = "<figures>") -> dict[str, list[Measurement]]:
+    """Validate measure -> measurement(s); every measurement must be of N=units."""
+    if not isinstance(raw, dict):
+        raise FiguresError(f"{where}: figures must be an object of measure name -> measurement(s)")
+    out = {str(k): [_measurement(m, f"{where}: {k}") for m in _as_list(v)]
+           for k, v in raw.items()}
+    for k, ms in out.items():
+        for m in ms:
+            if m.conditions.get("units") != units:
+                raise FiguresError(f"{where}: {k}: measured for units="
+                                   f"{m.conditions.get('units')!r}, checking units={units}")
+    return out
+
+
+def _as_list(v: Any) -> list:
+    return v if isinstance(v, list) else [v]
+
+
+def _measurement(m: Any, at: str) -> Measurement:
+    if isinstance(m, Measurement):
+        return m
+    if not isinstance(m, dict) or "value" not in m:
+        raise FiguresError(f"{at}: a measurement is {{\"value\": number, \"conditions\": {{...}}}}")
+    v = m["value"]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise FiguresError(f"{at}: value must be a finite number, got {v!r}")
+    cond = m.get("conditions")
+    if not isinstance(cond, dict):
+        raise FiguresError(f"{at}: a measurement needs a \"conditions\" object")
+    unit = m.get("unit")
+    if unit is not None and not isinstance(unit, str):
+        raise FiguresError(f"{at}: unit must be text, got {unit!r}")
+    return Measurement(float(v), dict(cond), unit)
+
+
+# ---------------------------------------------------------------- checking
+
+
+PASS, NOT_MET, MEASURED, NOT_MEASURED = "PASS", "NOT-YET-MET", "MEASURED", "NOT-MEASURED"
+
+
+@dataclass(frozen=True)
+class RowResult:
+    row: Row
+    units: int
+    value: float | None  # the worst measurement for the row's sense
+    worst: dict[str, Any] | None  # its conditions
+    missing: tuple[str, ...]  # combinations of the row's axes not measured
+
+    @property
+    def complete(self) -> bool:
+        return self.value is not None and not self.missing
+
+    @property
+    def margin(self) -> float | None:
+        if self.value is None or self.row.limit is None:
+            return None
+        return self.row.margin(self.value)
+
+    @property
+    def status(self) -> str:
+        if not self.row.gates:
+            return MEASURED if self.complete else NOT_MEASURED
+        return PASS if self.complete and self.row.inside(self.value) else NOT_MET
+
+    @property
+    def label(self) -> str:
+        return f"{self.row.id} (N={self.units})"
+
+
+@dataclass
+class Report:
+    units: int
+    results: list[RowResult]
+    unused: list[str] = field(default_factory=list)  # figures naming no row for this N
+    note: str = ""
+
+    @property
+    def not_yet_met(self) -> list[str]:
+        return [r.label for r in self.results if r.status == NOT_MET]
+
+    def lines(self) -> list[str]:
+        out = [f"== kobias spec check, N={self.units}" + (f" ({self.note})" if self.note else "")]
+        out += [format_result(r) for r in self.results]
+        if self.unused:
+            out.append(f"UNUSED figures (no row for N={self.units}): {', '.join(self.unused)}")
+        return out
+
+
+def check(spec: Spec, figures: dict, units: int) -> Report:
+    """Hold figures (measure -> measurement(s)) against the rows for N=units."""
+    parsed = parse_figures(figures, units)
+    rows = spec.rows_for(units)
+    results = [_result(r, parsed.get(r.measure, []), units) for r in rows]
+    used = {r.measure for r in rows}
+    return Report(units=units, results=results, unused=sorted(set(parsed) - used))
+
+
+def _result(row: Row, ms: list[Measurement], units: int) -> RowResult:
+    for m in ms:
+        if m.unit is not None and _dimless(m.unit) != _dimless(row.unit):
+            raise FiguresError(f"{row.measure}: figure in {m.unit!r}, row {row.id} is in "
+                               f"{row.unit!r}")
+    axes = row.axes()
+    placed = [m for m in ms if _on_axes(m, axes)]
+    missing = tuple(_describe(c) for c in _combinations(axes)
+                    if not any(_matches(m, c) for m in placed))
+    worst = None
+    for m in placed:
+        if worst is None or row.worse(m.value, worst.value):
+            worst = m
+    return RowResult(row=row, units=units, value=worst.value if worst else None,
+                     worst=worst.conditions if worst else None, missing=missing)
+
+
+def _dimless(unit: str) -> str:
+    return "1" if unit in ("", "1") else unit
+
+
+def _combinations(axes: dict[str, tuple]) -> list[dict[str, Any]]:
+    keys = list(axes)
+    return [dict(zip(keys, vals)) for vals in itertools.product(*(axes[k] for k in keys))]
+
+
+def _on_axes(m: Measurement, axes: dict[str, tuple]) -> bool:
+    """A measurement counts for a row only at conditions the row asks for."""
+    return all(k in m.conditions and m.conditions[k] in vals for k, vals in axes.items())
+
+
+def _matches(m: Measurement, combo: dict[str, Any]) -> bool:
+    return all(m.conditions.get(k) == v for k, v in combo.items())
+
+
+def _describe(combo: dict[str, Any]) -> str:
+    return ",".join(f"{k}={_num(v) if isinstance(v, float) else v}" for k, v in combo.items())
+
+
+def _num(x: float | None) -> str:
+    return "-" if x is None else f"{x:.6g}"
+
+
+def format_result(r: RowResult) -> str:
+    row = r.row
+    unit = "" if row.unit == "1" else f" {row.unit}"
+    limit = "none yet" if row.limit is None else f"{row.relation} {_num(row.limit)}{unit}"
+    if row.kind == "spine":
+        brief = "(spine row)"
+    elif row.brief is None:
+        brief = "none"
+    else:
+        brief = f"{row.relation} {_num(row.brief)}{unit}"
+    margin = "-" if r.margin is None else f"{r.margin:+.4g}{unit}"
+    if r.value is None:
+        note = "  not measured"
+    elif r.missing:
+        total = len(_combinations(row.axes()))
+        shown = "; ".join(r.missing[:3]) + (" ..." if len(r.missing) > 3 else "")
+        note = f"  not measured at {len(r.missing)} of {total}: {shown}"
+    else:
+        note = "  worst at " + _describe(r.worst) if r.worst else ""
+    return (f"{row.id:<36} N={r.units:<2} figure {_num(r.value) + unit:>14}  "
+            f"limit {limit:<14} brief {brief:<14} margin {margin:<12} {r.status}{note}")
+
+
+def not_yet_met_text(reports: list[Report]) -> str:
+    items = [label for rep in reports for label in rep.not_yet_met]
+    if not items:
+        return "NOT-YET-MET: none"
+    return f"NOT-YET-MET ({len(items)}):\n" + "\n".join(f"  - {i}" for i in items)
+
+
+def check_build(spec: Spec, build_dir: str | Path) -> list[Report]:
+    """One report per N that the spec names, from BUILD/nN/figures.json."""
+    reports = []
+    for n in spec.unit_counts():
+        path = Path(build_dir) / f"n{n}" / "figures.json"
+        rep = check(spec, load_figures(path, n), n)
+        rep.note = str(path) if path.exists() else f"no {path}: nothing measured yet"
+        reports.append(rep)
+    return reports
+
+
+# ---------------------------------------------------------------- CLI
+
+
+def _units_arg(text: str) -> int:
+    try:
+        n = int(text, 10)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"units must be a whole number from {N_MIN} to "
+                                         f"{N_MAX}, got {text!r}") from None
+    if not N_MIN <= n <= N_MAX:
+        raise argparse.ArgumentTypeError(f"units must be from {N_MIN} to {N_MAX}, got {n}")
+    return n
+
+
+def _parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="python -m kobias.spec",
+                                description="Hold measured figures against spec/driver.yaml.")
+    src = p.add_mutually_exclusive_group(required=True)
+    src.add_argument("--figures", help="figures.json of one build (needs --units)")
+    src.add_argument("--build-dir", help="check BUILD/nN/figures.json for every N the spec names")
+    p.add_argument("--units", type=_units_arg, help="N of the build the figures belong to")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.add_argument("--release", action="store_true",
+                   help="exit 1 if any binding or spine row is not yet met")
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = _parser()
+    args = p.parse_args(argv)
+    if args.figures and args.units is None:
+        p.error("--figures needs --units N")
+    try:
+        spec = load_spec(args.spec)
+        if args.figures:
+            rep = check(spec, load_figures(args.figures, args.units), args.units)
+            if not Path(args.figures).exists():
+                rep.note = f"no {args.figures}: nothing measured yet"
+            reports = [rep]
+        else:
+            reports = check_build(spec, args.build_dir)
+    except (SpecError, FiguresError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    for rep in reports:
+        print("\n".join(rep.lines()))
+    print(not_yet_met_text(reports))
+    gate = args.release or spec.released
+    if gate and any(rep.not_yet_met for rep in reports):
+        print("release gate: binding rows not yet met", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+# kobias
+
+kobias is a Python compiler for 900 MHz SiGe driver-amplifier arrays on the open IHP
+SG13G2 kit. It tiles one unit power cell (npn13G2 in common emitter with an rppd
+ballast, cascoded by an sg13_hv_nmos, on a 1.5 V collector supply) and a matched
+active-bias cell into arrays of 1 to 16 units, and generates every view: xschem
+schematics and symbols, SPICE and CDL netlists, GDS, LEF and a Verilog-A model. It
+signs each array off with the kit's KLayout DRC and LVS decks, Magic R-C extraction
+and ngspice benches, and holds the measured figures against the brief's table
+(`spec/driver.yaml`).
+
+## Set-up and the two commands
+
+The machine image provides ngspice, Magic, KLayout, xschem, netgen and OpenVAF, and the
+kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). Make the venv once:
+
+```
+python3 -m venv --system-site-packages .venv && .venv/bin/pip install -e ".[test]" pytest-xdist
+```
+
+Main job: build and sign off the N=1 driver (any N from 1 to 16 works the same way):
+
+<!-- main-command -->
+```
+make N=1
+```
+
+Tests (this exact line is what CI runs; `.ci/run` reads it from here):
+
+<!-- test-command -->
+```
+.venv/bin/python -m pytest -n auto --dist loadfile
+```
+
+The Makefile and the tests set `PDK=ihp-sg13g2` and `KLAYOUT_PATH` themselves: the
+machine's default `PDK=sky130A` makes xschem and ngspice run half-way and still exit 0.
+Without the kit every test run stops at once with `nokit: ...` and a non-zero exit;
+nothing is skipped. `python -m kobias.kit` prints the kit environment or the same
+`nokit` reason.
+
+CI is `bash .ci/run`: it installs what is missing (Debian packages, the venv), sets the
+kit environment, runs with `HOME` set to an empty folder, runs the test command above,
+prints the spec check with the NOT-YET-MET list, and must end within 60 minutes on two
+cores.
+
+## Layout of the repository
+
+| path | what |
+| --- | --- |
+| `kobias/` | the compiler: sizing, cells, tiler, netlists, layout, benches, sign-off |
+| `kobias/spec.py` | loads `spec/driver.yaml`, checks `figures.json` against it, prints the NOT-YET-MET list |
+| `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
+| `spec/driver.yaml` | the brief's table as data: binding, stretch and the N=1 spine rows |
+| `benches/` | ngspice bench templates |
+| `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `.ci/run` | the CI script |
+| `build/nN/` | everything built for N units (not in git) |
+
+## Where figures and reports go
+
+Each build of N units writes into `build/nN/`: netlists, GDS, `drc/`, `lvs/`, `pex/`,
+bench run folders, and `figures.json`, the measured figures that the spec check reads.
+Its format is documented in `kobias/spec.py`: an object of measure name to one or more
+`{"value", "unit", "conditions": {"units", "corner", "temp_c", "view"}}` entries.
+
+Spec check of one build, or of every N the spec names:
+
+```
+.venv/bin/python -m kobias.spec --figures build/n1/figures.json --units 1
+.venv/bin/python -m kobias.spec --build-dir build
+```
+
+Each row prints its worst measured figure, the limit in force, the brief's figure beside
+it, the margin (in the row's unit, positive = inside) and PASS / NOT-YET-MET (stretch
+rows: MEASURED / NOT-MEASURED), then the NOT-YET-MET list.
+
+## The NOT-YET-MET policy
+
+- Every row of the brief's table stays in `spec/driver.yaml`; none is dropped or relaxed
+  to turn CI green. Tests skip nothing and mark nothing as expected to fail.
+- A binding (or spine) row is met only when it was measured at every corner,
+  temperature and view its conditions list (typical and at least two extreme corners,
+  schematic and extracted) and the worst of those is inside the limit. A row not yet
+  measured counts as not met.
+- Every row not met stands in one list, `NOT-YET-MET`, that CI prints on every run.
+  No release is cut while it holds a row. From the first release on
+  (`released: true` in `spec/driver.yaml`, or `--release`), a row in the list fails CI.
+- Stretch rows (PAE and AM-PM at P1dB, Icq drift from -40 to 125 C, area) are measured
+  and printed and gate nothing.
+- A limit may be revised once, at the first milestone and from hand analysis, by a
+  factor of 2 at most (6 dB, 10 degrees); the brief's figure stays beside it. The spec
+  loader refuses anything else.
+
+## Packages standing in for those the brief names
+
+- OpenVAF: the `openvaf` of the machine image is OpenVAF-reloaded, the maintained fork;
+  it is run with `--target_cpu generic`.
+- All other tools the brief names (xschem, Magic, KLayout with `klayout.db`, ngspice)
+  are used as named.
