@@ -1,0 +1,171 @@
+"""KLayout LVS of a GDS against a CDL netlist with the kit's SG13G2 deck.
+
+The deck's run_lvs.py exits 0 even when the netlists differ, so the verdict is
+taken from the cross-reference in run_dir/*.lvsdb: every circuit, net, device,
+pin and subcircuit pair must have status Match and both sides present.
+  - MatchWithWarning on a device means the topology agrees but a size differs:
+    a fail here (the deck compares w, l, Nx, le exactly).
+  - KLayout marks a pin present on one side only as 'Match'; an unpaired
+    object is a fail whatever its status says.
+The deck's own log line ("Netlists match") must agree too; if it does not, the
+run is reported as a problem rather than trusted either way.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+from . import kit
+
+MATCH_LINE = "Congratulations! Netlists match."
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    problems: list[str] = field(default_factory=list)
+    report: Path | None = None
+    extracted: Path | None = None  # the layout-side netlist the deck wrote
+    seconds: float = 0.0
+
+    def summary(self) -> str:
+        head = f"LVS {'MATCH' if self.match else 'FAIL'} ({self.seconds:.1f} s, report {self.report})"
+        return "\n".join([head] + [f"  - {p}" for p in self.problems])
+
+
+# ------------------------------------------------------------------ lvsdb walk
+def _status_name(st) -> str:
+    return str(st).split(".")[-1]
+
+
+def _device_text(dev) -> str:
+    """'npn13G2 Q$1 (Nx=2 le=0.9 ...)': class, name and the compared parameters."""
+    if dev is None:
+        return "-"
+    cls = dev.device_class()
+    params = " ".join(f"{p.name}={dev.parameter(p.name):g}" for p in cls.parameter_definitions()
+                      if p.is_primary)
+    terms = " ".join(
+        f"{t.name}={(dev.net_for_terminal(t.id()).expanded_name() if dev.net_for_terminal(t.id()) else '?')}"
+        for t in cls.terminal_definitions())
+    return f"{cls.name} {dev.expanded_name()} [{terms}] ({params})"
+
+
+def _name(obj) -> str:
+    if obj is None:
+        return "-"
+    return obj.expanded_name() if hasattr(obj, "expanded_name") else obj.name
+
+
+def xref_problems(lvsdb: Path) -> list[str]:
+    """Every pair in the cross-reference that is not a two-sided Match, as text."""
+    import klayout.db as kdb
+
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as exc:
+        raise kit.SignoffError(f"cannot read LVS database {lvsdb}: {exc}") from exc
+    xref = lvs.xref()
+    if xref is None:
+        return [f"{lvsdb.name}: no cross-reference (comparison did not run)"]
+    match = kdb.NetlistCrossReference.Match
+
+    problems: list[str] = []
+    n_circuits = 0
+    for cp in xref.each_circuit_pair():
+        n_circuits += 1
+        lay, sch = cp.first(), cp.second()
+        cname = f"circuit {_name(lay)} / {_name(sch)}"
+        if lay is None or sch is None:
+            problems.append(f"{cname}: present on one side only ({_status_name(cp.status())})")
+        elif cp.status() != match:
+            problems.append(f"{cname}: {_status_name(cp.status())}")
+        if lay is None or sch is None:
+            continue
+        where = sch.name
+        for np_ in xref.each_net_pair(cp):
+            if np_.first() is None or np_.second() is None or np_.status() != match:
+                side = "layout only" if np_.second() is None else "schematic only" if np_.first() is None else ""
+                problems.append(f"{where}: net {_name(np_.first())} / {_name(np_.second())}: "
+                                f"{_status_name(np_.status())} {side}".rstrip())
+        for dp in xref.each_device_pair(cp):
+            if dp.first() is None or dp.second() is None or dp.status() != match:
+                why = ("size differs" if dp.status() == kdb.NetlistCrossReference.MatchWithWarning
+                       else _status_name(dp.status()))
+                problems.append(f"{where}: device layout {_device_text(dp.first())} / schematic "
+                                f"{_device_text(dp.second())}: {why}")
+        for pp in xref.each_pin_pair(cp):
+            if pp.first() is None or pp.second() is None or pp.status() != match:
+                problems.append(f"{where}: pin {_name(pp.first())} / {_name(pp.second())}: "
+                                f"{'unpaired' if pp.first() is None or pp.second() is None else _status_name(pp.status())}")
+        for sp in xref.each_subcircuit_pair(cp):
+            if sp.first() is None or sp.second() is None or sp.status() != match:
+                problems.append(f"{where}: subcircuit {_name(sp.first())} / {_name(sp.second())}: "
+                                f"{_status_name(sp.status())}")
+    if n_circuits == 0:
+        problems.append(f"{lvsdb.name}: cross-reference holds no circuit")
+    return problems
+
+
+# ------------------------------------------------------------------ run
+def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
+            run_mode: str = "flat", extra: Sequence[str] = ()) -> LvsResult:
+    gds_p, cdl_p = Path(gds).resolve(), Path(cdl).resolve()
+    for p in (gds_p, cdl_p):
+        if not p.is_file():
+            raise FileNotFoundError(f"LVS input {p} does not exist")
+    rd = Path(run_dir).resolve()
+    rd.mkdir(parents=True, exist_ok=True)
+    for old in list(rd.glob("*.lvsdb")) + list(rd.glob("*_extracted.cir")):
+        old.unlink()  # never read an earlier run's result as this one's
+
+    script = kit.klayout_tech() / "tech" / "lvs" / "run_lvs.py"
+    cmd = [kit.python_exe(), str(script), f"--layout={gds_p}", f"--netlist={cdl_p}",
+           f"--run_dir={rd}", f"--run_mode={run_mode}", *extra]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    log = rd / "kobias_lvs.log"
+    t0 = time.monotonic()
+    rc = kit.run(cmd, cwd=rd, log=log)
+    seconds = time.monotonic() - t0
+
+    dbs = sorted(rd.glob("*.lvsdb"))
+    if len(dbs) != 1:
+        raise kit.SignoffError(f"LVS of {gds_p.name} left {len(dbs)} .lvsdb in {rd} (exit {rc}); see {log}")
+    problems = xref_problems(dbs[0])
+    deck_says_match = MATCH_LINE in log.read_text(errors="replace")
+    if rc != 0:
+        problems.append(f"run_lvs.py exited {rc}; see {log}")
+    if not problems and not deck_says_match:
+        # e.g. flag_missing_ports failed: not in the xref, but the deck's verdict is fail
+        problems.append(f"cross-reference is clean but the deck did not report a match; see {log}")
+    extracted = next(iter(sorted(rd.glob("*_extracted.cir"))), None)
+    return LvsResult(match=not problems, problems=problems, report=dbs[0],
+                     extracted=extracted, seconds=seconds)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m kobias.signoff.lvs",
+                                 description="KLayout SG13G2 LVS, verdict from the lvsdb cross-reference")
+    ap.add_argument("gds")
+    ap.add_argument("cdl")
+    ap.add_argument("run_dir")
+    ap.add_argument("--topcell")
+    ap.add_argument("--run_mode", default="flat", choices=("flat", "deep"))
+    a = ap.parse_args(argv)
+    try:
+        res = run_lvs(a.gds, a.cdl, a.run_dir, a.topcell, a.run_mode)
+    except (kit.KitMissing, kit.SignoffError, FileNotFoundError) as exc:
+        print(f"LVS ERROR: {exc}", file=sys.stderr)
+        return 2
+    print(res.summary())
+    return 0 if res.match else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+"""Small layouts that the sign-off tests (and the tool-chain check) are run on.
+
+They are built at run time from the kit's SG13_dev PCells, so no GDS is ever
+committed; their schematics are small CDL files under tests/cases/. Each one is
+either clean or carries exactly one planted fault, so a checker that does not
+see the fault is shown to be blind.
+
+Pins are drawn the way the project's layouts draw them: a box on the metal pin
+datatype (x/2, Magic makes it a port) with the net name as text both there and on
+the text datatype (x/25, which the KLayout LVS deck reads as the net label).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import kit
+
+# (layer, datatype) of the SG13G2 layers used here
+ACTIV, PSD, CONT, M1, M1_PIN, M1_TXT = (1, 0), (14, 0), (6, 0), (8, 0), (8, 2), (8, 25)
+M2, M2_PIN, M2_TXT, VIA1 = (10, 0), (10, 2), (10, 25), (19, 0)
+UM = 1000  # database units per micron (dbu = 1 nm)
+
+
+def _new_layout():
+    import klayout.db as kdb
+
+    kit.load_sg13_dev()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    return ly
+
+
+def _pcell(ly, name: str, params: dict):
+    c = ly.create_cell(name, "SG13_dev", params)
+    if c is None:  # KLayout returns None (no exception) for an unknown PCell
+        raise kit.KitMissing(f"nokit: SG13_dev has no PCell {name}")
+    return c
+
+
+def _box(cell, ly, layer: tuple[int, int], x1: float, y1: float, x2: float, y2: float):
+    import klayout.db as kdb
+
+    cell.shapes(ly.layer(*layer)).insert(kdb.Box(round(x1 * UM), round(y1 * UM), round(x2 * UM), round(y2 * UM)))
+
+
+def _pin(cell, ly, name: str, box: tuple[float, float, float, float], metal: int = 1) -> None:
+    """A pin: box on the pin datatype, name on the pin and the text datatype."""
+    import klayout.db as kdb
+
+    pin, txt = (M1_PIN, M1_TXT) if metal == 1 else (M2_PIN, M2_TXT)
+    _box(cell, ly, pin, *box)
+    cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    for layer in (pin, txt):
+        cell.shapes(ly.layer(*layer)).insert(kdb.Text(name, round(cx * UM), round(cy * UM)))
+
+
+def _ptap(cell, ly, x: float, y: float, n: int = 2) -> tuple[float, float, float, float]:
+    """A substrate tie at (x, y): Activ + pSD with n contacts under Metal1.
+    Returns the Metal1 box, for a pin."""
+    w = 0.16 * n + 0.18 * (n - 1) + 2 * 0.07  # contacts, their spacing, Activ enclosure
+    _box(cell, ly, ACTIV, x, y, x + w, y + 0.5)
+    _box(cell, ly, PSD, x - 0.18, y - 0.18, x + w + 0.18, y + 0.5 + 0.18)
+    for i in range(n):
+        cx = x + 0.07 + i * 0.34
+        _box(cell, ly, CONT, cx, y + 0.17, cx + 0.16, y + 0.33)
+    m1 = (x, y + 0.1, x + w, y + 0.4)
+    _box(cell, ly, M1, *m1)
+    return m1
+
+
+def spacing_violation(path: str | Path) -> Path:
+    """Two Metal1 boxes 0.10 um apart (M1.b asks for 0.18 um): exactly one DRC error."""
+    ly = _new_layout()
+    top = ly.create_cell("m1_space")
+    _box(top, ly, M1, 0, 0, 1, 1)
+    _box(top, ly, M1, 1.1, 0, 2.1, 1)
+    ly.write(str(path))
+    return Path(path)
+
+
+def rchain(path: str | Path, l2: str = "2u", cut: bool = False) -> Path:
+    """Cell 'rchain': rppd R1 (0.5u x 2u) from A to M, rppd R2 (0.5u x l2) from M to B,
+    a substrate tie on pin SUB. cut=True leaves out the Metal1 strap on M (a net open)."""
+    import klayout.db as kdb
+
+    ly = _new_layout()
+    top = ly.create_cell("rchain")
+    r1 = _pcell(ly, "rppd", {"w": "0.5u", "l": "2u"})
+    r2 = _pcell(ly, "rppd", {"w": "0.5u", "l": l2})
+    l2_um = float(l2.rstrip("u"))
+    if l2_um < 2.0:
+        raise ValueError("rchain: l2 must be >= 2u (the strap runs up to R2's head)")
+    # rppd PCell: contact heads on Metal1 at y -0.43..-0.13 and l+0.13..l+0.43, x 0.02..0.48
+    top.insert(kdb.CellInstArray(r1.cell_index(), kdb.Trans(0, 0)))
+    x2 = 3.0
+    top.insert(kdb.CellInstArray(r2.cell_index(), kdb.Trans(round(x2 * UM), 0)))
+    _pin(top, ly, "A", (0.02, -0.43, 0.48, -0.13))
+    _pin(top, ly, "B", (x2 + 0.02, -0.43, x2 + 0.48, -0.13))
+    if not cut:  # the strap M joins R1's upper head to R2's upper head
+        _box(top, ly, M1, 0.02, 2.13, x2 + 0.48, 2.43)
+        _box(top, ly, M1, x2 + 0.02, 2.13, x2 + 0.48, l2_um + 0.43)
+    _pin(top, ly, "SUB", _ptap(top, ly, 1.2, -2.0))
+    ly.write(str(path))
+    return Path(path)
+
+
+def hbt_cell(path: str | Path, nx: int = 2) -> Path:
+    """Cell 'hbt_cell': npn13G2 (Nx=nx) with its emitter through an rppd ballast to
+    GND, collector C, base B. The PCell's own Activ+pSD ring is contacted on Metal1
+    (substrate tie = GND), without which the substrate floats and LVS fails."""
+    import klayout.db as kdb
+
+    ly = _new_layout()
+    top = ly.create_cell("hbt_cell")
+    q = _pcell(ly, "npn13G2", {"Nx": nx})
+    top.insert(kdb.CellInstArray(q.cell_index(), kdb.Trans(0, 0)))
+    qb = q.bbox()
+    # The ring: Activ (-3.15,-3.13)..(x2,3.58) for Nx=2, 0.5 um wide; contact its lower edge.
+    ring_x1, ring_y1 = qb.left / UM + 0.2, qb.bottom / UM + 0.2
+    ring_x2 = qb.right / UM - 0.2
+    nc = int((ring_x2 - ring_x1 - 0.14) / 0.34)
+    for i in range(nc):
+        cx = ring_x1 + 0.07 + i * 0.34
+        _box(top, ly, CONT, cx, ring_y1 + 0.17, cx + 0.16, ring_y1 + 0.33)
+    _box(top, ly, M1, ring_x1, ring_y1 + 0.1, ring_x2, ring_y1 + 0.4)
+    _pin(top, ly, "GND", (ring_x1, ring_y1 + 0.1, ring_x1 + 1.0, ring_y1 + 0.4))
+    # Collector: upper Metal1 bar; base: lower Metal1 bar; emitter: Metal2 over the fingers.
+    _pin(top, ly, "C", (-0.9, 1.05, 0.0, 1.43))
+    _pin(top, ly, "B", (-0.95, -1.25, 0.0, -1.03))
+    # Ballast: rppd to the right of the ring, its top head tied to the emitter on Metal2.
+    rx, ry = qb.right / UM + 1.0, -1.0
+    r = _pcell(ly, "rppd", {"w": "0.5u", "l": "2u"})
+    top.insert(kdb.CellInstArray(r.cell_index(), kdb.Trans(round(rx * UM), round(ry * UM))))
+    e_right = qb.right / UM - 2.4  # right end of the emitter Metal2 of the PCell
+    _box(top, ly, M2, e_right - 0.5, 0.0, rx + 0.48, 0.4)
+    _box(top, ly, M2, rx + 0.02, 0.0, rx + 0.48, ry + 2.43)
+    for vy in (ry + 2.18,):
+        _box(top, ly, VIA1, rx + 0.155, vy, rx + 0.345, vy + 0.19)
+    # bottom head of the ballast to the ring's Metal1 (GND)
+    _box(top, ly, M1, rx + 0.02, ring_y1 + 0.1, rx + 0.48, ry - 0.13)
+    _box(top, ly, M1, ring_x2 - 0.5, ring_y1 + 0.1, rx + 0.48, ring_y1 + 0.4)
+    ly.write(str(path))
+    return Path(path)
+
+
+def antenna_cell(path: str | Path) -> Path:
+    """Cell 'ant': one dantenna PCell with pin A. Magic's extresist segfaults on it
+    (measured: exit -11), which is what the C-only fallback of pex is for."""
+    import klayout.db as kdb
+
+    ly = _new_layout()
+    top = ly.create_cell("ant")
+    d = _pcell(ly, "dantenna", {})
+    top.insert(kdb.CellInstArray(d.cell_index(), kdb.Trans(0, 0)))
+    _pin(top, ly, "A", (0.0, 0.0, 0.1, 0.1))
+    ly.write(str(path))
+    return Path(path)

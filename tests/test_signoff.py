@@ -1,0 +1,275 @@
+"""Sign-off wrappers against planted faults: each checker must fail on its fault.
+
+Layouts are built at test time from the kit's PCells into tmp folders (no GDS is
+committed); their schematics are small CDL files in tests/cases/. Without the kit
+the tests fail with 'nokit' (a skipped sign-off test would read as a pass).
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pytest
+
+from kobias.signoff import kit, samples
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def sg13g2_env():
+    try:
+        kit.kit_dir()
+    except kit.KitMissing as exc:
+        pytest.fail(str(exc))  # message holds 'nokit'
+    os.environ["PDK"] = kit.PDK_NAME
+    os.environ["KLAYOUT_PATH"] = str(kit.klayout_tech())
+
+
+# ------------------------------------------------------------------ DRC
+def test_drc_sees_planted_spacing_violation(tmp_path):
+    from kobias.signoff.drc import run_drc
+
+    gds = samples.spacing_violation(tmp_path / "m1_space.gds")
+    res = run_drc(str(gds), str(tmp_path / "drc"))
+    assert res.count == 1 and not res.clean, res.summary()
+    assert res.by_rule == {"M1.b": 1}, res.summary()
+
+
+def test_drc_clean_cell_is_clean(tmp_path):
+    from kobias.signoff.drc import run_drc
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    res = run_drc(str(gds), str(tmp_path / "drc"))
+    assert res.clean, res.summary()
+    assert res.report is not None and res.report.is_file()
+
+
+def test_drc_missing_report_is_an_error(tmp_path):
+    """A GDS that is not a GDS: the deck writes no report, which must not be a pass."""
+    from kobias.signoff.drc import run_drc
+
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a gds")
+    with pytest.raises(kit.SignoffError):
+        run_drc(str(bad), str(tmp_path / "drc"))
+
+
+def test_drc_counts_items():
+    from kobias.signoff.drc import count_items
+
+    per_rule = count_items(CASES / "two_items.lyrdb.xml"  # .xml: report databases stay out of git by their extension)
+    assert dict(per_rule) == {"M1.b": 1, "M2.a": 1}
+
+
+# ------------------------------------------------------------------ LVS
+def test_lvs_matching_case_matches(tmp_path):
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"))
+    assert res.match, res.summary()
+    assert res.problems == []
+
+
+def test_lvs_device_size_mismatch_fails(tmp_path):
+    """R2 drawn 3u long, schematic says 2u. Series merging off, so the two
+    resistors pair up and the size difference shows on the device itself."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", l2="3u")
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"), extra=["--no_series_res"])
+    assert not res.match
+    assert any("size differs" in p for p in res.problems), res.summary()
+
+
+def test_lvs_device_size_mismatch_fails_with_kit_defaults(tmp_path):
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", l2="3u")
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"))
+    assert not res.match, res.summary()
+
+
+def test_lvs_net_open_fails(tmp_path):
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", cut=True)
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"))
+    assert not res.match
+    assert any("layout only" in p for p in res.problems), res.summary()
+
+
+def test_lvs_hbt_nx_mismatch_fails(tmp_path):
+    """npn13G2 drawn Nx=2: matches the Nx=2 schematic and fails an Nx=1 one."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    ok = run_lvs(str(gds), str(CASES / "hbt_cell.cdl"), str(tmp_path / "lvs_ok"))
+    assert ok.match, ok.summary()
+    cdl1 = tmp_path / "hbt_nx1.cdl"
+    cdl1.write_text((CASES / "hbt_cell.cdl").read_text().replace("Nx=2", "Nx=1"))
+    bad = run_lvs(str(gds), str(cdl1), str(tmp_path / "lvs_bad"))
+    assert not bad.match, bad.summary()
+
+
+# ------------------------------------------------------------------ PEX
+def _plant(text: str, old: str, new: str) -> str:
+    assert old in text, f"fixture changed: {old!r} not in it"
+    return text.replace(old, new, 1)
+
+
+def test_pex_repairs_npn_from_geometry(tmp_path):
+    """Magic's raw npn13G2 has a floating emitter and no Nx (re-checked here: the
+    repair finds a 'gec' emitter-contact node); after repair the netlist passes."""
+    from kobias.signoff.pex import check_extracted, run_pex_report
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
+    assert len(rep.repairs) == 1
+    r = rep.repairs[0]
+    assert r.emitter_from.startswith("a_") and r.emitter_to.startswith("m1_"), r
+    assert (r.nx, r.pcell_nx, round(r.le_um, 3), round(r.we_um, 3)) == (2, 2, 0.9, 0.07)
+    text = rep.spice.read_text()
+    assert ".subckt hbt_cell C B GND" in text
+    npn = [ln for ln in text.splitlines() if ln.startswith("X") and " npn13G2 " in ln]
+    assert len(npn) == 1 and "Nx=2" in npn[0] and "le=0.9u" in npn[0] and "we=0.07u" in npn[0]
+    assert check_extracted(rep.spice, CASES / "hbt_cell.cdl") == []
+    assert rep.mode == "RC" and rep.n_res > 0 and rep.n_cap > 0, rep
+
+
+def test_check_extracted_accepts_committed_case():
+    from kobias.signoff.pex import check_extracted
+
+    assert check_extracted(CASES / "hbt_cell.pex.spice", CASES / "hbt_cell.cdl") == []
+
+
+def test_check_extracted_rejects_floating_emitter(tmp_path):
+    from kobias.signoff.pex import check_extracted
+
+    bad = tmp_path / "floating.spice"
+    text = (CASES / "hbt_cell.pex.spice").read_text()
+    # Magic's own output: the emitter on the emitter-contact node, alone
+    bad.write_text(_plant(text, "X0 C B m1_1270_235# GND npn13G2", "X0 C B a_363_n90# GND npn13G2"))
+    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
+    assert any("emitter on floating node a_363_n90#" in p for p in probs), probs
+
+
+def test_check_extracted_rejects_missing_nx(tmp_path):
+    from kobias.signoff.pex import check_extracted
+
+    bad = tmp_path / "nonx.spice"
+    bad.write_text(_plant((CASES / "hbt_cell.pex.spice").read_text(), "le=0.9u Nx=2", "le=0.9u"))
+    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
+    assert any("without Nx" in p for p in probs), probs
+
+
+def test_check_extracted_rejects_wrong_nx(tmp_path):
+    from kobias.signoff.pex import check_extracted
+
+    bad = tmp_path / "nx1.spice"
+    bad.write_text(_plant((CASES / "hbt_cell.pex.spice").read_text(), "le=0.9u Nx=2", "le=0.9u Nx=1"))
+    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
+    assert any("no extracted counterpart" in p for p in probs), probs
+
+
+def test_check_extracted_on_the_driver_netlist(tmp_path):
+    """The project's own driver_n1 in simulation form passes against its CDL; one
+    unit HBT with a floating emitter, or one bias HBT without Nx, does not."""
+    from kobias.netlist import write_hierarchy
+    from kobias.signoff.pex import check_extracted
+    from kobias.tiler import driver
+
+    top = driver(1)
+    cdl, sim = tmp_path / "d.cdl", tmp_path / "d.spice"
+    cdl.write_text(write_hierarchy(top, "cdl"))
+    good = write_hierarchy(top, "sim")
+    sim.write_text(good)
+    assert check_extracted(sim, cdl) == []
+    sim.write_text(_plant(good, "XQ1 col base emit gnd npn13G2", "XQ1 col base efloat gnd npn13G2"))
+    probs = check_extracted(sim, cdl)
+    assert any("XU0/XQ1: npn13G2 emitter on floating node" in p for p in probs), probs
+    sim.write_text(_plant(good, "XQT2 vcc va e2 gnd npn13G2 Nx=1", "XQT2 vcc va e2 gnd npn13G2"))
+    probs = check_extracted(sim, cdl)
+    assert any("XB/XQT2: npn13G2 without Nx" in p for p in probs), probs
+
+
+def test_pex_netlist_simulates_like_the_schematic(tmp_path):
+    """ngspice with the kit models: the repaired extraction carries the schematic's
+    collector current (Magic's raw form gave pA, per the tool-chain notes)."""
+    import shutil
+    import subprocess
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("nokit: ngspice not on PATH")
+    shutil.copy(kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(CASES / "hbt_cell.pex.spice", tmp_path / "pex.spice")
+    (tmp_path / "tb.sp").write_text("""* hbt_cell: extracted vs schematic
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.include pex.spice
+.subckt hbt_sch C B GND
+XQ1 C B E GND npn13G2 Nx=2 le=0.9u we=0.07u
+XR1 E GND GND rppd w=0.5u l=2u m=1 b=0
+.ends
+VC1 c1 0 1.2
+VC2 c2 0 1.2
+VB b 0 0.9
+X1 c1 b 0 hbt_cell
+X2 c2 b 0 hbt_sch
+.control
+set num_threads=1
+op
+echo "IC1 $&i(vc1)"
+echo "IC2 $&i(vc2)"
+.endc
+.end
+""")
+    out = subprocess.run([ngspice, "-b", "tb.sp"], cwd=tmp_path, env=kit.env(), capture_output=True,
+                         text=True).stdout
+    vals = {ln.split()[0]: -float(ln.split()[1]) for ln in out.splitlines() if ln.startswith(("IC1 ", "IC2 "))}
+    assert set(vals) == {"IC1", "IC2"}, out[-2000:]
+    assert vals["IC2"] > 50e-6, vals  # the schematic HBT conducts (bench sanity)
+    assert abs(vals["IC1"] / vals["IC2"] - 1) < 0.02, vals
+
+
+def test_missing_kit_says_nokit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(kit.KitMissing, match="nokit"):
+        kit.kit_dir()
+
+
+def test_pex_on_driver_n1(tmp_path):
+    """The project's own layout: Magic R+C extraction, every HBT repaired, and the
+    result checked against the project's CDL (pin order from it)."""
+    from kobias.layout import build_gds
+    from kobias.netlist import write_hierarchy
+    from kobias.signoff.pex import check_extracted, run_pex_report
+    from kobias.signoff.spice import flatten
+    from kobias.tiler import driver
+
+    top = driver(1)
+    gds = tmp_path / "driver_n1.gds"
+    build_gds(top, str(gds))
+    cdl = tmp_path / "driver_n1.cdl"
+    cdl.write_text(write_hierarchy(top, "cdl"))
+    rep = run_pex_report(str(gds), str(tmp_path / "pex"), top.name, list(top.pins))
+    n_hbt = sum(d.kind == "npn13G2" for d in flatten(cdl.read_text()).devices)
+    assert rep.devices["npn13G2"] == n_hbt, rep.devices
+    assert rep.n_res > 0 and rep.n_cap > 0
+    probs = check_extracted(rep.spice, cdl)
+    assert probs == [], "\n".join(probs)
+
+
+def test_pex_falls_back_to_c_only_when_extresist_crashes(tmp_path):
+    """extresist segfaults on dantenna (re-checked here); extraction must then go
+    on capacitance-only and say why, not stop and not pretend it has R."""
+    from kobias.signoff import pex
+
+    gds = samples.antenna_cell(tmp_path / "ant.gds")
+    work = tmp_path / "work"
+    work.mkdir()
+    mode, reason = pex.extract(gds, work, "ant")
+    assert mode == "C-only", (mode, reason)
+    assert "R+C extraction failed" in reason and (work / "ant.ext").is_file()
