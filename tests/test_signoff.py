@@ -58,7 +58,8 @@ def test_drc_missing_report_is_an_error(tmp_path):
 def test_drc_counts_items():
     from kobias.signoff.drc import count_items
 
-    per_rule = count_items(CASES / "two_items.lyrdb.xml"  # .xml: report databases stay out of git by their extension)
+    # .xml: report databases (.lyrdb) stay out of git by their extension
+    per_rule = count_items(CASES / "two_items.lyrdb.xml")
     assert dict(per_rule) == {"M1.b": 1, "M2.a": 1}
 
 
