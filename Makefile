@@ -14,8 +14,16 @@ export OMP_NUM_THREADS := 1
 
 SRC := $(wildcard kobias/*.py kobias/*/*.py benches/*) Makefile
 
-.PHONY: all kit schematic gds drc lvs pex figures check report clean
-all: report
+.PHONY: all steps kit schematic gds drc lvs pex figures check report clean
+# A failed step leaves no target behind, so a re-run redoes it.
+.DELETE_ON_ERROR:
+
+# Every step that can run runs (-k: a DRC fail does not hide the LVS result), then
+# the report says what passed and what did not; the exit status is the worst.
+all:
+	@$(MAKE) --no-print-directory -k steps; st=$$?; \
+	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) && exit $$st
+steps: $(BUILD)/drc/drc.ok $(BUILD)/lvs/lvs.ok $(BUILD)/figures.json
 
 kit:
 	@$(PYTHON) -m kobias.kit
@@ -38,19 +46,19 @@ $(BUILD)/$(TOP).gds: $(BUILD)/.units
 gds: $(BUILD)/$(TOP).gds
 
 # DRC: kit's full KLayout deck, density off (a block, not a finished tile)
-$(BUILD)/drc/drc.json: $(BUILD)/$(TOP).gds
+$(BUILD)/drc/drc.ok: $(BUILD)/$(TOP).gds
 	@echo "[kobias] DRC: $(TOP)"
-	$(PYTHON) -m kobias.signoff.drc $< $(BUILD)/drc
-drc: $(BUILD)/drc/drc.json
+	$(PYTHON) -m kobias.signoff.drc $< $(BUILD)/drc && touch $@
+drc: $(BUILD)/drc/drc.ok
 
 # LVS: kit's KLayout deck, pins and device sizes, read from the .lvsdb cross-reference
-$(BUILD)/lvs/lvs.json: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl
+$(BUILD)/lvs/lvs.ok: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl
 	@echo "[kobias] LVS: $(TOP)"
-	$(PYTHON) -m kobias.signoff.lvs $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/lvs
-lvs: $(BUILD)/lvs/lvs.json
+	$(PYTHON) -m kobias.signoff.lvs $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/lvs && touch $@
+lvs: $(BUILD)/lvs/lvs.ok
 
 # extraction: Magic R-C, HBTs repaired and checked against the schematic
-$(BUILD)/pex/$(TOP).pex.spice: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/lvs/lvs.json
+$(BUILD)/pex/$(TOP).pex.spice: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/lvs/lvs.ok
 	@echo "[kobias] extraction: $(TOP)"
 	$(PYTHON) -m kobias.signoff.pex $(BUILD)/$(TOP).gds $(BUILD)/pex --top $(TOP) --ref $(BUILD)/$(TOP).cdl
 pex: $(BUILD)/pex/$(TOP).pex.spice
@@ -65,7 +73,7 @@ figures: $(BUILD)/figures.json
 check: $(BUILD)/figures.json
 	$(PYTHON) -m kobias.spec --figures $(BUILD)/figures.json --units $(N)
 
-report: $(BUILD)/drc/drc.json $(BUILD)/lvs/lvs.json $(BUILD)/figures.json
+report:
 	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD)
 
 clean:

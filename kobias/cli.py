@@ -23,8 +23,8 @@ def _parser() -> argparse.ArgumentParser:
     b = sub.add_parser("build", help="build and sign off an N-unit driver (build/nN)")
     b.add_argument("--units", required=True, help="number of units, 1..16")
     b.add_argument("--build-dir", help="output folder (default build/nN in the repository)")
-    b.add_argument("--target", default="report",
-                   help="make target: schematic, gds, drc, lvs, pex, figures, check, report (default)")
+    b.add_argument("--target", default="all",
+                   help="make target: all (default: every step, then the report), schematic, gds, drc, lvs, pex, figures, check")
     return ap
 
 

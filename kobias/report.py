@@ -79,9 +79,10 @@ def plot_sparams(build: Path, n: int) -> Path | None:
         for k, (i, j) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
             s[:, i, j] = a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k]
         ls = "-" if view == "schematic" else "--"
-        for (i, j), name in (((0, 0), "S11"), ((1, 0), "S21"), ((1, 1), "S22")):
-            ax1.semilogx(f / 1e9, 20 * np.log10(abs(s[:, i, j])), ls, label=f"{name} {view}")
-        ax2.semilogx(f / 1e9, rollett_k(s), ls, label=f"K {view}")
+        # one colour per quantity, solid schematic, dashed extracted
+        for (i, j), name, col in (((0, 0), "S11", "C0"), ((1, 0), "S21", "C1"), ((1, 1), "S22", "C2")):
+            ax1.semilogx(f / 1e9, 20 * np.log10(abs(s[:, i, j])), ls, color=col, label=f"{name} {view}")
+        ax2.semilogx(f / 1e9, rollett_k(s), ls, color="C3", label=f"K {view}")
     ax1.axvline(0.9, color="grey", lw=0.5)
     ax1.set(xlabel="f (GHz)", ylabel="dB", title=f"driver_n{n}: 50 ohm S-parameters, ideal choke")
     ax2.axhline(1, color="red", lw=0.5)
@@ -113,7 +114,7 @@ def main(argv=None) -> int:
     if fig_path.exists():
         rep = check(spec, load_figures(fig_path, n), n)
         spec_lines = rep.lines()
-        nym = rep.not_yet_met()
+        nym = rep.not_yet_met
     else:
         ok = False
         spec_lines = ["no figures.json: the benches did not run"]

@@ -599,7 +599,9 @@ def format_result(r: RowResult) -> str:
         shown = "; ".join(r.missing[:3]) + (" ..." if len(r.missing) > 3 else "")
         note = f"  not measured at {len(r.missing)} of {total}: {shown}"
     else:
-        note = "  worst at " + _describe(r.worst) if r.worst else ""
+        # the coverage axes say where the worst case is; other conditions live in figures.json
+        axes = {k: r.worst[k] for k in ("corner", "temp_c", "view") if r.worst and k in r.worst}
+        note = "  worst at " + _describe(axes) if axes else ""
     return (f"{row.id:<36} N={r.units:<2} figure {_num(r.value) + unit:>14}  "
             f"limit {limit:<14} brief {brief:<14} margin {margin:<12} {r.status}{note}")
 

@@ -1,0 +1,35 @@
+"""Layout generator: driver_nN GDS from the netlist Cells, with SG13_dev PCells.
+
+API:
+  build_gds(top, path, fault=None)  write the GDS (top cell = top.name) atomically
+  check_guard_ring(gds_path)        [] when a closed contacted p+ ring encloses all devices
+  FAULTS                            planted fault kinds for the sign-off gates
+"""
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+from ..netlist import Cell
+from .cells import FAULTS, assemble
+from .guard import check_guard_ring
+from .kit import KitMissing, LayoutError
+
+__all__ = ["build_gds", "check_guard_ring", "FAULTS", "KitMissing", "LayoutError"]
+
+
+def build_gds(top: Cell, path: str, fault: str | None = None) -> None:
+    """Draw `top` and write it to `path` (via a temp file + rename: never half-written)."""
+    ly = assemble(top, fault)  # raises before anything is written
+    out = Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".gds", dir=out.parent)
+    os.close(fd)
+    try:
+        ly.write(tmp)
+        os.replace(tmp, out)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise

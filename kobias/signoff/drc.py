@@ -10,6 +10,7 @@ an error (SignoffError), never a pass.
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -99,6 +100,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"DRC ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())
+    # The result file is the make target: written for a fail too, so the report can
+    # say what failed; make still stops on the exit code.
+    (Path(a.run_dir) / "drc.json").write_text(json.dumps(
+        {"clean": res.clean, "count": res.count, "by_rule": res.by_rule, "report": str(res.report),
+         "seconds": round(res.seconds, 1)}, indent=1) + "\n")
     return 0 if res.clean else 1
 
 

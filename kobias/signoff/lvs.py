@@ -13,6 +13,7 @@ run is reported as a problem rather than trusted either way.
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
 from dataclasses import dataclass, field
@@ -114,7 +115,7 @@ def xref_problems(lvsdb: Path) -> list[str]:
 
 # ------------------------------------------------------------------ run
 def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
-            run_mode: str = "flat", extra: Sequence[str] = ()) -> LvsResult:
+            run_mode: str = "deep", extra: Sequence[str] = ()) -> LvsResult:
     gds_p, cdl_p = Path(gds).resolve(), Path(cdl).resolve()
     for p in (gds_p, cdl_p):
         if not p.is_file():
@@ -156,7 +157,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cdl")
     ap.add_argument("run_dir")
     ap.add_argument("--topcell")
-    ap.add_argument("--run_mode", default="flat", choices=("flat", "deep"))
+    ap.add_argument("--run_mode", default="deep", choices=("flat", "deep"),
+                    help="deep (default): hierarchical, each own cell compared as a circuit")
     a = ap.parse_args(argv)
     try:
         res = run_lvs(a.gds, a.cdl, a.run_dir, a.topcell, a.run_mode)
@@ -164,6 +166,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"LVS ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())
+    (Path(a.run_dir) / "lvs.json").write_text(json.dumps(
+        {"match": res.match, "problems": res.problems, "run_mode": a.run_mode, "report": str(res.report),
+         "seconds": round(res.seconds, 1)}, indent=1) + "\n")
     return 0 if res.match else 1
 
 

@@ -25,6 +25,7 @@ floating and has the schematic's neighbours.
 from __future__ import annotations
 
 import argparse
+import json
 import re
 import sys
 import time
@@ -565,13 +566,18 @@ def main(argv: list[str] | None = None) -> int:
     print(f"PEX {rep.mode} ({rep.mode_reason}): {rep.spice}")
     print(f"  devices {dict(rep.devices)}, R {rep.n_res}, C {rep.n_cap}, rshunt {'yes' if rep.rshunt else 'no'}, "
           f"{len(rep.repairs)} npn13G2 cell repair(s), {rep.seconds:.1f} s")
+    probs = check_extracted(rep.spice, a.ref, a.top) if a.ref else []
+    for p in probs:
+        print(f"  - {p}")
     if a.ref:
-        probs = check_extracted(rep.spice, a.ref, a.top)
-        for p in probs:
-            print(f"  - {p}")
         print("check_extracted: " + ("PASS" if not probs else f"FAIL ({len(probs)})"))
-        return 0 if not probs else 1
-    return 0
+    summary = (f"{rep.mode}; devices {dict(rep.devices)}; {rep.n_res} R, {rep.n_cap} C; "
+               f"{len(rep.repairs)} npn13G2 cell(s) repaired")
+    (Path(a.out_dir) / "pex.json").write_text(json.dumps(
+        {"spice": str(rep.spice), "mode": rep.mode, "mode_reason": rep.mode_reason,
+         "checked_against": a.ref, "problems": probs, "summary": summary,
+         "seconds": round(rep.seconds, 1)}, indent=1) + "\n")
+    return 0 if not probs else 1
 
 
 if __name__ == "__main__":

@@ -1,0 +1,298 @@
+"""Device placement: one SG13_dev PCell per netlist Device, plus the wiring it needs.
+
+Every device is drawn at a given left edge x (its footprint's bottom at y = 0) and
+brings each terminal up to a vertical *stub*: a strip on Metal3 (or Metal5 /
+TopMetal1 for MIM plates) that starts inside the device and that the router
+extends upward to the net's horizontal Metal4 track. Stubs of one device never
+share x, so straps cannot short; devices are placed side by side, so stubs of
+different devices cannot either.
+
+Sizes come from the Device's params (metres) and are handed to the PCells as
+the kit's strings; nothing is typed again here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..netlist import NPN_LE, NPN_WE, Device, um
+from .geom import cont_row, snap, stack, via_array
+from .kit import METAL_GAP, TM1_MIN, Canvas, LayoutError, pcell
+
+# Width (um) of stubs and tracks by net: the unit's collector/output path carries
+# ~1.5 mA per unit and gnd more; everything else is bias or control.
+HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout"}
+
+
+MAX_STUB = 6.0  # um: no strap reaches the 10 um of the wide-metal rules (Mn.f)
+
+
+def net_width(net: str) -> float:
+    return 1.5 if net in HIGH_CURRENT else 0.6
+
+
+@dataclass
+class Stub:
+    """A vertical strip of `layer` at x0..x1 from y0 up, to be extended to net's track."""
+    net: str
+    layer: str  # Metal3, Metal5 or TopMetal1
+    x0: float
+    x1: float
+    y0: float
+
+    def moved(self, dx: float, dy: float) -> "Stub":
+        return Stub(self.net, self.layer, self.x0 + dx, self.x1 + dx, self.y0 + dy)
+
+
+@dataclass
+class Placed:
+    name: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    stubs: list[Stub] = field(default_factory=list)
+
+
+def _boxes(cell: db.Cell, layer: int, dt: int = 0) -> list[db.DBox]:
+    ly = cell.layout()
+    idx = ly.find_layer(layer, dt)
+    if idx is None:
+        return []
+    return [s.dbbox() for s in cell.each_shape(idx) if not s.is_text()]
+
+
+def _columns(x0: float, x1: float, shares: list[float], caps: list[float | None]) -> list[tuple[float, float]]:
+    """Split x0..x1 into side-by-side columns (gap >= METAL_GAP) by share, each capped.
+
+    A capped column gives its excess to the columns still below their caps; slack
+    nobody can take widens the gaps. Columns are snapped to the 5 nm grid; raises if
+    any column would be narrower than one via stack (0.30 um).
+    """
+    n = len(shares)
+    avail = (x1 - x0) - METAL_GAP * (n - 1)
+    widths = [0.0] * n
+    open_ = list(range(n))
+    budget = avail
+    while open_:
+        tot = sum(shares[i] for i in open_)
+        over = [i for i in open_ if caps[i] is not None and budget * shares[i] / tot > caps[i]]
+        if not over:
+            for i in open_:
+                widths[i] = budget * shares[i] / tot
+            break
+        for i in over:
+            widths[i] = caps[i]
+            budget -= caps[i]
+            open_.remove(i)
+    if min(widths) < 0.30:
+        raise LayoutError(f"device too narrow for {n} terminal columns ({x1 - x0:.2f} um)")
+    gap = METAL_GAP + (avail - sum(widths)) / max(1, n - 1)
+    out, x = [], x0
+    for w in widths:
+        out.append((snap(x), snap(x + w)))
+        x += w + gap
+    return out
+
+
+# ------------------------------------------------------------------ npn13G2
+def _bar_ey(bar: db.DBox, name: str) -> float:
+    """Via enclosure across a thin Metal1 bar (the npn's bars are 0.24 um high):
+    0.025 still meets V1.c 0.01 / Vn.c 0.005, and 0.05 along the bar meets Vx.c1."""
+    ey = min(0.05, snap((bar.height() - 0.19) / 2 - 0.0024))
+    if ey < 0.01:
+        raise LayoutError(f"{name}: npn bar {bar.height():.3f} um cannot hold Via1")
+    return ey
+
+
+def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
+    """npn13G2 PCell; its own Activ+pSD ring is contacted and becomes the sub terminal.
+
+    Terminal columns over the emitter span, left to right: base, emitter, collector.
+    Base and collector bars are on Metal1 (bottom and top of the device), the
+    emitters are joined by the PCell on Metal2.
+    """
+    ly = cv.layout
+    pc = pcell(ly, "npn13G2", Nx=int(dev.params["nx"]), le=um(NPN_LE), we=um(NPN_WE))
+    bb = pc.dbbox()
+    m1 = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
+    bbar, cbar = m1[0], m1[-1]  # base bar at the bottom, collector bar at the top
+    ebox = _boxes(pc, 10, 0)[0]  # Metal2 joining the emitters
+    ring = max(_boxes(pc, 1, 0), key=lambda b: b.area())
+    act = db.Region(pc.begin_shapes_rec(ly.layer(1, 0))).merged()
+    holes = [p for p in act.each() if p.holes() > 0]
+    if not holes:
+        raise LayoutError("npn13G2 PCell has no Activ ring (kit changed?)")
+    hole = db.Polygon(list(holes[0].each_point_hole(0))).to_dtype(ly.dbu).bbox()
+    dx, dy = x - bb.left, -bb.bottom
+    c = cv.moved(dx, dy)
+    c.place(pc)
+
+    # Contacted ring: Cont + Metal1 on all four sides (the substrate tie).
+    ol, ob, orr, ot = ring.left, ring.bottom, ring.right, ring.top
+    il, ib, ir, it = hole.left, hole.bottom, hole.right, hole.top
+    for (a, b_, cc, d) in ((ol, ob, il, ot), (ir, ob, orr, ot)):
+        c.box("Metal1", a, b_, cc, d)
+        cont_row(c, a, b_ + 0.1, cc, d - 0.1)
+    for (a, b_, cc, d) in ((il, ob, ir, ib), (il, it, ir, ot)):
+        c.box("Metal1", a, b_, cc, d)
+        cont_row(c, a + 0.3, b_, cc - 0.3, d)
+
+    (bx0, bx1), (ex0, ex1), (cx0, cx1) = _columns(ebox.left, ebox.right, [1, 1.5, 1.5], [0.9, MAX_STUB, MAX_STUB])
+    b_net, c_net, e_net, s_net = dev.term("b"), dev.term("c"), dev.term("e"), dev.term("sub")
+    stack(c, "Metal1", "Metal3", bx0, bbar.bottom, bx1, bbar.top, ey=_bar_ey(bbar, dev.name))
+    stack(c, "Metal2", "Metal3", ex0, ebox.bottom, ex1, ebox.top)
+    stack(c, "Metal1", "Metal3", cx0, cbar.bottom, cx1, cbar.top, ey=_bar_ey(cbar, dev.name))
+    ymid = (ob + ot) / 2
+    stack(c, "Metal1", "Metal3", ol, ymid - 0.5, il, ymid + 0.5)
+    stubs = [
+        Stub(b_net, "Metal3", bx0, bx1, bbar.bottom),
+        Stub(e_net, "Metal3", ex0, ex1, ebox.bottom),
+        Stub(c_net, "Metal3", cx0, cx1, cbar.bottom),
+        Stub(s_net, "Metal3", ol, il, ymid - 0.5),
+    ]
+    return Placed(dev.name, x, 0.0, x + bb.width(), bb.height(), [s.moved(dx, dy) for s in stubs])
+
+
+# ------------------------------------------------------------------ rppd
+def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed:
+    """rppd PCell (body along y). Terminal a = bottom head, b = top head; sub = substrate.
+
+    The top head rises in place; the bottom head jogs right on Metal2 to a column
+    beside the body so its stub does not run into the top head's.
+    l_scale only serves the planted 'missize' fault.
+    """
+    ly = cv.layout
+    w, l = dev.params["w"], dev.params["l"] * l_scale
+    pc = pcell(ly, "rppd", w=um(w), l=um(l))
+    bb = pc.dbbox()
+    heads = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
+    bot, top = heads[0], heads[-1]
+    a_net, b_net = dev.term("a"), dev.term("b")
+    cw = net_width(a_net)
+    col0 = snap(bb.right + METAL_GAP)
+    col1 = snap(col0 + cw)
+    dx, dy = x - bb.left, -bb.bottom
+    c = cv.moved(dx, dy)
+    c.place(pc)
+    # bottom head: Via1 in the head, Metal2 jog to the column, Via2 up to Metal3
+    via_array(c, "Via1", bot.left, bot.bottom, bot.right, bot.top, 0.05, 0.05)
+    c.box("Metal2", bot.left, bot.bottom, col1, bot.top)
+    via_array(c, "Via2", col0, bot.bottom, col1, bot.top, 0.05, 0.05)
+    c.box("Metal3", col0, bot.bottom, col1, bot.top)
+    # top head: stack in place
+    stack(c, "Metal1", "Metal3", top.left, top.bottom, top.right, top.top)
+    # the top head's strap keeps below 10 um width (wide-metal space M3.f 0.6 um)
+    tx0, tx1 = top.left, top.right
+    if tx1 - tx0 > MAX_STUB:
+        cx = top.center().x
+        tx0, tx1 = snap(cx - MAX_STUB / 2), snap(cx + MAX_STUB / 2)
+    stubs = [Stub(a_net, "Metal3", col0, col1, bot.bottom), Stub(b_net, "Metal3", tx0, tx1, top.bottom)]
+    return Placed(dev.name, x, 0.0, x + (col1 - bb.left), bb.height(), [s.moved(dx, dy) for s in stubs])
+
+
+# ------------------------------------------------------------------ sg13_hv_nmos
+TAP_W, TAP_GAP = 0.5, 1.1  # substrate tap beside the cascode (LU.b) and its gap to the Activ
+
+
+def draw_nmos(cv: Canvas, dev: Device, x: float) -> Placed:
+    """nmosHV PCell with its fingers wired: S/D strips on two Metal2 bars, gates on a
+    contacted poly bar below the fingers, and a contacted p+ tap to the left (bulk).
+
+    Even strips (0, 2, ...) are the drain d, odd strips the source s.
+    """
+    ly = cv.layout
+    ng = int(dev.params["ng"])
+    pc = pcell(ly, "nmosHV", w=um(dev.params["w"]), l=um(dev.params["l"]), ng=ng)
+    bb = pc.dbbox()
+    strips = sorted(_boxes(pc, 8, 0), key=lambda b: b.left)
+    gates = sorted(_boxes(pc, 5, 0), key=lambda b: b.left)
+    actv = max(_boxes(pc, 1, 0), key=lambda b: b.area())
+    if len(strips) != ng + 1 or len(gates) != ng:
+        raise LayoutError(f"{dev.name}: nmosHV PCell gave {len(strips)} strips, {len(gates)} gates for ng={ng}")
+    H = actv.height()
+    if H < 1.4:
+        raise LayoutError(f"{dev.name}: finger width {H:.2f} um too small for two Metal2 bars (>= 1.4 um)")
+    s_bar = (0.1, snap(H / 2 - 0.2))
+    d_bar = (snap(H / 2 + 0.2), H - 0.1)
+    gx0, gx1 = gates[0].left, gates[-1].right
+    poly_bar = (-0.62, -0.14)  # 0.14 from Activ (Gat.d 0.07), holds Cont with 0.07 (Cnt.d)
+    m1_gate = (-0.56, -0.22)   # 0.22 below the strips (M1.b/M1.e)
+    tap = (actv.left - TAP_GAP - TAP_W, actv.left - TAP_GAP)
+    fp_left = tap[0] - 0.1
+    fp_bottom = min(bb.bottom, poly_bar[0])
+    dx, dy = x - fp_left, -fp_bottom
+    c = cv.moved(dx, dy)
+    c.place(pc)
+
+    for k, st in enumerate(strips):
+        y0, y1 = d_bar if k % 2 == 0 else s_bar
+        cx = st.center().x
+        c.box("Metal1", cx - 0.105, y0, cx + 0.105, y1)
+        via_array(c, "Via1", cx - 0.105, y0, cx + 0.105, y1, 0.01, 0.05)
+    c.box("Metal2", actv.left, s_bar[0], actv.right, s_bar[1])
+    c.box("Metal2", actv.left, d_bar[0], actv.right, d_bar[1])
+    # gates: poly bar joining every finger, contacted, Metal1 over it
+    c.box("GatPoly", gx0, poly_bar[0], gx1, poly_bar[1])
+    cont_row(c, gx0, poly_bar[0], gx1, poly_bar[1])
+    c.box("Metal1", gx0, m1_gate[0], gx1, m1_gate[1])
+    # bulk tap (p+ in the substrate, contacted)
+    c.box("Activ", tap[0], 0, tap[1], H)
+    c.box("pSD", tap[0] - 0.1, -0.1, tap[1] + 0.1, H + 0.1)
+    c.box("Metal1", tap[0], 0, tap[1], H)
+    cont_row(c, tap[0], 0, tap[1], H)
+
+    (dx0, dx1), (sx0, sx1), (gcx0, gcx1) = _columns(actv.left, actv.right, [1, 1, 0.15], [MAX_STUB, MAX_STUB, 0.6])
+    via_array(c, "Via2", dx0, d_bar[0], dx1, d_bar[1]); c.box("Metal3", dx0, d_bar[0], dx1, d_bar[1])
+    via_array(c, "Via2", sx0, s_bar[0], sx1, s_bar[1]); c.box("Metal3", sx0, s_bar[0], sx1, s_bar[1])
+    stack(c, "Metal1", "Metal3", gcx0, m1_gate[0], gcx1, m1_gate[1])
+    stack(c, "Metal1", "Metal3", tap[0], H / 2 - 0.5, tap[1], H / 2 + 0.5)
+    stubs = [
+        Stub(dev.term("d"), "Metal3", dx0, dx1, d_bar[0]),
+        Stub(dev.term("s"), "Metal3", sx0, sx1, s_bar[0]),
+        Stub(dev.term("g"), "Metal3", gcx0, gcx1, m1_gate[0]),
+        Stub(dev.term("b"), "Metal3", tap[0], tap[1], H / 2 - 0.5),
+    ]
+    return Placed(dev.name, x, 0.0, x + (bb.right - fp_left), bb.top - fp_bottom, [s.moved(dx, dy) for s in stubs])
+
+
+# ------------------------------------------------------------------ cap_cmim
+def draw_cmim(cv: Canvas, dev: Device, x: float) -> Placed:
+    """cmim PCell. plus = top plate (TopMetal1, stub over the whole plate width),
+    minus = bottom plate (Metal5, an ear to the left carries its stub)."""
+    ly = cv.layout
+    w, l = dev.params["w"], dev.params["l"]
+    if w * 1e6 < TM1_MIN + 0.1 or l * 1e6 < 2.0:
+        raise LayoutError(f"{dev.name}: cmim {w*1e6:.2f}x{l*1e6:.2f} um too small to wire here")
+    pc = pcell(ly, "cmim", w=um(w), l=um(l))
+    bb = pc.dbbox()
+    mim = _boxes(pc, 36, 0)[0]
+    tm1 = _boxes(pc, 126, 0)[0]
+    m5 = _boxes(pc, 67, 0)[0]
+    p_net, m_net = dev.term("plus"), dev.term("minus")
+    ew = net_width(m_net)
+    ear = (snap(m5.left - 0.04 - ew), m5.left)
+    fp_left = ear[0]
+    dx, dy = x - fp_left, -bb.bottom
+    c = cv.moved(dx, dy)
+    c.place(pc)
+    c.box("Metal5", ear[0], m5.bottom, ear[1], m5.top)
+    stubs = [
+        Stub(m_net, "Metal5", ear[0], ear[1], m5.bottom),
+        # the PCell insets TopMetal1 on large caps: start the stub inside its plate
+        Stub(p_net, "TopMetal1", tm1.left, tm1.right, tm1.top - 0.5),
+    ]
+    return Placed(dev.name, x, 0.0, x + (bb.right - fp_left), bb.height(), [s.moved(dx, dy) for s in stubs])
+
+
+def draw_device(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed:
+    if dev.kind == "npn13G2":
+        return draw_npn(cv, dev, x)
+    if dev.kind == "rppd":
+        return draw_rppd(cv, dev, x, l_scale)
+    if dev.kind == "sg13_hv_nmos":
+        return draw_nmos(cv, dev, x)
+    if dev.kind == "cap_cmim":
+        return draw_cmim(cv, dev, x)
+    raise LayoutError(f"{dev.name}: no layout for kind {dev.kind}")
