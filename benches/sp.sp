@@ -7,7 +7,7 @@ V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
-sp dec %{ppd} %{fstart} %{fstop}
+sp lin %{npts} %{fstart} %{fstop}
 wrdata %{out} S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

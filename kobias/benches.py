@@ -128,9 +128,12 @@ def icq_tran(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -
 
 
 def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
-            fstart: float = 100e6, fstop: float = 5e9, ppd: int = 20) -> tuple[np.ndarray, np.ndarray]:
-    """(f, S[f,2,2]) of the block with ideal choke and DC blocks, 50 ohm."""
-    run_deck("sp.sp", run_dir, netlist, top, corner, fstart=fstart, fstop=fstop, ppd=ppd)
+            fstart: float = 100e6, fstop: float = 5e9, npts: int = 197) -> tuple[np.ndarray, np.ndarray]:
+    """(f, S[f,2,2]) of the block with ideal choke and DC blocks, 50 ohm.
+
+    A linear 25 MHz grid from 0.1 to 5 GHz: both band edges of the K row and
+    f0 = 900 MHz fall on grid points, so nothing is interpolated."""
+    run_deck("sp.sp", run_dir, netlist, top, corner, fstart=fstart, fstop=fstop, npts=npts)
     data = Path(run_dir) / "result.txt"
     if not data.exists():
         raise BenchError("sp: ngspice wrote no S-parameters")

@@ -1,0 +1,137 @@
+"""The N=1 spine end to end: `make N=1` (the README's main command) builds and signs
+off driver_n1 into build/n1, and every gate's verdict is read back here.
+
+The build goes to the repository's build/n1 so that CI's spec check prints the
+figures measured here.
+"""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kobias.spec import check, load_figures, load_spec
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build" / "n1"
+
+
+@pytest.fixture(scope="module")
+def built() -> Path:
+    p = subprocess.run(["make", "-C", str(REPO), "N=1"], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    (BUILD / "make.log").parent.mkdir(parents=True, exist_ok=True)
+    (BUILD / "make.log").write_text(p.stdout + p.stderr)
+    assert p.returncode == 0, f"make N=1 failed:\n{p.stdout[-4000:]}\n{p.stderr[-4000:]}"
+    return BUILD
+
+
+def test_views_and_run_folders_are_left(built):
+    for rel in ("driver_n1.gds", "driver_n1.cdl", "driver_n1.spice", "pex/driver_n1.pex.spice",
+                "figures.json", "report.md", "sp_schematic_typ_27C.s2p", "sp_extracted_typ_27C.s2p"):
+        assert (built / rel).is_file(), rel
+    assert list((built / "drc").glob("*_full.lyrdb")), "DRC run folder has no report database"
+    assert list((built / "lvs").glob("*.lvsdb")), "LVS run folder has no database"
+    assert list((built / "xschem").glob("*.sch")), "no xschem schematics"
+
+
+def test_drc_zero(built):
+    drc = json.loads((built / "drc" / "drc.json").read_text())
+    assert drc["count"] == 0 and drc["clean"], drc
+
+
+def test_lvs_match_with_sizes(built):
+    lvs = json.loads((built / "lvs" / "lvs.json").read_text())
+    assert lvs["match"] and not lvs["problems"], lvs
+    assert lvs["run_mode"] == "deep"  # each own cell compared as a circuit, none black-boxed
+
+
+def test_extraction_checked(built):
+    pex = json.loads((built / "pex" / "pex.json").read_text())
+    assert not pex["problems"], pex
+    assert pex["checked_against"].endswith("driver_n1.cdl")
+    text = (built / "pex" / "driver_n1.pex.spice").read_text()
+    assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", text, re.M)
+
+
+def test_spine_rows_met(built):
+    """Every N=1 row (Icq, gain, extracted-vs-schematic agreement) measured at every
+    corner and view the spec names, and inside its limit."""
+    spec = load_spec()
+    rep = check(spec, load_figures(built / "figures.json", 1), 1)
+    rows = [r for r in rep.results if r.row.gates]
+    assert rows, "the spec has no gating row for N=1"
+    for r in rows:
+        assert r.status == "PASS", "\n".join(rep.lines())
+
+
+def _frames(build: Path) -> set[tuple]:
+    """(hbt, mos, res, cap, temp, view) of every bench run folder, read from the deck
+    ngspice actually ran."""
+    out = set()
+    for frame in build.glob("benches/*/*/*/frame.inc"):
+        t = frame.read_text()
+        libs = dict(re.findall(r"^\.lib corner(\w+)\.lib (\w+)$", t, re.M))
+        temp = float(re.search(r"^\.temp (\S+)$", t, re.M).group(1))
+        view = frame.parent.parent.name
+        out.add((libs["HBT"], libs["MOShv"], libs["RES"], libs["CAP"], temp, view))
+    return out
+
+
+def test_benches_ran_what_the_spec_names(built):
+    """The spec's corners (library sections), temperatures and extraction views for
+    N=1, compared with the decks the benches ran: neither more nor fewer."""
+    spec = load_spec()
+    want = set()
+    for row in spec.rows_for(1):
+        if not row.gates:
+            continue
+        ax = row.axes()
+        views = ax.get("view", ("schematic", "extracted"))  # agreement rows need both
+        for c in ax["corner"]:
+            lib = spec.corners[c]
+            for t in ax["temp_c"]:
+                for v in views:
+                    want.add((lib["hbt"], lib["mos"], lib["res"], lib["cap"], float(t), v))
+    ran = _frames(built)
+    assert ran == want, f"ran but not in spec: {ran - want}; in spec but not run: {want - ran}"
+
+
+def test_every_figure_has_its_independent_check(built):
+    figs = json.loads((built / "figures.json").read_text())
+    for m in figs["icq_ma"]:
+        tran = float(re.search(r"tran ([\d.eE+-]+) mA", m["conditions"]["check"]).group(1))
+        assert tran == pytest.approx(m["value"], rel=0.01)
+    for m in figs["gain_db"]:
+        two = float(re.search(r"two-port ([\d.eE+-]+) dB", m["conditions"]["check"]).group(1))
+        assert abs(two - m["value"]) < 0.1
+
+
+def test_touchstone_file_reads_back(built):
+    lines = (built / "sp_schematic_typ_27C.s2p").read_text().splitlines()
+    opt = [l for l in lines if l.startswith("#")]
+    assert opt == ["# Hz S RI R 50"]
+    data = [l.split() for l in lines if l and l[0] not in "!#"]
+    assert len(data) > 30 and all(len(r) == 9 for r in data)
+    f = [float(r[0]) for r in data]
+    assert f[0] == pytest.approx(100e6) and f[-1] == pytest.approx(5e9)  # the K row's band
+    assert min(abs(x - 900e6) for x in f) < 1.0  # f0 on the grid, not interpolated
+
+
+def test_extra_unit_in_layout_fails_lvs(built, tmp_path):
+    """The compiler emitting 2 units against the 1-unit schematic: LVS must fail."""
+    import dataclasses
+
+    from kobias.layout import build_gds
+    from kobias.signoff.lvs import run_lvs
+    from kobias.tiler import driver
+
+    wrong = dataclasses.replace(driver(2), name="driver_n1")
+    gds = tmp_path / "driver_n1.gds"
+    build_gds(wrong, str(gds))
+    res = run_lvs(str(gds), str(built / "driver_n1.cdl"), str(tmp_path / "lvs"))
+    assert not res.match
+    assert any("unit_cell" in p or "subcircuit" in p or "net" in p for p in res.problems), res.problems
