@@ -95,12 +95,12 @@ def test_magic_npn13g2_not_seen_by_klayout_lvs(magic_cells):
 
     gds = magic_cells / "mg_npn.gds"
     assert (32, 0) in _layers(gds), f"npn13g2 from Magic no longer draws nBuLay: {REVISIT}"
-    res = run_lvs(str(gds), str(CASES / "mg_npn.cdl"), str(magic_cells / "lvs_npn"))
+    res = run_lvs(str(gds), str(CASES / "mg_npn.cdl"), str(magic_cells / "lvs_npn"), run_mode="flat")
     assert not res.match, f"npn13g2 from Magic passes LVS: {REVISIT}"
     assert "npn13G2" not in _extracted_devices(res), f"LVS now recognises Magic's npn13g2: {REVISIT}"
     # control: without nBuLay the deck does see the transistor (the cause is nBuLay)
     ctl = run_lvs(str(_edited(gds, magic_cells / "mg_npn_nonbl.gds", drop_nbulay=True)),
-                  str(CASES / "mg_npn.cdl"), str(magic_cells / "lvs_npn_ctl"))
+                  str(CASES / "mg_npn.cdl"), str(magic_cells / "lvs_npn_ctl"), run_mode="flat")
     assert "npn13G2" in _extracted_devices(ctl), "control failed: nBuLay is not what hides the npn13g2"
 
 
@@ -109,10 +109,10 @@ def test_magic_rppd_not_seen_by_klayout_lvs(magic_cells):
 
     gds = magic_cells / "mg_rppd.gds"
     assert (111, 0) not in _layers(gds), f"rppd from Magic now draws EXTBlock: {REVISIT}"
-    res = run_lvs(str(gds), str(CASES / "mg_rppd.cdl"), str(magic_cells / "lvs_rppd"))
+    res = run_lvs(str(gds), str(CASES / "mg_rppd.cdl"), str(magic_cells / "lvs_rppd"), run_mode="flat")
     assert not res.match, f"rppd from Magic passes LVS: {REVISIT}"
     assert "rppd" not in _extracted_devices(res), f"LVS now recognises Magic's rppd: {REVISIT}"
     # control: with EXTBlock added the same cell matches (the cause is EXTBlock alone)
     ctl = run_lvs(str(_edited(gds, magic_cells / "mg_rppd_ext.gds", add_extblock=True)),
-                  str(CASES / "mg_rppd.cdl"), str(magic_cells / "lvs_rppd_ctl"))
+                  str(CASES / "mg_rppd.cdl"), str(magic_cells / "lvs_rppd_ctl"), run_mode="flat")
     assert ctl.match, "control failed: EXTBlock is not the only thing LVS misses: " + ctl.summary()

@@ -143,7 +143,12 @@ XM1 D G S B sg13_hv_nmos w=2e-6  l=0.45e-6 ng=2 m=1
 
 # ----------------------------------------------------------- planted changes
 def test_planted_size_change_is_caught(n1, tmp_path):
-    diffs = _planted(n1, tmp_path, "unit_cell", lambda s: s.replace("w=4e-6", "w=5e-6", 1))
+    # the ballast's width as the generator wrote it, plus 1 um (read, not retyped)
+    def edit(s: str) -> str:
+        i = s.index("name=RE")
+        w = re.search(r"w=([0-9.e-]+)", s[i:]).group(1)
+        return s[:i] + s[i:].replace(f"w={w}", f"w={float(w) + 1e-6:g}", 1)
+    diffs = _planted(n1, tmp_path, "unit_cell", edit)
     assert any("unit_cell: RE params" in d for d in diffs), diffs
 
 

@@ -1,0 +1,178 @@
+"""Layout generator: driver_n1 signs off (kit DRC 0, KLayout LVS match with sizes,
+guard ring), and every planted fault fails its own gate and differs from the
+clean layout only where it was planted.
+
+Runs the kit's decks: 2 DRC (in parallel) and 5 LVS runs, about 45 s in all.
+LVS runs in the deck's hierarchical mode (--run_mode=deep), the project's mode,
+against the CDL exactly as kobias.netlist writes it: in flat mode identical
+instances (the two end dummies, the units for N > 1) leave their internal nets
+ambiguous (MatchWithWarning), which deep mode does not.
+
+Without the kit the session stops in conftest with 'nokit'; a test reaching the
+kit code without it fails with KitMissing('nokit: ...'), never skips.
+"""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kobias.layout import FAULTS, KitMissing, LayoutError, build_gds, check_guard_ring
+from kobias.layout.__main__ import main as cli
+from kobias.layout.kit import kit_root
+from kobias.netlist import write_hierarchy
+from kobias.signoff.drc import run_drc
+from kobias.signoff.lvs import run_lvs
+from kobias.tiler import driver
+
+N = 1
+
+
+def _kit() -> None:
+    try:
+        kit_root()
+    except KitMissing as e:  # message starts with 'nokit'
+        pytest.fail(str(e))
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory) -> dict[str, Path]:
+    """The clean driver_n1 and one GDS per planted fault, plus the LVS netlist."""
+    _kit()
+    d = tmp_path_factory.mktemp("layout")
+    top = driver(N)
+    out = {"cdl": d / "driver_n1.cdl"}
+    out["cdl"].write_text(write_hierarchy(top, "cdl"))
+    for f in (None,) + FAULTS:
+        p = d / f"{f or 'clean'}.gds"
+        build_gds(top, str(p), f)
+        out[f or "clean"] = p
+    return out
+
+
+@pytest.fixture(scope="module")
+def drc(built, tmp_path_factory) -> dict:
+    """DRC of the clean and the 'spacing' layout, two at a time (machine rule)."""
+    d = tmp_path_factory.mktemp("drc")
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = {k: ex.submit(run_drc, str(built[k]), str(d / k)) for k in ("clean", "spacing")}
+        return {k: j.result() for k, j in jobs.items()}
+
+
+def _lvs(built, kind: str, tmp: Path, mode: str = "deep"):
+    return run_lvs(str(built[kind]), str(built["cdl"]), str(tmp / kind), run_mode=mode)
+
+
+def _layers(path: Path) -> dict[tuple[int, int], kdb.Region]:
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.top_cells()[0]
+    return {(i.layer, i.datatype): kdb.Region(top.begin_shapes_rec(li)).merged()
+            for li, i in zip(ly.layer_indexes(), ly.layer_infos())}
+
+
+def _diff_layers(a: Path, b: Path) -> set[tuple[int, int]]:
+    la, lb = _layers(a), _layers(b)
+    return {k for k in set(la) | set(lb)
+            if not (la.get(k, kdb.Region()) ^ lb.get(k, kdb.Region())).is_empty()}
+
+
+# ------------------------------------------------------------------ clean sign-off
+def test_top_cell_is_named_after_the_cell(built):
+    ly = kdb.Layout()
+    ly.read(str(built["clean"]))
+    assert [c.name for c in ly.top_cells()] == ["driver_n1"]
+
+
+def test_clean_drc_zero(drc):
+    r = drc["clean"]
+    assert r.count == 0, r.summary()
+
+
+def test_clean_lvs_match(built, tmp_path):
+    r = _lvs(built, "clean", tmp_path)
+    assert r.match, r.summary()
+
+
+def test_clean_has_guard_ring(built):
+    assert check_guard_ring(str(built["clean"])) == []
+
+
+# ------------------------------------------------------------------ planted faults
+def test_spacing_fault_fails_drc(drc):
+    assert drc["spacing"].count > 0
+
+
+@pytest.mark.parametrize("kind", ["open", "short", "missize"])
+def test_fault_fails_lvs(built, tmp_path, kind):
+    r = _lvs(built, kind, tmp_path)
+    assert not r.match, f"{kind} passed LVS"
+    if kind == "missize":
+        assert any("size differs" in p for p in r.problems), r.summary()
+
+
+def test_noguard_fails_guard_check(built):
+    assert check_guard_ring(str(built["noguard"])) != []
+
+
+# Layers each fault may touch (layer, datatype); anything else must be identical.
+FAULT_LAYERS = {
+    "spacing": {(50, 0)},
+    "open": {(30, 0)},
+    "short": {(50, 0)},
+    "noguard": {(1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)},
+    # the ballast is drawn longer: its body and heads, and the wiring above move up
+    "missize": None,
+}
+
+
+@pytest.mark.parametrize("kind", FAULTS)
+def test_fault_differs_only_where_planted(built, kind):
+    changed = _diff_layers(built["clean"], built[kind])
+    assert changed, f"{kind} layout equals the clean one"
+    allowed = FAULT_LAYERS[kind]
+    if allowed is not None:
+        assert changed <= allowed, f"{kind} also changed {sorted(changed - allowed)}"
+    else:
+        assert (128, 0) in changed  # PolyRes: the resistor body itself
+
+
+def test_missize_is_the_ballast_at_twice_its_length(built):
+    """Only the units' RE body changes: its PolyRes grows by w*l per unit (l x 2)."""
+    unit = next(i.cell for i in driver(N).instances if i.cell.name == "unit_cell")
+    l_um, w_um = unit.device("RE").params["l"] * 1e6, unit.device("RE").params["w"] * 1e6
+    a = _layers(built["clean"])[(128, 0)].area() * 1e-6
+    b = _layers(built["missize"])[(128, 0)].area() * 1e-6
+    assert b - a == pytest.approx(w_um * l_um, abs=1e-3)
+
+
+# ------------------------------------------------------------------ entry points
+def test_noguard_layout_still_matches_lvs(built, tmp_path):
+    """Leaving the ring out changes nothing electrical: the fault is for the ring check."""
+    assert _lvs(built, "noguard", tmp_path).match
+
+
+def test_bad_units_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "x.gds"
+    for bad in ("0", "17", "two"):
+        assert cli(["--units", bad, "--out", str(out)]) == 2
+        assert "units" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_fault_raises(tmp_path):
+    with pytest.raises(LayoutError, match="unknown fault"):
+        build_gds(driver(1), str(tmp_path / "x.gds"), "melted")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cli_writes_gds(tmp_path):
+    _kit()
+    out = tmp_path / "build" / "n2" / "driver_n2.gds"
+    assert cli(["--units", "2", "--out", str(out)]) == 0
+    ly = kdb.Layout()
+    ly.read(str(out))
+    assert [c.name for c in ly.top_cells()] == ["driver_n2"]
+    assert [p.name for p in out.parent.iterdir()] == ["driver_n2.gds"]  # no temp left
