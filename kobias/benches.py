@@ -6,7 +6,6 @@ ngspice exits 0, prints no error and writes every figure the deck promises.
 """
 from __future__ import annotations
 
-import cmath
 import math
 import os
 import re

@@ -31,10 +31,11 @@ NEEDED = (
 
 
 class NoKit(RuntimeError):
-    """The kit is not where PDK_ROOT says; the message starts with 'nokit:'."""
+    """The kit (or a tool of it) is not there; the message starts with 'nokit:' so a
+    test log shows at once that nothing was checked (tests fail, never skip)."""
 
     def __init__(self, what: str):
-        super().__init__(f"nokit: {what}")
+        super().__init__(what if what.startswith("nokit") else f"nokit: {what}")
 
 
 def kit_dir(environ: Mapping[str, str] | None = None) -> Path:
@@ -63,6 +64,49 @@ def require_kit(environ: Mapping[str, str] | None = None) -> dict[str, str]:
     # run_drc.py / run_lvs.py need a Python with the klayout module.
     env["PYTHON_EXE"] = env.get("PYTHON_EXE") or sys.executable
     return env
+
+
+def klayout_tech() -> Path:
+    """$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (KLAYOUT_PATH of every KLayout step)."""
+    return kit_dir() / "libs.tech" / "klayout"
+
+
+def magicrc() -> Path:
+    return kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def python_exe() -> str:
+    """The Python the kit's run_drc.py / run_lvs.py run under: $PYTHON_EXE (the
+    image's Python with klayout) if set, else this interpreter (it has klayout.db)."""
+    return os.environ.get("PYTHON_EXE") or sys.executable
+
+
+def load_sg13_dev():
+    """Register the kit's SG13_dev PCell library in this process and return it.
+
+    Plain klayout.db does not run the kit's autorun macro, so the library exists
+    only once its Python package is imported; without KLAYOUT_PATH create_cell
+    silently returns None, so both are set here and the result is checked."""
+    import klayout.db as kdb
+
+    lib = kdb.Library.library_by_name("SG13_dev")
+    if lib is not None:
+        return lib
+    tech = klayout_tech()
+    os.environ["KLAYOUT_PATH"] = str(tech)
+    os.environ["PDK"] = PDK
+    for sub in ("python", "python/pycell4klayout-api/source/python"):
+        p = str(tech / sub)
+        if p not in sys.path:
+            sys.path.append(p)
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev on import)
+    except Exception as e:  # the kit's own import error is a missing kit to us
+        raise NoKit(f"cannot import the SG13G2 PCell library: {e}") from e
+    lib = kdb.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise NoKit("library SG13_dev not registered by sg13g2_pycell_lib")
+    return lib
 
 
 def main() -> int:

@@ -111,7 +111,15 @@ def main(argv=None) -> int:
     steps, ok = step_lines(build)
     spec = load_spec(a.spec)
     fig_path = build / "figures.json"
-    if fig_path.exists():
+    inputs = [build / f"driver_n{n}.spice", build / "pex" / f"driver_n{n}.pex.spice"]
+    stale = fig_path.exists() and any(
+        not p.exists() or p.stat().st_mtime > fig_path.stat().st_mtime for p in inputs)
+    if stale:
+        # figures of an earlier build are not this build's: read as not measured
+        ok = False
+        spec_lines = [f"{fig_path.name} is older than its netlists (or one is missing): not this build's figures"]
+        nym = [r.id for r in spec.rows_for(n) if r.gates]
+    elif fig_path.exists():
         rep = check(spec, load_figures(fig_path, n), n)
         spec_lines = rep.lines()
         nym = rep.not_yet_met

@@ -29,6 +29,8 @@ from pathlib import Path
 from typing import Iterator, Sequence
 
 from .cells import resbias_ref
+from .kit import NoKit
+from .kit import kit_dir as _kit_dir
 from .netlist import KINDS, NPN_LE, NPN_WE, Cell, Device, um, write_hierarchy
 from .sizing import SizingError, sizes_for
 from .tiler import driver
@@ -44,12 +46,11 @@ class XschemError(RuntimeError):
 
 # ------------------------------------------------------------------ kit locations
 def kit_dir() -> Path:
-    """$PDK_ROOT/ihp-sg13g2, or an error naming 'nokit' (tests look for that word)."""
-    root = os.environ.get("PDK_ROOT", "")
-    d = Path(root) / PDK if root else None
-    if d is None or not (d / "libs.tech" / "xschem" / "xschemrc").is_file():
-        raise XschemError(f"nokit: the IHP SG13G2 kit is not at $PDK_ROOT/{PDK} (PDK_ROOT={root!r})")
-    return d
+    """$PDK_ROOT/ihp-sg13g2 (kobias.kit), as an XschemError naming 'nokit' here."""
+    try:
+        return _kit_dir()
+    except NoKit as e:
+        raise XschemError(str(e)) from None
 
 
 def xschemrc() -> Path:

@@ -21,7 +21,7 @@ import pytest
 
 from kobias.layout import FAULTS, KitMissing, LayoutError, build_gds, check_guard_ring
 from kobias.layout.__main__ import main as cli
-from kobias.layout.kit import kit_root
+from kobias.kit import kit_dir as kit_root
 from kobias.netlist import write_hierarchy
 from kobias.signoff.drc import run_drc
 from kobias.signoff.lvs import run_lvs

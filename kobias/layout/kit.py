@@ -8,53 +8,23 @@ or create_cell silently returns None (see the toolchain notes).
 from __future__ import annotations
 
 import os
-import sys
-from pathlib import Path
 
 import klayout.db as db
 
 DBU = 0.001  # um per database unit, the kit's
 
 
-class KitMissing(RuntimeError):
-    """The kit (or its KLayout PCell library) is not installed: message starts with 'nokit'."""
+from ..kit import NoKit as KitMissing  # noqa: F401  (one kit lookup for the project)
+from ..kit import load_sg13_dev
 
 
 class LayoutError(ValueError):
     """A layout that cannot be drawn from the given cell (bad size, bad N, bad fault)."""
 
 
-def kit_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not (root / "libs.tech" / "klayout").is_dir():
-        raise KitMissing(f"nokit: no IHP SG13G2 kit at {root} (set PDK_ROOT)")
-    return root
-
-
-_LIB_LOADED = False
-
-
 def load_pcells() -> db.Library:
-    """Import the kit's PCell library once; return SG13_dev."""
-    global _LIB_LOADED
-    kdir = kit_root() / "libs.tech" / "klayout"
-    # The library reads KLAYOUT_PATH for its tech files; set it here so a caller
-    # that forgot cannot get the silent None of create_cell.
-    os.environ.setdefault("KLAYOUT_PATH", str(kdir))
-    os.environ.setdefault("PDK", "ihp-sg13g2")
-    if not _LIB_LOADED:
-        for p in (kdir / "python", kdir / "python" / "pycell4klayout-api" / "source" / "python"):
-            if str(p) not in sys.path:
-                sys.path.append(str(p))
-        try:
-            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
-        except Exception as e:  # the kit's own import error, reported as missing kit
-            raise KitMissing(f"nokit: cannot import the SG13G2 PCell library: {e}") from e
-        _LIB_LOADED = True
-    lib = db.Library.library_by_name("SG13_dev")
-    if lib is None:
-        raise KitMissing("nokit: library SG13_dev not registered by sg13g2_pycell_lib")
-    return lib
+    """The SG13_dev PCell library (registered once per process by kobias.kit)."""
+    return load_sg13_dev()
 
 
 # GDS layer numbers of the kit (layer, datatype) for drawing; pin = datatype 2,

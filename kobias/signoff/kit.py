@@ -6,59 +6,22 @@ exit 0, so the environment is always built here, never inherited as is.
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-PDK_NAME = "ihp-sg13g2"
-
-
-class KitMissing(RuntimeError):
-    """The kit or a tool is not installed. The message always contains 'nokit'
-    so a test log shows at once that nothing was checked (tests fail, never skip)."""
+from ..kit import NoKit as KitMissing  # noqa: F401  (one kit lookup for the project)
+from ..kit import PDK as PDK_NAME  # noqa: F401
+from ..kit import kit_dir, klayout_tech, load_sg13_dev, magicrc, python_exe, require_kit  # noqa: F401
 
 
 class SignoffError(RuntimeError):
     """A sign-off tool ran but produced no usable result (not the same as a fail)."""
 
 
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def kit_dir() -> Path:
-    d = pdk_root() / PDK_NAME
-    if not (d / "libs.tech").is_dir():
-        raise KitMissing(f"nokit: no SG13G2 kit at {d} (set PDK_ROOT)")
-    return d
-
-
-def klayout_tech() -> Path:
-    return kit_dir() / "libs.tech" / "klayout"
-
-
-def magicrc() -> Path:
-    p = kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not p.is_file():
-        raise KitMissing(f"nokit: no Magic rc file {p}")
-    return p
-
-
-def python_exe() -> str:
-    """The Python the kit's run_drc.py / run_lvs.py run under: $PYTHON_EXE (the
-    image's Python with klayout) if set, else this interpreter (it has klayout.db)."""
-    return os.environ.get("PYTHON_EXE") or sys.executable
-
-
 def env() -> dict[str, str]:
     """Environment for every kit subprocess: PDK and KLAYOUT_PATH forced to SG13G2."""
-    e = dict(os.environ)
-    e["PDK_ROOT"] = str(pdk_root())
-    e["PDK"] = PDK_NAME
-    e["KLAYOUT_PATH"] = str(klayout_tech())
-    return e
+    return require_kit()
 
 
 def need_tool(name: str) -> str:
@@ -77,25 +40,3 @@ def run(cmd: list[str], cwd: Path, log: Path, stdin: str | None = None) -> int:
         proc = subprocess.run(cmd, cwd=cwd, env=env(), stdout=fh, stderr=subprocess.STDOUT,
                               input=stdin, text=True)
     return proc.returncode
-
-
-def load_sg13_dev() -> None:
-    """Register the kit's SG13_dev PCell library in this process.
-
-    Plain klayout.db does not run the kit's autorun macro, so the library is not
-    there until its Python package is imported (create_cell then returns None
-    silently, which is why this checks)."""
-    import klayout.db as kdb
-
-    if kdb.Library.library_by_name("SG13_dev") is not None:
-        return
-    tech = klayout_tech()
-    os.environ["KLAYOUT_PATH"] = str(tech)
-    for sub in ("python", "python/pycell4klayout-api/source/python"):
-        p = str(tech / sub)
-        if p not in sys.path:
-            sys.path.append(p)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev on import)
-
-    if kdb.Library.library_by_name("SG13_dev") is None:
-        raise KitMissing("nokit: SG13_dev PCell library did not register")

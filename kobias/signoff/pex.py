@@ -1,26 +1,46 @@
 """Magic R-C extraction of a KLayout-built SG13G2 GDS, with the npn13G2 repaired.
 
+Flat extraction. The GDS is flattened by KLayout (klayout.db, a copy in the work
+folder) and Magic extracts that one flat cell: extract, extresist, ext2spice. On
+the hierarchical GDS Magic's extresist only builds networks for the top cell's
+nets, while every device sits in a PCell two levels down, so no device terminal
+was on a network node and no parasitic R was in series with any device
+(measured: Icq of the extracted netlist equal to the schematic's to 6 digits).
+Flattening in Magic loses a Via1-on-contact connection (tool-chain notes); a GDS
+flattened by KLayout and read by Magic does not (checked by check_extracted
+against the schematic and by the KLayout LVS of the flat copy).
+
 Magic's SG13G2 tech file extracts npn13G2 wrongly (measured, see the tool-chain
 notes): the emitter terminal is the emitter-contact node 'gec', which is not
 connected to Metal1, so the emitter floats; Nx>1 gives one device without Nx;
-le and we come out swapped. Simulated as is, Ic falls by six decades.
+le and we come out swapped. And extresist cannot place any npn13G2 terminal on
+its network (the device's identifier layer is on Magic's well plane, its
+terminals on the active plane: 'Missing terminal connection', 'Orphaned node').
+Simulated as is, Ic falls by six decades.
 
-Repair, between Magic's extraction and its netlisting, in the .ext files:
-  - emitter: the layout's own geometry is the trusted source. In the cell that
-    holds the device, the Metal1 over the emitter contact is followed through
-    vias (KLayout regions on the GDS) and the Magic node lying on that metal
-    becomes the emitter terminal.
+Repair, between Magic's extraction and its netlisting:
+  - in <top>.ext, emitter: the layout's own geometry is the trusted source. The
+    Metal1 over the emitter contact is followed through vias (KLayout regions on
+    the GDS) and the Magic node lying on that metal becomes the emitter terminal.
   - Nx, le, we: counted and measured from the emitter windows (EmWind 33/0) on
-    that emitter metal; cross-checked against the PCell's parameters when the GDS
-    carries them.
-Then ext2spice writes a flat netlist from the repaired .ext files, and this
-module rewrites its header (.subckt <top> <pins in the given order>), completes
-the kit parameters (rppd m=1 b=0, cap_cmim m=1, MOS ng=1 m=1) and adds
-'.option rshunt' when capacitor-only nodes remain (ngspice needs it).
+    that emitter metal; cross-checked against the PCell's own Nx (read from the
+    hierarchical GDS before flattening).
+  - in <top>.res.ext (the resistor networks), each npn13G2 terminal (C, B, E) is
+    put on the node of its net's network nearest to the PCell's own terminal mark
+    (the C/B/E texts the SG13_dev PCell draws on its terminal metal). Metal between
+    that point and the nearest surviving network node is not in the netlist
+    (extresist prunes branches that end at no terminal it knows); the distances
+    are reported in the netlist header.
+Then ext2spice writes a flat netlist from the repaired files, and this module
+rewrites its header (.subckt <top> <pins in the given order>), completes the kit
+parameters (rppd m=1 b=0, cap_cmim m=1, MOS ng=1 m=1) and adds '.option rshunt'
+when capacitor-only nodes remain (ngspice needs it).
 
 check_extracted() then compares the result with the schematic: device counts
-per kind, and every HBT with its Nx and its emitter on a net that is not
-floating and has the schematic's neighbours.
+per kind, every HBT with its Nx and its emitter on a net that is not floating
+and has the schematic's neighbours, and (check_r_networks) that the parasitic
+resistor networks are in series with devices: a network whose device terminals
+and pins all sit on one node carries no current and is a fault.
 """
 from __future__ import annotations
 
@@ -60,6 +80,17 @@ class PexError(RuntimeError):
 
 
 @dataclass
+class HbtMark:
+    """One npn13G2 PCell instance of the hierarchical GDS: its terminal marks (the
+    C/B/E texts the PCell draws on its terminal metal) in top coordinates, um."""
+    c: tuple[float, float]
+    b: tuple[float, float]
+    e: tuple[float, float]
+    nx: int | None
+    box: tuple[float, float, float, float]  # the PCell's bbox, um
+
+
+@dataclass
 class NpnRepair:
     cell: str
     emitter_from: str
@@ -68,6 +99,20 @@ class NpnRepair:
     le_um: float
     we_um: float
     pcell_nx: int | None  # the PCell's own Nx when the GDS carries it
+    # for the resistor-network attachment (flat extraction)
+    where: tuple[str, str] = ("", "")  # the device's position tokens in the .ext line
+    nets: dict[str, str] = field(default_factory=dict)  # 'b', 'e', 'c' -> Magic net
+    mark: HbtMark | None = None
+
+
+@dataclass
+class Attach:
+    """Where one npn13G2 terminal was put on its net's resistor network."""
+    device: str  # 'npn13G2 at (x, y)'
+    term: str  # 'c', 'b' or 'e'
+    net: str  # Magic's net name
+    node: str  # the network node (the net name itself when the net has no network)
+    dist_um: float | None  # from the PCell's terminal mark to that node; None: no network
 
 
 @dataclass
@@ -76,6 +121,8 @@ class PexReport:
     mode: str  # 'RC' or 'C-only'
     mode_reason: str
     repairs: list[NpnRepair] = field(default_factory=list)
+    attaches: list[Attach] = field(default_factory=list)
+    r_nets: dict[str, int] = field(default_factory=dict)  # net -> parasitic R in its network
     devices: Counter = field(default_factory=Counter)
     n_res: int = 0
     n_cap: int = 0
@@ -192,8 +239,16 @@ def _pcell_nx(cell) -> int | None:
     return None
 
 
-def repair_npn(ext_dir: Path, gds: Path) -> list[NpnRepair]:
-    """Rewrite every npn13G2 device line in ext_dir/*.ext: emitter, Nx, le, we."""
+def repair_npn(ext_dir: Path, gds: Path, marks: list[HbtMark] | None = None,
+               probed: dict[str, list[str]] | None = None) -> list[NpnRepair]:
+    """Rewrite every npn13G2 device line in ext_dir/*.ext: emitter, Nx, le, we.
+
+    With `marks` (from flatten_gds; `gds` is then the flat copy) each HBT's PCell
+    gives Nx, and `probed` (Magic's node under each terminal mark) names the
+    emitter net: in a flat cell Magic names a net after any of its tiles (often a
+    resistor's poly head), so the metal-tile search below finds nothing there.
+    The mark must lie on the emitter metal found by geometry, and the base and
+    collector probes must be Magic's own base and collector nodes."""
     import klayout.db as kdb
 
     kit.load_sg13_dev()  # so that PCell variants (and their Nx) are recognised
@@ -224,9 +279,32 @@ def repair_npn(ext_dir: Path, gds: Path) -> list[NpnRepair]:
             e_node = nodes[e_terms[0]]
             ex, ey = (e_node.x + 0.5) * um, (e_node.y + 0.5) * um
             net = _emitter_metal(cell, ly, ex, ey)
-            cands = [n for n in nodes.values() if n.type.lower() in METAL_LAYERS
-                     and _inside(net[STACK.index(METAL_LAYERS[n.type.lower()])], (n.x + 0.5) * um,
-                                 (n.y + 0.5) * um, dbu)]
+            mark, mi = None, -1
+            if marks is not None:
+                inside = [i for i, m in enumerate(marks)
+                          if m.box[0] <= ex <= m.box[2] and m.box[1] <= ey <= m.box[3]]
+                if len(inside) != 1:
+                    raise PexError(f"{cname}: the npn13G2 emitter at ({ex:.3f}, {ey:.3f}) um lies in "
+                                   f"{len(inside)} npn13G2 PCell boxes, expected 1")
+                mi = inside[0]
+                mark = marks[mi]
+            if mark is not None and probed is not None:
+                if not any(_inside(net[STACK.index(ld)], *mark.e, dbu) for ld in ((8, 0), (10, 0))):
+                    raise PexError(f"{cname}: the PCell's E mark {mark.e} is not on the emitter metal "
+                                   f"found from the emitter contact at ({ex:.3f}, {ey:.3f}) um")
+                got = {t: probed.get(f"hbt{mi}_{t}", []) for t in ("b", "e", "c")}
+                for t, want in (("b", terms[0]), ("c", terms[2])):
+                    if got[t] != [want]:
+                        raise PexError(f"{cname}: Magic's node under the PCell's {t.upper()} mark is "
+                                       f"{got[t]}, but the device's {t} terminal is {want}")
+                if len(got["e"]) != 1 or got["e"][0] not in nodes:
+                    raise PexError(f"{cname}: Magic's node under the PCell's E mark is {got['e']}, "
+                                   "expected one node of this cell")
+                cands = [nodes[got["e"][0]]]
+            else:
+                cands = [n for n in nodes.values() if n.type.lower() in METAL_LAYERS
+                         and _inside(net[STACK.index(METAL_LAYERS[n.type.lower()])], (n.x + 0.5) * um,
+                                     (n.y + 0.5) * um, dbu)]
             if len(cands) != 1:
                 raise PexError(f"{cname}: the emitter metal at ({ex:.3f}, {ey:.3f}) um is "
                                f"{len(cands)} Magic nodes {[c.name for c in cands]}, expected 1")
@@ -246,6 +324,8 @@ def repair_npn(ext_dir: Path, gds: Path) -> list[NpnRepair]:
             we_db, le_db = dims.pop()
             nx = wins.count()
             pnx = _pcell_nx(cell)
+            if mark is not None and pnx is None:
+                pnx = mark.nx
             if pnx is not None and pnx != nx:
                 raise PexError(f"{cname}: {nx} emitter windows but the PCell says Nx={pnx}")
             le_um, we_um = le_db * dbu, we_db * dbu
@@ -256,7 +336,12 @@ def repair_npn(ext_dir: Path, gds: Path) -> list[NpnRepair]:
             ei = d.first_term + shift + 1 + 3 * terms.index(e_node.name)
             toks[ei] = f'"{cands[0].name}"'
             lines[d.line_no] = " ".join(toks)
-            repairs.append(NpnRepair(cname, e_node.name, cands[0].name, nx, le_um, we_um, pnx))
+            if len(terms) != 3 or terms[1] != e_node.name:
+                raise PexError(f"{cname}: npn13G2 terminals {terms}: expected base, emitter contact, "
+                               "collector (Magic tech changed?)")
+            repairs.append(NpnRepair(cname, e_node.name, cands[0].name, nx, le_um, we_um, pnx,
+                                     where=(d.toks[3], d.toks[4]),
+                                     nets={"b": terms[0], "e": cands[0].name, "c": terms[2]}, mark=mark))
         orig = ext.with_suffix(".ext.orig")
         if not orig.exists():
             orig.write_text(ext.read_text())
@@ -268,30 +353,167 @@ def _u(x_um: float) -> str:
     return f"{round(x_um, 4):g}u"
 
 
+def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair]) -> list[Attach]:
+    """Put each repaired npn13G2's terminals on its nets' resistor networks in
+    <top>.res.ext: the node of the net's network nearest to the PCell's terminal
+    mark. extresist itself leaves them on the bare net names (it cannot find an
+    npn13G2 terminal), where they would be in series with no resistor."""
+    res = ext_dir / f"{top}.res.ext"
+    ext = ext_dir / f"{top}.ext"
+    if not res.is_file():
+        return []
+    um, _, _ = read_ext(ext)
+    lines = res.read_text().splitlines()
+    rnodes: dict[str, tuple[int, int]] = {}
+    for ln in lines:
+        toks = _TOK.findall(ln)
+        if len(toks) >= 6 and toks[0] == "rnode":
+            rnodes[toks[1].strip('"')] = (int(toks[4]), int(toks[5]))
+    by_net: dict[str, list[str]] = {}
+    for name in rnodes:
+        by_net.setdefault(name.split(".", 1)[0], []).append(name)
+    todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
+    attaches: list[Attach] = []
+
+    def place(r: NpnRepair, term: str) -> str:
+        net = r.nets[term]
+        cands = by_net.get(net.rstrip("#"), [])
+        x_um, y_um = getattr(r.mark, term)
+        label = f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um"
+        if not cands:
+            attaches.append(Attach(label, term, net, net, None))
+            return net
+        best = min(cands, key=lambda n: (rnodes[n][0] * um - x_um) ** 2 + (rnodes[n][1] * um - y_um) ** 2)
+        bx, by = rnodes[best]
+        attaches.append(Attach(label, term, net, best, ((bx * um - x_um) ** 2 + (by * um - y_um) ** 2) ** 0.5))
+        return best
+
+    for i, ln in enumerate(lines):
+        toks = _TOK.findall(ln)
+        if len(toks) > 7 and toks[0] == "device" and toks[2].lower() == "npn13g2":
+            r = todo.pop((toks[3], toks[4]), None)
+            if r is None:
+                raise PexError(f"{res.name}: npn13G2 at ({toks[3]}, {toks[4]}) was not repaired in {ext.name}")
+            q = [j for j, t in enumerate(toks) if t.startswith('"')]  # substrate, then b, e, c triples
+            if len(q) != 4:
+                raise PexError(f"{res.name}: npn13G2 line with {len(q)} nodes: {ln}")
+            for j, term in zip(q[1:], ("b", "e", "c")):
+                toks[j] = f'"{place(r, term)}"'
+            lines[i] = " ".join(toks)
+    for r in todo.values():  # no line in .res.ext: its nets got no network (terminals stay bare)
+        for term in ("b", "e", "c"):
+            if by_net.get(r.nets[term].rstrip("#")):
+                raise PexError(f"npn13G2 at {r.where} has no line in {res.name} but its {term} net "
+                               f"{r.nets[term]} has a resistor network")
+            x_um, y_um = getattr(r.mark, term)
+            attaches.append(Attach(f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um", term, r.nets[term],
+                                   r.nets[term], None))
+    orig = res.with_suffix(".ext.orig")
+    if not orig.exists():
+        orig.write_text(res.read_text())
+    res.write_text("\n".join(lines) + "\n")
+    return attaches
+
+
+# ------------------------------------------------------------------ flat copy
+TEXT = (63, 0)  # the SG13_dev PCells' terminal marks (C, B, E) are texts here
+
+
+def _is_npn_cell(cell) -> bool:
+    if cell.name.split("$")[0] == "npn13G2":
+        return True
+    try:
+        return bool(cell.is_pcell_variant() and cell.pcell_declaration().name() == "npn13G2")
+    except (RuntimeError, AttributeError):
+        return False
+
+
+def flatten_gds(gds: Path, top: str, out: Path) -> list[HbtMark]:
+    """Write `top` of `gds` flattened (one cell, same name) to `out`; return the
+    npn13G2 PCell instances' terminal marks and Nx, read before flattening."""
+    import klayout.db as kdb
+
+    kit.load_sg13_dev()  # PCell variants (and their Nx) recognised
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise PexError(f"no cell {top} in {gds.name}")
+    dbu = ly.dbu
+    found: dict[tuple, dict] = {}
+    li = ly.find_layer(*TEXT)
+    if li is not None:
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            sh, c = it.shape(), it.cell()
+            if sh.is_text() and sh.text_string in ("C", "B", "E") and _is_npn_cell(c):
+                t = it.trans()
+                m = found.setdefault((c.cell_index(), str(t)), {"nx": _pcell_nx(c), "box": t * c.bbox()})
+                p = t * sh.text.position()  # Shape.text_pos is a vector: no displacement
+                m[sh.text_string.lower()] = (p.x * dbu, p.y * dbu)
+            it.next()
+    marks = []
+    for m in found.values():
+        if not {"c", "b", "e"} <= set(m):
+            raise PexError(f"an npn13G2 PCell at {m['box']} lacks a C, B or E terminal mark on {TEXT}")
+        b = m["box"]
+        marks.append(HbtMark(m["c"], m["b"], m["e"], m["nx"],
+                             (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)))
+    cell.flatten(-1, True)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(str(out), opt)
+    return marks
+
+
 # ------------------------------------------------------------------ Magic runs
-def _magic(work: Path, gds: Path, top: str, stage: str, rc: bool, out: Path | None, log: Path) -> int:
+def _magic(work: Path, gds: Path, top: str, stage: str, rc: bool, out: Path | None, log: Path,
+           probes: Path | None = None) -> int:
     magic = kit.need_tool("magic")
     run_tcl = work / f"run_{stage}.tcl"
     tcl_str = lambda s: "{" + str(s) + "}"  # noqa: E731  (Tcl braces: no $ substitution)
     run_tcl.write_text(
         f"set gds {tcl_str(gds)}\nset top {tcl_str(top)}\nset stage {stage}\nset rc {int(rc)}\n"
-        f"set out {tcl_str(out or '')}\nsource {tcl_str(TCL)}\n")
+        f"set out {tcl_str(out or '')}\nset probes {tcl_str(probes or '')}\nsource {tcl_str(TCL)}\n")
     return kit.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(run_tcl)],
                    cwd=work, log=log)
 
 
-def extract(gds: Path, work: Path, top: str) -> tuple[str, str]:
+PROBES = "probes.txt"  # 'name x_um y_um' per line; Magic writes the node under each to probes.txt.out
+
+
+def write_probes(work: Path, marks: list[HbtMark]) -> Path:
+    """One probe per npn13G2 terminal mark, named 'hbt<i>_<c|b|e>'."""
+    path = work / PROBES
+    path.write_text("".join(f"hbt{i}_{t} {getattr(m, t)[0]:.4f} {getattr(m, t)[1]:.4f}\n"
+                            for i, m in enumerate(marks) for t in ("c", "b", "e")))
+    return path
+
+
+def read_probes(work: Path) -> dict[str, list[str]]:
+    out = work / (PROBES + ".out")
+    if not out.is_file():
+        raise PexError(f"Magic wrote no {out.name} (node probes of the npn13G2 terminals)")
+    res = {}
+    for ln in out.read_text().splitlines():
+        toks = ln.split()
+        if toks:
+            res[toks[0]] = toks[1:]
+    return res
+
+
+def extract(gds: Path, work: Path, top: str, probes: Path | None = None) -> tuple[str, str]:
     """Stage 1 in `work`: R+C if extresist survives, else C only. Returns (mode, reason)."""
-    for old in list(work.glob("*.ext")) + list(work.glob("*.ext.orig")):
+    for old in list(work.glob("*.ext")) + list(work.glob("*.ext.orig")) + list(work.glob(PROBES + ".out")):
         old.unlink()  # an earlier run's (or repaired) .ext must not be netlisted again
-    rc = _magic(work, gds, top, "extract", True, None, work / "magic_extract_rc.log")
+    rc = _magic(work, gds, top, "extract", True, None, work / "magic_extract_rc.log", probes)
     if rc == 0 and (work / f"{top}.ext").is_file() and (work / f"{top}.res.ext").is_file():
         return "RC", "extresist completed"
     # extresist crashes on some devices (dantenna: segfault, measured); C-only still works
     reason = f"R+C extraction failed (magic exit {rc}, see magic_extract_rc.log); C only"
     for old in list(work.glob("*.ext")) + list(work.glob("*.res.ext")):
         old.unlink()
-    rc = _magic(work, gds, top, "extract", False, None, work / "magic_extract_c.log")
+    rc = _magic(work, gds, top, "extract", False, None, work / "magic_extract_c.log", probes)
     if rc != 0 or not (work / f"{top}.ext").is_file():
         raise PexError(f"Magic extraction of {top} failed (exit {rc}); see {work / 'magic_extract_c.log'}")
     return "C-only", reason
@@ -392,27 +614,40 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
     out = Path(out_dir).resolve()
     work = out / f"{top}.magic"
     work.mkdir(parents=True, exist_ok=True)
-    mode, reason = extract(gds_p, work, top)
-    repairs = repair_npn(work, gds_p)
+    flat = work / f"{top}.flat.gds"  # extraction input only; stays in the build folder
+    marks = flatten_gds(gds_p, top, flat)
+    mode, reason = extract(flat, work, top, write_probes(work, marks))
+    repairs = repair_npn(work, flat, marks, read_probes(work))
+    if len(repairs) != len(marks):
+        raise PexError(f"{len(marks)} npn13G2 PCells in {gds_p.name}, {len(repairs)} npn13G2 repaired in "
+                       "Magic's extraction")
+    attaches = attach_npn(work, top, repairs) if mode == "RC" else []
     raw = work / f"{top}.raw.spice"
     if raw.exists():
         raw.unlink()
-    rc = _magic(work, gds_p, top, "netlist", mode == "RC", raw, work / "magic_netlist.log")
+    rc = _magic(work, flat, top, "netlist", mode == "RC", raw, work / "magic_netlist.log")
     if rc != 0 or not raw.is_file():
         raise PexError(f"ext2spice failed (exit {rc}); see {work / 'magic_netlist.log'}")
     header = [
-        f"{top}: Magic {'R+C' if mode == 'RC' else 'C-only'} extraction of {gds_p.name} (kobias.signoff.pex)",
+        f"{top}: Magic {'R+C' if mode == 'RC' else 'C-only'} extraction of {gds_p.name}, flattened by "
+        "KLayout (kobias.signoff.pex)",
         f"mode: {reason}",
         f"npn13G2 repaired from layout geometry: {len(repairs)} device line(s) in the cells",
     ] + [f"  {r.cell}: emitter {r.emitter_from} -> {r.emitter_to}, Nx={r.nx}, le={_u(r.le_um)}, "
          f"we={_u(r.we_um)} (PCell Nx={r.pcell_nx})" for r in repairs] + [
+        f"npn13G2 terminals put on their nets' resistor networks: {len(attaches)} (node nearest to the "
+        "PCell's terminal mark; metal between the two is not in the netlist)",
+    ] + [f"  {a.device} {a.term}: {a.net} -> {a.node}"
+         + (f", {a.dist_um:.2f} um away" if a.dist_um is not None else " (net has no network)")
+         for a in attaches] + [
         "kit models: .lib cornerHBT.lib hbt_typ, cornerRES.lib res_typ, cornerCAP.lib cap_typ, "
         "cornerMOShv.lib mos_tt",
     ]
     text, stats = finish_netlist(raw.read_text(), top, list(pins), header)
     spice_path = out / f"{top}.pex.spice"
     spice_path.write_text(text)
-    return PexReport(spice=spice_path, mode=mode, mode_reason=reason, repairs=repairs,
+    return PexReport(spice=spice_path, mode=mode, mode_reason=reason, repairs=repairs, attaches=attaches,
+                     r_nets=r_networks(flatten(text, top)),
                      devices=stats["devices"], n_res=stats["res"], n_cap=stats["cap"],
                      rshunt=stats["cap_only"] > 0, seconds=time.monotonic() - t0)
 
@@ -437,6 +672,61 @@ def _merge_nets(flat: Flat) -> dict[str, str]:
                 ra, rb = rb, ra
             parent[rb] = ra
     return {n: find(n) for n in list(parent)}
+
+
+def _r_components(flat: Flat) -> dict[str, list[str]]:
+    """Parasitic-resistor networks: name -> their nodes (only groups joined by R)."""
+    m = _merge_nets(flat)
+    groups: dict[str, list[str]] = {}
+    for node, root in m.items():
+        groups.setdefault(root, []).append(node)
+    out = {}
+    for nodes in groups.values():
+        pins = [n for n in nodes if n in flat.pins]
+        name = pins[0] if pins else min((n.split(".", 1)[0] for n in nodes), key=lambda n: (len(n), n))
+        out[name] = sorted(nodes)
+    return out
+
+
+def r_networks(flat: Flat) -> dict[str, int]:
+    """Net name -> number of parasitic resistors in its network."""
+    comps = _r_components(flat)
+    where = {n: name for name, nodes in comps.items() for n in nodes}
+    count: Counter = Counter()
+    for a, _, _ in flat.res:
+        count[where[a]] += 1
+    return dict(sorted(count.items()))
+
+
+def check_r_networks(flat: Flat) -> list[str]:
+    """Parasitic resistors must be in series with devices.
+
+    For every network of parasitic resistors, the nodes that carry a device
+    terminal or are a pin ('anchors') are counted. A network whose anchors are
+    all one node carries no current: its resistors are in series with nothing
+    (Magic's hierarchical extresist gave such networks, hung off the bare net
+    name that held every device). The whole netlist fails too when it has
+    resistors but no network with two anchors. A netlist without parasitic R
+    (C-only) has nothing to check here."""
+    if not flat.res:
+        return []
+    comps = _r_components(flat)
+    dev_at: Counter = Counter(n for d in flat.devices for n in d.nets.values())
+    problems = []
+    series = 0
+    for name, nodes in comps.items():
+        anchors = [n for n in nodes if dev_at[n] or n in flat.pins]
+        n_dev = sum(dev_at[n] for n in nodes)
+        if len(anchors) >= 2:
+            series += 1
+        elif n_dev:
+            where = f"node {anchors[0]}" if anchors else "no node"
+            problems.append(f"resistor network of {name} ({len(nodes)} nodes): its {n_dev} device terminal(s) "
+                            f"and pins are all on {where}; no resistor is in series with a device")
+    if series == 0:
+        problems.append(f"{len(flat.res)} parasitic resistors, none in series with any device "
+                        "(device terminals not on the resistor networks)")
+    return problems
 
 
 def _norm(flat: Flat) -> list[Dev]:
@@ -496,7 +786,8 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
     - every extracted npn13G2 has Nx; no device terminal (an npn13G2 emitter
       above all: the known Magic failure) sits alone on a net that is no pin;
     - the HBTs of both netlists pair one to one by (Nx, what their c, b and e nets
-      connect to), so an emitter on the wrong net or a wrong Nx is found.
+      connect to), so an emitter on the wrong net or a wrong Nx is found;
+    - the parasitic resistor networks are in series with devices (check_r_networks).
     """
     try:
         ext = flatten(Path(pex_spice).read_text(), top)
@@ -511,6 +802,8 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
     for kind in sorted(set(ce) | set(cr)):
         if ce[kind] != cr[kind]:
             problems.append(f"{kind}: {ce[kind]} extracted, {cr[kind]} in the schematic")
+
+    problems += check_r_networks(ext)
 
     pins_e = tuple(ext.pins)
     users = Counter(n for d in e_devs for n in d.nets.values())
@@ -566,6 +859,13 @@ def main(argv: list[str] | None = None) -> int:
     print(f"PEX {rep.mode} ({rep.mode_reason}): {rep.spice}")
     print(f"  devices {dict(rep.devices)}, R {rep.n_res}, C {rep.n_cap}, rshunt {'yes' if rep.rshunt else 'no'}, "
           f"{len(rep.repairs)} npn13G2 cell repair(s), {rep.seconds:.1f} s")
+    print(f"  resistor networks ({len(rep.r_nets)} nets, parasitic R count): "
+          + ", ".join(f"{n} {k}" for n, k in rep.r_nets.items()))
+    far = [a for a in rep.attaches if a.dist_um is not None]
+    if far:
+        worst = max(far, key=lambda a: a.dist_um)
+        print(f"  npn13G2 terminals on network nodes: {len(far)} of {len(rep.attaches)}; farthest "
+              f"{worst.dist_um:.1f} um ({worst.device} {worst.term}, {worst.net} -> {worst.node})")
     probs = check_extracted(rep.spice, a.ref, a.top) if a.ref else []
     for p in probs:
         print(f"  - {p}")
@@ -575,7 +875,9 @@ def main(argv: list[str] | None = None) -> int:
                f"{len(rep.repairs)} npn13G2 cell(s) repaired")
     (Path(a.out_dir) / "pex.json").write_text(json.dumps(
         {"spice": str(rep.spice), "mode": rep.mode, "mode_reason": rep.mode_reason,
-         "checked_against": a.ref, "problems": probs, "summary": summary,
+         "checked_against": a.ref, "problems": probs, "summary": summary, "r_nets": rep.r_nets,
+         "npn_attach": [{"device": x.device, "term": x.term, "net": x.net, "node": x.node,
+                         "dist_um": None if x.dist_um is None else round(x.dist_um, 2)} for x in rep.attaches],
          "seconds": round(rep.seconds, 1)}, indent=1) + "\n")
     return 0 if not probs else 1
 

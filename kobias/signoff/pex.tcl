@@ -2,20 +2,26 @@
 #
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> <run.tcl>
 # where run.tcl sets these variables and then sources this file:
-#   gds    GDS file to read
+#   gds    GDS file to read (kobias.signoff.pex gives it a KLayout-flattened copy)
 #   top    top cell name
 #   stage  "extract" (write .ext files) or "netlist" (write the SPICE netlist)
 #   rc     1 = extract resistance too (extresist), 0 = capacitance only
 #   out    netlist file (stage netlist)
+#   probes (stage extract, may be empty) file of "name x_um y_um" lines: the Magic
+#          node under each point (Metal1, else Metal2) is written to $probes.out
 #
 # The two stages are separate Magic runs because kobias.signoff.pex repairs the
 # npn13G2 device lines in the .ext files between them (emitter terminal, Nx,
-# le/we): Magic's tech file leaves the emitter on a floating contact node.
+# le/we; terminals onto the resistor networks in .res.ext): Magic's tech file
+# leaves the emitter on a floating contact node, and extresist cannot place any
+# npn13G2 terminal.
 #
-# The hierarchy is extracted as drawn (no flatten): flattening in Magic puts a
-# Via1 on top of a PCell's poly or diffusion contact, where Magic has no stacked
-# contact type, and the connection is lost. The netlist is flattened instead
-# (ext2spice hierarchy off).
+# The cell is flat (flattened by KLayout, not by Magic): extresist builds networks
+# only for the nets of the cell it works on, with the devices of that cell, so on
+# the hierarchy (devices two levels down in PCells) no device sat on a network.
+# Flattening in Magic itself puts a Via1 on top of a PCell's poly or diffusion
+# contact and loses the connection (tool-chain notes); reading a GDS that KLayout
+# flattened does not (checked against the schematic by check_extracted).
 
 gds read $gds
 load $top
@@ -27,6 +33,26 @@ if {$stage eq "extract"} {
         extract do resistance
     }
     extract all
+    if {$probes ne ""} {
+        set fin [open $probes r]
+        set fout [open $probes.out w]
+        while {[gets $fin line] >= 0} {
+            lassign $line name x y
+            box position ${x}um ${y}um
+            box size 0.01um 0.01um
+            set node ""
+            foreach layers {allm1 allm2} {
+                select clear
+                select area $layers
+                catch {set node [getnode]}
+                if {$node ne ""} break
+            }
+            puts $fout "$name $node"
+        }
+        close $fin
+        close $fout
+        select clear
+    }
     if {$rc} {
         ext2sim labels on
         ext2sim
