@@ -1,9 +1,17 @@
 # kobias: build and sign off an N-unit driver (make N=8). Outputs go to build/nN/.
 # Each step is a file target, so a re-run redoes only what changed.
 N ?= 1
+# Bad N stops make before anything is written.
+ifeq ($(filter $(N),1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16),)
+$(error kobias: N must be a whole number from 1 to 16, got '$(N)')
+endif
 BUILD ?= build/n$(N)
 TOP := driver_n$(N)
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# The project's Python: a venv over the system's (which has klayout.db), made on
+# first use from pyproject.toml, so `make N=1` works on a fresh machine.
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+PY ?= python3
 
 # The machine defaults to sky130A: every step runs on SG13G2.
 export PDK := ihp-sg13g2
@@ -12,9 +20,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHON_EXE ?= $(PYTHON)
 export OMP_NUM_THREADS := 1
 
-SRC := $(wildcard kobias/*.py kobias/*/*.py benches/*) Makefile
+SRC := $(wildcard kobias/*.py kobias/*/*.py kobias/*/*.tcl benches/*) Makefile
 
-.PHONY: all steps kit schematic gds drc lvs pex figures check report clean
+.PHONY: all steps venv test kit schematic gds drc lvs pex figures check report clean
 # A failed step leaves no target behind, so a re-run redoes it.
 .DELETE_ON_ERROR:
 
@@ -25,11 +33,21 @@ all:
 	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) && exit $$st
 steps: $(BUILD)/drc/drc.ok $(BUILD)/lvs/lvs.ok $(BUILD)/figures.json
 
-kit:
+$(VENV)/.ok: pyproject.toml
+	@echo "[kobias] venv: $(VENV) (--system-site-packages) with the project and its test tools"
+	$(PY) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	@touch $@
+venv: $(VENV)/.ok
+
+# The test suite (the README's test command): one worker per core, one file per worker.
+test: $(VENV)/.ok
+	$(PYTHON) -m pytest -n auto --dist loadfile
+
+kit: $(VENV)/.ok
 	@$(PYTHON) -m kobias.kit
 
-$(BUILD)/.units: $(SRC)
-	@$(PYTHON) -c "from kobias.sizing import check_units; check_units('$(N)')" || { echo "kobias: N must be 1..16, got '$(N)'" >&2; exit 2; }
+$(BUILD)/.units: $(SRC) | $(VENV)/.ok
 	@$(PYTHON) -m kobias.kit
 	@mkdir -p $(BUILD) && touch $@
 

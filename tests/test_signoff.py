@@ -129,7 +129,9 @@ def test_pex_repairs_npn_from_geometry(tmp_path):
     rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
     assert len(rep.repairs) == 1
     r = rep.repairs[0]
-    assert r.emitter_from.startswith("a_") and r.emitter_to.startswith("m1_"), r
+    # flat extraction: Magic names the emitter net after any of its tiles (here the
+    # resistor's head); it must be the resistor's net, not the contact node
+    assert r.emitter_from.startswith("a_") and r.emitter_to != r.emitter_from, r
     assert (r.nx, r.pcell_nx, round(r.le_um, 3), round(r.we_um, 3)) == (2, 2, 0.9, 0.07)
     text = rep.spice.read_text()
     assert ".subckt hbt_cell C B GND" in text
@@ -137,12 +139,20 @@ def test_pex_repairs_npn_from_geometry(tmp_path):
     assert len(npn) == 1 and "Nx=2" in npn[0] and "le=0.9u" in npn[0] and "we=0.07u" in npn[0]
     assert check_extracted(rep.spice, CASES / "hbt_cell.cdl") == []
     assert rep.mode == "RC" and rep.n_res > 0 and rep.n_cap > 0, rep
+    # the emitter is on the ballast resistor's network node, not on the contact node
+    x_r = [ln.split() for ln in text.splitlines() if ln.startswith("X") and " rppd " in ln]
+    assert len(x_r) == 1 and npn[0].split()[3] in x_r[0][1:3], (npn, x_r)
 
 
-def test_check_extracted_accepts_committed_case():
+def test_check_extracted_on_committed_case():
+    """The committed case is Magic's hierarchical R+C extraction of hbt_cell: HBT
+    repaired, but both devices on the bare GND with the resistor network hanging
+    off it. Everything passes except the R-network check, which must reject it."""
     from kobias.signoff.pex import check_extracted
 
-    assert check_extracted(CASES / "hbt_cell.pex.spice", CASES / "hbt_cell.cdl") == []
+    probs = check_extracted(CASES / "hbt_cell.pex.spice", CASES / "hbt_cell.cdl")
+    assert probs and all("in series" in p for p in probs), probs
+    assert any(p.startswith("resistor network of GND ") for p in probs), probs
 
 
 def test_check_extracted_rejects_floating_emitter(tmp_path):
@@ -274,3 +284,90 @@ def test_pex_falls_back_to_c_only_when_extresist_crashes(tmp_path):
     mode, reason = pex.extract(gds, work, "ant")
     assert mode == "C-only", (mode, reason)
     assert "R+C extraction failed" in reason and (work / "ant.ext").is_file()
+
+
+# ------------------------------------------------------------------ R networks in series
+_GOOD_RC = """* hand-written R+C netlist: every device terminal on its node of the network
+.subckt blk A B GND
+XR1 A.t0 B.t0 GND.t1 rppd w=1u l=2u m=1 b=0
+XQ1 C B.t1 E.t0 GND.t2 npn13G2 Nx=1 le=0.9u we=0.07u
+XR2 E.t1 GND.t3 GND.t2 rppd w=1u l=2u m=1 b=0
+R1 A A.t0 1.5
+R8 B B.t0 0.3
+R2 B.t0 B.n0 0.7
+R3 B.n0 B.t1 0.9
+R4 E.t0 E.t1 2.1
+R5 GND GND.t3 0.4
+R6 GND.t3 GND.t2 0.2
+R7 GND.t2 GND.t1 3.0
+C1 B.n0 GND 1f
+.ends blk
+"""
+
+
+def _bare(text: str) -> str:
+    """The fault: device terminals moved back to the bare net names (what Magic's
+    hierarchical extresist gave), the resistor networks left hanging as they are."""
+    import re
+
+    return "\n".join(re.sub(r"(\S+)\.[tn]\d+", r"\1", ln) if ln.startswith("X") else ln
+                     for ln in text.splitlines()) + "\n"
+
+
+def test_check_r_networks_accepts_terminals_on_networks():
+    from kobias.signoff.pex import check_r_networks, r_networks
+    from kobias.signoff.spice import flatten
+
+    flat = flatten(_GOOD_RC)
+    assert check_r_networks(flat) == []
+    assert r_networks(flat) == {"A": 1, "B": 3, "E": 1, "GND": 3}
+
+
+def test_check_r_networks_rejects_bare_terminals():
+    from kobias.signoff.pex import check_r_networks
+    from kobias.signoff.spice import flatten
+
+    probs = check_r_networks(flatten(_bare(_GOOD_RC)))
+    assert any("none in series with any device" in p for p in probs), probs
+    for net in ("B", "GND", "E"):
+        assert any(p.startswith(f"resistor network of {net} ") for p in probs), probs
+
+
+def test_check_r_networks_rejects_one_bare_net():
+    """Only the ballast's ground moved back onto the bare pin: that network alone fails."""
+    from kobias.signoff.pex import check_r_networks
+    from kobias.signoff.spice import flatten
+
+    bad = _plant(_plant(_plant(_GOOD_RC, "GND.t1 rppd", "GND rppd"), "E.t0 GND.t2", "E.t0 GND"),
+                 "GND.t3 GND.t2 rppd", "GND GND rppd")
+    probs = check_r_networks(flatten(bad))
+    assert len(probs) == 1 and probs[0].startswith("resistor network of GND "), probs
+
+
+def test_check_r_networks_ignores_c_only():
+    from kobias.signoff.pex import check_r_networks
+    from kobias.signoff.spice import flatten
+
+    c_only = "\n".join(ln for ln in _bare(_GOOD_RC).splitlines() if not ln.startswith("R")) + "\n"
+    assert check_r_networks(flatten(c_only)) == []
+
+
+def test_pex_terminals_on_networks_and_bare_fault_fails(tmp_path):
+    """A real Magic R+C extraction (flat) has its device terminals on the resistor
+    networks; the same netlist with the terminals moved back to the bare net names
+    fails check_extracted."""
+    from kobias.signoff.pex import check_extracted, check_r_networks, run_pex_report
+    from kobias.signoff.spice import flatten
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
+    assert rep.mode == "RC" and rep.r_nets, rep
+    text = rep.spice.read_text()
+    assert check_r_networks(flatten(text)) == []
+    dev_nodes = [n for ln in text.splitlines() if ln.startswith("X") for n in ln.split()[1:4]]
+    assert any("." in n for n in dev_nodes), dev_nodes  # some terminal on a network node
+    bad = tmp_path / "bare.spice"
+    bad.write_text(_bare(text))
+    assert bad.read_text() != text
+    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
+    assert any("no resistor is in series" in p or "none in series" in p for p in probs), probs

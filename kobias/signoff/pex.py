@@ -191,22 +191,35 @@ def ext_devices(lines: list[str], model_prefix: str) -> list[ExtDevice]:
 
 
 # ------------------------------------------------------------------ geometry
-def _emitter_metal(cell, ly, x_um: float, y_um: float):
-    """Regions (per STACK layer) of the metal net on the emitter contact at (x, y),
-    followed through vias within `cell` and its children."""
+def _stack_regions(cell, ly) -> list:
     import klayout.db as kdb
 
-    dbu = ly.dbu
     regs = []
     for ld in STACK:
         li = ly.find_layer(*ld)
         regs.append(kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region())
+    return regs
+
+
+def _emitter_metal(cell, ly, x_um: float, y_um: float, regs: list | None = None, start: tuple = (0,)):
+    """Regions (per STACK layer) of the metal net on the emitter contact at (x, y),
+    followed through vias within `cell` and its children. The net starts on the
+    first STACK layer among `start` (indices) that has a shape at (x, y)."""
+    import klayout.db as kdb
+
+    dbu = ly.dbu
+    if regs is None:
+        regs = _stack_regions(cell, ly)
     probe = kdb.Region(kdb.Box(round(x_um / dbu) - 1, round(y_um / dbu) - 1,
                                round(x_um / dbu) + 1, round(y_um / dbu) + 1))
     net = [kdb.Region() for _ in STACK]
-    net[0] = regs[0].interacting(probe)
-    if net[0].is_empty():
-        raise PexError(f"{cell.name}: no Metal1 on the emitter contact at ({x_um:.3f}, {y_um:.3f}) um")
+    for k in start:
+        net[k] = regs[k].interacting(probe)
+        if not net[k].is_empty():
+            break
+    else:
+        raise PexError(f"{cell.name}: no {'/'.join(str(STACK[k]) for k in start)} metal at "
+                       f"({x_um:.3f}, {y_um:.3f}) um")
     grown = True
     while grown:  # fixed point: each layer takes what touches its neighbours' net shapes
         grown = False
@@ -353,11 +366,15 @@ def _u(x_um: float) -> str:
     return f"{round(x_um, 4):g}u"
 
 
-def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair]) -> list[Attach]:
+def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path) -> list[Attach]:
     """Put each repaired npn13G2's terminals on its nets' resistor networks in
     <top>.res.ext: the node of the net's network nearest to the PCell's terminal
-    mark. extresist itself leaves them on the bare net names (it cannot find an
-    npn13G2 terminal), where they would be in series with no resistor."""
+    mark among the nodes that lie on the terminal's own metal (Metal1 and up,
+    followed through vias in the flat `gds`; a net such as gnd also has nodes in
+    the substrate and wells, which are no place for a terminal). extresist itself
+    leaves them on the bare net names (it cannot find an npn13G2 terminal)."""
+    import klayout.db as kdb
+
     res = ext_dir / f"{top}.res.ext"
     ext = ext_dir / f"{top}.ext"
     if not res.is_file():
@@ -374,15 +391,25 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair]) -> list[Attach
         by_net.setdefault(name.split(".", 1)[0], []).append(name)
     todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
     attaches: list[Attach] = []
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    regs = _stack_regions(cell, ly)
 
     def place(r: NpnRepair, term: str) -> str:
         net = r.nets[term]
-        cands = by_net.get(net.rstrip("#"), [])
         x_um, y_um = getattr(r.mark, term)
         label = f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um"
+        cands = by_net.get(net.rstrip("#"), [])
         if not cands:
             attaches.append(Attach(label, term, net, net, None))
             return net
+        metal = _emitter_metal(cell, ly, x_um, y_um, regs, start=(0, 2))
+        on_metal = [n for n in cands if any(_inside(m, rnodes[n][0] * um, rnodes[n][1] * um, ly.dbu)
+                                            for m in metal)]
+        # no node on the metal: the network lies in poly or diffusion beyond it (a
+        # resistor head); its nearest node is where the metal lands
+        cands = on_metal or cands
         best = min(cands, key=lambda n: (rnodes[n][0] * um - x_um) ** 2 + (rnodes[n][1] * um - y_um) ** 2)
         bx, by = rnodes[best]
         attaches.append(Attach(label, term, net, best, ((bx * um - x_um) ** 2 + (by * um - y_um) ** 2) ** 0.5))
@@ -621,7 +648,7 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
     if len(repairs) != len(marks):
         raise PexError(f"{len(marks)} npn13G2 PCells in {gds_p.name}, {len(repairs)} npn13G2 repaired in "
                        "Magic's extraction")
-    attaches = attach_npn(work, top, repairs) if mode == "RC" else []
+    attaches = attach_npn(work, top, repairs, flat) if mode == "RC" else []
     raw = work / f"{top}.raw.spice"
     if raw.exists():
         raw.unlink()
@@ -703,7 +730,8 @@ def check_r_networks(flat: Flat) -> list[str]:
 
     For every network of parasitic resistors, the nodes that carry a device
     terminal or are a pin ('anchors') are counted. A network whose anchors are
-    all one node carries no current: its resistors are in series with nothing
+    all one node, or that has none, carries no current: its resistors are in
+    series with nothing
     (Magic's hierarchical extresist gave such networks, hung off the bare net
     name that held every device). The whole netlist fails too when it has
     resistors but no network with two anchors. A netlist without parasitic R
@@ -719,10 +747,12 @@ def check_r_networks(flat: Flat) -> list[str]:
         n_dev = sum(dev_at[n] for n in nodes)
         if len(anchors) >= 2:
             series += 1
-        elif n_dev:
-            where = f"node {anchors[0]}" if anchors else "no node"
+        elif anchors:
             problems.append(f"resistor network of {name} ({len(nodes)} nodes): its {n_dev} device terminal(s) "
-                            f"and pins are all on {where}; no resistor is in series with a device")
+                            f"and pins are all on node {anchors[0]}; no resistor is in series with a device")
+        else:
+            problems.append(f"resistor network of {name} ({len(nodes)} nodes): no device terminal and no pin "
+                            "on it; no resistor is in series with a device")
     if series == 0:
         problems.append(f"{len(flat.res)} parasitic resistors, none in series with any device "
                         "(device terminals not on the resistor networks)")

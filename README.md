@@ -12,13 +12,12 @@ and ngspice benches, and holds the measured figures against the brief's table
 ## Set-up and the two commands
 
 The machine image provides ngspice, Magic, KLayout, xschem, netgen and OpenVAF, and the
-kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). Make the venv once:
+kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). Both commands below
+make the Python venv `.venv` on first use (`make venv`: the system's Python with its
+`klayout` module, plus the project and its test tools from `pyproject.toml`).
 
-```
-python3 -m venv --system-site-packages .venv && .venv/bin/pip install -e ".[test]" pytest-xdist
-```
-
-Main job: build and sign off the N=1 driver (any N from 1 to 16 works the same way):
+Main job: build and sign off the N=1 driver, from the schematic to the spec check
+(`kobias build --units 1` does the same; `make N=2` ... `make N=16` build larger arrays):
 
 <!-- main-command -->
 ```
@@ -29,7 +28,7 @@ Tests (this exact line is what CI runs; `.ci/run` reads it from here):
 
 <!-- test-command -->
 ```
-.venv/bin/python -m pytest -n auto --dist loadfile
+make test
 ```
 
 The Makefile and the tests set `PDK=ihp-sg13g2` and `KLAYOUT_PATH` themselves: the
@@ -45,16 +44,45 @@ cores.
 
 ## Layout of the repository
 
+One source of truth per cell and a one-way flow: spec -> sizes -> schematic/netlist ->
+layout -> sign-off -> figures -> report.
+
 | path | what |
 | --- | --- |
-| `kobias/` | the compiler: sizing, cells, tiler, netlists, layout, benches, sign-off |
-| `kobias/spec.py` | loads `spec/driver.yaml`, checks `figures.json` against it, prints the NOT-YET-MET list |
+| `kobias/sizing.py` | every device size of an N-unit driver (first sizing: the N=1 spine) |
+| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_cell`, `dummy_cell`, `resbias_ref` |
+| `kobias/tiler.py` | the driver_nN block: end dummy, N units, end dummy, bias cell |
+| `kobias/netlist.py` | the circuit data model and its SPICE/CDL writers |
+| `kobias/xschem.py` | writes the xschem schematics and symbols, netlists them headless with xschem, converts to CDL |
+| `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db`, guard ring and its check, planted faults |
+| `kobias/signoff/` | KLayout DRC and LVS (verdicts read from their databases), Magic R-C extraction with the npn13G2 repair |
+| `kobias/benches.py`, `benches/` | the ngspice decks (control scripts) and their driver |
+| `kobias/figures.py` | measures each figure twice by independent means, at the spec's corners and views |
+| `kobias/spec.py`, `spec/driver.yaml` | the brief's table as data, the checker and the NOT-YET-MET list |
+| `kobias/report.py` | the sign-off report of one build |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
-| `spec/driver.yaml` | the brief's table as data: binding, stretch and the N=1 spine rows |
-| `benches/` | ngspice bench templates |
+| `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
 | `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `.ci/run` | the CI script |
 | `build/nN/` | everything built for N units (not in git) |
+
+## What `make N=1` does and leaves
+
+| step | tool | output in `build/n1/` |
+| --- | --- | --- |
+| schematic | xschem (headless, kit xschemrc) | `xschem/*.sch`, `*.sym`, `driver_n1.spice` (simulation), `driver_n1.cdl` (LVS) |
+| layout | KLayout SG13_dev PCells + `klayout.db` | `driver_n1.gds` |
+| DRC | kit's KLayout deck, full rule set, density off | `drc/` (report database, `drc.json`) |
+| LVS | kit's KLayout deck, hierarchical, pins and device sizes | `lvs/` (`.lvsdb`, `lvs.json`) |
+| extraction | Magic R-C, npn13G2 repaired and checked | `pex/driver_n1.pex.spice`, `pex/pex.json` |
+| benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
+| report | | `report.md`, `sparams.png` |
+
+A failing step stops the steps after it, but every step that can still run does, and
+`report.md` says what passed and what did not. Bad input (`N=0`, `N=17`, `N=x`) stops
+at once and writes nothing. Bench conditions: VCC 1.5 V, cascode gate 1.8 V, bias feed
+2.5 V, ideal choke and ideal external match (load line (VCC - 0.5 V)/Icq at the output,
+conjugate at the input), all bench elements outside the block.
 
 ## Where figures and reports go
 
