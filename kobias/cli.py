@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .sizing import SizingError, check_units
+from .sizing import units_arg
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -21,7 +21,7 @@ def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="kobias", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="build and sign off an N-unit driver (build/nN)")
-    b.add_argument("--units", required=True, help="number of units, 1..16")
+    b.add_argument("--units", required=True, type=units_arg, help="number of units, 1..16")
     b.add_argument("--build-dir", help="output folder (default build/nN in the repository)")
     b.add_argument("--target", default="all",
                    help="make target: all (default: every step, then the report), schematic, gds, drc, lvs, pex, figures, check")
@@ -30,11 +30,8 @@ def _parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     ap = _parser()
-    a = ap.parse_args(argv)
-    try:
-        n = check_units(a.units)
-    except SizingError as e:
-        ap.error(str(e))  # exit 2, nothing written
+    a = ap.parse_args(argv)  # a bad N exits 2 here, before anything is written
+    n = a.units
     from .kit import NoKit, require_kit
 
     try:

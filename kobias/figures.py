@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches as b
-from .sizing import check_units
+from .sizing import units_arg
 from .spec import DEFAULT_SPEC, Spec, load_spec
 
 # Independent-measure agreement: tight enough to catch a factor of 2, a sign or
@@ -155,16 +155,13 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.figures", description=__doc__.split("\n")[0])
-    ap.add_argument("--units", required=True)
+    ap.add_argument("--units", required=True, type=units_arg)
     ap.add_argument("--build", required=True, help="build folder of this N (build/nN)")
     ap.add_argument("--netlist", help="schematic netlist (default BUILD/driver_nN.spice)")
     ap.add_argument("--pex", help="extracted netlist (default BUILD/pex/driver_nN.pex.spice)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
     a = ap.parse_args(argv)
-    try:
-        n = check_units(a.units)
-    except ValueError as e:
-        ap.error(str(e))
+    n = a.units
     build = Path(a.build)
     netlists = {"schematic": Path(a.netlist or build / f"driver_n{n}.spice"),
                 "extracted": Path(a.pex or build / "pex" / f"driver_n{n}.pex.spice")}

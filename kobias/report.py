@@ -12,7 +12,7 @@ import json
 import sys
 from pathlib import Path
 
-from .sizing import check_units
+from .sizing import units_arg
 from .spec import DEFAULT_SPEC, check, load_figures, load_spec
 
 
@@ -99,14 +99,11 @@ def plot_sparams(build: Path, n: int) -> Path | None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.report", description=__doc__.split("\n")[0])
-    ap.add_argument("--units", required=True)
+    ap.add_argument("--units", required=True, type=units_arg)
     ap.add_argument("--build", required=True)
     ap.add_argument("--spec", default=str(DEFAULT_SPEC))
     a = ap.parse_args(argv)
-    try:
-        n = check_units(a.units)
-    except ValueError as e:
-        ap.error(str(e))
+    n = a.units
     build = Path(a.build)
     steps, ok = step_lines(build)
     spec = load_spec(a.spec)

@@ -35,6 +35,16 @@ def check_units(n) -> int:
     return v
 
 
+def units_arg(text: str) -> int:
+    """argparse `type=` for --units: check_units as an argparse error (exit 2)."""
+    import argparse
+
+    try:
+        return check_units(text)
+    except SizingError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+
+
 def rppd_ohm(w: float, l: float) -> float:
     """Typical rppd value (the kit's symbol formula, b=0)."""
     return RPPD_RSH * l / (w + 6e-9) + 2 * RPPD_REND / w

@@ -56,10 +56,11 @@ from typing import Any
 
 import yaml
 
+from .sizing import N_MAX, N_MIN, units_arg
+
 SPEC_SCHEMA = "kobias-spec/1"
 DEFAULT_SPEC = Path(__file__).resolve().parent.parent / "spec" / "driver.yaml"
 
-N_MIN, N_MAX = 1, 16
 KINDS = ("binding", "stretch", "spine")
 GATING = ("binding", "spine")
 SENSES = ("min", "max")
@@ -627,24 +628,13 @@ def check_build(spec: Spec, build_dir: str | Path) -> list[Report]:
 # ---------------------------------------------------------------- CLI
 
 
-def _units_arg(text: str) -> int:
-    try:
-        n = int(text, 10)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"units must be a whole number from {N_MIN} to "
-                                         f"{N_MAX}, got {text!r}") from None
-    if not N_MIN <= n <= N_MAX:
-        raise argparse.ArgumentTypeError(f"units must be from {N_MIN} to {N_MAX}, got {n}")
-    return n
-
-
 def _parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="python -m kobias.spec",
                                 description="Hold measured figures against spec/driver.yaml.")
     src = p.add_mutually_exclusive_group(required=True)
     src.add_argument("--figures", help="figures.json of one build (needs --units)")
     src.add_argument("--build-dir", help="check BUILD/nN/figures.json for every N the spec names")
-    p.add_argument("--units", type=_units_arg, help="N of the build the figures belong to")
+    p.add_argument("--units", type=units_arg, help="N of the build the figures belong to")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.add_argument("--release", action="store_true",
                    help="exit 1 if any binding or spine row is not yet met")

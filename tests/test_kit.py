@@ -126,5 +126,13 @@ def test_ci_runs_the_readme_test_command():
     out = _run(["bash", str(REPO / ".ci" / "run"), "--print-test-command"], _clean_env())
     assert out.returncode == 0, out.stderr
     cmd = out.stdout.strip()
-    assert cmd.count("\n") == 0 and "pytest" in cmd, cmd
+    assert cmd.count("\n") == 0, cmd
     assert cmd in (REPO / "README.md").read_text()
+    # `make test` runs pytest: the Makefile's recipe is what CI runs in the end
+    if cmd.startswith("make "):
+        target = cmd.split()[-1]
+        mk = (REPO / "Makefile").read_text()
+        recipe = re.search(rf"^{target}:.*\n((?:\t.*\n)+)", mk, re.M)
+        assert recipe and "pytest" in recipe.group(1), f"make {target} does not run pytest"
+    else:
+        assert "pytest" in cmd, cmd
