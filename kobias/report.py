@@ -97,6 +97,22 @@ def plot_sparams(build: Path, n: int) -> Path | None:
     return out
 
 
+def plot_layout(build: Path, n: int) -> Path | None:
+    """A picture of the block's layout (all layers, full hierarchy)."""
+    gds = build / f"driver_n{n}.gds"
+    if not gds.exists():
+        return None
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.max_hier()
+    view.zoom_fit()
+    out = build / "layout.png"
+    view.save_image(str(out), 1800, 700)
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.report", description=__doc__.split("\n")[0])
     ap.add_argument("--units", required=True, type=units_arg)
@@ -130,6 +146,9 @@ def main(argv=None) -> int:
           "## Figures against the specification", "", "```", *spec_lines, "```", ""]
     if png:
         md += [f"![S-parameters and K]({png.name})", ""]
+    lay_png = plot_layout(build, n)
+    if lay_png:
+        md += [f"![layout of driver_n{n}]({lay_png.name})", ""]
     md += ["NOT-YET-MET: " + (", ".join(nym) if nym else "none"), ""]
     text = "\n".join(md)
     (build / "report.md").write_text(text)
