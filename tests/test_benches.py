@@ -27,11 +27,24 @@ def n1_view(n1_netlist, tmp_path_factory) -> dict:
     return fg.measure_view("schematic", n1_netlist, "driver_n1", d / "runs", d)
 
 
-def test_operating_point_is_sound(n1_netlist, tmp_path):
-    """First sizing: HBT forward-active and far below breakdown, Icq in the unit's range."""
-    v = b.icq(tmp_path / "op", n1_netlist, "driver_n1")
+@pytest.mark.parametrize("corner", ["typ", "wcs", "bcs"])
+def test_operating_point_is_sound(n1_netlist, tmp_path, corner):
+    """First sizing, at the spec's corners: the unit's HBT forward-active, inside the
+    model card's current range and far below breakdown; the cascode saturated."""
+    from kobias.figures import corner_of
+    from kobias.spec import load_spec
+
+    c = corner_of(load_spec(), corner, 27.0)
+    v = b.run_deck("op_points.sp", tmp_path / "op", n1_netlist, "driver_n1", c)
+    vce = v["vcol"] - v["vemit"]
+    vbe = v["vbase"] - v["vemit"]
+    nx = driver(1).instances[1].cell.device("Q1").params["nx"]
     assert 0.5e-3 < v["icq_a"] < 1.5e-3, v  # 12 mA / 8 units is the per-unit ceiling
-    assert v["ivbias_a"] < 0  # the bias feed sources current into the block
+    assert v["icq_a"] / nx < 3e-3  # model card: ic < 3 mA per emitter
+    assert 0.75 < vbe < 0.95, v  # forward-active base-emitter
+    assert 0.4 < vce < 1.56 - 0.5, v  # out of saturation, >= 0.5 V below BVceo (1.56 V)
+    assert v["vout"] - v["vcol"] > 0.3, v  # cascode drain-source well above its knee
+    assert v["va"] - 1.5 < 0.4, v  # T2's base-collector (collector on VCC) not forward-biased hard
 
 
 def test_icq_two_measures_agree(n1_view):
