@@ -139,9 +139,14 @@ def test_pex_repairs_npn_from_geometry(tmp_path):
     assert len(npn) == 1 and "Nx=2" in npn[0] and "le=0.9u" in npn[0] and "we=0.07u" in npn[0]
     assert check_extracted(rep.spice, CASES / "hbt_cell.cdl") == []
     assert rep.mode == "RC" and rep.n_res > 0 and rep.n_cap > 0, rep
-    # the emitter is on the ballast resistor's network node, not on the contact node
+    # the emitter is on a node of its own, joined by its metal's resistance to the
+    # ballast resistor's network node (not on the contact node, not on the bare net)
     x_r = [ln.split() for ln in text.splitlines() if ln.startswith("X") and " rppd " in ln]
-    assert len(x_r) == 1 and npn[0].split()[3] in x_r[0][1:3], (npn, x_r)
+    e_node = npn[0].split()[3]
+    joins = [ln.split() for ln in text.splitlines() if ln.startswith("R") and e_node in ln.split()[1:3]]
+    assert len(x_r) == 1 and len(joins) == 1, (npn, x_r, joins)
+    assert ({n for n in joins[0][1:3]} - {e_node}) <= set(x_r[0][1:3]) and float(joins[0][3]) > 0.1, joins
+    assert "postsim=1" in x_r[0], x_r
 
 
 def test_check_extracted_on_committed_case():
@@ -252,8 +257,11 @@ def test_missing_kit_says_nokit(monkeypatch, tmp_path):
 
 
 def test_pex_on_driver_n1(tmp_path):
-    """The project's own layout: Magic R+C extraction, every HBT repaired, and the
-    result checked against the project's CDL (pin order from it)."""
+    """The project's own layout: Magic R+C extraction, every HBT repaired, its
+    terminals joined to their nets by their metal, and the result checked against
+    the project's CDL (pin order from it). Then the faults: one HBT terminal put
+    back on the node its branch led to (where that node holds another device or a
+    pin), all of them put back, and the terminals moved to the bare net names."""
     from kobias.layout import build_gds
     from kobias.netlist import write_hierarchy
     from kobias.signoff.pex import check_extracted, run_pex_report
@@ -271,6 +279,41 @@ def test_pex_on_driver_n1(tmp_path):
     assert rep.n_res > 0 and rep.n_cap > 0
     probs = check_extracted(rep.spice, cdl)
     assert probs == [], "\n".join(probs)
+    # every HBT terminal has its branch: a node of its own and a resistance (0 where a
+    # Magic node lies on its contacts)
+    assert len(rep.attaches) == 3 * n_hbt, rep.attaches
+    assert all(a.r_ohm is not None and a.r_ohm >= 0 for a in rep.attaches), rep.attaches
+    text = rep.spice.read_text()
+    assert "postsim=1" in text
+
+    def unbranched(text: str, attaches) -> str:
+        """The netlist with the given terminals' branch resistors removed and the
+        terminals put on the node the branch led to."""
+        out = []
+        drop = {a.term_node: a.node for a in attaches}
+        for ln in text.splitlines():
+            t = ln.split()
+            if ln.startswith("R") and len(t) == 4 and (t[1] in drop and t[2] == drop[t[1]]):
+                continue
+            if ln.startswith("X") and " npn13G2 " in ln:
+                ln = " ".join(drop.get(x, x) for x in t)
+            out.append(ln)
+        return "\n".join(out) + "\n"
+
+    flat = flatten(text)
+    shared = [a for a in rep.attaches if a.how.startswith("branch")
+              and (a.node in flat.pins
+                   or any(a.node in d.nets.values() for d in flat.devices if d.kind != "npn13G2"))]
+    assert shared, rep.attaches
+    bad = tmp_path / "one_branch_removed.spice"
+    bad.write_text(unbranched(text, shared[:1]))
+    probs = check_extracted(bad, cdl)
+    assert any("the metal from the terminal to its net's network is missing" in p for p in probs), probs
+    bad.write_text(unbranched(text, [a for a in rep.attaches if a.how.startswith("branch")]))
+    assert check_extracted(bad, cdl), "all branches removed, and the check passes"
+    bad.write_text(_bare(text))
+    probs = check_extracted(bad, cdl)
+    assert any("in series" in p for p in probs), probs
 
 
 def test_pex_falls_back_to_c_only_when_extresist_crashes(tmp_path):
@@ -371,3 +414,84 @@ def test_pex_terminals_on_networks_and_bare_fault_fails(tmp_path):
     assert bad.read_text() != text
     probs = check_extracted(bad, CASES / "hbt_cell.cdl")
     assert any("no resistor is in series" in p or "none in series" in p for p in probs), probs
+
+
+# ------------------------------------------------------------------ HBT terminal branches, rppd postsim
+def test_magic_tech_values_as_cited():
+    """The sheet and per-cut values rpath reads from the kit's Magic extract rules
+    (cited in kobias/signoff/rpath.py; a changed kit must be re-cited)."""
+    from kobias.signoff import rpath
+
+    mt = rpath.magic_tech()
+    assert mt.sheet == {0: 0.110, 2: 0.088, 4: 0.088, 6: 0.088, 8: 0.088, 10: 0.018, 12: 0.011}, mt
+    assert mt.via == {1: 9.0, 3: 9.0, 5: 9.0, 7: 9.0, 9: 2.2, 11: 1.1}, mt
+    assert (mt.cont_poly, mt.cont_diff) == (15.0, 17.0), mt
+    # the rppd PCell's Cont bar (w - 0.14 um long): Magic's cut count measured 17, 3, 1
+    assert [rpath.cont_cuts(w - 0.14, 0.16) for w in (6.0, 1.0, 0.5)] == [17, 3, 1]
+
+
+def test_rpath_strap_and_vias_match_hand_estimates():
+    """klayout.pex with Magic's numbers against R = Rsheet * L / W for straight
+    straps on Metal1 and TopMetal1, and R_cut / n for a via array (metal spreading
+    in the via landing adds a little: within 3 %)."""
+    import klayout.db as kdb
+
+    from kobias.signoff import rpath
+
+    mt = rpath.magic_tech()
+    for k, (length, width) in ((0, (40.0, 0.5)), (0, (12.0, 2.0)), (10, (100.0, 1.8))):
+        L, W = round(length * 1000), round(width * 1000)
+        end = 100
+        geo = {k: kdb.Region(kdb.Box(0, 0, L, W))}
+        ports = [rpath.Port([(k, kdb.Polygon(kdb.Box(0, 0, end, W)))], []),
+                 rpath.Port([(k, kdb.Polygon(kdb.Box(L - end, 0, L, W)))], [])]
+        r = rpath.effective_r(rpath.extract(geo, ports, 0.001, mt))[1]
+        hand = mt.sheet[k] * (length - end / 1000) / width  # between the ports' centres
+        assert abs(r / hand - 1) < 0.01, (k, length, width, r, hand)
+    # 3 x 3 Via1 array between Metal1 and Metal2 plates
+    plate = kdb.Box(0, 0, 1600, 1600)
+    cuts = kdb.Region([kdb.Box(200 + i * 480, 200 + j * 480, 390 + i * 480, 390 + j * 480)
+                       for i in range(3) for j in range(3)])
+    geo = {0: kdb.Region(plate), 1: cuts, 2: kdb.Region(plate)}
+    ports = [rpath.Port([(0, kdb.Polygon(plate))], []), rpath.Port([(2, kdb.Polygon(plate))], [])]
+    r = rpath.effective_r(rpath.extract(geo, ports, 0.001, mt))[1]
+    assert abs(r / (9.0 / 9) - 1) < 0.03, r
+    # a cut of another size than the kit's would get another R than Magic's: refused
+    geo[1] = kdb.Region(kdb.Box(200, 200, 500, 500))
+    with pytest.raises(rpath.RPathError, match="not a 0.19 um square"):
+        rpath.extract(geo, ports, 0.001, mt)
+
+
+def test_pex_hbt_branch_matches_hand_estimate(tmp_path):
+    """npn13G2 whose collector reaches pin C through a straight 30 um x 0.3 um Metal1
+    strap: the collector branch in the extracted netlist is Rsheet * L / W = 11.0 ohm
+    (within 3 %: the PCell's collector bar and the pin's own length)."""
+    from kobias.signoff import rpath
+    from kobias.signoff.pex import check_extracted, run_pex_report
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2, c_strap=(30.0, 0.3))
+    rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
+    assert check_extracted(rep.spice, CASES / "hbt_cell.cdl") == []
+    c = [a for a in rep.attaches if a.term == "c"]
+    assert len(c) == 1 and c[0].node == "C", rep.attaches
+    hand = rpath.magic_tech().sheet[0] * 30.0 / 0.3
+    assert abs(c[0].r_ohm / hand - 1) < 0.03, (c[0].r_ohm, hand)
+    text = rep.spice.read_text()
+    line = [ln for ln in text.splitlines() if ln.startswith("R") and ln.split()[1:3] == [c[0].term_node, "C"]]
+    assert len(line) == 1 and abs(float(line[0].split()[3]) / c[0].r_ohm - 1) < 1e-3, line
+
+
+def test_check_hbt_branches_and_rppd_postsim():
+    from kobias.signoff.pex import check_hbt_branches, check_rppd_postsim
+    from kobias.signoff.spice import flatten
+
+    assert check_hbt_branches(flatten(_GOOD_RC)) == []
+    probs = check_hbt_branches(flatten(_bare(_GOOD_RC)))
+    assert any(p.startswith("XQ1: npn13G2 b on node B together with") for p in probs), probs
+    # rppd between network nodes: postsim=1 or the head contact R counts twice
+    probs = check_rppd_postsim(flatten(_GOOD_RC))
+    assert sorted(p.split(":")[0] for p in probs) == ["XR1", "XR2"], probs
+    good = _GOOD_RC.replace("m=1 b=0", "m=1 b=0 postsim=1")
+    assert check_rppd_postsim(flatten(good)) == []
+    c_only = "\n".join(ln for ln in _GOOD_RC.splitlines() if not ln.startswith("R")) + "\n"
+    assert check_rppd_postsim(flatten(c_only)) == [] and check_hbt_branches(flatten(c_only)) == []

@@ -25,16 +25,23 @@ Repair, between Magic's extraction and its netlisting:
   - Nx, le, we: counted and measured from the emitter windows (EmWind 33/0) on
     that emitter metal; cross-checked against the PCell's own Nx (read from the
     hierarchical GDS before flattening).
-  - in <top>.res.ext (the resistor networks), each npn13G2 terminal (C, B, E) is
-    put on the node of its net's network nearest to the PCell's own terminal mark
-    (the C/B/E texts the SG13_dev PCell draws on its terminal metal). Metal between
-    that point and the nearest surviving network node is not in the netlist
-    (extresist prunes branches that end at no terminal it knows); the distances
-    are reported in the netlist header.
+  - in <top>.res.ext (the resistor networks), each npn13G2 terminal (C, B, E) gets
+    a node of its own at its contacts, joined to its net by the resistance of the
+    metal between (extresist prunes the branches that end at no terminal it knows,
+    so Magic gives none of it): klayout.pex on the terminal's metal and vias with
+    Magic's own sheet and per-cut values (kobias.signoff.rpath), from the contact
+    area to the electrically nearest node of the net's Magic network (through Cont
+    where that node is on a resistor head or diffusion); a net with no Magic network
+    gets the klayout.pex network among its npn13G2 terminals and pins. Each value
+    is listed in the netlist header. A Magic node at a via is on one of the via's
+    two metals and .res.ext does not say which: the metal nearer the terminal is
+    taken (at most that via's R off).
 Then ext2spice writes a flat netlist from the repaired files, and this module
 rewrites its header (.subckt <top> <pins in the given order>), completes the kit
-parameters (rppd m=1 b=0, cap_cmim m=1, MOS ng=1 m=1) and adds '.option rshunt'
-when capacitor-only nodes remain (ngspice needs it).
+parameters (rppd m=1 b=0, cap_cmim m=1, MOS ng=1 m=1; rppd postsim=1 in R+C, see
+RPPD_POSTSIM) and adds '.option rshunt' when capacitor-only nodes remain (ngspice
+needs it). Magic's ext2spice writes every resistor 0.5 milliohm above its .res.ext
+value (seen on every R; a zero-ohm join comes out as 0.0005 ohm).
 
 check_extracted() then compares the result with the schematic: device counts
 per kind, every HBT with its Nx and its emitter on a net that is not floating
@@ -53,7 +60,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, rpath
 from .spice import KIT_KINDS, Dev, Flat, SpiceError, flatten, is_number, number
 
 TCL = Path(__file__).with_name("pex.tcl")
@@ -88,6 +95,9 @@ class HbtMark:
     e: tuple[float, float]
     nx: int | None
     box: tuple[float, float, float, float]  # the PCell's bbox, um
+    # 'c', 'b', 'e' -> the terminal's contact area on Metal1, boxes in dbu of the flat
+    # copy: the PCell's Cont cuts under its C and B metal, its emitter windows under E
+    ports: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
 
 
 @dataclass
@@ -107,12 +117,18 @@ class NpnRepair:
 
 @dataclass
 class Attach:
-    """Where one npn13G2 terminal was put on its net's resistor network."""
+    """How one npn13G2 terminal was joined to its net: a new node at the terminal's
+    contacts ('term_node'), a resistor r_ohm of the metal between the contacts and
+    'node', computed from the layout (kobias.signoff.rpath)."""
     device: str  # 'npn13G2 at (x, y)'
     term: str  # 'c', 'b' or 'e'
     net: str  # Magic's net name
-    node: str  # the network node (the net name itself when the net has no network)
-    dist_um: float | None  # from the PCell's terminal mark to that node; None: no network
+    node: str  # the network node it is joined to (Magic's, or one of a klayout.pex network)
+    dist_um: float | None  # from the PCell's terminal mark to that node; None: no Magic network
+    r_ohm: float | None = None  # resistance terminal contacts -> node; None: left on the bare net
+    term_node: str = ""  # the terminal's own node in the netlist
+    how: str = ""  # 'branch' (to the nearest node of Magic's network) or 'klayout network'
+    next_nodes: list[tuple[str, float]] = field(default_factory=list)  # the next-nearest nodes, ohm
 
 
 @dataclass
@@ -366,79 +382,265 @@ def _u(x_um: float) -> str:
     return f"{round(x_um, 4):g}u"
 
 
-def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path) -> list[Attach]:
-    """Put each repaired npn13G2's terminals on its nets' resistor networks in
-    <top>.res.ext: the node of the net's network nearest to the PCell's terminal
-    mark among the nodes that lie on the terminal's own metal (Metal1 and up,
-    followed through vias in the flat `gds`; a net such as gnd also has nodes in
-    the substrate and wells, which are no place for a terminal). extresist itself
-    leaves them on the bare net names (it cannot find an npn13G2 terminal)."""
+NEAREST_NODES = 40  # candidates per npn13G2 terminal (geometrically nearest Magic nodes)
+
+
+def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
+               mt: "rpath.MetalTech | None" = None) -> list[Attach]:
+    """Join each repaired npn13G2's terminals to their nets in <top>.res.ext, with
+    the resistance of the metal between, computed from the layout.
+
+    extresist leaves npn13G2 terminals on the bare net names (it cannot see them)
+    and prunes the metal that leads only to them, so that metal is in no network.
+    Here, for each terminal (C, B, E): its contact area (the PCell's Cont cuts under
+    its C or B metal, its emitter windows under E) is one port; the terminal's own
+    metal (Metal1 and up, through vias, in the flat `gds`) is followed from there;
+    the nodes of the net's Magic network that lie on that metal are the other
+    ports. klayout.pex (kobias.signoff.rpath, with Magic's sheet and via values)
+    gives the resistance from the terminal to each of them, the others floating;
+    the terminal gets a node of its own, joined by that resistance to the nearest
+    one (in ohms). A net with no Magic node on the terminal's metal (extresist made
+    no network for it, and it has no port) gets the klayout.pex network among all
+    its npn13G2 terminals instead, joined to the bare net at the first one."""
     import klayout.db as kdb
+
+    from . import rpath
 
     res = ext_dir / f"{top}.res.ext"
     ext = ext_dir / f"{top}.ext"
     if not res.is_file():
         return []
-    um, _, _ = read_ext(ext)
+    if STACK != rpath.STACK:
+        raise PexError("pex.STACK and rpath.STACK differ")
+    mt = mt or rpath.magic_tech()
+    um, _, ext_lines = read_ext(ext)
     lines = res.read_text().splitlines()
-    rnodes: dict[str, tuple[int, int]] = {}
+    by_net: dict[str, list[tuple[str, int, int]]] = {}
     for ln in lines:
         toks = _TOK.findall(ln)
         if len(toks) >= 6 and toks[0] == "rnode":
-            rnodes[toks[1].strip('"')] = (int(toks[4]), int(toks[5]))
-    by_net: dict[str, list[str]] = {}
-    for name in rnodes:
-        by_net.setdefault(name.split(".", 1)[0], []).append(name)
-    todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
-    attaches: list[Attach] = []
+            name = toks[1].strip('"')
+            by_net.setdefault(name.split(".", 1)[0].rstrip("#"), []).append((name, int(toks[4]), int(toks[5])))
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
+    dbu = ly.dbu
     regs = _stack_regions(cell, ly)
+    todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
 
-    def place(r: NpnRepair, term: str) -> str:
-        net = r.nets[term]
-        x_um, y_um = getattr(r.mark, term)
-        label = f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um"
-        cands = by_net.get(net.rstrip("#"), [])
-        if not cands:
-            attaches.append(Attach(label, term, net, net, None))
-            return net
-        metal = _emitter_metal(cell, ly, x_um, y_um, regs, start=(0, 2))
-        on_metal = [n for n in cands if any(_inside(m, rnodes[n][0] * um, rnodes[n][1] * um, ly.dbu)
-                                            for m in metal)]
-        # no node on the metal: the network lies in poly or diffusion beyond it (a
-        # resistor head); its nearest node is where the metal lands
-        cands = on_metal or cands
-        best = min(cands, key=lambda n: (rnodes[n][0] * um - x_um) ** 2 + (rnodes[n][1] * um - y_um) ** 2)
-        bx, by = rnodes[best]
-        attaches.append(Attach(label, term, net, best, ((bx * um - x_um) ** 2 + (by * um - y_um) ** 2) ** 0.5))
-        return best
-
+    # the npn13G2 device lines of .res.ext (one added from .ext where extresist wrote none)
+    dev_at: dict[tuple[str, str], int] = {}
     for i, ln in enumerate(lines):
         toks = _TOK.findall(ln)
         if len(toks) > 7 and toks[0] == "device" and toks[2].lower() == "npn13g2":
-            r = todo.pop((toks[3], toks[4]), None)
-            if r is None:
+            if (toks[3], toks[4]) not in todo:
                 raise PexError(f"{res.name}: npn13G2 at ({toks[3]}, {toks[4]}) was not repaired in {ext.name}")
-            q = [j for j, t in enumerate(toks) if t.startswith('"')]  # substrate, then b, e, c triples
-            if len(q) != 4:
-                raise PexError(f"{res.name}: npn13G2 line with {len(q)} nodes: {ln}")
-            for j, term in zip(q[1:], ("b", "e", "c")):
-                toks[j] = f'"{place(r, term)}"'
-            lines[i] = " ".join(toks)
-    for r in todo.values():  # no line in .res.ext: its nets got no network (terminals stay bare)
+            dev_at[(toks[3], toks[4])] = i
+    for d in ext_devices(ext_lines, "npn13g2"):
+        where = (d.toks[3], d.toks[4])
+        if where in todo and where not in dev_at:
+            lines.append(" ".join(d.toks[:7] + d.toks[d.first_term:]))  # .res.ext lines carry no parameters
+            dev_at[where] = len(lines) - 1
+
+    added: list[str] = []
+    count: Counter = Counter()
+    attaches: list[Attach] = []
+    new_term: dict[tuple[tuple[str, str], str], str] = {}
+
+    def new_node(base: str, x_db: float, y_db: float, kind: str = "h") -> str:
+        name = f"{base}.{kind}{count[(base, kind)]}"
+        count[(base, kind)] += 1
+        added.append(f'rnode "{name}" 0 0 {round(x_db * dbu / um)} {round(y_db * dbu / um)} 0')
+        return name
+
+    def term_port(r: NpnRepair, term: str) -> tuple["rpath.Port", float, float]:
+        boxes = r.mark.ports.get(term)
+        if not boxes:
+            raise PexError(f"npn13G2 at {r.where}: no contact area for terminal {term}")
+        cx = sum((b[0] + b[2]) / 2 for b in boxes) / len(boxes)
+        cy = sum((b[1] + b[3]) / 2 for b in boxes) / len(boxes)
+        return rpath.Port([(0, kdb.Polygon(kdb.Box(*b))) for b in boxes], []), cx, cy
+
+    def point_ports(metal: list, x: int, y: int) -> list:
+        """One port per metal layer at (x, y): a Magic node at a via is on one of the
+        via's two metals, and .res.ext does not say which (see the module doc)."""
+        X, Y = round(x * um / dbu), round(y * um / dbu)
+        probe = kdb.Region(kdb.Box(X - 5, Y - 5, X + 5, Y + 5))
+        out = []
+        for k in range(0, len(STACK), 2):  # metals only
+            clip = (metal[k] & probe).decompose_convex_to_region()
+            if not clip.is_empty():
+                out.append(rpath.Port([(k, p) for p in clip.each()], []))
+        return out
+
+    li_poly, li_act, li_cont = (ly.find_layer(*ld) for ld in (POLY, ACTIV, CONT))
+    lower = [(kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region(), ohm)
+             for li, ohm in ((li_poly, mt.cont_poly), (li_act, mt.cont_diff))]
+    conts_all = kdb.Region(cell.begin_shapes_rec(li_cont)).merged() if li_cont is not None else kdb.Region()
+
+    def contacts_to(metal: list, x: int, y: int) -> list:
+        """A Magic node off the metal (on a resistor head, a diffusion): the Cont
+        areas under this metal that land on the poly or diffusion shape holding the
+        node, each with Magic's contact R (per-cut value / its cut count)."""
+        X, Y = round(x * um / dbu), round(y * um / dbu)
+        probe = kdb.Region(kdb.Box(X - 5, Y - 5, X + 5, Y + 5))
+        for reg, per_cut in lower:
+            shape = reg.interacting(probe)
+            if shape.is_empty():
+                continue
+            out = []
+            for c in conts_all.interacting(shape).interacting(metal[0]).each():
+                b = c.bbox()
+                n_cuts = rpath.cont_cuts(b.width() * dbu, b.height() * dbu)
+                pieces = (kdb.Region(c) & metal[0]).decompose_convex_to_region()
+                out.append((rpath.Port([(0, q) for q in pieces.each()], []), per_cut / n_cuts))
+            return out
+        return []
+
+    texts = {}
+
+    def pin_boxes(net: str, k: int):
+        """Pin boxes (datatype 2) of metal STACK[k] under a text `net` (datatype 2 or 25)."""
+        lnum = STACK[k][0]
+        if (net, k) not in texts:
+            reg = kdb.Region()
+            li_pin = ly.find_layer(lnum, 2)
+            if li_pin is not None:
+                boxes = kdb.Region(cell.begin_shapes_rec(li_pin))
+                for dt in (2, 25):
+                    li = ly.find_layer(lnum, dt)
+                    if li is None:
+                        continue
+                    it = cell.begin_shapes_rec(li)
+                    while not it.at_end():
+                        sh = it.shape()
+                        if sh.is_text() and sh.text_string == net:
+                            p = it.trans() * sh.text.position()
+                            reg += boxes.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+                        it.next()
+            texts[(net, k)] = reg.merged()
+        return texts[(net, k)]
+
+    metals: list[list] = []  # nets' metals found so far (terminals of one net share theirs)
+
+    def net_metal(x_um: float, y_um: float) -> list:
+        k = next((k for k in (0, 2) if _inside(regs[k], x_um, y_um, dbu)), None)  # as _emitter_metal starts
+        for m in metals:
+            if k is not None and _inside(m[k], x_um, y_um, dbu):
+                return m
+        metals.append(_emitter_metal(cell, ly, x_um, y_um, regs, start=(0, 2)))
+        return metals[-1]
+
+    no_network: dict[str, list[tuple[NpnRepair, str]]] = {}
+    for where, r in todo.items():
         for term in ("b", "e", "c"):
-            if by_net.get(r.nets[term].rstrip("#")):
-                raise PexError(f"npn13G2 at {r.where} has no line in {res.name} but its {term} net "
-                               f"{r.nets[term]} has a resistor network")
+            net = r.nets[term]
+            base = net.rstrip("#")
             x_um, y_um = getattr(r.mark, term)
-            attaches.append(Attach(f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um", term, r.nets[term],
-                                   r.nets[term], None))
+            label = f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um"
+            metal = net_metal(x_um, y_um)
+            locs: dict[tuple[int, int], list[str]] = {}
+            for name, x, y in by_net.get(base, []):
+                locs.setdefault((x, y), []).append(name)
+            on_metal, off_metal = [], []  # (name, x, y, port) / (name, x, y, [(cont port, ohm)])
+            # the NEAREST_NODES nearest (in um) of the net's Magic nodes are the candidates: a net
+            # such as gnd has thousands, and one solve per candidate on its whole metal is slow
+            tx, ty = (sum(b[0] + b[2] for b in r.mark.ports[term]) / 2 / len(r.mark.ports[term]) * dbu / um,
+                      sum(b[1] + b[3] for b in r.mark.ports[term]) / 2 / len(r.mark.ports[term]) * dbu / um)
+            near = sorted(locs.items(), key=lambda kv: (kv[0][0] - tx) ** 2 + (kv[0][1] - ty) ** 2)
+            for (x, y), names in sorted(near[:NEAREST_NODES]):
+                pp = point_ports(metal, x, y)
+                if pp:
+                    on_metal += [(sorted(names)[0], x, y, p) for p in pp]
+                else:
+                    conts = contacts_to(metal, x, y)
+                    if conts:
+                        off_metal.append((sorted(names)[0], x, y, conts))
+            if not on_metal and not off_metal:
+                no_network.setdefault(base, []).append((r, term))
+                continue
+            tp, cx, cy = term_port(r, term)
+            ports = [tp] + [c[3] for c in on_metal]
+            links = []
+            for c in off_metal:
+                links.append([])
+                for cport, ohm in c[3]:
+                    links[-1].append((len(ports), ohm))
+                    ports.append(cport)
+            rn = rpath.extract({k: m for k, m in enumerate(metal)}, ports, dbu, mt)
+            rn, vnodes = rpath.with_nodes(rn, links)
+            reff = rpath.effective_r(rn, 0, rn.port_node[1:1 + len(on_metal)] + vnodes)
+            cands = on_metal + off_metal
+            j = min(range(len(cands)), key=lambda i: reff[i])
+            if reff[j] == float("inf"):
+                raise PexError(f"{label} {term}: the terminal's metal reaches none of the {len(cands)} nodes of "
+                               f"net {net} on it or under its contacts")
+            name, bx, by, _ = cands[j]
+            tnode = new_node(base, cx, cy)
+            added.append(f'resist "{tnode}" "{name}" {reff[j]:.6g}')
+            new_term[(where, term)] = tnode
+            attaches.append(Attach(label, term, net, name, ((bx * um - x_um) ** 2 + (by * um - y_um) ** 2) ** 0.5,
+                                   reff[j], tnode, "branch" if j < len(on_metal) else "branch via Cont",
+                                   sorted(((cands[i][0], reff[i]) for i in range(len(cands))
+                                           if cands[i][0] != name), key=lambda t: t[1])[:3]))
+
+    for base, terms in no_network.items():
+        metal = [kdb.Region() for _ in STACK]
+        ports, centres = [], []
+        for r, term in terms:
+            x_um, y_um = getattr(r.mark, term)
+            m = net_metal(x_um, y_um)
+            metal = [(a + b).merged() for a, b in zip(metal, m)]
+            tp, cx, cy = term_port(r, term)
+            ports.append(tp)
+            centres.append((cx, cy))
+        net = terms[0][0].nets[terms[0][1]]
+        n_terms = len(ports)
+        for k in range(0, len(STACK), 2):  # the net's pins (its name as a label on a pin box) on this metal
+            pins = pin_boxes(net, k) & metal[k]
+            for poly in pins.decompose_convex_to_region().each():
+                ports.append(rpath.Port([(k, poly)], []))
+                b = poly.bbox()
+                centres.append(((b.left + b.right) / 2, (b.bottom + b.top) / 2))
+        rn = rpath.extract({k: m for k, m in enumerate(metal)}, ports, dbu, mt)
+        names: dict[int, str] = {}  # network node -> netlist node
+        if len(ports) > n_terms:
+            names[rn.port_node[n_terms]] = net  # the first pin is the bare net's own node
+        for i, (cx, cy) in enumerate(centres):
+            if rn.port_node[i] not in names:
+                names[rn.port_node[i]] = new_node(base, cx, cy)
+        for k in range(rn.n_nodes):
+            if k not in names:  # internal node (placed at the first terminal: no position from the network)
+                names[k] = new_node(base, *centres[0], kind="k")
+        for a, b, ohm in rn.elements:
+            added.append(f'resist "{names[a]}" "{names[b]}" {ohm:.6g}')
+        joined: list[int] = []  # the first port of each connected part is joined to the bare net
+        for i in ([n_terms] if len(ports) > n_terms else []) + list(range(len(ports))):
+            if not any(rpath.effective_r(rn, j)[i] < float("inf") for j in joined):
+                joined.append(i)
+                if names[rn.port_node[i]] != net:
+                    added.append(f'resist "{net}" "{names[rn.port_node[i]]}" 0.0')
+        for i, (r, term) in enumerate(terms):
+            x_um, y_um = getattr(r.mark, term)
+            new_term[(r.where, term)] = names[rn.port_node[i]]
+            reach = [x for j, x in enumerate(rpath.effective_r(rn, i)) if j != i and x < float("inf")]
+            if len(ports) > n_terms:  # to the pin
+                reach = [rpath.effective_r(rn, i)[n_terms]]
+            attaches.append(Attach(f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um", term, net, net, None,
+                                   min(reach) if reach else None, names[rn.port_node[i]], "klayout network"))
+
+    for where, i in dev_at.items():
+        toks = _TOK.findall(lines[i])
+        q = [j for j, t in enumerate(toks) if t.startswith('"')]  # substrate, then b, e, c triples
+        if len(q) != 4:
+            raise PexError(f"{res.name}: npn13G2 line with {len(q)} nodes: {lines[i]}")
+        for j, term in zip(q[1:], ("b", "e", "c")):
+            toks[j] = f'"{new_term[(where, term)]}"'
+        lines[i] = " ".join(toks)
     orig = res.with_suffix(".ext.orig")
     if not orig.exists():
         orig.write_text(res.read_text())
-    res.write_text("\n".join(lines) + "\n")
+    res.write_text("\n".join(lines + added) + "\n")
     return attaches
 
 
@@ -453,6 +655,36 @@ def _is_npn_cell(cell) -> bool:
         return bool(cell.is_pcell_variant() and cell.pcell_declaration().name() == "npn13G2")
     except (RuntimeError, AttributeError):
         return False
+
+
+CONT, POLY, ACTIV = (6, 0), (5, 0), (1, 0)
+
+
+def _npn_contacts(ly, pcell, trans, local: dict) -> dict[str, list[tuple[int, int, int, int]]]:
+    """The terminal contact areas of one npn13G2 PCell instance, in top coordinates:
+    the PCell's own Metal1 shape under each terminal mark (C, B, E), then the Cont
+    cuts under it (C, B) or the emitter windows under it (E). Read from the PCell
+    itself, before flattening merges its metal with the routing."""
+    import klayout.db as kdb
+
+    def layer(ld):
+        li = ly.find_layer(*ld)
+        return kdb.Region(pcell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+
+    out = {}
+    for t, pos in local.items():
+        # the mark is on Metal1, or on Metal2 (the emitter of Nx>1: Via1 down to one Metal1 per emitter)
+        metal = _emitter_metal(pcell, ly, pos.x * ly.dbu, pos.y * ly.dbu, start=(0, 2))[0]
+        areas = (layer(EMWIND) if t == "e" else layer(CONT)).merged().interacting(metal)
+        if metal.is_empty() or areas.is_empty():
+            raise PexError(f"npn13G2 PCell {pcell.name}: no Metal1 with {'emitter windows' if t == 'e' else 'Cont'} "
+                           f"under its {t.upper()} mark at {pos}")
+        boxes = []
+        for poly in areas.each():
+            b = (poly.transformed(trans)).bbox()
+            boxes.append((b.left, b.bottom, b.right, b.top))
+        out[t] = sorted(boxes)
+    return out
 
 
 def flatten_gds(gds: Path, top: str, out: Path) -> list[HbtMark]:
@@ -475,9 +707,11 @@ def flatten_gds(gds: Path, top: str, out: Path) -> list[HbtMark]:
             sh, c = it.shape(), it.cell()
             if sh.is_text() and sh.text_string in ("C", "B", "E") and _is_npn_cell(c):
                 t = it.trans()
-                m = found.setdefault((c.cell_index(), str(t)), {"nx": _pcell_nx(c), "box": t * c.bbox()})
+                m = found.setdefault((c.cell_index(), str(t)), {"nx": _pcell_nx(c), "box": t * c.bbox(),
+                                                                "cell": c, "trans": t, "local": {}})
                 p = t * sh.text.position()  # Shape.text_pos is a vector: no displacement
                 m[sh.text_string.lower()] = (p.x * dbu, p.y * dbu)
+                m["local"][sh.text_string.lower()] = sh.text.position()
             it.next()
     marks = []
     for m in found.values():
@@ -485,7 +719,8 @@ def flatten_gds(gds: Path, top: str, out: Path) -> list[HbtMark]:
             raise PexError(f"an npn13G2 PCell at {m['box']} lacks a C, B or E terminal mark on {TEXT}")
         b = m["box"]
         marks.append(HbtMark(m["c"], m["b"], m["e"], m["nx"],
-                             (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)))
+                             (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu),
+                             ports=_npn_contacts(ly, m["cell"], m["trans"], m["local"])))
     cell.flatten(-1, True)
     opt = kdb.SaveLayoutOptions()
     opt.select_cell(cell.cell_index())
@@ -551,9 +786,24 @@ KIT_DEFAULTS = {"rppd": {"m": "1", "b": "0"}, "cap_cmim": {"m": "1"},
                 "sg13_hv_nmos": {"ng": "1", "m": "1"}, "npn13G2": {}}
 
 
+# rppd in a netlist with parasitic R: the kit's model (libs.tech/ngspice/models/
+# resistors_mod.lib, subckt rppd) has an end resistance rz = rzspec/w per head,
+# rzspec = 35 ohm um, of which postsim=1 takes out rqrc/w = 4.5 ohm um / w (and the
+# model's own head capacitance area ax and perimeter px): the part an extraction
+# supplies. Magic puts 'contact pc' = 15 ohm per Cont cut at each head, the rppd
+# PCell's Cont bar counted as floor((w - 0.14 - 0.16) / 0.34) + 1 cuts (measured on
+# a test layout: 17, 3, 1 cuts -> 0.88, 5.0, 15 ohm per head for w 6, 1, 0.5 um,
+# against rqrc/w 0.75, 4.5, 9 ohm). So with Magic's contact R in the netlist the
+# rppd gets postsim=1, or the head's contact R would be counted twice. Only an rppd
+# with both terminals on resistor networks gets it (a head on a net that Magic made
+# no network for has no contact R in the netlist).
+RPPD_POSTSIM = "postsim=1"
+
+
 def finish_netlist(raw: str, top: str, pins: list[str], header: list[str]) -> tuple[str, dict]:
     """Magic's flat netlist -> the kobias form (see module doc). Returns (text, stats)."""
     out_body: list[str] = []
+    rppd_at: list[tuple[int, list[str]]] = []  # body index, terminal nodes
     ports: list[str] | None = None
     stats = {"devices": Counter(), "res": 0, "cap": 0}
     node_use: dict[str, set[str]] = {}
@@ -597,6 +847,8 @@ def finish_netlist(raw: str, top: str, pins: list[str], header: list[str]) -> tu
             for n in pos[1:-1]:
                 use(n, "dev")
             stats["devices"][kind] += 1
+            if kind == "rppd" and "postsim" not in have:
+                rppd_at.append((len(out_body), pos[1:3]))
             out_body.append(" ".join(pos[:-1] + [kind] + params + extra))
         elif letter in "rc" and len(toks) == 4 and is_number(toks[3]):
             stats["res" if letter == "r" else "cap"] += 1
@@ -607,6 +859,14 @@ def finish_netlist(raw: str, top: str, pins: list[str], header: list[str]) -> tu
             raise PexError(f"unexpected line in Magic's netlist: {s}")
     if ports is None:
         raise PexError("Magic's netlist has no .subckt line (subcircuit top off?)")
+    stats["postsim"] = stats["postsim_bare"] = 0
+    if stats["res"]:
+        for i, nodes in rppd_at:
+            if all("r" in node_use.get(n, ()) for n in nodes):
+                out_body[i] += " " + RPPD_POSTSIM
+                stats["postsim"] += 1
+            else:
+                stats["postsim_bare"] += 1
     missing = [p for p in pins if p not in ports]
     if missing:
         raise PexError(f"pins {missing} are not ports of Magic's {top} (ports: {ports}); "
@@ -614,6 +874,10 @@ def finish_netlist(raw: str, top: str, pins: list[str], header: list[str]) -> tu
     extra_ports = [p for p in ports if p not in pins]
     cap_only = sorted(n for n, u in node_use.items() if u == {"c"} and n not in pins and n != "0")
     text = ["* " + h for h in header]
+    if stats["postsim"] or stats["postsim_bare"]:
+        text.append(f"* rppd: {stats['postsim']} with postsim=1 (Magic's head contact R is in the netlist: "
+                    "the model's rqrc/w comes out), "
+                    f"{stats['postsim_bare']} without (a head on a net with no resistor network)")
     if extra_ports:
         text.append(f"* ports of the layout not in the pin list, left internal: {' '.join(extra_ports)}")
     if cap_only:
@@ -662,10 +926,15 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
         f"npn13G2 repaired from layout geometry: {len(repairs)} device line(s) in the cells",
     ] + [f"  {r.cell}: emitter {r.emitter_from} -> {r.emitter_to}, Nx={r.nx}, le={_u(r.le_um)}, "
          f"we={_u(r.we_um)} (PCell Nx={r.pcell_nx})" for r in repairs] + [
-        f"npn13G2 terminals put on their nets' resistor networks: {len(attaches)} (node nearest to the "
-        "PCell's terminal mark; metal between the two is not in the netlist)",
-    ] + [f"  {a.device} {a.term}: {a.net} -> {a.node}"
-         + (f", {a.dist_um:.2f} um away" if a.dist_um is not None else " (net has no network)")
+        f"npn13G2 terminals joined to their nets by the metal from their contacts: {len(attaches)} "
+        "(klayout.pex, kobias.signoff.rpath; Magic's sheet and per-cut via R: "
+        f"{rpath.magic_tech().describe() if attaches else 'none'})",
+        "  branch: R to the electrically nearest node of the net's Magic network on that metal; "
+        "klayout network: the net has no Magic network there",
+    ] + [f"  {a.device} {a.term}: {a.term_node} -> {a.node} "
+         + (f"{a.r_ohm:.4g} ohm" if a.r_ohm is not None else "no R")
+         + (f" ({a.how}, node {a.dist_um:.2f} um from the mark)" if a.dist_um is not None else f" ({a.how})")
+         + ("; next: " + ", ".join(f"{n} {o:.4g}" for n, o in a.next_nodes) if a.next_nodes else "")
          for a in attaches] + [
         "kit models: .lib cornerHBT.lib hbt_typ, cornerRES.lib res_typ, cornerCAP.lib cap_typ, "
         "cornerMOShv.lib mos_tt",
@@ -759,6 +1028,49 @@ def check_r_networks(flat: Flat) -> list[str]:
     return problems
 
 
+def check_hbt_branches(flat: Flat) -> list[str]:
+    """In a netlist with parasitic R, each npn13G2 terminal on a net that has a
+    resistor network must sit on a node of its own, joined to the network by the
+    resistance of its own metal: a terminal on the same node as another device
+    terminal or a pin has lost that metal (what extresist alone gives: it prunes the
+    branches to npn13G2 terminals). Nets without R are not concerned. A branch
+    removed onto a node that carries nothing else cannot be seen here (the header's
+    per-terminal list says what was added)."""
+    if not flat.res:
+        return []
+    with_r = {n for a, b, _ in flat.res for n in (a, b)}
+    at: dict[str, list[str]] = {}
+    for d in flat.devices:
+        for t, n in d.nets.items():
+            if not (d.kind == "npn13G2" and t == "s"):
+                at.setdefault(n, []).append(f"{d.name}.{t}")
+    problems = []
+    for d in flat.devices:
+        if d.kind != "npn13G2":
+            continue
+        for t in ("c", "b", "e"):
+            n = d.nets[t]
+            if n not in with_r:
+                continue
+            others = [x for x in at.get(n, []) if x != f"{d.name}.{t}"]
+            if others or n in flat.pins:
+                what = ", ".join(others + (["pin " + n] if n in flat.pins else []))
+                problems.append(f"{d.name}: npn13G2 {t} on node {n} together with {what}: the metal from the "
+                                "terminal to its net's network is missing")
+    return problems
+
+
+def check_rppd_postsim(flat: Flat) -> list[str]:
+    """rppd with both terminals on resistor networks (Magic's head contact R in the
+    netlist) must have postsim=1, or the head contact R is counted twice."""
+    if not flat.res:
+        return []
+    with_r = {n for a, b, _ in flat.res for n in (a, b)}
+    return [f"{d.name}: rppd between resistor-network nodes without postsim=1 (head contact R counted twice)"
+            for d in flat.devices if d.kind == "rppd" and d.nets["a"] in with_r and d.nets["b"] in with_r
+            and d.params.get("postsim", "0") in ("0", "0.0")]
+
+
 def _norm(flat: Flat) -> list[Dev]:
     """Devices with R-joined nets merged, and MOS fingers in parallel merged into one
     device (Magic extracts one device per finger; the schematic has w total, ng)."""
@@ -817,7 +1129,10 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
       above all: the known Magic failure) sits alone on a net that is no pin;
     - the HBTs of both netlists pair one to one by (Nx, what their c, b and e nets
       connect to), so an emitter on the wrong net or a wrong Nx is found;
-    - the parasitic resistor networks are in series with devices (check_r_networks).
+    - the parasitic resistor networks are in series with devices (check_r_networks);
+    - each npn13G2 terminal on a net with R is joined to it by its own metal
+      (check_hbt_branches), and rppd between network nodes has postsim=1
+      (check_rppd_postsim).
     """
     try:
         ext = flatten(Path(pex_spice).read_text(), top)
@@ -834,6 +1149,8 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
             problems.append(f"{kind}: {ce[kind]} extracted, {cr[kind]} in the schematic")
 
     problems += check_r_networks(ext)
+    problems += check_hbt_branches(ext)
+    problems += check_rppd_postsim(ext)
 
     pins_e = tuple(ext.pins)
     users = Counter(n for d in e_devs for n in d.nets.values())
@@ -891,11 +1208,12 @@ def main(argv: list[str] | None = None) -> int:
           f"{len(rep.repairs)} npn13G2 cell repair(s), {rep.seconds:.1f} s")
     print(f"  resistor networks ({len(rep.r_nets)} nets, parasitic R count): "
           + ", ".join(f"{n} {k}" for n, k in rep.r_nets.items()))
-    far = [a for a in rep.attaches if a.dist_um is not None]
-    if far:
-        worst = max(far, key=lambda a: a.dist_um)
-        print(f"  npn13G2 terminals on network nodes: {len(far)} of {len(rep.attaches)}; farthest "
-              f"{worst.dist_um:.1f} um ({worst.device} {worst.term}, {worst.net} -> {worst.node})")
+    with_r = [a for a in rep.attaches if a.r_ohm is not None]
+    if with_r:
+        worst = max(with_r, key=lambda a: a.r_ohm)
+        print(f"  npn13G2 terminal branches (metal from the contacts, klayout.pex): {len(with_r)} of "
+              f"{len(rep.attaches)}; largest {worst.r_ohm:.2f} ohm ({worst.device} {worst.term}, "
+              f"{worst.term_node} -> {worst.node})")
     probs = check_extracted(rep.spice, a.ref, a.top) if a.ref else []
     for p in probs:
         print(f"  - {p}")
@@ -907,6 +1225,8 @@ def main(argv: list[str] | None = None) -> int:
         {"spice": str(rep.spice), "mode": rep.mode, "mode_reason": rep.mode_reason,
          "checked_against": a.ref, "problems": probs, "summary": summary, "r_nets": rep.r_nets,
          "npn_attach": [{"device": x.device, "term": x.term, "net": x.net, "node": x.node,
+                         "term_node": x.term_node, "how": x.how,
+                         "r_ohm": None if x.r_ohm is None else round(x.r_ohm, 4),
                          "dist_um": None if x.dist_um is None else round(x.dist_um, 2)} for x in rep.attaches],
          "seconds": round(rep.seconds, 1)}, indent=1) + "\n")
     return 0 if not probs else 1

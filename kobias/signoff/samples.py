@@ -105,10 +105,14 @@ def rchain(path: str | Path, l2: str = "2u", cut: bool = False) -> Path:
     return Path(path)
 
 
-def hbt_cell(path: str | Path, nx: int = 2) -> Path:
+def hbt_cell(path: str | Path, nx: int = 2, c_strap: tuple[float, float] | None = None) -> Path:
     """Cell 'hbt_cell': npn13G2 (Nx=nx) with its emitter through an rppd ballast to
     GND, collector C, base B. The PCell's own Activ+pSD ring is contacted on Metal1
-    (substrate tie = GND), without which the substrate floats and LVS fails."""
+    (substrate tie = GND), without which the substrate floats and LVS fails.
+
+    c_strap=(length, width) um: the collector pin is not on the PCell's collector
+    bar but at the end of a straight Metal1 strap of that size going up from the
+    bar's centre (for a hand estimate of the terminal branch resistance)."""
     import klayout.db as kdb
 
     ly = _new_layout()
@@ -126,7 +130,14 @@ def hbt_cell(path: str | Path, nx: int = 2) -> Path:
     _box(top, ly, M1, ring_x1, ring_y1 + 0.1, ring_x2, ring_y1 + 0.4)
     _pin(top, ly, "GND", (ring_x1, ring_y1 + 0.1, ring_x1 + 1.0, ring_y1 + 0.4))
     # Collector: upper Metal1 bar; base: lower Metal1 bar; emitter: Metal2 over the fingers.
-    _pin(top, ly, "C", (-0.9, 1.05, 0.0, 1.43))
+    if c_strap is None:
+        _pin(top, ly, "C", (-0.9, 1.05, 0.0, 1.43))
+    else:
+        length, width = c_strap
+        c_top = max(b.top for b in _cell_boxes(q, ly, M1)) / UM  # the collector bar's top edge
+        xc = (qb.left + qb.right) / 2 / UM
+        _box(top, ly, M1, xc - width / 2, c_top - 0.05, xc + width / 2, c_top + length)
+        _pin(top, ly, "C", (xc - width / 2, c_top + length - 0.3, xc + width / 2, c_top + length))
     _pin(top, ly, "B", (-0.95, -1.25, 0.0, -1.03))
     # Ballast: rppd to the right of the ring, its top head tied to the emitter on Metal2.
     rx, ry = qb.right / UM + 1.0, -1.0
@@ -142,6 +153,12 @@ def hbt_cell(path: str | Path, nx: int = 2) -> Path:
     _box(top, ly, M1, ring_x2 - 0.5, ring_y1 + 0.1, rx + 0.48, ring_y1 + 0.4)
     ly.write(str(path))
     return Path(path)
+
+
+def _cell_boxes(cell, ly, layer: tuple[int, int]) -> list:
+    import klayout.db as kdb
+
+    return [p.bbox() for p in kdb.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged().each()]
 
 
 def antenna_cell(path: str | Path) -> Path:
