@@ -148,6 +148,37 @@ def test_missize_is_the_ballast_at_twice_its_length(built):
     assert b - a == pytest.approx(w_um * l_um, abs=1e-3)
 
 
+# ------------------------------------------------------------------ power path
+def test_power_path_has_many_cuts():
+    """The unit's DC path (collector -> cascode source, emitter -> ballast) runs on
+    plates with via arrays, not single columns: tens of cuts at every level (the
+    generic router gave 2-12), and the gnd bus reaches the leaf's bottom edge."""
+    _kit()
+    from kobias.layout.cells import build_leaf
+    from kobias.layout.kit import new_layout
+
+    unit = next(i.cell for i in driver(N).instances if i.cell.name == "unit_cell")
+    leaf = build_leaf(new_layout(), unit)
+    assert set(leaf.power_cuts) == {"collector Via1", "collector Via2", "emitter Via1",
+                                    "source Via2", "strap Via3"}
+    small = {k: v for k, v in leaf.power_cuts.items() if v < 30}
+    assert not small, small
+    assert {layer for layer, _, _ in leaf.ground_taps} >= {"Metal1", "Metal2", "Metal3"}
+
+
+def test_gnd_pin_sits_on_the_bus(built):
+    """The gnd pin is on the bus below the leaves (y < 0), under the units."""
+    ly = kdb.Layout()
+    ly.read(str(built["clean"]))
+    top = ly.top_cells()[0]
+    li = ly.find_layer(50, 25)
+    texts = [s.dtext for s in top.shapes(li).each() if s.is_text() and s.dtext.string == "gnd"]
+    assert len(texts) == 1 and texts[0].y < 0, texts
+    unit = next(i for i in top.each_inst() if i.cell.name == "unit_cell")
+    ub = unit.dbbox()
+    assert ub.left <= texts[0].x <= ub.right
+
+
 # ------------------------------------------------------------------ entry points
 def test_noguard_layout_still_matches_lvs(built, tmp_path):
     """Leaving the ring out changes nothing electrical: the fault is for the ring check."""

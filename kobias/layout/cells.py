@@ -8,15 +8,16 @@ the block's nets, and draws the guard ring around everything.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from ..netlist import Cell
 from .devices import Placed, Stub, draw_device, net_width
-from .guard import RING_MARGIN, RING_W, draw_guard_ring
+from .guard import RING_MARGIN, RING_W, draw_guard_ring, ring_box
 from .geom import snap, stack, via_array
-from .kit import PIN_DT, TEXT_DT, TRACK_GAP, Canvas, LayoutError, new_layout
+from .kit import METALS, PIN_DT, TEXT_DT, TRACK_GAP, Canvas, LayoutError, new_layout
+from .power import BUS_H, BUS_TOP, build_power_devices, bus_stack, roles
 from .router import Track, bank_top, connect_stub, draw_tracks, plan_tracks
 
 DEV_GAP = 2.0   # between device footprints (pSD/nSD/TGO rules need < 1 um; TM1 1.64)
@@ -37,7 +38,11 @@ class Leaf:
     width: float
     height: float
     pin_stubs: list[Stub]  # stubs of the cell's pin nets, ending at the top edge
-    tracks: dict[str, Track]  # every net of the leaf
+    tracks: dict[str, Track]  # every routed net of the leaf
+    # gnd metal reaching the leaf's bottom edge (y = 0), for the top cell's gnd bus:
+    # (layer, x0, x1) in leaf coordinates
+    ground_taps: list[tuple[str, float, float]] = field(default_factory=list)
+    power_cuts: dict[str, int] = field(default_factory=dict)  # via cuts on the power path
 
 
 def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
@@ -45,21 +50,35 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     """One leaf cell: devices in a row, every net joined on its own Metal4 track, and
     one Metal3 export stub per pin net from its track to the leaf's top edge.
 
+    A power stage (an HBT, its ballast to gnd and its cascode: unit_cell,
+    dummy_cell) is drawn by power.build_power_devices over a gnd bus along the
+    leaf's bottom; its other terminals join the tracks as here.
+
     Joining pin nets inside the leaf (not only at the top) keeps the leaf a circuit of
-    its own: one layout net per schematic pin, as a hierarchical LVS wants.
+    its own: one layout net per schematic pin, as a hierarchical LVS wants. The gnd
+    export also runs down to the leaf's bottom edge (to the bus, or for the top cell's
+    bus), right of every device.
     """
     if not c.devices or c.instances:
         raise LayoutError(f"{c.name}: a leaf needs devices and no instances")
     kc = ly.create_cell(cell_name or c.name)
     cv = Canvas(ly, kc)
-    placed: list[Placed] = []
-    x = 0.0
-    for d in c.devices:
-        p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0))
-        placed.append(p)
-        x = p.x1 + DEV_GAP
-    stubs = [s for p in placed for s in p.stubs]
-    used = {s.net for s in stubs}
+    ro = roles(c)
+    cuts: dict[str, int] = {}
+    if ro is not None:
+        placed, stubs, x, cuts = build_power_devices(cv, c, ro, l_scale)
+        x = snap(x + DEV_GAP)
+        bus_net, y_floor = ro.gnd, BUS_H - 0.1
+    else:
+        placed = []
+        x = 0.0
+        for d in c.devices:
+            p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0))
+            placed.append(p)
+            x = p.x1 + DEV_GAP
+        stubs = [s for p in placed for s in p.stubs]
+        bus_net, y_floor = None, 0.0
+    used = {s.net for s in stubs} | ({bus_net} if bus_net else set())
     missing = [p for p in c.pins if p not in used]
     if missing:
         raise LayoutError(f"{c.name}: pins with no device terminal: {missing}")
@@ -71,16 +90,39 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
         x = snap(x + w + EXPORT_GAP)
     width = x - EXPORT_GAP
     y_dev = max(p.y1 for p in placed)
-    tracks = plan_tracks(stubs + exports, y_dev + BANK_GAP)
+    # a net reached by the bus alone needs no track: its export rises from the bus
+    routed = [e for e in exports if not (e.net == bus_net and all(s.net != e.net for s in stubs))]
+    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP)
     draw_tracks(cv, tracks)
     for s in stubs:
         connect_stub(cv, s, tracks[s.net])
     top = bank_top(tracks, y_dev) + BANK_GAP
+    taps: list[tuple[str, float, float]] = []
+    # gnd terminals on Metal3 also drop straight down to the bus / the leaf's bottom
+    # edge: a device's columns never share x, so nothing of its own is in the way
+    gnd = bus_net or "gnd"
+    for s in stubs:
+        if s.net == gnd and s.layer == "Metal3" and s.y0 > y_floor:
+            cv.box("Metal3", s.x0, y_floor, s.x1, s.y0 + 0.01)
+            if bus_net is None:
+                taps.append(("Metal3", s.x0, s.x1))
     for e in exports:
-        t = tracks[e.net]
-        cv.box("Metal3", e.x0, t.y0, e.x1, top)
-        via_array(cv, "Via3", e.x0, t.y0, e.x1, t.y1)
-    return Leaf(kc, width, top, [Stub(e.net, e.layer, e.x0, e.x1, top) for e in exports], tracks)
+        t = tracks.get(e.net)
+        if t is not None:
+            cv.box("Metal3", e.x0, t.y0, e.x1, top)
+            via_array(cv, "Via3", e.x0, t.y0, e.x1, t.y1)
+        if e.net == gnd:
+            # down to the bus / the leaf's bottom edge (crosses tracks on Metal3 only)
+            cv.box("Metal3", e.x0, y_floor, e.x1, t.y0 if t is not None else top)
+            if bus_net is None:
+                taps.append(("Metal3", e.x0, e.x1))
+    if bus_net is None:
+        taps += [(layer, a, b) for p in placed for (layer, a, b) in p.ground_taps]
+    if bus_net is not None:
+        bus_stack(cv, 0.0, 0.0, width, BUS_H, vy1=BUS_H - 0.25)
+        taps += [(m, 0.0, width) for m in METALS[: METALS.index(BUS_TOP) + 1]]
+    return Leaf(kc, width, top, [Stub(e.net, e.layer, e.x0, e.x1, top) for e in exports], tracks,
+                taps, cuts)
 
 
 def layout_unit_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
@@ -119,6 +161,38 @@ def _label(cv: Canvas, name: str, x0: float, y0: float, x1: float, y1: float) ->
     cv.text("Metal4", name, cx, cy, TEXT_DT)
 
 
+TOP_BUS_GAP = 0.3  # the top cell's gnd bus stops this far below the leaves (y = 0)
+
+
+def draw_ground(cv: Canvas, g: Track, placed: list[tuple[Leaf, float]],
+                ring: tuple[float, float, float, float], bx0: float) -> tuple[float, float]:
+    """The block's gnd: a Metal1..Metal4 bus over the guard ring's lower side and the
+    margin above it (its Metal1 is the ring's), joined to every leaf's gnd taps at
+    the leaves' bottom edge, and a Metal1..Metal4 strap up the ring's left side and
+    its margin to the gnd track.
+
+    Via1 stays off the ring itself (its contacts); Via2/Via3 fill the bus. Returns
+    the bus's y span above the ring (for the gnd pin, which sits on the bus).
+    """
+    ox0, oy0, ox1, oy1 = ring
+    ix0, iy0, ix1 = ox0 + RING_W, oy0 + RING_W, ox1 - RING_W
+    ytop_bus = -TOP_BUS_GAP
+    metals = METALS[: METALS.index(BUS_TOP) + 1]
+    sx1 = bx0 - TOP_BUS_GAP  # the strap's right edge, clear of the leaves and the pins
+    for m in metals:
+        cv.box(m, ox0, oy0, ox1, ytop_bus)       # bus
+        cv.box(m, ox0, oy0, sx1, g.y1)           # left strap up to the gnd track
+    via_array(cv, "Via1", ix0, iy0, ix1, ytop_bus)
+    via_array(cv, "Via1", ix0, ytop_bus + 0.3, sx1, g.y1)
+    for v in ("Via2", "Via3"):
+        via_array(cv, v, ox0, oy0, ox1, ytop_bus)
+        via_array(cv, v, ox0, ytop_bus + 0.3, sx1, g.y1)
+    for leaf, x in placed:
+        for layer, a, b in leaf.ground_taps:
+            cv.box(layer, x + a, ytop_bus - 0.1, x + b, 0.1)
+    return iy0, ytop_bus
+
+
 def assemble(top: Cell, fault: str | None = None) -> db.Layout:
     """The whole driver block as a layout whose top cell is top.name."""
     if fault is not None and fault not in FAULTS:
@@ -135,6 +209,7 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
 
     leaves: dict[str, Leaf] = {}
     stubs: list[tuple[str, Stub]] = []
+    placed: list[tuple[Leaf, float]] = []
     x = 0.0
     for inst in top.instances:
         key, scale = inst.cell.name, None
@@ -149,6 +224,7 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
             leaves[key] = LEAF_LAYOUTS[inst.cell.name](ly, inst.cell, key, scale)
         leaf = leaves[key]
         cv.place(leaf.cell, x, 0.0)
+        placed.append((leaf, x))
         net_of = dict(zip(inst.cell.pins, inst.nets))
         for s in leaf.pin_stubs:
             stubs.append((inst.name, Stub(net_of[s.net], s.layer, s.x0 + x, s.x1 + x, s.y0)))
@@ -164,19 +240,14 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
     x_pin = min(t.x0 for t in tracks.values()) - PIN_LEN - 1.0
     for t in tracks.values():
         t.x0 = x_pin
-    if fault != "noguard":
-        # gnd runs on to the ring's left side, where it drops to the ring's Metal1
-        tracks["gnd"].x0 = min(0.0, x_pin) - RING_MARGIN - RING_W  # the ring's outer left edge
+    # gnd runs on to the ring's left side, where the gnd strap joins it to the bus
+    tracks["gnd"].x0 = min(0.0, x_pin) - RING_MARGIN - RING_W  # the ring's outer left edge
     draw_tracks(cv, tracks)
     for inst_name, s in stubs:
         y_from = s.y0 - 0.3  # overlap the leaf's stub end
         if fault == "open" and inst_name == units[0].name and s.net == "base":
             y_from = s.y0 + 1.0  # planted: the first unit's base feed cut below its track
         connect_stub(cv, s, tracks[s.net], y_from)
-    for p in top.pins:
-        t = tracks[p]
-        _label(cv, p, x_pin, t.y0, x_pin + PIN_LEN, t.y1)
-
     if fault == "spacing":
         # planted: vcas track widened to 0.1 um from the next track (Metal4 space 0.21)
         t = tracks["vcas"]
@@ -186,10 +257,20 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
         a, b = tracks["rfout"], tracks["vcas"]
         cv.box("Metal4", x_pin + PIN_LEN + 0.2, a.y0, x_pin + PIN_LEN + 1.0, b.y1)
 
+    ytop = bank_top(tracks, y_base)
+    bx0 = min(0.0, x_pin)
     if fault != "noguard":
-        ytop = bank_top(tracks, y_base)
-        bx0 = min(0.0, x_pin)
-        ox0, oy0, ox1, oy1 = draw_guard_ring(cv, bx0, 0.0, block_right, ytop)
-        g = tracks["gnd"]
-        stack(cv, "Metal1", "Metal4", ox0, g.y0, ox0 + RING_W, g.y1)
+        draw_guard_ring(cv, bx0, 0.0, block_right, ytop)
+    # the gnd bus lies over the ring's lower side (planted 'noguard': the ring alone goes)
+    by0, by1 = draw_ground(cv, tracks["gnd"], placed, ring_box(bx0, 0.0, block_right, ytop), bx0)
+    for p in top.pins:
+        t = tracks[p]
+        if p == "gnd":
+            # on the gnd bus under the middle of the units: the array's current
+            # returns there without crossing the block
+            us = [(x, lf) for lf, x in placed if lf.cell.name == "unit_cell"]
+            cx = snap((us[0][0] + us[-1][0] + us[-1][1].width) / 2)
+            _label(cv, p, cx - PIN_LEN / 2, by0, cx + PIN_LEN / 2, by1)
+        else:
+            _label(cv, p, x_pin, t.y0, x_pin + PIN_LEN, t.y1)
     return ly

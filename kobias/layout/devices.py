@@ -17,12 +17,13 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..netlist import NPN_LE, NPN_WE, Device, um
-from .geom import cont_row, snap, stack, via_array
+from .geom import GRID, MIN_PAD_AREA, cont_row, snap, stack, via_array
 from .kit import METAL_GAP, TM1_MIN, Canvas, LayoutError, pcell
 
 # Width (um) of stubs and tracks by net: the unit's collector/output path carries
 # ~1.5 mA per unit and gnd more; everything else is bias or control.
 HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout"}
+GND = "gnd"  # the ground net: its terminals also drop to the block's gnd bus
 
 
 MAX_STUB = 6.0  # um: no strap reaches the 10 um of the wide-metal rules (Mn.f)
@@ -53,6 +54,8 @@ class Placed:
     x1: float
     y1: float
     stubs: list[Stub] = field(default_factory=list)
+    # gnd metal reaching the footprint's bottom edge (y = 0): (layer, x0, x1)
+    ground_taps: list[tuple[str, float, float]] = field(default_factory=list)
 
 
 def _boxes(cell: db.Cell, layer: int, dt: int = 0) -> list[db.DBox]:
@@ -152,7 +155,18 @@ def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
         Stub(c_net, "Metal3", cx0, cx1, cbar.bottom),
         Stub(s_net, "Metal3", ol, il, ymid - 0.5),
     ]
-    return Placed(dev.name, x, 0.0, x + bb.width(), bb.height(), [s.moved(dx, dy) for s in stubs])
+    taps = []
+    if e_net == GND:
+        # a grounded emitter also drops on Metal2, straight down its column past the
+        # base bar and the ring to the footprint's bottom (the block's gnd bus)
+        # clear of the base bar's Metal2 pad, which the stack grows to the minimum area
+        h = bbar.height()
+        grow = max(0.0, snap((MIN_PAD_AREA / h - (bx1 - bx0)) / 2 + GRID))
+        dx0 = max(ex0, snap(bx1 + grow + METAL_GAP))
+        if ex1 - dx0 >= 0.2:  # M2.a
+            c.box("Metal2", dx0, bb.bottom, ex1, ebox.bottom + 0.1)
+            taps.append(("Metal2", dx0 + dx, ex1 + dx))
+    return Placed(dev.name, x, 0.0, x + bb.width(), bb.height(), [s.moved(dx, dy) for s in stubs], taps)
 
 
 # ------------------------------------------------------------------ rppd

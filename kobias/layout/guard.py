@@ -11,10 +11,16 @@ RING_MARGIN = 2.0  # from the block's content to the ring's inner edge
 PSD_ENC = 0.1      # pSD over the ring's Activ on both sides (pSD.c1 0.03)
 
 
+def ring_box(x0: float, y0: float, x1: float, y1: float) -> tuple[float, float, float, float]:
+    """Outer box of the ring around the box (x0,y0,x1,y1)."""
+    m = RING_MARGIN + RING_W
+    return x0 - m, y0 - m, x1 + m, y1 + m
+
+
 def draw_guard_ring(cv: Canvas, x0: float, y0: float, x1: float, y1: float) -> tuple[float, float, float, float]:
     """Ring around the box (x0,y0,x1,y1) enlarged by RING_MARGIN; returns its outer box."""
     ix0, iy0, ix1, iy1 = x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN
-    ox0, oy0, ox1, oy1 = ix0 - RING_W, iy0 - RING_W, ix1 + RING_W, iy1 + RING_W
+    ox0, oy0, ox1, oy1 = ring_box(x0, y0, x1, y1)
     sides = [(ox0, oy0, ix0, oy1), (ix1, oy0, ox1, oy1), (ix0, oy0, ix1, iy0), (ix0, iy1, ix1, oy1)]
     for (a, b, c, d) in sides:
         cv.box("Activ", a, b, c, d)
@@ -95,8 +101,10 @@ def check_guard_ring(gds_path: str) -> list[str]:
             if (conts & db.Region(band)).is_empty():
                 problems.append(f"guard ring has no contact on its {side} side")
     m1 = _region(ly, top, "Metal1")
-    loops = [p for p in m1.each() if p.holes() > 0 and db.Region(p).interacting(conts).count() and
-             (hole - db.Region(db.Polygon(list(p.each_point_hole(0))))).is_empty()]
+    # the Metal1 lying on the ring must itself close around the ring's hole (metal
+    # joined to it inside, such as a gnd bus, neither makes nor breaks the loop)
+    on_ring = (m1 & ring_reg).merged()
+    loops = [p for p in on_ring.each() if p.holes() > 0 and db.Region(p).interacting(conts).count()]
     if not loops:
         problems.append("no closed Metal1 loop over the guard ring's contacts")
     elif not (conts - m1).is_empty():
