@@ -210,16 +210,30 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed
 TAP_W, TAP_GAP = 0.5, 1.1  # substrate tap beside the cascode (LU.b) and its gap to the Activ
 
 
-def draw_nmos(cv: Canvas, dev: Device, x: float) -> Placed:
-    """nmosHV PCell with its fingers wired: S/D strips on two Metal2 bars, gates on a
-    contacted poly bar below the fingers, and a contacted p+ tap to the left (bulk).
+POLY_BAR = (-0.62, -0.14)  # gate bar: 0.14 from Activ (Gat.d 0.07), holds Cont with 0.07 (Cnt.d)
+M1_GATE = (-0.56, -0.22)   # its Metal1, 0.22 below the strips (M1.b/M1.e)
 
-    Even strips (0, 2, ...) are the drain d, odd strips the source s.
-    """
-    ly = cv.layout
+
+@dataclass
+class NmosGeom:
+    """An nmosHV PCell variant and where its parts are, in the PCell's frame."""
+    pc: db.Cell
+    bb: db.DBox
+    strips: list[db.DBox]  # S/D Metal1 strips, left to right: even = drain, odd = source
+    gates: list[db.DBox]
+    actv: db.DBox
+    s_bar: tuple[float, float]  # y range of the source Metal2 bar
+    d_bar: tuple[float, float]
+    tap: tuple[float, float]  # x range of the substrate tap left of the Activ
+
+    @property
+    def height(self) -> float:
+        return self.actv.height()
+
+
+def nmos_geometry(ly: db.Layout, dev: Device) -> NmosGeom:
     ng = int(dev.params["ng"])
     pc = pcell(ly, "nmosHV", w=um(dev.params["w"]), l=um(dev.params["l"]), ng=ng)
-    bb = pc.dbbox()
     strips = sorted(_boxes(pc, 8, 0), key=lambda b: b.left)
     gates = sorted(_boxes(pc, 5, 0), key=lambda b: b.left)
     actv = max(_boxes(pc, 1, 0), key=lambda b: b.area())
@@ -228,44 +242,61 @@ def draw_nmos(cv: Canvas, dev: Device, x: float) -> Placed:
     H = actv.height()
     if H < 1.4:
         raise LayoutError(f"{dev.name}: finger width {H:.2f} um too small for two Metal2 bars (>= 1.4 um)")
-    s_bar = (0.1, snap(H / 2 - 0.2))
-    d_bar = (snap(H / 2 + 0.2), H - 0.1)
-    gx0, gx1 = gates[0].left, gates[-1].right
-    poly_bar = (-0.62, -0.14)  # 0.14 from Activ (Gat.d 0.07), holds Cont with 0.07 (Cnt.d)
-    m1_gate = (-0.56, -0.22)   # 0.22 below the strips (M1.b/M1.e)
-    tap = (actv.left - TAP_GAP - TAP_W, actv.left - TAP_GAP)
-    fp_left = tap[0] - 0.1
-    fp_bottom = min(bb.bottom, poly_bar[0])
-    dx, dy = x - fp_left, -fp_bottom
-    c = cv.moved(dx, dy)
-    c.place(pc)
+    return NmosGeom(pc, pc.dbbox(), strips, gates, actv, (0.1, snap(H / 2 - 0.2)), (snap(H / 2 + 0.2), H - 0.1),
+                    (actv.left - TAP_GAP - TAP_W, actv.left - TAP_GAP))
 
-    for k, st in enumerate(strips):
-        y0, y1 = d_bar if k % 2 == 0 else s_bar
+
+def draw_nmos_fingers(c: Canvas, g: NmosGeom) -> None:
+    """Place the PCell; join drains and sources on two Metal2 bars and every gate on a
+    contacted poly bar below the fingers (the PCell ties neither)."""
+    c.place(g.pc)
+    for k, st in enumerate(g.strips):
+        y0, y1 = g.d_bar if k % 2 == 0 else g.s_bar
         cx = st.center().x
         c.box("Metal1", cx - 0.105, y0, cx + 0.105, y1)
         via_array(c, "Via1", cx - 0.105, y0, cx + 0.105, y1, 0.01, 0.05)
-    c.box("Metal2", actv.left, s_bar[0], actv.right, s_bar[1])
-    c.box("Metal2", actv.left, d_bar[0], actv.right, d_bar[1])
-    # gates: poly bar joining every finger, contacted, Metal1 over it
-    c.box("GatPoly", gx0, poly_bar[0], gx1, poly_bar[1])
-    cont_row(c, gx0, poly_bar[0], gx1, poly_bar[1])
-    c.box("Metal1", gx0, m1_gate[0], gx1, m1_gate[1])
-    # bulk tap (p+ in the substrate, contacted)
-    c.box("Activ", tap[0], 0, tap[1], H)
-    c.box("pSD", tap[0] - 0.1, -0.1, tap[1] + 0.1, H + 0.1)
-    c.box("Metal1", tap[0], 0, tap[1], H)
-    cont_row(c, tap[0], 0, tap[1], H)
+    c.box("Metal2", g.actv.left, g.s_bar[0], g.actv.right, g.s_bar[1])
+    c.box("Metal2", g.actv.left, g.d_bar[0], g.actv.right, g.d_bar[1])
+    gx0, gx1 = g.gates[0].left, g.gates[-1].right
+    c.box("GatPoly", gx0, POLY_BAR[0], gx1, POLY_BAR[1])
+    cont_row(c, gx0, POLY_BAR[0], gx1, POLY_BAR[1])
+
+
+def draw_nmos_tap(c: Canvas, g: NmosGeom, m1_bottom: float = 0.0) -> None:
+    """Contacted p+ substrate tap beside the fingers (LU.b); its Metal1 from m1_bottom."""
+    t0, t1 = g.tap
+    c.box("Activ", t0, 0, t1, g.height)
+    c.box("pSD", t0 - 0.1, -0.1, t1 + 0.1, g.height + 0.1)
+    c.box("Metal1", t0, m1_bottom, t1, g.height)
+    cont_row(c, t0, 0, t1, g.height)
+
+
+def draw_nmos(cv: Canvas, dev: Device, x: float) -> Placed:
+    """nmosHV PCell with its fingers wired: S/D strips on two Metal2 bars, gates on a
+    contacted poly bar below the fingers, and a contacted p+ tap to the left (bulk).
+
+    Even strips (0, 2, ...) are the drain d, odd strips the source s.
+    """
+    g = nmos_geometry(cv.layout, dev)
+    bb, actv, H, s_bar, d_bar, tap = g.bb, g.actv, g.height, g.s_bar, g.d_bar, g.tap
+    gx0, gx1 = g.gates[0].left, g.gates[-1].right
+    fp_left = tap[0] - 0.1
+    fp_bottom = min(bb.bottom, POLY_BAR[0])
+    dx, dy = x - fp_left, -fp_bottom
+    c = cv.moved(dx, dy)
+    draw_nmos_fingers(c, g)
+    c.box("Metal1", gx0, M1_GATE[0], gx1, M1_GATE[1])
+    draw_nmos_tap(c, g)
 
     (dx0, dx1), (sx0, sx1), (gcx0, gcx1) = _columns(actv.left, actv.right, [1, 1, 0.15], [MAX_STUB, MAX_STUB, 0.6])
     via_array(c, "Via2", dx0, d_bar[0], dx1, d_bar[1]); c.box("Metal3", dx0, d_bar[0], dx1, d_bar[1])
     via_array(c, "Via2", sx0, s_bar[0], sx1, s_bar[1]); c.box("Metal3", sx0, s_bar[0], sx1, s_bar[1])
-    stack(c, "Metal1", "Metal3", gcx0, m1_gate[0], gcx1, m1_gate[1])
+    stack(c, "Metal1", "Metal3", gcx0, M1_GATE[0], gcx1, M1_GATE[1])
     stack(c, "Metal1", "Metal3", tap[0], H / 2 - 0.5, tap[1], H / 2 + 0.5)
     stubs = [
         Stub(dev.term("d"), "Metal3", dx0, dx1, d_bar[0]),
         Stub(dev.term("s"), "Metal3", sx0, sx1, s_bar[0]),
-        Stub(dev.term("g"), "Metal3", gcx0, gcx1, m1_gate[0]),
+        Stub(dev.term("g"), "Metal3", gcx0, gcx1, M1_GATE[0]),
         Stub(dev.term("b"), "Metal3", tap[0], tap[1], H / 2 - 0.5),
     ]
     return Placed(dev.name, x, 0.0, x + (bb.right - fp_left), bb.top - fp_bottom, [s.moved(dx, dy) for s in stubs])

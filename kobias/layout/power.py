@@ -32,7 +32,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..netlist import NPN_LE, NPN_WE, Cell, Device, um
-from .devices import MAX_STUB, TAP_GAP, TAP_W, Placed, Stub, _bar_ey, _boxes
+from .devices import (M1_GATE, MAX_STUB, Placed, Stub, _bar_ey, _boxes, draw_nmos_fingers,
+                      draw_nmos_tap, nmos_geometry)
 from .geom import cont_row, snap, stack, via_array
 from .kit import METAL_GAP, METALS, VIAS, Canvas, LayoutError, pcell
 
@@ -181,48 +182,23 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     placed.append(Placed(r.name, xr, 0.0, r_right, rbb.top + dyr))
 
     # ---------------------------------------------------------------- cascode
-    ng = int(m.params["ng"])
-    mpc = pcell(ly, "nmosHV", w=um(m.params["w"]), l=um(m.params["l"]), ng=ng)
-    mbb = mpc.dbbox()
-    strips = sorted(_boxes(mpc, 8, 0), key=lambda b: b.left)
-    gates = sorted(_boxes(mpc, 5, 0), key=lambda b: b.left)
-    actv = max(_boxes(mpc, 1, 0), key=lambda b: b.area())
-    if len(strips) != ng + 1 or len(gates) != ng:
-        raise LayoutError(f"{m.name}: nmosHV PCell gave {len(strips)} strips, {len(gates)} gates for ng={ng}")
-    H = actv.height()
-    if H < 1.4:
-        raise LayoutError(f"{m.name}: finger width {H:.2f} um too small for two Metal2 bars (>= 1.4 um)")
-    s_bar = (0.1, snap(H / 2 - 0.2))
-    d_bar = (snap(H / 2 + 0.2), H - 0.1)
-    tap = (actv.left - TAP_GAP - TAP_W, actv.left - TAP_GAP)
+    g = nmos_geometry(ly, m)
+    actv, H, s_bar, d_bar, tap = g.actv, g.height, g.s_bar, g.d_bar, g.tap
     xm = snap(r_right + RM_GAP)
     dxm = snap(xm - (tap[0] - 0.1))
     # the source bar level with the collector plate
     dym = snap(cpy0 + dyq - s_bar[0])
     mc = cv.moved(dxm, dym)
-    mc.place(mpc)
-    for k, st in enumerate(strips):
-        y0, y1 = d_bar if k % 2 == 0 else s_bar
-        cx = st.center().x
-        mc.box("Metal1", cx - 0.105, y0, cx + 0.105, y1)
-        via_array(mc, "Via1", cx - 0.105, y0, cx + 0.105, y1, 0.01, 0.05)
-    mc.box("Metal2", actv.left, s_bar[0], actv.right, s_bar[1])
-    mc.box("Metal2", actv.left, d_bar[0], actv.right, d_bar[1])
-    # gates: poly bar under the fingers, contacted; its Metal1 runs right to a pad
-    gx0, gx1 = gates[0].left, gates[-1].right
-    poly_bar, m1_gate = (-0.62, -0.14), (-0.56, -0.22)
-    mc.box("GatPoly", gx0, poly_bar[0], gx1, poly_bar[1])
-    cont_row(mc, gx0, poly_bar[0], gx1, poly_bar[1])
+    draw_nmos_fingers(mc, g)
+    # the gate's Metal1 runs right to a pad
+    gx0 = g.gates[0].left
     gpx0 = snap(actv.right + METAL_GAP)
     gpx1 = snap(gpx0 + 0.6)
-    mc.box("Metal1", gx0, m1_gate[0], gpx1, m1_gate[1])
-    stack(mc, "Metal1", "Metal3", gpx0, m1_gate[0], gpx1, m1_gate[0] + 1.0)
-    stubs.append(Stub(m.term("g"), "Metal3", gpx0 + dxm, gpx1 + dxm, m1_gate[0] + dym))
+    mc.box("Metal1", gx0, M1_GATE[0], gpx1, M1_GATE[1])
+    stack(mc, "Metal1", "Metal3", gpx0, M1_GATE[0], gpx1, M1_GATE[0] + 1.0)
+    stubs.append(Stub(m.term("g"), "Metal3", gpx0 + dxm, gpx1 + dxm, M1_GATE[0] + dym))
     # substrate tap, its Metal1 run down into the bus
-    mc.box("Activ", tap[0], 0, tap[1], H)
-    mc.box("pSD", tap[0] - 0.1, -0.1, tap[1] + 0.1, H + 0.1)
-    mc.box("Metal1", tap[0], BUS_H - 0.1 - dym, tap[1], H)
-    cont_row(mc, tap[0], 0, tap[1], H)
+    draw_nmos_tap(mc, g, m1_bottom=BUS_H - 0.1 - dym)
     # source: Metal3 plate over the whole bar (Via2 array); drain likewise
     n_v2s = via_array(mc, "Via2", actv.left, s_bar[0], actv.right, s_bar[1])
     same = m.term("d") == m.term("s")
@@ -252,7 +228,7 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     cv.box("Metal4", *C)
     n_v3c = sum(via_array(cv, "Via3", *bx) for bx in (A, B, C))
     m_right = snap(gpx1 + dxm + 0.1)
-    placed.append(Placed(m.name, xm, 0.0, max(m_right, mbb.right + dxm), mbb.top + dym))
+    placed.append(Placed(m.name, xm, 0.0, max(m_right, g.bb.right + dxm), g.bb.top + dym))
     cuts = {"collector Via1": n_v1c, "collector Via2": n_v2c, "emitter Via1": n_v1e,
             "source Via2": n_v2s, "strap Via3": n_v3c}
     return placed, stubs, max(p.x1 for p in placed), cuts
