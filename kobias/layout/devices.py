@@ -109,18 +109,16 @@ def _bar_ey(bar: db.DBox, name: str) -> float:
     return ey
 
 
-def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
-    """npn13G2 PCell; its own Activ+pSD ring is contacted and becomes the sub terminal.
+def npn_pcell(ly: db.Layout, dev: Device) -> db.Cell:
+    return pcell(ly, "npn13G2", Nx=int(dev.params["nx"]), le=um(NPN_LE), we=um(NPN_WE))
 
-    Terminal columns over the emitter span, left to right: base, emitter, collector.
-    Base and collector bars are on Metal1 (bottom and top of the device), the
-    emitters are joined by the PCell on Metal2.
-    """
-    ly = cv.layout
-    pc = pcell(ly, "npn13G2", Nx=int(dev.params["nx"]), le=um(NPN_LE), we=um(NPN_WE))
+
+def npn_parts(ly: db.Layout, pc: db.Cell):
+    """(bbox, base bar, collector bar, emitter Metal2, Activ ring box, ring hole box)
+    of an npn13G2 PCell variant: base bar at the bottom, collector bar at the top."""
     bb = pc.dbbox()
     m1 = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
-    bbar, cbar = m1[0], m1[-1]  # base bar at the bottom, collector bar at the top
+    bbar, cbar = m1[0], m1[-1]
     ebox = _boxes(pc, 10, 0)[0]  # Metal2 joining the emitters
     ring = max(_boxes(pc, 1, 0), key=lambda b: b.area())
     act = db.Region(pc.begin_shapes_rec(ly.layer(1, 0))).merged()
@@ -128,11 +126,12 @@ def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
     if not holes:
         raise LayoutError("npn13G2 PCell has no Activ ring (kit changed?)")
     hole = db.Polygon(list(holes[0].each_point_hole(0))).to_dtype(ly.dbu).bbox()
-    dx, dy = x - bb.left, -bb.bottom
-    c = cv.moved(dx, dy)
-    c.place(pc)
+    return bb, bbar, cbar, ebox, ring, hole
 
-    # Contacted ring: Cont + Metal1 on all four sides (the substrate tie).
+
+def draw_npn_ring_tie(c: Canvas, ring: db.DBox, hole: db.DBox) -> None:
+    """Cont + Metal1 on all four sides of the PCell's own Activ+pSD ring: the
+    substrate tie (the ring itself is part of the deck's HBT recognition)."""
     ol, ob, orr, ot = ring.left, ring.bottom, ring.right, ring.top
     il, ib, ir, it = hole.left, hole.bottom, hole.right, hole.top
     for (a, b_, cc, d) in ((ol, ob, il, ot), (ir, ob, orr, ot)):
@@ -141,6 +140,22 @@ def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
     for (a, b_, cc, d) in ((il, ob, ir, ib), (il, it, ir, ot)):
         c.box("Metal1", a, b_, cc, d)
         cont_row(c, a + 0.3, b_, cc - 0.3, d)
+
+
+def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
+    """npn13G2 PCell; its own Activ+pSD ring is contacted and becomes the sub terminal.
+
+    Terminal columns over the emitter span, left to right: base, emitter, collector.
+    Base and collector bars are on Metal1 (bottom and top of the device), the
+    emitters are joined by the PCell on Metal2.
+    """
+    pc = npn_pcell(cv.layout, dev)
+    bb, bbar, cbar, ebox, ring, hole = npn_parts(cv.layout, pc)
+    dx, dy = x - bb.left, -bb.bottom
+    c = cv.moved(dx, dy)
+    c.place(pc)
+    draw_npn_ring_tie(c, ring, hole)
+    ol, ob, ot, il = ring.left, ring.bottom, ring.top, hole.left
 
     (bx0, bx1), (ex0, ex1), (cx0, cx1) = _columns(ebox.left, ebox.right, [1, 1.5, 1.5], [0.9, MAX_STUB, MAX_STUB])
     b_net, c_net, e_net, s_net = dev.term("b"), dev.term("c"), dev.term("e"), dev.term("sub")

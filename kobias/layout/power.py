@@ -31,9 +31,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..netlist import NPN_LE, NPN_WE, Cell, Device, um
+from ..netlist import Cell, Device, um
 from .devices import (M1_GATE, MAX_STUB, Placed, Stub, _bar_ey, _boxes, draw_nmos_fingers,
-                      draw_nmos_tap, nmos_geometry)
+                      draw_nmos_tap, draw_npn_ring_tie, nmos_geometry, npn_parts, npn_pcell)
 from .geom import cont_row, snap, stack, via_array
 from .kit import METAL_GAP, METALS, VIAS, Canvas, LayoutError, pcell
 
@@ -91,20 +91,6 @@ def bus_stack(cv: Canvas, x0: float, y0: float, x1: float, y1: float, top: str =
     return n
 
 
-def _npn_parts(ly: db.Layout, pc: db.Cell):
-    bb = pc.dbbox()
-    m1 = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
-    bbar, cbar = m1[0], m1[-1]
-    ebox = _boxes(pc, 10, 0)[0]
-    ring = max(_boxes(pc, 1, 0), key=lambda b: b.area())
-    act = db.Region(pc.begin_shapes_rec(ly.layer(1, 0))).merged()
-    holes = [p for p in act.each() if p.holes() > 0]
-    if not holes:
-        raise LayoutError("npn13G2 PCell has no Activ ring (kit changed?)")
-    hole = db.Polygon(list(holes[0].each_point_hole(0))).to_dtype(ly.dbu).bbox()
-    return bb, bbar, cbar, ebox, ring, hole
-
-
 def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float] | None = None
                         ) -> tuple[list[Placed], list[Stub], float, dict[str, int]]:
     """Draw Q, RE, M and the power path into cv; returns (placed, stubs of the other
@@ -114,8 +100,8 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     stubs: list[Stub] = []
 
     # ---------------------------------------------------------------- HBT
-    qpc = pcell(ly, "npn13G2", Nx=int(q.params["nx"]), le=um(NPN_LE), we=um(NPN_WE))
-    bb, bbar, cbar, ebox, ring, hole = _npn_parts(ly, qpc)
+    qpc = npn_pcell(ly, q)
+    bb, bbar, cbar, ebox, ring, hole = npn_parts(ly, qpc)
     rpc = pcell(ly, "rppd", w=um(r.params["w"]), l=um(r.params["l"] * (l_scale or {}).get(r.name, 1.0)))
     rbb = rpc.dbbox()
     heads = sorted(_boxes(rpc, 8, 0), key=lambda b: b.center().y)
@@ -132,14 +118,9 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     qc = cv.moved(dxq, dyq)
     qc.place(qpc)
     # contacted ring (the substrate tie); its lower side sits on the bus
+    draw_npn_ring_tie(qc, ring, hole)
     ol, ob, orr, ot = ring.left, ring.bottom, ring.right, ring.top
     il, ib, ir, it = hole.left, hole.bottom, hole.right, hole.top
-    for (a, b_, cc, d) in ((ol, ob, il, ot), (ir, ob, orr, ot)):
-        qc.box("Metal1", a, b_, cc, d)
-        cont_row(qc, a, b_ + 0.1, cc, d - 0.1)
-    for (a, b_, cc, d) in ((il, ob, ir, ib), (il, it, ir, ot)):
-        qc.box("Metal1", a, b_, cc, d)
-        cont_row(qc, a + 0.3, b_, cc - 0.3, d)
     if dyq + ob > BUS_H - 0.1:  # raised: a Metal1 apron joins the ring to the bus
         qc.box("Metal1", ol, BUS_H - 0.1 - dyq, orr, ob + 0.1)
     # base: a narrow column at the left of the emitter span, up on Metal3
