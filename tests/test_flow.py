@@ -52,6 +52,7 @@ def test_lvs_match_with_sizes(built):
 def test_extraction_checked(built):
     pex = json.loads((built / "pex" / "pex.json").read_text())
     assert not pex["problems"], pex
+    assert pex["mode"] == "RC", pex  # series R in the netlist, not the C-only fallback
     assert pex["checked_against"].endswith("driver_n1.cdl")
     text = (built / "pex" / "driver_n1.pex.spice").read_text()
     assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", text, re.M)

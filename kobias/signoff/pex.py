@@ -1191,6 +1191,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--top", required=True)
     ap.add_argument("--ref", help="schematic CDL: takes the pin order from it and checks the result")
     ap.add_argument("--pins", help="comma-separated pin order (default: from --ref)")
+    ap.add_argument("--allow-c-only", action="store_true",
+                    help="accept the C-only fallback (debugging; sign-off needs R+C)")
     a = ap.parse_args(argv)
     try:
         if a.pins:
@@ -1215,6 +1217,10 @@ def main(argv: list[str] | None = None) -> int:
               f"{len(rep.attaches)}; largest {worst.r_ohm:.2f} ohm ({worst.device} {worst.term}, "
               f"{worst.term_node} -> {worst.node})")
     probs = check_extracted(rep.spice, a.ref, a.top) if a.ref else []
+    if rep.mode != "RC" and not a.allow_c_only:
+        # a C-only netlist has no series R: its figures would read as post-layout
+        # while missing the wiring's resistance, so sign-off refuses it
+        probs.append(f"R+C extraction fell back to {rep.mode} ({rep.mode_reason}); sign-off needs R+C")
     for p in probs:
         print(f"  - {p}")
     if a.ref:
