@@ -329,6 +329,31 @@ def test_pex_falls_back_to_c_only_when_extresist_crashes(tmp_path):
     assert "R+C extraction failed" in reason and (work / "ant.ext").is_file()
 
 
+def test_pex_cli_refuses_c_only_for_signoff(tmp_path, monkeypatch):
+    """The sign-off command fails when extraction fell back to C only (no series R),
+    unless asked: the R+C stage is made to fail here as extresist does on dantenna."""
+    import json
+
+    from kobias.signoff import pex
+
+    real = pex._magic
+
+    def rc_stage_crashes(work, gds, top, stage, rc, *args, **kw):
+        if stage == "extract" and rc:
+            return 139  # what extresist's segfault gave
+        return real(work, gds, top, stage, rc, *args, **kw)
+
+    monkeypatch.setattr(pex, "_magic", rc_stage_crashes)
+    gds = samples.hbt_cell(tmp_path / "hbt.gds")
+    args = [str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--pins", "C,B,GND"]
+    rc = pex.main(args)
+    verdict = json.loads((tmp_path / "out" / "pex.json").read_text())
+    assert verdict["mode"] == "C-only"
+    assert rc == 1 and any("sign-off needs R+C" in p for p in verdict["problems"]), verdict
+    args[1] = str(tmp_path / "out2")
+    assert pex.main(args + ["--allow-c-only"]) == 0
+
+
 # ------------------------------------------------------------------ R networks in series
 _GOOD_RC = """* hand-written R+C netlist: every device terminal on its node of the network
 .subckt blk A B GND
