@@ -1,3 +1,7 @@
+* TEST CASE (tests/cases: written by the project for its tests; not a build output).
+* A 20-line netlist in the shape of the project's first, faulty R+C extraction of
+* samples.hbt_cell: devices on the bare net names, the GND resistor network hanging
+* off GND at one point. Planted faults are edited into it by tests/test_signoff.py.
 * hbt_cell: Magic R+C extraction of hbt.gds (kobias.signoff.pex)
 * mode: extresist completed
 * npn13G2 repaired from layout geometry: 1 device line(s) in the cells
