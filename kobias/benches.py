@@ -148,6 +148,29 @@ def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
     return f, s
 
 
+def sparams_ac(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
+               fstart: float = 100e6, fstop: float = 5e9, npts: int = 50) -> tuple[np.ndarray, np.ndarray]:
+    """(f, S[f,2,2]) from two .ac runs (port 1 driven, then port 2): the independent
+    measure that sp.sp's S-parameters are checked against."""
+    s = None
+    for k in (0, 1):
+        rd = Path(run_dir) / f"drive{k + 1}"
+        run_deck("ac_s.sp", rd, netlist, top, corner, a1=1 if k == 0 else 0, a2=1 if k == 1 else 0,
+                 npts=npts, fstart=fstart, fstop=fstop)
+        a = np.loadtxt(rd / "result.txt", ndmin=2)
+        if a.shape[1] != 6:
+            raise BenchError(f"ac_s: expected 6 columns, got {a.shape[1]}")
+        f = a[:, 0]
+        v = [a[:, 1] + 1j * a[:, 2], a[:, 4] + 1j * a[:, 5]]
+        if s is None:
+            s = np.empty((len(f), 2, 2), complex)
+        for j in (0, 1):
+            s[:, j, k] = 2 * v[j] - (1 if j == k else 0)
+    if not np.all(np.isfinite(s)):
+        raise BenchError("ac_s: non-finite S-parameters")
+    return f, s
+
+
 def write_touchstone(path: Path, f: np.ndarray, s: np.ndarray, comment: str = "") -> None:
     """Touchstone v1 .s2p, RI format, order S11 S21 S12 S22 per line."""
     lines = [f"! {c}" for c in comment.splitlines()] + ["# Hz S RI R 50"]

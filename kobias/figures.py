@@ -5,6 +5,7 @@ agree before it is written:
   Icq   .op ammeter in the choke  vs  .tran average of the sense-resistor drop
   gain  two-port GT from .sp S-parameters with the match  vs  .ac of the block
         between matching networks built from ideal elements
+  S, K  .sp port analysis  vs  S from two .ac runs with 50 ohm terminations
 The schematic-vs-extracted agreement (Icq within PEX_ICQ_TOL, gain within
 PEX_GAIN_TOL_DB) is a gate of its own, read by the spec checker as a row.
 
@@ -19,7 +20,9 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +36,7 @@ from .spec import DEFAULT_SPEC, Spec, load_spec
 # a wrong source, loose enough for the analyses' own numerical differences.
 ICQ_SELF_TOL = 0.01  # relative, op vs tran
 GAIN_SELF_TOL_DB = 0.1  # two-port GT vs matched .ac
+S_SELF_TOL = 1e-3  # |dS|, sp port analysis vs two driven .ac runs (both small-signal)
 
 
 class AgreementError(RuntimeError):
@@ -65,6 +69,11 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     b.write_touchstone(out_dir / f"sp_{view}_{corner.name}_{corner.temp:g}C.s2p", f, s,
                        comment=f"kobias {top} {view} corner {corner.name} T={corner.temp} C\n"
                                f"VCC={b.VCC} VCAS={b.VCAS} VBIAS={b.VBIAS}, ideal choke and DC blocks")
+    fa, sa = b.sparams_ac(run / "ac_s", netlist, top, corner)
+    s_sp = np.array([b.interp_s(f, s, x) for x in fa])
+    ds = float(np.max(np.abs(s_sp - sa)))
+    if not ds <= S_SELF_TOL:
+        raise AgreementError(f"{view} S-parameters (.sp vs two .ac runs) differ by {ds:.2e} > {S_SELF_TOL}")
     s0 = b.interp_s(f, s, b.F0)
     m = b.design_match(s0, b.F0, icq_a)
     g_ac = b.matched_gain(run / "matched", netlist, top, m, corner)
@@ -77,6 +86,8 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
         "gain_db": g_ac,
         "gain_2port_db": m.gt_db,
         "kmin": float(np.min(k)),
+        "kmin_ac": float(np.min(b.rollett_k(sa))),
+        "s_check": ds,
         "kmin_f_hz": float(f[int(np.argmin(k))]),
         "match": m.as_dict(),
     }
@@ -131,20 +142,30 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
         c.update(cond)
         out.setdefault(measure, []).append({"value": float(value), "unit": unit, "conditions": c})
 
+    # Every (corner, temperature, view) is its own job in its own run folder; jobs run
+    # in parallel up to the cores this process may use, each ngspice on one thread.
+    jobs = [(c, t, v) for c in pl.corners for t in pl.temps for v in pl.views]
+
+    def run(job):
+        cname, temp, view = job
+        print(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C", flush=True)
+        run_root = build / "benches" / f"{cname}_{temp:g}C"
+        return measure_view(view, netlists[view], top, run_root, build, corner_of(spec, cname, temp))
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
+        results = dict(zip(jobs, ex.map(run, jobs)))  # re-raises the first failure
     for cname in pl.corners:
         for temp in pl.temps:
-            corner = corner_of(spec, cname, temp)
             meas = {}
             for view in pl.views:
-                print(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C", flush=True)
-                run_root = build / "benches" / f"{cname}_{temp:g}C"
-                meas[view] = m = measure_view(view, netlists[view], top, run_root, build, corner)
+                meas[view] = m = results[(cname, temp, view)]
                 axes = {"corner": cname, "temp_c": temp, "view": view}
                 put("icq_ma", m["icq_a"] * 1e3, "mA", check=f"tran {m['icq_tran_a'] * 1e3:.5f} mA",
                     ibias_ma=m["ibias_a"] * 1e3, **axes)
                 put("gain_db", m["gain_db"], "dB", check=f"two-port {m['gain_2port_db']:.4f} dB",
                     match=m["match"], v_knee_v=b.V_KNEE, **axes)
-                put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=[100e6, 5e9], **axes)
+                put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=[100e6, 5e9],
+                    check=f"two .ac runs: kmin {m['kmin_ac']:.4f}, max |dS| {m['s_check']:.1e}", **axes)
             if "extracted" in meas:
                 s_, e_ = meas["schematic"], meas["extracted"]
                 axes = {"corner": cname, "temp_c": temp}

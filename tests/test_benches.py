@@ -104,3 +104,27 @@ def test_non_convergence_is_a_failure(tmp_path, n1_netlist):
         ".ends driver_n1", "VX1 vcc base 0.1\nVX2 base vcc 0.1\n.ends driver_n1"))
     with pytest.raises(b.BenchError):
         b.icq(tmp_path / "op", bad, "driver_n1")
+
+
+def test_rollett_k_known_cases():
+    """A matched 3 dB attenuator: Delta = -1/2, K = (1 + 1/4) / (2 * 1/2) = 1.25; a
+    lossless reciprocal through line sits exactly at K = 1."""
+    a = 1 / math.sqrt(2)
+    att = np.array([[[0, a], [a, 0]]], complex)
+    assert b.rollett_k(att)[0] == pytest.approx(1.25, abs=1e-12)
+    thru = np.array([[[0, 1], [1, 0]]], complex)
+    assert b.rollett_k(thru)[0] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_s_parameters_two_measures_agree(n1_view):
+    """.sp port analysis against two driven .ac runs: same S to 1e-3 (factor 2, a
+    swapped port or a sign would be off by 0.1 or more)."""
+    assert n1_view["s_check"] <= fg.S_SELF_TOL
+    assert n1_view["kmin_ac"] == pytest.approx(n1_view["kmin"], abs=0.05)
+
+
+def test_sparams_ac_orientation(n1_netlist, tmp_path):
+    """S21 of the amplifier is the large forward term and S12 the small reverse one:
+    a swapped port in the .ac measure would show here."""
+    f, s = b.sparams_ac(tmp_path / "ac", n1_netlist, "driver_n1", npts=3, fstart=0.9e9, fstop=1.1e9)
+    assert np.all(abs(s[:, 1, 0]) > 10 * abs(s[:, 0, 1]))

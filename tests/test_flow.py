@@ -73,11 +73,11 @@ def _frames(build: Path) -> set[tuple]:
     """(hbt, mos, res, cap, temp, view) of every bench run folder, read from the deck
     ngspice actually ran."""
     out = set()
-    for frame in build.glob("benches/*/*/*/frame.inc"):
+    for frame in build.glob("benches/**/frame.inc"):  # benches/<corner>/<view>/<bench>/...
         t = frame.read_text()
         libs = dict(re.findall(r"^\.lib corner(\w+)\.lib (\w+)$", t, re.M))
         temp = float(re.search(r"^\.temp (\S+)$", t, re.M).group(1))
-        view = frame.parent.parent.name
+        view = frame.relative_to(build / "benches").parts[1]
         out.add((libs["HBT"], libs["MOShv"], libs["RES"], libs["CAP"], temp, view))
     return out
 
@@ -109,6 +109,9 @@ def test_every_figure_has_its_independent_check(built):
     for m in figs["gain_db"]:
         two = float(re.search(r"two-port ([\d.eE+-]+) dB", m["conditions"]["check"]).group(1))
         assert abs(two - m["value"]) < 0.1
+    for m in figs["kmin"]:
+        ac = re.search(r"kmin ([\d.eE+-]+), max \|dS\| ([\d.eE+-]+)", m["conditions"]["check"])
+        assert float(ac.group(2)) <= 1e-3 and abs(float(ac.group(1)) - m["value"]) < 0.05
 
 
 def test_touchstone_file_reads_back(built):
