@@ -10,7 +10,9 @@ PDK=ihp-sg13g2 and sets KLAYOUT_PATH (without it SG13_dev PCells come back None)
 from __future__ import annotations
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 from typing import Mapping
 
@@ -99,10 +101,20 @@ def load_sg13_dev():
         p = str(tech / sub)
         if p not in sys.path:
             sys.path.append(p)
+    # The library preprocesses its modules into tempfile.gettempdir()/<name>_pre.py,
+    # a fixed path: parallel processes importing it at once overwrite each other's
+    # files (seen as missing via_stack_code_pre.py under pytest -n). Each process
+    # imports with a temp folder of its own.
+    old_tmp = tempfile.tempdir
+    own_tmp = tempfile.mkdtemp(prefix="kobias_pycells_")
+    tempfile.tempdir = own_tmp
     try:
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev on import)
     except Exception as e:  # the kit's own import error is a missing kit to us
         raise NoKit(f"cannot import the SG13G2 PCell library: {e}") from e
+    finally:
+        tempfile.tempdir = old_tmp
+        shutil.rmtree(own_tmp, ignore_errors=True)
     lib = kdb.Library.library_by_name("SG13_dev")
     if lib is None:
         raise NoKit("library SG13_dev not registered by sg13g2_pycell_lib")

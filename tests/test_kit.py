@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -136,3 +137,19 @@ def test_ci_runs_the_readme_test_command():
         assert recipe and "pytest" in recipe.group(1), f"make {target} does not run pytest"
     else:
         assert "pytest" in cmd, cmd
+
+
+def test_pcell_library_imports_in_parallel(tmp_path):
+    """The kit's PCell library preprocesses its modules into fixed file names in the
+    temp folder; 8 processes importing it at once must all succeed (before the fix,
+    pytest -n 6 failed with a missing via_stack_code_pre.py now and then)."""
+    code = ("import sys, time; from kobias.kit import load_sg13_dev\n"
+            "t0 = float(sys.argv[1])\n"
+            "while time.time() < t0: time.sleep(0.001)\n"  # start together
+            "load_sg13_dev(); print('ok')\n")
+    start = str(time.time() + 2.0)
+    procs = [subprocess.Popen([sys.executable, "-c", code, start], cwd=REPO, stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True) for _ in range(8)]
+    outs = [p.communicate(timeout=300) for p in procs]
+    bad = [err for p, (out, err) in zip(procs, outs) if p.returncode != 0 or out.strip() != "ok"]
+    assert not bad, bad[0][-2000:]
