@@ -55,6 +55,14 @@ def agree_abs(name: str, a: float, b_: float, tol: float) -> None:
         raise AgreementError(f"{name}: {a:.4f} vs {b_:.4f} differ by more than {tol}")
 
 
+def agree_s(name: str, a: np.ndarray, b_: np.ndarray, tol: float) -> float:
+    """Largest |dS| between two S-parameter sets; AgreementError past tol."""
+    ds = float(np.max(np.abs(a - b_)))
+    if not ds <= tol:  # also catches NaN
+        raise AgreementError(f"{name}: differ by {ds:.2e} > {tol}")
+    return ds
+
+
 def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Path,
                  corner: b.Corner = b.TYPICAL) -> dict:
     """Icq and matched gain at f0 of one netlist (schematic or extracted), checked."""
@@ -71,9 +79,7 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
                                f"VCC={b.VCC} VCAS={b.VCAS} VBIAS={b.VBIAS}, ideal choke and DC blocks")
     fa, sa = b.sparams_ac(run / "ac_s", netlist, top, corner)
     s_sp = np.array([b.interp_s(f, s, x) for x in fa])
-    ds = float(np.max(np.abs(s_sp - sa)))
-    if not ds <= S_SELF_TOL:
-        raise AgreementError(f"{view} S-parameters (.sp vs two .ac runs) differ by {ds:.2e} > {S_SELF_TOL}")
+    ds = agree_s(f"{view} S-parameters (.sp vs two .ac runs)", s_sp, sa, S_SELF_TOL)
     s0 = b.interp_s(f, s, b.F0)
     m = b.design_match(s0, b.F0, icq_a)
     g_ac = b.matched_gain(run / "matched", netlist, top, m, corner)

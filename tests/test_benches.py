@@ -128,3 +128,13 @@ def test_sparams_ac_orientation(n1_netlist, tmp_path):
     a swapped port in the .ac measure would show here."""
     f, s = b.sparams_ac(tmp_path / "ac", n1_netlist, "driver_n1", npts=3, fstart=0.9e9, fstop=1.1e9)
     assert np.all(abs(s[:, 1, 0]) > 10 * abs(s[:, 0, 1]))
+
+
+def test_s_disagreement_fails():
+    """The S agreement gate: just past its limit, a swapped port, or a sign fails;
+    just inside passes."""
+    s = np.array([[[0.5, 0.01], [3.0, 0.9]]], complex)
+    fg.agree_s("s", s, s + 0.99 * fg.S_SELF_TOL, fg.S_SELF_TOL)
+    for bad in (s + 1.01 * fg.S_SELF_TOL, s[:, ::-1, ::-1], -s, s * np.nan):
+        with pytest.raises(fg.AgreementError):
+            fg.agree_s("s", s, bad, fg.S_SELF_TOL)
