@@ -6,6 +6,10 @@ ifeq ($(filter $(N),1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16),)
 $(error kobias: N must be a whole number from 1 to 16, got '$(N)')
 endif
 BUILD ?= build/n$(N)
+SPEC ?= spec/driver.yaml
+# Test workers: all the cores this shell may use, or JOBS=k (make test JOBS=2) on a
+# shared machine. nproc honours OMP_NUM_THREADS, which this Makefile sets to 1.
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 TOP := driver_n$(N)
 # The project's Python: a venv over the system's (which has klayout.db), made on
 # first use from pyproject.toml, so `make N=1` works on a fresh machine.
@@ -26,11 +30,14 @@ SRC := $(wildcard kobias/*.py kobias/*/*.py kobias/*/*.tcl benches/*) Makefile
 # A failed step leaves no target behind, so a re-run redoes it.
 .DELETE_ON_ERROR:
 
-# Every step that can run runs (-k: a DRC fail does not hide the LVS result), then
-# the report says what passed and what did not; the exit status is the worst.
-all:
+# A missing kit or a malformed spec stops everything at once with one line (exit 2).
+# Then every step that can run runs (-k: a DRC fail does not hide the LVS result),
+# and the report says what passed and what did not; the exit status is the worst.
+all: $(VENV)/.ok
+	@$(PYTHON) -m kobias.kit >/dev/null || exit 2
+	@$(PYTHON) -m kobias.spec --validate --spec $(SPEC) || exit 2
 	@$(MAKE) --no-print-directory -k steps; st=$$?; \
-	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) && exit $$st
+	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) --spec $(SPEC) && exit $$st
 steps: $(BUILD)/drc/drc.ok $(BUILD)/lvs/lvs.ok $(BUILD)/figures.json
 
 $(VENV)/.ok: pyproject.toml
@@ -40,9 +47,10 @@ $(VENV)/.ok: pyproject.toml
 	@touch $@
 venv: $(VENV)/.ok
 
-# The test suite (the README's test command): one worker per core, one file per worker.
+# The test suite (the README's test command): JOBS workers (default: every core this
+# shell may use), one file per worker.
 test: $(VENV)/.ok
-	$(PYTHON) -m pytest -n auto --dist loadfile
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadfile
 
 kit: $(VENV)/.ok
 	@$(PYTHON) -m kobias.kit
@@ -82,17 +90,17 @@ $(BUILD)/pex/$(TOP).pex.spice: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/
 pex: $(BUILD)/pex/$(TOP).pex.spice
 
 # figures: benches on the schematic and the extracted netlist
-$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice
+$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice $(SPEC)
 	@echo "[kobias] benches: $(TOP)"
-	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD)
+	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD) --spec $(SPEC)
 figures: $(BUILD)/figures.json
 
 # spec check and the sign-off report
 check: $(BUILD)/figures.json
-	$(PYTHON) -m kobias.spec --figures $(BUILD)/figures.json --units $(N)
+	$(PYTHON) -m kobias.spec --figures $(BUILD)/figures.json --units $(N) --spec $(SPEC)
 
 report:
-	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD)
+	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) --spec $(SPEC)
 
 clean:
 	rm -rf $(BUILD)

@@ -6,6 +6,7 @@ ngspice exits 0, prints no error and writes every figure the deck promises.
 """
 from __future__ import annotations
 
+import json
 import math
 import os
 import re
@@ -17,6 +18,8 @@ from string import Template
 
 import numpy as np
 
+from .provenance import record
+
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches"
 F0 = 900e6
 Z0 = 50.0
@@ -26,7 +29,8 @@ VCC = 1.5  # collector supply of the brief
 VCAS = 1.8  # cascode gate: HBT Vce = Vcas - Vgs, about 0.7 V, far below BVceo 1.56 V
 VBIAS = 2.5  # bias feed
 # Knee voltage of the cascode stack (HBT Vce,sat plus the cascode's drop) that
-# sets the load line R_opt = (VCC - V_KNEE) / Icq of the ideal output match.
+# sets the load line R_opt = (VCC - V_KNEE) / I_out of the ideal output match, I_out
+# the output's DC current (through the choke; the bias follower's share is not in it).
 V_KNEE = 0.5
 
 # Lines ngspice prints when a run did not do what the deck asked.
@@ -83,12 +87,19 @@ def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner =
     run_dir.mkdir(parents=True)
     pdk = Path(env["PDK_ROOT"]) / "ihp-sg13g2"
     shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
-    frame = _fill("common.inc", hbt=corner.hbt, mos=corner.mos, res=corner.res, cap=corner.cap,
-                  temp=corner.temp, netlist=Path(netlist).resolve(), vcc=VCC, vcas=VCAS,
-                  vbias=VBIAS, top=top)
+    netlist = Path(netlist).resolve()
+    # which netlist this run simulated, by content: the extracted view must be seen
+    # to have run the extraction netlist (and the schematic view none)
+    (run_dir / "provenance.json").write_text(json.dumps(
+        {"deck": name, "corner": asdict(corner), **record(netlist=netlist)}, indent=1) + "\n")
+    models = _fill("models.inc", hbt=corner.hbt, mos=corner.mos, res=corner.res, cap=corner.cap,
+                   temp=corner.temp, netlist=netlist)
+    (run_dir / "models.inc").write_text(models)
+    frame = _fill("common.inc", models="models.inc", vcc=VCC, vcas=VCAS, vbias=VBIAS, top=top)
     (run_dir / "frame.inc").write_text(frame)
     out = run_dir / "result.txt"
-    deck = _fill(name, frame="frame.inc", out=out.name, **extra)
+    deck = _fill(name, frame="frame.inc", models="models.inc", out=out.name, top=top, vcc=VCC,
+                 vcas=VCAS, vbias=VBIAS, **extra)
     (run_dir / name).write_text(deck)
     p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
@@ -107,23 +118,23 @@ def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner =
     return values
 
 
-def _need(values: dict, keys: list[str], what: str) -> None:
+def need(values: dict, keys: list[str], what: str) -> None:
     missing = [k for k in keys if k not in values or not math.isfinite(values[k])]
     if missing:
         raise BenchError(f"{what}: ngspice wrote no {missing}")
 
 
 # ----------------------------------------------------------------- benches
-def icq(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -> dict:
+def dc_supplies(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -> dict:
+    """The quiescent point by .op: icq_a (every current of the 1.5 V collector supply:
+    the choke path and the block's vcc pin), ichoke_a (the choke alone), ibias_a (the
+    bias feed), icas_a (the cascode gate) and pdc_w (the DC power of all three)."""
     v = run_deck("dc_op.sp", run_dir, netlist, top, corner)
-    _need(v, ["icq_a", "ivbias_a", "ivcc_a"], "dc_op")
+    need(v, ["icq_a", "ichoke_a", "ibias_a", "icas_a", "pdc_w"], "dc_op")
     return v
 
 
-def icq_tran(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -> float:
-    v = run_deck("tran_icq.sp", run_dir, netlist, top, corner)
-    _need(v, ["icq_tran_a"], "tran_icq")
-    return v["icq_tran_a"]
+icq = dc_supplies  # Icq is dc_supplies(...)["icq_a"]
 
 
 def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
@@ -149,9 +160,10 @@ def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
 
 
 def sparams_ac(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
-               fstart: float = 100e6, fstop: float = 5e9, npts: int = 50) -> tuple[np.ndarray, np.ndarray]:
+               fstart: float = 100e6, fstop: float = 5e9, npts: int = 197) -> tuple[np.ndarray, np.ndarray]:
     """(f, S[f,2,2]) from two .ac runs (port 1 driven, then port 2): the independent
-    measure that sp.sp's S-parameters are checked against."""
+    measure that sp.sp's S-parameters are checked against, on sp's grid by default
+    (K's minimum is then compared point for point)."""
     s = None
     for k in (0, 1):
         rd = Path(run_dir) / f"drive{k + 1}"
@@ -220,8 +232,8 @@ class Match:
         return d
 
 
-def design_match(s0: np.ndarray, f0: float, icq_a: float) -> Match:
-    """Output: R_opt = (VCC - V_KNEE)/Icq with the output susceptance tuned out;
+def design_match(s0: np.ndarray, f0: float, i_out_a: float) -> Match:
+    """Output: R_opt = (VCC - V_KNEE)/I_out with the output susceptance tuned out;
     input: conjugate of the input impedance with that load. GT from Z-parameters."""
     w = 2 * math.pi * f0
     z = s_to_z(s0)
@@ -230,7 +242,7 @@ def design_match(s0: np.ndarray, f0: float, icq_a: float) -> Match:
     if b_out <= 0:
         raise BenchError(f"output susceptance {b_out:.3e} S is not capacitive at {f0/1e6:.0f} MHz")
     l_out = 1 / (w * b_out)
-    r_load = (VCC - V_KNEE) / icq_a
+    r_load = (VCC - V_KNEE) / i_out_a
     zl = 1 / (1 / r_load + 1 / (1j * w * l_out))
     zin = z[0, 0] - z[0, 1] * z[1, 0] / (z[1, 1] + zl)
     if zin.real <= 0:
@@ -245,22 +257,3 @@ def transducer_gain(z: np.ndarray, zs: complex, zl: complex) -> float:
     num = 4 * zs.real * zl.real * abs(z[1, 0]) ** 2
     den = abs((z[0, 0] + zs) * (z[1, 1] + zl) - z[0, 1] * z[1, 0]) ** 2
     return num / den
-
-
-def matched_gain(run_dir: Path, netlist: Path, top: str, m: Match, corner: Corner = TYPICAL) -> float:
-    """Transducer gain (dB) simulated with the matching networks built from ideal elements."""
-    w = 2 * math.pi * m.f0
-    kin = math.sqrt(m.z_source.real / Z0)
-    kout = math.sqrt(m.r_load / Z0)
-    x = m.z_source.imag  # series reactance the input network must present
-    if x >= 0:
-        xin = f"LXIN sa sb {x / w:.6e}"
-    else:
-        xin = f"CXIN sa sb {-1 / (w * x):.6e}"
-    xout = f"LRES out lres {m.l_out:.6e}\nCRES lres 0 1"
-    v = run_deck("matched.sp", run_dir, netlist, top, corner, kin=f"{kin:.9g}", kout=f"{kout:.9g}",
-                 xin=xin, xout=xout, f0=m.f0)
-    _need(v, ["gt_lin"], "matched")
-    if v["gt_lin"] <= 0:
-        raise BenchError("matched: zero gain")
-    return 10 * math.log10(v["gt_lin"])

@@ -1,19 +1,28 @@
 """Measure an N-unit driver's figures on the schematic and the extracted netlist.
 
-Every reported figure is measured twice by different means and the two must
-agree before it is written:
-  Icq   .op ammeter in the choke  vs  .tran average of the sense-resistor drop
-  gain  two-port GT from .sp S-parameters with the match  vs  .ac of the block
-        between matching networks built from ideal elements
-  S, K  .sp port analysis  vs  S from two .ac runs with 50 ohm terminations
-The schematic-vs-extracted agreement (Icq within PEX_ICQ_TOL, gain within
-PEX_GAIN_TOL_DB) is a gate of its own, read by the spec checker as a row.
+Every reported figure is measured twice, the second time by kobias.crosscheck, which
+shares no design step with the first, and the two must agree before anything is
+written (the agreement is part of producing the figure):
+  Icq, bias feed, DC power   .op ammeters  vs  a .tran from zero on sense resistors
+                             (ICQ_SELF_TOL)
+  gain   GT of the .sp S-parameters with the match designed from them  vs  a
+         small-signal .tran through L-C networks designed from .ac impedances
+         (GAIN_SELF_TOL_DB)
+  S, K   .sp port analysis  vs  S from two driven .ac runs on the same grid
+         (S_SELF_TOL on S, K_SELF_TOL on K's minimum)
+Icq is every current the 1.5 V collector supply delivers (the units' choke path and
+the bias follower's collector on the block's vcc pin); the load line of the match
+uses the output's DC current (the choke path). The schematic-vs-extracted agreement
+(pex_* rows) is a gate of its own, read by the spec checker.
 
 The corners, temperatures and views run are those the spec's rows for this N
-name (plan_from_spec): the spec is the one source of them.
+name (plan_from_spec): the spec is the one source of them. The extracted view must
+be the extraction netlist (it has parasitic R and C; the schematic has none), and
+each run folder records the netlist it ran (provenance.json).
 
-Output: build/nN/figures.json (format: kobias/spec.py), Touchstone files
-build/nN/sp_<view>_<corner>_<T>C.s2p, run folders build/nN/benches/<corner>_<T>C/<view>/.
+Output: build/nN/figures.json (format: kobias/spec.py; '_inputs' names the
+netlists' sha256), Touchstone files build/nN/sp_<view>_<corner>_<T>C.s2p, run
+folders build/nN/benches/<corner>_<T>C/<view>/.
 """
 from __future__ import annotations
 
@@ -21,6 +30,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -29,14 +39,18 @@ from pathlib import Path
 import numpy as np
 
 from . import benches as b
+from . import crosscheck as xc
+from .provenance import record
 from .sizing import units_arg
-from .spec import DEFAULT_SPEC, Spec, load_spec
+from .spec import DEFAULT_SPEC, Spec, SpecError, load_spec
 
 # Independent-measure agreement: tight enough to catch a factor of 2, a sign or
-# a wrong source, loose enough for the analyses' own numerical differences.
-ICQ_SELF_TOL = 0.01  # relative, op vs tran
-GAIN_SELF_TOL_DB = 0.1  # two-port GT vs matched .ac
+# a wrong source, loose enough for the analyses' own numerical differences
+# (seen at N=1: Icq 0.04 %, gain 0.006 dB, |dS| 1e-8).
+ICQ_SELF_TOL = 0.01  # relative, .op vs .tran from zero (1 ohm sense drops: 0.04 %)
+GAIN_SELF_TOL_DB = 0.1  # .sp transducer gain vs small-signal .tran
 S_SELF_TOL = 1e-3  # |dS|, sp port analysis vs two driven .ac runs (both small-signal)
+K_SELF_TOL = 0.01  # K's minimum over the band, .sp vs .ac, same grid
 
 
 class AgreementError(RuntimeError):
@@ -57,50 +71,80 @@ def agree_abs(name: str, a: float, b_: float, tol: float) -> None:
 
 def agree_s(name: str, a: np.ndarray, b_: np.ndarray, tol: float) -> float:
     """Largest |dS| between two S-parameter sets; AgreementError past tol."""
+    if a.shape != b_.shape:
+        raise AgreementError(f"{name}: shapes {a.shape} and {b_.shape} differ")
     ds = float(np.max(np.abs(a - b_)))
     if not ds <= tol:  # also catches NaN
         raise AgreementError(f"{name}: differ by {ds:.2e} > {tol}")
     return ds
 
 
+# A parasitic element line of an extraction netlist: R or C with a plain value.
+_PARASITIC = re.compile(r"^([RC])\S*\s+\S+\s+\S+\s+[-+0-9.eE]+[a-zA-Z]*\s*$", re.M)
+
+
+def parasitics(netlist: Path) -> dict[str, int]:
+    """{'R': n, 'C': n}: the parasitic resistors and capacitors a netlist holds."""
+    found = [m.group(1) for m in _PARASITIC.finditer(Path(netlist).read_text())]
+    return {"R": found.count("R"), "C": found.count("C")}
+
+
+def check_view_netlist(view: str, netlist: Path) -> dict[str, int]:
+    """The extracted view runs an extraction (parasitic R and C both there); the
+    schematic view runs none. Anything else is a wiring mistake, never a figure."""
+    p = parasitics(netlist)
+    if view == "extracted" and not (p["R"] > 0 and p["C"] > 0):
+        raise b.BenchError(f"the extracted view was given {netlist}, which holds {p['R']} parasitic R and "
+                           f"{p['C']} C: not an R-C extraction")
+    if view == "schematic" and (p["R"] or p["C"]):
+        raise b.BenchError(f"the schematic view was given {netlist}, which holds {p['R']} parasitic R and "
+                           f"{p['C']} C: an extraction, not the schematic")
+    return p
+
+
 def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Path,
                  corner: b.Corner = b.TYPICAL) -> dict:
-    """Icq and matched gain at f0 of one netlist (schematic or extracted), checked."""
+    """Icq, supplies, gain at f0, S and K of one netlist (schematic or extracted),
+    each checked against its second measure."""
+    check_view_netlist(view, netlist)
     run = run_root / view
-    op = b.icq(run / "dc_op", netlist, top, corner)
-    icq_a = op["icq_a"]
-    icq_t = b.icq_tran(run / "tran_icq", netlist, top, corner)
-    agree_rel(f"{view} Icq (.op vs .tran)", icq_a, icq_t, ICQ_SELF_TOL)
-    if icq_a <= 0:
-        raise AgreementError(f"{view}: Icq {icq_a} A is not a current into the block")
+    op = b.dc_supplies(run / "dc_op", netlist, top, corner)
+    tr = xc.supplies_from_zero(run / "tran_icq", netlist, top, corner)
+    agree_rel(f"{view} Icq (.op vs .tran from zero)", op["icq_a"], tr["icq_a"], ICQ_SELF_TOL)
+    agree_rel(f"{view} output current (.op vs .tran from zero)", op["ichoke_a"], tr["iout_a"], ICQ_SELF_TOL)
+    agree_rel(f"{view} bias-feed current (.op vs .tran from zero)", op["ibias_a"], tr["ibias_a"], ICQ_SELF_TOL)
+    agree_rel(f"{view} DC power (.op vs .tran from zero)", op["pdc_w"], tr["pdc_w"], ICQ_SELF_TOL)
+    if op["icq_a"] <= 0 or op["ichoke_a"] <= 0:
+        raise AgreementError(f"{view}: Icq {op['icq_a']} A is not a current into the block")
     f, s = b.sparams(run / "sp", netlist, top, corner)
     b.write_touchstone(out_dir / f"sp_{view}_{corner.name}_{corner.temp:g}C.s2p", f, s,
                        comment=f"kobias {top} {view} corner {corner.name} T={corner.temp} C\n"
                                f"VCC={b.VCC} VCAS={b.VCAS} VBIAS={b.VBIAS}, ideal choke and DC blocks")
-    fa, sa = b.sparams_ac(run / "ac_s", netlist, top, corner)
-    s_sp = np.array([b.interp_s(f, s, x) for x in fa])
-    ds = agree_s(f"{view} S-parameters (.sp vs two .ac runs)", s_sp, sa, S_SELF_TOL)
-    s0 = b.interp_s(f, s, b.F0)
-    m = b.design_match(s0, b.F0, icq_a)
-    g_ac = b.matched_gain(run / "matched", netlist, top, m, corner)
-    agree_abs(f"{view} gain (two-port vs matched .ac)", m.gt_db, g_ac, GAIN_SELF_TOL_DB)
-    k = b.rollett_k(s)
+    fa, sa = b.sparams_ac(run / "ac_s", netlist, top, corner, fstart=float(f[0]), fstop=float(f[-1]),
+                          npts=len(f))
+    if not np.allclose(fa, f, rtol=1e-9):
+        raise AgreementError(f"{view}: .ac grid differs from the .sp grid")
+    ds = agree_s(f"{view} S-parameters (.sp vs two .ac runs)", s, sa, S_SELF_TOL)
+    k, k_ac = b.rollett_k(s), b.rollett_k(sa)
+    kmin, kmin_ac = float(np.min(k)), float(np.min(k_ac))
+    agree_abs(f"{view} K minimum (.sp vs .ac)", kmin, kmin_ac, K_SELF_TOL)
+    m = b.design_match(b.interp_s(f, s, b.F0), b.F0, op["ichoke_a"])
+    tg = xc.tran_gain_db(run / "tran_gain", netlist, top, corner, tr["iout_a"])
+    agree_abs(f"{view} gain (.sp two-port vs small-signal .tran)", m.gt_db, tg["gain_db"], GAIN_SELF_TOL_DB)
     return {
-        "icq_a": icq_a,
-        "icq_tran_a": icq_t,
-        "ibias_a": -op["ivbias_a"],
-        "gain_db": g_ac,
-        "gain_2port_db": m.gt_db,
-        "kmin": float(np.min(k)),
-        "kmin_ac": float(np.min(b.rollett_k(sa))),
-        "s_check": ds,
+        "icq_a": op["icq_a"], "icq_tran_a": tr["icq_a"],
+        "ichoke_a": op["ichoke_a"],
+        "ibias_a": op["ibias_a"], "ibias_tran_a": tr["ibias_a"],
+        "pdc_w": op["pdc_w"], "pdc_tran_w": tr["pdc_w"],
+        "gain_db": m.gt_db, "gain_tran_db": tg["gain_db"],
+        "kmin": kmin, "kmin_ac": kmin_ac, "s_check": ds,
         "kmin_f_hz": float(f[int(np.argmin(k))]),
         "match": m.as_dict(),
     }
 
 
 # Figures this module measures (the spec's `measure` names).
-MEASURES = ("icq_ma", "gain_db", "kmin", "pex_icq_delta_pct", "pex_gain_delta_db")
+MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "pex_icq_delta_pct", "pex_gain_delta_db")
 
 
 @dataclass(frozen=True)
@@ -160,18 +204,22 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
 
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
         results = dict(zip(jobs, ex.map(run, jobs)))  # re-raises the first failure
+    out["_inputs"] = record(**{v: netlists[v] for v in pl.views})
     for cname in pl.corners:
         for temp in pl.temps:
             meas = {}
             for view in pl.views:
                 meas[view] = m = results[(cname, temp, view)]
                 axes = {"corner": cname, "temp_c": temp, "view": view}
-                put("icq_ma", m["icq_a"] * 1e3, "mA", check=f"tran {m['icq_tran_a'] * 1e3:.5f} mA",
-                    ibias_ma=m["ibias_a"] * 1e3, **axes)
-                put("gain_db", m["gain_db"], "dB", check=f"two-port {m['gain_2port_db']:.4f} dB",
+                put("icq_ma", m["icq_a"] * 1e3, "mA", check={"tran_from_zero": m["icq_tran_a"] * 1e3},
+                    ichoke_ma=m["ichoke_a"] * 1e3, **axes)
+                put("ibias_ma", m["ibias_a"] * 1e3, "mA", check={"tran_from_zero": m["ibias_tran_a"] * 1e3},
+                    **axes)
+                put("pdc_mw", m["pdc_w"] * 1e3, "mW", check={"tran_from_zero": m["pdc_tran_w"] * 1e3}, **axes)
+                put("gain_db", m["gain_db"], "dB", check={"tran_lc_match": m["gain_tran_db"]},
                     match=m["match"], v_knee_v=b.V_KNEE, **axes)
                 put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=[100e6, 5e9],
-                    check=f"two .ac runs: kmin {m['kmin_ac']:.4f}, max |dS| {m['s_check']:.1e}", **axes)
+                    check={"ac_two_drives": m["kmin_ac"], "max_ds": m["s_check"]}, **axes)
             if "extracted" in meas:
                 s_, e_ = meas["schematic"], meas["extracted"]
                 axes = {"corner": cname, "temp_c": temp}
@@ -196,8 +244,14 @@ def main(argv=None) -> int:
         if not p.exists():
             print(f"kobias.figures: {p} does not exist (build it first)", file=sys.stderr)
             return 1
+    old = build / "figures.json"
+    if old.exists():
+        old.unlink()  # a failed run leaves no figures of an earlier one
     try:
         res = figures(n, build, netlists, load_spec(a.spec))
+    except SpecError as e:
+        print(f"kobias.figures: bad spec: {e}", file=sys.stderr)
+        return 2
     except (b.BenchError, AgreementError) as e:
         print(f"kobias.figures: FAILED: {e}", file=sys.stderr)
         return 1
@@ -205,6 +259,8 @@ def main(argv=None) -> int:
     tmp.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     tmp.replace(build / "figures.json")
     for k, ms in sorted(res.items()):
+        if k.startswith("_"):
+            continue
         for m in ms:
             c = m["conditions"]
             print(f"[kobias] {k:20s} {m['value']:10.4f} {m['unit']:3s} {c['corner']} "

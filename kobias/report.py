@@ -2,8 +2,11 @@
 
 It reads what the steps left (drc/drc.json, lvs/lvs.json, pex/pex.json,
 figures.json, the Touchstone files) and the spec check; it runs nothing itself.
+Each verdict names the sha256 of the files it judged (kobias.provenance): one made
+from other files than those now in the build folder, or missing, reads NOT RUN.
 Exit status: 0 when DRC, LVS and the extraction check passed and every figure was
-measured (the spec rows not met are listed, they gate only a release); 1 otherwise.
+measured (the spec rows not met are listed, they gate only a release); 1 otherwise,
+2 on a bad spec. The report is written whole or not at all.
 """
 from __future__ import annotations
 
@@ -12,8 +15,9 @@ import json
 import sys
 from pathlib import Path
 
+from .provenance import changed
 from .sizing import units_arg
-from .spec import DEFAULT_SPEC, check, load_figures, load_spec
+from .spec import DEFAULT_SPEC, FiguresError, SpecError, check, load_spec
 
 
 def _read(path: Path) -> dict | None:
@@ -23,38 +27,75 @@ def _read(path: Path) -> dict | None:
         return None
 
 
-def step_lines(build: Path) -> tuple[list[str], bool]:
+NOT_RUN = "NOT RUN"
+
+
+def verdict(path: Path, inputs: dict[str, Path]) -> tuple[dict | None, str]:
+    """(the verdict, '') when `path` holds one made from exactly the files `inputs`
+    names (by sha256), else (None, why it does not stand)."""
+    v = _read(path)
+    if v is None:
+        return None, f"no {path.parent.name}/{path.name}: the step did not run or did not finish"
+    why = changed(v.get("inputs"), inputs)
+    if why:
+        return None, "not this build's: " + "; ".join(why)
+    return v, ""
+
+
+def step_lines(build: Path, n: int) -> tuple[list[str], bool]:
+    """One table row per sign-off step: PASS, FAIL, or NOT RUN (no verdict, or a
+    verdict of other inputs than the files now in the build folder)."""
+    top = f"driver_n{n}"
+    gds, cdl = build / f"{top}.gds", build / f"{top}.cdl"
     ok = True
     rows = []
-    drc = _read(build / "drc" / "drc.json")
-    if drc is None:
-        rows.append("| DRC (KLayout, full deck, density off) | MISSING | no drc/drc.json |")
-        ok = False
-    else:
-        rules = ", ".join(f"{k}: {v}" for k, v in sorted(drc.get("by_rule", {}).items())) or "-"
-        good = drc.get("count") == 0
-        ok &= good
-        rows.append(f"| DRC (KLayout, full deck, density off) | {'PASS' if good else 'FAIL'} | "
-                    f"{drc.get('count')} violations ({rules}) |")
-    lvs = _read(build / "lvs" / "lvs.json")
-    if lvs is None:
-        rows.append("| LVS (KLayout, pins and device sizes) | MISSING | no lvs/lvs.json |")
-        ok = False
-    else:
-        good = bool(lvs.get("match"))
-        ok &= good
-        probs = "; ".join(lvs.get("problems", [])[:5]) or "every circuit, net, device and pin matched"
-        rows.append(f"| LVS (KLayout, pins and device sizes) | {'PASS' if good else 'FAIL'} | {probs} |")
-    pex = _read(build / "pex" / "pex.json")
-    if pex is None:
-        rows.append("| Extraction (Magic R-C, HBTs repaired) | MISSING | no pex/pex.json |")
-        ok = False
-    else:
-        good = not pex.get("problems")
-        ok &= good
-        detail = "; ".join(pex.get("problems", [])[:5]) or pex.get("summary", "checked against the schematic")
-        rows.append(f"| Extraction (Magic R-C, HBTs repaired) | {'PASS' if good else 'FAIL'} | {detail} |")
+
+    def row(what: str, v: dict | None, why: str, good, detail) -> None:
+        nonlocal ok
+        if v is None:
+            rows.append(f"| {what} | {NOT_RUN} | {why} |")
+            ok = False
+            return
+        g = bool(good(v))
+        ok &= g
+        rows.append(f"| {what} | {'PASS' if g else 'FAIL'} | {detail(v)} |")
+
+    v, why = verdict(build / "drc" / "drc.json", {"gds": gds})
+    row("DRC (KLayout, full deck, density off)", v, why, lambda d: d.get("count") == 0,
+        lambda d: f"{d.get('count')} violations ("
+                  + (", ".join(f"{k}: {x}" for k, x in sorted(d.get("by_rule", {}).items())) or "-") + ")")
+    v, why = verdict(build / "lvs" / "lvs.json", {"gds": gds, "cdl": cdl})
+    row("LVS (KLayout, pins and device sizes)", v, why, lambda d: d.get("match") is True,
+        lambda d: "; ".join(d.get("problems", [])[:5]) or "every circuit, net, device and pin matched")
+    v, why = verdict(build / "pex" / "pex.json", {"gds": gds, "cdl": cdl})
+    if v is not None:
+        out = changed(v.get("outputs"), {"spice": build / "pex" / f"{top}.pex.spice"})
+        if out:
+            v, why = None, "extracted netlist not the one checked: " + "; ".join(out)
+    row("Extraction (Magic R-C, HBTs repaired, sizes checked)", v, why,
+        lambda d: not d.get("problems") and d.get("mode") == "RC",
+        lambda d: "; ".join(d.get("problems", [])[:5]) or d.get("summary", "checked against the schematic"))
     return rows, ok
+
+
+def dc_lines(figs: dict) -> list[str]:
+    """The quiescent point per corner and view: Icq (whole 1.5 V supply), its choke
+    share, the bias feed's current and the total DC power."""
+    def at(measure: str) -> dict:
+        return {(m["conditions"].get("corner"), m["conditions"].get("temp_c"), m["conditions"].get("view")): m
+                for m in figs.get(measure, [])}
+    icq, ib, pdc = at("icq_ma"), at("ibias_ma"), at("pdc_mw")
+    if not icq:
+        return []
+    out = ["| corner | T (C) | view | Icq (mA, 1.5 V supply) | of it, output (mA) | bias feed (mA) "
+           "| DC power (mW) |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for key in sorted(icq, key=lambda k: (k[0] != "typ", str(k))):
+        m = icq[key]
+        out.append(f"| {key[0]} | {key[1]:g} | {key[2]} | {m['value']:.4f} | "
+                   f"{m['conditions'].get('ichoke_ma', float('nan')):.4f} | "
+                   f"{ib[key]['value'] if key in ib else float('nan'):.4f} | "
+                   f"{pdc[key]['value'] if key in pdc else float('nan'):.4f} |")
+    return out
 
 
 def plot_sparams(build: Path, n: int) -> Path | None:
@@ -116,34 +157,53 @@ def plot_layout(build: Path, n: int) -> Path | None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.report", description=__doc__.split("\n")[0])
     ap.add_argument("--units", required=True, type=units_arg)
-    ap.add_argument("--build", required=True)
     ap.add_argument("--spec", default=str(DEFAULT_SPEC))
+    ap.add_argument("--build", required=True)
     a = ap.parse_args(argv)
     n = a.units
     build = Path(a.build)
-    steps, ok = step_lines(build)
-    spec = load_spec(a.spec)
-    fig_path = build / "figures.json"
-    inputs = [build / f"driver_n{n}.spice", build / "pex" / f"driver_n{n}.pex.spice"]
-    stale = fig_path.exists() and any(
-        not p.exists() or p.stat().st_mtime > fig_path.stat().st_mtime for p in inputs)
-    if stale:
-        # figures of an earlier build are not this build's: read as not measured
+    report = build / "report.md"
+    if report.exists():
+        report.unlink()  # a report step that fails leaves no report of an earlier build
+    try:
+        spec = load_spec(a.spec)
+    except SpecError as e:
+        print(f"kobias.report: bad spec: {e}", file=sys.stderr)
+        return 2
+    steps, ok = step_lines(build, n)
+    top = f"driver_n{n}"
+    nets = {"schematic": build / f"{top}.spice", "extracted": build / "pex" / f"{top}.pex.spice"}
+    figs = _read(build / "figures.json")
+    why = "no figures.json: the benches did not run or did not finish"
+    if figs is not None:
+        rec = figs.get("_inputs")
+        why = "; ".join(changed(rec, {v: nets[v] for v in (rec or nets)})) if isinstance(rec, dict) else \
+            "figures.json names no netlists (_inputs)"
+        if why:
+            figs, why = None, "not this build's figures: " + why
+    dc = []
+    if figs is None:
         ok = False
-        spec_lines = [f"{fig_path.name} is older than its netlists (or one is missing): not this build's figures"]
+        spec_lines = [f"{NOT_RUN}: {why}"]
         nym = [r.id for r in spec.rows_for(n) if r.gates]
-    elif fig_path.exists():
-        rep = check(spec, load_figures(fig_path, n), n)
+        steps.append(f"| Benches (ngspice, spec corners and views) | {NOT_RUN} | {why} |")
+    else:
+        try:
+            rep = check(spec, figs, n)
+        except FiguresError as e:
+            print(f"kobias.report: bad figures: {e}", file=sys.stderr)
+            return 2
         spec_lines = rep.lines()
         nym = rep.not_yet_met
-    else:
-        ok = False
-        spec_lines = ["no figures.json: the benches did not run"]
-        nym = [r.id for r in spec.rows_for(n) if r.gates]
+        dc = dc_lines(figs)
+        steps.append("| Benches (ngspice, spec corners and views) | PASS | every figure agreed with its "
+                     "second measure (kobias.crosscheck) |")
     png = plot_sparams(build, n)
     md = [f"# driver_n{n}: sign-off report", "",
-          "| step | result | detail |", "| --- | --- | --- |", *steps, "",
-          "## Figures against the specification", "", "```", *spec_lines, "```", ""]
+          "| step | result | detail |", "| --- | --- | --- |", *steps, ""]
+    if dc:
+        md += ["## Quiescent point (no RF input)", "", *dc, ""]
+    md += ["## Figures against the specification", "", "```", *spec_lines, "```", ""]
     if png:
         md += [f"![S-parameters and K]({png.name})", ""]
     lay_png = plot_layout(build, n)
@@ -151,9 +211,11 @@ def main(argv=None) -> int:
         md += [f"![layout of driver_n{n}]({lay_png.name})", ""]
     md += ["NOT-YET-MET: " + (", ".join(nym) if nym else "none"), ""]
     text = "\n".join(md)
-    (build / "report.md").write_text(text)
+    tmp = report.with_suffix(".md.tmp")
+    tmp.write_text(text)
+    tmp.replace(report)
     print(text)
-    print(f"[kobias] report: {build / 'report.md'}  sign-off steps {'PASS' if ok else 'FAIL'}")
+    print(f"[kobias] report: {report}  sign-off steps {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1
 
 

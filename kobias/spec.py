@@ -3,6 +3,26 @@
 Spec file: spec/driver.yaml; its header documents every row field. `load_spec(path)`
 returns a `Spec` or raises `SpecError` with the file, the row and what is wrong.
 
+Row kinds: binding (a row of the brief's binding list; gates), spine (the project's
+own N=1 rows; gate like binding rows), stretch (the brief's stretch rows: printed,
+gate nothing) and info (a figure printed beside the rows: no brief figure, no limit,
+not from the brief, gates nothing; `sense` only picks which end of its measurements
+is printed, strict is false).
+
+The brief's own words: each binding row quotes its line of the brief's list 'Binding
+rows for N=8, at 900 MHz' in `brief_row` (e.g. "NF <= 6 dB"; only binding rows have
+it). `parse_brief_row` reads it as  NAME RELATION NUMBER [UNIT] [from A to B FUNIT]:
+  RELATION  >= -> sense min, strict false;  > -> min, strict;
+            <= -> max, strict false;        < -> max, strict
+  NUMBER    the brief's figure ("+6" = 6), which must equal the row's `brief`
+  UNIT      written right after the number (with or without a space): one of UNITS
+            but '1' ("25%", "15 dB", "6 dBm", "12 mA"); none -> '1' (dimensionless)
+  band      "from 0.1 to 5 GHz" (Hz/kHz/MHz/GHz) -> frequency_hz [1e8, 5e9]; no band
+            in the words -> frequency_hz must not be a band
+The loader refuses a binding row whose sense, strict, brief, unit or band differs from
+its words, so a flipped sense (NF with sense min) cannot load. tests/test_spec.py holds
+the rows' words against the brief file itself.
+
 Figures file (build/nN/figures.json), written by kobias/figures.py for one build of
 N units: a JSON object, measure name -> one measurement or a list of measurements.
 
@@ -17,6 +37,9 @@ N units: a JSON object, measure name -> one measurement or a list of measurement
                             "conditions": {"units": 1, "corner": "typ", "temp_c": 27}}
     }
 
+- Keys that begin with '_' are reserved for what the benches record beside the
+  figures (e.g. "_inputs": the sha256 of the netlists the figures came from); the
+  checker skips them: they are neither measurements nor UNUSED, and not checked.
 - Keys are the rows' `measure` names (equal to the row id for the brief's rows; the
   N=1 spine rows reuse them: row n1_icq_ma measures icq_ma). A key that names no row
   for this N is listed as UNUSED in the printout.
@@ -33,8 +56,8 @@ N units: a JSON object, measure name -> one measurement or a list of measurement
 (binding or spine) is PASS only when every combination of its axes was measured and
 the worst measurement (lowest for sense min, highest for sense max) is inside the
 limit: >= / > for min, <= / < for max (strict rows exclude the limit itself). Anything
-else - no figure, a combination not measured - is NOT-YET-MET. Stretch rows print
-MEASURED / NOT-MEASURED and gate nothing.
+else - no figure, a combination not measured - is NOT-YET-MET. Stretch and info rows
+print MEASURED / NOT-MEASURED, gate nothing and never stand in the NOT-YET-MET list.
 
 CLI:
     python -m kobias.spec --figures build/n1/figures.json --units 1 [--spec FILE]
@@ -51,6 +74,7 @@ import math
 import re
 import sys
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 from typing import Any
 
@@ -61,10 +85,10 @@ from .sizing import N_MAX, N_MIN, units_arg
 SPEC_SCHEMA = "kobias-spec/1"
 DEFAULT_SPEC = Path(__file__).resolve().parent.parent / "spec" / "driver.yaml"
 
-KINDS = ("binding", "stretch", "spine")
+KINDS = ("binding", "stretch", "spine", "info")
 GATING = ("binding", "spine")
 SENSES = ("min", "max")
-UNITS = ("dB", "dBm", "mA", "uA", "V", "mV", "1", "%", "deg", "um2")
+UNITS = ("dB", "dBm", "mA", "uA", "V", "mV", "mW", "1", "%", "deg", "um2")
 LOG_UNITS = ("dB", "dBm")  # a factor of 2 is 6 dB here, as the brief states
 DEG_STEP = 10.0  # the brief's factor-2 equivalent for phase rows
 DB_STEP = 6.0
@@ -81,8 +105,23 @@ AXES = {"corners": "corner", "temperatures_c": "temp_c", "extraction": "view"}
 
 ROW_FIELDS = ("id", "kind", "units", "measure", "quantity", "brief", "limit", "revision",
               "sense", "strict", "unit", "frequency_hz", "conditions")
-OPTIONAL_ROW_FIELDS = ("basis",)
+OPTIONAL_ROW_FIELDS = ("basis", "brief_row")
 SNAKE = re.compile(r"^[a-z][a-z0-9_]*$")
+RESERVED_PREFIX = "_"  # figures.json keys beginning with it are not measures
+
+# The brief's words for one row (see the module docstring). Units are tried longest
+# first so that "dBm" is not read as "dB" plus "m"; the name may not end in < > = !
+# so that "=>" or "=<" is not read as a relation.
+RELATIONS = {">=": ("min", False), ">": ("min", True), "<=": ("max", False), "<": ("max", True)}
+FREQ_UNITS = {"Hz": 1, "kHz": 10**3, "MHz": 10**6, "GHz": 10**9}
+_NUM = r"[+-]?\d+(?:\.\d+)?"
+_WORD_UNITS = "|".join(re.escape(u) for u in sorted(set(UNITS) - {"1"}, key=len, reverse=True))
+_FUNITS = "|".join(sorted(FREQ_UNITS, key=len, reverse=True))
+BRIEF_ROW = re.compile(
+    rf"^(?P<name>\S.*?)(?<![<>=!])\s*(?P<rel>>=|<=|>|<)\s*(?P<num>{_NUM})"
+    rf"(?:\s*(?P<unit>{_WORD_UNITS}))?"
+    rf"(?:\s+from\s+(?P<f0>{_NUM})\s*(?P<u0>{_FUNITS})?\s+to\s+(?P<f1>{_NUM})\s*(?P<u1>{_FUNITS}))?"
+    r"\s*$")
 
 
 class SpecError(ValueError):
@@ -103,6 +142,22 @@ class Revision:
 
 
 @dataclass(frozen=True)
+class BriefWords:
+    """One line of the brief's binding list, read (parse_brief_row)."""
+    text: str
+    name: str
+    sense: str
+    strict: bool
+    figure: float
+    unit: str
+    band_hz: tuple[float, float] | None
+
+    @property
+    def relation(self) -> str:
+        return next(k for k, v in RELATIONS.items() if v == (self.sense, self.strict))
+
+
+@dataclass(frozen=True)
 class Row:
     id: str
     kind: str
@@ -118,6 +173,8 @@ class Row:
     frequency_hz: float | tuple[float, float] | None
     conditions: dict[str, Any]
     basis: str | None = None
+    brief_row: str | None = None  # binding rows: the brief's own words for the row
+    brief_words: BriefWords | None = None  # brief_row, read
 
     @property
     def gates(self) -> bool:
@@ -243,6 +300,7 @@ def _parse_row(raw: Any, index: int, corners: dict, where: str) -> Row:
         raise SpecError(f"{at}: unknown field(s) {', '.join(unknown)}")
     kind = _choice(raw["kind"], KINDS, "kind", at)
     unit = _choice(raw["unit"], UNITS, "unit", at)
+    brief_row = _text(raw["brief_row"], "brief_row", at) if "brief_row" in raw else None
     row = Row(
         id=_snake(raw["id"], "id", at),
         kind=kind,
@@ -258,9 +316,58 @@ def _parse_row(raw: Any, index: int, corners: dict, where: str) -> Row:
         frequency_hz=_frequency(raw["frequency_hz"], at),
         conditions=_conditions(raw["conditions"], kind, corners, at),
         basis=_text(raw["basis"], "basis", at) if "basis" in raw else None,
+        brief_row=brief_row,
+        brief_words=parse_brief_row(brief_row, at) if brief_row is not None else None,
     )
     _check_figures(row, at)
+    _check_brief_words(row, at)
     return row
+
+
+def parse_brief_row(text: str, at: str = "brief_row") -> BriefWords:
+    """Read one line of the brief's binding list: NAME REL NUMBER [UNIT] [from A to B FUNIT]."""
+    m = BRIEF_ROW.match(text.strip()) if isinstance(text, str) else None
+    if not m:
+        raise SpecError(f"{at}: cannot read brief_row {text!r}: expected the brief's words "
+                        f"'NAME RELATION NUMBER [UNIT] [from A to B GHz]', e.g. 'NF <= 6 dB'")
+    sense, strict = RELATIONS[m["rel"]]
+    band = None
+    if m["f0"] is not None:
+        # Decimal: 0.1 GHz is exactly 1e8 Hz, as the spec writes it
+        lo = float(Decimal(m["f0"]) * FREQ_UNITS[m["u0"] or m["u1"]])
+        hi = float(Decimal(m["f1"]) * FREQ_UNITS[m["u1"]])
+        band = (lo, hi)
+    return BriefWords(text=text.strip(), name=m["name"], sense=sense, strict=strict,
+                      figure=float(m["num"]), unit=m["unit"] or "1", band_hz=band)
+
+
+def _check_brief_words(row: Row, at: str) -> None:
+    """A binding row must say what its line of the brief says (sense, strict, figure,
+    unit, band); a revision moves only the limit, never these."""
+    if row.kind != "binding":
+        if row.brief_row is not None:
+            raise SpecError(f"{at}: brief_row belongs to binding rows only; a {row.kind} row "
+                            f"is not a line of the brief's binding list")
+        return
+    w = row.brief_words
+    if w is None:
+        raise SpecError(f"{at}: a binding row must quote its line of the brief's binding "
+                        f"list in 'brief_row' (e.g. \"NF <= 6 dB\")")
+    bad = []
+    if row.sense != w.sense:
+        bad.append(f"sense {row.sense}, but '{w.relation}' means sense {w.sense}")
+    if row.strict != w.strict:
+        bad.append(f"strict {str(row.strict).lower()}, but '{w.relation}' means "
+                   f"strict {str(w.strict).lower()}")
+    if row.brief != w.figure:
+        bad.append(f"brief {row.brief!r}, but the brief's figure is {w.figure!r}")
+    if row.unit != w.unit:
+        bad.append(f"unit {row.unit!r}, but the brief's unit is {w.unit!r}")
+    band = row.frequency_hz if isinstance(row.frequency_hz, tuple) else None
+    if band != w.band_hz:
+        bad.append(f"frequency_hz band {band}, but the brief's band is {w.band_hz}")
+    if bad:
+        raise SpecError(f"{at}: differs from the brief's words {w.text!r}: " + "; ".join(bad))
 
 
 def _choice(value: Any, allowed: tuple[str, ...], name: str, at: str) -> str:
@@ -374,6 +481,12 @@ def _gating_conditions(cond: dict, kind: str, at: str) -> None:
 
 def _check_figures(row: Row, at: str) -> None:
     """Brief figure, limit in force and revision must agree (the brief's rules)."""
+    if row.kind == "info":
+        # printed only: a limit here would look like a gate that is not one
+        if (row.brief, row.limit, row.revision, row.strict) != (None, None, None, False):
+            raise SpecError(f"{at}: an info row has no limit: brief, limit and revision "
+                            f"null, strict false")
+        return
     if row.kind == "binding" and row.brief is None:
         raise SpecError(f"{at}: a binding row must keep the brief's figure ('brief')")
     if row.kind == "spine":
@@ -446,7 +559,7 @@ def parse_figures(raw: Any, units: int, where: str = "<figures>") -> dict[str, l
     if not isinstance(raw, dict):
         raise FiguresError(f"{where}: figures must be an object of measure name -> measurement(s)")
     out = {str(k): [_measurement(m, f"{where}: {k}") for m in _as_list(v)]
-           for k, v in raw.items()}
+           for k, v in raw.items() if not str(k).startswith(RESERVED_PREFIX)}
     for k, ms in out.items():
         for m in ms:
             if m.conditions.get("units") != units:
@@ -585,9 +698,12 @@ def _num(x: float | None) -> str:
 def format_result(r: RowResult) -> str:
     row = r.row
     unit = "" if row.unit == "1" else f" {row.unit}"
-    limit = "none yet" if row.limit is None else f"{row.relation} {_num(row.limit)}{unit}"
-    if row.kind == "spine":
-        brief = "(spine row)"
+    if row.kind == "info":
+        limit = "none (info)"
+    else:
+        limit = "none yet" if row.limit is None else f"{row.relation} {_num(row.limit)}{unit}"
+    if row.kind in ("spine", "info"):
+        brief = f"({row.kind} row)"
     elif row.brief is None:
         brief = "none"
     else:
@@ -602,7 +718,9 @@ def format_result(r: RowResult) -> str:
     else:
         # the coverage axes say where the worst case is; other conditions live in figures.json
         axes = {k: r.worst[k] for k in ("corner", "temp_c", "view") if r.worst and k in r.worst}
-        note = "  worst at " + _describe(axes) if axes else ""
+        # an info row has no worse side: say which end of its measurements it shows
+        word = "worst" if row.kind != "info" else ("lowest" if row.sense == "min" else "highest")
+        note = f"  {word} at " + _describe(axes) if axes else ""
     return (f"{row.id:<36} N={r.units:<2} figure {_num(r.value) + unit:>14}  "
             f"limit {limit:<14} brief {brief:<14} margin {margin:<12} {r.status}{note}")
 
@@ -634,6 +752,8 @@ def _parser() -> argparse.ArgumentParser:
     src = p.add_mutually_exclusive_group(required=True)
     src.add_argument("--figures", help="figures.json of one build (needs --units)")
     src.add_argument("--build-dir", help="check BUILD/nN/figures.json for every N the spec names")
+    src.add_argument("--validate", action="store_true",
+                     help="only load the spec: one line, exit 0 if it is well-formed, 2 if not")
     p.add_argument("--units", type=units_arg, help="N of the build the figures belong to")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.add_argument("--release", action="store_true",
@@ -648,6 +768,9 @@ def main(argv: list[str] | None = None) -> int:
         p.error("--figures needs --units N")
     try:
         spec = load_spec(args.spec)
+        if args.validate:
+            print(f"spec {args.spec}: {len(spec.rows)} rows, well-formed")
+            return 0
         if args.figures:
             rep = check(spec, load_figures(args.figures, args.units), args.units)
             if not Path(args.figures).exists():
@@ -656,7 +779,7 @@ def main(argv: list[str] | None = None) -> int:
         else:
             reports = check_build(spec, args.build_dir)
     except (SpecError, FiguresError) as e:
-        print(f"error: {e}", file=sys.stderr)
+        print(f"kobias: bad spec or figures: {e}", file=sys.stderr)
         return 2
     for rep in reports:
         print("\n".join(rep.lines()))

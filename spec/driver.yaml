@@ -3,12 +3,23 @@
 # Source: shared/brief.md, written 2026-12-16 by the RF platform group. Every row of
 # the brief's table stays here; a row is never deleted to make CI green.
 #
-# Row fields (all required; the loader rejects a row that lacks one):
+# Row fields (all required but `basis` and `brief_row`; the loader rejects a row that
+# lacks one):
 #   id          unique snake name.
 #   kind        binding  - a row of the brief's table; gates the release.
 #               stretch  - a brief stretch row: measured and printed, gates nothing.
 #               spine    - the project's own N=1 post-layout rows (not in the brief);
 #                          they gate like binding rows and state their `basis`.
+#               info     - a figure the report prints beside the rows (not from the
+#                          brief): brief, limit and revision null, strict false; it
+#                          gates nothing and never stands in NOT-YET-MET. Its `sense`
+#                          only picks the end printed (max: the highest measured).
+#   brief_row   binding rows only, and required there: the brief's own words for the
+#               row, copied from its list 'Binding rows for N=8, at 900 MHz'. The
+#               loader reads relation (>= min, > min strict, <= max, < max strict),
+#               figure (= brief), unit (after the figure; none = "1") and band
+#               ("from 0.1 to 5 GHz" = frequency_hz [1e8, 5e9]) from them and refuses
+#               a row that says otherwise (kobias/spec.py, parse_brief_row).
 #   units       the array sizes N the row applies to; the checker applies to a build
 #               of N units only the rows whose list holds N.
 #   measure     the key of the figure in build/nN/figures.json (see kobias/spec.py).
@@ -24,7 +35,7 @@
 #               stretch row without a brief figure, the revision sets its first limit.
 #   sense       min (figure must be >= limit) or max (figure must be <= limit).
 #   strict      true: the limit itself fails (> or <). false: inclusive.
-#   unit        dB, dBm, mA, 1 (dimensionless), %, deg, um2.
+#   unit        dB, dBm, mA, uA, V, mV, mW, 1 (dimensionless), %, deg, um2.
 #   frequency_hz  a number, [from, to] for a band (the worst over the band counts),
 #               or null for DC and layout figures.
 #   conditions  the bench's conditions. The lists `corners`, `temperatures_c` and
@@ -51,6 +62,7 @@ rows:
   # ---- Binding rows of the brief, N=8 at 900 MHz -------------------------------------
   - id: gain_db
     kind: binding
+    brief_row: "gain >= 15 dB"
     units: [8]
     measure: gain_db
     quantity: small-signal transducer gain |S21| with the ideal external match and choke
@@ -69,6 +81,7 @@ rows:
 
   - id: op1db_dbm
     kind: binding
+    brief_row: "OP1dB >= +6 dBm"
     units: [8]
     measure: op1db_dbm
     quantity: output power at 1 dB gain compression, from the .tran Pin sweep
@@ -83,6 +96,7 @@ rows:
 
   - id: nf_db
     kind: binding
+    brief_row: "NF <= 6 dB"
     units: [8]
     measure: nf_db
     quantity: noise figure from .noise, 50 ohm source through the ideal match
@@ -97,9 +111,13 @@ rows:
 
   - id: icq_ma
     kind: binding
+    brief_row: "Icq <= 12 mA"
     units: [8]
     measure: icq_ma
-    quantity: quiescent current from the 1.5 V collector supply, no RF input
+    quantity: >-
+      quiescent current, no RF input: the whole current the 1.5 V collector supply
+      delivers, i.e. the units' choke path plus the collector of the bias follower T2,
+      which hangs on the same supply
     brief: 12.0
     limit: 12.0
     revision: null
@@ -111,6 +129,7 @@ rows:
 
   - id: kmin
     kind: binding
+    brief_row: "K > 1 from 0.1 to 5 GHz"
     units: [8]
     measure: kmin
     quantity: Rollett stability factor K, minimum over the band
@@ -125,6 +144,7 @@ rows:
 
   - id: vbe_shift_reduction_pct
     kind: binding
+    brief_row: "V_BE-shift reduction against the resistor-biased reference >= 25%"
     units: [8]
     measure: vbe_shift_reduction_pct
     quantity: >-
@@ -204,12 +224,48 @@ rows:
     frequency_hz: null
     conditions: {}
 
+  # ---- Info rows: printed beside the rows, no limit, gate nothing ----------------------
+  # The bias feed's current and the total DC power, at the corners, temperatures and
+  # views of the Icq row of the same N (same anchors), so they read against it.
+  - id: ibias_ma
+    kind: info
+    units: [8]
+    measure: ibias_ma
+    quantity: current drawn from the 2.5 V bias-feed supply vbias, no RF input
+    brief: null
+    limit: null
+    revision: null
+    sense: max
+    strict: false
+    unit: mA
+    frequency_hz: null
+    conditions: *n8
+
+  - id: pdc_mw
+    kind: info
+    units: [8]
+    measure: pdc_mw
+    quantity: >-
+      total DC power from the three supplies, no RF input:
+      VCC*I(VCC) + VCAS*I(VCAS) + VBIAS*I(VBIAS)
+    brief: null
+    limit: null
+    revision: null
+    sense: max
+    strict: false
+    unit: mW
+    frequency_hz: null
+    conditions: *n8
+
   # ---- Spine rows: the N=1 post-layout bench (the project's own, not the brief's) ----
   - id: n1_icq_ma
     kind: spine
     units: [1]
     measure: icq_ma
-    quantity: quiescent current of the N=1 driver from the 1.5 V collector supply
+    quantity: >-
+      quiescent current of the N=1 driver, no RF input: the whole current the 1.5 V
+      collector supply delivers, i.e. the unit's choke path plus the collector of the
+      bias follower T2, which hangs on the same supply
     basis: >-
       The brief's 12 mA for N=8 shared by 8 units (the bias cell scales with N),
       so 1.5 mA for one unit.
@@ -287,3 +343,34 @@ rows:
       vcc_v: 1.5
       corners: [typ, wcs, bcs]
       temperatures_c: [27]
+
+  # ---- Info rows for N=1 (as the N=8 ones, at the conditions of n1_icq_ma) -----------
+  - id: n1_ibias_ma
+    kind: info
+    units: [1]
+    measure: ibias_ma
+    quantity: current the N=1 driver draws from the 2.5 V bias-feed supply vbias, no RF input
+    brief: null
+    limit: null
+    revision: null
+    sense: max
+    strict: false
+    unit: mA
+    frequency_hz: null
+    conditions: *n1
+
+  - id: n1_pdc_mw
+    kind: info
+    units: [1]
+    measure: pdc_mw
+    quantity: >-
+      total DC power of the N=1 driver from the three supplies, no RF input:
+      VCC*I(VCC) + VCAS*I(VCAS) + VBIAS*I(VBIAS)
+    brief: null
+    limit: null
+    revision: null
+    sense: max
+    strict: false
+    unit: mW
+    frequency_hz: null
+    conditions: *n1

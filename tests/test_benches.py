@@ -2,13 +2,16 @@
 fails (missing model, no convergence, corrupted result) is a failure, never a pass."""
 from __future__ import annotations
 
+import copy
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kobias import benches as b
+from kobias import crosscheck as xc
 from kobias import figures as fg
 from kobias.netlist import write_hierarchy
 from kobias.tiler import driver
@@ -21,10 +24,44 @@ def n1_netlist(tmp_path_factory) -> Path:
     return p
 
 
+# The benches measure_view runs, by module and name: the first measures (kobias.benches)
+# and the second ones (kobias.crosscheck). Recorded once on the real N=1 netlist, then
+# replayed with one second measure planted just past (or just inside) its tolerance,
+# so a test sees whether the pipeline itself holds the two against each other.
+BENCHES = {"dc": (b, "dc_supplies"), "zero": (xc, "supplies_from_zero"), "sp": (b, "sparams"),
+           "ac": (b, "sparams_ac"), "tran_gain": (xc, "tran_gain_db")}
+
+
 @pytest.fixture(scope="module")
-def n1_view(n1_netlist, tmp_path_factory) -> dict:
+def recorded(n1_netlist, tmp_path_factory) -> tuple[dict, dict]:
+    """(what each bench returned, the view measure_view reported) on N=1, typical."""
+    rec: dict = {}
+    mp = pytest.MonkeyPatch()
+    for key, (mod, name) in BENCHES.items():
+        def wrap(*a, _real=getattr(mod, name), _key=key, **k):
+            rec[_key] = _real(*a, **k)
+            return rec[_key]
+        mp.setattr(mod, name, wrap)
     d = tmp_path_factory.mktemp("view")
-    return fg.measure_view("schematic", n1_netlist, "driver_n1", d / "runs", d)
+    try:
+        view = fg.measure_view("schematic", n1_netlist, "driver_n1", d / "runs", d)
+    finally:
+        mp.undo()
+    return rec, view
+
+
+@pytest.fixture(scope="module")
+def n1_view(recorded) -> dict:
+    return recorded[1]
+
+
+def _replay(monkeypatch, rec: dict, netlist: Path, tmp: Path, **planted) -> dict:
+    """measure_view again, each bench answering what it answered before, except the
+    planted ones."""
+    for key, (mod, name) in BENCHES.items():
+        val = planted.get(key, rec[key])
+        monkeypatch.setattr(mod, name, lambda *a, _v=val, **k: copy.deepcopy(_v))
+    return fg.measure_view("schematic", netlist, "driver_n1", tmp / "runs", tmp)
 
 
 @pytest.mark.parametrize("corner", ["typ", "wcs", "bcs"])
@@ -39,8 +76,8 @@ def test_operating_point_is_sound(n1_netlist, tmp_path, corner):
     vce = v["vcol"] - v["vemit"]
     vbe = v["vbase"] - v["vemit"]
     nx = driver(1).instances[1].cell.device("Q1").params["nx"]
-    assert 0.5e-3 < v["icq_a"] < 1.5e-3, v  # 12 mA / 8 units is the per-unit ceiling
-    assert v["icq_a"] / nx < 3e-3  # model card: ic < 3 mA per emitter
+    assert 0.5e-3 < v["ichoke_a"] < 1.5e-3, v  # 12 mA / 8 units is the per-unit ceiling
+    assert v["ichoke_a"] / nx < 3e-3  # model card: ic < 3 mA per emitter
     assert 0.75 < vbe < 0.95, v  # forward-active base-emitter
     assert 0.4 < vce < 1.56 - 0.5, v  # out of saturation, >= 0.5 V below BVceo (1.56 V)
     assert v["vout"] - v["vcol"] > 0.3, v  # cascode drain-source well above its knee
@@ -48,12 +85,175 @@ def test_operating_point_is_sound(n1_netlist, tmp_path, corner):
 
 
 def test_icq_two_measures_agree(n1_view):
-    assert n1_view["icq_a"] == pytest.approx(n1_view["icq_tran_a"], rel=fg.ICQ_SELF_TOL)
+    """Icq, the bias feed and the DC power by .op and by a .tran from zero: 1 %."""
+    for first, second in (("icq_a", "icq_tran_a"), ("ibias_a", "ibias_tran_a"), ("pdc_w", "pdc_tran_w")):
+        assert abs(n1_view[first] - n1_view[second]) <= 0.01 * n1_view[first], (first, n1_view)
 
 
 def test_gain_two_measures_agree(n1_view):
-    assert abs(n1_view["gain_db"] - n1_view["gain_2port_db"]) < fg.GAIN_SELF_TOL_DB
+    """GT from .sp with its match against a small-signal .tran through L-C networks
+    designed from .ac impedances: 0.1 dB (seen: 0.006 dB)."""
+    assert abs(n1_view["gain_db"] - n1_view["gain_tran_db"]) <= 0.1
     assert 5 < n1_view["gain_db"] < 40
+
+
+# Planted second measures: (bench, key, factor on the first measure) -> must fail,
+# or pass for the 0.99 cases. Tolerances are the brief's numbers written here, not the
+# module's: Icq, output current, bias feed, DC power 1 %.
+ICQ_CASES = [("icq_a", "icq_a"), ("iout_a", "ichoke_a"), ("ibias_a", "ibias_a"), ("pdc_w", "pdc_w")]
+
+
+@pytest.mark.parametrize("second,first", ICQ_CASES)
+@pytest.mark.parametrize("factor,fails", [(1.0101, True), (1 - 0.0101, True), (2.0, True), (-1.0, True),
+                                          (1.0099, False), (1 - 0.0099, False)])
+def test_pipeline_holds_dc_measures_to_one_percent(recorded, n1_netlist, tmp_path, monkeypatch,
+                                                   second, first, factor, fails):
+    rec, _ = recorded
+    zero = dict(rec["zero"])
+    zero[second] = rec["dc"][first] * factor
+    if fails:
+        with pytest.raises(fg.AgreementError):
+            _replay(monkeypatch, rec, n1_netlist, tmp_path, zero=zero)
+    else:
+        _replay(monkeypatch, rec, n1_netlist, tmp_path, zero=zero)
+
+
+@pytest.mark.parametrize("offset_db,fails", [(0.101, True), (-0.101, True), (3.0103, True),
+                                             (0.099, False), (-0.099, False)])
+def test_pipeline_holds_gain_to_a_tenth_of_a_db(recorded, n1_netlist, tmp_path, monkeypatch, offset_db, fails):
+    """The .tran gain planted 1.01x and 0.99x of 0.1 dB (and a factor of 2, 3 dB)
+    away from the .sp transducer gain."""
+    rec, view = recorded
+    tg = dict(rec["tran_gain"])
+    tg["gain_db"] = view["gain_db"] + offset_db
+    if fails:
+        with pytest.raises(fg.AgreementError):
+            _replay(monkeypatch, rec, n1_netlist, tmp_path, tran_gain=tg)
+    else:
+        got = _replay(monkeypatch, rec, n1_netlist, tmp_path, tran_gain=tg)
+        assert got["gain_db"] == view["gain_db"]  # the figure is the .sp one
+
+
+@pytest.mark.parametrize("plant,fails", [
+    ("s21+1.01e-3", True), ("s21+0.99e-3", False), ("swap", True), ("sign", True), ("nan", True)])
+def test_pipeline_holds_s_parameters(recorded, n1_netlist, tmp_path, monkeypatch, plant, fails):
+    """The two driven .ac runs' S against .sp: |dS| 1e-3, a swapped port, a sign."""
+    rec, _ = recorded
+    fa, sa = rec["ac"]
+    sa = sa.copy()
+    if plant.startswith("s21"):
+        sa[:, 1, 0] += float(plant[3:])
+    elif plant == "swap":
+        sa = sa[:, ::-1, ::-1].copy()
+    elif plant == "sign":
+        sa = -sa
+    else:
+        sa[3, 0, 0] = np.nan
+    if fails:
+        with pytest.raises(fg.AgreementError):
+            _replay(monkeypatch, rec, n1_netlist, tmp_path, ac=(fa, sa))
+    else:
+        _replay(monkeypatch, rec, n1_netlist, tmp_path, ac=(fa, sa))
+
+
+def test_pipeline_replays_unplanted_as_measured(recorded, n1_netlist, tmp_path, monkeypatch):
+    """The replay itself changes nothing: the same figures come out."""
+    rec, view = recorded
+    got = _replay(monkeypatch, rec, n1_netlist, tmp_path)
+    assert got["icq_a"] == view["icq_a"] and got["gain_db"] == view["gain_db"] and got["kmin"] == view["kmin"]
+
+
+def test_icq_is_the_whole_collector_supply(n1_netlist, tmp_path):
+    """Icq against a deck written here: the 1.5 V source alone, nothing else read.
+    The reported Icq is what that source delivers (choke path and the bias
+    follower's collector), not the choke's share."""
+    from kobias.kit import require_kit
+
+    env = require_kit()
+    kit = Path(env["PDK_ROOT"]) / "ihp-sg13g2"
+    (tmp_path / ".spiceinit").write_text((kit / "libs.tech/ngspice/.spiceinit").read_text())
+    (tmp_path / "icq.sp").write_text(f"""* whole collector-supply current, written by the test
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {n1_netlist}
+.temp 27
+V1 sup 0 1.5
+V2 cas 0 1.8
+V3 bia 0 2.5
+X1 inp sup sup cas bia 0 driver_n1
+R1 inp 0 1e12
+.control
+set num_threads=1
+op
+print -i(V1) > out.txt
+.endc
+.end
+""")
+    p = subprocess.run(["ngspice", "-b", "icq.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, p.stdout + p.stderr
+    whole = float((tmp_path / "out.txt").read_text().split("=")[-1])
+    v = b.dc_supplies(tmp_path / "dc", n1_netlist, "driver_n1")
+    assert v["icq_a"] == pytest.approx(whole, rel=1e-4)
+    assert v["icq_a"] - v["ichoke_a"] > 0.02 * v["icq_a"]  # the bias follower's share is in it
+
+
+def test_supplies_from_zero_must_settle(n1_netlist, tmp_path, monkeypatch):
+    """Averaging windows placed on the supplies' ramp (1 ns steps, 2 ns in): not
+    settled, a failure rather than a figure."""
+    monkeypatch.setattr(xc, "SETTLE_STEPS", 1)
+    monkeypatch.setattr(xc, "WINDOW_STEPS", 1)
+    with pytest.raises(b.BenchError, match="not settled"):
+        xc.supplies_from_zero(tmp_path / "z", n1_netlist, "driver_n1")
+
+
+def test_tran_gain_does_not_depend_on_the_step(recorded, n1_netlist, tmp_path, monkeypatch):
+    """64 points per cycle (the bench) and 128 give the same small-signal gain."""
+    rec, view = recorded
+    monkeypatch.setattr(xc, "PPC", 128)
+    g128 = xc.tran_gain_db(tmp_path / "g", n1_netlist, "driver_n1", b.TYPICAL, rec["zero"]["iout_a"])
+    assert abs(g128["gain_db"] - view["gain_tran_db"]) <= 0.01
+
+
+def _z_in(lines: list[str], w: float, far_r: float) -> complex:
+    """Impedance looking into node 'n' of an L section between 'f' (far_r to ground)
+    and 'n', from its element lines (the test's own arithmetic)."""
+    z_far = complex(far_r)
+    shunt = {"f": [], "n": []}
+    series = None
+    for ln in lines:
+        name, a, c, val = ln.split()
+        x = complex(0, w * float(val)) if name[0] == "L" else complex(0, -1 / (w * float(val)))
+        if c == "0":
+            shunt[a].append(x)
+        else:
+            series = x
+    for x in shunt["f"]:
+        z_far = 1 / (1 / z_far + 1 / x)
+    z = z_far + series
+    for x in shunt["n"]:
+        z = 1 / (1 / z + 1 / x)
+    return z
+
+
+@pytest.mark.parametrize("z_t", [398.6 + 194.8j, 316.0 - 326.3j, 20.0 + 35.0j, 12.0 - 8.0j, 851.6 + 0j,
+                                 (1 / (1 / 851.6 + 1 / (1j * 6.3e3))) + 17.7j])
+def test_l_section_shows_its_target(z_t):
+    w = 2 * math.pi * 900e6
+    lines = xc.l_section("f", "n", z_t, w, "T")
+    assert all(ln[0] in "LC" for ln in lines)  # ideal L and C only
+    assert abs(_z_in(lines, w, 50.0) - z_t) <= 1e-6 * abs(z_t)
+
+
+def test_fundamental_gain_reads_a_known_sine():
+    """A 900 MHz sine of 2 mV on q for a 2 mV source: GT = 4 |V1|^2 / Vamp^2 = 6.02 dB;
+    a harmonic and a DC offset do not enter the f0 bin."""
+    f0, ppc = 900e6, xc.PPC
+    t = np.arange(xc.CYCLES * ppc) / (f0 * ppc)
+    v = 2e-3 * np.sin(2 * math.pi * f0 * t + 0.3) + 1e-3 * np.sin(4 * math.pi * f0 * t) + 0.5
+    assert xc.fundamental_gain(t, v, 2e-3, f0, xc.CYCLES) == pytest.approx(10 * math.log10(4), abs=1e-6)
 
 
 def test_touchstone_written(n1_view, tmp_path):
@@ -66,21 +266,21 @@ def test_touchstone_written(n1_view, tmp_path):
     assert lines[1].split()[3:5] == ["3.000000000e+00", "1.000000000e+00"]  # S21 second
 
 
-@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0, 1.0101, 1 - 0.0101])
 def test_icq_disagreement_fails(factor):
-    """A factor of 2 or a sign between the two Icq measures is caught."""
+    """A factor of 2, a sign, or 1.01x the 1 % tolerance between two Icq measures."""
     with pytest.raises(fg.AgreementError):
-        fg.agree_rel("icq", 1e-3, factor * 1e-3, fg.ICQ_SELF_TOL)
-    fg.agree_rel("icq", 1e-3, 1e-3 * (1 + 0.5 * fg.ICQ_SELF_TOL), fg.ICQ_SELF_TOL)
+        fg.agree_rel("icq", 1e-3, factor * 1e-3, 0.01)
+    fg.agree_rel("icq", 1e-3, 1e-3 * (1 + 0.0099), 0.01)
 
 
 def test_gain_disagreement_fails():
     """A factor of 2 in power is 3 dB: far past the 0.1 dB agreement gate."""
     with pytest.raises(fg.AgreementError):
-        fg.agree_abs("gain", 15.0, 15.0 + 10 * math.log10(2), fg.GAIN_SELF_TOL_DB)
+        fg.agree_abs("gain", 15.0, 15.0 + 10 * math.log10(2), 0.1)
     with pytest.raises(fg.AgreementError):
-        fg.agree_abs("gain", 15.0, 15.0 + 1.01 * fg.GAIN_SELF_TOL_DB, fg.GAIN_SELF_TOL_DB)
-    fg.agree_abs("gain", 15.0, 15.0 + 0.99 * fg.GAIN_SELF_TOL_DB, fg.GAIN_SELF_TOL_DB)
+        fg.agree_abs("gain", 15.0, 15.0 + 0.101, 0.1)
+    fg.agree_abs("gain", 15.0, 15.0 + 0.099, 0.1)
 
 
 def test_transducer_gain_formula():
@@ -118,9 +318,9 @@ def test_rollett_k_known_cases():
 
 def test_s_parameters_two_measures_agree(n1_view):
     """.sp port analysis against two driven .ac runs: same S to 1e-3 (factor 2, a
-    swapped port or a sign would be off by 0.1 or more)."""
-    assert n1_view["s_check"] <= fg.S_SELF_TOL
-    assert n1_view["kmin_ac"] == pytest.approx(n1_view["kmin"], abs=0.05)
+    swapped port or a sign would be off by 0.1 or more), K's minimum to 0.01."""
+    assert n1_view["s_check"] <= 1e-3
+    assert abs(n1_view["kmin_ac"] - n1_view["kmin"]) <= 0.01
 
 
 def test_sparams_ac_orientation(n1_netlist, tmp_path):
@@ -134,7 +334,7 @@ def test_s_disagreement_fails():
     """The S agreement gate: just past its limit, a swapped port, or a sign fails;
     just inside passes."""
     s = np.array([[[0.5, 0.01], [3.0, 0.9]]], complex)
-    fg.agree_s("s", s, s + 0.99 * fg.S_SELF_TOL, fg.S_SELF_TOL)
-    for bad in (s + 1.01 * fg.S_SELF_TOL, s[:, ::-1, ::-1], -s, s * np.nan):
+    fg.agree_s("s", s, s + 0.99e-3, 1e-3)
+    for bad in (s + 1.01e-3, s[:, ::-1, ::-1], -s, s * np.nan, s[:, :1]):
         with pytest.raises(fg.AgreementError):
-            fg.agree_s("s", s, bad, fg.S_SELF_TOL)
+            fg.agree_s("s", s, bad, 1e-3)

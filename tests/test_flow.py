@@ -6,6 +6,7 @@ figures measured here.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import re
 import subprocess
@@ -73,7 +74,7 @@ def _frames(build: Path) -> set[tuple]:
     """(hbt, mos, res, cap, temp, view) of every bench run folder, read from the deck
     ngspice actually ran."""
     out = set()
-    for frame in build.glob("benches/**/frame.inc"):  # benches/<corner>/<view>/<bench>/...
+    for frame in build.glob("benches/**/models.inc"):  # benches/<corner>/<view>/<bench>/...
         t = frame.read_text()
         libs = dict(re.findall(r"^\.lib corner(\w+)\.lib (\w+)$", t, re.M))
         temp = float(re.search(r"^\.temp (\S+)$", t, re.M).group(1))
@@ -102,16 +103,78 @@ def test_benches_ran_what_the_spec_names(built):
 
 
 def test_every_figure_has_its_independent_check(built):
+    """Each figure in figures.json beside its second measure, held here to the brief's
+    agreement numbers (literal): Icq, bias feed, DC power 1 %; gain 0.1 dB; K's minimum
+    0.01 with |dS| <= 1e-3."""
     figs = json.loads((built / "figures.json").read_text())
-    for m in figs["icq_ma"]:
-        tran = float(re.search(r"tran ([\d.eE+-]+) mA", m["conditions"]["check"]).group(1))
-        assert tran == pytest.approx(m["value"], rel=0.01)
+    for measure in ("icq_ma", "ibias_ma", "pdc_mw"):
+        assert figs[measure], measure
+        for m in figs[measure]:
+            second = m["conditions"]["check"]["tran_from_zero"]
+            assert abs(second - m["value"]) <= 0.01 * m["value"], (measure, m)
     for m in figs["gain_db"]:
-        two = float(re.search(r"two-port ([\d.eE+-]+) dB", m["conditions"]["check"]).group(1))
-        assert abs(two - m["value"]) < 0.1
+        assert abs(m["conditions"]["check"]["tran_lc_match"] - m["value"]) <= 0.1, m
     for m in figs["kmin"]:
-        ac = re.search(r"kmin ([\d.eE+-]+), max \|dS\| ([\d.eE+-]+)", m["conditions"]["check"])
-        assert float(ac.group(2)) <= 1e-3 and abs(float(ac.group(1)) - m["value"]) < 0.05
+        c = m["conditions"]["check"]
+        assert c["max_ds"] <= 1e-3 and abs(c["ac_two_drives"] - m["value"]) <= 0.01, m
+
+
+def test_icq_is_the_whole_collector_supply(built):
+    """Icq counts the bias follower's collector too: more than the choke path alone,
+    and the DC power at least VCC * Icq plus VBIAS * Ibias."""
+    figs = json.loads((built / "figures.json").read_text())
+    ib = {(m["conditions"]["corner"], m["conditions"]["view"]): m["value"] for m in figs["ibias_ma"]}
+    pdc = {(m["conditions"]["corner"], m["conditions"]["view"]): m["value"] for m in figs["pdc_mw"]}
+    for m in figs["icq_ma"]:
+        key = (m["conditions"]["corner"], m["conditions"]["view"])
+        assert m["value"] > 1.02 * m["conditions"]["ichoke_ma"], m
+        assert pdc[key] == pytest.approx(1.5 * m["value"] + 2.5 * ib[key], rel=1e-3)
+
+
+# A parasitic element of an extraction: R or C with a plain value (the test's own reading).
+PARASITIC = re.compile(r"^[RC]\S*\s+\S+\s+\S+\s+[-+0-9.eE]+\s*$", re.M)
+
+
+def test_each_view_ran_its_own_netlist(built):
+    """Every bench run folder names the netlist it simulated (path and sha256): the
+    extracted view ran the extraction netlist, which holds parasitic R and C, and the
+    schematic view ran the schematic netlist, which holds none; figures.json names
+    the same files."""
+    want = {"schematic": built / "driver_n1.spice", "extracted": built / "pex" / "driver_n1.pex.spice"}
+    sha = {v: hashlib.sha256(p.read_bytes()).hexdigest() for v, p in want.items()}
+    count = {v: len(PARASITIC.findall(p.read_text())) for v, p in want.items()}
+    assert count["extracted"] > 100 and count["schematic"] == 0, count
+    text = want["extracted"].read_text()
+    assert re.search(r"^R", text, re.M) and re.search(r"^C", text, re.M)
+    runs = list(built.glob("benches/*/*/**/provenance.json"))
+    assert len(runs) >= 6 * 8, len(runs)  # 3 corners x 2 views x 8 decks
+    for prov in runs:
+        view = prov.relative_to(built / "benches").parts[1]
+        rec = json.loads(prov.read_text())["netlist"]
+        assert Path(rec["path"]) == want[view].resolve(), (prov, rec)
+        assert rec["sha256"] == sha[view], prov
+    figs = json.loads((built / "figures.json").read_text())
+    assert {v: r["sha256"] for v, r in figs["_inputs"].items()} == sha
+
+
+def _k(s11, s21, s12, s22):
+    """Rollett K, written out here apart from the module's."""
+    d = abs(s11 * s22 - s12 * s21)
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + d ** 2) / (2 * abs(s12) * abs(s21))
+
+
+def test_kmin_is_the_band_minimum_of_the_touchstone(built):
+    """The reported K is the lowest over 0.1-5 GHz of the written S-parameters (not
+    the highest, not at one frequency)."""
+    figs = json.loads((built / "figures.json").read_text())
+    for m in figs["kmin"]:
+        c = m["conditions"]
+        lines = (built / f"sp_{c['view']}_{c['corner']}_27C.s2p").read_text().splitlines()
+        rows = [[float(x) for x in l.split()] for l in lines if l and l[0] not in "!#"]
+        ks = [_k(complex(r[1], r[2]), complex(r[3], r[4]), complex(r[5], r[6]), complex(r[7], r[8]))
+              for r in rows if 1e8 - 1 <= r[0] <= 5e9 + 1]
+        assert abs(min(ks) - m["value"]) <= 1e-6 * max(1.0, abs(m["value"])), m
+        assert max(ks) - min(ks) > 0.01  # K varies over the band: min and max differ
 
 
 def test_touchstone_file_reads_back(built):

@@ -120,6 +120,44 @@ def test_build_refuses_bad_units_and_writes_nothing(tmp_path, units):
     assert after == before  # nor anything in the repository's own build folder
 
 
+def _own_lines(stderr: str) -> list[str]:
+    """What kobias printed, without make's own 'make: *** ... Error 2' trailer."""
+    return [l for l in stderr.splitlines() if l.strip() and not l.startswith(("make:", "make["))]
+
+
+def test_make_without_the_kit_ends_with_one_nokit_line(tmp_path):
+    """`make N=1` with no kit: one line naming 'nokit', exit 2, nothing built."""
+    build = tmp_path / "n1"
+    res = _run(["make", "--no-print-directory", "N=1", f"BUILD={build}", "PDK_ROOT=" + str(tmp_path / "nokit")],
+               _clean_env())
+    assert res.returncode == 2, res.stdout + res.stderr
+    lines = _own_lines(res.stderr)
+    assert len(lines) == 1 and lines[0].startswith("nokit"), res.stderr
+    assert "Traceback" not in res.stdout + res.stderr and not build.exists()
+
+
+def test_make_with_a_malformed_spec_ends_with_one_line(tmp_path):
+    """`make N=1 SPEC=bad.yaml`: one clear line naming the spec, exit 2, nothing built."""
+    bad = tmp_path / "bad.yaml"
+    bad.write_text((REPO / "spec" / "driver.yaml").read_text().replace("sense: max", "sense: min", 1))
+    build = tmp_path / "n1"
+    res = _run(["make", "--no-print-directory", "N=1", f"BUILD={build}", f"SPEC={bad}"], _clean_env())
+    assert res.returncode == 2, res.stdout + res.stderr
+    lines = _own_lines(res.stderr)
+    assert len(lines) == 1 and "bad spec" in lines[0] and "sense" in lines[0], res.stderr
+    assert "Traceback" not in res.stdout + res.stderr and not build.exists()
+
+
+@pytest.mark.parametrize("jobs", [None, "3"])
+def test_make_test_takes_the_core_count_from_the_environment(jobs):
+    """`make test` runs one pytest worker per core this process may use, or JOBS."""
+    env = _clean_env(JOBS=jobs, OMP_NUM_THREADS="1")  # nproc alone would then say 1
+    res = _run(["make", "-n", "--no-print-directory", "test"], env)
+    assert res.returncode == 0, res.stderr
+    want = jobs or str(len(os.sched_getaffinity(0)))
+    assert re.search(rf"pytest -n {want} ", res.stdout), res.stdout
+
+
 # ---------------------------------------------------------------- CI and README agree
 
 

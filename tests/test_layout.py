@@ -2,7 +2,7 @@
 guard ring), and every planted fault fails its own gate and differs from the
 clean layout only where it was planted.
 
-Runs the kit's decks: 2 DRC (in parallel) and 5 LVS runs, about 45 s in all.
+Runs the kit's decks: 2 DRC (in parallel) and 6 LVS runs, about 50 s in all.
 LVS runs in the deck's hierarchical mode (--run_mode=deep), the project's mode,
 against the CDL exactly as kobias.netlist writes it: in flat mode identical
 instances (the two end dummies, the units for N > 1) leave their internal nets
@@ -101,8 +101,24 @@ def test_clean_has_guard_ring(built):
 
 
 # ------------------------------------------------------------------ planted faults
-def test_spacing_fault_fails_drc(drc):
-    assert drc["spacing"].count > 0
+def test_spacing_fault_fails_drc_on_m4e_alone(drc):
+    """Two wide Metal4 tracks 0.235 um apart: M4.e (0.24 um, lines wider than
+    0.39 um over more than 1 um) is the rule there, and the only one broken."""
+    r = drc["spacing"]
+    assert r.count == 1 and not r.clean, r.summary()
+    assert r.by_rule == {"M4.e": 1}, r.summary()
+
+
+def test_spacing_fault_is_one_grid_step_under_m4e(built):
+    """The planted gap itself, measured: one Metal4 space under 0.24 um, of 0.235 um,
+    between lines both wider than 0.39 um (else M4.b 0.21 would be the rule)."""
+    m4 = _layers(built["spacing"])[(50, 0)]
+    pairs = list(m4.space_check(240).each())
+    assert [p.distance() for p in pairs] == [235], pairs
+    assert _layers(built["clean"])[(50, 0)].space_check(240).is_empty()
+    wide = m4.sized(-195).sized(195)  # what is left of the lines wider than 0.39 um
+    for e in (pairs[0].first, pairs[0].second):
+        assert wide.interacting(kdb.Region(e.bbox().enlarged(1, 1))).count() == 1, e
 
 
 @pytest.mark.parametrize("kind", ["open", "short", "missize"])
@@ -111,6 +127,19 @@ def test_fault_fails_lvs(built, tmp_path, kind):
     assert not r.match, f"{kind} passed LVS"
     if kind == "missize":
         assert any("size differs" in p for p in r.problems), r.summary()
+
+
+def test_missize_5nm_is_the_ballast_one_grid_step_longer(built, tmp_path):
+    """The planted fault 'missize_5nm' fails LVS on the units' ballast alone, with
+    'size differs': drawn l = schematic l + 0.005 um, w alike."""
+    unit = next(i.cell for i in driver(N).instances if i.cell.name == "unit_cell")
+    l_um, w_um = unit.device("RE").params["l"] * 1e6, unit.device("RE").params["w"] * 1e6
+    r = _lvs(built, "missize_5nm", tmp_path)
+    assert not r.match, "missize_5nm passed LVS"
+    bad = [p for p in r.problems if "size differs" in p]
+    assert len(bad) == 1, r.summary()
+    lay, sch = bad[0].split(" / schematic ")
+    assert f"w={w_um:g} l={l_um + 0.005:g} " in lay and f"w={w_um:g} l={l_um:g} " in sch, bad[0]
 
 
 def test_noguard_fails_guard_check(built):
@@ -125,6 +154,7 @@ FAULT_LAYERS = {
     "noguard": {(1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)},
     # the ballast is drawn longer: its body and heads, and the wiring above move up
     "missize": None,
+    "missize_5nm": None,
 }
 
 
@@ -197,6 +227,55 @@ def test_unknown_fault_raises(tmp_path):
     with pytest.raises(LayoutError, match="unknown fault"):
         build_gds(driver(1), str(tmp_path / "x.gds"), "melted")
     assert list(tmp_path.iterdir()) == []
+
+
+# ------------------------------------------------------------------ reproducible GDS
+def _gds_dates(path: Path) -> list[bytes]:
+    """The date fields of the BGNLIB and BGNSTR records (12 int16 each)."""
+    data, out, i = path.read_bytes(), [], 0
+    while i + 4 <= len(data):
+        n, rtype = int.from_bytes(data[i:i + 2], "big"), data[i + 2]
+        if n < 4:
+            break
+        if rtype in (0x01, 0x05):  # BGNLIB, BGNSTR
+            out.append(data[i + 4:i + n])
+        i += n
+    return out
+
+
+def test_build_gds_is_reproducible(tmp_path):
+    """driver_n1 built twice, a second apart: same sha256, and no date in the file."""
+    import time
+
+    from kobias.provenance import sha256_file
+
+    _kit()
+    a, b = tmp_path / "a" / "driver_n1.gds", tmp_path / "b" / "driver_n1.gds"
+    build_gds(driver(N), str(a))
+    time.sleep(1.1)  # GDS dates count seconds
+    build_gds(driver(N), str(b))
+    assert sha256_file(a) == sha256_file(b)
+    dates = _gds_dates(a)
+    assert len(dates) > 1 and all(d == bytes(24) for d in dates), dates[:3]
+
+
+def test_cli_gds_is_reproducible(tmp_path):
+    """Two runs of `python -m kobias.layout --units 1` (two processes): same sha256."""
+    import subprocess
+    import sys
+
+    from kobias.kit import require_kit
+    from kobias.provenance import sha256_file
+
+    _kit()
+    outs = [tmp_path / f"run{i}" / "driver_n1.gds" for i in (1, 2)]
+    for out in outs:
+        p = subprocess.run([sys.executable, "-m", "kobias.layout", "--units", "1", "--out", str(out)],
+                           env=require_kit(), capture_output=True, text=True,
+                           cwd=Path(__file__).resolve().parents[1])
+        assert p.returncode == 0, p.stderr
+    assert sha256_file(outs[0]) == sha256_file(outs[1])
+    assert all(d == bytes(24) for d in _gds_dates(outs[0]))
 
 
 def test_cli_writes_gds(tmp_path):

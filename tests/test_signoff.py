@@ -6,7 +6,6 @@ the tests fail with 'nokit' (a skipped sign-off test would read as a pass).
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import pytest
@@ -16,24 +15,24 @@ from kobias.signoff import kit, samples
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module", autouse=True)
-def sg13g2_env():
-    try:
-        kit.kit_dir()
-    except kit.KitMissing as exc:
-        pytest.fail(str(exc))  # message holds 'nokit'
-    os.environ["PDK"] = kit.PDK_NAME
-    os.environ["KLAYOUT_PATH"] = str(kit.klayout_tech())
-
-
 # ------------------------------------------------------------------ DRC
-def test_drc_sees_planted_spacing_violation(tmp_path):
+def test_drc_sees_spacing_one_grid_step_under_m1b(tmp_path):
+    """Metal1 0.175 um apart, one 5 nm step under M1.b (0.18 um): exactly one error."""
     from kobias.signoff.drc import run_drc
 
-    gds = samples.spacing_violation(tmp_path / "m1_space.gds")
+    gds = samples.spacing_violation(tmp_path / "m1_space.gds", 0.175)
     res = run_drc(str(gds), str(tmp_path / "drc"))
     assert res.count == 1 and not res.clean, res.summary()
     assert res.by_rule == {"M1.b": 1}, res.summary()
+
+
+def test_drc_spacing_at_m1b_is_clean(tmp_path):
+    """The same cell at 0.18 um, the rule itself: no error (the gate's other side)."""
+    from kobias.signoff.drc import run_drc
+
+    gds = samples.spacing_violation(tmp_path / "m1_space.gds", 0.18)
+    res = run_drc(str(gds), str(tmp_path / "drc"))
+    assert res.count == 0 and res.clean, res.summary()
 
 
 def test_drc_clean_cell_is_clean(tmp_path):
@@ -61,6 +60,116 @@ def test_drc_counts_items():
     # .xml: report databases (.lyrdb) stay out of git by their extension
     per_rule = count_items(CASES / "two_items.lyrdb.xml")
     assert dict(per_rule) == {"M1.b": 1, "M2.a": 1}
+
+
+# Wide-line spacing: the kit's deck misses a gap between two WIDE lines (IHP-Open-PDK
+# #1222, re-checked here through the deck's own report); kobias.signoff.drc completes it.
+def test_drc_two_wide_lines_one_step_under_m4e(tmp_path):
+    """Two 0.6 um Metal4 lines 0.235 um apart over 10 um: M4.e (0.24) is violated,
+    M4.b (0.21) is not. The deck's report is empty (its blind spot; if the kit fixes
+    it this fails, and the completion would count the error twice), the completion
+    has the one error."""
+    from kobias.signoff.drc import count_items, run_drc
+
+    gds = samples.wide_lines(tmp_path / "ww.gds", 0.235)
+    res = run_drc(str(gds), str(tmp_path / "drc"))
+    assert res.count == 1 and not res.clean, res.summary()
+    assert res.by_rule == {"M4.e": 1}, res.summary()
+    assert dict(count_items(res.report)) == {}, "the kit's deck now sees wide-to-wide M4.e"
+    assert dict(count_items(res.wide_report)) == {"M4.e": 1}
+
+
+def test_drc_two_wide_lines_at_m4e_are_clean(tmp_path):
+    from kobias.signoff.drc import run_drc
+
+    gds = samples.wide_lines(tmp_path / "ww.gds", 0.24)
+    res = run_drc(str(gds), str(tmp_path / "drc"))
+    assert res.clean, res.summary()
+
+
+def test_drc_narrow_to_wide_m4e_counted_once(tmp_path):
+    """0.3 um line beside a 0.6 um one at 0.235 um: the deck's own M4.e sees this
+    one; the completion (wide to wide only) must not add a second."""
+    from kobias.signoff.drc import count_items, run_drc
+
+    gds = samples.wide_lines(tmp_path / "nw.gds", 0.235, width=0.3, width2=0.6)
+    res = run_drc(str(gds), str(tmp_path / "drc"))
+    assert res.count == 1 and not res.clean, res.summary()
+    assert res.by_rule == {"M4.e": 1}, res.summary()
+    assert dict(count_items(res.report)) == {"M4.e": 1}
+
+
+@pytest.mark.parametrize("metal, gap, width, length, want", [
+    # each limit of the rule, just inside (no error) and one 5 nm step past it
+    (4, 0.24, 0.6, 10.0, {}),           # M4.e space 0.24
+    (4, 0.235, 0.395, 10.0, {"M4.e": 1}),  # width: wider than 0.39 ...
+    (4, 0.235, 0.39, 10.0, {}),         # ... and not at 0.39
+    (4, 0.235, 0.6, 1.005, {"M4.e": 1}),  # parallel run: more than 1 um ...
+    (4, 0.235, 0.6, 1.0, {}),           # ... and not at 1 um
+    (1, 0.215, 0.35, 10.0, {"M1.e": 1}),  # M1.e space 0.22, width > 0.3
+    (1, 0.22, 0.35, 10.0, {}),
+    (2, 0.235, 0.6, 10.0, {"M2.e": 1}),
+    (3, 0.235, 0.6, 10.0, {"M3.e": 1}),
+    (5, 0.235, 0.6, 10.0, {"M5.e": 1}),
+    (4, 0.595, 10.005, 10.005, {"M4.f": 1}),  # M4.f space 0.6, width and run > 10
+    (4, 0.6, 10.005, 10.005, {}),
+])
+def test_wide_space_completion_limits(tmp_path, metal, gap, width, length, want):
+    from kobias.signoff.drc import run_wide_space
+
+    gds = samples.wide_lines(tmp_path / "lines.gds", gap, width=width, length=length, metal=metal)
+    got, _ = run_wide_space(gds, tmp_path / "wide")
+    assert dict(got) == want
+
+
+def test_samples_write_the_same_bytes(tmp_path):
+    """No timestamps in the sample GDS: two writes, seconds apart, hash alike."""
+    import time
+
+    from kobias.provenance import sha256_file
+
+    a = samples.rchain(tmp_path / "a.gds")
+    time.sleep(1.1)  # the GDS timestamps count seconds
+    b = samples.rchain(tmp_path / "b.gds")
+    assert sha256_file(a) == sha256_file(b)
+
+
+def test_drc_main_verdict_names_its_gds_and_an_error_leaves_none(tmp_path):
+    """drc.json names the sha256 of the GDS it judged; a later run that ends in an
+    error (exit 2) in the same folder leaves no drc.json behind."""
+    import hashlib
+    import json
+
+    from kobias.signoff import drc
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    rd = tmp_path / "drc"
+    assert drc.main([str(gds), str(rd)]) == 0
+    verdict = json.loads((rd / "drc.json").read_text())
+    assert verdict["clean"] is True
+    assert verdict["inputs"] == {"gds": {"path": str(gds.resolve()),
+                                         "sha256": hashlib.sha256(gds.read_bytes()).hexdigest()}}
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a gds")
+    assert drc.main([str(bad), str(rd)]) == 2
+    assert not (rd / "drc.json").exists()
+
+
+def test_drc_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
+    """A GDS rewritten while it was judged: exit 2 and no verdict (the deck is
+    replaced by one that rewrites its input)."""
+    from kobias.signoff import drc
+
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"first")
+
+    def rewrites(path, run_dir, topcell=None):
+        Path(path).write_bytes(b"second")
+        return drc.DrcResult(count=0)
+
+    monkeypatch.setattr(drc, "run_drc", rewrites)
+    assert drc.main([str(gds), str(tmp_path / "drc")]) == 2
+    assert not (tmp_path / "drc" / "drc.json").exists()
 
 
 # ------------------------------------------------------------------ LVS
@@ -114,6 +223,81 @@ def test_lvs_hbt_nx_mismatch_fails(tmp_path):
     assert not bad.match, bad.summary()
 
 
+def test_lvs_rppd_one_grid_step_longer_fails(tmp_path):
+    """R2 drawn 2.005u, one 5 nm step longer than the schematic's 2u: size differs."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", l2="2.005u")
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"), extra=["--no_series_res"])
+    assert not res.match
+    bad = [p for p in res.problems if "size differs" in p]
+    assert len(bad) == 1 and "l=2.005 " in bad[0] and "l=2 " in bad[0], res.summary()
+
+
+def test_lvs_rppd_one_grid_step_shorter_fails(tmp_path):
+    """The other side: R2 drawn 2u against a schematic of 2.005u."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    cdl = tmp_path / "rchain_long.cdl"
+    text = (CASES / "rchain.cdl").read_text()
+    assert "R2 M B SUB rppd w=0.5u l=2u" in text
+    cdl.write_text(text.replace("R2 M B SUB rppd w=0.5u l=2u", "R2 M B SUB rppd w=0.5u l=2.005u"))
+    res = run_lvs(str(gds), str(cdl), str(tmp_path / "lvs"), extra=["--no_series_res"])
+    assert not res.match
+    bad = [p for p in res.problems if "size differs" in p]
+    assert len(bad) == 1 and "l=2 " in bad[0] and "l=2.005 " in bad[0], res.summary()
+
+
+def test_lvs_rppd_one_grid_step_longer_fails_with_kit_defaults(tmp_path):
+    """With the deck's series merging the 5 nm shows on the merged resistor."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", l2="2.005u")
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"))
+    assert not res.match, res.summary()
+
+
+def test_lvs_main_verdict_names_its_inputs_and_an_error_leaves_none(tmp_path):
+    """lvs.json names the sha256 of the GDS and the CDL it judged; a later run that
+    ends in an error (exit 2) in the same folder leaves no lvs.json behind."""
+    import hashlib
+    import json
+
+    from kobias.signoff import lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    cdl = CASES / "rchain.cdl"
+    rd = tmp_path / "lvs"
+    assert lvs.main([str(gds), str(cdl), str(rd)]) == 0
+    verdict = json.loads((rd / "lvs.json").read_text())
+    assert verdict["match"] is True
+    assert verdict["inputs"] == {
+        "gds": {"path": str(gds.resolve()), "sha256": hashlib.sha256(gds.read_bytes()).hexdigest()},
+        "cdl": {"path": str(cdl.resolve()), "sha256": hashlib.sha256(cdl.read_bytes()).hexdigest()}}
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a gds")
+    assert lvs.main([str(bad), str(cdl), str(rd)]) == 2
+    assert not (rd / "lvs.json").exists()
+
+
+def test_lvs_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
+    """A netlist rewritten while it was judged: exit 2 and no verdict."""
+    from kobias.signoff import lvs
+
+    gds, cdl = tmp_path / "x.gds", tmp_path / "x.cdl"
+    gds.write_bytes(b"layout")
+    cdl.write_text("* first\n")
+
+    def rewrites(g, c, run_dir, topcell=None, run_mode="deep", extra=()):
+        Path(c).write_text("* second\n")
+        return lvs.LvsResult(match=True)
+
+    monkeypatch.setattr(lvs, "run_lvs", rewrites)
+    assert lvs.main([str(gds), str(cdl), str(tmp_path / "lvs")]) == 2
+    assert not (tmp_path / "lvs" / "lvs.json").exists()
+
+
 # ------------------------------------------------------------------ PEX
 def _plant(text: str, old: str, new: str) -> str:
     assert old in text, f"fixture changed: {old!r} not in it"
@@ -123,7 +307,8 @@ def _plant(text: str, old: str, new: str) -> str:
 def test_pex_repairs_npn_from_geometry(tmp_path):
     """Magic's raw npn13G2 has a floating emitter and no Nx (re-checked here: the
     repair finds a 'gec' emitter-contact node); after repair the netlist passes."""
-    from kobias.signoff.pex import check_extracted, run_pex_report
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted
 
     gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
     rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
@@ -153,7 +338,7 @@ def test_check_extracted_on_committed_case():
     """The committed case is Magic's hierarchical R+C extraction of hbt_cell: HBT
     repaired, but both devices on the bare GND with the resistor network hanging
     off it. Everything passes except the R-network check, which must reject it."""
-    from kobias.signoff.pex import check_extracted
+    from kobias.signoff.pex_check import check_extracted
 
     probs = check_extracted(CASES / "hbt_cell.pex.spice", CASES / "hbt_cell.cdl")
     assert probs and all("in series" in p for p in probs), probs
@@ -161,7 +346,7 @@ def test_check_extracted_on_committed_case():
 
 
 def test_check_extracted_rejects_floating_emitter(tmp_path):
-    from kobias.signoff.pex import check_extracted
+    from kobias.signoff.pex_check import check_extracted
 
     bad = tmp_path / "floating.spice"
     text = (CASES / "hbt_cell.pex.spice").read_text()
@@ -172,7 +357,7 @@ def test_check_extracted_rejects_floating_emitter(tmp_path):
 
 
 def test_check_extracted_rejects_missing_nx(tmp_path):
-    from kobias.signoff.pex import check_extracted
+    from kobias.signoff.pex_check import check_extracted
 
     bad = tmp_path / "nonx.spice"
     bad.write_text(_plant((CASES / "hbt_cell.pex.spice").read_text(), "le=0.9u Nx=2", "le=0.9u"))
@@ -181,7 +366,7 @@ def test_check_extracted_rejects_missing_nx(tmp_path):
 
 
 def test_check_extracted_rejects_wrong_nx(tmp_path):
-    from kobias.signoff.pex import check_extracted
+    from kobias.signoff.pex_check import check_extracted
 
     bad = tmp_path / "nx1.spice"
     bad.write_text(_plant((CASES / "hbt_cell.pex.spice").read_text(), "le=0.9u Nx=2", "le=0.9u Nx=1"))
@@ -193,7 +378,7 @@ def test_check_extracted_on_the_driver_netlist(tmp_path):
     """The project's own driver_n1 in simulation form passes against its CDL; one
     unit HBT with a floating emitter, or one bias HBT without Nx, does not."""
     from kobias.netlist import write_hierarchy
-    from kobias.signoff.pex import check_extracted
+    from kobias.signoff.pex_check import check_extracted
     from kobias.tiler import driver
 
     top = driver(1)
@@ -264,7 +449,8 @@ def test_pex_on_driver_n1(tmp_path):
     pin), all of them put back, and the terminals moved to the bare net names."""
     from kobias.layout import build_gds
     from kobias.netlist import write_hierarchy
-    from kobias.signoff.pex import check_extracted, run_pex_report
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted
     from kobias.signoff.spice import flatten
     from kobias.tiler import driver
 
@@ -319,12 +505,12 @@ def test_pex_on_driver_n1(tmp_path):
 def test_pex_falls_back_to_c_only_when_extresist_crashes(tmp_path):
     """extresist segfaults on dantenna (re-checked here); extraction must then go
     on capacitance-only and say why, not stop and not pretend it has R."""
-    from kobias.signoff import pex
+    from kobias.signoff import pex_magic
 
     gds = samples.antenna_cell(tmp_path / "ant.gds")
     work = tmp_path / "work"
     work.mkdir()
-    mode, reason = pex.extract(gds, work, "ant")
+    mode, reason = pex_magic.extract(gds, work, "ant")
     assert mode == "C-only", (mode, reason)
     assert "R+C extraction failed" in reason and (work / "ant.ext").is_file()
 
@@ -334,16 +520,16 @@ def test_pex_cli_refuses_c_only_for_signoff(tmp_path, monkeypatch):
     unless asked: the R+C stage is made to fail here as extresist does on dantenna."""
     import json
 
-    from kobias.signoff import pex
+    from kobias.signoff import pex, pex_magic
 
-    real = pex._magic
+    real = pex_magic.run_magic
 
     def rc_stage_crashes(work, gds, top, stage, rc, *args, **kw):
         if stage == "extract" and rc:
             return 139  # what extresist's segfault gave
         return real(work, gds, top, stage, rc, *args, **kw)
 
-    monkeypatch.setattr(pex, "_magic", rc_stage_crashes)
+    monkeypatch.setattr(pex_magic, "run_magic", rc_stage_crashes)
     gds = samples.hbt_cell(tmp_path / "hbt.gds")
     args = [str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--pins", "C,B,GND"]
     rc = pex.main(args)
@@ -383,7 +569,7 @@ def _bare(text: str) -> str:
 
 
 def test_check_r_networks_accepts_terminals_on_networks():
-    from kobias.signoff.pex import check_r_networks, r_networks
+    from kobias.signoff.pex_check import check_r_networks, r_networks
     from kobias.signoff.spice import flatten
 
     flat = flatten(_GOOD_RC)
@@ -392,7 +578,7 @@ def test_check_r_networks_accepts_terminals_on_networks():
 
 
 def test_check_r_networks_rejects_bare_terminals():
-    from kobias.signoff.pex import check_r_networks
+    from kobias.signoff.pex_check import check_r_networks
     from kobias.signoff.spice import flatten
 
     probs = check_r_networks(flatten(_bare(_GOOD_RC)))
@@ -403,7 +589,7 @@ def test_check_r_networks_rejects_bare_terminals():
 
 def test_check_r_networks_rejects_one_bare_net():
     """Only the ballast's ground moved back onto the bare pin: that network alone fails."""
-    from kobias.signoff.pex import check_r_networks
+    from kobias.signoff.pex_check import check_r_networks
     from kobias.signoff.spice import flatten
 
     bad = _plant(_plant(_plant(_GOOD_RC, "GND.t1 rppd", "GND rppd"), "E.t0 GND.t2", "E.t0 GND"),
@@ -413,7 +599,7 @@ def test_check_r_networks_rejects_one_bare_net():
 
 
 def test_check_r_networks_ignores_c_only():
-    from kobias.signoff.pex import check_r_networks
+    from kobias.signoff.pex_check import check_r_networks
     from kobias.signoff.spice import flatten
 
     c_only = "\n".join(ln for ln in _bare(_GOOD_RC).splitlines() if not ln.startswith("R")) + "\n"
@@ -424,7 +610,8 @@ def test_pex_terminals_on_networks_and_bare_fault_fails(tmp_path):
     """A real Magic R+C extraction (flat) has its device terminals on the resistor
     networks; the same netlist with the terminals moved back to the bare net names
     fails check_extracted."""
-    from kobias.signoff.pex import check_extracted, check_r_networks, run_pex_report
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted, check_r_networks
     from kobias.signoff.spice import flatten
 
     gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
@@ -492,7 +679,8 @@ def test_pex_hbt_branch_matches_hand_estimate(tmp_path):
     strap: the collector branch in the extracted netlist is Rsheet * L / W = 11.0 ohm
     (within 3 %: the PCell's collector bar and the pin's own length)."""
     from kobias.signoff import rpath
-    from kobias.signoff.pex import check_extracted, run_pex_report
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted
 
     gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2, c_strap=(30.0, 0.3))
     rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
@@ -507,7 +695,7 @@ def test_pex_hbt_branch_matches_hand_estimate(tmp_path):
 
 
 def test_check_hbt_branches_and_rppd_postsim():
-    from kobias.signoff.pex import check_hbt_branches, check_rppd_postsim
+    from kobias.signoff.pex_check import check_hbt_branches, check_rppd_postsim
     from kobias.signoff.spice import flatten
 
     assert check_hbt_branches(flatten(_GOOD_RC)) == []

@@ -6,6 +6,7 @@ import copy
 import itertools
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,8 @@ from kobias import spec as sp
 
 REPO = Path(__file__).resolve().parent.parent
 SPEC = REPO / "spec" / "driver.yaml"
+BRIEF = REPO.parent / "shared" / "brief.md"  # the customer's brief, verbatim
+BRIEF_LIST_HEAD = "Binding rows for N=8, at 900 MHz:"
 
 # The brief's binding rows for N=8 at 900 MHz: id -> (figure, sense, strict, unit).
 BRIEF_BINDING = {
@@ -28,6 +31,19 @@ BRIEF_BINDING = {
     "vbe_shift_reduction_pct": (25.0, "min", False, "%"),
 }
 BRIEF_STRETCH = ("pae_p1db_pct", "ampm_p1db_deg", "icq_drift_pct", "area_um2")
+# The brief's name of each binding row -> the row that must carry its words.
+BRIEF_NAMES = {
+    "gain": "gain_db",
+    "OP1dB": "op1db_dbm",
+    "NF": "nf_db",
+    "Icq": "icq_ma",
+    "K": "kmin",
+    "V_BE-shift reduction against the resistor-biased reference": "vbe_shift_reduction_pct",
+}
+INFO = {  # id -> (N, measure, unit)
+    "ibias_ma": (8, "ibias_ma", "mA"), "pdc_mw": (8, "pdc_mw", "mW"),
+    "n1_ibias_ma": (1, "ibias_ma", "mA"), "n1_pdc_mw": (1, "pdc_mw", "mW"),
+}
 
 
 @pytest.fixture(scope="module")
@@ -102,7 +118,10 @@ def test_committed_spec_spine_rows_for_n1(spec):
     assert (tol.limit, tol.sense, tol.unit) == (5.0, "max", "%")
     tol = rows["n1_pex_gain_delta_db"]
     assert (tol.limit, tol.sense, tol.unit) == (1.0, "max", "dB")
-    assert all(r.kind == "spine" and r.basis for r in rows.values())
+    spine = {"n1_icq_ma", "n1_gain_db", "n1_pex_icq_delta_pct", "n1_pex_gain_delta_db"}
+    assert all(rows[i].kind == "spine" and rows[i].basis for i in spine)
+    assert {i: r.kind for i, r in rows.items() if i not in spine} == {
+        "n1_ibias_ma": "info", "n1_pdc_mw": "info"}  # the rest print only
 
 
 def test_committed_corners_are_typical_and_two_extremes(spec):
@@ -141,6 +160,7 @@ def test_figure_just_past_the_limit_misses_and_just_inside_passes(spec, row_id, 
 def test_strict_max_excludes_its_limit(raw):
     r = row_of(raw, "nf_db")
     r["strict"] = True
+    r["brief_row"] = "NF < 6 dB"  # the words must say strict too, or the loader refuses
     spec = sp.parse_spec(raw)
     row = spec.row("nf_db")
     assert row.relation == "<"
@@ -203,10 +223,11 @@ def test_stretch_rows_gate_nothing(spec):
 
 def test_rows_apply_to_the_n_being_built(spec):
     assert {r.row.id for r in sp.check(spec, {}, 1).results} == {
-        "n1_icq_ma", "n1_gain_db", "n1_pex_icq_delta_pct", "n1_pex_gain_delta_db"}
+        "n1_icq_ma", "n1_gain_db", "n1_pex_icq_delta_pct", "n1_pex_gain_delta_db",
+        "n1_ibias_ma", "n1_pdc_mw"}
     assert sp.check(spec, {}, 4).results == []
     ids8 = {r.row.id for r in sp.check(spec, {}, 8).results}
-    assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH)
+    assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {"ibias_ma", "pdc_mw"}
 
 
 def test_spine_row_reuses_measure_with_its_own_limit(spec):
@@ -322,6 +343,12 @@ MALFORMED = {
         "after extraction"),
     "corner with a wrong section": (
         lambda raw: raw["corners"]["wcs"].__setitem__("hbt", "hbt_slow"), "hbt section"),
+    "info row with a limit": (_set("ibias_ma", "limit", 1.0), "an info row has no limit"),
+    "info row with a brief figure": (_set("pdc_mw", "brief", 10.0), "an info row has no limit"),
+    "info row with a revision": (_set("n1_pdc_mw", "revision", {"limit": 1.0, "reason": "x"}),
+                                 "an info row has no limit"),
+    "info row strict": (_set("n1_ibias_ma", "strict", True), "an info row has no limit"),
+    "unknown unit mWh": (_set("pdc_mw", "unit", "mWh"), "unknown unit"),
     "no rows": (lambda raw: raw.__setitem__("rows", []), "non-empty list"),
     "no schema": (lambda raw: raw.pop("schema"), "schema"),
 }
@@ -480,3 +507,260 @@ def test_cli_bad_spec_or_figures_exit_2(tmp_path):
     broken.write_text('{"gain_db": ')
     out = _cli("--figures", str(broken), "--units", "8")
     assert out.returncode == 2 and "cannot read figures" in out.stderr
+
+
+# ---------------------------------------------------------------- the brief's own words
+
+# The test reads the brief with its own pattern (not the module's), so a wrong reading
+# in kobias/spec.py cannot agree with itself.
+RELATION = {">=": ("min", False), ">": ("min", True), "<=": ("max", False), "<": ("max", True)}
+LINE = re.compile(r"^(?P<name>.+?) (?P<rel>>=|<=|>|<) (?P<num>[+-]?[0-9.]+) ?"
+                  r"(?P<unit>%|dBm|dB|mA)?(?: from (?P<f0>[0-9.]+) to (?P<f1>[0-9.]+) GHz)?$")
+
+
+def words(text: str) -> tuple | None:
+    """(name, sense, strict, figure, unit, band) of one binding line, or None."""
+    m = LINE.match(text)
+    if not m:
+        return None
+    band = (float(m["f0"]) * 1e9, float(m["f1"]) * 1e9) if m["f0"] else None
+    return (m["name"], *RELATION[m["rel"]], float(m["num"]), m["unit"] or "1", band)
+
+
+def brief_binding_lines() -> list[str]:
+    """The brief's list 'Binding rows for N=8, at 900 MHz', one text per '- ' line."""
+    if not BRIEF.is_file():
+        # never a skip: without the brief the spec cannot be held against it
+        pytest.fail(f"the brief is missing: {BRIEF} (../shared/brief.md from the "
+                    f"repository); the spec cannot be held against it")
+    lines = BRIEF.read_text().splitlines()
+    assert BRIEF_LIST_HEAD in lines, f"{BRIEF}: no line {BRIEF_LIST_HEAD!r}"
+    out = []
+    for line in lines[lines.index(BRIEF_LIST_HEAD) + 1:]:
+        if not line.startswith("- "):
+            break
+        out.append(line[2:].strip())
+    assert out, f"{BRIEF}: no '- ' lines under {BRIEF_LIST_HEAD!r}"
+    return out
+
+
+def _faithful(row: sp.Row, line: str) -> bool:
+    """The row quotes the line, or a part of it that reads the same."""
+    w = words(row.brief_row or "")
+    return bool(row.brief_row) and row.brief_row in line and w is not None \
+        and w[1:] == words(line)[1:]
+
+
+def _band(row: sp.Row):
+    return row.frequency_hz if isinstance(row.frequency_hz, tuple) else None
+
+
+def test_brief_binding_list_is_read_whole():
+    lines = brief_binding_lines()
+    assert all(words(line) for line in lines), lines
+    assert [words(line)[0] for line in lines] == list(BRIEF_NAMES)
+
+
+def test_missing_brief_fails_and_never_skips(monkeypatch, tmp_path):
+    monkeypatch.setitem(globals(), "BRIEF", tmp_path / "shared" / "brief.md")
+    with pytest.raises(pytest.fail.Exception, match="the brief is missing"):
+        brief_binding_lines()
+
+
+def test_each_brief_line_has_exactly_one_binding_row_and_back(spec):
+    lines = brief_binding_lines()
+    binding = [r for r in spec.rows if r.kind == "binding"]
+    for line in lines:
+        hits = [r.id for r in binding if _faithful(r, line)]
+        assert len(hits) == 1, f"brief line {line!r}: rows quoting it {hits}"
+        name, sense, strict, figure, unit, band = words(line)
+        r = spec.row(hits[0])
+        assert r.id == BRIEF_NAMES[name], line
+        assert (r.sense, r.strict, r.brief, r.unit, _band(r)) == (sense, strict, figure,
+                                                                 unit, band), line
+    for r in binding:
+        hits = [line for line in lines if _faithful(r, line)]
+        assert len(hits) == 1, f"row {r.id}: brief_row {r.brief_row!r} in lines {hits}"
+
+
+def test_loader_reads_the_brief_lines_as_the_test_does():
+    for line in brief_binding_lines():
+        w = sp.parse_brief_row(line)
+        assert (w.name, w.sense, w.strict, w.figure, w.unit, w.band_hz) == words(line), line
+
+
+def test_committed_spec_loads_with_its_brief_words(spec):
+    for r in spec.rows:
+        if r.kind != "binding":
+            assert r.brief_row is None and r.brief_words is None, r.id
+            continue
+        w = r.brief_words
+        assert (w.sense, w.strict, w.figure, w.unit, w.band_hz) == (
+            r.sense, r.strict, r.brief, r.unit, _band(r)), r.id
+
+
+@pytest.mark.parametrize("text,expected", [
+    ("NF <= 6 dB", ("NF", "max", False, 6.0, "dB", None)),
+    ("OP1dB >= +6 dBm", ("OP1dB", "min", False, 6.0, "dBm", None)),
+    ("K > 1 from 0.1 to 5 GHz", ("K", "min", True, 1.0, "1", (1e8, 5e9))),
+    ("reduction >= 25%", ("reduction", "min", False, 25.0, "%", None)),
+    ("Icq <= 12 mA", ("Icq", "max", False, 12.0, "mA", None)),
+    ("P < 2.5mW", ("P", "max", True, 2.5, "mW", None)),
+    ("S11 < -10 dB from 800 MHz to 1 GHz", ("S11", "max", True, -10.0, "dB", (8e8, 1e9))),
+])
+def test_parse_brief_row(text, expected):
+    w = sp.parse_brief_row(text)
+    assert (w.name, w.sense, w.strict, w.figure, w.unit, w.band_hz) == expected
+    assert w.relation in text
+
+
+@pytest.mark.parametrize("text", [
+    "NF is at most 6 dB", "NF <= 6 dBx", "NF => 6 dB", "NF =< 6 dB", "<= 6 dB",
+    "NF <= six dB", "K > 1 from 0.1 to 5", "K > 1 from 0.1 GHz",
+])
+def test_unreadable_brief_words_are_refused(raw, text):
+    row_of(raw, "nf_db")["brief_row"] = text
+    with pytest.raises(sp.SpecError, match="cannot read brief_row"):
+        sp.parse_spec(raw)
+
+
+def _fields(row_id, **fields):
+    return lambda raw: row_of(raw, row_id).update(fields)
+
+
+_up, _down = (lambda x: math.nextafter(x, math.inf)), (lambda x: math.nextafter(x, 0))
+AGAINST_THE_WORDS = {  # case -> (change, what the error must say)
+    "nf sense flipped to min": (_fields("nf_db", sense="min"),
+                                "sense min, but '<=' means sense max"),
+    "nf strict": (_fields("nf_db", strict=True), "strict true, but '<=' means strict false"),
+    "nf brief figure 3": (_fields("nf_db", brief=3.0, limit=3.0),
+                          "brief 3.0, but the brief's figure is 6.0"),
+    "nf brief just above": (_fields("nf_db", brief=_up(6.0), limit=_up(6.0)),
+                            "the brief's figure is 6.0"),
+    "nf brief just below": (_fields("nf_db", brief=_down(6.0), limit=_down(6.0)),
+                            "the brief's figure is 6.0"),
+    "nf unit dBm": (_fields("nf_db", unit="dBm"), "unit 'dBm', but the brief's unit is 'dB'"),
+    "gain sense flipped to max": (_fields("gain_db", sense="max"), "'>=' means sense min"),
+    "icq unit uA": (_fields("icq_ma", unit="uA"), "the brief's unit is 'mA'"),
+    "vbe unit dimensionless": (_fields("vbe_shift_reduction_pct", unit="1"),
+                               "the brief's unit is '%'"),
+    "kmin sense flipped to max": (_fields("kmin", sense="max"), "'>' means sense min"),
+    "kmin not strict": (_fields("kmin", strict=False), "'>' means strict true"),
+    "kmin band start just below": (_fields("kmin", frequency_hz=[_down(1e8), 5e9]), "band"),
+    "kmin band start just above": (_fields("kmin", frequency_hz=[_up(1e8), 5e9]), "band"),
+    "kmin band end just below": (_fields("kmin", frequency_hz=[1e8, _down(5e9)]), "band"),
+    "kmin band end just above": (_fields("kmin", frequency_hz=[1e8, _up(5e9)]), "band"),
+    "kmin band dropped": (_fields("kmin", frequency_hz=9e8), "band None"),
+    "gain given a band": (_fields("gain_db", frequency_hz=[1e8, 5e9]),
+                          "the brief's band is None"),
+    "binding row without its words": (lambda raw: row_of(raw, "nf_db").pop("brief_row"),
+                                      "must quote its line"),
+    "words on a stretch row": (_fields("pae_p1db_pct", brief_row="PAE >= 10%"),
+                               "binding rows only"),
+    "words on a spine row": (_fields("n1_icq_ma", brief_row="Icq <= 1.5 mA"),
+                             "binding rows only"),
+    "words on an info row": (_fields("pdc_mw", brief_row="P <= 20 mW"), "binding rows only"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(AGAINST_THE_WORDS))
+def test_a_copy_of_the_spec_against_the_brief_words_is_refused(raw, tmp_path, case):
+    change, msg = AGAINST_THE_WORDS[case]
+    change(raw)
+    copy_ = tmp_path / "driver.yaml"
+    copy_.write_text(yaml.safe_dump(raw, sort_keys=False))
+    with pytest.raises(sp.SpecError, match=re.escape(msg)) as e:
+        sp.load_spec(copy_)
+    assert str(copy_) in str(e.value)
+
+
+def test_revision_moves_the_limit_not_the_words(raw):
+    _revise("nf_db", 9.0)(raw)  # the brief's 6 dB and '<=' stay
+    row = sp.parse_spec(raw).row("nf_db")
+    assert (row.limit, row.brief, row.brief_words.figure, row.sense) == (9.0, 6.0, 6.0, "max")
+
+
+# ---------------------------------------------------------------- info rows
+
+
+def test_committed_spec_info_rows(spec):
+    assert {r.id for r in spec.rows if r.kind == "info"} == set(INFO)
+    for row_id, (n, measure, unit) in INFO.items():
+        r = spec.row(row_id)
+        assert (r.units, r.measure, r.unit) == ((n,), measure, unit), row_id
+        assert (r.brief, r.limit, r.revision, r.strict) == (None, None, None, False), row_id
+        assert not r.gates
+        # read against Icq: measured where the Icq row of the same N is
+        icq = next(x for x in spec.rows_for(n) if x.measure == "icq_ma")
+        assert r.axes() == icq.axes() and r.axes()["view"] == ("schematic", "extracted")
+    for row_id in ("pdc_mw", "n1_pdc_mw"):
+        q = spec.row(row_id).quantity.replace(" ", "")
+        assert "VCC*I(VCC)+VCAS*I(VCAS)+VBIAS*I(VBIAS)" in q
+    for row_id in ("ibias_ma", "n1_ibias_ma"):
+        assert "bias-feed supply vbias" in spec.row(row_id).quantity
+
+
+@pytest.mark.parametrize("n", [1, 8])
+def test_info_rows_are_printed_and_never_gate(spec, n):
+    ids = [i for i, (un, _, _) in INFO.items() if un == n]
+    gating = {r.label for r in sp.check(spec, {}, n).results if r.row.gates}
+    rep = sp.check(spec, {}, n)
+    assert {r.row.id: r.status for r in rep.results if r.row.id in ids} == dict.fromkeys(
+        ids, "NOT-MEASURED")
+    assert set(rep.not_yet_met) == gating
+    figs = {}
+    for i in ids:
+        figs.update(full_figures(spec.row(i), 1e6, n))  # far past any sensible figure
+    figs["pdc_mw"][2]["value"] = 2e6
+    rep = sp.check(spec, figs, n)
+    res = {r.row.id: r for r in rep.results}
+    assert all(res[i].status == "MEASURED" for i in ids)
+    assert set(rep.not_yet_met) == gating and rep.unused == []
+    pdc = res["pdc_mw" if n == 8 else "n1_pdc_mw"]
+    assert pdc.value == 2e6  # sense max: the highest is printed
+    line = sp.format_result(pdc)
+    assert "limit none (info)" in line and "brief (info row)" in line
+    assert " MEASURED  highest at " in line and "NOT-YET-MET" not in line
+    figs["ibias_ma"].pop()  # one combination short: not measured, still no gate
+    res = {r.row.id: r for r in sp.check(spec, figs, n).results}
+    assert res["ibias_ma" if n == 8 else "n1_ibias_ma"].status == "NOT-MEASURED"
+
+
+def test_info_figure_units(spec):
+    figs = full_figures(spec.row("pdc_mw"), 12.0, 8)
+    figs["pdc_mw"][0]["unit"] = "mW"
+    assert status(spec, "pdc_mw", figs).status == "MEASURED"
+    figs["pdc_mw"][0]["unit"] = "W"
+    with pytest.raises(sp.FiguresError, match="'W'"):
+        sp.check(spec, figs, 8)
+
+
+def test_icq_rows_count_the_whole_collector_supply_current(spec):
+    for row_id in ("icq_ma", "n1_icq_ma"):
+        q = " ".join(spec.row(row_id).quantity.split())
+        assert "the whole current the 1.5 V collector supply delivers" in q, row_id
+        assert "choke path" in q and "bias follower T2" in q, row_id
+
+
+# ---------------------------------------------------------------- reserved figure keys
+
+
+def test_reserved_underscore_keys_are_skipped(spec, tmp_path):
+    figs = full_figures(spec.row("nf_db"), 5.0, 8)
+    figs["_inputs"] = {"driver_n8.spice": "0" * 64, "driver_n8.pex.spice": "f" * 64}
+    figs["_note"] = "any JSON at all"
+    assert set(sp.parse_figures(figs, 8)) == {"nf_db"}
+    rep = sp.check(spec, figs, 8)
+    assert rep.unused == [] and status(spec, "nf_db", figs).status == "PASS"
+    out = _cli("--figures", str(_write_figs(tmp_path / "f.json", figs)), "--units", "8")
+    assert out.returncode == 0, out.stderr
+    assert "_inputs" not in out.stdout and "UNUSED" not in out.stdout
+
+
+@pytest.mark.parametrize("key", ["inputs", "x_inputs", " _inputs"])
+def test_only_a_leading_underscore_reserves_a_key(spec, key):
+    # just past the rule: the same content under a key not starting with '_' is read
+    # as a measurement, and this one is not a measurement
+    figs = {key: {"driver_n8.spice": "0" * 64}}
+    with pytest.raises(sp.FiguresError, match="a measurement is"):
+        sp.check(spec, figs, 8)

@@ -20,14 +20,21 @@ __all__ = ["build_gds", "check_guard_ring", "FAULTS", "KitMissing", "LayoutError
 
 
 def build_gds(top: Cell, path: str, fault: str | None = None) -> None:
-    """Draw `top` and write it to `path` (via a temp file + rename: never half-written)."""
+    """Draw `top` and write it to `path` (via a temp file + rename: never half-written).
+
+    No timestamps are written (GDS would carry the write time per cell and in the
+    header), so one cell and fault always give the same bytes and the same sha256."""
+    import klayout.db as kdb
+
     ly = assemble(top, fault)  # raises before anything is written
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
     out = Path(path)
     out.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".gds", dir=out.parent)
     os.close(fd)
     try:
-        ly.write(tmp)
+        ly.write(tmp, opt)
         os.replace(tmp, out)
     except BaseException:
         if os.path.exists(tmp):

@@ -16,7 +16,7 @@ from ..netlist import Cell
 from .devices import Placed, Stub, draw_device, net_width
 from .guard import RING_MARGIN, RING_W, draw_guard_ring, ring_box
 from .geom import snap, stack, via_array
-from .kit import METALS, PIN_DT, TEXT_DT, TRACK_GAP, Canvas, LayoutError, new_layout
+from .kit import METALS, PIN_DT, TEXT_DT, Canvas, LayoutError, new_layout
 from .power import BUS_H, BUS_TOP, build_power_devices, bus_stack, roles
 from .router import Track, bank_top, connect_stub, draw_tracks, plan_tracks
 
@@ -26,7 +26,15 @@ BANK_GAP = 1.0  # from devices (or leaf tops) to the first track
 EXPORT_GAP = 1.0  # between a leaf's pin export columns
 PIN_LEN = 1.5   # length of the pin shape at a track's left end
 
-FAULTS = ("spacing", "open", "short", "missize", "noguard")
+FAULTS = ("spacing", "open", "short", "missize", "noguard", "missize_5nm")
+
+# Planted faults just past their limits (5 nm, the kit's grid):
+# 'spacing': Metal4 tracks 0.235 um apart. Both tracks are wider than 0.39 um and
+# run side by side for more than 1 um, so the kit's M4.e (0.24 um) is the rule
+# there, not M4.b (0.21); M4.f (0.60) needs a line wider than 10 um.
+SPACING_FAULT_GAP = 0.235
+# 'missize_5nm': the units' ballast drawn this much longer than the schematic (m)
+MISSIZE_STEP = 5e-9
 
 # Top-level track order bottom-up: gnd nearest the devices, then the RF path.
 TOP_ORDER = ["gnd", "rfout", "vcas", "base", "rfin", "vbias", "vcc"]
@@ -218,6 +226,11 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
             # unit_cell every unit instance shares, so the hierarchy stays the
             # schematic's and LVS reports a size difference, not a new cell)
             scale = {"RE": 2.0}
+        if fault == "missize_5nm" and inst.cell.name == "unit_cell":
+            # planted: the same ballast one grid step (5 nm) longer; um() rounds the
+            # scaled length to 1 nm, so the PCell gets exactly l + 5 nm
+            l_re = inst.cell.device("RE").params["l"]
+            scale = {"RE": (l_re + MISSIZE_STEP) / l_re}
         if key not in leaves:
             if inst.cell.name not in LEAF_LAYOUTS:
                 raise LayoutError(f"{top.name}/{inst.name}: no layout for cell {inst.cell.name}")
@@ -249,9 +262,14 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
             y_from = s.y0 + 1.0  # planted: the first unit's base feed cut below its track
         connect_stub(cv, s, tracks[s.net], y_from)
     if fault == "spacing":
-        # planted: vcas track widened to 0.1 um from the next track (Metal4 space 0.21)
+        # planted: vcas track widened up to SPACING_FAULT_GAP from the next track
+        # above it (one grid step under M4.e), over their common run
         t = tracks["vcas"]
-        cv.box("Metal4", t.x0, t.y1, t.x1, t.y1 + TRACK_GAP - 0.1)
+        nxt = min((u for u in tracks.values() if u.y0 >= t.y1), key=lambda u: u.y0)
+        x0, x1 = max(t.x0, nxt.x0), min(t.x1, nxt.x1)
+        if x1 - x0 <= 1.0 or nxt.y0 - t.y1 <= SPACING_FAULT_GAP:
+            raise LayoutError(f"spacing fault: no room beside {nxt.net} ({x1 - x0:.2f} um run)")
+        cv.box("Metal4", t.x0, t.y1, t.x1, snap(nxt.y0 - SPACING_FAULT_GAP))
     if fault == "short":
         # planted: rfout and vcas bridged beside the pins
         a, b = tracks["rfout"], tracks["vcas"]

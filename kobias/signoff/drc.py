@@ -6,6 +6,15 @@ fail (M1.j..M5.j, TM1.c, ...), so they are switched off here and nothing else is
 The verdict comes from the report database, not from the exit code: every <item>
 in run_dir/*_full.lyrdb is one violation. A run that leaves no report database is
 an error (SignoffError), never a pass.
+
+The deck's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) are completed here: the
+deck checks them as metal.sep(wide metal), where KLayout's default shielding lets a
+wide line's own copy on the second layer hide the gap, so two lines that are BOTH
+wide are never checked (measured with the kit as installed: two 0.6 um Metal4 lines
+0.235 um apart over 10 um are deck-clean, a 0.3 um line at the same gap gives M4.e;
+IHP-Open-PDK issue #1222). A second KLayout run checks the space among the wide
+parts themselves, with the deck's own rule values, and reports under the deck's rule
+names into run_dir/kobias_wide_space.lyrdb; its items count like the deck's.
 """
 from __future__ import annotations
 
@@ -18,7 +27,13 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import provenance
 from . import kit
+
+WIDE_REPORT = "kobias_wide_space.lyrdb"
+# (rule prefix in the deck's names, GDS layer, key prefix in the deck's rule values)
+WIDE_METALS = (("M1", "8, 0", "M1_"), ("M2", "10, 0", "Mn_"), ("M3", "30, 0", "Mn_"),
+               ("M4", "50, 0", "Mn_"), ("M5", "67, 0", "Mn_"))
 
 
 @dataclass
@@ -27,6 +42,7 @@ class DrcResult:
     by_rule: dict[str, int] = field(default_factory=dict)
     report: Path | None = None
     seconds: float = 0.0
+    wide_report: Path | None = None  # kobias's completion of the wide-line rules
 
     @property
     def clean(self) -> bool:
@@ -55,6 +71,55 @@ def count_items(lyrdb: Path) -> Counter:
     return per_rule
 
 
+def deck_rule_values() -> dict[str, float]:
+    """The rule values the kit's deck uses (its default rule file wins over the
+    PCell library's, as in the deck's get_drc_values)."""
+    path = kit.klayout_tech() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    try:
+        return {k: float(v) for k, v in json.loads(path.read_text())["drc_rules"].items()
+                if isinstance(v, (int, float))}
+    except (OSError, ValueError, KeyError) as exc:
+        raise kit.KitMissing(f"nokit: DRC rule values {path} not readable: {exc}") from exc
+
+
+def wide_space_script(values: dict[str, float]) -> str:
+    """KLayout DRC script: each wide-line rule as a space check among the wide parts
+    (the deck's own sizing and parallel-run limit; its sep() covers wide to narrow)."""
+    lines = ["source($input, $topcell) if $topcell", "source($input) unless $topcell",
+             'report("kobias: wide-line spacing between two wide lines", $report)', "deep"]
+    for name, layer, key in WIDE_METALS:
+        lines.append(f"m = input({layer})")
+        for r in ("e", "f"):
+            space, width, run = (values[f"{key}{r}"], values[f"{key}{r}_w"], values[f"{key}{r}_cr"])
+            lines += [f"w = m.sized(-{width / 2}.um).sized({width / 2}.um)",
+                      f"w.space({space}.um, euclidian, projection_limits({run}.um + 0.001.um, nil))"
+                      f'.output("{name}.{r}", "{name}.{r} (both lines wider than {width} um, '
+                      f'run > {run} um): space {space} um [kobias]")']
+    return "\n".join(lines) + "\n"
+
+
+def run_wide_space(gds: str | Path, run_dir: str | Path,
+                   topcell: str | None = None) -> tuple[Counter, Path]:
+    """The completion alone (run_drc runs it after the deck): violations per rule and
+    the report database it wrote into run_dir."""
+    gds_p, rd = Path(gds).resolve(), Path(run_dir).resolve()
+    rd.mkdir(parents=True, exist_ok=True)
+    report = rd / WIDE_REPORT
+    report.unlink(missing_ok=True)  # never read an earlier run's report as this one's
+    script = rd / "kobias_wide_space.drc"
+    script.write_text(wide_space_script(deck_rule_values()))
+    cmd = [kit.need_tool("klayout"), "-b", "-r", str(script), "-rd", f"input={gds_p}",
+           "-rd", f"report={report}"]
+    if topcell:
+        cmd += ["-rd", f"topcell={topcell}"]
+    rc = kit.run(cmd, cwd=rd, log=rd / "kobias_wide_space.log")
+    if rc != 0 or not report.is_file():
+        raise kit.SignoffError(f"wide-line spacing check of {gds_p.name} exited {rc} with "
+                               f"{'a' if report.is_file() else 'no'} report; "
+                               f"see {rd / 'kobias_wide_space.log'}")
+    return count_items(report), report
+
+
 def run_drc(gds: str, run_dir: str, topcell: str | None = None) -> DrcResult:
     gds_p = Path(gds).resolve()
     if not gds_p.is_file():
@@ -79,12 +144,15 @@ def run_drc(gds: str, run_dir: str, topcell: str | None = None) -> DrcResult:
             f"DRC of {gds_p.name} left {len(reports)} *_full.lyrdb in {rd} (exit {rc}); "
             f"see {rd / 'kobias_drc.log'}")
     per_rule = count_items(reports[0])
-    total = sum(per_rule.values())
     # The deck exits 1 on violations; exit != 0 with an empty report means the
     # run itself broke part-way, which must not read as clean.
-    if rc != 0 and total == 0:
+    if rc != 0 and sum(per_rule.values()) == 0:
         raise kit.SignoffError(f"DRC exited {rc} but its report is empty; see {rd / 'kobias_drc.log'}")
-    return DrcResult(count=total, by_rule=dict(per_rule), report=reports[0], seconds=seconds)
+    wide, wide_report = run_wide_space(gds_p, rd, topcell)
+    per_rule += wide
+    seconds = time.monotonic() - t0
+    return DrcResult(count=sum(per_rule.values()), by_rule=dict(per_rule), report=reports[0],
+                     seconds=seconds, wide_report=wide_report)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -94,17 +162,26 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("run_dir")
     ap.add_argument("--topcell")
     a = ap.parse_args(argv)
+    verdict = Path(a.run_dir) / "drc.json"
+    # An earlier run's verdict must not outlive this run: an error leaves none.
+    verdict.unlink(missing_ok=True)
     try:
+        # hashed before the run and checked after it: the verdict names what it judged
+        inputs = provenance.record(gds=a.gds)
         res = run_drc(a.gds, a.run_dir, a.topcell)
-    except (kit.KitMissing, kit.SignoffError, FileNotFoundError) as exc:
+        moved = provenance.changed(inputs, {"gds": a.gds})
+        if moved:
+            raise kit.SignoffError(f"input changed during the run: {'; '.join(moved)}")
+    except (kit.KitMissing, kit.SignoffError, OSError) as exc:
         print(f"DRC ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())
     # The result file is the make target: written for a fail too, so the report can
     # say what failed; make still stops on the exit code.
-    (Path(a.run_dir) / "drc.json").write_text(json.dumps(
+    verdict.write_text(json.dumps(
         {"clean": res.clean, "count": res.count, "by_rule": res.by_rule, "report": str(res.report),
-         "seconds": round(res.seconds, 1)}, indent=1) + "\n")
+         "wide_report": str(res.wide_report), "seconds": round(res.seconds, 1), "inputs": inputs},
+        indent=1) + "\n")
     return 0 if res.clean else 1
 
 

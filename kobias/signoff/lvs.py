@@ -20,6 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
+from .. import provenance
 from . import kit
 
 MATCH_LINE = "Congratulations! Netlists match."
@@ -160,15 +161,23 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--run_mode", default="deep", choices=("flat", "deep"),
                     help="deep (default): hierarchical, each own cell compared as a circuit")
     a = ap.parse_args(argv)
+    verdict = Path(a.run_dir) / "lvs.json"
+    # An earlier run's verdict must not outlive this run: an error leaves none.
+    verdict.unlink(missing_ok=True)
     try:
+        # hashed before the run and checked after it: the verdict names what it judged
+        inputs = provenance.record(gds=a.gds, cdl=a.cdl)
         res = run_lvs(a.gds, a.cdl, a.run_dir, a.topcell, a.run_mode)
-    except (kit.KitMissing, kit.SignoffError, FileNotFoundError) as exc:
+        moved = provenance.changed(inputs, {"gds": a.gds, "cdl": a.cdl})
+        if moved:
+            raise kit.SignoffError(f"input changed during the run: {'; '.join(moved)}")
+    except (kit.KitMissing, kit.SignoffError, OSError) as exc:
         print(f"LVS ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())
-    (Path(a.run_dir) / "lvs.json").write_text(json.dumps(
+    verdict.write_text(json.dumps(
         {"match": res.match, "problems": res.problems, "run_mode": a.run_mode, "report": str(res.report),
-         "seconds": round(res.seconds, 1)}, indent=1) + "\n")
+         "seconds": round(res.seconds, 1), "inputs": inputs}, indent=1) + "\n")
     return 0 if res.match else 1
 
 

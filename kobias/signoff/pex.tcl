@@ -1,8 +1,8 @@
-# Magic R-C extraction of a KLayout-built SG13G2 GDS, for kobias.signoff.pex.
+# Magic R-C extraction of a KLayout-built SG13G2 GDS, for kobias.signoff.pex (run by pex_magic).
 #
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> <run.tcl>
 # where run.tcl sets these variables and then sources this file:
-#   gds    GDS file to read (kobias.signoff.pex gives it a KLayout-flattened copy)
+#   gds    GDS file to read (pex_flat's flat copy of the GDS as drawn: no PCell rebuilt)
 #   top    top cell name
 #   stage  "extract" (write .ext files) or "netlist" (write the SPICE netlist)
 #   rc     1 = extract resistance too (extresist), 0 = capacitance only
@@ -10,8 +10,8 @@
 #   probes (stage extract, may be empty) file of "name x_um y_um" lines: the Magic
 #          node under each point (Metal1, else Metal2) is written to $probes.out
 #
-# The two stages are separate Magic runs because kobias.signoff.pex repairs the
-# npn13G2 device lines in the .ext files between them (emitter terminal, Nx,
+# The two stages are separate Magic runs because kobias.signoff.pex_ext and pex_attach
+# repair the npn13G2 device lines in the .ext files between them (emitter terminal, Nx,
 # le/we; terminals onto the resistor networks in .res.ext): Magic's tech file
 # leaves the emitter on a floating contact node, and extresist cannot place any
 # npn13G2 terminal.

@@ -1,6 +1,6 @@
 """Resistance of metal paths from layout geometry (klayout.pex), with Magic's numbers.
 
-kobias.signoff.pex uses this for the one part of the extracted netlist that
+kobias.signoff.pex_attach uses this for the one part of the extracted netlist that
 Magic's extresist cannot give: the metal from each npn13G2 terminal to the
 resistor network of its net (extresist does not see npn13G2 terminals and prunes
 the branches that lead to them). So that both parts of the netlist use the same

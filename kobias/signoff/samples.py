@@ -69,14 +69,46 @@ def _ptap(cell, ly, x: float, y: float, n: int = 2) -> tuple[float, float, float
     return m1
 
 
-def spacing_violation(path: str | Path) -> Path:
-    """Two Metal1 boxes 0.10 um apart (M1.b asks for 0.18 um): exactly one DRC error."""
+def _write(ly, path: str | Path) -> Path:
+    """Write without timestamps: one layout always gives the same bytes."""
+    import klayout.db as kdb
+
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(path), opt)
+    return Path(path)
+
+
+def spacing_violation(path: str | Path, gap: float) -> Path:
+    """Two 1 um Metal1 squares `gap` um apart side by side (M1.b asks for 0.18 um):
+    one DRC error when gap < 0.18, none from 0.18 on. Their parallel run is 1 um,
+    not more, so the wide-line rule M1.e (0.22 um beyond a 1 um run) stays out."""
+    g = round(gap * UM)
+    if g <= 0 or g % 5:
+        raise ValueError(f"spacing_violation: gap {gap} um is not a positive multiple of the 5 nm grid")
     ly = _new_layout()
     top = ly.create_cell("m1_space")
     _box(top, ly, M1, 0, 0, 1, 1)
-    _box(top, ly, M1, 1.1, 0, 2.1, 1)
-    ly.write(str(path))
-    return Path(path)
+    _box(top, ly, M1, 1 + g / UM, 0, 2 + g / UM, 1)
+    return _write(ly, path)
+
+
+METAL_LAYERS = {1: M1, 2: M2, 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+
+
+def wide_lines(path: str | Path, gap: float, width: float = 0.6, width2: float | None = None,
+               length: float = 10.0, metal: int = 4) -> Path:
+    """Cell 'lines': two parallel lines on Metal`metal`, `width` and `width2` (default:
+    the same) um wide, `length` um long, `gap` um apart: the wide-line spacing rules
+    (M1.e/f, Mn.e/f) at their limits of space, width and parallel run."""
+    w1, w2, g, ln = (round(v * UM) for v in (width, width if width2 is None else width2, gap, length))
+    if min(w1, w2, g, ln) <= 0 or any(v % 5 for v in (w1, w2, g, ln)):
+        raise ValueError("wide_lines: sizes must be positive multiples of the 5 nm grid")
+    ly = _new_layout()
+    top = ly.create_cell("lines")
+    _box(top, ly, METAL_LAYERS[metal], 0, 0, ln / UM, w1 / UM)
+    _box(top, ly, METAL_LAYERS[metal], 0, (w1 + g) / UM, ln / UM, (w1 + g + w2) / UM)
+    return _write(ly, path)
 
 
 def rchain(path: str | Path, l2: str = "2u", cut: bool = False) -> Path:
@@ -101,8 +133,7 @@ def rchain(path: str | Path, l2: str = "2u", cut: bool = False) -> Path:
         _box(top, ly, M1, 0.02, 2.13, x2 + 0.48, 2.43)
         _box(top, ly, M1, x2 + 0.02, 2.13, x2 + 0.48, l2_um + 0.43)
     _pin(top, ly, "SUB", _ptap(top, ly, 1.2, -2.0))
-    ly.write(str(path))
-    return Path(path)
+    return _write(ly, path)
 
 
 def hbt_cell(path: str | Path, nx: int = 2, c_strap: tuple[float, float] | None = None) -> Path:
@@ -151,8 +182,7 @@ def hbt_cell(path: str | Path, nx: int = 2, c_strap: tuple[float, float] | None 
     # bottom head of the ballast to the ring's Metal1 (GND)
     _box(top, ly, M1, rx + 0.02, ring_y1 + 0.1, rx + 0.48, ry - 0.13)
     _box(top, ly, M1, ring_x2 - 0.5, ring_y1 + 0.1, rx + 0.48, ring_y1 + 0.4)
-    ly.write(str(path))
-    return Path(path)
+    return _write(ly, path)
 
 
 def _cell_boxes(cell, ly, layer: tuple[int, int]) -> list:
@@ -171,5 +201,4 @@ def antenna_cell(path: str | Path) -> Path:
     d = _pcell(ly, "dantenna", {})
     top.insert(kdb.CellInstArray(d.cell_index(), kdb.Trans(0, 0)))
     _pin(top, ly, "A", (0.0, 0.0, 0.1, 0.1))
-    ly.write(str(path))
-    return Path(path)
+    return _write(ly, path)

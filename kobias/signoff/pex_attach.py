@@ -1,0 +1,307 @@
+"""npn13G2 terminals onto the resistor networks of Magic's <top>.res.ext.
+
+extresist cannot place any npn13G2 terminal on its network (the device's identifier
+layer is on Magic's well plane, its terminals on the active plane: 'Missing
+terminal connection', 'Orphaned node') and prunes the branches that end at no
+terminal it knows, so Magic gives none of the metal from an npn13G2 terminal to its
+net. attach_npn gives each terminal (C, B, E) a node of its own at its contacts,
+joined to its net by the resistance of the metal between: klayout.pex on the
+terminal's metal and vias with Magic's own sheet and per-cut values
+(kobias.signoff.rpath), from the contact area to the electrically nearest node of
+the net's Magic network (through Cont where that node is on a resistor head or
+diffusion); a net with no Magic network gets the klayout.pex network among its
+npn13G2 terminals and pins. A Magic node at a via is on one of the via's two metals
+and .res.ext does not say which: the metal nearer the terminal is taken (at most
+that via's R off).
+"""
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import rpath
+from .pex_ext import NpnRepair, ext_devices, read_ext, tokens
+from .pex_geom import ACTIV, CONT, POLY, STACK, PexError, inside, metal_net, stack_regions
+
+
+@dataclass
+class Attach:
+    """How one npn13G2 terminal was joined to its net: a new node at the terminal's
+    contacts ('term_node'), a resistor r_ohm of the metal between the contacts and
+    'node', computed from the layout (kobias.signoff.rpath)."""
+    device: str  # 'npn13G2 at (x, y)'
+    term: str  # 'c', 'b' or 'e'
+    net: str  # Magic's net name
+    node: str  # the network node it is joined to (Magic's, or one of a klayout.pex network)
+    dist_um: float | None  # from the device cell's terminal mark to that node; None: no Magic network
+    r_ohm: float | None = None  # resistance terminal contacts -> node; None: left on the bare net
+    term_node: str = ""  # the terminal's own node in the netlist
+    how: str = ""  # 'branch' (to the nearest node of Magic's network) or 'klayout network'
+    next_nodes: list[tuple[str, float]] = field(default_factory=list)  # the next-nearest nodes, ohm
+
+
+NEAREST_NODES = 40  # candidates per npn13G2 terminal (geometrically nearest Magic nodes)
+
+
+def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
+               mt: "rpath.MetalTech | None" = None) -> list[Attach]:
+    """Join each repaired npn13G2's terminals to their nets in <top>.res.ext, with
+    the resistance of the metal between, computed from the layout.
+
+    extresist leaves npn13G2 terminals on the bare net names (it cannot see them)
+    and prunes the metal that leads only to them, so that metal is in no network.
+    Here, for each terminal (C, B, E): its contact area (the device cell's Cont cuts
+    under its C or B metal, its emitter windows under E; pex_flat) is one port; the terminal's own
+    metal (Metal1 and up, through vias, in the flat `gds`) is followed from there;
+    the nodes of the net's Magic network that lie on that metal are the other
+    ports. klayout.pex (kobias.signoff.rpath, with Magic's sheet and via values)
+    gives the resistance from the terminal to each of them, the others floating;
+    the terminal gets a node of its own, joined by that resistance to the nearest
+    one (in ohms). A net with no Magic node on the terminal's metal (extresist made
+    no network for it, and it has no port) gets the klayout.pex network among all
+    its npn13G2 terminals instead, joined to the bare net at the first one."""
+    import klayout.db as kdb
+
+    res = ext_dir / f"{top}.res.ext"
+    ext = ext_dir / f"{top}.ext"
+    if not res.is_file():
+        return []
+    if STACK != rpath.STACK:
+        raise PexError("pex_geom.STACK and rpath.STACK differ")
+    mt = mt or rpath.magic_tech()
+    um, _, ext_lines = read_ext(ext)
+    lines = res.read_text().splitlines()
+    by_net: dict[str, list[tuple[str, int, int]]] = {}
+    for ln in lines:
+        toks = tokens(ln)
+        if len(toks) >= 6 and toks[0] == "rnode":
+            name = toks[1].strip('"')
+            by_net.setdefault(name.split(".", 1)[0].rstrip("#"), []).append((name, int(toks[4]), int(toks[5])))
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    dbu = ly.dbu
+    regs = stack_regions(cell, ly)
+    todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
+
+    # the npn13G2 device lines of .res.ext (one added from .ext where extresist wrote none)
+    dev_at: dict[tuple[str, str], int] = {}
+    for i, ln in enumerate(lines):
+        toks = tokens(ln)
+        if len(toks) > 7 and toks[0] == "device" and toks[2].lower() == "npn13g2":
+            if (toks[3], toks[4]) not in todo:
+                raise PexError(f"{res.name}: npn13G2 at ({toks[3]}, {toks[4]}) was not repaired in {ext.name}")
+            dev_at[(toks[3], toks[4])] = i
+    for d in ext_devices(ext_lines, "npn13g2"):
+        where = (d.toks[3], d.toks[4])
+        if where in todo and where not in dev_at:
+            lines.append(" ".join(d.toks[:7] + d.toks[d.first_term:]))  # .res.ext lines carry no parameters
+            dev_at[where] = len(lines) - 1
+
+    added: list[str] = []
+    count: Counter = Counter()
+    attaches: list[Attach] = []
+    new_term: dict[tuple[tuple[str, str], str], str] = {}
+
+    def new_node(base: str, x_db: float, y_db: float, kind: str = "h") -> str:
+        name = f"{base}.{kind}{count[(base, kind)]}"
+        count[(base, kind)] += 1
+        added.append(f'rnode "{name}" 0 0 {round(x_db * dbu / um)} {round(y_db * dbu / um)} 0')
+        return name
+
+    def term_port(r: NpnRepair, term: str) -> tuple["rpath.Port", float, float]:
+        boxes = r.mark.ports.get(term)
+        if not boxes:
+            raise PexError(f"npn13G2 at {r.where}: no contact area for terminal {term}")
+        cx = sum((b[0] + b[2]) / 2 for b in boxes) / len(boxes)
+        cy = sum((b[1] + b[3]) / 2 for b in boxes) / len(boxes)
+        return rpath.Port([(0, kdb.Polygon(kdb.Box(*b))) for b in boxes], []), cx, cy
+
+    def point_ports(metal: list, x: int, y: int) -> list:
+        """One port per metal layer at (x, y): a Magic node at a via is on one of the
+        via's two metals, and .res.ext does not say which (see the module doc)."""
+        X, Y = round(x * um / dbu), round(y * um / dbu)
+        probe = kdb.Region(kdb.Box(X - 5, Y - 5, X + 5, Y + 5))
+        out = []
+        for k in range(0, len(STACK), 2):  # metals only
+            clip = (metal[k] & probe).decompose_convex_to_region()
+            if not clip.is_empty():
+                out.append(rpath.Port([(k, p) for p in clip.each()], []))
+        return out
+
+    li_poly, li_act, li_cont = (ly.find_layer(*ld) for ld in (POLY, ACTIV, CONT))
+    lower = [(kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region(), ohm)
+             for li, ohm in ((li_poly, mt.cont_poly), (li_act, mt.cont_diff))]
+    conts_all = kdb.Region(cell.begin_shapes_rec(li_cont)).merged() if li_cont is not None else kdb.Region()
+
+    def contacts_to(metal: list, x: int, y: int) -> list:
+        """A Magic node off the metal (on a resistor head, a diffusion): the Cont
+        areas under this metal that land on the poly or diffusion shape holding the
+        node, each with Magic's contact R (per-cut value / its cut count)."""
+        X, Y = round(x * um / dbu), round(y * um / dbu)
+        probe = kdb.Region(kdb.Box(X - 5, Y - 5, X + 5, Y + 5))
+        for reg, per_cut in lower:
+            shape = reg.interacting(probe)
+            if shape.is_empty():
+                continue
+            out = []
+            for c in conts_all.interacting(shape).interacting(metal[0]).each():
+                b = c.bbox()
+                n_cuts = rpath.cont_cuts(b.width() * dbu, b.height() * dbu)
+                pieces = (kdb.Region(c) & metal[0]).decompose_convex_to_region()
+                out.append((rpath.Port([(0, q) for q in pieces.each()], []), per_cut / n_cuts))
+            return out
+        return []
+
+    texts = {}
+
+    def pin_boxes(net: str, k: int):
+        """Pin boxes (datatype 2) of metal STACK[k] under a text `net` (datatype 2 or 25)."""
+        lnum = STACK[k][0]
+        if (net, k) not in texts:
+            reg = kdb.Region()
+            li_pin = ly.find_layer(lnum, 2)
+            if li_pin is not None:
+                boxes = kdb.Region(cell.begin_shapes_rec(li_pin))
+                for dt in (2, 25):
+                    li = ly.find_layer(lnum, dt)
+                    if li is None:
+                        continue
+                    it = cell.begin_shapes_rec(li)
+                    while not it.at_end():
+                        sh = it.shape()
+                        if sh.is_text() and sh.text_string == net:
+                            p = it.trans() * sh.text.position()
+                            reg += boxes.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+                        it.next()
+            texts[(net, k)] = reg.merged()
+        return texts[(net, k)]
+
+    metals: list[list] = []  # nets' metals found so far (terminals of one net share theirs)
+
+    def net_metal(x_um: float, y_um: float) -> list:
+        k = next((k for k in (0, 2) if inside(regs[k], x_um, y_um, dbu)), None)  # as metal_net starts
+        for m in metals:
+            if k is not None and inside(m[k], x_um, y_um, dbu):
+                return m
+        metals.append(metal_net(cell, ly, x_um, y_um, regs, start=(0, 2)))
+        return metals[-1]
+
+    no_network: dict[str, list[tuple[NpnRepair, str]]] = {}
+    for where, r in todo.items():
+        for term in ("b", "e", "c"):
+            net = r.nets[term]
+            base = net.rstrip("#")
+            x_um, y_um = getattr(r.mark, term)
+            label = f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um"
+            metal = net_metal(x_um, y_um)
+            locs: dict[tuple[int, int], list[str]] = {}
+            for name, x, y in by_net.get(base, []):
+                locs.setdefault((x, y), []).append(name)
+            on_metal, off_metal = [], []  # (name, x, y, port) / (name, x, y, [(cont port, ohm)])
+            # the NEAREST_NODES nearest (in um) of the net's Magic nodes are the candidates: a net
+            # such as gnd has thousands, and one solve per candidate on its whole metal is slow
+            # in integers (dbu, times 2n: the contacts' centre is sum / 2n), so that distance ties
+            # break the same way wherever the layout sits (a translated copy picks the same nodes)
+            boxes = r.mark.ports[term]
+            n2, sx, sy = 2 * len(boxes), sum(b[0] + b[2] for b in boxes), sum(b[1] + b[3] for b in boxes)
+
+            def rel(xy: tuple[int, int]) -> tuple[int, int]:
+                return n2 * round(xy[0] * um / dbu) - sx, n2 * round(xy[1] * um / dbu) - sy
+
+            near = sorted(locs.items(), key=lambda kv: (rel(kv[0])[0] ** 2 + rel(kv[0])[1] ** 2, rel(kv[0])))
+            for (x, y), names in sorted(near[:NEAREST_NODES]):
+                pp = point_ports(metal, x, y)
+                if pp:
+                    on_metal += [(sorted(names)[0], x, y, p) for p in pp]
+                else:
+                    conts = contacts_to(metal, x, y)
+                    if conts:
+                        off_metal.append((sorted(names)[0], x, y, conts))
+            if not on_metal and not off_metal:
+                no_network.setdefault(base, []).append((r, term))
+                continue
+            tp, cx, cy = term_port(r, term)
+            ports = [tp] + [c[3] for c in on_metal]
+            links = []
+            for c in off_metal:
+                links.append([])
+                for cport, ohm in c[3]:
+                    links[-1].append((len(ports), ohm))
+                    ports.append(cport)
+            rn = rpath.extract({k: m for k, m in enumerate(metal)}, ports, dbu, mt)
+            rn, vnodes = rpath.with_nodes(rn, links)
+            reff = rpath.effective_r(rn, 0, rn.port_node[1:1 + len(on_metal)] + vnodes)
+            cands = on_metal + off_metal
+            j = min(range(len(cands)), key=lambda i: reff[i])
+            if reff[j] == float("inf"):
+                raise PexError(f"{label} {term}: the terminal's metal reaches none of the {len(cands)} nodes of "
+                               f"net {net} on it or under its contacts")
+            name, bx, by, _ = cands[j]
+            tnode = new_node(base, cx, cy)
+            added.append(f'resist "{tnode}" "{name}" {reff[j]:.6g}')
+            new_term[(where, term)] = tnode
+            attaches.append(Attach(label, term, net, name, ((bx * um - x_um) ** 2 + (by * um - y_um) ** 2) ** 0.5,
+                                   reff[j], tnode, "branch" if j < len(on_metal) else "branch via Cont",
+                                   sorted(((cands[i][0], reff[i]) for i in range(len(cands))
+                                           if cands[i][0] != name), key=lambda t: t[1])[:3]))
+
+    for base, terms in no_network.items():
+        metal = [kdb.Region() for _ in STACK]
+        ports, centres = [], []
+        for r, term in terms:
+            x_um, y_um = getattr(r.mark, term)
+            m = net_metal(x_um, y_um)
+            metal = [(a + b).merged() for a, b in zip(metal, m)]
+            tp, cx, cy = term_port(r, term)
+            ports.append(tp)
+            centres.append((cx, cy))
+        net = terms[0][0].nets[terms[0][1]]
+        n_terms = len(ports)
+        for k in range(0, len(STACK), 2):  # the net's pins (its name as a label on a pin box) on this metal
+            pins = pin_boxes(net, k) & metal[k]
+            for poly in pins.decompose_convex_to_region().each():
+                ports.append(rpath.Port([(k, poly)], []))
+                b = poly.bbox()
+                centres.append(((b.left + b.right) / 2, (b.bottom + b.top) / 2))
+        rn = rpath.extract({k: m for k, m in enumerate(metal)}, ports, dbu, mt)
+        names: dict[int, str] = {}  # network node -> netlist node
+        if len(ports) > n_terms:
+            names[rn.port_node[n_terms]] = net  # the first pin is the bare net's own node
+        for i, (cx, cy) in enumerate(centres):
+            if rn.port_node[i] not in names:
+                names[rn.port_node[i]] = new_node(base, cx, cy)
+        for k in range(rn.n_nodes):
+            if k not in names:  # internal node (placed at the first terminal: no position from the network)
+                names[k] = new_node(base, *centres[0], kind="k")
+        for a, b, ohm in rn.elements:
+            added.append(f'resist "{names[a]}" "{names[b]}" {ohm:.6g}')
+        joined: list[int] = []  # the first port of each connected part is joined to the bare net
+        for i in ([n_terms] if len(ports) > n_terms else []) + list(range(len(ports))):
+            if not any(rpath.effective_r(rn, j)[i] < float("inf") for j in joined):
+                joined.append(i)
+                if names[rn.port_node[i]] != net:
+                    added.append(f'resist "{net}" "{names[rn.port_node[i]]}" 0.0')
+        for i, (r, term) in enumerate(terms):
+            x_um, y_um = getattr(r.mark, term)
+            new_term[(r.where, term)] = names[rn.port_node[i]]
+            reach = [x for j, x in enumerate(rpath.effective_r(rn, i)) if j != i and x < float("inf")]
+            if len(ports) > n_terms:  # to the pin
+                reach = [rpath.effective_r(rn, i)[n_terms]]
+            attaches.append(Attach(f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um", term, net, net, None,
+                                   min(reach) if reach else None, names[rn.port_node[i]], "klayout network"))
+
+    for where, i in dev_at.items():
+        toks = tokens(lines[i])
+        q = [j for j, t in enumerate(toks) if t.startswith('"')]  # substrate, then b, e, c triples
+        if len(q) != 4:
+            raise PexError(f"{res.name}: npn13G2 line with {len(q)} nodes: {lines[i]}")
+        for j, term in zip(q[1:], ("b", "e", "c")):
+            toks[j] = f'"{new_term[(where, term)]}"'
+        lines[i] = " ".join(toks)
+    orig = res.with_suffix(".ext.orig")
+    if not orig.exists():
+        orig.write_text(res.read_text())
+    res.write_text("\n".join(lines + added) + "\n")
+    return attaches

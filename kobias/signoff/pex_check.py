@@ -1,0 +1,313 @@
+"""The extraction check: an extracted netlist against the schematic (check_extracted).
+
+It compares what the KLayout LVS compares, on the netlist the benches simulate:
+device counts per kind, every device's size (check_sizes: rppd w and l, cap_cmim w
+and l, MOS w, l and ng with Magic's one-device-per-finger merged, npn13G2 Nx and
+le), every HBT with its Nx and its emitter on a net that is not floating and has
+the schematic's neighbours, and (check_r_networks) that the parasitic resistor
+networks are in series with devices: a network whose device terminals and pins all
+sit on one node carries no current and is a fault.
+"""
+from __future__ import annotations
+
+from collections import Counter
+from pathlib import Path
+
+from .spice import Dev, Flat, SpiceError, flatten, number
+
+def _merge_nets(flat: Flat) -> dict[str, str]:
+    """Union of nodes joined by parasitic resistors (one net split by extresist)."""
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for a, b, _ in flat.res:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            # keep a pin name as the representative so pins stay recognisable
+            if rb in flat.pins:
+                ra, rb = rb, ra
+            parent[rb] = ra
+    return {n: find(n) for n in list(parent)}
+
+
+def _r_components(flat: Flat) -> dict[str, list[str]]:
+    """Parasitic-resistor networks: name -> their nodes (only groups joined by R)."""
+    m = _merge_nets(flat)
+    groups: dict[str, list[str]] = {}
+    for node, root in m.items():
+        groups.setdefault(root, []).append(node)
+    out = {}
+    for nodes in groups.values():
+        pins = [n for n in nodes if n in flat.pins]
+        name = pins[0] if pins else min((n.split(".", 1)[0] for n in nodes), key=lambda n: (len(n), n))
+        out[name] = sorted(nodes)
+    return out
+
+
+def r_networks(flat: Flat) -> dict[str, int]:
+    """Net name -> number of parasitic resistors in its network."""
+    comps = _r_components(flat)
+    where = {n: name for name, nodes in comps.items() for n in nodes}
+    count: Counter = Counter()
+    for a, _, _ in flat.res:
+        count[where[a]] += 1
+    return dict(sorted(count.items()))
+
+
+def check_r_networks(flat: Flat) -> list[str]:
+    """Parasitic resistors must be in series with devices.
+
+    For every network of parasitic resistors, the nodes that carry a device
+    terminal or are a pin ('anchors') are counted. A network whose anchors are
+    all one node, or that has none, carries no current: its resistors are in
+    series with nothing
+    (Magic's hierarchical extresist gave such networks, hung off the bare net
+    name that held every device). The whole netlist fails too when it has
+    resistors but no network with two anchors. A netlist without parasitic R
+    (C-only) has nothing to check here."""
+    if not flat.res:
+        return []
+    comps = _r_components(flat)
+    dev_at: Counter = Counter(n for d in flat.devices for n in d.nets.values())
+    problems = []
+    series = 0
+    for name, nodes in comps.items():
+        anchors = [n for n in nodes if dev_at[n] or n in flat.pins]
+        n_dev = sum(dev_at[n] for n in nodes)
+        if len(anchors) >= 2:
+            series += 1
+        elif anchors:
+            problems.append(f"resistor network of {name} ({len(nodes)} nodes): its {n_dev} device terminal(s) "
+                            f"and pins are all on node {anchors[0]}; no resistor is in series with a device")
+        else:
+            problems.append(f"resistor network of {name} ({len(nodes)} nodes): no device terminal and no pin "
+                            "on it; no resistor is in series with a device")
+    if series == 0:
+        problems.append(f"{len(flat.res)} parasitic resistors, none in series with any device "
+                        "(device terminals not on the resistor networks)")
+    return problems
+
+
+def check_hbt_branches(flat: Flat) -> list[str]:
+    """In a netlist with parasitic R, each npn13G2 terminal on a net that has a
+    resistor network must sit on a node of its own, joined to the network by the
+    resistance of its own metal: a terminal on the same node as another device
+    terminal or a pin has lost that metal (what extresist alone gives: it prunes the
+    branches to npn13G2 terminals). Nets without R are not concerned. A branch
+    removed onto a node that carries nothing else cannot be seen here (the header's
+    per-terminal list says what was added)."""
+    if not flat.res:
+        return []
+    with_r = {n for a, b, _ in flat.res for n in (a, b)}
+    at: dict[str, list[str]] = {}
+    for d in flat.devices:
+        for t, n in d.nets.items():
+            if not (d.kind == "npn13G2" and t == "s"):
+                at.setdefault(n, []).append(f"{d.name}.{t}")
+    problems = []
+    for d in flat.devices:
+        if d.kind != "npn13G2":
+            continue
+        for t in ("c", "b", "e"):
+            n = d.nets[t]
+            if n not in with_r:
+                continue
+            others = [x for x in at.get(n, []) if x != f"{d.name}.{t}"]
+            if others or n in flat.pins:
+                what = ", ".join(others + (["pin " + n] if n in flat.pins else []))
+                problems.append(f"{d.name}: npn13G2 {t} on node {n} together with {what}: the metal from the "
+                                "terminal to its net's network is missing")
+    return problems
+
+
+def check_rppd_postsim(flat: Flat) -> list[str]:
+    """rppd with both terminals on resistor networks (Magic's head contact R in the
+    netlist) must have postsim=1, or the head contact R is counted twice."""
+    if not flat.res:
+        return []
+    with_r = {n for a, b, _ in flat.res for n in (a, b)}
+    return [f"{d.name}: rppd between resistor-network nodes without postsim=1 (head contact R counted twice)"
+            for d in flat.devices if d.kind == "rppd" and d.nets["a"] in with_r and d.nets["b"] in with_r
+            and d.params.get("postsim", "0") in ("0", "0.0")]
+
+
+def _norm(flat: Flat) -> list[Dev]:
+    """Devices with R-joined nets merged, and MOS fingers in parallel merged into one
+    device (Magic extracts one device per finger; the schematic has w total, ng)."""
+    m = _merge_nets(flat)
+
+    def net(n: str) -> str:
+        return m.get(n, n)
+
+    devs: list[Dev] = []
+    mos: dict[tuple, Dev] = {}
+    for d in flat.devices:
+        nets = {t: net(n) for t, n in d.nets.items()}
+        if d.kind == "sg13_hv_nmos":
+            ds = tuple(sorted((nets["d"], nets["s"])))
+            key = (ds, nets["g"], nets["b"], round(number(d.params.get("l", "0")) * 1e9))
+            w = number(d.params.get("w", "0")) * int(number(d.params.get("m", "1")))
+            ng = int(number(d.params.get("ng", "1"))) * int(number(d.params.get("m", "1")))
+            if key in mos:
+                g = mos[key]
+                g.params["w_tot"] += w
+                g.params["ng_tot"] += ng
+            else:
+                g = Dev(d.name, d.kind, nets, {"w_tot": w, "ng_tot": ng, "l": d.params.get("l")})
+                mos[key] = g
+                devs.append(g)
+        else:
+            devs.append(Dev(d.name, d.kind, nets, dict(d.params)))
+    return devs
+
+
+# a resistor's two ends are interchangeable (Magic and the schematic need not agree
+# on which end is 'a'); MIM plates and MOS drain/source are handled elsewhere or ordered
+_SYMMETRIC = {("rppd", "a"): "ab", ("rppd", "b"): "ab", ("sg13_hv_nmos", "d"): "ds",
+              ("sg13_hv_nmos", "s"): "ds"}
+
+
+def _hbt_signature(h: Dev, devs: list[Dev], pins: tuple[str, ...]) -> tuple:
+    """What an HBT looks like from outside: Nx, and for c, b, e the pin name if the
+    net is a pin, else the multiset of (kind, terminal) attached to that net."""
+    def around(net: str) -> tuple:
+        if net in pins:
+            return ("pin", net.lower())
+        return tuple(sorted(f"{d.kind}.{_SYMMETRIC.get((d.kind, t), t)}"
+                            for d in devs for t, n in d.nets.items() if n == net))
+
+    nx = h.params.get("nx")
+    return (int(number(nx)) if nx is not None else None,
+            around(h.nets["c"]), around(h.nets["b"]), around(h.nets["e"]))
+
+
+# The sizes the kit's KLayout LVS compares (exactly) per kind; MOS w is the total over
+# the fingers (_norm merges Magic's one device per finger) and ng their count.
+SIZES: dict[str, tuple[str, ...]] = {"rppd": ("w", "l"), "cap_cmim": ("w", "l"),
+                                     "sg13_hv_nmos": ("w", "l", "ng"), "npn13G2": ("nx", "le")}
+_COUNTS = {"ng", "nx"}  # integers; every other size is a length, compared in nm
+
+
+def _size_of(d: Dev) -> tuple[tuple[str, ...], int]:
+    """(the device's sizes as 'w=6u' ... strings, its multiplier m). A length is
+    rounded to 1 nm (the kit draws on a 5 nm grid: float noise of a unit conversion
+    must not count, a grid step must); a missing or unreadable value reads '?'."""
+    p = d.params
+    if d.kind == "sg13_hv_nmos":  # merged by _norm: w_tot (m), ng_tot, l (text)
+        p = {"w": p.get("w_tot"), "l": p.get("l"), "ng": p.get("ng_tot")}
+    out = []
+    for name in SIZES[d.kind]:
+        v = p.get(name)
+        try:
+            x = number(v) if isinstance(v, str) else float(v)
+            # 3 decimals of um: every nm stays apart, however long the device
+            text = f"{round(x)}" if name in _COUNTS else f"{round(x * 1e9) / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+        except (SpiceError, TypeError, ValueError):
+            text = "?"
+        out.append(f"{'Nx' if name == 'nx' else name}={text}")
+    m = 1
+    if d.kind != "sg13_hv_nmos":  # MOS m is in w_tot and ng_tot already
+        try:
+            m = int(round(number(p.get("m", "1"))))
+        except SpiceError:
+            m = 1
+    return tuple(out), m
+
+
+def check_sizes(e_devs: list[Dev], r_devs: list[Dev]) -> list[str]:
+    """Every device size of the extracted netlist against the schematic's, as LVS
+    compares them (SIZES): per kind, the two multisets of sizes must be equal. Each
+    size whose count differs is named with its count and devices on both sides.
+    Both lists come from _norm (MOS fingers merged)."""
+    problems = []
+    for kind in SIZES:
+        count = (Counter(), Counter())  # schematic, extracted
+        names: tuple[dict, dict] = ({}, {})
+        for side, devs in enumerate((r_devs, e_devs)):
+            for d in devs:
+                if d.kind == kind:
+                    key, m = _size_of(d)
+                    count[side][key] += m
+                    names[side].setdefault(key, []).append(d.name)
+        if count[0] == count[1]:
+            continue
+
+        def who(side: int, key: tuple) -> str:
+            n = names[side].get(key, [])
+            return f" ({', '.join(n[:3])}{', ...' if len(n) > 3 else ''})" if n else ""
+
+        diff = [f"{' '.join(k)}: {count[0][k]} in the schematic{who(0, k)}, {count[1][k]} extracted{who(1, k)}"
+                for k in sorted(set(count[0]) | set(count[1])) if count[0][k] != count[1][k]]
+        problems.append(f"{kind} size differs from the schematic ({', '.join(SIZES[kind])} as LVS compares "
+                        f"them): " + "; ".join(diff))
+    return problems
+
+
+def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str | None = None) -> list[str]:
+    """Problems of an extracted netlist against the schematic; [] = pass.
+
+    - device count per kind equal (MOS fingers in parallel count as one device);
+    - every device's size as LVS compares it (check_sizes), named where it differs;
+    - every extracted npn13G2 has Nx; no device terminal (an npn13G2 emitter
+      above all: the known Magic failure) sits alone on a net that is no pin;
+    - the HBTs of both netlists pair one to one by (Nx, what their c, b and e nets
+      connect to), so an emitter on the wrong net or a wrong Nx is found;
+    - the parasitic resistor networks are in series with devices (check_r_networks);
+    - each npn13G2 terminal on a net with R is joined to it by its own metal
+      (check_hbt_branches), and rppd between network nodes has postsim=1
+      (check_rppd_postsim).
+    """
+    try:
+        ext = flatten(Path(pex_spice).read_text(), top)
+        ref = flatten(Path(reference_cdl).read_text(), top or ext.top)
+    except SpiceError as exc:
+        return [f"cannot read netlist: {exc}"]
+    problems: list[str] = []
+    if [p.lower() for p in ext.pins] != [p.lower() for p in ref.pins]:
+        problems.append(f"pins differ: extracted {ext.pins}, schematic {ref.pins}")
+    e_devs, r_devs = _norm(ext), _norm(ref)
+    ce, cr = Counter(d.kind for d in e_devs), Counter(d.kind for d in r_devs)
+    for kind in sorted(set(ce) | set(cr)):
+        if ce[kind] != cr[kind]:
+            problems.append(f"{kind}: {ce[kind]} extracted, {cr[kind]} in the schematic")
+
+    problems += check_sizes(e_devs, r_devs)
+    problems += check_r_networks(ext)
+    problems += check_hbt_branches(ext)
+    problems += check_rppd_postsim(ext)
+
+    pins_e = tuple(ext.pins)
+    users = Counter(n for d in e_devs for n in d.nets.values())
+    for d in e_devs:
+        if d.kind == "npn13G2" and "nx" not in d.params:
+            problems.append(f"{d.name}: npn13G2 without Nx (Magic drops it; repair missing)")
+        for t, n in d.nets.items():
+            # a terminal alone on its net (caps aside) is open: for an npn13G2
+            # emitter this is the known Magic failure
+            if users[n] == 1 and n not in pins_e:
+                what = "emitter" if (d.kind, t) == ("npn13G2", "e") else f"terminal {t}"
+                problems.append(f"{d.name}: {d.kind} {what} on floating node {n} (connected to nothing else)")
+    sig_e = Counter(_hbt_signature(h, e_devs, pins_e) for h in e_devs if h.kind == "npn13G2")
+    sig_r = Counter(_hbt_signature(h, r_devs, tuple(ref.pins)) for h in r_devs if h.kind == "npn13G2")
+    names_r = {_hbt_signature(h, r_devs, tuple(ref.pins)): h.name for h in r_devs if h.kind == "npn13G2"}
+    names_e = {_hbt_signature(h, e_devs, pins_e): h.name for h in e_devs if h.kind == "npn13G2"}
+    for sig, n in (sig_r - sig_e).items():
+        problems.append(f"schematic HBT {names_r[sig]} (Nx={sig[0]}, e: {_short(sig[3])}) has no extracted "
+                        f"counterpart ({n})")
+    for sig, n in (sig_e - sig_r).items():
+        problems.append(f"extracted HBT {names_e[sig]} (Nx={sig[0]}, e: {_short(sig[3])}) has no schematic "
+                        f"counterpart ({n})")
+    return problems
+
+
+def _short(sig: tuple) -> str:
+    if sig and sig[0] == "pin":
+        return f"pin {sig[1]}"
+    c = Counter(sig)
+    return ", ".join(f"{k}x{v}" for k, v in sorted(c.items())) or "nothing"

@@ -1,0 +1,212 @@
+"""Magic's .ext files: reading them, and the npn13G2 repair between extraction and netlisting.
+
+Magic's SG13G2 tech file extracts npn13G2 wrongly (measured, see the tool-chain
+notes): the emitter terminal is the emitter-contact node 'gec', which is not
+connected to Metal1, so the emitter floats; Nx>1 gives one device without Nx; le
+and we come out swapped. Simulated as is, Ic falls by six decades.
+
+repair_npn rewrites each npn13G2 device line of <top>.ext: the layout's own
+geometry is the trusted source. The Metal1 over the emitter contact is followed
+through vias (KLayout regions on the flat copy) and the Magic node lying on that
+metal becomes the emitter terminal. Nx, le, we are counted and measured from the
+emitter windows (EmWind 33/0) on that metal and cross-checked against the device
+cell's drawn label (pex_flat: 'Ae=...', read without the PCell library). The
+terminals' branches onto the resistor networks (.res.ext) are pex_attach's.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .pex_flat import HbtMark
+from .pex_geom import EMITTER_CONTACT_TYPES, EMWIND, METAL_LAYERS, STACK, PexError, inside, metal_net, u
+
+_TOK = re.compile(r'"[^"]*"|\S+')
+
+
+def tokens(line: str) -> list[str]:
+    """The tokens of one .ext line (quoted node names kept whole)."""
+    return _TOK.findall(line)
+
+
+@dataclass
+class NpnRepair:
+    cell: str
+    emitter_from: str
+    emitter_to: str
+    nx: int
+    le_um: float
+    we_um: float
+    pcell_nx: int | None  # the device cell's own Nx (its drawn 'Ae=' label) when known
+    # for the resistor-network attachment (flat extraction)
+    where: tuple[str, str] = ("", "")  # the device's position tokens in the .ext line
+    nets: dict[str, str] = field(default_factory=dict)  # 'b', 'e', 'c' -> Magic net
+    mark: HbtMark | None = None
+
+
+@dataclass
+class ExtNode:
+    name: str
+    x: int
+    y: int
+    type: str
+
+
+def read_ext(path: Path) -> tuple[float, dict[str, ExtNode], list[str]]:
+    """(um per Magic unit, nodes by name, the lines) of one .ext file."""
+    lines = path.read_text().splitlines()
+    um_per_unit = None
+    nodes: dict[str, ExtNode] = {}
+    for ln in lines:
+        toks = tokens(ln)
+        if not toks:
+            continue
+        if toks[0] == "scale":  # scale <rscale> <cscale> <lscale in centimicrons>
+            um_per_unit = float(toks[3]) / 100.0
+        elif toks[0] in ("node", "substrate"):
+            name = toks[1].strip('"')
+            nodes[name] = ExtNode(name, int(toks[4]), int(toks[5]), toks[6])
+    if um_per_unit is None:
+        raise PexError(f"{path}: no scale line")
+    return um_per_unit, nodes, lines
+
+
+@dataclass
+class ExtDevice:
+    line_no: int
+    toks: list[str]
+    model: str
+    first_term: int  # index of the substrate token; terminals follow as triples
+
+    def terminals(self) -> list[str]:
+        out = []
+        i = self.first_term + 1
+        while i < len(self.toks):
+            out.append(self.toks[i].strip('"'))
+            i += 3
+        return out
+
+
+def ext_devices(lines: list[str], model_prefix: str) -> list[ExtDevice]:
+    out = []
+    for i, ln in enumerate(lines):
+        toks = tokens(ln)
+        if len(toks) > 7 and toks[0] == "device" and toks[2].lower().startswith(model_prefix):
+            j = 7
+            while j < len(toks) and not toks[j].startswith('"'):
+                j += 1  # parameter tokens (w1=180 ...) up to the quoted substrate node
+            out.append(ExtDevice(i, toks, toks[2], j))
+    return out
+
+
+def _hbt_mark(marks: list[HbtMark], cname: str, ex: float, ey: float) -> int:
+    hits = [i for i, m in enumerate(marks) if m.box[0] <= ex <= m.box[2] and m.box[1] <= ey <= m.box[3]]
+    if len(hits) != 1:
+        raise PexError(f"{cname}: the npn13G2 emitter at ({ex:.3f}, {ey:.3f}) um lies in "
+                       f"{len(hits)} npn13G2 device cell boxes, expected 1")
+    return hits[0]
+
+
+def repair_npn(ext_dir: Path, gds: Path, marks: list[HbtMark] | None = None,
+               probed: dict[str, list[str]] | None = None) -> list[NpnRepair]:
+    """Rewrite every npn13G2 device line in ext_dir/*.ext: emitter, Nx, le, we.
+
+    `gds` is the flat copy (pex_flat, as drawn; read here without the library: it
+    holds no PCell). With `marks` each HBT's device cell gives its drawn Nx, and
+    `probed` (Magic's node under each terminal mark) names the emitter net: in a
+    flat cell Magic names a net after any of its tiles (often a resistor's poly
+    head), so the metal-tile search below finds nothing there. The mark must lie
+    on the emitter metal found by geometry, and the base and collector probes must
+    be Magic's own base and collector nodes."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    dbu = ly.dbu
+    repairs: list[NpnRepair] = []
+    for ext in sorted(ext_dir.glob("*.ext")):
+        if ext.name.endswith(".res.ext"):
+            continue
+        um, nodes, lines = read_ext(ext)
+        devs = ext_devices(lines, "npn13g2")
+        if not devs:
+            continue
+        cname = ext.name[:-4]
+        cell = ly.cell(cname)
+        if cell is None:
+            raise PexError(f"Magic cell {cname} (with {len(devs)} npn13G2) is not in {gds.name}")
+        seen_components: list = []
+        li = ly.find_layer(*EMWIND)
+        all_wins = kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+        for d in devs:
+            if d.model != "npn13g2":
+                raise PexError(f"{cname}: HBT model {d.model} is not handled (only npn13G2)")
+            terms = d.terminals()
+            e_terms = [t for t in terms if t in nodes and nodes[t].type in EMITTER_CONTACT_TYPES]
+            if len(e_terms) != 1:
+                raise PexError(f"{cname}: npn13G2 at line {d.line_no + 1} has {len(e_terms)} emitter-contact "
+                               f"terminals among {terms} (Magic tech changed?)")
+            e_node = nodes[e_terms[0]]
+            ex, ey = (e_node.x + 0.5) * um, (e_node.y + 0.5) * um
+            net = metal_net(cell, ly, ex, ey)
+            mark, mi = None, -1
+            if marks is not None:
+                mi = _hbt_mark(marks, cname, ex, ey)
+                mark = marks[mi]
+            if mark is not None and probed is not None:
+                if not any(inside(net[STACK.index(ld)], *mark.e, dbu) for ld in ((8, 0), (10, 0))):
+                    raise PexError(f"{cname}: the device cell's E mark {mark.e} is not on the emitter metal "
+                                   f"found from the emitter contact at ({ex:.3f}, {ey:.3f}) um")
+                got = {t: probed.get(f"hbt{mi}_{t}", []) for t in ("b", "e", "c")}
+                for t, want in (("b", terms[0]), ("c", terms[2])):
+                    if got[t] != [want]:
+                        raise PexError(f"{cname}: Magic's node under the device cell's {t.upper()} mark is "
+                                       f"{got[t]}, but the device's {t} terminal is {want}")
+                if len(got["e"]) != 1 or got["e"][0] not in nodes:
+                    raise PexError(f"{cname}: Magic's node under the device cell's E mark is {got['e']}, "
+                                   "expected one node of this cell")
+                cands = [nodes[got["e"][0]]]
+            else:
+                cands = [n for n in nodes.values() if n.type.lower() in METAL_LAYERS
+                         and inside(net[STACK.index(METAL_LAYERS[n.type.lower()])], (n.x + 0.5) * um,
+                                    (n.y + 0.5) * um, dbu)]
+            if len(cands) != 1:
+                raise PexError(f"{cname}: the emitter metal at ({ex:.3f}, {ey:.3f}) um is "
+                               f"{len(cands)} Magic nodes {[c.name for c in cands]}, expected 1")
+            if any((net[0] ^ c).area() == 0 for c in seen_components):
+                raise PexError(f"{cname}: two npn13G2 share one emitter metal in one cell; "
+                               "Nx by geometry needs one HBT per emitter net here")
+            seen_components.append(net[0])
+            wins = all_wins.interacting(net[0])
+            if wins.is_empty():
+                raise PexError(f"{cname}: no emitter window (EmWind) under the emitter metal")
+            dims = {(min(b.width(), b.height()), max(b.width(), b.height())) for b in
+                    (p.bbox() for p in wins.each())}
+            if len(dims) != 1:
+                raise PexError(f"{cname}: emitter windows of different sizes {sorted(dims)}")
+            we_db, le_db = dims.pop()
+            nx = wins.count()
+            pnx = mark.nx if mark is not None else None
+            if pnx is not None and pnx != nx:
+                raise PexError(f"{cname}: {nx} emitter windows under the emitter metal but the device cell's "
+                               f"label says Nx={pnx}")
+            le_um, we_um = le_db * dbu, we_db * dbu
+            if len(terms) != 3 or terms[1] != e_node.name:
+                raise PexError(f"{cname}: npn13G2 terminals {terms}: expected base, emitter contact, "
+                               "collector (Magic tech changed?)")
+            # rebuild the line: keep class/model/coords, new parameters, new emitter
+            toks = list(d.toks)
+            toks[7:d.first_term] = [f"Nx={nx}", f"le={u(le_um)}", f"we={u(we_um)}"]
+            shift = 3 - (d.first_term - 7)
+            ei = d.first_term + shift + 1 + 3 * terms.index(e_node.name)
+            toks[ei] = f'"{cands[0].name}"'
+            lines[d.line_no] = " ".join(toks)
+            repairs.append(NpnRepair(cname, e_node.name, cands[0].name, nx, le_um, we_um, pnx,
+                                     where=(d.toks[3], d.toks[4]),
+                                     nets={"b": terms[0], "e": cands[0].name, "c": terms[2]}, mark=mark))
+        orig = ext.with_suffix(".ext.orig")
+        if not orig.exists():
+            orig.write_text(ext.read_text())
+        ext.write_text("\n".join(lines) + "\n")
+    return repairs

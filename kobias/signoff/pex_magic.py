@@ -1,0 +1,81 @@
+"""The Magic runs of the extraction (pex.tcl): extract (R+C, else C only) and netlist.
+
+Flat extraction: Magic reads the flat copy of the drawn GDS (pex_flat) and extracts
+that one cell: extract, extresist, ext2spice. On the hierarchical GDS Magic's
+extresist only builds networks for the top cell's nets, while every device sits in
+a PCell two levels down, so no device terminal was on a network node and no
+parasitic R was in series with any device (measured: Icq of the extracted netlist
+equal to the schematic's to 6 digits). Flattening in Magic loses a Via1-on-contact
+connection (tool-chain notes); a GDS flattened by KLayout and read by Magic does not
+(checked by check_extracted against the schematic and by the KLayout LVS of the
+flat copy).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import kit
+from .pex_flat import HbtMark
+from .pex_geom import PexError
+
+TCL = Path(__file__).with_name("pex.tcl")
+PROBES = "probes.txt"  # 'name x_um y_um' per line; Magic writes the node under each to probes.txt.out
+
+
+def run_magic(work: Path, gds: Path, top: str, stage: str, rc: bool, out: Path | None, log: Path,
+              probes: Path | None = None) -> int:
+    """One Magic run of pex.tcl in `work`; returns Magic's exit code."""
+    magic = kit.need_tool("magic")
+    run_tcl = work / f"run_{stage}.tcl"
+    tcl_str = lambda s: "{" + str(s) + "}"  # noqa: E731  (Tcl braces: no $ substitution)
+    run_tcl.write_text(
+        f"set gds {tcl_str(gds)}\nset top {tcl_str(top)}\nset stage {stage}\nset rc {int(rc)}\n"
+        f"set out {tcl_str(out or '')}\nset probes {tcl_str(probes or '')}\nsource {tcl_str(TCL)}\n")
+    return kit.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(run_tcl)],
+                   cwd=work, log=log)
+
+
+def write_probes(work: Path, marks: list[HbtMark]) -> Path:
+    """One probe per npn13G2 terminal mark, named 'hbt<i>_<c|b|e>'."""
+    path = work / PROBES
+    path.write_text("".join(f"hbt{i}_{t} {getattr(m, t)[0]:.4f} {getattr(m, t)[1]:.4f}\n"
+                            for i, m in enumerate(marks) for t in ("c", "b", "e")))
+    return path
+
+
+def read_probes(work: Path) -> dict[str, list[str]]:
+    out = work / (PROBES + ".out")
+    if not out.is_file():
+        raise PexError(f"Magic wrote no {out.name} (node probes of the npn13G2 terminals)")
+    res = {}
+    for ln in out.read_text().splitlines():
+        toks = ln.split()
+        if toks:
+            res[toks[0]] = toks[1:]
+    return res
+
+
+def extract(gds: Path, work: Path, top: str, probes: Path | None = None) -> tuple[str, str]:
+    """Stage 1 in `work`: R+C if extresist survives, else C only. Returns (mode, reason)."""
+    for old in list(work.glob("*.ext")) + list(work.glob("*.ext.orig")) + list(work.glob(PROBES + ".out")):
+        old.unlink()  # an earlier run's (or repaired) .ext must not be netlisted again
+    rc = run_magic(work, gds, top, "extract", True, None, work / "magic_extract_rc.log", probes)
+    if rc == 0 and (work / f"{top}.ext").is_file() and (work / f"{top}.res.ext").is_file():
+        return "RC", "extresist completed"
+    # extresist crashes on some devices (dantenna: segfault, measured); C-only still works
+    reason = f"R+C extraction failed (magic exit {rc}, see magic_extract_rc.log); C only"
+    for old in list(work.glob("*.ext")) + list(work.glob("*.res.ext")):
+        old.unlink()
+    rc = run_magic(work, gds, top, "extract", False, None, work / "magic_extract_c.log", probes)
+    if rc != 0 or not (work / f"{top}.ext").is_file():
+        raise PexError(f"Magic extraction of {top} failed (exit {rc}); see {work / 'magic_extract_c.log'}")
+    return "C-only", reason
+
+
+def netlist(work: Path, gds: Path, top: str, rc: bool, out: Path) -> None:
+    """Stage 2 in `work`: ext2spice of the (repaired) .ext files to `out`."""
+    if out.exists():
+        out.unlink()
+    code = run_magic(work, gds, top, "netlist", rc, out, work / "magic_netlist.log")
+    if code != 0 or not out.is_file():
+        raise PexError(f"ext2spice failed (exit {code}); see {work / 'magic_netlist.log'}")

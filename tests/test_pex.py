@@ -1,0 +1,391 @@
+"""Extraction of the geometry that was checked, device sizes against the schematic,
+the verdict's provenance, and reproducibility (kobias.signoff.pex and its modules).
+
+Layouts are built at test time into tmp folders (no GDS, netlist or extraction
+output is committed). Faults are planted with klayout.db in a child process that
+never loads the SG13_dev library, so they stay inside the device cells as drawn.
+Without the kit the run stops with 'nokit' (conftest).
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kobias.signoff import kit, samples
+
+CASES = Path(__file__).parent / "cases"
+PINS_N1 = ["rfin", "rfout", "vcc", "vcas", "vbias", "gnd"]
+
+
+# Run as `python -c _PLANT SRC DST WHAT ...` (a fresh process: no SG13_dev in it).
+#   shorter PARENT W L CUT: the rppd device cell placed in PARENT whose PolyRes body
+#     is one W x L box (dbu, L along y) gets its body CUT shorter: the far head's
+#     poly, Cont, implant and block layers move in by CUT, the body layers end there,
+#     the Metal1 heads stay (the routing lands on them; Cont stays inside). Other
+#     cells that place the same variant get a copy of it as drawn. Prints the cell name.
+#   label OLD NEW: the one text OLD on TEXT 63/0 becomes NEW.
+_PLANT = r'''
+import sys
+import klayout.db as kdb
+
+assert kdb.Library.library_by_name("SG13_dev") is None  # the plant must stay as drawn
+src, dst, what = sys.argv[1:4]
+ly = kdb.Layout()
+ly.read(src)
+if what == "shorter":
+    parent = ly.cell(sys.argv[4])
+    w, l, cut = (int(x) for x in sys.argv[5:8])
+    pr = ly.find_layer(128, 0)
+    kids = [ly.cell(k) for k in {i.cell_index for i in parent.each_inst()}]
+    hits = [c for c in kids if [(s.box.width(), s.box.height()) for s in c.shapes(pr).each()] == [(w, l)]]
+    assert len(hits) == 1, [c.name for c in hits]
+    rc = hits[0]
+    assert rc.is_proxy(), rc.name  # a PCell variant: the edit is inside a device cell
+    others = [(c, i) for c in ly.each_cell() if c.cell_index() != parent.cell_index()
+              for i in c.each_inst() if i.cell_index == rc.cell_index()]
+    if others:
+        keep = ly.create_cell(rc.name + "_drawn")
+        keep.copy_shapes(rc)
+        for c, i in others:
+            i.cell_index = keep.cell_index()
+    for li in ly.layer_indexes():
+        if ly.get_info(li).layer == 8:
+            continue
+        for s in list(rc.shapes(li).each()):
+            if s.is_box() and s.box.bottom >= l:
+                s.box = s.box.moved(0, -cut)
+            elif s.is_box() and s.box.top == l:
+                s.box = kdb.Box(s.box.left, s.box.bottom, s.box.right, l - cut)
+    print(rc.name)
+elif what == "label":
+    tl = ly.find_layer(63, 0)
+    hits = [s for c in ly.each_cell() for s in c.shapes(tl).each() if s.is_text() and s.text_string == sys.argv[4]]
+    assert len(hits) == 1, len(hits)
+    hits[0].text_string = sys.argv[5]
+ly.write(dst)
+'''
+
+
+def _plant(src: Path, dst: Path, *args) -> str:
+    env = {k: v for k, v in os.environ.items() if k != "KLAYOUT_PATH"}
+    p = subprocess.run([sys.executable, "-c", _PLANT, str(src), str(dst), *map(str, args)], env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return p.stdout.strip()
+
+
+def _polyres_boxes(gds: Path) -> list[tuple[int, int]]:
+    """(w, l) in dbu of the PolyRes boxes of a flat GDS (no device cell to rebuild)."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    assert len(list(ly.each_cell())) == 1, "not a flat copy"
+    reg = kdb.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(128, 0)))
+    return sorted((p.bbox().width(), p.bbox().height()) for p in reg.each())
+
+
+# ------------------------------------------------------------------ the flat copy: as drawn
+def test_flat_copy_keeps_an_edit_inside_a_device_cell(tmp_path):
+    """hbt_cell's rppd body (0.5 x 2 um) drawn 0.2 um shorter inside its PCell
+    variant. Read with SG13_dev registered, KLayout rebuilds the variant and the
+    edit is gone (re-checked: the reason for the flat copy's own process); the
+    flat copy for Magic keeps it, and the npn13G2's drawn Nx=2."""
+    import klayout.db as kdb
+
+    from kobias.signoff.pex_flat import flatten_gds
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    planted = tmp_path / "hbt_short.gds"
+    name = _plant(gds, planted, "shorter", "hbt_cell", 500, 2000, 200)
+    kit.load_sg13_dev()  # (samples loaded it already: this process holds the library)
+    ly = kdb.Layout()
+    ly.read(str(planted))
+    assert ly.cell(name).is_pcell_variant()
+    rebuilt = [(s.box.width(), s.box.height()) for s in ly.cell(name).shapes(ly.find_layer(128, 0)).each()]
+    assert rebuilt == [(500, 2000)], "KLayout no longer rebuilds PCells on read: revisit pex_flat"
+    marks = flatten_gds(planted, "hbt_cell", tmp_path / "flat.gds")
+    assert _polyres_boxes(tmp_path / "flat.gds") == [(500, 1800)]
+    assert [(m.nx, m.le_um, m.we_um) for m in marks] == [(2, 0.9, 0.07)]
+
+
+def test_flat_copy_refuses_a_process_with_the_library():
+    """The guard of the flat copy's process: with SG13_dev registered it stops."""
+    from kobias.signoff.pex_flat import _no_library
+    from kobias.signoff.pex_geom import PexError
+
+    kit.load_sg13_dev()
+    with pytest.raises(PexError, match="SG13_dev is registered"):
+        _no_library()
+
+
+@pytest.mark.parametrize("new, ok", [
+    ("Ae=2*1*0.07*0.9", True),  # the same numbers written otherwise
+    ("Ae=3*1*0.07*0.90", False),  # Nx one more than the emitter windows
+    ("Ae=2*1*0.07*0.91", False),  # le one label digit (0.01 um) off: past the label's 0.005 rounding
+])
+def test_flat_copy_checks_the_drawn_label_against_the_windows(tmp_path, new, ok):
+    from kobias.signoff.pex_flat import flatten_gds
+    from kobias.signoff.pex_geom import PexError
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    _plant(gds, tmp_path / "lab.gds", "label", "Ae=2*1*0.07*0.90", new)
+    if ok:
+        assert [m.nx for m in flatten_gds(tmp_path / "lab.gds", "hbt_cell", tmp_path / "flat.gds")] == [2]
+    else:
+        with pytest.raises(PexError, match="label says"):
+            flatten_gds(tmp_path / "lab.gds", "hbt_cell", tmp_path / "flat.gds")
+
+
+# ------------------------------------------------------------------ sizes against the schematic
+_REF = """* schematic of the size cases
+.subckt blk A B C D G GND
+R1 A B GND rppd w=1u l=2u m=1
+C1 B GND cap_cmim w=5u l=5u m=1
+M1 C G A GND sg13_hv_nmos w=2u l=0.45u ng=2 m=1
+Q1 D B A GND npn13G2 le=0.9u we=0.07u Nx=2 m=1
+.ends blk
+"""
+# Magic's form: X calls, one MOS per finger, parasitic R between network nodes
+_EXT = """* extracted form of the size cases
+.subckt blk A B C D G GND
+X0 A.t0 B.t0 GND rppd l=2u w=1u m=1 b=0 postsim=1
+X1 B.t1 GND cap_cmim l=5u w=5u m=1
+X2 C G A.t1 GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+X3 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+X4 D B.t2 A.t2 GND npn13G2 Nx=2 le=0.9u we=0.07u
+R1 A A.t0 1.5
+R2 A.t0 A.t1 0.7
+R3 A.t1 A.t2 0.2
+R4 B B.t0 0.3
+R5 B.t0 B.t1 0.4
+R6 B.t1 B.t2 0.6
+.ends blk
+"""
+
+
+def _sizes(tmp_path: Path, ext: str) -> list[str]:
+    from kobias.signoff.pex_check import check_extracted
+
+    (tmp_path / "ref.cdl").write_text(_REF)
+    (tmp_path / "ext.spice").write_text(ext)
+    return check_extracted(tmp_path / "ext.spice", tmp_path / "ref.cdl")
+
+
+def _one(text: str, old: str, new: str) -> str:
+    assert text.count(old) == 1, f"case changed: {old!r}"
+    return text.replace(old, new)
+
+
+def test_sizes_equal_pass(tmp_path):
+    assert _sizes(tmp_path, _EXT) == []
+
+
+def test_sizes_under_a_nanometre_pass(tmp_path):
+    """Float noise of a unit conversion (0.4 nm) is not a size difference."""
+    assert _sizes(tmp_path, _one(_EXT, "l=2u w=1u", "l=2.0000004u w=1u")) == []
+
+
+@pytest.mark.parametrize("kind, old, new, sch, ext", [
+    ("rppd", "l=2u w=1u", "l=2.005u w=1u", "w=1u l=2u", "w=1u l=2.005u"),
+    ("rppd", "l=2u w=1u", "l=2u w=0.995u", "w=1u l=2u", "w=0.995u l=2u"),
+    ("cap_cmim", "l=5u w=5u", "l=5u w=5.005u", "w=5u l=5u", "w=5.005u l=5u"),
+    ("cap_cmim", "l=5u w=5u", "l=4.995u w=5u", "w=5u l=5u", "w=5u l=4.995u"),
+    # one finger 5 nm wider: the merged device is 2.005 um wide
+    ("sg13_hv_nmos", "X3 A.t1 G C GND sg13_hv_nmos w=1u", "X3 A.t1 G C GND sg13_hv_nmos w=1.005u",
+     "w=2u l=0.45u ng=2", "w=2.005u l=0.45u ng=2"),
+    # one finger drawn as two of half its width: same w, one finger more
+    ("sg13_hv_nmos", "X3 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=1",
+     "X3 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=2", "w=2u l=0.45u ng=2", "w=2u l=0.45u ng=3"),
+    ("npn13G2", "Nx=2 le=0.9u", "Nx=2 le=0.905u", "Nx=2 le=0.9u", "Nx=2 le=0.905u"),
+    ("npn13G2", "Nx=2 le=0.9u", "Nx=3 le=0.9u", "Nx=2 le=0.9u", "Nx=3 le=0.9u"),
+])
+def test_size_one_step_off_fails(tmp_path, kind, old, new, sch, ext):
+    """One 5 nm grid step (or one count) off, on one device: its kind's size check
+    fails and names both sizes; passive and MOS sizes fail on nothing else."""
+    probs = _sizes(tmp_path, _one(_EXT, old, new))
+    size = [p for p in probs if p.startswith(f"{kind} size differs")]
+    assert len(size) == 1, probs
+    assert f"{sch}: 1 in the schematic" in size[0] and f"{ext}: 0 in the schematic, 1 extracted" in size[0], size
+    if kind != "npn13G2":  # a wrong Nx also unpairs the HBT (its own check)
+        assert probs == size, probs
+
+
+def test_mos_length_one_step_off_fails(tmp_path):
+    """Both fingers 5 nm longer: still one device of 2 fingers, of another l."""
+    ext = _EXT.replace("w=1u l=0.45u ng=1", "w=1u l=0.455u ng=1")
+    probs = _sizes(tmp_path, ext)
+    assert probs and all(p.startswith("sg13_hv_nmos size differs") for p in probs), probs
+    assert "w=2u l=0.455u ng=2: 0 in the schematic, 1 extracted" in probs[0], probs
+
+
+# ------------------------------------------------------------------ driver_n1: the planted ballast
+@pytest.fixture(scope="module")
+def n1(tmp_path_factory) -> tuple[Path, Path]:
+    """driver_n1: GDS and schematic CDL."""
+    from kobias.layout import build_gds
+    from kobias.netlist import write_hierarchy
+    from kobias.tiler import driver
+
+    d = tmp_path_factory.mktemp("n1")
+    top = driver(1)
+    assert top.name == "driver_n1" and list(top.pins) == PINS_N1
+    build_gds(top, str(d / "driver_n1.gds"))
+    (d / "driver_n1.cdl").write_text(write_hierarchy(top, "cdl"))
+    return d / "driver_n1.gds", d / "driver_n1.cdl"
+
+
+def test_shorter_ballast_fails_lvs_and_the_extraction_check(n1, tmp_path):
+    """The unit's ballast rppd (w 6 um, l 0.6 um) drawn 10 % shorter inside its
+    device cell: KLayout LVS says its size differs, and so does check_extracted on
+    Magic's extraction, naming the rppd sizes; nothing else fails."""
+    from kobias.signoff.lvs import run_lvs
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted
+
+    gds, cdl = n1
+    planted = tmp_path / "driver_n1.gds"
+    _plant(gds, planted, "shorter", "unit_cell", 6000, 600, 60)
+    lvs = run_lvs(str(planted), str(cdl), str(tmp_path / "lvs"))
+    size = [p for p in lvs.problems if "size differs" in p]
+    assert len(size) == 1 and "rppd" in size[0] and "l=0.54 " in size[0] and "l=0.6 " in size[0], lvs.summary()
+    rep = run_pex_report(str(planted), str(tmp_path / "pex"), "driver_n1", PINS_N1)
+    assert (6000, 540) in _polyres_boxes(rep.spice.parent / "driver_n1.magic" / "driver_n1.flat.gds")
+    probs = check_extracted(rep.spice, cdl)
+    assert len(probs) == 1 and probs[0].startswith("rppd size differs"), probs
+    assert "w=6u l=0.54u: 0 in the schematic, 1 extracted" in probs[0], probs
+    assert "w=6u l=0.6u: 3 in the schematic" in probs[0] and "2 extracted" in probs[0], probs
+
+
+# ------------------------------------------------------------------ reproducibility
+def _agree(a: tuple[float, float], b: tuple[float, float]) -> list[str]:
+    """(Icq in A, gain in dB) of two extractions of one layout: within 0.1 % and 0.01 dB."""
+    out = []
+    if not abs(b[0] - a[0]) <= 1e-3 * abs(a[0]):
+        out.append(f"Icq {a[0]:.6g} / {b[0]:.6g} A")
+    if not abs(b[1] - a[1]) <= 0.01:
+        out.append(f"gain {a[1]:.6f} / {b[1]:.6f} dB")
+    return out
+
+
+def test_agree_limits():
+    assert _agree((1e-3, 16.0), (1.0009e-3, 16.009)) == []
+    assert _agree((1e-3, 16.0), (1.0011e-3, 16.0)) != []  # just past 0.1 %
+    assert _agree((1e-3, 16.0), (1e-3, 15.989)) != []  # just past 0.01 dB
+
+
+def _nodes(spice: Path) -> set[str]:
+    from kobias.signoff.spice import flatten
+
+    flat = flatten(spice.read_text())
+    return ({n for d in flat.devices for n in d.nets.values()}
+            | {n for a, b, _ in flat.res for n in (a, b)} | {n for a, b, _ in flat.caps for n in (a, b)})
+
+
+def test_extraction_is_reproducible_under_translation(n1, tmp_path):
+    """driver_n1 extracted twice, the second time from a copy moved by (13.37,
+    7.105) um: Magic names its nodes after their positions, so the names differ;
+    both pass check_extracted, and the typical-corner Icq and matched gain of the
+    two netlists agree within 0.1 % and 0.01 dB."""
+    from kobias import benches
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted
+    from kobias.signoff.pex_flat import translate_gds
+
+    gds, cdl = n1
+    moved = tmp_path / "moved" / "driver_n1.gds"
+    moved.parent.mkdir()
+    translate_gds(gds, moved, "driver_n1", 13.37, 7.105)
+    figs = []
+    names = []
+    for tag, g in (("here", gds), ("moved", moved)):
+        rep = run_pex_report(str(g), str(tmp_path / tag), "driver_n1", PINS_N1)
+        assert rep.mode == "RC", rep.mode_reason
+        assert check_extracted(rep.spice, cdl) == [], tag
+        names.append(_nodes(rep.spice))
+        icq = benches.icq(tmp_path / f"icq_{tag}", rep.spice, "driver_n1")["icq_a"]
+        f, s = benches.sparams(tmp_path / f"sp_{tag}", rep.spice, "driver_n1")
+        gt = benches.design_match(benches.interp_s(f, s, 900e6), 900e6, icq).gt_db
+        figs.append((icq, gt))
+    # nodes Magic names by position ('a_485_1202#', 'w_7949_512.n3')
+    placed = [{n for n in ns if re.match(r"^[a-z]+_n?\d+_n?\d+[#.]", n)} for ns in names]
+    assert len(placed[0]) > 100 and len(placed[0] & placed[1]) < 0.1 * len(placed[0]), (
+        len(placed[0]), len(placed[0] & placed[1]))
+    assert _agree(*figs) == [], figs
+    print(f"Icq {figs[0][0]:.6g} / {figs[1][0]:.6g} A, gain {figs[0][1]:.6f} / {figs[1][1]:.6f} dB")
+
+
+# ------------------------------------------------------------------ the command's verdict
+def test_pex_main_names_inputs_and_output(tmp_path):
+    """pex.json: the sha256 of the GDS and CDL it was made from and of the netlist
+    it wrote (kobias.provenance); an earlier verdict and netlist are replaced."""
+    from kobias import provenance
+    from kobias.signoff import pex
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    cdl = CASES / "hbt_cell.cdl"
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "pex.json").write_text('{"problems": [], "stale": true}\n')
+    assert pex.main([str(gds), str(out), "--top", "hbt_cell", "--ref", str(cdl)]) == 0
+    v = json.loads((out / "pex.json").read_text())
+    assert "stale" not in v and v["problems"] == []
+    assert v["inputs"] == provenance.record(gds=gds, cdl=cdl)
+    assert v["outputs"] == provenance.record(spice=out / "hbt_cell.pex.spice")
+    assert provenance.changed(v["inputs"], {"gds": gds, "cdl": cdl}) == []
+
+
+def test_pex_main_bad_input_one_line_exit_2_and_no_old_verdict(tmp_path, capsys):
+    from kobias.signoff import pex
+
+    out = tmp_path / "out"
+    out.mkdir()
+    for stale in ("pex.json", "hbt_cell.pex.spice"):
+        (out / stale).write_text("from an earlier run\n")
+    assert pex.main([str(tmp_path / "none.gds"), str(out), "--top", "hbt_cell", "--pins", "C,B,GND"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("PEX ERROR:") and "none.gds" in err[0], err
+    assert not (out / "pex.json").exists() and not (out / "hbt_cell.pex.spice").exists()
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a gds")
+    assert pex.main([str(bad), str(out), "--top", "hbt_cell", "--pins", "C,B,GND"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("PEX ERROR:"), err
+    assert pex.main([str(bad), str(out), "--top", "hbt_cell"]) == 2  # neither --pins nor --ref
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_pex_main_without_kit_one_line_exit_2(tmp_path, capsys, monkeypatch):
+    from kobias.signoff import pex
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    assert pex.main([str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--pins", "C,B,GND"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "nokit" in err[0], err
+    assert not (tmp_path / "out" / "pex.json").exists()
+
+
+def test_pex_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
+    """A GDS rewritten while it was extracted: exit 2, no verdict and no netlist."""
+    from kobias.signoff import pex
+
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"first")
+
+    def rewrites(g, out_dir, top, pins):
+        Path(g).write_bytes(b"second")
+        spice = Path(out_dir) / f"{top}.pex.spice"
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text("* netlist\n")
+        return pex.PexReport(spice=spice, mode="RC", mode_reason="stand-in")
+
+    monkeypatch.setattr(pex, "run_pex_report", rewrites)
+    assert pex.main([str(gds), str(tmp_path / "out"), "--top", "x", "--pins", "A"]) == 2
+    assert not (tmp_path / "out" / "pex.json").exists() and not (tmp_path / "out" / "x.pex.spice").exists()

@@ -1,0 +1,146 @@
+"""The sign-off report reads a verdict only for the files it judged: a verdict whose
+inputs have changed since, or that is missing, reads NOT RUN, and a report step that
+fails leaves no report behind. Built on a small build folder made here (a real GDS
+of one box, verdict files as the steps write them)."""
+from __future__ import annotations
+
+import hashlib
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kobias import report
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def _rec(**paths: Path) -> dict:
+    """The verdicts' input record, written here with hashlib (not the module's)."""
+    return {k: {"path": str(p.resolve()), "sha256": hashlib.sha256(p.read_bytes()).hexdigest()}
+            for k, p in paths.items()}
+
+
+@pytest.fixture
+def build(tmp_path) -> Path:
+    d = tmp_path / "n1"
+    (d / "drc").mkdir(parents=True)
+    (d / "lvs").mkdir()
+    (d / "pex").mkdir()
+    ly = kdb.Layout()
+    top = ly.create_cell("driver_n1")
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+    ly.write(str(d / "driver_n1.gds"))
+    (d / "driver_n1.cdl").write_text(".subckt driver_n1 a\n.ends\n")
+    (d / "driver_n1.spice").write_text(".subckt driver_n1 a\n.ends\n")
+    (d / "pex" / "driver_n1.pex.spice").write_text(".subckt driver_n1 a\nR1 a b 1\nC1 b 0 1f\n.ends\n")
+    gds, cdl = d / "driver_n1.gds", d / "driver_n1.cdl"
+    (d / "drc" / "drc.json").write_text(json.dumps({"clean": True, "count": 0, "by_rule": {},
+                                                    "inputs": _rec(gds=gds)}))
+    (d / "lvs" / "lvs.json").write_text(json.dumps({"match": True, "problems": [], "inputs": _rec(gds=gds, cdl=cdl)}))
+    (d / "pex" / "pex.json").write_text(json.dumps({
+        "mode": "RC", "problems": [], "summary": "RC", "inputs": _rec(gds=gds, cdl=cdl),
+        "outputs": _rec(spice=d / "pex" / "driver_n1.pex.spice")}))
+    cond = {"units": 1, "corner": "typ", "temp_c": 27.0, "view": "schematic", "ichoke_ma": 1.0}
+    figs = {"icq_ma": [{"value": 1.1, "unit": "mA", "conditions": cond}],
+            "ibias_ma": [{"value": 0.3, "unit": "mA", "conditions": cond}],
+            "pdc_mw": [{"value": 2.4, "unit": "mW", "conditions": cond}],
+            "_inputs": _rec(schematic=d / "driver_n1.spice", extracted=d / "pex" / "driver_n1.pex.spice")}
+    (d / "figures.json").write_text(json.dumps(figs))
+    return d
+
+
+def _report(build: Path, capsys, *extra: str) -> tuple[int, str]:
+    rc = report.main(["--units", "1", "--build", str(build), *extra])
+    capsys.readouterr()
+    text = (build / "report.md").read_text() if (build / "report.md").exists() else ""
+    return rc, text
+
+
+def _status(text: str, step: str) -> str:
+    row = next(l for l in text.splitlines() if l.startswith(f"| {step}"))
+    return row.split("|")[2].strip()
+
+
+STEPS = ("DRC", "LVS", "Extraction", "Benches")
+
+
+def test_verdicts_of_these_files_pass(build, capsys):
+    rc, text = _report(build, capsys)
+    assert rc == 0, text
+    assert [_status(text, s) for s in STEPS] == ["PASS"] * 4
+    # the quiescent point: Icq with its output share, bias feed and DC power
+    assert "| typ | 27 | schematic | 1.1000 | 1.0000 | 0.3000 | 2.4000 |" in text
+
+
+def test_a_changed_gds_leaves_drc_lvs_and_extraction_not_run(build, capsys):
+    ly = kdb.Layout()
+    ly.read(str(build / "driver_n1.gds"))
+    ly.top_cells()[0].shapes(ly.layer(8, 0)).insert(kdb.Box(2000, 0, 3000, 1000))
+    ly.write(str(build / "driver_n1.gds"))
+    rc, text = _report(build, capsys)
+    assert rc == 1
+    assert [_status(text, s) for s in STEPS] == ["NOT RUN", "NOT RUN", "NOT RUN", "PASS"], text
+    assert "driver_n1.gds changed" in text
+
+
+def test_a_changed_schematic_leaves_lvs_and_extraction_not_run(build, capsys):
+    (build / "driver_n1.cdl").write_text(".subckt driver_n1 a b\n.ends\n")
+    rc, text = _report(build, capsys)
+    assert rc == 1
+    assert [_status(text, s) for s in STEPS] == ["PASS", "NOT RUN", "NOT RUN", "PASS"], text
+
+
+@pytest.mark.parametrize("gone,step", [("drc/drc.json", "DRC"), ("lvs/lvs.json", "LVS"),
+                                       ("pex/pex.json", "Extraction"), ("figures.json", "Benches")])
+def test_a_missing_verdict_is_not_run(build, capsys, gone, step):
+    (build / gone).unlink()
+    rc, text = _report(build, capsys)
+    assert rc == 1 and _status(text, step) == "NOT RUN", text
+    if step == "Benches":
+        assert "NOT RUN" in text.split("## Figures against the specification")[1]
+
+
+def test_a_verdict_without_its_inputs_is_not_run(build, capsys):
+    """A verdict of the old format (no sha256 of its inputs) cannot be tied to the files."""
+    d = json.loads((build / "drc" / "drc.json").read_text())
+    del d["inputs"]
+    (build / "drc" / "drc.json").write_text(json.dumps(d))
+    rc, text = _report(build, capsys)
+    assert rc == 1 and _status(text, "DRC") == "NOT RUN"
+
+
+def test_figures_of_another_schematic_netlist_are_not_run(build, capsys):
+    (build / "driver_n1.spice").write_text(".subckt driver_n1 a\nR9 a 0 1k\n.ends\n")
+    rc, text = _report(build, capsys)
+    assert rc == 1
+    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "PASS", "NOT RUN"], text
+    assert "not this build's figures" in text
+
+
+def test_figures_of_other_netlists_are_not_run(build, capsys):
+    (build / "pex" / "driver_n1.pex.spice").write_text(".subckt driver_n1 a\nR1 a b 2\nC1 b 0 1f\n.ends\n")
+    rc, text = _report(build, capsys)
+    assert rc == 1
+    # the extraction's own output changed too: its verdict and the figures both fall
+    assert _status(text, "Extraction") == "NOT RUN" and _status(text, "Benches") == "NOT RUN", text
+
+
+@pytest.mark.parametrize("verdict,key,value", [("drc/drc.json", "count", 1), ("lvs/lvs.json", "match", False),
+                                               ("pex/pex.json", "problems", ["rppd size differs"])])
+def test_a_failed_verdict_of_these_files_fails(build, capsys, verdict, key, value):
+    d = json.loads((build / verdict).read_text())
+    d[key] = value
+    (build / verdict).write_text(json.dumps(d))
+    rc, text = _report(build, capsys)
+    assert rc == 1 and "FAIL" in text
+
+
+def test_a_failed_report_step_leaves_no_report(build, capsys, tmp_path):
+    rc, text = _report(build, capsys)
+    assert rc == 0 and (build / "report.md").exists()
+    bad = tmp_path / "bad.yaml"
+    bad.write_text((REPO / "spec" / "driver.yaml").read_text().replace("schema: kobias-spec/1", "schema: x"))
+    rc, text = _report(build, capsys, "--spec", str(bad))
+    assert rc == 2 and not (build / "report.md").exists() and text == ""

@@ -31,6 +31,10 @@ Tests (this exact line is what CI runs; `.ci/run` reads it from here):
 make test
 ```
 
+`make test` runs one pytest worker per core this shell may use (`nproc`, so
+`taskset -c 0,1 make test` runs two); on a shared machine give the count yourself:
+`make test JOBS=2` (or `JOBS=2` in the environment).
+
 The Makefile and the tests set `PDK=ihp-sg13g2` and `KLAYOUT_PATH` themselves: the
 machine's default `PDK=sky130A` makes xschem and ngspice run half-way and still exit 0.
 Without the kit every test run stops at once with `nokit: ...` and a non-zero exit;
@@ -56,8 +60,10 @@ layout -> sign-off -> figures -> report.
 | `kobias/xschem.py` | writes the xschem schematics and symbols, netlists them headless with xschem, converts to CDL |
 | `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db`, guard ring and its check, planted faults |
 | `kobias/signoff/` | KLayout DRC and LVS (verdicts read from their databases), Magic R-C extraction with the npn13G2 repair |
-| `kobias/benches.py`, `benches/` | the ngspice decks (control scripts) and their driver |
-| `kobias/figures.py` | measures each figure twice by independent means, at the spec's corners and views |
+| `kobias/benches.py`, `benches/` | the ngspice decks (control scripts) and their driver; each run folder records the netlist it ran (`provenance.json`) |
+| `kobias/figures.py` | measures each figure at the spec's corners and views and holds it against its second measure |
+| `kobias/crosscheck.py` | the second measures, sharing no design step with the first (see below) |
+| `kobias/provenance.py` | sha256 of the files each verdict judged; the report reads a verdict only for those files |
 | `kobias/spec.py`, `spec/driver.yaml` | the brief's table as data, the checker and the NOT-YET-MET list |
 | `kobias/report.py` | the sign-off report of one build |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
@@ -72,7 +78,7 @@ layout -> sign-off -> figures -> report.
 | --- | --- | --- |
 | schematic | xschem (headless, kit xschemrc) | `xschem/*.sch`, `*.sym`, `driver_n1.spice` (simulation), `driver_n1.cdl` (LVS) |
 | layout | KLayout SG13_dev PCells + `klayout.db` | `driver_n1.gds` |
-| DRC | kit's KLayout deck, full rule set, density off | `drc/` (report database, `drc.json`) |
+| DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values | `drc/` (report databases, `drc.json`) |
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
@@ -80,9 +86,41 @@ layout -> sign-off -> figures -> report.
 
 A failing step stops the steps after it, but every step that can still run does, and
 `report.md` says what passed and what did not. Bad input (`N=0`, `N=17`, `N=x`) stops
-at once and writes nothing. Bench conditions: VCC 1.5 V, cascode gate 1.8 V, bias feed
-2.5 V, ideal choke and ideal external match (load line (VCC - 0.5 V)/Icq at the output,
-conjugate at the input), all bench elements outside the block.
+at once and writes nothing; a missing kit or a malformed spec (`make N=1 SPEC=file`)
+ends with one line and exit 2 before anything is built. Bench conditions: VCC 1.5 V,
+cascode gate 1.8 V, bias feed 2.5 V, ideal choke and ideal external match (load line
+(VCC - 0.5 V)/I_out at the output, I_out the output's DC current through the choke,
+with the output susceptance Im(Y22) tuned out; conjugate match at the input), all
+bench elements outside the block.
+
+Icq is every current the 1.5 V collector supply delivers: the units' choke path and
+the bias follower's collector, which hangs on the block's vcc pin. The bias feed's
+current and the total DC power (VCC, VCAS and VBIAS) are figures of their own, and
+`report.md` shows them per corner and view.
+
+Every verdict names the sha256 of the files it judged (`drc.json`: the GDS; `lvs.json`
+and `pex.json`: the GDS and the CDL, `pex.json` also its netlist; `figures.json`,
+under `_inputs`: the two netlists the benches ran). The report recomputes them: a
+verdict of other files, or none, reads NOT RUN, and a report step that fails leaves
+no report. GDS files are written without timestamps, so the same source gives the
+same bytes.
+
+## Every figure is measured twice
+
+`kobias/figures.py` writes a figure only when its second measure, from
+`kobias/crosscheck.py`, agrees; the second measure shares no design step with the
+first (another analysis, other measurement points, its own match design):
+
+| figure | first measure | second measure | agreement |
+| --- | --- | --- | --- |
+| Icq, output current, bias feed, DC power | `.op`, source ammeters | `.tran` with every supply ramped from 0 V (not the `.op` solution), settled, read on 1 ohm sense resistors | 1 % |
+| gain at 900 MHz | transducer gain of the `.sp` S-parameters with the match designed from them | small-signal `.tran` (-50 dBm) through L-C networks of ideal L and C designed from `.ac` impedances, fundamental by DFT over whole cycles | 0.1 dB |
+| S-parameters, K | `.sp` port analysis, K's minimum over 0.1-5 GHz | two driven `.ac` runs on the same grid | \|dS\| 1e-3, K 0.01 |
+
+The tests plant each second measure 1.01x and 0.99x of its tolerance away and run
+the pipeline: past the tolerance it must refuse the figure, inside it must report it.
+The extracted view must run an extraction netlist (parasitic R and C) and the
+schematic view one without any; each bench run folder names the netlist it ran.
 
 ## Where figures and reports go
 
@@ -100,7 +138,9 @@ Spec check of one build, or of every N the spec names:
 
 Each row prints its worst measured figure, the limit in force, the brief's figure beside
 it, the margin (in the row's unit, positive = inside) and PASS / NOT-YET-MET (stretch
-rows: MEASURED / NOT-MEASURED), then the NOT-YET-MET list.
+and info rows: MEASURED / NOT-MEASURED), then the NOT-YET-MET list.
+`python -m kobias.spec --validate` only loads the spec and says whether it is
+well-formed.
 
 ## The NOT-YET-MET policy
 
@@ -115,9 +155,14 @@ rows: MEASURED / NOT-MEASURED), then the NOT-YET-MET list.
   (`released: true` in `spec/driver.yaml`, or `--release`), a row in the list fails CI.
 - Stretch rows (PAE and AM-PM at P1dB, Icq drift from -40 to 125 C, area) are measured
   and printed and gate nothing.
+- Info rows (the bias feed's current, the total DC power) are printed beside the rows
+  and gate nothing.
 - A limit may be revised once, at the first milestone and from hand analysis, by a
   factor of 2 at most (6 dB, 10 degrees); the brief's figure stays beside it. The spec
   loader refuses anything else.
+- Each binding row carries the brief's own words (`brief_row: "NF <= 6 dB"`); the
+  loader reads sense, strictness, figure, unit and band from them and refuses a row
+  that says otherwise, and a test holds those words against `../shared/brief.md`.
 
 ## Packages standing in for those the brief names
 
