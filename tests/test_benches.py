@@ -338,3 +338,17 @@ def test_s_disagreement_fails():
     for bad in (s + 1.01e-3, s[:, ::-1, ::-1], -s, s * np.nan, s[:, :1]):
         with pytest.raises(fg.AgreementError):
             fg.agree_s("s", s, bad, 1e-3)
+
+
+def test_views_refuse_the_wrong_netlist(n1_netlist, tmp_path):
+    """The extracted view given the schematic netlist (no parasitic R or C), or the
+    schematic view given an extraction, is a failure before any bench runs."""
+    with pytest.raises(b.BenchError, match="not an R-C extraction"):
+        fg.measure_view("extracted", n1_netlist, "driver_n1", tmp_path / "r", tmp_path)
+    pex = tmp_path / "x.pex.spice"
+    pex.write_text(n1_netlist.read_text().replace(".ends driver_n1", "R1 rfin rfin_1 0.5\nC1 rfin_1 0 1f\n"
+                                                                     ".ends driver_n1"))
+    with pytest.raises(b.BenchError, match="an extraction, not the schematic"):
+        fg.measure_view("schematic", pex, "driver_n1", tmp_path / "r", tmp_path)
+    assert fg.parasitics(pex) == {"R": 1, "C": 1}
+    assert not list(tmp_path.glob("r/**/provenance.json"))  # no bench ran
