@@ -156,6 +156,52 @@ def test_pipeline_holds_s_parameters(recorded, n1_netlist, tmp_path, monkeypatch
         _replay(monkeypatch, rec, n1_netlist, tmp_path, ac=(fa, sa))
 
 
+def _k_at(s: np.ndarray) -> np.ndarray:
+    """Rollett K, written out here apart from the module's."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    d = abs(s11 * s22 - s12 * s21)
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + d ** 2) / (2 * abs(s12) * abs(s21))
+
+
+def _plant_k(sa: np.ndarray, dk: float) -> np.ndarray:
+    """sa with S12 scaled at K's minimum so that K there moves by dk (bisection)."""
+    i = int(np.argmin(_k_at(sa)))
+    k0 = _k_at(sa)[i]
+
+    def moved(alpha: float) -> np.ndarray:
+        out = sa.copy()
+        out[i, 0, 1] *= alpha
+        return out
+
+    lo, hi = 0.5, 2.0
+    sign = np.sign(_k_at(moved(hi))[i] - _k_at(moved(lo))[i])
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if sign * (_k_at(moved(mid))[i] - k0 - dk) < 0:
+            lo = mid
+        else:
+            hi = mid
+    return moved((lo + hi) / 2)
+
+
+@pytest.mark.parametrize("dk,fails", [(-0.0101, True), (-0.0099, False), (0.0101, True), (0.0099, False), (-0.5, True)])
+def test_pipeline_holds_k_minimum_to_a_hundredth(recorded, n1_netlist, tmp_path, monkeypatch, dk, fails):
+    """K's minimum from the .ac S planted 1.01x and 0.99x of 0.01 below the .sp one
+    (S12 moved at that frequency only, |dS| far under 1e-3): the K gate alone decides."""
+    rec, view = recorded
+    fa, sa = rec["ac"]
+    # planted against the .sp minimum the pipeline reports (the two grids' own minima
+    # differ by ~2e-3 at N=1: |S12| is tiny at 0.1 GHz)
+    planted = _plant_k(sa, view["kmin"] + dk - float(np.min(_k_at(sa))))
+    assert float(np.max(np.abs(planted - sa))) < 1e-3 or abs(dk) > 0.1
+    assert abs(float(np.min(_k_at(planted))) - view["kmin"] - dk) < 1e-9
+    if fails:
+        with pytest.raises(fg.AgreementError):
+            _replay(monkeypatch, rec, n1_netlist, tmp_path, ac=(fa, planted))
+    else:
+        _replay(monkeypatch, rec, n1_netlist, tmp_path, ac=(fa, planted))
+
+
 def test_pipeline_replays_unplanted_as_measured(recorded, n1_netlist, tmp_path, monkeypatch):
     """The replay itself changes nothing: the same figures come out."""
     rec, view = recorded
