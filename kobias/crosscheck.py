@@ -9,7 +9,7 @@ This module measures both again, from the bench conditions alone (README: load l
                       supply up from 0 V (no .op solution), read on sense resistors.
   tran_gain_db        GT from a small-signal .tran (-50 dBm) through L-C networks of
                       ideal L and C, designed here from .ac impedances (z_out.sp,
-                      z_in.sp) and this module's own Icq; the fundamental by a
+                      z_in.sp) and this module's own output current; the fundamental by a
                       single-bin DFT over whole cycles, after a settling check.
 
 Nothing here imports the figure's match design: a changed load line, a swapped port
@@ -92,8 +92,9 @@ def l_section(far: str, near: str, z_t: complex, w: float, tag: str) -> list[str
         # series X at `near`, shunt B at `far`: z = jX + 1/(G0 + jB)
         bsh = math.sqrt(g0 / z_t.real - g0 * g0)
         x = z_t.imag + bsh / (g0 * g0 + bsh * bsh)
-        return [_shunt(f"{tag}P", far, bsh, w), _series(f"{tag}S", far, near, x, w)] if abs(x) > 1e-9 else \
-            [_shunt(f"{tag}P", far, bsh, w), f"V{tag}0 {far} {near} 0"]
+        # no series reactance left: a wire (zero-volt source) joins the two sides
+        series = _series(f"{tag}S", far, near, x, w) if abs(x) > 1e-9 else f"V{tag}0 {far} {near} 0"
+        return [_shunt(f"{tag}P", far, bsh, w), series]
     # shunt B at `near`, series X toward `far`: y = jB + 1/(R0 + jX)
     y_t = 1 / z_t
     x = math.sqrt(R0 / y_t.real - R0 * R0)
@@ -124,10 +125,9 @@ def tran_gain_db(run_dir: Path, netlist: Path, top: str, corner: b.Corner, iout_
     net_out = l_section("q", "o1", z_load - 1j * x_blk, w, "OUT")
     vamp = math.sqrt(8 * R0 * 1e-3 * 10 ** (PIN_DBM / 10))
     step = 1 / (F0 * PPC)
-    v = b.run_deck("tran_gain.sp", run_dir / "tran", netlist, top, corner, f0=F0, vamp=f"{vamp:.9e}",
-                   pin_dbm=PIN_DBM, ppc=PPC, step=f"{step:.9e}", tstop=f"{CYCLES / F0:.9e}",
-                   c_block=f"{C_BLOCK:.6e}", net_in="\n".join(net_in), net_out="\n".join(net_out))
-    del v
+    b.run_deck("tran_gain.sp", run_dir / "tran", netlist, top, corner, f0=F0, vamp=f"{vamp:.9e}",
+               pin_dbm=PIN_DBM, ppc=PPC, step=f"{step:.9e}", tstop=f"{CYCLES / F0:.9e}",
+               c_block=f"{C_BLOCK:.6e}", net_in="\n".join(net_in), net_out="\n".join(net_out))
     a = np.loadtxt(run_dir / "tran" / "result.txt", ndmin=2)
     t, vq = a[:, 0], a[:, 1]
     gt = [fundamental_gain(t, vq, vamp, F0, end_cycle=CYCLES - k * DFT_CYCLES) for k in (0, 1)]
