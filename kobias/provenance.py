@@ -9,6 +9,13 @@ from __future__ import annotations
 
 import hashlib
 from pathlib import Path
+from typing import Callable, TypeVar
+
+T = TypeVar("T")
+
+
+class InputsChanged(RuntimeError):
+    """A file a step was judging changed while it ran: its verdict stands for nothing."""
 
 
 def sha256_file(path: str | Path) -> str:
@@ -39,3 +46,14 @@ def changed(recorded: dict | None, current: dict[str, str | Path]) -> list[str]:
         elif sha256_file(path) != rec["sha256"]:
             why.append(f"{name}: {Path(path).name} changed since it was judged")
     return why
+
+
+def judged(run: Callable[[], T], **paths: str | Path) -> tuple[T, dict[str, dict[str, str]]]:
+    """(run(), the record of `paths`): the files are hashed before the run and checked
+    after it, so the verdict names exactly what it judged; InputsChanged otherwise."""
+    inputs = record(**paths)
+    result = run()
+    moved = changed(inputs, paths)
+    if moved:
+        raise InputsChanged(f"input changed during the run: {'; '.join(moved)}")
+    return result, inputs

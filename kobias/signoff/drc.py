@@ -166,13 +166,8 @@ def main(argv: list[str] | None = None) -> int:
     # An earlier run's verdict must not outlive this run: an error leaves none.
     verdict.unlink(missing_ok=True)
     try:
-        # hashed before the run and checked after it: the verdict names what it judged
-        inputs = provenance.record(gds=a.gds)
-        res = run_drc(a.gds, a.run_dir, a.topcell)
-        moved = provenance.changed(inputs, {"gds": a.gds})
-        if moved:
-            raise kit.SignoffError(f"input changed during the run: {'; '.join(moved)}")
-    except (kit.KitMissing, kit.SignoffError, OSError) as exc:
+        res, inputs = provenance.judged(lambda: run_drc(a.gds, a.run_dir, a.topcell), gds=a.gds)
+    except (kit.KitMissing, kit.SignoffError, provenance.InputsChanged, OSError) as exc:
         print(f"DRC ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())

@@ -165,13 +165,9 @@ def main(argv: list[str] | None = None) -> int:
     # An earlier run's verdict must not outlive this run: an error leaves none.
     verdict.unlink(missing_ok=True)
     try:
-        # hashed before the run and checked after it: the verdict names what it judged
-        inputs = provenance.record(gds=a.gds, cdl=a.cdl)
-        res = run_lvs(a.gds, a.cdl, a.run_dir, a.topcell, a.run_mode)
-        moved = provenance.changed(inputs, {"gds": a.gds, "cdl": a.cdl})
-        if moved:
-            raise kit.SignoffError(f"input changed during the run: {'; '.join(moved)}")
-    except (kit.KitMissing, kit.SignoffError, OSError) as exc:
+        res, inputs = provenance.judged(lambda: run_lvs(a.gds, a.cdl, a.run_dir, a.topcell, a.run_mode),
+                                        gds=a.gds, cdl=a.cdl)
+    except (kit.KitMissing, kit.SignoffError, provenance.InputsChanged, OSError) as exc:
         print(f"LVS ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())

@@ -154,15 +154,14 @@ def main(argv: list[str] | None = None) -> int:
         for name, p in (("GDS", a.gds), ("reference CDL", a.ref)):
             if p is not None and not Path(p).is_file():
                 raise FileNotFoundError(f"{name} {p} does not exist")
-        # hashed before the run and checked after it: the verdict names what was extracted
         named = {"gds": a.gds, "cdl": a.ref} if a.ref else {"gds": a.gds}
-        inputs = provenance.record(**named)
         pins = a.pins.split(",") if a.pins else list(flatten(Path(a.ref).read_text(), a.top).pins)
-        rep = run_pex_report(a.gds, a.out_dir, a.top, pins)
-        moved = provenance.changed(inputs, named)
-        if moved:
-            rep.spice.unlink(missing_ok=True)  # of an input that is no longer there
-            raise PexError(f"input changed during the run: {'; '.join(moved)}")
+        rep, inputs = provenance.judged(lambda: run_pex_report(a.gds, a.out_dir, a.top, pins), **named)
+    except provenance.InputsChanged as exc:
+        # the netlist is of an input that is no longer there
+        (Path(a.out_dir) / f"{a.top}.pex.spice").unlink(missing_ok=True)
+        print(f"PEX ERROR: {exc}", file=sys.stderr)
+        return 2
     except (kit.KitMissing, kit.SignoffError, PexError, rpath.RPathError, SpiceError, OSError, ValueError) as exc:
         print(f"PEX ERROR: {exc}".replace("\n", " "), file=sys.stderr)
         return 2
