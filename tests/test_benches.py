@@ -255,6 +255,16 @@ def test_supplies_from_zero_must_settle(n1_netlist, tmp_path, monkeypatch):
         xc.supplies_from_zero(tmp_path / "z", n1_netlist, "driver_n1")
 
 
+def test_tran_gain_must_settle(recorded, n1_netlist, tmp_path, monkeypatch):
+    """The DFT windows put on the first two cycles, while the match networks still
+    ring up from rest: not settled, a failure rather than a gain."""
+    rec, _ = recorded
+    monkeypatch.setattr(xc, "CYCLES", 2)
+    monkeypatch.setattr(xc, "DFT_CYCLES", 1)
+    with pytest.raises(b.BenchError, match="not settled"):
+        xc.tran_gain_db(tmp_path / "g", n1_netlist, "driver_n1", b.TYPICAL, rec["zero"]["iout_a"])
+
+
 def test_tran_gain_does_not_depend_on_the_step(recorded, n1_netlist, tmp_path, monkeypatch):
     """64 points per cycle (the bench) and 128 give the same small-signal gain."""
     rec, view = recorded
