@@ -26,7 +26,7 @@ export OMP_NUM_THREADS := 1
 
 SRC := $(wildcard kobias/*.py kobias/*/*.py kobias/*/*.tcl benches/*) Makefile
 
-.PHONY: all steps venv test kit schematic gds drc lvs pex figures check report clean
+.PHONY: all steps venv test survey kit schematic gds drc lvs pex figures check report clean analysis fixtures
 # A failed step leaves no target behind, so a re-run redoes it.
 .DELETE_ON_ERROR:
 
@@ -51,6 +51,15 @@ venv: $(VENV)/.ok
 # shell may use), one file per worker.
 test: $(VENV)/.ok
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadfile
+
+# The survey (first milestone): the binding rows' figures of the N=8 schematic at typical,
+# 27 C, printed and in build/survey/survey_n8.json. N defaults to 8 here (make survey N=4).
+# The N=8 record the milestone rests on is kept in docs/ (make analysis prints it).
+SURVEY_N := $(if $(filter command line environment,$(origin N)),$(N),8)
+survey: $(VENV)/.ok
+	@$(PYTHON) -m kobias.kit >/dev/null || exit 2
+	$(PYTHON) -m kobias.survey --units $(SURVEY_N) --out build/survey
+	@if [ "$(SURVEY_N)" = 8 ]; then mkdir -p docs && cp build/survey/survey_n8.json docs/survey_n8.json; fi
 
 kit: $(VENV)/.ok
 	@$(PYTHON) -m kobias.kit
@@ -101,6 +110,19 @@ check: $(BUILD)/figures.json
 
 report:
 	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) --spec $(SPEC)
+
+# The hand analysis (brief requirement 1): the paper's Eq. (1), (18)-(21) beside its
+# Table 2, the kit's numbers for N = 1..16, the .op check of the scaling, the DC check
+# of the V_BE shift and the first milestone; printed, and written to docs/.
+analysis: $(VENV)/.ok
+	@$(PYTHON) -m kobias.kit >/dev/null || exit 2
+	$(PYTHON) -m kobias.hand_report --write docs/hand_analysis.md --run-dir build/analysis
+
+# Files taken from elsewhere, cut by command: Table 2 of the reference (tab-separated).
+REF000 := $(wildcard ../shared/refs/000_*.txt)
+fixtures:
+	@test -n "$(REF000)" || { echo "kobias: ../shared/refs/000_*.txt not found" >&2; exit 2; }
+	sed -n '/^Table 2\./,/stability improvement/p' $(REF000) | grep -P '\t' > tests/fixtures/ref000_table2.tsv
 
 clean:
 	rm -rf $(BUILD)

@@ -137,6 +137,36 @@ def dc_supplies(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL
 icq = dc_supplies  # Icq is dc_supplies(...)["icq_a"]
 
 
+def dc_shift(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL, n: int = 1) -> dict:
+    """The DC base-voltage shift when the array's rectified base current is drawn from
+    its base line (issue 6, the V_BE-shift check of kobias/vbe_check.py).
+
+    Two runs of dc_shift.sp: the first (no injection) reads the unit's base current,
+    whence i_b4_total = n * ib and di_a = analysis.rectified_base_current(i_b4_total);
+    the second draws di_a out of rfin (through R4 from the base line) and returns
+    di_a, dvb_v (shift of the base line), dvbe_v (shift of unit 0's V_BE, base minus
+    its emitter), ib_a (the unit's base current) and vbase_v (the base line at rest)."""
+    from .analysis import rectified_base_current
+
+    keys = ["vbase0", "vemit0", "ib_unit_a", "vbase1", "vemit1", "inject_a", "dvb_v", "dvbe_v"]
+    run_dir = Path(run_dir)
+    q = run_deck("dc_shift.sp", run_dir / "quiescent", netlist, top, corner, inject=0.0)
+    need(q, keys, "dc_shift (quiescent)")
+    ib = q["ib_unit_a"]
+    if not ib > 0:
+        raise BenchError(f"dc_shift: unit base current {ib:.3e} A is not positive")
+    di = rectified_base_current(n * ib)
+    v = run_deck("dc_shift.sp", run_dir / "inject", netlist, top, corner, inject=f"{di:.9e}")
+    need(v, keys, "dc_shift (injected)")
+    # the second run's first .op is the first run's: same point, and the source took di
+    if abs(v["ib_unit_a"] - ib) > 1e-5 * ib or abs(v["vbase0"] - q["vbase0"]) > 1e-6:
+        raise BenchError(f"dc_shift: the quiescent point moved between runs ({q} vs {v})")
+    if abs(v["inject_a"] - di) > 1e-5 * di:
+        raise BenchError(f"dc_shift: the bench source carried {v['inject_a']:.6e} A, not {di:.6e} A")
+    return {"di_a": di, "dvb_v": v["dvb_v"], "dvbe_v": v["dvbe_v"], "ib_a": ib,
+            "vbase_v": v["vbase0"], "n": n}
+
+
 def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
             fstart: float = 100e6, fstop: float = 5e9, npts: int = 197) -> tuple[np.ndarray, np.ndarray]:
     """(f, S[f,2,2]) of the block with ideal choke and DC blocks, 50 ohm.

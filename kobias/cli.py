@@ -25,12 +25,21 @@ def _parser() -> argparse.ArgumentParser:
     b.add_argument("--build-dir", help="output folder (default build/nN in the repository)")
     b.add_argument("--target", default="all",
                    help="make target: all (default: every step, then the report), schematic, gds, drc, lvs, pex, figures, check")
+    a = sub.add_parser("analysis", help="the hand analysis: the paper beside its Table 2, the kit's "
+                       "numbers for N = 1..16, the first milestone (make analysis)")
+    a.add_argument("--write", help="also write the report here (docs/hand_analysis.md)")
+    a.add_argument("--run-dir", help="folder for the .op runs (default: a temporary one)")
     return ap
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = _parser()
     a = ap.parse_args(argv)  # a bad N exits 2 here, before anything is written
+    if a.cmd == "analysis":
+        from . import hand_report
+
+        return hand_report.main((["--write", a.write] if a.write else [])
+                                + (["--run-dir", a.run_dir] if a.run_dir else []))
     n = a.units
     from .kit import NoKit, require_kit
 

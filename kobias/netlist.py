@@ -82,6 +82,9 @@ class Cell:
     devices: list[Device] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
     doc: str = ""
+    # pins a bench-only top may leave open (the resistor-biased reference has no use
+    # for vcc but keeps the driver's pins, so every bench drives it unchanged)
+    open_pins: tuple[str, ...] = ()
 
     def device(self, name: str) -> Device:
         for d in self.devices:
@@ -103,7 +106,7 @@ class Cell:
         if dup:
             raise NetlistError(f"{self.name}: duplicate names {sorted(dup)}")
         used = {n for d in self.devices for n in d.nets} | {n for i in self.instances for n in i.nets}
-        unused = [p for p in self.pins if p not in used]
+        unused = [p for p in self.pins if p not in used and p not in self.open_pins]
         if unused:
             raise NetlistError(f"{self.name}: pins not connected inside: {unused}")
 

@@ -1,23 +1,55 @@
 """Device sizes for an N-unit driver: the one place every size comes from.
 
-First sizing (issue 2, the N=1 spine): a sound operating point, not yet the N=8
-rows. Units are fixed. R2 and R3 keep Eq. (1) of the reference at every N; R2
-(and with it R3) halves from N=1 to N>=2, where R3 reaches the narrowest rppd
-that still draws it. The clamp and T2 do not scale with N yet: the N-scaling of
-the bias cell comes with the N=8 design.
+Each size follows from the hand analysis (kobias/analysis.py) and states its reason
+beside it. The bias cell scales with N so that every unit sees the same bias at
+every N (issue 6): T2 grows one emitter per unit and its current with it, R3 shrinks
+as 1/N (Eq. (1) with A_E(T2)/A_E(T1) = N), and the bleed carries a fixed current per
+unit. The clamp (T1 over T3, R1, the feed filter) does not scale: it only sets a
+voltage, and what T2 draws from it (its base current, N * 0.1 uA) stays far below
+its 0.4 mA. Then every node voltage of the bias cell is the same at every N, and so
+is the units' current.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
+from functools import cached_property
+
+from . import analysis as an
 
 N_MIN, N_MAX = 1, 16
 
-# Forward current gain of npn13G2 near 0.5 mA per emitter at Vce 0.5-1 V
-# (survey: 550-730); Eq. (1) uses it to set R3 from R2.
-HFE_DESIGN = 600.0
-
 RPPD_RSH = 260.0  # ohm/sq, typical
 RPPD_REND = 35e-6  # ohm*m per end (35 ohm*um / w)
+RPPD_L_MIN = 0.5e-6  # the kit's rppd minimum length
+
+# Bench supplies the bias is designed for (benches.VCC, VBIAS say the same).
+VCC = 1.5  # the brief's collector supply
+VBIAS = 2.5  # bias feed
+V_KNEE = 0.5  # cascode stack knee: HBT V_CE,sat plus the cascode's drop
+
+# The unit's quiescent collector current. The N=8 window: OP1dB >= +6 dBm needs,
+# class A on the load line (VCC - V_KNEE) / I_out, P = (VCC - V_KNEE) I_out / 2, so
+# I_out >= 8 mA at N=8; the brief caps Icq at 12 mA. 1.2 mA per unit (plus T2's
+# 0.1 mA) puts N=8 at 10.4 mA, in the middle of that window.
+IU_TARGET = 1.2e-3
+# T2's emitter current per unit: a quarter of the clamp's current density, so
+# V_BE1 - V_BE2 = V_T ln 4 = 36 mV stands against the units' ballast drop
+# (1.2 mA * 37.6 ohm = 45 mV); small against the unit's current (8 % of Icq); and
+# its r_e = V_T / I_E2 = 270 ohm / N sets the DC source resistance of the base line.
+I_E2_UNIT = 95e-6
+# R2: Eq. (1) gives R3 = R2 / ((h_FE + 1) N). At N=16 R3 must still be a drawable
+# rppd (64 um wide, above its 0.5 um minimum length: 4.1 ohm), so
+# R2 >= (h_FE + 1) * 16 * 4.1 ohm = 59 kOhm with the card's h_FE of about 900.
+R3_W_MAX = 64e-6
+R2_STEP = 5e3
+# Widths an rppd may take, narrowest first (the narrowest that keeps the length at
+# least L_MIN_DRAWN is used: shorter bodies are set by their contact heads).
+RPPD_WIDTHS = (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 64e-6)
+L_MIN_DRAWN = 0.5e-6
+# DC current an rppd may carry per metre of width: half the kit's rating (the PCell's
+# rppd ipspec, 1.2 mA/um), so no resistor runs near its limit.
+RPPD_I_PER_W = 0.6e3
 
 
 class SizingError(ValueError):
@@ -53,9 +85,29 @@ def rppd_ohm(w: float, l: float) -> float:
 def rppd_length(r: float, w: float, grid: float = 5e-9) -> float:
     """Length giving r at width w (typical), on the 5 nm grid."""
     l = (r - 2 * RPPD_REND / w) * (w + 6e-9) / RPPD_RSH
-    if l < 0.5e-6:
-        raise SizingError(f"rppd {r:.0f} ohm at w={w*1e6:.2f} um needs l<0.5 um")
+    if l < RPPD_L_MIN:
+        raise SizingError(f"rppd {r:.1f} ohm at w={w*1e6:.2f} um needs l<0.5 um")
     return round(l / grid) * grid
+
+
+def rppd_for(r: float, w_min: float = 0.5e-6, i_dc: float = 0.0,
+             widths: tuple[float, ...] = RPPD_WIDTHS) -> tuple[float, float]:
+    """(w, l) of an rppd of r ohm carrying i_dc: the narrowest width (from RPPD_WIDTHS,
+    at least w_min and i_dc / RPPD_I_PER_W) whose length is at least L_MIN_DRAWN."""
+    for w in widths:
+        if w < w_min or w * RPPD_I_PER_W < i_dc:
+            continue
+        l = (r - 2 * RPPD_REND / w) * (w + 6e-9) / RPPD_RSH
+        if l >= L_MIN_DRAWN:
+            return w, rppd_length(r, w)
+    raise SizingError(f"rppd of {r:.2f} ohm is below what a {widths[-1]*1e6:.0f} um wide rppd can draw")
+
+
+def split_emitters(nx: int, per_device: int = 8) -> tuple[int, ...]:
+    """nx emitters as the fewest npn13G2 devices of at most per_device emitters each
+    (the card allows Nx up to 10; 8 splits N=16 evenly), as equal as they come."""
+    k = math.ceil(nx / per_device)
+    return tuple(nx // k + (1 if i < nx % k else 0) for i in range(k))
 
 
 @dataclass(frozen=True)
@@ -63,58 +115,134 @@ class Sizes:
     n: int
     # unit cell: HBT, emitter ballast, cascode
     unit_nx: int = 2
-    rbal_w: float = 6e-6  # ~35 ohm: 38 mV at 1.1 mA, gain margin at N=1 (4 um gave 15.0 dB at wcs)
+    rbal_w: float = 6e-6  # ~38 ohm: 45 mV at 1.2 mA, gain margin at N=1 (4 um gave 15.0 dB at wcs)
     rbal_l: float = 0.6e-6
     cas_w: float = 60e-6
     cas_l: float = 0.45e-6
     cas_ng: int = 12
-    # bias cell
+    # bias cell: the clamp does not scale with N (see the module docstring)
     t1_nx: int = 1
     t3_nx: int = 1
-    rf_w: float = 1e-6  # RC filter in the bias feed
-    rf_l: float = 4e-6
+    rf_w: float = 1e-6  # RC filter in the bias feed: it carries the clamp's current only,
+    rf_l: float = 4e-6  # which does not scale with N, so neither does the filter
     cf_w: float = 20e-6
     cf_l: float = 20e-6
-    r1_w: float = 1e-6
-    r1_l: float = 4e-6
-    r2_w: float = 0.5e-6
-    rb_w: float = 0.5e-6  # bleed from T2's emitter (keeps T2 near T1's density)
-    rb_l: float = 20e-6
     c1_w: float = 10e-6  # C1 across R3: couples RF into T2 (reference, Sec. 2)
     c1_l: float = 10e-6
     r4_w: float = 1e-6  # stability R4 || C2 in series with the base
     r4_l: float = 3e-6
     c2_w: float = 25e-6
     c2_l: float = 25e-6
+    # planted faults only (tests): R2 and R3 scaled off their Eq. (1) values
+    r2_fault: float = 1.0
+    r3_fault: float = 1.0
 
-    t2_nx: int = 1
+    # ------------------------------------------------------------ derived sizes
+    @property
+    def t2_nx(self) -> int:
+        """T2's emitters: one per unit, so its current density is the same at every N."""
+        return self.n
 
     @property
-    def r2_l(self) -> float:
-        target = 20e3 if self.n == 1 else 10e3
-        return rppd_length(target, self.r2_w)
+    def t2_parts(self) -> tuple[int, ...]:
+        return split_emitters(self.t2_nx)
+
+    @property
+    def rbal_ohm(self) -> float:
+        return rppd_ohm(self.rbal_w, self.rbal_l)
+
+    @cached_property
+    def hfe_t2(self) -> float:
+        """h_FE of Eq. (1): the card's, at T2's current density."""
+        return an.NPN.hfe(I_E2_UNIT, 1)
 
     @property
     def r2_ohm(self) -> float:
-        return rppd_ohm(self.r2_w, self.r2_l)
+        """The smallest R2 (on a 5 kOhm step) that keeps R3 of Eq. (1) drawable at N=16."""
+        r3_min = rppd_ohm(R3_W_MAX, L_MIN_DRAWN) * 1.01
+        r2 = (self.hfe_t2 + 1.0) * N_MAX * r3_min
+        return math.ceil(r2 / R2_STEP) * R2_STEP
+
+    @property
+    def area_ratio(self) -> float:
+        """A_E(T2) / A_E(T1) of Eq. (1)."""
+        return self.t2_nx / self.t1_nx
 
     @property
     def r3_ohm(self) -> float:
-        """Eq. (1): A_E(T2)/A_E(T1) = R2 / ((hFE + 1) R3)."""
-        return self.r2_ohm * self.t1_nx / (self.t2_nx * (HFE_DESIGN + 1))
+        """Eq. (1): R3 = R2 / ((h_FE + 1) A_E(T2)/A_E(T1)), i.e. 1/N."""
+        return an.r3_eq1(self.r2_ohm, self.hfe_t2, self.area_ratio)
+
+    @cached_property
+    def bias_point(self) -> "an.MirrorPoint":
+        """The clamp current that puts the units at IU_TARGET (hand analysis)."""
+        return an.mirror_point(IU_TARGET, self.n, self.unit_nx, self.rbal_ohm, self.t1_nx,
+                               self.t3_nx, self.t2_nx, I_E2_UNIT * self.n, self.r2_ohm,
+                               self.r3_ohm)
 
     @property
-    def r3_w(self) -> float:
-        """Narrowest width (2-16 um) at which R3 is at least 0.5 um long."""
-        for w in (2e-6, 4e-6, 8e-6, 16e-6):
-            if rppd_ohm(w, 0.5e-6) <= self.r3_ohm:
-                return w
-        raise SizingError(f"R3 of {self.r3_ohm:.1f} ohm is below what rppd 16 um wide can draw")
+    def rf_ohm(self) -> float:
+        return rppd_ohm(self.rf_w, self.rf_l)
 
     @property
-    def r3_l(self) -> float:
-        return rppd_length(self.r3_ohm, self.r3_w)
+    def r1_ohm(self) -> float:
+        """Eq. (8) solved for R1 at the clamp current of bias_point: the feed from VBIAS
+        through RF and R1 must carry I_R1 = I_C1 + I_b1 + I_b2 at T1's collector voltage."""
+        p = self.bias_point
+        return (VBIAS - p.v_a) / p.i_r1 - self.rf_ohm
+
+    @property
+    def rb_ohm(self) -> float:
+        """The bleed from the base line: T2's emitter current less the array's base
+        current, at the base-line voltage. It sits after R3, so R3 carries all of T2's
+        current, as Eq. (1) assumes (T2's emitter current through R3)."""
+        p = self.bias_point
+        return p.v_base / (I_E2_UNIT * self.n - self.n * p.i_b4)
+
+    # (w, l) of each resistor, wide enough for its DC current
+    r1 = property(lambda s: rppd_for(s.r1_ohm, i_dc=s.bias_point.i_r1))
+    # R2 and R3 as drawn: a planted fault draws them off their designed values (the
+    # design, R1 and the bleed, stays that of the right values)
+    r2 = property(lambda s: rppd_for(s.r2_ohm * s.r2_fault, widths=s._widths))
+    r3 = property(lambda s: rppd_for(s.r3_ohm * s.r3_fault, 2e-6, I_E2_UNIT * s.n, s._widths))
+
+    @property
+    def _widths(self) -> tuple[float, ...]:
+        # a fault of R3 / 4 at N >= 8 is narrower than a 64 um rppd draws: wider then
+        faulty = (self.r2_fault, self.r3_fault) != (1.0, 1.0)
+        return RPPD_WIDTHS + ((128e-6, 256e-6) if faulty else ())
+    rb = property(lambda s: rppd_for(s.rb_ohm, i_dc=I_E2_UNIT * s.n))
+
+    # ------------------------------------------- the resistor-biased reference
+    @property
+    def ref_divider_current(self) -> float:
+        """resbias_ref spends what the active bias spends: its divider carries the
+        clamp's feed plus T2's emitter current, so both networks cost the same DC
+        power and the V_BE-shift comparison is between networks of equal cost."""
+        return self.bias_point.i_r1 + I_E2_UNIT * self.n
+
+    @property
+    def rs_ohm(self) -> float:
+        """The reference's series resistor sits where R3 is (Fig. 3 of the reference)."""
+        return self.r3_ohm
+
+    @property
+    def rd_ohm(self) -> float:
+        """Bottom of the divider: the base-line voltage of the active version (same Icq)
+        plus the array's base current on RS, over the divider current."""
+        p = self.bias_point
+        return (p.v_base + self.n * p.i_b4 * self.rs_ohm) / self.ref_divider_current
+
+    @property
+    def rt_ohm(self) -> float:
+        p = self.bias_point
+        v_d = p.v_base + self.n * p.i_b4 * self.rs_ohm
+        return (VBIAS - v_d) / (self.ref_divider_current + self.n * p.i_b4)
+
+    rt = property(lambda s: rppd_for(s.rt_ohm, i_dc=s.ref_divider_current))
+    rd = property(lambda s: rppd_for(s.rd_ohm, i_dc=s.ref_divider_current))
+    rs = property(lambda s: rppd_for(s.rs_ohm, 2e-6, I_E2_UNIT * s.n))
 
 
-def sizes_for(n) -> Sizes:
-    return Sizes(n=check_units(n))
+def sizes_for(n, **faults) -> Sizes:
+    return Sizes(n=check_units(n), **faults)

@@ -105,7 +105,11 @@ AXES = {"corners": "corner", "temperatures_c": "temp_c", "extraction": "view"}
 
 ROW_FIELDS = ("id", "kind", "units", "measure", "quantity", "brief", "limit", "revision",
               "sense", "strict", "unit", "frequency_hz", "conditions")
-OPTIONAL_ROW_FIELDS = ("basis", "brief_row")
+OPTIONAL_ROW_FIELDS = ("basis", "brief_row", "milestone")
+# The first milestone's decision on a row's limit (brief: "confirms or revises these
+# figures from hand analysis"): confirmed (limit = brief), revised (revision set), or
+# first-limit (a stretch row without a brief figure: its revision sets the limit).
+DECISIONS = ("confirmed", "revised", "first-limit")
 SNAKE = re.compile(r"^[a-z][a-z0-9_]*$")
 RESERVED_PREFIX = "_"  # figures.json keys beginning with it are not measures
 
@@ -142,6 +146,23 @@ class Revision:
 
 
 @dataclass(frozen=True)
+class Decision:
+    """The first milestone's word on one row: what was decided, the hand estimate it
+    rests on (in the row's unit) and why."""
+    decision: str
+    estimate: float
+    reason: str
+
+
+@dataclass(frozen=True)
+class Milestone:
+    """The first milestone (brief): done once; after it the limits are fixed."""
+    done: bool
+    date: str
+    report: str
+
+
+@dataclass(frozen=True)
 class BriefWords:
     """One line of the brief's binding list, read (parse_brief_row)."""
     text: str
@@ -175,6 +196,7 @@ class Row:
     basis: str | None = None
     brief_row: str | None = None  # binding rows: the brief's own words for the row
     brief_words: BriefWords | None = None  # brief_row, read
+    milestone: Decision | None = None  # the first milestone's decision (binding, stretch)
 
     @property
     def gates(self) -> bool:
@@ -217,6 +239,7 @@ class Spec:
     released: bool
     corners: dict[str, dict[str, str]]
     rows: tuple[Row, ...]
+    milestone: Milestone | None = None
 
     def row(self, row_id: str) -> Row:
         for r in self.rows:
@@ -264,8 +287,50 @@ def parse_spec(data: Any, where: str = "<spec>") -> Spec:
         raise SpecError(f"{where}: 'rows' must be a non-empty list")
     rows = tuple(_parse_row(r, i, corners, where) for i, r in enumerate(raw_rows))
     _check_unique(rows, where)
+    milestone = _milestone(data.get("milestone"), where)
+    _check_decisions(rows, milestone, where)
     return Spec(path=where, brief=str(data["brief"]), released=data["released"],
-                corners=corners, rows=rows)
+                corners=corners, rows=rows, milestone=milestone)
+
+
+def _milestone(raw: Any, where: str) -> Milestone | None:
+    if raw is None:
+        return None
+    at = f"{where}: milestone"
+    if not isinstance(raw, dict) or set(raw) != {"done", "date", "report"}:
+        raise SpecError(f"{at}: must be exactly {{done, date, report}}, got {raw!r}")
+    return Milestone(done=_bool(raw["done"], "done", at), date=_text(str(raw["date"]), "date", at),
+                     report=_text(raw["report"], "report", at))
+
+
+def _decision(raw: Any, at: str) -> Decision:
+    if not isinstance(raw, dict) or set(raw) != {"decision", "estimate", "reason"}:
+        raise SpecError(f"{at}: milestone must be exactly {{decision, estimate, reason}}, got {raw!r}")
+    return Decision(decision=_choice(raw["decision"], DECISIONS, "milestone decision", at),
+                    estimate=_number(raw["estimate"], "milestone estimate", at),
+                    reason=_text(raw["reason"], "milestone reason", at))
+
+
+def _check_decisions(rows: tuple[Row, ...], milestone: Milestone | None, where: str) -> None:
+    """Once the milestone is done every binding and stretch row carries its decision,
+    and the decision agrees with the row: confirmed keeps the brief's figure, revised
+    and first-limit carry the one revision."""
+    done = milestone is not None and milestone.done
+    for r in rows:
+        at = f"{where}: row '{r.id}'"
+        if r.kind not in ("binding", "stretch"):
+            if r.milestone is not None:
+                raise SpecError(f"{at}: only binding and stretch rows carry a milestone decision")
+            continue
+        if r.milestone is None:
+            if done:
+                raise SpecError(f"{at}: the milestone is done, so the row needs its decision "
+                                f"(milestone: {{decision, estimate, reason}})")
+            continue
+        want = ("first-limit" if r.brief is None else "revised" if r.revision else "confirmed")
+        if r.milestone.decision != want:
+            raise SpecError(f"{at}: milestone decision '{r.milestone.decision}' does not agree "
+                            f"with the row (brief {r.brief}, revision {r.revision}): it is '{want}'")
 
 
 def _parse_corners(raw: Any, where: str) -> dict[str, dict[str, str]]:
@@ -318,6 +383,7 @@ def _parse_row(raw: Any, index: int, corners: dict, where: str) -> Row:
         basis=_text(raw["basis"], "basis", at) if "basis" in raw else None,
         brief_row=brief_row,
         brief_words=parse_brief_row(brief_row, at) if brief_row is not None else None,
+        milestone=_decision(raw["milestone"], at) if "milestone" in raw else None,
     )
     _check_figures(row, at)
     _check_brief_words(row, at)
@@ -525,11 +591,13 @@ def _check_unique(rows: tuple[Row, ...], where: str) -> None:
         if r.id in seen:
             raise SpecError(f"{where}: duplicate row id '{r.id}'")
         seen.add(r.id)
+    # one measure may carry a window for one N (a min row and a max row), no more
     for n in sorted({n for r in rows for n in r.units}):
-        measures = [r.measure for r in rows if n in r.units]
-        dup = sorted({m for m in measures if measures.count(m) > 1})
+        keys = [(r.measure, r.sense) for r in rows if n in r.units]
+        dup = sorted({m for m, s in keys if keys.count((m, s)) > 1})
         if dup:
-            raise SpecError(f"{where}: measure(s) {', '.join(dup)} used by two rows for N={n}")
+            raise SpecError(f"{where}: measure(s) {', '.join(dup)} used by two rows of the "
+                            f"same sense for N={n}")
 
 
 # ---------------------------------------------------------------- figures

@@ -8,7 +8,7 @@
 #   id          unique snake name.
 #   kind        binding  - a row of the brief's table; gates the release.
 #               stretch  - a brief stretch row: measured and printed, gates nothing.
-#               spine    - the project's own N=1 post-layout rows (not in the brief);
+#               spine    - the project's own rows (not in the brief), at N=1 and N=8;
 #                          they gate like binding rows and state their `basis`.
 #               info     - a figure the report prints beside the rows (not from the
 #                          brief): brief, limit and revision null, strict false; it
@@ -38,6 +38,10 @@
 #   unit        dB, dBm, mA, uA, V, mV, mW, 1 (dimensionless), %, deg, um2.
 #   frequency_hz  a number, [from, to] for a band (the worst over the band counts),
 #               or null for DC and layout figures.
+#   milestone   binding and stretch rows, once the milestone is done: {decision,
+#               estimate, reason}. decision: confirmed (limit = brief), revised (the one
+#               revision) or first-limit (a stretch row: its revision sets the limit);
+#               estimate: the hand estimate in the row's unit (kobias/estimates.py).
 #   conditions  the bench's conditions. The lists `corners`, `temperatures_c` and
 #               `extraction` are coverage axes: the checker wants a measurement at
 #               every combination (figures.json conditions "corner", "temp_c",
@@ -50,6 +54,17 @@ brief: shared/brief.md (2026-12-16)
 # No release has been cut. From the first release on (set this to true in the
 # release commit) a binding or spine row not met fails CI, as the brief requires.
 released: false
+
+# The first milestone (brief: "The first milestone confirms or revises these figures from
+# hand analysis, by a factor of 2 at most; they are fixed after that"). Done: every
+# binding and stretch row carries its decision (milestone: decision, estimate, reason),
+# the hand estimate it rests on is printed by `make analysis` (docs/hand_analysis.md)
+# beside the brief's figure and the survey simulation, and tests/test_spec.py holds the
+# limits fixed from here on.
+milestone:
+  done: true
+  date: 2026-12-16
+  report: docs/hand_analysis.md
 
 # Corner sets: one section of each of the kit's corner libraries
 # (libs.tech/ngspice/models/cornerHBT.lib, cornerMOShv.lib, cornerRES.lib, cornerCAP.lib).
@@ -68,6 +83,11 @@ rows:
     quantity: small-signal transducer gain |S21| with the ideal external match and choke
     brief: 15.0
     limit: 15.0
+    milestone:
+      decision: confirmed
+      estimate: 30.9
+      reason: >-
+        The units alone, on the load line R_L = (VCC - V_knee)/I_out = 104 ohm with a conjugate input match, give G_T = |N y21|^2 R_L / (|Y_base|^2 Re Z_in) = 30.9 dB (kobias/estimates.py gain_db, bias kept off the base line at RF). Today's sizing loads the base line with T2's follower (R3 + r_e2, about 41 ohm at N=8) and puts R4 || C2 in series: 13.9 dB by the same formula. The survey simulation gives 13.9 dB (docs/survey_n8.json). That is a fault of the sizing, not of the topology: 15 dB stands.
     revision: null
     sense: min
     strict: false
@@ -87,6 +107,11 @@ rows:
     quantity: output power at 1 dB gain compression, from the .tran Pin sweep
     brief: 6.0
     limit: 6.0
+    milestone:
+      decision: confirmed
+      estimate: 6.8
+      reason: >-
+        Class A on the load line: P = (VCC - V_knee) I_out / 2 = 1.0 V x 9.6 mA / 2 = 6.8 dBm at the sized I_u of 1.2 mA per unit, and up to 7.5 dBm at the 12 mA Icq row. The 1.5 V supply and 12 mA reach +6 dBm: The survey gives 9.8 dBm (after 3.4 dB of gain expansion). 6 dBm stands, and it sets the spine row icq_floor_ma.
     revision: null
     sense: min
     strict: false
@@ -102,6 +127,11 @@ rows:
     quantity: noise figure from .noise, 50 ohm source through the ideal match
     brief: 6.0
     limit: 6.0
+    milestone:
+      decision: confirmed
+      estimate: 3.4
+      reason: >-
+        F = 1 + (R_ser + r_b' + R_E')/R_s + r_e'/2R_s + (R_s + ...)^2/(2 h r_e' R_s) + G_bias R_s with the eight units in parallel (r_b' 7 ohm, R_E' 4.7 ohm, r_e' 2.7 ohm) gives 3.4 dB once the bias network's noise is kept off the base line. As sized the same formula gives 31 dB, once it counts R2's and the clamp's noise at T2's base (node va), which nothing bypasses at RF. The survey's 34.7 dB comes from the clamp: R2 (65 % of the output noise) and QT1 (33 %) reach the base line through T2, because T2's base (node va) has no RF bypass. That is bias-network noise a sound design removes (a bypass at va, the feed filter); 6 dB stands.
     revision: null
     sense: max
     strict: false
@@ -120,6 +150,11 @@ rows:
       which hangs on the same supply
     brief: 12.0
     limit: 12.0
+    milestone:
+      decision: confirmed
+      estimate: 10.4
+      reason: >-
+        The mirror of the sized bias cell: N (I_u + I_E2 h/(h+1)) = 8 x (1.2 + 0.095) mA = 10.4 mA; it leaves 15 % to the 12 mA row for corners and mismatch. 12 mA stands.
     revision: null
     sense: max
     strict: false
@@ -135,6 +170,11 @@ rows:
     quantity: Rollett stability factor K, minimum over the band
     brief: 1.0
     limit: 1.0
+    milestone:
+      decision: confirmed
+      estimate: 1.71
+      reason: >-
+        The cascode keeps y12 small (worst case taken as j w N C_bc, no credit for the cascode): K = (2 g11 g22 - Re y12 y21)/|y12 y21| > 1 once the output is loaded, and with an output shunt equal to R_L (3 dB of the 30.9 dB estimate) K = 1.71. The survey's K of -8.4 (at 100 MHz) comes from an output with no loss; K > 1 stands.
     revision: null
     sense: min
     strict: true
@@ -152,6 +192,11 @@ rows:
       100 * (1 - |dVB(active)| / |dVB(resistor)|), dVB taken from Pin -30 to -10 dBm
     brief: 25.0
     limit: 25.0
+    milestone:
+      decision: confirmed
+      estimate: 85.4
+      reason: >-
+        Eq. (21) as the paper writes it, 3/2 di_be1 R2 - di_be2 R3, against Eq. (20) with the reference's source resistance R_S + R_T || R_D (506 ohm): 85 %. The DC source resistances alone (T2's follower, 41 ohm, against 506 ohm) give 92 %. The survey's .tran shows Eq. (21)'s compensating term is real and, as sized, too strong: the active base rises 40 mV from -30 to -10 dBm while the reference's falls 38 mV (-6 %, and the figure still moves with the time step). Balancing the two terms of Eq. (21) is a design step; 25 % stands.
     revision: null
     sense: min
     strict: false
@@ -161,17 +206,48 @@ rows:
       <<: *n8
       pin_dbm: [-30, -10]
 
+  # ---- Spine row for N=8: the floor of the Icq window (the brief gives the ceiling) ----
+  - id: icq_floor_ma
+    kind: spine
+    units: [8]
+    measure: icq_ma
+    quantity: >-
+      quiescent current of the N=8 driver, no RF input, as row icq_ma (the whole current
+      of the 1.5 V collector supply), held from below
+    basis: >-
+      8.8 mA. OP1dB >= +6 dBm (4.0 mW) needs, class A on the load line,
+      I_out >= 2 P / (VCC - V_knee) = 2 x 4.0 mW / 1.0 V = 8.0 mA through the units,
+      plus T2's collector current on the same supply (8 x 0.095 mA): 8.7 mA, rounded up.
+      Below it the OP1dB row cannot be met; with the 12 mA row it is the window the bias
+      must hold over corners (and a 4x error of R2 must leave it).
+    brief: null
+    limit: 8.8
+    revision: null
+    sense: min
+    strict: false
+    unit: mA
+    frequency_hz: null
+    conditions: *n8
+
   # ---- Stretch rows of the brief: measured and printed, gate nothing -----------------
-  # The brief gives no figure; the limit is to be set at the first milestone from hand
-  # analysis (as the one revision), and is fixed after that.
+  # The brief gives no figure; the first milestone set each limit from hand analysis (as
+  # the one revision), and it is fixed after that.
   - id: pae_p1db_pct
     kind: stretch
     units: [8]
     measure: pae_p1db_pct
     quantity: power-added efficiency at the output 1 dB compression point
     brief: null
-    limit: null
-    revision: null
+    limit: 25.0
+    revision:
+      limit: 25.0
+      reason: >-
+        first limit from hand analysis (docs/hand_analysis.md)
+    milestone:
+      decision: first-limit
+      estimate: 29.0
+      reason: >-
+        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take.
     sense: min
     strict: false
     unit: "%"
@@ -184,8 +260,16 @@ rows:
     measure: ampm_p1db_deg
     quantity: magnitude of the AM-PM conversion (phase change of S21 from small signal) at P1dB
     brief: null
-    limit: null
-    revision: null
+    limit: 5.0
+    revision:
+      limit: 5.0
+      reason: >-
+        first limit from hand analysis (docs/hand_analysis.md)
+    milestone:
+      decision: first-limit
+      estimate: 0.03
+      reason: >-
+        The hand model's AM-PM comes from the bias-dependent C_pi and input impedance against a match fixed at the quiescent point, with the units' current up by the 39 % rectification at the current-clip edge: 0.03 deg at 900 MHz (f_T is far above). It leaves out the output capacitance's swing along the load line, which the hand model does not hold; the first limit, 5 deg, is half the step the brief allows for a phase revision.
     sense: max
     strict: false
     unit: deg
@@ -198,8 +282,16 @@ rows:
     measure: icq_drift_pct
     quantity: largest |Icq(T) - Icq(27 C)| / Icq(27 C) for T from -40 to 125 C
     brief: null
-    limit: null
-    revision: null
+    limit: 30.0
+    revision:
+      limit: 30.0
+      reason: >-
+        first limit from hand analysis (docs/hand_analysis.md)
+    milestone:
+      decision: first-limit
+      estimate: 29.2
+      reason: >-
+        Eq. (8) with the card's I_S(T) and the rppd's TC1 (170 ppm/K) and the units by the mirror: Icq moves -19 % at -40 C and +29 % at 125 C. The clamp fed from the fixed 2.5 V through R1 sets that: the first limit is 30 %.
     sense: max
     strict: false
     unit: "%"
@@ -216,8 +308,16 @@ rows:
     measure: area_um2
     quantity: bounding-box area of the array layout (units, dummies, bias cell, guard ring)
     brief: null
-    limit: null
-    revision: null
+    limit: 35000.0
+    revision:
+      limit: 35000.0
+      reason: >-
+        first limit from hand analysis (docs/hand_analysis.md)
+    milestone:
+      decision: first-limit
+      estimate: 31160.0
+      reason: >-
+        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2.
     sense: max
     strict: false
     unit: um2

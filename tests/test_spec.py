@@ -194,7 +194,7 @@ def test_worst_corner_decides_for_each_sense(spec):
 
 def test_missing_figure_is_not_yet_met(spec):
     rep = sp.check(spec, {}, 8)
-    assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in BRIEF_BINDING}
+    assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in list(BRIEF_BINDING) + ["icq_floor_ma"]}
     assert all(r.status == "NOT-MEASURED" for r in rep.results if not r.row.gates)
 
 
@@ -227,7 +227,7 @@ def test_rows_apply_to_the_n_being_built(spec):
         "n1_ibias_ma", "n1_pdc_mw"}
     assert sp.check(spec, {}, 4).results == []
     ids8 = {r.row.id for r in sp.check(spec, {}, 8).results}
-    assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {"ibias_ma", "pdc_mw"}
+    assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {"ibias_ma", "pdc_mw", "icq_floor_ma"}
 
 
 def test_spine_row_reuses_measure_with_its_own_limit(spec):
@@ -294,6 +294,8 @@ def _revise(row_id, limit, reason="hand analysis, milestone 1"):
         r = row_of(raw, row_id)
         r["limit"] = limit
         r["revision"] = {"limit": limit, "reason": reason}
+        if "milestone" in r:  # the decision follows the revision
+            r["milestone"]["decision"] = "revised" if r["brief"] is not None else "first-limit"
     return f
 
 
@@ -691,7 +693,7 @@ def test_committed_spec_info_rows(spec):
         assert (r.brief, r.limit, r.revision, r.strict) == (None, None, None, False), row_id
         assert not r.gates
         # read against Icq: measured where the Icq row of the same N is
-        icq = next(x for x in spec.rows_for(n) if x.measure == "icq_ma")
+        icq = next(x for x in spec.rows_for(n) if x.measure == "icq_ma" and x.sense == "max")
         assert r.axes() == icq.axes() and r.axes()["view"] == ("schematic", "extracted")
     for row_id in ("pdc_mw", "n1_pdc_mw"):
         q = spec.row(row_id).quantity.replace(" ", "")
@@ -764,3 +766,79 @@ def test_only_a_leading_underscore_reserves_a_key(spec, key):
     figs = {key: {"driver_n8.spice": "0" * 64}}
     with pytest.raises(sp.FiguresError, match="a measurement is"):
         sp.check(spec, figs, 8)
+
+
+# ---------------------------------------------------------------- first milestone
+
+# The limits fixed by the first milestone (2026-12-16, docs/hand_analysis.md): typed here
+# once. After the milestone the brief allows no change, so any edit of a limit in
+# spec/driver.yaml turns this red.
+LIMITS_AFTER_MILESTONE = {
+    "gain_db": 15.0, "op1db_dbm": 6.0, "nf_db": 6.0, "icq_ma": 12.0, "kmin": 1.0,
+    "vbe_shift_reduction_pct": 25.0,
+    "pae_p1db_pct": 25.0, "ampm_p1db_deg": 5.0, "icq_drift_pct": 30.0, "area_um2": 35000.0,
+    "icq_floor_ma": 8.8,
+    "n1_icq_ma": 1.5, "n1_gain_db": 15.0, "n1_pex_icq_delta_pct": 5.0, "n1_pex_gain_delta_db": 1.0,
+}
+
+
+def test_milestone_is_done_and_limits_are_fixed(spec):
+    assert spec.milestone is not None and spec.milestone.done
+    assert (REPO / spec.milestone.report).exists()
+    limits = {r.id: r.limit for r in spec.rows if r.limit is not None}
+    assert limits == LIMITS_AFTER_MILESTONE
+    for r in spec.rows:
+        if r.kind in ("binding", "stretch"):
+            assert r.milestone is not None and len(r.milestone.reason) > 80, r.id
+            want = "first-limit" if r.kind == "stretch" else "confirmed"
+            assert r.milestone.decision == want, r.id
+            assert r.revision is None if r.kind == "binding" else r.revision.limit == r.limit
+
+
+def test_a_changed_limit_is_refused_after_the_milestone(raw):
+    """The loader takes a moved limit (with a revision) as well-formed; the fixed table
+    above is what refuses it: the same comparison on the edited spec fails."""
+    r = row_of(raw, "gain_db")
+    r["limit"] = 14.0
+    r["revision"] = {"limit": 14.0, "reason": "moved after the milestone"}
+    r["milestone"]["decision"] = "revised"
+    edited = sp.parse_spec(raw, "edited")
+    limits = {x.id: x.limit for x in edited.rows if x.limit is not None}
+    assert limits != LIMITS_AFTER_MILESTONE and limits["gain_db"] == 14.0
+
+
+@pytest.mark.parametrize("case, edit, message", [
+    ("no decision", lambda raw: row_of(raw, "nf_db").pop("milestone"), "needs its decision"),
+    ("confirmed with a revision", lambda raw: row_of(raw, "nf_db").update(
+        limit=7.0, revision={"limit": 7.0, "reason": "x"}), "does not agree"),
+    ("revised without one", lambda raw: row_of(raw, "nf_db")["milestone"].update(
+        decision="revised"), "does not agree"),
+    ("stretch confirmed", lambda raw: row_of(raw, "pae_p1db_pct")["milestone"].update(
+        decision="confirmed"), "does not agree"),
+    ("unknown decision", lambda raw: row_of(raw, "nf_db")["milestone"].update(
+        decision="waived"), "decision"),
+    ("estimate not a number", lambda raw: row_of(raw, "nf_db")["milestone"].update(
+        estimate="low"), "estimate"),
+    ("decision on a spine row", lambda raw: row_of(raw, "icq_floor_ma").update(
+        milestone={"decision": "confirmed", "estimate": 1.0, "reason": "x"}), "only binding"),
+    ("milestone block malformed", lambda raw: raw.update(milestone={"done": True}), "milestone"),
+])
+def test_loader_refuses_a_bad_milestone(raw, case, edit, message):
+    edit(raw)
+    with pytest.raises(sp.SpecError, match=message):
+        sp.parse_spec(raw, "bad")
+
+
+def test_icq_window_rows_share_the_measure(spec, raw):
+    """Icq has a ceiling (the brief's row) and a floor (spine, from the OP1dB estimate):
+    one measure, two senses; a second row of the same sense is still refused."""
+    hi, lo = spec.row("icq_ma"), spec.row("icq_floor_ma")
+    assert (hi.measure, hi.sense, lo.measure, lo.sense) == ("icq_ma", "max", "icq_ma", "min")
+    for v, want in ((8.79, (True, False)), (8.8, (True, True)), (12.0, (True, True)),
+                    (12.01, (False, True))):
+        assert (hi.inside(v), lo.inside(v)) == want, v
+    r = copy.deepcopy(row_of(raw, "icq_floor_ma"))
+    r["id"] = "icq_floor2_ma"
+    raw["rows"].append(r)
+    with pytest.raises(sp.SpecError, match="same sense"):
+        sp.parse_spec(raw, "bad")

@@ -1,8 +1,10 @@
 """Leaf cell layouts (unit_cell, dummy_cell, bias_cell) and the driver_nN assembler.
 
-A leaf is one row of its devices (left to right in netlist order), a bank of
-Metal4 tracks above them (one per net), and one Metal3 export per pin net from
-its track to the leaf's top edge. The top cell places the leaves in a row
+A leaf is one row of its devices (left to right in netlist order, or in an order
+of the leaf's own: bias_plan), a bank of Metal4 tracks above them (one per net),
+and one Metal3 export per pin net from its track to the leaf's top edge (right of
+the devices; the bias cell's left of them). Neighbours on a DC current path are
+also strapped on Metal2 (draw_straps). The top cell places the leaves in a row
 (end dummy, units, end dummy, bias cell), runs one bank of tracks above them for
 the block's nets, and draws the guard ring around everything.
 """
@@ -53,8 +55,45 @@ class Leaf:
     power_cuts: dict[str, int] = field(default_factory=dict)  # via cuts on the power path
 
 
+def _export_columns(c: Cell, x: float) -> tuple[list[Stub], float]:
+    """One Metal3 export column per pin net from x rightwards; returns them and the
+    x after the last one's gap."""
+    exports: list[Stub] = []
+    for net in c.pins:
+        w = max(net_width(net), 1.0)
+        exports.append(Stub(net, "Metal3", x, snap(x + w), 0.0))
+        x = snap(x + w + EXPORT_GAP)
+    return exports, x
+
+
+Strap = tuple[str, str, str, str]  # (left device, its terminal, right device, its terminal)
+STRAP_CLEAR = 0.3  # a strap's Metal2 riser in the gap keeps this far from both footprints
+
+
+def draw_straps(cv: Canvas, placed: list[Placed], straps: list[Strap]) -> None:
+    """Join neighbouring devices' side ports on Metal2: each port's strip runs on
+    into the gap between the two footprints, where a riser spans both strips.
+
+    Nothing else is drawn in the gaps, and the riser keeps STRAP_CLEAR from both
+    footprints, so the strap touches only the two ports."""
+    at = {p.name: i for i, p in enumerate(placed)}
+    for da, ta, db_, tb in straps:
+        i, j = at[da], at[db_]
+        if j != i + 1:
+            raise LayoutError(f"strap {da}.{ta}-{db_}.{tb}: {db_} is not placed right after {da}")
+        a, b = placed[i], placed[j]
+        (ya0, ya1), (yb0, yb1) = a.ports[(ta, "R")], b.ports[(tb, "L")]
+        rx0, rx1 = snap(a.x1 + STRAP_CLEAR), snap(b.x0 - STRAP_CLEAR)
+        if rx1 - rx0 < 0.6:
+            raise LayoutError(f"strap {da}-{db_}: gap too narrow for a riser")
+        cv.box("Metal2", a.x1 - 0.01, ya0, rx1, ya1)
+        cv.box("Metal2", rx0, yb0, b.x0 + 0.01, yb1)
+        cv.box("Metal2", rx0, min(ya0, yb0), rx1, max(ya1, yb1))
+
+
 def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
-               l_scale: dict[str, float] | None = None) -> Leaf:
+               l_scale: dict[str, float] | None = None, order: list[str] | None = None,
+               straps: list[Strap] | None = None, exports_left: bool = False) -> Leaf:
     """One leaf cell: devices in a row, every net joined on its own Metal4 track, and
     one Metal3 export stub per pin net from its track to the leaf's top edge.
 
@@ -66,6 +105,12 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     its own: one layout net per schematic pin, as a hierarchical LVS wants. The gnd
     export also runs down to the leaf's bottom edge (to the bus, or for the top cell's
     bus), right of every device.
+
+    order: the devices' left-to-right order (default: the netlist's); straps: pairs
+    of neighbours whose terminals are also joined directly on Metal2 (draw_straps),
+    for the DC current paths that a trip up to the tracks and back would load;
+    exports_left: the export columns at the leaf's left end instead (not for a
+    power leaf), the end the block's pins and units are at.
     """
     if not c.devices or c.instances:
         raise LayoutError(f"{c.name}: a leaf needs devices and no instances")
@@ -80,23 +125,33 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     else:
         placed = []
         x = 0.0
-        for d in c.devices:
-            p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0))
+        if exports_left:
+            exports, x = _export_columns(c, 0.0)
+            x = snap(x - EXPORT_GAP + DEV_GAP)
+        devs = [c.device(n) for n in order] if order else list(c.devices)
+        if sorted(d.name for d in devs) != sorted(d.name for d in c.devices):
+            raise LayoutError(f"{c.name}: layout order {order} is not the cell's devices")
+        want: dict[str, set] = {}
+        for da, ta, db_, tb in straps or []:
+            want.setdefault(da, set()).add((ta, "R"))
+            want.setdefault(db_, set()).add((tb, "L"))
+        for d in devs:
+            p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0), frozenset(want.get(d.name, ())))
             placed.append(p)
             x = p.x1 + DEV_GAP
+        draw_straps(cv, placed, straps or [])
         stubs = [s for p in placed for s in p.stubs]
         bus_net, y_floor = None, 0.0
     used = {s.net for s in stubs} | ({bus_net} if bus_net else set())
     missing = [p for p in c.pins if p not in used]
     if missing:
         raise LayoutError(f"{c.name}: pins with no device terminal: {missing}")
-    # export columns right of the devices, one per pin net, clear of every strap
-    exports: list[Stub] = []
-    for net in c.pins:
-        w = max(net_width(net), 1.0)
-        exports.append(Stub(net, "Metal3", x, snap(x + w), 0.0))
-        x = snap(x + w + EXPORT_GAP)
-    width = x - EXPORT_GAP
+    if exports_left and ro is None:
+        width = max(p.x1 for p in placed)
+    else:
+        # export columns right of the devices, one per pin net, clear of every strap
+        exports, x = _export_columns(c, x)
+        width = x - EXPORT_GAP
     y_dev = max(p.y1 for p in placed)
     # a net reached by the bus alone needs no track: its export rises from the bus
     routed = [e for e in exports if not (e.net == bus_net and all(s.net != e.net for s in stubs))]
@@ -146,19 +201,55 @@ def layout_dummy_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     return build_leaf(ly, c, cell_name, l_scale)
 
 
+def bias_plan(c: Cell) -> tuple[list[str], list[Strap]]:
+    """Device order and Metal2 straps of the bias cell.
+
+    Its DC current paths: vbias -> RF -> R1 -> T1 -> T3 -> gnd (about 0.4 mA) and
+    vcc -> T2 -> R3 -> RB -> gnd (95 uA per unit). A metal ohm in T2's emitter
+    path adds to R3 (tens of ohms at N = 1, a few at N = 16) and one between T1
+    and T3 lifts the clamp, so these devices sit in a row, each joined to the next on
+    Metal2 (RF to R1 to T1's collector, T1's emitter to T3's collector, T2's
+    emitters to R3, R3 to RB). The exports are at the cell's left end (toward
+    the block's pins and the units), then the RF input's R4 and C2 (the rfin and
+    base path), then the chain from the vbias feed (RF) on. The units' base line
+    leaves from R3's base head, which RB's current does not cross. The rest sits
+    at the right end: C1 (across R3) first, then CF and the lying R2.
+    """
+    t2 = [d.name for d in c.devices if d.kind == "npn13G2" and d.term("e") == "e2"]
+    chain = ["RF", "R1", "QT1", "QT3", *t2[::-1], "R3", "RB"]
+    links = [("RF", "R1", "vf"), ("R1", "QT1", "va"), ("QT1", "QT3", "t1e"), ("QT3", t2[-1], None),
+             *[(p, q, "e2") for p, q in zip(t2[::-1], t2[::-1][1:])], (t2[0], "R3", "e2"), ("R3", "RB", "base")]
+
+    def on(dev: str, net: str) -> str:
+        d = c.device(dev)
+        ts = [t for t in (("c", "e") if d.kind == "npn13G2" else ("a", "b")) if d.term(t) == net]
+        if not ts:
+            raise LayoutError(f"{c.name}: {dev} has no strapped terminal on {net}")
+        return ts[0]
+
+    straps: list[Strap] = [(a, on(a, n), b, on(b, n)) for a, b, n in links if n]
+    rf = [d.name for d in c.devices if d.name not in chain and "rfin" in d.nets]
+    rest = [d.name for d in c.devices if d.name not in chain + rf]
+    rest.sort(key=lambda n: not {"e2", "base"} & set(c.device(n).nets))  # C1 beside R3
+    return rf + chain + rest, straps
+
+
 def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
                      l_scale: dict[str, float] | None = None) -> Leaf:
     """bias_cell: T1/T2/T3, the rppd network and the three MIMs; rfin, base,
-    vbias, vcc and gnd exported at the cell's right end."""
-    return build_leaf(ly, c, cell_name, l_scale)
+    vbias, vcc and gnd exported at the cell's left end (order and straps: bias_plan)."""
+    order, straps = bias_plan(c)
+    return build_leaf(ly, c, cell_name, l_scale, order, straps, exports_left=True)
 
 
 LEAF_LAYOUTS = {"unit_cell": layout_unit_cell, "dummy_cell": layout_dummy_cell, "bias_cell": layout_bias_cell}
 
 
 def top_track_widths(n_units: int) -> dict[str, float]:
-    """Top track widths (um): gnd and rfout carry ~1.5 mA per unit, so they grow with N."""
-    return {"gnd": 2.0 + 1.0 * n_units, "rfout": 1.5 + 1.0 * n_units, "vcc": 1.0}
+    """Top track widths (um): gnd and rfout carry ~1.5 mA per unit, so they grow with N;
+    the base line carries the RF input from the bias cell's C2 to every unit; vbias
+    feeds the bias clamp (0.4 mA through ~2 kohm: every 20 ohm is 1 % of it)."""
+    return {"gnd": 2.0 + 1.0 * n_units, "rfout": 1.5 + 1.0 * n_units, "base": 2.0, "vbias": 3.0}
 
 
 def _label(cv: Canvas, name: str, x0: float, y0: float, x1: float, y1: float) -> None:

@@ -22,7 +22,11 @@ from .kit import METAL_GAP, TM1_MIN, Canvas, LayoutError, pcell
 
 # Width (um) of stubs and tracks by net: the unit's collector/output path carries
 # ~1.5 mA per unit and gnd more; everything else is bias or control.
-HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout"}
+HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout",
+                # the bias cell's DC feed and follower: vbias -> RF -> vf -> R1 (0.4 mA),
+                # vcc -> T2 -> e2 (95 uA per unit); the base line (the RF input to the
+                # units' bases, and their base current)
+                "vbias", "vf", "vcc", "e2", "base"}
 GND = "gnd"  # the ground net: its terminals also drop to the block's gnd bus
 
 
@@ -56,6 +60,13 @@ class Placed:
     stubs: list[Stub] = field(default_factory=list)
     # gnd metal reaching the footprint's bottom edge (y = 0): (layer, x0, x1)
     ground_taps: list[tuple[str, float, float]] = field(default_factory=list)
+    # side ports: (terminal, 'L' or 'R') -> (y0, y1) of a Metal2 strip of that
+    # terminal reaching the footprint's left (x0) or right (x1) edge, for a strap
+    # to the neighbouring device (cells.draw_straps)
+    ports: dict[tuple[str, str], tuple[float, float]] = field(default_factory=dict)
+
+
+PLATE = 1.6  # um: a strapped rppd head's Metal1/Metal2 plate reaches this far out of the head
 
 
 def _boxes(cell: db.Cell, layer: int, dt: int = 0) -> list[db.DBox]:
@@ -142,12 +153,16 @@ def draw_npn_ring_tie(c: Canvas, ring: db.DBox, hole: db.DBox) -> None:
         cont_row(c, a + 0.3, b_, cc - 0.3, d)
 
 
-def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
+def draw_npn(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset()) -> Placed:
     """npn13G2 PCell; its own Activ+pSD ring is contacted and becomes the sub terminal.
 
     Terminal columns over the emitter span, left to right: base, emitter, collector.
     Base and collector bars are on Metal1 (bottom and top of the device), the
-    emitters are joined by the PCell on Metal2.
+    emitters are joined by the PCell on Metal2. The collector bar's Metal1 is
+    widened into a plate up to the ring, with a Metal2 plate over it (Via1 array),
+    and the ring's tie to its stub sits at the ring's lower left corner, so that
+    Metal2 side ports ('e' at the emitter bar's height, 'c' at the plate's) can
+    cross the ring on either side.
     """
     pc = npn_pcell(cv.layout, dev)
     bb, bbar, cbar, ebox, ring, hole = npn_parts(cv.layout, pc)
@@ -156,20 +171,42 @@ def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
     c.place(pc)
     draw_npn_ring_tie(c, ring, hole)
     ol, ob, ot, il = ring.left, ring.bottom, ring.top, hole.left
+    ir, it = hole.right, hole.top
 
     (bx0, bx1), (ex0, ex1), (cx0, cx1) = _columns(ebox.left, ebox.right, [1, 1.5, 1.5], [0.9, MAX_STUB, MAX_STUB])
     b_net, c_net, e_net, s_net = dev.term("b"), dev.term("c"), dev.term("e"), dev.term("sub")
     stack(c, "Metal1", "Metal3", bx0, bbar.bottom, bx1, bbar.top, ey=_bar_ey(bbar, dev.name))
     stack(c, "Metal2", "Metal3", ex0, ebox.bottom, ex1, ebox.top)
-    stack(c, "Metal1", "Metal3", cx0, cbar.bottom, cx1, cbar.top, ey=_bar_ey(cbar, dev.name))
-    ymid = (ob + ot) / 2
-    stack(c, "Metal1", "Metal3", ol, ymid - 0.5, il, ymid + 0.5)
+    # collector plate (as the power stage's, kobias.layout.power): Metal1 up to the
+    # ring (M1 space 0.22 to the ring's Metal1), Metal2 over it, Via1 array; the
+    # collector column rises from it on Metal3 (Via2 array)
+    cpx0, cpx1 = snap(il + 0.22), snap(ir - 0.22)
+    cpy0, cpy1 = cbar.bottom, snap(it - 0.22)
+    c.box("Metal1", cpx0, cpy0, cpx1, cpy1)
+    c.box("Metal2", cpx0, cpy0, cpx1, cpy1)
+    via_array(c, "Via1", cpx0, cpy0, cpx1, cpy1)
+    c.box("Metal3", cx0, cpy0, cx1, cpy1)
+    via_array(c, "Via2", cx0, cpy0, cx1, cpy1)
+    # ring tie at the ring's lower left, below the emitter bar's side ports
+    sy0 = snap(ob + 0.1)
+    stack(c, "Metal1", "Metal3", ol, sy0, il, sy0 + 1.0)
     stubs = [
         Stub(b_net, "Metal3", bx0, bx1, bbar.bottom),
         Stub(e_net, "Metal3", ex0, ex1, ebox.bottom),
-        Stub(c_net, "Metal3", cx0, cx1, cbar.bottom),
-        Stub(s_net, "Metal3", ol, il, ymid - 0.5),
+        Stub(c_net, "Metal3", cx0, cx1, cpy0),
+        Stub(s_net, "Metal3", ol, il, sy0),
     ]
+    side = {"e": (ebox.bottom, ebox.top, ebox.left, ebox.right), "c": (cpy0, cpy1, cpx0, cpx1)}
+    out_ports: dict[tuple[str, str], tuple[float, float]] = {}
+    for term, sd in sorted(ports):
+        if term not in side:
+            raise LayoutError(f"{dev.name}: npn13G2 has no side port for terminal {term!r}")
+        y0, y1, a, b = side[term]
+        if sd == "L":
+            c.box("Metal2", bb.left, y0, a + 0.1, y1)
+        else:
+            c.box("Metal2", b - 0.1, y0, bb.right, y1)
+        out_ports[(term, sd)] = (y0 + dy, y1 + dy)
     taps = []
     if e_net == GND:
         # a grounded emitter also drops on Metal2, straight down its column past the
@@ -181,44 +218,101 @@ def draw_npn(cv: Canvas, dev: Device, x: float) -> Placed:
         if ex1 - dx0 >= 0.2:  # M2.a
             c.box("Metal2", dx0, bb.bottom, ex1, ebox.bottom + 0.1)
             taps.append(("Metal2", dx0 + dx, ex1 + dx))
-    return Placed(dev.name, x, 0.0, x + bb.width(), bb.height(), [s.moved(dx, dy) for s in stubs], taps)
+    return Placed(dev.name, x, 0.0, x + bb.width(), bb.height(), [s.moved(dx, dy) for s in stubs], taps,
+                  out_ports)
 
 
 # ------------------------------------------------------------------ rppd
-def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed:
+def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: frozenset = frozenset()) -> Placed:
     """rppd PCell (body along y). Terminal a = bottom head, b = top head; sub = substrate.
 
     The top head rises in place; the bottom head jogs right on Metal2 to a column
     beside the body so its stub does not run into the top head's.
+    A head with a side port asked for (ports: (terminal, 'L' or 'R')), or on a
+    HIGH_CURRENT net other than gnd, gets a plate:
+    its Metal1 and Metal2 run PLATE um on away from the body (Via1 array over all),
+    so the head's current spreads with little metal R, and the port is that plate's
+    Metal2 carried to the footprint's edge (the bottom head's jog already reaches
+    the right edge).
     l_scale only serves the planted 'missize' fault.
     """
     ly = cv.layout
     w, l = dev.params["w"], dev.params["l"] * l_scale
+    if l * 1e6 > LONG_RPPD and not ports:
+        return draw_rppd_lying(cv, dev, x, l_scale)
     pc = pcell(ly, "rppd", w=um(w), l=um(l))
     bb = pc.dbbox()
     heads = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
     bot, top = heads[0], heads[-1]
     a_net, b_net = dev.term("a"), dev.term("b")
+    # heads with a side port, and heads on a DC current path (HIGH_CURRENT but gnd)
+    plated = {t for t, _ in ports} | {t for t in ("a", "b") if dev.term(t) in HIGH_CURRENT - {GND}}
+    bad = plated - {"a", "b"}
+    if bad:
+        raise LayoutError(f"{dev.name}: rppd has no side port for {sorted(bad)}")
+    # head boxes, with their plates
+    by0 = snap(bot.bottom - PLATE) if "a" in plated else bot.bottom
+    ty1 = snap(top.top + PLATE) if "b" in plated else top.top
+    fb, ft = min(bb.bottom, by0), max(bb.top, ty1)
     cw = net_width(a_net)
     col0 = snap(bb.right + METAL_GAP)
     col1 = snap(col0 + cw)
-    dx, dy = x - bb.left, -bb.bottom
+    dx, dy = x - bb.left, -fb
     c = cv.moved(dx, dy)
     c.place(pc)
-    # bottom head: Via1 in the head, Metal2 jog to the column, Via2 up to Metal3
-    via_array(c, "Via1", bot.left, bot.bottom, bot.right, bot.top, 0.05, 0.05)
-    c.box("Metal2", bot.left, bot.bottom, col1, bot.top)
-    via_array(c, "Via2", col0, bot.bottom, col1, bot.top, 0.05, 0.05)
-    c.box("Metal3", col0, bot.bottom, col1, bot.top)
-    # top head: stack in place
-    stack(c, "Metal1", "Metal3", top.left, top.bottom, top.right, top.top)
+    # bottom head: Via1 in the head (and its plate), Metal2 jog to the column, Via2 up to Metal3
+    if "a" in plated:
+        c.box("Metal1", bot.left, by0, bot.right, bot.top)
+    via_array(c, "Via1", bot.left, by0, bot.right, bot.top, 0.05, 0.05)
+    c.box("Metal2", bot.left, by0, col1, bot.top)
+    via_array(c, "Via2", col0, by0, col1, bot.top, 0.05, 0.05)
+    c.box("Metal3", col0, by0, col1, bot.top)
+    # top head (and its plate): stack in place
+    stack(c, "Metal1", "Metal3", top.left, top.bottom, top.right, ty1)
     # the top head's strap keeps below 10 um width (wide-metal space M3.f 0.6 um)
     tx0, tx1 = top.left, top.right
     if tx1 - tx0 > MAX_STUB:
         cx = top.center().x
         tx0, tx1 = snap(cx - MAX_STUB / 2), snap(cx + MAX_STUB / 2)
-    stubs = [Stub(a_net, "Metal3", col0, col1, bot.bottom), Stub(b_net, "Metal3", tx0, tx1, top.bottom)]
-    return Placed(dev.name, x, 0.0, x + (col1 - bb.left), bb.height(), [s.moved(dx, dy) for s in stubs])
+    stubs = [Stub(a_net, "Metal3", col0, col1, by0), Stub(b_net, "Metal3", tx0, tx1, top.bottom)]
+    out_ports: dict[tuple[str, str], tuple[float, float]] = {}
+    for term, sd in sorted(ports):
+        y0, y1, hd = (by0, bot.top, bot) if term == "a" else (top.bottom, ty1, top)
+        if sd == "L":
+            c.box("Metal2", bb.left, y0, hd.left + 0.1, y1)
+        elif term == "b":
+            c.box("Metal2", hd.right - 0.1, y0, col1, y1)
+        out_ports[(term, sd)] = (y0 + dy, y1 + dy)
+    return Placed(dev.name, x, 0.0, x + (col1 - bb.left), ft - fb, [s.moved(dx, dy) for s in stubs],
+                  ports=out_ports)
+
+
+LONG_RPPD = 30.0  # um: a longer rppd lies along x (draw_rppd_lying)
+
+
+def draw_rppd_lying(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed:
+    """rppd PCell turned a quarter (body along x, head a left, head b right), each
+    head stacked up to Metal3 in place as its stub.
+
+    A long resistor standing up (R2 of the bias cell: 97 um) would set its leaf's
+    height, and with it the height every leaf's exports climb to the top tracks."""
+    w, l = dev.params["w"], dev.params["l"] * l_scale
+    pc = pcell(cv.layout, "rppd", w=um(w), l=um(l))
+    rot = 3  # clockwise: the PCell's bottom head (a) comes to the left
+    t = db.DTrans(rot, False, 0, 0)
+    bb = pc.dbbox().transformed(t)
+    heads = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
+    a_head, b_head = heads[0].transformed(t), heads[-1].transformed(t)
+    if not a_head.center().x < b_head.center().x:
+        raise LayoutError(f"{dev.name}: turned rppd heads not left to right")
+    dx, dy = x - bb.left, -bb.bottom
+    c = cv.moved(dx, dy)
+    c.place(pc, rot=rot)
+    stubs = []
+    for term, hd in (("a", a_head), ("b", b_head)):
+        stack(c, "Metal1", "Metal3", hd.left, hd.bottom, hd.right, hd.top)
+        stubs.append(Stub(dev.term(term), "Metal3", hd.left, hd.right, hd.bottom))
+    return Placed(dev.name, x, 0.0, x + bb.width(), bb.height(), [s.moved(dx, dy) for s in stubs])
 
 
 # ------------------------------------------------------------------ sg13_hv_nmos
@@ -346,11 +440,15 @@ def draw_cmim(cv: Canvas, dev: Device, x: float) -> Placed:
     return Placed(dev.name, x, 0.0, x + (bb.right - fp_left), bb.height(), [s.moved(dx, dy) for s in stubs])
 
 
-def draw_device(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed:
+def draw_device(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0,
+                ports: frozenset = frozenset()) -> Placed:
+    """Draw dev at x; ports: the (terminal, 'L'/'R') side ports to draw (npn13G2, rppd)."""
+    if ports and dev.kind not in ("npn13G2", "rppd"):
+        raise LayoutError(f"{dev.name}: no side ports on a {dev.kind}")
     if dev.kind == "npn13G2":
-        return draw_npn(cv, dev, x)
+        return draw_npn(cv, dev, x, ports)
     if dev.kind == "rppd":
-        return draw_rppd(cv, dev, x, l_scale)
+        return draw_rppd(cv, dev, x, l_scale, ports)
     if dev.kind == "sg13_hv_nmos":
         return draw_nmos(cv, dev, x)
     if dev.kind == "cap_cmim":

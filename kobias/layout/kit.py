@@ -81,8 +81,10 @@ class Canvas:
     def text(self, layer: str, s: str, x: float, y: float, dt: int) -> None:
         self.cell.shapes(self.li(layer, dt)).insert(db.DText(s, x + self.dx, y + self.dy))
 
-    def place(self, child: db.Cell, x: float = 0.0, y: float = 0.0) -> db.Instance:
-        return self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x + self.dx, y + self.dy)))
+    def place(self, child: db.Cell, x: float = 0.0, y: float = 0.0, rot: int = 0) -> db.Instance:
+        """Place child at (x, y), turned by rot quarter turns counter-clockwise."""
+        t = db.DTrans(rot, False, db.DVector(x + self.dx, y + self.dy))
+        return self.cell.insert(db.DCellInstArray(child.cell_index(), t))
 
 
 def new_layout() -> db.Layout:

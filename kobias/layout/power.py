@@ -44,6 +44,7 @@ RM_GAP = 1.5        # ballast to the cascode's tap
 ESTRAP_H = 2.6      # height of the emitter strap / plate over the ballast head
 CSTRAP_Y0 = 0.4     # collector strap's lowest y above the ballast's gnd stack (gap)
 WIDE_MAX = 9.5      # no plate of ours reaches the 10 um wide-metal rules (Mn.f)
+BASE_COL = 1.0      # width of the HBT's base column
 
 
 @dataclass
@@ -123,8 +124,9 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     il, ib, ir, it = hole.left, hole.bottom, hole.right, hole.top
     if dyq + ob > BUS_H - 0.1:  # raised: a Metal1 apron joins the ring to the bus
         qc.box("Metal1", ol, BUS_H - 0.1 - dyq, orr, ob + 0.1)
-    # base: a narrow column at the left of the emitter span, up on Metal3
-    bx0, bx1 = ebox.left, snap(ebox.left + 0.6)
+    # base: a narrow column at the left of the emitter span, up on Metal3 (two
+    # cuts wide: a single cut per level would put ~9 ohm each in the RF input)
+    bx0, bx1 = ebox.left, snap(ebox.left + BASE_COL)
     stack(qc, "Metal1", "Metal3", bx0, bbar.bottom, bx1, bbar.top, ey=_bar_ey(bbar, q.name))
     stubs.append(Stub(q.term("b"), "Metal3", bx0 + dxq, bx1 + dxq, bbar.bottom + dyq))
     # collector: the bar's Metal1 widened up to the ring (M1 space 0.22 to the ring's

@@ -1,0 +1,256 @@
+"""`make analysis` / `kobias analysis`: the hand analysis, printed and written to docs/.
+
+1. Eq. (1), (18), (20), (21) at the paper's values beside its Table 2 (cut from the
+   reference into tests/fixtures/ref000_table2.tsv by `make fixtures`), with one line
+   on where each difference comes from. A comparison, not a pass mark.
+2. The same analysis with the kit's numbers for N = 1..16 (sizes from kobias/sizing.py).
+3. The scaling checked by .op: Icq per unit at N = 1, 4, 8, 16 (typ), and the
+   resistor-biased reference's units at the same current.
+4. The DC check of the V_BE shift at N=8 (kobias/vbe_check.py).
+5. The first milestone: each N=8 row's hand estimate beside the brief's figure, the
+   survey simulation (docs/survey_n8.json, `make survey`) and the decision in the spec.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import analysis as an
+from . import estimates as est
+from .sizing import I_E2_UNIT, N_MAX, N_MIN, sizes_for
+
+REPO = Path(__file__).resolve().parent.parent
+TABLE2 = REPO / "tests" / "fixtures" / "ref000_table2.tsv"
+SURVEY = REPO / "docs" / "survey_n8.json"
+SPEC = REPO / "spec" / "driver.yaml"
+OP_UNITS = (1, 4, 8, 16)
+
+
+def read_table2(path: Path = TABLE2) -> dict[str, tuple[float, float]]:
+    """Table 2 as cut from the reference: row -> (simulated, calculated), in V or 1."""
+    rows = {}
+    keys = {"resistor biased": "dvbe_resistor_v", "adopted bias": "dvbe_active_v",
+            "stability improvement": "improvement"}
+    for line in path.read_text().splitlines():
+        cells = line.split("\t")
+        if len(cells) != 3 or not cells[0].strip():
+            continue
+        key = next((v for k, v in keys.items() if k in cells[0]), None)
+        if key is None:
+            raise ValueError(f"{path}: unknown Table 2 row {cells[0]!r}")
+        vals = []
+        for c in cells[1:]:
+            m = re.fullmatch(r"\s*([+-]?\d+(?:\.\d+)?)\s*(mV|%)\s*", c)
+            if not m:
+                raise ValueError(f"{path}: cannot read {c!r}")
+            vals.append(float(m.group(1)) * (1e-3 if m.group(2) == "mV" else 1e-2))
+        rows[key] = (vals[0], vals[1])
+    if set(rows) != set(keys.values()):
+        raise ValueError(f"{path}: Table 2 rows {sorted(rows)} are not the three expected")
+    return rows
+
+
+# Where each difference from Table 2's calculated column comes from (one line each).
+WHY = {
+    "dvbe_resistor_v": "43.87 uA x 100 ohm = 4.387 mV: the paper's 4.378 mV swaps two digits.",
+    "dvbe_active_v": ("3/2 di_be1 R2 = 7.766 mV with di_be1 = di_be2/(h_FE+1) = 0.395 uA (its Sec. 3); "
+                      "the paper's 2.896 mV needs 7.274 mV, i.e. di_be1 = di_be2/118.5. It does not "
+                      "say which di_be1 it used."),
+    "improvement": "Follows from the two rows above (1 - 3.379/4.387).",
+}
+WHY_SIM = ("The simulated column is a large-signal run of the whole PA: T4's rectification "
+           "meets the bias network's full impedance, and T2 rectifies too; Eq. (20)-(21) "
+           "keep R3 alone.")
+
+
+def paper_section() -> list[str]:
+    ev, t2 = an.paper_evaluation(), read_table2()
+    fmt = {"dvbe_resistor_v": lambda v: f"{v * 1e3:+.3f} mV", "dvbe_active_v": lambda v: f"{v * 1e3:+.3f} mV",
+           "improvement": lambda v: f"{v * 100:.1f} %"}
+    names = {"dvbe_resistor_v": "dV_BE, resistor biased (Eq. 20)", "dvbe_active_v":
+             "dV_BE, active bias (Eq. 21)", "improvement": "V_BE stability improvement"}
+    out = ["## 1. The paper's values beside its Table 2", "",
+           "h_FE 110, R2 13.1 kOhm, R3 100 ohm, di_be2 43.87 uA, di_be1 = di_be2/(h_FE+1) "
+           f"= {ev['di_be1_a'] * 1e6:.4f} uA. Eq. (1): A_E(T2)/A_E(T1) = {ev['area_ratio_eq1']:.3f}; "
+           f"Eq. (18): dV_be2 = -3/2 di_be1 R2 = {ev['dvbe2_eq18_v'] * 1e3:+.3f} mV.", "",
+           "| figure | Table 2 simulated | Table 2 calculated | Eq. here | here - calculated |",
+           "|---|---|---|---|---|"]
+    for k in ("dvbe_resistor_v", "dvbe_active_v", "improvement"):
+        sim, calc = t2[k]
+        d = ev[k] - calc
+        dtxt = f"{d * 1e3:+.3f} mV" if k != "improvement" else f"{d * 100:+.1f} points"
+        out.append(f"| {names[k]} | {fmt[k](sim)} | {fmt[k](calc)} | {fmt[k](ev[k])} | {dtxt} |")
+    out += [""] + [f"- {names[k]}: {WHY[k]}" for k in WHY] + [f"- Simulated column: {WHY_SIM}", ""]
+    return out
+
+
+def kit_section() -> list[str]:
+    out = ["## 2. The kit's numbers, N = 1..16 (hand analysis, typical card, 27 C)", "",
+           "h_FE from the npn13G2 card at T2's density; R3 from Eq. (1) with A_E(T2)/A_E(T1) = N; "
+           "I_C1 and R1 from the mirror loop and Eq. (8) for I_u = 1.2 mA; di_be2 scaled from the "
+           "paper's ratio to the array's base current. dV: Eq. (20) with the reference's "
+           "R_S + R_T || R_D, Eq. (21) as written, and the follower's DC source resistance "
+           "(R3 + r_e2 + R_va/(h+1)).", "",
+           "| N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA "
+           "| dV res mV | dV Eq.21 mV | impr. Eq.21 | dV DC mV | impr. DC |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    vt = an.thermal_voltage()
+    for n in range(N_MIN, N_MAX + 1):
+        s = sizes_for(n)
+        p = s.bias_point
+        di2 = an.rectified_base_current(n * p.i_b4)
+        r_ref = s.rs_ohm + s.rt_ohm * s.rd_ohm / (s.rt_ohm + s.rd_ohm)
+        dres = an.dvbe_resistor_eq20(di2, r_ref)
+        d21 = an.dvbe_active_eq21(an.di_be1_sec3(di2, s.hfe_t2), di2, s.r2_ohm, s.r3_ohm)
+        r_va = an.clamp_node_resistance(p.i_c1, s.r1_ohm, s.r2_ohm, s.hfe_t2, vt)
+        ddc = an.dvbe_resistor_eq20(di2, an.follower_source_resistance(
+            s.r3_ohm, I_E2_UNIT * n, r_va, s.hfe_t2, vt))
+        out.append(
+            f"| {n} | {'+'.join(map(str, s.t2_parts))} | {s.hfe_t2:.0f} | {s.r2_ohm / 1e3:.0f} | "
+            f"{s.r3_ohm:.2f} | {s.r1_ohm:.0f} | {s.rb_ohm:.0f} | {p.i_c1 * 1e6:.1f} | "
+            f"{est.icq_ma(s)[0]:.2f} | {di2 * 1e6:.2f} | {dres * 1e3:+.3f} | {d21 * 1e3:+.3f} | "
+            f"{100 * an.vbe_stability_improvement(dres, d21):.0f} % | {ddc * 1e3:+.3f} | "
+            f"{100 * an.vbe_stability_improvement(dres, ddc):.0f} % |")
+    return out + [""]
+
+
+def _op(args: tuple[int, str, str]) -> tuple[int, str, dict]:
+    """One .op of the driver (kind active or resistor) at N, typical corner."""
+    from . import benches as b
+    from .netlist import write_hierarchy
+    from .tiler import driver, driver_resbias
+    n, kind, root = args
+    cell = driver(n) if kind == "active" else driver_resbias(n)
+    d = Path(root) / f"{kind}_n{n}"
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{cell.name}.spice"
+    net.write_text(write_hierarchy(cell, "sim"))
+    return n, kind, b.dc_supplies(d / "op", net, cell.name)
+
+
+def op_section(root: Path, jobs: int) -> tuple[list[str], dict]:
+    work = [(n, k, str(root)) for n in OP_UNITS for k in ("active", "resistor")]
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        res = {(n, k): v for n, k, v in ex.map(_op, work)}
+    out = ["## 3. Icq per unit by .op (schematic, typ, 27 C)", "",
+           "Icq is the whole 1.5 V supply current over N; the units' current is the choke path "
+           "(T2's collector is on the supply too). The reference has no T2: its units are held "
+           "against the active version's units.", "",
+           "| N | Icq mA | Icq/N mA | vs N=1 | hand I_u mA | units mA (active) | units mA (reference) | reference vs active |",
+           "|---|---|---|---|---|---|---|---|"]
+    per = {}
+    for n in OP_UNITS:
+        a, r = res[(n, "active")], res[(n, "resistor")]
+        per[n] = a["icq_a"] / n
+        out.append(f"| {n} | {a['icq_a'] * 1e3:.3f} | {per[n] * 1e3:.4f} | {100 * (per[n] / per[1] - 1):+.2f} % | "
+                   f"{sizes_for(n).bias_point.i_u * 1e3:.3f} | {a['ichoke_a'] * 1e3:.3f} | "
+                   f"{r['ichoke_a'] * 1e3:.3f} | {100 * (r['ichoke_a'] / a['ichoke_a'] - 1):+.1f} % |")
+    return out + [""], {"icq_per_unit_a": {str(n): per[n] for n in OP_UNITS},
+                        "choke_a": {f"{k}_{n}": v["ichoke_a"] for (n, k), v in res.items()}}
+
+
+def vbe_section(root: Path) -> list[str]:
+    from . import vbe_check as vc
+    from .netlist import write_hierarchy
+    from .tiler import driver, driver_resbias
+    n = 8
+    root.mkdir(parents=True, exist_ok=True)
+    na, nr = root / f"driver_n{n}.spice", root / f"driver_res_n{n}.spice"
+    na.write_text(write_hierarchy(driver(n), "sim"))
+    nr.write_text(write_hierarchy(driver_resbias(n), "sim"))
+    out = ["## 4. The V_BE shift checked by a DC bench (N=8)", "",
+           "A DC source in the bench draws di_be2 from the array's base (benches/dc_shift.sp); "
+           "the base line's shift is held against the hand value within 25 % (it rejects a "
+           "factor of 2 and a sign). The resistor-biased reference against Eq. (20); the active "
+           "bias against its DC source resistance. Eq. (21)'s +3/2 di_be1 R2 term is T2's own RF "
+           "rectification, which no DC source produces: its value is printed, not checked.", "",
+           "| kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 as written mV |",
+           "|---|---|---|---|---|---|---|---|"]
+    for c in ("typ", "wcs", "bcs"):
+        for r in vc.check(n, c, root, na, nr):
+            e21 = "" if r.eq21_as_written_v is None else f"{r.eq21_as_written_v * 1e3:+.4f}"
+            out.append(f"| {r.kind} | {c} | {r.di_a * 1e6:.3f} | {r.predicted * 1e3:+.4f} | "
+                       f"{r.measured * 1e3:+.4f} | {r.ratio:.3f} | {'ok' if r.ok else 'FAIL'} | {e21} |")
+    return out + [""]
+
+
+def milestone_section() -> list[str]:
+    from .spec import load_spec
+    s = sizes_for(8)
+    spec = load_spec(SPEC)
+    survey = json.loads(SURVEY.read_text()) if SURVEY.exists() else {}
+    fig = survey.get("figures", survey)
+    k_rp, k_cost, _ = est.k_output_shunt(s)
+    vbe21, vbedc, _ = est.vbe_shift_reduction_pct(s)
+    rows = [
+        ("gain_db", est.gain_db(s, True), f"{est.gain_db(s)[0]:.1f} dB as sized (follower on the base line)"),
+        ("op1db_dbm", est.op1db_dbm(s), ""),
+        ("nf_db", est.nf_db(s, True), f"{est.nf_db(s)[0]:.1f} dB as sized (R2 and the clamp through "
+                                      "T2, va not bypassed)"),
+        ("icq_ma", est.icq_ma(s), ""),
+        ("kmin", est.kmin_with_shunt(s), f"K > 1 needs R_p <= {k_rp:.0f} ohm ({k_cost:.1f} dB)"),
+        ("vbe_shift_reduction_pct", (vbe21, "Eq. (21) vs Eq. (20)"), f"{vbedc:.0f} % from the DC source resistances"),
+        ("pae_p1db_pct", est.pae_p1db_pct(s), ""),
+        ("ampm_p1db_deg", est.ampm_p1db_deg(s), ""),
+        ("icq_drift_pct", est.icq_drift_pct(s), ""),
+        ("area_um2", est.area_um2(s), ""),
+    ]
+    out = ["## 5. First milestone: N=8 rows", "",
+           f"Survey: {SURVEY.relative_to(REPO)} (schematic, typ, 27 C; `make survey`)"
+           + ("" if survey else " - not run"), "",
+           "| row | brief | hand estimate | formula | note | survey | limit | decision |",
+           "|---|---|---|---|---|---|---|---|"]
+    for rid, (value, formula), note in rows:
+        r = spec.row(rid)
+        brief = "-" if r.brief is None else f"{r.relation} {r.brief:g}"
+        sv = fig.get(rid)
+        sv = "-" if sv is None else f"{sv:.4g}"
+        dec = r.milestone.decision if r.milestone else "open"
+        formula, note = formula.replace("|", "\\|"), note.replace("|", "\\|")
+        out.append(f"| {rid} | {brief} | {value:.4g} {r.unit} | {formula} | {note} | {sv} | "
+                   f"{r.relation} {r.limit:g} | {dec} |")
+    return out + ["", "Reasons: spec/driver.yaml, each row's milestone.reason.", ""]
+
+
+def build(run_dir: Path, jobs: int) -> str:
+    lines = ["# Hand analysis of the kobias driver", "",
+             "Generated by `make analysis` (kobias/hand_report.py); do not edit. Reference: "
+             "../shared/refs/000_*.txt, Sec. 2-3.", ""]
+    lines += paper_section() + kit_section()
+    op, _ = op_section(run_dir / "op", jobs)
+    lines += op + vbe_section(run_dir / "vbe") + milestone_section()
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="kobias analysis", description=__doc__.split("\n")[0])
+    ap.add_argument("--write", help="also write the report here (docs/hand_analysis.md)")
+    ap.add_argument("--run-dir", help="folder for the .op runs (default: a temporary one)")
+    ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    a = ap.parse_args(argv)
+    from .kit import NoKit, require_kit
+    try:
+        require_kit()
+    except NoKit as e:
+        print(f"kobias: {e}", file=sys.stderr)
+        return 2
+    with tempfile.TemporaryDirectory() as tmp:
+        text = build(Path(a.run_dir or tmp), a.jobs)
+    print(text)
+    if a.write:
+        out = Path(a.write)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp_out = out.with_suffix(out.suffix + ".tmp")
+        tmp_out.write_text(text + "\n")
+        os.replace(tmp_out, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,252 @@
+"""The hand analysis (kobias/analysis.py, estimates.py, hand_report.py) and the sizing it
+drives: the paper's equations against literal numbers, the kit's card numbers against
+the installed card, the hand bias point against .op, the scaling to N, the report kept
+current, and the brief's planted fault R2 off by 4x caught by the spec check."""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from kobias import analysis as an
+from kobias import benches as b
+from kobias import estimates as est
+from kobias import hand_report as hr
+from kobias import spec as sp
+from kobias.netlist import write_hierarchy
+from kobias.sizing import N_MAX, N_MIN, sizes_for
+from kobias.tiler import driver, driver_resbias
+
+REPO = Path(__file__).resolve().parent.parent
+REF000 = sorted((REPO.parent / "shared" / "refs").glob("000_*.txt"))
+CARD = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
+RES = "libs.tech/ngspice/models/resistors_mod.lib"
+CORNERS = ("typ", "wcs", "bcs")
+
+
+# ------------------------------------------------------------------ the paper
+def test_table2_fixture_is_cut_from_the_reference():
+    """The committed fixture is exactly what `make fixtures` cuts from the reference."""
+    assert len(REF000) == 1, "../shared/refs/000_*.txt is missing"
+    cut = subprocess.run(["make", "-s", "-C", str(REPO), "-n", "fixtures"], capture_output=True,
+                         text=True, check=True).stdout
+    assert "sed -n '/^Table 2\\./,/stability improvement/p'" in cut
+    lines = REF000[0].read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.startswith("Table 2."))
+    end = next(i for i, l in enumerate(lines) if "stability improvement" in l and i > start)
+    want = "".join(l + "\n" for l in lines[start:end + 1] if "\t" in l)
+    assert (REPO / "tests/fixtures/ref000_table2.tsv").read_text() == want
+
+
+def test_table2_reads_as_the_paper_prints_it():
+    t = hr.read_table2()
+    assert t == {"dvbe_resistor_v": (pytest.approx(-5.174e-3, abs=1e-9), pytest.approx(-4.378e-3, abs=1e-9)),
+                 "dvbe_active_v": (pytest.approx(3.279e-3, abs=1e-9), pytest.approx(2.896e-3, abs=1e-9)),
+                 "improvement": (pytest.approx(0.366, abs=1e-9), pytest.approx(0.339, abs=1e-9))}
+
+
+def test_paper_equations_at_the_paper_values():
+    """Hand-worked numbers: 43.87 uA x 100 ohm; 43.87/111 uA x 13.1 k x 3/2."""
+    ev = an.paper_evaluation()
+    assert ev["area_ratio_eq1"] == pytest.approx(13.1e3 / (111 * 100), rel=1e-12)
+    assert ev["di_be1_a"] == pytest.approx(43.87e-6 / 111, rel=1e-12)
+    assert ev["dvbe_resistor_v"] == pytest.approx(-4.387e-3, abs=1e-9)
+    assert ev["dvbe_active_v"] == pytest.approx(1.5 * 43.87e-6 / 111 * 13.1e3 - 4.387e-3, abs=1e-9)
+    assert ev["dvbe_active_v"] == pytest.approx(3.3792e-3, abs=1e-7)
+    assert ev["dvbe2_eq18_v"] == pytest.approx(-7.7662e-3, abs=1e-7)
+    assert ev["improvement"] == pytest.approx(1 - 3.3792 / 4.387, abs=1e-4)
+
+
+def test_each_equation_alone():
+    assert an.r3_eq1(13.1e3, 110, an.area_ratio_eq1(13.1e3, 100, 110)) == pytest.approx(100)
+    assert an.vref_eq3(1e-3, 1e-16, 0.025) == pytest.approx(2 * 0.025 * math.log(1e13))
+    assert an.i_r1_eq8(3.3, 1.6, 1e-6, 10e3, 1e3) == pytest.approx((3.3 - 1.6 - 0.01) / 1e3)
+    assert an.vref2_eq20(1.0, 10e-6, 100, 40e-6) == pytest.approx(1.0 - 1e-3 - 4e-3)
+    assert an.vref2_eq21(1.0, 10e-6, 13.1e3, 100, 0.4e-6, 40e-6) == pytest.approx(
+        1.0 - 1e-3 + 1.5 * 0.4e-6 * 13.1e3 - 4e-3)
+    # Eq. (18): the drive term alone, and its sign (V_be2 falls as di_be1 grows)
+    a = an.vbe2_eq18(1.7, 3.3, 5e3, 13.1e3, 100, 1e-17, 0.0259, 0.85, 0.0)
+    bb = an.vbe2_eq18(1.7, 3.3, 5e3, 13.1e3, 100, 1e-17, 0.0259, 0.85, 1e-6)
+    assert bb - a == pytest.approx(-1.5e-6 * 13.1e3)
+    assert an.vbe_stability_improvement(-4e-3, 1e-3) == pytest.approx(0.75)
+    assert an.vbe_stability_improvement(-4e-3, -1e-3) == pytest.approx(0.75)
+
+
+# ------------------------------------------------------------ the kit's card
+def _card_value(text: str, name: str) -> str:
+    m = re.search(rf"^\+\s*{name}\s*=\s*'?([^'\s]+)", text, re.M)
+    assert m, name
+    return m.group(1)
+
+
+def test_card_numbers_are_the_installed_cards(pdk_root):
+    """The numbers the hand analysis takes from the npn13G2 card and the rppd model."""
+    card = (pdk_root / "ihp-sg13g2" / CARD).read_text(encoding="latin-1")
+    card = card[card.index(".model npn13G2_NX_vbic"):]
+    assert _card_value(card, "is").startswith("4.81E-17*(Nx*0.25)")
+    assert float(_card_value(card, "nf")) == an.NPN.n_f == 1.018
+    assert _card_value(card, "ibei").startswith("1.9E-19*(Nx*0.25)")
+    assert float(_card_value(card, "nei")) == an.NPN.n_ei == 1.066
+    assert _card_value(card, "ikf") == "0.009*(Nx*0.25)"
+    assert _card_value(card, "re").startswith("7.13E+00*(4/Nx)")
+    assert _card_value(card, "rbx").startswith("6.93E+00") and _card_value(card, "rbi").startswith("2.20E+01")
+    assert (an.NPN.i_s4, an.NPN.i_bei4, an.NPN.i_kf4, an.NPN.r_e4) == (4.81e-17, 1.9e-19, 0.009, 7.13)
+    assert an.NPN.r_b4 == pytest.approx(6.93 + 22.0)
+    assert _card_value(card, "tf").startswith("2.08E-13") and est.TAU_F == 2.08e-13
+    assert _card_value(card, "cje").startswith("8.418E-15") and est.CJE4 == 8.418e-15
+    assert float(_card_value(card, "xis")) == est.XIS and float(_card_value(card, "ea")) == est.EA
+    res = (pdk_root / "ihp-sg13g2" / RES).read_text(encoding="latin-1")
+    rppd = res[res.index(".model res_rppd"):]
+    assert float(_card_value(rppd, "tc1")) == est.RPPD_TC1 == 170e-6
+
+
+@pytest.fixture(scope="module")
+def pdk_root() -> Path:
+    from kobias.kit import require_kit
+    return Path(require_kit()["PDK_ROOT"])
+
+
+# ---------------------------------------------------------------- the sizing
+def test_every_n_sizes_and_scales():
+    """R3 = R2 / ((h+1) N) (Eq. (1), area ratio N), T2 one emitter per unit in devices of
+    at most 8, the bleed a fixed current per unit, the clamp fixed, every rppd drawable."""
+    s1 = sizes_for(1)
+    for n in range(N_MIN, N_MAX + 1):
+        s = sizes_for(n)
+        assert sum(s.t2_parts) == n and max(s.t2_parts) <= 8 and len(s.t2_parts) == math.ceil(n / 8)
+        assert s.r3_ohm == pytest.approx(s.r2_ohm / ((s.hfe_t2 + 1) * n), rel=1e-12)
+        assert s.r3_ohm * n == pytest.approx(s1.r3_ohm, rel=1e-12)
+        assert s.rb_ohm * n == pytest.approx(s1.rb_ohm, rel=0.01)
+        assert (s.t1_nx, s.t3_nx, s.rf_w, s.rf_l) == (1, 1, s1.rf_w, s1.rf_l)
+        assert s.r1_ohm == pytest.approx(s1.r1_ohm, rel=0.02)
+        for w, l in (s.r1, s.r2, s.r3, s.rb, s.rt, s.rd, s.rs):
+            assert l >= 0.5e-6 and w >= 0.5e-6
+    # R2 keeps R3 drawable at N=16 (64 um rppd at its 0.5 um minimum: 3.06 ohm)
+    assert sizes_for(16).r3_ohm > 3.06 and sizes_for(16).r3[0] == 64e-6
+
+
+def test_fault_moves_only_the_drawn_resistor():
+    ok, bad = sizes_for(8), sizes_for(8, r2_fault=4.0)
+    assert (bad.r1_ohm, bad.r3_ohm, bad.rb_ohm) == (ok.r1_ohm, ok.r3_ohm, ok.rb_ohm)
+    from kobias.sizing import rppd_ohm
+    assert rppd_ohm(*bad.r2) == pytest.approx(4 * rppd_ohm(*ok.r2), rel=0.01)
+
+
+# ------------------------------------------------------ hand against .op
+def _op(args):
+    n, kind, corner, root, faults = args
+    cell = driver(n, **faults) if kind == "active" else driver_resbias(n)
+    d = Path(root) / f"{kind}_{n}_{corner}_{'_'.join(f'{k}{v}' for k, v in faults.items())}"
+    d.mkdir(parents=True)
+    net = d / f"{cell.name}.spice"
+    net.write_text(write_hierarchy(cell, "sim"))
+    spec = sp.load_spec()
+    from kobias.figures import corner_of
+    return b.dc_supplies(d / "op", net, cell.name, corner_of(spec, corner, 27.0))
+
+
+def _ops(jobs, tmp_path):
+    work = [(n, kind, corner, str(tmp_path), faults) for n, kind, corner, faults in jobs]
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        return list(ex.map(_op, work))
+
+
+def test_icq_per_unit_holds_over_n_and_the_hand_point(tmp_path):
+    """Icq/N at N = 1, 4, 8, 16 (typ, .op) within +-5 % of N=1 (the issue's figure);
+    the hand unit current within 3 % of .op's (measured 1.1-1.6 %); the resistor-biased
+    reference's units within 5 % of the active version's (measured -2.2 to -3.7 %)."""
+    ns = (1, 4, 8, 16)
+    act = _ops([(n, "active", "typ", {}) for n in ns], tmp_path / "a")
+    ref = _ops([(n, "resistor", "typ", {}) for n in ns], tmp_path / "r")
+    per = [a["icq_a"] / n for a, n in zip(act, ns)]
+    for n, p, a, r in zip(ns, per, act, ref):
+        assert abs(p / per[0] - 1) <= 0.05, (n, p, per[0])
+        hand = sizes_for(n).bias_point.i_u * n
+        assert abs(a["ichoke_a"] / hand - 1) <= 0.03, (n, a["ichoke_a"], hand)
+        assert abs(r["ichoke_a"] / a["ichoke_a"] - 1) <= 0.05, (n, r["ichoke_a"], a["ichoke_a"])
+
+
+# ----------------------------------------------------- the brief's planted fault
+def _icq_figures(results, corners) -> dict:
+    return {"icq_ma": [{"value": r["icq_a"] * 1e3, "unit": "mA",
+                        "conditions": {"units": 8, "corner": c, "temp_c": 27, "view": "schematic"}}
+                       for r, c in zip(results, corners)]}
+
+
+@pytest.mark.parametrize("faults, row_id", [
+    ({}, None),
+    ({"r2_fault": 4.0}, "icq_ma"),  # R2 x4: Eq. (1)'s drops unbalanced, Icq over 12 mA
+    ({"r2_fault": 0.25}, "icq_floor_ma"),  # R2 / 4: Icq under the OP1dB floor
+    ({"r2_fault": 4.0, "r3_fault": 4.0}, "icq_ma"),  # both x4
+])
+def test_r2_off_by_4x_moves_icq_past_its_row(tmp_path, faults, row_id):
+    """Through the spec check at N=8, typ/wcs/bcs: the nominal design is inside both Icq
+    rows; each fault puts the worst corner past the named row (the value, not coverage)."""
+    res = _ops([(8, "active", c, faults) for c in CORNERS], tmp_path)
+    rep = sp.check(sp.load_spec(), _icq_figures(res, CORNERS), 8)
+    by = {r.row.id: r for r in rep.results}
+    for rid in ("icq_ma", "icq_floor_ma"):
+        r = by[rid]
+        assert r.value is not None and r.missing  # schematic only: extracted not run here
+        assert r.row.inside(r.value) == (rid != row_id), (rid, r.value, faults)
+        assert r.status == sp.NOT_MET  # never PASS with a view missing
+
+
+# ------------------------------------------------------------ the milestone
+def test_spec_estimates_are_the_analysis():
+    """Each row's milestone estimate in the spec is what kobias/estimates.py computes now."""
+    s = sizes_for(8)
+    now = {"gain_db": est.gain_db(s, True)[0], "op1db_dbm": est.op1db_dbm(s)[0],
+           "nf_db": est.nf_db(s, True)[0], "icq_ma": est.icq_ma(s)[0],
+           "kmin": est.kmin_with_shunt(s)[0], "vbe_shift_reduction_pct": est.vbe_shift_reduction_pct(s)[0],
+           "pae_p1db_pct": est.pae_p1db_pct(s)[0], "ampm_p1db_deg": est.ampm_p1db_deg(s)[0],
+           "icq_drift_pct": est.icq_drift_pct(s)[0], "area_um2": est.area_um2(s)[0]}
+    spec = sp.load_spec()
+    for rid, v in now.items():
+        e = spec.row(rid).milestone.estimate
+        assert e == pytest.approx(v, rel=0.01, abs=0.06), (rid, e, v)
+    # and the OP1dB estimate is what the Icq floor rests on: 2 P / (VCC - V_knee) + T2
+    p = 1e-3 * 10 ** (6.0 / 10)
+    floor = (2 * p / (1.5 - 0.5) + 8 * 95e-6) * 1e3
+    assert floor == pytest.approx(8.72, abs=0.01) and spec.row("icq_floor_ma").limit == 8.8
+
+
+def test_committed_report_is_current(tmp_path):
+    """docs/hand_analysis.md is what `make analysis` writes now (it runs the .op and the
+    DC check again)."""
+    text = hr.build(tmp_path, 3)
+    assert (REPO / "docs" / "hand_analysis.md").read_text() == text + "\n"
+    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.5", "## 5. First milestone"):
+        assert must in text, must
+
+
+def test_analysis_without_the_kit_says_nokit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert hr.main(["--run-dir", str(tmp_path / "run")]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_committed_survey_is_of_the_current_design(tmp_path):
+    """docs/survey_n8.json (make survey) simulated the N=8 netlist the sizing writes now."""
+    import json
+
+    from kobias.provenance import sha256_file
+    rec = json.loads((REPO / "docs" / "survey_n8.json").read_text())
+    for key, cell in (("netlist", driver(8)), ("netlist_resistor", driver_resbias(8))):
+        p = tmp_path / f"{cell.name}.spice"
+        p.write_text(write_hierarchy(cell, "sim"))
+        assert rec[key]["sha256"] == sha256_file(p), f"{key}: run `make survey`"
+    assert (rec["units"], rec["view"], rec["corner"]["name"], rec["short"]) == (8, "schematic", "typ", False)
+
+
+def test_kobias_analysis_command_is_the_report(tmp_path, monkeypatch, capsys):
+    """`kobias analysis` runs the same report (here: stops on a missing kit, exit 2)."""
+    from kobias import cli
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["analysis", "--run-dir", str(tmp_path / "run")]) == 2
+    assert "nokit" in capsys.readouterr().err

@@ -48,12 +48,16 @@ cores.
 
 ## Layout of the repository
 
-One source of truth per cell and a one-way flow: spec -> sizes -> schematic/netlist ->
-layout -> sign-off -> figures -> report.
+One source of truth per cell and a one-way flow: spec -> hand analysis -> sizes ->
+schematic/netlist -> layout -> sign-off -> figures -> report.
 
 | path | what |
 | --- | --- |
-| `kobias/sizing.py` | every device size of an N-unit driver (first sizing: the N=1 spine) |
+| `kobias/analysis.py` | the hand analysis as code: Eq. (1), (3), (8), (18)-(21) of the reference, the npn13G2 card's numbers, the mirror loop that sets the bias point |
+| `kobias/sizing.py` | every device size of an N-unit driver, each from the analysis with its reason; the bias cell scales with N |
+| `kobias/estimates.py`, `kobias/hand_report.py` | the N=8 rows' hand estimates (first milestone) and `make analysis` / `kobias analysis`, which writes `docs/hand_analysis.md` |
+| `kobias/vbe_check.py`, `benches/dc_shift.sp` | the V_BE-shift analysis checked by a DC bench (N=8, typ and two extreme corners) |
+| `kobias/survey.py` | `make survey`: the N=8 survey simulation (gain, K, Icq, NF, OP1dB, V_BE-shift reduction) behind the milestone, written to `docs/survey_n8.json` |
 | `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_cell`, `dummy_cell`, `resbias_ref` |
 | `kobias/tiler.py` | the driver_nN block: end dummy, N units, end dummy, bias cell |
 | `kobias/netlist.py` | the circuit data model and its SPICE/CDL writers |
@@ -68,7 +72,8 @@ layout -> sign-off -> figures -> report.
 | `kobias/report.py` | the sign-off report of one build |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
 | `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
-| `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`); tests keep them current |
+| `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere (`make fixtures` cuts Table 2 of the reference) |
 | `.ci/run` | the CI script |
 | `build/nN/` | everything built for N units (not in git) |
 
