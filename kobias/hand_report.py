@@ -62,9 +62,9 @@ WHY = {
     "dvbe_active_v": ("3/2 di_be1 R2 = 7.766 mV with di_be1 = di_be2/(h_FE+1) = 0.395 uA (its Sec. 3); "
                       "the paper's 2.896 mV needs 7.274 mV, i.e. di_be1 = di_be2/118.5. It does not "
                       "say which di_be1 it used."),
-    "improvement": "Follows from the two rows above (1 - 3.379/4.387).",
+    "improvement": "follows from the two rows above (1 - 3.379/4.387).",
 }
-WHY_SIM = ("The simulated column is a large-signal run of the whole PA: T4's rectification "
+WHY_SIM = ("a large-signal run of the whole PA, where T4's rectification "
            "meets the bias network's full impedance, and T2 rectifies too; Eq. (20)-(21) "
            "keep R3 alone.")
 
@@ -86,7 +86,7 @@ def paper_section() -> list[str]:
         d = ev[k] - calc
         dtxt = f"{d * 1e3:+.3f} mV" if k != "improvement" else f"{d * 100:+.1f} points"
         out.append(f"| {names[k]} | {fmt[k](sim)} | {fmt[k](calc)} | {fmt[k](ev[k])} | {dtxt} |")
-    out += [""] + [f"- {names[k]}: {WHY[k]}" for k in WHY] + [f"- Simulated column: {WHY_SIM}", ""]
+    out += [""] + [f"- {names[k]}: {WHY[k]}" for k in WHY] + [f"- Table 2's simulated column: {WHY_SIM}", ""]
     return out
 
 

@@ -14,8 +14,8 @@ h_FE 110, R2 13.1 kOhm, R3 100 ohm, di_be2 43.87 uA, di_be1 = di_be2/(h_FE+1) = 
 
 - dV_BE, resistor biased (Eq. 20): 43.87 uA x 100 ohm = 4.387 mV: the paper's 4.378 mV swaps two digits.
 - dV_BE, active bias (Eq. 21): 3/2 di_be1 R2 = 7.766 mV with di_be1 = di_be2/(h_FE+1) = 0.395 uA (its Sec. 3); the paper's 2.896 mV needs 7.274 mV, i.e. di_be1 = di_be2/118.5. It does not say which di_be1 it used.
-- V_BE stability improvement: Follows from the two rows above (1 - 3.379/4.387).
-- Simulated column: The simulated column is a large-signal run of the whole PA: T4's rectification meets the bias network's full impedance, and T2 rectifies too; Eq. (20)-(21) keep R3 alone.
+- V_BE stability improvement: follows from the two rows above (1 - 3.379/4.387).
+- Table 2's simulated column: a large-signal run of the whole PA, where T4's rectification meets the bias network's full impedance, and T2 rectifies too; Eq. (20)-(21) keep R3 alone.
 
 ## 2. The kit's numbers, N = 1..16 (hand analysis, typical card, 27 C)
 
