@@ -158,14 +158,10 @@ def kmin_with_shunt(s: Sizes, r_p: float | None = None, w: float = 2 * math.pi *
 
 def vbe_shift_reduction_pct(s: Sizes) -> tuple[float, float, str]:
     """(Eq. (21) as written, DC source resistances) reduction against resbias_ref, in %."""
-    p = s.bias_point
-    di2 = an.rectified_base_current(s.n * p.i_b4)
-    r_ref = s.rs_ohm + s.rt_ohm * s.rd_ohm / (s.rt_ohm + s.rd_ohm)
+    di2 = an.rectified_base_current(s.n * s.bias_point.i_b4)
+    r_ref, r_act = s.ref_source_ohm, s.active_source_ohm
     dv_res = an.dvbe_resistor_eq20(di2, r_ref)
     dv21 = an.dvbe_active_eq21(an.di_be1_sec3(di2, s.hfe_t2), di2, s.r2_ohm, s.r3_ohm)
-    vt = an.thermal_voltage()
-    r_va = an.clamp_node_resistance(p.i_c1, s.r1_ohm, s.r2_ohm, s.hfe_t2, vt)
-    r_act = an.follower_source_resistance(s.r3_ohm, I_E2_UNIT * s.n, r_va, s.hfe_t2, vt)
     return (100 * an.vbe_stability_improvement(dv_res, dv21),
             100 * (1 - r_act / r_ref),
             "1 - |dV(active)|/|dV(resistor)|, Eq. (21) vs Eq. (20) with R_S + R_T||R_D")

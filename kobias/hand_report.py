@@ -23,7 +23,7 @@ from pathlib import Path
 
 from . import analysis as an
 from . import estimates as est
-from .sizing import I_E2_UNIT, N_MAX, N_MIN, sizes_for
+from .sizing import N_MAX, N_MIN, sizes_for
 
 REPO = Path(__file__).resolve().parent.parent
 TABLE2 = REPO / "tests" / "fixtures" / "ref000_table2.tsv"
@@ -100,17 +100,13 @@ def kit_section() -> list[str]:
            "| N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA "
            "| dV res mV | dV Eq.21 mV | impr. Eq.21 | dV DC mV | impr. DC |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    vt = an.thermal_voltage()
     for n in range(N_MIN, N_MAX + 1):
         s = sizes_for(n)
         p = s.bias_point
         di2 = an.rectified_base_current(n * p.i_b4)
-        r_ref = s.rs_ohm + s.rt_ohm * s.rd_ohm / (s.rt_ohm + s.rd_ohm)
-        dres = an.dvbe_resistor_eq20(di2, r_ref)
+        dres = an.dvbe_resistor_eq20(di2, s.ref_source_ohm)
         d21 = an.dvbe_active_eq21(an.di_be1_sec3(di2, s.hfe_t2), di2, s.r2_ohm, s.r3_ohm)
-        r_va = an.clamp_node_resistance(p.i_c1, s.r1_ohm, s.r2_ohm, s.hfe_t2, vt)
-        ddc = an.dvbe_resistor_eq20(di2, an.follower_source_resistance(
-            s.r3_ohm, I_E2_UNIT * n, r_va, s.hfe_t2, vt))
+        ddc = an.dvbe_resistor_eq20(di2, s.active_source_ohm)
         out.append(
             f"| {n} | {'+'.join(map(str, s.t2_parts))} | {s.hfe_t2:.0f} | {s.r2_ohm / 1e3:.0f} | "
             f"{s.r3_ohm:.2f} | {s.r1_ohm:.0f} | {s.rb_ohm:.0f} | {p.i_c1 * 1e6:.1f} | "

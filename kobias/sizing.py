@@ -239,6 +239,19 @@ class Sizes:
         v_d = p.v_base + self.n * p.i_b4 * self.rs_ohm
         return (VBIAS - v_d) / (self.ref_divider_current + self.n * p.i_b4)
 
+    # DC source resistances the two networks show the array's base (Eq. (20)'s R)
+    @property
+    def ref_source_ohm(self) -> float:
+        """resbias_ref: R_S + R_T || R_D."""
+        return self.rs_ohm + self.rt_ohm * self.rd_ohm / (self.rt_ohm + self.rd_ohm)
+
+    @property
+    def active_source_ohm(self) -> float:
+        """The active bias: R3 + T2's r_e + the clamp node's resistance through T2."""
+        vt, p = an.thermal_voltage(), self.bias_point
+        r_va = an.clamp_node_resistance(p.i_c1, self.r1_ohm, self.r2_ohm, self.hfe_t2, vt)
+        return an.follower_source_resistance(self.r3_ohm, I_E2_UNIT * self.n, r_va, self.hfe_t2, vt)
+
     rt = property(lambda s: rppd_for(s.rt_ohm, i_dc=s.ref_divider_current))
     rd = property(lambda s: rppd_for(s.rd_ohm, i_dc=s.ref_divider_current))
     rs = property(lambda s: rppd_for(s.rs_ohm, 2e-6, I_E2_UNIT * s.n))

@@ -52,14 +52,12 @@ def predicted_shift(n: int, kind: str, di_a: float | None = None) -> dict:
     if di_a is None:
         di_a = an.rectified_base_current(n * s.bias_point.i_b4)
     if kind == "resistor":
-        r = s.rs_ohm + s.rt_ohm * s.rd_ohm / (s.rt_ohm + s.rd_ohm)
+        r = s.ref_source_ohm
         return {"di_a": di_a, "r_source_ohm": r, "eq20_v": an.dvbe_resistor_eq20(di_a, r),
                 "checked_v": an.dvbe_resistor_eq20(di_a, r)}
     if kind == "active":
-        vt, hfe = an.thermal_voltage(), s.hfe_t2
-        r_va = an.clamp_node_resistance(s.bias_point.i_c1, s.r1_ohm, s.r2_ohm, hfe, vt)
-        r = an.follower_source_resistance(s.r3_ohm, sizing.I_E2_UNIT * n, r_va, hfe, vt)
-        eq21 = an.dvbe_active_eq21(an.di_be1_sec3(di_a, hfe), di_a, s.r2_ohm, s.r3_ohm)
+        r = s.active_source_ohm
+        eq21 = an.dvbe_active_eq21(an.di_be1_sec3(di_a, s.hfe_t2), di_a, s.r2_ohm, s.r3_ohm)
         return {"di_a": di_a, "r_source_ohm": r, "eq21_as_written_v": eq21,
                 "checked_v": an.dvbe_resistor_eq20(di_a, r)}  # -di R, R the follower's
     raise ValueError(f"kind must be one of {KINDS}, got {kind!r}")
