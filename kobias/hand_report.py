@@ -116,18 +116,27 @@ def kit_section() -> list[str]:
     return out + [""]
 
 
-def _op(args: tuple[int, str, str]) -> tuple[int, str, dict]:
-    """One .op of the driver (kind active or resistor) at N, typical corner."""
+def dc_point(n: int, kind: str, root: Path, corner: str = "typ", faults: dict | None = None) -> dict:
+    """One .op (dc_op.sp) of the N-unit driver, kind active or resistor, at a spec corner
+    and 27 C, in its own run folder under root. faults: sizing's r2_fault / r3_fault."""
     from . import benches as b
+    from .figures import corner_of
     from .netlist import write_hierarchy
+    from .spec import load_spec
     from .tiler import driver, driver_resbias
-    n, kind, root = args
-    cell = driver(n) if kind == "active" else driver_resbias(n)
-    d = Path(root) / f"{kind}_n{n}"
+    faults = faults or {}
+    cell = driver(n, **faults) if kind == "active" else driver_resbias(n)
+    tag = "".join(f"_{k}{v:g}" for k, v in sorted(faults.items()))
+    d = Path(root) / f"{kind}_n{n}_{corner}{tag}"
     d.mkdir(parents=True, exist_ok=True)
     net = d / f"{cell.name}.spice"
     net.write_text(write_hierarchy(cell, "sim"))
-    return n, kind, b.dc_supplies(d / "op", net, cell.name)
+    return b.dc_supplies(d / "op", net, cell.name, corner_of(load_spec(SPEC), corner, 27.0))
+
+
+def _op(args: tuple[int, str, str]) -> tuple[int, str, dict]:
+    n, kind, root = args
+    return n, kind, dc_point(n, kind, Path(root))
 
 
 def op_section(root: Path, jobs: int) -> tuple[list[str], dict]:

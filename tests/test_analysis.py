@@ -13,7 +13,6 @@ from pathlib import Path
 import pytest
 
 from kobias import analysis as an
-from kobias import benches as b
 from kobias import estimates as est
 from kobias import hand_report as hr
 from kobias import spec as sp
@@ -137,22 +136,10 @@ def test_fault_moves_only_the_drawn_resistor():
 
 
 # ------------------------------------------------------ hand against .op
-def _op(args):
-    n, kind, corner, root, faults = args
-    cell = driver(n, **faults) if kind == "active" else driver_resbias(n)
-    d = Path(root) / f"{kind}_{n}_{corner}_{'_'.join(f'{k}{v}' for k, v in faults.items())}"
-    d.mkdir(parents=True)
-    net = d / f"{cell.name}.spice"
-    net.write_text(write_hierarchy(cell, "sim"))
-    spec = sp.load_spec()
-    from kobias.figures import corner_of
-    return b.dc_supplies(d / "op", net, cell.name, corner_of(spec, corner, 27.0))
-
-
 def _ops(jobs, tmp_path):
-    work = [(n, kind, corner, str(tmp_path), faults) for n, kind, corner, faults in jobs]
+    """hand_report.dc_point for each (n, kind, corner, faults), three at a time."""
     with ThreadPoolExecutor(max_workers=3) as ex:
-        return list(ex.map(_op, work))
+        return list(ex.map(lambda j: hr.dc_point(j[0], j[1], tmp_path, j[2], j[3]), jobs))
 
 
 def test_icq_per_unit_holds_over_n_and_the_hand_point(tmp_path):
