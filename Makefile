@@ -21,12 +21,12 @@ PY ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export PYTHON_EXE ?= $(PYTHON)
+export PYTHON_EXE ?= $(CURDIR)/$(PYTHON)
 export OMP_NUM_THREADS := 1
 
 SRC := $(wildcard kobias/*.py kobias/*/*.py kobias/*/*.tcl benches/*) Makefile
 
-.PHONY: all steps venv test survey kit schematic gds drc lvs pex figures check report clean analysis fixtures
+.PHONY: all steps venv test survey sweep kit schematic gds layout-check drc lvs pex figures check report clean analysis fixtures
 # A failed step leaves no target behind, so a re-run redoes it.
 .DELETE_ON_ERROR:
 
@@ -38,7 +38,7 @@ all: $(VENV)/.ok
 	@$(PYTHON) -m kobias.spec --validate --spec $(SPEC) || exit 2
 	@$(MAKE) --no-print-directory -k steps; st=$$?; \
 	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) --spec $(SPEC) && exit $$st
-steps: $(BUILD)/drc/drc.ok $(BUILD)/lvs/lvs.ok $(BUILD)/figures.json
+steps: $(BUILD)/layout/layout.ok $(BUILD)/drc/drc.ok $(BUILD)/lvs/lvs.ok $(BUILD)/figures.json
 
 $(VENV)/.ok: pyproject.toml
 	@echo "[kobias] venv: $(VENV) (--system-site-packages) with the project and its test tools"
@@ -61,6 +61,15 @@ survey: $(VENV)/.ok
 	$(PYTHON) -m kobias.survey --units $(SURVEY_N) --out build/survey
 	@if [ "$(SURVEY_N)" = 8 ]; then mkdir -p docs && cp build/survey/survey_n8.json docs/survey_n8.json; fi
 
+# The sweep (not part of CI): builds and signs off (DRC, LVS) every N in SWEEP_UNITS
+# (1-16, or make sweep SWEEP_UNITS=1,4,8), one N per worker, JOBS workers, each N with
+# this Makefile's own targets into build/sweep/nN; writes build/sweep/sweep.md and
+# sweep.json (size, area, DRC count, LVS verdict, times) and prints the table. Exit
+# status non-zero when any N is not DRC-clean and LVS-matched.
+SWEEP_UNITS ?= 1-16
+sweep: $(VENV)/.ok
+	$(PYTHON) -m kobias.sweep --units $(SWEEP_UNITS) --out build/sweep --jobs $(JOBS)
+
 kit: $(VENV)/.ok
 	@$(PYTHON) -m kobias.kit
 
@@ -79,6 +88,12 @@ $(BUILD)/$(TOP).gds: $(BUILD)/.units
 	@echo "[kobias] layout: $(TOP).gds"
 	$(PYTHON) -m kobias.layout --units $(N) --out $@
 gds: $(BUILD)/$(TOP).gds
+
+# layout check: guard ring, units common-centroid about the mirror reference, dummies
+$(BUILD)/layout/layout.ok: $(BUILD)/$(TOP).gds
+	@echo "[kobias] layout check: $(TOP)"
+	$(PYTHON) -m kobias.signoff.layout_check $< $(BUILD)/layout && touch $@
+layout-check: $(BUILD)/layout/layout.ok
 
 # DRC: kit's full KLayout deck, density off (a block, not a finished tile)
 $(BUILD)/drc/drc.ok: $(BUILD)/$(TOP).gds

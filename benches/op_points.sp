@@ -11,7 +11,7 @@ echo "kobias vemit" $&v(xdut.xu0.emit) >> %{out}
 echo "kobias vbase" $&v(xdut.base) >> %{out}
 echo "kobias vout" $&v(out) >> %{out}
 echo "kobias ichoke_a" $&i(VICQ) >> %{out}
-echo "kobias va" $&v(xdut.xb.va) >> %{out}
+echo "kobias va" $&v(xdut.va) >> %{out}
 echo "kobias ve2" $&v(xdut.xb.e2) >> %{out}
 .endc
 .end

@@ -143,6 +143,18 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     }
 
 
+def gain_with_match(run_dir: Path, netlist: Path, top: str, corner: b.Corner, match: dict) -> float:
+    """Transducer gain (dB) at f0 of a netlist between a given match (a Match.as_dict
+    of another netlist's measure): what a board matched for the intact block gives
+    with this one in its place (a faulty chip is not re-matched)."""
+    w = 2 * math.pi * match["f0"]
+    f, s = b.sparams(run_dir, netlist, top, corner, fstart=match["f0"] - 25e6, fstop=match["f0"] + 25e6, npts=3)
+    z = b.s_to_z(b.interp_s(f, s, match["f0"]))
+    zl = 1 / (1 / match["r_load"] + 1 / (1j * w * match["l_out"]))
+    zs = complex(*match["z_source"])
+    return 10 * math.log10(b.transducer_gain(z, zs, zl))
+
+
 # Figures this module measures (the spec's `measure` names).
 MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "pex_icq_delta_pct", "pex_gain_delta_db")
 

@@ -1,6 +1,6 @@
 """Sign-off report of one build: what passed and what did not, in build/nN/report.md.
 
-It reads what the steps left (drc/drc.json, lvs/lvs.json, pex/pex.json,
+It reads what the steps left (layout/layout.json, drc/drc.json, lvs/lvs.json, pex/pex.json,
 figures.json, the Touchstone files) and the spec check; it runs nothing itself.
 Each verdict names the sha256 of the files it judged (kobias.provenance): one made
 from other files than those now in the build folder, or missing, reads NOT RUN.
@@ -60,6 +60,13 @@ def step_lines(build: Path, n: int) -> tuple[list[str], bool]:
         ok &= g
         rows.append(f"| {what} | {'PASS' if g else 'FAIL'} | {detail(v)} |")
 
+    v, why = verdict(build / "layout" / "layout.json", {"gds": gds})
+    row("Layout check (guard ring, units common-centroid about the reference, dummies)", v, why,
+        lambda d: d.get("ok") is True,
+        lambda d: "; ".join(d.get("problems", [])[:5]) or
+        f"units' centroid {d['centroid_dx_um']:+.3f} / {d['centroid_dy_um']:+.3f} um from the reference "
+        f"(limit {d['centroid_tol_x_um']:.3f} um across the row); pitch {d['pitch_um']:.2f} um; "
+        f"{d['width_um']:.1f} x {d['height_um']:.1f} um = {d['area_um2']:.0f} um2, aspect {d['aspect']:.2f}")
     v, why = verdict(build / "drc" / "drc.json", {"gds": gds})
     row("DRC (KLayout, full deck, density off)", v, why, lambda d: d.get("count") == 0,
         lambda d: f"{d.get('count')} violations ("
@@ -139,18 +146,28 @@ def plot_sparams(build: Path, n: int) -> Path | None:
 
 
 def plot_layout(build: Path, n: int) -> Path | None:
-    """A picture of the block's layout (all layers, full hierarchy)."""
+    """A small picture of the block's layout (the kit's layer colours, full
+    hierarchy), as wide as it is long: 1200 px across."""
     gds = build / f"driver_n{n}.gds"
     if not gds.exists():
         return None
+    import os
+
+    import klayout.db as kdb
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.load_layout(str(gds))
+    lyp = Path(os.environ.get("KLAYOUT_PATH", "")) / "tech" / "sg13g2.lyp"
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    b = ly.top_cells()[0].dbbox()
     out = build / "layout.png"
-    view.save_image(str(out), 1800, 700)
+    view.save_image(str(out), 1200, max(200, int(1200 * b.height() / b.width()) + 40))
     return out
 
 

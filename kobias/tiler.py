@@ -1,11 +1,36 @@
-"""The tiler: N units between two end dummies, and the bias cell, as one block.
+"""The tiler: N units, two end dummies, the mirror reference and the bias cell, as one block.
 
-Unit order along the row is common-centroid: the units are placed symmetrically
-about the row's centre (for N=1 a single unit sits at the centre).
+The floorplan (floorplan(), which the layout draws) is the one a designer draws for
+a mirror-biased array:
+
+  row above the tracks:   bias_cell (T2, R1..R4, RB, the MIMs), turned to face the tracks
+  tracks:                 one Metal4 track per net, shared by both rows
+  units' row:             dummy | units (mirrored) | bias_ref | units | dummy
+
+- The units' row is common-centroid about the mirror reference: the clamp T1/T3
+  (bias_ref), whose two V_BE set every unit's current, sits in the middle, with
+  floor(N/2) units on its left and ceil(N/2) on its right, the left ones mirrored,
+  so each unit's HBT stands at the same distance from the reference as its partner
+  on the other side. A linear gradient of process or temperature across the row then
+  moves the reference as much as the units' mean (their centroids coincide; for odd
+  N the extra unit puts them less than half a pitch apart).
+- The reference's HBTs sit at the height of the units' HBTs, so the centroids also
+  coincide across the row.
+- An end dummy at each end, at the units' pitch (HBT to HBT), so the outer units see
+  the same neighbours as the inner ones.
+- One row of units for every N: a second row of units would put half of them a row's
+  height (about 40 um, a unit pitch) above the reference, or split the clamp across
+  the rows. The block is 2 rows of cells high at every N; its aspect ratio and area
+  per N are in the sweep table (make sweep) and each build's report.
+- bias_cell faces the tracks from above with its exports next to the reference,
+  so the base line is fed at the middle of the units: each unit's base is as far from
+  the feed as its mirror partner's (balanced base feed).
 """
 from __future__ import annotations
 
-from .cells import bias_cell, dummy_cell, resbias_ref, unit_cell
+from dataclasses import dataclass
+
+from .cells import bias_cell, bias_ref, dummy_cell, resbias_ref, unit_cell
 from .netlist import Cell, Instance
 from .sizing import Sizes, sizes_for
 
@@ -15,11 +40,12 @@ PINS = ("rfin", "rfout", "vcc", "vcas", "vbias", "gnd")
 def driver(n, **faults) -> Cell:
     """The N-unit driver. faults (tests only): r2_fault / r3_fault scale R2 / R3."""
     s: Sizes = sizes_for(n, **faults)
-    unit, dummy, bias = unit_cell(s), dummy_cell(s), bias_cell(s)
+    unit, dummy, bias, ref = unit_cell(s), dummy_cell(s), bias_cell(s), bias_ref(s)
     insts = [Instance("XDL", dummy, ("gnd",))]
     insts += [Instance(f"XU{i}", unit, ("rfout", "vcas", "base", "gnd")) for i in range(s.n)]
     insts += [Instance("XDR", dummy, ("gnd",))]
-    insts += [Instance("XB", bias, ("rfin", "base", "vbias", "vcc", "gnd"))]
+    insts += [Instance("XREF", ref, ("va", "vref", "gnd"))]
+    insts += [Instance("XB", bias, ("rfin", "base", "vbias", "vcc", "va", "vref", "gnd"))]
     return Cell(name=f"driver_n{s.n}", pins=PINS, instances=insts,
                 doc=f"{s.n}-unit 900 MHz driver array")
 
@@ -36,3 +62,39 @@ def driver_resbias(n) -> Cell:
     insts += [Instance("XR", ref, ("rfin", "base", "vbias", "gnd"))]
     return Cell(name=f"driver_res_n{s.n}", pins=PINS, instances=insts, open_pins=("vcc",),
                 doc=f"{s.n}-unit driver with the resistor-biased reference (bench only)")
+
+
+class FloorplanError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    """Where each instance goes. row: the units' row, left to right, as
+    (instance, mirrored left-right); reference: the instance the units are
+    centred on; above: the instances of the row above the tracks."""
+    row: tuple[tuple[str, bool], ...]
+    reference: str
+    above: tuple[str, ...]
+
+    @property
+    def left(self) -> int:
+        """Units left of the reference."""
+        names = [n for n, _ in self.row]
+        return names.index(self.reference) - 1
+
+
+def floorplan(top: Cell) -> Floorplan:
+    """The floorplan of a driver Cell (see the module's docstring), from its
+    instances: every unit_cell, two dummy_cells, one bias_ref, one bias_cell."""
+    def of(cell: str) -> list[str]:
+        return [i.name for i in top.instances if i.cell.name == cell]
+
+    units, dummies, refs, biases = of("unit_cell"), of("dummy_cell"), of("bias_ref"), of("bias_cell")
+    if not units or len(dummies) != 2 or len(refs) != 1 or len(biases) != 1:
+        raise FloorplanError(f"{top.name}: a driver needs units, two dummies, one bias_ref and one "
+                             f"bias_cell; has {len(units)}, {len(dummies)}, {len(refs)}, {len(biases)}")
+    k = len(units) // 2  # the extra unit of an odd N goes right
+    row = [(dummies[0], True)] + [(u, True) for u in units[:k]] + [(refs[0], False)]
+    row += [(u, False) for u in units[k:]] + [(dummies[1], False)]
+    return Floorplan(row=tuple(row), reference=refs[0], above=(biases[0],))

@@ -269,7 +269,7 @@ def write_symbol(cell: Cell, outdir: str | Path) -> Path:
 
 
 def leaf_cells(units: int) -> list[Cell]:
-    """The four leaf cells for N units: the driver's three and the resistor reference."""
+    """The leaf cells for N units: the driver's four and the resistor reference."""
     return driver(units).subcells() + [resbias_ref(sizes_for(units))]
 
 
@@ -531,7 +531,7 @@ def build(units: int | str, out: str | Path) -> dict[str, Path]:
 
 
 def write_cells(cells_dir: str | Path, units: int = 1) -> list[Path]:
-    """The committed copies: .sch and .sym of the four leaf cells."""
+    """The committed copies: .sch and .sym of the leaf cells."""
     paths: list[Path] = []
     for c in leaf_cells(units):
         paths += [write_schematic(c, cells_dir), write_symbol(c, cells_dir)]

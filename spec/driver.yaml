@@ -229,6 +229,51 @@ rows:
     frequency_hz: null
     conditions: *n8
 
+  # ---- Spine rows for N=8: the extraction agrees with the schematic (as for N=1) -----
+  - id: n8_pex_icq_delta_pct
+    kind: spine
+    units: [8]
+    measure: pex_icq_delta_pct
+    quantity: 100 * |Icq(extracted) - Icq(schematic)| / Icq(schematic), N=8
+    basis: >-
+      5 %, the basis of n1_pex_icq_delta_pct at N=8: the active bias and the rppd
+      ballast set Icq, and an honest extraction only adds metal of a few ohm against
+      them. A unit cut from its base feed (one of eight) moves Icq by 11 %, a lost
+      bias branch or a factor-2 resistor by far more.
+    brief: null
+    limit: 5.0
+    revision: null
+    sense: max
+    strict: false
+    unit: "%"
+    frequency_hz: null
+    conditions:
+      vcc_v: 1.5
+      corners: [typ, wcs, bcs]
+      temperatures_c: [27]
+
+  - id: n8_pex_gain_delta_db
+    kind: spine
+    units: [8]
+    measure: pex_gain_delta_db
+    quantity: "|gain(extracted) - gain(schematic)| at 900 MHz, N=8"
+    basis: >-
+      1 dB, the basis of n1_pex_gain_delta_db at N=8: the wiring of eight units adds
+      tens of fF against pF-level match and MIM capacitors and ohms against the
+      ballast and the base; 1 dB still catches a factor-2 error in gm or load (6 dB)
+      and a unit cut from its base feed (7 of 8 units, 1.2 dB).
+    brief: null
+    limit: 1.0
+    revision: null
+    sense: max
+    strict: false
+    unit: dB
+    frequency_hz: 9.0e+8
+    conditions:
+      vcc_v: 1.5
+      corners: [typ, wcs, bcs]
+      temperatures_c: [27]
+
   # ---- Stretch rows of the brief: measured and printed, gate nothing -----------------
   # The brief gives no figure; the first milestone set each limit from hand analysis (as
   # the one revision), and it is fixed after that.

@@ -149,7 +149,7 @@ def test_noguard_fails_guard_check(built):
 # Layers each fault may touch (layer, datatype); anything else must be identical.
 FAULT_LAYERS = {
     "spacing": {(50, 0)},
-    "open": {(30, 0)},
+    "open": {(29, 0)},  # the base riser's Via2 at the unit's edge left out (the riser is shielded)
     "short": {(50, 0)},
     "noguard": {(1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)},
     # the ballast is drawn longer: its body and heads, and the wiring above move up
@@ -197,16 +197,17 @@ def test_power_path_has_many_cuts():
 
 
 def test_gnd_pin_sits_on_the_bus(built):
-    """The gnd pin is on the bus below the leaves (y < 0), under the units."""
+    """The gnd pin is on the bus below the leaves (y < 0), under the middle of the
+    units: within the mirror reference's span, between the units' two halves."""
     ly = kdb.Layout()
     ly.read(str(built["clean"]))
     top = ly.top_cells()[0]
     li = ly.find_layer(50, 25)
     texts = [s.dtext for s in top.shapes(li).each() if s.is_text() and s.dtext.string == "gnd"]
     assert len(texts) == 1 and texts[0].y < 0, texts
-    unit = next(i for i in top.each_inst() if i.cell.name == "unit_cell")
-    ub = unit.dbbox()
-    assert ub.left <= texts[0].x <= ub.right
+    ref = next(i for i in top.each_inst() if i.cell.name == "bias_ref")
+    rb = ref.dbbox()
+    assert rb.left <= texts[0].x <= rb.right
 
 
 # ------------------------------------------------------------------ entry points

@@ -26,6 +26,7 @@ def _rec(**paths: Path) -> dict:
 def build(tmp_path) -> Path:
     d = tmp_path / "n1"
     (d / "drc").mkdir(parents=True)
+    (d / "layout").mkdir()
     (d / "lvs").mkdir()
     (d / "pex").mkdir()
     ly = kdb.Layout()
@@ -36,6 +37,10 @@ def build(tmp_path) -> Path:
     (d / "driver_n1.spice").write_text(".subckt driver_n1 a\n.ends\n")
     (d / "pex" / "driver_n1.pex.spice").write_text(".subckt driver_n1 a\nR1 a b 1\nC1 b 0 1f\n.ends\n")
     gds, cdl = d / "driver_n1.gds", d / "driver_n1.cdl"
+    (d / "layout" / "layout.json").write_text(json.dumps({
+        "ok": True, "problems": [], "centroid_dx_um": 0.0, "centroid_dy_um": 0.0, "centroid_tol_x_um": 0.01,
+        "pitch_um": 44.41, "width_um": 1.0, "height_um": 1.0, "area_um2": 1.0, "aspect": 1.0,
+        "inputs": _rec(gds=gds)}))
     (d / "drc" / "drc.json").write_text(json.dumps({"clean": True, "count": 0, "by_rule": {},
                                                     "inputs": _rec(gds=gds)}))
     (d / "lvs" / "lvs.json").write_text(json.dumps({"match": True, "problems": [], "inputs": _rec(gds=gds, cdl=cdl)}))
@@ -63,13 +68,13 @@ def _status(text: str, step: str) -> str:
     return row.split("|")[2].strip()
 
 
-STEPS = ("DRC", "LVS", "Extraction", "Benches")
+STEPS = ("Layout check", "DRC", "LVS", "Extraction", "Benches")
 
 
 def test_verdicts_of_these_files_pass(build, capsys):
     rc, text = _report(build, capsys)
     assert rc == 0, text
-    assert [_status(text, s) for s in STEPS] == ["PASS"] * 4
+    assert [_status(text, s) for s in STEPS] == ["PASS"] * 5
     # the quiescent point: Icq with its output share, bias feed and DC power
     assert "| typ | 27 | schematic | 1.1000 | 1.0000 | 0.3000 | 2.4000 |" in text
 
@@ -81,7 +86,7 @@ def test_a_changed_gds_leaves_drc_lvs_and_extraction_not_run(build, capsys):
     ly.write(str(build / "driver_n1.gds"))
     rc, text = _report(build, capsys)
     assert rc == 1
-    assert [_status(text, s) for s in STEPS] == ["NOT RUN", "NOT RUN", "NOT RUN", "PASS"], text
+    assert [_status(text, s) for s in STEPS] == ["NOT RUN", "NOT RUN", "NOT RUN", "NOT RUN", "PASS"], text
     assert "driver_n1.gds changed" in text
 
 
@@ -89,10 +94,11 @@ def test_a_changed_schematic_leaves_lvs_and_extraction_not_run(build, capsys):
     (build / "driver_n1.cdl").write_text(".subckt driver_n1 a b\n.ends\n")
     rc, text = _report(build, capsys)
     assert rc == 1
-    assert [_status(text, s) for s in STEPS] == ["PASS", "NOT RUN", "NOT RUN", "PASS"], text
+    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "NOT RUN", "NOT RUN", "PASS"], text
 
 
-@pytest.mark.parametrize("gone,step", [("drc/drc.json", "DRC"), ("lvs/lvs.json", "LVS"),
+@pytest.mark.parametrize("gone,step", [("layout/layout.json", "Layout check"), ("drc/drc.json", "DRC"),
+                                       ("lvs/lvs.json", "LVS"),
                                        ("pex/pex.json", "Extraction"), ("figures.json", "Benches")])
 def test_a_missing_verdict_is_not_run(build, capsys, gone, step):
     (build / gone).unlink()
@@ -115,7 +121,7 @@ def test_figures_of_another_schematic_netlist_are_not_run(build, capsys):
     (build / "driver_n1.spice").write_text(".subckt driver_n1 a\nR9 a 0 1k\n.ends\n")
     rc, text = _report(build, capsys)
     assert rc == 1
-    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "PASS", "NOT RUN"], text
+    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "PASS", "PASS", "NOT RUN"], text
     assert "not this build's figures" in text
 
 
@@ -127,7 +133,8 @@ def test_figures_of_other_netlists_are_not_run(build, capsys):
     assert _status(text, "Extraction") == "NOT RUN" and _status(text, "Benches") == "NOT RUN", text
 
 
-@pytest.mark.parametrize("verdict,key,value", [("drc/drc.json", "count", 1), ("lvs/lvs.json", "match", False),
+@pytest.mark.parametrize("verdict,key,value", [("layout/layout.json", "ok", False),
+                                               ("drc/drc.json", "count", 1), ("lvs/lvs.json", "match", False),
                                                ("pex/pex.json", "problems", ["rppd size differs"])])
 def test_a_failed_verdict_of_these_files_fails(build, capsys, verdict, key, value):
     d = json.loads((build / verdict).read_text())

@@ -194,7 +194,8 @@ def test_worst_corner_decides_for_each_sense(spec):
 
 def test_missing_figure_is_not_yet_met(spec):
     rep = sp.check(spec, {}, 8)
-    assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in list(BRIEF_BINDING) + ["icq_floor_ma"]}
+    assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in list(BRIEF_BINDING) + [
+        "icq_floor_ma", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"]}
     assert all(r.status == "NOT-MEASURED" for r in rep.results if not r.row.gates)
 
 
@@ -227,7 +228,8 @@ def test_rows_apply_to_the_n_being_built(spec):
         "n1_ibias_ma", "n1_pdc_mw"}
     assert sp.check(spec, {}, 4).results == []
     ids8 = {r.row.id for r in sp.check(spec, {}, 8).results}
-    assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {"ibias_ma", "pdc_mw", "icq_floor_ma"}
+    assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {
+        "ibias_ma", "pdc_mw", "icq_floor_ma", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"}
 
 
 def test_spine_row_reuses_measure_with_its_own_limit(spec):
@@ -779,6 +781,7 @@ LIMITS_AFTER_MILESTONE = {
     "pae_p1db_pct": 25.0, "ampm_p1db_deg": 5.0, "icq_drift_pct": 30.0, "area_um2": 35000.0,
     "icq_floor_ma": 8.8,
     "n1_icq_ma": 1.5, "n1_gain_db": 15.0, "n1_pex_icq_delta_pct": 5.0, "n1_pex_gain_delta_db": 1.0,
+    "n8_pex_icq_delta_pct": 5.0, "n8_pex_gain_delta_db": 1.0,
 }
 
 

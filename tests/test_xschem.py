@@ -22,7 +22,7 @@ from kobias.tiler import driver
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS = REPO / "cells"
-LEAVES = ("unit_cell", "dummy_cell", "bias_cell", "resbias_ref")
+LEAVES = ("unit_cell", "dummy_cell", "bias_cell", "bias_ref", "resbias_ref")
 
 
 @pytest.fixture(scope="session")
@@ -76,7 +76,7 @@ def test_build_writes_views_netlist_cdl(n1):
     assert n1["spice"].name == "driver_n1.spice" and n1["cdl"].name == "driver_n1.cdl"
     assert "IS MISSING" not in spice
     # xschem wrote the hierarchy: one .subckt per leaf used plus the top
-    assert sorted(xs.parse_spice(spice)) == ["bias_cell", "driver_n1", "dummy_cell", "unit_cell"]
+    assert sorted(xs.parse_spice(spice)) == ["bias_cell", "bias_ref", "driver_n1", "dummy_cell", "unit_cell"]
 
 
 def test_netlist_is_the_cell_n1(n1):
@@ -87,7 +87,7 @@ def test_netlist_is_the_cell_n2(kit, tmp_path):
     r = xs.build(2, tmp_path / "n2")
     text = r["spice"].read_text()
     assert xs.compare_to_cell(text, driver(2)) == []
-    assert [e.name for e in xs.parse_spice(text)["driver_n2"].elements] == ["XDL", "XU0", "XU1", "XDR", "XB"]
+    assert [e.name for e in xs.parse_spice(text)["driver_n2"].elements] == ["XDL", "XU0", "XU1", "XDR", "XREF", "XB"]
 
 
 @pytest.mark.parametrize("name", LEAVES)
@@ -111,7 +111,7 @@ CDL_FORMS = {
     "rppd": r"R\w+( \S+){3} rppd w=[\d.]+u l=[\d.]+u m=1",
     "cap_cmim": r"C\w+( \S+){2} cap_cmim w=[\d.]+u l=[\d.]+u m=1",
     "sg13_hv_nmos": r"M\w+( \S+){4} sg13_hv_nmos w=[\d.]+u l=[\d.]+u ng=\d+ m=1",
-    "cell": r"X\w+( \S+)+ (unit_cell|dummy_cell|bias_cell)",
+    "cell": r"X\w+( \S+)+ (unit_cell|dummy_cell|bias_cell|bias_ref)",
 }
 
 
@@ -156,8 +156,8 @@ def test_planted_nx_change_is_caught(n1, tmp_path):
     def edit(s: str) -> str:
         i = s.index("name=QT1")
         return s[:i] + s[i:].replace("Nx=1", "Nx=2", 1)
-    diffs = _planted(n1, tmp_path, "bias_cell", edit)
-    assert any("bias_cell: QT1 params" in d for d in diffs), diffs
+    diffs = _planted(n1, tmp_path, "bias_ref", edit)
+    assert any("bias_ref: QT1 params" in d for d in diffs), diffs
 
 
 def test_planted_dropped_wire_is_caught(n1, tmp_path):
@@ -275,7 +275,7 @@ Rin rfin 0 1e9
 .control
 set num_threads=1
 op
-print v(x1.base) v(x1.xb.vref) i(vout) i(vbias)
+print v(x1.base) v(x1.vref) i(vout) i(vbias)
 .endc
 .end
 """)

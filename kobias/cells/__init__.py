@@ -2,6 +2,7 @@
 from .unit_cell import unit_cell
 from .dummy_cell import dummy_cell
 from .bias_cell import bias_cell
+from .bias_ref import bias_ref
 from .resbias_ref import resbias_ref
 
-__all__ = ["unit_cell", "dummy_cell", "bias_cell", "resbias_ref"]
+__all__ = ["unit_cell", "dummy_cell", "bias_cell", "bias_ref", "resbias_ref"]

@@ -1,6 +1,7 @@
-"""bias_cell: the linearising active bias of the reference (Fig. 2, Sec. 2), scaled to N.
+"""bias_cell: the linearising active bias of the reference (Fig. 2, Sec. 2), scaled to N,
+but for its clamp T1 over T3 (bias_ref, drawn among the units: kobias/tiler.py).
 
-T1 over T3, both diode-connected npn13G2, clamp Vref = 2 Vbe at T1's base.
+The clamp (bias_ref) holds Vref = 2 Vbe at T1's base (pins va and vref).
 R1 feeds the clamp from vbias through the RC filter RF-CF, which keeps bias
 noise out of the RF band. R2 (T1 collector to base) and R3 (T2 emitter to the
 array's base) set by Eq. (1). T2, an emitter follower from vcc with one emitter
@@ -15,7 +16,7 @@ at the base: R4 loads the input below the band, C2 passes the band.
 from ..netlist import Cell, Device
 from ..sizing import Sizes
 
-PINS = ("rfin", "base", "vbias", "vcc", "gnd")
+PINS = ("rfin", "base", "vbias", "vcc", "va", "vref", "gnd")
 
 
 def bias_cell(s: Sizes) -> Cell:
@@ -31,9 +32,7 @@ def bias_cell(s: Sizes) -> Cell:
             Device("RF", "rppd", ("vbias", "vf", g), {"w": s.rf_w, "l": s.rf_l}),
             Device("CF", "cap_cmim", ("vf", g), {"w": s.cf_w, "l": s.cf_l}),
             Device("R1", "rppd", ("vf", "va", g), {"w": r1w, "l": r1l}),
-            Device("QT1", "npn13G2", ("va", "vref", "t1e", g), {"nx": s.t1_nx}),
             Device("R2", "rppd", ("va", "vref", g), {"w": r2w, "l": r2l}),
-            Device("QT3", "npn13G2", ("t1e", "t1e", g, g), {"nx": s.t3_nx}),
             *t2,
             Device("R3", "rppd", ("e2", "base", g), {"w": r3w, "l": r3l}),
             Device("C1", "cap_cmim", ("base", "e2"), {"w": s.c1_w, "l": s.c1_l}),

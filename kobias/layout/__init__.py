@@ -12,7 +12,7 @@ import tempfile
 from pathlib import Path
 
 from ..netlist import Cell
-from .cells import FAULTS, assemble
+from .block import FAULTS, assemble
 from .guard import check_guard_ring
 from .kit import KitMissing, LayoutError
 

@@ -25,8 +25,9 @@ from .kit import METAL_GAP, TM1_MIN, Canvas, LayoutError, pcell
 HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout",
                 # the bias cell's DC feed and follower: vbias -> RF -> vf -> R1 (0.4 mA),
                 # vcc -> T2 -> e2 (95 uA per unit); the base line (the RF input to the
-                # units' bases, and their base current)
-                "vbias", "vf", "vcc", "e2", "base"}
+                # units' bases, and their base current); the RF input from its pin to
+                # C2 and R4 (every ohm in series with it is lost input power)
+                "vbias", "vf", "vcc", "e2", "base", "rfin"}
 GND = "gnd"  # the ground net: its terminals also drop to the block's gnd bus
 
 

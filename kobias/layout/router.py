@@ -1,6 +1,6 @@
 """Track router: horizontal Metal4 tracks, one per net, above a row of stubs.
 
-Each stub is extended straight up on its own layer to its net's track and joined
+Each stub is extended straight up (or down, from a row above) on its own layer to its net's track and joined
 to it with vias there only (Via3 from Metal3, Via4 from Metal5, TopVia1 + a Metal5
 island + Via4 from TopMetal1). Stubs cross the tracks of other nets on another
 layer, so no track is touched by a foreign net.
@@ -51,12 +51,18 @@ def bank_top(tracks: dict[str, Track], y_base: float) -> float:
     return max((t.y1 for t in tracks.values()), default=y_base)
 
 
-def connect_stub(cv: Canvas, s: Stub, t: Track, y_from: float | None = None) -> None:
-    """Strap from the stub's start (or y_from) to the track's top, and the vias at the track."""
+def connect_stub(cv: Canvas, s: Stub, t: Track, y_from: float | None = None, down: bool = False) -> None:
+    """Strap from the stub's start (or y_from) to the track's far edge, and the vias
+    at the track; down: the stub hangs from a row above the tracks."""
     y0 = s.y0 if y_from is None else y_from
-    if y0 >= t.y1:
-        raise LayoutError(f"stub of {s.net} starts above its track")
-    cv.box(s.layer, s.x0, y0, s.x1, t.y1)
+    if down:
+        if y0 <= t.y0:
+            raise LayoutError(f"stub of {s.net} from above starts below its track")
+        cv.box(s.layer, s.x0, t.y0, s.x1, y0)
+    else:
+        if y0 >= t.y1:
+            raise LayoutError(f"stub of {s.net} starts above its track")
+        cv.box(s.layer, s.x0, y0, s.x1, t.y1)
     if s.layer == "Metal3":
         via_array(cv, "Via3", s.x0, t.y0, s.x1, t.y1)
     elif s.layer == "Metal5":

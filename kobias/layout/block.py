@@ -1,0 +1,358 @@
+"""The driver block: the tiler's floorplan drawn, wired, ringed and pinned.
+
+  ring, gnd bus over its upper side
+  bias_cell, mirrored top-bottom so its exports face the tracks
+  tracks: one Metal4 track per net, shared by both rows (TRACK_ORDER, bottom-up)
+  dummy | units, mirrored left-right | bias_ref | units | dummy
+  gnd bus over the ring's lower side, ring
+
+Placement is by the HBTs: bias_ref's two emitters' centroid is the origin, the
+units' emitters stand at +-(A + k * pitch) (A: the closest the units can come to
+the reference, pitch: the unit's width and a gap), the dummies one pitch further
+out, and bias_ref is raised until its emitters are level with the units'. Each
+leaf joins the tracks with its exports (up from the units' row, down from the bias
+cell's); the units' row's gnd buses join the bottom bus, the bias cell's gnd
+reaches the top bus, and a strap up the ring's left side joins both buses and the
+gnd track. The pins sit at the tracks' left end; gnd's on the bottom bus under
+the reference, where the array's current returns without crossing the block.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..netlist import Cell
+from ..tiler import FloorplanError, floorplan
+from .cells import BANK_GAP, DEV_GAP, LEAF_GAP, LEAF_LAYOUTS, Leaf
+from .devices import Stub
+from .geom import snap, via_array
+from .guard import RING_W, draw_guard_ring, ring_box
+from .kit import LAYERS, METALS, PIN_DT, TEXT_DT, Canvas, LayoutError, new_layout
+from .power import BUS_TOP
+from .router import Track, bank_top, connect_stub, draw_tracks, plan_tracks
+
+PIN_LEN = 1.5   # length of the pin shape at a track's left end
+TOP_BUS_GAP = 0.3  # the gnd buses stop this far from the rows' outer edges
+# the gnd strap up the left side keeps this far from the tracks' left ends: M4.f
+# wants 0.6 um beside a line wider than 10 um (rfout from N = 9 on)
+STRAP_GAP = 0.7
+# bias_ref to its neighbours: a device gap, not a leaf gap, so that an odd N's
+# extra unit leaves the units' centroid within half a pitch of the reference
+# (A <= pitch / 2: the reference's half width + REF_GAP + the HBT's half width)
+REF_GAP = DEV_GAP
+EXPORT_CLEAR = 2.0  # bias_cell's exports end this far left of bias_ref's (their risers meet in x)
+
+# Risers of the units' row that the output must not reach: the units' base (the
+# input) and the reference's va and vref (the clamp: QT1 inverts a charge put on
+# vref and T2 hands it to the base line). Bare Metal3 under the rfout track gave
+# rfout-vref 1.2 fF and rfout-va 1.3 fF at N=8, enough for |S22| = 1.15 at 900 MHz.
+# They cross the tracks below their own on Metal2, under a grounded Metal3 plate
+# (widened from the leaf's gnd riser beside them), and rise to Metal3 at their track.
+SHIELDED = ("base", "va", "vref")
+SHIELD_CLEAR = 0.3  # the plate to the risers' Metal3 ends
+
+FAULTS = ("spacing", "open", "short", "missize", "noguard", "missize_5nm")
+
+# Planted faults just past their limits (5 nm, the kit's grid):
+# 'spacing': Metal4 tracks 0.235 um apart. Both tracks are wider than 0.39 um and
+# run side by side for more than 1 um, so the kit's M4.e (0.24 um) is the rule
+# there, not M4.b (0.21); M4.f (0.60) needs a line wider than 10 um.
+SPACING_FAULT_GAP = 0.235
+# 'missize_5nm': the units' ballast drawn this much longer than the schematic (m)
+MISSIZE_STEP = 5e-9
+
+# Track order bottom-up: the units' nets nearest the units' row (rfout, their large
+# current, first), the shared base and gnd in the middle, the bias cell's own nets
+# (to the reference and to the pins) nearest it.
+TRACK_ORDER = ["rfout", "vcas", "base", "gnd", "va", "vref", "rfin", "vbias", "vcc"]
+
+
+def track_widths(n_units: int) -> dict[str, float]:
+    """Top track widths (um). rfout carries ~1.3 mA per unit to its pin (Metal4 at
+    ~1 mA/um), so it grows with N; gnd joins the rows' buses (which carry the DC)
+    and the bias cell's MIMs; the base line carries the RF input from the bias
+    cell's C2 to every unit and the DC of every unit's base: wide enough that the
+    run from the feed to the outermost unit adds a few ohm to that unit's base
+    (balanced base feed); rfin runs from its pin at the left end to C2 near the
+    middle, up to 420 um: at 6 um that is 6 ohm (0.088 ohm/sq) against an input
+    resistance of about 100 ohm (at 0.6 um it was 69 ohm and cost 2.6 dB at N=8);
+    vbias feeds the clamp (0.4 mA through ~2 kohm)."""
+    return {"gnd": 2.0 + 0.5 * n_units, "rfout": 1.5 + 1.0 * n_units, "base": 3.0 + 0.25 * n_units,
+            "rfin": 6.0, "vbias": 3.0}
+
+
+def emitter_centroid(ly: db.Layout, cell: db.Cell) -> tuple[float, float]:
+    """Centre (um) of the emitter windows (EmWind) under a cell, each window counted once."""
+    idx = ly.find_layer(*LAYERS["EmWind"])
+    reg = db.Region(cell.begin_shapes_rec(idx)).merged() if idx is not None else db.Region()
+    cs = [p.bbox().center() for p in reg.each()]
+    if not cs:
+        raise LayoutError(f"{cell.name}: no emitter window")
+    return (sum(c.x for c in cs) / len(cs) * ly.dbu, sum(c.y for c in cs) / len(cs) * ly.dbu)
+
+
+@dataclass
+class Placed:
+    """A leaf as placed: lower-left (x, y) of its image, mirror flags."""
+    name: str
+    leaf: Leaf
+    x: float
+    y: float
+    mirror_x: bool = False  # left-right
+    mirror_y: bool = False  # top-bottom (a row above the tracks)
+
+    @property
+    def x1(self) -> float:
+        return self.x + self.leaf.width
+
+    def trans(self) -> db.DTrans:
+        w, h = self.leaf.width, self.leaf.height
+        if self.mirror_x:
+            return db.DTrans(db.DTrans.M90, db.DVector(self.x + w, self.y))
+        if self.mirror_y:
+            return db.DTrans(db.DTrans.M0, db.DVector(self.x, self.y + h))
+        return db.DTrans(db.DVector(self.x, self.y))
+
+    def xs(self, a: float, b: float) -> tuple[float, float]:
+        """A leaf x span in block coordinates."""
+        if self.mirror_x:
+            return self.x + self.leaf.width - b, self.x + self.leaf.width - a
+        return self.x + a, self.x + b
+
+    def exports(self) -> list[Stub]:
+        """The leaf's exports in block coordinates (y0: the edge facing the tracks)."""
+        y = self.y if self.mirror_y else self.y + self.leaf.height
+        return [Stub(s.net, s.layer, *self.xs(s.x0, s.x1), y) for s in self.leaf.pin_stubs]
+
+    def taps(self) -> list["Tap"]:
+        """gnd taps on the edge away from the tracks: (layer, x0, x1, y of the edge)."""
+        y = self.y + self.leaf.height if self.mirror_y else self.y
+        return [(m, *self.xs(a, b), y) for m, a, b in self.leaf.ground_taps]
+
+
+def _label(cv: Canvas, name: str, x0: float, y0: float, x1: float, y1: float) -> None:
+    """Pin shape + text on Metal4's pin datatype (Magic port) and text datatype (KLayout LVS)."""
+    cv.box("Metal4", x0, y0, x1, y1, dt=PIN_DT)
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    cv.text("Metal4", name, cx, cy, PIN_DT)
+    cv.text("Metal4", name, cx, cy, TEXT_DT)
+
+
+Tap = tuple[str, float, float, float]  # (layer, x0, x1, y of the leaf's edge)
+
+
+def draw_ground(cv: Canvas, g: Track, ring: tuple[float, float, float, float], bx0: float,
+                row_top: float, taps_low: list[Tap], taps_high: list[Tap]) -> tuple[float, float]:
+    """The block's gnd: Metal1..Metal4 buses over the guard ring's lower and upper
+    sides and the margin inside them (their Metal1 is the ring's), each joined to
+    the taps of its row, and a Metal1..Metal4 strap up the ring's left side and its
+    margin from bus to bus, across the gnd track's left end.
+
+    Via1 stays off the ring itself (its contacts); Via2/Via3 fill the buses. Returns
+    the lower bus's y span inside the ring (for the gnd pin)."""
+    ox0, oy0, ox1, oy1 = ring
+    ix0, iy0, ix1, iy1 = ox0 + RING_W, oy0 + RING_W, ox1 - RING_W, oy1 - RING_W
+    lo, hi = -TOP_BUS_GAP, row_top + TOP_BUS_GAP
+    metals = METALS[: METALS.index(BUS_TOP) + 1]
+    sx1 = bx0 - STRAP_GAP  # the strap's right edge, clear of the leaves and the pins
+    if not oy0 < lo < hi < oy1 or g.x0 > sx1:
+        raise LayoutError("gnd buses: no room inside the ring")
+    for m in metals:
+        cv.box(m, ox0, oy0, ox1, lo)
+        cv.box(m, ox0, hi, ox1, oy1)
+        cv.box(m, ox0, oy0, sx1, oy1)
+    via_array(cv, "Via1", ix0, iy0, ix1, lo)
+    via_array(cv, "Via1", ix0, hi, ix1, iy1)
+    via_array(cv, "Via1", ix0, lo + 0.3, sx1, hi - 0.3)
+    for v in ("Via2", "Via3"):
+        via_array(cv, v, ox0, oy0, ox1, lo)
+        via_array(cv, v, ox0, hi, ox1, oy1)
+        via_array(cv, v, ox0, lo + 0.3, sx1, hi - 0.3)
+    for layer, a, b, y in taps_low:   # the units' row: down to the lower bus
+        cv.box(layer, a, lo - 0.1, b, y + 0.1)
+    for layer, a, b, y in taps_high:  # the bias cell: up to the upper bus
+        cv.box(layer, a, y - 0.1, b, hi + 0.1)
+    return iy0, lo
+
+
+def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, tracks: dict[str, Track],
+                     cut: bool = False) -> None:
+    """Join a leaf's SHIELDED exports to their tracks under a gnd plate: each drops to
+    Metal2 at the leaf's edge (Via2), runs up on Metal2 to its track, and meets it on
+    a Metal3 pad (Via2 and Via3); the Metal3 plate over them, from the leaf's edge to
+    below the lowest of their tracks, is part of the leaf's gnd riser. cut (planted
+    'open'): the first export is not joined to its Metal2 riser."""
+    y = gnd.y0
+    if any(s.y0 != y for s in stubs):
+        raise LayoutError("shielded exports of one leaf must end at one edge")
+    lowest = min(tracks[s.net].y0 for s in stubs)
+    if lowest <= tracks["gnd"].y0 and any(tracks[s.net].y0 > tracks["gnd"].y0 for s in stubs):
+        raise LayoutError("a shielded net's track below the gnd track: the plate cannot reach both")
+    x0, x1 = min(s.x0 for s in stubs + [gnd]), max(s.x1 for s in stubs + [gnd])
+    cv.box("Metal3", x0, y + SHIELD_CLEAR, x1, lowest - SHIELD_CLEAR)
+    for i, s in enumerate(stubs):
+        t = tracks[s.net]
+        if not (cut and i == 0):
+            via_array(cv, "Via2", s.x0, y - 0.55, s.x1, y - 0.05)
+        cv.box("Metal2", s.x0, y - 0.6, s.x1, t.y1)
+        cv.box("Metal3", s.x0, t.y0, s.x1, t.y1)
+        via_array(cv, "Via2", s.x0, t.y0, s.x1, t.y1)
+        via_array(cv, "Via3", s.x0, t.y0, s.x1, t.y1)
+    connect_stub(cv, gnd, tracks["gnd"], y - 0.3)
+
+
+def _leaves(ly: db.Layout, top: Cell, fault: str | None) -> dict[str, Leaf]:
+    """One leaf per cell (the units share theirs: a planted fault is in every unit)."""
+    leaves: dict[str, Leaf] = {}
+    for inst in top.instances:
+        c = inst.cell
+        if c.name in leaves:
+            continue
+        if c.name not in LEAF_LAYOUTS:
+            raise LayoutError(f"{top.name}/{inst.name}: no layout for cell {c.name}")
+        scale = None
+        if fault == "missize" and c.name == "unit_cell":
+            # planted: the unit's ballast drawn at twice its length (in the one
+            # unit_cell every unit instance shares, so the hierarchy stays the
+            # schematic's and LVS reports a size difference, not a new cell)
+            scale = {"RE": 2.0}
+        if fault == "missize_5nm" and c.name == "unit_cell":
+            # planted: the same ballast one grid step (5 nm) longer; um() rounds the
+            # scaled length to 1 nm, so the PCell gets exactly l + 5 nm
+            l_re = c.device("RE").params["l"]
+            scale = {"RE": (l_re + MISSIZE_STEP) / l_re}
+        leaves[c.name] = LEAF_LAYOUTS[c.name](ly, c, c.name, scale)
+    return leaves
+
+
+def place_row(ly: db.Layout, top: Cell, leaves: dict[str, Leaf]) -> list[Placed]:
+    """The units' row by the HBTs (the module's docstring): the reference's emitter
+    centroid at x = 0, the others at +-(A + k pitch), all emitters at one height."""
+    fp = floorplan(top)
+    cell_of = {i.name: i.cell.name for i in top.instances}
+    ref = leaves[cell_of[fp.reference]]
+    rx, ry = emitter_centroid(ly, ref.cell)
+    power = {n: emitter_centroid(ly, leaves[n].cell) for n in ("unit_cell", "dummy_cell")}
+    h = max(x for x, _ in power.values())  # emitter centre from the leaf's inner edge
+    unit = leaves["unit_cell"]
+    pitch = snap(unit.width + LEAF_GAP)
+    a = snap(max(rx, ref.width - rx) + REF_GAP + h)
+    x_ref = snap(-rx)
+    y_ref = snap(power["unit_cell"][1] - ry)
+    if y_ref < 0:
+        raise LayoutError(f"bias_ref's emitters ({ry:.2f} um) sit above the units' ({power['unit_cell'][1]:.2f} um)")
+    k = fp.left
+    placed = []
+    for i, (name, mirror) in enumerate(fp.row):
+        lf = leaves[cell_of[name]]
+        if name == fp.reference:
+            placed.append(Placed(name, lf, x_ref, y_ref))
+            continue
+        hx = power[cell_of[name]][0]
+        if mirror:  # left of the reference: the dummy (i = 0), then units; i = k next to it
+            xe = -(a + (k - i) * pitch)
+            placed.append(Placed(name, lf, snap(xe + hx - lf.width), 0.0, mirror_x=True))
+        else:
+            j = i - k - 2  # the reference is at i = k + 1: j = 0 next to it
+            xe = a + j * pitch
+            placed.append(Placed(name, lf, snap(xe - hx), 0.0))
+    return placed
+
+
+def assemble(top: Cell, fault: str | None = None) -> db.Layout:
+    """The whole driver block as a layout whose top cell is top.name."""
+    if fault is not None and fault not in FAULTS:
+        raise LayoutError(f"unknown fault {fault!r}; choose from {FAULTS}")
+    if not top.instances:
+        raise LayoutError(f"{top.name} has no instances to place")
+    top.check()
+    try:
+        fp = floorplan(top)
+    except FloorplanError as e:
+        raise LayoutError(str(e)) from None
+    ly = new_layout()
+    tc = ly.create_cell(top.name)
+    cv = Canvas(ly, tc)
+    leaves = _leaves(ly, top, fault)
+    row = place_row(ly, top, leaves)
+    cell_of = {i.name: i.cell.name for i in top.instances}
+    inst_of = {i.name: i for i in top.instances}
+    units = [p.name for p in row if cell_of[p.name] == "unit_cell"]
+
+    def nets(p: Placed) -> list[Stub]:
+        net_of = dict(zip(inst_of[p.name].cell.pins, inst_of[p.name].nets))
+        return [Stub(net_of[s.net], s.layer, s.x0, s.x1, s.y0) for s in p.exports()]
+
+    # the bias cell above: its exports end EXPORT_CLEAR left of the reference's
+    ref = next(p for p in row if p.name == fp.reference)
+    above = [leaves[cell_of[n]] for n in fp.above]
+    if len(above) != 1:
+        raise LayoutError(f"{top.name}: one cell above the tracks expected, got {fp.above}")
+    bias = above[0]
+    ref_x0 = min(s.x0 for s in ref.exports())
+    bx = snap(ref_x0 - EXPORT_CLEAR - max(s.x1 for s in bias.pin_stubs))
+    up = [(p.name, s) for p in row for s in nets(p)]
+    y_base = max(p.y + p.leaf.height for p in row) + BANK_GAP
+    bias_probe = Placed(fp.above[0], bias, bx, 0.0, mirror_y=True)
+    tracks = plan_tracks([s for _, s in up] + nets(bias_probe), y_base, TRACK_ORDER,
+                         track_widths(len(units)))
+    missing = [p for p in top.pins if p not in tracks]
+    if missing:
+        raise LayoutError(f"{top.name}: pins without any device terminal: {missing}")
+    ytop_bank = bank_top(tracks, y_base)
+    bias_p = Placed(fp.above[0], bias, bx, snap(ytop_bank + BANK_GAP), mirror_y=True)
+    for p in row + [bias_p]:
+        tc.insert(db.DCellInstArray(p.leaf.cell.cell_index(), p.trans()))
+    # all pin tracks start at a common left edge where the pins sit
+    x_pin = min(t.x0 for t in tracks.values()) - PIN_LEN - 1.0
+    for p in top.pins:
+        tracks[p].x0 = x_pin
+    bx0 = min(min(p.x for p in row + [bias_p]), x_pin)
+    block_right = max(p.x1 for p in row + [bias_p])
+    row_top = bias_p.y + bias.height
+    # gnd runs on to the ring's left side, where the gnd strap joins it to the buses
+    tracks["gnd"].x0 = ring_box(bx0, 0.0, block_right, row_top)[0]  # the ring's outer left edge
+    draw_tracks(cv, tracks)
+    for p in row:
+        ex = [s for name, s in up if name == p.name]
+        shielded = [s for s in ex if s.net in SHIELDED]
+        # planted 'open': the first unit's base feed cut at its leaf's edge
+        cut = fault == "open" and p.name == units[0]
+        if shielded:
+            gnd = [s for s in ex if s.net == "gnd"]
+            if len(gnd) != 1:
+                raise LayoutError(f"{p.name}: shielded exports need the leaf's one gnd export beside them")
+            connect_shielded(cv, shielded, gnd[0], tracks, cut)
+        for s in ex:
+            if s not in shielded and not (shielded and s.net == "gnd"):
+                connect_stub(cv, s, tracks[s.net], s.y0 - 0.3)  # overlap the leaf's stub end
+    for s in nets(bias_p):
+        connect_stub(cv, s, tracks[s.net], s.y0 + 0.3, down=True)
+    if fault == "spacing":
+        # planted: vcas track widened up to SPACING_FAULT_GAP from the next track
+        # above it (one grid step under M4.e), over their common run
+        t = tracks["vcas"]
+        nxt = min((u for u in tracks.values() if u.y0 >= t.y1), key=lambda u: u.y0)
+        x0, x1 = max(t.x0, nxt.x0), min(t.x1, nxt.x1)
+        if x1 - x0 <= 1.0 or nxt.y0 - t.y1 <= SPACING_FAULT_GAP:
+            raise LayoutError(f"spacing fault: no room beside {nxt.net} ({x1 - x0:.2f} um run)")
+        cv.box("Metal4", t.x0, t.y1, t.x1, snap(nxt.y0 - SPACING_FAULT_GAP))
+    if fault == "short":
+        # planted: rfout and vcas bridged beside the pins
+        a, b = tracks["rfout"], tracks["vcas"]
+        cv.box("Metal4", x_pin + PIN_LEN + 0.2, a.y0, x_pin + PIN_LEN + 1.0, b.y1)
+
+    if fault != "noguard":
+        draw_guard_ring(cv, bx0, 0.0, block_right, row_top)
+    # the gnd buses lie over the ring (planted 'noguard': the ring alone goes)
+    by0, by1 = draw_ground(cv, tracks["gnd"], ring_box(bx0, 0.0, block_right, row_top), bx0, row_top,
+                           [t for p in row for t in p.taps()], bias_p.taps())
+    for p in top.pins:
+        t = tracks[p]
+        if p == "gnd":
+            # on the lower bus under the reference, the middle of the units
+            _label(cv, p, -PIN_LEN / 2, by0, PIN_LEN / 2, by1)
+        else:
+            _label(cv, p, x_pin, t.y0, x_pin + PIN_LEN, t.y1)
+    return ly

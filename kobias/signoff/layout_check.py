@@ -1,0 +1,185 @@
+"""The layout check of a driver block, read from its GDS: guard ring and floorplan.
+
+  guard ring   a closed, contacted p+ ring around every device (layout.check_guard_ring)
+  centroid     the units' emitters' centroid on the mirror reference's (bias_ref's
+               emitters): within CENTROID_TOL in both axes for even N, within half
+               the units' pitch across the row for odd N (one unit more on one side)
+  slots        the units' and dummies' HBTs on one pitch on each side of the
+               reference, the innermost at the same distance on both sides, and a
+               dummy at each end of the row
+  size         the block's bounding box: width, height, area, aspect ratio (printed)
+
+Positions are the centres of the emitter windows (EmWind) under each instance of
+unit_cell, dummy_cell and bias_ref in the top cell, in block coordinates.
+
+python -m kobias.signoff.layout_check GDS OUT_DIR  writes OUT_DIR/layout.json (with
+the sha256 of the GDS it judged); exit 0 when every check passes, 1 when one fails,
+2 when the GDS cannot be read as a driver block.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ..provenance import record
+
+CENTROID_TOL_UM = 0.01  # two grid steps: what snapping the reference's position leaves
+SLOT_TOL_UM = 0.01
+EMWIND = (33, 0)
+
+
+class LayoutCheckError(ValueError):
+    """A GDS that is not a driver block (no top cell, no units, no reference)."""
+
+
+@dataclass
+class Floor:
+    """What the check reads from the GDS."""
+    units: list[tuple[float, float]]    # each unit's emitter centre, um
+    dummies: list[tuple[float, float]]
+    reference: tuple[float, float]      # bias_ref's emitters' centroid
+    bbox: tuple[float, float, float, float]
+
+
+@dataclass
+class Verdict:
+    ok: bool
+    problems: list[str] = field(default_factory=list)
+    n_units: int = 0
+    centroid_dx_um: float = float("nan")
+    centroid_dy_um: float = float("nan")
+    centroid_tol_x_um: float = float("nan")
+    pitch_um: float = float("nan")
+    width_um: float = 0.0
+    height_um: float = 0.0
+    area_um2: float = 0.0
+    aspect: float = 0.0
+    guard_ring: list[str] = field(default_factory=list)
+
+
+def _emitters(ly: db.Layout, cell: db.Cell) -> list[db.DPoint]:
+    idx = ly.find_layer(*EMWIND)
+    if idx is None:
+        return []
+    reg = db.Region(cell.begin_shapes_rec(idx)).merged()
+    return [p.bbox().center().to_dtype(ly.dbu) for p in reg.each()]
+
+
+def read_floor(gds: str | Path) -> Floor:
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as e:
+        raise LayoutCheckError(f"cannot read {gds}: {e}") from None
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise LayoutCheckError(f"{gds}: expected one top cell, found {[c.name for c in tops]}")
+    top = tops[0]
+    found: dict[str, list[tuple[float, float]]] = {"unit_cell": [], "dummy_cell": [], "bias_ref": []}
+    for inst in top.each_inst():
+        name = inst.cell.name
+        if name not in found:
+            continue
+        pts = [inst.dcplx_trans * p for p in _emitters(ly, inst.cell)]
+        if not pts:
+            raise LayoutCheckError(f"{gds}: {name} has no emitter window")
+        found[name].append((sum(p.x for p in pts) / len(pts), sum(p.y for p in pts) / len(pts)))
+    if not found["unit_cell"] or len(found["bias_ref"]) != 1:
+        raise LayoutCheckError(f"{gds}: a driver block has units and one bias_ref; found "
+                               f"{len(found['unit_cell'])} unit_cell, {len(found['bias_ref'])} bias_ref")
+    b = top.dbbox()
+    return Floor(found["unit_cell"], found["dummy_cell"], found["bias_ref"][0], (b.left, b.bottom, b.right, b.top))
+
+
+def judge(fl: Floor) -> Verdict:
+    """The floorplan checks on positions (no ring): see the module's docstring."""
+    n = len(fl.units)
+    rx, ry = fl.reference
+    x0, y0, x1, y1 = fl.bbox
+    w, h = x1 - x0, y1 - y0
+    v = Verdict(ok=True, n_units=n, width_um=w, height_um=h, area_um2=w * h,
+                aspect=max(w, h) / min(w, h) if min(w, h) > 0 else float("inf"))
+    slots = sorted([(x, "unit") for x, _ in fl.units] + [(x, "dummy") for x, _ in fl.dummies])
+    left = [s for s in slots if s[0] < rx][::-1]   # outward from the reference
+    right = [s for s in slots if s[0] > rx]
+    steps = [abs(b[0] - a[0]) for side in (left, right) for a, b in zip(side, side[1:])]
+    if not left or not right or not steps:
+        v.problems.append(f"the row needs HBTs on both sides of the reference and two on one side: "
+                          f"{len(left)} left, {len(right)} right")
+    else:
+        v.pitch_um = pitch = max(steps)
+        bad = [s for s in steps if abs(s - pitch) > SLOT_TOL_UM]
+        if bad:
+            v.problems.append(f"slots not on one pitch: steps {sorted(round(s, 3) for s in steps)} um")
+        a_l, a_r = rx - left[0][0], right[0][0] - rx
+        if abs(a_l - a_r) > 2 * CENTROID_TOL_UM:  # what the reference CENTROID_TOL_UM off makes
+            v.problems.append(f"innermost HBTs {a_l:.3f} um left and {a_r:.3f} um right of the reference")
+        for side, what in ((left, "left"), (right, "right")):
+            if side[-1][1] != "dummy":
+                v.problems.append(f"no dummy at the {what} end of the row")
+        if len(fl.dummies) != 2:
+            v.problems.append(f"{len(fl.dummies)} dummies, not one at each end")
+    cx = sum(x for x, _ in fl.units) / n
+    cy = sum(y for _, y in fl.units) / n
+    v.centroid_dx_um, v.centroid_dy_um = cx - rx, cy - ry
+    v.centroid_tol_x_um = CENTROID_TOL_UM if n % 2 == 0 else v.pitch_um / 2
+    if not abs(v.centroid_dx_um) <= v.centroid_tol_x_um:  # NaN pitch fails too
+        v.problems.append(f"units' centroid {v.centroid_dx_um:+.3f} um from the reference across the row "
+                          f"(limit {v.centroid_tol_x_um:.3f} um for N={n})")
+    if not abs(v.centroid_dy_um) <= CENTROID_TOL_UM:
+        v.problems.append(f"units' centroid {v.centroid_dy_um:+.3f} um from the reference along the row's "
+                          f"height (limit {CENTROID_TOL_UM} um)")
+    v.ok = not v.problems
+    return v
+
+
+def check_layout(gds: str | Path) -> Verdict:
+    """Guard ring and floorplan of a driver block's GDS."""
+    from ..layout.guard import check_guard_ring
+
+    v = judge(read_floor(gds))
+    v.guard_ring = check_guard_ring(str(gds))
+    v.problems += [f"guard ring: {p}" for p in v.guard_ring]
+    v.ok = not v.problems
+    return v
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m kobias.signoff.layout_check", description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("out_dir")
+    a = ap.parse_args(argv)
+    out = Path(a.out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    verdict = out / "layout.json"
+    if verdict.exists():
+        verdict.unlink()  # a failed run leaves no verdict of an earlier one
+    inputs = record(gds=Path(a.gds))
+    try:
+        v = check_layout(a.gds)
+    except LayoutCheckError as e:
+        print(f"kobias.signoff.layout_check: {e}", file=sys.stderr)
+        return 2
+    if record(gds=Path(a.gds)) != inputs:
+        print(f"kobias.signoff.layout_check: {a.gds} changed during the check", file=sys.stderr)
+        return 2
+    body = {**asdict(v), "gds": str(a.gds), "inputs": inputs}
+    tmp = out / "layout.json.tmp"
+    tmp.write_text(json.dumps(body, indent=1) + "\n")
+    tmp.replace(verdict)
+    word = "PASS" if v.ok else "FAIL"
+    print(f"LAYOUT CHECK {word}: N={v.n_units}, units' centroid {v.centroid_dx_um:+.4f} / {v.centroid_dy_um:+.4f} um "
+          f"from the reference (limit {v.centroid_tol_x_um:.3f} um across), pitch {v.pitch_um:.2f} um, "
+          f"{v.width_um:.1f} x {v.height_um:.1f} um = {v.area_um2:.0f} um2, aspect {v.aspect:.2f}")
+    for p in v.problems:
+        print(f"  {p}")
+    return 0 if v.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

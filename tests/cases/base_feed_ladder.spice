@@ -1,0 +1,54 @@
+* TEST CASE (tests/cases: written by the project for its tests; not a build output).
+* base_feed: a three-unit driver in the shape of Magic's flat extraction (kobias
+* node names '<net>.<t|n|h><k>'), with a base network whose two-point resistances
+* are worked out by hand in tests/test_base_feed.py:
+*   a ring t0 -2- n0 -4- n1 -4- n2 -20- t0 (30 ohm round), and a 10 ohm branch from
+*   each ring node n0, n1, n2 to the unit bases h0, h1, h2; two dangling branches
+*   (t1 to R4, t2 to RB) that carry nothing with every other node floating.
+* The units' x positions (header lines, as pex_attach writes them) run opposite to
+* the node numbers: h2 leftmost.
+*   npn13G2 at (30.00, 3.89) um b: base.h0 -> base.n0 10 ohm (branch)
+*   npn13G2 at (20.00, 3.89) um b: base.h1 -> base.n1 10 ohm (branch)
+*   npn13G2 at (10.00, 3.89) um b: base.h2 -> base.n2 10 ohm (branch)
+.option rshunt=1e12
+.subckt driver_t rfin rfout vcc vcas vbias gnd
+* bias cell: T2 follower, R3 from its emitter e2 to the base line, R4, RB, C1
+X0 vcc.h0 va.h0 e2.h0 gnd npn13G2 we=0.07u le=0.9u Nx=2
+X1 e2.t0 base.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1
+X2 rfin base.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1
+X3 base.t2 gnd.t0 gnd rppd l=8.985u w=2u m=1 b=0 postsim=1
+X4 base.t0 e2.t1 cap_cmim l=10u w=10u m=1
+X5 vbias va.t0 gnd rppd l=3.555u w=1u m=1 b=0 postsim=1
+* units: Q1 with its ballast RE to gnd
+X10 col0 base.h0 emit0 gnd npn13G2 we=0.07u le=0.9u Nx=2
+X11 emit0 gnd.t1 gnd rppd l=0.6u w=6u m=1 b=0
+X12 col1 base.h1 emit1 gnd npn13G2 we=0.07u le=0.9u Nx=2
+X13 emit1 gnd.t2 gnd rppd l=0.6u w=6u m=1 b=0
+X14 col2 base.h2 emit2 gnd npn13G2 we=0.07u le=0.9u Nx=2
+X15 emit2 gnd.t3 gnd rppd l=0.6u w=6u m=1 b=0
+* end dummy: base on gnd
+X20 dcol gnd.h0 demit gnd npn13G2 we=0.07u le=0.9u Nx=2
+X21 demit gnd.t4 gnd rppd l=0.6u w=6u m=1 b=0
+* the base network (parasitic R)
+R0 base.t0 base.n0 2
+R1 base.n0 base.n1 4
+R2 base.n1 base.n2 4
+R3 base.n2 base.t0 20
+R4 base.n0 base.h0 10
+R5 base.n1 base.h1 10
+R6 base.n2 base.h2 10
+R7 base.n2 base.t1 1
+R8 base.n0 base.t2 1
+* other nets' networks (not the base's)
+R10 e2.h0 e2.t0 0.5
+R11 e2.t0 e2.t1 0.25
+R12 gnd.t0 gnd 0.1
+R13 gnd.t1 gnd 0.1
+R14 gnd.t2 gnd 0.1
+R15 gnd.t3 gnd 0.1
+R16 gnd.t4 gnd 0.1
+R17 gnd.h0 gnd 0.1
+R18 va.h0 va.t0 3
+C0 base.n1 gnd 12f
+C1 base.h0 col0 3f
+.ends driver_t

@@ -1,0 +1,106 @@
+"""Per-unit base-feed resistance (kobias.signoff.base_feed) on hand-written extraction
+netlists whose two-point resistances are worked out by hand, its balance verdict just
+either side of 10 %, and a unit base cut from the network (refused, never dropped)."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from kobias.signoff.base_feed import BaseFeedError, balanced, base_feed, main
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_ladder_two_point_resistances_by_hand():
+    # base_feed_ladder.spice: ring t0 -2- n0 -4- n1 -4- n2 -20- t0 (30 ohm round), a
+    # 10 ohm branch from each ring node to a unit base. Two-point R across a ring of
+    # total 30 ohm, a ohm one way round: a (30 - a) / 30.
+    #   h0: 2 * 28 / 30 + 10 = 11.8666...   h1: 6 * 24 / 30 + 10 = 14.8
+    #   h2: 10 * 20 / 30 + 10 = 16.6666...
+    # Header x: h2 at 10 um, h1 at 20, h0 at 30: listed h2, h1, h0.
+    bf = base_feed(CASES / "base_feed_ladder.spice")
+    assert bf.out_node == "base.t0" and bf.r3 == "X1"
+    assert bf.order == "x"
+    assert [u.node for u in bf.units] == ["base.h2", "base.h1", "base.h0"]
+    assert [u.device for u in bf.units] == ["X14", "X12", "X10"]
+    assert [u.x_um for u in bf.units] == [10.0, 20.0, 30.0]
+    want = [16.666666667, 14.8, 11.866666667]
+    for u, w in zip(bf.units, want):
+        assert u.r_ohm == pytest.approx(w, rel=1e-6)
+    # only the base network: 9 R on 9 nodes (gnd's, e2's and va's left out)
+    assert (bf.n_res, bf.n_nodes) == (9, 9)
+    worst, ok = balanced(bf.rs)
+    # mean 14.4444..., worst (14.4444 - 11.8667) / 14.4444 = 0.178462
+    assert worst == pytest.approx(0.178462, rel=1e-5) and not ok
+
+
+def test_given_output_node_and_unit_count():
+    bf = base_feed(CASES / "base_feed_ladder.spice", n_units=3, out_node="base.n1")
+    # from n1: to n0 the ring's 4 ohm one way, 26 the other: 4 * 26 / 30; n2 the same
+    assert [round(u.r_ohm, 6) for u in bf.units] == [pytest.approx(4 * 26 / 30 + 10, rel=1e-6),
+                                                     pytest.approx(10.0, rel=1e-6),
+                                                     pytest.approx(4 * 26 / 30 + 10, rel=1e-6)]
+    with pytest.raises(BaseFeedError, match="expected 4 units"):
+        base_feed(CASES / "base_feed_ladder.spice", n_units=4)
+    with pytest.raises(BaseFeedError, match="on no parasitic resistor"):
+        base_feed(CASES / "base_feed_ladder.spice", out_node="col0")
+
+
+def test_just_inside_ten_percent_passes():
+    # R = 9.01, 10, 10.99 ohm (common 1 ohm + 8.01, 9, 9.99): worst 0.099
+    bf = base_feed(CASES / "base_feed_inside.spice", n_units=3)
+    assert bf.order == "name"  # no header positions: listed by device name
+    for u, w in zip(bf.units, [9.01, 10.0, 10.99]):
+        assert u.r_ohm == pytest.approx(w, rel=1e-6)
+    worst, ok = balanced(bf.rs, tol=0.10)
+    assert worst == pytest.approx(0.099, rel=1e-6)
+    assert ok
+    assert main([str(CASES / "base_feed_inside.spice"), "--units", "3"]) == 0
+
+
+def test_just_past_ten_percent_is_refused():
+    # R = 8.99, 10, 11.01 ohm: worst 0.101
+    bf = base_feed(CASES / "base_feed_past.spice", n_units=3)
+    worst, ok = balanced(bf.rs, tol=0.10)
+    assert worst == pytest.approx(0.101, rel=1e-6)
+    assert not ok
+    assert main([str(CASES / "base_feed_past.spice"), "--units", "3"]) == 1
+
+
+def test_balanced_edges():
+    assert balanced([9.0, 10.0, 11.0], tol=0.10) == (pytest.approx(0.1, rel=1e-9), True)
+    assert balanced([9.0, 10.0, 11.0], tol=0.0999)[1] is False
+    assert balanced([10.0, math.inf]) == (math.inf, False)
+    assert balanced([]) == (math.inf, False)
+    assert balanced([5.0, 5.0, 5.0]) == (0.0, True)
+
+
+def test_cut_unit_base_is_refused():
+    # base.h2 (unit X14) is on no parasitic R: refused with its name, with or without
+    # the unit count, never reported as a two-unit array
+    with pytest.raises(BaseFeedError, match=r"cut from the base network.*X14"):
+        base_feed(CASES / "base_feed_cut.spice")
+    with pytest.raises(BaseFeedError, match="X14"):
+        base_feed(CASES / "base_feed_cut.spice", n_units=3)
+    assert main([str(CASES / "base_feed_cut.spice"), "--units", "3"]) == 1
+
+
+def test_cut_unit_base_on_another_node_is_refused():
+    # the same cut with the lone base on a node of another name (no '<base net>.'
+    # prefix): the HBT still looks like a unit (ballast to gnd), so it is refused
+    text = (CASES / "base_feed_ladder.spice").read_text()
+    text = text.replace("R6 base.n2 base.h2 10\n", "").replace("X14 col2 base.h2", "X14 col2 w_444_10#")
+    assert "base.h2" not in text.split(".subckt", 1)[1]
+    with pytest.raises(BaseFeedError, match=r"X14 \(base w_444_10#\)"):
+        base_feed(text)
+
+
+def test_two_r3_candidates_are_refused():
+    # a second rppd from the base line to a follower's emitter: R3 is ambiguous
+    text = (CASES / "base_feed_ladder.spice").read_text().replace(
+        ".ends driver_t", "X30 vcc va.h0 e3 gnd npn13G2 we=0.07u le=0.9u Nx=2\n"
+                          "X31 e3 base.n1 gnd rppd l=0.56u w=32u m=1 b=0\n.ends driver_t")
+    with pytest.raises(BaseFeedError, match="expected one"):
+        base_feed(text)

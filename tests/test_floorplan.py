@@ -1,0 +1,149 @@
+"""The floorplan (issue 7): units common-centroid about the mirror reference, dummies
+at both ends on the units' pitch, the guard ring around all; read from the GDS by
+kobias.signoff.layout_check, whose verdict is a step of `make N=k`.
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kobias.layout import build_gds
+from kobias.signoff import layout_check as lc
+from kobias.tiler import driver, floorplan
+
+
+def _gds(tmp_path: Path, n: int, fault: str | None = None) -> Path:
+    p = tmp_path / f"driver_n{n}{'_' + fault if fault else ''}.gds"
+    build_gds(driver(n), str(p), fault)
+    return p
+
+
+# --------------------------------------------------------------- the tiler's plan
+@pytest.mark.parametrize("n", range(1, 17))
+def test_floorplan_splits_the_units_about_the_reference(n):
+    fp = floorplan(driver(n))
+    names = [name for name, _ in fp.row]
+    i = names.index(fp.reference)
+    assert names[0] == "XDL" and names[-1] == "XDR"
+    left, right = names[1:i], names[i + 1:-1]
+    assert len(left) == n // 2 and len(right) == n - n // 2
+    assert all(m for _, m in fp.row[:i]) and not any(m for _, m in fp.row[i:])  # the left half mirrored
+    assert fp.above == ("XB",)
+
+
+# --------------------------------------------------------------- the judge, on positions
+def _floor(units, dummies, ref=(0.0, 5.0)):
+    return lc.Floor(units=[(x, 5.0) for x in units], dummies=[(x, 5.0) for x in dummies], reference=ref,
+                    bbox=(-100.0, -3.0, 100.0, 47.0))
+
+
+def test_judge_symmetric_row_passes():
+    v = lc.judge(_floor([-20.0, 20.0, -64.0, 64.0], [-108.0, 108.0]))
+    assert v.ok, v.problems
+    assert v.pitch_um == pytest.approx(44.0, abs=1e-9)
+    assert v.width_um == 200.0 and v.height_um == 50.0 and v.area_um2 == 10000.0 and v.aspect == 4.0
+
+
+@pytest.mark.parametrize("dx, ok", [(0.009, True), (0.011, False), (-0.011, False)])
+def test_judge_even_n_centroid_limit(dx, ok):
+    v = lc.judge(_floor([-20.0, 20.0], [-64.0, 64.0], ref=(-dx, 5.0)))
+    assert v.ok is ok, v.problems
+
+
+@pytest.mark.parametrize("dy, ok", [(0.009, True), (0.011, False), (-0.011, False)])
+def test_judge_centroid_limit_across_the_rows(dy, ok):
+    v = lc.judge(_floor([-20.0, 20.0], [-64.0, 64.0], ref=(0.0, 5.0 - dy)))
+    assert v.ok is ok, v.problems
+
+
+@pytest.mark.parametrize("a, ok", [(21.995, True), (22.005, False)])
+def test_judge_odd_n_within_half_a_pitch(a, ok):
+    """N=1: the one unit at +a, the dummies at -a and a + 44: limit 22 um."""
+    v = lc.judge(_floor([a], [-a, a + 44.0]))
+    assert v.pitch_um == pytest.approx(44.0, abs=1e-9)
+    assert v.ok is ok, v.problems
+
+
+def test_judge_refuses_a_dummy_off_the_pitch():
+    v = lc.judge(_floor([-20.0, 20.0], [-64.0, 64.02]))
+    assert not v.ok and any("pitch" in p for p in v.problems)
+
+
+def test_judge_refuses_a_row_without_its_end_dummy():
+    v = lc.judge(_floor([-20.0, 20.0, 64.0], [-64.0, -108.0]))
+    assert not v.ok and any("no dummy at the right end" in p for p in v.problems)
+
+
+def test_judge_refuses_innermost_units_at_different_distances():
+    v = lc.judge(_floor([-20.0, 20.03, -64.0, 64.03], [-108.0, 108.03]))
+    assert not v.ok and any("innermost" in p for p in v.problems)
+
+
+# --------------------------------------------------------------- the drawn blocks
+@pytest.mark.parametrize("n", [1, 2, 3, 8, 16])
+def test_drawn_block_is_common_centroid(tmp_path, n):
+    v = lc.check_layout(_gds(tmp_path, n))
+    assert v.ok, v.problems
+    assert v.n_units == n
+    assert abs(v.centroid_dy_um) <= 0.01
+    if n % 2 == 0:
+        assert abs(v.centroid_dx_um) <= 0.01
+    else:
+        assert 0 < abs(v.centroid_dx_um) <= v.pitch_um / 2
+    assert 40.0 < v.pitch_um < 50.0  # one unit cell and a gap
+
+
+def test_n8_units_mirror_each_other_about_the_reference(tmp_path):
+    """Each unit's HBT has a partner at the same distance on the other side."""
+    fl = lc.read_floor(_gds(tmp_path, 8))
+    rx = fl.reference[0]
+    right = sorted(x - rx for x, _ in fl.units if x > rx)
+    left = sorted(rx - x for x, _ in fl.units if x < rx)
+    assert len(left) == len(right) == 4
+    assert max(abs(a - b) for a, b in zip(left, right)) <= 0.01
+    assert all(abs(y - fl.reference[1]) <= 0.01 for _, y in fl.units)
+
+
+@pytest.fixture(scope="module")
+def n8(tmp_path_factory) -> Path:
+    return _gds(tmp_path_factory.mktemp("n8"), 8)
+
+
+@pytest.mark.parametrize("dx, ok", [(0.005, True), (0.015, False)])
+def test_reference_moved_in_the_gds(n8, tmp_path, dx, ok):
+    """bias_ref moved by dx in the N=8 GDS: 3 grid steps fail the 0.01 um limit, 1 passes."""
+    ly = kdb.Layout()
+    ly.read(str(n8))
+    top = ly.top_cells()[0]
+    inst = next(i for i in top.each_inst() if i.cell.name == "bias_ref")
+    inst.transform(kdb.DTrans(kdb.DVector(dx, 0.0)))
+    out = tmp_path / "moved.gds"
+    ly.write(str(out))
+    v = lc.check_layout(out)
+    assert v.ok is ok, v.problems
+    assert v.centroid_dx_um == pytest.approx(-dx, abs=1e-6)
+
+
+def test_n8_without_guard_ring_fails_the_layout_check(tmp_path):
+    v = lc.check_layout(_gds(tmp_path, 8, "noguard"))
+    assert not v.ok
+    assert any(p.startswith("guard ring:") for p in v.problems), v.problems
+    assert not any("centroid" in p for p in v.problems)  # the fault is the ring, only
+
+
+def test_layout_check_cli_verdict_and_exit(n8, tmp_path, capsys):
+    assert lc.main([str(n8), str(tmp_path / "ok")]) == 0
+    body = json.loads((tmp_path / "ok" / "layout.json").read_text())
+    assert body["ok"] is True and body["inputs"]["gds"]["path"] == str(n8.resolve())
+    assert math.isfinite(body["area_um2"]) and body["area_um2"] > 0
+    bad = _gds(tmp_path, 8, "noguard")
+    assert lc.main([str(bad), str(tmp_path / "bad")]) == 1
+    assert json.loads((tmp_path / "bad" / "layout.json").read_text())["ok"] is False
+    junk = tmp_path / "junk.gds"
+    junk.write_text("not a gds")
+    assert lc.main([str(junk), str(tmp_path / "junk")]) == 2
+    assert not (tmp_path / "junk" / "layout.json").exists()

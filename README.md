@@ -41,6 +41,14 @@ Without the kit every test run stops at once with `nokit: ...` and a non-zero ex
 nothing is skipped. `python -m kobias.kit` prints the kit environment or the same
 `nokit` reason.
 
+`make sweep` (not part of CI) builds and signs off (DRC, LVS) every N from 1 to 16 in
+`build/sweep/nN`, one N per worker (`JOBS`, default every core this shell may use;
+`SWEEP_UNITS=1,4,8` for fewer), and writes `build/sweep/sweep.md` and `sweep.json`
+(size, area, aspect, DRC count, LVS verdict, each step's time per N); it exits non-zero
+if any N is not DRC-clean and LVS-matched. CI signs off N = 1 and 8 end to end
+(extraction and benches at three corners, both views) and N = 4 and 16 through the
+layout check, DRC and LVS.
+
 CI is `bash .ci/run`: it installs what is missing (Debian packages, the venv), sets the
 kit environment, runs with `HOME` set to an empty folder, runs the test command above,
 prints the spec check with the NOT-YET-MET list, and must end within 60 minutes on two
@@ -58,12 +66,14 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/estimates.py`, `kobias/hand_report.py` | the N=8 rows' hand estimates (first milestone) and `make analysis` / `kobias analysis`, which writes `docs/hand_analysis.md` |
 | `kobias/vbe_check.py`, `benches/dc_shift.sp` | the V_BE-shift analysis checked by a DC bench (N=8, typ and two extreme corners) |
 | `kobias/survey.py` | `make survey`: the N=8 survey simulation (gain, K, Icq, NF, OP1dB, V_BE-shift reduction) behind the milestone, written to `docs/survey_n8.json` |
-| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_cell`, `dummy_cell`, `resbias_ref` |
-| `kobias/tiler.py` | the driver_nN block: end dummy, N units, end dummy, bias cell |
+| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `dummy_cell`, `resbias_ref` |
+| `kobias/tiler.py` | the driver_nN block and its floorplan: the units common-centroid about the mirror reference in one row, end dummies on the units' pitch, the bias cell above the tracks (why: its docstring) |
 | `kobias/netlist.py` | the circuit data model and its SPICE/CDL writers |
 | `kobias/xschem.py` | writes the xschem schematics and symbols, netlists them headless with xschem, converts to CDL |
-| `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db`, guard ring and its check, planted faults |
-| `kobias/signoff/` | KLayout DRC and LVS (verdicts read from their databases), Magic R-C extraction with the npn13G2 repair |
+| `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db` (`cells.py` the leaves, `block.py` the floorplan drawn), guard ring, planted faults |
+| `kobias/signoff/` | the layout check (`layout_check.py`: guard ring, units' and reference's centroids, dummies, size), KLayout DRC and LVS (verdicts read from their databases), Magic R-C extraction with the npn13G2 repair, the per-unit base-feed resistance of the extraction (`base_feed.py`) |
+| `kobias/pexloss.py` | where the extracted gain goes: the 900 MHz gain with each net's parasitic R shorted or C removed (`python -m kobias.pexloss --units 8 --build build/n8`) |
+| `kobias/sweep.py` | `make sweep`: every N from 1 to 16 through DRC and LVS, a table of size, area, DRC count, LVS verdict and time |
 | `kobias/benches.py`, `benches/` | the ngspice decks (control scripts) and their driver; each run folder records the netlist it ran (`provenance.json`) |
 | `kobias/figures.py` | measures each figure at the spec's corners and views and holds it against its second measure |
 | `kobias/crosscheck.py` | the second measures, sharing no design step with the first (see below) |
@@ -83,11 +93,12 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | --- | --- | --- |
 | schematic | xschem (headless, kit xschemrc) | `xschem/*.sch`, `*.sym`, `driver_n1.spice` (simulation), `driver_n1.cdl` (LVS) |
 | layout | KLayout SG13_dev PCells + `klayout.db` | `driver_n1.gds` |
+| layout check | `klayout.db` on the GDS: guard ring, units' centroid on the reference's, dummies on the pitch, size | `layout/layout.json` |
 | DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values | `drc/` (report databases, `drc.json`) |
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
-| report | | `report.md`, `sparams.png` |
+| report | | `report.md`, `sparams.png`, `layout.png` |
 
 A failing step stops the steps after it, but every step that can still run does, and
 `report.md` says what passed and what did not. Bad input (`N=0`, `N=17`, `N=x`) stops
