@@ -30,6 +30,8 @@ PINS_N1 = ["rfin", "rfout", "vcc", "vcas", "vbias", "gnd"]
 #     the Metal1 heads stay (the routing lands on them; Cont stays inside). Other
 #     cells that place the same variant get a copy of it as drawn. Prints the cell name.
 #   label OLD NEW: the one text OLD on TEXT 63/0 becomes NEW.
+#   mirror TOP: TOP's shapes and instances mirrored about the x axis (its device cells
+#     placed m0, as the bias cell's T2 is in driver_n8).
 _PLANT = r'''
 import sys
 import klayout.db as kdb
@@ -68,6 +70,8 @@ elif what == "label":
     hits = [s for c in ly.each_cell() for s in c.shapes(tl).each() if s.is_text() and s.text_string == sys.argv[4]]
     assert len(hits) == 1, len(hits)
     hits[0].text_string = sys.argv[5]
+elif what == "mirror":
+    ly.cell(sys.argv[4]).transform(kdb.Trans(kdb.Trans.M0))
 ly.write(dst)
 '''
 
@@ -389,3 +393,212 @@ def test_pex_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(pex, "run_pex_report", rewrites)
     assert pex.main([str(gds), str(tmp_path / "out"), "--top", "x", "--pins", "A"]) == 2
     assert not (tmp_path / "out" / "pex.json").exists() and not (tmp_path / "out" / "x.pex.spice").exists()
+
+
+# ------------------------------------------------------------------ networks are the nets' wiring
+# Magic's networks (<top>.res.ext as extresist wrote it, kept by pex_attach as .orig)
+def _magic_networks(rep) -> dict[str, list[float]]:
+    work = rep.spice.parent / f"{rep.spice.name.split('.')[0]}.magic"
+    nets: dict[str, list[float]] = {}
+    for ln in (work / f"{rep.spice.name.split('.')[0]}.res.ext.orig").read_text().splitlines():
+        t = re.findall(r'"[^"]*"|\S+', ln)
+        if t and t[0] == "resist":
+            nets.setdefault(t[1].strip('"').split(".")[0].rstrip("#"), []).append(float(t[3]))
+    return nets
+
+
+# The most a resistor of hbt_cell's wiring can be: one Cont cut onto an rppd head
+# (Magic's 'contact pc', 15 ohm) and a few squares of Metal1 (0.11 ohm/sq). Magic's
+# well/substrate class is 3 kohm/sq: before the fix GND had 1617 ohm (mirrored) and
+# 10 kohm (as drawn) of it.
+WIRING_MAX_OHM = 30.0
+
+
+def test_networks_are_wiring_for_a_mirrored_hbt(tmp_path):
+    """hbt_cell as drawn and mirrored about x (its npn13G2 placed m0, like the bias
+    cell's T2 in driver_n8). Mirrored, Magic records the device at the corner of a
+    45-degree tile that lies off it, extresist took the substrate there for the device
+    ('Bad Device Location') and put it into the networks of the device's nets; as
+    drawn too, GND's network ran through the substrate ties' pwell (3 kohm/sq). Now:
+    no resistor of Magic's networks is above what the cell's wiring can give, the
+    network check passes, both pass check_extracted and give the same networks."""
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_extracted
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    _plant(gds, tmp_path / "hbt_m0.gds", "mirror", "hbt_cell")
+    nets = []
+    for tag in ("hbt", "hbt_m0"):
+        rep = run_pex_report(str(tmp_path / f"{tag}.gds"), str(tmp_path / tag), "hbt_cell", ["C", "B", "GND"])
+        assert rep.mode == "RC", rep.mode_reason
+        assert check_extracted(rep.spice, CASES / "hbt_cell.cdl") == [], tag
+        magic = _magic_networks(rep)
+        assert "GND" in magic and all(r <= WIRING_MAX_OHM for rs in magic.values() for r in rs), (tag, magic)
+        assert rep.problems == [], (tag, rep.problems)
+        nets.append(sorted(len(rs) for rs in magic.values()))
+    assert nets[0] == nets[1], nets
+
+
+def _cell_box(gds: Path) -> tuple[float, float, float, float]:
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    b = ly.top_cell().dbbox()
+    return b.left, b.bottom, b.right, b.top
+
+
+def test_network_check_refuses_a_node_off_the_wiring(tmp_path):
+    """check_network_nodes on Magic's networks of hbt_cell: they pass; one node planted
+    on the empty substrate 3 um left of the cell, joined to GND's network, is refused
+    (as 28 of va's and 51 of gnd's nodes were in driver_n8 before the fix)."""
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_check import check_network_nodes
+
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "B", "GND"])
+    work = tmp_path / "pex" / "hbt_cell.magic"
+    res, flat = work / "hbt_cell.res.ext.orig", work / "hbt_cell.flat.gds"
+    assert check_network_nodes(res, flat) == []
+    text = res.read_text()
+    gnd = re.search(r'^rnode "(GND[^"]*)" \S+ \S+ (-?\d+) (-?\d+)', text, re.M)
+    assert gnd, text
+    um = float(text.split()[3]) / 100  # scale line: Magic units in centimicrons
+    x = round((_cell_box(flat)[0] - 3.0) / um)
+    planted = tmp_path / "planted.res.ext"
+    planted.write_text(text + f'rnode "GND.n99" 0 0 {x} {gnd.group(3)} 0\nresist "{gnd.group(1)}" "GND.n99" 2812.5\n')
+    probs = check_network_nodes(planted, flat)
+    assert len(probs) == 1 and probs[0].startswith("resistor network of GND: 1 of its"), probs
+    assert "well or substrate" in probs[0], probs
+
+
+def _clamp_cell(path: Path, strap_um: float) -> Path:
+    """hbt_cell made a clamp: its npn13G2 diode-connected (the base bar tied to the
+    collector bar by a Metal1 loop left of the device, pin B gone) and its collector
+    strap (strap_um x 0.3 um Metal1) ending on the bottom head of a second rppd (0.5 x
+    2 um, one Cont cut per head) whose top head is pin C. That net holds a base, a
+    collector and an rppd head and no pin, as the clamp's va in driver_n8 (QT1's
+    collector, T2's base, the R1 and R2 heads). Drawn in this process, with SG13_dev
+    (the PCells are the kit's)."""
+    import klayout.db as kdb
+
+    from kobias.signoff.samples import M1, M1_PIN, M1_TXT, _box, _pcell, _pin, _write
+
+    samples.hbt_cell(path, nx=2, c_strap=(strap_um, 0.3))
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.cell("hbt_cell")
+
+    def pin_box(name: str):
+        at = [s.text.position() for s in top.shapes(ly.layer(*M1_PIN)).each() if s.is_text() and s.text_string == name]
+        boxes = [s.box for s in top.shapes(ly.layer(*M1_PIN)).each() if s.is_box() and at and s.box.contains(at[0])]
+        assert len(at) == 1 and len(boxes) == 1, name
+        for layer in (M1_PIN, M1_TXT):
+            shapes = top.shapes(ly.layer(*layer))
+            for s in [s for s in shapes.each() if (s.is_text() and s.text_string == name)
+                      or (s.is_box() and s.box == boxes[0])]:
+                shapes.erase(s)
+        return boxes[0]
+
+    c, b = pin_box("C"), pin_box("B")
+    strap_top, xc = c.top / 1000, c.center().x / 1000
+    # the loop: the PCell's base bar (y -1.26..-1.02) and collector bar (1.02..1.46) both
+    # start at x -0.975 / -0.925; joined at x -1.6..-1.3 over the device's own Activ ring
+    _box(top, ly, M1, -1.6, b.bottom / 1000, -0.9, b.top / 1000)
+    _box(top, ly, M1, -1.6, 1.02, -0.9, 1.46)
+    _box(top, ly, M1, -1.6, b.bottom / 1000, -1.3, 1.46)
+    r = _pcell(ly, "rppd", {"w": "0.5u", "l": "2u"})
+    rx, ry = xc - 0.25, strap_top + 0.33  # its bottom head's Metal1 (y -0.43..-0.13) laps the strap by 0.1 um
+    top.insert(kdb.CellInstArray(r.cell_index(), kdb.Trans(round(rx * 1000), round(ry * 1000))))
+    _box(top, ly, M1, xc - 0.15, strap_top - 0.2, xc + 0.15, ry - 0.13)
+    _pin(top, ly, "C", (rx + 0.02, ry + 2.13, rx + 0.48, ry + 2.43))
+    return _write(ly, path)
+
+
+_CLAMP_CDL = """* clamp case: hbt_cell diode-connected, its collector through an rppd to pin C (test_pex._clamp_cell)
+.subckt hbt_cell C GND
+Q1 VA VA E GND npn13G2 le=0.9u we=0.07u Nx=2 m=1
+R1 E GND GND rppd w=0.5u l=2u m=1
+R2 VA C GND rppd w=0.5u l=2u m=1
+.ends hbt_cell
+"""
+
+
+def _two_point(res_lines: list[str], a: str, b: str) -> float:
+    """Two-point R between nodes a and b of the resist lines of a .res.ext (others floating)."""
+    from kobias.signoff import rpath
+
+    els = []
+    for ln in res_lines:
+        t = re.findall(r'"[^"]*"|\S+', ln)
+        if t and t[0] == "resist":
+            els.append((t[1].strip('"'), t[2].strip('"'), float(t[3])))
+    idx: dict[str, int] = {}
+    for x, y, _ in els:
+        idx.setdefault(x, len(idx))
+        idx.setdefault(y, len(idx))
+    parent = list(range(len(idx)))  # zero-ohm joins merge their nodes
+
+    def root(k: int) -> int:
+        while parent[k] != k:
+            k = parent[k]
+        return k
+
+    for x, y, r in els:
+        if r == 0:
+            parent[root(idx[x])] = root(idx[y])
+    net = rpath.RNet([root(idx[a]), root(idx[b])], len(idx),
+                     [(root(idx[x]), root(idx[y]), r) for x, y, r in els if r > 0 and root(idx[x]) != root(idx[y])])
+    return rpath.effective_r(net, 0)[1]
+
+
+def test_rppd_head_on_a_net_without_a_magic_network(tmp_path):
+    """The clamp case: Magic gives its net (base, collector, rppd head) a network of one
+    node at the head, and the collector's branch reaches it through the head's Cont:
+    the 20 um x 0.3 um strap (0.11 ohm/sq, 7.3 ohm) and one Cont cut (15 ohm), within
+    5 %. driver_n8's va got no Magic network at all (extresist: 'Error in extracting
+    node'); the same here, with the net's network taken out of Magic's .res.ext and
+    its rppd head put back on the bare net: pex_attach's klayout.pex network of the
+    net then holds the head, by its Cont cut, and gives the same collector-to-head R
+    within 2 % (before, the head stayed on the bare net, 0 ohm from the first terminal)."""
+    from kobias.signoff import pex_magic, rpath
+    from kobias.signoff.pex import run_pex_report
+    from kobias.signoff.pex_attach import attach_npn
+    from kobias.signoff.pex_check import check_extracted
+    from kobias.signoff.pex_ext import repair_npn
+    from kobias.signoff.pex_flat import flatten_gds
+
+    gds = _clamp_cell(tmp_path / "clamp.gds", 20.0)
+    cdl = tmp_path / "clamp.cdl"
+    cdl.write_text(_CLAMP_CDL)
+    rep = run_pex_report(str(gds), str(tmp_path / "pex"), "hbt_cell", ["C", "GND"])
+    assert rep.mode == "RC" and rep.problems == [], rep
+    assert check_extracted(rep.spice, cdl) == []
+    c = [a for a in rep.attaches if a.term == "c"]
+    assert len(c) == 1 and c[0].how == "branch via Cont" and not rep.heads, rep.attaches
+    mt = rpath.magic_tech()
+    hand = mt.sheet[0] * 20.0 / 0.3 + mt.cont_poly
+    assert abs(c[0].r_ohm / hand - 1) < 0.05, (c[0].r_ohm, hand)
+
+    work = tmp_path / "pex" / "hbt_cell.magic"
+    net = c[0].net.rstrip("#")
+    magic = (work / "hbt_cell.res.ext.orig").read_text().splitlines()
+    drop = [ln for ln in magic if re.match(rf'^(rnode|resist) "{re.escape(net)}[.#]', ln)]
+    assert drop, magic
+    (work / "hbt_cell.res.ext").write_text("\n".join(
+        re.sub(rf'"{re.escape(net)}\.\w+"', f'"{net}#"', ln) for ln in magic if ln not in drop) + "\n")
+    (work / "hbt_cell.ext").write_text((work / "hbt_cell.ext.orig").read_text())
+    for old in (work / "hbt_cell.res.ext.orig", work / "hbt_cell.ext.orig"):
+        old.unlink()
+    flat = work / "hbt_cell.flat.gds"
+    marks = flatten_gds(gds, "hbt_cell", flat)
+    repairs = repair_npn(work, flat, marks, pex_magic.read_probes(work))
+    heads = []
+    attaches = attach_npn(work, "hbt_cell", repairs, flat, heads=heads)
+    c2 = [a for a in attaches if a.term == "c"]
+    assert len(c2) == 1 and c2[0].how == "klayout network", attaches
+    assert len(heads) == 1 and heads[0].net == c[0].net, heads
+    res = (work / "hbt_cell.res.ext").read_text().splitlines()
+    assert any(ln.startswith("device rsubckt rppd") and f'"{heads[0].node}"' in ln for ln in res), res
+    two = _two_point(res, c2[0].term_node, heads[0].node)
+    assert abs(two / c[0].r_ohm - 1) < 0.02, (two, c[0].r_ohm)

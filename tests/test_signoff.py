@@ -487,9 +487,12 @@ def test_pex_on_driver_n1(tmp_path):
         return "\n".join(out) + "\n"
 
     flat = flatten(text)
+    # a branch whose node also holds another device (or a pin) and stays on the net's
+    # resistor network without the branch (other R at it): what the check can see
     shared = [a for a in rep.attaches if a.how.startswith("branch")
               and (a.node in flat.pins
-                   or any(a.node in d.nets.values() for d in flat.devices if d.kind != "npn13G2"))]
+                   or any(a.node in d.nets.values() for d in flat.devices if d.kind != "npn13G2"))
+              and sum(a.node in (x, y) for x, y, _ in flat.res) >= 2]
     assert shared, rep.attaches
     bad = tmp_path / "one_branch_removed.spice"
     bad.write_text(unbranched(text, shared[:1]))

@@ -5,8 +5,9 @@ run_pex_report runs the steps, each in a module of its own:
      without the SG13_dev library, so no device cell is regenerated and Magic sees
      what DRC and LVS saw), and each npn13G2's marks, Nx and contacts from its
      drawn shapes;
-  2. pex_magic: Magic extracts the flat cell (R+C, else C only) and probes the
-     node under each npn13G2 terminal mark;
+  2. pex_magic: Magic extracts the flat cell and probes the node under each
+     npn13G2 terminal mark; for R+C, pex_ext.place_npn puts each npn13G2 device
+     line's position inside its device, then extresist runs (else C only);
   3. pex_ext: the npn13G2 device lines of the .ext are repaired from geometry
      (emitter net, Nx, le, we);
   4. pex_attach: each npn13G2 terminal gets its branch onto its net's resistor
@@ -14,6 +15,10 @@ run_pex_report runs the steps, each in a module of its own:
   5. pex_magic + pex_netlist: ext2spice, then the kobias form of the netlist.
 pex_check.check_extracted then holds the result against the schematic (device
 counts and sizes as LVS compares them, HBT Nx and neighbours, resistor networks).
+run_pex_report's own `problems` say whether Magic's networks are the nets' wiring:
+extresist found every device where the .ext puts it (pex_magic.resist_problems),
+and every node of its networks lies on the drawn wiring (pex_check.check_network_nodes);
+the command adds them to the verdict's problems.
 
 `python -m kobias.signoff.pex GDS OUT_DIR --top T --ref CDL` writes OUT_DIR/<T>.pex.spice
 and the verdict OUT_DIR/pex.json, which names the sha256 of its inputs and output
@@ -33,7 +38,7 @@ from pathlib import Path
 from .. import provenance
 from . import kit, pex_magic, rpath
 from .pex_attach import Attach, attach_npn
-from .pex_check import check_extracted, r_networks
+from .pex_check import check_extracted, check_network_nodes, r_networks
 from .pex_ext import NpnRepair, repair_npn
 from .pex_flat import flatten_gds
 from .pex_geom import PexError, u
@@ -48,6 +53,8 @@ class PexReport:
     mode_reason: str
     repairs: list[NpnRepair] = field(default_factory=list)
     attaches: list[Attach] = field(default_factory=list)
+    heads: list[Attach] = field(default_factory=list)  # rppd heads joined on nets without a Magic network
+    problems: list[str] = field(default_factory=list)  # Magic's networks that are not the nets' wiring
     r_nets: dict[str, int] = field(default_factory=dict)  # net -> parasitic R in its network
     devices: Counter = field(default_factory=Counter)
     n_res: int = 0
@@ -63,7 +70,7 @@ def run_pex(gds: str, out_dir: str, top: str, pins: list[str] | tuple[str, ...])
 
 
 def _header(top: str, gds_name: str, mode: str, reason: str, repairs: list[NpnRepair],
-            attaches: list[Attach]) -> list[str]:
+            attaches: list[Attach], heads: list[Attach] = ()) -> list[str]:
     return [
         f"{top}: Magic {'R+C' if mode == 'RC' else 'C-only'} extraction of {gds_name} as drawn, flattened by "
         "KLayout without the PCell library (kobias.signoff.pex)",
@@ -80,7 +87,12 @@ def _header(top: str, gds_name: str, mode: str, reason: str, repairs: list[NpnRe
          + (f"{a.r_ohm:.4g} ohm" if a.r_ohm is not None else "no R")
          + (f" ({a.how}, node {a.dist_um:.2f} um from the mark)" if a.dist_um is not None else f" ({a.how})")
          + ("; next: " + ", ".join(f"{n} {o:.4g}" for n, o in a.next_nodes) if a.next_nodes else "")
-         for a in attaches] + [
+         for a in attaches] + ([
+        f"rppd heads on nets without a Magic network, joined to the net's klayout network by their Cont cuts: "
+        f"{len(heads)}"] if heads else []) + [
+        f"  {h.device} head: {h.node}" + (f", {h.r_ohm:.4g} ohm from the net's first npn13G2 terminal"
+                                          if h.r_ohm is not None else "")
+        for h in heads] + [
         "kit models: .lib cornerHBT.lib hbt_typ, cornerRES.lib res_typ, cornerCAP.lib cap_typ, "
         "cornerMOShv.lib mos_tt",
     ]
@@ -105,24 +117,30 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
     flat = work / f"{top}.flat.gds"  # extraction input only; stays in the build folder
     marks = flatten_gds(gds_p, top, flat)
     lap("flat copy")
-    mode, reason = pex_magic.extract(flat, work, top, pex_magic.write_probes(work, marks))
+    mode, reason = pex_magic.extract(flat, work, top, pex_magic.write_probes(work, marks), marks)
     lap("magic extract")
+    problems = pex_magic.resist_problems(work) if mode == "RC" else []
     repairs = repair_npn(work, flat, marks, pex_magic.read_probes(work))
     if len(repairs) != len(marks):
         raise PexError(f"{len(marks)} npn13G2 device cells in {gds_p.name}, {len(repairs)} npn13G2 repaired in "
                        "Magic's extraction")
     lap("npn repair")
-    attaches = attach_npn(work, top, repairs, flat) if mode == "RC" else []
+    heads: list[Attach] = []
+    attaches = attach_npn(work, top, repairs, flat, heads=heads) if mode == "RC" else []
     lap("npn attach")
+    if mode == "RC":
+        magic_res = work / f"{top}.res.ext.orig"  # Magic's own networks (pex_attach keeps them there)
+        problems += check_network_nodes(magic_res if magic_res.is_file() else work / f"{top}.res.ext", flat, top)
+        lap("network check")
     raw = work / f"{top}.raw.spice"
     pex_magic.netlist(work, flat, top, mode == "RC", raw)
     lap("magic netlist")
     text, stats = finish_netlist(raw.read_text(), top, list(pins),
-                                 _header(top, gds_p.name, mode, reason, repairs, attaches))
+                                 _header(top, gds_p.name, mode, reason, repairs, attaches, heads))
     spice_path.write_text(text)
     lap("finish")
     return PexReport(spice=spice_path, mode=mode, mode_reason=reason, repairs=repairs, attaches=attaches,
-                     r_nets=r_networks(flatten(text, top)),
+                     heads=heads, problems=problems, r_nets=r_networks(flatten(text, top)),
                      devices=stats["devices"], n_res=stats["res"], n_cap=stats["cap"],
                      rshunt=stats["cap_only"] > 0, seconds=time.monotonic() - t0, steps=steps)
 
@@ -178,6 +196,10 @@ def main(argv: list[str] | None = None) -> int:
               f"{len(rep.attaches)}; largest {worst.r_ohm:.2f} ohm ({worst.device} {worst.term}, "
               f"{worst.term_node} -> {worst.node})")
     probs = check_extracted(rep.spice, a.ref, a.top) if a.ref else []
+    for p in rep.problems:
+        print(f"  - {p}")
+    print("network check (Magic's networks are the nets' wiring): " + ("PASS" if not rep.problems else
+                                                                       f"FAIL ({len(rep.problems)})"))
     if rep.mode != "RC" and not a.allow_c_only:
         # a C-only netlist has no series R: its figures would read as post-layout
         # while missing the wiring's resistance, so sign-off refuses it
@@ -186,6 +208,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"  - {p}")
     if a.ref:
         print("check_extracted: " + ("PASS" if not probs else f"FAIL ({len(probs)})"))
+    probs = rep.problems + probs
     summary = (f"{rep.mode}; devices {dict(rep.devices)}; {rep.n_res} R, {rep.n_cap} C; "
                f"{len(rep.repairs)} npn13G2 cell(s) repaired")
     verdict.write_text(json.dumps(
@@ -195,6 +218,8 @@ def main(argv: list[str] | None = None) -> int:
                          "term_node": x.term_node, "how": x.how,
                          "r_ohm": None if x.r_ohm is None else round(x.r_ohm, 4),
                          "dist_um": None if x.dist_um is None else round(x.dist_um, 2)} for x in rep.attaches],
+         "rppd_heads": [{"device": x.device, "net": x.net, "node": x.node, "how": x.how,
+                         "r_ohm": None if x.r_ohm is None else round(x.r_ohm, 4)} for x in rep.heads],
          "seconds": round(rep.seconds, 1), "steps": rep.steps,
          "inputs": inputs, "outputs": provenance.record(spice=rep.spice)}, indent=1) + "\n")
     return 0 if not probs else 1

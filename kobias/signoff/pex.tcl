@@ -4,17 +4,33 @@
 # where run.tcl sets these variables and then sources this file:
 #   gds    GDS file to read (pex_flat's flat copy of the GDS as drawn: no PCell rebuilt)
 #   top    top cell name
-#   stage  "extract" (write .ext files) or "netlist" (write the SPICE netlist)
+#   stage  "extract" (write the .ext files), "resist" (extresist: the .res.ext file, from
+#          the .ext files on disk) or "netlist" (write the SPICE netlist)
 #   rc     1 = extract resistance too (extresist), 0 = capacitance only
 #   out    netlist file (stage netlist)
 #   probes (stage extract, may be empty) file of "name x_um y_um" lines: the Magic
 #          node under each point (Metal1, else Metal2) is written to $probes.out
 #
-# The two stages are separate Magic runs because kobias.signoff.pex_ext and pex_attach
-# repair the npn13G2 device lines in the .ext files between them (emitter terminal, Nx,
-# le/we; terminals onto the resistor networks in .res.ext): Magic's tech file
-# leaves the emitter on a floating contact node, and extresist cannot place any
-# npn13G2 terminal.
+# The stages are separate Magic runs because kobias.signoff.pex_ext and pex_attach
+# work on the .ext files between them:
+#   extract -> pex_ext.place_npn: each npn13G2 device line's position is moved to the
+#     centre of one of its emitter windows (see there: Magic records the lower-left
+#     corner of the device's first tile, which for an npn13G2 placed mirrored is the
+#     corner of a 45-degree tile that lies off the device, and extresist then takes
+#     the substrate there for the device and builds networks on it);
+#   resist -> pex_ext.repair_npn and pex_attach: the npn13G2 device lines (emitter
+#     terminal, Nx, le/we; terminals onto the resistor networks in .res.ext): Magic's
+#     tech file leaves the emitter on a floating contact node, and extresist cannot
+#     place any npn13G2 terminal.
+#
+# extresist follows the tech's connectivity when it copies a net, and that connects the
+# substrate ties (ptap, psd) to the well plane's pwell: the substrate ties' net (gnd)
+# got a network through the pwell sheet ('resist (pwell,digisub)/well 3000000', the
+# kit's "average" 3 kohm/sq) in parallel with its metal, and the devices' substrate
+# terminals on it. 'extresist skip' takes the well-plane and deep-well types out of
+# extresist's copy of a net, so a network is the net's wiring: metal, vias, contacts
+# and the poly and diffusion its contacts land on. (The bipolar base types pbase/npn
+# and nbase/pnp stay: they are the base terminals' own tiles.)
 #
 # The cell is flat (flattened by KLayout, not by Magic): extresist builds networks
 # only for the nets of the cell it works on, with the devices of that cell, so on
@@ -53,12 +69,14 @@ if {$stage eq "extract"} {
         close $fout
         select clear
     }
-    if {$rc} {
-        ext2sim labels on
-        ext2sim
-        extresist tolerance 10
-        extresist all
+} elseif {$stage eq "resist"} {
+    ext2sim labels on
+    ext2sim
+    foreach t {pwell nwell dnwell digisub} {
+        extresist skip $t
     }
+    extresist tolerance 10
+    extresist all
 } else {
     ext2spice hierarchy off
     ext2spice subcircuit top on

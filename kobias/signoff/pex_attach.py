@@ -10,9 +10,13 @@ terminal's metal and vias with Magic's own sheet and per-cut values
 (kobias.signoff.rpath), from the contact area to the electrically nearest node of
 the net's Magic network (through Cont where that node is on a resistor head or
 diffusion); a net with no Magic network gets the klayout.pex network among its
-npn13G2 terminals and pins. A Magic node at a via is on one of the via's two metals
-and .res.ext does not say which: the metal nearer the terminal is taken (at most
-that via's R off).
+npn13G2 terminals, its pins and its rppd heads (extresist starts a network at a
+driving device's terminal and cannot place an npn13G2's: measured, in driver_n8 the
+clamp's va, QT1's collector, T2's base and two rppd heads, and t1e got 'Error in
+extracting node' and no network). Devices of other kinds on such a net stay on the
+bare net node, which is joined to the network with 0 ohm. A Magic
+node at a via is on one of the via's two metals and .res.ext does not say which:
+the metal nearer the terminal is taken (at most that via's R off).
 """
 from __future__ import annotations
 
@@ -22,7 +26,7 @@ from pathlib import Path
 
 from . import rpath
 from .pex_ext import NpnRepair, ext_devices, read_ext, tokens
-from .pex_geom import ACTIV, CONT, POLY, STACK, PexError, inside, metal_net, stack_regions
+from .pex_geom import ACTIV, CONT, POLY, POLYRES, STACK, PexError, inside, metal_net, stack_regions
 
 
 @dataclass
@@ -45,7 +49,7 @@ NEAREST_NODES = 40  # candidates per npn13G2 terminal (geometrically nearest Mag
 
 
 def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
-               mt: "rpath.MetalTech | None" = None) -> list[Attach]:
+               mt: "rpath.MetalTech | None" = None, heads: list[Attach] | None = None) -> list[Attach]:
     """Join each repaired npn13G2's terminals to their nets in <top>.res.ext, with
     the resistance of the metal between, computed from the layout.
 
@@ -60,9 +64,14 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
     the terminal gets a node of its own, joined by that resistance to the nearest
     one (in ohms). A net with no Magic node on the terminal's metal (extresist made
     no network for it, and it has no port) gets the klayout.pex network among all
-    its npn13G2 terminals instead, joined to the bare net at the first one."""
+    its npn13G2 terminals, its pins and its rppd heads instead (each head by its Cont
+    cuts, Magic's per-cut value), joined to the bare net at the first one; the heads'
+    joins are appended to `heads` when given (device 'rppd at (x, y) um', its position
+    in the .ext; r_ohm from the net's first npn13G2 terminal)."""
     import klayout.db as kdb
 
+    if heads is None:
+        heads = []
     res = ext_dir / f"{top}.res.ext"
     ext = ext_dir / f"{top}.ext"
     if not res.is_file():
@@ -85,14 +94,27 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
     regs = stack_regions(cell, ly)
     todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
 
-    # the npn13G2 device lines of .res.ext (one added from .ext where extresist wrote none)
+    # the npn13G2 device lines of .res.ext (one added from .ext where extresist wrote none).
+    # extresist writes a device at the lower-left corner of the tile it found it on, which
+    # need not be the position the .ext gives (pex_ext.place_npn): a line is the device
+    # whose device cell holds that point, and it gets the .ext's position back (ext2spice
+    # pairs .res.ext device lines with the .ext's by position)
+    ext_pos = {(d.toks[3], d.toks[4]): d.toks[3:7] for d in ext_devices(ext_lines, "npn13g2")}
     dev_at: dict[tuple[str, str], int] = {}
     for i, ln in enumerate(lines):
         toks = tokens(ln)
         if len(toks) > 7 and toks[0] == "device" and toks[2].lower() == "npn13g2":
-            if (toks[3], toks[4]) not in todo:
-                raise PexError(f"{res.name}: npn13G2 at ({toks[3]}, {toks[4]}) was not repaired in {ext.name}")
-            dev_at[(toks[3], toks[4])] = i
+            x_um, y_um = int(toks[3]) * um, int(toks[4]) * um
+            hits = [w for w, r in todo.items() if r.mark.box[0] <= x_um <= r.mark.box[2]
+                    and r.mark.box[1] <= y_um <= r.mark.box[3]]
+            if len(hits) != 1 or hits[0] not in ext_pos:
+                raise PexError(f"{res.name}: npn13G2 at ({toks[3]}, {toks[4]}) lies in {len(hits)} repaired "
+                               f"npn13G2 device cells of {ext.name}, expected 1")
+            if hits[0] in dev_at:
+                raise PexError(f"{res.name}: two npn13G2 lines for the device at {hits[0]} of {ext.name}")
+            toks[3:7] = ext_pos[hits[0]]
+            lines[i] = " ".join(toks)
+            dev_at[hits[0]] = i
     for d in ext_devices(ext_lines, "npn13g2"):
         where = (d.toks[3], d.toks[4])
         if where in todo and where not in dev_at:
@@ -153,6 +175,23 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
                 out.append((rpath.Port([(0, q) for q in pieces.each()], []), per_cut / n_cuts))
             return out
         return []
+
+    li_pres = ly.find_layer(*POLYRES)
+    res_poly = (lower[0][0] + (kdb.Region(cell.begin_shapes_rec(li_pres)) if li_pres is not None
+                               else kdb.Region())).merged()  # resistors: heads and bodies
+
+    def head_contacts(metal: list, x: int, y: int) -> list:
+        """The Cont areas under this metal on the poly resistor whose device position
+        (Magic units) is (x, y), each with Magic's contact R (per-cut value / its cuts)."""
+        X, Y = round(x * um / dbu), round(y * um / dbu)
+        shape = res_poly.interacting(kdb.Region(kdb.Box(X - 5, Y - 5, X + 5, Y + 5)))
+        out = []
+        for c in conts_all.interacting(shape).interacting(metal[0]).each():
+            b = c.bbox()
+            pieces = (kdb.Region(c) & metal[0]).decompose_convex_to_region()
+            out.append((rpath.Port([(0, q) for q in pieces.each()], []),
+                        mt.cont_poly / rpath.cont_cuts(b.width() * dbu, b.height() * dbu)))
+        return out
 
     texts = {}
 
@@ -247,6 +286,34 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
                                    sorted(((cands[i][0], reff[i]) for i in range(len(cands))
                                            if cands[i][0] != name), key=lambda t: t[1])[:3]))
 
+    # Other devices with a terminal on a net that has no Magic network: an rppd head gets a
+    # node of its own, joined to the net's klayout.pex network by its Cont cuts (Magic's
+    # per-cut contact R, as contacts_to; what Magic's network gives a head). The device
+    # lines: .res.ext's, else the .ext's (extresist writes only devices it changed).
+    bare = {r.nets[term]: base for base, terms in no_network.items() for r, term in terms}
+    dev_lines: dict[tuple[str, str], int] = {}
+    for i, ln in enumerate(lines):
+        toks = tokens(ln)
+        if len(toks) > 7 and toks[0] == "device" and toks[2].lower() != "npn13g2":
+            dev_lines[(toks[3], toks[4])] = i
+    for d in ext_devices(ext_lines, ""):
+        where = (d.toks[3], d.toks[4])
+        if d.model.lower() != "npn13g2" and where not in dev_lines and any(t in bare for t in d.terminals()):
+            lines.append(" ".join(d.toks[:7] + d.toks[d.first_term:]))
+            dev_lines[where] = len(lines) - 1
+    heads_of: dict[str, list[tuple[int, int, int, int]]] = {}  # base -> (line, token index, x, y)
+    for where, i in sorted(dev_lines.items(), key=lambda kv: kv[1]):
+        toks = tokens(lines[i])
+        q = [j for j, t in enumerate(toks) if t.startswith('"')]  # substrate, then the terminals
+        on = [j for j in q[2:] if toks[j].strip('"') in bare]
+        if toks[2].lower() != "rppd" or not on:
+            continue  # other kinds stay on the bare net (see the module doc)
+        if len({bare[toks[j].strip('"')] for j in q[2:4] if toks[j].strip('"') in bare}) < len(on):
+            raise PexError(f"{res.name}: rppd at {where} has both heads on net {toks[on[0]]}, which has no "
+                           "Magic network: its heads' contacts cannot be told apart")
+        for j in on:
+            heads_of.setdefault(bare[toks[j].strip('"')], []).append((i, j, int(where[0]), int(where[1])))
+
     for base, terms in no_network.items():
         metal = [kdb.Region() for _ in STACK]
         ports, centres = [], []
@@ -265,30 +332,66 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
                 ports.append(rpath.Port([(k, poly)], []))
                 b = poly.bbox()
                 centres.append(((b.left + b.right) / 2, (b.bottom + b.top) / 2))
+        n_named = len(ports)  # terminals and pins: a netlist node each
+        links, head_at = [], []
+        for i, j, x, y in heads_of.get(base, []):
+            conts = head_contacts(metal, x, y)
+            if not conts:
+                raise PexError(f"{res.name}: the rppd head at ({x}, {y}) on net {net} (no Magic network) has no "
+                               "Cont under the net's metal")
+            links.append([(len(ports) + k, ohm) for k, (_, ohm) in enumerate(conts)])
+            boxes = [c.polygons[0][1].bbox() for c, _ in conts]
+            head_at.append((i, j, sum(b.center().x for b in boxes) / len(boxes),
+                            sum(b.center().y for b in boxes) / len(boxes)))
+            ports += [c for c, _ in conts]
         rn = rpath.extract({k: m for k, m in enumerate(metal)}, ports, dbu, mt)
+        rn, vnodes = rpath.with_nodes(rn, links)
         names: dict[int, str] = {}  # network node -> netlist node
-        if len(ports) > n_terms:
+        if n_named > n_terms:
             names[rn.port_node[n_terms]] = net  # the first pin is the bare net's own node
         for i, (cx, cy) in enumerate(centres):
             if rn.port_node[i] not in names:
                 names[rn.port_node[i]] = new_node(base, cx, cy)
+        for v, (i, j, cx, cy) in zip(vnodes, head_at):
+            names[v] = new_node(base, cx, cy)
         for k in range(rn.n_nodes):
             if k not in names:  # internal node (placed at the first terminal: no position from the network)
                 names[k] = new_node(base, *centres[0], kind="k")
         for a, b, ohm in rn.elements:
             added.append(f'resist "{names[a]}" "{names[b]}" {ohm:.6g}')
-        joined: list[int] = []  # the first port of each connected part is joined to the bare net
-        for i in ([n_terms] if len(ports) > n_terms else []) + list(range(len(ports))):
-            if not any(rpath.effective_r(rn, j)[i] < float("inf") for j in joined):
-                joined.append(i)
-                if names[rn.port_node[i]] != net:
-                    added.append(f'resist "{net}" "{names[rn.port_node[i]]}" 0.0')
+        # the bare net is joined to one node of each connected part: the pin's, else the
+        # first terminal's, else a head's
+        part = list(range(rn.n_nodes))
+
+        def root(a: int) -> int:
+            while part[a] != a:
+                part[a] = part[part[a]]
+                a = part[a]
+            return a
+
+        for a, b, _ in rn.elements:
+            part[root(a)] = root(b)
+        seen: set[int] = set()
+        for k in ([rn.port_node[n_terms]] if n_named > n_terms else []) + list(rn.port_node[:n_named]) + vnodes:
+            if root(k) not in seen:
+                seen.add(root(k))
+                if names[k] != net:
+                    added.append(f'resist "{net}" "{names[k]}" 0.0')
+        for v, (i, j, cx, cy) in zip(vnodes, head_at):
+            toks = tokens(lines[i])
+            toks[j] = f'"{names[v]}"'
+            lines[i] = " ".join(toks)
+            reach = rpath.effective_r(rn, 0, [v])[0] if n_terms else float("inf")
+            heads.append(Attach(f"rppd at ({int(toks[3]) * um:.2f}, {int(toks[4]) * um:.2f}) um", "head", net,
+                                names[v], None, None if reach == float("inf") else reach, names[v],
+                                "klayout network via Cont"))
         for i, (r, term) in enumerate(terms):
             x_um, y_um = getattr(r.mark, term)
             new_term[(r.where, term)] = names[rn.port_node[i]]
-            reach = [x for j, x in enumerate(rpath.effective_r(rn, i)) if j != i and x < float("inf")]
-            if len(ports) > n_terms:  # to the pin
-                reach = [rpath.effective_r(rn, i)[n_terms]]
+            reff = rpath.effective_r(rn, i)[:n_named]
+            reach = [x for j, x in enumerate(reff) if j != i and x < float("inf")]
+            if n_named > n_terms:  # to the pin
+                reach = [reff[n_terms]]
             attaches.append(Attach(f"npn13G2 at ({x_um:.2f}, {y_um:.2f}) um", term, net, net, None,
                                    min(reach) if reach else None, names[rn.port_node[i]], "klayout network"))
 

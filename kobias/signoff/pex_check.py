@@ -6,7 +6,8 @@ and l, MOS w, l and ng with Magic's one-device-per-finger merged, npn13G2 Nx and
 le), every HBT with its Nx and its emitter on a net that is not floating and has
 the schematic's neighbours, and (check_r_networks) that the parasitic resistor
 networks are in series with devices: a network whose device terminals and pins all
-sit on one node carries no current and is a fault.
+sit on one node carries no current and is a fault. check_network_nodes holds
+Magic's networks (.res.ext) against the layout: a network is the net's wiring.
 """
 from __future__ import annotations
 
@@ -311,3 +312,69 @@ def _short(sig: tuple) -> str:
         return f"pin {sig[1]}"
     c = Counter(sig)
     return ", ".join(f"{k}x{v}" for k, v in sorted(c.items())) or "nothing"
+
+
+# Drawn layers a node of a net's wiring can lie on: the metals and vias (rpath.STACK),
+# Cont, GatPoly, Activ, the npn13G2's base and emitter layers (DIFFMASK 1/20,
+# NSDBLOCK 7/21, EmWind 33/0; Magic's npn grows NSDBLOCK by 40 nm) and the MIM plates
+# (MIM 36/0, Vmim 129/0).
+WIRING = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0),
+          (133, 0), (134, 0), (6, 0), (5, 0), (1, 0), (1, 20), (7, 21), (33, 0), (36, 0), (129, 0)]
+NODE_REACH_NM = 50  # a node counts as on the wiring within this distance (npn: +40 nm)
+
+
+def check_network_nodes(res_ext: str | Path, gds: str | Path, top: str | None = None) -> list[str]:
+    """Every node of Magic's resistor networks (the rnode lines of a .res.ext as extresist
+    wrote it) must lie on the drawn wiring (WIRING, within NODE_REACH_NM). A network
+    whose nodes lie elsewhere was built on the well or substrate plane, which the
+    layout only has as the space between the shapes (Magic's pwell and substrate:
+    'resist (pwell,digisub)/well', 3 kohm/sq): measured on driver_n8 before the fix,
+    28 of the clamp net va's 54 nodes and 51 of gnd's 18912 lay there, on empty
+    substrate (with the npn13G2 placed right but gnd's pwell sheet kept: 58 of gnd's).
+    It can miss a well network whose nodes all happen to lie on or near diffusion
+    (hbt_cell's pwell sheet under GND did, test_pex): it refuses such networks without
+    proving their absence. What keeps them out is pex.tcl's 'extresist skip' of the
+    well types and pex_ext.place_npn.
+    `gds` is the flat copy Magic read (pex_flat)."""
+    import re
+
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top) if top else ly.top_cell()
+    dbu = ly.dbu
+    wiring = kdb.Region()
+    for ld in WIRING:
+        li = ly.find_layer(*ld)
+        if li is not None:
+            wiring += kdb.Region(cell.begin_shapes_rec(li))
+    wiring.merge()
+    um = None
+    nodes: dict[str, list[tuple[str, int, int]]] = {}
+    for ln in Path(res_ext).read_text().splitlines():
+        toks = re.findall(r'"[^"]*"|\S+', ln)
+        if toks and toks[0] == "scale":
+            um = float(toks[3]) / 100.0  # lscale: centimicrons per Magic unit
+        elif len(toks) >= 6 and toks[0] == "rnode":
+            if um is None:
+                return [f"{Path(res_ext).name}: rnode before the scale line"]
+            name = toks[1].strip('"')
+            nodes.setdefault(name.split(".", 1)[0].rstrip("#"), []).append(
+                (name, round(int(toks[4]) * um / dbu), round(int(toks[5]) * um / dbu)))
+    reach = round(NODE_REACH_NM * 1e-3 / dbu)
+    problems = []
+    for net, pts in sorted(nodes.items()):
+        probes = kdb.Region()
+        probes.merged_semantics = False  # one box per node, overlapping or not
+        for _, x, y in pts:
+            probes.insert(kdb.Box(x - reach, y - reach, x + reach, y + reach))
+        off = probes.not_interacting(wiring)
+        if off.is_empty():
+            continue
+        where = sorted({(round(b.center().x * dbu, 2), round(b.center().y * dbu, 2))
+                        for b in (p.bbox() for p in off.each())})
+        problems.append(f"resistor network of {net}: {off.count()} of its {len(pts)} Magic nodes lie on no drawn "
+                        f"wiring (metal, via, contact, poly, diffusion), e.g. at {where[:3]} um: a network on the "
+                        "well or substrate plane, not the net's wiring")
+    return problems

@@ -12,6 +12,9 @@ metal becomes the emitter terminal. Nx, le, we are counted and measured from the
 emitter windows (EmWind 33/0) on that metal and cross-checked against the device
 cell's drawn label (pex_flat: 'Ae=...', read without the PCell library). The
 terminals' branches onto the resistor networks (.res.ext) are pex_attach's.
+
+place_npn runs before extresist (pex_magic): it moves each npn13G2 device line's
+position to the centre of one of the device's emitter windows (see there).
 """
 from __future__ import annotations
 
@@ -100,6 +103,52 @@ def ext_devices(lines: list[str], model_prefix: str) -> list[ExtDevice]:
     return out
 
 
+def place_npn(ext: Path, marks: list[HbtMark]) -> list[tuple[int, tuple[int, int], tuple[int, int]]]:
+    """Put each npn13G2 device line of `ext` at a point inside its device: the centre
+    of its device cell's first emitter window (Magic units). Returns (mark index, old
+    position, new position) per device line.
+
+    Magic records a device at the lower-left corner of the first tile it found of the
+    device's identifier type (npn, on the well plane). The npn13G2 PCell draws its
+    base layers (DIFFMASK 1/20, NSDBLOCK 7/21) with 45-degree corners, so that tile can
+    be a split (non-Manhattan) tile; for a device placed mirrored about x (measured:
+    the bias cell's T2 in driver_n8, m0) its lower-left corner lies on the tile's other
+    half, outside the device. extresist looks the device up at that point, takes what
+    lies there on the device's plane for the device ('Bad Device Location'; on the well
+    plane that is the substrate, which Magic fills the empty well plane with for
+    extraction) and paints its whole connected area into the network of every net the
+    device touches. Measured on driver_n8: the base net va got a network of substrate
+    (its resistors fractions of the 3000 ohm/sq pwell class, its nodes on empty
+    substrate all over the units' row, T2's base 2389 ohm from QT1's collector over
+    62.7 ohm of metal) and gnd, T2's substrate, its share. An emitter window is
+    inside the device's npn area, far from those corners (the npn type lies under the
+    whole emitter: Magic's cifin rules for npn13G2), so extresist finds the device
+    there. The position is only the device's handle: terminals, sizes and the tiles
+    extracted do not depend on it (extresist writes the lower-left corner of the tile
+    it found in .res.ext; pex_attach matches those lines by the device cell's box)."""
+    um, _, lines = read_ext(ext)
+    moved = []
+    for d in ext_devices(lines, "npn13g2"):
+        x0, y0 = int(d.toks[3]), int(d.toks[4])
+        hits = [i for i, m in enumerate(marks)
+                if m.box[0] <= x0 * um <= m.box[2] and m.box[1] <= y0 * um <= m.box[3]]
+        if len(hits) != 1:
+            raise PexError(f"{ext.name}: the npn13G2 device at ({x0 * um:.3f}, {y0 * um:.3f}) um lies in "
+                           f"{len(hits)} npn13G2 device cell boxes, expected 1")
+        mi = hits[0]
+        wins = marks[mi].ports.get("e") or []
+        if not wins:
+            raise PexError(f"{ext.name}: npn13G2 device cell at {marks[mi].box} has no emitter window")
+        b, dbu = sorted(wins)[0], marks[mi].dbu  # dbu of the flat copy
+        x, y = (round((b[0] + b[2]) / 2 * dbu / um), round((b[1] + b[3]) / 2 * dbu / um))
+        toks = list(d.toks)
+        toks[3:7] = [str(x), str(y), str(x + 1), str(y + 1)]
+        lines[d.line_no] = " ".join(toks)
+        moved.append((mi, (x0, y0), (x, y)))
+    ext.write_text("\n".join(lines) + "\n")
+    return moved
+
+
 def _hbt_mark(marks: list[HbtMark], cname: str, ex: float, ey: float) -> int:
     hits = [i for i, m in enumerate(marks) if m.box[0] <= ex <= m.box[2] and m.box[1] <= ey <= m.box[3]]
     if len(hits) != 1:
@@ -174,11 +223,17 @@ def repair_npn(ext_dir: Path, gds: Path, marks: list[HbtMark] | None = None,
             if len(cands) != 1:
                 raise PexError(f"{cname}: the emitter metal at ({ex:.3f}, {ey:.3f}) um is "
                                f"{len(cands)} Magic nodes {[c.name for c in cands]}, expected 1")
-            if any((net[0] ^ c).area() == 0 for c in seen_components):
-                raise PexError(f"{cname}: two npn13G2 share one emitter metal in one cell; "
-                               "Nx by geometry needs one HBT per emitter net here")
-            seen_components.append(net[0])
             wins = all_wins.interacting(net[0])
+            if mark is not None:
+                # the device cell's own windows: devices in parallel (T2 split in two
+                # at N > 8) share one emitter metal, strapped on Metal2
+                x0, y0, x1, y1 = mark.box
+                wins = wins.inside(kdb.Region(kdb.DBox(x0, y0, x1, y1).to_itype(dbu)))
+            else:
+                if any((net[0] ^ c).area() == 0 for c in seen_components):
+                    raise PexError(f"{cname}: two npn13G2 share one emitter metal in one cell; "
+                                   "Nx by geometry needs one HBT per emitter net here")
+                seen_components.append(net[0])
             if wins.is_empty():
                 raise PexError(f"{cname}: no emitter window (EmWind) under the emitter metal")
             dims = {(min(b.width(), b.height()), max(b.width(), b.height())) for b in

@@ -54,6 +54,7 @@ class HbtMark:
     ports: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
     le_um: float | None = None  # emitter window length and width, from the 'Ae=' text
     we_um: float | None = None
+    dbu: float = 0.001  # um per dbu of the flat copy (the unit of `ports`)
 
 
 # ------------------------------------------------------------------ parent side
@@ -192,7 +193,7 @@ def _npn_marks(ly, cell) -> list[dict]:
                            f"has {len(ports['e'])} emitter window(s) of {sorted(wins)} um")
         marks.append({"c": m["c"], "b": m["b"], "e": m["e"], "nx": nx,
                       "box": (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu),
-                      "ports": ports, "le_um": le, "we_um": we})
+                      "ports": ports, "le_um": le, "we_um": we, "dbu": dbu})
     return marks
 
 

@@ -26,6 +26,7 @@ STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), 
 EMWIND = (33, 0)
 TEXT = (63, 0)  # the SG13_dev PCells draw their annotations here: C, B, E marks, 'npn13G2', 'Ae=...'
 CONT, POLY, ACTIV = (6, 0), (5, 0), (1, 0)
+POLYRES = (128, 0)  # a poly resistor's body (rppd, rsil, rhigh PCells); GatPoly is its heads
 EMITTER_CONTACT_TYPES = {"gec", "gemitterc", "gemitc", "gecontact", "nec", "nemitterc", "hvnec"}
 
 

@@ -1,20 +1,22 @@
 """The Magic runs of the extraction (pex.tcl): extract (R+C, else C only) and netlist.
 
 Flat extraction: Magic reads the flat copy of the drawn GDS (pex_flat) and extracts
-that one cell: extract, extresist, ext2spice. On the hierarchical GDS Magic's
-extresist only builds networks for the top cell's nets, while every device sits in
-a PCell two levels down, so no device terminal was on a network node and no
-parasitic R was in series with any device (measured: Icq of the extracted netlist
-equal to the schematic's to 6 digits). Flattening in Magic loses a Via1-on-contact
-connection (tool-chain notes); a GDS flattened by KLayout and read by Magic does not
-(checked by check_extracted against the schematic and by the KLayout LVS of the
-flat copy).
+that one cell: extract, then (R+C) pex_ext.place_npn on the .ext and extresist, then
+ext2spice. On the hierarchical GDS Magic's extresist only builds networks for the
+top cell's nets, while every device sits in a PCell two levels down, so no device
+terminal was on a network node and no parasitic R was in series with any device
+(measured: Icq of the extracted netlist equal to the schematic's to 6 digits).
+Flattening in Magic loses a Via1-on-contact connection (tool-chain notes); a GDS
+flattened by KLayout and read by Magic does not (checked by check_extracted against
+the schematic and by the KLayout LVS of the flat copy).
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from . import kit
+from .pex_ext import place_npn
 from .pex_flat import HbtMark
 from .pex_geom import PexError
 
@@ -55,21 +57,52 @@ def read_probes(work: Path) -> dict[str, list[str]]:
     return res
 
 
-def extract(gds: Path, work: Path, top: str, probes: Path | None = None) -> tuple[str, str]:
-    """Stage 1 in `work`: R+C if extresist survives, else C only. Returns (mode, reason)."""
-    for old in list(work.glob("*.ext")) + list(work.glob("*.ext.orig")) + list(work.glob(PROBES + ".out")):
-        old.unlink()  # an earlier run's (or repaired) .ext must not be netlisted again
+def extract(gds: Path, work: Path, top: str, probes: Path | None = None,
+            marks: list[HbtMark] | None = None) -> tuple[str, str]:
+    """Stage 1 in `work`: R+C if extresist survives, else C only. Returns (mode, reason).
+
+    R+C is two Magic runs: 'extract' (the .ext files, node probes), then, after
+    pex_ext.place_npn has put each npn13G2 device line's position inside its device
+    (with `marks`), 'resist' (extresist, <top>.res.ext)."""
+    for old in (list(work.glob("*.ext")) + list(work.glob("*.ext.orig")) + list(work.glob(PROBES + ".out"))
+                + [work / "magic_resist.log"]):
+        if old.exists():
+            old.unlink()  # an earlier run's (or repaired) .ext must not be netlisted again
     rc = run_magic(work, gds, top, "extract", True, None, work / "magic_extract_rc.log", probes)
-    if rc == 0 and (work / f"{top}.ext").is_file() and (work / f"{top}.res.ext").is_file():
-        return "RC", "extresist completed"
+    if rc == 0 and (work / f"{top}.ext").is_file():
+        if marks:
+            place_npn(work / f"{top}.ext", marks)
+        rc = run_magic(work, gds, top, "resist", True, None, work / "magic_resist.log")
+        if rc == 0 and (work / f"{top}.res.ext").is_file():
+            return "RC", "extresist completed"
     # extresist crashes on some devices (dantenna: segfault, measured); C-only still works
-    reason = f"R+C extraction failed (magic exit {rc}, see magic_extract_rc.log); C only"
+    reason = f"R+C extraction failed (magic exit {rc}, see magic_extract_rc.log, magic_resist.log); C only"
     for old in list(work.glob("*.ext")) + list(work.glob("*.res.ext")):
         old.unlink()
     rc = run_magic(work, gds, top, "extract", False, None, work / "magic_extract_c.log", probes)
     if rc != 0 or not (work / f"{top}.ext").is_file():
         raise PexError(f"Magic extraction of {top} failed (exit {rc}); see {work / 'magic_extract_c.log'}")
     return "C-only", reason
+
+
+# extresist's word for a device it did not find where the .ext puts it: it then takes
+# whatever lies there on the device's plane for the device (resis/ResMain.c,
+# resMakeDevFunc), e.g. the substrate, and builds the nets' networks on it
+BAD_DEVICE = re.compile(r"^Bad Device Location at (-?\d+),(-?\d+)", re.M)
+
+
+def resist_problems(work: Path) -> list[str]:
+    """What extresist said (magic_resist.log) that makes its networks untrustworthy."""
+    log = work / "magic_resist.log"
+    if not log.is_file():
+        return []
+    text = log.read_text(errors="replace")
+    where = sorted({m.groups() for m in BAD_DEVICE.finditer(text)})
+    if not where:
+        return []
+    return [f"extresist found no device where the .ext puts {len(where)} device(s) "
+            f"({', '.join(f'({x}, {y})' for x, y in where[:5])} in Magic units; magic_resist.log): it takes "
+            "what lies there for the device and builds the networks of its nets on that"]
 
 
 def netlist(work: Path, gds: Path, top: str, rc: bool, out: Path) -> None:
