@@ -85,6 +85,23 @@ def step_lines(build: Path, n: int) -> tuple[list[str], bool]:
     return rows, ok
 
 
+def feed_lines(build: Path, n: int) -> list[str]:
+    """The extracted per-unit base-feed resistance (pex.json's base_feed): from the
+    bias cell's output (R3's base head) to each unit's base, left to right."""
+    pex = _read(build / "pex" / "pex.json") or {}
+    bf = pex.get("base_feed")
+    if not bf or not bf.get("units"):
+        return []
+    mean = bf["mean_ohm"]
+    out = [f"Extracted, every other node floating; mean {mean:.2f} ohm, worst {100 * bf['worst']:.1f} % "
+           f"from it (limit {100 * bf['tol']:.0f} %).", "",
+           "| unit | x (um) | R (ohm) | from the mean |", "| --- | --- | --- | --- |"]
+    for k, u in enumerate(bf["units"], 1):
+        x = "-" if u["x_um"] is None else f"{u['x_um']:.1f}"
+        out.append(f"| {k} | {x} | {u['r_ohm']:.2f} | {100 * (u['r_ohm'] - mean) / mean:+.1f} % |")
+    return out
+
+
 def dc_lines(figs: dict) -> list[str]:
     """The quiescent point per corner and view: Icq (whole 1.5 V supply), its choke
     share, the bias feed's current and the total DC power."""
@@ -220,6 +237,9 @@ def main(argv=None) -> int:
           "| step | result | detail |", "| --- | --- | --- |", *steps, ""]
     if dc:
         md += ["## Quiescent point (no RF input)", "", *dc, ""]
+    feed = feed_lines(build, n)
+    if feed:
+        md += ["## Base feed: the bias cell's output to each unit's base", "", *feed, ""]
     md += ["## Figures against the specification", "", "```", *spec_lines, "```", ""]
     if png:
         md += [f"![S-parameters and K]({png.name})", ""]

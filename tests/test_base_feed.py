@@ -104,3 +104,18 @@ def test_two_r3_candidates_are_refused():
                           "X31 e3 base.n1 gnd rppd l=0.56u w=32u m=1 b=0\n.ends driver_t")
     with pytest.raises(BaseFeedError, match="expected one"):
         base_feed(text)
+
+
+@pytest.mark.parametrize("case, ok", [("inside", True), ("past", False), ("cut", False)])
+def test_the_extraction_verdict_holds_the_balance(tmp_path, case, ok):
+    """pex's verdict on a driver block (kobias.signoff.pex.base_feed_verdict, which
+    `make N=k` runs after the extraction): the three-unit cases as driver_n3, 10 %."""
+    from kobias.signoff.pex import base_feed_verdict
+
+    p = tmp_path / "driver_n3.pex.spice"
+    p.write_text((CASES / f"base_feed_{case}.spice").read_text().replace("driver_t", "driver_n3"))
+    v = base_feed_verdict(p, "driver_n3")
+    assert (v["problems"] == []) is ok, v["problems"]
+    if case != "cut":
+        assert len(v["units"]) == 3 and v["mean_ohm"] == pytest.approx(10.0, abs=1e-6)
+    assert base_feed_verdict(p, "hbt_cell") is None  # not a driver block: no verdict

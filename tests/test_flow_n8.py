@@ -61,6 +61,22 @@ def test_signoff_steps_pass(built):
     assert report.count("| PASS |") == 5 and "(layout.png)" in report, report[:2000]
 
 
+def test_base_feed_is_balanced(built):
+    """The extracted resistance from the bias cell's output to each of the 8 units'
+    bases (pex.json, every other node floating) within 10 % of the units' mean, and
+    the report lists it per unit."""
+    bf = json.loads((built / "pex" / "pex.json").read_text())["base_feed"]
+    rs = [u["r_ohm"] for u in bf["units"]]
+    assert len(rs) == 8
+    mean = sum(rs) / 8
+    assert max(abs(r - mean) for r in rs) <= 0.10 * mean, rs
+    assert 0 < mean < 60.0, mean  # low: a few via stacks and the tracks, not a resistor
+    xs = [u["x_um"] for u in bf["units"]]
+    assert xs == sorted(xs) and sum(x < 0 for x in xs) == 4  # four each side of the reference
+    report = (built / "report.md").read_text()
+    assert "## Base feed" in report and report.count("\n| 8 | ") == 1
+
+
 def test_n8_agreement_rows_measured_at_three_corners(built):
     """Extracted against schematic at typ, wcs and bcs: Icq within 5 % and gain within
     1 dB (spec rows n8_pex_*), each figure recomputed here from the two views'."""

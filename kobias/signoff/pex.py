@@ -29,6 +29,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import time
 from collections import Counter
@@ -37,6 +38,8 @@ from pathlib import Path
 
 from .. import provenance
 from . import kit, pex_magic, rpath
+from .base_feed import BaseFeedError, balanced, base_feed
+from .base_feed import report as feed_report
 from .pex_attach import Attach, attach_npn
 from .pex_check import check_extracted, check_network_nodes, r_networks
 from .pex_ext import NpnRepair, repair_npn
@@ -145,6 +148,33 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
                      rshunt=stats["cap_only"] > 0, seconds=time.monotonic() - t0, steps=steps)
 
 
+# Balanced base feed (issue 7): each unit's base within 10 % of the units' mean
+# resistance from the bias cell's output (R3's base head), read from the extraction.
+BASE_FEED_TOL = 0.10
+DRIVER_TOP = re.compile(r"^driver_n(\d+)$")
+
+
+def base_feed_verdict(spice: Path, top: str) -> dict | None:
+    """The per-unit base-feed resistance of a driver's extraction and its balance
+    (None for a top that is not a driver block): units, mean, worst deviation,
+    problems (a unit off by more than BASE_FEED_TOL, or a base not fed)."""
+    m = DRIVER_TOP.match(top)
+    if m is None:
+        return None
+    try:
+        bf = base_feed(spice, top, int(m.group(1)))
+    except BaseFeedError as e:
+        return {"units": [], "mean_ohm": None, "worst": None, "tol": BASE_FEED_TOL,
+                "problems": [f"base feed: {e}"], "text": f"base feed: {e}"}
+    worst, ok = balanced(bf.rs, BASE_FEED_TOL)
+    mean = sum(bf.rs) / len(bf.rs)
+    return {"units": [{"device": u.device, "x_um": u.x_um, "r_ohm": round(u.r_ohm, 4)} for u in bf.units],
+            "mean_ohm": round(mean, 4), "worst": round(worst, 5), "tol": BASE_FEED_TOL,
+            "problems": [] if ok else [f"base feed not balanced: a unit's base {100 * worst:.1f} % from the mean "
+                                       f"{mean:.2f} ohm (limit {100 * BASE_FEED_TOL:.0f} %)"],
+            "text": feed_report(bf, BASE_FEED_TOL)}
+
+
 class _Args(argparse.ArgumentParser):
     def error(self, message: str):  # one line, exit 2 (argparse would add its usage)
         print(f"PEX ERROR: {message} (see --help)", file=sys.stderr)
@@ -208,9 +238,15 @@ def main(argv: list[str] | None = None) -> int:
         print(f"  - {p}")
     if a.ref:
         print("check_extracted: " + ("PASS" if not probs else f"FAIL ({len(probs)})"))
+    feed = base_feed_verdict(rep.spice, a.top) if rep.mode == "RC" and a.ref else None
+    if feed is not None:
+        print(feed["text"])
+        probs += feed["problems"]
     probs = rep.problems + probs
     summary = (f"{rep.mode}; devices {dict(rep.devices)}; {rep.n_res} R, {rep.n_cap} C; "
                f"{len(rep.repairs)} npn13G2 cell(s) repaired")
+    if feed is not None and feed["worst"] is not None:
+        summary += f"; base feed {feed['mean_ohm']:.1f} ohm per unit, within {100 * feed['worst']:.1f} % of it"
     verdict.write_text(json.dumps(
         {"spice": str(rep.spice), "mode": rep.mode, "mode_reason": rep.mode_reason,
          "checked_against": a.ref, "problems": probs, "summary": summary, "r_nets": rep.r_nets,
@@ -220,6 +256,7 @@ def main(argv: list[str] | None = None) -> int:
                          "dist_um": None if x.dist_um is None else round(x.dist_um, 2)} for x in rep.attaches],
          "rppd_heads": [{"device": x.device, "net": x.net, "node": x.node, "how": x.how,
                          "r_ohm": None if x.r_ohm is None else round(x.r_ohm, 4)} for x in rep.heads],
+         "base_feed": None if feed is None else {k: v for k, v in feed.items() if k != "text"},
          "seconds": round(rep.seconds, 1), "steps": rep.steps,
          "inputs": inputs, "outputs": provenance.record(spice=rep.spice)}, indent=1) + "\n")
     return 0 if not probs else 1

@@ -96,7 +96,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | layout check | `klayout.db` on the GDS: guard ring, units' centroid on the reference's, dummies on the pitch, size | `layout/layout.json` |
 | DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values | `drc/` (report databases, `drc.json`) |
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes | `lvs/` (`.lvsdb`, `lvs.json`) |
-| extraction | Magic R-C, npn13G2 repaired and checked | `pex/driver_n1.pex.spice`, `pex/pex.json` |
+| extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to gnd as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
 | report | | `report.md`, `sparams.png`, `layout.png` |
 
