@@ -313,9 +313,12 @@ def netlist(sch_path: str | Path, outdir: str | Path) -> Path:
     spice = out / f"{sch.stem}.spice"
     log = out / f"{sch.stem}.xschem.log"
     spice.unlink(missing_ok=True)
-    cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "-o", str(out), "-l", str(log),
-           "--tcl", "set top_is_subckt 1", str(sch)]
     with tempfile.TemporaryDirectory(prefix="kobias_xschem_home_") as home:
+        # xschem makes its work folder XSCHEM_TMP_DIR/xschem_web_<letters> with letters
+        # that parallel runs draw alike (seen: three runs started together, two failed
+        # on 'create_tmpdir(): failed to create /tmp/xschem_web_...'): one folder per run
+        cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "-o", str(out), "-l", str(log),
+               "--tcl", f"set top_is_subckt 1; set XSCHEM_TMP_DIR {{{home}}}", str(sch)]
         try:
             r = subprocess.run(cmd, cwd=sch.parent, env=_xschem_env(sch.parent, Path(home)),
                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
