@@ -176,20 +176,22 @@ def draw_ground(cv: Canvas, g: Track, ring: tuple[float, float, float, float], b
     return iy0, lo
 
 
-def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, tracks: dict[str, Track],
+def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub], tracks: dict[str, Track],
                      cut: bool = False) -> None:
     """Join a leaf's SHIELDED exports to their tracks under a gnd plate: each drops to
     Metal2 at the leaf's edge (Via2), runs up on Metal2 to its track, and meets it on
     a Metal3 pad (Via2 and Via3); the Metal3 plate over them, from the leaf's edge to
-    below the lowest of their tracks, is part of the leaf's gnd riser. cut (planted
+    below the lowest of their tracks, is part of the leaf's gnd riser. others: the
+    leaf's other exports, none of which may lie under the plate. cut (planted
     'open'): the first export is not joined to its Metal2 riser."""
     y = gnd.y0
     if any(s.y0 != y for s in stubs):
         raise LayoutError("shielded exports of one leaf must end at one edge")
     lowest = min(tracks[s.net].y0 for s in stubs)
-    if lowest <= tracks["gnd"].y0 and any(tracks[s.net].y0 > tracks["gnd"].y0 for s in stubs):
-        raise LayoutError("a shielded net's track below the gnd track: the plate cannot reach both")
     x0, x1 = min(s.x0 for s in stubs + [gnd]), max(s.x1 for s in stubs + [gnd])
+    under = [s.net for s in others if s.x1 > x0 and s.x0 < x1]
+    if under:
+        raise LayoutError(f"exports {under} between the shielded ones and gnd: the plate would short them")
     cv.box("Metal3", x0, y + SHIELD_CLEAR, x1, lowest - SHIELD_CLEAR)
     for i, s in enumerate(stubs):
         t = tracks[s.net]
@@ -323,7 +325,8 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
             gnd = [s for s in ex if s.net == "gnd"]
             if len(gnd) != 1:
                 raise LayoutError(f"{p.name}: shielded exports need the leaf's one gnd export beside them")
-            connect_shielded(cv, shielded, gnd[0], tracks, cut)
+            others = [s for s in ex if s not in shielded and s is not gnd[0]]
+            connect_shielded(cv, shielded, gnd[0], others, tracks, cut)
         for s in ex:
             if s not in shielded and not (shielded and s.net == "gnd"):
                 connect_stub(cv, s, tracks[s.net], s.y0 - 0.3)  # overlap the leaf's stub end
