@@ -24,7 +24,7 @@ import klayout.db as db
 
 from ..netlist import Cell
 from ..tiler import FloorplanError, floorplan
-from .cells import BANK_GAP, DEV_GAP, LEAF_GAP, LEAF_LAYOUTS, Leaf
+from .cells import BANK_GAP, DEV_GAP, EXPORT_GAP, LEAF_GAP, LEAF_LAYOUTS, Leaf
 from .devices import Stub
 from .geom import snap, via_array
 from .guard import RING_W, draw_guard_ring, ring_box
@@ -41,7 +41,9 @@ STRAP_GAP = 0.7
 # extra unit leaves the units' centroid within half a pitch of the reference
 # (A <= pitch / 2: the reference's half width + REF_GAP + the HBT's half width)
 REF_GAP = DEV_GAP
-EXPORT_CLEAR = 2.0  # bias_cell's exports end this far left of bias_ref's (their risers meet in x)
+# bias_cell's exports end this far left of bias_ref's (their risers meet in x): room
+# for the shield plate's wing over bias_ref's va and vref risers (SHIELD_WING)
+EXPORT_CLEAR = 10.0
 
 # Risers of the units' row that the output must not reach: the units' base (the
 # input) and the reference's va and vref (the clamp: QT1 inverts a charge put on
@@ -51,6 +53,7 @@ EXPORT_CLEAR = 2.0  # bias_cell's exports end this far left of bias_ref's (their
 # (widened from the leaf's gnd riser beside them), and rise to Metal3 at their track.
 SHIELDED = ("base", "va", "vref")
 SHIELD_CLEAR = 0.3  # the plate to the risers' Metal3 ends
+SHIELD_WING = 8.0   # the plate beyond the shielded risers, where the bank is free
 
 FAULTS = ("spacing", "open", "short", "missize", "noguard", "missize_5nm")
 
@@ -176,14 +179,21 @@ def draw_ground(cv: Canvas, g: Track, ring: tuple[float, float, float, float], b
     return iy0, lo
 
 
+Span = tuple[float, float, float, float]  # x0, x1, y0, y1 of a Metal3 riser in the bank
+
+
 def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub], tracks: dict[str, Track],
-                     cut: bool = False) -> None:
+                     risers: list[Span], cut: bool = False) -> None:
     """Join a leaf's SHIELDED exports to their tracks under a gnd plate: each drops to
     Metal2 at the leaf's edge (Via2), runs up on Metal2 to its track, and meets it on
     a Metal3 pad (Via2 and Via3); the Metal3 plate over them, from the leaf's edge to
-    below the lowest of their tracks, is part of the leaf's gnd riser. others: the
-    leaf's other exports, none of which may lie under the plate. cut (planted
-    'open'): the first export is not joined to its Metal2 riser."""
+    below the lowest of their tracks, is part of the leaf's gnd riser, and reaches up
+    to SHIELD_WING beyond them on either side where no other riser of the bank is
+    (the rfout track's field reaches a riser round the plate's edge: 62 aF to vref
+    with the plate flush, enough for |S22| 1.02; 2 aF with 8 um wings, at N=8).
+    others: the leaf's other exports, none of which may lie under the plate; risers:
+    every other Metal3 riser of the bank, which the wings keep EXPORT_GAP from. cut
+    (planted 'open'): the first export is not joined to its Metal2 riser."""
     y = gnd.y0
     if any(s.y0 != y for s in stubs):
         raise LayoutError("shielded exports of one leaf must end at one edge")
@@ -192,7 +202,13 @@ def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub
     under = [s.net for s in others if s.x1 > x0 and s.x0 < x1]
     if under:
         raise LayoutError(f"exports {under} between the shielded ones and gnd: the plate would short them")
-    cv.box("Metal3", x0, y + SHIELD_CLEAR, x1, lowest - SHIELD_CLEAR)
+    py0, py1 = y + SHIELD_CLEAR, lowest - SHIELD_CLEAR
+    near = [(a, b) for a, b, c, d in risers if c < py1 + EXPORT_GAP and d > py0 - EXPORT_GAP]
+    wx0 = max([x0 - SHIELD_WING] + [b + EXPORT_GAP for a, b in near if b <= x0])
+    wx1 = min([x1 + SHIELD_WING] + [a - EXPORT_GAP for a, b in near if a >= x1])
+    if any(a < x1 and b > x0 for a, b in near):
+        raise LayoutError("a riser of the bank runs through a shield plate")
+    cv.box("Metal3", snap(min(wx0, x0)), py0, snap(max(wx1, x1)), py1)
     for i, s in enumerate(stubs):
         t = tracks[s.net]
         if not (cut and i == 0):
@@ -316,6 +332,9 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
     # gnd runs on to the ring's left side, where the gnd strap joins it to the buses
     tracks["gnd"].x0 = ring_box(bx0, 0.0, block_right, row_top)[0]  # the ring's outer left edge
     draw_tracks(cv, tracks)
+    # every Metal3 riser of the bank, for the shield plates' wings to keep clear of
+    risers: list[Span] = [(s.x0, s.x1, s.y0 - 0.3, tracks[s.net].y1) for _, s in up if s.net not in SHIELDED]
+    risers += [(s.x0, s.x1, tracks[s.net].y0, s.y0 + 0.3) for s in nets(bias_p)]
     for p in row:
         ex = [s for name, s in up if name == p.name]
         shielded = [s for s in ex if s.net in SHIELDED]
@@ -326,7 +345,8 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
             if len(gnd) != 1:
                 raise LayoutError(f"{p.name}: shielded exports need the leaf's one gnd export beside them")
             others = [s for s in ex if s not in shielded and s is not gnd[0]]
-            connect_shielded(cv, shielded, gnd[0], others, tracks, cut)
+            g = (gnd[0].x0, gnd[0].x1, gnd[0].y0 - 0.3, tracks["gnd"].y1)  # the plate's own riser
+            connect_shielded(cv, shielded, gnd[0], others, tracks, [r for r in risers if r != g], cut)
         for s in ex:
             if s not in shielded and not (shielded and s.net == "gnd"):
                 connect_stub(cv, s, tracks[s.net], s.y0 - 0.3)  # overlap the leaf's stub end
