@@ -144,6 +144,9 @@ def _limit_cases():
         ("icq_ma", 12.000001, 11.999999, True),  # max, <=
         ("kmin", 1.0, math.nextafter(1.0, hi), False),  # strict min: K = 1 fails
         ("vbe_shift_reduction_pct", 24.999, 25.0, True),
+        ("icq_floor_ma", math.nextafter(8.8, lo), 8.8, True),  # spine min, >=
+        ("n8_pex_icq_delta_pct", math.nextafter(5.0, hi), 5.0, True),  # spine max, <=
+        ("n8_pex_gain_delta_db", math.nextafter(1.0, hi), 1.0, True),
     ]
 
 
