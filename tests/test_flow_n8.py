@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -75,6 +76,33 @@ def test_base_feed_is_balanced(built):
     assert xs == sorted(xs) and sum(x < 0 for x in xs) == 4  # four each side of the reference
     report = (built / "report.md").read_text()
     assert "## Base feed" in report and report.count("\n| 8 | ") == 1
+
+
+# A parasitic resistor of the extraction: 'R<name> <a> <b> <ohm>' (the test's own reading).
+PARASITIC_R = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.M)
+
+
+def test_base_feed_agrees_with_a_dc_simulation(built, tmp_path):
+    """The reported base-feed resistance against ngspice: every parasitic resistor of
+    the extraction in one deck, 1 mA from the bias cell's output node to a unit's base
+    node, the voltage read by .op. Innermost and outermost unit within 0.1 %."""
+    bf = json.loads((built / "pex" / "pex.json").read_text())["base_feed"]
+    text = (built / "pex" / f"{TOP}.pex.spice").read_text()
+    rs = PARASITIC_R.findall(text)
+    assert len(rs) > 1000, len(rs)
+    for u in (bf["units"][0], bf["units"][3]):
+        deck = ["* two-point resistance of the extraction's parasitic R network"]
+        deck += [f"R{k} {a} {b} {r}" for k, (a, b, r) in enumerate(rs)]
+        deck += [f"I1 {bf['out_node']} {u['node']} 1m", f"VREF {bf['out_node']} 0 0", ".option rshunt=1e12",
+                 ".control", "set num_threads=1", "op", f"echo kobias_v $&v({u['node']})", ".endc", ".end"]
+        cir = tmp_path / f"r_{u['device']}.cir"
+        cir.write_text("\n".join(deck).replace("#", "_h_") + "\n")  # '#' of Magic's names: not for ngspice
+        p = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=tmp_path,
+                           stdin=subprocess.DEVNULL, timeout=300)
+        m = re.search(r"^kobias_v (\S+)", p.stdout, re.M)
+        assert p.returncode == 0 and m, p.stdout[-2000:] + p.stderr[-2000:]
+        r_sim = float(m.group(1)) / 1e-3
+        assert abs(r_sim - u["r_ohm"]) <= 1e-3 * u["r_ohm"], (u, r_sim)
 
 
 def test_n8_agreement_rows_measured_at_three_corners(built):

@@ -345,6 +345,26 @@ def test_pex_main_names_inputs_and_output(tmp_path):
     assert provenance.changed(v["inputs"], {"gds": gds, "cdl": cdl}) == []
 
 
+@pytest.mark.parametrize("check", ["check_network_nodes", "resist_problems"])
+def test_pex_main_fails_on_a_network_that_is_not_the_wiring(tmp_path, monkeypatch, check):
+    """Both checks of Magic's networks are in the pipeline: each, made to report a
+    planted problem, is called by the extraction and fails its verdict (exit 1)."""
+    from kobias.signoff import pex, pex_magic
+
+    calls = []
+
+    def planted(*a, **k):
+        calls.append(check)
+        return [f"planted by the test through {check}"]
+
+    monkeypatch.setattr(pex if check == "check_network_nodes" else pex_magic, check, planted)
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    out = tmp_path / "out"
+    assert pex.main([str(gds), str(out), "--top", "hbt_cell", "--ref", str(CASES / "hbt_cell.cdl")]) == 1
+    assert calls == [check]
+    assert f"planted by the test through {check}" in json.loads((out / "pex.json").read_text())["problems"]
+
+
 def test_pex_main_bad_input_one_line_exit_2_and_no_old_verdict(tmp_path, capsys):
     from kobias.signoff import pex
 

@@ -203,8 +203,8 @@ def bias_plan(c: Cell) -> tuple[list[str], list[Strap], int]:
     RF input) and R4 on their left, RB and R3's base head on their right, so that
     the node is one short wide track, as in the schematic (metal between C2 and R3
     would isolate T2's RF load on the base line, which the schematic does not).
-    Further out: R2 and the feed filter's CF on the left (DC nodes), T2, R1 and RF
-    on the right. The units' base line leaves from the exports, which RB's current
+    Further out: C1 (base to e2), then R2 and the feed filter's CF on the left (DC
+    nodes), T2, R1 and RF on the right. The units' base line leaves from the exports, which RB's current
     does not cross.
     """
     t2 = [d.name for d in c.devices if d.kind == "npn13G2" and d.term("e") == "e2"]

@@ -168,7 +168,9 @@ def base_feed_verdict(spice: Path, top: str) -> dict | None:
                 "problems": [f"base feed: {e}"], "text": f"base feed: {e}"}
     worst, ok = balanced(bf.rs, BASE_FEED_TOL)
     mean = sum(bf.rs) / len(bf.rs)
-    return {"units": [{"device": u.device, "x_um": u.x_um, "r_ohm": round(u.r_ohm, 4)} for u in bf.units],
+    return {"out_node": bf.out_node,
+            "units": [{"device": u.device, "node": u.node, "x_um": u.x_um, "r_ohm": round(u.r_ohm, 4)}
+                      for u in bf.units],
             "mean_ohm": round(mean, 4), "worst": round(worst, 5), "tol": BASE_FEED_TOL,
             "problems": [] if ok else [f"base feed not balanced: a unit's base {100 * worst:.1f} % from the mean "
                                        f"{mean:.2f} ohm (limit {100 * BASE_FEED_TOL:.0f} %)"],
