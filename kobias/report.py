@@ -79,9 +79,14 @@ def step_lines(build: Path, n: int) -> tuple[list[str], bool]:
         out = changed(v.get("outputs"), {"spice": build / "pex" / f"{top}.pex.spice"})
         if out:
             v, why = None, "extracted netlist not the one checked: " + "; ".join(out)
+    # Only an R-C extraction signs off: a C-only one (extresist's fallback) has no
+    # series R, so its empty problem list says nothing about the wiring.
     row("Extraction (Magic R-C, HBTs repaired, sizes checked)", v, why,
         lambda d: not d.get("problems") and d.get("mode") == "RC",
-        lambda d: "; ".join(d.get("problems", [])[:5]) or d.get("summary", "checked against the schematic"))
+        lambda d: "; ".join(([] if d.get("mode") == "RC" else
+                             [f"mode {d.get('mode')!r}: sign-off needs an R-C extraction"])
+                            + d.get("problems", [])[:5])
+        or d.get("summary", "checked against the schematic"))
     return rows, ok
 
 

@@ -71,10 +71,20 @@ def _status(text: str, step: str) -> str:
 STEPS = ("Layout check", "DRC", "LVS", "Extraction", "Benches")
 
 
+def _step_rows(text: str) -> list[str]:
+    """The rows of the report's step table (between its header and the first blank line)."""
+    lines = text.splitlines()
+    start = lines.index("| step | result | detail |") + 2
+    return lines[start:lines.index("", start)]
+
+
 def test_verdicts_of_these_files_pass(build, capsys):
     rc, text = _report(build, capsys)
     assert rc == 0, text
-    assert [_status(text, s) for s in STEPS] == ["PASS"] * 5
+    rows = _step_rows(text)
+    # every step the report lists passes, whatever their number, and each named one is there
+    assert rows and all(r.split("|")[2].strip() == "PASS" for r in rows), rows
+    assert all(_status(text, s) == "PASS" for s in STEPS), text
     # the quiescent point: Icq with its output share, bias feed and DC power
     assert "| typ | 27 | schematic | 1.1000 | 1.0000 | 0.3000 | 2.4000 |" in text
 
@@ -151,3 +161,21 @@ def test_a_failed_report_step_leaves_no_report(build, capsys, tmp_path):
     bad.write_text((REPO / "spec" / "driver.yaml").read_text().replace("schema: kobias-spec/1", "schema: x"))
     rc, text = _report(build, capsys, "--spec", str(bad))
     assert rc == 2 and not (build / "report.md").exists() and text == ""
+
+
+@pytest.mark.parametrize("mode", ["C-only", None, "rc"])
+def test_an_extraction_that_is_not_r_c_does_not_pass(build, capsys, mode):
+    """pex --allow-c-only writes a C-only verdict with an empty problem list (no
+    series R, so nothing about the wiring was checked): the report must not read it
+    as PASS; neither a verdict naming no mode, nor one spelled otherwise than "RC"."""
+    d = json.loads((build / "pex" / "pex.json").read_text())
+    if mode is None:
+        del d["mode"]
+    else:
+        d["mode"] = mode
+    assert d["problems"] == []
+    (build / "pex" / "pex.json").write_text(json.dumps(d))
+    rc, text = _report(build, capsys)
+    assert rc == 1 and _status(text, "Extraction") == "FAIL", text
+    assert "sign-off needs an R-C extraction" in text
+    assert [_status(text, s) for s in ("Layout check", "DRC", "LVS", "Benches")] == ["PASS"] * 4, text
