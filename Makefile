@@ -1,9 +1,15 @@
 # kobias: build and sign off an N-unit driver (make N=8). Outputs go to build/nN/.
 # Each step is a file target, so a re-run redoes only what changed.
 N ?= 1
-# Bad N stops make before anything is written.
-ifeq ($(filter $(N),1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16),)
-$(error kobias: N must be a whole number from 1 to 16, got '$(N)')
+# A bad N stops make before anything is written. N is exactly one of the whole numbers
+# 1..16 written plainly (kobias/units_input.py refuses the same): no blank, sign, point,
+# leading zero or second word ('1 x' built into build/n1 and x/, '08' into build/n08).
+UNITS_ALLOWED := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+# make drops the blanks after '=' of a command-line N=" 8" before this file sees N;
+# its own argument list keeps them (Linux /proc; where it is missing this part is void).
+N_ARGS := $(shell tr '\0' '\n' < /proc/$$PPID/cmdline 2>/dev/null | grep '^N=')
+ifneq ($(words $(N))|$(N)|$(N_ARGS),1|$(filter $(UNITS_ALLOWED),$(N))|$(if $(N_ARGS),N=$(N)))
+$(error kobias: N must be one of the whole numbers 1 to 16 written plainly (no blank, sign, point or leading zero), got '$(or $(N_ARGS),N=$(N))')
 endif
 BUILD ?= build/n$(N)
 SPEC ?= spec/driver.yaml

@@ -12,7 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .sizing import units_arg
+from .sizing import SizingError
+from .units_input import RULE, units_from_text
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -21,7 +22,8 @@ def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="kobias", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="build and sign off an N-unit driver (build/nN)")
-    b.add_argument("--units", required=True, type=units_arg, help="number of units, 1..16")
+    # checked in main, so a bad N is one line (argparse would add its usage)
+    b.add_argument("--units", required=True, help=f"number of units: {RULE}")
     b.add_argument("--build-dir", help="output folder (default build/nN in the repository)")
     b.add_argument("--target", default="all",
                    help="make target: all (default: every step, then the report), schematic, gds, drc, lvs, pex, figures, check")
@@ -34,13 +36,17 @@ def _parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     ap = _parser()
-    a = ap.parse_args(argv)  # a bad N exits 2 here, before anything is written
+    a = ap.parse_args(argv)
     if a.cmd == "analysis":
         from . import hand_report
 
         return hand_report.main((["--write", a.write] if a.write else [])
                                 + (["--run-dir", a.run_dir] if a.run_dir else []))
-    n = a.units
+    try:  # before anything is written: one line, exit 2
+        n = units_from_text(a.units)
+    except SizingError as e:
+        print(f"kobias: {e}", file=sys.stderr)
+        return 2
     from .kit import NoKit, require_kit
 
     try:

@@ -44,7 +44,8 @@ from pathlib import Path
 from typing import Any, Callable
 
 from . import provenance
-from .sizing import N_MAX, N_MIN, SizingError, check_units
+from .sizing import N_MAX, N_MIN, SizingError
+from .units_input import units_from_text
 
 REPO = Path(__file__).resolve().parent.parent
 MARKER = ".sweep"  # in <out>/nk: this folder is the sweep's own, safe to clear
@@ -62,26 +63,19 @@ NOTE_CHARS = 120  # the table's notes column is cut here; sweep.json holds the w
 
 # ------------------------------------------------------------------ arguments
 def parse_units(text: str) -> list[int]:
-    """'1-16', '1,4,8', '1-4,8' -> sorted distinct N, each 1..16; SizingError otherwise."""
+    """'1-16', '1,4,8', '1-4,8' -> sorted distinct N; each N written plainly, 1..16
+    (kobias.units_input: no blank, sign, point or leading zero), else SizingError."""
     units: set[int] = set()
     for part in str(text).split(","):
-        part = part.strip()
         lo, sep, hi = part.partition("-")
         if sep:
-            a, b = check_units(lo.strip()), check_units(hi.strip())
+            a, b = units_from_text(lo), units_from_text(hi)
             if a > b:
                 raise SizingError(f"units range {part!r} runs backwards")
             units.update(range(a, b + 1))
         else:
-            units.add(check_units(part))
+            units.add(units_from_text(part))
     return sorted(units)
-
-
-def _units_arg(text: str) -> list[int]:
-    try:
-        return parse_units(text)
-    except SizingError as e:
-        raise argparse.ArgumentTypeError(f"{e} (give e.g. 1-16 or 1,4,8)") from None
 
 
 def _jobs_arg(text: str) -> int:
@@ -442,13 +436,19 @@ def write_results(out: Path, rows: list[dict], meta: dict[str, Any]) -> str:
 # ------------------------------------------------------------------ main
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.sweep", description=__doc__.split("\n")[0])
-    ap.add_argument("--units", type=_units_arg, default=list(range(N_MIN, N_MAX + 1)),
+    # --units is checked below, so a bad one is one line (argparse would add its usage)
+    ap.add_argument("--units", default=f"{N_MIN}-{N_MAX}",
                     help=f"N to build: a range (1-16, the default), a list (1,4,8) or both (1-4,8)")
     ap.add_argument("--out", default=str(REPO / "build" / "sweep"),
                     help="output folder: nN/ per N, sweep.json, sweep.md (default build/sweep)")
     ap.add_argument("--jobs", type=_jobs_arg, default=None,
                     help="N built at once, one per worker (default: the cores this process may use)")
-    a = ap.parse_args(argv)  # bad --units / --jobs: exit 2, nothing written
+    a = ap.parse_args(argv)  # a bad --jobs: exit 2, nothing written
+    try:  # a bad --units: one line, exit 2, nothing written
+        a.units = parse_units(a.units)
+    except SizingError as e:
+        print(f"kobias.sweep: {e} (give e.g. 1-16 or 1,4,8)", file=sys.stderr)
+        return 2
     out = Path(a.out).resolve()
     foreign = [str(out / f"n{n}") for n in a.units
                if (out / f"n{n}").exists() and not (out / f"n{n}" / MARKER).is_file()]

@@ -34,10 +34,10 @@ from .kit import kit_dir as _kit_dir
 from .netlist import KINDS, NPN_LE, NPN_WE, Cell, Device, um, write_hierarchy
 from .sizing import SizingError, sizes_for
 from .tiler import driver
+from .units_input import RULE, units_from_text
 
 PDK = "ihp-sg13g2"
 XSCHEM_VERSION_LINE = "v {xschem version=3.4.7 file_version=1.2}"
-XSCHEM_TIMEOUT_S = 120
 
 
 class XschemError(RuntimeError):
@@ -319,14 +319,14 @@ def netlist(sch_path: str | Path, outdir: str | Path) -> Path:
         # on 'create_tmpdir(): failed to create /tmp/xschem_web_...'): one folder per run
         cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "-o", str(out), "-l", str(log),
                "--tcl", f"set top_is_subckt 1; set XSCHEM_TMP_DIR {{{home}}}", str(sch)]
+        # No timeout: a verdict never rests on seconds (a slow machine is not a
+        # failed netlist); -q quits and stdin is closed, and CI's own time limit is
+        # the guard against a hang.
         try:
             r = subprocess.run(cmd, cwd=sch.parent, env=_xschem_env(sch.parent, Path(home)),
-                               stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                               timeout=XSCHEM_TIMEOUT_S)
+                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
         except FileNotFoundError:
             raise XschemError("xschem is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise XschemError(f"xschem took over {XSCHEM_TIMEOUT_S} s on {sch}") from None
     log_text = log.read_text(errors="replace") if log.is_file() else ""
     _check_run(sch, r, log_text, spice)
     return spice
@@ -512,7 +512,9 @@ def build(units: int | str, out: str | Path) -> dict[str, Path]:
     """Schematics, xschem's netlist (simulation) and its CDL (LVS) for N units.
 
     N is checked before anything is written; the netlist and CDL are written only
-    once xschem's netlist is the Cell."""
+    once xschem's netlist is the Cell. N as text is read as a user's (units_input)."""
+    if isinstance(units, str):
+        units = units_from_text(units)  # SizingError on a bad N, before any file exists
     top = driver(units)  # raises SizingError on a bad N, before any file exists
     out = Path(out)
     spice = out / f"{top.name}.spice"
@@ -543,19 +545,19 @@ def write_cells(cells_dir: str | Path, units: int = 1) -> list[Path]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.xschem", description=__doc__.splitlines()[0])
-    ap.add_argument("--units", required=True, help="number of units N (1..16)")
+    ap.add_argument("--units", required=True, help=f"number of units N: {RULE}")
     ap.add_argument("--out", help="build folder, e.g. build/nN")
     ap.add_argument("--cells-dir", help="write the leaf .sch/.sym here (the committed copies)")
     a = ap.parse_args(argv)
     if not a.out and not a.cells_dir:
         ap.error("give --out and/or --cells-dir")
     try:
-        sizes_for(a.units)  # a bad N stops here, nothing written
+        units = units_from_text(a.units)  # a bad N stops here, nothing written
         if a.cells_dir:
-            for p in write_cells(a.cells_dir, int(a.units)):
+            for p in write_cells(a.cells_dir, units):
                 print(p)
         if a.out:
-            r = build(a.units, a.out)
+            r = build(units, a.out)
             print(r["spice"])
             print(r["cdl"])
     except (SizingError, XschemError) as e:

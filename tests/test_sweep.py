@@ -181,13 +181,18 @@ def test_a_missing_or_stale_verdict_is_a_failure(tmp_path):
     assert not row["ok"] and row["failures"][0].startswith("DRC: drc.json does not judge")
 
 
-@pytest.mark.parametrize("units", ["0", "17", "x", "1,17", "3-1", ""])
-def test_bad_units_exit_2_and_write_nothing(monkeypatch, tmp_path, units):
+# each N written plainly, 1..16 (kobias/units_input.py): no blank, sign, point or
+# leading zero in any part, no empty part
+@pytest.mark.parametrize("units", ["0", "17", "x", "1,17", "3-1", "", "1 x", " 8", "8 ", "08",
+                                   "1, 4", "1 -4", "1-04", "1.0", "+8", "-1", "1,", "1-", "1,,4"])
+def test_bad_units_one_line_exit_2_and_write_nothing(monkeypatch, tmp_path, capsys, units):
     step = fake_steps({})
     monkeypatch.setattr(sw, "run_step", step)
-    with pytest.raises(SystemExit) as e:
-        sw.main(["--units", units, "--out", str(tmp_path / "out")])
-    assert e.value.code == 2
+    assert sw.main(["--units", units, "--out", str(tmp_path / "out")]) == 2
+    captured = capsys.readouterr()
+    lines = [l for l in captured.err.splitlines() if l.strip()]
+    assert len(lines) == 1 and lines[0].startswith("kobias.sweep: units"), captured.err
+    assert captured.out == ""
     assert step.calls == [] and list(tmp_path.iterdir()) == []
 
 
@@ -195,6 +200,7 @@ def test_parse_units():
     assert sw.parse_units("1-16") == list(range(1, 17))
     assert sw.parse_units("8,1,4,4") == [1, 4, 8]
     assert sw.parse_units("1-3,8") == [1, 2, 3, 8]
+    assert sw.parse_units("16") == [16] and sw.parse_units("1") == [1]
 
 
 def test_a_folder_the_sweep_did_not_make_is_left_alone(monkeypatch, tmp_path):

@@ -219,7 +219,7 @@ def test_log_errors_and_empty_netlist_fail(tmp_path):
     spice = tmp_path / "a.spice"
     spice.write_text(".subckt a x\n.ends\n")
     wrong_pdk = ("Tcl_AppInit() error: can not execute .../xschemrc, please fix:\n"
-                 'couldn\'t read file "/opt/pdk/sky130A/libs.tech/xschem/xschem-drc"')
+                 'couldn\'t read file "/opt/pdk/nokit/libs.tech/xschem/xschem-drc"')
     with pytest.raises(xs.XschemError, match="Tcl_AppInit"):
         xs._check_run(sch, ok, wrong_pdk, spice)
     with pytest.raises(xs.XschemError, match="exit 3"):
@@ -242,13 +242,16 @@ def test_empty_home_is_left_alone(kit, tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- bad N
-@pytest.mark.parametrize("bad", ["0", "17", "x", "1.5", ""])
+# only 1..16 written plainly is an N (kobias/units_input.py): int() would read ' 8', '08'
+@pytest.mark.parametrize("bad", ["0", "17", "x", "1.5", "", "1 x", " 8", "08", "+8", "-1"])
 def test_bad_units_write_nothing(tmp_path, capsys, bad):
     out = tmp_path / "out"
     cells = tmp_path / "cells"
     assert xs.main(["--units", bad, "--out", str(out), "--cells-dir", str(cells)]) == 2
-    assert "units must be" in capsys.readouterr().err
-    assert not out.exists() and not cells.exists()
+    captured = capsys.readouterr()
+    lines = [l for l in captured.err.splitlines() if l.strip()]
+    assert len(lines) == 1 and "units must be" in lines[0] and repr(bad) in lines[0], captured.err
+    assert captured.out == "" and list(tmp_path.iterdir()) == []
     with pytest.raises(SizingError):
         xs.build(bad, out)
     assert not out.exists()
@@ -281,7 +284,7 @@ print v(x1.base) v(x1.vref) i(vout) i(vbias)
 """)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), HOME=str(deck_dir))
     r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=deck_dir, env=env, capture_output=True,
-                       text=True, timeout=120, stdin=subprocess.DEVNULL)
+                       text=True, stdin=subprocess.DEVNULL)  # no timeout: no verdict by seconds
     log = r.stdout + r.stderr
     assert r.returncode == 0, log[-3000:]
     for bad in ("not found", "unknown subckt", "Error", "error:"):
