@@ -211,7 +211,8 @@ def main(argv=None) -> int:
         return 2
     steps, ok = step_lines(build, n)
     top = f"driver_n{n}"
-    nets = {"schematic": build / f"{top}.spice", "extracted": build / "pex" / f"{top}.pex.spice"}
+    nets = {"schematic": build / f"{top}.spice", "extracted": build / "pex" / f"{top}.pex.spice",
+            "gds": build / f"{top}.gds"}
     figs = _read(build / "figures.json")
     why = "no figures.json: the benches did not run or did not finish"
     if figs is not None:
