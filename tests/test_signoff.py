@@ -298,6 +298,210 @@ def test_lvs_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
     assert not (tmp_path / "lvs" / "lvs.json").exists()
 
 
+# The deck's own verdict is one term of LVS, the cross-reference the other: a deck
+# that fails while the cross-reference is clean fails LVS. The deck really runs on
+# the matching rchain; only its exit code or its log is changed afterwards, as a
+# deck that broke or said otherwise would leave them (lvs.py's verdict code runs).
+def _deck_then(edit):
+    real = kit.run
+
+    def run(cmd, cwd, log, stdin=None):
+        rc = real(cmd, cwd, log, stdin)
+        return edit(rc, Path(log))
+    return run
+
+
+def _log_says_no_match(rc, log):
+    text = log.read_text()
+    assert "INFO : Congratulations! Netlists match." in text
+    log.write_text(text.replace("INFO : Congratulations! Netlists match.", "ERROR : Netlists don't match"))
+    return rc
+
+
+def _log_cut_before_compare(rc, log):
+    text = log.read_text()
+    cut = text.index("Starting SG13G2 LVS Comparison")
+    log.write_text(text[:cut])
+    return rc
+
+
+@pytest.mark.parametrize("edit, want", [
+    (_log_says_no_match, "the deck says the netlists don't match"),
+    (_log_cut_before_compare, "the deck did not report a match"),
+    (lambda rc, log: 1, "run_lvs.py exited 1"),
+    (lambda rc, log: -9, "run_lvs.py exited -9"),
+])
+def test_lvs_deck_failing_with_a_clean_cross_reference_fails(tmp_path, monkeypatch, edit, want):
+    from kobias.signoff import lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    monkeypatch.setattr(kit, "run", _deck_then(edit))
+    res = lvs.run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"))
+    assert lvs.xref_problems(res.report) == []  # the cross-reference alone would pass
+    assert not res.match, res.summary()
+    assert len(res.problems) == 1 and res.problems[0].startswith(want), res.summary()
+
+
+def test_lvs_deck_problems_terms():
+    """Each term of the deck's verdict alone, and the one good combination."""
+    from kobias.signoff.lvs import deck_problems
+
+    log = Path("x.log")
+    ok = "... INFO : Congratulations! Netlists match.\n"
+    assert deck_problems(0, ok, log) == []
+    assert len(deck_problems(1, ok, log)) == 1
+    assert len(deck_problems(0, "... ERROR : Netlists don't match\n", log)) == 1
+    assert len(deck_problems(0, ok + "ERROR : Netlists don't match\n", log)) == 1
+    assert len(deck_problems(0, "", log)) == 1
+    assert len(deck_problems(2, "", log)) == 2
+
+
+# Unpaired pins. Series merging off (--no_series_res): with it, a pin on rchain's
+# inner net M keeps the deck from merging R1 and R2 on one side only, and the whole
+# circuit differs; without it the pin is the only difference.
+def test_lvs_layout_pin_the_schematic_lacks_fails(tmp_path):
+    """A pin M drawn in the layout, not in the schematic. The deck passes it (its
+    flag_missing_ports looks for schematic pins in the layout, not the reverse):
+    the pin pairing alone fails it."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", pin_m=True)
+    res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"), extra=["--no_series_res"])
+    assert "Congratulations! Netlists match." in (tmp_path / "lvs" / "kobias_lvs.log").read_text()
+    assert not res.match
+    assert res.problems == ["RCHAIN: pin M / -: unpaired"], res.summary()
+
+
+def test_lvs_schematic_pin_the_layout_lacks_fails(tmp_path):
+    """The other side: the schematic exposes M as a pin, the layout has no pin M."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    cdl = tmp_path / "rchain_pin_m.cdl"
+    cdl.write_text(_plant((CASES / "rchain.cdl").read_text(), ".subckt rchain A B SUB\n",
+                          ".subckt rchain A B SUB M\n"))
+    res = run_lvs(str(gds), str(cdl), str(tmp_path / "lvs"), extra=["--no_series_res"])
+    assert not res.match
+    assert "RCHAIN: pin - / M: unpaired" in res.problems, res.summary()
+    assert [p for p in res.problems if not p.startswith("the deck ")] == ["RCHAIN: pin - / M: unpaired"], \
+        res.summary()
+
+
+def test_lvs_layout_and_schematic_with_pin_m_match(tmp_path):
+    """Both sides with pin M: the pin pairs, the run matches (the cases above fail
+    on the pin alone)."""
+    from kobias.signoff.lvs import run_lvs
+
+    gds = samples.rchain(tmp_path / "rchain.gds", pin_m=True)
+    cdl = tmp_path / "rchain_pin_m.cdl"
+    cdl.write_text(_plant((CASES / "rchain.cdl").read_text(), ".subckt rchain A B SUB\n",
+                          ".subckt rchain A B SUB M\n"))
+    res = run_lvs(str(gds), str(cdl), str(tmp_path / "lvs"), extra=["--no_series_res"])
+    assert res.match and res.problems == [], res.summary()
+
+
+# One item off in the real N=1 block (GDS from kobias.layout, CDL from the
+# project's netlist writer, both made here); the fault is planted by editing the CDL
+# or the GDS's labels, so the generator's code is not involved. The grid is 5 nm.
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    from kobias.layout import build_gds
+    from kobias.netlist import write_hierarchy
+    from kobias.tiler import driver
+
+    d = tmp_path_factory.mktemp("block_n1")
+    top = driver(1)
+    build_gds(top, str(d / "driver_n1.gds"))
+    (d / "driver_n1.cdl").write_text(write_hierarchy(top, "cdl"))
+    return d
+
+
+def _block_lvs(block: Path, tmp_path: Path, cdl_text: str | None = None, gds: Path | None = None):
+    from kobias.signoff.lvs import run_lvs
+
+    cdl = block / "driver_n1.cdl"
+    if cdl_text is not None:
+        cdl = tmp_path / "driver_n1.cdl"
+        cdl.write_text(cdl_text)
+    return run_lvs(str(gds or block / "driver_n1.gds"), str(cdl), str(tmp_path / "lvs"))
+
+
+def _device_lines(problems: list[str]) -> list[str]:
+    return [p for p in problems if ": device " in p]
+
+
+def test_lvs_block_intact_matches(block, tmp_path):
+    res = _block_lvs(block, tmp_path)
+    assert res.match and res.problems == [], res.summary()
+
+
+C1 = "C1 base e2 cap_cmim w=10u l=10u m=1"  # the bias cell's C1, 10 um x 10 um
+
+
+@pytest.mark.parametrize("planted, area, perim", [
+    ("w=10.005u l=10u", "A=100.05", "P=40.01"),
+    ("w=9.995u l=10u", "A=99.95", "P=39.99"),
+    ("w=10u l=10.005u", "A=100.05", "P=40.01"),
+    ("w=10u l=9.995u", "A=99.95", "P=39.99"),
+])
+def test_lvs_block_cap_cmim_one_grid_step_off_fails(block, tmp_path, planted, area, perim):
+    """C1 one grid step larger or smaller than drawn, in w or in l: that device alone
+    differs in size (the layout's is 100 um2, 40 um around)."""
+    text = (block / "driver_n1.cdl").read_text()
+    res = _block_lvs(block, tmp_path, _plant(text, C1, C1.replace("w=10u l=10u", planted)))
+    assert not res.match
+    devs = _device_lines(res.problems)
+    assert len(devs) == 1 and devs[0].endswith(": size differs"), res.summary()
+    assert devs[0].startswith("BIAS_CELL: device layout cap_cmim ") and "(A=100 P=40 m=1)" in devs[0], devs
+    assert f"({area} {perim} m=1)" in devs[0], devs
+    assert sum("size differs" in p for p in res.problems) == 1, res.summary()
+
+
+M1_UNIT = "M1 out vcas col gnd sg13_hv_nmos w=60u l=0.45u ng=12 m=1"  # the unit's cascode
+
+
+@pytest.mark.parametrize("planted, shown", [
+    ("w=60.005u l=0.45u", "L=0.45 W=60.005"),
+    ("w=59.995u l=0.45u", "L=0.45 W=59.995"),
+    ("w=60u l=0.455u", "L=0.455 W=60"),
+    ("w=60u l=0.445u", "L=0.445 W=60"),
+])
+def test_lvs_block_mos_one_grid_step_off_fails(block, tmp_path, planted, shown):
+    """The unit's sg13_hv_nmos one grid step off in w (of 60 um) or l, each side: the
+    deck does not pair devices of other sizes, so the drawn one is left on the
+    layout side and the planted one on the schematic side; no other device differs."""
+    text = (block / "driver_n1.cdl").read_text()
+    res = _block_lvs(block, tmp_path, _plant(text, M1_UNIT, M1_UNIT.replace("w=60u l=0.45u", planted)))
+    assert not res.match
+    devs = _device_lines(res.problems)
+    assert len(devs) == 2 and all(d.startswith("UNIT_CELL: device ") for d in devs), res.summary()
+    sch = [d for d in devs if "/ schematic sg13_hv_nmos" in d]
+    lay = [d for d in devs if "device layout sg13_hv_nmos" in d]
+    assert len(sch) == 1 and f"({shown} rfmode=0)" in sch[0], devs
+    assert len(lay) == 1 and "(L=0.45 W=60 rfmode=0)" in lay[0], devs
+
+
+def test_lvs_block_two_pins_swapped_fails(block, tmp_path):
+    """The labels vcas and vbias exchanged in the layout. KLayout pairs the top
+    pins by their nets and calls both pairs Match; their names differ."""
+    gds = samples.relabel_pins(block / "driver_n1.gds", tmp_path / "driver_n1.gds",
+                               {"vcas": "vbias", "vbias": "vcas"})
+    res = _block_lvs(block, tmp_path, gds=gds)
+    assert not res.match
+    named = [p for p in res.problems if p.endswith(": names differ")]
+    assert sorted(named) == ["DRIVER_N1: pin vbias / VCAS: names differ",
+                             "DRIVER_N1: pin vcas / VBIAS: names differ"], res.summary()
+
+
+def test_lvs_block_pin_label_removed_fails(block, tmp_path):
+    """The layout's vcas label removed: the schematic's pin VCAS has no partner."""
+    gds = samples.relabel_pins(block / "driver_n1.gds", tmp_path / "driver_n1.gds", {"vcas": None})
+    res = _block_lvs(block, tmp_path, gds=gds)
+    assert not res.match
+    assert "DRIVER_N1: pin - / VCAS: unpaired" in res.problems, res.summary()
+
+
+
 # ------------------------------------------------------------------ PEX
 def _plant(text: str, old: str, new: str) -> str:
     assert old in text, f"fixture changed: {old!r} not in it"

@@ -6,9 +6,16 @@ pin and subcircuit pair must have status Match and both sides present.
   - MatchWithWarning on a device means the topology agrees but a size differs:
     a fail here (the deck compares w, l, Nx, le exactly).
   - KLayout marks a pin present on one side only as 'Match'; an unpaired
-    object is a fail whatever its status says.
-The deck's own log line ("Netlists match") must agree too; if it does not, the
-run is reported as a problem rather than trusted either way.
+    object is a fail whatever its status says. The deck passes a layout pin the
+    schematic lacks (measured: a pin label on rchain's inner net, the deck logs
+    "Netlists match"); only this pairing sees it.
+  - KLayout pairs top-level pins by their nets, not their names: two pin labels
+    swapped in the layout give a clean cross-reference with every pair 'Match'.
+    A pair of two named pins whose names differ is a fail here.
+The deck's own verdict must agree too: it must exit 0 and log its match line.
+A deck that exits non-zero or does not say the netlists match (it says they do
+not, or stopped before it said anything) fails the run whatever the
+cross-reference says.
 """
 from __future__ import annotations
 
@@ -23,7 +30,8 @@ from typing import Sequence
 from .. import provenance
 from . import kit
 
-MATCH_LINE = "Congratulations! Netlists match."
+MATCH_LINE = "Congratulations! Netlists match."  # the deck's lines (sg13g2.lvs)
+NO_MATCH_LINE = "Netlists don't match"
 
 
 @dataclass
@@ -61,6 +69,35 @@ def _name(obj) -> str:
     if obj is None:
         return "-"
     return obj.expanded_name() if hasattr(obj, "expanded_name") else obj.name
+
+
+def _pin_problems(where: str, pp, match) -> list[str]:
+    """A pin pair is good when both pins are there, the pair is a Match and, where
+    both pins carry a name (the layout's unnamed cell pins '$n' do not), the names
+    agree (the CDL reader upper-cases them)."""
+    lay, sch = pp.first(), pp.second()
+    what = f"{where}: pin {_name(lay)} / {_name(sch)}"
+    if lay is None or sch is None:
+        return [f"{what}: unpaired"]
+    if pp.status() != match:
+        return [f"{what}: {_status_name(pp.status())}"]
+    if lay.name() and sch.name() and lay.name().upper() != sch.name().upper():
+        return [f"{what}: names differ"]
+    return []
+
+
+def deck_problems(rc: int, log_text: str, log: Path) -> list[str]:
+    """What the deck itself says against a match: a non-zero exit, or a log without
+    its match line or with its no-match line (flag_missing_ports, for one, fails
+    the run outside the cross-reference)."""
+    problems = []
+    if rc != 0:
+        problems.append(f"run_lvs.py exited {rc}; see {log}")
+    if NO_MATCH_LINE in log_text:
+        problems.append(f"the deck says the netlists don't match; see {log}")
+    elif MATCH_LINE not in log_text:
+        problems.append(f"the deck did not report a match; see {log}")
+    return problems
 
 
 def xref_problems(lvsdb: Path) -> list[str]:
@@ -102,9 +139,7 @@ def xref_problems(lvsdb: Path) -> list[str]:
                 problems.append(f"{where}: device layout {_device_text(dp.first())} / schematic "
                                 f"{_device_text(dp.second())}: {why}")
         for pp in xref.each_pin_pair(cp):
-            if pp.first() is None or pp.second() is None or pp.status() != match:
-                problems.append(f"{where}: pin {_name(pp.first())} / {_name(pp.second())}: "
-                                f"{'unpaired' if pp.first() is None or pp.second() is None else _status_name(pp.status())}")
+            problems += _pin_problems(where, pp, match)
         for sp in xref.each_subcircuit_pair(cp):
             if sp.first() is None or sp.second() is None or sp.status() != match:
                 problems.append(f"{where}: subcircuit {_name(sp.first())} / {_name(sp.second())}: "
@@ -139,13 +174,8 @@ def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
     dbs = sorted(rd.glob("*.lvsdb"))
     if len(dbs) != 1:
         raise kit.SignoffError(f"LVS of {gds_p.name} left {len(dbs)} .lvsdb in {rd} (exit {rc}); see {log}")
-    problems = xref_problems(dbs[0])
-    deck_says_match = MATCH_LINE in log.read_text(errors="replace")
-    if rc != 0:
-        problems.append(f"run_lvs.py exited {rc}; see {log}")
-    if not problems and not deck_says_match:
-        # e.g. flag_missing_ports failed: not in the xref, but the deck's verdict is fail
-        problems.append(f"cross-reference is clean but the deck did not report a match; see {log}")
+    # Both terms: the cross-reference and the deck's own verdict.
+    problems = xref_problems(dbs[0]) + deck_problems(rc, log.read_text(errors="replace"), log)
     extracted = next(iter(sorted(rd.glob("*_extracted.cir"))), None)
     return LvsResult(match=not problems, problems=problems, report=dbs[0],
                      extracted=extracted, seconds=seconds)

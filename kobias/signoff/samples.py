@@ -111,9 +111,10 @@ def wide_lines(path: str | Path, gap: float, width: float = 0.6, width2: float |
     return _write(ly, path)
 
 
-def rchain(path: str | Path, l2: str = "2u", cut: bool = False) -> Path:
+def rchain(path: str | Path, l2: str = "2u", cut: bool = False, pin_m: bool = False) -> Path:
     """Cell 'rchain': rppd R1 (0.5u x 2u) from A to M, rppd R2 (0.5u x l2) from M to B,
-    a substrate tie on pin SUB. cut=True leaves out the Metal1 strap on M (a net open)."""
+    a substrate tie on pin SUB. cut=True leaves out the Metal1 strap on M (a net open);
+    pin_m=True draws a pin M on the strap (a pin the schematic rchain.cdl lacks)."""
     import klayout.db as kdb
 
     ly = _new_layout()
@@ -132,6 +133,8 @@ def rchain(path: str | Path, l2: str = "2u", cut: bool = False) -> Path:
     if not cut:  # the strap M joins R1's upper head to R2's upper head
         _box(top, ly, M1, 0.02, 2.13, x2 + 0.48, 2.43)
         _box(top, ly, M1, x2 + 0.02, 2.13, x2 + 0.48, l2_um + 0.43)
+    if pin_m:  # on the strap between the two heads
+        _pin(top, ly, "M", (1.4, 2.13, 1.6, 2.43))
     _pin(top, ly, "SUB", _ptap(top, ly, 1.2, -2.0))
     return _write(ly, path)
 
@@ -202,3 +205,30 @@ def antenna_cell(path: str | Path) -> Path:
     top.insert(kdb.CellInstArray(d.cell_index(), kdb.Trans(0, 0)))
     _pin(top, ly, "A", (0.0, 0.0, 0.1, 0.1))
     return _write(ly, path)
+
+
+def relabel_pins(src: str | Path, dst: str | Path, names: dict[str, str | None]) -> Path:
+    """A copy of the GDS `src` whose top cell's pin labels are renamed by `names`
+    (old name -> new name, None: the label removed), on every layer; the drawn
+    metal is left as it is. Swapping two names plants two pins swapped."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    seen = set()
+    for li in ly.layer_indexes():
+        shapes = top.shapes(li)
+        for s in list(shapes.each(kdb.Shapes.STexts)):
+            name = s.text_string
+            if name not in names:
+                continue
+            seen.add(name)
+            if names[name] is None:
+                shapes.erase(s)
+            else:
+                s.text_string = names[name]
+    missing = set(names) - seen
+    if missing:
+        raise ValueError(f"relabel_pins: {sorted(missing)} not a label of {top.name} in {src}")
+    return _write(ly, dst)
