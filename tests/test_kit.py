@@ -316,27 +316,33 @@ def _own_lines(stderr: str) -> list[str]:
     return [l for l in stderr.splitlines() if l.strip() and not l.startswith(("make:", "make["))]
 
 
-def test_make_without_the_kit_ends_with_one_nokit_line(tmp_path):
-    """`make N=1` with no kit: one line naming 'nokit', exit 2, nothing built."""
+def test_make_without_the_kit_ends_with_one_nokit_line(repo_copy, tmp_path):
+    """`make N=1` with no kit: one line naming 'nokit', exit 2, nothing built (in a
+    copy of the repository, whose tree is compared before and after)."""
     build = tmp_path / "n1"
+    before = _tree(repo_copy)
     res = _run(["make", "--no-print-directory", "N=1", f"BUILD={build}", "PDK_ROOT=" + str(tmp_path / "nokit")],
-               _clean_env())
+               _copy_env(), cwd=repo_copy)
     assert res.returncode == 2, res.stdout + res.stderr
     lines = _own_lines(res.stderr)
     assert len(lines) == 1 and lines[0].startswith("nokit"), res.stderr
     assert "Traceback" not in res.stdout + res.stderr and not build.exists()
+    assert _tree(repo_copy) == before
 
 
-def test_make_with_a_malformed_spec_ends_with_one_line(tmp_path):
+def test_make_with_a_malformed_spec_ends_with_one_line(repo_copy, tmp_path):
     """`make N=1 SPEC=bad.yaml`: one clear line naming the spec, exit 2, nothing built."""
     bad = tmp_path / "bad.yaml"
     bad.write_text((REPO / "spec" / "driver.yaml").read_text().replace("sense: max", "sense: min", 1))
     build = tmp_path / "n1"
-    res = _run(["make", "--no-print-directory", "N=1", f"BUILD={build}", f"SPEC={bad}"], _clean_env())
+    before = _tree(repo_copy)
+    res = _run(["make", "--no-print-directory", "N=1", f"BUILD={build}", f"SPEC={bad}"], _copy_env(),
+               cwd=repo_copy)
     assert res.returncode == 2, res.stdout + res.stderr
     lines = _own_lines(res.stderr)
     assert len(lines) == 1 and "bad spec" in lines[0] and "sense" in lines[0], res.stderr
     assert "Traceback" not in res.stdout + res.stderr and not build.exists()
+    assert _tree(repo_copy) == before
 
 
 @pytest.mark.parametrize("jobs", [None, "3"])
