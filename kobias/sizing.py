@@ -68,11 +68,14 @@ def check_units(n) -> int:
 
 
 def units_arg(text: str) -> int:
-    """argparse `type=` for --units: check_units as an argparse error (exit 2)."""
+    """argparse `type=` for --units: N as typed, by the one rule of kobias.units_input
+    (whole numbers 1..16 written plainly), as an argparse error (exit 2)."""
     import argparse
 
+    from .units_input import units_from_text  # here: units_input imports this module
+
     try:
-        return check_units(text)
+        return units_from_text(text)
     except SizingError as e:
         raise argparse.ArgumentTypeError(str(e)) from None
 

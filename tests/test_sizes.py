@@ -36,3 +36,18 @@ def test_size_is_signed_off(tmp_path, n):
         assert len(rs) == 16
         mean = sum(rs) / 16
         assert max(abs(r - mean) for r in rs) <= 0.10 * mean, rs
+
+
+MODULES_WITH_UNITS = ["kobias.spec", "kobias.figures", "kobias.report", "kobias.vbe_check"]
+
+
+@pytest.mark.parametrize("module", MODULES_WITH_UNITS)
+@pytest.mark.parametrize("text", [" 8", "08", "+8", "1_6", "8.0", "0", "17"])
+def test_every_units_option_refuses_what_make_refuses(module, text, tmp_path):
+    """`python -m kobias.X --units` takes N by the same rule as make and `kobias build`
+    (kobias.units_input): one line, exit 2, nothing written."""
+    p = subprocess.run([str(REPO / ".venv" / "bin" / "python"), "-m", module, "--units", text,
+                        "--build", str(tmp_path / "b"), "--figures", str(tmp_path / "f.json")],
+                       capture_output=True, text=True, cwd=REPO, stdin=subprocess.DEVNULL)
+    assert p.returncode == 2 and "written plainly" in p.stderr, (p.stdout, p.stderr)
+    assert list(tmp_path.iterdir()) == []
