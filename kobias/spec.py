@@ -4,10 +4,17 @@ Spec file: spec/driver.yaml; its header documents every row field. `load_spec(pa
 returns a `Spec` or raises `SpecError` with the file, the row and what is wrong.
 
 Row kinds: binding (a row of the brief's binding list; gates), spine (the project's
-own N=1 rows; gate like binding rows), stretch (the brief's stretch rows: printed,
-gate nothing) and info (a figure printed beside the rows: no brief figure, no limit,
-not from the brief, gates nothing; `sense` only picks which end of its measurements
-is printed, strict is false).
+own N=1 and N=8 rows; gate like binding rows), stretch (the brief's stretch rows:
+printed, gate nothing) and info (a figure printed beside the rows: no brief figure,
+no limit, not from the brief, gates nothing; `sense` only picks which end of its
+measurements is printed, strict is false).
+
+Limits never move. The first milestone fixed them; there is no revision field and no
+revision step. A binding row's limit is the figure of its brief words; a stretch or
+spine row's limit, sense, strictness, unit, measure and N are those of the frozen
+table in kobias/limits.py, which the loader reads itself: a spec that differs, lacks
+a row of the table or adds a binding, stretch or spine row the table does not name is
+refused.
 
 The brief's own words: each binding row quotes its line of the brief's list 'Binding
 rows for N=8, at 900 MHz' in `brief_row` (e.g. "NF <= 6 dB"; only binding rows have
@@ -19,9 +26,11 @@ it). `parse_brief_row` reads it as  NAME RELATION NUMBER [UNIT] [from A to B FUN
             but '1' ("25%", "15 dB", "6 dBm", "12 mA"); none -> '1' (dimensionless)
   band      "from 0.1 to 5 GHz" (Hz/kHz/MHz/GHz) -> frequency_hz [1e8, 5e9]; no band
             in the words -> frequency_hz must not be a band
-The loader refuses a binding row whose sense, strict, brief, unit or band differs from
-its words, so a flipped sense (NF with sense min) cannot load. tests/test_spec.py holds
-the rows' words against the brief file itself.
+The loader refuses a binding row whose sense, strict, brief, limit, unit or band
+differs from its words (limit and brief must equal the words' figure), so a flipped
+sense (NF with sense min) or a moved limit (gain 14.99 dB) cannot load, and words
+other than those kobias/limits.py holds for the row. tests/test_spec.py holds those
+words against the brief file itself.
 
 Figures file (build/nN/figures.json), written by kobias/figures.py for one build of
 N units: a JSON object, measure name -> one measurement or a list of measurements.
@@ -59,11 +68,23 @@ limit: >= / > for min, <= / < for max (strict rows exclude the limit itself). An
 else - no figure, a combination not measured - is NOT-YET-MET. Stretch and info rows
 print MEASURED / NOT-MEASURED, gate nothing and never stand in the NOT-YET-MET list.
 
+The brief's deliverables (spec/deliverables.yaml, kobias/deliverables.py): views per
+N, leaf cells, benches, figures, sign-off, datasheet, planted faults, hand analysis and
+the next release's items, each with the evidence that shows it built (a file of the
+build, a figure in figures.json, a test that PASSED in the latest test record
+BUILD/tests/junit.xml that `make test` writes, or every gating row of an N met).
+
 CLI:
     python -m kobias.spec --figures build/n1/figures.json --units 1 [--spec FILE]
-    python -m kobias.spec --build-dir build [--spec FILE]     (every N the spec names)
-  prints one line per row, then the NOT-YET-MET list. Exit 0, or 1 when --release is
-  given (or the spec says released: true) and the list is not empty; 2 on bad input.
+        one build: one line per row of that N, then the NOT-YET-MET list of its rows.
+    python -m kobias.spec --build-dir build [--spec FILE] [--deliverables FILE]
+        [--tests-record FILE]
+        every N the spec names: one line per row, then one line per deliverable item
+        (BUILT / NOT-BUILT and what is missing), then ONE NOT-YET-MET list holding the
+        rows not met and the items not built; it reads "NOT-YET-MET: none" only when
+        every row is met and every item built.
+  Exit 0, or 1 when --release is given (or the spec says released: true) and the list
+  is not empty; 2 on bad input (spec, deliverables file or figures).
 """
 from __future__ import annotations
 
@@ -80,6 +101,8 @@ from typing import Any
 
 import yaml
 
+from . import limits
+from .limits import FrozenLimit
 from .sizing import N_MAX, N_MIN, units_arg
 
 SPEC_SCHEMA = "kobias-spec/1"
@@ -89,9 +112,6 @@ KINDS = ("binding", "stretch", "spine", "info")
 GATING = ("binding", "spine")
 SENSES = ("min", "max")
 UNITS = ("dB", "dBm", "mA", "uA", "V", "mV", "mW", "1", "%", "deg", "um2")
-LOG_UNITS = ("dB", "dBm")  # a factor of 2 is 6 dB here, as the brief states
-DEG_STEP = 10.0  # the brief's factor-2 equivalent for phase rows
-DB_STEP = 6.0
 EXTRACTIONS = ("schematic", "extracted")
 CORNER_LIBS = {  # kit corner library -> its sections that are plain corners
     "hbt": ("hbt_typ", "hbt_bcs", "hbt_wcs"),
@@ -103,13 +123,13 @@ TYPICAL = "typ"
 # conditions key in the spec -> key in a measurement's conditions
 AXES = {"corners": "corner", "temperatures_c": "temp_c", "extraction": "view"}
 
-ROW_FIELDS = ("id", "kind", "units", "measure", "quantity", "brief", "limit", "revision",
+ROW_FIELDS = ("id", "kind", "units", "measure", "quantity", "brief", "limit",
               "sense", "strict", "unit", "frequency_hz", "conditions")
 OPTIONAL_ROW_FIELDS = ("basis", "brief_row", "milestone")
-# The first milestone's decision on a row's limit (brief: "confirms or revises these
-# figures from hand analysis"): confirmed (limit = brief), revised (revision set), or
-# first-limit (a stretch row without a brief figure: its revision sets the limit).
-DECISIONS = ("confirmed", "revised", "first-limit")
+# The first milestone's decision on each binding and stretch row, kept as history:
+# confirmed (a binding row at the brief's figure) or first-limit (a stretch row, which
+# the brief gives no figure: the milestone set its limit, now in kobias/limits.py).
+DECISIONS = ("confirmed", "first-limit")
 SNAKE = re.compile(r"^[a-z][a-z0-9_]*$")
 RESERVED_PREFIX = "_"  # figures.json keys beginning with it are not measures
 
@@ -137,12 +157,6 @@ class FiguresError(ValueError):
 
 
 # ---------------------------------------------------------------- data model
-
-
-@dataclass(frozen=True)
-class Revision:
-    limit: float
-    reason: str
 
 
 @dataclass(frozen=True)
@@ -187,7 +201,6 @@ class Row:
     quantity: str
     brief: float | None
     limit: float | None
-    revision: Revision | None
     sense: str
     strict: bool
     unit: str
@@ -289,6 +302,7 @@ def parse_spec(data: Any, where: str = "<spec>") -> Spec:
     _check_unique(rows, where)
     milestone = _milestone(data.get("milestone"), where)
     _check_decisions(rows, milestone, where)
+    _check_frozen(rows, where)
     return Spec(path=where, brief=str(data["brief"]), released=data["released"],
                 corners=corners, rows=rows, milestone=milestone)
 
@@ -313,8 +327,8 @@ def _decision(raw: Any, at: str) -> Decision:
 
 def _check_decisions(rows: tuple[Row, ...], milestone: Milestone | None, where: str) -> None:
     """Once the milestone is done every binding and stretch row carries its decision,
-    and the decision agrees with the row: confirmed keeps the brief's figure, revised
-    and first-limit carry the one revision."""
+    and the decision agrees with the row: confirmed (binding, at the brief's figure)
+    or first-limit (stretch)."""
     done = milestone is not None and milestone.done
     for r in rows:
         at = f"{where}: row '{r.id}'"
@@ -327,10 +341,10 @@ def _check_decisions(rows: tuple[Row, ...], milestone: Milestone | None, where: 
                 raise SpecError(f"{at}: the milestone is done, so the row needs its decision "
                                 f"(milestone: {{decision, estimate, reason}})")
             continue
-        want = ("first-limit" if r.brief is None else "revised" if r.revision else "confirmed")
+        want = "confirmed" if r.kind == "binding" else "first-limit"
         if r.milestone.decision != want:
             raise SpecError(f"{at}: milestone decision '{r.milestone.decision}' does not agree "
-                            f"with the row (brief {r.brief}, revision {r.revision}): it is '{want}'")
+                            f"with the row (a {r.kind} row): it is '{want}'")
 
 
 def _parse_corners(raw: Any, where: str) -> dict[str, dict[str, str]]:
@@ -360,6 +374,9 @@ def _parse_row(raw: Any, index: int, corners: dict, where: str) -> Row:
     missing = [f for f in ROW_FIELDS if f not in raw]
     if missing:
         raise SpecError(f"{at}: missing field(s) {', '.join(missing)}")
+    if "revision" in raw:
+        raise SpecError(f"{at}: field 'revision': a limit never changes (the first milestone "
+                        f"fixed them, kobias/limits.py); remove the field")
     unknown = sorted(set(raw) - set(ROW_FIELDS) - set(OPTIONAL_ROW_FIELDS))
     if unknown:
         raise SpecError(f"{at}: unknown field(s) {', '.join(unknown)}")
@@ -374,7 +391,6 @@ def _parse_row(raw: Any, index: int, corners: dict, where: str) -> Row:
         quantity=_text(raw["quantity"], "quantity", at),
         brief=_number_or_none(raw["brief"], "brief", at),
         limit=_number_or_none(raw["limit"], "limit", at),
-        revision=_revision(raw["revision"], at),
         sense=_choice(raw["sense"], SENSES, "sense", at),
         strict=_bool(raw["strict"], "strict", at),
         unit=unit,
@@ -408,8 +424,9 @@ def parse_brief_row(text: str, at: str = "brief_row") -> BriefWords:
 
 
 def _check_brief_words(row: Row, at: str) -> None:
-    """A binding row must say what its line of the brief says (sense, strict, figure,
-    unit, band); a revision moves only the limit, never these."""
+    """A binding row must say what its line of the brief says: sense, strict, unit,
+    band, and the figure, which is both its brief figure and its limit (a limit never
+    moves from the brief's figure)."""
     if row.kind != "binding":
         if row.brief_row is not None:
             raise SpecError(f"{at}: brief_row belongs to binding rows only; a {row.kind} row "
@@ -427,6 +444,8 @@ def _check_brief_words(row: Row, at: str) -> None:
                    f"strict {str(w.strict).lower()}")
     if row.brief != w.figure:
         bad.append(f"brief {row.brief!r}, but the brief's figure is {w.figure!r}")
+    if row.limit != w.figure:
+        bad.append(f"limit {row.limit!r} must equal the brief's figure {w.figure!r}")
     if row.unit != w.unit:
         bad.append(f"unit {row.unit!r}, but the brief's unit is {w.unit!r}")
     band = row.frequency_hz if isinstance(row.frequency_hz, tuple) else None
@@ -482,17 +501,6 @@ def _units(value: Any, at: str) -> tuple[int, ...]:
     return tuple(value)
 
 
-def _revision(value: Any, at: str) -> Revision | None:
-    if value is None:
-        return None
-    if isinstance(value, list):
-        raise SpecError(f"{at}: one revision at most (a mapping {{limit, reason}}, not a list)")
-    if not isinstance(value, dict) or set(value) != {"limit", "reason"}:
-        raise SpecError(f"{at}: revision must be null or exactly {{limit, reason}}, got {value!r}")
-    return Revision(limit=_number(value["limit"], "revision limit", at),
-                    reason=_text(value["reason"], "revision reason", at))
-
-
 def _frequency(value: Any, at: str) -> float | tuple[float, float] | None:
     if value is None:
         return None
@@ -546,43 +554,58 @@ def _gating_conditions(cond: dict, kind: str, at: str) -> None:
 
 
 def _check_figures(row: Row, at: str) -> None:
-    """Brief figure, limit in force and revision must agree (the brief's rules)."""
+    """Which figures each kind carries. The values themselves are held against the
+    brief's words (_check_brief_words) and the frozen table (_check_frozen)."""
     if row.kind == "info":
         # printed only: a limit here would look like a gate that is not one
-        if (row.brief, row.limit, row.revision, row.strict) != (None, None, None, False):
-            raise SpecError(f"{at}: an info row has no limit: brief, limit and revision "
-                            f"null, strict false")
+        if (row.brief, row.limit, row.strict) != (None, None, False):
+            raise SpecError(f"{at}: an info row has no limit: brief and limit null, "
+                            f"strict false")
         return
     if row.kind == "binding" and row.brief is None:
         raise SpecError(f"{at}: a binding row must keep the brief's figure ('brief')")
-    if row.kind == "spine":
-        if row.brief is not None or row.revision is not None or row.basis is None:
-            raise SpecError(f"{at}: a spine row has brief: null, revision: null and "
-                            f"states its 'basis'")
-    expected = row.revision.limit if row.revision else row.brief
-    if row.kind == "spine":
-        expected = row.limit
-    if row.limit != expected:
-        what = "revision.limit" if row.revision else "the brief's figure"
-        raise SpecError(f"{at}: limit {row.limit} must equal {what} ({expected})")
-    if row.gates and row.limit is None:
+    if row.kind == "spine" and (row.brief is not None or row.basis is None):
+        raise SpecError(f"{at}: a spine row has brief: null and states its 'basis'")
+    if row.kind == "stretch" and row.brief is not None:
+        raise SpecError(f"{at}: the brief gives a stretch row no figure: brief must be null")
+    if row.limit is None:
         raise SpecError(f"{at}: a {row.kind} row needs a limit")
-    if row.revision and row.brief is not None:
-        _check_revision_step(row, at)
 
 
-def _check_revision_step(row: Row, at: str) -> None:
-    b, r = row.brief, row.revision.limit
-    if row.unit in LOG_UNITS:
-        ok, allowed = abs(r - b) <= DB_STEP, f"{DB_STEP:g} dB"
-    elif row.unit == "deg":
-        ok, allowed = abs(r - b) <= DEG_STEP, f"{DEG_STEP:g} deg"
-    else:
-        ok = b != 0 and r != 0 and (b > 0) == (r > 0) and 0.5 <= r / b <= 2.0
-        allowed = "a factor of 2"
-    if not ok:
-        raise SpecError(f"{at}: revision {b:g} -> {r:g} {row.unit} goes beyond {allowed}, "
-                        f"the most the brief allows")
+def _check_frozen(rows: tuple[Row, ...], where: str) -> None:
+    """Limits that cannot move: every binding row quotes the words kobias/limits.py holds
+    for it (its figures are read from them, _check_brief_words), every stretch and
+    spine row is its line of the frozen table, and no row of either is missing."""
+    for r in rows:
+        at = f"{where}: row '{r.id}'"
+        if r.kind == "binding":
+            words = limits.BRIEF_WORDS.get(r.id)
+            if words is None:
+                raise SpecError(f"{at}: not a row of the brief's binding list "
+                                f"({', '.join(limits.BRIEF_WORDS)}; kobias/limits.py)")
+            if r.brief_row != words:
+                raise SpecError(f"{at}: brief_row {r.brief_row!r} is not the brief's words "
+                                f"{words!r} (kobias/limits.py): a limit never changes")
+            if r.units != limits.BINDING_UNITS:
+                raise SpecError(f"{at}: units {list(r.units)}, but the brief's binding rows "
+                                f"are for N={', '.join(map(str, limits.BINDING_UNITS))}")
+        elif r.kind in ("stretch", "spine"):
+            frozen = limits.FROZEN.get(r.id)
+            if frozen is None:
+                raise SpecError(f"{at}: a {r.kind} row not in the frozen table "
+                                f"(kobias/limits.py): its limit would be new")
+            now = FrozenLimit(r.kind, r.units, r.measure, r.limit, r.sense, r.strict, r.unit)
+            bad = [f"{name} {getattr(now, name)!r}, frozen {getattr(frozen, name)!r}"
+                   for name in FrozenLimit.__dataclass_fields__
+                   if getattr(now, name) != getattr(frozen, name)]
+            if bad:
+                raise SpecError(f"{at}: differs from the frozen table (kobias/limits.py): "
+                                f"{'; '.join(bad)}. A limit never changes")
+    ids = {r.id for r in rows}
+    missing = [i for i in (*limits.BRIEF_WORDS, *limits.FROZEN) if i not in ids]
+    if missing:
+        raise SpecError(f"{where}: row(s) {', '.join(missing)} of the frozen table "
+                        f"(kobias/limits.py) missing: every row stays")
 
 
 def _check_unique(rows: tuple[Row, ...], where: str) -> None:
@@ -793,11 +816,14 @@ def format_result(r: RowResult) -> str:
             f"limit {limit:<14} brief {brief:<14} margin {margin:<12} {r.status}{note}")
 
 
-def not_yet_met_text(reports: list[Report]) -> str:
-    items = [label for rep in reports for label in rep.not_yet_met]
-    if not items:
+def not_yet_met_text(reports: list[Report], items: list | tuple = ()) -> str:
+    """The one list: the rows not met, then the deliverable items not built (objects
+    with .built and .label, kobias/deliverables.py ItemResult)."""
+    labels = [label for rep in reports for label in rep.not_yet_met]
+    labels += [it.label for it in items if not it.built]
+    if not labels:
         return "NOT-YET-MET: none"
-    return f"NOT-YET-MET ({len(items)}):\n" + "\n".join(f"  - {i}" for i in items)
+    return f"NOT-YET-MET ({len(labels)}):\n" + "\n".join(f"  - {i}" for i in labels)
 
 
 def check_build(spec: Spec, build_dir: str | Path) -> list[Report]:
@@ -824,8 +850,13 @@ def _parser() -> argparse.ArgumentParser:
                      help="only load the spec: one line, exit 0 if it is well-formed, 2 if not")
     p.add_argument("--units", type=units_arg, help="N of the build the figures belong to")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.add_argument("--deliverables", default=None,
+                   help="the brief's deliverables (default: spec/deliverables.yaml)")
+    p.add_argument("--tests-record", default=None,
+                   help="JUnit XML of the latest test run (default: BUILD_DIR/tests/junit.xml, "
+                        "which `make test` writes)")
     p.add_argument("--release", action="store_true",
-                   help="exit 1 if any binding or spine row is not yet met")
+                   help="exit 1 if the NOT-YET-MET list holds anything")
     return p
 
 
@@ -834,27 +865,41 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     if args.figures and args.units is None:
         p.error("--figures needs --units N")
+    # the deliverables read the figures through this module: imported here, not above
+    from . import deliverables as dl
+    items_path = args.deliverables or str(dl.DEFAULT_DELIVERABLES)
+    item_lines: list[str] = []
+    results: list = []
     try:
         spec = load_spec(args.spec)
+        items = dl.load_deliverables(items_path)
         if args.validate:
-            print(f"spec {args.spec}: {len(spec.rows)} rows, well-formed")
+            print(f"spec {args.spec}: {len(spec.rows)} rows, well-formed; "
+                  f"deliverables {items_path}: {len(items)} items, well-formed")
             return 0
         if args.figures:
             rep = check(spec, load_figures(args.figures, args.units), args.units)
             if not Path(args.figures).exists():
                 rep.note = f"no {args.figures}: nothing measured yet"
             reports = [rep]
+            item_lines = [f"deliverables ({items_path}): judged over the whole build "
+                          f"with --build-dir, not here"]
         else:
             reports = check_build(spec, args.build_dir)
-    except (SpecError, FiguresError) as e:
-        print(f"kobias: bad spec or figures: {e}", file=sys.stderr)
+            record = dl.read_test_record(args.tests_record or
+                                         Path(args.build_dir) / dl.TESTS_RECORD)
+            results = dl.check_deliverables(items, args.build_dir, reports, record)
+            item_lines = dl.lines(results, items_path, record)
+    except (SpecError, FiguresError, dl.DeliverablesError) as e:
+        print(f"kobias: bad spec, deliverables or figures: {e}", file=sys.stderr)
         return 2
     for rep in reports:
         print("\n".join(rep.lines()))
-    print(not_yet_met_text(reports))
+    print("\n".join(item_lines))
+    print(not_yet_met_text(reports, results))
     gate = args.release or spec.released
-    if gate and any(rep.not_yet_met for rep in reports):
-        print("release gate: binding rows not yet met", file=sys.stderr)
+    if gate and (any(rep.not_yet_met for rep in reports) or any(not r.built for r in results)):
+        print("release gate: the NOT-YET-MET list is not empty", file=sys.stderr)
         return 1
     return 0
 

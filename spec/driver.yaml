@@ -11,7 +11,7 @@
 #               spine    - the project's own rows (not in the brief), at N=1 and N=8;
 #                          they gate like binding rows and state their `basis`.
 #               info     - a figure the report prints beside the rows (not from the
-#                          brief): brief, limit and revision null, strict false; it
+#                          brief): brief and limit null, strict false; it
 #                          gates nothing and never stands in NOT-YET-MET. Its `sense`
 #                          only picks the end printed (max: the highest measured).
 #   brief_row   binding rows only, and required there: the brief's own words for the
@@ -25,23 +25,24 @@
 #   measure     the key of the figure in build/nN/figures.json (see kobias/spec.py).
 #               Rows for different N may share a measure; rows for one N may not.
 #   quantity    what is measured, in words.
-#   brief       the brief's figure, kept beside any revision. null only where the
-#               brief gives none (stretch rows) or for spine rows.
-#   limit       the limit in force: equal to `brief` until a written revision, then
-#               equal to revision.limit.
-#   revision    null, or {limit, reason}: one revision at most, at the first milestone
-#               and from hand analysis, by a factor of 2 at most (6 dB for dB/dBm
-#               rows, 10 degrees for deg rows, x2 or /2 for linear rows). For a
-#               stretch row without a brief figure, the revision sets its first limit.
+#   brief       the brief's figure (binding rows); null where the brief gives none
+#               (stretch rows), for spine rows and for info rows.
+#   limit       the limit. It never changes: the first milestone fixed every limit
+#               and there is no revision. A binding row's limit is the figure of its
+#               brief_row; a stretch or spine row's limit, sense, strict, unit,
+#               measure and units are its line of the frozen table in
+#               kobias/limits.py, which the loader reads; a spec that differs, or
+#               lacks a row of that table, is refused.
 #   sense       min (figure must be >= limit) or max (figure must be <= limit).
 #   strict      true: the limit itself fails (> or <). false: inclusive.
 #   unit        dB, dBm, mA, uA, V, mV, mW, 1 (dimensionless), %, deg, um2.
 #   frequency_hz  a number, [from, to] for a band (the worst over the band counts),
 #               or null for DC and layout figures.
-#   milestone   binding and stretch rows, once the milestone is done: {decision,
-#               estimate, reason}. decision: confirmed (limit = brief), revised (the one
-#               revision) or first-limit (a stretch row: its revision sets the limit);
-#               estimate: the hand estimate in the row's unit (kobias/estimates.py).
+#   milestone   binding and stretch rows: the first milestone's decision, kept as
+#               history: {decision, estimate, reason}. decision: confirmed (a binding
+#               row at the brief's figure) or first-limit (a stretch row: the milestone
+#               set its limit); estimate: the hand estimate in the row's unit
+#               (kobias/estimates.py).
 #   conditions  the bench's conditions. The lists `corners`, `temperatures_c` and
 #               `extraction` are coverage axes: the checker wants a measurement at
 #               every combination (figures.json conditions "corner", "temp_c",
@@ -59,8 +60,8 @@ released: false
 # hand analysis, by a factor of 2 at most; they are fixed after that"). Done: every
 # binding and stretch row carries its decision (milestone: decision, estimate, reason),
 # the hand estimate it rests on is printed by `make analysis` (docs/hand_analysis.md)
-# beside the brief's figure and the survey simulation, and tests/test_spec.py holds the
-# limits fixed from here on.
+# beside the brief's figure and the survey simulation. The limits are fixed from here
+# on: kobias/limits.py holds them and the loader refuses any other.
 milestone:
   done: true
   date: 2026-12-16
@@ -88,7 +89,6 @@ rows:
       estimate: 30.9
       reason: >-
         The units alone, on the load line R_L = (VCC - V_knee)/I_out = 104 ohm with a conjugate input match, give G_T = |N y21|^2 R_L / (|Y_base|^2 Re Z_in) = 30.9 dB (kobias/estimates.py gain_db, bias kept off the base line at RF). Today's sizing loads the base line with T2's follower (R3 + r_e2, about 41 ohm at N=8) and puts R4 || C2 in series: 13.9 dB by the same formula. The survey simulation gives 13.9 dB (docs/survey_n8.json). That is a fault of the sizing, not of the topology: 15 dB stands.
-    revision: null
     sense: min
     strict: false
     unit: dB
@@ -112,7 +112,6 @@ rows:
       estimate: 6.8
       reason: >-
         Class A on the load line: P = (VCC - V_knee) I_out / 2 = 1.0 V x 9.6 mA / 2 = 6.8 dBm at the sized I_u of 1.2 mA per unit, and up to 7.5 dBm at the 12 mA Icq row. The 1.5 V supply and 12 mA reach +6 dBm: The survey gives 9.8 dBm (after 3.4 dB of gain expansion). 6 dBm stands, and it sets the spine row icq_floor_ma.
-    revision: null
     sense: min
     strict: false
     unit: dBm
@@ -132,7 +131,6 @@ rows:
       estimate: 3.4
       reason: >-
         F = 1 + (R_ser + r_b' + R_E')/R_s + r_e'/2R_s + (R_s + ...)^2/(2 h r_e' R_s) + G_bias R_s with the eight units in parallel (r_b' 7 ohm, R_E' 4.7 ohm, r_e' 2.7 ohm) gives 3.4 dB once the bias network's noise is kept off the base line. As sized the same formula gives 31 dB, once it counts R2's and the clamp's noise at T2's base (node va), which nothing bypasses at RF. The survey's 34.7 dB comes from the clamp: R2 (65 % of the output noise) and QT1 (33 %) reach the base line through T2, because T2's base (node va) has no RF bypass. That is bias-network noise a sound design removes (a bypass at va, the feed filter); 6 dB stands.
-    revision: null
     sense: max
     strict: false
     unit: dB
@@ -155,7 +153,6 @@ rows:
       estimate: 10.4
       reason: >-
         The mirror of the sized bias cell: N (I_u + I_E2 h/(h+1)) = 8 x (1.2 + 0.095) mA = 10.4 mA; it leaves 15 % to the 12 mA row for corners and mismatch. 12 mA stands.
-    revision: null
     sense: max
     strict: false
     unit: mA
@@ -175,7 +172,6 @@ rows:
       estimate: 1.71
       reason: >-
         The cascode keeps y12 small (worst case taken as j w N C_bc, no credit for the cascode): K = (2 g11 g22 - Re y12 y21)/|y12 y21| > 1 once the output is loaded, and with an output shunt equal to R_L (3 dB of the 30.9 dB estimate) K = 1.71. The survey's K of -8.4 (at 100 MHz) comes from an output with no loss; K > 1 stands.
-    revision: null
     sense: min
     strict: true
     unit: "1"
@@ -197,7 +193,6 @@ rows:
       estimate: 85.4
       reason: >-
         Eq. (21) as the paper writes it, 3/2 di_be1 R2 - di_be2 R3, against Eq. (20) with the reference's source resistance R_S + R_T || R_D (506 ohm): 85 %. The DC source resistances alone (T2's follower, 41 ohm, against 506 ohm) give 92 %. The survey's .tran shows Eq. (21)'s compensating term is real and, as sized, too strong: the active base rises 40 mV from -30 to -10 dBm while the reference's falls 38 mV (-6 %, and the figure still moves with the time step). Balancing the two terms of Eq. (21) is a design step; 25 % stands.
-    revision: null
     sense: min
     strict: false
     unit: "%"
@@ -222,7 +217,6 @@ rows:
       must hold over corners (and a 4x error of R2 must leave it).
     brief: null
     limit: 8.8
-    revision: null
     sense: min
     strict: false
     unit: mA
@@ -242,7 +236,6 @@ rows:
       bias branch or a factor-2 resistor by far more.
     brief: null
     limit: 5.0
-    revision: null
     sense: max
     strict: false
     unit: "%"
@@ -264,7 +257,6 @@ rows:
       and a unit cut from its base feed (7 of 8 units, 1.2 dB).
     brief: null
     limit: 1.0
-    revision: null
     sense: max
     strict: false
     unit: dB
@@ -275,8 +267,8 @@ rows:
       temperatures_c: [27]
 
   # ---- Stretch rows of the brief: measured and printed, gate nothing -----------------
-  # The brief gives no figure; the first milestone set each limit from hand analysis (as
-  # the one revision), and it is fixed after that.
+  # The brief gives no figure; the first milestone set each limit from hand analysis,
+  # and it is fixed (kobias/limits.py).
   - id: pae_p1db_pct
     kind: stretch
     units: [8]
@@ -284,10 +276,6 @@ rows:
     quantity: power-added efficiency at the output 1 dB compression point
     brief: null
     limit: 25.0
-    revision:
-      limit: 25.0
-      reason: >-
-        first limit from hand analysis (docs/hand_analysis.md)
     milestone:
       decision: first-limit
       estimate: 29.0
@@ -306,10 +294,6 @@ rows:
     quantity: magnitude of the AM-PM conversion (phase change of S21 from small signal) at P1dB
     brief: null
     limit: 5.0
-    revision:
-      limit: 5.0
-      reason: >-
-        first limit from hand analysis (docs/hand_analysis.md)
     milestone:
       decision: first-limit
       estimate: 0.03
@@ -328,10 +312,6 @@ rows:
     quantity: largest |Icq(T) - Icq(27 C)| / Icq(27 C) for T from -40 to 125 C
     brief: null
     limit: 30.0
-    revision:
-      limit: 30.0
-      reason: >-
-        first limit from hand analysis (docs/hand_analysis.md)
     milestone:
       decision: first-limit
       estimate: 29.2
@@ -354,10 +334,6 @@ rows:
     quantity: bounding-box area of the array layout (units, dummies, bias cell, guard ring)
     brief: null
     limit: 35000.0
-    revision:
-      limit: 35000.0
-      reason: >-
-        first limit from hand analysis (docs/hand_analysis.md)
     milestone:
       decision: first-limit
       estimate: 31160.0
@@ -379,7 +355,6 @@ rows:
     quantity: current drawn from the 2.5 V bias-feed supply vbias, no RF input
     brief: null
     limit: null
-    revision: null
     sense: max
     strict: false
     unit: mA
@@ -395,7 +370,6 @@ rows:
       VCC*I(VCC) + VCAS*I(VCAS) + VBIAS*I(VBIAS)
     brief: null
     limit: null
-    revision: null
     sense: max
     strict: false
     unit: mW
@@ -416,7 +390,6 @@ rows:
       so 1.5 mA for one unit.
     brief: null
     limit: 1.5
-    revision: null
     sense: max
     strict: false
     unit: mA
@@ -437,7 +410,6 @@ rows:
       on N to first order, so one unit must reach it too.
     brief: null
     limit: 15.0
-    revision: null
     sense: min
     strict: false
     unit: dB
@@ -457,7 +429,6 @@ rows:
       Ic by seven decades; a lost unit or a factor-2 resistor moves it by 50 %+).
     brief: null
     limit: 5.0
-    revision: null
     sense: max
     strict: false
     unit: "%"
@@ -476,10 +447,9 @@ rows:
       1 dB. At 900 MHz the extracted wiring adds tens of fF against pF-level match
       and MIM capacitors and a few ohm against the emitter ballast, worth a few
       tenths of a dB. 1 dB still catches a factor-2 error in gm or load (6 dB) and
-      is one sixth of the largest revision the brief allows.
+      is one sixth of the 6 dB a factor of 2 in gain makes.
     brief: null
     limit: 1.0
-    revision: null
     sense: max
     strict: false
     unit: dB
@@ -497,7 +467,6 @@ rows:
     quantity: current the N=1 driver draws from the 2.5 V bias-feed supply vbias, no RF input
     brief: null
     limit: null
-    revision: null
     sense: max
     strict: false
     unit: mA
@@ -513,7 +482,6 @@ rows:
       VCC*I(VCC) + VCAS*I(VCAS) + VBIAS*I(VBIAS)
     brief: null
     limit: null
-    revision: null
     sense: max
     strict: false
     unit: mW

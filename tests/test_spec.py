@@ -3,6 +3,7 @@ bad specs, and the checker honours min/max, strict/inclusive and coverage exactl
 from __future__ import annotations
 
 import copy
+import dataclasses
 import itertools
 import json
 import math
@@ -14,6 +15,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from kobias import limits as lim
 from kobias import spec as sp
 
 REPO = Path(__file__).resolve().parent.parent
@@ -84,7 +86,7 @@ def status(spec: sp.Spec, row_id: str, figures: dict, units: int = 8) -> sp.RowR
 def test_committed_spec_holds_the_brief_binding_rows(spec):
     for row_id, (fig, sense, strict, unit) in BRIEF_BINDING.items():
         r = spec.row(row_id)
-        assert (r.kind, r.brief, r.limit, r.revision) == ("binding", fig, fig, None), row_id
+        assert (r.kind, r.brief, r.limit) == ("binding", fig, fig), row_id
         assert (r.sense, r.strict, r.unit, r.units) == (sense, strict, unit, (8,)), row_id
         assert r.conditions["vcc_v"] == 1.5
         assert "typ" in r.conditions["corners"] and len(r.conditions["corners"]) >= 3
@@ -160,7 +162,10 @@ def test_figure_just_past_the_limit_misses_and_just_inside_passes(spec, row_id, 
     assert at_limit == ("PASS" if limit_passes else "NOT-YET-MET")
 
 
-def test_strict_max_excludes_its_limit(raw):
+def test_strict_max_excludes_its_limit(raw, monkeypatch):
+    # the brief has no strict max row: the checker is shown one by changing the words
+    # the loader holds (kobias/limits.py) along with the row, here only
+    monkeypatch.setitem(lim.BRIEF_WORDS, "nf_db", "NF < 6 dB")
     r = row_of(raw, "nf_db")
     r["strict"] = True
     r["brief_row"] = "NF < 6 dB"  # the words must say strict too, or the loader refuses
@@ -190,6 +195,118 @@ def test_worst_corner_decides_for_each_sense(spec):
     assert (res.value, res.status) == (6.5, "NOT-YET-MET")
     nf["nf_db"][-1]["value"] = 1.0  # a better corner does not hide the others
     assert status(spec, "nf_db", nf).value == 4.0
+
+
+# ---------------------------------------------------------------- one item just past
+
+# Each gating row is held at its worst corner-and-view: one combination just past the
+# limit while every other passes must be NOT-YET-MET, and the same combination just
+# inside must PASS. (row id, N, the others' figure, just past, just inside)
+_LO, _HI = -math.inf, math.inf
+ONE_ITEM_CASES = [
+    ("gain_db", 8, 16.0, math.nextafter(15.0, _LO), 15.0),  # min, >=
+    ("op1db_dbm", 8, 7.0, math.nextafter(6.0, _LO), 6.0),
+    ("nf_db", 8, 5.0, math.nextafter(6.0, _HI), 6.0),  # max, <=
+    ("icq_ma", 8, 10.0, math.nextafter(12.0, _HI), 12.0),
+    ("kmin", 8, 1.5, 1.0, 1.0 + 1e-9),  # strict min: K = 1 itself fails
+    ("vbe_shift_reduction_pct", 8, 50.0, math.nextafter(25.0, _LO), 25.0),
+    ("icq_floor_ma", 8, 10.0, math.nextafter(8.8, _LO), 8.8),  # spine min
+    ("n8_pex_icq_delta_pct", 8, 1.0, math.nextafter(5.0, _HI), 5.0),  # spine max
+    ("n8_pex_gain_delta_db", 8, 0.5, math.nextafter(1.0, _HI), 1.0),
+    ("n1_icq_ma", 1, 1.2, math.nextafter(1.5, _HI), 1.5),  # the N=1 spine rows
+    ("n1_gain_db", 1, 16.0, math.nextafter(15.0, _LO), 15.0),
+    ("n1_pex_icq_delta_pct", 1, 1.0, math.nextafter(5.0, _HI), 5.0),
+    ("n1_pex_gain_delta_db", 1, 0.5, math.nextafter(1.0, _HI), 1.0),
+]
+_COMMITTED = sp.load_spec(SPEC)
+
+
+def _one_item_params():
+    out = []
+    for row_id, n, others, past, inside in ONE_ITEM_CASES:
+        row = _COMMITTED.row(row_id)
+        for i, m in enumerate(full_figures(row, others, n)[row.measure]):
+            name = "-".join(str(v) for k, v in m["conditions"].items() if k != "units")
+            out.append(pytest.param(row_id, n, others, past, inside, i, id=f"{row_id}-{name}"))
+    return out
+
+
+def test_one_item_cases_cover_every_gating_row(spec):
+    assert {c[0] for c in ONE_ITEM_CASES} == {r.id for r in spec.rows if r.gates}
+    # the N=8 rows over 3 corners x 2 views, the agreement rows over 3 corners
+    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 1 * 6 + 2 * 6 + 2 * 3
+
+
+@pytest.mark.parametrize("row_id,n,others,past,inside,index", _one_item_params())
+def test_one_combination_just_past_alone_is_not_yet_met(spec, row_id, n, others, past,
+                                                        inside, index):
+    row = spec.row(row_id)
+    figs = full_figures(row, others, n)
+    planted = figs[row.measure][index]
+    assert row.inside(others) and not row.inside(past) and row.inside(inside)
+    planted["value"] = past
+    rep = sp.check(spec, figs, n)
+    res = next(r for r in rep.results if r.row.id == row_id)
+    assert (res.status, res.value, res.missing) == ("NOT-YET-MET", past, ())
+    assert res.worst == planted["conditions"]  # the one combination is named
+    assert f"{row_id} (N={n})" in rep.not_yet_met
+    planted["value"] = inside
+    res = status(spec, row_id, figs, n)
+    assert (res.status, res.value) == ("PASS", inside)
+
+
+@pytest.mark.parametrize("row_id,n,others,past", [
+    ("gain_db", 8, 16.0, math.nextafter(15.0, _LO)),
+    ("nf_db", 8, 5.0, math.nextafter(6.0, _HI)),
+    ("kmin", 8, 1.5, 1.0),
+    ("n1_icq_ma", 1, 1.2, math.nextafter(1.5, _HI)),
+    ("n1_gain_db", 1, 16.0, math.nextafter(15.0, _LO)),
+])
+@pytest.mark.parametrize("corner", ["typ", "wcs", "bcs"])
+def test_a_failure_in_the_schematic_view_alone_is_not_yet_met(spec, row_id, n, others, past,
+                                                              corner):
+    """Every extracted figure passes; one corner of the schematic view is just past."""
+    row = spec.row(row_id)
+    figs = full_figures(row, others, n)
+    for m in figs[row.measure]:
+        if (m["conditions"]["view"], m["conditions"]["corner"]) == ("schematic", corner):
+            m["value"] = past
+    res = status(spec, row_id, figs, n)
+    assert res.status == "NOT-YET-MET"
+    assert (res.worst["view"], res.worst["corner"], res.value) == ("schematic", corner, past)
+    assert all(row.inside(m["value"]) for m in figs[row.measure]
+               if m["conditions"]["view"] == "extracted")
+
+
+def _icq_window_params():
+    row = _COMMITTED.row("icq_ma")
+    out = []
+    for i, m in enumerate(full_figures(row, 10.0, 8)["icq_ma"]):
+        name = f"{m['conditions']['corner']}-{m['conditions']['view']}"
+        out.append(pytest.param(i, id=name))
+    return out
+
+
+@pytest.mark.parametrize("index", _icq_window_params())
+def test_icq_window_one_combination_under_the_floor_or_over_the_ceiling(spec, index):
+    """icq_floor_ma and icq_ma share the measure icq_ma: one corner-and-view below the
+    floor fails the floor only, one above the ceiling the ceiling only."""
+    figs = full_figures(spec.row("icq_ma"), 10.0, 8)
+    planted = figs["icq_ma"][index]
+    for value, want in (
+        (math.nextafter(8.8, _LO), {"icq_floor_ma": "NOT-YET-MET", "icq_ma": "PASS"}),
+        (8.8, {"icq_floor_ma": "PASS", "icq_ma": "PASS"}),
+        (12.0, {"icq_floor_ma": "PASS", "icq_ma": "PASS"}),
+        (math.nextafter(12.0, _HI), {"icq_floor_ma": "PASS", "icq_ma": "NOT-YET-MET"}),
+    ):
+        planted["value"] = value
+        rep = sp.check(spec, figs, 8)
+        got = {r.row.id: r.status for r in rep.results if r.row.id in want}
+        assert got == want, value
+        for rid, st in want.items():
+            if st == "NOT-YET-MET":
+                res = next(r for r in rep.results if r.row.id == rid)
+                assert res.worst == planted["conditions"] and res.value == value
 
 
 # ---------------------------------------------------------------- not yet met
@@ -294,16 +411,6 @@ def _dup_measure(raw):
     raw["rows"].append(r)
 
 
-def _revise(row_id, limit, reason="hand analysis, milestone 1"):
-    def f(raw):
-        r = row_of(raw, row_id)
-        r["limit"] = limit
-        r["revision"] = {"limit": limit, "reason": reason}
-        if "milestone" in r:  # the decision follows the revision
-            r["milestone"]["decision"] = "revised" if r["brief"] is not None else "first-limit"
-    return f
-
-
 MALFORMED = {
     "missing sense": (_drop("sense"), "missing field.*sense"),
     "missing limit": (_drop("limit"), "missing field.*limit"),
@@ -319,22 +426,18 @@ MALFORMED = {
     "limit not a number": (_set("gain_db", "limit", "15"), "limit must be a finite number"),
     "limit a bool": (_set("gain_db", "limit", True), "limit must be a finite number"),
     "strict not bool": (_set("kmin", "strict", "yes"), "strict must be true or false"),
-    "limit moved without revision": (_set("gain_db", "limit", 14.0), "must equal the brief"),
+    "limit moved off the brief's figure": (_set("gain_db", "limit", 14.0),
+                                           "limit 14.0 must equal the brief's figure 15.0"),
     "units out of range": (_set("gain_db", "units", [17]), "units must be"),
     "units empty": (_set("gain_db", "units", []), "units must be"),
     "duplicate id": (_dup_id, "duplicate row id 'nf_db'"),
     "duplicate measure for one N": (_dup_measure, "measure.*nf_db.*N=8"),
-    "revision beyond 6 dB": (_revise("gain_db", 8.99), "beyond 6 dB"),
-    "revision beyond 6 dB up": (_revise("nf_db", 12.01), "beyond 6 dB"),
-    "revision beyond x2 down": (_revise("vbe_shift_reduction_pct", 12.49), "factor of 2"),
-    "revision beyond x2 up": (_revise("icq_ma", 24.01), "factor of 2"),
-    "revision flips sign": (_revise("icq_ma", -12.0), "factor of 2"),
-    "revision without reason": (_revise("gain_db", 12.0, reason=""), "reason"),
-    "two revisions": (_set("gain_db", "revision", [{"limit": 14.0, "reason": "a"},
-                                                   {"limit": 13.0, "reason": "b"}]),
-                      "one revision at most"),
-    "revision limit differs from limit in force": (
-        _set("gain_db", "revision", {"limit": 13.0, "reason": "x"}), "revision.limit"),
+    # no revision path: the field itself is refused, whatever it holds
+    "a revision on a binding row": (_set("gain_db", "revision", {"limit": 15.0, "reason": "x"}),
+                                    "field 'revision': a limit never changes"),
+    "a null revision": (_set("nf_db", "revision", None), "field 'revision': a limit never changes"),
+    "a revision on a stretch row": (_set("pae_p1db_pct", "revision", {"limit": 25.0, "reason": "x"}),
+                                    "field 'revision': a limit never changes"),
     "spine row without basis": (lambda raw: row_of(raw, "n1_icq_ma").pop("basis"), "basis"),
     "only the typical corner": (
         lambda raw: row_of(raw, "gain_db").__setitem__(
@@ -353,7 +456,11 @@ MALFORMED = {
     "info row with a limit": (_set("ibias_ma", "limit", 1.0), "an info row has no limit"),
     "info row with a brief figure": (_set("pdc_mw", "brief", 10.0), "an info row has no limit"),
     "info row with a revision": (_set("n1_pdc_mw", "revision", {"limit": 1.0, "reason": "x"}),
-                                 "an info row has no limit"),
+                                 "field 'revision'"),
+    "stretch row given a brief figure": (_set("ampm_p1db_deg", "brief", 5.0),
+                                         "the brief gives a stretch row no figure"),
+    "stretch row without a limit": (_set("area_um2", "limit", None), "needs a limit"),
+    "spine row without a limit": (_set("icq_floor_ma", "limit", None), "needs a limit"),
     "info row strict": (_set("n1_ibias_ma", "strict", True), "an info row has no limit"),
     "unknown unit mWh": (_set("pdc_mw", "unit", "mWh"), "unknown unit"),
     "no rows": (lambda raw: raw.__setitem__("rows", []), "non-empty list"),
@@ -387,37 +494,6 @@ def test_missing_spec_file_is_a_clear_error(tmp_path):
         sp.load_spec(tmp_path / "nope.yaml")
 
 
-@pytest.mark.parametrize("row_id,limit", [
-    ("gain_db", 9.0), ("gain_db", 21.0),  # exactly 6 dB either way
-    ("vbe_shift_reduction_pct", 12.5), ("icq_ma", 24.0),  # exactly x2 either way
-])
-def test_revision_up_to_the_brief_step_is_accepted_and_keeps_the_brief(raw, row_id, limit):
-    _revise(row_id, limit)(raw)
-    spec = sp.parse_spec(raw)
-    row = spec.row(row_id)
-    assert (row.limit, row.brief, row.revision.limit) == (limit, BRIEF_BINDING[row_id][0], limit)
-    line = sp.format_result(status(spec, row_id, {}))
-    assert f"limit {row.relation} {limit:.6g}" in line
-    assert f"brief {row.relation} {BRIEF_BINDING[row_id][0]:.6g}" in line
-
-
-def test_phase_revision_is_10_degrees(raw):
-    r = row_of(raw, "ampm_p1db_deg")
-    r["brief"] = 20.0  # a stretch row given a figure, to test the deg step
-    _revise("ampm_p1db_deg", 30.0)(raw)
-    assert sp.parse_spec(raw).row("ampm_p1db_deg").limit == 30.0
-    _revise("ampm_p1db_deg", 30.5)(raw)
-    with pytest.raises(sp.SpecError, match="beyond 10 deg"):
-        sp.parse_spec(raw)
-
-
-def test_revised_limit_is_the_one_checked(raw):
-    _revise("gain_db", 12.0)(raw)
-    spec = sp.parse_spec(raw)
-    figs = full_figures(spec.row("gain_db"), 13.0, 8)  # misses 15, meets 12
-    assert status(spec, "gain_db", figs).status == "PASS"
-
-
 # ---------------------------------------------------------------- printout and CLI
 
 
@@ -429,7 +505,12 @@ def _write_figs(path: Path, figs: dict) -> Path:
 
 def _cli(*args: str) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "kobias.spec", *args], cwd=REPO,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
+
+
+def sp_items():
+    from kobias.deliverables import load_deliverables
+    return load_deliverables()
 
 
 def _inside(r: sp.Row) -> float:
@@ -486,15 +567,22 @@ def test_build_dir_mode_lists_every_n_in_one_list(spec, tmp_path):
     _write_figs(tmp_path / "n1" / "figures.json", _all_passing(spec, 1))
     out = _cli("--build-dir", str(tmp_path))
     assert out.returncode == 0, out.stderr
-    tail = out.stdout[out.stdout.index("NOT-YET-MET ("):]
-    assert "gain_db (N=8)" in tail and "(N=1)" not in tail
+    tail = out.stdout[out.stdout.index("NOT-YET-MET ("):].splitlines()
+    entries = [line[4:] for line in tail[1:]]
+    assert int(tail[0].split("(")[1].split(")")[0]) == len(entries)
+    rows = [e for e in entries if e.endswith(")") and "(N=" in e]
+    assert "gain_db (N=8)" in rows and not any(e.endswith("(N=1)") for e in rows)
+    # beside the rows, the deliverable items not built (none is, in an empty build)
+    items = sp_items()
+    assert [e for e in entries if e not in rows] == [
+        f"{i.id} (not built): {i.what}" for i in items]
     assert f"no {tmp_path / 'n8' / 'figures.json'}: nothing measured yet" in out.stdout
 
 
 @pytest.mark.parametrize("args,msg", [
     (["--units", "8"], "one of the arguments"),
     (["--figures", "x.json"], "needs --units"),
-    (["--figures", "x.json", "--units", "0"], "units must be from 1 to 16"),
+    (["--figures", "x.json", "--units", "0"], "units must be a whole number from 1 to 16"),
     (["--figures", "x.json", "--units", "x"], "whole number"),
 ])
 def test_cli_bad_arguments_exit_2(args, msg):
@@ -681,12 +769,6 @@ def test_a_copy_of_the_spec_against_the_brief_words_is_refused(raw, tmp_path, ca
     assert str(copy_) in str(e.value)
 
 
-def test_revision_moves_the_limit_not_the_words(raw):
-    _revise("nf_db", 9.0)(raw)  # the brief's 6 dB and '<=' stay
-    row = sp.parse_spec(raw).row("nf_db")
-    assert (row.limit, row.brief, row.brief_words.figure, row.sense) == (9.0, 6.0, 6.0, "max")
-
-
 # ---------------------------------------------------------------- info rows
 
 
@@ -695,7 +777,7 @@ def test_committed_spec_info_rows(spec):
     for row_id, (n, measure, unit) in INFO.items():
         r = spec.row(row_id)
         assert (r.units, r.measure, r.unit) == ((n,), measure, unit), row_id
-        assert (r.brief, r.limit, r.revision, r.strict) == (None, None, None, False), row_id
+        assert (r.brief, r.limit, r.strict) == (None, None, False), row_id
         assert not r.gates
         # read against Icq: measured where the Icq row of the same N is
         icq = next(x for x in spec.rows_for(n) if x.measure == "icq_ma" and x.sense == "max")
@@ -773,11 +855,11 @@ def test_only_a_leading_underscore_reserves_a_key(spec, key):
         sp.check(spec, figs, 8)
 
 
-# ---------------------------------------------------------------- first milestone
+# ---------------------------------------------------------------- limits that cannot move
 
 # The limits fixed by the first milestone (2026-12-16, docs/hand_analysis.md): typed here
-# once. After the milestone the brief allows no change, so any edit of a limit in
-# spec/driver.yaml turns this red.
+# once, apart from kobias/limits.py (the table the loader reads), so that editing both
+# the spec and that table still turns this file red. A limit never changes.
 LIMITS_AFTER_MILESTONE = {
     "gain_db": 15.0, "op1db_dbm": 6.0, "nf_db": 6.0, "icq_ma": 12.0, "kmin": 1.0,
     "vbe_shift_reduction_pct": 25.0,
@@ -785,6 +867,15 @@ LIMITS_AFTER_MILESTONE = {
     "icq_floor_ma": 8.8,
     "n1_icq_ma": 1.5, "n1_gain_db": 15.0, "n1_pex_icq_delta_pct": 5.0, "n1_pex_gain_delta_db": 1.0,
     "n8_pex_icq_delta_pct": 5.0, "n8_pex_gain_delta_db": 1.0,
+}
+# stretch and spine rows: id -> (sense, strict, unit), as fixed
+SENSES_AFTER_MILESTONE = {
+    "pae_p1db_pct": ("min", False, "%"), "ampm_p1db_deg": ("max", False, "deg"),
+    "icq_drift_pct": ("max", False, "%"), "area_um2": ("max", False, "um2"),
+    "icq_floor_ma": ("min", False, "mA"),
+    "n8_pex_icq_delta_pct": ("max", False, "%"), "n8_pex_gain_delta_db": ("max", False, "dB"),
+    "n1_icq_ma": ("max", False, "mA"), "n1_gain_db": ("min", False, "dB"),
+    "n1_pex_icq_delta_pct": ("max", False, "%"), "n1_pex_gain_delta_db": ("max", False, "dB"),
 }
 
 
@@ -798,27 +889,134 @@ def test_milestone_is_done_and_limits_are_fixed(spec):
             assert r.milestone is not None and len(r.milestone.reason) > 80, r.id
             want = "first-limit" if r.kind == "stretch" else "confirmed"
             assert r.milestone.decision == want, r.id
-            assert r.revision is None if r.kind == "binding" else r.revision.limit == r.limit
 
 
-def test_a_changed_limit_is_refused_after_the_milestone(raw):
-    """The loader takes a moved limit (with a revision) as well-formed; the fixed table
-    above is what refuses it: the same comparison on the edited spec fails."""
-    r = row_of(raw, "gain_db")
-    r["limit"] = 14.0
-    r["revision"] = {"limit": 14.0, "reason": "moved after the milestone"}
-    r["milestone"]["decision"] = "revised"
-    edited = sp.parse_spec(raw, "edited")
-    limits = {x.id: x.limit for x in edited.rows if x.limit is not None}
-    assert limits != LIMITS_AFTER_MILESTONE and limits["gain_db"] == 14.0
+def test_the_loaders_table_is_the_fixed_one():
+    """kobias/limits.py, which the loader reads, holds the limits above and the brief's
+    words for each binding row, word for word from the brief's list."""
+    assert {i: f.limit for i, f in lim.FROZEN.items()} == {
+        i: v for i, v in LIMITS_AFTER_MILESTONE.items() if i not in BRIEF_BINDING}
+    assert {i: (f.sense, f.strict, f.unit) for i, f in lim.FROZEN.items()} == SENSES_AFTER_MILESTONE
+    assert set(lim.BRIEF_WORDS) == set(BRIEF_BINDING) and lim.BINDING_UNITS == (8,)
+    for line in brief_binding_lines():
+        assert lim.BRIEF_WORDS[BRIEF_NAMES[words(line)[0]]] == line, line
+
+
+def test_the_loader_reads_the_table_itself(raw, monkeypatch):
+    """Not a copy: with the table's stretch limit moved, the committed spec is refused."""
+    sp.parse_spec(copy.deepcopy(raw), "committed")
+    monkeypatch.setitem(lim.FROZEN, "pae_p1db_pct",
+                        dataclasses.replace(lim.FROZEN["pae_p1db_pct"], limit=24.0))
+    with pytest.raises(sp.SpecError, match="limit 25.0, frozen 24.0"):
+        sp.parse_spec(raw, "committed")
+
+
+def _row_copy(row_id, **fields):
+    def f(raw):
+        r = copy.deepcopy(row_of(raw, row_id))
+        r.update(fields)
+        raw["rows"].append(r)
+    return f
+
+
+def _drop_row(row_id):
+    return lambda raw: raw["rows"].remove(row_of(raw, row_id))
+
+
+def _as_stretch(raw):
+    r = row_of(raw, "n1_icq_ma")
+    r["kind"] = "stretch"
+    r["milestone"] = {"decision": "first-limit", "estimate": 1.3, "reason": "x"}
+
+
+FIXED = 'A limit never changes'
+LIMITS_THAT_CANNOT_MOVE = {  # case -> (change, what the error must say)
+    # binding rows: the limit is the figure of the brief's words
+    "gain limit 14.99": (_fields("gain_db", limit=14.99),
+                         "limit 14.99 must equal the brief's figure 15.0"),
+    "gain limit 15.01": (_fields("gain_db", limit=15.01),
+                         "limit 15.01 must equal the brief's figure 15.0"),
+    "gain brief and limit 14.99": (_fields("gain_db", brief=14.99, limit=14.99),
+                                   "brief 14.99, but the brief's figure is 15.0"),
+    "gain brief and limit 15.01": (_fields("gain_db", brief=15.01, limit=15.01),
+                                   "brief 15.01, but the brief's figure is 15.0"),
+    "gain words, brief and limit 14.99": (
+        _fields("gain_db", brief_row="gain >= 14.99 dB", brief=14.99, limit=14.99),
+        "is not the brief's words 'gain >= 15 dB'"),
+    "gain words, brief and limit 15.01": (
+        _fields("gain_db", brief_row="gain >= 15.01 dB", brief=15.01, limit=15.01),
+        "is not the brief's words 'gain >= 15 dB'"),
+    "icq limit 12.01": (_fields("icq_ma", limit=12.01), "must equal the brief's figure 12.0"),
+    "kmin limit 0.99": (_fields("kmin", limit=0.99), "must equal the brief's figure 1.0"),
+    "nf words and sense flipped": (
+        _fields("nf_db", brief_row="NF >= 6 dB", sense="min"),
+        "is not the brief's words 'NF <= 6 dB'"),
+    "binding row for N=4 as well": (_fields("gain_db", units=[8, 4]),
+                                    "the brief's binding rows are for N=8"),
+    "a binding row the brief has not": (
+        _row_copy("nf_db", id="nf_extra_db", measure="nf_extra_db"),
+        "not a row of the brief's binding list"),
+    "binding row dropped": (_drop_row("nf_db"), "row(s) nf_db of the frozen table"),
+    # stretch rows: their line of the frozen table
+    "pae limit 24.99": (_fields("pae_p1db_pct", limit=24.99), "limit 24.99, frozen 25.0"),
+    "pae limit 25.01": (_fields("pae_p1db_pct", limit=25.01), "limit 25.01, frozen 25.0"),
+    "area limit 35001": (_fields("area_um2", limit=35001.0), "limit 35001.0, frozen 35000.0"),
+    "ampm sense flipped": (_fields("ampm_p1db_deg", sense="min"), "sense 'min', frozen 'max'"),
+    "icq drift strict": (_fields("icq_drift_pct", strict=True), "strict True, frozen False"),
+    "area unit": (_fields("area_um2", unit="1"), "unit '1', frozen 'um2'"),
+    "pae for N=1 too": (_fields("pae_p1db_pct", units=[1, 8]), "units (1, 8), frozen (8,)"),
+    "stretch row dropped": (_drop_row("area_um2"), "row(s) area_um2 of the frozen table"),
+    "a stretch row the table has not": (
+        _row_copy("area_um2", id="area2_um2", measure="area2_um2"),
+        "a stretch row not in the frozen table"),
+    # spine rows
+    "icq floor 8.79": (_fields("icq_floor_ma", limit=8.79), "limit 8.79, frozen 8.8"),
+    "icq floor 8.81": (_fields("icq_floor_ma", limit=8.81), "limit 8.81, frozen 8.8"),
+    "n1 icq 1.51": (_fields("n1_icq_ma", limit=1.51), "limit 1.51, frozen 1.5"),
+    "n8 gain agreement 1.01": (_fields("n8_pex_gain_delta_db", limit=1.01), "limit 1.01, frozen 1.0"),
+    "spine limit 50 dB": (_fields("n1_gain_db", limit=50.0), "limit 50.0, frozen 15.0"),
+    "spine sense flipped": (_fields("n1_pex_icq_delta_pct", sense="min"),
+                            "sense 'min', frozen 'max'"),
+    "spine strict": (_fields("n1_gain_db", strict=True), "strict True, frozen False"),
+    "spine unit": (_fields("icq_floor_ma", unit="uA"), "unit 'uA', frozen 'mA'"),
+    "spine measure": (_fields("n1_gain_db", measure="gain_ext_db"),
+                      "measure 'gain_ext_db', frozen 'gain_db'"),
+    "spine kind": (_as_stretch, "kind 'stretch', frozen 'spine'"),
+    "spine row dropped": (_drop_row("n8_pex_gain_delta_db"),
+                          "row(s) n8_pex_gain_delta_db of the frozen table"),
+    "a spine row the table has not": (
+        _row_copy("n1_icq_ma", id="n1_icq2_ma", measure="icq2_ma"),
+        "a spine row not in the frozen table"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LIMITS_THAT_CANNOT_MOVE))
+def test_a_moved_limit_is_refused_by_the_loader(raw, tmp_path, case):
+    change, msg = LIMITS_THAT_CANNOT_MOVE[case]
+    change(raw)
+    copy_ = tmp_path / "driver.yaml"
+    copy_.write_text(yaml.safe_dump(raw, sort_keys=False))
+    with pytest.raises(sp.SpecError, match=re.escape(msg)) as e:
+        sp.load_spec(copy_)
+    assert str(copy_) in str(e.value)
+    with pytest.raises(sp.SpecError, match=re.escape(msg)):
+        sp.parse_spec(raw, "edited")
+
+
+def test_the_cli_refuses_a_moved_limit(raw, tmp_path):
+    row_of(raw, "gain_db")["limit"] = 14.99
+    bad = tmp_path / "driver.yaml"
+    bad.write_text(yaml.safe_dump(raw, sort_keys=False))
+    out = _cli("--spec", str(bad), "--validate")
+    assert out.returncode == 2 and "must equal the brief's figure 15.0" in out.stderr
 
 
 @pytest.mark.parametrize("case, edit, message", [
     ("no decision", lambda raw: row_of(raw, "nf_db").pop("milestone"), "needs its decision"),
-    ("confirmed with a revision", lambda raw: row_of(raw, "nf_db").update(
-        limit=7.0, revision={"limit": 7.0, "reason": "x"}), "does not agree"),
-    ("revised without one", lambda raw: row_of(raw, "nf_db")["milestone"].update(
-        decision="revised"), "does not agree"),
+    ("revised is no decision any more", lambda raw: row_of(raw, "nf_db")["milestone"].update(
+        decision="revised"), "unknown milestone decision 'revised'"),
+    ("binding first-limit", lambda raw: row_of(raw, "nf_db")["milestone"].update(
+        decision="first-limit"), "does not agree"),
     ("stretch confirmed", lambda raw: row_of(raw, "pae_p1db_pct")["milestone"].update(
         decision="confirmed"), "does not agree"),
     ("unknown decision", lambda raw: row_of(raw, "nf_db")["milestone"].update(
