@@ -56,7 +56,7 @@ venv: $(VENV)/.ok
 # The test suite (the README's test command): JOBS workers (default: every core this
 # shell may use), one file per worker.
 test: $(VENV)/.ok
-	$(PYTHON) -m pytest -n $(JOBS) --dist loadfile
+	rm -f build/tests/junit.xml && $(PYTHON) -m pytest -n $(JOBS) --dist loadfile --junitxml=build/tests/junit.xml
 
 # The survey (first milestone): the binding rows' figures of the N=8 schematic at typical,
 # 27 C, printed and in build/survey/survey_n8.json. N defaults to 8 here (make survey N=4).
