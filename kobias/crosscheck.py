@@ -11,6 +11,9 @@ This module measures both again, from the bench conditions alone (README: load l
                       ideal L and C, designed here from .ac impedances (z_out.sp,
                       z_in.sp) and this module's own output current; the fundamental by a
                       single-bin DFT over whole cycles, after a settling check.
+  tran_gain_through   the same .tran of one netlist through the networks designed here
+                      for another (the extracted block on the schematic's board: the
+                      second measure of the extraction-agreement gain).
 
 Nothing here imports the figure's match design: a changed load line, a swapped port
 or a lost factor in benches.design_match shows as a disagreement. The numbers of the
@@ -102,9 +105,11 @@ def l_section(far: str, near: str, z_t: complex, w: float, tag: str) -> list[str
     return [_series(f"{tag}S", far, near, x, w), _shunt(f"{tag}P", near, bsh, w)]
 
 
-def tran_gain_db(run_dir: Path, netlist: Path, top: str, corner: b.Corner, iout_a: float) -> dict:
-    """GT (dB) at F0 by a small-signal .tran through networks designed here; the load
-    line is (VCC - knee) / iout_a, the output's DC current."""
+def design_networks(run_dir: Path, netlist: Path, top: str, corner: b.Corner, iout_a: float) -> dict:
+    """This module's own design of the board for a netlist: the load line
+    r_opt = (VCC - knee) / iout_a with the output susceptance tuned out by l_out
+    (z_out.sp), and the input impedance z_in with that load (z_in.sp), whose
+    conjugate the source network presents. {'z_in': [re, im], 'l_out', 'r_opt'}."""
     w = 2 * math.pi * F0
     run_dir = Path(run_dir)
     z_out = _impedance("z_out.sp", run_dir / "z_out", netlist, top, corner)
@@ -117,6 +122,16 @@ def tran_gain_db(run_dir: Path, netlist: Path, top: str, corner: b.Corner, iout_
                       r_opt=f"{r_opt:.9e}")
     if z_in.real <= 0:
         raise b.BenchError(f"z_in: input resistance {z_in.real:.1f} ohm: no passive match")
+    return {"z_in": [z_in.real, z_in.imag], "l_out": l_out, "r_opt": r_opt}
+
+
+def tran_gain_through(run_dir: Path, netlist: Path, top: str, corner: b.Corner, design: dict) -> dict:
+    """GT (dB) at F0 of a netlist by a small-signal .tran through the L-C networks of
+    a given design (design_networks of this netlist, or of another one: a board is
+    designed once, for the schematic, and the extracted block is measured on it)."""
+    w = 2 * math.pi * F0
+    z_in = complex(*design["z_in"])
+    r_opt, l_out = design["r_opt"], design["l_out"]
     # The block sees conj(Zin) at its input and R_opt || L_out at its output, each
     # through a DC block of C_BLOCK whose reactance the L-C section takes up.
     x_blk = -1 / (w * C_BLOCK)
@@ -125,15 +140,26 @@ def tran_gain_db(run_dir: Path, netlist: Path, top: str, corner: b.Corner, iout_
     net_out = l_section("q", "o1", z_load - 1j * x_blk, w, "OUT")
     vamp = math.sqrt(8 * R0 * 1e-3 * 10 ** (PIN_DBM / 10))
     step = 1 / (F0 * PPC)
-    b.run_deck("tran_gain.sp", run_dir / "tran", netlist, top, corner, f0=F0, vamp=f"{vamp:.9e}",
+    b.run_deck("tran_gain.sp", run_dir, netlist, top, corner, f0=F0, vamp=f"{vamp:.9e}",
                pin_dbm=PIN_DBM, ppc=PPC, step=f"{step:.9e}", tstop=f"{CYCLES / F0:.9e}",
                c_block=f"{C_BLOCK:.6e}", net_in="\n".join(net_in), net_out="\n".join(net_out))
-    a = np.loadtxt(run_dir / "tran" / "result.txt", ndmin=2)
+    a = np.loadtxt(Path(run_dir) / "result.txt", ndmin=2)
     t, vq = a[:, 0], a[:, 1]
     gt = [fundamental_gain(t, vq, vamp, F0, end_cycle=CYCLES - k * DFT_CYCLES) for k in (0, 1)]
     if abs(gt[0] - gt[1]) > SETTLED_DB:
         raise b.BenchError(f"tran_gain: not settled after {CYCLES} cycles ({gt[1]:.4f} then {gt[0]:.4f} dB)")
-    return {"gain_db": gt[0], "gain_prev_db": gt[1], "z_in": z_in, "l_out": l_out, "r_opt": r_opt}
+    return {"gain_db": gt[0], "gain_prev_db": gt[1]}
+
+
+def tran_gain_db(run_dir: Path, netlist: Path, top: str, corner: b.Corner, iout_a: float) -> dict:
+    """GT (dB) at F0 by a small-signal .tran through networks designed here for this
+    netlist; the load line is (VCC - knee) / iout_a, the output's DC current. The
+    design is returned with the gain ('design'), for measuring another netlist on it."""
+    run_dir = Path(run_dir)
+    design = design_networks(run_dir, netlist, top, corner, iout_a)
+    g = tran_gain_through(run_dir / "tran", netlist, top, corner, design)
+    return {**g, "design": design, "z_in": complex(*design["z_in"]), "l_out": design["l_out"],
+            "r_opt": design["r_opt"]}
 
 
 def fundamental_gain(t: np.ndarray, vq: np.ndarray, vamp: float, f0: float, end_cycle: int) -> float:

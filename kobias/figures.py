@@ -10,10 +10,18 @@ written (the agreement is part of producing the figure):
          (GAIN_SELF_TOL_DB)
   S, K   .sp port analysis  vs  S from two driven .ac runs on the same grid
          (S_SELF_TOL on S, K_SELF_TOL on K's minimum)
+  extracted gain on the schematic's board (pex_gain_delta_db)   the extracted .sp S
+         between the schematic's match  vs  a .tran of the extracted netlist through
+         the L-C networks crosscheck designed for the schematic (PEX_BOARD_GAIN_TOL_DB)
+  area   klayout.db's bounding box of the GDS  vs  kobias.signoff.gds_bbox, a GDSII
+         stream reader sharing no code with the layout check (AREA_EDGE_TOL_UM per edge)
 Icq is every current the 1.5 V collector supply delivers (the units' choke path and
 the bias follower's collector on the block's vcc pin); the load line of the match
 uses the output's DC current (the choke path). The schematic-vs-extracted agreement
-(pex_* rows) is a gate of its own, read by the spec checker.
+(pex_* rows) is a gate of its own, read by the spec checker. Its gain compares the
+two views on one board, the one designed for the schematic at that corner (a board is
+designed once): with its own match the extracted view would win back about half of a
+lost unit's gain. The gain row itself gives each view its own match.
 
 The corners, temperatures and views run are those the spec's rows for this N
 name (plan_from_spec): the spec is the one source of them. The extracted view must
@@ -21,8 +29,8 @@ be the extraction netlist (it has parasitic R and C; the schematic has none), an
 each run folder records the netlist it ran (provenance.json).
 
 Output: build/nN/figures.json (format: kobias/spec.py; '_inputs' names the
-netlists' sha256), Touchstone files build/nN/sp_<view>_<corner>_<T>C.s2p, run
-folders build/nN/benches/<corner>_<T>C/<view>/.
+netlists' sha256, and the GDS's when the area is measured), Touchstone files
+build/nN/sp_<view>_<corner>_<T>C.s2p, run folders build/nN/benches/<corner>_<T>C/<view>/.
 """
 from __future__ import annotations
 
@@ -32,6 +40,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,6 +50,7 @@ import numpy as np
 from . import benches as b
 from . import crosscheck as xc
 from .provenance import record
+from .signoff.gds_bbox import GdsReadError, gds_bbox_um
 from .sizing import units_arg
 from .spec import DEFAULT_SPEC, Spec, SpecError, load_spec
 
@@ -51,10 +61,31 @@ ICQ_SELF_TOL = 0.01  # relative, .op vs .tran from zero (1 ohm sense drops: 0.04
 GAIN_SELF_TOL_DB = 0.1  # .sp transducer gain vs small-signal .tran
 S_SELF_TOL = 1e-3  # |dS|, sp port analysis vs two driven .ac runs (both small-signal)
 K_SELF_TOL = 0.01  # K's minimum over the band, .sp vs .ac, same grid
+# The extracted block on the schematic's board (pex_gain_delta_db): .sp GT with the
+# schematic's match vs the .tran through the networks crosscheck designed for the
+# schematic. Away from the extracted block's own match GT is no longer stationary in
+# the source and load, so small design differences show more: still 0.1 dB, as above.
+PEX_BOARD_GAIN_TOL_DB = 0.1
+# The block's bounding box, klayout.db vs this project's own GDSII stream reader, each
+# edge: one step of the kit's 5 nm grid. Both read integer database units (1 nm), so
+# they agree exactly on this layout (seen: 0 at N=1 and N=8); a lost or extra shape
+# on an edge is a whole feature (>= 0.16 um), far past it.
+AREA_EDGE_TOL_UM = 0.005
 
 
 class AgreementError(RuntimeError):
     """Two independent measures of one figure disagree: nothing is reported."""
+
+
+_PROGRESS = threading.Lock()
+
+
+def progress(line: str) -> None:
+    """One whole line on stdout. The jobs run in threads and print() writes the text
+    and its newline in two calls, so lines of parallel jobs ran together."""
+    with _PROGRESS:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
 
 
 def agree_rel(name: str, a: float, b_: float, tol: float) -> None:
@@ -128,7 +159,8 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     k, k_ac = b.rollett_k(s), b.rollett_k(sa)
     kmin, kmin_ac = float(np.min(k)), float(np.min(k_ac))
     agree_abs(f"{view} K minimum (.sp vs .ac)", kmin, kmin_ac, K_SELF_TOL)
-    m = b.design_match(b.interp_s(f, s, b.F0), b.F0, op["ichoke_a"])
+    s_f0 = b.interp_s(f, s, b.F0)  # f0 is a grid point: the measured S, not interpolated
+    m = b.design_match(s_f0, b.F0, op["ichoke_a"])
     tg = xc.tran_gain_db(run / "tran_gain", netlist, top, corner, tr["iout_a"])
     agree_abs(f"{view} gain (.sp two-port vs small-signal .tran)", m.gt_db, tg["gain_db"], GAIN_SELF_TOL_DB)
     return {
@@ -140,23 +172,83 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
         "kmin": kmin, "kmin_ac": kmin_ac, "s_check": ds,
         "kmin_f_hz": float(f[int(np.argmin(k))]),
         "match": m.as_dict(),
+        "s_f0": s_f0,  # the block at f0, to be put on another view's board
+        "tran_design": tg["design"],  # the second measure's own networks for this view
     }
 
 
-def gain_with_match(run_dir: Path, netlist: Path, top: str, corner: b.Corner, match: dict) -> float:
-    """Transducer gain (dB) at f0 of a netlist between a given match (a Match.as_dict
-    of another netlist's measure): what a board matched for the intact block gives
-    with this one in its place (a faulty chip is not re-matched)."""
+def gain_on_board(s0: np.ndarray, match: dict) -> float:
+    """Transducer gain (dB) at f0 of a block (S at f0) between a given board's match
+    (a Match.as_dict, designed for another netlist): the board is designed once, and a
+    block measured on it is not re-matched."""
     w = 2 * math.pi * match["f0"]
-    f, s = b.sparams(run_dir, netlist, top, corner, fstart=match["f0"] - 25e6, fstop=match["f0"] + 25e6, npts=3)
-    z = b.s_to_z(b.interp_s(f, s, match["f0"]))
+    z = b.s_to_z(s0)
     zl = 1 / (1 / match["r_load"] + 1 / (1j * w * match["l_out"]))
     zs = complex(*match["z_source"])
     return 10 * math.log10(b.transducer_gain(z, zs, zl))
 
 
+def gain_with_match(run_dir: Path, netlist: Path, top: str, corner: b.Corner, match: dict) -> float:
+    """gain_on_board of a netlist, its S at f0 from its own .sp run."""
+    f, s = b.sparams(run_dir, netlist, top, corner, fstart=match["f0"] - 25e6, fstop=match["f0"] + 25e6, npts=3)
+    return gain_on_board(b.interp_s(f, s, match["f0"]), match)
+
+
+def extracted_on_schematic_board(run_root: Path, netlist: Path, top: str, corner: b.Corner,
+                                 sch: dict, ext: dict) -> dict:
+    """The extracted block's gain on the board designed for the schematic at the same
+    corner (what pex_gain_delta_db compares with the schematic's gain), measured twice:
+    its .sp S at f0 between the schematic's match (benches.design_match), and a
+    small-signal .tran of the extracted netlist through the L-C networks crosscheck
+    designed for the schematic (no design step shared). AgreementError past
+    PEX_BOARD_GAIN_TOL_DB."""
+    first = gain_on_board(ext["s_f0"], sch["match"])
+    tg = xc.tran_gain_through(run_root / "extracted" / "tran_gain_schematic_board", netlist, top, corner,
+                              sch["tran_design"])
+    agree_abs(f"extracted gain on the schematic's board, corner {corner.name} {corner.temp:g} C "
+              f"(.sp with the schematic's match vs .tran through the schematic's L-C networks)",
+              first, tg["gain_db"], PEX_BOARD_GAIN_TOL_DB)
+    return {"gain_db": first, "gain_tran_db": tg["gain_db"]}
+
+
+def klayout_bbox_um(gds: Path) -> tuple[float, float, float, float]:
+    """(left, bottom, right, top) in um of the GDS's top cell, read by klayout.db."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise b.BenchError(f"klayout.db cannot read {gds}: {e}") from None
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise b.BenchError(f"{gds}: expected one top cell, found {[c.name for c in tops]}")
+    bx = tops[0].dbbox()
+    return (bx.left, bx.bottom, bx.right, bx.top)
+
+
+def area_measure(gds: Path) -> dict:
+    """The block's bounding-box area (um2) read by klayout.db, held edge by edge
+    against this project's own GDSII stream reader (kobias.signoff.gds_bbox, which
+    shares no code with the layout check); AgreementError past AREA_EDGE_TOL_UM."""
+    first = klayout_bbox_um(gds)
+    try:
+        second = gds_bbox_um(gds)
+    except GdsReadError as e:
+        raise AgreementError(f"area: the GDSII stream reader cannot read {gds}: {e}") from None
+    for k, side in enumerate(("left", "bottom", "right", "top")):
+        d = abs(first[k] - second[k])
+        if not d <= AREA_EDGE_TOL_UM:  # also catches NaN
+            raise AgreementError(f"area: the {side} edge of {gds} is at {first[k]:.4f} um by klayout.db and "
+                                 f"{second[k]:.4f} um by the GDSII stream reader ({d:.4f} um > {AREA_EDGE_TOL_UM} um)")
+    area = (first[2] - first[0]) * (first[3] - first[1])
+    area_check = (second[2] - second[0]) * (second[3] - second[1])
+    return {"area_um2": area, "area_check_um2": area_check, "bbox_um": list(first), "bbox_check_um": list(second)}
+
+
 # Figures this module measures (the spec's `measure` names).
 MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "pex_icq_delta_pct", "pex_gain_delta_db")
+LAYOUT_MEASURES = ("area_um2",)  # read from the GDS, at no corner or view
 
 
 @dataclass(frozen=True)
@@ -190,13 +282,22 @@ def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
     return b.Corner(name=name, hbt=c["hbt"], mos=c["mos"], res=c["res"], cap=c["cap"], temp=temp)
 
 
-def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
-    """Run the plan; return figures.json content (measure -> list of measurements)."""
+def layout_rows(spec: Spec, n: int) -> tuple[str, ...]:
+    """The layout measures the spec asks of this N (area_um2 at N=8)."""
+    return tuple(sorted({r.measure for r in spec.rows_for(n) if r.measure in LAYOUT_MEASURES}))
+
+
+def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None) -> dict:
+    """Run the plan; return figures.json content (measure -> list of measurements).
+    `gds` is the block's layout, read when the spec asks for a layout measure."""
     top = f"driver_n{n}"
     pl = plan_from_spec(spec, n)
     missing = [v for v in pl.views if v not in netlists]
     if missing:
         raise b.BenchError(f"the spec asks for views {missing} that were not built")
+    layout = layout_rows(spec, n)
+    if layout and gds is None:
+        raise b.BenchError(f"the spec asks for {', '.join(layout)} of {top}, and no GDS was given")
     out: dict[str, list] = {}
 
     def put(measure, value, unit, **cond):
@@ -204,19 +305,45 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
         c.update(cond)
         out.setdefault(measure, []).append({"value": float(value), "unit": unit, "conditions": c})
 
+    inputs = {v: netlists[v] for v in pl.views}
+    if layout:  # first: a layout the two readers disagree on stops before any bench
+        inputs["gds"] = gds
+        progress(f"[kobias] area: {top} {gds}")
+        a = area_measure(Path(gds))
+        out["area_um2"] = [{"value": a["area_um2"], "unit": "um2", "conditions": {
+            "units": n, "bbox_um": a["bbox_um"], "measured_by": "klayout.db, the top cell's bounding box",
+            "check": {"gds_stream_reader_um2": a["area_check_um2"], "bbox_um": a["bbox_check_um"],
+                      "edge_tol_um": AREA_EDGE_TOL_UM}}}]
+
     # Every (corner, temperature, view) is its own job in its own run folder; jobs run
     # in parallel up to the cores this process may use, each ngspice on one thread.
     jobs = [(c, t, v) for c in pl.corners for t in pl.temps for v in pl.views]
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
 
     def run(job):
         cname, temp, view = job
-        print(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C", flush=True)
+        progress(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C")
         run_root = build / "benches" / f"{cname}_{temp:g}C"
         return measure_view(view, netlists[view], top, run_root, build, corner_of(spec, cname, temp))
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
+    with ThreadPoolExecutor(max_workers=workers) as ex:
         results = dict(zip(jobs, ex.map(run, jobs)))  # re-raises the first failure
-    out["_inputs"] = record(**{v: netlists[v] for v in pl.views})
+
+    # The extracted block on the board designed for the schematic at the same corner:
+    # the agreement row compares gains on one board (a board is designed once; with
+    # its own match the extracted view would win back half a lost unit's gain).
+    boards = [(c, t) for c in pl.corners for t in pl.temps] if "extracted" in pl.views else []
+
+    def on_board(job):
+        cname, temp = job
+        progress(f"[kobias] benches: {top} extracted on the schematic's board, corner {cname} {temp:g} C")
+        return extracted_on_schematic_board(build / "benches" / f"{cname}_{temp:g}C", netlists["extracted"], top,
+                                            corner_of(spec, cname, temp), results[(cname, temp, "schematic")],
+                                            results[(cname, temp, "extracted")])
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(boards), workers))) as ex:
+        board = dict(zip(boards, ex.map(on_board, boards)))
+    out["_inputs"] = record(**inputs)
     for cname in pl.corners:
         for temp in pl.temps:
             meas = {}
@@ -234,9 +361,13 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec) -> dict:
                     check={"ac_two_drives": m["kmin_ac"], "max_ds": m["s_check"]}, **axes)
             if "extracted" in meas:
                 s_, e_ = meas["schematic"], meas["extracted"]
+                g = board[(cname, temp)]
                 axes = {"corner": cname, "temp_c": temp}
                 put("pex_icq_delta_pct", 100 * abs(e_["icq_a"] - s_["icq_a"]) / s_["icq_a"], "%", **axes)
-                put("pex_gain_delta_db", abs(e_["gain_db"] - s_["gain_db"]), "dB", **axes)
+                put("pex_gain_delta_db", abs(g["gain_db"] - s_["gain_db"]), "dB", match_from="schematic",
+                    match=s_["match"], gain_schematic_db=s_["gain_db"], gain_extracted_db=g["gain_db"],
+                    gain_extracted_own_match_db=e_["gain_db"],
+                    check={"extracted_tran_schematic_networks_db": g["gain_tran_db"]}, **axes)
     return out
 
 
@@ -246,12 +377,14 @@ def main(argv=None) -> int:
     ap.add_argument("--build", required=True, help="build folder of this N (build/nN)")
     ap.add_argument("--netlist", help="schematic netlist (default BUILD/driver_nN.spice)")
     ap.add_argument("--pex", help="extracted netlist (default BUILD/pex/driver_nN.pex.spice)")
+    ap.add_argument("--gds", help="the block's layout, for the area (default BUILD/driver_nN.gds)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
     a = ap.parse_args(argv)
     n = a.units
     build = Path(a.build)
     netlists = {"schematic": Path(a.netlist or build / f"driver_n{n}.spice"),
                 "extracted": Path(a.pex or build / "pex" / f"driver_n{n}.pex.spice")}
+    gds = Path(a.gds or build / f"driver_n{n}.gds")
     for p in netlists.values():
         if not p.exists():
             print(f"kobias.figures: {p} does not exist (build it first)", file=sys.stderr)
@@ -260,7 +393,11 @@ def main(argv=None) -> int:
     if old.exists():
         old.unlink()  # a failed run leaves no figures of an earlier one
     try:
-        res = figures(n, build, netlists, load_spec(a.spec))
+        spec = load_spec(a.spec)
+        if layout_rows(spec, n) and not gds.exists():
+            print(f"kobias.figures: {gds} does not exist (build it first)", file=sys.stderr)
+            return 1
+        res = figures(n, build, netlists, spec, gds)
     except SpecError as e:
         print(f"kobias.figures: bad spec: {e}", file=sys.stderr)
         return 2
@@ -275,8 +412,8 @@ def main(argv=None) -> int:
             continue
         for m in ms:
             c = m["conditions"]
-            print(f"[kobias] {k:20s} {m['value']:10.4f} {m['unit']:3s} {c['corner']} "
-                  f"{c['temp_c']:g} C {c.get('view', '')}")
+            where = f"{c['corner']} {c['temp_c']:g} C {c.get('view', '')}" if "corner" in c else "layout"
+            print(f"[kobias] {k:20s} {m['value']:10.4f} {m['unit']:3s} {where}")
     return 0
 
 

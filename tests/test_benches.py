@@ -408,3 +408,159 @@ def test_views_refuse_the_wrong_netlist(n1_netlist, tmp_path):
         fg.measure_view("schematic", pex, "driver_n1", tmp_path / "r", tmp_path)
     assert fg.parasitics(pex) == {"R": 1, "C": 1}
     assert not list(tmp_path.glob("r/**/provenance.json"))  # no bench ran
+
+
+# ------------------------------------------------ the extracted block on the schematic's board
+def _gt_on_board(s0: np.ndarray, match: dict) -> float:
+    """GT (dB) of a two-port (S at f0, 50 ohm) between the board's source impedance and
+    its load R || L, written out here apart from the module's."""
+    z = 50.0 * (np.eye(2) + s0) @ np.linalg.inv(np.eye(2) - s0)
+    w = 2 * math.pi * match["f0"]
+    zl = 1 / (1 / match["r_load"] + 1 / (1j * w * match["l_out"]))
+    zs = complex(*match["z_source"])
+    zin = z[0, 0] - z[0, 1] * z[1, 0] / (z[1, 1] + zl)
+    # P_load / P_available: |I2|^2 Re(zl) / (|V_s|^2 / (4 Re zs)) with V_s = 1
+    i1 = 1 / (zs + zin)
+    i2 = -z[1, 0] * i1 / (z[1, 1] + zl)
+    return 10 * math.log10(abs(i2) ** 2 * zl.real * 4 * zs.real)
+
+
+def _with_output_c(s0: np.ndarray, c_f: float) -> np.ndarray:
+    """S at f0 of the block with c_f from its output to ground (what extraction adds)."""
+    y = np.linalg.inv(50.0 * (np.eye(2) + s0) @ np.linalg.inv(np.eye(2) - s0))
+    y[1, 1] += 2j * math.pi * 900e6 * c_f
+    z = np.linalg.inv(y)
+    return (z - 50.0 * np.eye(2)) @ np.linalg.inv(z + 50.0 * np.eye(2))
+
+
+@pytest.fixture()
+def board_case(recorded, n1_netlist, tmp_path, monkeypatch):
+    """figures() of N=1 with each view's measure_view answering a recorded view: the
+    schematic as measured, the 'extracted' one the same block with 60 fF more at its
+    output and, on purpose, the very gain the schematic has with its own match. Returns
+    (run figures with a planted .tran second measure, the test's own on-board gain)."""
+    from kobias.spec import load_spec
+
+    _, sch = recorded
+    ext = copy.deepcopy(sch)
+    ext["s_f0"] = _with_output_c(sch["s_f0"], 60e-15)
+    pex = tmp_path / "x.pex.spice"
+    pex.write_text(n1_netlist.read_text().replace(".ends driver_n1", "R1 rfin rfin_1 0.5\nC1 rfin_1 0 1f\n"
+                                                                     ".ends driver_n1"))
+    monkeypatch.setattr(fg, "measure_view", lambda view, *a, **k: copy.deepcopy(sch if view == "schematic" else ext))
+    want = _gt_on_board(ext["s_f0"], sch["match"])
+    seen = []
+
+    def run(offset_db: float) -> dict:
+        def planted(run_dir, netlist, top, corner, design):
+            seen.append((Path(netlist), design))
+            return {"gain_db": want + offset_db, "gain_prev_db": want + offset_db}
+        monkeypatch.setattr(xc, "tran_gain_through", planted)
+        return fg.figures(1, tmp_path / "build", {"schematic": n1_netlist, "extracted": pex}, load_spec())
+    return run, want, sch, ext, pex, seen
+
+
+def test_agreement_row_measures_the_extracted_block_on_the_schematics_board(board_case):
+    """pex_gain_delta_db is |GT(extracted on the schematic's match) - GT(schematic)|:
+    here 60 fF at the output detunes the schematic's board, while the extracted view's
+    own match would win it all back (delta 0). figures.json names the match used, and
+    the .tran runs the extracted netlist through the schematic's own L-C networks."""
+    run, want, sch, ext, pex, seen = board_case
+    out = run(0.0)
+    assert abs(want - sch["gain_db"]) > 0.3  # the detuning the row must see
+    assert ext["gain_db"] == sch["gain_db"]  # with its own match the extracted block lost nothing
+    for m in out["pex_gain_delta_db"]:
+        c = m["conditions"]
+        assert m["value"] == pytest.approx(abs(want - sch["gain_db"]), abs=1e-9), m
+        assert c["match_from"] == "schematic" and c["match"] == sch["match"]
+        assert c["gain_extracted_db"] == pytest.approx(want, abs=1e-9)
+        assert c["gain_extracted_own_match_db"] == ext["gain_db"]
+        assert c["check"]["extracted_tran_schematic_networks_db"] == pytest.approx(want, abs=1e-9)
+    assert len(seen) == 3 and all(p == pex and d == sch["tran_design"] for p, d in seen)
+    # the gain row itself keeps each view's own match
+    assert {m["conditions"]["view"]: m["value"] for m in out["gain_db"]} == {"schematic": sch["gain_db"],
+                                                                            "extracted": ext["gain_db"]}
+
+
+@pytest.mark.parametrize("offset_db,fails", [(0.101, True), (-0.101, True), (0.099, False), (-0.099, False)])
+def test_pipeline_holds_the_board_gain_to_a_tenth_of_a_db(board_case, offset_db, fails):
+    """The .tran second measure of the extracted gain on the schematic's board planted
+    1.01x and 0.99x of 0.1 dB away from the .sp one: figures() refuses or reports."""
+    run, want, sch, *_ = board_case
+    if fails:
+        with pytest.raises(fg.AgreementError, match="schematic's board"):
+            run(offset_db)
+    else:
+        out = run(offset_db)
+        assert all(m["value"] == pytest.approx(abs(want - sch["gain_db"]), abs=1e-9) for m in out["pex_gain_delta_db"])
+
+
+def test_board_gain_two_measures_agree_on_a_changed_block(recorded, n1_netlist, tmp_path):
+    """A real run: the N=1 block with 60 fF through 2 ohm from its output to ground
+    (an 'extraction'), benched on the board designed for the schematic by both
+    measures (.sp S with the schematic's match; .tran through crosscheck's networks
+    designed for the schematic): within 0.1 dB, and not its own-match gain."""
+    from kobias.figures import corner_of
+    from kobias.spec import load_spec
+
+    _, sch = recorded
+    pex = tmp_path / "x.pex.spice"
+    pex.write_text(n1_netlist.read_text().replace(
+        ".ends driver_n1", "R1 rfout rfout_1 2\nC1 rfout_1 0 60f\n.ends driver_n1"))
+    corner = corner_of(load_spec(), "typ", 27.0)
+    ext = fg.measure_view("extracted", pex, "driver_n1", tmp_path / "runs", tmp_path, corner)
+    g = fg.extracted_on_schematic_board(tmp_path / "runs", pex, "driver_n1", corner, sch, ext)
+    assert abs(g["gain_db"] - g["gain_tran_db"]) <= 0.1, g
+    assert abs(g["gain_db"] - ext["gain_db"]) > 0.1, (g, ext["gain_db"])
+    assert g["gain_db"] == pytest.approx(_gt_on_board(ext["s_f0"], sch["match"]), abs=1e-9)
+
+
+# ------------------------------------------------------------------ progress lines
+def test_progress_lines_of_parallel_jobs_are_whole(monkeypatch):
+    """Eight threads each write 40 progress lines at once to a stream that yields to
+    the others inside every write (as a pipe to make's log does): each line comes out
+    whole, on its own."""
+    import re
+    import threading
+    import time
+
+    class Yielding:
+        def __init__(self):
+            self.chunks = []
+
+        def write(self, text):
+            self.chunks.append(text)
+            time.sleep(0.0005)  # give the other threads the stream between two writes
+            return len(text)
+
+        def flush(self):
+            pass
+
+    stream = Yielding()
+    monkeypatch.setattr("sys.stdout", stream)
+    start = threading.Barrier(8)
+
+    def job(k):
+        start.wait()
+        for i in range(40):
+            fg.progress(f"[kobias] benches: driver_n8 schematic corner c{k} job {i} 27 C")
+
+    threads = [threading.Thread(target=job, args=(k,)) for k in range(8)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    lines = "".join(stream.chunks).split("\n")
+    assert lines[-1] == "" and len(lines) == 8 * 40 + 1
+    pattern = re.compile(r"^\[kobias\] benches: driver_n8 schematic corner c\d job \d+ 27 C$")
+    assert all(pattern.match(line) for line in lines[:-1]), [l for l in lines if not pattern.match(l)][:3]
+
+
+def test_figures_reports_progress_through_whole_lines(board_case, capsys):
+    """figures()'s own jobs print one whole line each (the lines of the run above)."""
+    run, *_ = board_case
+    run(0.0)
+    out = capsys.readouterr().out.splitlines()
+    jobs = [l for l in out if l.startswith("[kobias] benches:")]
+    assert len(jobs) == 6 + 3  # three corners x two views, then three corners on the schematic's board
+    assert all(l.endswith(" 27 C") and l.count("[kobias]") == 1 for l in jobs), jobs
