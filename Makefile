@@ -119,10 +119,10 @@ $(BUILD)/pex/$(TOP).pex.spice: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/
 	$(PYTHON) -m kobias.signoff.pex $(BUILD)/$(TOP).gds $(BUILD)/pex --top $(TOP) --ref $(BUILD)/$(TOP).cdl
 pex: $(BUILD)/pex/$(TOP).pex.spice
 
-# figures: benches on the schematic and the extracted netlist
-$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice $(SPEC)
+# figures: benches on the schematic and the extracted netlist; the block's area from the GDS
+$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice $(BUILD)/$(TOP).gds $(SPEC)
 	@echo "[kobias] benches: $(TOP)"
-	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD) --spec $(SPEC)
+	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD) --gds $(BUILD)/$(TOP).gds --spec $(SPEC)
 figures: $(BUILD)/figures.json
 
 # spec check and the sign-off report
