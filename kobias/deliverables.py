@@ -31,7 +31,7 @@ from typing import Any
 import yaml
 
 from .sizing import N_MAX, N_MIN
-from .spec import PASS, FiguresError, Report, load_figures
+from .spec import PASS, Report, load_figures
 
 SCHEMA = "kobias-deliverables/1"
 DEFAULT_DELIVERABLES = Path(__file__).resolve().parent.parent / "spec" / "deliverables.yaml"
