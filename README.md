@@ -3,15 +3,17 @@
 kobias is a Python compiler for 900 MHz SiGe driver-amplifier arrays on the open IHP
 SG13G2 kit. It tiles one unit power cell (npn13G2 in common emitter with an rppd
 ballast, cascoded by an sg13_hv_nmos, on a 1.5 V collector supply) and a matched
-active-bias cell into arrays of 1 to 16 units, and generates every view: xschem
-schematics and symbols, SPICE and CDL netlists, GDS, LEF and a Verilog-A model. It
-signs each array off with the kit's KLayout DRC and LVS decks, Magic R-C extraction
+active-bias cell into arrays of 1 to 16 units. Built today: the leaf cells' xschem
+schematics and symbols, each array's xschem schematic, SPICE and CDL netlists and GDS.
+Not built yet, and named in CI's NOT-YET-MET list with every other item of the brief
+still missing: the LEF view, an xschem symbol per N, the Verilog-A model and the
+datasheet. It signs each array off with the kit's KLayout DRC and LVS decks, Magic R-C extraction
 and ngspice benches, and holds the measured figures against the brief's table
 (`spec/driver.yaml`).
 
 ## Set-up and the two commands
 
-The machine image provides ngspice, Magic, KLayout, xschem, netgen and OpenVAF, and the
+The machine image provides ngspice, Magic, KLayout, xschem and netgen, and the
 kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). Both commands below
 make the Python venv `.venv` on first use (`make venv`: the system's Python with its
 `klayout` module, plus the project and its test tools from `pyproject.toml`).
@@ -49,10 +51,14 @@ if any N is not DRC-clean and LVS-matched. CI signs off N = 1 and 8 end to end
 (extraction and benches at three corners, both views) and N = 4 and 16 through the
 layout check, DRC and LVS.
 
-CI is `bash .ci/run`: it installs what is missing (Debian packages, the venv), sets the
-kit environment, runs with `HOME` set to an empty folder, runs the test command above,
-prints the spec check with the NOT-YET-MET list, and must end within 60 minutes on two
-cores.
+CI is `bash .ci/run`: it installs what is missing (Debian packages, the venv with every
+package the project, its tests and the kit's scripts import, declared in
+`pyproject.toml`; a test holds the two lists equal), sets the kit environment (the kit's
+DRC and LVS scripts run under the venv's Python), runs with `HOME` set to an empty
+folder, runs the test command above (which also writes the test record
+`build/tests/junit.xml`), prints the spec check with the one NOT-YET-MET list, and must
+end within 60 minutes on two cores. No verdict rests on wall time: no step or test has
+a timeout; CI's own limit is the only guard against a hang.
 
 ## Layout of the repository
 
@@ -79,6 +85,9 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/crosscheck.py` | the second measures, sharing no design step with the first (see below) |
 | `kobias/provenance.py` | sha256 of the files each verdict judged; the report reads a verdict only for those files |
 | `kobias/spec.py`, `spec/driver.yaml` | the brief's table as data, the checker and the NOT-YET-MET list |
+| `kobias/limits.py` | the frozen limits: the brief's words of each binding row, limit, sense and unit of each stretch and spine row; the spec loader refuses any other |
+| `kobias/deliverables.py`, `spec/deliverables.yaml` | the brief's deliverables (views, cells, benches, faults, datasheet, next release) and the evidence that shows each built |
+| `kobias/units_input.py` | N as typed: exactly the whole numbers 1..16 written plainly (make, `kobias build`, every `--units`) |
 | `kobias/report.py` | the sign-off report of one build |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
 | `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
@@ -101,8 +110,10 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | report | | `report.md`, `sparams.png`, `layout.png` |
 
 A failing step stops the steps after it, but every step that can still run does, and
-`report.md` says what passed and what did not. Bad input (`N=0`, `N=17`, `N=x`) stops
-at once and writes nothing; a missing kit or a malformed spec (`make N=1 SPEC=file`)
+`report.md` says what passed and what did not. N is one of the whole numbers 1 to 16
+written plainly: a bad N of any form (`N=0`, `N=17`, `N=x`, `N="1 x"`, `N=" 8"`, `N=08`,
+`N=+8`) stops at once with one line and exit 2 and writes nothing (make,
+`kobias build --units` and every `--units` option alike); a missing kit or a malformed spec (`make N=1 SPEC=file`)
 ends with one line and exit 2 before anything is built. Bench conditions: VCC 1.5 V,
 cascode gate 1.8 V, bias feed 2.5 V, ideal choke and ideal external match (load line
 (VCC - 0.5 V)/I_out at the output, I_out the output's DC current through the choke,
@@ -154,9 +165,11 @@ Spec check of one build, or of every N the spec names:
 
 Each row prints its worst measured figure, the limit in force, the brief's figure beside
 it, the margin (in the row's unit, positive = inside) and PASS / NOT-YET-MET (stretch
-and info rows: MEASURED / NOT-MEASURED), then the NOT-YET-MET list.
-`python -m kobias.spec --validate` only loads the spec and says whether it is
-well-formed.
+and info rows: MEASURED / NOT-MEASURED); with `--build-dir`, then one line per
+deliverable item (BUILT / NOT-BUILT and what is missing), then the one NOT-YET-MET list
+of rows not met and items not built. `--deliverables FILE` and `--tests-record FILE`
+read another deliverables file or JUnit record. `python -m kobias.spec --validate` only
+loads the spec and the deliverables file and says whether they are well-formed.
 
 ## The NOT-YET-MET policy
 
@@ -166,23 +179,37 @@ well-formed.
   temperature and view its conditions list (typical and at least two extreme corners,
   schematic and extracted) and the worst of those is inside the limit. A row not yet
   measured counts as not met.
-- Every row not met stands in one list, `NOT-YET-MET`, that CI prints on every run.
-  No release is cut while it holds a row. From the first release on
-  (`released: true` in `spec/driver.yaml`, or `--release`), a row in the list fails CI.
+- Every deliverable of the brief beside its rows (views per N, leaf cells, benches,
+  corners and Monte Carlo, figures, sign-off, datasheet, planted faults, hand analysis,
+  the next release's items) stands in `spec/deliverables.yaml` with the evidence that
+  shows it built: a file of the build, a figure in `build/nN/figures.json`, a test that
+  PASSED in the latest `make test` record (`build/tests/junit.xml`: a test that failed,
+  errored, was skipped or did not run does not count, nor does one that merely exists),
+  or every gating row of an N met.
+- One list, `NOT-YET-MET`, holds every row not met and every item not built. CI prints
+  it on every run (`python -m kobias.spec --build-dir build`); it reads "none" only when
+  every row is met and every item built. No release is cut while it holds anything;
+  from the first release on (`released: true` in `spec/driver.yaml`, or `--release`),
+  anything in it fails CI.
 - Stretch rows (PAE and AM-PM at P1dB, Icq drift from -40 to 125 C, area) are measured
   and printed and gate nothing.
 - Info rows (the bias feed's current, the total DC power) are printed beside the rows
   and gate nothing.
-- A limit may be revised once, at the first milestone and from hand analysis, by a
-  factor of 2 at most (6 dB, 10 degrees); the brief's figure stays beside it. The spec
-  loader refuses anything else.
+- Limits never change. The first milestone (2026-12-16) confirmed every binding row at
+  the brief's figure and set the stretch rows' first limits; there is no revision path.
+  `kobias/limits.py` holds the brief's words for each binding row and the limit, sense,
+  strictness, unit, measure and N of each stretch and spine row; the spec loader reads it
+  and refuses a spec that differs from it, lacks a row of it or adds a row it does not
+  name. A binding row's limit and brief figure equal the figure of its words: gain at
+  14.99 or 15.01 dB is refused.
 - Each binding row carries the brief's own words (`brief_row: "NF <= 6 dB"`); the
   loader reads sense, strictness, figure, unit and band from them and refuses a row
   that says otherwise, and a test holds those words against `../shared/brief.md`.
 
 ## Packages standing in for those the brief names
 
-- OpenVAF: the `openvaf` of the machine image is OpenVAF-reloaded, the maintained fork;
-  it is run with `--target_cpu generic`.
+- OpenVAF: nothing runs it yet (the Verilog-A model is in NOT-YET-MET). The machine
+  image's `openvaf` is OpenVAF-reloaded, the maintained fork; it is to run with
+  `--target_cpu generic`.
 - All other tools the brief names (xschem, Magic, KLayout with `klayout.db`, ngspice)
   are used as named.
