@@ -148,28 +148,42 @@ def test_flat_copy_checks_the_drawn_label_against_the_windows(tmp_path, new, ok)
 
 
 # ------------------------------------------------------------------ sizes against the schematic
-_REF = """* schematic of the size cases
+_REF = """* schematic of the size cases: two devices of each kind, alike in size
 .subckt blk A B C D G GND
 R1 A B GND rppd w=1u l=2u m=1
+R2 B GND GND rppd w=1u l=2u m=1
 C1 B GND cap_cmim w=5u l=5u m=1
+C2 A GND cap_cmim w=5u l=5u m=1
 M1 C G A GND sg13_hv_nmos w=2u l=0.45u ng=2 m=1
+M2 D G B GND sg13_hv_nmos w=2u l=0.45u ng=2 m=1
 Q1 D B A GND npn13G2 le=0.9u we=0.07u Nx=2 m=1
+Q2 C A B GND npn13G2 le=0.9u we=0.07u Nx=2 m=1
 .ends blk
 """
 # Magic's form: X calls, one MOS per finger, parasitic R between network nodes
 _EXT = """* extracted form of the size cases
 .subckt blk A B C D G GND
 X0 A.t0 B.t0 GND rppd l=2u w=1u m=1 b=0 postsim=1
-X1 B.t1 GND cap_cmim l=5u w=5u m=1
-X2 C G A.t1 GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-X3 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-X4 D B.t2 A.t2 GND npn13G2 Nx=2 le=0.9u we=0.07u
+X1 B.t3 GND GND rppd l=2u w=1u m=1 b=0
+X2 B.t1 GND cap_cmim l=5u w=5u m=1
+X3 A.t3 GND cap_cmim l=5u w=5u m=1
+X4 C G A.t1 GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+X5 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+X6 D G B.t4 GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+X7 B.t4 G D GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+X8 D B.t2 A.t2 GND npn13G2 Nx=2 le=0.9u we=0.07u
+X9 C A.t4 B.t5 GND npn13G2 Nx=2 le=0.9u we=0.07u
 R1 A A.t0 1.5
 R2 A.t0 A.t1 0.7
 R3 A.t1 A.t2 0.2
-R4 B B.t0 0.3
-R5 B.t0 B.t1 0.4
-R6 B.t1 B.t2 0.6
+R4 A.t2 A.t3 0.3
+R5 A.t3 A.t4 0.3
+R6 B B.t0 0.3
+R7 B.t0 B.t1 0.4
+R8 B.t1 B.t2 0.6
+R9 B.t2 B.t3 0.2
+R10 B.t3 B.t4 0.2
+R11 B.t4 B.t5 0.2
 .ends blk
 """
 
@@ -193,40 +207,74 @@ def test_sizes_equal_pass(tmp_path):
 
 def test_sizes_under_a_nanometre_pass(tmp_path):
     """Float noise of a unit conversion (0.4 nm) is not a size difference."""
-    assert _sizes(tmp_path, _one(_EXT, "l=2u w=1u", "l=2.0000004u w=1u")) == []
+    assert _sizes(tmp_path, _one(_EXT, "X0 A.t0 B.t0 GND rppd l=2u", "X0 A.t0 B.t0 GND rppd l=2.0000004u")) == []
 
 
-@pytest.mark.parametrize("kind, old, new, sch, ext", [
-    ("rppd", "l=2u w=1u", "l=2.005u w=1u", "w=1u l=2u", "w=1u l=2.005u"),
-    ("rppd", "l=2u w=1u", "l=2u w=0.995u", "w=1u l=2u", "w=0.995u l=2u"),
-    ("cap_cmim", "l=5u w=5u", "l=5u w=5.005u", "w=5u l=5u", "w=5.005u l=5u"),
-    ("cap_cmim", "l=5u w=5u", "l=4.995u w=5u", "w=5u l=5u", "w=5u l=4.995u"),
-    # one finger 5 nm wider: the merged device is 2.005 um wide
-    ("sg13_hv_nmos", "X3 A.t1 G C GND sg13_hv_nmos w=1u", "X3 A.t1 G C GND sg13_hv_nmos w=1.005u",
-     "w=2u l=0.45u ng=2", "w=2.005u l=0.45u ng=2"),
-    # one finger drawn as two of half its width: same w, one finger more
-    ("sg13_hv_nmos", "X3 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=1",
-     "X3 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=2", "w=2u l=0.45u ng=2", "w=2u l=0.45u ng=3"),
-    ("npn13G2", "Nx=2 le=0.9u", "Nx=2 le=0.905u", "Nx=2 le=0.9u", "Nx=2 le=0.905u"),
-    ("npn13G2", "Nx=2 le=0.9u", "Nx=3 le=0.9u", "Nx=2 le=0.9u", "Nx=3 le=0.9u"),
-])
-def test_size_one_step_off_fails(tmp_path, kind, old, new, sch, ext):
-    """One 5 nm grid step (or one count) off, on one device: its kind's size check
-    fails and names both sizes; passive and MOS sizes fail on nothing else."""
-    probs = _sizes(tmp_path, _one(_EXT, old, new))
+_R0, _C2, _X4, _X5, _X8 = ("X0 A.t0 B.t0 GND rppd l=2u w=1u", "X2 B.t1 GND cap_cmim l=5u w=5u",
+                           "X4 C G A.t1 GND sg13_hv_nmos w=1u l=0.45u ng=1",
+                           "X5 A.t1 G C GND sg13_hv_nmos w=1u l=0.45u ng=1", "X8 D B.t2 A.t2 GND npn13G2 Nx=2 le=0.9u")
+
+
+def _edits(*pairs: tuple[str, str]) -> str:
+    text = _EXT
+    for old, new in pairs:
+        text = _one(text, old, new)
+    return text
+
+
+# (kind, the edit of one device, the schematic's size of the kind, the edited device's
+# size and name): every size LVS compares, one grid step (5 nm) or one count larger and
+# smaller, on one device of two alike. A MOS is its fingers merged (X4 and X5 are M1).
+_ONE_STEP = [
+    ("rppd", [(_R0, "X0 A.t0 B.t0 GND rppd l=2u w=1.005u")], "w=1u l=2u", "w=1.005u l=2u", "X0"),
+    ("rppd", [(_R0, "X0 A.t0 B.t0 GND rppd l=2u w=0.995u")], "w=1u l=2u", "w=0.995u l=2u", "X0"),
+    ("rppd", [(_R0, "X0 A.t0 B.t0 GND rppd l=2.005u w=1u")], "w=1u l=2u", "w=1u l=2.005u", "X0"),
+    ("rppd", [(_R0, "X0 A.t0 B.t0 GND rppd l=1.995u w=1u")], "w=1u l=2u", "w=1u l=1.995u", "X0"),
+    ("cap_cmim", [(_C2, "X2 B.t1 GND cap_cmim l=5u w=5.005u")], "w=5u l=5u", "w=5.005u l=5u", "X2"),
+    ("cap_cmim", [(_C2, "X2 B.t1 GND cap_cmim l=5u w=4.995u")], "w=5u l=5u", "w=4.995u l=5u", "X2"),
+    ("cap_cmim", [(_C2, "X2 B.t1 GND cap_cmim l=5.005u w=5u")], "w=5u l=5u", "w=5u l=5.005u", "X2"),
+    ("cap_cmim", [(_C2, "X2 B.t1 GND cap_cmim l=4.995u w=5u")], "w=5u l=5u", "w=5u l=4.995u", "X2"),
+    # one finger 5 nm wider or narrower: the merged device is 2.005 or 1.995 um wide
+    ("sg13_hv_nmos", [(_X4, _X4.replace("w=1u", "w=1.005u"))], "w=2u l=0.45u ng=2", "w=2.005u l=0.45u ng=2",
+     "X4"),
+    ("sg13_hv_nmos", [(_X4, _X4.replace("w=1u", "w=0.995u"))], "w=2u l=0.45u ng=2", "w=1.995u l=0.45u ng=2",
+     "X4"),
+    # both fingers of the one device 5 nm longer or shorter
+    ("sg13_hv_nmos", [(_X4, _X4.replace("l=0.45u", "l=0.455u")), (_X5, _X5.replace("l=0.45u", "l=0.455u"))],
+     "w=2u l=0.45u ng=2", "w=2u l=0.455u ng=2", "X4"),
+    ("sg13_hv_nmos", [(_X4, _X4.replace("l=0.45u", "l=0.445u")), (_X5, _X5.replace("l=0.45u", "l=0.445u"))],
+     "w=2u l=0.45u ng=2", "w=2u l=0.445u ng=2", "X4"),
+    # one finger more (X5 drawn as two of half its width) or one fewer (X4 alone, 2 um)
+    ("sg13_hv_nmos", [(_X5, _X5.replace("ng=1", "ng=2"))], "w=2u l=0.45u ng=2", "w=2u l=0.45u ng=3", "X4"),
+    ("sg13_hv_nmos", [(_X4, _X4.replace("w=1u", "w=2u")), (_X5 + " m=1\n", "")], "w=2u l=0.45u ng=2",
+     "w=2u l=0.45u ng=1", "X4"),
+    ("npn13G2", [(_X8, _X8.replace("Nx=2", "Nx=3"))], "Nx=2 le=0.9u", "Nx=3 le=0.9u", "X8"),
+    ("npn13G2", [(_X8, _X8.replace("Nx=2", "Nx=1"))], "Nx=2 le=0.9u", "Nx=1 le=0.9u", "X8"),
+    ("npn13G2", [(_X8, _X8.replace("le=0.9u", "le=0.905u"))], "Nx=2 le=0.9u", "Nx=2 le=0.905u", "X8"),
+    ("npn13G2", [(_X8, _X8.replace("le=0.9u", "le=0.895u"))], "Nx=2 le=0.9u", "Nx=2 le=0.895u", "X8"),
+]
+
+
+@pytest.mark.parametrize("kind, edits, sch, ext, name", _ONE_STEP,
+                         ids=[f"{k}-{e}" for k, _, _, e, _ in _ONE_STEP])
+def test_size_one_step_off_fails(tmp_path, kind, edits, sch, ext, name):
+    """One grid step (or one count) off, larger or smaller, on one device of two
+    alike: its kind's size check fails, naming that device at its size and the
+    other one still at the schematic's; every size but Nx fails on nothing else
+    (a wrong Nx also unpairs the HBT: the connectivity check names it too)."""
+    probs = _sizes(tmp_path, _edits(*edits))
     size = [p for p in probs if p.startswith(f"{kind} size differs")]
     assert len(size) == 1, probs
-    assert f"{sch}: 1 in the schematic" in size[0] and f"{ext}: 0 in the schematic, 1 extracted" in size[0], size
-    if kind != "npn13G2":  # a wrong Nx also unpairs the HBT (its own check)
-        assert probs == size, probs
-
-
-def test_mos_length_one_step_off_fails(tmp_path):
-    """Both fingers 5 nm longer: still one device of 2 fingers, of another l."""
-    ext = _EXT.replace("w=1u l=0.45u ng=1", "w=1u l=0.455u ng=1")
-    probs = _sizes(tmp_path, ext)
-    assert probs and all(p.startswith("sg13_hv_nmos size differs") for p in probs), probs
-    assert "w=2u l=0.455u ng=2: 0 in the schematic, 1 extracted" in probs[0], probs
+    entries = {e.split(":")[0]: e for e in size[0].split(" them): ", 1)[1].split("; ")}
+    assert entries.keys() == {sch, ext}, size
+    assert entries[ext] == f"{ext}: 0 in the schematic, 1 extracted ({name})", size
+    assert entries[sch].startswith(f"{sch}: 2 in the schematic (") and ", 1 extracted (X" in entries[sch], size
+    assert f"({name})" not in entries[sch], size  # the device alike keeps the schematic's size
+    rest = [p for p in probs if p not in size]
+    if kind == "npn13G2" and "Nx=2" not in ext:
+        assert any(p.startswith(f"extracted HBT {name} (Nx=") for p in rest), probs
+    else:
+        assert rest == [], probs
 
 
 # ------------------------------------------------------------------ driver_n1: the planted ballast
@@ -267,6 +315,254 @@ def test_shorter_ballast_fails_lvs_and_the_extraction_check(n1, tmp_path):
     assert "w=6u l=0.6u: 3 in the schematic" in probs[0] and "2 extracted" in probs[0], probs
 
 
+# ------------------------------------------------------------------ driver_n1: every device on its nets
+@pytest.fixture(scope="module")
+def n1_pex(n1, tmp_path_factory):
+    """Magic's R-C extraction of the intact driver_n1 (kobias.signoff.pex), made here."""
+    from kobias.signoff.pex import run_pex_report
+
+    gds, _ = n1
+    rep = run_pex_report(str(gds), str(tmp_path_factory.mktemp("n1_pex")), "driver_n1", PINS_N1)
+    assert rep.mode == "RC", rep.mode_reason
+    return rep
+
+
+def _roles(text: str) -> dict:
+    """The extraction's unit HBT (Nx=2, base off gnd), the bias follower T2 (collector
+    on vcc), the unit's ballast RE and R3, each as its device; net(node) the node's
+    net (R-joined, pin names kept), nodes(net) its network nodes that carry no device
+    terminal and no pin."""
+    from kobias.signoff.pex_check import _merge_nets
+    from kobias.signoff.spice import flatten, number
+
+    flat = flatten(text)
+    joined = _merge_nets(flat)
+
+    def net(n: str) -> str:
+        return joined.get(n, n)
+
+    npn = [d for d in flat.devices if d.kind == "npn13G2"]
+    unit = [d for d in npn if number(d.params["nx"]) == 2 and net(d.nets["b"]) != "gnd"]
+    follower = [d for d in npn if net(d.nets["c"]) == "vcc"]
+    assert len(unit) == 1 and len(follower) == 1, (unit, follower)
+    rppd = [d for d in flat.devices if d.kind == "rppd"]
+    ballast = [d for d in rppd if net(unit[0].nets["e"]) in (net(d.nets["a"]), net(d.nets["b"]))]
+    r3 = [d for d in rppd if net(follower[0].nets["e"]) in (net(d.nets["a"]), net(d.nets["b"]))]
+    assert len(ballast) == 1 and len(r3) == 1, (ballast, r3)
+    used = {n for d in flat.devices for n in d.nets.values()} | set(flat.pins)
+
+    def nodes(of: str) -> list[str]:
+        return sorted({n for a, b, _ in flat.res for n in (a, b) if net(n) == of and n not in used})
+
+    return {"unit": unit[0], "follower": follower[0], "ballast": ballast[0], "r3": r3[0], "net": net,
+            "nodes": nodes}
+
+
+def _moved(text: str, device: str, term: int, node: str) -> str:
+    """The line of `device` with its term-th node (1 = the first) put on `node`."""
+    lines = text.splitlines()
+    at = [i for i, ln in enumerate(lines) if ln.split()[:1] == [device]]
+    assert len(at) == 1, device
+    toks = lines[at[0]].split()
+    toks[term] = node
+    lines[at[0]] = " ".join(toks)
+    return "\n".join(lines) + "\n"
+
+
+def test_n1_extraction_passes_the_connectivity_check(n1, n1_pex):
+    from kobias.signoff.pex_check import check_extracted
+
+    assert check_extracted(n1_pex.spice, n1[1]) == []
+
+
+@pytest.mark.parametrize("to", ["follower emitter", "unit collector", "unit base", "gnd"])
+def test_hbt_emitter_on_another_live_net_fails(n1, n1_pex, tmp_path, to):
+    """driver_n1's extraction with the unit HBT's emitter moved onto a network node of
+    another live net (no node of a device terminal or pin: the metal checks do not
+    see it): T2's emitter net (e2, R3's), the unit's own collector (col), its base
+    line (base), or the gnd pin's network. The check names that HBT and does not call
+    its emitter floating: the connectivity check alone sees the fault."""
+    from kobias.signoff.pex_check import check_extracted
+
+    text = n1_pex.spice.read_text()
+    r = _roles(text)
+    unit, follower = r["unit"], r["follower"]
+    target = {"follower emitter": r["net"](follower.nets["e"]), "unit collector": r["net"](unit.nets["c"]),
+              "unit base": r["net"](unit.nets["b"]), "gnd": "gnd"}[to]
+    assert target != r["net"](unit.nets["e"])
+    node = r["nodes"](target)[0]
+    bad = tmp_path / "moved.pex.spice"
+    bad.write_text(_moved(text, unit.name, 3, node))
+    probs = check_extracted(bad, n1[1])
+    hbt = [p for p in probs if p.startswith(f"extracted HBT {unit.name} (Nx=2;")]
+    assert len(hbt) == 1 and hbt[0].endswith("has no schematic counterpart on the same nets"), probs
+    assert not any(f"{unit.name}: npn13G2 emitter on floating node" in p for p in probs), probs
+    assert not any(unit.name in p for p in probs if p not in hbt and " HBT " not in p), probs
+
+
+def test_two_resistors_trading_sizes_fail(n1, n1_pex, tmp_path):
+    """The unit's ballast RE (6 x 0.6 um) and the bias cell's R3 (4 x 0.56 um) trade
+    sizes in the extraction: the kinds' size lists agree, the nets do not; the
+    connectivity check names both and nothing else fails."""
+    from kobias.signoff.pex_check import check_extracted
+
+    text = n1_pex.spice.read_text()
+    r = _roles(text)
+    lines = text.splitlines()
+    at = {d.name: next(i for i, ln in enumerate(lines) if ln.split()[:1] == [d.name]) for d in (r["ballast"], r["r3"])}
+    (i, a), (j, b) = ((k, lines[k].split()) for k in at.values())
+    assert a[4] == b[4] == "rppd" and a[5:] != b[5:], (a, b)
+    lines[i], lines[j] = " ".join(a[:5] + b[5:]), " ".join(b[:5] + a[5:])
+    bad = tmp_path / "traded.pex.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    probs = check_extracted(bad, n1[1])
+    assert not any("size differs" in p for p in probs), probs
+    named = {p.split()[2] for p in probs if p.startswith("extracted rppd ")}
+    assert named == set(at) and all("has no" in p and "counterpart on the same nets" in p for p in probs), probs
+
+
+# ------------------------------------------------------------------ hbt_cell: Magic's extraction, made here
+@pytest.fixture(scope="module")
+def hbt_pex(tmp_path_factory):
+    """Magic's R-C extraction of samples.hbt_cell (Nx=2) by the project's pex."""
+    from kobias.signoff.pex import run_pex_report
+
+    d = tmp_path_factory.mktemp("hbt_pex")
+    gds = samples.hbt_cell(d / "hbt.gds", nx=2)
+    rep = run_pex_report(str(gds), str(d / "pex"), "hbt_cell", ["C", "B", "GND"])
+    assert rep.mode == "RC" and rep.problems == [], rep
+    return rep
+
+
+def _hierarchical(text: str) -> str:
+    """The extraction in the shape of the project's first, faulty R+C extraction
+    (Magic's hierarchical extresist): every device terminal on its bare net name
+    ('B.h0' -> 'B'), the other nets' networks lumped into their names, and GND's
+    network left hanging off GND."""
+    def bare(n: str) -> str:
+        return re.sub(r"\.[a-z]\d+$", "", n)
+
+    out = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if ln.startswith("X"):
+            k = 5 if " npn13G2 " in ln else 4
+            ln = " ".join([t[0], *map(bare, t[1:k]), *t[k:]])
+        elif ln.startswith("R") and not all(n.split(".")[0] == "GND" for n in t[1:3]):
+            continue
+        elif ln.startswith("C"):
+            ln = " ".join([t[0], bare(t[1]), bare(t[2]), *t[3:]])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _hbt_case(hbt_pex, tmp_path: Path, *edits: tuple[str, str]) -> list[str]:
+    """check_extracted on the hierarchical form of hbt_cell's extraction, edited."""
+    from kobias.signoff.pex_check import check_extracted
+
+    text = _hierarchical(hbt_pex.spice.read_text())
+    for old, new in edits:
+        text = _one(text, old, new)
+    case = tmp_path / "case.pex.spice"
+    case.write_text(text)
+    return check_extracted(case, CASES / "hbt_cell.cdl")
+
+
+def _npn_line(hbt_pex) -> str:
+    text = _hierarchical(hbt_pex.spice.read_text())
+    line = [ln for ln in text.splitlines() if ln.startswith("X") and " npn13G2 " in ln]
+    assert len(line) == 1 and line[0].endswith(" GND npn13G2 we=0.07u le=0.9u Nx=2"), line
+    return line[0]
+
+
+def test_check_extracted_on_the_hierarchical_form(hbt_pex, tmp_path):
+    """Both devices on the bare names with GND's resistor network hanging off GND:
+    everything passes but the R-network check, which rejects it."""
+    probs = _hbt_case(hbt_pex, tmp_path)
+    assert probs and all("in series" in p for p in probs), probs
+    assert any(p.startswith("resistor network of GND ") for p in probs), probs
+
+
+def test_check_extracted_rejects_floating_emitter(hbt_pex, tmp_path):
+    """The emitter on Magic's own emitter-contact node (the raw extraction's, named
+    in the header), alone."""
+    contact = re.search(r"^\*\s+hbt_cell: emitter (\S+) -> ", hbt_pex.spice.read_text(), re.M)
+    assert contact, "header changed"
+    line = _npn_line(hbt_pex)
+    toks = line.split()
+    probs = _hbt_case(hbt_pex, tmp_path, (line, " ".join(toks[:3] + [contact.group(1)] + toks[4:])))
+    assert any(f"emitter on floating node {contact.group(1)}" in p for p in probs), probs
+
+
+def test_check_extracted_rejects_missing_nx(hbt_pex, tmp_path):
+    probs = _hbt_case(hbt_pex, tmp_path, ("le=0.9u Nx=2", "le=0.9u"))
+    assert any("without Nx" in p for p in probs), probs
+
+
+def test_check_extracted_rejects_wrong_nx(hbt_pex, tmp_path):
+    probs = _hbt_case(hbt_pex, tmp_path, ("le=0.9u Nx=2", "le=0.9u Nx=1"))
+    assert any("no extracted counterpart" in p for p in probs), probs
+
+
+def _npn_name(text: str) -> str:
+    names = [ln.split()[0] for ln in text.splitlines() if ln.startswith("X") and " npn13G2 " in ln]
+    assert len(names) == 1, names
+    return names[0]
+
+
+@pytest.mark.parametrize("to", ["C", "B", "GND"])
+def test_hbt_cell_emitter_on_a_pin_net_fails(hbt_pex, tmp_path, to):
+    """hbt_cell's extraction as made, with the emitter moved from its ballast's net onto
+    a pin's net (live: it holds the other terminals): the HBT is named."""
+    from kobias.signoff.pex_check import check_extracted
+
+    text = hbt_pex.spice.read_text()
+    name = _npn_name(text)
+    bad = tmp_path / "moved.pex.spice"
+    bad.write_text(_moved(text, name, 3, to))
+    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
+    assert any(p.startswith(f"extracted HBT {name} (Nx=2;") for p in probs), probs
+
+
+def test_pex_netlist_simulates_like_the_schematic(hbt_pex, tmp_path):
+    """ngspice with the kit models: the repaired extraction carries the schematic's
+    collector current within 2 % (Magic's raw form gave pA, per the tool-chain notes)."""
+    import shutil
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("nokit: ngspice not on PATH")
+    shutil.copy(kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(hbt_pex.spice, tmp_path / "pex.spice")
+    (tmp_path / "tb.sp").write_text("""* hbt_cell: extracted vs schematic
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.include pex.spice
+.subckt hbt_sch C B GND
+XQ1 C B E GND npn13G2 Nx=2 le=0.9u we=0.07u
+XR1 E GND GND rppd w=0.5u l=2u m=1 b=0
+.ends
+VC1 c1 0 1.2
+VC2 c2 0 1.2
+VB b 0 0.9
+X1 c1 b 0 hbt_cell
+X2 c2 b 0 hbt_sch
+.control
+set num_threads=1
+op
+echo "IC1 $&i(vc1)"
+echo "IC2 $&i(vc2)"
+.endc
+.end
+""")
+    out = subprocess.run([ngspice, "-b", "tb.sp"], cwd=tmp_path, env=kit.env(), capture_output=True,
+                         text=True).stdout
+    vals = {ln.split()[0]: -float(ln.split()[1]) for ln in out.splitlines() if ln.startswith(("IC1 ", "IC2 "))}
+    assert set(vals) == {"IC1", "IC2"}, out[-2000:]
+    assert vals["IC2"] > 50e-6, vals  # the schematic HBT conducts (bench sanity)
+    assert abs(vals["IC1"] / vals["IC2"] - 1) < 0.02, vals
+
+
 # ------------------------------------------------------------------ reproducibility
 def _agree(a: tuple[float, float], b: tuple[float, float]) -> list[str]:
     """(Icq in A, gain in dB) of two extractions of one layout: within 0.1 % and 0.01 dB."""
@@ -292,7 +588,7 @@ def _nodes(spice: Path) -> set[str]:
             | {n for a, b, _ in flat.res for n in (a, b)} | {n for a, b, _ in flat.caps for n in (a, b)})
 
 
-def test_extraction_is_reproducible_under_translation(n1, tmp_path):
+def test_extraction_is_reproducible_under_translation(n1, n1_pex, tmp_path):
     """driver_n1 extracted twice, the second time from a copy moved by (13.37,
     7.105) um: Magic names its nodes after their positions, so the names differ;
     both pass check_extracted, and the typical-corner Icq and matched gain of the
@@ -308,8 +604,8 @@ def test_extraction_is_reproducible_under_translation(n1, tmp_path):
     translate_gds(gds, moved, "driver_n1", 13.37, 7.105)
     figs = []
     names = []
-    for tag, g in (("here", gds), ("moved", moved)):
-        rep = run_pex_report(str(g), str(tmp_path / tag), "driver_n1", PINS_N1)
+    for tag, g in (("here", None), ("moved", moved)):
+        rep = n1_pex if g is None else run_pex_report(str(g), str(tmp_path / tag), "driver_n1", PINS_N1)
         assert rep.mode == "RC", rep.mode_reason
         assert check_extracted(rep.spice, cdl) == [], tag
         names.append(_nodes(rep.spice))

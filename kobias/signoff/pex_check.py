@@ -3,8 +3,9 @@
 It compares what the KLayout LVS compares, on the netlist the benches simulate:
 device counts per kind, every device's size (check_sizes: rppd w and l, cap_cmim w
 and l, MOS w, l and ng with Magic's one-device-per-finger merged, npn13G2 Nx and
-le), every HBT with its Nx and its emitter on a net that is not floating and has
-the schematic's neighbours, and (check_r_networks) that the parasitic resistor
+le), every device on the nets the schematic puts it on (check_connectivity: a
+graph match of the two netlists, so an HBT emitter on a wrong but live net is
+named, not only one on a floating net), and (check_r_networks) that the parasitic resistor
 networks are in series with devices: a network whose device terminals and pins all
 sit on one node carries no current and is a fault. check_network_nodes holds
 Magic's networks (.res.ext) against the layout: a network is the net's wiring.
@@ -169,23 +170,104 @@ def _norm(flat: Flat) -> list[Dev]:
 
 
 # a resistor's two ends are interchangeable (Magic and the schematic need not agree
-# on which end is 'a'); MIM plates and MOS drain/source are handled elsewhere or ordered
+# on which end is 'a'), and so are a MOS's drain and source; MIM plates keep theirs
 _SYMMETRIC = {("rppd", "a"): "ab", ("rppd", "b"): "ab", ("sg13_hv_nmos", "d"): "ds",
               ("sg13_hv_nmos", "s"): "ds"}
 
 
-def _hbt_signature(h: Dev, devs: list[Dev], pins: tuple[str, ...]) -> tuple:
-    """What an HBT looks like from outside: Nx, and for c, b, e the pin name if the
-    net is a pin, else the multiset of (kind, terminal) attached to that net."""
-    def around(net: str) -> tuple:
-        if net in pins:
-            return ("pin", net.lower())
-        return tuple(sorted(f"{d.kind}.{_SYMMETRIC.get((d.kind, t), t)}"
-                            for d in devs for t, n in d.nets.items() if n == net))
+def _term(d: Dev, t: str) -> str:
+    return f"{d.kind}.{_SYMMETRIC.get((d.kind, t), t)}"
 
-    nx = h.params.get("nx")
-    return (int(number(nx)) if nx is not None else None,
-            around(h.nets["c"]), around(h.nets["b"]), around(h.nets["e"]))
+
+def _around(net: str, devs: list[Dev], pins: set[str]) -> tuple:
+    """What a net connects to: its pin name if it is a pin, else the multiset of
+    (kind, terminal) of the device terminals on it."""
+    if net.lower() in pins:
+        return ("pin", net.lower())
+    return tuple(sorted(_term(d, t) for d in devs for t, n in d.nets.items() if n == net))
+
+
+def _refine(devs: list[Dev], pins: set[str], intern: dict, sizes: bool):
+    """Device labels of successive rounds of colour refinement on the device-net
+    graph (what an LVS does before it pairs devices), one list per round, with the
+    number of device and net classes: round 0 a device's kind (and an HBT's Nx; with
+    `sizes`, every size check_sizes compares), a net is its pin name or 'a net';
+    each round a device's label takes the labels of the nets on its terminals, a
+    net's the labels of the device terminals on it. Round k's label of a device
+    holds everything within k device hops of it: a device's terminal on another net
+    than the schematic's changes its label from round 2 on, whichever net it sits
+    on (pin, floating or live). Labels are interned in `intern`, shared by both
+    netlists, so equal labels are equal structures."""
+    def iid(key: tuple) -> int:
+        return intern.setdefault(key, len(intern))
+
+    def own(d: Dev) -> tuple:
+        if sizes:
+            return ("dev", d.kind, _size_of(d))
+        nx = d.params.get("nx") if d.kind == "npn13G2" else None
+        return ("dev", d.kind, nx and int(number(nx)))
+
+    nets = sorted({n for d in devs for n in d.nets.values()})
+    on_net: dict[str, list[tuple[int, str]]] = {n: [] for n in nets}
+    for i, d in enumerate(devs):
+        for t, n in d.nets.items():
+            on_net[n].append((i, _term(d, t)))
+    dev_lab = [iid(own(d)) for d in devs]
+    net_lab = {n: iid(("pin", n.lower()) if n.lower() in pins else ("net",)) for n in nets}
+    while True:
+        yield dev_lab, (len(set(dev_lab)), len(set(net_lab.values())))
+        dev_lab, net_lab = (
+            [iid((dev_lab[i], tuple(sorted((_term(d, t), net_lab[n]) for t, n in d.nets.items()))))
+             for i, d in enumerate(devs)],
+            {n: iid((net_lab[n], tuple(sorted((dev_lab[i], term) for i, term in on_net[n])))) for n in nets})
+
+
+def check_connectivity(e_devs: list[Dev], r_devs: list[Dev], e_pins: tuple[str, ...],
+                       r_pins: tuple[str, ...], sizes: bool = True) -> list[str]:
+    """Every device on the nets the schematic puts it on, as a graph match: the two
+    netlists (R-joined nets merged, MOS fingers merged: _norm) are refined side by
+    side, round by round (_refine), until neither splits a class any more; at the
+    first round whose device labels differ, every device whose label the other
+    netlist lacks (or has fewer of) is named, the HBTs with what their c, b and e
+    nets connect to. A device whose terminal moved to another live net is named
+    there, with the devices of the two nets it changed. With `sizes` a device's
+    sizes are part of it (two devices of one kind that trade places are found);
+    check_extracted leaves them out when check_sizes has failed already, so that a
+    wrong size is reported once, as a size."""
+    intern: dict = {}
+    pe, pr = {p.lower() for p in e_pins}, {p.lower() for p in r_pins}
+    ext, ref = _refine(e_devs, pe, intern, sizes), _refine(r_devs, pr, intern, sizes)
+    before = None
+    # each round refines the last (a label holds the one before): the partition of
+    # n devices and m nets stops splitting within n + m rounds on either side
+    size = max(len(devs) + len({n for d in devs for n in d.nets.values()}) for devs in (e_devs, r_devs))
+    for _ in range(size + 2):
+        (le, ke), (lr, kr) = next(ext), next(ref)
+        ce, cr = Counter(le), Counter(lr)
+        if ce == cr:
+            if (ke, kr) == before:
+                return []
+            before = (ke, kr)
+            continue
+        out: list[tuple[bool, str]] = []
+        for devs, labels, extra, pins, side, other in (
+                (r_devs, lr, cr - ce, pr, "schematic", "extracted"),
+                (e_devs, le, ce - cr, pe, "extracted", "schematic")):
+            for lab, n in sorted(extra.items()):
+                like = sorted((d for d, x in zip(devs, labels) if x == lab), key=lambda d: d.name)
+                names = ", ".join(x.name for x in like[:8]) + (", ..." if len(like) > 8 else "")
+                # devices of one label are alike: when only some lack a counterpart, which cannot be told
+                who = names if n == len(like) else f"{n} of {names}"
+                d = like[0]
+                if d.kind == "npn13G2":
+                    nx = d.params.get("nx")
+                    where = ", ".join(f"{t}: {_short(_around(d.nets[t], devs, pins))}" for t in ("c", "b", "e"))
+                    what = f"{side} HBT {who} (Nx={int(number(nx)) if nx else None}; {where})"
+                else:
+                    what = f"{side} {d.kind} {who}"
+                out.append((d.kind != "npn13G2", f"{what} has no {other} counterpart on the same nets"))
+        return [msg for _, msg in sorted(out, key=lambda x: x[0])]  # the HBTs first, stable otherwise
+    raise RuntimeError("colour refinement did not settle")  # cannot happen: classes only split
 
 
 # The sizes the kit's KLayout LVS compares (exactly) per kind; MOS w is the total over
@@ -257,8 +339,9 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
     - every device's size as LVS compares it (check_sizes), named where it differs;
     - every extracted npn13G2 has Nx; no device terminal (an npn13G2 emitter
       above all: the known Magic failure) sits alone on a net that is no pin;
-    - the HBTs of both netlists pair one to one by (Nx, what their c, b and e nets
-      connect to), so an emitter on the wrong net or a wrong Nx is found;
+    - every device on the schematic's nets (check_connectivity, a graph match with
+      the HBTs' Nx, and every size when check_sizes passed), so a terminal on
+      another live net, a wrong Nx or two devices trading places are named;
     - the parasitic resistor networks are in series with devices (check_r_networks);
     - each npn13G2 terminal on a net with R is joined to it by its own metal
       (check_hbt_branches), and rppd between network nodes has postsim=1
@@ -278,7 +361,8 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
         if ce[kind] != cr[kind]:
             problems.append(f"{kind}: {ce[kind]} extracted, {cr[kind]} in the schematic")
 
-    problems += check_sizes(e_devs, r_devs)
+    sizes = check_sizes(e_devs, r_devs)
+    problems += sizes
     problems += check_r_networks(ext)
     problems += check_hbt_branches(ext)
     problems += check_rppd_postsim(ext)
@@ -294,16 +378,7 @@ def check_extracted(pex_spice: str | Path, reference_cdl: str | Path, top: str |
             if users[n] == 1 and n not in pins_e:
                 what = "emitter" if (d.kind, t) == ("npn13G2", "e") else f"terminal {t}"
                 problems.append(f"{d.name}: {d.kind} {what} on floating node {n} (connected to nothing else)")
-    sig_e = Counter(_hbt_signature(h, e_devs, pins_e) for h in e_devs if h.kind == "npn13G2")
-    sig_r = Counter(_hbt_signature(h, r_devs, tuple(ref.pins)) for h in r_devs if h.kind == "npn13G2")
-    names_r = {_hbt_signature(h, r_devs, tuple(ref.pins)): h.name for h in r_devs if h.kind == "npn13G2"}
-    names_e = {_hbt_signature(h, e_devs, pins_e): h.name for h in e_devs if h.kind == "npn13G2"}
-    for sig, n in (sig_r - sig_e).items():
-        problems.append(f"schematic HBT {names_r[sig]} (Nx={sig[0]}, e: {_short(sig[3])}) has no extracted "
-                        f"counterpart ({n})")
-    for sig, n in (sig_e - sig_r).items():
-        problems.append(f"extracted HBT {names_e[sig]} (Nx={sig[0]}, e: {_short(sig[3])}) has no schematic "
-                        f"counterpart ({n})")
+    problems += check_connectivity(e_devs, r_devs, pins_e, tuple(ref.pins), sizes=not sizes)
     return problems
 
 
