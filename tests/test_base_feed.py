@@ -119,3 +119,81 @@ def test_the_extraction_verdict_holds_the_balance(tmp_path, case, ok):
     if case != "cut":
         assert len(v["units"]) == 3 and v["mean_ohm"] == pytest.approx(10.0, abs=1e-6)
     assert base_feed_verdict(p, "hbt_cell") is None  # not a driver block: no verdict
+
+
+# ------------------------------------------------------------------ one unit alone, at N=8
+def _star8(rs: list[float]) -> str:
+    """An eight-unit driver_n8 extraction (Magic's node names) whose base network is
+    a star: R3's head base.t0, a common 1 ohm to base.n0, and one branch per unit of
+    rs[k] - 1 ohm to its base base.h<k>: unit k's two-point R is rs[k] exactly.
+    Header lines put unit k at x = 10 + 44 k um (the report lists them by x)."""
+    assert len(rs) == 8 and all(r > 1 for r in rs)
+    head = [f"*   npn13G2 at ({10 + 44 * k:.2f}, 3.89) um b: base.h{k} -> base.n0 {r - 1!r} ohm (branch)"
+            for k, r in enumerate(rs)]
+    units = [f"X{10 + 2 * k} col{k} base.h{k} emit{k} gnd npn13G2 we=0.07u le=0.9u Nx=2\n"
+             f"X{11 + 2 * k} emit{k} gnd gnd rppd l=0.6u w=6u m=1 b=0\n"
+             f"R{10 + k} base.n0 base.h{k} {r - 1!r}" for k, r in enumerate(rs)]
+    return "\n".join(["* base_feed at N=8: a star network made by tests/test_base_feed.py", *head,
+                      ".subckt driver_n8 rfin rfout vcc vcas vbias gnd",
+                      "X0 vcc va e2.h0 gnd npn13G2 we=0.07u le=0.9u Nx=2",
+                      "X1 e2.t0 base.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1",
+                      "X2 rfin base.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1",
+                      "X3 base.t1 gnd gnd rppd l=8.985u w=2u m=1 b=0 postsim=1",
+                      "X5 vbias va gnd rppd l=3.555u w=1u m=1 b=0",
+                      *units,
+                      "X40 dcol gnd demit gnd npn13G2 we=0.07u le=0.9u Nx=2",
+                      "X41 demit gnd gnd rppd l=0.6u w=6u m=1 b=0",
+                      "R0 e2.h0 e2.t0 0.5", "R1 base.t0 base.n0 1", "R2 base.n0 base.t1 3",
+                      ".ends driver_n8", ""])
+
+
+def _one_off(unit: int, dev: float) -> list[float]:
+    """Seven units at 10 ohm and `unit` alone at the R whose (R - mean) / mean is dev
+    (the mean holds it too: dev = 7 (R - 10) / (70 + R))."""
+    rs = [10.0] * 8
+    rs[unit] = 10.0 * (7 + 7 * dev) / (7 - dev)
+    return rs
+
+
+@pytest.mark.parametrize("unit, dev, ok", [
+    (0, +0.101, False), (0, +0.099, True),   # an end unit alone just past and just inside, high
+    (4, +0.101, False), (4, +0.099, True),   # an inner unit, high
+    (7, -0.101, False), (7, -0.099, True),   # the other end unit alone, low
+    (3, -0.101, False), (3, -0.099, True),   # an inner unit, low
+])
+def test_n8_one_unit_alone_past_or_inside(tmp_path, unit, dev, ok):
+    """N=8, one unit's base-feed R alone 10.1 % (past) or 9.9 % (inside) from the
+    units' mean, above or below it, the other seven equal (1.4 % the other way): the
+    balance fails just past and holds just inside; the report names the unit off,
+    and pex's verdict on the block says the same."""
+    from kobias.signoff.base_feed import off_units, report
+    from kobias.signoff.pex import base_feed_verdict
+
+    p = tmp_path / "driver_n8.pex.spice"
+    p.write_text(_star8(_one_off(unit, dev)))
+    bf = base_feed(p, n_units=8)
+    assert bf.order == "x" and [u.device for u in bf.units] == [f"X{10 + 2 * k}" for k in range(8)]
+    assert bf.units[unit].r_ohm == pytest.approx(_one_off(unit, dev)[unit], rel=1e-9)
+    worst, balanced_ok = balanced(bf.rs, tol=0.10)
+    assert worst == pytest.approx(abs(dev), rel=1e-9) and balanced_ok is ok
+    off = off_units(bf, 0.10)
+    text = report(bf, 0.10)
+    if ok:
+        assert off == [] and text.endswith("BALANCED") and "NOT" not in text
+    else:
+        assert [(k, u.device) for k, u, _ in off] == [(unit + 1, f"X{10 + 2 * unit}")], off
+        assert off[0][2] == pytest.approx(dev, rel=1e-9)
+        assert text.endswith(f"NOT BALANCED: unit {unit + 1} (X{10 + 2 * unit}) {100 * dev:+.2f} %"), text
+    assert main([str(p), "--units", "8"]) == (0 if ok else 1)
+    v = base_feed_verdict(p, "driver_n8")
+    assert (v["problems"] == []) is ok and len(v["units"]) == 8, v["problems"]
+
+
+def test_n8_equal_units_are_balanced(tmp_path):
+    from kobias.signoff.base_feed import off_units
+
+    p = tmp_path / "driver_n8.pex.spice"
+    p.write_text(_star8([10.0] * 8))
+    bf = base_feed(p, n_units=8)
+    assert [u.r_ohm for u in bf.units] == [pytest.approx(10.0, rel=1e-9)] * 8
+    assert balanced(bf.rs) == (pytest.approx(0.0, abs=1e-12), True) and off_units(bf, 0.10) == []

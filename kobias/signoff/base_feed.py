@@ -100,6 +100,19 @@ def balanced(rs: list[float], tol: float = 0.10) -> tuple[float, bool]:
     return worst, worst <= tol
 
 
+def off_units(bf: BaseFeed, tol: float = 0.10) -> list[tuple[int, UnitFeed, float]]:
+    """(unit number in the report's order from 1, unit, (R - mean) / mean) of every unit
+    past tol on either side: what makes balanced() false, by unit."""
+    worst, ok = balanced(bf.rs, tol)
+    if ok:
+        return []
+    mean = sum(bf.rs) / len(bf.rs)
+    if not (math.isfinite(mean) and mean > 0):
+        return [(k, u, math.inf) for k, u in enumerate(bf.units, 1)]
+    return [(k, u, (u.r_ohm - mean) / mean) for k, u in enumerate(bf.units, 1)
+            if not abs(u.r_ohm - mean) / mean <= tol]
+
+
 class _Union:
     def __init__(self) -> None:
         self.parent: dict[str, str] = {}
@@ -256,8 +269,9 @@ def report(bf: BaseFeed, tol: float = 0.10) -> str:
     for k, u in enumerate(bf.units, 1):
         x = f"{u.x_um:9.2f}" if u.x_um is not None else f"{'-':>9}"
         lines.append(f"{k:>4} {u.device:>8} {u.node:>20} {x} {u.r_ohm:9.3f} {100 * (u.r_ohm - mean) / mean:+7.2f}")
+    off = ", ".join(f"unit {k} ({u.device}) {100 * d:+.2f} %" for k, u, d in off_units(bf, tol))
     lines.append(f"mean {mean:.3f} ohm, worst |R - mean|/mean {100 * worst:.2f} % (tol {100 * tol:g} %): "
-                 + ("BALANCED" if ok else "NOT BALANCED"))
+                 + ("BALANCED" if ok else f"NOT BALANCED: {off}"))
     lines += [f"note: {n}" for n in bf.notes]
     return "\n".join(lines)
 
