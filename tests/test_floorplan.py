@@ -147,3 +147,142 @@ def test_layout_check_cli_verdict_and_exit(n8, tmp_path, capsys):
     junk.write_text("not a gds")
     assert lc.main([str(junk), str(tmp_path / "junk")]) == 2
     assert not (tmp_path / "junk" / "layout.json").exists()
+
+
+# --------------------------------------------------------------- the guard ring, one item at a time
+# Each case edits the N=8 block's GDS (klayout.db, in the test): one side, one cut or
+# one device, the rest of the ring as drawn. The layout check must fail on the ring
+# alone and say which side or device; the intact block passes (test_drawn_block...).
+def _ring_boxes(top: kdb.Cell, ly: kdb.Layout) -> tuple[kdb.Box, kdb.Box]:
+    """(outer, inner) box of the ring: the top cell's own Activ is the ring alone."""
+    from kobias.layout.guard import RING_W
+
+    outer = kdb.Region(top.shapes(ly.find_layer(1, 0))).bbox()
+    w = round(RING_W / ly.dbu)
+    assert outer.width() > 10 * w, outer
+    return outer, outer.enlarged(-w, -w)
+
+
+def _side_box(side: str, outer: kdb.Box, inner: kdb.Box) -> kdb.Box:
+    """The ring's side as drawn: the left and right columns run into the corners, the
+    bottom and top rows stop at them (guard.draw_guard_ring's contact rows)."""
+    return {"left": kdb.Box(outer.left, outer.bottom, inner.left, outer.top),
+            "right": kdb.Box(inner.right, outer.bottom, outer.right, outer.top),
+            "bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            "top": kdb.Box(inner.left, inner.top, inner.right, outer.top)}[side]
+
+
+def _edited(src: Path, dst: Path, edit) -> Path:
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.top_cells()[0]
+    edit(ly, top)
+    ly.write(str(dst))
+    return dst
+
+
+def _drop_conts(ly: kdb.Layout, top: kdb.Cell, box: kdb.Box, keep: int = 0) -> int:
+    """Erase the top cell's contacts touching box but the middle `keep` of them (along
+    the box's long side); their count."""
+    shapes = top.shapes(ly.find_layer(6, 0))
+    along = (lambda c: (c.y, c.x)) if box.height() > box.width() else (lambda c: (c.x, c.y))
+    hits = sorted((s for s in shapes.each() if s.bbox().touches(box)), key=lambda s: along(s.bbox().center()))
+    mid = len(hits) // 2
+    for s in hits[:mid] + hits[mid + keep:]:
+        shapes.erase(s)
+    return len(hits)
+
+
+def _ring_only(v) -> str:
+    assert not v.ok and len(v.problems) == 1 and v.problems[0].startswith("guard ring: "), v.problems
+    return v.problems[0]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("keep", [0, 1])
+def test_ring_side_without_contacts(n8, tmp_path, side, keep):
+    """One side's contacts erased (the other three sides as drawn): the ring check
+    fails on that side alone; the same side with one contact left passes (the limit
+    is a contact on each side)."""
+    def edit(ly, top):
+        outer, inner = _ring_boxes(top, ly)
+        assert _drop_conts(ly, top, _side_box(side, outer, inner), keep) > 10
+
+    v = lc.check_layout(_edited(n8, tmp_path / f"noc_{side}.gds", edit))
+    if keep:
+        assert v.ok, v.problems
+    else:
+        assert _ring_only(v) == f"guard ring: no contact on the ring's {side} side"
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("left_um, ok", [(0.0, False), (0.005, True)])
+def test_ring_metal1_cut(n8, tmp_path, side, left_um, ok):
+    """A 0.3 um wide cut through every Metal1 over one side of the ring (its contacts
+    there erased, so that only the loop is wrong): the ring check fails on the loop
+    and names that side; the same cut leaving one grid step (0.005 um) of Metal1
+    along the ring's outer edge keeps the loop closed and passes."""
+    keep = round(left_um * 1000)
+    gap = 300
+
+    def edit(ly, top):
+        outer, inner = _ring_boxes(top, ly)
+        s = _side_box(side, outer, inner)
+        c = s.center()
+        if side in ("left", "right"):
+            cut = kdb.Box(s.left + (keep if side == "left" else 0), c.y - gap // 2,
+                          s.right - (keep if side == "right" else 0), c.y + gap // 2)
+        else:
+            cut = kdb.Box(c.x - gap // 2, s.bottom + (keep if side == "bottom" else 0),
+                          c.x + gap // 2, s.top - (keep if side == "top" else 0))
+        _drop_conts(ly, top, cut)
+        li = ly.find_layer(8, 0)
+        m1 = kdb.Region(top.shapes(li)) - kdb.Region(cut)
+        top.shapes(li).clear()
+        top.shapes(li).insert(m1)
+
+    v = lc.check_layout(_edited(n8, tmp_path / f"cut_{side}.gds", edit))
+    if ok:
+        assert v.ok, v.problems
+    else:
+        p = _ring_only(v)
+        assert p.startswith("guard ring: the Metal1 over the ring is no closed loop around its hole: cut "
+                            f"on its {side} side at "), p
+        assert p.count(" side at ") == 1, p
+
+
+@pytest.mark.parametrize("past_um, ok", [(0.0, True), (0.005, False), (6.0, False)])
+def test_ring_one_device_moved_out(n8, tmp_path, past_um, ok):
+    """The bias cell's device nearest the ring's upper side moved up until its device
+    layers reach the ring's hole (passes), one grid step further onto the ring, and
+    6 um further, past the ring (both fail, naming that device alone)."""
+    from kobias.layout.guard import DEVICE_LAYERS
+    from kobias.layout.kit import LAYERS
+
+    moved = {}
+
+    def edit(ly, top):
+        _, inner = _ring_boxes(top, ly)
+        bias = next(i for i in top.each_inst() if i.cell.name == "bias_cell")
+        layers = [ly.find_layer(*LAYERS[n]) for n in DEVICE_LAYERS]
+
+        def top_of(inst) -> int:
+            reg = kdb.Region()
+            for li in layers:
+                if li is not None:
+                    reg += kdb.Region(inst.cell.begin_shapes_rec(li))
+            return reg.transformed(bias.cplx_trans * inst.cplx_trans).bbox().top
+
+        dev = max(bias.cell.each_inst(), key=top_of)
+        dy = inner.top + round(past_um * 1000) - top_of(dev)
+        assert dy > 0, dy
+        dev.transform(kdb.Trans(bias.cplx_trans.inverted() * kdb.Vector(0, dy)))
+        assert top_of(dev) == inner.top + round(past_um * 1000)
+        moved["name"] = dev.cell.name.split("$")[0]
+
+    v = lc.check_layout(_edited(n8, tmp_path / "out.gds", edit))
+    if ok:
+        assert v.ok, v.problems
+    else:
+        p = _ring_only(v)
+        assert p.startswith(f"guard ring: bias_cell/{moved['name']} at ") and "lies outside the ring's hole" in p, p

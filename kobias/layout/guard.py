@@ -1,6 +1,8 @@
 """The block's p+ guard ring (Activ + pSD, contacted, Metal1) and its check."""
 from __future__ import annotations
 
+import re
+
 import klayout.db as db
 
 from .geom import cont_row
@@ -38,8 +40,9 @@ def draw_guard_ring(cv: Canvas, x0: float, y0: float, x1: float, y1: float) -> t
     return ox0, oy0, ox1, oy1
 
 
-# Layers that make a device: everything inside the ring must lie in its hole.
+# Layers that make a device: every device's shapes on them must lie in the ring's hole.
 DEVICE_LAYERS = ("Activ", "GatPoly", "PolyRes", "MIM", "TRANS", "EmWind", "ThickGateOx")
+SIDES = ("left", "right", "bottom", "top")
 
 
 def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
@@ -50,10 +53,54 @@ def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
     return db.Region(cell.begin_shapes_rec(idx)).merged()
 
 
+def _side_bands(ring: db.Polygon, hole: db.Box) -> dict[str, db.Box]:
+    """Each side of the ring between its corners (the corners belong to no side: a
+    side's contacts must be its own, not the next side's row running into the corner)."""
+    bb = ring.bbox()
+    return {"left": db.Box(bb.left, hole.bottom, hole.left, hole.top),
+            "right": db.Box(hole.right, hole.bottom, bb.right, hole.top),
+            "bottom": db.Box(hole.left, bb.bottom, hole.right, hole.bottom),
+            "top": db.Box(hole.left, hole.top, hole.right, bb.top)}
+
+
+def _um(b: db.Box, dbu: float) -> str:
+    return f"({b.left * dbu:.3f}, {b.bottom * dbu:.3f}; {b.right * dbu:.3f}, {b.top * dbu:.3f}) um"
+
+
+def _devices(ly: db.Layout, top: db.Cell, ring: db.Region) -> dict[str, db.Region]:
+    """The device-layer shapes of each cell placed below the top, by placement
+    ('leaf/device at (x, y) um', the device cell's origin), and the top cell's own
+    outside its ring. Per device and not merged with the ring's Activ: a device
+    overlapping the ring lies outside the hole as much as one beyond the ring."""
+    out: dict[str, db.Region] = {}
+    for name in DEVICE_LAYERS:
+        l, d = LAYERS[name]
+        idx = ly.find_layer(l, d)
+        if idx is None:
+            continue
+        own = db.Region(top.shapes(idx)) - ring
+        if not own.is_empty():
+            out.setdefault(f"{top.name} (its own shapes)", db.Region()).insert(own)
+        it = top.begin_shapes_rec(idx)
+        it.min_depth = 1
+        while not it.at_end():
+            leaf = it.path()[0].inst().cell.name
+            held = re.sub(r"[$][0-9]+$", "", it.cell().name)  # the kit's variant suffix
+            o = it.trans() * db.Point(0, 0)
+            what = leaf if held == leaf else f"{leaf}/{held}"
+            key = f"{what} at ({o.x * ly.dbu:.3f}, {o.y * ly.dbu:.3f}) um"
+            out.setdefault(key, db.Region()).insert(it.shape().polygon.transformed(it.trans()))
+            it.next()
+    return out
+
+
 def check_guard_ring(gds_path: str) -> list[str]:
-    """Problems with the top cell's guard ring; empty list = a closed, contacted p+
-    ring (Activ+pSD with Cont and a closed Metal1 loop over it) encloses every device.
-    """
+    """Problems with the top cell's guard ring; empty list = a closed p+ ring
+    (Activ+pSD) around every device, contacted on each of its four sides, under a
+    closed Metal1 loop that covers its contacts. Each problem names its side or
+    device: a side without a contact, a side where the Metal1 over the ring is cut
+    (with the cut's place), a device with shapes outside the ring's hole (with its
+    place)."""
     ly = db.Layout()
     try:
         ly.read(str(gds_path))
@@ -63,6 +110,7 @@ def check_guard_ring(gds_path: str) -> list[str]:
     if len(tops) != 1:
         return [f"expected one top cell, found {[c.name for c in tops]}"]
     top = tops[0]
+    dbu = ly.dbu
     ptap = _region(ly, top, "Activ") & _region(ly, top, "pSD")
     rings = [p for p in ptap.each() if p.holes() > 0]
     if not rings:
@@ -70,43 +118,41 @@ def check_guard_ring(gds_path: str) -> list[str]:
     ring = max(rings, key=lambda p: p.bbox().area())
     ring_reg = db.Region(ring)
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    bands = _side_bands(ring, hole.bbox())
     problems: list[str] = []
 
-    devices = db.Region()
-    for name in DEVICE_LAYERS:
-        devices += _region(ly, top, name)
-    devices = (devices - ring_reg).merged()
-    if devices.is_empty():
+    devices = _devices(ly, top, ring_reg)
+    if not devices:
         problems.append("no devices found in the top cell")
-    outside = devices - hole
-    if not outside.is_empty():
-        problems.append(f"no p+ ring encloses every device: {outside.count()} device shape(s) outside "
-                        f"the largest ring {ring.bbox()} (dbu), spanning {outside.bbox()}")
+    for what, shapes in sorted(devices.items()):
+        outside = shapes - hole
+        if not outside.is_empty():
+            problems.append(f"{what} lies outside the ring's hole {_um(hole.bbox(), dbu)}: "
+                            f"{_um(outside.bbox(), dbu)} of it")
 
     conts = _region(ly, top, "Cont") & ring_reg
-    if conts.is_empty():
-        problems.append("guard ring has no contacts")
-    else:
-        # a contact on each of the four sides: a ring tied on one side only is not a guard
-        bb = ring.bbox()
-        w = min(hole.bbox().left - bb.left, bb.right - hole.bbox().right,
-                hole.bbox().bottom - bb.bottom, bb.top - hole.bbox().top)
-        bands = {
-            "left": db.Box(bb.left, bb.bottom, bb.left + w, bb.top),
-            "right": db.Box(bb.right - w, bb.bottom, bb.right, bb.top),
-            "bottom": db.Box(bb.left, bb.bottom, bb.right, bb.bottom + w),
-            "top": db.Box(bb.left, bb.top - w, bb.right, bb.top),
-        }
-        for side, band in bands.items():
-            if (conts & db.Region(band)).is_empty():
-                problems.append(f"guard ring has no contact on its {side} side")
+    for side in SIDES:
+        # a contact on each side: a ring tied on one side only is not a guard
+        if (conts & db.Region(bands[side])).is_empty():
+            problems.append(f"no contact on the ring's {side} side")
     m1 = _region(ly, top, "Metal1")
     # the Metal1 lying on the ring must itself close around the ring's hole (metal
     # joined to it inside, such as a gnd bus, neither makes nor breaks the loop)
     on_ring = (m1 & ring_reg).merged()
-    loops = [p for p in on_ring.each() if p.holes() > 0 and db.Region(p).interacting(conts).count()]
+    loops = [p for p in on_ring.each()
+             if p.holes() > 0 and (hole - db.Region(db.Polygon(list(p.each_point_hull())))).is_empty()]
     if not loops:
-        problems.append("no closed Metal1 loop over the guard ring's contacts")
+        # where it is cut: a piece of a side without Metal1 that reaches across the side
+        cuts = []
+        for side in SIDES:
+            band = bands[side]
+            for gap in (db.Region(band) - m1).each():
+                b = gap.bbox()
+                if (b.bottom <= band.bottom and b.top >= band.top if side in ("bottom", "top")
+                        else b.left <= band.left and b.right >= band.right):
+                    cuts.append(f"on its {side} side at {_um(b, dbu)}")
+        problems.append("the Metal1 over the ring is no closed loop around its hole: cut "
+                        + ("; ".join(cuts) if cuts else "at a corner"))
     elif not (conts - m1).is_empty():
-        problems.append("guard ring contacts not covered by Metal1")
+        problems.append(f"ring contacts not covered by Metal1 at {_um((conts - m1).bbox(), dbu)}")
     return problems
