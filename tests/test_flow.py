@@ -39,6 +39,29 @@ def test_views_and_run_folders_are_left(built):
     assert list((built / "xschem").glob("*.sch")), "no xschem schematics"
 
 
+# The verdict each sign-off step leaves, and the word its row in report.md begins with.
+STEP_VERDICTS = {"layout/layout.json": "Layout check", "drc/drc.json": "DRC", "lvs/lvs.json": "LVS",
+                 "pex/pex.json": "Extraction", "figures.json": "Benches"}
+
+
+def test_report_passes_every_step_that_ran(built):
+    """report.md has one row per step that left a verdict (the steps make ran), no
+    other row, and each says PASS."""
+    report = (built / "report.md").read_text()
+    lines = report.split("| step | result | detail |", 1)[1].splitlines()[2:]
+    rows = {}
+    for line in lines:
+        if not line.startswith("| "):
+            break
+        name, result = [c.strip() for c in line.strip("|").split("|")[:2]]
+        rows[name] = result
+    ran = {word for rel, word in STEP_VERDICTS.items() if (built / rel).is_file()}
+    assert ran == set(STEP_VERDICTS.values()), ran  # make N=1 runs every step
+    named = [next((w for w in STEP_VERDICTS.values() if n.startswith(w)), n) for n in rows]
+    assert sorted(named) == sorted(ran), rows
+    assert all(r == "PASS" for r in rows.values()), rows
+
+
 def test_drc_zero(built):
     drc = json.loads((built / "drc" / "drc.json").read_text())
     assert drc["count"] == 0 and drc["clean"], drc
@@ -117,6 +140,12 @@ def test_every_figure_has_its_independent_check(built):
     for m in figs["kmin"]:
         c = m["conditions"]["check"]
         assert c["max_ds"] <= 1e-3 and abs(c["ac_two_drives"] - m["value"]) <= 0.01, m
+    # the extracted block on the schematic's board: .sp with the schematic's match
+    # against the .tran through the schematic's L-C networks, 0.1 dB
+    assert len(figs["pex_gain_delta_db"]) == 3
+    for m in figs["pex_gain_delta_db"]:
+        c = m["conditions"]
+        assert abs(c["check"]["extracted_tran_schematic_networks_db"] - c["gain_extracted_db"]) <= 0.1, m
 
 
 def test_icq_is_the_whole_collector_supply(built):

@@ -8,14 +8,17 @@ figures. The planted faults run here too (one worker runs this file, one make).
 from __future__ import annotations
 
 import dataclasses
+import hashlib
 import json
+import math
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
-from kobias import benches as b
+from kobias import figures as fg
 from kobias.figures import corner_of, gain_with_match
 from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
@@ -50,6 +53,23 @@ def _at(figs: dict, measure: str, corner: str, view: str | None = None) -> dict:
     return ms[0]
 
 
+# The verdict each sign-off step leaves, and the word its row in report.md begins with.
+STEP_VERDICTS = {"layout/layout.json": "Layout check", "drc/drc.json": "DRC", "lvs/lvs.json": "LVS",
+                 "pex/pex.json": "Extraction", "figures.json": "Benches"}
+
+
+def step_rows(report: str) -> dict[str, str]:
+    """{step name: result} of the report's step table (the rows under '| step |')."""
+    lines = report.split("| step | result | detail |", 1)[1].splitlines()[2:]
+    rows = {}
+    for line in lines:
+        if not line.startswith("| "):
+            break
+        name, result = [c.strip() for c in line.strip("|").split("|")[:2]]
+        rows[name] = result
+    return rows
+
+
 def test_signoff_steps_pass(built):
     lay = json.loads((built / "layout" / "layout.json").read_text())
     assert lay["ok"] and lay["n_units"] == 8 and abs(lay["centroid_dx_um"]) <= 0.01, lay
@@ -59,7 +79,14 @@ def test_signoff_steps_pass(built):
     pex = json.loads((built / "pex" / "pex.json").read_text())
     assert not pex["problems"] and pex["mode"] == "RC", pex
     report = (built / "report.md").read_text()
-    assert report.count("| PASS |") == 5 and "(layout.png)" in report, report[:2000]
+    assert "(layout.png)" in report, report[:2000]
+    # every step that left a verdict has its row, every row is a step that ran, all PASS
+    rows = step_rows(report)
+    ran = {word for rel, word in STEP_VERDICTS.items() if (built / rel).is_file()}
+    assert ran == set(STEP_VERDICTS.values()), ran  # make N=8 runs every step
+    named = [next((w for w in STEP_VERDICTS.values() if n.startswith(w)), n) for n in rows]
+    assert sorted(named) == sorted(ran), rows
+    assert all(r == "PASS" for r in rows.values()), rows
 
 
 def test_base_feed_is_balanced(built):
@@ -107,7 +134,9 @@ def test_base_feed_agrees_with_a_dc_simulation(built, tmp_path):
 
 def test_n8_agreement_rows_measured_at_three_corners(built):
     """Extracted against schematic at typ, wcs and bcs: Icq within 5 % and gain within
-    1 dB (spec rows n8_pex_*), each figure recomputed here from the two views'."""
+    1 dB (spec rows n8_pex_*), each figure recomputed here: the gain agreement takes
+    the extracted block on the board designed for the schematic (its match recorded,
+    the schematic gain row's own), the gain row keeps each view's own match."""
     figs = _figs(built)
     rep = check(load_spec(), load_figures(built / "figures.json", 8), 8)
     res = {r.row.id: r for r in rep.results}
@@ -117,18 +146,44 @@ def test_n8_agreement_rows_measured_at_three_corners(built):
         s, e = _at(figs, "icq_ma", c, "schematic")["value"], _at(figs, "icq_ma", c, "extracted")["value"]
         assert _at(figs, "pex_icq_delta_pct", c)["value"] == pytest.approx(100 * abs(e - s) / s, abs=1e-9)
         assert 100 * abs(e - s) / s <= 5.0
-        gs, ge = _at(figs, "gain_db", c, "schematic")["value"], _at(figs, "gain_db", c, "extracted")["value"]
-        assert _at(figs, "pex_gain_delta_db", c)["value"] == pytest.approx(abs(ge - gs), abs=1e-9)
-        assert abs(ge - gs) <= 1.0
+        sch = _at(figs, "gain_db", c, "schematic")
+        d = _at(figs, "pex_gain_delta_db", c)
+        cond = d["conditions"]
+        assert cond["match_from"] == "schematic" and cond["match"] == sch["conditions"]["match"], cond
+        assert cond["gain_schematic_db"] == sch["value"]
+        assert cond["gain_extracted_own_match_db"] == _at(figs, "gain_db", c, "extracted")["value"]
+        assert d["value"] == pytest.approx(abs(cond["gain_extracted_db"] - sch["value"]), abs=1e-9)
+        assert d["value"] <= 1.0
+        # its second measure: the .tran through the schematic's own L-C networks, 0.1 dB
+        assert abs(cond["check"]["extracted_tran_schematic_networks_db"] - cond["gain_extracted_db"]) <= 0.1, cond
 
 
-def test_gain_with_a_given_match_is_the_figure_with_its_own(built, tmp_path):
-    """gain_with_match on the intact extracted netlist with its own match gives the
-    reported gain back (typ): the fault bench below measures what the figure does."""
-    m = _at(_figs(built), "gain_db", "typ", "extracted")
+def test_extracted_gain_on_the_schematics_board_reads_back(built, tmp_path):
+    """The agreement row's extracted gain at typ, measured again here from a fresh .sp
+    run of the extracted netlist between the match recorded for the schematic."""
+    d = _at(_figs(built), "pex_gain_delta_db", "typ")
     g = gain_with_match(tmp_path / "gm", built / "pex" / f"{TOP}.pex.spice", TOP,
-                        corner_of(load_spec(), "typ", 27.0), m["conditions"]["match"])
-    assert abs(g - m["value"]) <= 0.02, (g, m["value"])
+                        corner_of(load_spec(), "typ", 27.0), d["conditions"]["match"])
+    assert abs(g - d["conditions"]["gain_extracted_db"]) <= 0.02, (g, d)
+
+
+def test_area_is_measured_twice(built):
+    """area_um2 (the spec's stretch row, N=8): the layout check's own figure, by
+    klayout.db in the figures step, and by the GDSII stream reader, edge by edge within
+    one 5 nm grid step; figures.json names the GDS it read by sha256."""
+    figs = _figs(built)
+    lay = json.loads((built / "layout" / "layout.json").read_text())
+    (m,) = figs["area_um2"]
+    assert m["unit"] == "um2" and m["conditions"]["units"] == 8
+    assert m["value"] == pytest.approx(lay["area_um2"], abs=0.01), (m, lay["area_um2"])
+    chk = m["conditions"]["check"]
+    assert all(abs(a - b_) <= 0.005 for a, b_ in zip(m["conditions"]["bbox_um"], chk["bbox_um"])), m
+    assert abs(chk["gds_stream_reader_um2"] - m["value"]) <= 0.005 * 2 * (lay["width_um"] + lay["height_um"])
+    gds = built / f"{TOP}.gds"
+    assert figs["_inputs"]["gds"]["sha256"] == hashlib.sha256(gds.read_bytes()).hexdigest()
+    rep = check(load_spec(), load_figures(built / "figures.json", 8), 8)
+    (row,) = [r for r in rep.results if r.row.id == "area_um2"]
+    assert row.status == "MEASURED" and row.value == m["value"], "\n".join(rep.lines())
 
 
 def test_ten_units_against_the_eight_unit_schematic_fails_lvs(built, tmp_path):
@@ -140,32 +195,163 @@ def test_ten_units_against_the_eight_unit_schematic_fails_lvs(built, tmp_path):
 
 
 def test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows(built, tmp_path):
-    """The first unit's base feed cut: LVS fails; the layout's extraction, benched with
-    the match designed for the intact extracted block at each corner, fails both
-    N=8 agreement rows (Icq 5 %, gain 1 dB) at typ, wcs and bcs."""
+    """The first unit's base feed cut: LVS fails; the flow's own figures step (as make
+    runs it) on that layout's extraction against the intact schematic fails both N=8
+    agreement rows (Icq 5 %, gain 1 dB), each corner past its limit on its own."""
     gds = tmp_path / f"{TOP}.gds"
     build_gds(driver(8), str(gds), "open")
     res = run_lvs(str(gds), str(built / f"{TOP}.cdl"), str(tmp_path / "lvs"))
     assert not res.match and res.problems
     pex = run_pex_report(str(gds), str(tmp_path / "pex"), TOP, list(PINS))
-    spec = load_spec()
-    figs = _figs(built)
-    faulty: dict[str, list] = {"pex_icq_delta_pct": [], "pex_gain_delta_db": []}
+    faulty = tmp_path / "build"
+    faulty.mkdir()
+    t0 = time.monotonic()
+    rc = fg.main(["--units", "8", "--build", str(faulty), "--netlist", str(built / f"{TOP}.spice"),
+                  "--pex", str(pex.spice), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml")])
+    # how long the figures step took on the faulty extraction (printed, never a verdict)
+    print(f"figures step on the cut-base extraction: {time.monotonic() - t0:.0f} s")
+    assert rc == 0
+    figs = json.loads((faulty / "figures.json").read_text())
+    intact = _figs(built)
     for c in CORNERS:
-        corner = corner_of(spec, c, 27.0)
-        icq = b.dc_supplies(tmp_path / c / "dc_op", pex.spice, TOP, corner)["icq_a"] * 1e3
-        ext = _at(figs, "gain_db", c, "extracted")
-        gain = gain_with_match(tmp_path / c / "sp", pex.spice, TOP, corner, ext["conditions"]["match"])
-        icq_s = _at(figs, "icq_ma", c, "schematic")["value"]
-        gain_s = _at(figs, "gain_db", c, "schematic")["value"]
-        cond = {"units": 8, "corner": c, "temp_c": 27.0, "vcc_v": 1.5, "f_hz": 9e8}
-        faulty["pex_icq_delta_pct"].append({"value": 100 * abs(icq - icq_s) / icq_s, "unit": "%",
-                                            "conditions": cond})
-        faulty["pex_gain_delta_db"].append({"value": abs(gain - gain_s), "unit": "dB", "conditions": cond})
-        # one unit of eight off: about 1/8 of the units' current and 20 log(7/8) of gain
+        icq_s = _at(intact, "icq_ma", c, "schematic")["value"]
+        icq = _at(figs, "icq_ma", c, "extracted")["value"]
+        # one unit of eight off: about 1/8 of the units' current
         assert 8.0 <= 100 * (icq_s - icq) / icq_s <= 16.0, (c, icq, icq_s)
-        assert gain < ext["value"] - 0.8, (c, gain, ext["value"])
-    rep = check(spec, {**figs, **faulty}, 8)
+        dg, di = _at(figs, "pex_gain_delta_db", c), _at(figs, "pex_icq_delta_pct", c)
+        assert dg["conditions"]["match_from"] == "schematic"
+        assert dg["value"] > 1.0 and di["value"] > 5.0, (c, dg, di)
+        own = abs(dg["conditions"]["gain_extracted_own_match_db"] - dg["conditions"]["gain_schematic_db"])
+        print(f"cut base, {c}: gain delta {dg['value']:.3f} dB (own match {own:.3f} dB), Icq delta {di['value']:.2f} %")
+    rep = check(load_spec(), load_figures(faulty / "figures.json", 8), 8)
     res = {r.row.id: r for r in rep.results}
     for rid in ("n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"):
         assert res[rid].status != "PASS", "\n".join(rep.lines())
+
+
+# ----------------------------------------------------------- what the benches ran, against the spec
+def _runs(build: Path) -> list[tuple[Path, str, str]]:
+    """(run folder, deck name, the deck ngspice ran) of every bench run."""
+    out = []
+    for prov in sorted(build.glob("benches/**/provenance.json")):
+        deck = json.loads(prov.read_text())["deck"]
+        out.append((prov.parent, deck, (prov.parent / deck).read_text()))
+    return out
+
+
+def _decks(build: Path, name: str) -> list[str]:
+    return [text for _, deck, text in _runs(build) if deck == name]
+
+
+def _num(x: str) -> float:
+    """A SPICE number as the decks write them (plain or with one scale letter)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", x)
+    return float(m.group(1)) * (scale[m.group(2).lower()] if m.group(2) else 1.0)
+
+
+def test_benches_ran_what_the_spec_names(built):
+    """The spec's corners (library sections), temperatures and views for N=8 against
+    the decks the benches ran, neither more nor fewer (as for N=1)."""
+    spec = load_spec()
+    want = set()
+    for row in spec.rows_for(8):
+        if not row.gates:
+            continue
+        ax = row.axes()
+        for c in ax["corner"]:
+            lib = spec.corners[c]
+            for t in ax["temp_c"]:
+                for v in ax.get("view", ("schematic", "extracted")):  # agreement rows need both
+                    want.add((lib["hbt"], lib["mos"], lib["res"], lib["cap"], float(t), v))
+    ran = set()
+    for frame in built.glob("benches/**/models.inc"):  # benches/<corner>/<view>/<bench>/...
+        t = frame.read_text()
+        libs = dict(re.findall(r"^\.lib corner(\w+)\.lib (\w+)$", t, re.M))
+        temp = float(re.search(r"^\.temp (\S+)$", t, re.M).group(1))
+        view = frame.relative_to(built / "benches").parts[1]
+        ran.add((libs["HBT"], libs["MOShv"], libs["RES"], libs["CAP"], temp, view))
+    assert ran == want, f"ran but not in spec: {ran - want}; in spec but not run: {want - ran}"
+
+
+def _supply(text: str, name: str) -> float:
+    """The final value of a supply source of a deck: 'VCC vcc 0 1.5' or a ramp
+    'VCC vcc_s 0 PWL(0 0 t 1.5)'."""
+    (m,) = re.findall(rf"^{name}\s+\S+\s+0\s+(?:PWL\(0 0 \S+ (\S+)\)|(\S+))\s*$", text, re.M)
+    return _num(m[0] or m[1])
+
+
+def test_benches_ran_the_specs_frequency_supplies_and_band(built):
+    """900 MHz, the 1.5 V collector supply and the K row's band, read from the spec's
+    rows for N=8, against every deck that ran: the single-frequency decks (.ac
+    impedances, the small-signal .tran) at the rows' frequency, the S-parameter decks
+    over the K row's band with that frequency on their grid; every deck on the spec's
+    VCC, and on the cascode and bias-feed supplies figures.json states."""
+    spec = load_spec()
+    rows = spec.rows_for(8)
+    spot = {r.frequency_hz for r in rows if isinstance(r.frequency_hz, float)}
+    (f0,) = spot
+    (band,) = {tuple(r.frequency_hz) for r in rows if r.measure == "kmin"}
+    (vcc,) = {r.conditions["vcc_v"] for r in rows if "vcc_v" in r.conditions}
+    figs = _figs(built)
+    stated = {(m["conditions"]["vcc_v"], m["conditions"]["vcas_v"], m["conditions"]["vbias_v"])
+              for k, ms in figs.items() if not k.startswith("_") for m in ms if "vcc_v" in m["conditions"]}
+    (supplies,) = stated
+    assert supplies[0] == vcc
+    runs = _runs(built)
+    assert len(runs) >= 6 * 8, len(runs)  # 3 corners x 2 views x 8 decks
+    for folder, deck, text in runs:
+        if re.search(r"^\.include frame\.inc$", text, re.M):
+            text += (folder / "frame.inc").read_text()
+        got = tuple(_supply(text, name) for name in ("VCC", "VCAS", "VBIAS"))
+        assert got == supplies, (folder, got)
+    single = 0
+    for deck in ("z_in.sp", "z_out.sp"):
+        for text in _decks(built, deck):
+            (f_a, f_b), = re.findall(r"^ac lin 1 (\S+) (\S+)$", text, re.M)
+            assert _num(f_a) == _num(f_b) == f0, text
+            single += 1
+    for text in _decks(built, "tran_gain.sp"):
+        (f_s,) = re.findall(r"^VS src 0 dc 0 sin\(0 \S+ (\S+)\)$", text, re.M)
+        assert _num(f_s) == f0, text
+        single += 1
+    assert single >= 6 * 3, single  # z_in, z_out and the .tran of each corner and view
+    swept = 0
+    for deck, pattern in (("sp.sp", r"^sp lin (\d+) (\S+) (\S+)$"), ("ac_s.sp", r"^ac lin (\d+) (\S+) (\S+)$")):
+        for text in _decks(built, deck):
+            (npts, fa, fb), = re.findall(pattern, text, re.M)
+            fa, fb, npts = _num(fa), _num(fb), int(npts)
+            assert (fa, fb) == band, (deck, fa, fb)
+            k = (f0 - fa) / ((fb - fa) / (npts - 1))
+            assert abs(k - round(k)) < 1e-9, (deck, npts)  # f0 a grid point
+            swept += 1
+    assert swept >= 6 * 3, swept  # .sp and two .ac drives per corner and view
+
+
+def _pin_dbm(text: str) -> float | None:
+    """Available power (dBm) of a deck's sine source behind its 50 ohm, or None."""
+    m = re.search(r"^VS src 0 dc 0 sin\(0 (\S+) \S+\)$", text, re.M)
+    if not m:
+        return None
+    (rs,) = re.findall(r"^RS src s0 (\S+)$", text, re.M)
+    return 10 * math.log10(_num(m.group(1)) ** 2 / (8 * _num(rs)) / 1e-3)
+
+
+def test_no_figure_claims_pin_points_no_deck_ran(built):
+    """The spec's Pin points (the vbe_shift row's pin_dbm) against the Pin levels of
+    the decks that ran: a figure of a row with Pin points stands only beside decks
+    that ran each of them, and a row whose Pin points no deck ran has no figure (no
+    Pin sweep is in the figures pipeline yet: only the small-signal .tran runs)."""
+    spec = load_spec()
+    pin_rows = [r for r in spec.rows_for(8) if r.conditions.get("pin_dbm")]
+    assert pin_rows, "the spec names no Pin points for N=8"
+    ran = {round(p, 2) for _, _, text in _runs(built) if (p := _pin_dbm(text)) is not None}
+    assert ran, "no deck with an RF source ran"
+    figs = _figs(built)
+    for r in pin_rows:
+        points = {round(float(p), 2) for p in r.conditions["pin_dbm"]}
+        if r.measure in figs:
+            assert points <= ran, (r.id, points, ran)
+        else:
+            assert not points & ran, (r.id, points, ran)
+    assert not _decks(built, "pin_sweep.sp") or any(r.measure in figs for r in pin_rows)
