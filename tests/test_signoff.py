@@ -172,6 +172,118 @@ def test_drc_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
     assert not (tmp_path / "drc" / "drc.json").exists()
 
 
+# A DRC run that breaks part-way is never clean. The real deck runs in each case;
+# where the fault is in the deck's run (a table killed, its exit code, its report),
+# it is planted in that run's result, and run_drc's verdict code reads it as it is.
+def test_drc_truncated_gds_is_an_error(tmp_path):
+    """The clean rchain GDS cut to its first half: the deck stops on reading it."""
+    from kobias.signoff.drc import run_drc
+
+    whole = samples.rchain(tmp_path / "rchain.gds").read_bytes()
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(whole[:len(whole) // 2])
+    with pytest.raises(kit.SignoffError, match=r"left 0 \*_full.lyrdb .*\(exit 1\)"):
+        run_drc(str(cut), str(tmp_path / "drc"))
+
+
+def test_drc_one_table_killed_is_an_error(tmp_path, monkeypatch):
+    """The deck's second table (sg13g2_maximal) killed by SIGKILL while the first
+    ran to its end: 'klayout' on PATH is a wrapper around the real one."""
+    import os
+    import shutil
+
+    from kobias.signoff.drc import run_drc
+
+    real = shutil.which("klayout")
+    wrap = tmp_path / "bin" / "klayout"
+    wrap.parent.mkdir()
+    wrap.write_text('#!/bin/sh\ncase "$*" in *sg13g2_maximal.drc*) kill -9 $$ ;; esac\n'
+                    f'exec "{real}" "$@"\n')
+    wrap.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{wrap.parent}{os.pathsep}{os.environ['PATH']}")
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    with pytest.raises(kit.SignoffError, match=r"left 0 \*_full.lyrdb"):
+        run_drc(str(gds), str(tmp_path / "drc"))
+    assert list((tmp_path / "drc").glob("*_main.lyrdb")), "the first table did not run to its end"
+
+
+def _drc_deck_then(edit):
+    """kit.run for the deck's run_drc.py: the real run, then `edit(rc, run_dir)`;
+    KLayout's own runs (the wide-line completion) pass through."""
+    real = kit.run
+
+    def run(cmd, cwd, log, stdin=None):
+        rc = real(cmd, cwd, log, stdin)
+        return edit(rc, Path(cwd)) if any(str(c).endswith("run_drc.py") for c in cmd) else rc
+    return run
+
+
+def test_drc_exit_1_with_an_empty_report_is_an_error(tmp_path, monkeypatch):
+    """The clean cell's run, its exit made 1: an empty report with a failing exit
+    is a run that broke, not a clean one (the other sides: exit 0 with an empty
+    report is clean, exit 1 with items counts them; see the M1.b cases)."""
+    from kobias.signoff import drc
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    monkeypatch.setattr(kit, "run", _drc_deck_then(lambda rc, rd: 1 if rc == 0 else rc))
+    with pytest.raises(kit.SignoffError, match="exited 1 but its report is empty"):
+        drc.run_drc(str(gds), str(tmp_path / "drc"))
+    assert drc.main([str(gds), str(tmp_path / "drc2")]) == 2
+    assert not (tmp_path / "drc2" / "drc.json").exists()
+
+
+def test_drc_killed_after_its_report_is_an_error(tmp_path, monkeypatch):
+    """The M1.b cell's run (one item in its report), its exit a SIGKILL's: an error,
+    not a count of one."""
+    from kobias.signoff.drc import run_drc
+
+    gds = samples.spacing_violation(tmp_path / "m1_space.gds", 0.175)
+    monkeypatch.setattr(kit, "run", _drc_deck_then(lambda rc, rd: -9 if rc == 1 else rc))
+    with pytest.raises(kit.SignoffError, match="exited -9"):
+        run_drc(str(gds), str(tmp_path / "drc"))
+
+
+def test_drc_truncated_report_is_an_error(tmp_path, monkeypatch):
+    """The clean cell's report cut to its first half (a write that stopped)."""
+    from kobias.signoff.drc import run_drc
+
+    def cut_report(rc, rd):
+        (rep,) = rd.glob("*_full.lyrdb")
+        text = rep.read_bytes()
+        rep.write_bytes(text[:len(text) // 2])
+        return rc
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    monkeypatch.setattr(kit, "run", _drc_deck_then(cut_report))
+    with pytest.raises(kit.SignoffError, match="not readable XML"):
+        run_drc(str(gds), str(tmp_path / "drc"))
+
+
+def test_drc_wide_line_completion_failing_is_an_error(tmp_path, monkeypatch):
+    """The deck clean, the completion's KLayout run exiting 1: an error."""
+    from kobias.signoff.drc import run_drc
+
+    real = kit.run
+
+    def run(cmd, cwd, log, stdin=None):
+        rc = real(cmd, cwd, log, stdin)
+        return 1 if any(str(c).endswith("kobias_wide_space.drc") for c in cmd) else rc
+
+    gds = samples.rchain(tmp_path / "rchain.gds")
+    monkeypatch.setattr(kit, "run", run)
+    with pytest.raises(kit.SignoffError, match="wide-line spacing check of rchain.gds exited 1"):
+        run_drc(str(gds), str(tmp_path / "drc"))
+
+
+def test_drc_deck_exit_terms():
+    from kobias.signoff.drc import deck_exit_problem
+
+    assert deck_exit_problem(0, 0) == "" and deck_exit_problem(1, 3) == ""
+    assert deck_exit_problem(1, 0) and deck_exit_problem(-9, 0) and deck_exit_problem(-9, 3)
+    assert deck_exit_problem(2, 3) and deck_exit_problem(137, 0)
+
+
+
 # ------------------------------------------------------------------ LVS
 def test_lvs_matching_case_matches(tmp_path):
     from kobias.signoff.lvs import run_lvs
@@ -302,7 +414,7 @@ def test_lvs_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
 # that fails while the cross-reference is clean fails LVS. The deck really runs on
 # the matching rchain; only its exit code or its log is changed afterwards, as a
 # deck that broke or said otherwise would leave them (lvs.py's verdict code runs).
-def _deck_then(edit):
+def _lvs_deck_then(edit):
     real = kit.run
 
     def run(cmd, cwd, log, stdin=None):
@@ -335,7 +447,7 @@ def test_lvs_deck_failing_with_a_clean_cross_reference_fails(tmp_path, monkeypat
     from kobias.signoff import lvs
 
     gds = samples.rchain(tmp_path / "rchain.gds")
-    monkeypatch.setattr(kit, "run", _deck_then(edit))
+    monkeypatch.setattr(kit, "run", _lvs_deck_then(edit))
     res = lvs.run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"))
     assert lvs.xref_problems(res.report) == []  # the cross-reference alone would pass
     assert not res.match, res.summary()

@@ -3,9 +3,13 @@
 Density and fill rules belong to a finished, filled tile; on a cell they always
 fail (M1.j..M5.j, TM1.c, ...), so they are switched off here and nothing else is.
 
-The verdict comes from the report database, not from the exit code: every <item>
-in run_dir/*_full.lyrdb is one violation. A run that leaves no report database is
-an error (SignoffError), never a pass.
+The count comes from the report database: every <item> in run_dir/*_full.lyrdb is
+one violation. A run that broke part-way is an error (SignoffError), never a pass:
+no report database or an unreadable (truncated) one, an exit other than the deck's
+0 (clean) and 1 (violations), or 1 with an empty report. The kit's runner writes
+*_full.lyrdb only after every table's KLayout run has ended (a killed table ends
+the runner with a traceback before the merge), so a report that is there and
+readable holds every table.
 
 The deck's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) are completed here: the
 deck checks them as metal.sep(wide metal), where KLayout's default shielding lets a
@@ -120,6 +124,18 @@ def run_wide_space(gds: str | Path, run_dir: str | Path,
     return count_items(report), report
 
 
+def deck_exit_problem(rc: int, n_items: int) -> str:
+    """Why the deck's exit code and its report's item count do not make a finished
+    run, or '' when they do. run_drc.py exits 0 on an empty report and 1 on
+    violations; 1 is also its exit on a crash, and any other code (a signal) means
+    it was stopped: neither may read as clean."""
+    if rc not in (0, 1):
+        return f"the deck exited {rc} (stopped part-way)"
+    if rc == 1 and n_items == 0:
+        return "the deck exited 1 but its report is empty (it broke part-way)"
+    return ""
+
+
 def run_drc(gds: str, run_dir: str, topcell: str | None = None) -> DrcResult:
     gds_p = Path(gds).resolve()
     if not gds_p.is_file():
@@ -131,7 +147,10 @@ def run_drc(gds: str, run_dir: str, topcell: str | None = None) -> DrcResult:
         old.unlink()
 
     script = kit.klayout_tech() / "tech" / "drc" / "run_drc.py"
-    cmd = [kit.python_exe(), str(script), f"--path={gds_p}", f"--run_dir={rd}", "--no_density"]
+    # --mp=1 (the runner's default, said here): tables run one after the other and
+    # are merged into *_full.lyrdb only when all have ended; with several workers
+    # the runner merges what the others left when one table fails.
+    cmd = [kit.python_exe(), str(script), f"--path={gds_p}", f"--run_dir={rd}", "--no_density", "--mp=1"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     t0 = time.monotonic()
@@ -144,10 +163,9 @@ def run_drc(gds: str, run_dir: str, topcell: str | None = None) -> DrcResult:
             f"DRC of {gds_p.name} left {len(reports)} *_full.lyrdb in {rd} (exit {rc}); "
             f"see {rd / 'kobias_drc.log'}")
     per_rule = count_items(reports[0])
-    # The deck exits 1 on violations; exit != 0 with an empty report means the
-    # run itself broke part-way, which must not read as clean.
-    if rc != 0 and sum(per_rule.values()) == 0:
-        raise kit.SignoffError(f"DRC exited {rc} but its report is empty; see {rd / 'kobias_drc.log'}")
+    why = deck_exit_problem(rc, sum(per_rule.values()))
+    if why:
+        raise kit.SignoffError(f"DRC of {gds_p.name}: {why}; see {rd / 'kobias_drc.log'}")
     wide, wide_report = run_wide_space(gds_p, rd, topcell)
     per_rule += wide
     seconds = time.monotonic() - t0
