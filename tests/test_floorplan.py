@@ -216,14 +216,17 @@ def test_ring_side_without_contacts(n8, tmp_path, side, keep):
 
 
 @pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
-@pytest.mark.parametrize("left_um, ok", [(0.0, False), (0.005, True)])
-def test_ring_metal1_cut(n8, tmp_path, side, left_um, ok):
+@pytest.mark.parametrize("left_um, pinhole, ok", [(0.0, False, False), (0.0, True, False), (0.005, False, True)])
+def test_ring_metal1_cut(n8, tmp_path, side, left_um, pinhole, ok):
     """A 0.3 um wide cut through every Metal1 over one side of the ring (its contacts
     there erased, so that only the loop is wrong): the ring check fails on the loop
-    and names that side; the same cut leaving one grid step (0.005 um) of Metal1
-    along the ring's outer edge keeps the loop closed and passes."""
+    and names that side; so it does with a 0.3 um pinhole in the Metal1 over the
+    opposite side as well (a Metal1 shape with a hole that is no loop around the
+    ring's); the same cut leaving one grid step (0.005 um) of Metal1 along the ring's
+    outer edge keeps the loop closed and passes."""
     keep = round(left_um * 1000)
     gap = 300
+    opposite = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}[side]
 
     def edit(ly, top):
         outer, inner = _ring_boxes(top, ly)
@@ -235,9 +238,15 @@ def test_ring_metal1_cut(n8, tmp_path, side, left_um, ok):
         else:
             cut = kdb.Box(c.x - gap // 2, s.bottom + (keep if side == "bottom" else 0),
                           c.x + gap // 2, s.top - (keep if side == "top" else 0))
-        _drop_conts(ly, top, cut)
+        holes = [cut]
+        if pinhole:
+            o = _side_box(opposite, outer, inner).center()
+            holes.append(kdb.Box(o.x - gap // 2, o.y - gap // 2, o.x + gap // 2, o.y + gap // 2))
         li = ly.find_layer(8, 0)
-        m1 = kdb.Region(top.shapes(li)) - kdb.Region(cut)
+        m1 = kdb.Region(top.shapes(li))
+        for h in holes:
+            _drop_conts(ly, top, h)
+            m1 -= kdb.Region(h)
         top.shapes(li).clear()
         top.shapes(li).insert(m1)
 

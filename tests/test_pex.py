@@ -256,7 +256,7 @@ _ONE_STEP = [
 
 
 @pytest.mark.parametrize("kind, edits, sch, ext, name", _ONE_STEP,
-                         ids=[f"{k}-{e}" for k, _, _, e, _ in _ONE_STEP])
+                         ids=[f"{k}-{e}".replace(" ", "-") for k, _, _, e, _ in _ONE_STEP])
 def test_size_one_step_off_fails(tmp_path, kind, edits, sch, ext, name):
     """One grid step (or one count) off, larger or smaller, on one device of two
     alike: its kind's size check fails, naming that device at its size and the
@@ -375,7 +375,7 @@ def test_n1_extraction_passes_the_connectivity_check(n1, n1_pex):
     assert check_extracted(n1_pex.spice, n1[1]) == []
 
 
-@pytest.mark.parametrize("to", ["follower emitter", "unit collector", "unit base", "gnd"])
+@pytest.mark.parametrize("to", ["follower_emitter", "unit_collector", "unit_base", "gnd"])
 def test_hbt_emitter_on_another_live_net_fails(n1, n1_pex, tmp_path, to):
     """driver_n1's extraction with the unit HBT's emitter moved onto a network node of
     another live net (no node of a device terminal or pin: the metal checks do not
@@ -387,8 +387,8 @@ def test_hbt_emitter_on_another_live_net_fails(n1, n1_pex, tmp_path, to):
     text = n1_pex.spice.read_text()
     r = _roles(text)
     unit, follower = r["unit"], r["follower"]
-    target = {"follower emitter": r["net"](follower.nets["e"]), "unit collector": r["net"](unit.nets["c"]),
-              "unit base": r["net"](unit.nets["b"]), "gnd": "gnd"}[to]
+    target = {"follower_emitter": r["net"](follower.nets["e"]), "unit_collector": r["net"](unit.nets["c"]),
+              "unit_base": r["net"](unit.nets["b"]), "gnd": "gnd"}[to]
     assert target != r["net"](unit.nets["e"])
     node = r["nodes"](target)[0]
     bad = tmp_path / "moved.pex.spice"
