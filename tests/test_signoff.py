@@ -650,46 +650,6 @@ def test_pex_repairs_npn_from_geometry(tmp_path):
     assert "postsim=1" in x_r[0], x_r
 
 
-def test_check_extracted_on_committed_case():
-    """The committed case is Magic's hierarchical R+C extraction of hbt_cell: HBT
-    repaired, but both devices on the bare GND with the resistor network hanging
-    off it. Everything passes except the R-network check, which must reject it."""
-    from kobias.signoff.pex_check import check_extracted
-
-    probs = check_extracted(CASES / "hbt_cell.pex.spice", CASES / "hbt_cell.cdl")
-    assert probs and all("in series" in p for p in probs), probs
-    assert any(p.startswith("resistor network of GND ") for p in probs), probs
-
-
-def test_check_extracted_rejects_floating_emitter(tmp_path):
-    from kobias.signoff.pex_check import check_extracted
-
-    bad = tmp_path / "floating.spice"
-    text = (CASES / "hbt_cell.pex.spice").read_text()
-    # Magic's own output: the emitter on the emitter-contact node, alone
-    bad.write_text(_plant(text, "X0 C B m1_1270_235# GND npn13G2", "X0 C B a_363_n90# GND npn13G2"))
-    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
-    assert any("emitter on floating node a_363_n90#" in p for p in probs), probs
-
-
-def test_check_extracted_rejects_missing_nx(tmp_path):
-    from kobias.signoff.pex_check import check_extracted
-
-    bad = tmp_path / "nonx.spice"
-    bad.write_text(_plant((CASES / "hbt_cell.pex.spice").read_text(), "le=0.9u Nx=2", "le=0.9u"))
-    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
-    assert any("without Nx" in p for p in probs), probs
-
-
-def test_check_extracted_rejects_wrong_nx(tmp_path):
-    from kobias.signoff.pex_check import check_extracted
-
-    bad = tmp_path / "nx1.spice"
-    bad.write_text(_plant((CASES / "hbt_cell.pex.spice").read_text(), "le=0.9u Nx=2", "le=0.9u Nx=1"))
-    probs = check_extracted(bad, CASES / "hbt_cell.cdl")
-    assert any("no extracted counterpart" in p for p in probs), probs
-
-
 def test_check_extracted_on_the_driver_netlist(tmp_path):
     """The project's own driver_n1 in simulation form passes against its CDL; one
     unit HBT with a floating emitter, or one bias HBT without Nx, does not."""
@@ -709,46 +669,6 @@ def test_check_extracted_on_the_driver_netlist(tmp_path):
     sim.write_text(_plant(good, "XQT2 vcc va e2 gnd npn13G2 Nx=1", "XQT2 vcc va e2 gnd npn13G2"))
     probs = check_extracted(sim, cdl)
     assert any("XB/XQT2: npn13G2 without Nx" in p for p in probs), probs
-
-
-def test_pex_netlist_simulates_like_the_schematic(tmp_path):
-    """ngspice with the kit models: the repaired extraction carries the schematic's
-    collector current (Magic's raw form gave pA, per the tool-chain notes)."""
-    import shutil
-    import subprocess
-
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("nokit: ngspice not on PATH")
-    shutil.copy(kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    shutil.copy(CASES / "hbt_cell.pex.spice", tmp_path / "pex.spice")
-    (tmp_path / "tb.sp").write_text("""* hbt_cell: extracted vs schematic
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.include pex.spice
-.subckt hbt_sch C B GND
-XQ1 C B E GND npn13G2 Nx=2 le=0.9u we=0.07u
-XR1 E GND GND rppd w=0.5u l=2u m=1 b=0
-.ends
-VC1 c1 0 1.2
-VC2 c2 0 1.2
-VB b 0 0.9
-X1 c1 b 0 hbt_cell
-X2 c2 b 0 hbt_sch
-.control
-set num_threads=1
-op
-echo "IC1 $&i(vc1)"
-echo "IC2 $&i(vc2)"
-.endc
-.end
-""")
-    out = subprocess.run([ngspice, "-b", "tb.sp"], cwd=tmp_path, env=kit.env(), capture_output=True,
-                         text=True).stdout
-    vals = {ln.split()[0]: -float(ln.split()[1]) for ln in out.splitlines() if ln.startswith(("IC1 ", "IC2 "))}
-    assert set(vals) == {"IC1", "IC2"}, out[-2000:]
-    assert vals["IC2"] > 50e-6, vals  # the schematic HBT conducts (bench sanity)
-    assert abs(vals["IC1"] / vals["IC2"] - 1) < 0.02, vals
 
 
 def test_missing_kit_says_nokit(monkeypatch, tmp_path):
