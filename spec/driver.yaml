@@ -232,8 +232,10 @@ rows:
     basis: >-
       5 %, the basis of n1_pex_icq_delta_pct at N=8: the active bias and the rppd
       ballast set Icq, and an honest extraction only adds metal of a few ohm against
-      them. A unit cut from its base feed (one of eight) moves Icq by 11 %, a lost
-      bias branch or a factor-2 resistor by far more.
+      them. Measured (issue 15, figures step): intact 2.24 typ, 2.65 wcs, 1.85 bcs %;
+      one unit's base via stack cut, its extraction through the flow's figures step,
+      13.4 typ, 13.8 wcs, 13.0 bcs %. A lost bias branch or a factor-2 resistor moves
+      it by far more.
     brief: null
     limit: 5.0
     sense: max
@@ -249,12 +251,18 @@ rows:
     kind: spine
     units: [8]
     measure: pex_gain_delta_db
-    quantity: "|gain(extracted) - gain(schematic)| at 900 MHz, N=8"
+    quantity: >-
+      |gain(extracted) - gain(schematic)| at 900 MHz, N=8, both views on the ideal
+      match designed for the schematic at that corner (a board is designed once)
     basis: >-
       1 dB, the basis of n1_pex_gain_delta_db at N=8: the wiring of eight units adds
       tens of fF against pF-level match and MIM capacitors and ohms against the
       ballast and the base; 1 dB still catches a factor-2 error in gm or load (6 dB)
-      and a unit cut from its base feed (7 of 8 units, 1.2 dB).
+      and a unit cut from its base feed. Measured (issue 15, figures step): intact
+      0.50 typ, 0.48 wcs, 0.51 bcs dB on the schematic's board (0.006-0.017 dB with
+      the extraction re-matched); one unit's base via stack cut 1.61 typ, 1.58 wcs,
+      1.63 bcs dB (re-matched it would read 0.57 dB and pass: the load line grows by
+      8/7 and wins half the loss back).
     brief: null
     limit: 1.0
     sense: max
@@ -424,9 +432,10 @@ rows:
     basis: >-
       5 %. Icq is set by the active bias and the rppd ballast; extraction only adds
       metal series resistance of a few ohm against a ballast of hundreds, so an
-      honest extraction moves Icq by 1-2 %. 5 % leaves room for that and is still
-      far below what an extraction fault does (the known npn13G2 emitter fault drops
-      Ic by seven decades; a lost unit or a factor-2 resistor moves it by 50 %+).
+      honest extraction moves Icq by 1-2 % (measured, issue 15: 1.55 typ, 1.78 wcs,
+      1.31 bcs %). 5 % leaves room for that and is still far below what an
+      extraction fault does (the known npn13G2 emitter fault drops Ic by seven
+      decades; a lost unit or a factor-2 resistor moves it by 50 %+).
     brief: null
     limit: 5.0
     sense: max
@@ -442,12 +451,20 @@ rows:
     kind: spine
     units: [1]
     measure: pex_gain_delta_db
-    quantity: "|gain(extracted) - gain(schematic)| at 900 MHz, N=1"
+    quantity: >-
+      |gain(extracted) - gain(schematic)| at 900 MHz, N=1, both views on the ideal
+      match designed for the schematic at that corner (a board is designed once)
     basis: >-
       1 dB. At 900 MHz the extracted wiring adds tens of fF against pF-level match
       and MIM capacitors and a few ohm against the emitter ballast, worth a few
       tenths of a dB. 1 dB still catches a factor-2 error in gm or load (6 dB) and
-      is one sixth of the 6 dB a factor of 2 in gain makes.
+      is one sixth of the 6 dB a factor of 2 in gain makes. Measured (issue 15, on
+      the schematic's board): 0.97 typ, 0.92 wcs, 1.007 bcs dB -- NOT MET at bcs
+      (0.38-0.48 dB re-matched). Where it goes (kobias.pexloss, bcs): the C of the
+      bias reference's vref (51 fF, 0.26 dB), of the base line (122 fF, 0.23 dB),
+      of rfin (55 fF, 0.13 dB), and the extracted output susceptance (0.49 against
+      0.16 mS) that the schematic's output match does not tune out; the bias
+      network on the RF path is issue 16's.
     brief: null
     limit: 1.0
     sense: max

@@ -82,15 +82,27 @@ def test_extraction_checked(built):
     assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", text, re.M)
 
 
+# N=1 rows that stand in NOT-YET-MET today, each measured at every combination: the
+# extracted gain on the board designed for the schematic (issue 15) reads 0.92-1.007 dB
+# against 1 dB, the bias network's wiring on the RF path (vref, va, base; issue 16).
+# A row that comes inside its limit must leave this set in the same commit.
+N1_NOT_YET_MET = {"n1_pex_gain_delta_db"}
+
+
 def test_spine_rows_met(built):
     """Every N=1 row (Icq, gain, extracted-vs-schematic agreement) measured at every
-    corner and view the spec names, and inside its limit."""
+    corner and view the spec names, and inside its limit -- but the rows of
+    N1_NOT_YET_MET, which must be measured whole and stand in the NOT-YET-MET list."""
     spec = load_spec()
     rep = check(spec, load_figures(built / "figures.json", 1), 1)
     rows = [r for r in rep.results if r.row.gates]
     assert rows, "the spec has no gating row for N=1"
+    assert N1_NOT_YET_MET <= {r.row.id for r in rows}
     for r in rows:
-        assert r.status == "PASS", "\n".join(rep.lines())
+        assert r.complete, "\n".join(rep.lines())
+        want = "NOT-YET-MET" if r.row.id in N1_NOT_YET_MET else "PASS"
+        assert r.status == want, "\n".join(rep.lines())
+    assert sorted(rep.not_yet_met) == sorted(f"{i} (N=1)" for i in N1_NOT_YET_MET)
 
 
 def _frames(build: Path) -> set[tuple]:
