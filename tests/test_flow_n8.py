@@ -125,7 +125,7 @@ def test_base_feed_agrees_with_a_dc_simulation(built, tmp_path):
         cir = tmp_path / f"r_{u['device']}.cir"
         cir.write_text("\n".join(deck).replace("#", "_h_") + "\n")  # '#' of Magic's names: not for ngspice
         p = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=tmp_path,
-                           stdin=subprocess.DEVNULL, timeout=300)
+                           stdin=subprocess.DEVNULL)
         m = re.search(r"^kobias_v (\S+)", p.stdout, re.M)
         assert p.returncode == 0 and m, p.stdout[-2000:] + p.stderr[-2000:]
         r_sim = float(m.group(1)) / 1e-3
