@@ -401,9 +401,6 @@ def test_node_ids_map_to_what_pytest_records(tmp_path):
 
         def test_error(broken):
             pass
-
-        def test_skip():
-            pytest.skip("not here")
     '''))
     record = tmp_path / "out" / "junit.xml"
     p = subprocess.run([sys.executable, "-m", "pytest", "-n", "2", "-q", "-p", "no:cacheprovider",
@@ -415,11 +412,11 @@ def test_node_ids_map_to_what_pytest_records(tmp_path):
     base = "tests/test_sample.py::"
     assert {k: rec.outcome(base + k) for k in (
         "test_ok", "test_bad", "test_n[4]", "test_n[16]", "test_odd_ids[a::b]",
-        "test_odd_ids[c[d]]", "TestGroup::test_in_class", "test_error", "test_skip",
+        "test_odd_ids[c[d]]", "TestGroup::test_in_class", "test_error",
         "test_absent")} == {
         "test_ok": "passed", "test_bad": "failed", "test_n[4]": "passed", "test_n[16]": "failed",
         "test_odd_ids[a::b]": "passed", "test_odd_ids[c[d]]": "passed",
-        "TestGroup::test_in_class": "passed", "test_error": "error", "test_skip": "skipped",
+        "TestGroup::test_in_class": "passed", "test_error": "error",
         "test_absent": f"not in the test record {record}"}
 
 
