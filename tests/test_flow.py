@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from kobias.spec import check, load_figures, load_spec
+from tests.report_steps import assert_every_step_passed
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "n1"
@@ -39,27 +40,10 @@ def test_views_and_run_folders_are_left(built):
     assert list((built / "xschem").glob("*.sch")), "no xschem schematics"
 
 
-# The verdict each sign-off step leaves, and the word its row in report.md begins with.
-STEP_VERDICTS = {"layout/layout.json": "Layout check", "drc/drc.json": "DRC", "lvs/lvs.json": "LVS",
-                 "pex/pex.json": "Extraction", "figures.json": "Benches"}
-
-
 def test_report_passes_every_step_that_ran(built):
     """report.md has one row per step that left a verdict (the steps make ran), no
     other row, and each says PASS."""
-    report = (built / "report.md").read_text()
-    lines = report.split("| step | result | detail |", 1)[1].splitlines()[2:]
-    rows = {}
-    for line in lines:
-        if not line.startswith("| "):
-            break
-        name, result = [c.strip() for c in line.strip("|").split("|")[:2]]
-        rows[name] = result
-    ran = {word for rel, word in STEP_VERDICTS.items() if (built / rel).is_file()}
-    assert ran == set(STEP_VERDICTS.values()), ran  # make N=1 runs every step
-    named = [next((w for w in STEP_VERDICTS.values() if n.startswith(w)), n) for n in rows]
-    assert sorted(named) == sorted(ran), rows
-    assert all(r == "PASS" for r in rows.values()), rows
+    assert_every_step_passed(built)
 
 
 def test_drc_zero(built):

@@ -24,6 +24,7 @@ from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
 from kobias.signoff.pex import run_pex_report
 from kobias.spec import check, load_figures, load_spec
+from tests.report_steps import assert_every_step_passed
 from kobias.tiler import PINS, driver
 
 REPO = Path(__file__).resolve().parent.parent
@@ -53,23 +54,6 @@ def _at(figs: dict, measure: str, corner: str, view: str | None = None) -> dict:
     return ms[0]
 
 
-# The verdict each sign-off step leaves, and the word its row in report.md begins with.
-STEP_VERDICTS = {"layout/layout.json": "Layout check", "drc/drc.json": "DRC", "lvs/lvs.json": "LVS",
-                 "pex/pex.json": "Extraction", "figures.json": "Benches"}
-
-
-def step_rows(report: str) -> dict[str, str]:
-    """{step name: result} of the report's step table (the rows under '| step |')."""
-    lines = report.split("| step | result | detail |", 1)[1].splitlines()[2:]
-    rows = {}
-    for line in lines:
-        if not line.startswith("| "):
-            break
-        name, result = [c.strip() for c in line.strip("|").split("|")[:2]]
-        rows[name] = result
-    return rows
-
-
 def test_signoff_steps_pass(built):
     lay = json.loads((built / "layout" / "layout.json").read_text())
     assert lay["ok"] and lay["n_units"] == 8 and abs(lay["centroid_dx_um"]) <= 0.01, lay
@@ -81,12 +65,7 @@ def test_signoff_steps_pass(built):
     report = (built / "report.md").read_text()
     assert "(layout.png)" in report, report[:2000]
     # every step that left a verdict has its row, every row is a step that ran, all PASS
-    rows = step_rows(report)
-    ran = {word for rel, word in STEP_VERDICTS.items() if (built / rel).is_file()}
-    assert ran == set(STEP_VERDICTS.values()), ran  # make N=8 runs every step
-    named = [next((w for w in STEP_VERDICTS.values() if n.startswith(w)), n) for n in rows]
-    assert sorted(named) == sorted(ran), rows
-    assert all(r == "PASS" for r in rows.values()), rows
+    assert_every_step_passed(built)
 
 
 def test_base_feed_is_balanced(built):
