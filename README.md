@@ -143,9 +143,13 @@ first (another analysis, other measurement points, its own match design):
 | Icq, output current, bias feed, DC power | `.op`, source ammeters | `.tran` with every supply ramped from 0 V (not the `.op` solution), settled, read on 1 ohm sense resistors | 1 % |
 | gain at 900 MHz | transducer gain of the `.sp` S-parameters with the match designed from them | small-signal `.tran` (-50 dBm) through L-C networks of ideal L and C designed from `.ac` impedances, fundamental by DFT over whole cycles | 0.1 dB |
 | S-parameters, K | `.sp` port analysis, K's minimum over 0.1-5 GHz | two driven `.ac` runs on the same grid | \|dS\| 1e-3, K 0.01 |
+| extracted gain on the schematic's board (the `pex_gain_delta_db` rows) | the extracted block's `.sp` S at 900 MHz between the match designed for the schematic at that corner (a board is designed once: a re-matched extraction wins back half a lost unit's gain) | small-signal `.tran` of the extracted netlist through the L-C networks designed for the schematic | 0.1 dB |
+| area (`area_um2`) | `klayout.db`'s bounding box of the GDS's top cell | `kobias/signoff/gds_bbox.py`, a GDSII stream reader of its own (no code shared with the layout check) | 5 nm on each edge |
 
 The tests plant each second measure 1.01x and 0.99x of its tolerance away and run
 the pipeline: past the tolerance it must refuse the figure, inside it must report it.
+The gain row gives each view its own match; the agreement rows compare the two views
+on the schematic's board.
 The extracted view must run an extraction netlist (parasitic R and C) and the
 schematic view one without any; each bench run folder names the netlist it ran.
 
