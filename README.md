@@ -102,9 +102,9 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | --- | --- | --- |
 | schematic | xschem (headless, kit xschemrc) | `xschem/*.sch`, `*.sym`, `driver_n1.spice` (simulation), `driver_n1.cdl` (LVS) |
 | layout | KLayout SG13_dev PCells + `klayout.db` | `driver_n1.gds` |
-| layout check | `klayout.db` on the GDS: guard ring, units' centroid on the reference's, dummies on the pitch, size | `layout/layout.json` |
-| DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values | `drc/` (report databases, `drc.json`) |
-| LVS | kit's KLayout deck, hierarchical, pins and device sizes | `lvs/` (`.lvsdb`, `lvs.json`) |
+| layout check | `klayout.db` on the GDS: guard ring (contacts on each side, a closed Metal1 loop round the hole, every device inside it), units' centroid on the reference's, dummies on the pitch, size | `layout/layout.json` |
+| DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values; a deck run that exits other than 0/1, or 1 with an empty report, is an error, never clean | `drc/` (report databases, `drc.json`) |
+| LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs both a clean cross-reference (every pin paired with the pin of its own name) and the deck's own word (exit 0, its match line) | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to gnd as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
 | report | | `report.md`, `sparams.png`, `layout.png` |
