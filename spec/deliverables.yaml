@@ -302,7 +302,7 @@ items:
     what: a cut base feed to one unit fails LVS and gain
     brief: "a cut base feed to one unit fails LVS and gain"
     evidence:
-      - test: "tests/test_flow_n8.py::test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows"
+      - test: "tests/test_fault_n8.py::test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows"
 
   - id: fault_missing_guard_ring
     group: faults

@@ -26,3 +26,21 @@ def pytest_sessionstart(session: pytest.Session) -> None:
         pytest.exit(f"{e} -- no test ran; set PDK_ROOT to the folder holding ihp-sg13g2",
                     returncode=NOKIT_EXIT)
     os.environ.update(env)
+
+
+# The longest test files first. `make test` hands whole files to its workers in the
+# order collected (--dist loadfile): the N=8 flow (make N=8, 20 min of a core on a slow
+# day) and its cut-base fault (its own figures step, as long) started last would run
+# alone after every other file (seen: CI 32 min one day, 54 min another, the same
+# code). This orders work only; no verdict depends on it.
+LONGEST_FIRST = ("test_flow_n8.py", "test_fault_n8.py", "test_sizes.py", "test_signoff.py",
+                 "test_flow.py", "test_drc_layers.py", "test_pex.py")
+
+
+def pytest_collection_modifyitems(session: pytest.Session, config: pytest.Config,
+                                  items: list[pytest.Item]) -> None:
+    def rank(item: pytest.Item) -> int:
+        name = item.path.name
+        return LONGEST_FIRST.index(name) if name in LONGEST_FIRST else len(LONGEST_FIRST)
+
+    items.sort(key=rank)  # stable: each file keeps its own order

@@ -3,7 +3,8 @@ build/n8 (layout check, DRC, LVS, extraction, benches at typ, wcs and bcs on bot
 views), and the brief's planted faults at N=8 fail their gates.
 
 The build goes to the repository's build/n8 so that CI's spec check prints the N=8
-figures. The planted faults run here too (one worker runs this file, one make).
+figures. The planted faults run here too (one worker runs this file, one make), but for
+the cut base feed's, whose figures step runs beside this file (tests/test_fault_n8.py).
 """
 from __future__ import annotations
 
@@ -13,19 +14,16 @@ import json
 import math
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
 
-from kobias import figures as fg
 from kobias.figures import corner_of, gain_with_match
 from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
-from kobias.signoff.pex import run_pex_report
 from kobias.spec import check, load_figures, load_spec
 from tests.report_steps import assert_every_step_passed
-from kobias.tiler import PINS, driver
+from kobias.tiler import driver
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "n8"
@@ -171,41 +169,6 @@ def test_ten_units_against_the_eight_unit_schematic_fails_lvs(built, tmp_path):
     build_gds(wrong, str(gds))
     res = run_lvs(str(gds), str(built / f"{TOP}.cdl"), str(tmp_path / "lvs"))
     assert not res.match and res.problems
-
-
-def test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows(built, tmp_path):
-    """The first unit's base feed cut: LVS fails; the flow's own figures step (as make
-    runs it) on that layout's extraction against the intact schematic fails both N=8
-    agreement rows (Icq 5 %, gain 1 dB), each corner past its limit on its own."""
-    gds = tmp_path / f"{TOP}.gds"
-    build_gds(driver(8), str(gds), "open")
-    res = run_lvs(str(gds), str(built / f"{TOP}.cdl"), str(tmp_path / "lvs"))
-    assert not res.match and res.problems
-    pex = run_pex_report(str(gds), str(tmp_path / "pex"), TOP, list(PINS))
-    faulty = tmp_path / "build"
-    faulty.mkdir()
-    t0 = time.monotonic()
-    rc = fg.main(["--units", "8", "--build", str(faulty), "--netlist", str(built / f"{TOP}.spice"),
-                  "--pex", str(pex.spice), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml")])
-    # how long the figures step took on the faulty extraction (printed, never a verdict)
-    print(f"figures step on the cut-base extraction: {time.monotonic() - t0:.0f} s")
-    assert rc == 0
-    figs = json.loads((faulty / "figures.json").read_text())
-    intact = _figs(built)
-    for c in CORNERS:
-        icq_s = _at(intact, "icq_ma", c, "schematic")["value"]
-        icq = _at(figs, "icq_ma", c, "extracted")["value"]
-        # one unit of eight off: about 1/8 of the units' current
-        assert 8.0 <= 100 * (icq_s - icq) / icq_s <= 16.0, (c, icq, icq_s)
-        dg, di = _at(figs, "pex_gain_delta_db", c), _at(figs, "pex_icq_delta_pct", c)
-        assert dg["conditions"]["match_from"] == "schematic"
-        assert dg["value"] > 1.0 and di["value"] > 5.0, (c, dg, di)
-        own = abs(dg["conditions"]["gain_extracted_own_match_db"] - dg["conditions"]["gain_schematic_db"])
-        print(f"cut base, {c}: gain delta {dg['value']:.3f} dB (own match {own:.3f} dB), Icq delta {di['value']:.2f} %")
-    rep = check(load_spec(), load_figures(faulty / "figures.json", 8), 8)
-    res = {r.row.id: r for r in rep.results}
-    for rid in ("n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"):
-        assert res[rid].status != "PASS", "\n".join(rep.lines())
 
 
 # ----------------------------------------------------------- what the benches ran, against the spec

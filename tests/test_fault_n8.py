@@ -1,0 +1,76 @@
+"""The brief's planted fault "a cut base feed to one unit fails LVS and gain" at N=8,
+through the flow's own steps: the layout with the first unit's base via stack cut
+fails LVS against the 8-unit schematic, and its extraction, benched by the flow's
+figures step exactly as make runs it (both views, typ, wcs and bcs, the extracted
+block on the board designed for the schematic), fails both N=8 agreement rows
+(n8_pex_gain_delta_db and n8_pex_icq_delta_pct) at every corner on its own.
+
+A file of its own so that `make test` runs it beside test_flow_n8.py (one worker each):
+it builds only the schematic views it needs (make's schematic step, into tmp).
+"""
+from __future__ import annotations
+
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kobias import figures as fg
+from kobias.layout import build_gds
+from kobias.signoff.lvs import run_lvs
+from kobias.signoff.pex import run_pex_report
+from kobias.spec import check, load_figures, load_spec
+from kobias.tiler import PINS, driver
+
+REPO = Path(__file__).resolve().parent.parent
+TOP = "driver_n8"
+CORNERS = ("typ", "wcs", "bcs")
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory) -> Path:
+    """driver_n8.spice and driver_n8.cdl by make's own schematic step."""
+    build = tmp_path_factory.mktemp("n8")
+    p = subprocess.run(["make", "-C", str(REPO), "N=8", f"BUILD={build}", f"{build}/{TOP}.cdl",
+                        f"{build}/{TOP}.spice"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, f"make N=8 schematic failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+    return build
+
+
+def _at(figs: dict, measure: str, corner: str, view: str | None = None) -> dict:
+    ms = [m for m in figs[measure] if m["conditions"]["corner"] == corner
+          and (view is None or m["conditions"].get("view") == view)]
+    assert len(ms) == 1, (measure, corner, view, ms)
+    return ms[0]
+
+
+def test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows(schematic, tmp_path):
+    """The first unit's base feed cut: LVS fails; the flow's own figures step on that
+    layout's extraction against the intact schematic fails both N=8 agreement rows
+    (Icq 5 %, gain 1 dB), each corner past its limit on its own."""
+    gds = tmp_path / f"{TOP}.gds"
+    build_gds(driver(8), str(gds), "open")
+    res = run_lvs(str(gds), str(schematic / f"{TOP}.cdl"), str(tmp_path / "lvs"))
+    assert not res.match and res.problems
+    pex = run_pex_report(str(gds), str(tmp_path / "pex"), TOP, list(PINS))
+    faulty = tmp_path / "build"
+    faulty.mkdir()
+    rc = fg.main(["--units", "8", "--build", str(faulty), "--netlist", str(schematic / f"{TOP}.spice"),
+                  "--pex", str(pex.spice), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml")])
+    assert rc == 0
+    figs = json.loads((faulty / "figures.json").read_text())
+    for c in CORNERS:
+        icq_s = _at(figs, "icq_ma", c, "schematic")["value"]
+        icq = _at(figs, "icq_ma", c, "extracted")["value"]
+        # one unit of eight off: about 1/8 of the units' current
+        assert 8.0 <= 100 * (icq_s - icq) / icq_s <= 16.0, (c, icq, icq_s)
+        dg, di = _at(figs, "pex_gain_delta_db", c), _at(figs, "pex_icq_delta_pct", c)
+        assert dg["conditions"]["match_from"] == "schematic"
+        assert dg["value"] > 1.0 and di["value"] > 5.0, (c, dg, di)
+        own = abs(dg["conditions"]["gain_extracted_own_match_db"] - dg["conditions"]["gain_schematic_db"])
+        print(f"cut base, {c}: gain delta {dg['value']:.3f} dB (own match {own:.3f} dB), Icq delta {di['value']:.2f} %")
+    rep = check(load_spec(), load_figures(faulty / "figures.json", 8), 8)
+    res = {r.row.id: r for r in rep.results}
+    for rid in ("n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"):
+        assert res[rid].status != "PASS", "\n".join(rep.lines())
