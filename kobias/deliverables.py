@@ -28,10 +28,8 @@ from dataclasses import dataclass
 from pathlib import Path, PurePosixPath
 from typing import Any
 
-import yaml
-
 from .sizing import N_MAX, N_MIN
-from .spec import PASS, Report, load_figures
+from .spec import PASS, Report, load_figures, read_yaml
 
 SCHEMA = "kobias-deliverables/1"
 DEFAULT_DELIVERABLES = Path(__file__).resolve().parent.parent / "spec" / "deliverables.yaml"
@@ -82,15 +80,7 @@ class Item:
 
 def load_deliverables(path: str | Path = DEFAULT_DELIVERABLES) -> tuple[Item, ...]:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise DeliverablesError(f"{path}: cannot read deliverables: {e.strerror}") from None
-    try:
-        data = yaml.safe_load(text)
-    except yaml.YAMLError as e:
-        raise DeliverablesError(f"{path}: bad YAML: {e}") from None
-    return parse_deliverables(data, str(path))
+    return parse_deliverables(read_yaml(path, DeliverablesError, "deliverables"), str(path))
 
 
 def parse_deliverables(data: Any, where: str = "<deliverables>") -> tuple[Item, ...]:

@@ -270,18 +270,23 @@ class Spec:
 # ---------------------------------------------------------------- loading
 
 
-def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
-    """Read and validate a spec file; SpecError says what is wrong and where."""
-    path = Path(path)
+def read_yaml(path: Path, error: type[ValueError], what: str) -> Any:
+    """The YAML data of a file the project reads (the spec, the deliverables); `error`
+    names the file and what is wrong with it."""
     try:
         text = path.read_text()
     except OSError as e:
-        raise SpecError(f"{path}: cannot read spec: {e.strerror}") from None
+        raise error(f"{path}: cannot read {what}: {e.strerror}") from None
     try:
-        data = yaml.safe_load(text)
+        return yaml.safe_load(text)
     except yaml.YAMLError as e:
-        raise SpecError(f"{path}: bad YAML: {e}") from None
-    return parse_spec(data, str(path))
+        raise error(f"{path}: bad YAML: {e}") from None
+
+
+def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
+    """Read and validate a spec file; SpecError says what is wrong and where."""
+    path = Path(path)
+    return parse_spec(read_yaml(path, SpecError, "spec"), str(path))
 
 
 def parse_spec(data: Any, where: str = "<spec>") -> Spec:

@@ -758,15 +758,21 @@ AGAINST_THE_WORDS = {  # case -> (change, what the error must say)
 }
 
 
-@pytest.mark.parametrize("case", sorted(AGAINST_THE_WORDS))
-def test_a_copy_of_the_spec_against_the_brief_words_is_refused(raw, tmp_path, case):
-    change, msg = AGAINST_THE_WORDS[case]
+def assert_refused_on_load(raw: dict, tmp_path: Path, change, msg: str) -> None:
+    """The committed spec with one change, written to a file: load_spec refuses it with
+    msg and names the file."""
     change(raw)
     copy_ = tmp_path / "driver.yaml"
     copy_.write_text(yaml.safe_dump(raw, sort_keys=False))
     with pytest.raises(sp.SpecError, match=re.escape(msg)) as e:
         sp.load_spec(copy_)
     assert str(copy_) in str(e.value)
+
+
+@pytest.mark.parametrize("case", sorted(AGAINST_THE_WORDS))
+def test_a_copy_of_the_spec_against_the_brief_words_is_refused(raw, tmp_path, case):
+    change, msg = AGAINST_THE_WORDS[case]
+    assert_refused_on_load(raw, tmp_path, change, msg)
 
 
 # ---------------------------------------------------------------- info rows
@@ -993,12 +999,7 @@ LIMITS_THAT_CANNOT_MOVE = {  # case -> (change, what the error must say)
 @pytest.mark.parametrize("case", sorted(LIMITS_THAT_CANNOT_MOVE))
 def test_a_moved_limit_is_refused_by_the_loader(raw, tmp_path, case):
     change, msg = LIMITS_THAT_CANNOT_MOVE[case]
-    change(raw)
-    copy_ = tmp_path / "driver.yaml"
-    copy_.write_text(yaml.safe_dump(raw, sort_keys=False))
-    with pytest.raises(sp.SpecError, match=re.escape(msg)) as e:
-        sp.load_spec(copy_)
-    assert str(copy_) in str(e.value)
+    assert_refused_on_load(raw, tmp_path, change, msg)
     with pytest.raises(sp.SpecError, match=re.escape(msg)):
         sp.parse_spec(raw, "edited")
 
