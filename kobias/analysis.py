@@ -206,17 +206,18 @@ class MirrorPoint:
     i_b4: float
     i_b1: float
     hfe_t1: float
-    lift: float  # I_b1 R2 - I_E2 R3, the drops of Eq. (1)
+    lift: float  # I_b1 R2 - I_E2 R3 - n I_b4 R_FB: the drops of Eq. (1) and the feed's
 
 
 def mirror_point(i_u: float, n: int, unit_nx: int, r_ballast: float, t1_nx: int, t3_nx: int,
                  t2_nx: int, i_e2: float, r2: float, r3: float, hbt: KitHBT = NPN,
-                 t_k: float = T_NOM) -> MirrorPoint:
+                 t_k: float = T_NOM, r_feed: float = 0.0) -> MirrorPoint:
     """The clamp current that puts each of n units at collector current i_u.
 
     The loop from ground through T3, T1 (V_ref, Eq. (3)), R2 (I_b1 R2, Eq. (9)), T2 and
-    R3 (I_E2 R3) to the base line, and down through a unit and its ballast:
-        V_be3 + V_be1 + I_b1 R2 - V_be2 - I_E2 R3 = V_be4 + (1 + 1/h_FE) i_u R_E
+    R3 (I_E2 R3), the feed resistor R_FB (the units' base current, n I_b4 R_FB) to the
+    base line, and down through a unit and its ballast:
+        V_be3 + V_be1 + I_b1 R2 - V_be2 - I_E2 R3 - n I_b4 R_FB = V_be4 + (1 + 1/h_FE) i_u R_E
     solved for I_C1 by bisection with the card's V_be(I_C)."""
     b4 = hbt.hfe(i_u, unit_nx)
     v_base = hbt.vbe(i_u, unit_nx, t_k) + i_u * (1.0 + 1.0 / b4) * r_ballast
@@ -228,7 +229,7 @@ def mirror_point(i_u: float, n: int, unit_nx: int, r_ballast: float, t1_nx: int,
         b1 = hbt.hfe(i_c1 / t1_nx, 1)
         i_b1 = i_c1 / b1
         v_ref = hbt.vbe(i_c1, t1_nx, t_k) + hbt.vbe(i_c1 + i_b1, t3_nx, t_k)
-        lift = i_b1 * r2 - i_e2 * r3
+        lift = i_b1 * r2 - i_e2 * r3 - n * i_b4 * r_feed
         return v_ref + lift - v_be2 - v_base, v_ref, i_b1, b1, lift
 
     lo, hi = 1e-6, 5e-3

@@ -38,11 +38,10 @@ IU_TARGET = 1.2e-3
 # (1.2 mA * 37.6 ohm = 45 mV); small against the unit's current (8 % of Icq); and
 # its r_e = V_T / I_E2 = 270 ohm / N sets the DC source resistance of the base line.
 I_E2_UNIT = 95e-6
-# R2: Eq. (1) gives R3 = R2 / ((h_FE + 1) N). At N=16 R3 must still be a drawable
-# rppd (64 um wide, above its 0.5 um minimum length: 4.1 ohm), so
-# R2 >= (h_FE + 1) * 16 * 4.1 ohm = 59 kOhm with the card's h_FE of about 900.
+# R3 of Eq. (1) must stay a drawable rppd at N=16 (64 um wide, above its 0.5 um minimum
+# length: 4.1 ohm); the sizing checks it.
 R3_W_MAX = 64e-6
-R2_STEP = 5e3
+R2_STEP = 1e3
 # Widths an rppd may take, narrowest first (the narrowest that keeps the length at
 # least L_MIN_DRAWN is used: shorter bodies are set by their contact heads).
 RPPD_WIDTHS = (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 64e-6)
@@ -130,12 +129,20 @@ class Sizes:
     rf_l: float = 4e-6  # which does not scale with N, so neither does the filter
     cf_w: float = 20e-6
     cf_l: float = 20e-6
-    c1_w: float = 10e-6  # C1 across R3: couples RF into T2 (reference, Sec. 2)
-    c1_l: float = 10e-6
+    c1_w: float = 3e-6  # C1 across R3: couples RF into T2 (reference, Sec. 2)
+    c1_l: float = 3e-6
+    ca_w: float = 40e-6  # CA: va's bypass
+    ca_l: float = 40e-6
     r4_w: float = 1e-6  # stability R4 || C2 in series with the base
     r4_l: float = 3e-6
     c2_w: float = 25e-6
     c2_l: float = 25e-6
+    r_feed_unit: float = 40e3  # R_FB = r_feed_unit / N (see R_FEED reasons above)
+    # stab_cell (its docstring): ROS = ros_unit / N on the output, RHS = rhs_unit / N with
+    # CHS of chs_area_unit * N on the input
+    ros_unit: float = 2.4e3
+    rhs_unit: float = 1.6e3
+    chs_area_unit: float = 8e-12
     # planted faults only (tests): R2 and R3 scaled off their Eq. (1) values
     r2_fault: float = 1.0
     r3_fault: float = 1.0
@@ -160,11 +167,32 @@ class Sizes:
         return an.NPN.hfe(I_E2_UNIT, 1)
 
     @property
+    def r_feed_ohm(self) -> float:
+        """R_FB, the feed resistor from the bias network to the units' base line: one
+        R_FEED_UNIT per unit in parallel, so it shunts every unit's input alike at every N."""
+        return self.r_feed_unit / self.n
+
+    def _mirror(self, r2: float) -> "an.MirrorPoint":
+        return an.mirror_point(IU_TARGET, self.n, self.unit_nx, self.rbal_ohm, self.t1_nx, self.t3_nx,
+                               self.t2_nx, I_E2_UNIT * self.n, r2,
+                               an.r3_eq1(r2, self.hfe_t2, self.area_ratio), r_feed=self.r_feed_ohm)
+
+    @cached_property
     def r2_ohm(self) -> float:
-        """The smallest R2 (on a 5 kOhm step) that keeps R3 of Eq. (1) drawable at N=16."""
-        r3_min = rppd_ohm(R3_W_MAX, L_MIN_DRAWN) * 1.01
-        r2 = (self.hfe_t2 + 1.0) * N_MAX * r3_min
-        return math.ceil(r2 / R2_STEP) * R2_STEP
+        """R2 such that T1's base current on R2 lifts T2's base by what the units' base
+        current drops on R_FB: I_b1 R2 = N I_b4 R_FB. Both drops go as 1/h_FE, so the units'
+        current does not follow h_FE (corners, temperature) to first order. I_b1 moves a
+        little with R2 (the loop): a few fixed-point steps, then a 1 kOhm step. N I_b4 R_FB
+        does not depend on N, so neither does R2."""
+        r2 = 60e3
+        for _ in range(8):
+            p = self._mirror(r2)
+            r2 = self.n * p.i_b4 * self.r_feed_ohm / p.i_b1
+        r2 = round(r2 / R2_STEP) * R2_STEP
+        r3_16 = an.r3_eq1(r2, self.hfe_t2, N_MAX / self.t1_nx)
+        if r3_16 < rppd_ohm(R3_W_MAX, L_MIN_DRAWN) * 1.01:
+            raise SizingError(f"R2 {r2:.0f} ohm gives R3 {r3_16:.2f} ohm at N={N_MAX}: below a drawable rppd")
+        return r2
 
     @property
     def area_ratio(self) -> float:
@@ -179,9 +207,7 @@ class Sizes:
     @cached_property
     def bias_point(self) -> "an.MirrorPoint":
         """The clamp current that puts the units at IU_TARGET (hand analysis)."""
-        return an.mirror_point(IU_TARGET, self.n, self.unit_nx, self.rbal_ohm, self.t1_nx,
-                               self.t3_nx, self.t2_nx, I_E2_UNIT * self.n, self.r2_ohm,
-                               self.r3_ohm)
+        return self._mirror(self.r2_ohm)
 
     @property
     def rf_ohm(self) -> float:
@@ -196,11 +222,13 @@ class Sizes:
 
     @property
     def rb_ohm(self) -> float:
-        """The bleed from the base line: T2's emitter current less the array's base
-        current, at the base-line voltage. It sits after R3, so R3 carries all of T2's
-        current, as Eq. (1) assumes (T2's emitter current through R3)."""
+        """The bleed from the feed node e3 (between R3 and R_FB): T2's emitter current
+        less the array's base current, at e3's voltage (the base line plus the base
+        current's drop on R_FB). It sits after R3, so R3 carries all of T2's current, as
+        Eq. (1) assumes (T2's emitter current through R3)."""
         p = self.bias_point
-        return p.v_base / (I_E2_UNIT * self.n - self.n * p.i_b4)
+        v_e3 = p.v_base + self.n * p.i_b4 * self.r_feed_ohm
+        return v_e3 / (I_E2_UNIT * self.n - self.n * p.i_b4)
 
     # (w, l) of each resistor, wide enough for its DC current
     r1 = property(lambda s: rppd_for(s.r1_ohm, i_dc=s.bias_point.i_r1))
@@ -215,6 +243,15 @@ class Sizes:
         faulty = (self.r2_fault, self.r3_fault) != (1.0, 1.0)
         return RPPD_WIDTHS + ((128e-6, 256e-6) if faulty else ())
     rb = property(lambda s: rppd_for(s.rb_ohm, i_dc=I_E2_UNIT * s.n))
+    rfb = property(lambda s: rppd_for(s.r_feed_ohm))
+    # ROS carries the output's RF current: the swing (VCC - V_KNEE) over ROS, at its peak
+    ros = property(lambda s: rppd_for(s.ros_unit / s.n, i_dc=(VCC - V_KNEE) * s.n / s.ros_unit))
+    rhs = property(lambda s: rppd_for(s.rhs_unit / s.n))
+
+    @property
+    def chs_side(self) -> float:
+        """CHS, square, chs_area_unit per unit, on the 5 nm grid."""
+        return round(math.sqrt(self.chs_area_unit * self.n) / 5e-9) * 5e-9
 
     # ------------------------------------------- the resistor-biased reference
     @property
@@ -226,8 +263,9 @@ class Sizes:
 
     @property
     def rs_ohm(self) -> float:
-        """The reference's series resistor sits where R3 is (Fig. 3 of the reference)."""
-        return self.r3_ohm
+        """The reference's series resistor sits where R3 and R_FB are (Fig. 3 of the
+        reference): the same feed resistance, so the same RF isolation of the base line."""
+        return self.r3_ohm + self.r_feed_ohm
 
     @property
     def rd_ohm(self) -> float:
@@ -253,7 +291,8 @@ class Sizes:
         """The active bias: R3 + T2's r_e + the clamp node's resistance through T2."""
         vt, p = an.thermal_voltage(), self.bias_point
         r_va = an.clamp_node_resistance(p.i_c1, self.r1_ohm, self.r2_ohm, self.hfe_t2, vt)
-        return an.follower_source_resistance(self.r3_ohm, I_E2_UNIT * self.n, r_va, self.hfe_t2, vt)
+        return self.r_feed_ohm + an.follower_source_resistance(self.r3_ohm, I_E2_UNIT * self.n, r_va,
+                                                               self.hfe_t2, vt)
 
     rt = property(lambda s: rppd_for(s.rt_ohm, i_dc=s.ref_divider_current))
     rd = property(lambda s: rppd_for(s.rd_ohm, i_dc=s.ref_divider_current))

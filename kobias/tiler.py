@@ -33,7 +33,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .cells import bias_cell, bias_ref, dummy_cell, resbias_ref, unit_cell
+from .cells import bias_cell, bias_ref, dummy_cell, resbias_ref, stab_cell, unit_cell
 from .netlist import Cell, Instance
 from .sizing import Sizes, sizes_for
 
@@ -49,6 +49,7 @@ def driver(n, **faults) -> Cell:
     insts += [Instance("XDR", dummy, ("gnd",))]
     insts += [Instance("XREF", ref, ("va", "vref", "gnd"))]
     insts += [Instance("XB", bias, ("rfin", "base", "vbias", "vcc", "va", "vref", "gnd"))]
+    insts += [Instance("XS", stab_cell(s), ("rfin", "rfout", "vcc", "gnd"))]
     return Cell(name=f"driver_n{s.n}", pins=PINS, instances=insts,
                 doc=f"{s.n}-unit 900 MHz driver array")
 

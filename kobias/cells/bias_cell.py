@@ -21,7 +21,7 @@ PINS = ("rfin", "base", "vbias", "vcc", "va", "vref", "gnd")
 
 def bias_cell(s: Sizes) -> Cell:
     g = "gnd"
-    (r1w, r1l), (r2w, r2l), (r3w, r3l), (rbw, rbl) = s.r1, s.r2, s.r3, s.rb
+    (r1w, r1l), (r2w, r2l), (r3w, r3l), (rbw, rbl), (rfw, rfl) = s.r1, s.r2, s.r3, s.rb, s.rfb
     t2 = [Device("QT2" + ("", "B", "C")[i], "npn13G2", ("vcc", "va", "e2", g), {"nx": nx})
           for i, nx in enumerate(s.t2_parts)]
     return Cell(
@@ -34,9 +34,11 @@ def bias_cell(s: Sizes) -> Cell:
             Device("R1", "rppd", ("vf", "va", g), {"w": r1w, "l": r1l}),
             Device("R2", "rppd", ("va", "vref", g), {"w": r2w, "l": r2l}),
             *t2,
-            Device("R3", "rppd", ("e2", "base", g), {"w": r3w, "l": r3l}),
+            Device("CA", "cap_cmim", ("va", g), {"w": s.ca_w, "l": s.ca_l}),
+            Device("R3", "rppd", ("e2", "e3", g), {"w": r3w, "l": r3l}),
+            Device("RB", "rppd", ("e3", g, g), {"w": rbw, "l": rbl}),
+            Device("RFB", "rppd", ("e3", "base", g), {"w": rfw, "l": rfl}),
             Device("C1", "cap_cmim", ("base", "e2"), {"w": s.c1_w, "l": s.c1_l}),
-            Device("RB", "rppd", ("base", g, g), {"w": rbw, "l": rbl}),
             Device("R4", "rppd", ("rfin", "base", g), {"w": s.r4_w, "l": s.r4_l}),
             Device("C2", "cap_cmim", ("rfin", "base"), {"w": s.c2_w, "l": s.c2_l}),
         ],
