@@ -3,8 +3,8 @@
 Each size follows from the hand analysis (kobias/analysis.py) and states its reason
 beside it. The bias cell scales with N so that every unit sees the same bias at
 every N (issue 6): T2 grows one emitter per unit and its current with it, R3 shrinks
-as 1/N (Eq. (1) with A_E(T2)/A_E(T1) = N), and the bleed carries a fixed current per
-unit. The clamp (T1 over T3, R1, the feed filter) does not scale: it only sets a
+as 1/N (Eq. (1) with A_E(T2)/A_E(T1) = N), the bleed carries a fixed current per
+unit, and the feed resistor R_FB and the stab_cell's resistors go as 1/N (issue 16). The clamp (T1 over T3, R1, the feed filter) does not scale: it only sets a
 voltage, and what T2 draws from it (its base current, N * 0.1 uA) stays far below
 its 0.4 mA. Then every node voltage of the bias cell is the same at every N, and so
 is the units' current.
@@ -36,8 +36,21 @@ IU_TARGET = 1.2e-3
 # T2's emitter current per unit: a quarter of the clamp's current density, so
 # V_BE1 - V_BE2 = V_T ln 4 = 36 mV stands against the units' ballast drop
 # (1.2 mA * 37.6 ohm = 45 mV); small against the unit's current (8 % of Icq); and
-# its r_e = V_T / I_E2 = 270 ohm / N sets the DC source resistance of the base line.
+# its r_e = V_T / I_E2 = 270 ohm / N, small against R_FB below.
 I_E2_UNIT = 95e-6
+# R_FB, the feed resistor from the bias network (node e3, below R3) to the units' base
+# line, R_FEED_UNIT / N. At 900 MHz a unit's input is a high-Q capacitance: with its
+# conjugate match it shows the base line about 53 kohm in parallel per unit (6.6 kohm
+# at N=8, from the N=8 schematic's match with the bias network cut off at RF), while
+# T2's follower shows it R3 + r_e2, tens of ohms: with R3 straight on the base line
+# the bias network took 17 dB of a 31 dB gain and brought R2's and the clamp's noise
+# (NF 35 dB; issue 16). A resistor is the only kit element that isolates without an
+# inductor; R_FB then shunts the units' input: gain 10 log(1 + R_p/R_FB) = 4 dB and a
+# noise share R_p/(R_p + R_FB) of the source's, both taken from a 30 dB, 6 dB-NF budget.
+# 40 kohm per unit (5 kohm at N=8): its DC drop, N I_b4 R_FB = 56 mV, goes as 1/h_FE
+# and R2 cancels it (r2_ohm). 24 kohm gave NF 5.0-6.2 dB, 64 kohm 3.9 dB but 93 kohm x 1.6
+# of R2 (N=8 schematic, typ-bcs).
+R_FEED_UNIT = 40e3
 # R3 of Eq. (1) must stay a drawable rppd at N=16 (64 um wide, above its 0.5 um minimum
 # length: 4.1 ohm); the sizing checks it.
 R3_W_MAX = 64e-6
@@ -129,18 +142,31 @@ class Sizes:
     rf_l: float = 4e-6  # which does not scale with N, so neither does the filter
     cf_w: float = 20e-6
     cf_l: float = 20e-6
-    c1_w: float = 3e-6  # C1 across R3: couples RF into T2 (reference, Sec. 2)
+    # C1 from the base line to e2, across R3 and R_FB: couples RF into T2 (reference,
+    # Sec. 2). Small: at 900 MHz it reaches e2, an RF-low node through T2's emitter, so
+    # it loads the base line as R_FB does, and brings T2's and the clamp's noise; 8 x 8 um
+    # gave NF 5.3-6.4 dB against 3.8 dB at 3 x 3 um (N=8 schematic)
+    c1_w: float = 3e-6
     c1_l: float = 3e-6
-    ca_w: float = 40e-6  # CA: va's bypass
+    # CA: va's RF bypass (1/(w C) = 74 ohm at 900 MHz against R2's 93 kohm and the
+    # clamp's r_e): the clamp's and R2's noise no longer reach the base line through T2
+    # (65 % and 33 % of the output noise without it); 30 x 30 um gave NF 4.1 dB, 50 x 50
+    # um 3.8 dB (N=8 schematic, typ)
+    ca_w: float = 40e-6
     ca_l: float = 40e-6
     r4_w: float = 1e-6  # stability R4 || C2 in series with the base
     r4_l: float = 3e-6
     c2_w: float = 25e-6
     c2_l: float = 25e-6
-    r_feed_unit: float = 40e3  # R_FB = r_feed_unit / N (see R_FEED reasons above)
-    # stab_cell (its docstring): ROS = ros_unit / N on the output, RHS = rhs_unit / N with
-    # CHS of chs_area_unit * N on the input
+    r_feed_unit: float = R_FEED_UNIT  # R_FB = r_feed_unit / N (R_FEED_UNIT's reason above)
+    # stab_cell (its docstring): ROS = ros_unit / N on the output: 300 ohm at N=8 against
+    # the 103 ohm load line, 1.3 dB of gain and OP1dB; at 400 ohm mu was 0.99 at 5 GHz
+    # (bcs), at 250 ohm the gain fell 0.4 dB more for mu 1.11 instead of 1.05
     ros_unit: float = 2.4e3
+    # RHS = rhs_unit / N with CHS of chs_area_unit * N (8 x 8 um at N=8, 0.1 pF: 1.8 kohm
+    # at 900 MHz, 330 ohm at 5 GHz) on the input: above the band the input's |S11| was
+    # 0.95-0.97 without it (mu' 1.05 at 5 GHz), and RHS damps it with no NF cost (3.82 dB
+    # with, 3.80 dB without, N=8 typ)
     rhs_unit: float = 1.6e3
     chs_area_unit: float = 8e-12
     # planted faults only (tests): R2 and R3 scaled off their Eq. (1) values
