@@ -44,17 +44,18 @@ I_E2_UNIT = 95e-6
 # at N=8, from the N=8 schematic's match with the bias network cut off at RF), while
 # T2's follower shows it R3 + r_e2, tens of ohms: with R3 straight on the base line
 # the bias network took 17 dB of a 31 dB gain and brought R2's and the clamp's noise
-# (NF 35 dB; issue 16). A resistor is the only kit element that isolates without an
-# inductor; R_FB then shunts the units' input: gain 10 log(1 + R_p/R_FB) = 4 dB and a
-# noise share R_p/(R_p + R_FB) of the source's, both taken from a 30 dB, 6 dB-NF budget.
-# 40 kohm per unit (5 kohm at N=8): its DC drop, N I_b4 R_FB = 56 mV, goes as 1/h_FE
-# and R2 cancels it (r2_ohm). 24 kohm gave NF 5.0-6.2 dB, 64 kohm 3.9 dB but 93 kohm x 1.6
-# of R2 (N=8 schematic, typ-bcs).
-R_FEED_UNIT = 40e3
+# (NF 35 dB; issue 16). R_FB (with CA and CR quieting the clamp) makes the base line's
+# RF termination a resistor: gain 10 log(1 + R_p/R_FB) is spent, and the noise tends to
+# a resistor-terminated input's 3 dB as R_FB falls. Its DC drop under drive, N dI_b R_FB,
+# is the V_BE shift the active bias exists to avoid, and it takes the current rise that
+# sets OP1dB. 4 kohm per unit (500 ohm at N=8; N=8 schematic, typ, survey bench): gain
+# 24.1 dB, NF 4.35 dB, OP1dB 5.6 dBm, V_BE-shift reduction 91 %. 8 kohm: 26.6 dB, 3.9 dB,
+# 5.1 dBm, 78 %; 40 kohm: 30.8 dB, 3.8 dB, 4.8 dBm, 18 %; 2.4 kohm: 22.2 dB, 4.9 dB.
+R_FEED_UNIT = 4e3
 # R3 of Eq. (1) must stay a drawable rppd at N=16 (64 um wide, above its 0.5 um minimum
 # length: 4.1 ohm); the sizing checks it.
 R3_W_MAX = 64e-6
-R2_STEP = 1e3
+R2_STEP = 5e3
 # Widths an rppd may take, narrowest first (the narrowest that keeps the length at
 # least L_MIN_DRAWN is used: shorter bodies are set by their contact heads).
 RPPD_WIDTHS = (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 64e-6)
@@ -154,15 +155,21 @@ class Sizes:
     # um 3.8 dB (N=8 schematic, typ)
     ca_w: float = 40e-6
     ca_l: float = 40e-6
+    # CR: vref's RF bypass (T1's base). vref is a high-impedance node (T1's base, R2 to
+    # va): R2's noise voltage drives it and T1 amplifies it into va, past CA; with R_FB =
+    # 500 ohm (N=8, typ) R2 and QT1 were 41 % and 21 % of the output noise and NF 8.9 dB,
+    # with CR 20 x 20 um NF 4.35 dB (40 x 40 um: the same)
+    cr_w: float = 20e-6
     r4_w: float = 1e-6  # stability R4 || C2 in series with the base
     r4_l: float = 3e-6
     c2_w: float = 25e-6
     c2_l: float = 25e-6
     r_feed_unit: float = R_FEED_UNIT  # R_FB = r_feed_unit / N (R_FEED_UNIT's reason above)
-    # stab_cell (its docstring): ROS = ros_unit / N on the output: 300 ohm at N=8 against
-    # the 103 ohm load line, 1.3 dB of gain and OP1dB; at 400 ohm mu was 0.99 at 5 GHz
-    # (bcs), at 250 ohm the gain fell 0.4 dB more for mu 1.11 instead of 1.05
-    ros_unit: float = 2.4e3
+    # stab_cell (its docstring): ROS = ros_unit / N on the output: 400 ohm at N=8 against
+    # the 104 ohm load line, about 1 dB of gain and OP1dB. With R_FB = 500 ohm (N=8,
+    # typ): 300 ohm gave OP1dB 5.6 dBm and Kmin 8.2; 400 ohm 6.1 dBm and 6.5; 500 ohm 6.4
+    # dBm and 5.4 (mu' 1.19)
+    ros_unit: float = 3.2e3
     # RHS = rhs_unit / N with CHS of chs_area_unit * N (8 x 8 um at N=8, 0.1 pF: 1.8 kohm
     # at 900 MHz, 330 ohm at 5 GHz) on the input: above the band the input's |S11| was
     # 0.95-0.97 without it (mu' 1.05 at 5 GHz), and RHS damps it with no NF cost (3.82 dB
@@ -203,22 +210,14 @@ class Sizes:
                                self.t2_nx, I_E2_UNIT * self.n, r2,
                                an.r3_eq1(r2, self.hfe_t2, self.area_ratio), r_feed=self.r_feed_ohm)
 
-    @cached_property
+    @property
     def r2_ohm(self) -> float:
-        """R2 such that T1's base current on R2 lifts T2's base by what the units' base
-        current drops on R_FB: I_b1 R2 = N I_b4 R_FB. Both drops go as 1/h_FE, so the units'
-        current does not follow h_FE (corners, temperature) to first order. I_b1 moves a
-        little with R2 (the loop): a few fixed-point steps, then a 1 kOhm step. N I_b4 R_FB
-        does not depend on N, so neither does R2."""
-        r2 = 60e3
-        for _ in range(8):
-            p = self._mirror(r2)
-            r2 = self.n * p.i_b4 * self.r_feed_ohm / p.i_b1
-        r2 = round(r2 / R2_STEP) * R2_STEP
-        r3_16 = an.r3_eq1(r2, self.hfe_t2, N_MAX / self.t1_nx)
-        if r3_16 < rppd_ohm(R3_W_MAX, L_MIN_DRAWN) * 1.01:
-            raise SizingError(f"R2 {r2:.0f} ohm gives R3 {r3_16:.2f} ohm at N={N_MAX}: below a drawable rppd")
-        return r2
+        """The smallest R2 (on a 5 kOhm step) that keeps R3 of Eq. (1) drawable at N=16.
+        Its lift I_b1 R2 (about 25 mV) and the units' base-current drop on R_FB (N I_b4 R_FB,
+        6 mV, the same at every N) both go as 1/h_FE; the loop (mirror_point) holds both."""
+        r3_min = rppd_ohm(R3_W_MAX, L_MIN_DRAWN) * 1.01
+        r2 = (self.hfe_t2 + 1.0) * N_MAX * r3_min
+        return math.ceil(r2 / R2_STEP) * R2_STEP
 
     @property
     def area_ratio(self) -> float:
