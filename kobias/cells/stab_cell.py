@@ -1,18 +1,18 @@
 """stab_cell: the block's on-chip stability network (K > 1 and mu > 1 from 0.1 to 5 GHz).
 
 The units' input is a high-Q capacitance and the cascode's output nearly lossless, so
-with an ideal choke and 50 ohm ports |S11| and |S22| sit near 1 and the reverse
-transmission, small as it is, is enough for K < 1 across the band. Two loads fix it:
+with an ideal choke and 50 ohm ports |S22| sits near 1 and the reverse transmission,
+small as it is, is enough for K < 1 (0.25 at N=8 without this cell). Two loads fix it:
 - ROS from rfout to vcc: a resistive load on the output at every frequency. It sits
   across the off-chip choke (both ends at the 1.5 V supply in DC), so it carries no
-  DC current and costs no headroom. It costs 10 log(1 + R_L / ROS) of gain and about
-  as much OP1dB (1.3 dB at N=8 with the 103 ohm load line), the output current that
-  ROS takes instead of the load.
+  DC current and costs no headroom. It takes output current from the load: at N=8
+  (400 ohm against the 104 ohm load line, typ) it costs 2.0 dB of gain (26.65 to
+  24.66 dB) and 1.4 dB of OP1dB (7.5 to 6.1 dBm), the survey bench with and without it.
 - RHS in series with CHS from rfin to gnd: a load on the input above the band. CHS
-  is a few kohm at 900 MHz, so the input's noise and gain are nearly untouched (under
-  0.1 dB in the survey of this network), and a few hundred ohm at 3-5 GHz, where
-  RHS then damps the input.
-Both scale as 1/N (ROS, RHS) and N (CHS): the units' admittances do.
+  is 1.8 kohm at 900 MHz and 330 ohm at 5 GHz (N=8), where RHS then damps the input:
+  it costs 0.15 dB of gain, 0.04 dB of NF and 0.07 dB of OP1dB at N=8.
+Both scale as 1/N (ROS, RHS) and N (CHS area): the units' admittances do.
+Sizes and the figures that chose them: kobias/sizing.py.
 """
 from ..netlist import Cell, Device
 from ..sizing import Sizes
