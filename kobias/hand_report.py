@@ -7,13 +7,16 @@
 3. The scaling checked by .op: Icq per unit at N = 1, 4, 8, 16 (typ), and the
    resistor-biased reference's units at the same current.
 4. The DC check of the V_BE shift at N=8 (kobias/vbe_check.py).
-5. The first milestone: each N=8 row's hand estimate beside the brief's figure, the
+5. Gain and NF of the N=8 network as sized (issue 16): the input network's elements at
+   900 MHz, where the input power goes, and each noise generator's share.
+6. The first milestone: each N=8 row's hand estimate beside the brief's figure, the
    survey simulation (docs/survey_n8.json, `make survey`) and the decision in the spec.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -93,23 +96,25 @@ def paper_section() -> list[str]:
 def kit_section() -> list[str]:
     out = ["## 2. The kit's numbers, N = 1..16 (hand analysis, typical card, 27 C)", "",
            "h_FE from the npn13G2 card at T2's density; R3 from Eq. (1) with A_E(T2)/A_E(T1) = N; "
-           "I_C1 and R1 from the mirror loop and Eq. (8) for I_u = 1.2 mA; di_be2 scaled from the "
+           "R_FB, the feed resistor from e3 to the base line, 1/N; I_C1 and R1 from the mirror loop "
+           "(with the units' base current on R_FB) and Eq. (8) for I_u = 1.2 mA; di_be2 scaled from the "
            "paper's ratio to the array's base current. dV: Eq. (20) with the reference's "
-           "R_S + R_T || R_D, Eq. (21) as written, and the follower's DC source resistance "
-           "(R3 + r_e2 + R_va/(h+1)).", "",
-           "| N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA "
+           "R_S + R_T || R_D (R_S = R3 + R_FB), Eq. (21) with the paper's R3 read as R3 + R_FB (what "
+           "lies between T2's emitter and the base line), and the active network's DC source "
+           "resistance (R_FB + R3 + r_e2 + R_va/(h+1)).", "",
+           "| N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R_FB ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA "
            "| dV res mV | dV Eq.21 mV | impr. Eq.21 | dV DC mV | impr. DC |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for n in range(N_MIN, N_MAX + 1):
         s = sizes_for(n)
         p = s.bias_point
         di2 = an.rectified_base_current(n * p.i_b4)
         dres = an.dvbe_resistor_eq20(di2, s.ref_source_ohm)
-        d21 = an.dvbe_active_eq21(an.di_be1_sec3(di2, s.hfe_t2), di2, s.r2_ohm, s.r3_ohm)
+        d21 = est.eq21_feed_v(s, di2)
         ddc = an.dvbe_resistor_eq20(di2, s.active_source_ohm)
         out.append(
             f"| {n} | {'+'.join(map(str, s.t2_parts))} | {s.hfe_t2:.0f} | {s.r2_ohm / 1e3:.0f} | "
-            f"{s.r3_ohm:.2f} | {s.r1_ohm:.0f} | {s.rb_ohm:.0f} | {p.i_c1 * 1e6:.1f} | "
+            f"{s.r3_ohm:.2f} | {s.r_feed_ohm:.0f} | {s.r1_ohm:.0f} | {s.rb_ohm:.0f} | {p.i_c1 * 1e6:.1f} | "
             f"{est.icq_ma(s)[0]:.2f} | {di2 * 1e6:.2f} | {dres * 1e3:+.3f} | {d21 * 1e3:+.3f} | "
             f"{100 * an.vbe_stability_improvement(dres, d21):.0f} % | {ddc * 1e3:+.3f} | "
             f"{100 * an.vbe_stability_improvement(dres, ddc):.0f} % |")
@@ -173,15 +178,65 @@ def vbe_section(root: Path) -> list[str]:
            "A DC source in the bench draws di_be2 from the array's base (benches/dc_shift.sp); "
            "the base line's shift is held against the hand value within 25 % (it rejects a "
            "factor of 2 and a sign). The resistor-biased reference against Eq. (20); the active "
-           "bias against its DC source resistance. Eq. (21)'s +3/2 di_be1 R2 term is T2's own RF "
-           "rectification, which no DC source produces: its value is printed, not checked.", "",
-           "| kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 as written mV |",
+           "bias against its DC source resistance (R_FB + R3 + r_e2 + R_va/(h+1)). Eq. (21)'s "
+           "+3/2 di_be1 R2 term is T2's own RF rectification, which no DC source produces: Eq. (21) "
+           "with R3 + R_FB is printed, not checked.", "",
+           "| kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 with R3 + R_FB mV |",
            "|---|---|---|---|---|---|---|---|"]
     for c in ("typ", "wcs", "bcs"):
         for r in vc.check(n, c, root, na, nr):
-            e21 = "" if r.eq21_as_written_v is None else f"{r.eq21_as_written_v * 1e3:+.4f}"
+            e21 = "" if r.eq21_v is None else f"{r.eq21_v * 1e3:+.4f}"
             out.append(f"| {r.kind} | {c} | {r.di_a * 1e6:.3f} | {r.predicted * 1e3:+.4f} | "
                        f"{r.measured * 1e3:+.4f} | {r.ratio:.3f} | {'ok' if r.ok else 'FAIL'} | {e21} |")
+    return out + [""]
+
+
+def _ohm(z: complex) -> str:
+    return f"{z.real:.0f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.0f} ohm"
+
+
+def _survey() -> dict:
+    return json.loads(SURVEY.read_text()) if SURVEY.exists() else {}
+
+
+def network_section() -> list[str]:
+    """Gain and NF of the N=8 network as sized, term by term (kobias/estimates.py)."""
+    s = sizes_for(8)
+    net = est.input_network(s)
+    u = est.unit_model(s, s.bias_point.i_u)
+    r_l, r_os = est.load_line(s), est.r_os(s)
+    g, g_f = est.gain_db(s)
+    nf, nf_f = est.nf_db(s)
+    terms = est.noise_terms(s)
+    f = 1 + sum(terms.values())
+    y_u = net.y_units
+    out = ["## 5. Gain and NF of the N=8 network as sized (hand, typical card, 27 C, 900 MHz)", "",
+           "The units (hybrid-pi from the card: gm with the card's high injection, c_pi = gm tau_F + "
+           f"C_je + C_beo, C_bc = cbco + cjc + cjep with the cascode's Miller swing {u.miller:.2f}); at the "
+           "base line the feed R_FB to e3 (RF-low through R3 and T2's emitter, CA on va), C1 to e2; R4 || C2 "
+           "in series; at rfin the stability branch RHS + CHS; at the output ROS beside the load line "
+           "R_L = (VCC - V_knee)/I_out. A conjugate input match.", "",
+           "| element | value at 900 MHz |", "|---|---|",
+           f"| units, N = 8 in parallel | 1/Y = {_ohm(1 / y_u)} (R_p {1 / y_u.real:.0f} ohm) |",
+           f"| R_FB + Z_e3 (e3: {_ohm(net.z_e3)}) | {_ohm(1 / net.y_fb)} |",
+           f"| C1 to e2 | {_ohm(1 / net.y_c1)} |",
+           f"| R4 \\|\\| C2 in series | {_ohm(net.z_ser)} |",
+           f"| RHS + CHS at rfin | {_ohm(1 / net.y_hs)} |",
+           f"| Z_in at rfin | {_ohm(1 / net.y_in)} |",
+           f"| R_L, ROS | {r_l:.0f} ohm, {r_os:.0f} ohm |", "",
+           "Where the input power goes: " + ", ".join(f"{k} {100 * v:.1f} %" for k, v in net.shares().items())
+           + ".", "",
+           f"- Gain: {g:.2f} dB = {g_f}. The units alone on the load line: "
+           f"{est.gain_units_alone_db(s):.1f} dB; ROS takes 20 log(1 + R_L/R_OS) = "
+           f"{20 * math.log10(1 + r_l / r_os):.2f} dB (its share of the collector current).",
+           f"- NF: {nf:.2f} dB, {nf_f}.", "",
+           "| noise generator | share of the output noise |", "|---|---|",
+           f"| source (290 K) | {100 / f:.1f} % |"]
+    out += [f"| {k} | {100 * v / f:.1f} % |" for k, v in sorted(terms.items(), key=lambda kv: -kv[1])]
+    shares = _survey().get("noise_share_pct")
+    if shares:
+        out += ["", "The survey's five largest (docs/survey_n8.json, .noise, 27 C source): "
+                + ", ".join(f"{k} {v:.1f} %" for k, v in shares.items()) + "."]
     return out + [""]
 
 
@@ -189,24 +244,31 @@ def milestone_section() -> list[str]:
     from .spec import load_spec
     s = sizes_for(8)
     spec = load_spec(SPEC)
-    survey = json.loads(SURVEY.read_text()) if SURVEY.exists() else {}
+    survey = _survey()
     fig = survey.get("figures", survey)
     k_rp, k_cost, _ = est.k_output_shunt(s)
     vbe21, vbedc, _ = est.vbe_shift_reduction_pct(s)
+    terms = est.noise_terms(s)
+    top = max(terms, key=terms.get)
+    f = 1 + sum(terms.values())
+    shares = est.input_network(s).shares()
     rows = [
-        ("gain_db", est.gain_db(s, True), f"{est.gain_db(s)[0]:.1f} dB as sized (follower on the base line)"),
+        ("gain_db", est.gain_db(s), f"units alone {est.gain_units_alone_db(s):.1f} dB; R_FB takes "
+                                    f"{100 * shares['R_FB']:.0f} % of the input power, the units "
+                                    f"{100 * shares['units']:.0f} %"),
         ("op1db_dbm", est.op1db_dbm(s), ""),
-        ("nf_db", est.nf_db(s, True), f"{est.nf_db(s)[0]:.1f} dB as sized (R2 and the clamp through "
-                                      "T2, va not bypassed)"),
+        ("nf_db", est.nf_db(s), f"largest after the source: {top} {100 * terms[top] / f:.0f} %"),
         ("icq_ma", est.icq_ma(s), ""),
-        ("kmin", est.kmin_with_shunt(s), f"K > 1 needs R_p <= {k_rp:.0f} ohm ({k_cost:.1f} dB)"),
-        ("vbe_shift_reduction_pct", (vbe21, "Eq. (21) vs Eq. (20)"), f"{vbedc:.0f} % from the DC source resistances"),
+        ("kmin", est.kmin_with_shunt(s), f"at 900 MHz with ROS = {est.r_os(s):.0f} ohm; K > 1 needs "
+                                         f"R_p <= {k_rp:.0f} ohm ({k_cost:.1f} dB)"),
+        ("vbe_shift_reduction_pct", (vbe21, "Eq. (21) with R3 + R_FB vs Eq. (20)"),
+         f"{vbedc:.0f} % from the DC source resistances"),
         ("pae_p1db_pct", est.pae_p1db_pct(s), ""),
         ("ampm_p1db_deg", est.ampm_p1db_deg(s), ""),
         ("icq_drift_pct", est.icq_drift_pct(s), ""),
         ("area_um2", est.area_um2(s), ""),
     ]
-    out = ["## 5. First milestone: N=8 rows", "",
+    out = ["## 6. First milestone: N=8 rows", "",
            f"Survey: {SURVEY.relative_to(REPO)} (schematic, typ, 27 C; `make survey`)"
            + ("" if survey else " - not run"), "",
            "| row | brief | hand estimate | formula | note | survey | limit | decision |",
@@ -229,7 +291,7 @@ def build(run_dir: Path, jobs: int) -> str:
              "../shared/refs/000_*.txt, Sec. 2-3.", ""]
     lines += paper_section() + kit_section()
     op, _ = op_section(run_dir / "op", jobs)
-    lines += op + vbe_section(run_dir / "vbe") + milestone_section()
+    lines += op + vbe_section(run_dir / "vbe") + network_section() + milestone_section()
     return "\n".join(lines)
 
 

@@ -4,11 +4,14 @@ A current delta-i_be2 drawn from the array's base line (benches/dc_shift.sp, siz
 analysis.rectified_base_current from the bench's own base current) lowers the DC base
 voltage by delta-i_be2 times the bias network's DC source resistance:
   resistor   Eq. (20): -di (RS + RT || RD)
-  active     the -di R term of Eq. (20)/(21) with the follower's full DC source
-             resistance R3 + V_T/I_E2 + R_va/(h_FE + 1) (analysis.follower_source_resistance).
-Eq. (21) as the paper writes it adds +3/2 di_be1 R2, T2's own RF rectification, which a
-DC source cannot produce: it is printed for the active version but not checked (its
-sign differs from what a DC injection does).
+  resistor   Eq. (20): -di (RS + RT || RD), RS = R3 + R_FB (where the active bias has them)
+  active     the -di R term of Eq. (20)/(21) with the active network's full DC source
+             resistance R_FB + R3 + V_T/I_E2 + R_va/(h_FE + 1) (sizing.active_source_ohm:
+             the feed resistor, then the follower, analysis.follower_source_resistance).
+Eq. (21), with the paper's R3 read as what lies between T2's emitter and the base line
+here (R3 + R_FB), adds +3/2 di_be1 R2 to -di (R3 + R_FB): T2's own RF rectification,
+which a DC source cannot produce. It is printed for the active version but not checked:
+it lies between the DC shift and zero (the rectification lifts the base back).
 
 python -m kobias.vbe_check --units 8 --out DIR  (exit 1 if a checked row fails)
 """
@@ -25,6 +28,7 @@ from pathlib import Path
 
 from . import analysis as an
 from . import benches as b
+from . import estimates as est
 from . import sizing, tiler
 from .netlist import write_hierarchy
 
@@ -57,8 +61,7 @@ def predicted_shift(n: int, kind: str, di_a: float | None = None) -> dict:
                 "checked_v": an.dvbe_resistor_eq20(di_a, r)}
     if kind == "active":
         r = s.active_source_ohm
-        eq21 = an.dvbe_active_eq21(an.di_be1_sec3(di_a, s.hfe_t2), di_a, s.r2_ohm, s.r3_ohm)
-        return {"di_a": di_a, "r_source_ohm": r, "eq21_as_written_v": eq21,
+        return {"di_a": di_a, "r_source_ohm": r, "eq21_v": est.eq21_feed_v(s, di_a),
                 "checked_v": an.dvbe_resistor_eq20(di_a, r)}  # -di R, R the follower's
     raise ValueError(f"kind must be one of {KINDS}, got {kind!r}")
 
@@ -73,7 +76,7 @@ class Row:
     ok: bool
     di_a: float = 0.0
     dvbe_v: float = 0.0  # the bench's shift of unit 0's V_BE (its emitter moves too)
-    eq21_as_written_v: float | None = None
+    eq21_v: float | None = None  # Eq. (21) with R3 + R_FB: printed, not checked
 
 
 def _corner(name: str) -> b.Corner:
@@ -92,7 +95,7 @@ def check(n: int, corner_name: str, run_root, netlist_active, netlist_resistor) 
         p = predicted_shift(n, kind, m["di_a"])
         pred = p["checked_v"]
         rows.append(Row(kind, corner_name, pred, m["dvb_v"], m["dvb_v"] / pred,
-                        agrees(pred, m["dvb_v"]), m["di_a"], m["dvbe_v"], p.get("eq21_as_written_v")))
+                        agrees(pred, m["dvb_v"]), m["di_a"], m["dvbe_v"], p.get("eq21_v")))
     return rows
 
 
@@ -124,9 +127,9 @@ def main(argv=None) -> int:
         return 2
     for r in rows:
         print(_line(r))
-        if r.eq21_as_written_v is not None:
-            print(f"{'':8s} {r.corner}: Eq.(21) as written {r.eq21_as_written_v * 1e3:+8.4f} mV: not exercised "
-                  "by a DC source (sign differs: it is T2's RF rectification)")
+        if r.eq21_v is not None:
+            print(f"{'':8s} {r.corner}: Eq.(21) with R3 + R_FB {r.eq21_v * 1e3:+8.4f} mV: not exercised "
+                  "by a DC source (its +3/2 di_be1 R2 is T2's RF rectification)")
     (out / "vbe_check.json").write_text(json.dumps(
         {"units": n, "tolerance": TOLERANCE, "rows": [asdict(r) for r in rows]}, indent=1) + "\n")
     bad = [r for r in rows if not r.ok]

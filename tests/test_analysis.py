@@ -17,7 +17,7 @@ from kobias import estimates as est
 from kobias import hand_report as hr
 from kobias import spec as sp
 from kobias.netlist import write_hierarchy
-from kobias.sizing import N_MAX, N_MIN, sizes_for
+from kobias.sizing import I_E2_UNIT, N_MAX, N_MIN, sizes_for
 from kobias.tiler import driver, driver_resbias
 
 REPO = Path(__file__).resolve().parent.parent
@@ -111,8 +111,11 @@ def pdk_root() -> Path:
 
 # ---------------------------------------------------------------- the sizing
 def test_every_n_sizes_and_scales():
-    """R3 = R2 / ((h+1) N) (Eq. (1), area ratio N), T2 one emitter per unit in devices of
-    at most 8, the bleed a fixed current per unit, the clamp fixed, every rppd drawable."""
+    """R3 = R2 / ((h+1) N) (Eq. (1), area ratio N) between e2 and e3, T2 one emitter per
+    unit in devices of at most 8, the bleed at e3 a fixed current per unit, the feed
+    resistor R_FB and the stab_cell's ROS and RHS 1/N, CHS's area N, the clamp and its
+    bypasses fixed, every rppd drawable."""
+    from kobias.sizing import L_MIN_DRAWN, R3_W_MAX, rppd_ohm
     s1 = sizes_for(1)
     for n in range(N_MIN, N_MAX + 1):
         s = sizes_for(n)
@@ -120,19 +123,43 @@ def test_every_n_sizes_and_scales():
         assert s.r3_ohm == pytest.approx(s.r2_ohm / ((s.hfe_t2 + 1) * n), rel=1e-12)
         assert s.r3_ohm * n == pytest.approx(s1.r3_ohm, rel=1e-12)
         assert s.rb_ohm * n == pytest.approx(s1.rb_ohm, rel=0.01)
+        assert s.r_feed_ohm * n == pytest.approx(s1.r_feed_ohm, rel=1e-12)
+        assert rppd_ohm(*s.rfb) * n == pytest.approx(s1.r_feed_ohm, rel=0.01)
+        assert rppd_ohm(*s.ros) * n == pytest.approx(rppd_ohm(*s1.ros), rel=0.01)
+        assert rppd_ohm(*s.rhs) * n == pytest.approx(rppd_ohm(*s1.rhs), rel=0.01)
+        assert s.chs_side ** 2 / n == pytest.approx(s1.chs_side ** 2, rel=0.01)
         assert (s.t1_nx, s.t3_nx, s.rf_w, s.rf_l) == (1, 1, s1.rf_w, s1.rf_l)
-        assert s.r1_ohm == pytest.approx(s1.r1_ohm, rel=0.02)
-        for w, l in (s.r1, s.r2, s.r3, s.rb, s.rt, s.rd, s.rs):
+        assert (s.ca_w, s.ca_l, s.cr_w, s.c1_w, s.c1_l, s.cf_w) == (s1.ca_w, s1.ca_l, s1.cr_w, s1.c1_w,
+                                                                    s1.c1_l, s1.cf_w)
+        assert s.r2_ohm == s1.r2_ohm and s.r1_ohm == pytest.approx(s1.r1_ohm, rel=0.02)
+        # the hand loop holds the units at the target with the base current on R_FB
+        p = s.bias_point
+        assert p.lift == pytest.approx(p.i_b1 * s.r2_ohm - n * I_E2_UNIT * s.r3_ohm
+                                       - n * p.i_b4 * s.r_feed_ohm, rel=1e-9)
+        for w, l in (s.r1, s.r2, s.r3, s.rb, s.rfb, s.ros, s.rhs, s.rt, s.rd, s.rs):
             assert l >= 0.5e-6 and w >= 0.5e-6
-    # R2 keeps R3 drawable at N=16 (64 um rppd at its 0.5 um minimum: 3.06 ohm)
-    assert sizes_for(16).r3_ohm > 3.06 and sizes_for(16).r3[0] == 64e-6
+    # R2 is the smallest on its step that keeps R3 drawable at N=16 (64 um rppd at its
+    # 0.5 um minimum: 3.06 ohm, with 1 % to spare)
+    from kobias.sizing import R2_STEP
+    r3_min = rppd_ohm(R3_W_MAX, L_MIN_DRAWN) * 1.01
+    s16 = sizes_for(16)
+    assert s16.r3_ohm >= r3_min > (s16.r2_ohm - R2_STEP) / ((s16.hfe_t2 + 1) * 16)
+    assert s16.r3_ohm > 3.06 and s16.r3[0] == 64e-6
 
 
 def test_fault_moves_only_the_drawn_resistor():
-    ok, bad = sizes_for(8), sizes_for(8, r2_fault=4.0)
-    assert (bad.r1_ohm, bad.r3_ohm, bad.rb_ohm) == (ok.r1_ohm, ok.r3_ohm, ok.rb_ohm)
     from kobias.sizing import rppd_ohm
-    assert rppd_ohm(*bad.r2) == pytest.approx(4 * rppd_ohm(*ok.r2), rel=0.01)
+    ok = sizes_for(8)
+    for fault, drawn in (({"r2_fault": 4.0}, "r2"), ({"r2_fault": 0.25}, "r2"),
+                         ({"r3_fault": 4.0}, "r3"), ({"r3_fault": 0.25}, "r3")):
+        bad = sizes_for(8, **fault)
+        assert (bad.r1_ohm, bad.r2_ohm, bad.r3_ohm, bad.rb_ohm, bad.r_feed_ohm) == \
+            (ok.r1_ohm, ok.r2_ohm, ok.r3_ohm, ok.rb_ohm, ok.r_feed_ohm)
+        assert (bad.rfb, bad.ros, bad.rhs) == (ok.rfb, ok.ros, ok.rhs)
+        assert rppd_ohm(*getattr(bad, drawn)) == pytest.approx(next(iter(fault.values()))
+                                                               * rppd_ohm(*getattr(ok, drawn)), rel=0.01)
+        other = "r3" if drawn == "r2" else "r2"
+        assert rppd_ohm(*getattr(bad, other)) == pytest.approx(rppd_ohm(*getattr(ok, other)), rel=0.01)
 
 
 # ------------------------------------------------------ hand against .op
@@ -143,9 +170,10 @@ def _ops(jobs, tmp_path):
 
 
 def test_icq_per_unit_holds_over_n_and_the_hand_point(tmp_path):
-    """Icq/N at N = 1, 4, 8, 16 (typ, .op) within +-5 % of N=1 (the issue's figure);
-    the hand unit current within 3 % of .op's (measured 1.1-1.6 %); the resistor-biased
-    reference's units within 5 % of the active version's (measured -2.2 to -3.7 %)."""
+    """Icq/N at N = 1, 4, 8, 16 (typ, .op) within +-5 % of N=1 (the issue's figure;
+    measured +0.3 % at most); the hand unit current within 3 % of .op's (measured -0.1 to
+    +0.3 %); the resistor-biased reference's units within 5 % of the active version's
+    (measured -2.1 to -2.9 %)."""
     ns = (1, 4, 8, 16)
     act = _ops([(n, "active", "typ", {}) for n in ns], tmp_path / "a")
     ref = _ops([(n, "resistor", "typ", {}) for n in ns], tmp_path / "r")
@@ -172,7 +200,9 @@ def _icq_figures(results, corners) -> dict:
 ])
 def test_r2_off_by_4x_moves_icq_past_its_row(tmp_path, faults, row_id):
     """Through the spec check at N=8, typ/wcs/bcs: the nominal design is inside both Icq
-    rows; each fault puts the worst corner past the named row (the value, not coverage)."""
+    rows; each fault puts the worst corner past the named row (the value, not coverage).
+    Measured (typ/wcs/bcs, mA): nominal 10.40/10.41/10.57; R2 x4 16.7/18.8/14.8; R2 / 4
+    8.74/8.02/9.50; both x4 15.1/17.3/13.0."""
     res = _ops([(8, "active", c, faults) for c in CORNERS], tmp_path)
     rep = sp.check(sp.load_spec(), _icq_figures(res, CORNERS), 8)
     by = {r.row.id: r for r in rep.results}
@@ -187,8 +217,8 @@ def test_r2_off_by_4x_moves_icq_past_its_row(tmp_path, faults, row_id):
 def test_spec_estimates_are_the_analysis():
     """Each row's milestone estimate in the spec is what kobias/estimates.py computes now."""
     s = sizes_for(8)
-    now = {"gain_db": est.gain_db(s, True)[0], "op1db_dbm": est.op1db_dbm(s)[0],
-           "nf_db": est.nf_db(s, True)[0], "icq_ma": est.icq_ma(s)[0],
+    now = {"gain_db": est.gain_db(s)[0], "op1db_dbm": est.op1db_dbm(s)[0],
+           "nf_db": est.nf_db(s)[0], "icq_ma": est.icq_ma(s)[0],
            "kmin": est.kmin_with_shunt(s)[0], "vbe_shift_reduction_pct": est.vbe_shift_reduction_pct(s)[0],
            "pae_p1db_pct": est.pae_p1db_pct(s)[0], "ampm_p1db_deg": est.ampm_p1db_deg(s)[0],
            "icq_drift_pct": est.icq_drift_pct(s)[0], "area_um2": est.area_um2(s)[0]}
@@ -202,12 +232,52 @@ def test_spec_estimates_are_the_analysis():
     assert floor == pytest.approx(8.72, abs=0.01) and spec.row("icq_floor_ma").limit == 8.8
 
 
+def test_hand_gain_and_nf_agree_with_the_survey():
+    """The hand gain and NF of the network as sized against the committed N=8 survey
+    (schematic, typ): gain within 1.0 dB, NF within 0.5 dB (measured 24.92 against 24.66
+    dB and 4.23 against 4.35 dB), and the largest noise generator after the source is the
+    feed resistor R_FB in both."""
+    import json
+    rec = json.loads((REPO / "docs" / "survey_n8.json").read_text())
+    s = sizes_for(8)
+    assert abs(est.gain_db(s)[0] - rec["gain_db"]) <= 1.0, (est.gain_db(s)[0], rec["gain_db"])
+    assert abs(est.nf_db(s)[0] - rec["nf_db"]) <= 0.5, (est.nf_db(s)[0], rec["nf_db"])
+    terms = est.noise_terms(s)
+    assert max(terms, key=terms.get) == "R_FB", terms
+    shares = {k: v for k, v in rec["noise_share_pct"].items() if k != "rs"}
+    assert max(shares, key=shares.get).endswith(".xrfb.nr1"), shares
+
+
+def test_network_terms_by_hand():
+    """The input network's pieces and the gain formula recomputed from them here: the
+    feed is R_FB plus e3's small impedance (RF-low), CHS keeps RHS off the band, ROS
+    takes 20 log(1 + R_L/R_OS) of the gain, and the shares of the input power add to 1."""
+    from kobias.sizing import rppd_ohm
+    s = sizes_for(8)
+    net = est.input_network(s)
+    r_fb = rppd_ohm(*s.rfb)
+    assert abs(net.z_e3) < 0.2 * r_fb and abs(1 / net.y_fb - r_fb) < 0.2 * r_fb
+    assert abs(1 / net.y_hs) > 5 * rppd_ohm(*s.rhs)
+    assert sum(net.shares().values()) == pytest.approx(1.0, abs=1e-9)
+    u = est.unit_model(s, s.bias_point.i_u)
+    w = 2 * math.pi * est.F0
+    r_l, r_os = est.load_line(s), est.r_os(s)
+    y_base = s.n * u.y_in(w) + net.y_fb + net.y_c1
+    y_in = net.y_hs + 1 / (net.z_ser + 1 / y_base)
+    t = 1 / (1 + net.z_ser * y_base)
+    g = abs(s.n * u.y21(w) * t) ** 2 * r_l / y_in.real * (r_os / (r_os + r_l)) ** 2
+    assert est.gain_db(s)[0] == pytest.approx(10 * math.log10(g), abs=1e-9)
+    no_ros = 10 * math.log10(g / (r_os / (r_os + r_l)) ** 2)
+    assert no_ros - est.gain_db(s)[0] == pytest.approx(20 * math.log10(1 + r_l / r_os), abs=1e-9)
+    assert est.nf_db(s)[0] == pytest.approx(10 * math.log10(1 + sum(est.noise_terms(s).values())), abs=1e-12)
+
+
 def test_committed_report_is_current(tmp_path):
     """docs/hand_analysis.md is what `make analysis` writes now (it runs the .op and the
     DC check again)."""
     text = hr.build(tmp_path, 3)
     assert (REPO / "docs" / "hand_analysis.md").read_text() == text + "\n"
-    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.5", "## 5. First milestone"):
+    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.3", "## 5. Gain and NF", "## 6. First milestone"):
         assert must in text, must
 
 

@@ -23,8 +23,30 @@ def test_dc_shift_matches_hand_analysis_n8(corner, tmp_path):
         assert abs(r.measured / r.predicted - 1) <= 0.25, r
         assert r.ok, r
         if r.kind == "active":
-            # Eq. (21) as written has the other sign: T2's RF rectification, not DC
-            assert r.eq21_as_written_v > 0, r
+            # Eq. (21) with R3 + R_FB: the DC drop less T2's RF rectification (+3/2 di_be1
+            # R2), which no DC source produces: between the checked DC value and zero
+            assert r.predicted < r.eq21_v < 0, r
+        else:
+            assert r.eq21_v is None, r
+
+
+def test_sources_include_the_feed_resistor():
+    """Both networks' DC source resistances carry R_FB: the reference's RS is R3 + R_FB, the
+    active one is R_FB plus the follower's R3 + r_e2 + R_va/(h+1); the hand predictions
+    use them, and Eq. (21) reads the paper's R3 as R3 + R_FB."""
+    from kobias import analysis as an
+    from kobias.sizing import sizes_for
+    for n in (1, 8, 16):
+        s = sizes_for(n)
+        assert s.rs_ohm == pytest.approx(s.r3_ohm + s.r_feed_ohm, rel=1e-12)
+        assert s.r_feed_ohm < s.active_source_ohm < s.r_feed_ohm + s.r3_ohm + 300.0 / n
+        act, res = vbe_check.predicted_shift(n, "active", 1e-6), vbe_check.predicted_shift(n, "resistor", 1e-6)
+        assert act["checked_v"] == pytest.approx(-1e-6 * s.active_source_ohm, rel=1e-12)
+        assert res["checked_v"] == pytest.approx(-1e-6 * (s.rs_ohm + s.rt_ohm * s.rd_ohm / (s.rt_ohm + s.rd_ohm)),
+                                                 rel=1e-12)
+        di1 = 1e-6 / (s.hfe_t2 + 1)
+        assert act["eq21_v"] == pytest.approx(1.5 * di1 * s.r2_ohm - 1e-6 * (s.r3_ohm + s.r_feed_ohm), rel=1e-12)
+        assert act["eq21_v"] == pytest.approx(an.dvbe_active_eq21(di1, 1e-6, s.r2_ohm, s.rs_ohm), rel=1e-12)
 
 
 @pytest.mark.parametrize("p", [-2.2e-3, -1.85e-4, 3.34e-4])
