@@ -269,7 +269,8 @@ def write_symbol(cell: Cell, outdir: str | Path) -> Path:
 
 
 def leaf_cells(units: int) -> list[Cell]:
-    """The leaf cells for N units: the driver's four and the resistor reference."""
+    """The leaf cells for N units: the driver's five (units, dummies, bias_ref, bias_cell,
+    stab_cell) and the resistor reference."""
     return driver(units).subcells() + [resbias_ref(sizes_for(units))]
 
 

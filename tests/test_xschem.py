@@ -22,7 +22,7 @@ from kobias.tiler import driver
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS = REPO / "cells"
-LEAVES = ("unit_cell", "dummy_cell", "bias_cell", "bias_ref", "resbias_ref")
+LEAVES = ("unit_cell", "dummy_cell", "bias_cell", "bias_ref", "stab_cell", "resbias_ref")
 
 
 @pytest.fixture(scope="session")
@@ -76,7 +76,8 @@ def test_build_writes_views_netlist_cdl(n1):
     assert n1["spice"].name == "driver_n1.spice" and n1["cdl"].name == "driver_n1.cdl"
     assert "IS MISSING" not in spice
     # xschem wrote the hierarchy: one .subckt per leaf used plus the top
-    assert sorted(xs.parse_spice(spice)) == ["bias_cell", "bias_ref", "driver_n1", "dummy_cell", "unit_cell"]
+    assert sorted(xs.parse_spice(spice)) == ["bias_cell", "bias_ref", "driver_n1", "dummy_cell", "stab_cell",
+                                             "unit_cell"]
 
 
 def test_netlist_is_the_cell_n1(n1):
@@ -87,7 +88,7 @@ def test_netlist_is_the_cell_n2(kit, tmp_path):
     r = xs.build(2, tmp_path / "n2")
     text = r["spice"].read_text()
     assert xs.compare_to_cell(text, driver(2)) == []
-    assert [e.name for e in xs.parse_spice(text)["driver_n2"].elements] == ["XDL", "XU0", "XU1", "XDR", "XREF", "XB"]
+    assert [e.name for e in xs.parse_spice(text)["driver_n2"].elements] == ["XDL", "XU0", "XU1", "XDR", "XREF", "XB", "XS"]
 
 
 @pytest.mark.parametrize("name", LEAVES)
@@ -111,7 +112,7 @@ CDL_FORMS = {
     "rppd": r"R\w+( \S+){3} rppd w=[\d.]+u l=[\d.]+u m=1",
     "cap_cmim": r"C\w+( \S+){2} cap_cmim w=[\d.]+u l=[\d.]+u m=1",
     "sg13_hv_nmos": r"M\w+( \S+){4} sg13_hv_nmos w=[\d.]+u l=[\d.]+u ng=\d+ m=1",
-    "cell": r"X\w+( \S+)+ (unit_cell|dummy_cell|bias_cell|bias_ref)",
+    "cell": r"X\w+( \S+)+ (unit_cell|dummy_cell|bias_cell|bias_ref|stab_cell)",
 }
 
 
@@ -169,11 +170,21 @@ def test_planted_dropped_wire_is_caught(n1, tmp_path):
     assert any(d.startswith("unit_cell: Q1 nets") for d in diffs), diffs
 
 
-def test_planted_dropped_device_is_caught(n1, tmp_path):
-    def edit(s: str) -> str:
-        return re.sub(r"C \{sg13g2_pr/cap_cmim.sym\}[^}]*name=C1\n[^}]*\}\n", "", s, count=1)
-    diffs = _planted(n1, tmp_path, "bias_cell", edit)
-    assert "bias_cell: C1 missing from the schematic" in diffs, diffs
+@pytest.mark.parametrize("cell, kind, name", [("bias_cell", "cap_cmim", "C1"), ("bias_cell", "rppd", "RFB"),
+                                             ("bias_cell", "cap_cmim", "CA"), ("stab_cell", "cap_cmim", "CHS")])
+def test_planted_dropped_device_is_caught(n1, tmp_path, cell, kind, name):
+    diffs = _planted(n1, tmp_path, cell, lambda s: _drop(s, kind, name))
+    assert f"{cell}: {name} missing from the schematic" in diffs, diffs
+
+
+def _drop(s: str, kind: str, name: str) -> str:
+    return re.sub(r"C \{sg13g2_pr/" + kind + r"\.sym\}[^}]*name=" + name + r"\n[^}]*\}\n", "", s, count=1)
+
+
+def test_planted_dropped_output_shunt_is_refused(n1, tmp_path):
+    """ROS is stab_cell's only device on rfout: without it xschem itself refuses the net."""
+    with pytest.raises(xs.XschemError, match="undriven node: rfout"):
+        _planted(n1, tmp_path, "stab_cell", lambda s: _drop(s, "rppd", "ROS"))
 
 
 def test_planted_pin_change_is_caught():
