@@ -19,26 +19,26 @@ h_FE 110, R2 13.1 kOhm, R3 100 ohm, di_be2 43.87 uA, di_be1 = di_be2/(h_FE+1) = 
 
 ## 2. The kit's numbers, N = 1..16 (hand analysis, typical card, 27 C)
 
-h_FE from the npn13G2 card at T2's density; R3 from Eq. (1) with A_E(T2)/A_E(T1) = N; I_C1 and R1 from the mirror loop and Eq. (8) for I_u = 1.2 mA; di_be2 scaled from the paper's ratio to the array's base current. dV: Eq. (20) with the reference's R_S + R_T || R_D, Eq. (21) as written, and the follower's DC source resistance (R3 + r_e2 + R_va/(h+1)).
+h_FE from the npn13G2 card at T2's density; R3 from Eq. (1) with A_E(T2)/A_E(T1) = N; R_FB, the feed resistor from e3 to the base line, 1/N; I_C1 and R1 from the mirror loop (with the units' base current on R_FB) and Eq. (8) for I_u = 1.2 mA; di_be2 scaled from the paper's ratio to the array's base current. dV: Eq. (20) with the reference's R_S + R_T || R_D (R_S = R3 + R_FB), Eq. (21) with the paper's R3 read as R3 + R_FB (what lies between T2's emitter and the base line), and the active network's DC source resistance (R_FB + R3 + r_e2 + R_va/(h+1)).
 
-| N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA | dV res mV | dV Eq.21 mV | impr. Eq.21 | dV DC mV | impr. DC |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 927 | 50 | 53.90 | 993 | 9595 | 386.4 | 1.29 | 0.46 | -0.571 | +0.012 | 98 % | -0.150 | 74 % |
-| 2 | 2 | 927 | 50 | 26.95 | 992 | 4798 | 386.4 | 2.59 | 0.92 | -0.937 | +0.049 | 95 % | -0.150 | 84 % |
-| 3 | 3 | 927 | 50 | 17.97 | 991 | 3198 | 386.4 | 3.88 | 1.37 | -1.199 | +0.086 | 93 % | -0.150 | 88 % |
-| 4 | 4 | 927 | 50 | 13.48 | 991 | 2399 | 386.4 | 5.18 | 1.83 | -1.396 | +0.124 | 91 % | -0.150 | 89 % |
-| 5 | 5 | 927 | 50 | 10.78 | 990 | 1919 | 386.4 | 6.47 | 2.29 | -1.550 | +0.161 | 90 % | -0.150 | 90 % |
-| 6 | 6 | 927 | 50 | 8.98 | 990 | 1599 | 386.4 | 7.77 | 2.75 | -1.672 | +0.198 | 88 % | -0.150 | 91 % |
-| 7 | 7 | 927 | 50 | 7.70 | 989 | 1371 | 386.4 | 9.06 | 3.21 | -1.773 | +0.235 | 87 % | -0.150 | 92 % |
-| 8 | 8 | 927 | 50 | 6.74 | 989 | 1199 | 386.4 | 10.36 | 3.67 | -1.857 | +0.272 | 85 % | -0.150 | 92 % |
-| 9 | 5+4 | 927 | 50 | 5.99 | 988 | 1066 | 386.4 | 11.65 | 4.12 | -1.928 | +0.309 | 84 % | -0.150 | 92 % |
-| 10 | 5+5 | 927 | 50 | 5.39 | 988 | 960 | 386.4 | 12.95 | 4.58 | -1.989 | +0.346 | 83 % | -0.150 | 92 % |
-| 11 | 6+5 | 927 | 50 | 4.90 | 987 | 872 | 386.4 | 14.24 | 5.04 | -2.042 | +0.383 | 81 % | -0.150 | 93 % |
-| 12 | 6+6 | 927 | 50 | 4.49 | 986 | 800 | 386.4 | 15.54 | 5.50 | -2.088 | +0.420 | 80 % | -0.150 | 93 % |
-| 13 | 7+6 | 927 | 50 | 4.15 | 986 | 738 | 386.4 | 16.83 | 5.96 | -2.129 | +0.457 | 79 % | -0.151 | 93 % |
-| 14 | 7+7 | 927 | 50 | 3.85 | 985 | 685 | 386.4 | 18.13 | 6.42 | -2.165 | +0.494 | 77 % | -0.151 | 93 % |
-| 15 | 8+7 | 927 | 50 | 3.59 | 985 | 640 | 386.4 | 19.42 | 6.87 | -2.198 | +0.531 | 76 % | -0.151 | 93 % |
-| 16 | 8+8 | 927 | 50 | 3.37 | 984 | 600 | 386.4 | 20.72 | 7.33 | -2.227 | +0.568 | 74 % | -0.151 | 93 % |
+| N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R_FB ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA | dV res mV | dV Eq.21 mV | impr. Eq.21 | dV DC mV | impr. DC |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 927 | 50 | 53.90 | 4000 | 871 | 9655 | 407.4 | 1.29 | 0.46 | -2.383 | -1.821 | 24 % | -1.983 | 17 % |
+| 2 | 2 | 927 | 50 | 26.95 | 2000 | 870 | 4827 | 407.4 | 2.59 | 0.92 | -2.741 | -1.784 | 35 % | -1.983 | 28 % |
+| 3 | 3 | 927 | 50 | 17.97 | 1333 | 870 | 3218 | 407.4 | 3.88 | 1.37 | -3.000 | -1.747 | 42 % | -1.983 | 34 % |
+| 4 | 4 | 927 | 50 | 13.48 | 1000 | 869 | 2414 | 407.4 | 5.18 | 1.83 | -3.197 | -1.710 | 47 % | -1.983 | 38 % |
+| 5 | 5 | 927 | 50 | 10.78 | 800 | 869 | 1931 | 407.4 | 6.47 | 2.29 | -3.351 | -1.673 | 50 % | -1.983 | 41 % |
+| 6 | 6 | 927 | 50 | 8.98 | 667 | 868 | 1609 | 407.4 | 7.77 | 2.75 | -3.475 | -1.636 | 53 % | -1.983 | 43 % |
+| 7 | 7 | 927 | 50 | 7.70 | 571 | 868 | 1379 | 407.4 | 9.06 | 3.21 | -3.577 | -1.599 | 55 % | -1.983 | 45 % |
+| 8 | 8 | 927 | 50 | 6.74 | 500 | 867 | 1207 | 407.4 | 10.36 | 3.67 | -3.662 | -1.562 | 57 % | -1.983 | 46 % |
+| 9 | 5+4 | 927 | 50 | 5.99 | 444 | 867 | 1073 | 407.4 | 11.65 | 4.12 | -3.735 | -1.524 | 59 % | -1.983 | 47 % |
+| 10 | 5+5 | 927 | 50 | 5.39 | 400 | 866 | 965 | 407.4 | 12.95 | 4.58 | -3.797 | -1.487 | 61 % | -1.983 | 48 % |
+| 11 | 6+5 | 927 | 50 | 4.90 | 364 | 866 | 878 | 407.4 | 14.24 | 5.04 | -3.851 | -1.450 | 62 % | -1.984 | 48 % |
+| 12 | 6+6 | 927 | 50 | 4.49 | 333 | 865 | 805 | 407.4 | 15.54 | 5.50 | -3.899 | -1.413 | 64 % | -1.984 | 49 % |
+| 13 | 7+6 | 927 | 50 | 4.15 | 308 | 865 | 743 | 407.4 | 16.83 | 5.96 | -3.941 | -1.376 | 65 % | -1.984 | 50 % |
+| 14 | 7+7 | 927 | 50 | 3.85 | 286 | 864 | 690 | 407.4 | 18.13 | 6.42 | -3.978 | -1.339 | 66 % | -1.984 | 50 % |
+| 15 | 8+7 | 927 | 50 | 3.59 | 267 | 864 | 644 | 407.4 | 19.42 | 6.87 | -4.012 | -1.302 | 68 % | -1.984 | 51 % |
+| 16 | 8+8 | 927 | 50 | 3.37 | 250 | 863 | 603 | 407.4 | 20.72 | 7.33 | -4.042 | -1.265 | 69 % | -1.984 | 51 % |
 
 ## 3. Icq per unit by .op (schematic, typ, 27 C)
 
@@ -46,40 +46,74 @@ Icq is the whole 1.5 V supply current over N; the units' current is the choke pa
 
 | N | Icq mA | Icq/N mA | vs N=1 | hand I_u mA | units mA (active) | units mA (reference) | reference vs active |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.310 | 1.3099 | +0.00 % | 1.200 | 1.213 | 1.187 | -2.2 % |
-| 4 | 5.250 | 1.3126 | +0.21 % | 1.200 | 4.867 | 4.742 | -2.6 % |
-| 8 | 10.514 | 1.3143 | +0.34 % | 1.200 | 9.749 | 9.451 | -3.1 % |
-| 16 | 21.035 | 1.3147 | +0.37 % | 1.200 | 19.507 | 18.784 | -3.7 % |
+| 1 | 1.295 | 1.2954 | +0.00 % | 1.200 | 1.199 | 1.175 | -2.0 % |
+| 4 | 5.194 | 1.2986 | +0.24 % | 1.200 | 4.811 | 4.679 | -2.7 % |
+| 8 | 10.395 | 1.2994 | +0.30 % | 1.200 | 9.630 | 9.327 | -3.1 % |
+| 16 | 20.788 | 1.2993 | +0.29 % | 1.200 | 19.260 | 18.701 | -2.9 % |
 
 ## 4. The V_BE shift checked by a DC bench (N=8)
 
-A DC source in the bench draws di_be2 from the array's base (benches/dc_shift.sp); the base line's shift is held against the hand value within 25 % (it rejects a factor of 2 and a sign). The resistor-biased reference against Eq. (20); the active bias against its DC source resistance. Eq. (21)'s +3/2 di_be1 R2 term is T2's own RF rectification, which no DC source produces: its value is printed, not checked.
+A DC source in the bench draws di_be2 from the array's base (benches/dc_shift.sp); the base line's shift is held against the hand value within 25 % (it rejects a factor of 2 and a sign). The resistor-biased reference against Eq. (20); the active bias against its DC source resistance (R_FB + R3 + r_e2 + R_va/(h+1)). Eq. (21)'s +3/2 di_be1 R2 term is T2's own RF rectification, which no DC source produces: Eq. (21) with R3 + R_FB is printed, not checked.
 
-| kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 as written mV |
+| kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 with R3 + R_FB mV |
 |---|---|---|---|---|---|---|---|
-| active | typ | 4.506 | -0.1845 | -0.1952 | 1.058 | ok | +0.3340 |
-| resistor | typ | 4.347 | -2.2015 | -2.0235 | 0.919 | ok |  |
-| active | wcs | 8.474 | -0.3469 | -0.3940 | 1.136 | ok | +0.6281 |
-| resistor | wcs | 5.942 | -3.0094 | -2.9031 | 0.965 | ok |  |
-| active | bcs | 2.383 | -0.0976 | -0.0942 | 0.966 | ok | +0.1767 |
-| resistor | bcs | 2.981 | -1.5096 | -1.2943 | 0.857 | ok |  |
+| active | typ | 4.442 | -2.4030 | -2.1936 | 0.913 | ok | -1.8919 |
+| resistor | typ | 4.280 | -4.2753 | -3.6573 | 0.855 | ok |  |
+| active | wcs | 7.905 | -4.2759 | -3.9441 | 0.922 | ok | -3.3665 |
+| resistor | wcs | 5.654 | -5.6474 | -4.9164 | 0.871 | ok |  |
+| active | bcs | 2.429 | -1.3140 | -1.1547 | 0.879 | ok | -1.0345 |
+| resistor | bcs | 3.017 | -3.0132 | -2.4675 | 0.819 | ok |  |
 
-## 5. First milestone: N=8 rows
+## 5. Gain and NF of the N=8 network as sized (hand, typical card, 27 C, 900 MHz)
+
+The units (hybrid-pi from the card: gm with the card's high injection, c_pi = gm tau_F + C_je + C_beo, C_bc = cbco + cjc + cjep with the cascode's Miller swing 1.62); at the base line the feed R_FB to e3 (RF-low through R3 and T2's emitter, CA on va), C1 to e2; R4 || C2 in series; at rfin the stability branch RHS + CHS; at the output ROS beside the load line R_L = (VCC - V_knee)/I_out. A conjugate input match.
+
+| element | value at 900 MHz |
+|---|---|
+| units, N = 8 in parallel | 1/Y = 332 - j1509 ohm (R_p 7185 ohm) |
+| R_FB + Z_e3 (e3: 40 - j0 ohm) | 540 - j0 ohm |
+| C1 to e2 | 32 - j13099 ohm |
+| R4 \|\| C2 in series | 40 - j180 ohm |
+| RHS + CHS at rfin | 201 - j1842 ohm |
+| Z_in at rfin | 333 - j346 ohm |
+| R_L, ROS | 104 ohm, 400 ohm |
+
+Where the input power goes: units 6.2 %, R_FB 81.9 %, C1 0.0 %, RHS 4.0 %, R4 7.9 %.
+
+- Gain: 24.92 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 2.01 dB (its share of the collector current).
+- NF: 4.23 dB, F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS.
+
+| noise generator | share of the output noise |
+|---|---|
+| source (290 K) | 37.8 % |
+| R_FB | 40.9 % |
+| units base shot | 5.7 % |
+| units r_b, R_E | 4.5 % |
+| R4 | 3.5 % |
+| clamp (R2, QT1, QT3, R1) via T2 | 3.3 % |
+| T2, R3, RB | 2.0 % |
+| RHS | 1.6 % |
+| units collector shot | 0.8 % |
+| ROS | 0.1 % |
+
+The survey's five largest (docs/survey_n8.json, .noise, 27 C source): n.xdut.xb.xr2.nr1 64.8 %, q.xdut.xref.xqt1.qnpn13g2 33.3 %, q.xdut.xref.xqt3.qnpn13g2 1.1 %, n.xdut.xb.xr1.nr1 0.4 %, q.xdut.xb.xqt2.qnpn13g2 0.1 %.
+
+## 6. First milestone: N=8 rows
 
 Survey: docs/survey_n8.json (schematic, typ, 27 C; `make survey`)
 
 | row | brief | hand estimate | formula | note | survey | limit | decision |
 |---|---|---|---|---|---|---|---|
-| gain_db | >= 15 | 30.87 dB | G_T = \|N y21\|^2 R_L / (\|Y_base\|^2 Re Z_in), conjugate input match, R_L = (VCC - V_knee)/I_out | 13.9 dB as sized (follower on the base line) | 13.91 | >= 15 | confirmed |
-| op1db_dbm | >= 6 | 6.812 dBm | P = (VCC - V_knee) I_out / 2: class A, current-limited on the load line |  | 9.826 | >= 6 | confirmed |
-| nf_db | <= 6 | 3.356 dB | F = 1 + (R_ser + r_b' + R_E')/R_s + r_e'/2R_s + (R_s + ...)^2/(2 h r_e' R_s) [+ G_bias R_s + R_va,n/R_s as sized] | 31.1 dB as sized (R2 and the clamp through T2, va not bypassed) | 34.65 | <= 6 | confirmed |
+| gain_db | >= 15 | 24.92 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 82 % of the input power, the units 6 % | 13.91 | >= 15 | confirmed |
+| op1db_dbm | >= 6 | 4.802 dBm | P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, current-limited on the load line, ROS taking its share |  | 9.826 | >= 6 | confirmed |
+| nf_db | <= 6 | 4.228 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 41 % | 34.65 | <= 6 | confirmed |
 | icq_ma | <= 12 | 10.36 mA | N (I_u + I_E2 h/(h+1)): the mirror's unit current plus T2's collector |  | 10.51 | <= 12 | confirmed |
-| kmin | > 1 | 1.711 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_p with R_p = R_L (3 dB of gain) | K > 1 needs R_p <= 178 ohm (2.0 dB) | -8.42 | > 1 | confirmed |
-| vbe_shift_reduction_pct | >= 25 | 85.37 % | Eq. (21) vs Eq. (20) | 92 % from the DC source resistances | -6.395 | >= 25 | confirmed |
-| pae_p1db_pct | - | 29.05 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
-| ampm_p1db_deg | - | 0.03466 deg | arg H(I_u (1 + 0.39)) - arg H(I_u), H = i_out / v_source, match fixed |  | - | <= 5 | first-limit |
-| icq_drift_pct | - | 29.22 % | Eq. (8) I_R1 = (V_BIAS - V_a(T)) / (R1 + RF)(1 + TC1 dT), units by the mirror |  | - | <= 30 | first-limit |
-| area_um2 | - | 3.116e+04 um2 | 10 x (drawn device area of units, dummies, bias cell) |  | - | <= 35000 | first-limit |
+| kmin | > 1 | 1.155 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 400 ohm; K > 1 needs R_p <= 525 ohm (1.6 dB) | -8.42 | > 1 | confirmed |
+| vbe_shift_reduction_pct | >= 25 | 57.36 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 46 % from the DC source resistances | -6.395 | >= 25 | confirmed |
+| pae_p1db_pct | - | 18.17 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
+| ampm_p1db_deg | - | 0.9147 deg | arg H(I_u (1 + 0.39)) - arg H(I_u), H = i_out / v_source, match fixed |  | - | <= 5 | first-limit |
+| icq_drift_pct | - | 28.7 % | Eq. (8) I_R1 = (V_BIAS - V_a(T)) / (R1 + RF)(1 + TC1 dT), units by the mirror |  | - | <= 30 | first-limit |
+| area_um2 | - | 4.786e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) |  | - | <= 35000 | first-limit |
 
 Reasons: spec/driver.yaml, each row's milestone.reason.
 
