@@ -21,7 +21,7 @@ def test_ladder_two_point_resistances_by_hand():
     #   h2: 10 * 20 / 30 + 10 = 16.6666...
     # Header x: h2 at 10 um, h1 at 20, h0 at 30: listed h2, h1, h0.
     bf = base_feed(CASES / "base_feed_ladder.spice")
-    assert bf.out_node == "base.t0" and bf.r3 == "X1"
+    assert bf.out_node == "base.t0" and bf.rfb == "X6"
     assert bf.order == "x"
     assert [u.node for u in bf.units] == ["base.h2", "base.h1", "base.h0"]
     assert [u.device for u in bf.units] == ["X14", "X12", "X10"]
@@ -29,7 +29,7 @@ def test_ladder_two_point_resistances_by_hand():
     want = [16.666666667, 14.8, 11.866666667]
     for u, w in zip(bf.units, want):
         assert u.r_ohm == pytest.approx(w, rel=1e-6)
-    # only the base network: 9 R on 9 nodes (gnd's, e2's and va's left out)
+    # only the base network: 9 R on 9 nodes (gnd's, e2's, e3's and va's left out)
     assert (bf.n_res, bf.n_nodes) == (9, 9)
     worst, ok = balanced(bf.rs)
     # mean 14.4444..., worst (14.4444 - 11.8667) / 14.4444 = 0.178462
@@ -97,13 +97,31 @@ def test_cut_unit_base_on_another_node_is_refused():
         base_feed(text)
 
 
-def test_two_r3_candidates_are_refused():
-    # a second rppd from the base line to a follower's emitter: R3 is ambiguous
+def test_two_rfb_candidates_are_refused():
+    # a second rppd from the base line to the feed node e3: RFB is ambiguous
     text = (CASES / "base_feed_ladder.spice").read_text().replace(
-        ".ends driver_t", "X30 vcc va.h0 e3 gnd npn13G2 we=0.07u le=0.9u Nx=2\n"
-                          "X31 e3 base.n1 gnd rppd l=0.56u w=32u m=1 b=0\n.ends driver_t")
+        ".ends driver_t", "X31 e3.t1 base.n1 gnd rppd l=9.46u w=0.5u m=1 b=0\n.ends driver_t")
     with pytest.raises(BaseFeedError, match="expected one"):
         base_feed(text)
+
+
+def test_the_feed_is_rfb_from_e3_not_an_rppd_from_the_emitter():
+    """The output resistor is RFB, from the feed node e3 (an rppd, R3, away from T2's
+    emitter e2) to the base line. An rppd straight from T2's emitter net onto the base
+    line (the bias cell before issue 16: R3 on the base line) is no feed resistor, and
+    RFB with R3 gone (e3 then reaches no emitter) is none either."""
+    text = (CASES / "base_feed_ladder.spice").read_text()
+    old = text.replace("X1 e2.t0 e3.t0 gnd", "X1 e2.t0 base.t0 gnd").replace(
+        "X6 e3.t2 base.t0 gnd rppd l=9.46u w=0.5u m=1 b=0 postsim=1\n", "")
+    with pytest.raises(BaseFeedError, match=r"0 rppd .*expected one \(RFB\)"):
+        base_feed(old)
+    no_r3 = text.replace("X1 e2.t0 e3.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1\n", "")
+    with pytest.raises(BaseFeedError, match=r"0 rppd .*expected one \(RFB\)"):
+        base_feed(no_r3)
+    # RFB found with its base head, whichever way round it is written
+    flipped = text.replace("X6 e3.t2 base.t0 gnd", "X6 base.t0 e3.t2 gnd")
+    bf = base_feed(flipped)
+    assert (bf.rfb, bf.out_node) == ("X6", "base.t0")
 
 
 @pytest.mark.parametrize("case, ok", [("inside", True), ("past", False), ("cut", False)])
@@ -124,7 +142,7 @@ def test_the_extraction_verdict_holds_the_balance(tmp_path, case, ok):
 # ------------------------------------------------------------------ one unit alone, at N=8
 def _star8(rs: list[float]) -> str:
     """An eight-unit driver_n8 extraction (Magic's node names) whose base network is
-    a star: R3's head base.t0, a common 1 ohm to base.n0, and one branch per unit of
+    a star: RFB's head base.t0, a common 1 ohm to base.n0, and one branch per unit of
     rs[k] - 1 ohm to its base base.h<k>: unit k's two-point R is rs[k] exactly.
     Header lines put unit k at x = 10 + 44 k um (the report lists them by x)."""
     assert len(rs) == 8 and all(r > 1 for r in rs)
@@ -136,9 +154,10 @@ def _star8(rs: list[float]) -> str:
     return "\n".join(["* base_feed at N=8: a star network made by tests/test_base_feed.py", *head,
                       ".subckt driver_n8 rfin rfout vcc vcas vbias gnd",
                       "X0 vcc va e2.h0 gnd npn13G2 we=0.07u le=0.9u Nx=2",
-                      "X1 e2.t0 base.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1",
+                      "X1 e2.t0 e3 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1",
                       "X2 rfin base.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1",
-                      "X3 base.t1 gnd gnd rppd l=8.985u w=2u m=1 b=0 postsim=1",
+                      "X3 e3 gnd gnd rppd l=8.985u w=2u m=1 b=0 postsim=1",
+                      "X6 e3 base.t0 gnd rppd l=1.2u w=0.5u m=1 b=0 postsim=1",
                       "X5 vbias va gnd rppd l=3.555u w=1u m=1 b=0",
                       *units,
                       "X40 dcol gnd demit gnd npn13G2 we=0.07u le=0.9u Nx=2",

@@ -1,16 +1,20 @@
 """Per-unit base-feed resistance of an extracted driver netlist.
 
-The bias cell drives the units' base line through R3 (rppd, schematic bias_cell: R3
-between e2, T2's emitter, and base). Read from the extracted netlist
-(pex/driver_nN.pex.spice, Magic R-C extraction, flat):
+The bias cell drives the units' base line through its feed resistor RFB (rppd,
+schematic bias_cell: T2's emitter e2 -> R3 -> e3, bled to gnd by RB, and RFB from e3
+to base). Read from the extracted netlist (pex/driver_nN.pex.spice, Magic R-C
+extraction, flat):
 
-  output node  R3's terminal on the base network. R3 is found as the one rppd with
+  output node  RFB's terminal on the base network. RFB is found as the one rppd with
                one terminal on a resistor network that holds npn13G2 bases and is no
-               pin (the base line), and the other on a net that holds an npn13G2
-               emitter and is no pin (e2). R4 (base to rfin) and RB (base to gnd) end
-               on pins; the ballasts RE (emit to gnd) have no base on either end;
-               R1/R2 have no emitter on either end. Anything other than exactly one
-               such rppd is an error (give the node with --out-node).
+               pin (the base line), and the other on a net that is no pin, holds no
+               npn13G2 base and is tied by another rppd (R3) to a net that holds an
+               npn13G2 emitter and is no pin (e2): the feed node e3. R4 (base to
+               rfin) ends on a pin; R3 has no base on either end, RB (e3 to gnd) none
+               and a pin; the ballasts RE (emit to gnd) have no base on either end;
+               R1/R2 reach no emitter net through an rppd; ROS and RHS (stab_cell)
+               end on pins. Anything other than exactly one such rppd is an error
+               (give the node with --out-node).
   unit bases   the base terminal of every npn13G2 on that same resistor network (the
                units' Q1: the bias cell's HBTs have their bases on va/vref, the
                dummies' are on gnd).
@@ -73,8 +77,8 @@ class UnitFeed:
 
 @dataclass
 class BaseFeed:
-    out_node: str  # R3's terminal on the base network
-    r3: str  # R3's name in the extracted netlist ('' when out_node was given)
+    out_node: str  # RFB's terminal on the base network
+    rfb: str  # RFB's name in the extracted netlist ('' when out_node was given)
     units: list[UnitFeed]
     order: str  # 'x' (base terminal x, header) or 'name' (device name)
     n_nodes: int  # nodes of the output node's resistor component
@@ -143,8 +147,8 @@ def _natural(name: str) -> tuple:
 def _unit_like(flat: Flat, uf: _Union) -> list[tuple[str, str]]:
     """(name, base node) of every npn13G2 that looks like a unit: its base on no pin,
     its emitter on a net (no pin) that an rppd ties to a pin (the ballast to gnd).
-    The bias cell's T2 (emitter to R3, to the base line), T1 (emitter to T3) and T3
-    (emitter on gnd), and the dummies (base on gnd) do not."""
+    The bias cell's T2 (emitter to R3, to e3), T1 (emitter to T3) and T3 (emitter on
+    gnd), and the dummies (base on gnd) do not."""
     pins = set(flat.pins)
     pin_roots = {uf.find(p) for p in pins}
 
@@ -162,7 +166,7 @@ def _unit_like(flat: Flat, uf: _Union) -> list[tuple[str, str]]:
 
 
 def find_output(flat: Flat, uf: _Union | None = None) -> tuple[str, str]:
-    """(R3's name, its terminal on the base network): see the module doc."""
+    """(RFB's name, its terminal on the base network): see the module doc."""
     if uf is None:
         uf = _Union()
         for a, b, _ in flat.res:
@@ -179,17 +183,25 @@ def find_output(flat: Flat, uf: _Union | None = None) -> tuple[str, str]:
         if d.kind == "npn13G2":
             bases.add(uf.find(d.nets["b"]))
             emitters.add(uf.find(d.nets["e"]))
+    rppd = [d for d in flat.devices if d.kind == "rppd"]
+
+    def ends(d):
+        return ((d.nets["a"], d.nets["b"]), (d.nets["b"], d.nets["a"]))
+
+    # the feed node e3: no pin, no base, an rppd (R3) from it to an emitter net (e2)
+    feed_nodes = {uf.find(near) for d in rppd for near, far in ends(d)
+                  if uf.find(far) in emitters and not is_pin(far)
+                  and not is_pin(near) and uf.find(near) not in bases}
     found = []
-    for d in flat.devices:
-        if d.kind != "rppd":
-            continue
-        for near, far in ((d.nets["a"], d.nets["b"]), (d.nets["b"], d.nets["a"])):
+    for d in rppd:
+        for near, far in ends(d):
             if (uf.find(near) in bases and not is_pin(near)
-                    and uf.find(far) in emitters and not is_pin(far)):
+                    and uf.find(far) in feed_nodes and uf.find(far) not in emitters):
                 found.append((d.name, near))
     if len(found) != 1:
-        raise BaseFeedError(f"{len(found)} rppd between a base network (npn13G2 bases, no pin) and an "
-                            f"emitter net (no pin): {found}; expected one (R3); give the output node")
+        raise BaseFeedError(f"{len(found)} rppd between a base network (npn13G2 bases, no pin) and a feed "
+                            f"node (no pin, no base, an rppd from an emitter net): {found}; expected one "
+                            "(RFB); give the output node")
     return found[0]
 
 
@@ -207,9 +219,9 @@ def base_feed(pex: str | Path, top: str | None = None, n_units: int | None = Non
     for a, b, _ in flat.res:
         uf.join(a, b)
     on_r = set(uf.parent)  # nodes on parasitic R (find() below adds device-only nodes)
-    r3 = ""
+    rfb = ""
     if out_node is None:
-        r3, out_node = find_output(flat, uf)
+        rfb, out_node = find_output(flat, uf)
     elif out_node not in on_r:
         raise BaseFeedError(f"output node {out_node} is on no parasitic resistor")
     root = uf.find(out_node)
@@ -256,13 +268,13 @@ def base_feed(pex: str | Path, top: str | None = None, n_units: int | None = Non
     bad = [u.device for u in feeds if not math.isfinite(u.r_ohm)]
     if bad:  # cannot happen for nodes of the component; kept as a guard
         raise BaseFeedError(f"unit bases {bad} not connected to {out_node}")
-    return BaseFeed(out_node, r3, feeds, order, len(comp), len(elements), notes)
+    return BaseFeed(out_node, rfb, feeds, order, len(comp), len(elements), notes)
 
 
 def report(bf: BaseFeed, tol: float = 0.10) -> str:
     worst, ok = balanced(bf.rs, tol)
     mean = sum(bf.rs) / len(bf.rs)
-    lines = [f"base feed from {bf.out_node}" + (f" (R3 = {bf.r3})" if bf.r3 else "")
+    lines = [f"base feed from {bf.out_node}" + (f" (RFB = {bf.rfb})" if bf.rfb else "")
              + f": {bf.n_res} parasitic R, {bf.n_nodes} nodes; units by "
              + ("x of the base terminal" if bf.order == "x" else "device name"),
              f"{'unit':>4} {'device':>8} {'base node':>20} {'x um':>9} {'R ohm':>9} {'dev %':>7}"]
@@ -282,7 +294,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", help="build folder (build/nN)")
     ap.add_argument("--units", type=int, help="expected number of units")
     ap.add_argument("--tol", type=float, default=0.10, help="allowed |R - mean|/mean (default 0.10)")
-    ap.add_argument("--out-node", help="the bias cell's output node (default: R3's terminal, found)")
+    ap.add_argument("--out-node", help="the bias cell's output node (default: RFB's terminal, found)")
     a = ap.parse_args(argv)
     if a.pex:
         pex = Path(a.pex)

@@ -149,7 +149,7 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
 
 
 # Balanced base feed (issue 7): each unit's base within 10 % of the units' mean
-# resistance from the bias cell's output (R3's base head), read from the extraction.
+# resistance from the bias cell's output (RFB's base head), read from the extraction.
 BASE_FEED_TOL = 0.10
 DRIVER_TOP = re.compile(r"^driver_n(\d+)$")
 

@@ -4,7 +4,7 @@
 * are worked out by hand in tests/test_base_feed.py:
 *   a ring t0 -2- n0 -4- n1 -4- n2 -20- t0 (30 ohm round), and a 10 ohm branch from
 *   each ring node n0, n1, n2 to the unit bases h0, h1, h2; two dangling branches
-*   (t1 to R4, t2 to RB) that carry nothing with every other node floating.
+*   (t1 to R4, t2 to C1) that carry nothing with every other node floating.
 * The units' x positions (header lines, as pex_attach writes them) run opposite to
 * the node numbers: h2 leftmost.
 *   npn13G2 at (30.00, 3.89) um b: base.h0 -> base.n0 10 ohm (branch)
@@ -12,12 +12,14 @@
 *   npn13G2 at (10.00, 3.89) um b: base.h2 -> base.n2 10 ohm (branch)
 .option rshunt=1e12
 .subckt driver_t rfin rfout vcc vcas vbias gnd
-* bias cell: T2 follower, R3 from its emitter e2 to the base line, R4, RB, C1
+* bias cell: T2 follower, R3 from its emitter e2 to e3, RB from e3 to gnd, RFB from e3
+* to the base line (the output: base.t0), R4, C1 (base to e2)
 X0 vcc.h0 va.h0 e2.h0 gnd npn13G2 we=0.07u le=0.9u Nx=2
-X1 e2.t0 base.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1
+X1 e2.t0 e3.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1
 X2 rfin base.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1
-X3 base.t2 gnd.t0 gnd rppd l=8.985u w=2u m=1 b=0 postsim=1
-X4 base.t0 e2.t1 cap_cmim l=10u w=10u m=1
+X3 e3.t1 gnd.t0 gnd rppd l=8.985u w=2u m=1 b=0 postsim=1
+X4 base.t2 e2.t1 cap_cmim l=10u w=10u m=1
+X6 e3.t2 base.t0 gnd rppd l=9.46u w=0.5u m=1 b=0 postsim=1
 X5 vbias va.t0 gnd rppd l=3.555u w=1u m=1 b=0 postsim=1
 * units: Q1 with its ballast RE to gnd
 X10 col0 base.h0 emit0 gnd npn13G2 we=0.07u le=0.9u Nx=2
@@ -49,6 +51,8 @@ R15 gnd.t3 gnd 0.1
 R16 gnd.t4 gnd 0.1
 R17 gnd.h0 gnd 0.1
 R18 va.h0 va.t0 3
+R19 e3.t0 e3.t1 0.2
+R20 e3.t1 e3.t2 0.2
 C0 base.n1 gnd 12f
 C1 base.h0 col0 3f
 .ends driver_t
