@@ -144,11 +144,13 @@ class Sizes:
     cf_w: float = 20e-6
     cf_l: float = 20e-6
     # C1 from the base line to e2, across R3 and R_FB: couples RF into T2 (reference,
-    # Sec. 2). Small: at 900 MHz it reaches e2, an RF-low node through T2's emitter, so
-    # it loads the base line as R_FB does, and brings T2's and the clamp's noise; 8 x 8 um
-    # gave NF 5.3-6.4 dB against 3.8 dB at 3 x 3 um (N=8 schematic)
-    c1_w: float = 3e-6
-    c1_l: float = 3e-6
+    # Sec. 2). e2 is RF-low (T2's emitter, about 30 ohm at N=8), so C1 passes a few per
+    # cent of the base line's RF to T2's base-emitter junction, and loads the base line
+    # above the band, which K wants. 10 x 10 um (N=8, typ, survey bench; 3 x 3 um / 16 x
+    # 16 um): V_BE-shift reduction 63.8 % (62.6 / 70.0), Kmin 8.2 (6.4 / 14.0), gain 24.46
+    # dB (24.66 / 23.84), NF 4.38 dB (4.35 / 4.57), OP1dB 6.00 dBm (6.10 / 5.77)
+    c1_w: float = 10e-6
+    c1_l: float = 10e-6
     # CA: va's RF bypass (1/(w C) = 74 ohm at 900 MHz against R2's 93 kohm and the
     # clamp's r_e): the clamp's and R2's noise no longer reach the base line through T2
     # (65 % and 33 % of the output noise without it); 30 x 30 um gave NF 4.1 dB, 50 x 50

@@ -13,7 +13,9 @@ termination of the base line is then RFB, a resistor of the size the units' inpu
 can take, and not T2's emitter (tens of ohms, which took 17 dB of gain). CA and CR
 bypass va and vref at RF, so the clamp's and R2's noise do not reach the base line
 through T2 (they were 98 % of the output noise). C1 from the base line to e2 couples
-RF into T2 so its base-emitter rectification lifts V_e2 under drive (Eq. 21). R4 || C2
+RF into T2 so its base-emitter rectification lifts V_e2 under drive (Eq. 21); e2 is
+RF-low, so only a few per cent of the base line's RF reaches T2: the V_BE shift is held
+mostly by the follower's low DC resistance behind RFB. R4 || C2
 in series with the RF input is the stability network at the base: R4 loads the input
 below the band, C2 passes the band. Sizes and their reasons: kobias/sizing.py.
 """
