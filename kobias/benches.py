@@ -213,6 +213,136 @@ def sparams_ac(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
     return f, s
 
 
+# ------------------------------------------------------------------ noise
+# The IEEE noise figure refers to a source at T0 = 290 K. ngspice counts every
+# resistor's noise, the source resistor's too, at the circuit temperature (.temp:
+# 27 C = 300.15 K), in .noise as in the S-parameter noise analysis: it reports
+# F_c = 1 + Te / T_c, Te the block's own noise temperature at that source impedance.
+# The block adds the same Te whatever the source's temperature, so
+# F = 1 + Te / 290 K = 1 + (F_c - 1) T_c / 290 K (f_ieee). At 27 C this raises F - 1
+# by 3.5 % (0.09 dB at NF 3.8 dB).
+K_B = 1.380649e-23
+T_IEEE_K = 290.0
+
+
+def f_ieee(f_circuit: float, t_circuit_k: float) -> float:
+    """The noise factor for a 290 K source, from ngspice's at the circuit temperature."""
+    return 1 + (f_circuit - 1) * t_circuit_k / T_IEEE_K
+
+
+def networks(m: Match) -> dict[str, str]:
+    """The ideal match as deck lines (noise.sp, noise_band.sp, the survey's pin_sweep.sp):
+    an L-C section from the 50 ohm source (the block's input sees m.z_source); the
+    match's shunt L to vcc (RF ground; the output's DC feed; its noiseless 1 mohm
+    breaks the inductor loop at .op) and an L-C section to R_load; DC blocks of
+    crosscheck.C_BLOCK whose reactance the sections take up."""
+    from .crosscheck import C_BLOCK, l_section  # crosscheck imports this module
+
+    w = 2 * math.pi * m.f0
+    x_blk = -1 / (w * C_BLOCK)
+    net_in = l_section("s0", "s9", m.z_source - 1j * x_blk, w, "IN")
+    net_out = [f"LFEED out fv {m.l_out:.9e}", "RFEED fv vcc 1e-3 noisy=0",
+               *l_section("q", "o1", m.r_load - 1j * x_blk, w, "OUT")]
+    return {"net_in": "\n".join(net_in), "net_out": "\n".join(net_out), "c_block": f"{C_BLOCK:.6e}"}
+
+
+# Bench elements of the noise decks, not the block's: their shares are not contributions.
+NOISE_BENCH_ELEMENTS = ("rs", "rl", "rfeed")
+
+
+def noise_figure(run: Path, netlist: Path, top: str, corner: Corner, m: Match) -> dict:
+    """The noise figure at m.f0 by .noise (benches/noise.sp): a 50 ohm source through the
+    L-C networks of `networks(m)`, the block, a noiseless 50 ohm load. F at the circuit
+    temperature is the output noise power over the source resistor's share of it;
+    nf_db is referred to a 290 K source (f_ieee). Checked: RS is noisy at the circuit
+    temperature (else the correction is wrong). Returned: nf_db, nf_circuit_t_db,
+    gain_ac_db (4 |v(q)|^2 of the 1 V drive: the networks' transducer gain, which must be
+    the match's), source_pct (RS's share of the output noise power) and top_noise: the
+    block's devices by their share of the output noise power (%), largest first."""
+    run = Path(run)
+    t_c = corner.temp + 273.15
+    v = run_deck("noise.sp", run, netlist, top, corner, f0=m.f0, **networks(m))
+    need(v, ["onoise", "onoise_rs", "vq_re", "vq_im"], "noise")
+    av2 = v["vq_re"] ** 2 + v["vq_im"] ** 2
+    t_rs = v["onoise_rs"] ** 2 / (4 * K_B * Z0 * av2)  # the source resistor's noise temperature
+    if abs(t_rs / t_c - 1) > 1e-3:
+        raise BenchError(f"noise: RS is noisy at {t_rs:.2f} K, not the circuit's {t_c:.2f} K")
+    f_c = (v["onoise"] / v["onoise_rs"]) ** 2
+    shares = noise_shares(run / "noise_contrib.txt", v["onoise"])
+    block = [(k, pct) for k, pct in shares if k not in NOISE_BENCH_ELEMENTS]
+    return {"nf_db": 10 * math.log10(f_ieee(f_c, t_c)), "nf_circuit_t_db": 10 * math.log10(f_c),
+            "t_circuit_k": t_c, "gain_ac_db": 10 * math.log10(4 * av2),
+            "source_pct": dict(shares).get("rs", float("nan")),
+            "block_pct": sum(p for _, p in block), "top_noise": block}
+
+
+def noise_shares(contrib: Path, onoise: float) -> list[tuple[str, float]]:
+    """Each device's share (%) of the output noise power, from ngspice's 'print all' of
+    the noise plot (onoise_<device> = ..., then one line per generator of it): largest
+    first; names as the block has them ('xb.xrfb.nr1': the 'xdut.' of the bench and
+    the device letter dropped), the bench's own elements by their bare name ('rs')."""
+    gen = {}
+    for ln in Path(contrib).read_text().splitlines():
+        if ln.startswith("onoise_") and "=" in ln:
+            k, x = ln.split("=", 1)
+            gen[k.strip()[len("onoise_"):]] = float(x)
+    # a device is a name some generator's name extends by '_...' (rs: rs_thermal, rs_1overf)
+    heads = {o[:i] for o in gen for i, ch in enumerate(o) if ch == "_"}
+    devices = [k for k in gen if k != "spectrum" and k in heads]
+    out = []
+    for k in devices:
+        name = k.split(".", 2)[2] if k.split(".")[1:2] == ["xdut"] else k
+        out.append((name, 100 * (gen[k] / onoise) ** 2))
+    total = sum(p for _, p in out)
+    if abs(total - 100) > 0.5:  # every generator's power is counted once
+        raise BenchError(f"noise: the devices' shares add up to {total:.2f} %, not 100 %")
+    return sorted(out, key=lambda kp: -kp[1])
+
+
+def noise_band(run: Path, netlist: Path, top: str, corner: Corner, m: Match,
+               fstart: float = 100e6, fstop: float = 5e9, npts: int = 197) -> tuple[np.ndarray, np.ndarray]:
+    """(f, NF in dB for a 290 K source) over a band through the networks of the match
+    designed at m.f0 (benches/noise_band.sp): what the board gives off its design
+    frequency. For the report's plot; the figure is noise_figure's."""
+    run_deck("noise_band.sp", run, netlist, top, corner, npts=npts, fstart=fstart, fstop=fstop, **networks(m))
+    a = np.loadtxt(Path(run) / "result.txt", ndmin=2)
+    if a.shape[1] != 4 or not np.allclose(a[:, 0], a[:, 2]):
+        raise BenchError(f"noise_band: expected 4 columns (f, onoise, f, onoise_rs), got {a.shape[1]}")
+    f_c = (a[:, 1] / a[:, 3]) ** 2
+    return a[:, 0], 10 * np.log10(f_ieee(f_c, corner.temp + 273.15))
+
+
+def noise_parameters(run: Path, netlist: Path, top: str, corner: Corner, fstart: float = F0,
+                     fstop: float = F0, npts: int = 1) -> dict[str, np.ndarray]:
+    """The block's noise parameters from ngspice's S-parameter analysis with noise
+    (benches/sp_noise.sp: 50 ohm ports, ideal choke and DC blocks, no matching network
+    and no source resistor), on a linear grid: f, nfmin_c_db and nf50_c_db (at the
+    circuit temperature, as ngspice gives them), rn_ohm, gopt (complex, on 50 ohm)."""
+    run_deck("sp_noise.sp", run, netlist, top, corner, npts=npts, fstart=fstart, fstop=fstop)
+    a = np.loadtxt(Path(run) / "result.txt", ndmin=2)
+    if a.shape[1] != 12 or not np.all(np.isfinite(a)):
+        raise BenchError(f"sp_noise: expected 12 finite columns, got {a.shape[1]}")
+    return {"f": a[:, 0], "nf50_c_db": a[:, 1], "nfmin_c_db": a[:, 4], "rn_ohm": a[:, 7],
+            "gopt": a[:, 10] + 1j * a[:, 11]}
+
+
+def f_from_noise_parameters(zs: complex, nfmin_db: float, rn_ohm: float, gopt: complex) -> float:
+    """Noise factor at source impedance zs from Fmin, Rn and Gamma_opt (on Z0):
+    F = Fmin + 4 (Rn/Z0) |Gs - Gopt|^2 / ((1 - |Gs|^2) |1 + Gopt|^2), at the temperature
+    the parameters were taken at."""
+    gs = (zs - Z0) / (zs + Z0)
+    return 10 ** (nfmin_db / 10) + 4 * rn_ohm / Z0 * abs(gs - gopt) ** 2 / (
+        (1 - abs(gs) ** 2) * abs(1 + gopt) ** 2)
+
+
+def nf_from_noise_parameters(run: Path, netlist: Path, top: str, corner: Corner, zs: complex,
+                             f0: float = F0) -> float:
+    """NF (dB, 290 K source) at f0 and source impedance zs from the noise parameters."""
+    p = noise_parameters(run, netlist, top, corner, fstart=f0, fstop=f0, npts=1)
+    f = f_from_noise_parameters(zs, float(p["nfmin_c_db"][0]), float(p["rn_ohm"][0]), complex(p["gopt"][0]))
+    return 10 * math.log10(f_ieee(f, corner.temp + 273.15))
+
+
 def write_touchstone(path: Path, f: np.ndarray, s: np.ndarray, comment: str = "") -> None:
     """Touchstone v1 .s2p, RI format, order S11 S21 S12 S22 per line."""
     lines = [f"! {c}" for c in comment.splitlines()] + ["# Hz S RI R 50"]
@@ -237,6 +367,22 @@ def rollett_k(s: np.ndarray) -> np.ndarray:
     s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def edwards_sinsky_mu(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """(mu, mu') per frequency (s[...,2,2]), Edwards and Sinsky (1992):
+    mu  = (1 - |S11|^2) / (|S22 - Delta S11*| + |S12 S21|), the distance from the
+          centre of the load's Smith chart to its nearest unstable load (load side);
+    mu' = (1 - |S22|^2) / (|S11 - Delta S22*| + |S12 S21|), the same on the source's
+          chart (source side).
+    Either one above 1 alone is the whole test of unconditional stability; the larger
+    it is, the farther the nearest load (source) that makes the other port oscillate."""
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    loop = abs(s12 * s21)
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conj()) + loop)
+    mu_p = (1 - abs(s22) ** 2) / (abs(s11 - delta * s22.conj()) + loop)
+    return mu, mu_p
 
 
 def interp_s(f: np.ndarray, s: np.ndarray, f0: float) -> np.ndarray:

@@ -14,6 +14,10 @@ This module measures both again, from the bench conditions alone (README: load l
   tran_gain_through   the same .tran of one netlist through the networks designed here
                       for another (the extracted block on the schematic's board: the
                       second measure of the extraction-agreement gain).
+  nf_noise_parameters NF from ngspice's S-parameter noise analysis (Fmin, Rn, Gamma_opt;
+                      no matching network, no source resistor, not .noise) at the source
+                      impedance of this module's own design (conj of z_in.sp's Zin), and
+                      referred to a 290 K source by this module's own reading.
 
 Nothing here imports the figure's match design: a changed load line, a swapped port
 or a lost factor in benches.design_match shows as a disagreement. The numbers of the
@@ -30,6 +34,7 @@ from . import benches as b
 
 F0 = 900e6
 R0 = 50.0
+T0_K = 290.0  # the noise figure's standard source temperature (IEEE)
 KNEE_V = 0.5  # the README's load line: (VCC - 0.5 V) / (the output's DC current)
 VCC_V = 1.5  # the collector supply of the brief
 
@@ -174,3 +179,25 @@ def fundamental_gain(t: np.ndarray, vq: np.ndarray, vamp: float, f0: float, end_
     ts, vs = t[sel], vq[sel]
     v1 = 2 / n * np.sum(vs * np.exp(-2j * math.pi * f0 * ts))
     return 10 * math.log10(4 * abs(v1) ** 2 / vamp ** 2)
+
+
+def nf_noise_parameters(run_dir: Path, netlist: Path, top: str, corner: b.Corner, design: dict) -> dict:
+    """NF (dB, 290 K source) at F0 from ngspice's S-parameter noise analysis
+    (benches/sp_noise.sp, one point): F = Fmin + 4 (Rn/R0) |Gs - Gopt|^2 /
+    ((1 - |Gs|^2) |1 + Gopt|^2) at Gs of the source this module designs for the block
+    (the conjugate of z_in.sp's Zin with the load line, design_networks). ngspice takes
+    Fmin at the circuit temperature T; the block's noise temperature
+    Te = (F - 1) T does not depend on the source's, so F(290 K) = 1 + Te / 290 K."""
+    b.run_deck("sp_noise.sp", run_dir, netlist, top, corner, npts=1, fstart=F0, fstop=F0)
+    a = np.loadtxt(Path(run_dir) / "result.txt", ndmin=2)
+    if a.shape != (1, 12) or not np.all(np.isfinite(a)) or abs(a[0, 0] - F0) > 1e-3:
+        raise b.BenchError(f"sp_noise: expected one finite row of 12 columns at {F0:g} Hz, got {a.shape}")
+    nfmin_db, rn, gopt = a[0, 4], a[0, 7], complex(a[0, 10], a[0, 11])
+    zs = complex(*design["z_in"]).conjugate()
+    gs = (zs - R0) / (zs + R0)
+    f_t = 10 ** (nfmin_db / 10) + 4 * rn / R0 * abs(gs - gopt) ** 2 / ((1 - abs(gs) ** 2) * abs(1 + gopt) ** 2)
+    t_k = corner.temp + 273.15
+    te = (f_t - 1) * t_k
+    return {"nf_db": 10 * math.log10(1 + te / T0_K), "nf_circuit_t_db": 10 * math.log10(f_t),
+            "nfmin_db": 10 * math.log10(1 + (10 ** (nfmin_db / 10) - 1) * t_k / T0_K),
+            "rn_ohm": rn, "gopt": [gopt.real, gopt.imag], "z_source": [zs.real, zs.imag]}

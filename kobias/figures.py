@@ -8,8 +8,19 @@ written (the agreement is part of producing the figure):
   gain   GT of the .sp S-parameters with the match designed from them  vs  a
          small-signal .tran through L-C networks designed from .ac impedances
          (GAIN_SELF_TOL_DB)
-  S, K   .sp port analysis  vs  S from two driven .ac runs on the same grid
-         (S_SELF_TOL on S, K_SELF_TOL on K's minimum)
+  S, K, mu   .sp port analysis  vs  S from two driven .ac runs on the same grid
+         (S_SELF_TOL on S, K_SELF_TOL on K's minimum over the band, MU_SELF_TOL on
+         mu's: the lower of Edwards-Sinsky's load-side mu and source-side mu')
+  NF     .noise (benches/noise.sp) from a 50 ohm source through ideal L-C networks
+         realising the gain's match, to a noiseless load, F = output noise over the
+         source resistor's share  vs  ngspice's S-parameter noise parameters (Fmin,
+         Rn, Gamma_opt; no network, no source resistor) at the source impedance
+         crosscheck designs itself (NF_SELF_TOL_DB). ngspice counts the source's noise
+         at the circuit temperature (27 C = 300.15 K), not at the IEEE 290 K: each
+         measure refers its F to a 290 K source, F = 1 + (F_c - 1) T_c / 290 K
+         (benches.f_ieee; crosscheck by its own reading), which raises NF by 0.09 dB
+         at 3.8 dB. The five largest contributions of the block's devices to the
+         output noise are recorded with the figure.
   extracted gain on the schematic's board (pex_gain_delta_db)   the extracted .sp S
          between the schematic's match  vs  a .tran of the extracted netlist through
          the L-C networks crosscheck designed for the schematic (PEX_BOARD_GAIN_TOL_DB)
@@ -28,9 +39,15 @@ name (plan_from_spec): the spec is the one source of them. The extracted view mu
 be the extraction netlist (it has parasitic R and C; the schematic has none), and
 each run folder records the netlist it ran (provenance.json).
 
+The NF bench runs at exactly the (corner, temperature, view) combinations the spec's
+nf_db rows of this N name, at their frequency (which must be benches.F0); the K and
+mu rows' band must be the S-parameter grid's (0.1-5 GHz).
+
 Output: build/nN/figures.json (format: kobias/spec.py; '_inputs' names the
 netlists' sha256, and the GDS's when the area is measured), Touchstone files
-build/nN/sp_<view>_<corner>_<T>C.s2p, run folders build/nN/benches/<corner>_<T>C/<view>/.
+build/nN/sp_<view>_<corner>_<T>C.s2p, the noise figure over the band where NF is
+measured (build/nN/nf_<view>_<corner>_<T>C.csv: through the match designed at f0,
+and NFmin, both for a 290 K source), run folders build/nN/benches/<corner>_<T>C/<view>/.
 """
 from __future__ import annotations
 
@@ -61,6 +78,14 @@ ICQ_SELF_TOL = 0.01  # relative, .op vs .tran from zero (1 ohm sense drops: 0.04
 GAIN_SELF_TOL_DB = 0.1  # .sp transducer gain vs small-signal .tran
 S_SELF_TOL = 1e-3  # |dS|, sp port analysis vs two driven .ac runs (both small-signal)
 K_SELF_TOL = 0.01  # K's minimum over the band, .sp vs .ac, same grid
+MU_SELF_TOL = 0.01  # mu's minimum over the band (the lower of mu and mu'), .sp vs .ac, same grid
+# NF, .noise through the L-C match vs the sp noise parameters at crosscheck's source
+# impedance: the issue's 0.1 dB (seen on the N=8 schematic: 0.001 dB).
+NF_SELF_TOL_DB = 0.1
+# The S-parameter grid (benches.sparams' default): the K and mu rows' band.
+SP_BAND_HZ = (100e6, 5e9)
+# NF over the band, for the plot: a 50 MHz grid (f0 on it), half the .sp grid's points.
+NOISE_BAND_NPTS = 99
 # The extracted block on the schematic's board (pex_gain_delta_db): .sp GT with the
 # schematic's match vs the .tran through the networks crosscheck designed for the
 # schematic. Away from the extracted block's own match GT is no longer stationary in
@@ -133,10 +158,59 @@ def check_view_netlist(view: str, netlist: Path) -> dict[str, int]:
     return p
 
 
+def band_stability(f: np.ndarray, s: np.ndarray, band: tuple[float, float] = SP_BAND_HZ) -> dict:
+    """K and mu over a band, from S on a grid whose first and last points are the band's
+    ends: kmin (Rollett K's minimum), mu_min (the lower of Edwards-Sinsky's load-side
+    mu and source-side mu' at their minima), mu_load_min, mu_source_min, and the
+    frequency of each minimum. Every grid point counts: one point alone decides."""
+    f = np.asarray(f, float)
+    if len(f) < 2 or abs(f[0] - band[0]) > 1e-6 * band[0] or abs(f[-1] - band[1]) > 1e-6 * band[1]:
+        raise b.BenchError(f"the S-parameter grid {f[0] if len(f) else None:g}-{f[-1] if len(f) else None:g} Hz "
+                           f"is not the band {band[0]:g}-{band[1]:g} Hz")
+    k = b.rollett_k(s)
+    mu, mu_p = b.edwards_sinsky_mu(s)
+    if not (np.all(np.isfinite(k)) and np.all(np.isfinite(mu)) and np.all(np.isfinite(mu_p))):
+        raise b.BenchError("K or mu is not finite on the grid")
+    ik, im, ip = int(np.argmin(k)), int(np.argmin(mu)), int(np.argmin(mu_p))
+    low = min((mu[im], f[im]), (mu_p[ip], f[ip]))
+    return {"kmin": float(k[ik]), "kmin_f_hz": float(f[ik]), "mu_min": float(low[0]), "mu_f_hz": float(low[1]),
+            "mu_load_min": float(mu[im]), "mu_load_f_hz": float(f[im]),
+            "mu_source_min": float(mu_p[ip]), "mu_source_f_hz": float(f[ip])}
+
+
+def noise_measure(run: Path, netlist: Path, top: str, corner: b.Corner, m: b.Match, design: dict,
+                  out_dir: Path, view: str) -> dict:
+    """NF at f0 of one netlist on its own match m, twice (module docstring), and over the
+    band for the plot (the CSV). AgreementError past NF_SELF_TOL_DB; the noise deck's
+    networks must give the match's transducer gain (GAIN_SELF_TOL_DB)."""
+    nz = b.noise_figure(run / "noise", netlist, top, corner, m)
+    agree_abs(f"{view} gain of the noise deck's L-C networks vs the match's", nz["gain_ac_db"], m.gt_db,
+              GAIN_SELF_TOL_DB)
+    second = xc.nf_noise_parameters(run / "sp_noise", netlist, top, corner, design)
+    agree_abs(f"{view} NF, corner {corner.name} {corner.temp:g} C (.noise through the L-C match vs the sp "
+              f"noise parameters at crosscheck's source impedance)", nz["nf_db"], second["nf_db"], NF_SELF_TOL_DB)
+    fb, nfb = b.noise_band(run / "noise_band", netlist, top, corner, m, *SP_BAND_HZ, npts=NOISE_BAND_NPTS)
+    par = b.noise_parameters(run / "sp_noise_band", netlist, top, corner, *SP_BAND_HZ, npts=NOISE_BAND_NPTS)
+    if not np.allclose(par["f"], fb, rtol=1e-9):
+        raise b.BenchError(f"{view}: the noise decks' grids differ")
+    t_c = corner.temp + 273.15
+    nfmin = 10 * np.log10(b.f_ieee(10 ** (par["nfmin_c_db"] / 10), t_c))
+    i0 = int(np.argmin(abs(fb - b.F0)))
+    if abs(fb[i0] - b.F0) > 1e-3 or abs(nfb[i0] - nz["nf_db"]) > 0.01:
+        raise b.BenchError(f"{view}: the band's NF at f0 ({nfb[i0]:.4f} dB at {fb[i0]:g} Hz) is not the "
+                           f"figure's ({nz['nf_db']:.4f} dB)")
+    csv = out_dir / f"nf_{view}_{corner.name}_{corner.temp:g}C.csv"
+    rows = [f"{x:.6e},{y:.6f},{z:.6f}" for x, y, z in zip(fb, nfb, nfmin)]
+    csv.write_text(f"# kobias {top} {view} corner {corner.name} T={corner.temp:g} C: NF (dB) for a 290 K "
+                   f"source through the match designed at {b.F0:g} Hz, and NFmin (dB, 290 K)\n"
+                   "f_hz,nf_db,nfmin_db\n" + "\n".join(rows) + "\n")
+    return {**nz, "nf_check_db": second["nf_db"], "nf_check": second, "nfmin_f0_db": float(nfmin[i0])}
+
+
 def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Path,
-                 corner: b.Corner = b.TYPICAL) -> dict:
-    """Icq, supplies, gain at f0, S and K of one netlist (schematic or extracted),
-    each checked against its second measure."""
+                 corner: b.Corner = b.TYPICAL, noise: bool = False) -> dict:
+    """Icq, supplies, gain at f0, S, K and mu of one netlist (schematic or extracted),
+    and, with `noise`, NF at f0; each checked against its second measure."""
     check_view_netlist(view, netlist)
     run = run_root / view
     op = b.dc_supplies(run / "dc_op", netlist, top, corner)
@@ -156,21 +230,23 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     if not np.allclose(fa, f, rtol=1e-9):
         raise AgreementError(f"{view}: .ac grid differs from the .sp grid")
     ds = agree_s(f"{view} S-parameters (.sp vs two .ac runs)", s, sa, S_SELF_TOL)
-    k, k_ac = b.rollett_k(s), b.rollett_k(sa)
-    kmin, kmin_ac = float(np.min(k)), float(np.min(k_ac))
-    agree_abs(f"{view} K minimum (.sp vs .ac)", kmin, kmin_ac, K_SELF_TOL)
+    st, st_ac = band_stability(f, s), band_stability(fa, sa)
+    agree_abs(f"{view} K minimum (.sp vs .ac)", st["kmin"], st_ac["kmin"], K_SELF_TOL)
+    agree_abs(f"{view} mu minimum (.sp vs .ac)", st["mu_min"], st_ac["mu_min"], MU_SELF_TOL)
     s_f0 = b.interp_s(f, s, b.F0)  # f0 is a grid point: the measured S, not interpolated
     m = b.design_match(s_f0, b.F0, op["ichoke_a"])
     tg = xc.tran_gain_db(run / "tran_gain", netlist, top, corner, tr["iout_a"])
     agree_abs(f"{view} gain (.sp two-port vs small-signal .tran)", m.gt_db, tg["gain_db"], GAIN_SELF_TOL_DB)
+    nf = noise_measure(run, netlist, top, corner, m, tg["design"], out_dir, view) if noise else None
     return {
         "icq_a": op["icq_a"], "icq_tran_a": tr["icq_a"],
         "ichoke_a": op["ichoke_a"],
         "ibias_a": op["ibias_a"], "ibias_tran_a": tr["ibias_a"],
         "pdc_w": op["pdc_w"], "pdc_tran_w": tr["pdc_w"],
         "gain_db": m.gt_db, "gain_tran_db": tg["gain_db"],
-        "kmin": kmin, "kmin_ac": kmin_ac, "s_check": ds,
-        "kmin_f_hz": float(f[int(np.argmin(k))]),
+        "kmin": st["kmin"], "kmin_ac": st_ac["kmin"], "s_check": ds, "kmin_f_hz": st["kmin_f_hz"],
+        "stability": st, "mu_min_ac": st_ac["mu_min"],
+        "noise": nf,
         "match": m.as_dict(),
         "s_f0": s_f0,  # the block at f0, to be put on another view's board
         "tran_design": tg["design"],  # the second measure's own networks for this view
@@ -247,22 +323,30 @@ def area_measure(gds: Path) -> dict:
 
 
 # Figures this module measures (the spec's `measure` names).
-MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "pex_icq_delta_pct", "pex_gain_delta_db")
+MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "mu_min", "nf_db", "pex_icq_delta_pct",
+            "pex_gain_delta_db")
 LAYOUT_MEASURES = ("area_um2",)  # read from the GDS, at no corner or view
+BAND_MEASURES = ("kmin", "mu_min")  # the worst over the S-parameter grid's band
+NOISE_MEASURES = ("nf_db",)  # the NF bench, at f0
 
 
 @dataclass(frozen=True)
 class Plan:
-    """What the spec asks of this N: corners, temperatures and views to run."""
+    """What the spec asks of this N: corners, temperatures and views to run, and the
+    (corner, temperature, view) combinations at which the NF bench runs."""
     corners: tuple[str, ...]
     temps: tuple[float, ...]
     views: tuple[str, ...]
+    noise: frozenset[tuple[str, float, str]] = frozenset()
 
 
 def plan_from_spec(spec: Spec, n: int) -> Plan:
     """The union of the coverage axes of every row of this N that we measure; the
-    benches run exactly this, so the spec and the benches cannot drift apart."""
+    benches run exactly this, so the spec and the benches cannot drift apart. The NF
+    bench runs at each combination of the NF rows' axes, at their frequency, which
+    must be the benches' f0; the K and mu rows' band must be the S-parameter grid's."""
     corners, temps, views = {"typ"}, {27.0}, {"schematic"}
+    noise: set[tuple[str, float, str]] = set()
     for row in spec.rows_for(n):
         if row.measure not in MEASURES:
             continue
@@ -272,9 +356,18 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
         views |= set(ax.get("view", ()))
         if row.measure.startswith("pex_"):
             views |= {"schematic", "extracted"}
+        if row.measure in BAND_MEASURES and row.frequency_hz != SP_BAND_HZ:
+            raise b.BenchError(f"row {row.id}: band {row.frequency_hz} Hz, but the S-parameter benches "
+                               f"sweep {SP_BAND_HZ} Hz")
+        if row.measure in NOISE_MEASURES:
+            if row.frequency_hz != b.F0:
+                raise b.BenchError(f"row {row.id}: at {row.frequency_hz} Hz, but the NF bench runs at {b.F0:g} Hz")
+            noise |= {(c, float(t), v) for c in ax.get("corner", ("typ",)) for t in ax.get("temp_c", (27.0,))
+                      for v in ax.get("view", ("schematic",))}
     order = {"typ": 0}
     return Plan(corners=tuple(sorted(corners, key=lambda c: (order.get(c, 1), c))),
-                temps=tuple(sorted(temps)), views=tuple(v for v in ("schematic", "extracted") if v in views))
+                temps=tuple(sorted(temps)), views=tuple(v for v in ("schematic", "extracted") if v in views),
+                noise=frozenset(noise))
 
 
 def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
@@ -324,7 +417,8 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
         cname, temp, view = job
         progress(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C")
         run_root = build / "benches" / f"{cname}_{temp:g}C"
-        return measure_view(view, netlists[view], top, run_root, build, corner_of(spec, cname, temp))
+        return measure_view(view, netlists[view], top, run_root, build, corner_of(spec, cname, temp),
+                            noise=job in pl.noise)
 
     with ThreadPoolExecutor(max_workers=workers) as ex:
         results = dict(zip(jobs, ex.map(run, jobs)))  # re-raises the first failure
@@ -357,8 +451,21 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
                 put("pdc_mw", m["pdc_w"] * 1e3, "mW", check={"tran_from_zero": m["pdc_tran_w"] * 1e3}, **axes)
                 put("gain_db", m["gain_db"], "dB", check={"tran_lc_match": m["gain_tran_db"]},
                     match=m["match"], v_knee_v=b.V_KNEE, **axes)
-                put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=[100e6, 5e9],
+                put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=list(SP_BAND_HZ),
                     check={"ac_two_drives": m["kmin_ac"], "max_ds": m["s_check"]}, **axes)
+                st = m["stability"]
+                put("mu_min", st["mu_min"], "1", f_min_hz=st["mu_f_hz"], band_hz=list(SP_BAND_HZ),
+                    mu_load_min=st["mu_load_min"], mu_load_f_hz=st["mu_load_f_hz"],
+                    mu_source_min=st["mu_source_min"], mu_source_f_hz=st["mu_source_f_hz"],
+                    check={"ac_two_drives": m["mu_min_ac"], "max_ds": m["s_check"]}, **axes)
+                nz = m["noise"]
+                if nz is not None:
+                    put("nf_db", nz["nf_db"], "dB", t_source_k=b.T_IEEE_K, t_circuit_k=nz["t_circuit_k"],
+                        nf_circuit_t_db=nz["nf_circuit_t_db"], nfmin_db=nz["nfmin_f0_db"],
+                        z_source=m["match"]["z_source"], source_noise_pct=nz["source_pct"],
+                        top_noise_pct=[[k, p] for k, p in nz["top_noise"][:5]],
+                        check={"sp_noise_parameters_db": nz["nf_check_db"],
+                               "z_source": nz["nf_check"]["z_source"]}, **axes)
             if "extracted" in meas:
                 s_, e_ = meas["schematic"], meas["extracted"]
                 g = board[(cname, temp)]

@@ -53,6 +53,8 @@ FROZEN: dict[str, FrozenLimit] = {
     "area_um2": FrozenLimit("stretch", (8,), "area_um2", 35000.0, "max", False, "um2"),
     # spine rows for N=8: the floor of the Icq window (OP1dB), extraction agreement
     "icq_floor_ma": FrozenLimit("spine", (8,), "icq_ma", 8.8, "min", False, "mA"),
+    # spine row for N=8: Edwards-Sinsky mu over 0.1-5 GHz beside the brief's K (issue 16)
+    "mu_min": FrozenLimit("spine", (8,), "mu_min", 1.0, "min", True, "1"),
     "n8_pex_icq_delta_pct": FrozenLimit("spine", (8,), "pex_icq_delta_pct", 5.0, "max", False, "%"),
     "n8_pex_gain_delta_db": FrozenLimit("spine", (8,), "pex_gain_delta_db", 1.0, "max", False, "dB"),
     # spine rows for N=1: the post-layout bench of one unit

@@ -1,9 +1,10 @@
 """Survey of an N-unit driver (schematic, typical, 27 C): the figures of the spec's binding
 rows for the first milestone. icq_ma, gain_db, kmin as kobias.figures has them (.op of the
 whole 1.5 V supply; GT of the .sp S-parameters with benches.design_match's ideal match;
-min K over 0.1-5 GHz). nf_db: benches/noise.sp, .noise from 50 ohm through ideal L-C
-networks realising the match, F = output noise / the source resistor's share, for a 290 K
-source; second measure from sp's noise parameters (benches/sp_noise.sp). op1db_dbm:
+min K over 0.1-5 GHz). nf_db: kobias.benches.noise_figure, the figures pipeline's NF bench
+(benches/noise.sp: .noise from 50 ohm through ideal L-C networks realising the match, F =
+output noise / the source resistor's share, referred to a 290 K source); second measure
+from sp's noise parameters (benches/sp_noise.sp) at the same source impedance. op1db_dbm:
 benches/pin_sweep.sp, .tran Pin sweep through the same networks, settled single-bin DFT
 over whole cycles, 1 dB below the -30 dBm gain. vbe_shift_reduction_pct: mean
 v(xdut.base) at -30 and -10 dBm, the active driver against tiler.driver_resbias, each with
@@ -22,14 +23,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches as b, crosscheck as xc
+from . import benches as b
 from .netlist import write_hierarchy
 from .provenance import sha256_file
 from .sizing import units_arg
 from .tiler import driver, driver_resbias
 
-F0, W0, R0 = b.F0, 2 * math.pi * b.F0, 50.0
-K_B, T_IEEE_K = 1.380649e-23, 290.0  # T_IEEE_K: the source temperature of the IEEE noise figure
+F0, R0 = b.F0, 50.0
 MAX_NGSPICE = 3  # ngspice runs at once (one thread each), each in its own folder under OUT
 PPC, WINDOW = 64, 10  # points per cycle (T/64: kit notes, adequate below saturation); cycles per window
 CYCLES = (40, 80, 160, 320)  # run lengths tried in turn until the last two windows agree
@@ -39,15 +39,9 @@ SETTLED_DB, SETTLED_VB_V, SETTLED_VOUT_V = 0.05, 1e-4, 1e-3
 PIN_START_DBM, PIN_STOP_DBM, VB_PINS = -30.0, 4.0, (-30.0, -10.0)  # VB_PINS: the V_BE-shift row
 
 
-def networks(m: b.Match) -> dict[str, str]:
-    """The ideal match as deck lines: an L-C section (the block sees m.z_source); the
-    match's shunt L to vcc (RF ground; the output's DC feed; its noiseless 1 mohm breaks
-    the inductor loop at .op) and an L-C section to R_load; DC blocks of xc.C_BLOCK."""
-    x_blk = -1 / (W0 * xc.C_BLOCK)
-    net_in = xc.l_section("s0", "s9", m.z_source - 1j * x_blk, W0, "IN")
-    net_out = [f"LFEED out fv {m.l_out:.9e}", "RFEED fv vcc 1e-3 noisy=0",
-               *xc.l_section("q", "o1", m.r_load - 1j * x_blk, W0, "OUT")]
-    return {"net_in": "\n".join(net_in), "net_out": "\n".join(net_out), "c_block": f"{xc.C_BLOCK:.6e}"}
+# The ideal match's networks and the NF benches are the figures pipeline's own
+# (kobias.benches: networks, noise_figure, nf_from_noise_parameters).
+networks = b.networks
 
 
 def design(run: Path, netlist: Path, top: str, corner: b.Corner) -> dict:
@@ -56,40 +50,6 @@ def design(run: Path, netlist: Path, top: str, corner: b.Corner) -> dict:
     f, s = b.sparams(run / "sp", netlist, top, corner)
     k, m = b.rollett_k(s), b.design_match(b.interp_s(f, s, F0), F0, op["ichoke_a"])
     return {"op": op, "kmin": float(np.min(k)), "kmin_f_hz": float(f[int(np.argmin(k))]), "match": m}
-
-
-def _f_ieee(f_meas: float, t_c: float) -> float:
-    # ngspice's RS (and sp's NF) is noisy at the circuit temperature t_c (27 C = 300.15 K),
-    # the IEEE source at 290 K: the block adds the same noise, the source's kTB is
-    # t_c/290 of the 290 K one, so F = 1 + (F_measured - 1) * t_c / 290.
-    return 1 + (f_meas - 1) * t_c / T_IEEE_K
-
-
-def noise_figure(run: Path, netlist: Path, top: str, corner: b.Corner, m: b.Match) -> dict:
-    t_c, v = corner.temp + 273.15, b.run_deck("noise.sp", run, netlist, top, corner, f0=F0, **networks(m))
-    b.need(v, ["onoise", "onoise_rs", "vq_re", "vq_im"], "noise")
-    av2 = v["vq_re"] ** 2 + v["vq_im"] ** 2
-    t_rs = v["onoise_rs"] ** 2 / (4 * K_B * R0 * av2)  # the source resistor's noise temperature
-    if abs(t_rs / t_c - 1) > 1e-3:
-        raise b.BenchError(f"noise: RS is noisy at {t_rs:.2f} K, not the circuit's {t_c:.2f} K")
-    f_meas = (v["onoise"] / v["onoise_rs"]) ** 2
-    # each device's share of the output noise power (a device's name prefixes its generators')
-    gen = {k.strip(): float(x) for k, x in (ln.split("=") for ln in (run / "noise_contrib.txt").read_text()
-                                            .splitlines() if ln.startswith("onoise_") and "=" in ln)}
-    dev = sorted((k for k in gen if any(o.startswith(k + "_") for o in gen)), key=lambda k: -gen[k])
-    return {"nf_db": 10 * math.log10(_f_ieee(f_meas, t_c)), "nf_circuit_t_db": 10 * math.log10(f_meas),
-            "gain_ac_db": 10 * math.log10(4 * av2),
-            "top_noise_pct": {k[7:]: 100 * (gen[k] / v["onoise"]) ** 2 for k in dev[:5]}}
-
-
-def nf_from_noise_parameters(run: Path, netlist: Path, top: str, corner: b.Corner, zs: complex) -> float:
-    """NF (290 K source) at source impedance zs from Fmin, Rn and Gamma_opt of sp."""
-    v = b.run_deck("sp_noise.sp", run, netlist, top, corner, f0=F0)
-    b.need(v, ["nfmin_db", "rn_ohm", "gopt_re", "gopt_im"], "sp_noise")
-    gs, go = (zs - R0) / (zs + R0), complex(v["gopt_re"], v["gopt_im"])
-    f = 10 ** (v["nfmin_db"] / 10) + 4 * v["rn_ohm"] / R0 * abs(gs - go) ** 2 / (
-        (1 - abs(gs) ** 2) * abs(1 + go) ** 2)
-    return 10 * math.log10(_f_ieee(f, corner.temp + 273.15))
 
 
 def _window(a: np.ndarray, end_cycle: int, ppc: int, vamp: float) -> tuple[float, float, float]:
@@ -167,8 +127,8 @@ def survey(n: int, out: Path, short: bool, corner: b.Corner = b.TYPICAL) -> dict
         des = dict(zip(cells, pool.map(lambda k: design(runs[k], nets[k], top[k], corner), cells)))
         net = {k: networks(d["match"]) for k, d in des.items()}
         a, m, act = des["active"], des["active"]["match"], (nets["active"], top["active"], corner)
-        nz = pool.submit(noise_figure, runs["active"] / "noise", *act, m)
-        nzp = pool.submit(nf_from_noise_parameters, runs["active"] / "sp_noise", *act, m.z_source)
+        nz = pool.submit(b.noise_figure, runs["active"] / "noise", *act, m)
+        nzp = pool.submit(b.nf_from_noise_parameters, runs["active"] / "sp_noise", *act, m.z_source)
         res_vb = [tran("resistor", p) for p in VB_PINS]
         pins = [round(float(p), 3) for p in np.arange(PIN_START_DBM, PIN_STOP_DBM + 1e-9, 4.0 if short else 2.0)]
         pins += [PIN_STOP_DBM] * (pins[-1] < PIN_STOP_DBM)  # the short form's steps end at +2 dBm
@@ -201,7 +161,8 @@ def survey(n: int, out: Path, short: bool, corner: b.Corner = b.TYPICAL) -> dict
         "gain_db": a["match"].gt_db, "kmin": a["kmin"], "kmin_f_hz": a["kmin_f_hz"],
         "nf_db": nz["nf_db"], "op1db_dbm": op1,
         **vbe_shift([p for p in pts if p["pin_dbm"] in VB_PINS], res_vb), "resistor_vb_points": res_vb,
-        "noise_share_pct": nz["top_noise_pct"], "pin_sweep": pts, "runtime_s": time.time() - t0,
+        "noise_share_pct": dict(sorted([("rs", nz["source_pct"]), *nz["top_noise"]], key=lambda kp: -kp[1])[:5]),
+        "pin_sweep": pts, "runtime_s": time.time() - t0,
         "checks": {"gain_tran_m30_db": pts[0]["gain_db"], "gain_noise_ac_db": nz["gain_ac_db"],
                    "nf_circuit_t_db": nz["nf_circuit_t_db"], "nf_noise_parameters_db": nf_check,
                    "step_halving": step_check},

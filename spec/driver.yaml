@@ -223,6 +223,29 @@ rows:
     frequency_hz: null
     conditions: *n8
 
+  # ---- Spine row for N=8: the one-parameter stability test beside K (issue 16) --------
+  - id: mu_min
+    kind: spine
+    units: [8]
+    measure: mu_min
+    quantity: >-
+      Edwards-Sinsky stability factor over the band: the lower of the load-side mu and
+      the source-side mu' at their minima over 0.1-5 GHz, 50 ohm ports, ideal choke
+    basis: >-
+      1, strict. K > 1 (the brief's row) is unconditional stability only together
+      with |Delta| < 1; mu > 1 alone is the whole test (Edwards and Sinsky 1992), and
+      mu - 1 reads as the distance from the Smith chart's centre to the nearest load
+      (mu) or source (mu') that could make the block oscillate. Issue 16 asks for K > 1
+      and mu > 1 from 0.1 to 5 GHz at every corner and view; the limit is the test's
+      own bound, not a design margin, so it cannot be loosened or tightened.
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n8
+
   # ---- Spine rows for N=8: the extraction agrees with the schematic (as for N=1) -----
   - id: n8_pex_icq_delta_pct
     kind: spine

@@ -137,12 +137,17 @@ def test_pipeline_holds_gain_to_a_tenth_of_a_db(recorded, n1_netlist, tmp_path, 
 @pytest.mark.parametrize("plant,fails", [
     ("s21+1.01e-3", True), ("s21+0.99e-3", False), ("swap", True), ("sign", True), ("nan", True)])
 def test_pipeline_holds_s_parameters(recorded, n1_netlist, tmp_path, monkeypatch, plant, fails):
-    """The two driven .ac runs' S against .sp: |dS| 1e-3, a swapped port, a sign."""
+    """The two driven .ac runs' S against .sp: |dS| 1e-3, a swapped port, a sign. The
+    offset goes on S21 at the grid point of its largest magnitude, far from K's and mu's
+    minima (moved there by far less than their own gates' 0.01), so that the S gate
+    alone decides."""
     rec, _ = recorded
     fa, sa = rec["ac"]
     sa = sa.copy()
     if plant.startswith("s21"):
-        sa[:, 1, 0] += float(plant[3:])
+        i = int(np.argmax(abs(sa[:, 1, 0])))
+        assert i != int(np.argmin(_k_at(sa)))
+        sa[i, 1, 0] += float(plant[3:])
     elif plant == "swap":
         sa = sa[:, ::-1, ::-1].copy()
     elif plant == "sign":
@@ -436,14 +441,14 @@ def _with_output_c(s0: np.ndarray, c_f: float) -> np.ndarray:
 @pytest.fixture()
 def board_case(recorded, n1_netlist, tmp_path, monkeypatch):
     """figures() of N=1 with each view's measure_view answering a recorded view: the
-    schematic as measured, the 'extracted' one the same block with 60 fF more at its
+    schematic as measured, the 'extracted' one the same block with 100 fF more at its
     output and, on purpose, the very gain the schematic has with its own match. Returns
     (run figures with a planted .tran second measure, the test's own on-board gain)."""
     from kobias.spec import load_spec
 
     _, sch = recorded
     ext = copy.deepcopy(sch)
-    ext["s_f0"] = _with_output_c(sch["s_f0"], 60e-15)
+    ext["s_f0"] = _with_output_c(sch["s_f0"], 100e-15)
     pex = tmp_path / "x.pex.spice"
     pex.write_text(n1_netlist.read_text().replace(".ends driver_n1", "R1 rfin rfin_1 0.5\nC1 rfin_1 0 1f\n"
                                                                      ".ends driver_n1"))
@@ -462,7 +467,7 @@ def board_case(recorded, n1_netlist, tmp_path, monkeypatch):
 
 def test_agreement_row_measures_the_extracted_block_on_the_schematics_board(board_case):
     """pex_gain_delta_db is |GT(extracted on the schematic's match) - GT(schematic)|:
-    here 60 fF at the output detunes the schematic's board, while the extracted view's
+    here 100 fF at the output detunes the schematic's board, while the extracted view's
     own match would win it all back (delta 0). figures.json names the match used, and
     the .tran runs the extracted netlist through the schematic's own L-C networks."""
     run, want, sch, ext, pex, seen = board_case

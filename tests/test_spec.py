@@ -99,6 +99,7 @@ def test_committed_spec_frequencies_and_conditions(spec):
     for row_id in ("gain_db", "op1db_dbm", "nf_db", "vbe_shift_reduction_pct"):
         assert spec.row(row_id).frequency_hz == 900e6
     assert spec.row("kmin").frequency_hz == (100e6, 5e9)
+    assert spec.row("mu_min").frequency_hz == (100e6, 5e9)
     assert spec.row("icq_ma").frequency_hz is None
     assert spec.row("vbe_shift_reduction_pct").conditions["pin_dbm"] == [-30, -10]
 
@@ -145,6 +146,7 @@ def _limit_cases():
         ("nf_db", math.nextafter(6.0, hi), math.nextafter(6.0, lo), True),  # max, <=
         ("icq_ma", 12.000001, 11.999999, True),  # max, <=
         ("kmin", 1.0, math.nextafter(1.0, hi), False),  # strict min: K = 1 fails
+        ("mu_min", 1.0, math.nextafter(1.0, hi), False),  # spine, strict min: mu = 1 fails
         ("vbe_shift_reduction_pct", 24.999, 25.0, True),
         ("icq_floor_ma", math.nextafter(8.8, lo), 8.8, True),  # spine min, >=
         ("n8_pex_icq_delta_pct", math.nextafter(5.0, hi), 5.0, True),  # spine max, <=
@@ -209,6 +211,7 @@ ONE_ITEM_CASES = [
     ("nf_db", 8, 5.0, math.nextafter(6.0, _HI), 6.0),  # max, <=
     ("icq_ma", 8, 10.0, math.nextafter(12.0, _HI), 12.0),
     ("kmin", 8, 1.5, 1.0, 1.0 + 1e-9),  # strict min: K = 1 itself fails
+    ("mu_min", 8, 1.5, 1.0, math.nextafter(1.0, _HI)),  # spine, strict min: mu = 1 itself fails
     ("vbe_shift_reduction_pct", 8, 50.0, math.nextafter(25.0, _LO), 25.0),
     ("icq_floor_ma", 8, 10.0, math.nextafter(8.8, _LO), 8.8),  # spine min
     ("n8_pex_icq_delta_pct", 8, 1.0, math.nextafter(5.0, _HI), 5.0),  # spine max
@@ -234,7 +237,7 @@ def _one_item_params():
 def test_one_item_cases_cover_every_gating_row(spec):
     assert {c[0] for c in ONE_ITEM_CASES} == {r.id for r in spec.rows if r.gates}
     # the N=8 rows over 3 corners x 2 views, the agreement rows over 3 corners
-    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 1 * 6 + 2 * 6 + 2 * 3
+    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 2 * 6 + 2 * 6 + 2 * 3
 
 
 @pytest.mark.parametrize("row_id,n,others,past,inside,index", _one_item_params())
@@ -259,6 +262,7 @@ def test_one_combination_just_past_alone_is_not_yet_met(spec, row_id, n, others,
     ("gain_db", 8, 16.0, math.nextafter(15.0, _LO)),
     ("nf_db", 8, 5.0, math.nextafter(6.0, _HI)),
     ("kmin", 8, 1.5, 1.0),
+    ("mu_min", 8, 1.5, 1.0),
     ("n1_icq_ma", 1, 1.2, math.nextafter(1.5, _HI)),
     ("n1_gain_db", 1, 16.0, math.nextafter(15.0, _LO)),
 ])
@@ -315,7 +319,7 @@ def test_icq_window_one_combination_under_the_floor_or_over_the_ceiling(spec, in
 def test_missing_figure_is_not_yet_met(spec):
     rep = sp.check(spec, {}, 8)
     assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in list(BRIEF_BINDING) + [
-        "icq_floor_ma", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"]}
+        "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"]}
     assert all(r.status == "NOT-MEASURED" for r in rep.results if not r.row.gates)
 
 
@@ -349,7 +353,7 @@ def test_rows_apply_to_the_n_being_built(spec):
     assert sp.check(spec, {}, 4).results == []
     ids8 = {r.row.id for r in sp.check(spec, {}, 8).results}
     assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {
-        "ibias_ma", "pdc_mw", "icq_floor_ma", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"}
+        "ibias_ma", "pdc_mw", "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"}
 
 
 def test_spine_row_reuses_measure_with_its_own_limit(spec):
@@ -870,7 +874,7 @@ LIMITS_AFTER_MILESTONE = {
     "gain_db": 15.0, "op1db_dbm": 6.0, "nf_db": 6.0, "icq_ma": 12.0, "kmin": 1.0,
     "vbe_shift_reduction_pct": 25.0,
     "pae_p1db_pct": 25.0, "ampm_p1db_deg": 5.0, "icq_drift_pct": 30.0, "area_um2": 35000.0,
-    "icq_floor_ma": 8.8,
+    "icq_floor_ma": 8.8, "mu_min": 1.0,
     "n1_icq_ma": 1.5, "n1_gain_db": 15.0, "n1_pex_icq_delta_pct": 5.0, "n1_pex_gain_delta_db": 1.0,
     "n8_pex_icq_delta_pct": 5.0, "n8_pex_gain_delta_db": 1.0,
 }
@@ -878,7 +882,7 @@ LIMITS_AFTER_MILESTONE = {
 SENSES_AFTER_MILESTONE = {
     "pae_p1db_pct": ("min", False, "%"), "ampm_p1db_deg": ("max", False, "deg"),
     "icq_drift_pct": ("max", False, "%"), "area_um2": ("max", False, "um2"),
-    "icq_floor_ma": ("min", False, "mA"),
+    "icq_floor_ma": ("min", False, "mA"), "mu_min": ("min", True, "1"),
     "n8_pex_icq_delta_pct": ("max", False, "%"), "n8_pex_gain_delta_db": ("max", False, "dB"),
     "n1_icq_ma": ("max", False, "mA"), "n1_gain_db": ("min", False, "dB"),
     "n1_pex_icq_delta_pct": ("max", False, "%"), "n1_pex_gain_delta_db": ("max", False, "dB"),
