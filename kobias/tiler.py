@@ -3,7 +3,8 @@
 The floorplan (floorplan(), which the layout draws) is the one a designer draws for
 a mirror-biased array:
 
-  row above the tracks:   bias_cell (T2, R1..R4, RB, the MIMs), turned to face the tracks
+  row above the tracks:   bias_cell (T2, R1..R4, RB, RFB, the MIMs) | stab_cell, both turned
+                          to face the tracks
   tracks:                 one Metal4 track per net, shared by both rows
   units' row:             dummy | units (mirrored) | bias_ref | units | dummy
 
@@ -28,6 +29,10 @@ a mirror-biased array:
 - bias_cell faces the tracks from above with its exports next to the reference,
   so the base line is fed at the middle of the units: each unit's base is as far from
   the feed as its mirror partner's (balanced base feed).
+- stab_cell (ROS on the output, RHS-CHS on the input) faces the tracks from above at the
+  row's right end, past every unit's base export: its rfout export drops to the rfout
+  track (the lowest) beyond the right end of the base, rfin, va, vref and vbias tracks,
+  so it crosses only gnd (and nothing of the input reaches the output's metal).
 """
 from __future__ import annotations
 
@@ -76,7 +81,8 @@ class FloorplanError(ValueError):
 class Floorplan:
     """Where each instance goes. row: the units' row, left to right, as
     (instance, mirrored left-right); reference: the instance the units are
-    centred on; above: the instances of the row above the tracks."""
+    centred on; above: the instances of the row above the tracks, left to right
+    (the bias cell, then the stability network)."""
     row: tuple[tuple[str, bool], ...]
     reference: str
     above: tuple[str, ...]
@@ -90,15 +96,18 @@ class Floorplan:
 
 def floorplan(top: Cell) -> Floorplan:
     """The floorplan of a driver Cell (see the module's docstring), from its
-    instances: every unit_cell, two dummy_cells, one bias_ref, one bias_cell."""
+    instances: every unit_cell, two dummy_cells, one bias_ref, one bias_cell and one
+    stab_cell (the row above, left to right)."""
     def of(cell: str) -> list[str]:
         return [i.name for i in top.instances if i.cell.name == cell]
 
-    units, dummies, refs, biases = of("unit_cell"), of("dummy_cell"), of("bias_ref"), of("bias_cell")
-    if not units or len(dummies) != 2 or len(refs) != 1 or len(biases) != 1:
-        raise FloorplanError(f"{top.name}: a driver needs units, two dummies, one bias_ref and one "
-                             f"bias_cell; has {len(units)}, {len(dummies)}, {len(refs)}, {len(biases)}")
+    units, dummies, refs = of("unit_cell"), of("dummy_cell"), of("bias_ref")
+    biases, stabs = of("bias_cell"), of("stab_cell")
+    if not units or len(dummies) != 2 or len(refs) != 1 or len(biases) != 1 or len(stabs) != 1:
+        raise FloorplanError(f"{top.name}: a driver needs units, two dummies, one bias_ref, one bias_cell and "
+                             f"one stab_cell; has {len(units)}, {len(dummies)}, {len(refs)}, {len(biases)}, "
+                             f"{len(stabs)}")
     k = len(units) // 2  # the extra unit of an odd N goes right
     row = [(dummies[0], True)] + [(u, True) for u in units[:k]] + [(refs[0], False)]
     row += [(u, False) for u in units[k:]] + [(dummies[1], False)]
-    return Floorplan(row=tuple(row), reference=refs[0], above=(biases[0],))
+    return Floorplan(row=tuple(row), reference=refs[0], above=(biases[0], stabs[0]))

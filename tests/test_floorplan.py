@@ -32,7 +32,23 @@ def test_floorplan_splits_the_units_about_the_reference(n):
     left, right = names[1:i], names[i + 1:-1]
     assert len(left) == n // 2 and len(right) == n - n // 2
     assert all(m for _, m in fp.row[:i]) and not any(m for _, m in fp.row[i:])  # the left half mirrored
-    assert fp.above == ("XB",)
+    assert fp.above == ("XB", "XS")  # the bias cell, then the stability network at the right
+
+
+def test_floorplan_needs_the_stability_network():
+    """A driver without its stab_cell (or with two) is not this block: refused."""
+    import dataclasses
+
+    from kobias.tiler import FloorplanError
+
+    top = driver(8)
+    without = dataclasses.replace(top, instances=[i for i in top.instances if i.name != "XS"])
+    with pytest.raises(FloorplanError, match="one stab_cell; has 8, 2, 1, 1, 0"):
+        floorplan(without)
+    xs = next(i for i in top.instances if i.name == "XS")
+    twice = dataclasses.replace(top, instances=top.instances + [dataclasses.replace(xs, name="XS2")])
+    with pytest.raises(FloorplanError, match="has 8, 2, 1, 1, 2"):
+        floorplan(twice)
 
 
 # --------------------------------------------------------------- the judge, on positions
@@ -94,7 +110,7 @@ def test_drawn_block_is_common_centroid(tmp_path, n):
         assert abs(v.centroid_dx_um) <= 0.01
     else:
         assert 0 < abs(v.centroid_dx_um) <= v.pitch_um / 2
-    assert 40.0 < v.pitch_um < 50.0  # one unit cell and a gap
+    assert 35.0 < v.pitch_um < 50.0  # one unit cell and a gap
 
 
 def test_n8_units_mirror_each_other_about_the_reference(tmp_path):
@@ -126,6 +142,65 @@ def test_reference_moved_in_the_gds(n8, tmp_path, dx, ok):
     v = lc.check_layout(out)
     assert v.ok is ok, v.problems
     assert v.centroid_dx_um == pytest.approx(-dx, abs=1e-6)
+
+
+# --------------------------------------------------------------- input and output apart
+@pytest.mark.parametrize("n", [1, 8, 16])
+def test_input_and_output_metal_do_not_face_each_other(tmp_path, n):
+    """No metal of the base line or of rfin lies over or under rfout's without gnd
+    between (the unit's base track over its cascode's drain plate was 14.25 um2 a
+    unit, 2.1 fF: |S12| -51 dB at N=8 extracted); the base line is found."""
+    nets, _, problems = lc.io_nets(_gds(tmp_path, n))
+    assert problems == [] and {"base", "rfin", "rfout", "gnd"} <= set(nets)
+    areas, problems = lc.check_io(tmp_path / f"driver_n{n}.gds")
+    assert problems == [] and areas == {"base/rfout": 0.0, "rfin/rfout": 0.0}, (areas, problems)
+
+
+def _track(nets, name: str) -> kdb.Box:
+    """A net's track: its longest Metal4 polygon, as a box."""
+    return max((p.bbox() for p in nets[name][3].each()), key=lambda b: b.width())
+
+
+@pytest.mark.parametrize("net, w_nm, shield, ok", [
+    ("base", 5, False, False),     # one grid step of rfout over the base track: fails
+    ("base", 1500, False, False),
+    ("rfin", 5, False, False),     # over the rfin track likewise
+    ("base", 1500, True, True),    # the same with gnd Metal5 between: shielded, passes
+])
+def test_output_metal_over_an_input_track_fails(n8, tmp_path, net, w_nm, shield, ok):
+    """A TopMetal1 strap of rfout (TopVia1 and Via4 down to its track through a Metal5
+    land) run up over the base or the rfin track, w_nm wide where it crosses it, a gnd
+    Metal5 plate (Via4 to the gnd track) under the strap up to that track: the layout
+    check fails on that crossing alone and gives its area (w x the track's height); with
+    the gnd plate reaching on under the crossing it passes."""
+    nets, dbu, _ = lc.io_nets(n8)
+    out, trk = _track(nets, "rfout"), _track(nets, net)
+    x = min(out.right, trk.right) - 20000  # 20 um in from the tracks' right ends
+    assert trk.left < x - 3000 and out.left < x - 1000
+    # the gnd track there (the gnd Metal4 is one polygon with the buses and the strap)
+    g = (nets["gnd"][3] & kdb.Region(kdb.Box(x - 100, out.top + 1, x + 100, trk.bottom - 1))).bbox()
+    assert out.top < g.bottom < g.top < trk.bottom and g.height() >= 2000
+
+    def edit(ly, top):
+        m5, tm1, v4, tv1 = (ly.layer(*lay) for lay in ((67, 0), (126, 0), (66, 0), (125, 0)))
+        c = out.center().y
+        top.shapes(m5).insert(kdb.Box(x - 1000, out.bottom, x + 1000, out.top))  # the land on rfout
+        top.shapes(v4).insert(kdb.Box(x - 95, c - 95, x + 95, c + 95))
+        top.shapes(tv1).insert(kdb.Box(x - 210, c - 210, x + 210, c + 210))
+        top.shapes(tm1).insert(kdb.Box(x - 1000, out.bottom, x + 1000, trk.bottom - 3000))
+        top.shapes(tm1).insert(kdb.Box(x - w_nm // 2, trk.bottom - 3000, x + (w_nm + 1) // 2, trk.top + 3000))
+        reach = trk.top + 500 if shield else trk.bottom - 500
+        top.shapes(m5).insert(kdb.Box(x - 2000, out.top + 1000, x + 2000, reach))  # gnd plate
+        gc = g.center().y
+        top.shapes(v4).insert(kdb.Box(x - 95, gc - 95, x + 95, gc + 95))
+
+    v = lc.check_layout(_edited(n8, tmp_path / f"over_{net}.gds", edit))
+    if ok:
+        assert v.ok, v.problems
+        return
+    assert not v.ok and len(v.problems) == 1, v.problems
+    assert v.problems[0].startswith(f"in/out: {net}/rfout metals face each other unshielded over "), v.problems
+    assert v.io_overlap_um2[f"{net}/rfout"] == pytest.approx(w_nm * trk.height() * dbu * dbu, rel=1e-9)
 
 
 def test_n8_without_guard_ring_fails_the_layout_check(tmp_path):

@@ -39,8 +39,11 @@ TOP_BUS_GAP = 0.3  # the gnd buses stop this far from the rows' outer edges
 STRAP_GAP = 0.7
 # bias_ref to its neighbours: a device gap, not a leaf gap, so that an odd N's
 # extra unit leaves the units' centroid within half a pitch of the reference
-# (A <= pitch / 2: the reference's half width + REF_GAP + the HBT's half width)
+# (A <= pitch / 2: the reference's half width + REF_GAP + the HBT's half width); a unit
+# narrower than 2 A (its base and gnd exports at its left end since issue 16) is
+# placed at the pitch 2 A + ODD_SLACK instead (place_row)
 REF_GAP = DEV_GAP
+ODD_SLACK = 0.2
 # bias_cell's exports end this far left of bias_ref's (their risers meet in x): room
 # for the shield plate's wing over bias_ref's va and vref risers (SHIELD_WING)
 EXPORT_CLEAR = 10.0
@@ -66,9 +69,11 @@ SPACING_FAULT_GAP = 0.235
 MISSIZE_STEP = 5e-9
 
 # Track order bottom-up: the units' nets nearest the units' row (rfout, their large
-# current, first), the shared base and gnd in the middle, the bias cell's own nets
-# (to the reference and to the pins) nearest it.
-TRACK_ORDER = ["rfout", "vcas", "base", "gnd", "va", "vref", "rfin", "vbias", "vcc"]
+# current, first), the shared gnd and base in the middle, the bias cell's own nets
+# (to the reference and to the pins) nearest it. gnd, the widest track, lies between
+# the output's tracks and the base line: with only vcas between them (1.8 um apart,
+# side by side over the row) rfout and base kept 0.44 fF at N=8 extracted.
+TRACK_ORDER = ["rfout", "vcas", "gnd", "base", "va", "vref", "rfin", "vbias", "vcc"]
 
 
 def track_widths(n_units: int) -> dict[str, float]:
@@ -254,8 +259,10 @@ def place_row(ly: db.Layout, top: Cell, leaves: dict[str, Leaf]) -> list[Placed]
     power = {n: emitter_centroid(ly, leaves[n].cell) for n in ("unit_cell", "dummy_cell")}
     h = max(x for x, _ in power.values())  # emitter centre from the leaf's inner edge
     unit = leaves["unit_cell"]
-    pitch = snap(unit.width + LEAF_GAP)
     a = snap(max(rx, ref.width - rx) + REF_GAP + h)
+    # one unit cell and a gap, or more: an odd N's extra unit must leave the units'
+    # centroid within half a pitch of the reference (A < pitch / 2, ODD_SLACK to spare)
+    pitch = snap(max(unit.width + LEAF_GAP, 2 * a + ODD_SLACK))
     x_ref = snap(-rx)
     y_ref = snap(power["unit_cell"][1] - ry)
     if y_ref < 0:
@@ -302,39 +309,44 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
         net_of = dict(zip(inst_of[p.name].cell.pins, inst_of[p.name].nets))
         return [Stub(net_of[s.net], s.layer, s.x0, s.x1, s.y0) for s in p.exports()]
 
-    # the bias cell above: its exports end EXPORT_CLEAR left of the reference's
+    # the row above: the bias cell, its exports ending EXPORT_CLEAR left of the
+    # reference's; the stability network at the row's right end, its exports past every
+    # export of the units' row but gnd (so its rfout export drops to the rfout track
+    # beyond the right end of every input track)
     ref = next(p for p in row if p.name == fp.reference)
-    above = [leaves[cell_of[n]] for n in fp.above]
-    if len(above) != 1:
-        raise LayoutError(f"{top.name}: one cell above the tracks expected, got {fp.above}")
-    bias = above[0]
+    kinds = [cell_of[n] for n in fp.above]
+    if kinds != ["bias_cell", "stab_cell"]:
+        raise LayoutError(f"{top.name}: the row above must be bias_cell, stab_cell; got {kinds}")
+    bias, stab = (leaves[k] for k in kinds)
     ref_x0 = min(s.x0 for s in ref.exports())
     bx = snap(ref_x0 - EXPORT_CLEAR - max(s.x1 for s in bias.pin_stubs))
     up = [(p.name, s) for p in row for s in nets(p)]
+    past = max(s.x1 for _, s in up if s.net != "gnd")
+    sx = snap(max(bx + bias.width + LEAF_GAP, past + EXPORT_CLEAR - min(s.x0 for s in stab.pin_stubs)))
     y_base = max(p.y + p.leaf.height for p in row) + BANK_GAP
-    bias_probe = Placed(fp.above[0], bias, bx, 0.0, mirror_y=True)
-    tracks = plan_tracks([s for _, s in up] + nets(bias_probe), y_base, TRACK_ORDER,
+    probes = [Placed(n, lf, x, 0.0, mirror_y=True) for n, lf, x in zip(fp.above, (bias, stab), (bx, sx))]
+    tracks = plan_tracks([s for _, s in up] + [s for p in probes for s in nets(p)], y_base, TRACK_ORDER,
                          track_widths(len(units)))
     missing = [p for p in top.pins if p not in tracks]
     if missing:
         raise LayoutError(f"{top.name}: pins without any device terminal: {missing}")
     ytop_bank = bank_top(tracks, y_base)
-    bias_p = Placed(fp.above[0], bias, bx, snap(ytop_bank + BANK_GAP), mirror_y=True)
-    for p in row + [bias_p]:
+    above = [Placed(p.name, p.leaf, p.x, snap(ytop_bank + BANK_GAP), mirror_y=True) for p in probes]
+    for p in row + above:
         tc.insert(db.DCellInstArray(p.leaf.cell.cell_index(), p.trans()))
     # all pin tracks start at a common left edge where the pins sit
     x_pin = min(t.x0 for t in tracks.values()) - PIN_LEN - 1.0
     for p in top.pins:
         tracks[p].x0 = x_pin
-    bx0 = min(min(p.x for p in row + [bias_p]), x_pin)
-    block_right = max(p.x1 for p in row + [bias_p])
-    row_top = bias_p.y + bias.height
+    bx0 = min(min(p.x for p in row + above), x_pin)
+    block_right = max(p.x1 for p in row + above)
+    row_top = max(p.y + p.leaf.height for p in above)
     # gnd runs on to the ring's left side, where the gnd strap joins it to the buses
     tracks["gnd"].x0 = ring_box(bx0, 0.0, block_right, row_top)[0]  # the ring's outer left edge
     draw_tracks(cv, tracks)
     # every Metal3 riser of the bank, for the shield plates' wings to keep clear of
     risers: list[Span] = [(s.x0, s.x1, s.y0 - 0.3, tracks[s.net].y1) for _, s in up if s.net not in SHIELDED]
-    risers += [(s.x0, s.x1, tracks[s.net].y0, s.y0 + 0.3) for s in nets(bias_p)]
+    risers += [(s.x0, s.x1, tracks[s.net].y0, s.y0 + 0.3) for p in above for s in nets(p)]
     for p in row:
         ex = [s for name, s in up if name == p.name]
         shielded = [s for s in ex if s.net in SHIELDED]
@@ -350,7 +362,7 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
         for s in ex:
             if s not in shielded and not (shielded and s.net == "gnd"):
                 connect_stub(cv, s, tracks[s.net], s.y0 - 0.3)  # overlap the leaf's stub end
-    for s in nets(bias_p):
+    for s in [s for p in above for s in nets(p)]:
         connect_stub(cv, s, tracks[s.net], s.y0 + 0.3, down=True)
     if fault == "spacing":
         # planted: vcas track widened up to SPACING_FAULT_GAP from the next track
@@ -370,7 +382,7 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
         draw_guard_ring(cv, bx0, 0.0, block_right, row_top)
     # the gnd buses lie over the ring (planted 'noguard': the ring alone goes)
     by0, by1 = draw_ground(cv, tracks["gnd"], ring_box(bx0, 0.0, block_right, row_top), bx0, row_top,
-                           [t for p in row for t in p.taps()], bias_p.taps())
+                           [t for p in row for t in p.taps()], [t for p in above for t in p.taps()])
     for p in top.pins:
         t = tracks[p]
         if p == "gnd":

@@ -1,10 +1,12 @@
-"""Leaf cell layouts: unit_cell, dummy_cell, bias_ref and bias_cell.
+"""Leaf cell layouts: unit_cell, dummy_cell, bias_ref, bias_cell and stab_cell.
 
 A leaf is one row of its devices (left to right in netlist order, or in an order
 of the leaf's own: bias_plan), a bank of Metal4 tracks above them (one per net),
 and one Metal3 export per pin net from its track to the leaf's top edge (right of
-the devices; the bias cell's in its middle). Neighbours on a DC current path are
-also strapped on Metal2 (draw_straps). kobias.layout.block places the leaves as
+the devices; the bias cell's in its middle; a unit's base, straight from its HBT,
+and a gnd column at its left end). Neighbours on a DC current path are also
+strapped on Metal2 (draw_straps). A leaf of passives alone (stab_cell) ties its
+substrate to gnd at its gnd export's foot. kobias.layout.block places the leaves as
 the tiler's floorplan says and wires them.
 """
 from __future__ import annotations
@@ -15,8 +17,8 @@ import klayout.db as db
 
 from ..netlist import Cell
 from .devices import Placed, Stub, draw_device, net_width
-from .geom import snap, via_array
-from .kit import METALS, Canvas, LayoutError
+from .geom import cont_row, snap, stack, via_array
+from .kit import METALS, TEXT_DT, Canvas, LayoutError
 from .power import BUS_H, BUS_TOP, build_power_devices, bus_stack, roles
 from .router import Track, bank_top, connect_stub, draw_tracks, plan_tracks
 
@@ -39,15 +41,49 @@ class Leaf:
     power_cuts: dict[str, int] = field(default_factory=dict)  # via cuts on the power path
 
 
-def _export_columns(c: Cell, x: float) -> tuple[list[Stub], float]:
-    """One Metal3 export column per pin net from x rightwards; returns them and the
-    x after the last one's gap."""
+def _export_columns(nets: list[str], x: float) -> tuple[list[Stub], float]:
+    """One Metal3 export column per net (in this order) from x rightwards; returns them
+    and the x after the last one's gap."""
     exports: list[Stub] = []
-    for net in c.pins:
+    for net in nets:
         w = max(net_width(net), 1.0)
         exports.append(Stub(net, "Metal3", x, snap(x + w), 0.0))
         x = snap(x + w + EXPORT_GAP)
     return exports, x
+
+
+def _export_nets(c: Cell, export_order: list[str] | None, skip: tuple[str, ...] = ()) -> list[str]:
+    """The pin nets that get an export column, in export_order (default: the pins')."""
+    nets = [p for p in c.pins if p not in skip]
+    if export_order is None:
+        return nets
+    if sorted(export_order) != sorted(nets):
+        raise LayoutError(f"{c.name}: export order {export_order} is not its pins {nets}")
+    return list(export_order)
+
+
+# A power leaf's base export: the HBT's base column itself, BASE_EXPORT_W wide, rises
+# straight to the leaf's top edge at the leaf's left end, a gnd column (GND_EXPORT_W)
+# beside it (the block's shield plate over the base riser is that column's).
+BASE_EXPORT_W = 1.5
+GND_EXPORT_W = 1.0
+
+
+# Devices that tie the substrate to their own gnd terminal (an HBT's contacted ring,
+# a MOSFET's tap); a leaf without one gets a tie of its own (draw_sub_tie).
+SUB_TIED = ("npn13G2", "sg13_hv_nmos")
+TIE_Y = (0.3, 1.3)  # the tie's Activ, above the leaf's bottom edge (its pSD 0.1 beyond)
+
+
+def draw_sub_tie(cv: Canvas, x0: float, x1: float) -> None:
+    """A contacted p+ substrate tap (Activ + pSD + Cont, Metal1 stacked to Metal3) at
+    the foot of a gnd column x0..x1 (its Metal3 covers the tie's)."""
+    a0, a1 = snap(x0 + 0.1), snap(x1 - 0.1)
+    cv.box("Activ", a0, TIE_Y[0], a1, TIE_Y[1])
+    cv.box("pSD", a0 - 0.1, TIE_Y[0] - 0.1, a1 + 0.1, TIE_Y[1] + 0.1)
+    cv.box("Metal1", a0, TIE_Y[0], a1, TIE_Y[1])
+    cont_row(cv, a0, TIE_Y[0], a1, TIE_Y[1])
+    stack(cv, "Metal1", "Metal3", a0, TIE_Y[0], a1, TIE_Y[1])
 
 
 Strap = tuple[str, str, str, str]  # (left device, its terminal, right device, its terminal)
@@ -77,7 +113,8 @@ def draw_straps(cv: Canvas, placed: list[Placed], straps: list[Strap]) -> None:
 
 def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
                l_scale: dict[str, float] | None = None, order: list[str] | None = None,
-               straps: list[Strap] | None = None, exports_at: int | None = None) -> Leaf:
+               straps: list[Strap] | None = None, exports_at: int | None = None,
+               export_order: list[str] | None = None, track_order: list[str] | None = None) -> Leaf:
     """One leaf cell: devices in a row, every net joined on its own Metal4 track, and
     one Metal3 export stub per pin net from its track to the leaf's top edge.
 
@@ -95,7 +132,17 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     for the DC current paths that a trip up to the tracks and back would load;
     exports_at: the export columns before the device of this index in `order`
     instead of at the right end (not for a power leaf): where the block wants
-    the leaf's pins (the bias cell's next to the reference).
+    the leaf's pins (the bias cell's next to the reference); export_order: the
+    export columns' order left to right (default: the cell's pins'); track_order:
+    the leaf's tracks bottom-up (default: the order the stubs come in), for a leaf
+    whose input and output must not cross (stab_cell).
+
+    A power leaf whose HBT base is a pin (unit_cell) exports it at its left end: the
+    base column rises straight from the HBT to the leaf's top edge, with a gnd column
+    beside it, and has no track. On a track the base ran over the cascode's drain
+    plate, which rises to the output's track (2.1 fF base-rfout a unit, |S12| -51 dB
+    at N=8 extracted against the schematic's -80 dB); the output's metal is now all at
+    the leaf's right end, the input's at its left.
     """
     if not c.devices or c.instances:
         raise LayoutError(f"{c.name}: a leaf needs devices and no instances")
@@ -103,10 +150,21 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     cv = Canvas(ly, kc)
     ro = roles(c)
     cuts: dict[str, int] = {}
+    direct: list[Stub] = []  # exports that are a device's own column (no track)
     if ro is not None:
-        placed, stubs, x, cuts = build_power_devices(cv, c, ro, l_scale)
+        b_net = ro.q.term("b")
+        left = b_net in c.pins and b_net != ro.gnd
+        room = GND_EXPORT_W + EXPORT_GAP + BASE_EXPORT_W if left else 0.0
+        placed, stubs, x, cuts = build_power_devices(cv, c, ro, l_scale, room)
         x = snap(x + DEV_GAP)
         bus_net, y_floor = ro.gnd, BUS_H - 0.1
+        if left:
+            (bs,) = [s for s in stubs if s.net == b_net]
+            stubs.remove(bs)
+            direct = [Stub(ro.gnd, "Metal3", 0.0, GND_EXPORT_W, y_floor),
+                      Stub(b_net, "Metal3", snap(bs.x1 - BASE_EXPORT_W), bs.x1, bs.y0)]
+            if direct[1].x0 < GND_EXPORT_W + EXPORT_GAP - 1e-9:
+                raise LayoutError(f"{c.name}: no room for the base export left of the HBT")
     else:
         placed = []
         x = 0.0
@@ -124,7 +182,7 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
                 raise LayoutError(f"{c.name}: the exports would split the strap {da}-{db_}")
         for i, d in enumerate(devs):
             if i == exports_at:
-                exports, x = _export_columns(c, x)
+                exports, x = _export_columns(_export_nets(c, export_order), x)
                 x = snap(x - EXPORT_GAP + DEV_GAP)
             p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0), frozenset(want.get(d.name, ())))
             placed.append(p)
@@ -132,7 +190,7 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
         draw_straps(cv, placed, straps or [])
         stubs = [s for p in placed for s in p.stubs]
         bus_net, y_floor = None, 0.0
-    used = {s.net for s in stubs} | ({bus_net} if bus_net else set())
+    used = {s.net for s in stubs + direct} | ({bus_net} if bus_net else set())
     missing = [p for p in c.pins if p not in used]
     if missing:
         raise LayoutError(f"{c.name}: pins with no device terminal: {missing}")
@@ -140,12 +198,12 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
         width = max(p.x1 for p in placed)
     else:
         # export columns right of the devices, one per pin net, clear of every strap
-        exports, x = _export_columns(c, x)
+        exports, x = _export_columns(_export_nets(c, export_order, tuple(e.net for e in direct)), x)
         width = x - EXPORT_GAP
     y_dev = max(p.y1 for p in placed)
     # a net reached by the bus alone needs no track: its export rises from the bus
     routed = [e for e in exports if not (e.net == bus_net and all(s.net != e.net for s in stubs))]
-    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP)
+    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP, track_order)
     draw_tracks(cv, tracks)
     for s in stubs:
         connect_stub(cv, s, tracks[s.net])
@@ -169,6 +227,16 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
             cv.box("Metal3", e.x0, y_floor, e.x1, t.y0 if t is not None else top)
             if bus_net is None:
                 taps.append(("Metal3", e.x0, e.x1))
+    for e in direct:  # straight up from the device (base) or the bus (gnd)
+        cv.box("Metal3", e.x0, e.y0, e.x1, top)
+    if bus_net is None and not any(d.kind in SUB_TIED for d in c.devices):
+        # passives alone (stab_cell): a substrate tie at the gnd export's foot, so the
+        # leaf's substrate (the rppd's sub terminal) is its gnd pin, as in the schematic
+        ge = [e for e in exports if e.net == gnd]
+        if len(ge) != 1:
+            raise LayoutError(f"{c.name}: a leaf of passives needs one gnd export for its substrate tie")
+        draw_sub_tie(cv, ge[0].x0, ge[0].x1)
+    exports = direct + exports
     if bus_net is None:
         taps += [(layer, a, b) for p in placed for (layer, a, b) in p.ground_taps]
     if bus_net is not None:
@@ -195,21 +263,28 @@ def bias_plan(c: Cell) -> tuple[list[str], list[Strap], int]:
     """Device order, Metal2 straps and the exports' place of the bias cell.
 
     Its DC current paths: vbias -> RF -> R1 -> va (the clamp, in bias_ref: about
-    0.4 mA) and vcc -> T2 -> R3 -> RB -> gnd (95 uA per unit). A metal ohm in T2's
-    emitter path adds to R3 (tens of ohms at N = 1, a few at N = 16), so RB, R3 and
-    T2's emitters sit in a row, each joined to the next on Metal2, as are R1 and RF.
-    The exports sit in the middle of the cell, where the block puts the reference
-    and feeds the units' base line, and the base node gathers round them: C2 (the
-    RF input) and R4 on their left, RB and R3's base head on their right, so that
-    the node is one short wide track, as in the schematic (metal between C2 and R3
-    would isolate T2's RF load on the base line, which the schematic does not).
-    Further out: C1 (base to e2), then R2 and the feed filter's CF on the left (DC
-    nodes), T2, R1 and RF on the right. The units' base line leaves from the exports, which RB's current
-    does not cross.
+    0.4 mA) and vcc -> T2 -> e2 -> R3 -> e3 -> RB -> gnd (95 uA per unit). A metal ohm
+    in T2's emitter path adds to R3 (tens of ohms at N = 1, a few at N = 16), so RB,
+    R3 and T2's emitters sit in a row, each joined to the next on Metal2, as are R1
+    and RF. RFB (e3 to the base line, the feed resistor) carries only the units' base
+    current and joins e3 on its track.
+    The exports sit in the middle of the cell, where the block puts the reference and
+    feeds the units' base line, and the base node gathers round them: C2 (the RF
+    input) and R4 on their left, RFB's base head and C1 (base to e2) on their right,
+    so that the node is one short track; C1's e2 plate then sits next to R3 and T2's
+    emitters (e2 short too). Further out, DC nodes all: R2 (lying, 180 um) on the
+    left; RB, R3, T2, R1, RF, then the feed filter's CF (at RF's vf) and va's bypass CA
+    on the right, which balances the cell about its exports (at N=8 it then spans
+    about the units' row, where the stability cell leaves it room). The units' base
+    line leaves from the exports, which no DC current of the bias cell crosses.
     """
+    names = {d.name for d in c.devices}
     t2 = [d.name for d in c.devices if d.kind == "npn13G2" and d.term("e") == "e2"]
-    chain = ["RB", "R3", *t2, "R1", "RF"]
-    links = [("RB", "R3", "base"), ("R3", t2[0], "e2"), *[(p, q, "e2") for p, q in zip(t2, t2[1:])],
+    if not t2:
+        raise LayoutError(f"{c.name}: no follower T2 (npn13G2 with its emitter on e2)")
+    near = [n for n in ("RFB", "C1") if n in names]
+    chain = [*near, "RB", "R3", *t2, "R1", "RF", *[n for n in ("CF", "CA") if n in names]]
+    links = [("RB", "R3", "e3"), ("R3", t2[0], "e2"), *[(p, q, "e2") for p, q in zip(t2, t2[1:])],
              ("R1", "RF", "vf")]
 
     def on(dev: str, net: str) -> str:
@@ -221,7 +296,8 @@ def bias_plan(c: Cell) -> tuple[list[str], list[Strap], int]:
 
     straps: list[Strap] = [(a, on(a, n), b, on(b, n)) for a, b, n in links]
     rf = sorted((d.name for d in c.devices if "rfin" in d.nets), key=lambda n: c.device(n).kind == "cap_cmim")
-    left = ["R2", "CF", *[d.name for d in c.devices if d.name not in chain + rf + ["R2", "CF"]], *rf]
+    first = [n for n in ("R2",) if n in names]
+    left = [*first, *[d.name for d in c.devices if d.name not in chain + rf + first], *rf]
     return left + chain, straps, len(left)
 
 
@@ -233,6 +309,34 @@ def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     return build_leaf(ly, c, cell_name, l_scale, order, straps, exports_at=at)
 
 
+# stab_cell: the input's devices (CHS, RHS) left, the output's (ROS) right, the exports
+# right of all with rfout last; its tracks bottom-up with rfout lowest and rfin above
+# vcc: see layout_stab_cell.
+STAB_ORDER = ["CHS", "RHS", "ROS"]
+STAB_EXPORTS = ["rfin", "vcc", "gnd", "rfout"]
+STAB_TRACKS = ["rfout", "vcc", "hs", "rfin", "gnd"]
+
+
+def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
+                     l_scale: dict[str, float] | None = None) -> Leaf:
+    """stab_cell: CHS, RHS, ROS left to right, the exports rfin, vcc, gnd, rfout at the
+    right. Nothing of the input (rfin) crosses or overlaps the output's metal (rfout):
+    rfout's track is the lowest, from ROS's rfout head (right of its body) to its export,
+    the rightmost column; rfin's track runs above ROS's tracks and ends at the rfin
+    export, left of the rfout export. In the block (faced down to the tracks, at the row's
+    right end) the rfout export then drops to the rfout track past the right end of every
+    input track.
+
+    Each export carries its pin's name (a Metal3 label): ROS alone joins rfout and vcc
+    inside the cell, so without names the two nets are interchangeable and LVS can only
+    pair them by guess (MatchWithWarning)."""
+    lf = build_leaf(ly, c, cell_name, l_scale, STAB_ORDER, export_order=STAB_EXPORTS, track_order=STAB_TRACKS)
+    cv = Canvas(ly, lf.cell)
+    for e in lf.pin_stubs:
+        cv.text("Metal3", e.net, (e.x0 + e.x1) / 2, e.y0 - 0.5, TEXT_DT)
+    return lf
+
+
 def layout_bias_ref(ly: db.Layout, c: Cell, cell_name: str | None = None,
                     l_scale: dict[str, float] | None = None) -> Leaf:
     """bias_ref: T1 and T3 side by side, T1's emitter strapped to T3's collector on
@@ -241,4 +345,4 @@ def layout_bias_ref(ly: db.Layout, c: Cell, cell_name: str | None = None,
 
 
 LEAF_LAYOUTS = {"unit_cell": layout_unit_cell, "dummy_cell": layout_dummy_cell, "bias_cell": layout_bias_cell,
-                "bias_ref": layout_bias_ref}
+                "bias_ref": layout_bias_ref, "stab_cell": layout_stab_cell}

@@ -92,10 +92,12 @@ def bus_stack(cv: Canvas, x0: float, y0: float, x1: float, y1: float, top: str =
     return n
 
 
-def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float] | None = None
-                        ) -> tuple[list[Placed], list[Stub], float, dict[str, int]]:
+def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float] | None = None,
+                        base_room: float = 0.0) -> tuple[list[Placed], list[Stub], float, dict[str, int]]:
     """Draw Q, RE, M and the power path into cv; returns (placed, stubs of the other
-    terminals, right edge x, via cuts on the power path). The bus itself (y 0..BUS_H) is drawn by the caller."""
+    terminals, right edge x, via cuts on the power path). The bus itself (y 0..BUS_H) is drawn by the caller.
+    base_room: the HBT is moved right until its base column's right edge is at least
+    this far from the leaf's left edge (room for the caller's exports left of it)."""
     ly = cv.layout
     q, r, m = ro.q, ro.r, ro.m
     stubs: list[Stub] = []
@@ -115,7 +117,8 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     if need > 0:
         dyq += snap(need + 0.005)
     dyq = snap(dyq)
-    dxq = -bb.left
+    bx0, bx1 = ebox.left, snap(ebox.left + BASE_COL)
+    dxq = snap(max(-bb.left, base_room - bx1))
     qc = cv.moved(dxq, dyq)
     qc.place(qpc)
     # contacted ring (the substrate tie); its lower side sits on the bus
@@ -126,7 +129,6 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
         qc.box("Metal1", ol, BUS_H - 0.1 - dyq, orr, ob + 0.1)
     # base: a narrow column at the left of the emitter span, up on Metal3 (two
     # cuts wide: a single cut per level would put ~9 ohm each in the RF input)
-    bx0, bx1 = ebox.left, snap(ebox.left + BASE_COL)
     stack(qc, "Metal1", "Metal3", bx0, bbar.bottom, bx1, bbar.top, ey=_bar_ey(bbar, q.name))
     stubs.append(Stub(q.term("b"), "Metal3", bx0 + dxq, bx1 + dxq, bbar.bottom + dyq))
     # collector: the bar's Metal1 widened up to the ring (M1 space 0.22 to the ring's
@@ -140,7 +142,7 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     qc.box("Metal3", c3x0, cpy0, cpx1, cpy1)
     n_v2c = via_array(qc, "Via2", c3x0, cpy0, cpx1, cpy1)
     q_right = bb.right + dxq
-    placed = [Placed(q.name, 0.0, 0.0, q_right, bb.height() + dyq)]
+    placed = [Placed(q.name, bb.left + dxq, 0.0, q_right, bb.height() + dyq)]
 
     # ---------------------------------------------------------------- ballast
     xr = snap(q_right + QR_GAP)

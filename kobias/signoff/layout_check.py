@@ -8,6 +8,14 @@
                reference, the innermost at the same distance on both sides, and a
                dummy at each end of the row
   size         the block's bounding box: width, height, area, aspect ratio (printed)
+  in/out       no metal of the input (rfin, and the units' base line) lies over or
+               under metal of the output (rfout) without gnd metal on a layer between
+               them (IO_PAIRS): such a plate couples the output back to the input (the
+               unit's Metal4 base track over its cascode's Metal3 drain plate, 14 um2 a
+               unit, gave 2.1 fF a unit and |S12| -51 dB at N=8 extracted, against the
+               schematic's -80 dB). Nets from the GDS's metal (Metal1..TopMetal1 and
+               their vias) and the top's pin labels; the base line is the one unnamed
+               net that reaches the most unit_cell instances.
 
 Positions are the centres of the emitter windows (EmWind) under each instance of
 unit_cell, dummy_cell and bias_ref in the top cell, in block coordinates.
@@ -29,6 +37,14 @@ import klayout.db as db
 from ..provenance import record
 
 CENTROID_TOL_UM = 0.01  # two grid steps: what snapping the reference's position leaves
+# metal stack bottom-up (GDS layer, datatype), the vias between, label datatype
+IO_METALS = ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0))
+IO_VIAS = ((19, 0), (29, 0), (49, 0), (66, 0), (125, 0))
+LABEL_DT = 25
+# input net, output net: their metals must not face each other unshielded. (base and
+# rfin face each other by design: C2, the coupling MIM, is such a plate.)
+IO_PAIRS = (("base", "rfout"), ("rfin", "rfout"))
+IO_OVERLAP_MAX_UM2 = 0.0
 SLOT_TOL_UM = 0.01
 EMWIND = (33, 0)
 
@@ -60,6 +76,7 @@ class Verdict:
     area_um2: float = 0.0
     aspect: float = 0.0
     guard_ring: list[str] = field(default_factory=list)
+    io_overlap_um2: dict[str, float] = field(default_factory=dict)  # 'base/rfout': unshielded um2
 
 
 def _emitters(ly: db.Layout, cell: db.Cell) -> list[db.DPoint]:
@@ -138,13 +155,93 @@ def judge(fl: Floor) -> Verdict:
     return v
 
 
+def io_nets(gds: str | Path) -> tuple[dict[str, list[db.Region]], float, list[str]]:
+    """The block's top nets by name from its metal (a Region per IO_METALS layer, in
+    database units), the dbu, and what could not be told. Named by the top's labels;
+    'base' is the one unnamed net reaching the most unit_cell instances."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    units = [inst.bbox() for inst in top.each_inst() if inst.cell.name == "unit_cell"]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    ms = [l2n.make_polygon_layer(ly.layer(*m), f"m{i}") for i, m in enumerate(IO_METALS)]
+    vs = [l2n.make_polygon_layer(ly.layer(*v), f"v{i}") for i, v in enumerate(IO_VIAS)]
+    for i, m in enumerate(ms):
+        l2n.connect(m)
+        l2n.connect(m, l2n.make_text_layer(ly.layer(IO_METALS[i][0], LABEL_DT), f"t{i}"))
+    for i, v in enumerate(vs):
+        l2n.connect(v)
+        l2n.connect(ms[i], v)
+        l2n.connect(v, ms[i + 1])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    nets: dict[str, list[db.Region]] = {}
+    unnamed: list[tuple[int, list[db.Region]]] = []
+    for n in circuit.each_net():
+        rs = [l2n.shapes_of_net(n, m, True).merged() for m in ms]
+        if n.name:
+            nets.setdefault(n.name, [db.Region() for _ in ms])
+            for k, r in enumerate(rs):
+                nets[n.name][k] += r
+            continue
+        every = db.Region()
+        for r in rs:
+            every += r
+        unnamed.append((sum(not (every & db.Region(u)).is_empty() for u in units), rs))
+    problems = []
+    reach = sorted((k for k, _ in unnamed), reverse=True)
+    if not reach or reach[0] == 0 or (len(reach) > 1 and reach[1] == reach[0]):
+        problems.append(f"no one unnamed net reaches the most units (the base line): reaches {reach[:3]}")
+    else:
+        nets["base"] = max(unnamed, key=lambda t: t[0])[1]
+    return nets, ly.dbu, problems
+
+
+def io_overlaps(nets: dict[str, list[db.Region]], pairs=IO_PAIRS) -> dict[str, db.Region]:
+    """'a/b' -> where a metal of net a lies over or under one of net b (plan view) with
+    no gnd metal on a layer between them."""
+    out = {}
+    for a, b in pairs:
+        g = nets.get("gnd", [db.Region() for _ in IO_METALS])
+        bad = db.Region()
+        for i, ra in enumerate(nets[a]):
+            for j, rb in enumerate(nets[b]):
+                if i == j:
+                    continue
+                ov = ra & rb
+                for k in range(min(i, j) + 1, max(i, j)):
+                    ov -= g[k]
+                bad += ov
+        out[f"{a}/{b}"] = bad.merged()
+    return out
+
+
+def check_io(gds: str | Path) -> tuple[dict[str, float], list[str]]:
+    """The unshielded overlap (um2) of each IO_PAIRS pair and the problems."""
+    nets, dbu, problems = io_nets(gds)
+    missing = sorted({n for p in IO_PAIRS for n in p} - set(nets))
+    if missing:
+        return {}, problems + [f"in/out: no net {', '.join(missing)} in the metal"]
+    areas = {}
+    for pair, reg in io_overlaps(nets).items():
+        areas[pair] = reg.area() * dbu * dbu
+        if areas[pair] > IO_OVERLAP_MAX_UM2:
+            where = "; ".join(f"({b.left * dbu:.2f}, {b.bottom * dbu:.2f}; {b.right * dbu:.2f}, {b.top * dbu:.2f})"
+                              for b in [p.bbox() for p in reg.each()][:4])
+            problems.append(f"in/out: {pair} metals face each other unshielded over {areas[pair]:.3f} um2 "
+                            f"(limit {IO_OVERLAP_MAX_UM2} um2) at {where} um")
+    return areas, problems
+
+
 def check_layout(gds: str | Path) -> Verdict:
-    """Guard ring and floorplan of a driver block's GDS."""
+    """Guard ring, floorplan and input/output separation of a driver block's GDS."""
     from ..layout.guard import check_guard_ring
 
     v = judge(read_floor(gds))
     v.guard_ring = check_guard_ring(str(gds))
     v.problems += [f"guard ring: {p}" for p in v.guard_ring]
+    v.io_overlap_um2, io_problems = check_io(gds)
+    v.problems += io_problems
     v.ok = not v.problems
     return v
 
@@ -173,9 +270,11 @@ def main(argv: list[str] | None = None) -> int:
     tmp.write_text(json.dumps(body, indent=1) + "\n")
     tmp.replace(verdict)
     word = "PASS" if v.ok else "FAIL"
+    io = ", ".join(f"{k} {a:.3f}" for k, a in v.io_overlap_um2.items())
     print(f"LAYOUT CHECK {word}: N={v.n_units}, units' centroid {v.centroid_dx_um:+.4f} / {v.centroid_dy_um:+.4f} um "
           f"from the reference (limit {v.centroid_tol_x_um:.3f} um across), pitch {v.pitch_um:.2f} um, "
-          f"{v.width_um:.1f} x {v.height_um:.1f} um = {v.area_um2:.0f} um2, aspect {v.aspect:.2f}")
+          f"{v.width_um:.1f} x {v.height_um:.1f} um = {v.area_um2:.0f} um2, aspect {v.aspect:.2f}; "
+          f"unshielded in/out metal (um2): {io or '-'}")
     for p in v.problems:
         print(f"  {p}")
     return 0 if v.ok else 1
