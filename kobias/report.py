@@ -1,7 +1,9 @@
 """Sign-off report of one build: what passed and what did not, in build/nN/report.md.
 
 It reads what the steps left (layout/layout.json, drc/drc.json, lvs/lvs.json, pex/pex.json,
-figures.json, the Touchstone files) and the spec check; it runs nothing itself.
+figures.json, the Touchstone files and NF over the band) and the spec check; it runs
+nothing itself. It draws K, mu, |S21| and NF over 0.1-5 GHz of every corner and view
+(small_signal.png) and lists NF's five largest contributions.
 Each verdict names the sha256 of the files it judged (kobias.provenance): one made
 from other files than those now in the build folder, or missing, reads NOT RUN.
 Exit status: 0 when DRC, LVS and the extraction check passed and every figure was
@@ -127,10 +129,28 @@ def dc_lines(figs: dict) -> list[str]:
     return out
 
 
-def plot_sparams(build: Path, n: int) -> Path | None:
-    """|S11|, |S21|, |S22| and K of the schematic and the extracted block (typical)."""
-    files = {v: build / f"sp_{v}_typ_27C.s2p" for v in ("schematic", "extracted")}
-    files = {v: p for v, p in files.items() if p.exists()}
+def read_touchstone(path: Path):
+    """(f, S[f,2,2]) of a Touchstone v1 .s2p in RI format (benches.write_touchstone's)."""
+    import numpy as np
+
+    a = np.loadtxt([l for l in path.read_text().splitlines() if l and l[0] not in "!#"], ndmin=2)
+    s = np.empty((len(a), 2, 2), complex)
+    for k, (i, j) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
+        s[:, i, j] = a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k]
+    return a[:, 0], s
+
+
+CORNER_COLOURS = {"typ": "C0", "wcs": "C3", "bcs": "C2"}
+PLOT_NAME = "small_signal.png"
+
+
+def plot_small_signal(build: Path, n: int) -> Path | None:
+    """K, mu (the lower of Edwards-Sinsky's mu and mu'), |S21| and NF over the band of
+    every view and corner the benches left (sp_<view>_<corner>_27C.s2p, and
+    nf_<view>_<corner>_27C.csv where NF was measured: through the match designed at
+    900 MHz, 290 K source): one colour per corner, solid schematic, dashed extracted.
+    A small PNG (under 100 kB) beside the report."""
+    files = sorted(build.glob("sp_*_*_27C.s2p"))
     if not files:
         return None
     import matplotlib
@@ -139,31 +159,84 @@ def plot_sparams(build: Path, n: int) -> Path | None:
     import matplotlib.pyplot as plt
     import numpy as np
 
-    from .benches import rollett_k
+    from .benches import edwards_sinsky_mu, rollett_k
 
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(11, 4))
-    for view, p in files.items():
-        a = np.loadtxt([l for l in p.read_text().splitlines() if l and l[0] not in "!#"], ndmin=2)
-        f = a[:, 0]
-        s = np.empty((len(f), 2, 2), complex)
-        for k, (i, j) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
-            s[:, i, j] = a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k]
-        ls = "-" if view == "schematic" else "--"
-        # one colour per quantity, solid schematic, dashed extracted
-        for (i, j), name, col in (((0, 0), "S11", "C0"), ((1, 0), "S21", "C1"), ((1, 1), "S22", "C2")):
-            ax1.semilogx(f / 1e9, 20 * np.log10(abs(s[:, i, j])), ls, color=col, label=f"{name} {view}")
-        ax2.semilogx(f / 1e9, rollett_k(s), ls, color="C3", label=f"K {view}")
-    ax1.axvline(0.9, color="grey", lw=0.5)
-    ax1.set(xlabel="f (GHz)", ylabel="dB", title=f"driver_n{n}: 50 ohm S-parameters, ideal choke")
-    ax2.axhline(1, color="red", lw=0.5)
-    ax2.set(xlabel="f (GHz)", ylabel="K", title="Rollett K (must exceed 1 for N=8)")
-    for ax in (ax1, ax2):
-        ax.grid(True, which="both", lw=0.3)
-        ax.legend(fontsize=7)
-    out = build / "sparams.png"
+    fig, axes = plt.subplots(2, 2, figsize=(9, 6), sharex=True)
+    (ak, am), (a21, anf) = axes
+    nf_seen = False
+    for p in files:
+        _, view, corner, _ = p.stem.split("_")
+        f, s = read_touchstone(p)
+        style = dict(color=CORNER_COLOURS.get(corner, "C7"), ls="-" if view == "schematic" else "--", lw=1)
+        label = f"{corner} {view}"
+        ak.semilogy(f / 1e9, rollett_k(s), label=label, **style)
+        am.plot(f / 1e9, np.minimum(*edwards_sinsky_mu(s)), label=label, **style)
+        a21.plot(f / 1e9, 20 * np.log10(abs(s[:, 1, 0])), label=label, **style)
+        nf_csv = build / f"nf_{view}_{corner}_27C.csv"
+        if nf_csv.exists():
+            a = np.loadtxt(nf_csv, delimiter=",", comments=("#", "f_hz"), ndmin=2)
+            anf.plot(a[:, 0] / 1e9, a[:, 1], label=label, **style)
+            nf_seen = True
+    for ax, limit in ((ak, 1.0), (am, 1.0)):
+        ax.axhline(limit, color="k", lw=0.6)
+    ak.set(ylabel="Rollett K", title=f"driver_n{n}: K (> 1)")
+    am.set(ylabel="min(mu, mu')", title="Edwards-Sinsky mu, lower side (> 1)")
+    am.set_ylim(0.5, 2.0)
+    a21.set(ylabel="|S21| (dB)", xlabel="f (GHz)", title="|S21|, 50 ohm ports, ideal choke")
+    anf.set(ylabel="NF (dB)", xlabel="f (GHz)", title="NF, match designed at 0.9 GHz, 290 K source")
+    if nf_seen:
+        anf.plot([0.9], [6.0], "kv", ms=5)
+        anf.set_ylim(0, 20)
+    else:
+        anf.text(0.5, 0.5, f"no NF row for N={n}", ha="center", transform=anf.transAxes)
+    for ax in (ak, am, a21, anf):
+        ax.axvline(0.9, color="grey", lw=0.5)
+        ax.grid(True, lw=0.3)
+        ax.set_xlim(0.1, 5)
+    ak.legend(fontsize=6, ncol=2)
+    out = build / PLOT_NAME
     fig.tight_layout()
-    fig.savefig(out, dpi=110)
+    fig.savefig(out, dpi=72)
     plt.close(fig)
+    return out
+
+
+def noise_lines(figs: dict) -> list[str]:
+    """NF per corner and view (290 K source), its second measure, NFmin, the source's
+    share of the output noise and the block's five largest contributions."""
+    ms = figs.get("nf_db", [])
+    if not ms:
+        return []
+    out = ["F = output noise over the source's share, .noise through the ideal L-C match, referred to "
+           "a 290 K source (ngspice counts the source at the circuit temperature, 300.15 K at 27 C: "
+           "F = 1 + (F_c - 1) T_c / 290 K); second measure: ngspice's S-parameter noise parameters "
+           "at crosscheck's own source impedance.", "",
+           "| corner | view | NF (dB) | second measure (dB) | NFmin (dB) | source | five largest contributions "
+           "(% of the output noise power) |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for m in sorted(ms, key=lambda m: (m["conditions"]["corner"] != "typ", m["conditions"]["corner"],
+                                      m["conditions"]["view"] != "schematic")):
+        c = m["conditions"]
+        top = ", ".join(f"{k} {p:.1f}" for k, p in c.get("top_noise_pct", []))
+        out.append(f"| {c['corner']} | {c['view']} | {m['value']:.3f} | "
+                   f"{c['check']['sp_noise_parameters_db']:.3f} | {c.get('nfmin_db', float('nan')):.3f} | "
+                   f"{c.get('source_noise_pct', float('nan')):.1f} % | {top} |")
+    return out
+
+
+def stability_lines(figs: dict) -> list[str]:
+    """K and mu (load side mu, source side mu') minima over the band per corner and view."""
+    ks = {(m["conditions"]["corner"], m["conditions"]["view"]): m for m in figs.get("kmin", [])}
+    mus = {(m["conditions"]["corner"], m["conditions"]["view"]): m for m in figs.get("mu_min", [])}
+    if not mus:
+        return []
+    out = ["| corner | view | K min (GHz) | mu min, load side (GHz) | mu' min, source side (GHz) |",
+           "| --- | --- | --- | --- | --- |"]
+    for key in sorted(mus, key=lambda k: (k[0] != "typ", k[0], k[1] != "schematic")):
+        c = mus[key]["conditions"]
+        k = ks.get(key)
+        kk = f"{k['value']:.3f} ({k['conditions']['f_min_hz'] / 1e9:.3f})" if k else "-"
+        out.append(f"| {key[0]} | {key[1]} | {kk} | {c['mu_load_min']:.3f} ({c['mu_load_f_hz'] / 1e9:.3f}) | "
+                   f"{c['mu_source_min']:.3f} ({c['mu_source_f_hz'] / 1e9:.3f}) |")
     return out
 
 
@@ -221,7 +294,7 @@ def main(argv=None) -> int:
             "figures.json names no netlists (_inputs)"
         if why:
             figs, why = None, "not this build's figures: " + why
-    dc = []
+    dc, noise, stab = [], [], []
     if figs is None:
         ok = False
         spec_lines = [f"{NOT_RUN}: {why}"]
@@ -236,9 +309,10 @@ def main(argv=None) -> int:
         spec_lines = rep.lines()
         nym = rep.not_yet_met
         dc = dc_lines(figs)
+        noise, stab = noise_lines(figs), stability_lines(figs)
         steps.append("| Benches (ngspice, spec corners and views) | PASS | every figure agreed with its "
                      "second measure (kobias.crosscheck) |")
-    png = plot_sparams(build, n)
+    png = plot_small_signal(build, n)
     md = [f"# driver_n{n}: sign-off report", "",
           "| step | result | detail |", "| --- | --- | --- |", *steps, ""]
     if dc:
@@ -247,8 +321,12 @@ def main(argv=None) -> int:
     if feed:
         md += ["## Base feed: the bias cell's output to each unit's base", "", *feed, ""]
     md += ["## Figures against the specification", "", "```", *spec_lines, "```", ""]
+    if noise:
+        md += ["## Noise figure at 900 MHz", "", *noise, ""]
+    if stab:
+        md += ["## Stability over 0.1-5 GHz (minima and where)", "", *stab, ""]
     if png:
-        md += [f"![S-parameters and K]({png.name})", ""]
+        md += [f"![K, mu, |S21| and NF over 0.1-5 GHz, every corner and view]({png.name})", ""]
     lay_png = plot_layout(build, n)
     if lay_png:
         md += [f"![layout of driver_n{n}]({lay_png.name})", ""]

@@ -179,3 +179,44 @@ def test_an_extraction_that_is_not_r_c_does_not_pass(build, capsys, mode):
     assert rc == 1 and _status(text, "Extraction") == "FAIL", text
     assert "sign-off needs an R-C extraction" in text
     assert [_status(text, s) for s in ("Layout check", "DRC", "LVS", "Benches")] == ["PASS"] * 4, text
+
+
+def test_small_signal_plot_and_the_noise_and_stability_tables(build, capsys):
+    """With the Touchstone files of both views at three corners and NF over the band: a
+    PNG of K, mu, |S21| and NF under 100 kB, linked from the report; the NF table holds
+    each corner and view with its second measure and five largest contributions, the
+    stability table K's and both mu's minima with where they are."""
+    import numpy as np
+
+    from kobias import benches as b
+    from tests.test_gates import GRID, block_s
+
+    figs = json.loads((build / "figures.json").read_text())
+    top5 = [["xb.xrfb.nr1", 36.7], ["xb.xr4.nr1", 4.4], ["xb.xqt2.qnpn13g2", 3.3],
+            ["xref.xqt1.qnpn13g2", 1.9], ["xref.xqt3.qnpn13g2", 1.8]]
+    figs["nf_db"], figs["mu_min"] = [], []
+    for k, corner in enumerate(("typ", "wcs", "bcs")):
+        for view in ("schematic", "extracted"):
+            b.write_touchstone(build / f"sp_{view}_{corner}_27C.s2p", GRID, block_s())
+            f = np.linspace(100e6, 5e9, 99)
+            (build / f"nf_{view}_{corner}_27C.csv").write_text(
+                "# test\nf_hz,nf_db,nfmin_db\n" + "\n".join(f"{x:.6e},{4 + abs(x - 9e8) / 1e9:.4f},3.0" for x in f))
+            cond = {"units": 1, "corner": corner, "temp_c": 27.0, "view": view}
+            figs["nf_db"].append({"value": 4.0 + k / 10, "unit": "dB", "conditions": {
+                **cond, "check": {"sp_noise_parameters_db": 4.001 + k / 10}, "nfmin_db": 3.0,
+                "source_noise_pct": 37.2, "top_noise_pct": top5}})
+            figs["mu_min"].append({"value": 1.08, "unit": "1", "conditions": {
+                **cond, "f_min_hz": 1e8, "mu_load_min": 1.257, "mu_load_f_hz": 3.075e9, "mu_source_min": 1.08,
+                "mu_source_f_hz": 1e8}})
+    (build / "figures.json").write_text(json.dumps(figs))
+    rc, text = _report(build, capsys)
+    assert rc == 0, text
+    png = build / "small_signal.png"
+    assert "](small_signal.png)" in text
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and 10_000 < png.stat().st_size < 100_000
+    nf = [l for l in text.splitlines() if l.startswith("| ") and "xb.xrfb.nr1 36.7" in l]
+    assert len(nf) == 6, text
+    assert "| wcs | extracted | 4.100 | 4.101 | 3.000 | 37.2 % | xb.xrfb.nr1 36.7, xb.xr4.nr1 4.4, " \
+           "xb.xqt2.qnpn13g2 3.3, xref.xqt1.qnpn13g2 1.9, xref.xqt3.qnpn13g2 1.8 |" in text
+    assert "290 K" in text.split("## Noise figure at 900 MHz")[1]
+    assert "| bcs | schematic | - | 1.257 (3.075) | 1.080 (0.100) |" in text
