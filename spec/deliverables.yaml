@@ -152,9 +152,12 @@ items:
     evidence:
       - figure: "n8/gain_db"
       - figure: "n8/kmin"
+      - figure: "n8/mu_min"
       - figure: "n1/gain_db"
+      - file: "n8/small_signal.png"
       - test: "tests/test_benches.py::test_s_parameters_two_measures_agree"
       - test: "tests/test_flow.py::test_kmin_is_the_band_minimum_of_the_touchstone"
+      - test: "tests/test_gates.py::test_k_above_one_with_delta_above_one_fails_mu_alone"
 
   - id: bench_noise_nf
     group: benches
@@ -162,6 +165,8 @@ items:
     brief: ".noise for noise figure"
     evidence:
       - figure: "n8/nf_db"
+      - test: "tests/test_nf.py::test_the_nf_bench_ran_where_the_spec_names_it"
+      - test: "tests/test_nf.py::test_nf_at_typ_again_from_a_290_k_source_through_a_t_network"
 
   - id: bench_pin_sweep_p1db
     group: benches

@@ -22,11 +22,12 @@ REPO = Path(__file__).resolve().parent.parent
 ITEMS_FILE = REPO / "spec" / "deliverables.yaml"
 
 # What issue 15 lists as not built (views, benches, Monte Carlo, figures, datasheet,
-# the next release, the fault "R3 off by 4x" on its own, the area in figures.json).
+# the next release, the fault "R3 off by 4x" on its own, the area in figures.json),
+# less the NF bench (issue 16 built it into the figures pipeline).
 ISSUE_UNBUILT = {
     "view_lef", "view_xschem_symbol", "view_veriloga_model", "veriloga_agreement",
     "bench_monte_carlo_icq", "ci_short_monte_carlo", "bench_icq_temperature",
-    "bench_noise_nf", "bench_pin_sweep_p1db", "bench_vbe_shift",
+    "bench_pin_sweep_p1db", "bench_vbe_shift",
     "figure_pae_p1db", "figure_ampm_p1db", "figure_area", "datasheet",
     "next_vga_step", "next_two_stage_option", "fault_r3_off_by_4x",
 }
