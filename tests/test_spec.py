@@ -550,6 +550,32 @@ def test_printout_one_line_per_row_then_the_list(spec, tmp_path):
     assert "pae_p1db_pct" not in tail  # stretch rows never stand in the list
 
 
+@pytest.mark.parametrize("n", [1, 8])
+def test_every_measured_row_prints_its_margin(spec, n):
+    """Each row with a limit, measured, prints its margin to the limit in the row's unit,
+    its worst measurement's: positive inside, negative past. Here every row's measure is
+    past its limit at one corner and view (one unit, or a tenth of a dimensionless limit;
+    of two rows on one measure the later one's), inside elsewhere."""
+    figs = _all_passing(spec, n)
+    for r in spec.rows_for(n):
+        if r.limit is not None:
+            step = abs(r.limit) / 10 if r.unit == "1" else 1.0
+            figs[r.measure][-1]["value"] = r.limit - step if r.sense == "min" else r.limit + step
+    rep = sp.check(spec, figs, n)
+    past = 0
+    for res in rep.results:
+        (line,) = [l for l in rep.lines() if l.startswith(res.row.id + " ")]
+        shown = line.split(" margin ")[1].split()
+        if res.row.limit is None:
+            assert shown[0] == "-", line
+            continue
+        unit = "" if res.row.unit == "1" else res.row.unit
+        assert shown[0] == f"{res.margin:+.4g}" and (shown[1] == unit or not unit), line
+        assert (float(shown[0]) < 0) == (not res.row.inside(res.value)), line
+        past += float(shown[0]) < 0
+    assert past >= len([r for r in spec.rows_for(n) if r.limit is not None]) - 1  # icq_ma shares its measure
+
+
 def test_release_mode_fails_while_the_list_holds_a_row(spec, tmp_path):
     p = _write_figs(tmp_path / "f.json", full_figures(spec.row("nf_db"), 5.0, 8))
     assert _cli("--figures", str(p), "--units", "8", "--release").returncode == 1
