@@ -15,10 +15,8 @@ under test), the GDS one box (the area is not under test either).
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import math
-import re
 import shutil
 from pathlib import Path
 
@@ -28,8 +26,9 @@ import pytest
 from kobias import benches as b
 from kobias import figures as fg
 from kobias.netlist import write_hierarchy
-from kobias.spec import check, load_figures, load_spec
+from kobias.spec import load_spec
 from kobias.tiler import driver
+from tests.nf_runs import assert_nf_ran_where_the_spec_names_it
 
 TOP = "driver_n8"
 K_B = 1.380649e-23  # J/K, written here apart from the module's
@@ -54,61 +53,14 @@ def run(tmp_path_factory) -> dict:
     return {"build": build, "figs": figs, "netlists": {"schematic": sch, "extracted": ext}}
 
 
-def _noise_runs(build: Path) -> list[tuple[dict, str]]:
-    """(provenance, deck text) of every run of the NF bench (benches/noise.sp)."""
-    out = []
-    for prov in sorted(build.glob("benches/**/provenance.json")):
-        rec = json.loads(prov.read_text())
-        if rec["deck"] == "noise.sp":
-            out.append((rec, (prov.parent / "noise.sp").read_text()))
-    return out
-
-
-def _spice_num(x: str) -> float:
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", x)
-    return float(m.group(1)) * (scale[m.group(2).lower()] if m.group(2) else 1.0)
-
-
 def test_the_nf_bench_ran_where_the_spec_names_it(run):
     """Each NF row's (corner, temperature, view) combinations against the NF bench runs:
     the same set, each run on its view's netlist (sha256) with the corner's four library
     sections and temperature, its .noise and .ac at the row's frequency; figures.json
-    holds one nf_db per combination, with its second measure within 0.1 dB."""
+    holds one nf_db per combination, with its second measure within 0.1 dB
+    (tests/nf_runs.py, which the N=8 flow's build is held to as well)."""
     spec = load_spec()
-    sha = {v: hashlib.sha256(p.read_bytes()).hexdigest() for v, p in run["netlists"].items()}
-    want = set()
-    (freq,) = {r.frequency_hz for r in spec.rows_for(8) if r.measure == "nf_db"}
-    for r in spec.rows_for(8):
-        if r.measure != "nf_db":
-            continue
-        ax = r.axes()
-        want |= {(c, float(t), v) for c in ax["corner"] for t in ax["temp_c"] for v in ax["view"]}
-    assert len(want) == 6, want  # typ, wcs, bcs x schematic, extracted at 27 C
-    ran = set()
-    for rec, deck in _noise_runs(run["build"]):
-        view = next(v for v, h in sha.items() if h == rec["netlist"]["sha256"])
-        c = rec["corner"]
-        name = next(n for n, libs in spec.corners.items()
-                    if (libs["hbt"], libs["mos"], libs["res"], libs["cap"]) == (c["hbt"], c["mos"], c["res"], c["cap"]))
-        assert name == c["name"], c
-        key = (name, float(c["temp"]), view)
-        assert key not in ran, key  # one run each
-        ran.add(key)
-        (f_n,) = re.findall(r"^noise v\(q\) VS lin 1 (\S+) (\S+) 1$", deck, re.M)
-        (f_a,) = re.findall(r"^ac lin 1 (\S+) (\S+)$", deck, re.M)
-        assert {_spice_num(x) for x in (*f_n, *f_a)} == {freq}, deck
-    assert ran == want, f"ran but not in spec: {ran - want}; in spec but not run: {want - ran}"
-    got = {(m["conditions"]["corner"], m["conditions"]["temp_c"], m["conditions"]["view"]): m
-           for m in run["figs"]["nf_db"]}
-    assert set(got) == want and len(run["figs"]["nf_db"]) == len(want)
-    for m in got.values():
-        assert abs(m["conditions"]["check"]["sp_noise_parameters_db"] - m["value"]) <= 0.1, m
-        assert m["conditions"]["f_hz"] == freq and m["conditions"]["t_source_k"] == 290.0
-        assert len(m["conditions"]["top_noise_pct"]) == 5
-    rep = check(spec, load_figures(run["build"] / "figures.json", 8), 8)
-    (row,) = [r for r in rep.results if r.row.id == "nf_db"]
-    assert row.complete, "\n".join(rep.lines())
+    assert_nf_ran_where_the_spec_names_it(run["build"], run["netlists"], spec, 8)
 
 
 def _reactance(name: str, a: str, c: str, x: float, w: float) -> str:
