@@ -309,17 +309,17 @@ def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     return build_leaf(ly, c, cell_name, l_scale, order, straps, exports_at=at)
 
 
-# stab_cell: the input's devices (CHS, RHS) left, the output's (ROS) right, the exports
-# right of all with rfout last; its tracks bottom-up with rfout lowest and rfin above
-# vcc: see layout_stab_cell.
-STAB_ORDER = ["CHS", "RHS", "ROS"]
+# stab_cell: the input's devices (RHS, CHS) left, the output's (ROS) right, CHS (its
+# gnd plate) between RHS's rfin head and ROS; the exports right of all with rfout last;
+# its tracks bottom-up with rfout lowest and rfin above vcc: see layout_stab_cell.
+STAB_ORDER = ["RHS", "CHS", "ROS"]
 STAB_EXPORTS = ["rfin", "vcc", "gnd", "rfout"]
 STAB_TRACKS = ["rfout", "vcc", "hs", "rfin", "gnd"]
 
 
 def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
                      l_scale: dict[str, float] | None = None) -> Leaf:
-    """stab_cell: CHS, RHS, ROS left to right, the exports rfin, vcc, gnd, rfout at the
+    """stab_cell: RHS, CHS, ROS left to right, the exports rfin, vcc, gnd, rfout at the
     right. Nothing of the input (rfin) crosses or overlaps the output's metal (rfout):
     rfout's track is the lowest, from ROS's rfout head (right of its body) to its export,
     the rightmost column; rfin's track runs above ROS's tracks and ends at the rfin
