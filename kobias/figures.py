@@ -178,6 +178,26 @@ def band_stability(f: np.ndarray, s: np.ndarray, band: tuple[float, float] = SP_
             "mu_source_min": float(mu_p[ip]), "mu_source_f_hz": float(f[ip])}
 
 
+def device_labels(netlist: Path, names: list[str]) -> dict[str, str]:
+    """What a flat netlist's devices are, for the noise contributions of an extraction
+    (Magic names them X111, R34871): name -> 'x111.nr1 (rppd l=0.7u w=0.5u)' or
+    'r34871 (52.94 ohm on a_380_23666)'. Names not found at the top level stay as they are."""
+    heads = {n.split(".")[0].lower(): n for n in names}
+    out = {}
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if not tok or tok[0].lower() not in heads:
+            continue
+        name = heads[tok[0].lower()]
+        if tok[0][0] in "Xx":
+            model = [x for x in tok[1:] if "=" not in x][-1]  # nodes first, then the subcircuit
+            size = " ".join(x for x in tok if x.split("=")[0].lower() in ("l", "w", "nx", "le", "we"))
+            out[name] = f"{name} ({model} {size})".replace(" )", ")")
+        elif tok[0][0] in "Rr" and len(tok) >= 4:
+            out[name] = f"{name} ({tok[3]} ohm on {tok[1].split('.')[0]})"
+    return out
+
+
 def noise_measure(run: Path, netlist: Path, top: str, corner: b.Corner, m: b.Match, design: dict,
                   out_dir: Path, view: str) -> dict:
     """NF at f0 of one netlist on its own match m, twice (module docstring), and over the
@@ -204,6 +224,9 @@ def noise_measure(run: Path, netlist: Path, top: str, corner: b.Corner, m: b.Mat
     csv.write_text(f"# kobias {top} {view} corner {corner.name} T={corner.temp:g} C: NF (dB) for a 290 K "
                    f"source through the match designed at {b.F0:g} Hz, and NFmin (dB, 290 K)\n"
                    "f_hz,nf_db,nfmin_db\n" + "\n".join(rows) + "\n")
+    if view == "extracted":  # Magic's flat names say nothing: name each device's kind and size
+        labels = device_labels(netlist, [k for k, _ in nz["top_noise"][:5]])
+        nz = {**nz, "top_noise": [(labels.get(k, k), p) for k, p in nz["top_noise"][:5]]}
     return {**nz, "nf_check_db": second["nf_db"], "nf_check": second, "nfmin_f0_db": float(nfmin[i0])}
 
 

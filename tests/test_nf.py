@@ -145,3 +145,17 @@ def test_nf_at_typ_again_from_a_290_k_source_through_a_t_network(run, tmp_path, 
     nf = 10 * math.log10((v["onoise"] / v["onoise_rs"]) ** 2)
     print(f"NF typ schematic: figure {fig['value']:.4f} dB, here {nf:.4f} dB")
     assert abs(nf - fig["value"]) <= 0.02, (nf, fig["value"])
+
+
+def test_extracted_contributions_are_named_by_kind_and_size(tmp_path):
+    """Magic's flat names (X111, R34871) get the device's subcircuit and size, or a
+    parasitic resistor's value and net; names not at the top level stay as they are."""
+    net = tmp_path / "x.pex.spice"
+    net.write_text(".subckt driver_n8 rfin rfout vcc vcas vbias gnd\n"
+                   "X111 a_380_23666.t0 w_n30678_512.t0 gnd rppd l=0.7u w=0.5u m=1 b=0 postsim=1\n"
+                   "X22 vcc.h0 w_1.h1 a_5.h0 gnd npn13G2 we=0.07u le=0.9u Nx=8\n"
+                   "R34871 a_380_23666.t0 a_380_23666.n0 52.9433\n.ends\n")
+    got = fg.device_labels(net, ["x111.nr1", "x22.qnpn13g2", "r34871", "xb.xrfb.nr1"])
+    assert got == {"x111.nr1": "x111.nr1 (rppd l=0.7u w=0.5u)",
+                   "x22.qnpn13g2": "x22.qnpn13g2 (npn13G2 we=0.07u le=0.9u Nx=8)",
+                   "r34871": "r34871 (52.9433 ohm on a_380_23666)"}
