@@ -522,6 +522,8 @@ def main(argv=None) -> int:
     old = build / "figures.json"
     if old.exists():
         old.unlink()  # a failed run leaves no figures of an earlier one
+    for stale in (*build.glob("sp_*_*_*C.s2p"), *build.glob("nf_*_*_*C.csv")):
+        stale.unlink()  # nor curves the report would plot beside them
     try:
         spec = load_spec(a.spec)
         if layout_rows(spec, n) and not gds.exists():

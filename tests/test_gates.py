@@ -352,3 +352,19 @@ def test_mu_minimum_of_the_ac_runs_held_to_a_hundredth(benches, monkeypatch, tmp
         got = {"s_sp": v["stability"]["mu_min"], "s_ac": v["mu_min_ac"]}
         assert got[side] == pytest.approx(target, abs=1e-9)
         assert got[({"s_ac", "s_sp"} - {side}).pop()] == pytest.approx(float(_mu_p(s)[i]), abs=1e-12)
+
+
+def test_a_run_leaves_no_curves_of_an_earlier_one(benches, tmp_path):
+    """The figures step removes the Touchstone and NF-over-band files it did not write
+    (here of a corner the spec no longer names), so the report plots only this run's."""
+    benches.figures()  # writes the netlists and the GDS
+    build = tmp_path / "build"
+    stale = [build / "sp_extracted_ff_27C.s2p", build / "nf_schematic_ff_27C.csv"]
+    for p in stale:
+        p.write_text("an earlier run\n")
+    rc = fg.main(["--units", "8", "--build", str(build), "--netlist", str(tmp_path / "driver_n8.spice"),
+                  "--pex", str(tmp_path / "driver_n8.pex.spice"), "--gds", str(tmp_path / "x.gds")])
+    assert rc == 0 and not any(p.exists() for p in stale)
+    assert sorted(p.name for p in build.glob("nf_*.csv")) == sorted(
+        f"nf_{v}_{c}_27C.csv" for c, v in COMBOS)
+    assert len(list(build.glob("sp_*.s2p"))) == 6
