@@ -165,8 +165,8 @@ def band_stability(f: np.ndarray, s: np.ndarray, band: tuple[float, float] = SP_
     frequency of each minimum. Every grid point counts: one point alone decides."""
     f = np.asarray(f, float)
     if len(f) < 2 or abs(f[0] - band[0]) > 1e-6 * band[0] or abs(f[-1] - band[1]) > 1e-6 * band[1]:
-        raise b.BenchError(f"the S-parameter grid {f[0] if len(f) else None:g}-{f[-1] if len(f) else None:g} Hz "
-                           f"is not the band {band[0]:g}-{band[1]:g} Hz")
+        ends = f"{f[0]:g}-{f[-1]:g} Hz" if len(f) else "(empty)"
+        raise b.BenchError(f"the S-parameter grid {ends} is not the band {band[0]:g}-{band[1]:g} Hz")
     k = b.rollett_k(s)
     mu, mu_p = b.edwards_sinsky_mu(s)
     if not (np.all(np.isfinite(k)) and np.all(np.isfinite(mu)) and np.all(np.isfinite(mu_p))):
