@@ -22,10 +22,11 @@ a mirror-biased array:
 - One row of units for every N: a second row of units would put half of them a row's
   height (about 40 um, a unit pitch) above the reference, or split the clamp across
   the rows; and it would not make the block much smaller, whose height is set by the
-  track bank (up to 60 um at N=16) and the bias cell (46 um), and whose width below
-  N=6 is the bias cell's (about 250 um). The block is 2 rows of cells high at every
-  N; its aspect ratio and area per N are in the sweep table (make sweep,
-  docs/sweep.md) and in each build's report (the layout check's row).
+  track bank (up to 60 um at N=16) and the bias cell (62 um: CA, 40 um square), and
+  whose width below N=7 is the row above's (bias cell and stab_cell: 330 um at N=1).
+  The block is 2 rows of cells high at every N; its aspect ratio and area per N are
+  in the sweep table (make sweep, docs/sweep.md) and in each build's report (the
+  layout check's row).
 - bias_cell faces the tracks from above with its exports next to the reference,
   so the base line is fed at the middle of the units: each unit's base is as far from
   the feed as its mirror partner's (balanced base feed).
