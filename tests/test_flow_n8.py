@@ -22,6 +22,7 @@ from kobias.figures import corner_of, gain_with_match
 from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
 from kobias.spec import check, load_figures, load_spec
+from tests.nf_runs import assert_nf_ran_where_the_spec_names_it
 from tests.report_steps import assert_every_step_passed
 from kobias.tiler import driver
 
@@ -277,6 +278,14 @@ def _pin_dbm(text: str) -> float | None:
         return None
     (rs,) = re.findall(r"^RS src s0 (\S+)$", text, re.M)
     return 10 * math.log10(_num(m.group(1)) ** 2 / (8 * _num(rs)) / 1e-3)
+
+
+def test_nf_bench_ran_where_the_spec_names_it(built):
+    """The NF bench of `make N=8`: every (corner, temperature, view) of the NF rows, on
+    the netlist of its view, with its second measure and its contributions."""
+    assert_nf_ran_where_the_spec_names_it(
+        built, {"schematic": built / f"{TOP}.spice", "extracted": built / "pex" / f"{TOP}.pex.spice"},
+        load_spec(), 8)
 
 
 def test_no_figure_claims_pin_points_no_deck_ran(built):
