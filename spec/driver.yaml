@@ -86,9 +86,9 @@ rows:
     limit: 15.0
     milestone:
       decision: confirmed
-      estimate: 30.9
+      estimate: 24.7
       reason: >-
-        The units alone, on the load line R_L = (VCC - V_knee)/I_out = 104 ohm with a conjugate input match, give G_T = |N y21|^2 R_L / (|Y_base|^2 Re Z_in) = 30.9 dB (kobias/estimates.py gain_db, bias kept off the base line at RF). Today's sizing loads the base line with T2's follower (R3 + r_e2, about 41 ohm at N=8) and puts R4 || C2 in series: 13.9 dB by the same formula. The survey simulation gives 13.9 dB (docs/survey_n8.json). That is a fault of the sizing, not of the topology: 15 dB stands.
+        G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in with a conjugate input match (kobias/estimates.py gain_db, the network as sized after issue 16): 24.7 dB. The units alone would give 39 dB; R_FB (500 ohm, RF-low at e3) takes most of the input power, R4 || C2, RHS-CHS and C1 a little, and ROS costs 20 log(1 + R_L/R_OS) = 2.0 dB at the output. Before issue 16 the base line was loaded by T2's follower (R3 + r_e2, 41 ohm): 13.9 dB. Measured on the N=8 schematic 24.46 / 23.98 / 24.79 dB and extracted 24.22 / 23.71 / 24.58 dB (typ / wcs / bcs). 15 dB stands.
     sense: min
     strict: false
     unit: dB
@@ -109,9 +109,9 @@ rows:
     limit: 6.0
     milestone:
       decision: confirmed
-      estimate: 6.8
+      estimate: 4.8
       reason: >-
-        Class A on the load line: P = (VCC - V_knee) I_out / 2 = 1.0 V x 9.6 mA / 2 = 6.8 dBm at the sized I_u of 1.2 mA per unit, and up to 7.5 dBm at the 12 mA Icq row. The 1.5 V supply and 12 mA reach +6 dBm: The survey gives 9.8 dBm (after 3.4 dB of gain expansion). 6 dBm stands, and it sets the spine row icq_floor_ma.
+        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm). The survey bench's .tran gives more, from the current's rise under drive: 6.1 dBm at typ and 5.7 dBm at wcs on the N=8 schematic (issue 16's sizing); ROS costs 1.4 dB of it. The 1.5 V supply and 12 mA reach +6 dBm with the current's rise: 6 dBm stands, and it sets the spine row icq_floor_ma.
     sense: min
     strict: false
     unit: dBm
@@ -128,9 +128,9 @@ rows:
     limit: 6.0
     milestone:
       decision: confirmed
-      estimate: 3.4
+      estimate: 4.21
       reason: >-
-        F = 1 + (R_ser + r_b' + R_E')/R_s + r_e'/2R_s + (R_s + ...)^2/(2 h r_e' R_s) + G_bias R_s with the eight units in parallel (r_b' 7 ohm, R_E' 4.7 ohm, r_e' 2.7 ohm) gives 3.4 dB once the bias network's noise is kept off the base line. As sized the same formula gives 31 dB, once it counts R2's and the clamp's noise at T2's base (node va), which nothing bypasses at RF. The survey's 34.7 dB comes from the clamp: R2 (65 % of the output noise) and QT1 (33 %) reach the base line through T2, because T2's base (node va) has no RF bypass. That is bias-network noise a sound design removes (a bypass at va, the feed filter); 6 dB stands.
+        F = 1 + each generator's noise at the base line over the 290 K source's, conjugate match (kobias/estimates.py nf_db): 4.2 dB, R_FB's 4kT/R_FB the largest share, then the units, R4, the clamp through T2 (CA and CR bypass va and vref), RHS. Before issue 16 R2 and QT1 reached the base line through T2 with nothing bypassing va: 34.7 dB. Measured (.noise, 290 K source) on the N=8 schematic 4.38 / 4.34 / 4.59 dB and extracted 4.72 / 4.71 / 4.89 dB. 6 dB stands.
     sense: max
     strict: false
     unit: dB
@@ -150,9 +150,9 @@ rows:
     limit: 12.0
     milestone:
       decision: confirmed
-      estimate: 10.4
+      estimate: 10.36
       reason: >-
-        The mirror of the sized bias cell: N (I_u + I_E2 h/(h+1)) = 8 x (1.2 + 0.095) mA = 10.4 mA; it leaves 15 % to the 12 mA row for corners and mismatch. 12 mA stands.
+        The mirror of the sized bias cell: N (I_u + I_E2 h/(h+1)) with the units' base current's drop on R_FB in the loop (5.6 mV): 10.4 mA; it leaves 13 % to the 12 mA row for corners and mismatch. Measured .op on the N=8 schematic 10.40 / 10.41 / 10.57 mA, extracted 10.01 / 9.97 / 10.22 mA. 12 mA stands.
     sense: max
     strict: false
     unit: mA
@@ -169,9 +169,9 @@ rows:
     limit: 1.0
     milestone:
       decision: confirmed
-      estimate: 1.71
+      estimate: 1.11
       reason: >-
-        The cascode keeps y12 small (worst case taken as j w N C_bc, no credit for the cascode): K = (2 g11 g22 - Re y12 y21)/|y12 y21| > 1 once the output is loaded, and with an output shunt equal to R_L (3 dB of the 30.9 dB estimate) K = 1.71. The survey's K of -8.4 (at 100 MHz) comes from an output with no loss; K > 1 stands.
+        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.11 (kobias/estimates.py kmin_with_shunt). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.2, extracted 2.7 (all three corners). K > 1 stands.
     sense: min
     strict: true
     unit: "1"
@@ -190,9 +190,9 @@ rows:
     limit: 25.0
     milestone:
       decision: confirmed
-      estimate: 85.4
+      estimate: 57.4
       reason: >-
-        Eq. (21) as the paper writes it, 3/2 di_be1 R2 - di_be2 R3, against Eq. (20) with the reference's source resistance R_S + R_T || R_D (506 ohm): 85 %. The DC source resistances alone (T2's follower, 41 ohm, against 506 ohm) give 92 %. The survey's .tran shows Eq. (21)'s compensating term is real and, as sized, too strong: the active base rises 40 mV from -30 to -10 dBm while the reference's falls 38 mV (-6 %, and the figure still moves with the time step). Balancing the two terms of Eq. (21) is a design step; 25 % stands.
+        Eq. (21) with R3 + R_FB, 3/2 di_be1 R2 - di_be2 (R3 + R_FB), against Eq. (20) with the reference's source resistance R_S + R_T || R_D, R_S = R3 + R_FB as in the active version: 57 % (kobias/estimates.py). The survey bench's .tran on the N=8 schematic gives 63.8 % at typ and 59 % at wcs. 25 % stands.
     sense: min
     strict: false
     unit: "%"
@@ -309,9 +309,9 @@ rows:
     limit: 25.0
     milestone:
       decision: first-limit
-      estimate: 29.0
+      estimate: 18.2
       reason: >-
-        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take.
+        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 18.2; the first limit is fixed and stands.
     sense: min
     strict: false
     unit: "%"
@@ -327,9 +327,9 @@ rows:
     limit: 5.0
     milestone:
       decision: first-limit
-      estimate: 0.03
+      estimate: 0.89
       reason: >-
-        The hand model's AM-PM comes from the bias-dependent C_pi and input impedance against a match fixed at the quiescent point, with the units' current up by the 39 % rectification at the current-clip edge: 0.03 deg at 900 MHz (f_T is far above). It leaves out the output capacitance's swing along the load line, which the hand model does not hold; the first limit, 5 deg, is half the step the brief allows for a phase revision.
+        The hand model's AM-PM comes from the bias-dependent C_pi and input impedance against a match fixed at the quiescent point, with the units' current up by the 39 % rectification at the current-clip edge: 0.03 deg at 900 MHz (f_T is far above). It leaves out the output capacitance's swing along the load line, which the hand model does not hold; the first limit, 5 deg, is half the step the brief allows for a phase revision. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 0.89; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: deg
@@ -345,9 +345,9 @@ rows:
     limit: 30.0
     milestone:
       decision: first-limit
-      estimate: 29.2
+      estimate: 28.7
       reason: >-
-        Eq. (8) with the card's I_S(T) and the rppd's TC1 (170 ppm/K) and the units by the mirror: Icq moves -19 % at -40 C and +29 % at 125 C. The clamp fed from the fixed 2.5 V through R1 sets that: the first limit is 30 %.
+        Eq. (8) with the card's I_S(T) and the rppd's TC1 (170 ppm/K) and the units by the mirror: Icq moves -19 % at -40 C and +29 % at 125 C. The clamp fed from the fixed 2.5 V through R1 sets that: the first limit is 30 %. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 28.7; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: "%"
@@ -367,9 +367,9 @@ rows:
     limit: 35000.0
     milestone:
       decision: first-limit
-      estimate: 31160.0
+      estimate: 48768.0
       reason: >-
-        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2.
+        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 48768.0; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: um2
