@@ -47,11 +47,15 @@ I_E2_UNIT = 95e-6
 # (NF 35 dB; issue 16). R_FB (with CA and CR quieting the clamp) makes the base line's
 # RF termination a resistor: gain 10 log(1 + R_p/R_FB) is spent, and the noise tends to
 # a resistor-terminated input's 3 dB as R_FB falls. Its DC drop under drive, N dI_b R_FB,
-# is the V_BE shift the active bias exists to avoid, and it takes the current rise that
-# sets OP1dB. 4 kohm per unit (500 ohm at N=8; N=8 schematic, typ, survey bench): gain
-# 24.1 dB, NF 4.35 dB, OP1dB 5.6 dBm, V_BE-shift reduction 91 %. 8 kohm: 26.6 dB, 3.9 dB,
-# 5.1 dBm, 78 %; 40 kohm: 30.8 dB, 3.8 dB, 4.8 dBm, 18 %; 2.4 kohm: 22.2 dB, 4.9 dB.
-R_FEED_UNIT = 4e3
+# is the V_BE shift the active bias exists to avoid. The larger R_FB, the higher the
+# input's Q, and the more the layout's wiring capacitance on base and rfin (0.3 pF at
+# N=8) detunes the schematic's match: the extracted block on the schematic's board
+# (pex_gain_delta_db, 1 dB) lost 1.77 dB at 500 ohm, 0.89 dB at 400 ohm and 0.45 dB at
+# 300 ohm (N=8, wcs, C2 45 um). 2.4 kohm per unit (300 ohm at N=8; survey bench, typ /
+# wcs / bcs): gain 23.21 / 22.78 / 23.54 dB, NF 3.97 / 4.01 / 4.04 dB, V_BE-shift
+# reduction 78.5 / 72.4 / 84.5 %, OP1dB 5.81 / 5.40 / 6.07 dBm. At 500 ohm (C2 25 um):
+# 24.66 dB, 4.35 dB, 62.6 %, 6.10 dBm at typ; at 5 kohm 30.8 dB, 3.8 dB, 18 %, 4.8 dBm.
+R_FEED_UNIT = 2.4e3
 # R3 of Eq. (1) must stay a drawable rppd at N=16 (64 um wide, above its 0.5 um minimum
 # length: 4.1 ohm); the sizing checks it.
 R3_W_MAX = 64e-6
@@ -164,13 +168,18 @@ class Sizes:
     cr_w: float = 20e-6
     r4_w: float = 1e-6  # stability R4 || C2 in series with the base
     r4_l: float = 3e-6
-    c2_w: float = 25e-6
-    c2_l: float = 25e-6
+    # C2: its reactance is in series with the input, so it raises the input's Q at rfin
+    # (and R4's noise gets through it): the extracted block lost 1.26 dB on the
+    # schematic's board with 25 x 25 um, 0.89 dB with 45 x 45 um, 0.84 dB with 55 x 55 um
+    # (N=8, wcs, R_FB 400 ohm)
+    c2_w: float = 45e-6
+    c2_l: float = 45e-6
     r_feed_unit: float = R_FEED_UNIT  # R_FB = r_feed_unit / N (R_FEED_UNIT's reason above)
     # stab_cell (its docstring): ROS = ros_unit / N on the output: 400 ohm at N=8 against
     # the 104 ohm load line, about 1 dB of gain and OP1dB. With R_FB = 500 ohm (N=8,
     # typ): 300 ohm gave OP1dB 5.6 dBm and Kmin 8.2; 400 ohm 6.1 dBm and 6.5; 500 ohm 6.4
-    # dBm and 5.4 (mu' 1.19)
+    # dBm and 5.4 (mu' 1.19). With R_FB = 300 ohm at wcs: 400 ohm 5.40 dBm, extracted mu
+    # 1.061; 500 ohm 5.63 dBm, extracted mu 1.037
     ros_unit: float = 3.2e3
     # RHS = rhs_unit / N with CHS of chs_area_unit * N (8 x 8 um at N=8, 0.1 pF: 1.8 kohm
     # at 900 MHz, 330 ohm at 5 GHz) on the input: above the band the input's |S11| was
