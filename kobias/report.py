@@ -94,7 +94,7 @@ def step_lines(build: Path, n: int) -> tuple[list[str], bool]:
 
 def feed_lines(build: Path, n: int) -> list[str]:
     """The extracted per-unit base-feed resistance (pex.json's base_feed): from the
-    bias cell's output (R3's base head) to each unit's base, left to right."""
+    bias cell's output (RFB's base head) to each unit's base, left to right."""
     pex = _read(build / "pex" / "pex.json") or {}
     bf = pex.get("base_feed")
     if not bf or not bf.get("units"):
