@@ -23,22 +23,22 @@ h_FE from the npn13G2 card at T2's density; R3 from Eq. (1) with A_E(T2)/A_E(T1)
 
 | N | T2 Nx | h_FE | R2 kOhm | R3 ohm | R_FB ohm | R1 ohm | RB ohm | I_C1 uA | Icq mA | di_be2 uA | dV res mV | dV Eq.21 mV | impr. Eq.21 | dV DC mV | impr. DC |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 927 | 50 | 53.90 | 4000 | 871 | 9655 | 407.4 | 1.29 | 0.46 | -2.383 | -1.821 | 24 % | -1.983 | 17 % |
-| 2 | 2 | 927 | 50 | 26.95 | 2000 | 870 | 4827 | 407.4 | 2.59 | 0.92 | -2.741 | -1.784 | 35 % | -1.983 | 28 % |
-| 3 | 3 | 927 | 50 | 17.97 | 1333 | 870 | 3218 | 407.4 | 3.88 | 1.37 | -3.000 | -1.747 | 42 % | -1.983 | 34 % |
-| 4 | 4 | 927 | 50 | 13.48 | 1000 | 869 | 2414 | 407.4 | 5.18 | 1.83 | -3.197 | -1.710 | 47 % | -1.983 | 38 % |
-| 5 | 5 | 927 | 50 | 10.78 | 800 | 869 | 1931 | 407.4 | 6.47 | 2.29 | -3.351 | -1.673 | 50 % | -1.983 | 41 % |
-| 6 | 6 | 927 | 50 | 8.98 | 667 | 868 | 1609 | 407.4 | 7.77 | 2.75 | -3.475 | -1.636 | 53 % | -1.983 | 43 % |
-| 7 | 7 | 927 | 50 | 7.70 | 571 | 868 | 1379 | 407.4 | 9.06 | 3.21 | -3.577 | -1.599 | 55 % | -1.983 | 45 % |
-| 8 | 8 | 927 | 50 | 6.74 | 500 | 867 | 1207 | 407.4 | 10.36 | 3.67 | -3.662 | -1.562 | 57 % | -1.983 | 46 % |
-| 9 | 5+4 | 927 | 50 | 5.99 | 444 | 867 | 1073 | 407.4 | 11.65 | 4.12 | -3.735 | -1.524 | 59 % | -1.983 | 47 % |
-| 10 | 5+5 | 927 | 50 | 5.39 | 400 | 866 | 965 | 407.4 | 12.95 | 4.58 | -3.797 | -1.487 | 61 % | -1.983 | 48 % |
-| 11 | 6+5 | 927 | 50 | 4.90 | 364 | 866 | 878 | 407.4 | 14.24 | 5.04 | -3.851 | -1.450 | 62 % | -1.984 | 48 % |
-| 12 | 6+6 | 927 | 50 | 4.49 | 333 | 865 | 805 | 407.4 | 15.54 | 5.50 | -3.899 | -1.413 | 64 % | -1.984 | 49 % |
-| 13 | 7+6 | 927 | 50 | 4.15 | 308 | 865 | 743 | 407.4 | 16.83 | 5.96 | -3.941 | -1.376 | 65 % | -1.984 | 50 % |
-| 14 | 7+7 | 927 | 50 | 3.85 | 286 | 864 | 690 | 407.4 | 18.13 | 6.42 | -3.978 | -1.339 | 66 % | -1.984 | 50 % |
-| 15 | 8+7 | 927 | 50 | 3.59 | 267 | 864 | 644 | 407.4 | 19.42 | 6.87 | -4.012 | -1.302 | 68 % | -1.984 | 51 % |
-| 16 | 8+8 | 927 | 50 | 3.37 | 250 | 863 | 603 | 407.4 | 20.72 | 7.33 | -4.042 | -1.265 | 69 % | -1.984 | 51 % |
+| 1 | 1 | 927 | 50 | 53.90 | 2400 | 918 | 9631 | 398.9 | 1.29 | 0.46 | -1.658 | -1.088 | 34 % | -1.250 | 25 % |
+| 2 | 2 | 927 | 50 | 26.95 | 1200 | 918 | 4815 | 398.9 | 2.59 | 0.92 | -2.019 | -1.051 | 48 % | -1.250 | 38 % |
+| 3 | 3 | 927 | 50 | 17.97 | 800 | 917 | 3210 | 398.9 | 3.88 | 1.37 | -2.280 | -1.013 | 56 % | -1.250 | 45 % |
+| 4 | 4 | 927 | 50 | 13.48 | 600 | 917 | 2408 | 398.9 | 5.18 | 1.83 | -2.476 | -0.976 | 61 % | -1.250 | 50 % |
+| 5 | 5 | 927 | 50 | 10.78 | 480 | 916 | 1926 | 398.9 | 6.47 | 2.29 | -2.630 | -0.939 | 64 % | -1.250 | 52 % |
+| 6 | 6 | 927 | 50 | 8.98 | 400 | 916 | 1605 | 398.9 | 7.77 | 2.75 | -2.754 | -0.902 | 67 % | -1.250 | 55 % |
+| 7 | 7 | 927 | 50 | 7.70 | 343 | 915 | 1376 | 398.9 | 9.06 | 3.21 | -2.855 | -0.865 | 70 % | -1.250 | 56 % |
+| 8 | 8 | 927 | 50 | 6.74 | 300 | 915 | 1204 | 398.9 | 10.36 | 3.67 | -2.940 | -0.828 | 72 % | -1.250 | 57 % |
+| 9 | 5+4 | 927 | 50 | 5.99 | 267 | 914 | 1070 | 398.9 | 11.65 | 4.12 | -3.012 | -0.791 | 74 % | -1.250 | 58 % |
+| 10 | 5+5 | 927 | 50 | 5.39 | 240 | 914 | 963 | 398.9 | 12.95 | 4.58 | -3.074 | -0.754 | 75 % | -1.250 | 59 % |
+| 11 | 6+5 | 927 | 50 | 4.90 | 218 | 913 | 876 | 398.9 | 14.24 | 5.04 | -3.127 | -0.717 | 77 % | -1.250 | 60 % |
+| 12 | 6+6 | 927 | 50 | 4.49 | 200 | 913 | 803 | 398.9 | 15.54 | 5.50 | -3.174 | -0.680 | 79 % | -1.250 | 61 % |
+| 13 | 7+6 | 927 | 50 | 4.15 | 185 | 912 | 741 | 398.9 | 16.83 | 5.96 | -3.216 | -0.643 | 80 % | -1.250 | 61 % |
+| 14 | 7+7 | 927 | 50 | 3.85 | 171 | 912 | 688 | 398.9 | 18.13 | 6.42 | -3.253 | -0.606 | 81 % | -1.251 | 62 % |
+| 15 | 8+7 | 927 | 50 | 3.59 | 160 | 911 | 642 | 398.9 | 19.42 | 6.87 | -3.286 | -0.569 | 83 % | -1.251 | 62 % |
+| 16 | 8+8 | 927 | 50 | 3.37 | 150 | 910 | 602 | 398.9 | 20.72 | 7.33 | -3.316 | -0.532 | 84 % | -1.251 | 62 % |
 
 ## 3. Icq per unit by .op (schematic, typ, 27 C)
 
@@ -46,10 +46,10 @@ Icq is the whole 1.5 V supply current over N; the units' current is the choke pa
 
 | N | Icq mA | Icq/N mA | vs N=1 | hand I_u mA | units mA (active) | units mA (reference) | reference vs active |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.295 | 1.2954 | +0.00 % | 1.200 | 1.199 | 1.175 | -2.0 % |
-| 4 | 5.194 | 1.2986 | +0.24 % | 1.200 | 4.811 | 4.679 | -2.7 % |
-| 8 | 10.395 | 1.2994 | +0.30 % | 1.200 | 9.630 | 9.327 | -3.1 % |
-| 16 | 20.788 | 1.2993 | +0.29 % | 1.200 | 19.260 | 18.701 | -2.9 % |
+| 1 | 1.301 | 1.3014 | +0.00 % | 1.200 | 1.205 | 1.184 | -1.8 % |
+| 4 | 5.216 | 1.3039 | +0.19 % | 1.200 | 4.832 | 4.699 | -2.8 % |
+| 8 | 10.437 | 1.3046 | +0.25 % | 1.200 | 9.672 | 9.372 | -3.1 % |
+| 16 | 20.883 | 1.3052 | +0.29 % | 1.200 | 19.355 | 18.692 | -3.4 % |
 
 ## 4. The V_BE shift checked by a DC bench (N=8)
 
@@ -57,12 +57,12 @@ A DC source in the bench draws di_be2 from the array's base (benches/dc_shift.sp
 
 | kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 with R3 + R_FB mV |
 |---|---|---|---|---|---|---|---|
-| active | typ | 4.442 | -2.4030 | -2.1936 | 0.913 | ok | -1.8919 |
-| resistor | typ | 4.280 | -4.2753 | -3.6573 | 0.855 | ok |  |
-| active | wcs | 7.905 | -4.2759 | -3.9441 | 0.922 | ok | -3.3665 |
-| resistor | wcs | 5.654 | -5.6474 | -4.9164 | 0.871 | ok |  |
-| active | bcs | 2.429 | -1.3140 | -1.1547 | 0.879 | ok | -1.0345 |
-| resistor | bcs | 3.017 | -3.0132 | -2.4675 | 0.819 | ok |  |
+| active | typ | 4.465 | -1.5222 | -1.4439 | 0.949 | ok | -1.0085 |
+| resistor | typ | 4.305 | -3.4519 | -3.0358 | 0.879 | ok |  |
+| active | wcs | 8.104 | -2.7631 | -2.7095 | 0.981 | ok | -1.8306 |
+| resistor | wcs | 5.762 | -4.6200 | -4.1759 | 0.904 | ok |  |
+| active | bcs | 2.411 | -0.8220 | -0.7370 | 0.897 | ok | -0.5446 |
+| resistor | bcs | 3.002 | -2.4068 | -2.0103 | 0.835 | ok |  |
 
 ## 5. Gain and NF of the N=8 network as sized (hand, typical card, 27 C, 900 MHz)
 
@@ -71,32 +71,32 @@ The units (hybrid-pi from the card: gm with the card's high injection, c_pi = gm
 | element | value at 900 MHz |
 |---|---|
 | units, N = 8 in parallel | 1/Y = 332 - j1509 ohm (R_p 7185 ohm) |
-| R_FB + Z_e3 (e3: 40 - j0 ohm) | 540 - j0 ohm |
-| C1 to e2 | 32 - j13099 ohm |
-| R4 \|\| C2 in series | 40 - j180 ohm |
+| R_FB + Z_e3 (e3: 40 - j0 ohm) | 340 - j0 ohm |
+| C1 to e2 | 30 - j1179 ohm |
+| R4 \|\| C2 in series | 4 - j58 ohm |
 | RHS + CHS at rfin | 201 - j1842 ohm |
-| Z_in at rfin | 333 - j346 ohm |
+| Z_in at rfin | 217 - j190 ohm |
 | R_L, ROS | 104 ohm, 400 ohm |
 
-Where the input power goes: units 6.2 %, R_FB 81.9 %, C1 0.0 %, RHS 4.0 %, R4 7.9 %.
+Where the input power goes: units 4.3 %, R_FB 91.3 %, C1 0.7 %, RHS 2.2 %, R4 1.5 %.
 
-- Gain: 24.92 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 2.01 dB (its share of the collector current).
-- NF: 4.23 dB, F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS.
+- Gain: 23.38 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 2.01 dB (its share of the collector current).
+- NF: 3.79 dB, F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS.
 
 | noise generator | share of the output noise |
 |---|---|
-| source (290 K) | 37.8 % |
-| R_FB | 40.9 % |
-| units base shot | 5.7 % |
-| units r_b, R_E | 4.5 % |
-| R4 | 3.5 % |
-| clamp (R2, QT1, QT3, R1) via T2 | 3.3 % |
-| T2, R3, RB | 2.0 % |
-| RHS | 1.6 % |
-| units collector shot | 0.8 % |
+| source (290 K) | 41.8 % |
+| R_FB | 36.7 % |
+| units r_b, R_E | 7.2 % |
+| clamp (R2, QT1, QT3, R1) via T2 | 4.9 % |
+| units base shot | 3.6 % |
+| T2, R3, RB | 2.9 % |
+| units collector shot | 1.1 % |
+| RHS | 1.0 % |
+| R4 | 0.7 % |
 | ROS | 0.1 % |
 
-The survey's five largest (docs/survey_n8.json, .noise, 27 C source): n.xdut.xb.xr2.nr1 64.8 %, q.xdut.xref.xqt1.qnpn13g2 33.3 %, q.xdut.xref.xqt3.qnpn13g2 1.1 %, n.xdut.xb.xr1.nr1 0.4 %, q.xdut.xb.xqt2.qnpn13g2 0.1 %.
+The survey's five largest (docs/survey_n8.json, .noise, 27 C source): rs 40.9 %, xb.xrfb.nr1 33.8 %, xb.xqt2.qnpn13g2 4.6 %, xref.xqt1.qnpn13g2 2.6 %, xref.xqt3.qnpn13g2 2.5 %.
 
 ## 6. First milestone: N=8 rows
 
@@ -104,16 +104,16 @@ Survey: docs/survey_n8.json (schematic, typ, 27 C; `make survey`)
 
 | row | brief | hand estimate | formula | note | survey | limit | decision |
 |---|---|---|---|---|---|---|---|
-| gain_db | >= 15 | 24.92 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 82 % of the input power, the units 6 % | 13.91 | >= 15 | confirmed |
-| op1db_dbm | >= 6 | 4.802 dBm | P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, current-limited on the load line, ROS taking its share |  | 9.826 | >= 6 | confirmed |
-| nf_db | <= 6 | 4.228 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 41 % | 34.65 | <= 6 | confirmed |
-| icq_ma | <= 12 | 10.36 mA | N (I_u + I_E2 h/(h+1)): the mirror's unit current plus T2's collector |  | 10.51 | <= 12 | confirmed |
-| kmin | > 1 | 1.155 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 400 ohm; K > 1 needs R_p <= 525 ohm (1.6 dB) | -8.42 | > 1 | confirmed |
-| vbe_shift_reduction_pct | >= 25 | 57.36 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 46 % from the DC source resistances | -6.395 | >= 25 | confirmed |
-| pae_p1db_pct | - | 18.17 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
-| ampm_p1db_deg | - | 0.9147 deg | arg H(I_u (1 + 0.39)) - arg H(I_u), H = i_out / v_source, match fixed |  | - | <= 5 | first-limit |
-| icq_drift_pct | - | 28.7 % | Eq. (8) I_R1 = (V_BIAS - V_a(T)) / (R1 + RF)(1 + TC1 dT), units by the mirror |  | - | <= 30 | first-limit |
-| area_um2 | - | 4.786e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) |  | - | <= 35000 | first-limit |
+| gain_db | >= 15 | 23.38 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 91 % of the input power, the units 4 % | 23.21 | >= 15 | confirmed |
+| op1db_dbm | >= 6 | 4.802 dBm | P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, current-limited on the load line, ROS taking its share |  | 6.512 | >= 6 | confirmed |
+| nf_db | <= 6 | 3.791 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 37 % | 3.971 | <= 6 | confirmed |
+| icq_ma | <= 12 | 10.36 mA | N (I_u + I_E2 h/(h+1)): the mirror's unit current plus T2's collector |  | 10.44 | <= 12 | confirmed |
+| kmin | > 1 | 1.23 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 400 ohm; K > 1 needs R_p <= 533 ohm (1.6 dB) | 8.461 | > 1 | confirmed |
+| vbe_shift_reduction_pct | >= 25 | 71.83 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 57 % from the DC source resistances | 78.46 | >= 25 | confirmed |
+| pae_p1db_pct | - | 18.16 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
+| ampm_p1db_deg | - | 0.5534 deg | arg H(I_u (1 + 0.39)) - arg H(I_u), H = i_out / v_source, match fixed |  | - | <= 5 | first-limit |
+| icq_drift_pct | - | 28.9 % | Eq. (8) I_R1 = (V_BIAS - V_a(T)) / (R1 + RF)(1 + TC1 dT), units by the mirror |  | - | <= 30 | first-limit |
+| area_um2 | - | 6.278e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) |  | - | <= 35000 | first-limit |
 
 Reasons: spec/driver.yaml, each row's milestone.reason.
 
