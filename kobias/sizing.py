@@ -56,6 +56,13 @@ I_E2_UNIT = 95e-6
 # reduction 78.5 / 72.4 / 84.5 %, OP1dB 5.81 / 5.40 / 6.07 dBm. At 500 ohm (C2 25 um):
 # 24.66 dB, 4.35 dB, 62.6 %, 6.10 dBm at typ; at 5 kohm 30.8 dB, 3.8 dB, 18 %, 4.8 dBm.
 R_FEED_UNIT = 2.4e3
+# R_FB's cap at small N. The wiring on base and rfin does not shrink with N (the bias
+# cell and the tracks set it: about 0.2 pF at N=1), while the units' input does: at
+# N=1, R_FB = 2.4 kohm left the input so high in Q that the extracted block lost 4.17 dB
+# on the schematic's board (wcs-bcs). With 600 ohm (N <= 4) and C2 scaled with N: 1.52
+# dB with rfin's wiring as drawn then (92 fF), 0.81 dB with it at 40 % (netlist study);
+# the N=1 schematic's gain is 18.1-18.7 dB, NF 4.7 dB.
+R_FEED_MAX = 600.0
 # R3 of Eq. (1) must stay a drawable rppd at N=16 (64 um wide, above its 0.5 um minimum
 # length: 4.1 ohm); the sizing checks it.
 R3_W_MAX = 64e-6
@@ -166,15 +173,18 @@ class Sizes:
     # 500 ohm (N=8, typ) R2 and QT1 were 41 % and 21 % of the output noise and NF 8.9 dB,
     # with CR 20 x 20 um NF 4.35 dB (40 x 40 um: the same)
     cr_w: float = 20e-6
-    r4_w: float = 1e-6  # stability R4 || C2 in series with the base
-    r4_l: float = 3e-6
-    # C2: its reactance is in series with the input, so it raises the input's Q at rfin
-    # (and R4's noise gets through it): the extracted block lost 1.26 dB on the
-    # schematic's board with 25 x 25 um, 0.89 dB with 45 x 45 um, 0.84 dB with 55 x 55 um
-    # (N=8, wcs, R_FB 400 ohm)
-    c2_w: float = 45e-6
-    c2_l: float = 45e-6
+    # R4 || C2, the stability R-C in series with the base line, scales with the units'
+    # input as the rest of the input network does: R4 = r4_unit / N, C2 of c2_area_unit
+    # * N (845 ohm and 45 x 45 um at N=8). C2's reactance is in series with the input, so
+    # it raises the input's Q at rfin (and R4's noise gets through it): the extracted
+    # block lost 1.26 dB on the schematic's board with 25 x 25 um, 0.89 dB with 45 x 45
+    # um, 0.84 dB with 55 x 55 um (N=8, wcs, R_FB 400 ohm). Its bottom plate is on the
+    # base line: a fixed 45 x 45 um plate at N=1 put its substrate C on a single unit's
+    # base.
+    r4_unit: float = 6.76e3
+    c2_area_unit: float = 45e-6 * 45e-6 / 8
     r_feed_unit: float = R_FEED_UNIT  # R_FB = r_feed_unit / N (R_FEED_UNIT's reason above)
+    r_feed_max: float = R_FEED_MAX
     # stab_cell (its docstring): ROS = ros_unit / N on the output: 400 ohm at N=8 against
     # the 104 ohm load line, about 1 dB of gain and OP1dB. With R_FB = 500 ohm (N=8,
     # typ): 300 ohm gave OP1dB 5.6 dBm and Kmin 8.2; 400 ohm 6.1 dBm and 6.5; 500 ohm 6.4
@@ -213,8 +223,23 @@ class Sizes:
     @property
     def r_feed_ohm(self) -> float:
         """R_FB, the feed resistor from the bias network to the units' base line: one
-        R_FEED_UNIT per unit in parallel, so it shunts every unit's input alike at every N."""
-        return self.r_feed_unit / self.n
+        R_FEED_UNIT per unit in parallel, so it shunts every unit's input alike, but never
+        above R_FEED_MAX (small N, R_FEED_MAX's reason)."""
+        return min(self.r_feed_unit / self.n, self.r_feed_max)
+
+    @property
+    def r4_ohm(self) -> float:
+        return self.r4_unit / self.n
+
+    r4_w = property(lambda s: rppd_for(s.r4_ohm, w_min=1e-6)[0])
+    r4_l = property(lambda s: rppd_for(s.r4_ohm, w_min=1e-6)[1])
+
+    @property
+    def c2_w(self) -> float:
+        """C2, square, c2_area_unit per unit, on the 5 nm grid."""
+        return round(math.sqrt(self.c2_area_unit * self.n) / 5e-9) * 5e-9
+
+    c2_l = c2_w
 
     def _mirror(self, r2: float) -> "an.MirrorPoint":
         return an.mirror_point(IU_TARGET, self.n, self.unit_nx, self.rbal_ohm, self.t1_nx, self.t3_nx,
