@@ -86,9 +86,9 @@ rows:
     limit: 15.0
     milestone:
       decision: confirmed
-      estimate: 24.7
+      estimate: 23.4
       reason: >-
-        G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in with a conjugate input match (kobias/estimates.py gain_db, the network as sized after issue 16): 24.7 dB. The units alone would give 39 dB; R_FB (500 ohm, RF-low at e3) takes most of the input power, R4 || C2, RHS-CHS and C1 a little, and ROS costs 20 log(1 + R_L/R_OS) = 2.0 dB at the output. Before issue 16 the base line was loaded by T2's follower (R3 + r_e2, 41 ohm): 13.9 dB. Measured on the N=8 schematic 24.46 / 23.98 / 24.79 dB and extracted 24.22 / 23.71 / 24.58 dB (typ / wcs / bcs). 15 dB stands.
+        G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in with a conjugate input match (kobias/estimates.py gain_db, the network as sized after issue 16): 23.4 dB. The units alone would give 39 dB; R_FB (300 ohm at N=8, RF-low at e3) takes 91 % of the input power, and ROS costs 20 log(1 + R_L/R_OS) = 2.0 dB at the output. Before issue 16 the base line was loaded by T2's follower (R3 + r_e2, 41 ohm): 13.9 dB. Measured on the N=8 schematic 23.21 / 22.78 / 23.54 dB and extracted 23.34 / 22.86 / 23.71 dB (typ / wcs / bcs). 15 dB stands.
     sense: min
     strict: false
     unit: dB
@@ -111,7 +111,7 @@ rows:
       decision: confirmed
       estimate: 4.8
       reason: >-
-        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm). The survey bench's .tran gives more, from the current's rise under drive: 6.1 dBm at typ and 5.7 dBm at wcs on the N=8 schematic (issue 16's sizing); ROS costs 1.4 dB of it. The 1.5 V supply and 12 mA reach +6 dBm with the current's rise: 6 dBm stands, and it sets the spine row icq_floor_ma.
+        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm). The survey bench's .tran gives more, from the current's rise under drive: 6.51 dBm on the N=8 schematic at typ (docs/survey_n8.json); ROS costs about 1.4 dB of it. 6 dBm stands, and it sets the spine row icq_floor_ma.
     sense: min
     strict: false
     unit: dBm
@@ -128,9 +128,9 @@ rows:
     limit: 6.0
     milestone:
       decision: confirmed
-      estimate: 4.21
+      estimate: 3.79
       reason: >-
-        F = 1 + each generator's noise at the base line over the 290 K source's, conjugate match (kobias/estimates.py nf_db): 4.2 dB, R_FB's 4kT/R_FB the largest share, then the units, R4, the clamp through T2 (CA and CR bypass va and vref), RHS. Before issue 16 R2 and QT1 reached the base line through T2 with nothing bypassing va: 34.7 dB. Measured (.noise, 290 K source) on the N=8 schematic 4.38 / 4.34 / 4.59 dB and extracted 4.72 / 4.71 / 4.89 dB. 6 dB stands.
+        F = 1 + each generator's noise at the base line over the 290 K source's, conjugate match (kobias/estimates.py nf_db): 3.8 dB, R_FB's 4kT/R_FB the largest share (37 %), then the units, R4, the clamp through T2 (CA and CR bypass va and vref), RHS. Before issue 16 R2 and QT1 reached the base line through T2 with nothing bypassing va: 34.7 dB. Measured (.noise, 290 K source) on the N=8 schematic 3.97 / 4.01 / 4.04 dB and extracted 4.58 / 4.61 / 4.67 dB (typ / wcs / bcs). 6 dB stands.
     sense: max
     strict: false
     unit: dB
@@ -152,7 +152,7 @@ rows:
       decision: confirmed
       estimate: 10.36
       reason: >-
-        The mirror of the sized bias cell: N (I_u + I_E2 h/(h+1)) with the units' base current's drop on R_FB in the loop (5.6 mV): 10.4 mA; it leaves 13 % to the 12 mA row for corners and mismatch. Measured .op on the N=8 schematic 10.40 / 10.41 / 10.57 mA, extracted 10.01 / 9.97 / 10.22 mA. 12 mA stands.
+        The mirror of the sized bias cell: N (I_u + I_E2 h/(h+1)) with the units' base current's drop on R_FB in the loop: 10.4 mA; it leaves 13 % to the 12 mA row for corners and mismatch. Measured .op on the N=8 schematic 10.44 / 10.62 / 10.51 mA, extracted 10.07 / 10.20 / 10.17 mA (typ / wcs / bcs). 12 mA stands.
     sense: max
     strict: false
     unit: mA
@@ -169,9 +169,9 @@ rows:
     limit: 1.0
     milestone:
       decision: confirmed
-      estimate: 1.11
+      estimate: 1.23
       reason: >-
-        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.11 (kobias/estimates.py kmin_with_shunt). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.2, extracted 2.7 (all three corners). K > 1 stands.
+        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.23 (kobias/estimates.py kmin_with_shunt). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.46 / 8.10 / 8.83 and extracted 2.53 / 2.44 / 2.64 (typ / wcs / bcs). K > 1 stands.
     sense: min
     strict: true
     unit: "1"
@@ -190,9 +190,9 @@ rows:
     limit: 25.0
     milestone:
       decision: confirmed
-      estimate: 57.4
+      estimate: 71.8
       reason: >-
-        Eq. (21) with R3 + R_FB, 3/2 di_be1 R2 - di_be2 (R3 + R_FB), against Eq. (20) with the reference's source resistance R_S + R_T || R_D, R_S = R3 + R_FB as in the active version: 57 % (kobias/estimates.py). The survey bench's .tran on the N=8 schematic gives 63.8 % at typ and 59 % at wcs. 25 % stands.
+        Eq. (21) with R3 + R_FB, 3/2 di_be1 R2 - di_be2 (R3 + R_FB), against Eq. (20) with the reference's source resistance R_S + R_T || R_D, R_S = R3 + R_FB as in the active version: 72 % (kobias/estimates.py). The survey bench's .tran on the N=8 schematic gives 78.5 % at typ (docs/survey_n8.json). 25 % stands.
     sense: min
     strict: false
     unit: "%"
@@ -327,9 +327,9 @@ rows:
     limit: 5.0
     milestone:
       decision: first-limit
-      estimate: 0.89
+      estimate: 0.55
       reason: >-
-        The hand model's AM-PM comes from the bias-dependent C_pi and input impedance against a match fixed at the quiescent point, with the units' current up by the 39 % rectification at the current-clip edge: 0.03 deg at 900 MHz (f_T is far above). It leaves out the output capacitance's swing along the load line, which the hand model does not hold; the first limit, 5 deg, is half the step the brief allows for a phase revision. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 0.89; the first limit is fixed and stands.
+        The hand model's AM-PM comes from the bias-dependent C_pi and input impedance against a match fixed at the quiescent point, with the units' current up by the 39 % rectification at the current-clip edge: 0.03 deg at 900 MHz (f_T is far above). It leaves out the output capacitance's swing along the load line, which the hand model does not hold; the first limit, 5 deg, is half the step the brief allows for a phase revision. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 0.55; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: deg
@@ -345,9 +345,9 @@ rows:
     limit: 30.0
     milestone:
       decision: first-limit
-      estimate: 28.7
+      estimate: 28.9
       reason: >-
-        Eq. (8) with the card's I_S(T) and the rppd's TC1 (170 ppm/K) and the units by the mirror: Icq moves -19 % at -40 C and +29 % at 125 C. The clamp fed from the fixed 2.5 V through R1 sets that: the first limit is 30 %. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 28.7; the first limit is fixed and stands.
+        Eq. (8) with the card's I_S(T) and the rppd's TC1 (170 ppm/K) and the units by the mirror: Icq moves -19 % at -40 C and +29 % at 125 C. The clamp fed from the fixed 2.5 V through R1 sets that: the first limit is 30 %. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 28.9; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: "%"
@@ -367,9 +367,9 @@ rows:
     limit: 35000.0
     milestone:
       decision: first-limit
-      estimate: 48768.0
+      estimate: 62775.0
       reason: >-
-        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 48768.0; the first limit is fixed and stands.
+        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 62775.0; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: um2

@@ -113,9 +113,9 @@ def pdk_root() -> Path:
 def test_every_n_sizes_and_scales():
     """R3 = R2 / ((h+1) N) (Eq. (1), area ratio N) between e2 and e3, T2 one emitter per
     unit in devices of at most 8, the bleed at e3 a fixed current per unit, the feed
-    resistor R_FB and the stab_cell's ROS and RHS 1/N, CHS's area N, the clamp and its
-    bypasses fixed, every rppd drawable."""
-    from kobias.sizing import L_MIN_DRAWN, R3_W_MAX, rppd_ohm
+    resistor R_FB 1/N up to its cap at small N, R4 and the stab_cell's ROS and RHS 1/N,
+    C2's and CHS's area N, the clamp and its bypasses fixed, every rppd drawable."""
+    from kobias.sizing import L_MIN_DRAWN, R3_W_MAX, R_FEED_MAX, R_FEED_UNIT, rppd_ohm
     s1 = sizes_for(1)
     for n in range(N_MIN, N_MAX + 1):
         s = sizes_for(n)
@@ -123,15 +123,21 @@ def test_every_n_sizes_and_scales():
         assert s.r3_ohm == pytest.approx(s.r2_ohm / ((s.hfe_t2 + 1) * n), rel=1e-12)
         assert s.r3_ohm * n == pytest.approx(s1.r3_ohm, rel=1e-12)
         assert s.rb_ohm * n == pytest.approx(s1.rb_ohm, rel=0.01)
-        assert s.r_feed_ohm * n == pytest.approx(s1.r_feed_ohm, rel=1e-12)
-        assert rppd_ohm(*s.rfb) * n == pytest.approx(s1.r_feed_ohm, rel=0.01)
+        assert s.r_feed_ohm == pytest.approx(min(R_FEED_UNIT / n, R_FEED_MAX), rel=1e-12)
+        assert rppd_ohm(*s.rfb) == pytest.approx(s.r_feed_ohm, rel=0.01)
+        assert rppd_ohm(s.r4_w, s.r4_l) * n == pytest.approx(rppd_ohm(s1.r4_w, s1.r4_l), rel=0.01)
+        assert s.c2_w == s.c2_l and s.c2_w ** 2 / n == pytest.approx(s1.c2_w ** 2, rel=0.01)
         assert rppd_ohm(*s.ros) * n == pytest.approx(rppd_ohm(*s1.ros), rel=0.01)
         assert rppd_ohm(*s.rhs) * n == pytest.approx(rppd_ohm(*s1.rhs), rel=0.01)
         assert s.chs_side ** 2 / n == pytest.approx(s1.chs_side ** 2, rel=0.01)
         assert (s.t1_nx, s.t3_nx, s.rf_w, s.rf_l) == (1, 1, s1.rf_w, s1.rf_l)
         assert (s.ca_w, s.ca_l, s.cr_w, s.c1_w, s.c1_l, s.cf_w) == (s1.ca_w, s1.ca_l, s1.cr_w, s1.c1_w,
                                                                     s1.c1_l, s1.cf_w)
-        assert s.r2_ohm == s1.r2_ohm and s.r1_ohm == pytest.approx(s1.r1_ohm, rel=0.02)
+        # R1 from the loop: the same wherever R_FB scales as 1/N (N I_b4 R_FB the same)
+        s16 = sizes_for(N_MAX)
+        assert s.r2_ohm == s1.r2_ohm
+        if R_FEED_UNIT / n <= R_FEED_MAX:
+            assert s.r1_ohm == pytest.approx(s16.r1_ohm, rel=0.02)
         # the hand loop holds the units at the target with the base current on R_FB
         p = s.bias_point
         assert p.lift == pytest.approx(p.i_b1 * s.r2_ohm - n * I_E2_UNIT * s.r3_ohm
@@ -277,7 +283,7 @@ def test_committed_report_is_current(tmp_path):
     DC check again)."""
     text = hr.build(tmp_path, 3)
     assert (REPO / "docs" / "hand_analysis.md").read_text() == text + "\n"
-    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.3", "## 5. Gain and NF", "## 6. First milestone"):
+    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.4", "## 5. Gain and NF", "## 6. First milestone"):
         assert must in text, must
 
 
