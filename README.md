@@ -60,6 +60,22 @@ folder, runs the test command above (which also writes the test record
 end within 60 minutes on two cores. No verdict rests on wall time: no step or test has
 a timeout; CI's own limit is the only guard against a hang.
 
+## The circuit
+
+Each unit is an npn13G2 (two emitters) with an rppd emitter ballast, cascoded by an
+sg13_hv_nmos. The bias is the reference's linearising active circuit: the clamp T1 over
+T3 (`bias_ref`, in the middle of the units' row), R1 fed through the RF-CF filter, R2
+and R3 by Eq. (1), the follower T2 with its bleed RB, C1 coupling RF into T2, and R4 ||
+C2 at the base. Three additions keep the bias network off the RF path (issue 16): RFB
+X
+termination is a resistor the units' high-Q input can take instead of T2's emitter;
+CA and CR bypass T2's base (va) and T1's base (vref), so R2's and the clamp's noise do
+not reach the base line. `stab_cell` makes the block stable from 0.1 to 5 GHz with the
+bench's ideal choke: ROS from rfout to vcc loads the output (no DC current: both ends
+sit at the supply), RHS with CHS loads the input above the band. Each cell's docstring
+says why each device is there; `kobias/sizing.py` gives each size with the figures that
+chose it, and `docs/hand_analysis.md` the gain and NF as sized, term by term.
+
 ## Layout of the repository
 
 One source of truth per cell and a one-way flow: spec -> hand analysis -> sizes ->
@@ -72,7 +88,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/estimates.py`, `kobias/hand_report.py` | the N=8 rows' hand estimates (first milestone) and `make analysis` / `kobias analysis`, which writes `docs/hand_analysis.md` |
 | `kobias/vbe_check.py`, `benches/dc_shift.sp` | the V_BE-shift analysis checked by a DC bench (N=8, typ and two extreme corners) |
 | `kobias/survey.py` | `make survey`: the N=8 survey simulation (gain, K, Icq, NF, OP1dB, V_BE-shift reduction) behind the milestone, written to `docs/survey_n8.json` |
-| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `dummy_cell`, `resbias_ref` |
+| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `stab_cell` (the on-chip stability network), `dummy_cell`, `resbias_ref` |
 | `kobias/tiler.py` | the driver_nN block and its floorplan: the units common-centroid about the mirror reference in one row, end dummies on the units' pitch, the bias cell above the tracks (why: its docstring) |
 | `kobias/netlist.py` | the circuit data model and its SPICE/CDL writers |
 | `kobias/xschem.py` | writes the xschem schematics and symbols, netlists them headless with xschem, converts to CDL |
@@ -107,7 +123,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs both a clean cross-reference (every pin paired with the pin of its own name) and the deck's own word (exit 0, its match line) | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to gnd as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
-| report | | `report.md`, `sparams.png`, `layout.png` |
+| report | | `report.md`, `small_signal.png` (K, mu, \|S21\| and NF from 0.1 to 5 GHz, every corner and view), `layout.png` |
 
 A failing step stops the steps after it, but every step that can still run does, and
 `report.md` says what passed and what did not. N is one of the whole numbers 1 to 16
@@ -142,7 +158,8 @@ first (another analysis, other measurement points, its own match design):
 | --- | --- | --- | --- |
 | Icq, output current, bias feed, DC power | `.op`, source ammeters | `.tran` with every supply ramped from 0 V (not the `.op` solution), settled, read on 1 ohm sense resistors | 1 % |
 | gain at 900 MHz | transducer gain of the `.sp` S-parameters with the match designed from them | small-signal `.tran` (-50 dBm) through L-C networks of ideal L and C designed from `.ac` impedances, fundamental by DFT over whole cycles | 0.1 dB |
-| S-parameters, K | `.sp` port analysis, K's minimum over 0.1-5 GHz | two driven `.ac` runs on the same grid | \|dS\| 1e-3, K 0.01 |
+| S-parameters, K, mu | `.sp` port analysis, the minima of K and of mu (Edwards-Sinsky, load and source side) over 0.1-5 GHz | two driven `.ac` runs on the same grid | \|dS\| 1e-3, K and mu 0.01 |
+| noise figure at 900 MHz | `.noise` of the block between the ideal L-C input match and the load, referred to a 290 K source (ngspice's source sits at the circuit's 27 C: F = 1 + (F_27C - 1) 300.15/290); the five largest contributions in the report | ngspice's `sp` noise parameters (Fmin, Rn, Gamma_opt) at the source impedance of crosscheck's own match design, no matching network | 0.1 dB |
 | extracted gain on the schematic's board (the `pex_gain_delta_db` rows) | the extracted block's `.sp` S at 900 MHz between the match designed for the schematic at that corner (a board is designed once: a re-matched extraction wins back half a lost unit's gain) | small-signal `.tran` of the extracted netlist through the L-C networks designed for the schematic | 0.1 dB |
 | area (`area_um2`) | `klayout.db`'s bounding box of the GDS's top cell | `kobias/signoff/gds_bbox.py`, a GDSII stream reader of its own (no code shared with the layout check) | 5 nm on each edge |
 
