@@ -67,8 +67,9 @@ sg13_hv_nmos. The bias is the reference's linearising active circuit: the clamp 
 T3 (`bias_ref`, in the middle of the units' row), R1 fed through the RF-CF filter, R2
 and R3 by Eq. (1), the follower T2 with its bleed RB, C1 coupling RF into T2, and R4 ||
 C2 at the base. Three additions keep the bias network off the RF path (issue 16): RFB
-X
-termination is a resistor the units' high-Q input can take instead of T2's emitter;
+feeds the units' base line from below R3 (2.4 kohm per unit, at most 600 ohm), so the
+base line's RF termination is a resistor the units' high-Q input can take instead of
+T2's emitter;
 CA and CR bypass T2's base (va) and T1's base (vref), so R2's and the clamp's noise do
 not reach the base line. `stab_cell` makes the block stable from 0.1 to 5 GHz with the
 bench's ideal choke: ROS from rfout to vcc loads the output (no DC current: both ends
