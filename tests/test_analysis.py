@@ -207,8 +207,9 @@ def _icq_figures(results, corners) -> dict:
 def test_r2_off_by_4x_moves_icq_past_its_row(tmp_path, faults, row_id):
     """Through the spec check at N=8, typ/wcs/bcs: the nominal design is inside both Icq
     rows; each fault puts the worst corner past the named row (the value, not coverage).
-    Measured (typ/wcs/bcs, mA): nominal 10.40/10.41/10.57; R2 x4 16.7/18.8/14.8; R2 / 4
-    8.74/8.02/9.50; both x4 15.1/17.3/13.0."""
+    Measured (typ/wcs/bcs, mA): nominal 10.44/10.62/10.51; R2 x4 16.89/19.45/14.77; R2 / 4
+    8.76/8.15/9.45; both x4 15.16/17.83/12.91. (R3 x4 alone: 9.00/9.32/8.89, R3 / 4 alone:
+    10.81/10.95/10.94, inside both rows: that item stays unbuilt in NOT-YET-MET.)"""
     res = _ops([(8, "active", c, faults) for c in CORNERS], tmp_path)
     rep = sp.check(sp.load_spec(), _icq_figures(res, CORNERS), 8)
     by = {r.row.id: r for r in rep.results}
