@@ -56,6 +56,7 @@ EXPORT_CLEAR = 10.0
 # (widened from the leaf's gnd riser beside them), and rise to Metal3 at their track.
 SHIELDED = ("base", "va", "vref")
 SHIELD_CLEAR = 0.3  # the plate to the risers' Metal3 ends
+RISER_W = 0.6       # a shielded riser's Metal2 between its via pads (2.6 ohm a unit at N=8)
 SHIELD_WING = 8.0   # the plate beyond the shielded risers, where the bank is free
 
 FAULTS = ("spacing", "open", "short", "missize", "noguard", "missize_5nm")
@@ -72,8 +73,22 @@ MISSIZE_STEP = 5e-9
 # current, first), the shared gnd and base in the middle, the bias cell's own nets
 # (to the reference and to the pins) nearest it. gnd, the widest track, lies between
 # the output's tracks and the base line: with only vcas between them (1.8 um apart,
-# side by side over the row) rfout and base kept 0.44 fF at N=8 extracted.
-TRACK_ORDER = ["rfout", "vcas", "gnd", "base", "va", "vref", "rfin", "vbias", "vcc"]
+# side by side over the row) rfout and base kept 0.44 fF at N=8 extracted. rfin, the
+# input, is the top track, RFIN_GAP clear of the track below it (vbias, which ends at
+# the bias cell's exports) and of the row above: Magic couples two Metal4 edges by
+# 49.5 aF/um over their distance (82 aF/um at the bank's 0.6 um, 20 aF/um at 2.5 um).
+TRACK_ORDER = ["rfout", "vcas", "gnd", "base", "va", "vref", "vcc", "vbias", "rfin"]
+# rfin's track: RFIN_W wide (it carries no DC current; Metal4's edges to the substrate
+# are most of a narrow track's capacitance: 9 aF/um2 of area, 2 x 29 aF/um of edge), from
+# the bias cell's rfin export, where the pin is and C2 and R4 take the RF in, to the
+# stab_cell's; RFIN_GAP around it.
+RFIN_W = 1.0
+RFIN_GAP = 2.5
+# The base line likewise, BASE_GAP from the gnd track below it (which still shields it
+# from rfout) and from va above it: over the units' row at N=8 (300 um) the bank's
+# 0.6 um put 25 fF between base and gnd.
+BASE_GAP = 2.5
+TRACK_GAPS = {"rfin": (RFIN_GAP, RFIN_GAP), "base": (BASE_GAP, BASE_GAP)}
 
 
 def track_widths(n_units: int) -> dict[str, float]:
@@ -82,12 +97,12 @@ def track_widths(n_units: int) -> dict[str, float]:
     and the bias cell's MIMs; the base line carries the RF input from the bias
     cell's C2 to every unit and the DC of every unit's base: wide enough that the
     run from the feed to the outermost unit adds a few ohm to that unit's base
-    (balanced base feed); rfin runs from its pin at the left end to C2 near the
-    middle, up to 420 um: at 6 um that is 6 ohm (0.088 ohm/sq) against an input
-    resistance of about 100 ohm (at 0.6 um it was 69 ohm and cost 2.6 dB at N=8);
-    vbias feeds the clamp (0.4 mA through ~2 kohm)."""
+    (balanced base feed); rfin's pin sits where the bias cell takes the RF in (its
+    rfin export, C2 and R4 beside it), so its track carries only the stab_cell's RHS
+    current (RHS-CHS, kohms at 900 MHz): RFIN_W; vbias feeds the clamp (0.4 mA through
+    ~2 kohm)."""
     return {"gnd": 2.0 + 0.5 * n_units, "rfout": 1.5 + 1.0 * n_units, "base": 3.0 + 0.25 * n_units,
-            "rfin": 6.0, "vbias": 3.0}
+            "rfin": RFIN_W, "vbias": 3.0}
 
 
 def emitter_centroid(ly: db.Layout, cell: db.Cell) -> tuple[float, float]:
@@ -218,7 +233,12 @@ def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub
         t = tracks[s.net]
         if not (cut and i == 0):
             via_array(cv, "Via2", s.x0, y - 0.55, s.x1, y - 0.05)
-        cv.box("Metal2", s.x0, y - 0.6, s.x1, t.y1)
+        # full width where the vias are, RISER_W between (under the plate: Metal2 to
+        # Metal3 is 67 aF/um2, 2 fF a unit at 1.5 um wide)
+        cx = (s.x0 + s.x1) / 2
+        cv.box("Metal2", s.x0, y - 0.6, s.x1, y)
+        cv.box("Metal2", snap(cx - RISER_W / 2), y - 0.01, snap(cx + RISER_W / 2), t.y0 + 0.01)
+        cv.box("Metal2", s.x0, t.y0, s.x1, t.y1)
         cv.box("Metal3", s.x0, t.y0, s.x1, t.y1)
         via_array(cv, "Via2", s.x0, t.y0, s.x1, t.y1)
         via_array(cv, "Via3", s.x0, t.y0, s.x1, t.y1)
@@ -285,6 +305,68 @@ def place_row(ly: db.Layout, top: Cell, leaves: dict[str, Leaf]) -> list[Placed]
     return placed
 
 
+def place_above(row: list[Placed], up: list[tuple[str, Stub]], bias: Leaf, stab: Leaf) -> tuple[float, float]:
+    """x of the row above's leaves: the bias cell, its exports ending EXPORT_CLEAR left
+    of the reference's; the stability network at the row's right end, its exports past
+    every export of the units' row but gnd (so its rfout export drops to the rfout
+    track beyond the right end of every input track)."""
+    ref = next(p for p in row if p.leaf.cell.name == "bias_ref")
+    ref_x0 = min(s.x0 for s in ref.exports())
+    bx = snap(ref_x0 - EXPORT_CLEAR - max(s.x1 for s in bias.pin_stubs))
+    past = max(s.x1 for _, s in up if s.net != "gnd")
+    sx = snap(max(bx + bias.width + LEAF_GAP, past + EXPORT_CLEAR - min(s.x0 for s in stab.pin_stubs)))
+    # and EXPORT_GAP clear of the units' row's gnd exports, whose risers meet its own at
+    # the gnd track
+    moved = True
+    while moved:
+        moved = False
+        for s in stab.pin_stubs:
+            for _, u in up:
+                if sx + s.x1 > u.x0 - EXPORT_GAP and sx + s.x0 < u.x1 + EXPORT_GAP:
+                    sx, moved = snap(u.x1 + EXPORT_GAP - s.x0), True
+    return bx, sx
+
+
+# The bias cell's big DC MIMs (va's bypass CA, then the feed filter's CF) go to its far
+# left where that leaves the block no wider than this (um): where the bias cell is
+# wider than the units' row (small N) the stab_cell then comes that much nearer the
+# rfin export, and rfin's track is that much shorter (bias_plan's far_left).
+FAR_LEFT = (("CA",), ("CA", "CF"))
+WIDTH_TOL = 8.0
+
+
+def choose_bias(ly: db.Layout, top: Cell, row: list[Placed], up: list[tuple[str, Stub]],
+                leaves: dict[str, Leaf]) -> Leaf:
+    """The bias cell's layout with the shortest rfin track among those that keep the
+    block within WIDTH_TOL of its narrowest; the others are removed from the layout."""
+    c = next(i.cell for i in top.instances if i.cell.name == "bias_cell")
+    stab = leaves["stab_cell"]
+    cands = [leaves["bias_cell"]]
+    names = {d.name for d in c.devices}
+    for k, fl in enumerate(FAR_LEFT):
+        if all(n in names for n in fl):
+            cands.append(LEAF_LAYOUTS["bias_cell"](ly, c, f"bias_cell$far{k}", None, far_left=fl))
+    rx0, rx1 = min(p.x for p in row), max(p.x1 for p in row)
+
+    def rfin_x(lf: Leaf) -> float:
+        return next(s.x0 for s in lf.pin_stubs if s.net == "rfin")
+
+    def score(lf: Leaf) -> tuple[float, float]:
+        bx, sx = place_above(row, up, lf, stab)
+        width = max(rx1, sx + stab.width) - min(rx0, bx)
+        return width, (sx + rfin_x(stab)) - (bx + rfin_x(lf))
+
+    scores = [score(lf) for lf in cands]
+    w_min = min(w for w, _ in scores)
+    best = min((i for i, (w, _) in enumerate(scores) if w <= w_min + WIDTH_TOL), key=lambda i: scores[i][1])
+    for i, lf in enumerate(cands):
+        if i != best:
+            ly.prune_cell(lf.cell.cell_index(), -1)
+    cands[best].cell.name = "bias_cell"
+    leaves["bias_cell"] = cands[best]
+    return cands[best]
+
+
 def assemble(top: Cell, fault: str | None = None) -> db.Layout:
     """The whole driver block as a layout whose top cell is top.name."""
     if fault is not None and fault not in FAULTS:
@@ -309,35 +391,34 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
         net_of = dict(zip(inst_of[p.name].cell.pins, inst_of[p.name].nets))
         return [Stub(net_of[s.net], s.layer, s.x0, s.x1, s.y0) for s in p.exports()]
 
-    # the row above: the bias cell, its exports ending EXPORT_CLEAR left of the
-    # reference's; the stability network at the row's right end, its exports past every
-    # export of the units' row but gnd (so its rfout export drops to the rfout track
-    # beyond the right end of every input track)
-    ref = next(p for p in row if p.name == fp.reference)
+    # the row above (place_above, choose_bias)
     kinds = [cell_of[n] for n in fp.above]
     if kinds != ["bias_cell", "stab_cell"]:
         raise LayoutError(f"{top.name}: the row above must be bias_cell, stab_cell; got {kinds}")
-    bias, stab = (leaves[k] for k in kinds)
-    ref_x0 = min(s.x0 for s in ref.exports())
-    bx = snap(ref_x0 - EXPORT_CLEAR - max(s.x1 for s in bias.pin_stubs))
     up = [(p.name, s) for p in row for s in nets(p)]
-    past = max(s.x1 for _, s in up if s.net != "gnd")
-    sx = snap(max(bx + bias.width + LEAF_GAP, past + EXPORT_CLEAR - min(s.x0 for s in stab.pin_stubs)))
+    bias = choose_bias(ly, top, row, up, leaves)
+    stab = leaves["stab_cell"]
+    bx, sx = place_above(row, up, bias, stab)
     y_base = max(p.y + p.leaf.height for p in row) + BANK_GAP
     probes = [Placed(n, lf, x, 0.0, mirror_y=True) for n, lf, x in zip(fp.above, (bias, stab), (bx, sx))]
     tracks = plan_tracks([s for _, s in up] + [s for p in probes for s in nets(p)], y_base, TRACK_ORDER,
-                         track_widths(len(units)))
+                         track_widths(len(units)), TRACK_GAPS)
     missing = [p for p in top.pins if p not in tracks]
     if missing:
         raise LayoutError(f"{top.name}: pins without any device terminal: {missing}")
     ytop_bank = bank_top(tracks, y_base)
-    above = [Placed(p.name, p.leaf, p.x, snap(ytop_bank + BANK_GAP), mirror_y=True) for p in probes]
+    clear = RFIN_GAP if tracks["rfin"].y1 >= ytop_bank else BANK_GAP
+    above = [Placed(p.name, p.leaf, p.x, snap(ytop_bank + clear), mirror_y=True) for p in probes]
     for p in row + above:
         tc.insert(db.DCellInstArray(p.leaf.cell.cell_index(), p.trans()))
-    # all pin tracks start at a common left edge where the pins sit
+    # the pin tracks start at a common left edge where their pins sit; rfin's pin is at
+    # its track's own left end, the bias cell's rfin export (track_widths)
     x_pin = min(t.x0 for t in tracks.values()) - PIN_LEN - 1.0
     for p in top.pins:
-        tracks[p].x0 = x_pin
+        if p != "rfin":
+            tracks[p].x0 = x_pin
+    rfin = tracks["rfin"]
+    rfin.x1 = max(rfin.x1, snap(rfin.x0 + PIN_LEN))
     bx0 = min(min(p.x for p in row + above), x_pin)
     block_right = max(p.x1 for p in row + above)
     row_top = max(p.y + p.leaf.height for p in above)
@@ -388,6 +469,8 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
         if p == "gnd":
             # on the lower bus under the reference, the middle of the units
             _label(cv, p, -PIN_LEN / 2, by0, PIN_LEN / 2, by1)
+        elif p == "rfin":
+            _label(cv, p, t.x0, t.y0, t.x0 + PIN_LEN, t.y1)
         else:
             _label(cv, p, x_pin, t.y0, x_pin + PIN_LEN, t.y1)
     return ly

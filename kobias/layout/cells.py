@@ -18,7 +18,7 @@ import klayout.db as db
 from ..netlist import Cell
 from .devices import Placed, Stub, draw_device, net_width
 from .geom import cont_row, snap, stack, via_array
-from .kit import METALS, TEXT_DT, Canvas, LayoutError
+from .kit import METALS, TEXT_DT, Canvas, LayoutError, new_layout
 from .power import BUS_H, BUS_TOP, build_power_devices, bus_stack, roles
 from .router import Track, bank_top, connect_stub, draw_tracks, plan_tracks
 
@@ -86,6 +86,29 @@ def draw_sub_tie(cv: Canvas, x0: float, x1: float) -> None:
     stack(cv, "Metal1", "Metal3", a0, TIE_Y[0], a1, TIE_Y[1])
 
 
+def _rank(net: str, near_bank: tuple[str, ...]) -> int:
+    return near_bank.index(net) if net in near_bank else len(near_bank)
+
+
+def _device_height(d, l_scale, ports, side, flip) -> float:
+    """A device's footprint height, drawn once in a scratch layout."""
+    sly = new_layout()
+    p = draw_device(Canvas(sly, sly.create_cell("scratch")), d, 0.0, (l_scale or {}).get(d.name, 1.0), ports,
+                    side, flip)
+    return p.y1 - p.y0
+
+
+def _row_height(devs, l_scale, want, sides, flips) -> float:
+    return max(_device_height(d, l_scale, frozenset(want.get(d.name, ())), sides[i], flips[i])
+               for i, d in enumerate(devs))
+
+
+def _raised(p: Placed, dy: float) -> Placed:
+    """A device drawn dy higher (on a moved canvas), in the leaf's coordinates."""
+    return Placed(p.name, p.x0, p.y0 + dy, p.x1, p.y1 + dy, [s.moved(0.0, dy) for s in p.stubs], p.ground_taps,
+                  {k: (a + dy, b + dy) for k, (a, b) in p.ports.items()})
+
+
 Strap = tuple[str, str, str, str]  # (left device, its terminal, right device, its terminal)
 STRAP_CLEAR = 0.3  # a strap's Metal2 riser in the gap keeps this far from both footprints
 
@@ -114,7 +137,8 @@ def draw_straps(cv: Canvas, placed: list[Placed], straps: list[Strap]) -> None:
 def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
                l_scale: dict[str, float] | None = None, order: list[str] | None = None,
                straps: list[Strap] | None = None, exports_at: int | None = None,
-               export_order: list[str] | None = None, track_order: list[str] | None = None) -> Leaf:
+               export_order: list[str] | None = None, track_order: list[str] | None = None,
+               near_bank: tuple[str, ...] = (), track_gaps: dict[str, tuple[float, float]] | None = None) -> Leaf:
     """One leaf cell: devices in a row, every net joined on its own Metal4 track, and
     one Metal3 export stub per pin net from its track to the leaf's top edge.
 
@@ -135,7 +159,12 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     the leaf's pins (the bias cell's next to the reference); export_order: the
     export columns' order left to right (default: the cell's pins'); track_order:
     the leaf's tracks bottom-up (default: the order the stubs come in), for a leaf
-    whose input and output must not cross (stab_cell).
+    whose input and output must not cross (stab_cell); near_bank: the input nets
+    (rfin, base), first the nearest: a device on one of them hangs from the device
+    row's top, right under the bank, instead of standing on the leaf's bottom edge, and
+    a standing rppd turns its head on the first of them up (every stub of the input is
+    then short: on the bottom edge, under a 41 um tall CA, they climbed 20-40 um each);
+    track_gaps: net -> (space below, space above) its track, where wider than the bank's.
 
     A power leaf whose HBT base is a pin (unit_cell) exports it at its left end: the
     base column rises straight from the HBT to the leaf's top edge, with a gnd column
@@ -180,11 +209,26 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
             want.setdefault(db_, set()).add((tb, "L"))
             if exports_at is not None and devs[exports_at].name == db_:
                 raise LayoutError(f"{c.name}: the exports would split the strap {da}-{db_}")
+        # a MIM's top plate stub on the side of the exports (right of every device when
+        # they are at the right end); an rppd with an input net on its bottom head
+        # turned over (near_bank: the net nearer the front first)
+        sides = ["L" if exports_at is not None and i >= exports_at else "R" for i in range(len(devs))]
+        flips = [d.kind == "rppd" and _rank(d.term("a"), near_bank) < _rank(d.term("b"), near_bank)
+                 for d in devs]
+        near = [any(n in near_bank for n in d.nets) for d in devs]
+        y_row = _row_height(devs, l_scale, want, sides, flips) if any(near) else 0.0
         for i, d in enumerate(devs):
             if i == exports_at:
                 exports, x = _export_columns(_export_nets(c, export_order), x)
                 x = snap(x - EXPORT_GAP + DEV_GAP)
-            p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0), frozenset(want.get(d.name, ())))
+            ports = frozenset(want.get(d.name, ()))
+            if near[i]:  # drawn with its top at the row's: right under the bank
+                h = _device_height(d, l_scale, ports, sides[i], flips[i])
+                dy = snap(y_row - h)
+                p = _raised(draw_device(cv.moved(0.0, dy), d, x, (l_scale or {}).get(d.name, 1.0), ports,
+                                        sides[i], flips[i]), dy)
+            else:
+                p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0), ports, sides[i], flips[i])
             placed.append(p)
             x = p.x1 + DEV_GAP
         draw_straps(cv, placed, straps or [])
@@ -203,7 +247,7 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
     y_dev = max(p.y1 for p in placed)
     # a net reached by the bus alone needs no track: its export rises from the bus
     routed = [e for e in exports if not (e.net == bus_net and all(s.net != e.net for s in stubs))]
-    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP, track_order)
+    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP, track_order, gaps=track_gaps)
     draw_tracks(cv, tracks)
     for s in stubs:
         connect_stub(cv, s, tracks[s.net])
@@ -259,7 +303,7 @@ def layout_dummy_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     return build_leaf(ly, c, cell_name, l_scale)
 
 
-def bias_plan(c: Cell) -> tuple[list[str], list[Strap], int]:
+def bias_plan(c: Cell, far_left: tuple[str, ...] = ()) -> tuple[list[str], list[Strap], int]:
     """Device order, Metal2 straps and the exports' place of the bias cell.
 
     Its DC current paths: vbias -> RF -> R1 -> va (the clamp, in bias_ref: about
@@ -277,13 +321,18 @@ def bias_plan(c: Cell) -> tuple[list[str], list[Strap], int]:
     on the right, which balances the cell about its exports (at N=8 it then spans
     about the units' row, where the stability cell leaves it room). The units' base
     line leaves from the exports, which no DC current of the bias cell crosses.
+    far_left: devices of the right side's end (CA, CF) taken to the left end instead:
+    the block does so where the bias cell is wider than the units' row, to bring the
+    stab_cell (at the row's right end) nearer the rfin export (block.place_above).
     """
     names = {d.name for d in c.devices}
     t2 = [d.name for d in c.devices if d.kind == "npn13G2" and d.term("e") == "e2"]
     if not t2:
         raise LayoutError(f"{c.name}: no follower T2 (npn13G2 with its emitter on e2)")
     near = [n for n in ("RFB", "C1") if n in names]
-    chain = [*near, "RB", "R3", *t2, "R1", "RF", *[n for n in ("CF", "CA") if n in names]]
+    if any(n not in ("CF", "CA") or n not in names for n in far_left):
+        raise LayoutError(f"{c.name}: only CF and CA go to the far left, not {far_left}")
+    chain = [*near, "RB", "R3", *t2, "R1", "RF", *[n for n in ("CF", "CA") if n in names and n not in far_left]]
     links = [("RB", "R3", "e3"), ("R3", t2[0], "e2"), *[(p, q, "e2") for p, q in zip(t2, t2[1:])],
              ("R1", "RF", "vf")]
 
@@ -295,18 +344,32 @@ def bias_plan(c: Cell) -> tuple[list[str], list[Strap], int]:
         return ts[0]
 
     straps: list[Strap] = [(a, on(a, n), b, on(b, n)) for a, b, n in links]
-    rf = sorted((d.name for d in c.devices if "rfin" in d.nets), key=lambda n: c.device(n).kind == "cap_cmim")
+    # C2 then R4 next to the exports: C2's plates both leave it on its right edge (draw_cmim),
+    # R4 turned with its rfin head up (near_bank), so rfin's and base's tracks are short
+    rf = sorted((d.name for d in c.devices if "rfin" in d.nets), key=lambda n: c.device(n).kind != "cap_cmim")
     first = [n for n in ("R2",) if n in names]
-    left = [*first, *[d.name for d in c.devices if d.name not in chain + rf + first], *rf]
+    rest = [d.name for d in c.devices if d.name not in chain + rf + first + list(far_left)]
+    left = [*reversed(far_left), *first, *rest, *rf]
     return left + chain, straps, len(left)
 
 
+# The input's nets in a leaf, the one nearer the RF pin first: their devices hang right
+# under the leaf's bank and their tracks are its lowest (build_leaf's near_bank), so
+# their stubs are short and their exports the only columns crossing the bank.
+INPUT_NETS = ("rfin", "base")
+# The bias cell's base track from the next track above it (va, along the whole cell): at
+# the bank's 0.6 um they kept 6 fF (N=1 extracted). rfin below it faces it by design
+# (C2 is such a plate).
+INPUT_GAP = 2.0
+
+
 def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
-                     l_scale: dict[str, float] | None = None) -> Leaf:
-    """bias_cell: T2, the rppd network and the three MIMs; its pins exported in
-    the middle (order, straps and exports: bias_plan)."""
-    order, straps, at = bias_plan(c)
-    return build_leaf(ly, c, cell_name, l_scale, order, straps, exports_at=at)
+                     l_scale: dict[str, float] | None = None, far_left: tuple[str, ...] = ()) -> Leaf:
+    """bias_cell: T2, the rppd network and the MIMs; its pins exported in the middle
+    (order, straps and exports: bias_plan)."""
+    order, straps, at = bias_plan(c, far_left)
+    return build_leaf(ly, c, cell_name, l_scale, order, straps, exports_at=at, track_order=list(INPUT_NETS),
+                      near_bank=INPUT_NETS, track_gaps={"base": (0.0, INPUT_GAP)})
 
 
 # stab_cell: the input's devices (RHS, CHS) left, the output's (ROS) right, CHS (its
@@ -330,7 +393,8 @@ def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     Each export carries its pin's name (a Metal3 label): ROS alone joins rfout and vcc
     inside the cell, so without names the two nets are interchangeable and LVS can only
     pair them by guess (MatchWithWarning)."""
-    lf = build_leaf(ly, c, cell_name, l_scale, STAB_ORDER, export_order=STAB_EXPORTS, track_order=STAB_TRACKS)
+    lf = build_leaf(ly, c, cell_name, l_scale, STAB_ORDER, export_order=STAB_EXPORTS, track_order=STAB_TRACKS,
+                    near_bank=INPUT_NETS[:1])
     cv = Canvas(ly, lf.cell)
     for e in lf.pin_stubs:
         cv.text("Metal3", e.net, (e.x0 + e.x1) / 2, e.y0 - 0.5, TEXT_DT)

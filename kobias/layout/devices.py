@@ -25,9 +25,12 @@ from .kit import METAL_GAP, TM1_MIN, Canvas, LayoutError, pcell
 HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout",
                 # the bias cell's DC feed and follower: vbias -> RF -> vf -> R1 (0.4 mA),
                 # vcc -> T2 -> e2 (95 uA per unit); the base line (the RF input to the
-                # units' bases, and their base current); the RF input from its pin to
-                # C2 and R4 (every ohm in series with it is lost input power)
-                "vbias", "vf", "vcc", "e2", "base", "rfin"}
+                # units' bases, and their base current)
+                "vbias", "vf", "vcc", "e2", "base"}
+# rfin carries no DC current, and the input is high-impedance (Zin 568-j900 ohm at N=1,
+# 218-j189 ohm at N=8, schematic, typ): its metal is drawn narrow (net_width), since
+# every fF of wiring on it detunes the schematic's match (pex_gain_delta_db), while a
+# few ohms in series with hundreds cost nothing.
 GND = "gnd"  # the ground net: its terminals also drop to the block's gnd bus
 
 
@@ -224,8 +227,10 @@ def draw_npn(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset()) 
 
 
 # ------------------------------------------------------------------ rppd
-def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: frozenset = frozenset()) -> Placed:
-    """rppd PCell (body along y). Terminal a = bottom head, b = top head; sub = substrate.
+def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: frozenset = frozenset(),
+              flip: bool = False) -> Placed:
+    """rppd PCell (body along y). Terminal a = bottom head, b = top head (flip: the
+    other way round, the body is symmetric); sub = substrate.
 
     The top head rises in place; the bottom head jogs right on Metal2 to a column
     beside the body so its stub does not run into the top head's.
@@ -245,15 +250,18 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: fr
     bb = pc.dbbox()
     heads = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
     bot, top = heads[0], heads[-1]
-    a_net, b_net = dev.term("a"), dev.term("b")
+    if flip and ports:
+        raise LayoutError(f"{dev.name}: a flipped rppd has no side ports")
+    ta, tb = ("b", "a") if flip else ("a", "b")  # the bottom head's terminal, the top's
+    a_net, b_net = dev.term(ta), dev.term(tb)
     # heads with a side port, and heads on a DC current path (HIGH_CURRENT but gnd)
     plated = {t for t, _ in ports} | {t for t in ("a", "b") if dev.term(t) in HIGH_CURRENT - {GND}}
     bad = plated - {"a", "b"}
     if bad:
         raise LayoutError(f"{dev.name}: rppd has no side port for {sorted(bad)}")
     # head boxes, with their plates
-    by0 = snap(bot.bottom - PLATE) if "a" in plated else bot.bottom
-    ty1 = snap(top.top + PLATE) if "b" in plated else top.top
+    by0 = snap(bot.bottom - PLATE) if ta in plated else bot.bottom
+    ty1 = snap(top.top + PLATE) if tb in plated else top.top
     fb, ft = min(bb.bottom, by0), max(bb.top, ty1)
     cw = net_width(a_net)
     col0 = snap(bb.right + METAL_GAP)
@@ -262,7 +270,7 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: fr
     c = cv.moved(dx, dy)
     c.place(pc)
     # bottom head: Via1 in the head (and its plate), Metal2 jog to the column, Via2 up to Metal3
-    if "a" in plated:
+    if ta in plated:
         c.box("Metal1", bot.left, by0, bot.right, bot.top)
     via_array(c, "Via1", bot.left, by0, bot.right, bot.top, 0.05, 0.05)
     c.box("Metal2", bot.left, by0, col1, bot.top)
@@ -413,45 +421,70 @@ def draw_nmos(cv: Canvas, dev: Device, x: float) -> Placed:
 
 
 # ------------------------------------------------------------------ cap_cmim
-def draw_cmim(cv: Canvas, dev: Device, x: float) -> Placed:
-    """cmim PCell. plus = top plate (TopMetal1, stub over the whole plate width),
-    minus = bottom plate (Metal5, an ear to the left carries its stub)."""
+# The top plate's stub: a TopMetal1 strip this wide (TM1.a 1.64; two TopVia1 columns fit
+# at the track: 0.42 + 0.84 pitch + 2 x 0.42 enclosure) at the plate's edge on the side
+# the leaf's exports are. Over the plate's full width it crossed the leaf's track bank
+# as a plate of its own (C2 at N=1: 16 x 31 um of rfin over the leaf's tracks).
+CMIM_STUB_W = 2.5
+MINUS_GAP = 0.6  # the minus strip (Metal5) to the plus stub's Metal5 island at its track (M5.b 0.21)
+
+
+def draw_cmim(cv: Canvas, dev: Device, x: float, side: str = "R") -> Placed:
+    """cmim PCell. plus = top plate (TopMetal1): a CMIM_STUB_W strip up from the plate's
+    `side` edge ('L' or 'R'); minus = bottom plate (Metal5): a strip up from the plate
+    beside it, MINUS_GAP further in, so both leave the plate where the leaf's exports
+    are (a plate too narrow for both has an ear on its left that carries the minus
+    stub; along the plate's whole side, that ear was 45 um of the base net at N=8)."""
     ly = cv.layout
     w, l = dev.params["w"], dev.params["l"]
     if w * 1e6 < TM1_MIN + 0.1 or l * 1e6 < 2.0:
         raise LayoutError(f"{dev.name}: cmim {w*1e6:.2f}x{l*1e6:.2f} um too small to wire here")
+    if side not in ("L", "R"):
+        raise LayoutError(f"{dev.name}: top plate stub side {side!r} is not 'L' or 'R'")
     pc = pcell(ly, "cmim", w=um(w), l=um(l))
     bb = pc.dbbox()
-    mim = _boxes(pc, 36, 0)[0]
     tm1 = _boxes(pc, 126, 0)[0]
     m5 = _boxes(pc, 67, 0)[0]
     p_net, m_net = dev.term("plus"), dev.term("minus")
     ew = net_width(m_net)
-    ear = (snap(m5.left - 0.04 - ew), m5.left)
-    fp_left = ear[0]
+    sw = min(CMIM_STUB_W, tm1.width())
+    sx0 = tm1.left if side == "L" else snap(tm1.right - sw)
+    # the minus strip beside the plus stub, on the plate's inner side
+    inner = tm1.width() >= sw + MINUS_GAP + ew + 0.5
+    if inner:
+        mx0 = snap(sx0 + sw + MINUS_GAP) if side == "L" else snap(sx0 - MINUS_GAP - ew)
+        minus = Stub(m_net, "Metal5", mx0, snap(mx0 + ew), m5.top - 0.5)
+        fp_left = min(bb.left, m5.left)
+    else:
+        ear = (snap(m5.left - 0.04 - ew), m5.left)
+        minus = Stub(m_net, "Metal5", ear[0], ear[1], m5.bottom)
+        fp_left = ear[0]
     dx, dy = x - fp_left, -bb.bottom
     c = cv.moved(dx, dy)
     c.place(pc)
-    c.box("Metal5", ear[0], m5.bottom, ear[1], m5.top)
+    if not inner:
+        c.box("Metal5", minus.x0, m5.bottom, minus.x1, m5.top)
     stubs = [
-        Stub(m_net, "Metal5", ear[0], ear[1], m5.bottom),
+        minus,
         # the PCell insets TopMetal1 on large caps: start the stub inside its plate
-        Stub(p_net, "TopMetal1", tm1.left, tm1.right, tm1.top - 0.5),
+        Stub(p_net, "TopMetal1", sx0, snap(sx0 + sw), tm1.top - 0.5),
     ]
     return Placed(dev.name, x, 0.0, x + (bb.right - fp_left), bb.height(), [s.moved(dx, dy) for s in stubs])
 
 
 def draw_device(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0,
-                ports: frozenset = frozenset()) -> Placed:
-    """Draw dev at x; ports: the (terminal, 'L'/'R') side ports to draw (npn13G2, rppd)."""
+                ports: frozenset = frozenset(), side: str = "R", flip: bool = False) -> Placed:
+    """Draw dev at x; ports: the (terminal, 'L'/'R') side ports to draw (npn13G2, rppd);
+    side: the side of a cap_cmim's top plate stub (towards the leaf's exports); flip: a
+    standing rppd's terminal a at its top head."""
     if ports and dev.kind not in ("npn13G2", "rppd"):
         raise LayoutError(f"{dev.name}: no side ports on a {dev.kind}")
     if dev.kind == "npn13G2":
         return draw_npn(cv, dev, x, ports)
     if dev.kind == "rppd":
-        return draw_rppd(cv, dev, x, l_scale, ports)
+        return draw_rppd(cv, dev, x, l_scale, ports, flip)
     if dev.kind == "sg13_hv_nmos":
         return draw_nmos(cv, dev, x)
     if dev.kind == "cap_cmim":
-        return draw_cmim(cv, dev, x)
+        return draw_cmim(cv, dev, x, side)
     raise LayoutError(f"{dev.name}: no layout for kind {dev.kind}")

@@ -26,14 +26,17 @@ class Track:
 
 
 def plan_tracks(stubs: list[Stub], y_base: float, order: list[str] | None = None,
-                widths: dict[str, float] | None = None) -> dict[str, Track]:
-    """Stack one track per net from y_base up; x span covers the net's stubs."""
+                widths: dict[str, float] | None = None,
+                gaps: dict[str, tuple[float, float]] | None = None) -> dict[str, Track]:
+    """Stack one track per net from y_base up; x span covers the net's stubs. gaps: net
+    -> (space below, space above) its track where wider than TRACK_GAP."""
     nets = list(order) if order else []
     for s in stubs:
         if s.net not in nets:
             nets.append(s.net)
     tracks: dict[str, Track] = {}
     y = y_base
+    gaps = gaps or {}
     for n in nets:
         ns = [s for s in stubs if s.net == n]
         if not ns:
@@ -42,6 +45,8 @@ def plan_tracks(stubs: list[Stub], y_base: float, order: list[str] | None = None
         if any(s.layer == "TopMetal1" for s in ns):
             w = max(w, TM1_TRACK_MIN)
         w = snap(w)
+        if tracks:  # a wider space below this net's, or above the one under it
+            y = y - TRACK_GAP + max(TRACK_GAP, gaps.get(n, (0.0, 0.0))[0], gaps.get(list(tracks)[-1], (0.0, 0.0))[1])
         tracks[n] = Track(n, min(s.x0 for s in ns), max(s.x1 for s in ns), snap(y), snap(y + w))
         y = y + w + TRACK_GAP
     return tracks

@@ -150,7 +150,14 @@ def run_drc(gds: str, run_dir: str, topcell: str | None = None) -> DrcResult:
     # --mp=1 (the runner's default, said here): tables run one after the other and
     # are merged into *_full.lyrdb only when all have ended; with several workers
     # the runner merges what the others left when one table fails.
-    cmd = [kit.python_exe(), str(script), f"--path={gds_p}", f"--run_dir={rd}", "--no_density", "--mp=1"]
+    # --density_thr=1: the runner hands its density thread count (default: every core) to
+    # the deck as its deep-mode `threads`; with 8 KLayout 0.30.8 crashed at the end of a
+    # table now and then (signal 11 freeing the DeepShapeStore's layout, after 'completed':
+    # 2 of about 10 runs of driver_n1 on 17 Dec 2026; KLayout issue 1907, "iHP DRC causes
+    # segfaults randomly"), which left no report. One thread takes as long (38.8 s against
+    # 42-45 s for N=1: the deck's work is serial).
+    cmd = [kit.python_exe(), str(script), f"--path={gds_p}", f"--run_dir={rd}", "--no_density", "--mp=1",
+           "--density_thr=1"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     t0 = time.monotonic()
