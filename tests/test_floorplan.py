@@ -203,6 +203,76 @@ def test_output_metal_over_an_input_track_fails(n8, tmp_path, net, w_nm, shield,
     assert v.io_overlap_um2[f"{net}/rfout"] == pytest.approx(w_nm * trk.height() * dbu * dbu, rel=1e-9)
 
 
+# --------------------------------------------------------------- the input's wiring (issue 16)
+def _rfin_track(gds: Path):
+    """(nets, dbu, the rfin track's box, rfin's Metal3 region) of a block."""
+    nets, dbu, problems = lc.io_nets(gds)
+    assert problems == []
+    return nets, dbu, _track(nets, "rfin"), nets["rfin"][2]
+
+
+@pytest.mark.parametrize("n", [1, 8])
+def test_rfin_track_is_narrow_and_runs_between_its_users(tmp_path, n):
+    """rfin's track (the input, high-impedance: each fF of it detunes the match) is 1 um
+    wide, starts at the bias cell's rfin export, where its pin is, and ends at the
+    stab_cell's: a riser of rfin meets it at both ends (within 1.5 um, the pin's length),
+    and no metal of another net comes within 2.5 um of it on Metal4."""
+    gds = _gds(tmp_path, n)
+    nets, dbu, trk, m3 = _rfin_track(gds)
+    assert trk.height() == round(1.0 / dbu), trk
+    risers = [p.bbox() for p in (m3 & kdb.Region(trk)).each()]
+    assert len(risers) == 2, risers
+    left, right = sorted(risers, key=lambda b: b.left)
+    assert left.left - trk.left <= round(1.5 / dbu) and trk.right == right.right, (trk, risers)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    pins = [s.text for s in ly.top_cell().shapes(ly.find_layer(50, 25)).each() if s.is_text() and
+            s.text.string == "rfin"]
+    assert len(pins) == 1 and trk.left <= pins[0].x <= left.right and trk.bottom <= pins[0].y <= trk.top, pins
+    near = kdb.Region(trk.enlarged(round(2.5 / dbu) - 1, round(2.5 / dbu) - 1))
+    crowd = {name: (r[3] & near).area() for name, r in nets.items() if name != "rfin"}
+    assert not any(crowd.values()), crowd
+
+
+def test_base_track_and_risers_keep_off_other_metal(n8):
+    """The base line's track keeps 2.5 um from every other net's Metal4 (gnd below, va
+    above: at the bank's 0.6 um gnd alone took 25 fF of it at N=8), and where the units'
+    base risers pass under the rfout track (under the gnd plate) their Metal2 is 0.6 um
+    wide (1.5 um wide it faced the plate with 2 fF a unit)."""
+    nets, dbu, problems = lc.io_nets(n8)
+    assert problems == []
+    trk = _track(nets, "base")
+    near = kdb.Region(trk.enlarged(0, round(2.5 / dbu) - 1))
+    crowd = {name: (r[3] & near).area() for name, r in nets.items() if name != "base"}
+    assert not any(crowd.values()), crowd
+    under = (nets["base"][1] & nets["rfout"][3]).merged()
+    widths = sorted({p.bbox().width() for p in under.each()})
+    assert under.count() == 8 and widths == [round(0.6 / dbu)], (under.count(), widths)
+
+
+@pytest.mark.parametrize("n", [1, 8])
+def test_far_left_mims_shorten_rfin_without_widening(tmp_path, monkeypatch, n):
+    """The bias cell's CA (and CF) go to its far left when the block stays within 8 um of
+    its width with them on the right (choose_bias): at N=1, where the row above sets
+    the width, rfin's track is 30 um shorter or more; at N=8, where the units' row sets it,
+    the block is no wider."""
+    import kobias.layout.block as blk
+
+    def measure(path: Path) -> tuple[float, float]:
+        nets, dbu, _ = lc.io_nets(path)
+        return lc.read_floor(path).bbox[2] - lc.read_floor(path).bbox[0], _track(nets, "rfin").width() * dbu
+
+    w, rfin = measure(_gds(tmp_path, n))
+    monkeypatch.setattr(blk, "FAR_LEFT", ())
+    (tmp_path / "std").mkdir()
+    w0, rfin0 = measure(_gds(tmp_path / "std", n))
+    assert w <= w0 + 8.0, (w, w0)
+    if n == 1:
+        assert rfin <= rfin0 - 30.0, (rfin, rfin0)
+    else:
+        assert w == pytest.approx(w0, abs=1e-6) and rfin == pytest.approx(rfin0, abs=1e-6), (w, w0, rfin, rfin0)
+
+
 def test_n8_without_guard_ring_fails_the_layout_check(tmp_path):
     v = lc.check_layout(_gds(tmp_path, 8, "noguard"))
     assert not v.ok

@@ -210,6 +210,22 @@ def test_gnd_pin_sits_on_the_bus(built):
     assert rb.left <= texts[0].x <= rb.right
 
 
+def test_mim_top_plate_stubs_are_narrow_strips(built):
+    """Each MIM's top plate (TopMetal1) leaves its plate as a strip at most 2.5 um wide
+    (over the plate's full width, C2's crossed its leaf's track bank as a plate of
+    rfin, 16 x 31 um at N=1); one strip for each of the six MIMs."""
+    ly = kdb.Layout()
+    ly.read(str(built["clean"]))
+    top = ly.top_cells()[0]
+    tm1 = kdb.Region(top.begin_shapes_rec(ly.find_layer(126, 0))).merged()
+    mim = kdb.Region(top.begin_shapes_rec(ly.find_layer(36, 0))).merged()
+    plates = tm1.interacting(mim)
+    out = (tm1 - mim.sized(round(1.0 / ly.dbu))).merged()
+    assert plates.count() == 6 and out.count() == 6, (plates.count(), out.count())
+    widths = sorted(p.bbox().width() * ly.dbu for p in out.each())
+    assert widths[-1] <= 2.5 + 1e-9, widths
+
+
 # ------------------------------------------------------------------ entry points
 def test_noguard_layout_still_matches_lvs(built, tmp_path):
     """Leaving the ring out changes nothing electrical: the fault is for the ring check."""

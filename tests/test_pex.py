@@ -375,6 +375,54 @@ def test_n1_extraction_passes_the_connectivity_check(n1, n1_pex):
     assert check_extracted(n1_pex.spice, n1[1]) == []
 
 
+def test_n1_input_wiring_capacitance(n1_pex):
+    """The input's wiring capacitance, extracted (issue 16: the input is high-impedance,
+    each fF detunes the schematic's match): at most 40 fF on rfin and 56 fF on the base
+    line at N=1 (31.5 and 46.6 fF as laid out; 91.9 and 83.5 fF before the input's
+    wiring was narrowed, shortened and set apart)."""
+    from kobias.signoff.netcap import input_caps
+
+    c = input_caps(n1_pex.spice)
+    assert c["rfin"]["total"] <= 40.0 and c["base"]["total"] <= 56.0, c
+    assert c["rfin"]["to_gnd"] <= c["rfin"]["total"] and c["base"]["to_gnd"] <= c["base"]["total"], c
+
+
+_NETCAP = """* an extraction of a sort
+X1 rfin.t2 w_10_20.t0 cap_cmim l=16u w=16u m=1
+X2 rfin.t0 w_10_20.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1
+X3 hs.t0 gnd cap_cmim l=3u w=3u m=1
+C1 rfin gnd 10.5f
+C2 rfin.n3 gnd 0.5f
+C3 w_10_20# rfin 2f
+C4 w_10_20.t1 gnd 3000a
+C5 w_10_20# vcc 0.001p
+C6 vcc gnd 99f
+"""
+
+
+def test_netcap_sums_each_input_net():
+    """Every C with a terminal on the net, by Magic's node names (net.t0, net#), a
+    coupling in both nets; the base line is C2's other plate; values with their suffix."""
+    from kobias.signoff.netcap import read
+
+    nc = read(_NETCAP)
+    assert nc.base == "w_10_20"
+    assert nc.total["rfin"] == pytest.approx(13.0, abs=1e-9) and nc.to_gnd["rfin"] == pytest.approx(11.0, abs=1e-9)
+    assert nc.total["w_10_20"] == pytest.approx(6.0, abs=1e-9) and nc.to_gnd["w_10_20"] == pytest.approx(3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit", ["none", "two"])
+def test_netcap_needs_one_c2(edit):
+    """No cap_cmim on rfin, or two: the base line cannot be told, and netcap says so."""
+    from kobias.signoff.netcap import read
+    from kobias.signoff.spice import SpiceError
+
+    text = _NETCAP.replace("X1 rfin.t2", "X1 hs.t2") if edit == "none" else \
+        _NETCAP + "X9 w_30_40.t0 rfin.t5 cap_cmim l=3u w=3u m=1\n"
+    with pytest.raises(SpiceError, match=f"{0 if edit == 'none' else 2} cap_cmim on rfin"):
+        read(text)
+
+
 @pytest.mark.parametrize("to", ["follower_emitter", "unit_collector", "unit_base", "gnd"])
 def test_hbt_emitter_on_another_live_net_fails(n1, n1_pex, tmp_path, to):
     """driver_n1's extraction with the unit HBT's emitter moved onto a network node of
