@@ -14,7 +14,15 @@ leaf joins the tracks with its exports (up from the units' row, down from the bi
 cell's); the units' row's gnd buses join the bottom bus, the bias cell's gnd
 reaches the top bus, and a strap up the ring's left side joins both buses and the
 gnd track. The pins sit at the tracks' left end; gnd's on the bottom bus under
-the reference, where the array's current returns without crossing the block.
+the reference, where the array's current returns without crossing the block; rfin's
+at its track's own left end, the bias cell's rfin export, where C2 and R4 take the RF
+in (its track runs on only to the stab_cell's RHS).
+
+The input (rfin and the units' base line) is high-impedance, so its metal is kept
+short, narrow and apart (issue 16: each fF of it detunes the schematic's match): rfin's
+track is RFIN_W wide and RFIN_GAP clear of other metal, the base track BASE_GAP clear
+of gnd and va, the shielded risers RISER_W wide under their plate, and the bias cell's
+big DC MIMs go to its far left where that brings the stab_cell nearer (choose_bias).
 """
 from __future__ import annotations
 

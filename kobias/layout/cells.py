@@ -6,8 +6,10 @@ and one Metal3 export per pin net from its track to the leaf's top edge (right o
 the devices; the bias cell's in its middle; a unit's base, straight from its HBT,
 and a gnd column at its left end). Neighbours on a DC current path are also
 strapped on Metal2 (draw_straps). A leaf of passives alone (stab_cell) ties its
-substrate to gnd at its gnd export's foot. kobias.layout.block places the leaves as
-the tiler's floorplan says and wires them.
+substrate to gnd at its gnd export's foot. The input's devices (on rfin or the base
+line, INPUT_NETS) hang from the device row's top, right under the bank, and their
+tracks are the bank's lowest (build_leaf's near_bank). kobias.layout.block places the
+leaves as the tiler's floorplan says and wires them.
 """
 from __future__ import annotations
 
