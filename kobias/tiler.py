@@ -23,7 +23,7 @@ a mirror-biased array:
   height (about 40 um, a unit pitch) above the reference, or split the clamp across
   the rows; and it would not make the block much smaller, whose height is set by the
   track bank (up to 60 um at N=16) and the bias cell (62 um: CA, 40 um square), and
-  whose width below N=7 is the row above's (bias cell and stab_cell: 330 um at N=1).
+  whose width below N=7 is the row above's (bias cell and stab_cell: 317 um at N=1).
   The block is 2 rows of cells high at every N; its aspect ratio and area per N are
   in the sweep table (make sweep, docs/sweep.md) and in each build's report (the
   layout check's row).
@@ -33,7 +33,10 @@ a mirror-biased array:
 - stab_cell (ROS on the output, RHS-CHS on the input) faces the tracks from above at the
   row's right end, past every unit's base export: its rfout export drops to the rfout
   track (the lowest) beyond the right end of the base, rfin, va, vref and vbias tracks,
-  so it crosses only gnd (and nothing of the input reaches the output's metal).
+  so it crosses only gnd (and nothing of the input reaches the output's metal). rfin's
+  track runs from the bias cell's rfin export (the pin, C2, R4) to it and no further;
+  where the bias cell is wider than the units' row (small N) its big DC MIMs go to its
+  left end, so the stab_cell comes nearer (kobias.layout.block.choose_bias).
 """
 from __future__ import annotations
 
