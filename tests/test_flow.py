@@ -66,11 +66,11 @@ def test_extraction_checked(built):
     assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", text, re.M)
 
 
-# N=1 rows that stand in NOT-YET-MET today, each measured at every combination: the
-# extracted gain on the board designed for the schematic (issue 15) reads 0.92-1.007 dB
-# against 1 dB, the bias network's wiring on the RF path (vref, va, base; issue 16).
-# A row that comes inside its limit must leave this set in the same commit.
-N1_NOT_YET_MET = {"n1_pex_gain_delta_db"}
+# N=1 rows that stand in NOT-YET-MET today, each measured at every combination: none.
+# n1_pex_gain_delta_db came inside in issue 16 (1.007 dB at bcs before; 0.55 dB at wcs
+# with R_FB feeding the base line and rfin's wiring cut from 92 to 32 fF). A row that
+# goes out must enter this set in the same commit, with its figure in docs/.
+N1_NOT_YET_MET: set[str] = set()
 
 
 def test_spine_rows_met(built):
