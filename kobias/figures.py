@@ -84,8 +84,10 @@ MU_SELF_TOL = 0.01  # mu's minimum over the band (the lower of mu and mu'), .sp 
 NF_SELF_TOL_DB = 0.1
 # The S-parameter grid (benches.sparams' default): the K and mu rows' band.
 SP_BAND_HZ = (100e6, 5e9)
-# NF over the band, for the plot: a 50 MHz grid (f0 on it), half the .sp grid's points.
-NOISE_BAND_NPTS = 99
+# NF over the band, for the plot: a 100 MHz grid (f0 on it), a quarter of the .sp
+# grid's points (each extracted N=8 point costs a .noise and an sp noise solve of the
+# whole parasitic network; the plot wants the curve's shape, the figure is at f0).
+NOISE_BAND_NPTS = 50
 # The extracted block on the schematic's board (pex_gain_delta_db): .sp GT with the
 # schematic's match vs the .tran through the networks crosscheck designed for the
 # schematic. Away from the extracted block's own match GT is no longer stationary in
@@ -231,7 +233,7 @@ def noise_measure(run: Path, netlist: Path, top: str, corner: b.Corner, m: b.Mat
 
 
 def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Path,
-                 corner: b.Corner = b.TYPICAL, noise: bool = False) -> dict:
+                 corner: b.Corner = b.TYPICAL, noise: bool = False, gain_check: bool = True) -> dict:
     """Icq, supplies, gain at f0, S, K and mu of one netlist (schematic or extracted),
     and, with `noise`, NF at f0; each checked against its second measure."""
     check_view_netlist(view, netlist)
@@ -258,8 +260,10 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
     agree_abs(f"{view} mu minimum (.sp vs .ac)", st["mu_min"], st_ac["mu_min"], MU_SELF_TOL)
     s_f0 = b.interp_s(f, s, b.F0)  # f0 is a grid point: the measured S, not interpolated
     m = b.design_match(s_f0, b.F0, op["ichoke_a"])
-    tg = xc.tran_gain_db(run / "tran_gain", netlist, top, corner, tr["iout_a"])
-    agree_abs(f"{view} gain (.sp two-port vs small-signal .tran)", m.gt_db, tg["gain_db"], GAIN_SELF_TOL_DB)
+    tg = {"gain_db": None, "design": None}  # gain_check False: no row asks this view's gain
+    if gain_check or noise:
+        tg = xc.tran_gain_db(run / "tran_gain", netlist, top, corner, tr["iout_a"])
+        agree_abs(f"{view} gain (.sp two-port vs small-signal .tran)", m.gt_db, tg["gain_db"], GAIN_SELF_TOL_DB)
     nf = noise_measure(run, netlist, top, corner, m, tg["design"], out_dir, view) if noise else None
     return {
         "icq_a": op["icq_a"], "icq_tran_a": tr["icq_a"],
@@ -361,19 +365,37 @@ class Plan:
     temps: tuple[float, ...]
     views: tuple[str, ...]
     noise: frozenset[tuple[str, float, str]] = frozenset()
+    # views whose gain_db (and its .tran second measure) a row asks for; the schematic's
+    # always (the agreement rows' reference)
+    gain_views: frozenset[str] = frozenset({"schematic"})
 
 
-def plan_from_spec(spec: Spec, n: int) -> Plan:
+def spec_rows(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> list:
+    """The spec's rows of this N, or only the named ones (a row id not of this N is an
+    error): `--rows` of a planted fault's run, which must fail those rows."""
+    all_rows = spec.rows_for(n)
+    if rows is None:
+        return all_rows
+    unknown = sorted(set(rows) - {r.id for r in all_rows})
+    if unknown:
+        raise b.BenchError(f"no rows {unknown} for N={n} in the spec")
+    return [r for r in all_rows if r.id in rows]
+
+
+def plan_from_spec(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> Plan:
     """The union of the coverage axes of every row of this N that we measure; the
     benches run exactly this, so the spec and the benches cannot drift apart. The NF
     bench runs at each combination of the NF rows' axes, at their frequency, which
     must be the benches' f0; the K and mu rows' band must be the S-parameter grid's."""
     corners, temps, views = {"typ"}, {27.0}, {"schematic"}
     noise: set[tuple[str, float, str]] = set()
-    for row in spec.rows_for(n):
+    gain_views = {"schematic"}
+    for row in spec_rows(spec, n, rows):
         if row.measure not in MEASURES:
             continue
         ax = row.axes()
+        if row.measure == "gain_db":
+            gain_views |= set(ax.get("view", ("schematic",)))
         corners |= set(ax.get("corner", ()))
         temps |= {float(t) for t in ax.get("temp_c", ())}
         views |= set(ax.get("view", ()))
@@ -390,7 +412,7 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
     order = {"typ": 0}
     return Plan(corners=tuple(sorted(corners, key=lambda c: (order.get(c, 1), c))),
                 temps=tuple(sorted(temps)), views=tuple(v for v in ("schematic", "extracted") if v in views),
-                noise=frozenset(noise))
+                noise=frozenset(noise), gain_views=frozenset(gain_views))
 
 
 def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
@@ -398,20 +420,22 @@ def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
     return b.Corner(name=name, hbt=c["hbt"], mos=c["mos"], res=c["res"], cap=c["cap"], temp=temp)
 
 
-def layout_rows(spec: Spec, n: int) -> tuple[str, ...]:
+def layout_rows(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> tuple[str, ...]:
     """The layout measures the spec asks of this N (area_um2 at N=8)."""
-    return tuple(sorted({r.measure for r in spec.rows_for(n) if r.measure in LAYOUT_MEASURES}))
+    return tuple(sorted({r.measure for r in spec_rows(spec, n, rows) if r.measure in LAYOUT_MEASURES}))
 
 
-def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None) -> dict:
+def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None,
+            rows: tuple[str, ...] | None = None) -> dict:
     """Run the plan; return figures.json content (measure -> list of measurements).
-    `gds` is the block's layout, read when the spec asks for a layout measure."""
+    `gds` is the block's layout, read when the spec asks for a layout measure; `rows`
+    (a planted fault's run) plans for the named rows only."""
     top = f"driver_n{n}"
-    pl = plan_from_spec(spec, n)
+    pl = plan_from_spec(spec, n, rows)
     missing = [v for v in pl.views if v not in netlists]
     if missing:
         raise b.BenchError(f"the spec asks for views {missing} that were not built")
-    layout = layout_rows(spec, n)
+    layout = layout_rows(spec, n, rows)
     if layout and gds is None:
         raise b.BenchError(f"the spec asks for {', '.join(layout)} of {top}, and no GDS was given")
     out: dict[str, list] = {}
@@ -441,7 +465,7 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
         progress(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C")
         run_root = build / "benches" / f"{cname}_{temp:g}C"
         return measure_view(view, netlists[view], top, run_root, build, corner_of(spec, cname, temp),
-                            noise=job in pl.noise)
+                            noise=job in pl.noise, gain_check=view in pl.gain_views)
 
     with ThreadPoolExecutor(max_workers=workers) as ex:
         results = dict(zip(jobs, ex.map(run, jobs)))  # re-raises the first failure
@@ -472,8 +496,9 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
                 put("ibias_ma", m["ibias_a"] * 1e3, "mA", check={"tran_from_zero": m["ibias_tran_a"] * 1e3},
                     **axes)
                 put("pdc_mw", m["pdc_w"] * 1e3, "mW", check={"tran_from_zero": m["pdc_tran_w"] * 1e3}, **axes)
-                put("gain_db", m["gain_db"], "dB", check={"tran_lc_match": m["gain_tran_db"]},
-                    match=m["match"], v_knee_v=b.V_KNEE, **axes)
+                if m["gain_tran_db"] is not None:
+                    put("gain_db", m["gain_db"], "dB", check={"tran_lc_match": m["gain_tran_db"]},
+                        match=m["match"], v_knee_v=b.V_KNEE, **axes)
                 put("kmin", m["kmin"], "1", f_min_hz=m["kmin_f_hz"], band_hz=list(SP_BAND_HZ),
                     check={"ac_two_drives": m["kmin_ac"], "max_ds": m["s_check"]}, **axes)
                 st = m["stability"]
@@ -509,7 +534,10 @@ def main(argv=None) -> int:
     ap.add_argument("--pex", help="extracted netlist (default BUILD/pex/driver_nN.pex.spice)")
     ap.add_argument("--gds", help="the block's layout, for the area (default BUILD/driver_nN.gds)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
+    ap.add_argument("--rows", help="plan for these rows only (comma-separated ids): a planted fault's run; "
+                                   "make never passes it")
     a = ap.parse_args(argv)
+    rows = tuple(a.rows.split(",")) if a.rows else None
     n = a.units
     build = Path(a.build)
     netlists = {"schematic": Path(a.netlist or build / f"driver_n{n}.spice"),
@@ -526,10 +554,10 @@ def main(argv=None) -> int:
         stale.unlink()  # nor curves the report would plot beside them
     try:
         spec = load_spec(a.spec)
-        if layout_rows(spec, n) and not gds.exists():
+        if layout_rows(spec, n, rows) and not gds.exists():
             print(f"kobias.figures: {gds} does not exist (build it first)", file=sys.stderr)
             return 1
-        res = figures(n, build, netlists, spec, gds)
+        res = figures(n, build, netlists, spec, gds, rows)
     except SpecError as e:
         print(f"kobias.figures: bad spec: {e}", file=sys.stderr)
         return 2

@@ -1,9 +1,11 @@
 """The brief's planted fault "a cut base feed to one unit fails LVS and gain" at N=8,
 through the flow's own steps: the layout with the first unit's base via stack cut
 fails LVS against the 8-unit schematic, and its extraction, benched by the flow's
-figures step exactly as make runs it (both views, typ, wcs and bcs, the extracted
-block on the board designed for the schematic), fails both N=8 agreement rows
-(n8_pex_gain_delta_db and n8_pex_icq_delta_pct) at every corner on its own.
+figures step as make runs it but planned for the two rows the fault must fail
+(`--rows`: both views, typ, wcs and bcs, the extracted block on the board designed for
+the schematic; no NF bench and no second measure of the cut block's own-match gain,
+which no row of the run asks), fails both N=8 agreement rows (n8_pex_gain_delta_db and
+n8_pex_icq_delta_pct) at every corner on its own.
 
 A file of its own so that `make test` runs it beside test_flow_n8.py (one worker each):
 it builds only the schematic views it needs (make's schematic step, into tmp).
@@ -57,7 +59,8 @@ def test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows(schematic, t
     faulty = tmp_path / "build"
     faulty.mkdir()
     rc = fg.main(["--units", "8", "--build", str(faulty), "--netlist", str(schematic / f"{TOP}.spice"),
-                  "--pex", str(pex.spice), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml")])
+                  "--pex", str(pex.spice), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml"),
+                  "--rows", "n8_pex_icq_delta_pct,n8_pex_gain_delta_db"])
     assert rc == 0
     figs = json.loads((faulty / "figures.json").read_text())
     for c in CORNERS:
