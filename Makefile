@@ -32,7 +32,7 @@ export OMP_NUM_THREADS := 1
 
 SRC := $(wildcard kobias/*.py kobias/*/*.py kobias/*/*.tcl benches/*) Makefile
 
-.PHONY: all steps venv test survey sweep kit schematic gds layout-check drc lvs pex figures check report clean analysis fixtures
+.PHONY: all steps venv test survey sweep kit schematic gds layout-check drc lvs pex reduce pex-full figures check report clean analysis fixtures
 # A failed step leaves no target behind, so a re-run redoes it.
 .DELETE_ON_ERROR:
 
@@ -119,11 +119,29 @@ $(BUILD)/pex/$(TOP).pex.spice: $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).cdl $(BUILD)/
 	$(PYTHON) -m kobias.signoff.pex $(BUILD)/$(TOP).gds $(BUILD)/pex --top $(TOP) --ref $(BUILD)/$(TOP).cdl
 pex: $(BUILD)/pex/$(TOP).pex.spice
 
-# figures: benches on the schematic and the extracted netlist; the block's area from the GDS
-$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice $(BUILD)/$(TOP).gds $(SPEC)
+# the reduced extracted network (every device terminal and pin kept, internal nodes
+# eliminated), held against the full one at the corners the spec's extracted rows name;
+# a reduction that disagrees leaves no netlist (kobias.reduction, pex/reduce.json)
+$(BUILD)/pex/$(TOP).red.spice: $(BUILD)/pex/$(TOP).pex.spice $(BUILD)/$(TOP).spice $(SPEC)
+	@echo "[kobias] reduction: $(TOP)"
+	$(PYTHON) -m kobias.reduction --units $(N) --build $(BUILD) --spec $(SPEC)
+reduce: $(BUILD)/pex/$(TOP).red.spice
+
+# figures: benches on the schematic and the reduced extracted netlist; the block's area from the GDS
+$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).red.spice $(BUILD)/$(TOP).gds $(SPEC)
 	@echo "[kobias] benches: $(TOP)"
 	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD) --gds $(BUILD)/$(TOP).gds --spec $(SPEC)
 figures: $(BUILD)/figures.json
+
+# For checking the reduction: every bench of the flow on the full extracted network (not
+# the reduced one), into $(BUILD)/pex-full/ (its own figures.json, report and curves).
+# Not part of `make`: the .tran benches on the full N=8 network take about 160x the
+# schematic's time.
+$(BUILD)/pex-full/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).pex.spice $(BUILD)/$(TOP).gds $(SPEC)
+	@echo "[kobias] benches on the full extracted network: $(TOP)"
+	@mkdir -p $(BUILD)/pex-full
+	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD)/pex-full --pex $(BUILD)/pex/$(TOP).pex.spice --netlist $(BUILD)/$(TOP).spice --gds $(BUILD)/$(TOP).gds --spec $(SPEC)
+pex-full: $(BUILD)/pex-full/figures.json
 
 # spec check and the sign-off report
 check: $(BUILD)/figures.json

@@ -26,7 +26,8 @@ def _parser() -> argparse.ArgumentParser:
     b.add_argument("--units", required=True, help=f"number of units: {RULE}")
     b.add_argument("--build-dir", help="output folder (default build/nN in the repository)")
     b.add_argument("--target", default="all",
-                   help="make target: all (default: every step, then the report), schematic, gds, drc, lvs, pex, figures, check")
+                   help="make target: all (default: every step, then the report), schematic, gds, drc, lvs, pex, "
+                        "reduce, figures, check")
     a = sub.add_parser("analysis", help="the hand analysis: the paper beside its Table 2, the kit's "
                        "numbers for N = 1..16, the first milestone (make analysis)")
     a.add_argument("--write", help="also write the report here (docs/hand_analysis.md)")

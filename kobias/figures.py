@@ -37,7 +37,10 @@ lost unit's gain. The gain row itself gives each view its own match.
 The corners, temperatures and views run are those the spec's rows for this N
 name (plan_from_spec): the spec is the one source of them. The extracted view must
 be the extraction netlist (it has parasitic R and C; the schematic has none), and
-each run folder records the netlist it ran (provenance.json).
+each run folder records the netlist it ran (provenance.json). By default it is the
+reduced network (pex/driver_nN.red.spice, kobias.reduction), which it runs only when
+that file's agreement with the full network passed (pex/reduce.json); `make pex-full`
+runs every bench on the full network instead.
 
 The NF bench runs at exactly the (corner, temperature, view) combinations the spec's
 nf_db rows of this N name, at their frequency (which must be benches.F0); the K and
@@ -66,6 +69,7 @@ import numpy as np
 
 from . import benches as b
 from . import crosscheck as xc
+from .provenance import changed as provenance_changed
 from .provenance import record
 from .signoff.gds_bbox import GdsReadError, gds_bbox_um
 from .sizing import units_arg
@@ -147,6 +151,28 @@ def parasitics(netlist: Path) -> dict[str, int]:
     return {"R": found.count("R"), "C": found.count("C")}
 
 
+REDUCED_MARK = "* reduced (kobias.signoff.pex_reduce)"
+
+
+def reduction_verdict_problems(netlist: Path) -> list[str]:
+    """Why a reduced extracted netlist may not stand for the extraction ([] when it may):
+    its verdict (kobias.reduction's reduce.json beside it) must have passed the agreement
+    with the full network for exactly this file. A netlist that is not a reduction
+    (the full extraction, `make pex-full`) needs none."""
+    netlist = Path(netlist)
+    with open(netlist) as fh:
+        if not any(line.startswith(REDUCED_MARK) for line in fh):
+            return []
+    verdict = netlist.with_name("reduce.json")
+    if not verdict.is_file():
+        return [f"{netlist.name} is a reduced network and {verdict} (its agreement with the full one) is missing"]
+    doc = json.loads(verdict.read_text())
+    why = provenance_changed(doc.get("outputs"), {"reduced": netlist})
+    if not doc.get("ok") or doc.get("problems"):
+        why.append(f"its agreement with the full network failed: {'; '.join(doc.get('problems') or ['not ok'])}")
+    return [f"{netlist.name}: {w}" for w in why]
+
+
 def check_view_netlist(view: str, netlist: Path) -> dict[str, int]:
     """The extracted view runs an extraction (parasitic R and C both there); the
     schematic view runs none. Anything else is a wiring mistake, never a figure."""
@@ -154,6 +180,11 @@ def check_view_netlist(view: str, netlist: Path) -> dict[str, int]:
     if view == "extracted" and not (p["R"] > 0 and p["C"] > 0):
         raise b.BenchError(f"the extracted view was given {netlist}, which holds {p['R']} parasitic R and "
                            f"{p['C']} C: not an R-C extraction")
+    if view == "extracted":
+        bad = reduction_verdict_problems(netlist)
+        if bad:
+            raise b.BenchError("the extracted view may not run a reduced network without its agreement: "
+                               + "; ".join(bad))
     if view == "schematic" and (p["R"] or p["C"]):
         raise b.BenchError(f"the schematic view was given {netlist}, which holds {p['R']} parasitic R and "
                            f"{p['C']} C: an extraction, not the schematic")
@@ -531,7 +562,8 @@ def main(argv=None) -> int:
     ap.add_argument("--units", required=True, type=units_arg)
     ap.add_argument("--build", required=True, help="build folder of this N (build/nN)")
     ap.add_argument("--netlist", help="schematic netlist (default BUILD/driver_nN.spice)")
-    ap.add_argument("--pex", help="extracted netlist (default BUILD/pex/driver_nN.pex.spice)")
+    ap.add_argument("--pex", help="extracted netlist (default BUILD/pex/driver_nN.red.spice, the reduced network "
+                                  "that kobias.reduction held against the full one)")
     ap.add_argument("--gds", help="the block's layout, for the area (default BUILD/driver_nN.gds)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
     ap.add_argument("--rows", help="plan for these rows only (comma-separated ids): a planted fault's run; "
@@ -541,7 +573,7 @@ def main(argv=None) -> int:
     n = a.units
     build = Path(a.build)
     netlists = {"schematic": Path(a.netlist or build / f"driver_n{n}.spice"),
-                "extracted": Path(a.pex or build / "pex" / f"driver_n{n}.pex.spice")}
+                "extracted": Path(a.pex or build / "pex" / f"driver_n{n}.red.spice")}
     gds = Path(a.gds or build / f"driver_n{n}.gds")
     for p in netlists.values():
         if not p.exists():

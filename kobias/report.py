@@ -1,7 +1,7 @@
 """Sign-off report of one build: what passed and what did not, in build/nN/report.md.
 
 It reads what the steps left (layout/layout.json, drc/drc.json, lvs/lvs.json, pex/pex.json,
-figures.json, the Touchstone files and NF over the band) and the spec check; it runs
+pex/reduce.json, figures.json, the Touchstone files and NF over the band) and the spec check; it runs
 nothing itself. It draws K, mu, |S21| and NF over 0.1-5 GHz of every corner and view
 (small_signal.png) and lists NF's five largest contributions.
 Each verdict names the sha256 of the files it judged (kobias.provenance): one made
@@ -89,7 +89,45 @@ def step_lines(build: Path, n: int) -> tuple[list[str], bool]:
                              [f"mode {d.get('mode')!r}: sign-off needs an R-C extraction"])
                             + d.get("problems", [])[:5])
         or d.get("summary", "checked against the schematic"))
+    v, why = verdict(build / "pex" / "reduce.json", {"full": build / "pex" / f"{top}.pex.spice"})
+    if v is not None:
+        out = changed(v.get("outputs"), {"reduced": build / "pex" / f"{top}.red.spice"})
+        if out and v.get("ok"):
+            v, why = None, "reduced netlist not the one held against the full network: " + "; ".join(out)
+    row("Reduction (extracted network reduced, held against the full one)", v, why,
+        lambda d: d.get("ok") is True and not d.get("problems"),
+        lambda d: "; ".join(d.get("problems", [])[:5]) or
+        f"nodes {d['nodes'][0]} -> {d['nodes'][1]}, R {d['res'][0]} -> {d['res'][1]}, C {d['caps'][0]} -> "
+        f"{d['caps'][1]}; agrees at {', '.join(x['corner'] for x in d['corners'])}")
     return rows, ok
+
+
+def reduction_lines(build: Path) -> list[str]:
+    """The reduced network against the full one, per corner, and one .tran point's time
+    on the schematic and on the reduced network (pex/reduce.json)."""
+    d = _read(build / "pex" / "reduce.json")
+    if not d or "corners" not in d:
+        return []
+    tol = d["corners"][0]["tol"] if d["corners"] else {}
+    lines = [f"Every device terminal and pin kept; internal nodes eliminated (exact for R-only and C-only nodes, "
+             f"TICER for RC nodes below w tau {d['wtau_max']:g} at {d['f_max_hz'] / 1e9:g} GHz); terminals "
+             f"joined by less than {d['r_short_ohm']:g} ohm merged ({d['merged']}). Nodes {d['nodes'][0]} -> "
+             f"{d['nodes'][1]}, R {d['res'][0]} -> {d['res'][1]}, C {d['caps'][0]} -> {d['caps'][1]}.", "",
+             "| corner | Icq % | gain at 900 MHz dB | Kmin | mu_min | NF dB | verdict |",
+             "| --- | --- | --- | --- | --- | --- | --- |",
+             f"| limit | {tol.get('icq_pct', '-')} | {tol.get('gain_db', '-')} | {tol.get('kmin', '-')} | "
+             f"{tol.get('mu_min', '-')} | {tol.get('nf_db', '-')} | |"]
+    for x in d["corners"]:
+        e = x["delta"]
+        lines.append(f"| {x['corner']} {x['temp_c']:g} C | {e['icq_pct']:.4f} | {e['gain_db']:.4f} | "
+                     f"{e['kmin']:.4f} | {e['mu_min']:.4f} | {e['nf_db']:.4f} | "
+                     f"{'PASS' if not x['problems'] else 'FAIL'} |")
+    t = d.get("tran_point")
+    if t:
+        lines += ["", f"One .tran point ({t['cycles']} cycles at {t['points_per_cycle']} points per cycle, typ, "
+                      f"one core, one after the other, fastest of {t.get('repeats', 1)}): schematic "
+                      f"{t['schematic_s']:.2f} s, reduced extracted {t['reduced_s']:.2f} s, {t['ratio']:.2f}x."]
+    return lines
 
 
 def feed_lines(build: Path, n: int) -> list[str]:
@@ -284,7 +322,7 @@ def main(argv=None) -> int:
         return 2
     steps, ok = step_lines(build, n)
     top = f"driver_n{n}"
-    nets = {"schematic": build / f"{top}.spice", "extracted": build / "pex" / f"{top}.pex.spice",
+    nets = {"schematic": build / f"{top}.spice", "extracted": build / "pex" / f"{top}.red.spice",
             "gds": build / f"{top}.gds"}
     figs = _read(build / "figures.json")
     why = "no figures.json: the benches did not run or did not finish"
@@ -321,6 +359,9 @@ def main(argv=None) -> int:
     if feed:
         md += ["## Base feed: the bias cell's output to each unit's base", "", *feed, ""]
     md += ["## Figures against the specification", "", "```", *spec_lines, "```", ""]
+    red = reduction_lines(build)
+    if red:
+        md += ["## Extracted network: reduced against full", "", *red, ""]
     if noise:
         md += ["## Noise figure at 900 MHz", "", *noise, ""]
     if stab:

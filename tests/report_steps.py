@@ -7,7 +7,7 @@ from pathlib import Path
 
 # The verdict each sign-off step leaves, and the word its row in report.md begins with.
 STEP_VERDICTS = {"layout/layout.json": "Layout check", "drc/drc.json": "DRC", "lvs/lvs.json": "LVS",
-                 "pex/pex.json": "Extraction", "figures.json": "Benches"}
+                 "pex/pex.json": "Extraction", "pex/reduce.json": "Reduction", "figures.json": "Benches"}
 
 
 def step_rows(report: str) -> dict[str, str]:

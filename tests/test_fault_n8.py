@@ -1,7 +1,8 @@
 """The brief's planted fault "a cut base feed to one unit fails LVS and gain" at N=8,
 through the flow's own steps: the layout with the first unit's base via stack cut
-fails LVS against the 8-unit schematic, and its extraction, benched by the flow's
-figures step as make runs it but planned for the two rows the fault must fail
+fails LVS against the 8-unit schematic, and its extraction, reduced and held against
+its full network by the flow's reduction step, benched by the flow's figures step as
+make runs it but planned for the two rows the fault must fail
 (`--rows`: both views, typ, wcs and bcs, the extracted block on the board designed for
 the schematic; no NF bench and no second measure of the cut block's own-match gain,
 which no row of the run asks), fails both N=8 agreement rows (n8_pex_gain_delta_db and
@@ -13,12 +14,14 @@ it builds only the schematic views it needs (make's schematic step, into tmp).
 from __future__ import annotations
 
 import json
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from kobias import figures as fg
+from kobias import reduction as rd
 from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
 from kobias.signoff.pex import run_pex_report
@@ -57,9 +60,14 @@ def test_base_feed_cut_to_one_unit_fails_lvs_and_the_agreement_rows(schematic, t
     assert not res.match and res.problems
     pex = run_pex_report(str(gds), str(tmp_path / "pex"), TOP, list(PINS))
     faulty = tmp_path / "build"
-    faulty.mkdir()
+    (faulty / "pex").mkdir(parents=True)
+    shutil.copy(pex.spice, faulty / "pex" / f"{TOP}.pex.spice")
+    shutil.copy(schematic / f"{TOP}.spice", faulty / f"{TOP}.spice")
+    # as make runs it: the reduced network, held against the faulty layout's full one
+    assert rd.main(["--units", "8", "--build", str(faulty)]) == 0
+    red = faulty / "pex" / f"{TOP}.red.spice"
     rc = fg.main(["--units", "8", "--build", str(faulty), "--netlist", str(schematic / f"{TOP}.spice"),
-                  "--pex", str(pex.spice), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml"),
+                  "--pex", str(red), "--gds", str(gds), "--spec", str(REPO / "spec" / "driver.yaml"),
                   "--rows", "n8_pex_icq_delta_pct,n8_pex_gain_delta_db"])
     assert rc == 0
     figs = json.loads((faulty / "figures.json").read_text())

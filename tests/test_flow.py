@@ -33,7 +33,8 @@ def built() -> Path:
 
 def test_views_and_run_folders_are_left(built):
     for rel in ("driver_n1.gds", "driver_n1.cdl", "driver_n1.spice", "pex/driver_n1.pex.spice",
-                "figures.json", "report.md", "sp_schematic_typ_27C.s2p", "sp_extracted_typ_27C.s2p"):
+                "pex/driver_n1.red.spice", "pex/reduce.json", "figures.json", "report.md",
+                "sp_schematic_typ_27C.s2p", "sp_extracted_typ_27C.s2p"):
         assert (built / rel).is_file(), rel
     assert list((built / "drc").glob("*_full.lyrdb")), "DRC run folder has no report database"
     assert list((built / "lvs").glob("*.lvsdb")), "LVS run folder has no database"
@@ -64,6 +65,32 @@ def test_extraction_checked(built):
     assert pex["checked_against"].endswith("driver_n1.cdl")
     text = (built / "pex" / "driver_n1.pex.spice").read_text()
     assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", text, re.M)
+
+
+def test_the_reduced_network_agrees_with_the_full_one(built):
+    """pex/reduce.json: the reduced netlist (the one the extracted view ran) against the
+    full extraction at every corner the spec's N=1 extracted rows name, each term within
+    its limit (Icq 0.5 %, gain 0.05 dB, Kmin 0.02, mu 0.02, NF 0.05 dB); every device line
+    of the full netlist is in the reduced one, and every pin; far fewer nodes."""
+    doc = json.loads((built / "pex" / "reduce.json").read_text())
+    assert doc["ok"] and not doc["problems"], doc["problems"]
+    spec = load_spec()
+    want = {(c, t) for r in spec.rows_for(1) if "extracted" in r.axes().get("view", ())
+            for c in r.axes().get("corner", ("typ",)) for t in r.axes().get("temp_c", (27.0,))}
+    assert {(x["corner"], x["temp_c"]) for x in doc["corners"]} == want == {("typ", 27.0), ("wcs", 27.0),
+                                                                         ("bcs", 27.0)}
+    for x in doc["corners"]:
+        f, r = x["full"], x["reduced"]
+        assert 100 * abs(r["icq_a"] - f["icq_a"]) / f["icq_a"] <= 0.5, x
+        assert abs(r["gain_db"] - f["gain_db"]) <= 0.05 and abs(r["nf_db"] - f["nf_db"]) <= 0.05, x
+        assert abs(r["kmin"] - f["kmin"]) <= 0.02 and abs(r["mu_min"] - f["mu_min"]) <= 0.02, x
+    full = (built / "pex" / "driver_n1.pex.spice").read_text()
+    red = (built / "pex" / "driver_n1.red.spice").read_text()
+    assert doc["outputs"]["reduced"]["sha256"] == hashlib.sha256(red.encode()).hexdigest()
+    dev = lambda t: sorted(ln.split()[0] for ln in t.splitlines() if ln.startswith("X"))  # noqa: E731
+    assert dev(red) == dev(full) and len(dev(full)) == 60
+    assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", red, re.M)
+    assert doc["nodes"][1] * 20 < doc["nodes"][0], doc["nodes"]
 
 
 # N=1 rows that stand in NOT-YET-MET today, each measured at every combination: none.
@@ -162,13 +189,13 @@ PARASITIC = re.compile(r"^[RC]\S*\s+\S+\s+\S+\s+[-+0-9.eE]+\s*$", re.M)
 
 def test_each_view_ran_its_own_netlist(built):
     """Every bench run folder names the netlist it simulated (path and sha256): the
-    extracted view ran the extraction netlist, which holds parasitic R and C, and the
-    schematic view ran the schematic netlist, which holds none; figures.json names
+    extracted view ran the reduced extraction netlist, which holds parasitic R and C, and
+    the schematic view ran the schematic netlist, which holds none; figures.json names
     the same files."""
-    want = {"schematic": built / "driver_n1.spice", "extracted": built / "pex" / "driver_n1.pex.spice"}
+    want = {"schematic": built / "driver_n1.spice", "extracted": built / "pex" / "driver_n1.red.spice"}
     sha = {v: hashlib.sha256(p.read_bytes()).hexdigest() for v, p in want.items()}
     count = {v: len(PARASITIC.findall(p.read_text())) for v, p in want.items()}
-    assert count["extracted"] > 100 and count["schematic"] == 0, count
+    assert count["extracted"] > 100 and count["schematic"] == 0, count  # N=1 reduced: 189 R, 88 C
     text = want["extracted"].read_text()
     assert re.search(r"^R", text, re.M) and re.search(r"^C", text, re.M)
     runs = list(built.glob("benches/*/*/**/provenance.json"))

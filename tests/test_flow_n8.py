@@ -18,7 +18,9 @@ from pathlib import Path
 
 import pytest
 
+from kobias import reduction as rd
 from kobias.figures import corner_of, gain_with_match
+from kobias.signoff.pex_reduce import R_SHORT_OHM, reduce_netlist
 from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
 from kobias.spec import check, load_figures, load_spec
@@ -284,7 +286,7 @@ def test_nf_bench_ran_where_the_spec_names_it(built):
     """The NF bench of `make N=8`: every (corner, temperature, view) of the NF rows, on
     the netlist of its view, with its second measure and its contributions."""
     assert_nf_ran_where_the_spec_names_it(
-        built, {"schematic": built / f"{TOP}.spice", "extracted": built / "pex" / f"{TOP}.pex.spice"},
+        built, {"schematic": built / f"{TOP}.spice", "extracted": built / "pex" / f"{TOP}.red.spice"},
         load_spec(), 8)
 
 
@@ -306,3 +308,88 @@ def test_no_figure_claims_pin_points_no_deck_ran(built):
         else:
             assert not points & ran, (r.id, points, ran)
     assert not _decks(built, "pin_sweep.sp") or any(r.measure in figs for r in pin_rows)
+
+
+# ----------------------------------------------------------- the reduced network and its planted faults
+def test_the_reduced_network_agrees_and_the_benches_ran_it(built):
+    """pex/reduce.json: the reduced N=8 netlist against the full extraction at typ, wcs
+    and bcs (the corners the spec's N=8 extracted rows name), each term within its limit;
+    every extracted-view bench ran that reduced file (by sha256), none the full one; one
+    .tran point's time on both was measured side by side and is in the report."""
+    doc = json.loads((built / "pex" / "reduce.json").read_text())
+    assert doc["ok"] and not doc["problems"], doc["problems"]
+    assert sorted(x["corner"] for x in doc["corners"]) == sorted(CORNERS)
+    for x in doc["corners"]:
+        f, r = x["full"], x["reduced"]
+        assert 100 * abs(r["icq_a"] - f["icq_a"]) / f["icq_a"] <= 0.5, x
+        assert abs(r["gain_db"] - f["gain_db"]) <= 0.05 and abs(r["nf_db"] - f["nf_db"]) <= 0.05, x
+        assert abs(r["kmin"] - f["kmin"]) <= 0.02 and abs(r["mu_min"] - f["mu_min"]) <= 0.02, x
+    red = built / "pex" / f"{TOP}.red.spice"
+    sha = hashlib.sha256(red.read_bytes()).hexdigest()
+    assert doc["outputs"]["reduced"]["sha256"] == sha
+    ext_runs = [json.loads(p.read_text())["netlist"] for p in built.glob("benches/*/extracted/**/provenance.json")]
+    assert len(ext_runs) >= 3 * 8 and all(r["sha256"] == sha for r in ext_runs), len(ext_runs)
+    t = doc["tran_point"]
+    assert t["cycles"] == 30 and t["points_per_cycle"] == 64 and len(t["reduced_all_s"]) == 3
+    assert abs(t["reduced_gain_db"] - t["schematic_gain_db"]) <= 1.0, t  # the same board, both views
+    assert f"reduced extracted {t['reduced_s']:.2f} s, {t['ratio']:.2f}x" in (built / "report.md").read_text()
+
+
+@pytest.fixture(scope="module")
+def full_typ(built, tmp_path_factory) -> dict:
+    """The full extraction's figures at typ (the agreement's reference), measured once."""
+    return rd.measure(tmp_path_factory.mktemp("full_typ"), built / "pex" / f"{TOP}.pex.spice", TOP,
+                      corner_of(load_spec(), "typ", 27.0), None)
+
+
+def test_a_reduction_ten_times_too_coarse_fails_the_agreement(built, full_typ, tmp_path):
+    """R_SHORT_OHM x 10 merges the gnd network's hubs into the gnd pin: the agreement at
+    typ fails (measured: Icq 0.68 %, gain 0.076 dB against 0.5 % and 0.05 dB)."""
+    coarse = reduce_netlist((built / "pex" / f"{TOP}.pex.spice").read_text(), r_short_ohm=10 * R_SHORT_OHM)
+    path = tmp_path / f"{TOP}.red.spice"
+    path.write_text(coarse.text)
+    m = rd.measure(tmp_path / "coarse", path, TOP, corner_of(load_spec(), "typ", 27.0), full_typ["match"])
+    probs = rd.compare(full_typ, m)["problems"]
+    assert any(p.startswith("icq_pct") for p in probs) and any(p.startswith("gain_db") for p in probs), probs
+
+
+def _drop_terminal_resistance(text: str, node: str) -> str:
+    """The netlist with `node`'s lowest resistor removed and the node joined to the
+    other end: that terminal's series resistance dropped."""
+    lines = text.splitlines()
+    rs = [(i, ln.split()) for i, ln in enumerate(lines) if ln.startswith("R") and node in ln.split()[1:3]]
+    i0, toks = min(rs, key=lambda x: float(x[1][3]))
+    other = toks[2] if toks[1] == node else toks[1]
+    out = []
+    for i, ln in enumerate(lines):
+        if i == i0:
+            continue
+        if ln[:1] in "RCX":
+            t = [other if x == node else x for x in ln.split()]
+            if ln[0] in "RC" and t[1] == t[2]:
+                continue
+            ln = " ".join(t)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def test_one_terminals_resistance_dropped_fails_the_agreement(built, full_typ, tmp_path):
+    """The bias cell's follower T2 (the npn13G2 whose collector is on vcc) with its
+    emitter terminal's resistance (1.5 ohm into the base line) dropped from the reduced
+    netlist: the agreement at typ fails on Icq (measured 1.03 % against 0.5 %)."""
+    red = (built / "pex" / f"{TOP}.red.spice").read_text()
+    (t2,) = [ln.split() for ln in red.splitlines()
+             if ln.startswith("X") and " npn13G2 " in ln and ln.split()[1].split(".")[0] == "vcc"]
+    emitter = t2[3]
+    dropped = _drop_terminal_resistance(red, emitter)
+    body = [ln for ln in dropped.splitlines() if not ln.startswith("*")]
+    assert dropped.count("\nR") == red.count("\nR") - 1 and not any(emitter in ln.split() for ln in body)
+    path = tmp_path / f"{TOP}.red.spice"
+    path.write_text(dropped)
+    m = rd.measure(tmp_path / "dropped", path, TOP, corner_of(load_spec(), "typ", 27.0), full_typ["match"])
+    probs = rd.compare(full_typ, m)["problems"]
+    assert any(p.startswith("icq_pct") for p in probs), probs
+    # and the flow's own reduced netlist at typ, against the same reference: inside
+    m0 = rd.measure(tmp_path / "flow", built / "pex" / f"{TOP}.red.spice", TOP,
+                    corner_of(load_spec(), "typ", 27.0), full_typ["match"])
+    assert rd.compare(full_typ, m0)["problems"] == []

@@ -47,11 +47,23 @@ def build(tmp_path) -> Path:
     (d / "pex" / "pex.json").write_text(json.dumps({
         "mode": "RC", "problems": [], "summary": "RC", "inputs": _rec(gds=gds, cdl=cdl),
         "outputs": _rec(spice=d / "pex" / "driver_n1.pex.spice")}))
+    (d / "pex" / "driver_n1.red.spice").write_text("* reduced (kobias.signoff.pex_reduce)\n"
+                                                  ".subckt driver_n1 a\nR1 a 0 1\nC1 a 0 1f\n.ends\n")
+    delta = {"icq_pct": 0.001, "gain_db": 0.0001, "kmin": 0.0003, "mu_min": 0.0, "nf_db": 0.0001}
+    tol = {"icq_pct": 0.5, "gain_db": 0.05, "kmin": 0.02, "mu_min": 0.02, "nf_db": 0.05}
+    (d / "pex" / "reduce.json").write_text(json.dumps({
+        "ok": True, "problems": [], "wtau_max": 1e-3, "f_max_hz": 5e9, "r_short_ohm": 0.05, "merged": 0,
+        "nodes": [3, 2], "res": [1, 1], "caps": [1, 1],
+        "corners": [{"corner": c, "temp_c": 27.0, "delta": delta, "tol": tol, "problems": []}
+                    for c in ("typ", "wcs", "bcs")],
+        "tran_point": {"cycles": 30, "points_per_cycle": 64, "repeats": 3, "schematic_s": 0.5, "reduced_s": 1.5, "ratio": 3.0},
+        "inputs": _rec(full=d / "pex" / "driver_n1.pex.spice"),
+        "outputs": _rec(reduced=d / "pex" / "driver_n1.red.spice")}))
     cond = {"units": 1, "corner": "typ", "temp_c": 27.0, "view": "schematic", "ichoke_ma": 1.0}
     figs = {"icq_ma": [{"value": 1.1, "unit": "mA", "conditions": cond}],
             "ibias_ma": [{"value": 0.3, "unit": "mA", "conditions": cond}],
             "pdc_mw": [{"value": 2.4, "unit": "mW", "conditions": cond}],
-            "_inputs": _rec(schematic=d / "driver_n1.spice", extracted=d / "pex" / "driver_n1.pex.spice")}
+            "_inputs": _rec(schematic=d / "driver_n1.spice", extracted=d / "pex" / "driver_n1.red.spice")}
     (d / "figures.json").write_text(json.dumps(figs))
     return d
 
@@ -68,7 +80,7 @@ def _status(text: str, step: str) -> str:
     return row.split("|")[2].strip()
 
 
-STEPS = ("Layout check", "DRC", "LVS", "Extraction", "Benches")
+STEPS = ("Layout check", "DRC", "LVS", "Extraction", "Reduction", "Benches")
 
 
 def _step_rows(text: str) -> list[str]:
@@ -96,7 +108,7 @@ def test_a_changed_gds_leaves_drc_lvs_and_extraction_not_run(build, capsys):
     ly.write(str(build / "driver_n1.gds"))
     rc, text = _report(build, capsys)
     assert rc == 1
-    assert [_status(text, s) for s in STEPS] == ["NOT RUN", "NOT RUN", "NOT RUN", "NOT RUN", "PASS"], text
+    assert [_status(text, s) for s in STEPS] == ["NOT RUN", "NOT RUN", "NOT RUN", "NOT RUN", "PASS", "PASS"], text
     assert "driver_n1.gds changed" in text
 
 
@@ -104,12 +116,13 @@ def test_a_changed_schematic_leaves_lvs_and_extraction_not_run(build, capsys):
     (build / "driver_n1.cdl").write_text(".subckt driver_n1 a b\n.ends\n")
     rc, text = _report(build, capsys)
     assert rc == 1
-    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "NOT RUN", "NOT RUN", "PASS"], text
+    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "NOT RUN", "NOT RUN", "PASS", "PASS"], text
 
 
 @pytest.mark.parametrize("gone,step", [("layout/layout.json", "Layout check"), ("drc/drc.json", "DRC"),
                                        ("lvs/lvs.json", "LVS"),
-                                       ("pex/pex.json", "Extraction"), ("figures.json", "Benches")])
+                                       ("pex/pex.json", "Extraction"), ("pex/reduce.json", "Reduction"),
+                                       ("figures.json", "Benches")])
 def test_a_missing_verdict_is_not_run(build, capsys, gone, step):
     (build / gone).unlink()
     rc, text = _report(build, capsys)
@@ -131,7 +144,7 @@ def test_figures_of_another_schematic_netlist_are_not_run(build, capsys):
     (build / "driver_n1.spice").write_text(".subckt driver_n1 a\nR9 a 0 1k\n.ends\n")
     rc, text = _report(build, capsys)
     assert rc == 1
-    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "PASS", "PASS", "NOT RUN"], text
+    assert [_status(text, s) for s in STEPS] == ["PASS", "PASS", "PASS", "PASS", "PASS", "NOT RUN"], text
     assert "not this build's figures" in text
 
 
@@ -139,13 +152,35 @@ def test_figures_of_other_netlists_are_not_run(build, capsys):
     (build / "pex" / "driver_n1.pex.spice").write_text(".subckt driver_n1 a\nR1 a b 2\nC1 b 0 1f\n.ends\n")
     rc, text = _report(build, capsys)
     assert rc == 1
-    # the extraction's own output changed too: its verdict and the figures both fall
-    assert _status(text, "Extraction") == "NOT RUN" and _status(text, "Benches") == "NOT RUN", text
+    # the extraction's own output changed too: its verdict and the reduction's both fall
+    assert _status(text, "Extraction") == "NOT RUN" and _status(text, "Reduction") == "NOT RUN", text
+
+
+def test_figures_of_another_reduced_netlist_are_not_run(build, capsys):
+    """The benches ran a reduced netlist that is not the one on disk now: neither the
+    reduction's verdict nor the figures stand for it."""
+    red = build / "pex" / "driver_n1.red.spice"
+    red.write_text(red.read_text().replace("R1 a 0 1", "R1 a 0 2"))
+    rc, text = _report(build, capsys)
+    assert rc == 1
+    assert _status(text, "Reduction") == "NOT RUN" and _status(text, "Benches") == "NOT RUN", text
+    assert _status(text, "Extraction") == "PASS", text
+
+
+def test_the_reduction_table_and_the_tran_point(build, capsys):
+    rc, text = _report(build, capsys)
+    assert rc == 0, text
+    sec = text.split("## Extracted network: reduced against full")[1].split("##")[0]
+    assert "| limit | 0.5 | 0.05 | 0.02 | 0.02 | 0.05 | |" in sec, sec
+    assert sum(1 for l in sec.splitlines() if l.endswith("| PASS |")) == 3, sec
+    assert "schematic 0.50 s, reduced extracted 1.50 s, 3.00x" in sec, sec
 
 
 @pytest.mark.parametrize("verdict,key,value", [("layout/layout.json", "ok", False),
                                                ("drc/drc.json", "count", 1), ("lvs/lvs.json", "match", False),
-                                               ("pex/pex.json", "problems", ["rppd size differs"])])
+                                               ("pex/pex.json", "problems", ["rppd size differs"]),
+                                               ("pex/reduce.json", "ok", False),
+                                               ("pex/reduce.json", "problems", ["typ 27 C: kmin differs"])])
 def test_a_failed_verdict_of_these_files_fails(build, capsys, verdict, key, value):
     d = json.loads((build / verdict).read_text())
     d[key] = value
@@ -178,7 +213,7 @@ def test_an_extraction_that_is_not_r_c_does_not_pass(build, capsys, mode):
     rc, text = _report(build, capsys)
     assert rc == 1 and _status(text, "Extraction") == "FAIL", text
     assert "sign-off needs an R-C extraction" in text
-    assert [_status(text, s) for s in ("Layout check", "DRC", "LVS", "Benches")] == ["PASS"] * 4, text
+    assert [_status(text, s) for s in ("Layout check", "DRC", "LVS", "Reduction", "Benches")] == ["PASS"] * 5, text
 
 
 def test_small_signal_plot_and_the_noise_and_stability_tables(build, capsys):

@@ -18,7 +18,7 @@ KIT_KINDS: dict[str, tuple[str, tuple[str, ...]]] = {
     "sg13_hv_nmos": ("sg13_hv_nmos", ("d", "g", "s", "b")),
 }
 
-_NUM = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?([a-zA-Z]*)$")
+_NUM = re.compile(r"^([+-]?)(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?([a-zA-Z]*)$")
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -32,8 +32,8 @@ def number(tok: str) -> float:
     m = _NUM.match(tok.strip())
     if not m:
         raise SpiceError(f"not a number: {tok!r}")
-    value = float(m.group(1) + (m.group(2) or ""))
-    suf = m.group(3).lower()
+    value = float(m.group(1) + m.group(2) + (m.group(3) or ""))  # the sign too
+    suf = m.group(4).lower()
     for key in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
         if suf.startswith(key):
             return value * _SCALE[key]

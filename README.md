@@ -123,7 +123,8 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values; a deck run that exits other than 0/1, or 1 with an empty report, is an error, never clean | `drc/` (report databases, `drc.json`) |
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs both a clean cross-reference (every pin paired with the pin of its own name) and the deck's own word (exit 0, its match line) | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to gnd as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
-| benches | ngspice, one thread per run, kit corners from the spec | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
+| reduction | `kobias/signoff/pex_reduce.py`: every device terminal and pin kept, the nodes between them eliminated (exactly for R-only and C-only nodes, TICER's first order for metal nodes with w tau below 1e-3 at 5 GHz), terminals joined by less than 0.05 ohm merged; `kobias/reduction.py` holds the reduced netlist against the full one at the corners the spec's extracted rows name (Icq 0.5 %, gain at 900 MHz 0.05 dB, Kmin and mu 0.02, NF 0.05 dB) and times one `.tran` point on it and on the schematic; a reduction that disagrees leaves no netlist | `pex/driver_n1.red.spice`, `pex/reduce.json` |
+| benches | ngspice, one thread per run, kit corners from the spec; the extracted view runs the reduced network, and only with its passing agreement | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
 | report | | `report.md`, `small_signal.png` (K, mu, \|S21\| and NF from 0.1 to 5 GHz, every corner and view), `layout.png` |
 
 A failing step stops the steps after it, but every step that can still run does, and
@@ -143,7 +144,8 @@ current and the total DC power (VCC, VCAS and VBIAS) are figures of their own, a
 `report.md` shows them per corner and view.
 
 Every verdict names the sha256 of the files it judged (`drc.json`: the GDS; `lvs.json`
-and `pex.json`: the GDS and the CDL, `pex.json` also its netlist; `figures.json`,
+and `pex.json`: the GDS and the CDL, `pex.json` also its netlist; `reduce.json`: the full
+and the reduced netlist; `figures.json`,
 under `_inputs`: the two netlists the benches ran). The report recomputes them: a
 verdict of other files, or none, reads NOT RUN, and a report step that fails leaves
 no report. GDS files are written without timestamps, so the same source gives the
@@ -170,6 +172,8 @@ The gain row gives each view its own match; the agreement rows compare the two v
 on the schematic's board.
 The extracted view must run an extraction netlist (parasitic R and C) and the
 schematic view one without any; each bench run folder names the netlist it ran.
+`make N=8 pex-full` runs every bench on the full extracted network instead of the
+reduced one, into `build/n8/pex-full/` (for checking the reduction; not part of `make`).
 
 ## Where figures and reports go
 
