@@ -3,7 +3,8 @@
 `python -m kobias.reduction --units N --build build/nN` reduces the full extraction
 (pex/driver_nN.pex.spice, kobias.signoff.pex_reduce) into pex/driver_nN.red.spice and
 holds the two against each other on the same benches at every corner the spec's
-extracted rows name (typ and the two extreme corners): Icq by .op within 0.5 %, the
+extracted rows name (typ and the two extreme corners; typ alone for an N whose rows
+name no extracted view): Icq by .op within 0.5 %, the
 transducer gain at 900 MHz on one board (the full netlist's match) within 0.05 dB,
 K's and mu's minimum over 0.1-5 GHz within 0.02, and the NF through that board's
 match within 0.05 dB. The verdict, pex/reduce.json, names the sha256 of both
@@ -134,9 +135,9 @@ def main(argv=None) -> int:
     try:
         spec = load_spec(a.spec)
         pl = plan_from_spec(spec, n)
-        if "extracted" not in pl.views:
-            raise SpecError(f"no row of N={n} names the extracted view: nothing to reduce for")
-        corners = [corner_of(spec, c, t) for c in pl.corners for t in pl.temps]
+        # where no row of this N names the extracted view, the reduction is held at typ
+        corners = ([corner_of(spec, c, t) for c in pl.corners for t in pl.temps] if "extracted" in pl.views
+                   else [corner_of(spec, "typ", 27.0)])
         t0 = time.monotonic()
         r = reduce_netlist(full.read_text(), wtau_max=a.wtau, r_short_ohm=a.r_short)
         red_s = time.monotonic() - t0

@@ -252,3 +252,31 @@ def test_make_runs_the_benches_on_the_reduced_network_and_pex_full_on_the_full_o
     fig = [ln for ln in full.splitlines() if "-m kobias.figures" in ln]
     assert len(fig) == 1 and "--pex /nokit/n8/pex/driver_n8.pex.spice" in fig[0] and "--build /nokit/n8/pex-full" \
         in fig[0], full
+
+
+def test_an_n_without_extracted_rows_is_held_at_typ(tmp_path, monkeypatch, capsys):
+    """N=4 (no row names the extracted view): make N=4 still reduces its extraction, and
+    the reduction is held against the full network at typ 27 C (not skipped)."""
+    import json
+
+    build = tmp_path / "n4"
+    (build / "pex").mkdir(parents=True)
+    (build / "pex" / "driver_n4.pex.spice").write_text(_mesh_network().replace(".subckt t a b gnd",
+                                                                               ".subckt driver_n4 a b gnd")
+                                                      .replace(".ends t", ".ends driver_n4"))
+    (build / "driver_n4.spice").write_text("* schematic\n")
+    seen = []
+
+    def fake_agreement(full, red, top, corners, run_root):
+        seen.extend((c.name, c.temp, c.hbt) for c in corners)
+        return [{"corner": c.name, "temp_c": c.temp, "full": _m(), "reduced": _m(), **rd.compare(_m(), _m())}
+                for c in corners]
+
+    monkeypatch.setattr(rd, "agreement", fake_agreement)
+    monkeypatch.setattr(rd, "tran_point_seconds", lambda *a: {"cycles": 30, "points_per_cycle": 64,
+                                                             "schematic_s": 1.0, "reduced_s": 2.0, "ratio": 2.0})
+    assert rd.main(["--units", "4", "--build", str(build)]) == 0, capsys.readouterr().err
+    assert seen == [("typ", 27.0, "hbt_typ")]
+    doc = json.loads((build / "pex" / "reduce.json").read_text())
+    assert doc["ok"] and [x["corner"] for x in doc["corners"]] == ["typ"]
+    assert (build / "pex" / "driver_n4.red.spice").is_file()
