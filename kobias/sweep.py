@@ -1,26 +1,31 @@
-"""`make sweep`: build and sign off (DRC, LVS) every N from 1 to 16 and tabulate them.
+"""`make sweep`: build, sign off (DRC, LVS) and extract every N from 1 to 16 and tabulate them.
 
     python -m kobias.sweep [--units 1-16 | --units 1,4,8] [--out build/sweep] [--jobs K]
 
 Each N is built by the Makefile's own targets, one `make N=k BUILD=<out>/nk <target>`
-per step (schematic, gds, layout-check, drc, lvs), so the sweep runs exactly what `make N=k` runs and
+per step (schematic, gds, layout-check, drc, lvs, pex), so the sweep runs exactly what `make N=k` runs and
 times each step. Up to K workers (default: every core this process may use) build one
 N each, each in its own folder <out>/nk, the largest N first; a step's output goes to
 <out>/nk/make_<target>.log and one progress line per step is printed.
 
 Per N the table holds the layout's bounding box (top cell of the GDS, in um), the
 layout check's verdict and the units' centroid offset from the reference (layout/layout.json), the DRC
-count (drc/drc.json), the LVS verdict (lvs/lvs.json) and the wall time of each step. A
-verdict is read only if it names the files on disk (kobias.provenance). A step that
-fails, or a verdict that is missing or stale, is a row with the failure written in it,
-never a missing row and never a pass. Written: <out>/sweep.json, <out>/sweep.md (the
-table with the machine's core count and the date); the table is printed too.
+count (drc/drc.json), the LVS verdict (lvs/lvs.json), the wall time of each step, and
+the extraction's own wall time and peak memory (pex/pex.json, written by
+kobias.signoff.pex) with that time's ratio to N=1's in the same sweep (when N=1 is in
+it): the extraction is the step whose time grows with N (issue 17), and a ratio of one
+sweep's rows compares runs on the same machine under the same load. A verdict is read
+only if it names the files on disk (kobias.provenance). A step that fails, or a verdict
+that is missing or stale, is a row with the failure written in it, never a missing row
+and never a pass. Written: <out>/sweep.json, <out>/sweep.md (the table with the
+machine's core count and the date); the table is printed too.
 
 Each N's first step stamps <out>/nk/.units; the later steps take it as up to date
 (make --assume-old), so a source edited during the sweep cannot make a later step
 rebuild an earlier one; the sources edited while the sweep ran are named in its header.
 
-Exit status: 0 when every N is DRC-clean and LVS-matched, 1 otherwise, 2 for bad
+Exit status: 0 when every N is DRC-clean, LVS-matched and extracted without a
+problem, 1 otherwise, 2 for bad
 arguments (a bad --units writes nothing), a missing kit, or an <out>/nk this sweep did
 not make (it is never deleted). There is no timeout: the tools end on their own.
 
@@ -51,13 +56,21 @@ REPO = Path(__file__).resolve().parent.parent
 MARKER = ".sweep"  # in <out>/nk: this folder is the sweep's own, safe to clear
 # (step name in the table and progress lines, make target, row key of its seconds)
 STEPS = (("schematic", "schematic", "schematic_s"), ("layout", "gds", "layout_s"),
-         ("layout check", "layout-check", "check_s"), ("DRC", "drc", "drc_s"), ("LVS", "lvs", "lvs_s"))
+         ("layout check", "layout-check", "check_s"), ("DRC", "drc", "drc_s"), ("LVS", "lvs", "lvs_s"),
+         ("extraction", "pex", "pex_make_s"))
+# steps a step builds on: it runs only when they exited 0 (make pex needs the LVS match)
+NEEDS = {"layout check": ("layout",), "DRC": ("layout",), "LVS": ("schematic", "layout"),
+         "extraction": ("LVS",)}
+# the row key of the error of a step's verdict (missing, stale or inconsistent)
+VERDICT_ERROR = {"layout check": "layout_error", "DRC": "drc_error", "LVS": "lvs_error",
+                 "extraction": "pex_error"}
 # make variables of a calling `make sweep` that must not leak into each N's own make
 MAKE_ENV = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKE_TERMOUT", "MAKE_TERMERR")
 # every row holds these keys (None: not measured), whatever ran
 MEASURES = ("top", "width_um", "height_um", "area_um2", "aspect", "bbox_error", "drc_count", "drc_clean",
             "drc_by_rule", "drc_error", "lvs_match", "lvs_problems", "lvs_error",
-            "layout_ok", "layout_problems", "centroid_dx_um", "layout_error")
+            "layout_ok", "layout_problems", "centroid_dx_um", "layout_error",
+            "pex_s", "pex_peak_mb", "pex_problems", "pex_error", "pex_ratio")
 NOTE_CHARS = 120  # the table's notes column is cut here; sweep.json holds the whole text
 
 
@@ -174,9 +187,32 @@ def read_layout(build: Path, gds: Path) -> dict[str, Any]:
     return {"layout_ok": ok, "layout_problems": problems, "centroid_dx_um": v.get("centroid_dx_um")}
 
 
+def read_pex(build: Path, gds: Path, cdl: Path) -> dict[str, Any]:
+    """pex_s (the extraction's own wall time), pex_peak_mb and pex_problems from
+    build/pex/pex.json, or pex_error."""
+    v, why = _verdict(build / "pex" / "pex.json", {"gds": gds, "cdl": cdl})
+    if v is None:
+        return {"pex_error": why}
+    secs, peak, problems = v.get("seconds"), v.get("peak_mb"), v.get("problems")
+    number = lambda x: isinstance(x, (int, float)) and not isinstance(x, bool) and x >= 0  # noqa: E731
+    if not number(secs) or not number(peak) or not isinstance(problems, list):
+        return {"pex_error": f"pex.json is inconsistent (seconds {secs!r}, peak_mb {peak!r}, "
+                             f"problems {problems!r})"}
+    return {"pex_s": secs, "pex_peak_mb": peak, "pex_problems": problems}
+
+
+def pex_ratios(rows: list[dict]) -> None:
+    """Each row's pex_ratio: its extraction time over N=1's in the same rows (None
+    when N=1 has no extraction time, or the row has none)."""
+    base = next((r.get("pex_s") for r in rows if r.get("units") == 1), None)
+    for r in rows:
+        r["pex_ratio"] = (round(r["pex_s"] / base, 2) if base and r.get("pex_s") is not None else None)
+
+
 def judge(row: dict[str, Any]) -> dict[str, Any]:
     """Fill row['failures'] and row['ok'] from the steps and verdicts already in it:
-    ok only for a DRC-clean, LVS-matched N whose every step exited 0."""
+    ok only for a DRC-clean, LVS-matched N, extracted without a problem, whose every
+    step exited 0."""
     fails: list[str] = list(row.get("failures") or [])
     steps = row.get("steps") or {}
     for name, _, _ in STEPS:
@@ -185,8 +221,7 @@ def judge(row: dict[str, Any]) -> dict[str, Any]:
             fails.append(f"{name}: no record")
         elif st.get("exit") is None:
             fails.append(f"{name}: not run ({st.get('note', '')})".replace(" ()", ""))
-        elif st["exit"] != 0 and (name not in ("DRC", "LVS", "layout check")
-                                  or row.get(f"{name.lower().replace(' check', '')}_error")):
+        elif st["exit"] != 0 and (name not in VERDICT_ERROR or row.get(VERDICT_ERROR[name])):
             # a DRC/LVS that judged (a fail) says so below; one that did not, says why here
             fails.append(f"{name}: exit {st['exit']}: {st.get('note', '')}".rstrip(": "))
     if row.get("bbox_error"):
@@ -209,9 +244,17 @@ def judge(row: dict[str, Any]) -> dict[str, Any]:
         fails.append(f"LVS: {len(probs)} problem(s)" + (f": {probs[0]}" if probs else ""))
     elif row.get("lvs_match") is True and steps.get("LVS", {}).get("exit") not in (0, None):
         fails.append(f"LVS: match verdict but exit {steps['LVS']['exit']}")
+    if row.get("pex_error"):
+        fails.append(f"extraction: {row['pex_error']}")
+    elif row.get("pex_problems"):
+        probs = row["pex_problems"]
+        fails.append(f"extraction: {len(probs)} problem(s): {probs[0]}")
+    elif row.get("pex_problems") == [] and steps.get("extraction", {}).get("exit") not in (0, None):
+        fails.append(f"extraction: no problem in pex.json but exit {steps['extraction']['exit']}")
     row["failures"] = list(dict.fromkeys(fails))
     row["ok"] = (not row["failures"] and row.get("drc_clean") is True
-                 and row.get("lvs_match") is True and row.get("layout_ok") is True)
+                 and row.get("lvs_match") is True and row.get("layout_ok") is True
+                 and row.get("pex_problems") == [])
     return row
 
 
@@ -264,14 +307,13 @@ def run_one(n: int, out: Path, env: dict[str, str]) -> dict[str, Any]:
         (build / MARKER).write_text("made by kobias.sweep; cleared by the next sweep\n")
         exits: dict[str, int | None] = {}
         for name, target, key in STEPS:
-            needs = {"layout check": ("layout",), "DRC": ("layout",), "LVS": ("schematic", "layout")}.get(name, ())
-            blocked = [s for s in needs if exits.get(s) != 0]
+            blocked = [s for s in NEEDS.get(name, ()) if exits.get(s) != 0]
             if blocked:
                 exits[name] = None
-                row["steps"][name] = {"exit": None, "seconds": None,
-                                      "note": f"{' and '.join(blocked)} failed"}
+                why = " and ".join(f"{s} {'not run' if exits.get(s) is None else 'failed'}" for s in blocked)
+                row["steps"][name] = {"exit": None, "seconds": None, "note": why}
                 row[key] = None
-                say(f"N={n} {name} not run: {' and '.join(blocked)} failed")
+                say(f"N={n} {name} not run: {why}")
                 continue
             log = build / f"make_{target}.log"
             t0 = time.monotonic()
@@ -304,6 +346,11 @@ def run_one(n: int, out: Path, env: dict[str, str]) -> dict[str, Any]:
                 row.update(read_lvs(build, gds, cdl))
                 verdict = (f"ERROR: {row['lvs_error']}" if row["lvs_error"]
                            else "match" if row["lvs_match"] else f"FAIL {len(row['lvs_problems'])} problem(s)")
+            elif name == "extraction":
+                row.update(read_pex(build, gds, cdl))
+                verdict = (f"ERROR: {row['pex_error']}" if row["pex_error"]
+                           else f"{_secs(row['pex_s'])} in pex.json, peak {row['pex_peak_mb']:.0f} MB"
+                           + ("" if not row["pex_problems"] else f", FAIL {len(row['pex_problems'])} problem(s)"))
             say(f"N={n} {name} ... {_secs(sec)}, {verdict}")
     except Exception as e:  # the row stays, with the failure in it
         row["failures"].append(f"sweep error: {type(e).__name__}: {e}")
@@ -351,6 +398,12 @@ def _lvs(r: dict) -> str:
     return "match" if r["lvs_match"] else f"FAIL ({len(r['lvs_problems'])})"
 
 
+def _pex(r: dict) -> str:
+    if r.get("pex_error") or r.get("pex_problems") is None:
+        return "ERROR" if r.get("pex_error") else "not run"
+    return "pass" if not r["pex_problems"] else f"FAIL ({len(r['pex_problems'])})"
+
+
 def _notes(r: dict) -> str:
     text = "; ".join(r.get("failures") or [])
     return text if len(text) <= NOTE_CHARS else text[:NOTE_CHARS - 3] + "..."
@@ -365,11 +418,15 @@ COLUMNS: list[Column] = [
            else f"{r['centroid_dx_um']:+.3f}" + ("" if r.get("layout_ok") else " FAIL")),
     Column("drc_count", "DRC", _drc),
     Column("lvs_match", "LVS", _lvs),
+    Column("pex_problems", "extraction", _pex),
     Column("schematic_s", "schematic (s)", ".1f"),
     Column("layout_s", "layout (s)", ".1f"),
     Column("check_s", "check (s)", ".1f"),
     Column("drc_s", "DRC (s)", ".1f"),
     Column("lvs_s", "LVS (s)", ".1f"),
+    Column("pex_s", "extraction (s)", ".1f"),
+    Column("pex_ratio", "extraction / N=1", ".2f"),
+    Column("pex_peak_mb", "extraction peak (MB)", ".0f"),
     Column("total_s", "total (s)", ".1f"),
     Column("ok", "verdict", lambda r: "PASS" if r.get("ok") else "FAIL"),
     Column("failures", "notes", _notes),
@@ -410,6 +467,7 @@ def _commit() -> str | None:
 def write_results(out: Path, rows: list[dict], meta: dict[str, Any]) -> str:
     """sweep.json and sweep.md in out; returns the markdown."""
     rows = sorted(rows, key=lambda r: r["units"])
+    pex_ratios(rows)
     passed = sum(1 for r in rows if r.get("ok"))
     doc = {**meta, "passed": passed, "failed": len(rows) - passed,
            "ok": bool(rows) and passed == len(rows),
@@ -422,7 +480,7 @@ def write_results(out: Path, rows: list[dict], meta: dict[str, Any]) -> str:
             f"this run, {meta['jobs']} worker(s)",
             f"- kobias: {meta.get('commit') or 'unknown commit'}",
             f"- wall time of the sweep: {meta['wall_s']:.0f} s",
-            f"- result: {passed} of {len(rows)} DRC-clean and LVS-matched"
+            f"- result: {passed} of {len(rows)} DRC-clean, LVS-matched and extracted"
             + ("" if passed == len(rows) else " (FAIL)")]
     if meta.get("sources_changed"):
         head.append(f"- WARNING: sources changed while the sweep ran (rows may mix two states "

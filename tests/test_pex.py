@@ -469,6 +469,87 @@ def test_two_resistors_trading_sizes_fail(n1, n1_pex, tmp_path):
     assert named == set(at) and all("has no" in p and "counterpart on the same nets" in p for p in probs), probs
 
 
+# ------------------------------------------------------------------ driver_n1: the fast paths give the same
+def test_metal_nets_are_metal_net_s(n1_pex):
+    """pex_ext.MetalNets (KLayout's net extraction, once) gives, at every npn13G2
+    terminal mark and emitter window of driver_n1's flat copy, the regions that
+    pex_geom.metal_net's layer-by-layer growth gives, starting on Metal1 or Metal2 as
+    pex_attach does; a point on no metal is the same error."""
+    from kobias.signoff.pex_ext import MetalNets
+    from kobias.signoff.pex_geom import PexError, metal_net, stack_regions
+
+    flat = n1_pex.spice.parent / "driver_n1.magic" / "driver_n1.flat.gds"
+    nets = MetalNets.of_gds(flat, "driver_n1")
+    regs = stack_regions(nets.cell, nets.ly)
+    points = []
+    for m in n1_pex.repairs:
+        points += [(getattr(m.mark, t), (0, 2)) for t in ("c", "b", "e")]
+        b = m.mark.ports["e"][0]  # an emitter window's centre: repair_npn starts on Metal1 there
+        points.append((((b[0] + b[2]) / 2 * m.mark.dbu, (b[1] + b[3]) / 2 * m.mark.dbu), (0,)))
+    assert len(points) == 4 * 6, len(points)
+    for (x, y), start in points:
+        want = metal_net(nets.cell, nets.ly, x, y, regs, start=start)
+        got = nets.net(x, y, start=start)
+        assert [r.count() for r in got] == [r.count() for r in want], (x, y)
+        assert all((a ^ b).is_empty() for a, b in zip(got, want)), (x, y)
+    assert sum(r.count() for r in nets.net(*points[0][0], start=(0, 2))) > 0
+    box = nets.cell.dbbox()
+    with pytest.raises(PexError, match="no .* metal at"):
+        nets.net(box.left - 5.0, box.bottom - 5.0, start=(0, 2))
+
+
+def test_probe_names_and_ext_the_same_without_the_pins(n1_pex, tmp_path):
+    """pex.tcl's two uses of the pins in stage extract change nothing: without them
+    (every probe's search runs to its end, and the stage's own extresist pass takes
+    every net) the probes name the same nodes and the .ext has the same lines as in
+    n1_pex's run (after pex_ext.place_npn, as there)."""
+    import shutil
+
+    from kobias.signoff import pex_magic
+    from kobias.signoff.pex_ext import place_npn
+
+    work = n1_pex.spice.parent / "driver_n1.magic"
+    marks = [r.mark for r in n1_pex.repairs]
+    for name in ("driver_n1.flat.gds", "probes.txt"):
+        shutil.copy(work / name, tmp_path / name)
+    probes = tmp_path / "probes.txt"
+    rc = pex_magic.run_magic(tmp_path, tmp_path / "driver_n1.flat.gds", "driver_n1", "extract", True, None,
+                             tmp_path / "magic_extract_rc.log", probes, pins=())
+    assert rc == 0
+    assert "getnode abort" not in (tmp_path / "run_extract.tcl").read_text()
+    assert (tmp_path / "probes.txt.out").read_text() == (work / "probes.txt.out").read_text()
+    place_npn(tmp_path / "driver_n1.ext", marks)
+    lines = sorted((tmp_path / "driver_n1.ext").read_text().splitlines())
+    assert lines == sorted((work / "driver_n1.ext.orig").read_text().splitlines())
+    assert any(ln.startswith("node ") for ln in lines) and any(ln.startswith("cap ") for ln in lines)
+
+
+def test_pins_reach_pex_tcl_as_a_tcl_list(tmp_path, monkeypatch):
+    """The pins go to pex.tcl as one braced Tcl list; a name Tcl would read otherwise
+    is left out (it only costs time: that net's probes search to their end)."""
+    from kobias.signoff import kit, pex_magic
+
+    monkeypatch.setattr(kit, "need_tool", lambda name: "/bin/true")
+    monkeypatch.setattr(kit, "magicrc", lambda: tmp_path / "rc")
+    monkeypatch.setattr(kit, "run", lambda *a, **k: 0)
+    pex_magic.run_magic(tmp_path, tmp_path / "x.gds", "x", "extract", True, None, tmp_path / "log",
+                        tmp_path / "probes.txt", pins=["gnd", "vcc", "gnd", "a b", "x}", "$y", "rf_out2"])
+    text = (tmp_path / "run_extract.tcl").read_text()
+    assert "set pins {gnd vcc rf_out2}\n" in text, text
+
+
+def test_rpath_needs_scipy(monkeypatch):
+    """No silent dense fallback: without scipy the solve is an error naming it."""
+    from kobias.signoff import rpath
+
+    net = rpath.RNet([0, 1], 2, [(0, 1, 2.0)])
+    assert rpath.effective_r(net, 0) == [0.0, 2.0]
+    monkeypatch.setitem(sys.modules, "scipy.sparse", None)  # import scipy.sparse: ImportError
+    monkeypatch.setitem(sys.modules, "scipy.sparse.linalg", None)
+    with pytest.raises(rpath.RPathError, match="scipy"):
+        rpath.effective_r(net, 0)
+
+
 # ------------------------------------------------------------------ hbt_cell: Magic's extraction, made here
 @pytest.fixture(scope="module")
 def hbt_pex(tmp_path_factory):
@@ -687,6 +768,8 @@ def test_pex_main_names_inputs_and_output(tmp_path):
     assert v["inputs"] == provenance.record(gds=gds, cdl=cdl)
     assert v["outputs"] == provenance.record(spice=out / "hbt_cell.pex.spice")
     assert provenance.changed(v["inputs"], {"gds": gds, "cdl": cdl}) == []
+    # the run's wall time and peak memory (MB; this process or its largest child)
+    assert v["seconds"] > 0 and isinstance(v["peak_mb"], float) and 10.0 < v["peak_mb"] < 2048.0
 
 
 @pytest.mark.parametrize("check", ["check_network_nodes", "resist_problems"])

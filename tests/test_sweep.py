@@ -24,11 +24,12 @@ def draw_gds(path: Path, w_um: float, h_um: float, top: str) -> None:
 
 def fake_steps(sizes: dict[int, tuple[float, float]], drc: dict[int, dict] | None = None,
                lvs: dict[int, list[str]] | None = None, fail: dict[tuple[int, str], int] | None = None,
-               layout: dict[int, list[str]] | None = None):
+               layout: dict[int, list[str]] | None = None, pex: dict[int, dict] | None = None):
     """A run_step stand-in: per N the GDS size, the DRC violations per rule ({} clean),
-    the LVS problems ([] match), and (N, target) -> exit status of a step that breaks
-    before it writes anything."""
-    drc, lvs, fail, layout = drc or {}, lvs or {}, fail or {}, layout or {}
+    the LVS problems ([] match), the extraction's pex.json fields (default: 10 s,
+    150 MB, no problem), and (N, target) -> exit status of a step that breaks before
+    it writes anything."""
+    drc, lvs, fail, layout, pex = drc or {}, lvs or {}, fail or {}, layout or {}, pex or {}
     calls: list[tuple[int, str]] = []
 
     def run_step(n, target, build, log, env, keep=()):
@@ -64,6 +65,12 @@ def fake_steps(sizes: dict[int, tuple[float, float]], drc: dict[int, dict] | Non
             (build / "lvs" / "lvs.json").write_text(json.dumps(
                 {"match": not probs, "problems": probs, "inputs": provenance.record(gds=gds, cdl=cdl)}))
             return 0 if not probs else 1
+        elif target == "pex":
+            v = {"seconds": 10.0, "peak_mb": 150.0, "problems": [], **pex.get(n, {})}
+            (build / "pex").mkdir(exist_ok=True)
+            (build / "pex" / "pex.json").write_text(json.dumps(
+                {**v, "inputs": provenance.record(gds=gds, cdl=cdl)}))
+            return 0 if not v["problems"] else 1
         return 0
 
     run_step.calls = calls
@@ -95,7 +102,8 @@ def test_clean_sweep_writes_the_table(monkeypatch, tmp_path, capsys):
     rc, step = run(monkeypatch, tmp_path, ["--units", "1,3", "--jobs", "2"],
                    sizes={1: (120.0, 40.0), 3: (200.0, 50.0)})
     assert rc == 0
-    assert sorted(step.calls) == [(n, t) for n in (1, 3) for t in ("drc", "gds", "layout-check", "lvs", "schematic")]
+    assert sorted(step.calls) == [(n, t) for n in (1, 3)
+                                  for t in ("drc", "gds", "layout-check", "lvs", "pex", "schematic")]
     rows = rows_of(tmp_path)
     assert sorted(rows) == [1, 3]
     r1, r3 = rows[1], rows[3]
@@ -103,7 +111,9 @@ def test_clean_sweep_writes_the_table(monkeypatch, tmp_path, capsys):
     assert (r3["width_um"], r3["height_um"], r3["area_um2"], r3["aspect"]) == (200.0, 50.0, 10000.0, 4.0)
     for r in (r1, r3):
         assert r["ok"] and r["drc_clean"] and r["drc_count"] == 0 and r["lvs_match"] and r["failures"] == []
-        assert all(r[k] is not None and r[k] >= 0 for k in ("schematic_s", "layout_s", "drc_s", "lvs_s", "total_s"))
+        assert all(r[k] is not None and r[k] >= 0 for k in ("schematic_s", "layout_s", "drc_s", "lvs_s",
+                                                              "pex_make_s", "total_s"))
+        assert (r["pex_s"], r["pex_peak_mb"], r["pex_problems"], r["pex_ratio"]) == (10.0, 150.0, [], 1.0)
     doc = json.loads((tmp_path / "out" / "sweep.json").read_text())
     assert doc["ok"] and doc["jobs"] == 2 and doc["cores"] >= 1 and doc["date"]
     assert [c["key"] for c in doc["columns"]] == [c.key for c in sw.COLUMNS]
@@ -159,9 +169,9 @@ def test_a_broken_step_is_a_row_with_its_failure(monkeypatch, tmp_path):
     assert rows[2]["drc_clean"] is None and rows[2]["lvs_match"] is None
     assert rows[2]["failures"] == ["layout: exit 2: gds broke for N=2", "layout check: not run (layout failed)",
                                    "DRC: not run (layout failed)",
-                                   "LVS: not run (layout failed)"]
+                                   "LVS: not run (layout failed)", "extraction: not run (LVS not run)"]
     md = (tmp_path / "out" / "sweep.md").read_text()
-    assert "| 2 | - | - | - | - | not run | not run |" in md
+    assert "| 2 | - | - | - | - | not run | not run | not run |" in md
 
 
 def test_a_missing_or_stale_verdict_is_a_failure(tmp_path):
@@ -220,3 +230,76 @@ def test_sources_edited_during_the_sweep_are_named(monkeypatch, tmp_path):
     assert rc == 0
     assert json.loads((tmp_path / "out" / "sweep.json").read_text())["sources_changed"] == ["kobias/a.py"]
     assert "WARNING: sources changed while the sweep ran" in (tmp_path / "out" / "sweep.md").read_text()
+
+
+def test_extraction_time_ratio_to_n1_and_peak_memory(monkeypatch, tmp_path):
+    """The extraction's own time and peak memory come from pex.json; each row's ratio
+    is its time over N=1's of the same sweep."""
+    rc, _ = run(monkeypatch, tmp_path, ["--units", "1,8,16"],
+                sizes={1: (10.0, 10.0), 8: (20.0, 10.0), 16: (40.0, 10.0)},
+                pex={1: {"seconds": 20.0, "peak_mb": 200.4}, 8: {"seconds": 50.0, "peak_mb": 260.0},
+                     16: {"seconds": 121.0, "peak_mb": 336.6}})
+    assert rc == 0
+    rows = rows_of(tmp_path)
+    assert [(rows[n]["pex_s"], rows[n]["pex_ratio"], rows[n]["pex_peak_mb"]) for n in (1, 8, 16)] == [
+        (20.0, 1.0, 200.4), (50.0, 2.5, 260.0), (121.0, 6.05, 336.6)]
+    md = (tmp_path / "out" / "sweep.md").read_text()
+    head = next(ln for ln in md.splitlines() if ln.startswith("| N |")).split(" | ")
+    row16 = next(ln for ln in md.splitlines() if ln.startswith("| 16 |")).split(" | ")
+    got = {h: row16[head.index(h)] for h in ("extraction", "extraction (s)", "extraction / N=1",
+                                             "extraction peak (MB)")}
+    assert got == {"extraction": "pass", "extraction (s)": "121.0", "extraction / N=1": "6.05",
+                   "extraction peak (MB)": "337"}
+
+
+def test_no_ratio_without_n1(monkeypatch, tmp_path):
+    rc, _ = run(monkeypatch, tmp_path, ["--units", "2,4"], sizes={2: (10.0, 10.0), 4: (20.0, 10.0)})
+    assert rc == 0
+    rows = rows_of(tmp_path)
+    assert rows[2]["pex_s"] == 10.0 and rows[2]["pex_ratio"] is None and rows[4]["pex_ratio"] is None
+
+
+def test_an_extraction_with_a_problem_is_a_row_and_a_nonzero_exit(monkeypatch, tmp_path):
+    rc, _ = run(monkeypatch, tmp_path, ["--units", "1-2"], sizes={1: (10.0, 10.0), 2: (20.0, 10.0)},
+                pex={2: {"problems": ["npn13G2 at (1, 2) um: emitter not on its net"]}})
+    assert rc == 1
+    rows = rows_of(tmp_path)
+    assert rows[1]["ok"] and not rows[2]["ok"]
+    assert rows[2]["drc_clean"] and rows[2]["lvs_match"] and rows[2]["pex_s"] == 10.0
+    assert rows[2]["failures"] == ["extraction: 1 problem(s): npn13G2 at (1, 2) um: emitter not on its net"]
+    assert "| FAIL (1) |" in (tmp_path / "out" / "sweep.md").read_text()
+
+
+def test_a_broken_extraction_is_a_row_with_its_failure(monkeypatch, tmp_path):
+    """make pex breaks before it writes pex.json: the row says so and has no time."""
+    rc, _ = run(monkeypatch, tmp_path, ["--units", "1,3"], sizes={1: (10.0, 10.0), 3: (20.0, 10.0)},
+                fail={(3, "pex"): 2})
+    assert rc == 1
+    r = rows_of(tmp_path)[3]
+    assert not r["ok"] and r["pex_s"] is None and r["pex_ratio"] is None and r["drc_clean"] and r["lvs_match"]
+    assert r["failures"] == ["extraction: exit 2: pex broke for N=3", "extraction: no pex/pex.json"]
+
+
+def test_extraction_waits_for_lvs(monkeypatch, tmp_path):
+    """An LVS mismatch: make pex (which needs the match) is not run."""
+    rc, step = run(monkeypatch, tmp_path, ["--units", "5"], sizes={5: (10.0, 10.0)},
+                   lvs={5: ["driver_n5: net vcc / vcc: Mismatch"]})
+    assert rc == 1 and (5, "pex") not in step.calls
+    assert "extraction: not run (LVS failed)" in rows_of(tmp_path)[5]["failures"]
+
+
+@pytest.mark.parametrize("edit", [{"seconds": None}, {"seconds": -1.0}, {"peak_mb": "a lot"}, {"problems": "none"}])
+def test_an_inconsistent_or_stale_pex_verdict_is_a_failure(tmp_path, edit):
+    b = tmp_path / "n1"
+    (b / "pex").mkdir(parents=True)
+    gds, cdl = b / "driver_n1.gds", b / "driver_n1.cdl"
+    draw_gds(gds, 5.0, 5.0, "driver_n1")
+    cdl.write_text(".SUBCKT driver_n1 a\n.ENDS\n")
+    good = {"seconds": 18.0, "peak_mb": 200.0, "problems": [], "inputs": provenance.record(gds=gds, cdl=cdl)}
+    (b / "pex" / "pex.json").write_text(json.dumps(good))
+    assert sw.read_pex(b, gds, cdl) == {"pex_s": 18.0, "pex_peak_mb": 200.0, "pex_problems": []}
+    (b / "pex" / "pex.json").write_text(json.dumps({**good, **edit}))
+    assert "pex.json is inconsistent" in sw.read_pex(b, gds, cdl)["pex_error"]
+    (b / "pex" / "pex.json").write_text(json.dumps(good))
+    cdl.write_text(".SUBCKT driver_n1 a b\n.ENDS\n")
+    assert "does not judge the files on disk" in sw.read_pex(b, gds, cdl)["pex_error"]

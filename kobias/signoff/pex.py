@@ -42,7 +42,7 @@ from .base_feed import BaseFeedError, balanced, base_feed
 from .base_feed import report as feed_report
 from .pex_attach import Attach, attach_npn
 from .pex_check import check_extracted, check_network_nodes, r_networks
-from .pex_ext import NpnRepair, repair_npn
+from .pex_ext import MetalNets, NpnRepair, repair_npn
 from .pex_flat import flatten_gds
 from .pex_geom import PexError, u
 from .pex_netlist import finish_netlist
@@ -120,16 +120,17 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
     flat = work / f"{top}.flat.gds"  # extraction input only; stays in the build folder
     marks = flatten_gds(gds_p, top, flat)
     lap("flat copy")
-    mode, reason = pex_magic.extract(flat, work, top, pex_magic.write_probes(work, marks), marks)
+    mode, reason = pex_magic.extract(flat, work, top, pex_magic.write_probes(work, marks), marks, pins=pins)
     lap("magic extract")
     problems = pex_magic.resist_problems(work) if mode == "RC" else []
-    repairs = repair_npn(work, flat, marks, pex_magic.read_probes(work))
+    nets = MetalNets.of_gds(flat, top)  # the flat copy's metal nets, for the repair and the attachment
+    repairs = repair_npn(work, flat, marks, pex_magic.read_probes(work), nets=nets)
     if len(repairs) != len(marks):
         raise PexError(f"{len(marks)} npn13G2 device cells in {gds_p.name}, {len(repairs)} npn13G2 repaired in "
                        "Magic's extraction")
     lap("npn repair")
     heads: list[Attach] = []
-    attaches = attach_npn(work, top, repairs, flat, heads=heads) if mode == "RC" else []
+    attaches = attach_npn(work, top, repairs, flat, heads=heads, nets=nets) if mode == "RC" else []
     lap("npn attach")
     if mode == "RC":
         magic_res = work / f"{top}.res.ext.orig"  # Magic's own networks (pex_attach keeps them there)
@@ -177,6 +178,18 @@ def base_feed_verdict(spice: Path, top: str) -> dict | None:
             "text": feed_report(bf, BASE_FEED_TOL)}
 
 
+def peak_mb() -> float:
+    """Peak resident memory of the extraction so far, MB: the larger of this process's
+    peak and its largest finished child's (Magic, the flat copy's KLayout process;
+    ru_maxrss, KiB on Linux). The children run one at a time while this process
+    waits, so what was held at once lies between this figure and the sum of the two."""
+    import resource
+
+    kib = max(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss,
+              resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss)
+    return round(kib / 1024, 1)
+
+
 class _Args(argparse.ArgumentParser):
     def error(self, message: str):  # one line, exit 2 (argparse would add its usage)
         print(f"PEX ERROR: {message} (see --help)", file=sys.stderr)
@@ -217,7 +230,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     print(f"PEX {rep.mode} ({rep.mode_reason}): {rep.spice}")
     print(f"  devices {dict(rep.devices)}, R {rep.n_res}, C {rep.n_cap}, rshunt {'yes' if rep.rshunt else 'no'}, "
-          f"{len(rep.repairs)} npn13G2 cell repair(s), {rep.seconds:.1f} s "
+          f"{len(rep.repairs)} npn13G2 cell repair(s), {rep.seconds:.1f} s, peak {peak_mb():.0f} MB "
           f"({', '.join(f'{k} {v:.1f}' for k, v in rep.steps.items())})")
     print(f"  resistor networks ({len(rep.r_nets)} nets, parasitic R count): "
           + ", ".join(f"{n} {k}" for n, k in rep.r_nets.items()))
@@ -259,7 +272,7 @@ def main(argv: list[str] | None = None) -> int:
          "rppd_heads": [{"device": x.device, "net": x.net, "node": x.node, "how": x.how,
                          "r_ohm": None if x.r_ohm is None else round(x.r_ohm, 4)} for x in rep.heads],
          "base_feed": None if feed is None else {k: v for k, v in feed.items() if k != "text"},
-         "seconds": round(rep.seconds, 1), "steps": rep.steps,
+         "seconds": round(rep.seconds, 1), "steps": rep.steps, "peak_mb": peak_mb(),
          "inputs": inputs, "outputs": provenance.record(spice=rep.spice)}, indent=1) + "\n")
     return 0 if not probs else 1
 

@@ -6,10 +6,14 @@
 #   top    top cell name
 #   stage  "extract" (write the .ext files), "resist" (extresist: the .res.ext file, from
 #          the .ext files on disk) or "netlist" (write the SPICE netlist)
-#   rc     1 = extract resistance too (extresist), 0 = capacitance only
+#   rc     1 = R+C (extract: Magic's R-C substrate handling; netlist: with extresist's
+#          networks, .res.ext), 0 = capacitance only
 #   out    netlist file (stage netlist)
 #   probes (stage extract, may be empty) file of "name x_um y_um" lines: the Magic
 #          node under each point (Metal1, else Metal2) is written to $probes.out
+#   pins   (stage extract, may be empty) Tcl list of the top's pin names (labels of
+#          their nets): nets the extract stage's own extresist pass leaves out, and
+#          names at which a probe's search ends (see below)
 #
 # The stages are separate Magic runs because kobias.signoff.pex_ext and pex_attach
 # work on the .ext files between them:
@@ -39,17 +43,40 @@
 # contact and loses the connection (tool-chain notes); reading a GDS that KLayout
 # flattened does not (checked against the schematic by check_extracted).
 
-gds read $gds
-load $top
-select top cell
-extract path .
+# ext2spice reads the .ext files only: the netlist stage loads no layout (on driver_n16
+# the GDS read and load took 7 s of its 8, ext2spice 0.5 s; the netlist the same)
+if {$stage ne "netlist"} {
+    gds read $gds
+    load $top
+    select top cell
+    extract path .
+}
 
 if {$stage eq "extract"} {
     if {$rc} {
+        # 'do resistance' (full R-C) prepares the substrate as extresist needs it, which
+        # changes nodes' capacitance in the .ext (without it, 15 capacitors of driver_n16's
+        # netlist went from 7.18 to 7.02 fF), so it stays. It also runs extresist on
+        # every net after 'extract all', into a .res.ext that stage resist replaces (its
+        # networks need pex_ext.place_npn first): 86 s of the 89.6 s 'extract all' took
+        # on driver_n16, nearly all of it on gnd. So that pass leaves out the pins' nets,
+        # the big ones (5.2 s with gnd left out, the .ext's lines the same)
         extract do resistance
+        foreach pin $pins {
+            extresist ignore $pin
+        }
     }
     extract all
     if {$probes ne ""} {
+        # getnode follows the whole net from the point and returns the best name it
+        # saw. In this flat cell the net is one Magic node, named after its label when
+        # it has one, so a search may end at the first tile named after a pin
+        # ('getnode abort'). The full search of gnd took 17 s a probe on driver_n16,
+        # 0.25 s ending at 'gnd' (all 66 names the same); pex_ext.repair_npn checks
+        # each name against the .ext's device terminals and nodes
+        foreach pin $pins {
+            getnode abort $pin
+        }
         set fin [open $probes r]
         set fout [open $probes.out w]
         while {[gets $fin line] >= 0} {
@@ -87,6 +114,6 @@ if {$stage eq "extract"} {
     } else {
         ext2spice extresist off
     }
-    ext2spice -o $out
+    ext2spice -o $out $top
 }
 quit -noprompt

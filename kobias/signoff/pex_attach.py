@@ -25,8 +25,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import rpath
-from .pex_ext import NpnRepair, ext_devices, read_ext, tokens
-from .pex_geom import ACTIV, CONT, POLY, POLYRES, STACK, PexError, inside, metal_net, stack_regions
+from .pex_ext import MetalNets, NpnRepair, ext_devices, read_ext, tokens
+from .pex_geom import ACTIV, CONT, POLY, POLYRES, STACK, PexError, inside
 
 
 @dataclass
@@ -49,7 +49,8 @@ NEAREST_NODES = 40  # candidates per npn13G2 terminal (geometrically nearest Mag
 
 
 def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
-               mt: "rpath.MetalTech | None" = None, heads: list[Attach] | None = None) -> list[Attach]:
+               mt: "rpath.MetalTech | None" = None, heads: list[Attach] | None = None,
+               nets: MetalNets | None = None) -> list[Attach]:
     """Join each repaired npn13G2's terminals to their nets in <top>.res.ext, with
     the resistance of the metal between, computed from the layout.
 
@@ -67,7 +68,8 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
     its npn13G2 terminals, its pins and its rppd heads instead (each head by its Cont
     cuts, Magic's per-cut value), joined to the bare net at the first one; the heads'
     joins are appended to `heads` when given (device 'rppd at (x, y) um', its position
-    in the .ext; r_ohm from the net's first npn13G2 terminal)."""
+    in the .ext; r_ohm from the net's first npn13G2 terminal). `nets`: the metal
+    nets of `gds`'s top (pex_ext.MetalNets), when the caller has them already."""
     import klayout.db as kdb
 
     if heads is None:
@@ -87,11 +89,11 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
         if len(toks) >= 6 and toks[0] == "rnode":
             name = toks[1].strip('"')
             by_net.setdefault(name.split(".", 1)[0].rstrip("#"), []).append((name, int(toks[4]), int(toks[5])))
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    dbu = ly.dbu
-    regs = stack_regions(cell, ly)
+    if nets is None or nets.cell.name != top:
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        nets = MetalNets(ly, ly.cell(top))
+    ly, cell, dbu, regs = nets.ly, nets.cell, nets.dbu, nets.regs
     todo = {r.where: r for r in repairs if r.cell == top and r.mark is not None}
 
     # the npn13G2 device lines of .res.ext (one added from .ext where extresist wrote none).
@@ -224,7 +226,7 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
         for m in metals:
             if k is not None and inside(m[k], x_um, y_um, dbu):
                 return m
-        metals.append(metal_net(cell, ly, x_um, y_um, regs, start=(0, 2)))
+        metals.append(nets.net(x_um, y_um, start=(0, 2)))
         return metals[-1]
 
     no_network: dict[str, list[tuple[NpnRepair, str]]] = {}

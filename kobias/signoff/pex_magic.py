@@ -24,15 +24,23 @@ TCL = Path(__file__).with_name("pex.tcl")
 PROBES = "probes.txt"  # 'name x_um y_um' per line; Magic writes the node under each to probes.txt.out
 
 
+# a pin name pex.tcl takes (a plain label: safe inside Tcl braces, one list element)
+PIN_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
 def run_magic(work: Path, gds: Path, top: str, stage: str, rc: bool, out: Path | None, log: Path,
-              probes: Path | None = None) -> int:
-    """One Magic run of pex.tcl in `work`; returns Magic's exit code."""
+              probes: Path | None = None, pins: list[str] | tuple[str, ...] = ()) -> int:
+    """One Magic run of pex.tcl in `work`; returns Magic's exit code. `pins`: the
+    top's pin names (stage extract: see pex.tcl; a name of another form is left out,
+    which costs time only)."""
     magic = kit.need_tool("magic")
     run_tcl = work / f"run_{stage}.tcl"
     tcl_str = lambda s: "{" + str(s) + "}"  # noqa: E731  (Tcl braces: no $ substitution)
+    pin_list = " ".join(p for p in dict.fromkeys(pins) if PIN_NAME.match(p))
     run_tcl.write_text(
         f"set gds {tcl_str(gds)}\nset top {tcl_str(top)}\nset stage {stage}\nset rc {int(rc)}\n"
-        f"set out {tcl_str(out or '')}\nset probes {tcl_str(probes or '')}\nsource {tcl_str(TCL)}\n")
+        f"set out {tcl_str(out or '')}\nset probes {tcl_str(probes or '')}\nset pins {tcl_str(pin_list)}\n"
+        f"source {tcl_str(TCL)}\n")
     return kit.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(run_tcl)],
                    cwd=work, log=log)
 
@@ -58,20 +66,23 @@ def read_probes(work: Path) -> dict[str, list[str]]:
 
 
 def extract(gds: Path, work: Path, top: str, probes: Path | None = None,
-            marks: list[HbtMark] | None = None) -> tuple[str, str]:
+            marks: list[HbtMark] | None = None, pins: list[str] | tuple[str, ...] = ()) -> tuple[str, str]:
     """Stage 1 in `work`: R+C if extresist survives, else C only. Returns (mode, reason).
 
-    R+C is two Magic runs: 'extract' (the .ext files, node probes), then, after
-    pex_ext.place_npn has put each npn13G2 device line's position inside its device
-    (with `marks`), 'resist' (extresist, <top>.res.ext)."""
+    R+C is two Magic runs: 'extract' (the .ext files, node probes; `pins`: the
+    top's pin names, see pex.tcl), then, after pex_ext.place_npn has put each
+    npn13G2 device line's position inside its device (with `marks`), 'resist'
+    (extresist, <top>.res.ext)."""
     for old in (list(work.glob("*.ext")) + list(work.glob("*.ext.orig")) + list(work.glob(PROBES + ".out"))
                 + [work / "magic_resist.log"]):
         if old.exists():
             old.unlink()  # an earlier run's (or repaired) .ext must not be netlisted again
-    rc = run_magic(work, gds, top, "extract", True, None, work / "magic_extract_rc.log", probes)
+    rc = run_magic(work, gds, top, "extract", True, None, work / "magic_extract_rc.log", probes, pins)
     if rc == 0 and (work / f"{top}.ext").is_file():
         if marks:
             place_npn(work / f"{top}.ext", marks)
+        # the extract stage's own extresist pass wrote one (pex.tcl): only this stage's counts
+        (work / f"{top}.res.ext").unlink(missing_ok=True)
         rc = run_magic(work, gds, top, "resist", True, None, work / "magic_resist.log")
         if rc == 0 and (work / f"{top}.res.ext").is_file():
             return "RC", "extresist completed"
@@ -79,7 +90,7 @@ def extract(gds: Path, work: Path, top: str, probes: Path | None = None,
     reason = f"R+C extraction failed (magic exit {rc}, see magic_extract_rc.log, magic_resist.log); C only"
     for old in list(work.glob("*.ext")) + list(work.glob("*.res.ext")):
         old.unlink()
-    rc = run_magic(work, gds, top, "extract", False, None, work / "magic_extract_c.log", probes)
+    rc = run_magic(work, gds, top, "extract", False, None, work / "magic_extract_c.log", probes, pins)
     if rc != 0 or not (work / f"{top}.ext").is_file():
         raise PexError(f"Magic extraction of {top} failed (exit {rc}); see {work / 'magic_extract_c.log'}")
     return "C-only", reason

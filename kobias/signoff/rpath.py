@@ -240,9 +240,19 @@ def effective_r(net: RNet, src: int = 0, nodes: list[int] | None = None) -> list
     """Two-point resistance from port `src` to every port (others floating), or to
     each of `nodes` when given; inf when not connected, 0 on src's own node.
 
-    Laplacian with src's node grounded: R(src, k) = (L^-1)[k, k], one solve per
-    target (sparse LU when scipy is there, else dense numpy: same numbers)."""
+    Laplacian with src's node grounded: R(src, k) = (L^-1)[k, k], one sparse LU
+    (scipy) and one solve per target. scipy is a dependency (pyproject.toml): a
+    missing scipy is an error, not a silent switch to a dense solve whose memory and
+    time grow with the square and the cube of the network's node count (a terminal's
+    metal on gnd is the whole gnd net's metal, more of it as N grows)."""
     import numpy as np
+
+    try:
+        import scipy.sparse as sp
+        import scipy.sparse.linalg as spl
+    except ImportError as e:
+        raise RPathError(f"the resistor network solve needs the package scipy (declared in pyproject.toml; "
+                         f"pip install scipy): {e}") from e
 
     targets = list(net.port_node) if nodes is None else list(nodes)
     s = net.port_node[src]
@@ -275,16 +285,8 @@ def effective_r(net: RNet, src: int = 0, nodes: list[int] | None = None) -> list
         rhs = np.zeros((n, len(want)))
         for c, t in enumerate(want):
             rhs[pos[t], c] = 1.0
-        try:
-            import scipy.sparse as sp
-            import scipy.sparse.linalg as spl
-
-            lap = sp.csc_matrix((data, (rows, cols)), shape=(n, n))
-            v = spl.splu(lap).solve(rhs)
-        except ImportError:
-            lap = np.zeros((n, n))
-            np.add.at(lap, (rows, cols), data)
-            v = np.linalg.solve(lap, rhs)
+        lap = sp.csc_matrix((data, (rows, cols)), shape=(n, n))
+        v = spl.splu(lap).solve(rhs)
         vals = {t: float(v[pos[t], c]) for c, t in enumerate(want)}
     return [0.0 if t == s else vals.get(t, float("inf")) for t in targets]
 
