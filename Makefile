@@ -67,11 +67,12 @@ survey: $(VENV)/.ok
 	$(PYTHON) -m kobias.survey --units $(SURVEY_N) --out build/survey
 	@if [ "$(SURVEY_N)" = 8 ]; then mkdir -p docs && cp build/survey/survey_n8.json docs/survey_n8.json; fi
 
-# The sweep (not part of CI): builds and signs off (DRC, LVS) every N in SWEEP_UNITS
-# (1-16, or make sweep SWEEP_UNITS=1,4,8), one N per worker, JOBS workers, each N with
-# this Makefile's own targets into build/sweep/nN; writes build/sweep/sweep.md and
-# sweep.json (size, area, DRC count, LVS verdict, times) and prints the table. Exit
-# status non-zero when any N is not DRC-clean and LVS-matched.
+# The sweep (not part of CI): builds and signs off (DRC, LVS, extraction) every N in
+# SWEEP_UNITS (1-16, or make sweep SWEEP_UNITS=1,4,8), one N per worker, JOBS workers,
+# each N with this Makefile's own targets into build/sweep/nN; writes build/sweep/sweep.md
+# and sweep.json (size, area, DRC count, LVS verdict, the extraction's verdict, wall time,
+# time against N=1's in the same run and peak memory, each step's time) and prints the
+# table. Exit status non-zero when any N is not DRC-clean, LVS-matched and extracted.
 SWEEP_UNITS ?= 1-16
 sweep: $(VENV)/.ok
 	$(PYTHON) -m kobias.sweep --units $(SWEEP_UNITS) --out build/sweep --jobs $(JOBS)
