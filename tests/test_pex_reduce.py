@@ -170,17 +170,22 @@ def test_each_agreement_term_just_inside_and_just_past(key, inside, past):
     assert len(probs) == 1 and probs[0].startswith({"icq_a": "icq_pct"}.get(key, key)), probs
 
 
+def _build_with_full_netlist(tmp_path, n: int):
+    """A build folder with the test network as driver_nN's full extraction."""
+    build = tmp_path / f"n{n}"
+    (build / "pex").mkdir(parents=True)
+    net = _mesh_network().replace(".subckt t a b gnd", f".subckt driver_n{n} a b gnd")
+    (build / "pex" / f"driver_n{n}.pex.spice").write_text(net.replace(".ends t", f".ends driver_n{n}"))
+    (build / f"driver_n{n}.spice").write_text("* schematic\n")
+    return build
+
+
 def test_one_corner_alone_past_fails_the_reduction(tmp_path, monkeypatch, capsys):
     """kobias.reduction's verdict over three corners: one corner's Kmin alone past
     its limit fails it, deletes the reduced netlist and writes the failing corner."""
     import json
 
-    build = tmp_path / "n1"
-    (build / "pex").mkdir(parents=True)
-    (build / "pex" / "driver_n1.pex.spice").write_text(_mesh_network().replace(".subckt t a b gnd",
-                                                                               ".subckt driver_n1 a b gnd")
-                                                      .replace(".ends t", ".ends driver_n1"))
-    (build / "driver_n1.spice").write_text("* schematic\n")
+    build = _build_with_full_netlist(tmp_path, 1)
 
     def fake_agreement(full, red, top, corners, run_root):
         rows = []
@@ -259,12 +264,7 @@ def test_an_n_without_extracted_rows_is_held_at_typ(tmp_path, monkeypatch, capsy
     the reduction is held against the full network at typ 27 C (not skipped)."""
     import json
 
-    build = tmp_path / "n4"
-    (build / "pex").mkdir(parents=True)
-    (build / "pex" / "driver_n4.pex.spice").write_text(_mesh_network().replace(".subckt t a b gnd",
-                                                                               ".subckt driver_n4 a b gnd")
-                                                      .replace(".ends t", ".ends driver_n4"))
-    (build / "driver_n4.spice").write_text("* schematic\n")
+    build = _build_with_full_netlist(tmp_path, 4)
     seen = []
 
     def fake_agreement(full, red, top, corners, run_root):
