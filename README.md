@@ -43,13 +43,15 @@ Without the kit every test run stops at once with `nokit: ...` and a non-zero ex
 nothing is skipped. `python -m kobias.kit` prints the kit environment or the same
 `nokit` reason.
 
-`make sweep` (not part of CI) builds and signs off (DRC, LVS) every N from 1 to 16 in
-`build/sweep/nN`, one N per worker (`JOBS`, default every core this shell may use;
-`SWEEP_UNITS=1,4,8` for fewer), and writes `build/sweep/sweep.md` and `sweep.json`
-(size, area, aspect, DRC count, LVS verdict, each step's time per N); it exits non-zero
-if any N is not DRC-clean and LVS-matched. CI signs off N = 1 and 8 end to end
-(extraction and benches at three corners, both views) and N = 4 and 16 through the
-layout check, DRC and LVS.
+`make sweep` (not part of CI) builds and signs off (DRC, LVS, extraction) every N from 1
+to 16 in `build/sweep/nN`, one N per worker (`JOBS`, default every core this shell may
+use; `SWEEP_UNITS=1,4,8` for fewer), and writes `build/sweep/sweep.md` and `sweep.json`
+(size, area, aspect, DRC count, LVS verdict, the extraction's verdict, wall time, time
+against N=1's in the same run and peak memory, each step's time per N); it exits
+non-zero if any N is not DRC-clean, LVS-matched and extracted. CI signs off N = 1 and 8
+end to end (extraction, the reduced network's agreement with the full one, and benches
+at three corners, both views), N = 4 through the layout check, DRC and LVS, and N = 16
+through those and the extraction.
 
 CI is `bash .ci/run`: it installs what is missing (Debian packages, the venv with every
 package the project, its tests and the kit's scripts import, declared in
@@ -96,7 +98,8 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db` (`cells.py` the leaves, `block.py` the floorplan drawn), guard ring, planted faults |
 | `kobias/signoff/` | the layout check (`layout_check.py`: guard ring, units' and reference's centroids, dummies, size), KLayout DRC and LVS (verdicts read from their databases), Magic R-C extraction with the npn13G2 repair, the per-unit base-feed resistance of the extraction (`base_feed.py`) |
 | `kobias/pexloss.py` | where the extracted gain goes: the 900 MHz gain with each net's parasitic R shorted or C removed (`python -m kobias.pexloss --units 8 --build build/n8`) |
-| `kobias/sweep.py` | `make sweep`: every N from 1 to 16 through DRC and LVS, a table of size, area, DRC count, LVS verdict and time |
+| `kobias/sweep.py` | `make sweep`: every N from 1 to 16 through DRC, LVS and extraction, a table of size, area, DRC count, LVS verdict, extraction time (and against N=1's) and peak memory |
+| `kobias/reduction.py` | the reduced extracted network (`kobias/signoff/pex_reduce.py`) held against the full one, and one `.tran` point timed on it and on the schematic (`pex/reduce.json`) |
 | `kobias/benches.py`, `benches/` | the ngspice decks (control scripts) and their driver; each run folder records the netlist it ran (`provenance.json`) |
 | `kobias/figures.py` | measures each figure at the spec's corners and views and holds it against its second measure |
 | `kobias/crosscheck.py` | the second measures, sharing no design step with the first (see below) |
@@ -108,7 +111,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/report.py` | the sign-off report of one build |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
 | `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
-| `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`), tests keep them current; `sweep.md` (`make sweep`: every N's size, area, aspect ratio, centroid, DRC and LVS) and `layout_n8.png` (the N=8 block, from `make N=8`'s report) |
+| `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`), tests keep them current; `sweep.md` (`make sweep`: every N's size, area, aspect ratio, centroid, DRC, LVS, extraction time and peak memory) and `layout_n8.png` (the N=8 block, from `make N=8`'s report) |
 | `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere (`make fixtures` cuts Table 2 of the reference) |
 | `.ci/run` | the CI script |
 | `build/nN/` | everything built for N units (not in git) |
