@@ -111,7 +111,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/report.py` | the sign-off report of one build |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
 | `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
-| `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`), tests keep them current; `sweep.md` (`make sweep`: every N's size, area, aspect ratio, centroid, DRC, LVS, extraction time and peak memory) and `layout_n8.png` (the N=8 block, from `make N=8`'s report) |
+| `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`), tests keep them current; `sweep.md` (`make sweep`: every N's size, area, aspect ratio, centroid, DRC, LVS, extraction time and peak memory), `extraction_time.md` (the N=16 extraction against N=1's: where it stands and the attempts) and `layout_n8.png` (the N=8 block, from `make N=8`'s report) |
 | `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere (`make fixtures` cuts Table 2 of the reference) |
 | `.ci/run` | the CI script |
 | `build/nN/` | everything built for N units (not in git) |
