@@ -26,7 +26,7 @@ raises the ratio.
    - It changes the networks, and gains little.
 3. **extresist tolerance 1 / 10 / 100 / 1000.**
    - gnd at N=8: 24.2 / 24.6 / 23.2 / 23.1 s; the same network at every value.
-   - `simplify off`: -20 % at every N.
+   - `simplify off`: 20.2 s against 24.6 s for gnd at N=8.
 4. **gnd buses with a via column every 2 um instead of full via fill** (layout change,
    tried in a worktree; DRC 0 at N=1 and 16).
    - N=1 7.8 s and N=16 77.8 s: the ratio rose to 10.
