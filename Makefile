@@ -158,11 +158,13 @@ analysis: $(VENV)/.ok
 	@$(PYTHON) -m kobias.kit >/dev/null || exit 2
 	$(PYTHON) -m kobias.hand_report --write docs/hand_analysis.md --run-dir build/analysis
 
-# Files taken from elsewhere, cut by command: Table 2 of the reference (tab-separated).
-REF000 := $(wildcard ../shared/refs/000_*.txt)
+# Files taken from elsewhere, cut by command: Table 2 of the linearization-bias paper,
+# "Design of 900 MHz SiGe Power Amplifier with Linearization Bias Circuit" (tab-separated).
+LINBIAS_PAPER := ../shared/refs/zhang-900mhz-sige-pa-linearization-bias.txt
 fixtures:
-	@test -n "$(REF000)" || { echo "kobias: ../shared/refs/000_*.txt not found" >&2; exit 2; }
-	sed -n '/^Table 2\./,/stability improvement/p' $(REF000) | grep -P '\t' > tests/fixtures/ref000_table2.tsv
+	@test -f $(LINBIAS_PAPER) || { echo "kobias: the linearization-bias paper is missing: $(LINBIAS_PAPER) not found" >&2; exit 2; }
+	@grep -qxF 'Design of 900 MHz SiGe Power Amplifier with Linearization Bias Circuit' $(LINBIAS_PAPER) || { echo "kobias: $(LINBIAS_PAPER) is not the linearization-bias paper (no title line)" >&2; exit 2; }
+	sed -n '/^Table 2\./,/stability improvement/p' $(LINBIAS_PAPER) | grep -P '\t' > tests/fixtures/linearization_bias_paper_table2.tsv
 
 clean:
 	rm -rf $(BUILD)

@@ -9,4 +9,5 @@ VBIAS vbias 0 %{vbias}
 * Ideal choke (bench element, off chip) with an ammeter: the units' share of Icq.
 LCH vcc chk 1
 VICQ chk out 0
-XDUT rfin out vcc vcas vbias 0 %{top}
+* The block, by position in its interface's port order (kobias.interface)
+%{dut}

@@ -14,7 +14,8 @@ RSG vcas_s vcas 1
 VBIAS vbias_s 0 PWL(0 0 %{ramp} %{vbias})
 RSB vbias_s vbias 1
 RIN rfin 0 1e12
-XDUT rfin out vcc vcas vbias 0 %{top}
+* The block, by position in its interface's port order (kobias.interface)
+%{dut}
 .control
 set num_threads=1
 tran %{step} %{tstop}

@@ -1,6 +1,6 @@
 """Hand analysis of the linearising active bias, as code (brief requirement 1).
 
-The reference is ../shared/refs/000_*.txt, Sec. 2 (Zhang et al., "Design of 900 MHz
+The reference is the linearization-bias paper, Sec. 2 (Zhang et al., "Design of 900 MHz
 SiGe Power Amplifier with Linearization Bias Circuit"). Its Fig. 2: T1 over T3 is the
 diode clamp (V_ref = 2 V_be at T1's base), R1 feeds it, R2 runs from T1's collector to
 its base, T2 is the emitter follower whose emitter drives the power transistor T4's
@@ -164,7 +164,7 @@ NPN = KitHBT()
 # ------------------------------------------------------ the paper's values
 @dataclass(frozen=True)
 class PaperValues:
-    """Sec. 3 of the reference: h_FE 110, R2 13.1 kOhm, R3 100 Ohm, delta-i_be2 43.87 uA
+    """Sec. 3 of the linearization-bias paper: h_FE 110, R2 13.1 kOhm, R3 100 Ohm, delta-i_be2 43.87 uA
     (Pin -30 to -10 dBm), both PAs at 14.7 mA quiescent current."""
     hfe: float = 110.0
     r2: float = 13.1e3

@@ -18,6 +18,7 @@ from string import Template
 
 import numpy as np
 
+from .interface import instance_line
 from .provenance import record
 
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches"
@@ -95,11 +96,14 @@ def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner =
     models = _fill("models.inc", hbt=corner.hbt, mos=corner.mos, res=corner.res, cap=corner.cap,
                    temp=corner.temp, netlist=netlist)
     (run_dir / "models.inc").write_text(models)
-    frame = _fill("common.inc", models="models.inc", vcc=VCC, vcas=VCAS, vbias=VBIAS, top=top)
+    # the block by position, its ports from the interface (the bench's nets: the
+    # output node behind the choke's ammeter is `out`, ground is node 0)
+    dut = instance_line("XDUT", top, {"rfout": "out", "gnd": "0"})
+    frame = _fill("common.inc", models="models.inc", vcc=VCC, vcas=VCAS, vbias=VBIAS, top=top, dut=dut)
     (run_dir / "frame.inc").write_text(frame)
     out = run_dir / "result.txt"
     deck = _fill(name, frame="frame.inc", models="models.inc", out=out.name, top=top, vcc=VCC,
-                 vcas=VCAS, vbias=VBIAS, **extra)
+                 vcas=VCAS, vbias=VBIAS, dut=dut, **extra)
     (run_dir / name).write_text(deck)
     p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)

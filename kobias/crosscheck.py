@@ -68,7 +68,7 @@ def supplies_from_zero(run_dir: Path, netlist: Path, top: str, corner: b.Corner 
     b.need(v, [*keys, *(k.rsplit("_", 1)[0] + "_prev" for k in keys)], "tran_icq")
     for k in keys:
         prev = v[k.rsplit("_", 1)[0] + "_prev"]
-        if abs(v[k] - prev) > SETTLED_REL * abs(v[k]):
+        if not abs(v[k] - prev) <= SETTLED_REL * abs(v[k]):  # NaN is never settled
             raise b.BenchError(f"tran_icq: {k} not settled after {SETTLE_STEPS} steps "
                                f"({prev:.6g} then {v[k]:.6g})")
     return {k: v[k] for k in keys}
@@ -151,7 +151,7 @@ def tran_gain_through(run_dir: Path, netlist: Path, top: str, corner: b.Corner, 
     a = np.loadtxt(Path(run_dir) / "result.txt", ndmin=2)
     t, vq = a[:, 0], a[:, 1]
     gt = [fundamental_gain(t, vq, vamp, F0, end_cycle=CYCLES - k * DFT_CYCLES) for k in (0, 1)]
-    if abs(gt[0] - gt[1]) > SETTLED_DB:
+    if not abs(gt[0] - gt[1]) <= SETTLED_DB:  # NaN is never settled
         raise b.BenchError(f"tran_gain: not settled after {CYCLES} cycles ({gt[1]:.4f} then {gt[0]:.4f} dB)")
     return {"gain_db": gt[0], "gain_prev_db": gt[1]}
 

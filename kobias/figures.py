@@ -401,19 +401,7 @@ class Plan:
     gain_views: frozenset[str] = frozenset({"schematic"})
 
 
-def spec_rows(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> list:
-    """The spec's rows of this N, or only the named ones (a row id not of this N is an
-    error): `--rows` of a planted fault's run, which must fail those rows."""
-    all_rows = spec.rows_for(n)
-    if rows is None:
-        return all_rows
-    unknown = sorted(set(rows) - {r.id for r in all_rows})
-    if unknown:
-        raise b.BenchError(f"no rows {unknown} for N={n} in the spec")
-    return [r for r in all_rows if r.id in rows]
-
-
-def plan_from_spec(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> Plan:
+def plan_from_spec(spec: Spec, n: int) -> Plan:
     """The union of the coverage axes of every row of this N that we measure; the
     benches run exactly this, so the spec and the benches cannot drift apart. The NF
     bench runs at each combination of the NF rows' axes, at their frequency, which
@@ -421,7 +409,7 @@ def plan_from_spec(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> P
     corners, temps, views = {"typ"}, {27.0}, {"schematic"}
     noise: set[tuple[str, float, str]] = set()
     gain_views = {"schematic"}
-    for row in spec_rows(spec, n, rows):
+    for row in spec.rows_for(n):
         if row.measure not in MEASURES:
             continue
         ax = row.axes()
@@ -451,22 +439,20 @@ def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
     return b.Corner(name=name, hbt=c["hbt"], mos=c["mos"], res=c["res"], cap=c["cap"], temp=temp)
 
 
-def layout_rows(spec: Spec, n: int, rows: tuple[str, ...] | None = None) -> tuple[str, ...]:
+def layout_rows(spec: Spec, n: int) -> tuple[str, ...]:
     """The layout measures the spec asks of this N (area_um2 at N=8)."""
-    return tuple(sorted({r.measure for r in spec_rows(spec, n, rows) if r.measure in LAYOUT_MEASURES}))
+    return tuple(sorted({r.measure for r in spec.rows_for(n) if r.measure in LAYOUT_MEASURES}))
 
 
-def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None,
-            rows: tuple[str, ...] | None = None) -> dict:
+def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None) -> dict:
     """Run the plan; return figures.json content (measure -> list of measurements).
-    `gds` is the block's layout, read when the spec asks for a layout measure; `rows`
-    (a planted fault's run) plans for the named rows only."""
+    `gds` is the block's layout, read when the spec asks for a layout measure."""
     top = f"driver_n{n}"
-    pl = plan_from_spec(spec, n, rows)
+    pl = plan_from_spec(spec, n)
     missing = [v for v in pl.views if v not in netlists]
     if missing:
         raise b.BenchError(f"the spec asks for views {missing} that were not built")
-    layout = layout_rows(spec, n, rows)
+    layout = layout_rows(spec, n)
     if layout and gds is None:
         raise b.BenchError(f"the spec asks for {', '.join(layout)} of {top}, and no GDS was given")
     out: dict[str, list] = {}
@@ -566,10 +552,7 @@ def main(argv=None) -> int:
                                   "that kobias.reduction held against the full one)")
     ap.add_argument("--gds", help="the block's layout, for the area (default BUILD/driver_nN.gds)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
-    ap.add_argument("--rows", help="plan for these rows only (comma-separated ids): a planted fault's run; "
-                                   "make never passes it")
     a = ap.parse_args(argv)
-    rows = tuple(a.rows.split(",")) if a.rows else None
     n = a.units
     build = Path(a.build)
     netlists = {"schematic": Path(a.netlist or build / f"driver_n{n}.spice"),
@@ -586,10 +569,10 @@ def main(argv=None) -> int:
         stale.unlink()  # nor curves the report would plot beside them
     try:
         spec = load_spec(a.spec)
-        if layout_rows(spec, n, rows) and not gds.exists():
+        if layout_rows(spec, n) and not gds.exists():
             print(f"kobias.figures: {gds} does not exist (build it first)", file=sys.stderr)
             return 1
-        res = figures(n, build, netlists, spec, gds, rows)
+        res = figures(n, build, netlists, spec, gds)
     except SpecError as e:
         print(f"kobias.figures: bad spec: {e}", file=sys.stderr)
         return 2

@@ -12,6 +12,11 @@ kobias/spec.py refuses a spec
 - whose stretch or spine row differs from its line of FROZEN below in limit, sense,
   strictness, unit, measure, N or kind;
 - that lacks a row named here, or has a binding, stretch or spine row not named here.
+
+Besides the rows, the limits of sign-off gates that are no row of the spec live here
+too, each typed once and read by its check (never by a command-line option):
+BASE_FEED_BALANCE_MAX (kobias.signoff.base_feed, and through it the extraction's
+verdict, kobias.signoff.pex).
 Editing this file is changing a limit: it is not done.
 """
 from __future__ import annotations
@@ -63,3 +68,11 @@ FROZEN: dict[str, FrozenLimit] = {
     "n1_pex_icq_delta_pct": FrozenLimit("spine", (1,), "pex_icq_delta_pct", 5.0, "max", False, "%"),
     "n1_pex_gain_delta_db": FrozenLimit("spine", (1,), "pex_gain_delta_db", 1.0, "max", False, "dB"),
 }
+
+
+# Balanced base feed (issue 7): each unit's base-feed resistance (RFB's base head to the
+# unit's base, two-point, every other node floating, from the extraction) within 10 %
+# of the units' mean: worst |R - mean| / mean <= BASE_FEED_BALANCE_MAX. The brief gives
+# no figure for it: 10 % is the project's, set when the extraction's verdict first held
+# the balance (it was pex.py's BASE_FEED_TOL, the same value).
+BASE_FEED_BALANCE_MAX = 0.10

@@ -10,7 +10,15 @@ K's and mu's minimum over 0.1-5 GHz within 0.02, and the NF through that board's
 match within 0.05 dB. The verdict, pex/reduce.json, names the sha256 of both
 netlists; kobias.figures runs the extracted view on the reduced netlist only when
 that verdict passed for exactly that file. On a failure the reduced netlist is
-deleted (exit 1): nothing downstream may use it.
+deleted (exit 1): nothing downstream may use it. A check that cannot run fails too:
+a missing full netlist, or one that is not whole (empty, no `.subckt driver_nN`, or cut
+before its `.ends`), exits 1 with no verdict; a measure that is not a finite number
+(NaN from a bench, on either netlist's side) or a full netlist's Icq that is no
+current into the block is a problem of its corner, never a pass (compare()).
+
+The agreement limits (ICQ_TOL_PCT ... NF_TOL_DB) and the reduction's own tolerances
+(pex_reduce's WTAU_MAX and R_SHORT_OHM) are typed once, in the modules; no option moves
+them.
 
 It also times one .tran point (the small-signal gain .tran, 30 cycles at 64 points
 per cycle) on the schematic and on the reduced netlist, one after the other on one
@@ -21,7 +29,9 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -63,13 +73,48 @@ def measure(run: Path, netlist: Path, top: str, corner: b.Corner, match: b.Match
 
 
 def compare(full: dict, red: dict) -> dict:
-    """The differences of one corner and the problems past the tolerances."""
-    d = {"icq_pct": 100 * abs(red["icq_a"] - full["icq_a"]) / full["icq_a"],
-         "gain_db": abs(red["gain_db"] - full["gain_db"]), "kmin": abs(red["kmin"] - full["kmin"]),
-         "mu_min": abs(red["mu_min"] - full["mu_min"]), "nf_db": abs(red["nf_db"] - full["nf_db"])}
+    """The differences of one corner and the problems past the tolerances. A measure
+    that is not a finite number on either side, or a full Icq that is no current into
+    the block (the relative difference's base), is a problem: NaN compares False, so
+    each term is held as `not delta <= limit`, and a non-finite input is named."""
+    keys = ("icq_a", "gain_db", "kmin", "mu_min", "nf_db")
+    bad = [f"{side} {k} is {m.get(k)!r}, not a finite number" for side, m in (("full", full), ("reduced", red))
+           for k in keys if not _finite(m.get(k))]
+    icq_base = full.get("icq_a") if _finite(full.get("icq_a")) and full["icq_a"] > 0 else math.nan
+    if _finite(full.get("icq_a")) and not full["icq_a"] > 0:
+        bad.append(f"full icq_a is {full['icq_a']!r} A, no current into the block")
+
+    def diff(k: str) -> float:
+        a, b_ = full.get(k), red.get(k)
+        return abs(b_ - a) if _finite(a) and _finite(b_) else math.nan
+
+    d = {"icq_pct": 100 * diff("icq_a") / icq_base, "gain_db": diff("gain_db"), "kmin": diff("kmin"),
+         "mu_min": diff("mu_min"), "nf_db": diff("nf_db")}
     tol = {"icq_pct": ICQ_TOL_PCT, "gain_db": GAIN_TOL_DB, "kmin": KMIN_TOL, "mu_min": MU_TOL, "nf_db": NF_TOL_DB}
-    probs = [f"{k} differs by {v:.4g} (limit {tol[k]:g})" for k, v in d.items() if not v <= tol[k]]
+    probs = bad + [f"{k} differs by {v:.4g} (limit {tol[k]:g})" for k, v in d.items() if not v <= tol[k]]
     return {"delta": d, "tol": tol, "problems": probs}
+
+
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def whole_netlist(path: Path, top: str) -> str:
+    """The text of an extracted netlist that is whole: `.subckt top` and, after it, its
+    `.ends`, the file ending in a newline. PexError otherwise (missing, empty, or cut:
+    the reducer and the parser take a subcircuit without its `.ends` as whole)."""
+    if not path.is_file():
+        raise PexError(f"{path} does not exist")
+    text = path.read_text()
+    lines = [ln.strip() for ln in text.splitlines()]
+    head = next((i for i, ln in enumerate(lines) if re.match(rf"^\.subckt\s+{re.escape(top)}(\s|$)", ln, re.I)),
+                None)
+    if head is None:
+        raise PexError(f"{path}: no .subckt {top}" + (" (empty file)" if not text.strip() else ""))
+    if not any(re.match(rf"^\.ends(\s+{re.escape(top)})?\s*$", ln, re.I) for ln in lines[head + 1:]) \
+            or not text.endswith("\n"):
+        raise PexError(f"{path}: .subckt {top} has no .ends: the netlist was cut")
+    return text
 
 
 def agreement(full_nl: Path, red_nl: Path, top: str, corners: list[b.Corner], run_root: Path) -> list[dict]:
@@ -117,9 +162,6 @@ def main(argv=None) -> int:
     ap.add_argument("--units", required=True, type=units_arg)
     ap.add_argument("--build", required=True)
     ap.add_argument("--spec", default=str(DEFAULT_SPEC))
-    ap.add_argument("--wtau", type=float, default=WTAU_MAX, help="the reduction's tolerance (w tau at 5 GHz)")
-    ap.add_argument("--r-short", type=float, default=R_SHORT_OHM,
-                    help="the reduction's tolerance: terminals joined by less (ohm) are one node")
     ap.add_argument("--out", help="reduced netlist (default BUILD/pex/driver_nN.red.spice)")
     a = ap.parse_args(argv)
     n, build = a.units, Path(a.build)
@@ -129,8 +171,10 @@ def main(argv=None) -> int:
     verdict = red.with_name("reduce.json") if not a.out else red.with_suffix(".json")
     for old in (red, verdict):
         old.unlink(missing_ok=True)  # a failed run leaves neither an earlier netlist nor its verdict
-    if not full.is_file():
-        print(f"kobias.reduction: {full} does not exist (make N={n} pex first)", file=sys.stderr)
+    try:
+        full_text = whole_netlist(full, top)
+    except PexError as e:
+        print(f"kobias.reduction: FAILED: the full netlist: {e} (make N={n} pex first)", file=sys.stderr)
         return 1
     try:
         spec = load_spec(a.spec)
@@ -139,7 +183,7 @@ def main(argv=None) -> int:
         corners = ([corner_of(spec, c, t) for c in pl.corners for t in pl.temps] if "extracted" in pl.views
                    else [corner_of(spec, "typ", 27.0)])
         t0 = time.monotonic()
-        r = reduce_netlist(full.read_text(), wtau_max=a.wtau, r_short_ohm=a.r_short)
+        r = reduce_netlist(full_text)
         red_s = time.monotonic() - t0
         red.write_text(r.text)
         progress(f"[kobias] reduction: {top} {r.summary()} ({red_s:.1f} s)")
@@ -154,8 +198,8 @@ def main(argv=None) -> int:
         red.unlink(missing_ok=True)
         return 1
     probs = [f"{x['corner']} {x['temp_c']:g} C: {p}" for x in rows for p in x["problems"]]
-    doc = {"ok": not probs, "problems": probs, "wtau_max": a.wtau, "f_max_hz": F_MAX, "degree_max": DEGREE_MAX,
-           "r_short_ohm": a.r_short, "merged": r.merged,
+    doc = {"ok": not probs, "problems": probs, "wtau_max": WTAU_MAX, "f_max_hz": F_MAX, "degree_max": DEGREE_MAX,
+           "r_short_ohm": R_SHORT_OHM, "merged": r.merged,
            "nodes": list(r.nodes), "res": list(r.res), "caps": list(r.caps), "kept_internal": r.kept_internal,
            "reduce_s": round(red_s, 2), "corners": rows, "tran_point": tran,
            "inputs": record(full=full), "outputs": record(reduced=red)}

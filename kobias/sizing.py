@@ -117,17 +117,16 @@ def rppd_length(r: float, w: float, grid: float = 5e-9) -> float:
     return round(l / grid) * grid
 
 
-def rppd_for(r: float, w_min: float = 0.5e-6, i_dc: float = 0.0,
-             widths: tuple[float, ...] = RPPD_WIDTHS) -> tuple[float, float]:
+def rppd_for(r: float, w_min: float = 0.5e-6, i_dc: float = 0.0) -> tuple[float, float]:
     """(w, l) of an rppd of r ohm carrying i_dc: the narrowest width (from RPPD_WIDTHS,
     at least w_min and i_dc / RPPD_I_PER_W) whose length is at least L_MIN_DRAWN."""
-    for w in widths:
+    for w in RPPD_WIDTHS:
         if w < w_min or w * RPPD_I_PER_W < i_dc:
             continue
         l = (r - 2 * RPPD_REND / w) * (w + 6e-9) / RPPD_RSH
         if l >= L_MIN_DRAWN:
             return w, rppd_length(r, w)
-    raise SizingError(f"rppd of {r:.2f} ohm is below what a {widths[-1]*1e6:.0f} um wide rppd can draw")
+    raise SizingError(f"rppd of {r:.2f} ohm is below what a {RPPD_WIDTHS[-1]*1e6:.0f} um wide rppd can draw")
 
 
 def split_emitters(nx: int, per_device: int = 8) -> tuple[int, ...]:
@@ -154,10 +153,10 @@ class Sizes:
     rf_l: float = 4e-6  # which does not scale with N, so neither does the filter
     cf_w: float = 20e-6
     cf_l: float = 20e-6
-    # C1 from the base line to e2, across R3 and R_FB: couples RF into T2 (reference,
-    # Sec. 2). e2 is RF-low (T2's emitter, about 30 ohm at N=8), so C1 passes a few per
-    # cent of the base line's RF to T2's base-emitter junction, and loads the base line
-    # above the band, which K wants. 10 x 10 um (N=8, typ, survey bench; 3 x 3 um / 16 x
+    # C1 from the base line to e2, across R3 and R_FB: couples RF into T2 (the
+    # linearization-bias paper, Sec. 2). e2 is RF-low (T2's emitter, about 30 ohm at
+    # N=8), so C1 passes a few per cent of the base line's RF to T2's base-emitter
+    # junction, and loads the base line above the band, which K wants. 10 x 10 um (N=8, typ, survey bench; 3 x 3 um / 16 x
     # 16 um): V_BE-shift reduction 63.8 % (62.6 / 70.0), Kmin 8.2 (6.4 / 14.0), gain 24.46
     # dB (24.66 / 23.84), NF 4.38 dB (4.35 / 4.57), OP1dB 6.00 dBm (6.10 / 5.77)
     c1_w: float = 10e-6
@@ -197,9 +196,6 @@ class Sizes:
     # with, 3.80 dB without, N=8 typ)
     rhs_unit: float = 1.6e3
     chs_area_unit: float = 8e-12
-    # planted faults only (tests): R2 and R3 scaled off their Eq. (1) values
-    r2_fault: float = 1.0
-    r3_fault: float = 1.0
 
     # ------------------------------------------------------------ derived sizes
     @property
@@ -293,16 +289,8 @@ class Sizes:
 
     # (w, l) of each resistor, wide enough for its DC current
     r1 = property(lambda s: rppd_for(s.r1_ohm, i_dc=s.bias_point.i_r1))
-    # R2 and R3 as drawn: a planted fault draws them off their designed values (the
-    # design, R1 and the bleed, stays that of the right values)
-    r2 = property(lambda s: rppd_for(s.r2_ohm * s.r2_fault, widths=s._widths))
-    r3 = property(lambda s: rppd_for(s.r3_ohm * s.r3_fault, 2e-6, I_E2_UNIT * s.n, s._widths))
-
-    @property
-    def _widths(self) -> tuple[float, ...]:
-        # a fault of R3 / 4 at N >= 8 is narrower than a 64 um rppd draws: wider then
-        faulty = (self.r2_fault, self.r3_fault) != (1.0, 1.0)
-        return RPPD_WIDTHS + ((128e-6, 256e-6) if faulty else ())
+    r2 = property(lambda s: rppd_for(s.r2_ohm))
+    r3 = property(lambda s: rppd_for(s.r3_ohm, 2e-6, I_E2_UNIT * s.n))
     rb = property(lambda s: rppd_for(s.rb_ohm, i_dc=I_E2_UNIT * s.n))
     rfb = property(lambda s: rppd_for(s.r_feed_ohm))
     # ROS carries the output's RF current: the swing (VCC - V_KNEE) over ROS, at its peak
@@ -325,7 +313,8 @@ class Sizes:
     @property
     def rs_ohm(self) -> float:
         """The reference's series resistor sits where R3 and R_FB are (Fig. 3 of the
-        reference): the same feed resistance, so the same RF isolation of the base line."""
+        linearization-bias paper): the same feed resistance, so the same RF isolation of
+        the base line."""
         return self.r3_ohm + self.r_feed_ohm
 
     @property
@@ -360,5 +349,5 @@ class Sizes:
     rs = property(lambda s: rppd_for(s.rs_ohm, 2e-6, I_E2_UNIT * s.n))
 
 
-def sizes_for(n, **faults) -> Sizes:
-    return Sizes(n=check_units(n), **faults)
+def sizes_for(n) -> Sizes:
+    return Sizes(n=check_units(n))

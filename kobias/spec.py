@@ -54,7 +54,8 @@ N units: a JSON object, measure name -> one measurement or a list of measurement
   for this N is listed as UNUSED in the printout.
 - "value": a finite number in the row's unit, as the bench measured it: for a band row
   (kmin) the band's worst, for agreement rows the absolute difference.
-- "unit" (optional): if given it must equal the row's unit ("" = "1" = dimensionless);
+- "unit": required, non-empty text; it must equal the row's unit ("1" = dimensionless);
+  a figure without its unit (no "unit", null or "") is refused (one line, exit 2), and
   a mismatch is an error, not a conversion.
 - "conditions": must hold "units" (= N of the build, so a file of another build is
   refused) and the row's coverage axes: "corner" (a name from the spec's `corners`),
@@ -635,7 +636,7 @@ def _check_unique(rows: tuple[Row, ...], where: str) -> None:
 class Measurement:
     value: float
     conditions: dict[str, Any]
-    unit: str | None = None
+    unit: str  # required (parse_figures refuses a figure without it)
 
 
 def load_figures(path: str | Path, units: int) -> dict[str, list[Measurement]]:
@@ -670,17 +671,23 @@ def _as_list(v: Any) -> list:
 
 def _measurement(m: Any, at: str) -> Measurement:
     if isinstance(m, Measurement):
+        if not isinstance(m.unit, str) or not m.unit.strip():
+            raise FiguresError(f"{at}: value {m.value!r} has no unit")
         return m
     if not isinstance(m, dict) or "value" not in m:
-        raise FiguresError(f"{at}: a measurement is {{\"value\": number, \"conditions\": {{...}}}}")
+        raise FiguresError(f"{at}: a measurement is {{\"value\": number, \"unit\": text, "
+                           f"\"conditions\": {{...}}}}")
     v = m["value"]
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
         raise FiguresError(f"{at}: value must be a finite number, got {v!r}")
     cond = m.get("conditions")
     if not isinstance(cond, dict):
         raise FiguresError(f"{at}: a measurement needs a \"conditions\" object")
-    unit = m.get("unit")
-    if unit is not None and not isinstance(unit, str):
+    if "unit" not in m or m["unit"] is None or (isinstance(m["unit"], str) and not m["unit"].strip()):
+        raise FiguresError(f"{at}: value {v!r} has no unit (a measurement names its unit: \"unit\": \"dB\", "
+                           f"\"mA\", \"1\" ...)")
+    unit = m["unit"]
+    if not isinstance(unit, str):
         raise FiguresError(f"{at}: unit must be text, got {unit!r}")
     return Measurement(float(v), dict(cond), unit)
 
@@ -750,7 +757,7 @@ def check(spec: Spec, figures: dict, units: int) -> Report:
 
 def _result(row: Row, ms: list[Measurement], units: int) -> RowResult:
     for m in ms:
-        if m.unit is not None and _dimless(m.unit) != _dimless(row.unit):
+        if _dimless(m.unit) != _dimless(row.unit):
             raise FiguresError(f"{row.measure}: figure in {m.unit!r}, row {row.id} is in "
                                f"{row.unit!r}")
     axes = row.axes()

@@ -42,16 +42,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .interface import PORTS as PINS, block_name
 from .cells import bias_cell, bias_ref, dummy_cell, resbias_ref, stab_cell, unit_cell
 from .netlist import Cell, Instance
 from .sizing import Sizes, sizes_for
 
-PINS = ("rfin", "rfout", "vcc", "vcas", "vbias", "gnd")
-
-
-def driver(n, **faults) -> Cell:
-    """The N-unit driver. faults (tests only): r2_fault / r3_fault scale R2 / R3."""
-    s: Sizes = sizes_for(n, **faults)
+def driver(n) -> Cell:
+    """The N-unit driver; its ports are the block's interface (kobias.interface)."""
+    s: Sizes = sizes_for(n)
     unit, dummy, bias, ref = unit_cell(s), dummy_cell(s), bias_cell(s), bias_ref(s)
     insts = [Instance("XDL", dummy, ("gnd",))]
     insts += [Instance(f"XU{i}", unit, ("rfout", "vcas", "base", "gnd")) for i in range(s.n)]
@@ -59,7 +57,7 @@ def driver(n, **faults) -> Cell:
     insts += [Instance("XREF", ref, ("va", "vref", "gnd"))]
     insts += [Instance("XB", bias, ("rfin", "base", "vbias", "vcc", "va", "vref", "gnd"))]
     insts += [Instance("XS", stab_cell(s), ("rfin", "rfout", "vcc", "gnd"))]
-    return Cell(name=f"driver_n{s.n}", pins=PINS, instances=insts,
+    return Cell(name=block_name(s.n), pins=PINS, instances=insts,
                 doc=f"{s.n}-unit 900 MHz driver array")
 
 

@@ -339,6 +339,29 @@ items:
     evidence:
       - test: "tests/test_layout.py::test_spacing_fault_fails_drc_on_m4e_alone"
 
+  - id: fault_lvs_size_just_past_tolerance
+    group: faults
+    what: >-
+      one device's W or L in a copy of the signed-off CDL just past the size tolerance the
+      LVS set-up applies to its kind (npn13G2, rppd, cap_cmim, sg13_hv_nmos, each alone)
+      fails LVS, and the four just-inside edits together match, at N=1 and N=8, with DRC of
+      the same GDS clean
+    brief: "matches its schematic in LVS with pins and device sizes"
+    evidence:
+      - test: "tests/test_flow.py::test_lvs_alone_fails_each_size_just_past_the_setups_tolerance"
+      - test: "tests/test_flow_n8.py::test_lvs_alone_fails_each_size_just_past_the_setups_tolerance"
+
+  - id: fault_ports_swapped
+    group: faults
+    what: >-
+      two ports swapped in the top .subckt line of a copy of the signed-off CDL (vcas/vbias,
+      rfin/rfout) fail LVS on the block's interface, at N=1 and N=8, with DRC of the same
+      GDS clean
+    brief: "matches its schematic in LVS with pins and device sizes"
+    evidence:
+      - test: "tests/test_flow.py::test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line"
+      - test: "tests/test_flow_n8.py::test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line"
+
   # ---- hand analysis (requirement 1) ---------------------------------------------------
   - id: hand_analysis_equations
     group: hand_analysis

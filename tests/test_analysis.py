@@ -1,7 +1,8 @@
 """The hand analysis (kobias/analysis.py, estimates.py, hand_report.py) and the sizing it
-drives: the paper's equations against literal numbers, the kit's card numbers against
-the installed card, the hand bias point against .op, the scaling to N, the report kept
-current, and the brief's planted fault R2 off by 4x caught by the spec check."""
+drives: the linearization-bias paper's equations against literal numbers, the kit's card
+numbers against the installed card, the hand bias point against .op, the scaling to N,
+the report kept current, and the brief's planted fault R2/R3 off by 4x (the damage script
+tests/faults/netlist_r2r3.py on a copy of the N=8 netlist) caught by the spec check."""
 from __future__ import annotations
 
 import math
@@ -19,9 +20,13 @@ from kobias import spec as sp
 from kobias.netlist import write_hierarchy
 from kobias.sizing import I_E2_UNIT, N_MAX, N_MIN, sizes_for
 from kobias.tiler import driver, driver_resbias
+from tests.faults import netlist_r2r3 as r2r3
 
 REPO = Path(__file__).resolve().parent.parent
-REF000 = sorted((REPO.parent / "shared" / "refs").glob("000_*.txt"))
+# "Design of 900 MHz SiGe Power Amplifier with Linearization Bias Circuit", by its file
+PAPER = REPO.parent / "shared" / "refs" / "zhang-900mhz-sige-pa-linearization-bias.txt"
+PAPER_TITLE = "Design of 900 MHz SiGe Power Amplifier with Linearization Bias Circuit"
+TABLE2 = REPO / "tests" / "fixtures" / "linearization_bias_paper_table2.tsv"
 CARD = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 RES = "libs.tech/ngspice/models/resistors_mod.lib"
 CORNERS = ("typ", "wcs", "bcs")
@@ -29,16 +34,31 @@ CORNERS = ("typ", "wcs", "bcs")
 
 # ------------------------------------------------------------------ the paper
 def test_table2_fixture_is_cut_from_the_reference():
-    """The committed fixture is exactly what `make fixtures` cuts from the reference."""
-    assert len(REF000) == 1, "../shared/refs/000_*.txt is missing"
+    """The committed fixture is exactly what `make fixtures` cuts from Table 2 of the
+    linearization-bias paper, found by its file name and its title line."""
+    assert PAPER.is_file(), f"the linearization-bias paper is missing: {PAPER} not found"
+    lines = PAPER.read_text().splitlines()
+    assert PAPER_TITLE in lines, f"{PAPER} has no title line {PAPER_TITLE!r}"
     cut = subprocess.run(["make", "-s", "-C", str(REPO), "-n", "fixtures"], capture_output=True,
                          text=True, check=True).stdout
-    assert "sed -n '/^Table 2\\./,/stability improvement/p'" in cut
-    lines = REF000[0].read_text().splitlines()
+    sed = "sed -n '/^Table 2\\./,/stability improvement/p' ../shared/refs/" + PAPER.name
+    assert sed in cut and f"> tests/fixtures/{TABLE2.name}" in cut, cut
     start = next(i for i, l in enumerate(lines) if l.startswith("Table 2."))
     end = next(i for i, l in enumerate(lines) if "stability improvement" in l and i > start)
     want = "".join(l + "\n" for l in lines[start:end + 1] if "\t" in l)
-    assert (REPO / "tests/fixtures/ref000_table2.tsv").read_text() == want
+    assert TABLE2.read_text() == want
+
+
+def test_fixtures_without_the_paper_stop_with_one_line(tmp_path):
+    """`make fixtures` with the paper missing: exit 2, one line on stderr, the fixture
+    untouched (never an empty cut)."""
+    before = TABLE2.read_bytes()
+    p = subprocess.run(["make", "-s", "-C", str(REPO), "fixtures", f"LINBIAS_PAPER={tmp_path / 'none.txt'}"],
+                       capture_output=True, text=True)
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert [l for l in p.stderr.splitlines() if l.startswith("kobias:")] == [
+        f"kobias: the linearization-bias paper is missing: {tmp_path / 'none.txt'} not found"], p.stderr
+    assert TABLE2.read_bytes() == before
 
 
 def test_table2_reads_as_the_paper_prints_it():
@@ -49,7 +69,7 @@ def test_table2_reads_as_the_paper_prints_it():
 
 
 def test_paper_equations_at_the_paper_values():
-    """Hand-worked numbers: 43.87 uA x 100 ohm; 43.87/111 uA x 13.1 k x 3/2."""
+    """Against the products written out here: 43.87 uA x 100 ohm; 43.87/111 uA x 13.1 k x 3/2."""
     ev = an.paper_evaluation()
     assert ev["area_ratio_eq1"] == pytest.approx(13.1e3 / (111 * 100), rel=1e-12)
     assert ev["di_be1_a"] == pytest.approx(43.87e-6 / 111, rel=1e-12)
@@ -153,26 +173,11 @@ def test_every_n_sizes_and_scales():
     assert s16.r3_ohm > 3.06 and s16.r3[0] == 64e-6
 
 
-def test_fault_moves_only_the_drawn_resistor():
-    from kobias.sizing import rppd_ohm
-    ok = sizes_for(8)
-    for fault, drawn in (({"r2_fault": 4.0}, "r2"), ({"r2_fault": 0.25}, "r2"),
-                         ({"r3_fault": 4.0}, "r3"), ({"r3_fault": 0.25}, "r3")):
-        bad = sizes_for(8, **fault)
-        assert (bad.r1_ohm, bad.r2_ohm, bad.r3_ohm, bad.rb_ohm, bad.r_feed_ohm) == \
-            (ok.r1_ohm, ok.r2_ohm, ok.r3_ohm, ok.rb_ohm, ok.r_feed_ohm)
-        assert (bad.rfb, bad.ros, bad.rhs) == (ok.rfb, ok.ros, ok.rhs)
-        assert rppd_ohm(*getattr(bad, drawn)) == pytest.approx(next(iter(fault.values()))
-                                                               * rppd_ohm(*getattr(ok, drawn)), rel=0.01)
-        other = "r3" if drawn == "r2" else "r2"
-        assert rppd_ohm(*getattr(bad, other)) == pytest.approx(rppd_ohm(*getattr(ok, other)), rel=0.01)
-
-
 # ------------------------------------------------------ hand against .op
 def _ops(jobs, tmp_path):
-    """hand_report.dc_point for each (n, kind, corner, faults), three at a time."""
+    """hand_report.dc_point for each (n, kind, corner), three at a time."""
     with ThreadPoolExecutor(max_workers=3) as ex:
-        return list(ex.map(lambda j: hr.dc_point(j[0], j[1], tmp_path, j[2], j[3]), jobs))
+        return list(ex.map(lambda j: hr.dc_point(j[0], j[1], tmp_path, j[2]), jobs))
 
 
 def test_icq_per_unit_holds_over_n_and_the_hand_point(tmp_path):
@@ -181,8 +186,8 @@ def test_icq_per_unit_holds_over_n_and_the_hand_point(tmp_path):
     +0.3 %); the resistor-biased reference's units within 5 % of the active version's
     (measured -2.1 to -2.9 %)."""
     ns = (1, 4, 8, 16)
-    act = _ops([(n, "active", "typ", {}) for n in ns], tmp_path / "a")
-    ref = _ops([(n, "resistor", "typ", {}) for n in ns], tmp_path / "r")
+    act = _ops([(n, "active", "typ") for n in ns], tmp_path / "a")
+    ref = _ops([(n, "resistor", "typ") for n in ns], tmp_path / "r")
     per = [a["icq_a"] / n for a, n in zip(act, ns)]
     for n, p, a, r in zip(ns, per, act, ref):
         assert abs(p / per[0] - 1) <= 0.05, (n, p, per[0])
@@ -191,7 +196,115 @@ def test_icq_per_unit_holds_over_n_and_the_hand_point(tmp_path):
         assert abs(r["ichoke_a"] / a["ichoke_a"] - 1) <= 0.05, (n, r["ichoke_a"], a["ichoke_a"])
 
 
-# ----------------------------------------------------- the brief's planted fault
+# ------------------------------------- the brief's planted fault: the damage script
+# tests/faults/netlist_r2r3.py draws R2 and/or R3 of the bias cell off their sized
+# values in a COPY of a simulation netlist (a deliberate test bug; nothing in kobias/)
+FAULT_SCRIPT = REPO / "tests" / "faults" / "netlist_r2r3.py"
+FAULT_CASES = ({"r2": 4.0}, {"r2": 0.25}, {"r3": 4.0}, {"r3": 0.25}, {"r2": 4.0, "r3": 4.0})
+_RPPD = re.compile(r"^X(R2|R3) (\S+ \S+ \S+) rppd w=([0-9.]+)u l=([0-9.]+)u m=1 b=0$")
+
+
+def _bias_r2r3(text: str) -> dict[str, tuple[str, float, float]]:
+    """R2 and R3 of the bias cell in a simulation netlist, read here (not by the damage
+    script): name -> (nets, w, l)."""
+    body = text.split("\n.subckt bias_cell ", 1)[1].split("\n.ends bias_cell", 1)[0]
+    out: dict[str, tuple[str, float, float]] = {}
+    for line in body.splitlines():
+        m = _RPPD.match(line)
+        if m:
+            assert m.group(1) not in out, line
+            out[m.group(1)] = (m.group(2), float(m.group(3)) * 1e-6, float(m.group(4)) * 1e-6)
+    assert set(out) == {"R2", "R3"}, out
+    return out
+
+
+def _tag(faults: dict) -> str:
+    return "_".join(f"{k}x{v:g}" for k, v in sorted(faults.items()))
+
+
+def _damage(src: Path, dst: Path, faults: dict) -> Path:
+    """The damage script with both factors given (a resistor not named keeps its own)."""
+    return r2r3.damage(src, dst, r2=faults.get("r2", 1.0), r3=faults.get("r3", 1.0))
+
+
+def test_fault_moves_only_the_drawn_resistor(tmp_path):
+    """The damage script on a copy of each N's simulation netlist (N = 1..16, each fault
+    of FAULT_CASES): only the bias cell's R2 / R3 lines change, each to its factor times
+    its own resistance by sizing's rppd relation (within 1e-6), on the same nets; the
+    length is changed, or the width where the length would fall under the kit's 0.5 um
+    minimum (R3 / 4 at every N); the other resistor and the source netlist untouched."""
+    from kobias.sizing import RPPD_L_MIN, RPPD_REND, RPPD_RSH, rppd_ohm
+    assert FAULT_SCRIPT.read_text().startswith("# DELIBERATE TEST BUG: ")
+    by_width = set()
+    for n in range(N_MIN, N_MAX + 1):
+        src = tmp_path / f"driver_n{n}.spice"
+        text = write_hierarchy(driver(n), "sim")
+        src.write_text(text)
+        ok = _bias_r2r3(text)
+        for faults in FAULT_CASES:
+            dst = _damage(src, tmp_path / "bad" / f"n{n}_{_tag(faults)}.spice", faults)
+            assert src.read_text() == text
+            bad_text = dst.read_text()
+            old, new = text.split("\n"), bad_text.split("\n")
+            assert len(old) == len(new)
+            assert {o.split()[0] for o, b in zip(old, new) if o != b} == {f"X{k.upper()}" for k in faults}
+            bad = _bias_r2r3(bad_text)
+            for name in ("R2", "R3"):
+                k = faults.get(name.lower(), 1.0)
+                (nets0, w0, l0), (nets1, w1, l1) = ok[name], bad[name]
+                assert nets1 == nets0
+                assert rppd_ohm(w1, l1) == pytest.approx(k * rppd_ohm(w0, l0), rel=1e-6), (n, name, faults)
+                if k == 1.0:
+                    assert (w1, l1) == (w0, l0)
+                    continue
+                l_same_w = (k * rppd_ohm(w0, l0) - 2 * RPPD_REND / w0) * (w0 + 6e-9) / RPPD_RSH
+                if l_same_w >= RPPD_L_MIN:
+                    assert w1 == w0 and l1 != l0, (n, name, faults)
+                else:
+                    assert l1 == l0 and w1 > w0, (n, name, faults)
+                    by_width.add((name, k))
+    assert by_width == {("R3", 0.25)}
+
+
+def test_damage_script_refuses_a_netlist_without_r2(tmp_path):
+    """A netlist without the bias cell (the resistor-biased reference), without R2, with
+    R2 twice or in another form, factors that are no fault, a copy onto its source: each
+    raises DamageError and writes nothing; `python tests/faults/netlist_r2r3.py` says so
+    in one line with exit 2, and on the N=8 netlist writes what damage() writes."""
+    import sys
+    text = write_hierarchy(driver(8), "sim")
+    r2 = next(l for l in text.split("\n") if l.startswith("XR2 "))
+    bad_netlists = {
+        "resistor_biased": write_hierarchy(driver_resbias(8), "sim"),
+        "no_r2": text.replace(r2 + "\n", ""),
+        "two_r2": text.replace(r2 + "\n", r2 + "\n" + r2 + "\n"),
+        "r2_in_metres": text.replace(r2, re.sub(r"w=([0-9.]+)u", lambda m: f"w={float(m.group(1)) * 1e-6:g}", r2)),
+    }
+    assert all(t != text for t in bad_netlists.values())
+    for name, t in bad_netlists.items():
+        src, dst = tmp_path / f"{name}.spice", tmp_path / "out" / f"{name}.spice"
+        src.write_text(t)
+        with pytest.raises(r2r3.DamageError):
+            r2r3.damage(src, dst)
+        assert not dst.exists(), name
+    good = tmp_path / "driver_n8.spice"
+    good.write_text(text)
+    for faults in ({"r2": 1.0, "r3": 1.0}, {"r2": 0.0}, {"r2": -4.0}, {"r3": float("nan")}):
+        with pytest.raises(r2r3.DamageError):
+            r2r3.damage(good, tmp_path / "out" / "f.spice", **faults)
+    with pytest.raises(r2r3.DamageError):
+        r2r3.damage(good, good)
+    assert good.read_text() == text and not (tmp_path / "out" / "f.spice").exists()
+    p = subprocess.run([sys.executable, str(FAULT_SCRIPT), str(tmp_path / "no_r2.spice"), str(tmp_path / "c.spice")],
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and len(p.stderr.splitlines()) == 1, (p.returncode, p.stderr)
+    assert "XR2" in p.stderr and not (tmp_path / "c.spice").exists()
+    p = subprocess.run([sys.executable, str(FAULT_SCRIPT), str(good), str(tmp_path / "c.spice")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert (tmp_path / "c.spice").read_text() == r2r3.damage_text(text, r2=4.0, r3=1.0) != text
+
+
 def _icq_figures(results, corners) -> dict:
     return {"icq_ma": [{"value": r["icq_a"] * 1e3, "unit": "mA",
                         "conditions": {"units": 8, "corner": c, "temp_c": 27, "view": "schematic"}}
@@ -200,17 +313,22 @@ def _icq_figures(results, corners) -> dict:
 
 @pytest.mark.parametrize("faults, row_id", [
     ({}, None),
-    ({"r2_fault": 4.0}, "icq_ma"),  # R2 x4: Eq. (1)'s drops unbalanced, Icq over 12 mA
-    ({"r2_fault": 0.25}, "icq_floor_ma"),  # R2 / 4: Icq under the OP1dB floor
-    ({"r2_fault": 4.0, "r3_fault": 4.0}, "icq_ma"),  # both x4
+    ({"r2": 4.0}, "icq_ma"),  # R2 x4: Eq. (1)'s drops unbalanced, Icq over 12 mA
+    ({"r2": 0.25}, "icq_floor_ma"),  # R2 / 4: Icq under the OP1dB floor
+    ({"r2": 4.0, "r3": 4.0}, "icq_ma"),  # both x4
 ])
 def test_r2_off_by_4x_moves_icq_past_its_row(tmp_path, faults, row_id):
-    """Through the spec check at N=8, typ/wcs/bcs: the nominal design is inside both Icq
-    rows; each fault puts the worst corner past the named row (the value, not coverage).
-    Measured (typ/wcs/bcs, mA): nominal 10.44/10.62/10.51; R2 x4 16.89/19.45/14.77; R2 / 4
-    8.76/8.15/9.45; both x4 15.16/17.83/12.91. (R3 x4 alone: 9.00/9.32/8.89, R3 / 4 alone:
-    10.81/10.95/10.94, inside both rows: that item stays unbuilt in NOT-YET-MET.)"""
-    res = _ops([(8, "active", c, faults) for c in CORNERS], tmp_path)
+    """Through the spec check at N=8, typ/wcs/bcs (.op, dc_op.sp): the nominal netlist is
+    inside both Icq rows; each fault, the damage script on a copy of it, puts the worst
+    corner past the named row (the value, not coverage). Measured (typ/wcs/bcs, mA):
+    nominal 10.44/10.62/10.51; R2 x4 16.89/19.45/14.77; R2 / 4 8.77/8.15/9.45; both x4
+    15.16/17.78/12.97. (R3 x4 alone: 9.00/9.28/8.95, R3 / 4 alone: 10.81/10.95/10.94,
+    inside both rows: that item stays unbuilt in NOT-YET-MET.)"""
+    src = tmp_path / "driver_n8.spice"
+    src.write_text(write_hierarchy(driver(8), "sim"))
+    net = _damage(src, tmp_path / "damaged" / src.name, faults) if faults else src
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        res = list(ex.map(lambda c: hr.dc_op(net, "driver_n8", tmp_path / f"op_{c}", c), CORNERS))
     rep = sp.check(sp.load_spec(), _icq_figures(res, CORNERS), 8)
     by = {r.row.id: r for r in rep.results}
     for rid in ("icq_ma", "icq_floor_ma"):
@@ -255,7 +373,7 @@ def test_hand_gain_and_nf_agree_with_the_survey():
     assert max(shares, key=shares.get).endswith(".xrfb.nr1"), shares
 
 
-def test_network_terms_by_hand():
+def test_network_terms_and_the_gain_recomputed_from_them():
     """The input network's pieces and the gain formula recomputed from them here: the
     feed is R_FB plus e3's small impedance (RF-low), CHS keeps RHS off the band, ROS
     takes 20 log(1 + R_L/R_OS) of the gain, and the shares of the input power add to 1."""

@@ -1,6 +1,9 @@
-"""Per-unit base-feed resistance (kobias.signoff.base_feed) on hand-written extraction
-netlists whose two-point resistances are worked out by hand, its balance verdict just
-either side of 10 %, and a unit base cut from the network (refused, never dropped)."""
+"""Per-unit base-feed resistance (kobias.signoff.base_feed) on extraction netlists
+written for these tests (tests/cases/base_feed_*.spice), whose two-point resistances
+the tests compute from the series/parallel formulas; its balance verdict just either
+side of its limit (kobias.limits.BASE_FEED_BALANCE_MAX, 10 %, on each side of the
+mean), a unit base cut from the network (refused, never dropped), and a netlist that
+is missing or cut (refused)."""
 from __future__ import annotations
 
 import math
@@ -8,12 +11,32 @@ from pathlib import Path
 
 import pytest
 
+from kobias import limits
 from kobias.signoff.base_feed import BaseFeedError, balanced, base_feed, main
 
 CASES = Path(__file__).parent / "cases"
 
+# The balance limit, typed here apart from kobias/limits.py (the one place the code
+# reads it), so that moving it there turns this file red. A limit never changes.
+BALANCE_LIMIT = 0.10
 
-def test_ladder_two_point_resistances_by_hand():
+
+def test_the_balance_limit_is_the_frozen_one_and_no_option_moves_it(capsys):
+    """One place: kobias/limits.py. balanced(), off_units() and report() take no limit
+    argument, and the command has no --tol (argparse refuses it: exit 2)."""
+    import inspect
+
+    from kobias.signoff import base_feed as bfm
+
+    assert limits.BASE_FEED_BALANCE_MAX == BALANCE_LIMIT
+    for f in (bfm.balanced, bfm.off_units, bfm.report):
+        assert list(inspect.signature(f).parameters) in (["rs"], ["bf"]), f
+    with pytest.raises(SystemExit) as e:
+        main([str(CASES / "base_feed_past.spice"), "--units", "3", "--tol", "0.2"])
+    assert e.value.code == 2 and "--tol" in capsys.readouterr().err
+
+
+def test_ladder_two_point_resistances_from_the_formulas():
     # base_feed_ladder.spice: ring t0 -2- n0 -4- n1 -4- n2 -20- t0 (30 ohm round), a
     # 10 ohm branch from each ring node to a unit base. Two-point R across a ring of
     # total 30 ohm, a ohm one way round: a (30 - a) / 30.
@@ -54,7 +77,7 @@ def test_just_inside_ten_percent_passes():
     assert bf.order == "name"  # no header positions: listed by device name
     for u, w in zip(bf.units, [9.01, 10.0, 10.99]):
         assert u.r_ohm == pytest.approx(w, rel=1e-6)
-    worst, ok = balanced(bf.rs, tol=0.10)
+    worst, ok = balanced(bf.rs)
     assert worst == pytest.approx(0.099, rel=1e-6)
     assert ok
     assert main([str(CASES / "base_feed_inside.spice"), "--units", "3"]) == 0
@@ -63,18 +86,56 @@ def test_just_inside_ten_percent_passes():
 def test_just_past_ten_percent_is_refused():
     # R = 8.99, 10, 11.01 ohm: worst 0.101
     bf = base_feed(CASES / "base_feed_past.spice", n_units=3)
-    worst, ok = balanced(bf.rs, tol=0.10)
+    worst, ok = balanced(bf.rs)
     assert worst == pytest.approx(0.101, rel=1e-6)
     assert not ok
     assert main([str(CASES / "base_feed_past.spice"), "--units", "3"]) == 1
 
 
 def test_balanced_edges():
-    assert balanced([9.0, 10.0, 11.0], tol=0.10) == (pytest.approx(0.1, rel=1e-9), True)
-    assert balanced([9.0, 10.0, 11.0], tol=0.0999)[1] is False
+    # at the limit on both sides of the mean (9 and 11 about 10): inside
+    assert balanced([9.0, 10.0, 11.0]) == (pytest.approx(0.1, rel=1e-9), True)
+    # just past it, one unit high, then one unit low (the mean 10 held by the third)
+    assert balanced([9.0, 9.99, 11.01]) == (pytest.approx(0.101, rel=1e-9), False)
+    assert balanced([8.99, 10.01, 11.0]) == (pytest.approx(0.101, rel=1e-9), False)
+    # worst of unequal deviations is the largest, not the first or the mean one
+    assert balanced([9.5, 10.0, 10.5, 10.95, 9.05]) == (pytest.approx(0.095, rel=1e-9), True)
     assert balanced([10.0, math.inf]) == (math.inf, False)
+    assert balanced([10.0, math.nan]) == (math.inf, False)
     assert balanced([]) == (math.inf, False)
     assert balanced([5.0, 5.0, 5.0]) == (0.0, True)
+
+
+def test_a_missing_netlist_is_refused(tmp_path, capsys):
+    missing = tmp_path / "driver_n3.pex.spice"
+    with pytest.raises(OSError):
+        base_feed(missing)
+    assert main([str(missing), "--units", "3"]) == 1
+    assert "base_feed:" in capsys.readouterr().err
+    from kobias.signoff.pex import base_feed_verdict
+
+    v = base_feed_verdict(missing, "driver_n3")
+    assert v["problems"] and v["units"] == [], v
+
+
+@pytest.mark.parametrize("cut", ["before the ends", "inside the base network", "half"])
+def test_a_cut_netlist_is_refused(tmp_path, cut):
+    """The intact ladder reads as three units; cut, it is refused (no subcircuit, no
+    parasitic R, or no RFB between a base network and its feed node), never read as
+    the units of another network."""
+    text = (CASES / "base_feed_ladder.spice").read_text()
+    assert len(base_feed(text, n_units=3).units) == 3
+    if cut == "before the ends":
+        bad = text[:text.index(".subckt")]
+    elif cut == "inside the base network":
+        bad = text[:text.index("R6 base.n2 base.h2")]
+    else:
+        bad = text[:len(text) // 2]
+    p = tmp_path / "driver_n3.pex.spice"
+    p.write_text(bad)
+    with pytest.raises(BaseFeedError):
+        base_feed(p, n_units=3)
+    assert main([str(p), "--units", "3"]) == 1
 
 
 def test_cut_unit_base_is_refused():
@@ -193,10 +254,10 @@ def test_n8_one_unit_alone_past_or_inside(tmp_path, unit, dev, ok):
     bf = base_feed(p, n_units=8)
     assert bf.order == "x" and [u.device for u in bf.units] == [f"X{10 + 2 * k}" for k in range(8)]
     assert bf.units[unit].r_ohm == pytest.approx(_one_off(unit, dev)[unit], rel=1e-9)
-    worst, balanced_ok = balanced(bf.rs, tol=0.10)
+    worst, balanced_ok = balanced(bf.rs)
     assert worst == pytest.approx(abs(dev), rel=1e-9) and balanced_ok is ok
-    off = off_units(bf, 0.10)
-    text = report(bf, 0.10)
+    off = off_units(bf)
+    text = report(bf)
     if ok:
         assert off == [] and text.endswith("BALANCED") and "NOT" not in text
     else:
@@ -215,4 +276,4 @@ def test_n8_equal_units_are_balanced(tmp_path):
     p.write_text(_star8([10.0] * 8))
     bf = base_feed(p, n_units=8)
     assert [u.r_ohm for u in bf.units] == [pytest.approx(10.0, rel=1e-9)] * 8
-    assert balanced(bf.rs) == (pytest.approx(0.0, abs=1e-12), True) and off_units(bf, 0.10) == []
+    assert balanced(bf.rs) == (pytest.approx(0.0, abs=1e-12), True) and off_units(bf) == []

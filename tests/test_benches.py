@@ -161,6 +161,65 @@ def test_pipeline_holds_s_parameters(recorded, n1_netlist, tmp_path, monkeypatch
         _replay(monkeypatch, rec, n1_netlist, tmp_path, ac=(fa, sa))
 
 
+# NaN compares False: `abs(a - b) > tol` lets it through. Each agreement must refuse a
+# measure that is no number, on the first side as on the second.
+@pytest.mark.parametrize("second,first", ICQ_CASES)
+@pytest.mark.parametrize("side", ["first", "second"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_pipeline_refuses_a_dc_measure_that_is_no_number(recorded, n1_netlist, tmp_path, monkeypatch,
+                                                         second, first, side, bad):
+    """Icq, output current, bias feed, DC power: NaN (or inf) in the .op measure or in
+    the .tran-from-zero one is refused, never reported."""
+    rec, _ = recorded
+    dc, zero = dict(rec["dc"]), dict(rec["zero"])
+    if side == "first":
+        dc[first] = bad
+    else:
+        zero[second] = bad
+    with pytest.raises(fg.AgreementError, match="non-finite"):
+        _replay(monkeypatch, rec, n1_netlist, tmp_path, dc=dc, zero=zero)
+
+
+@pytest.mark.parametrize("side", ["first", "second"])
+def test_pipeline_refuses_a_gain_that_is_no_number(recorded, n1_netlist, tmp_path, monkeypatch, side):
+    """The gain at 900 MHz: NaN as the .sp transducer gain (the first measure, from the
+    match design) or as the small-signal .tran one (the second) is refused."""
+    import dataclasses
+
+    rec, _ = recorded
+    tg = dict(rec["tran_gain"])
+    if side == "first":
+        real = b.design_match
+        monkeypatch.setattr(b, "design_match", lambda *a, **k: dataclasses.replace(real(*a, **k), gt_db=math.nan))
+    else:
+        tg["gain_db"] = math.nan
+    with pytest.raises(fg.AgreementError, match="gain"):
+        _replay(monkeypatch, rec, n1_netlist, tmp_path, tran_gain=tg)
+
+
+def test_a_second_measure_that_is_no_number_is_never_settled(tmp_path, monkeypatch):
+    """A .tran from zero whose last two windows are NaN, and a small-signal .tran whose
+    output is NaN, are bench failures: never read as settled (NaN passes `change >
+    limit`), never handed on to the agreement."""
+    keys = ("icq", "iout", "ibias", "pdc")
+    v = {f"{k}_{u}": 1e-3 for k, u in zip(keys, ("a", "a", "a", "w"))}
+    v.update({f"{k}_prev": 1e-3 for k in keys})
+    v["icq_a"] = v["icq_prev"] = math.nan
+    monkeypatch.setattr(b, "run_deck", lambda *a, **k: dict(v))
+    with pytest.raises(b.BenchError, match="tran_icq"):  # benches.need refuses it first
+        xc.supplies_from_zero(tmp_path / "z", tmp_path / "x.spice", "driver_n1")
+    run = tmp_path / "tg"
+    run.mkdir()
+    t = np.arange(xc.CYCLES * xc.PPC + 1) / (xc.F0 * xc.PPC)
+    np.savetxt(run / "result.txt", np.column_stack([t, np.full_like(t, np.nan)]))
+    design = {"z_in": [20.0, -15.0], "l_out": 10e-9, "r_opt": 100.0}
+    with pytest.raises(b.BenchError, match="not settled"):
+        xc.tran_gain_through(run, tmp_path / "x.spice", "driver_n1", b.TYPICAL, design)
+    np.savetxt(run / "result.txt", np.column_stack([t, 0.01 * np.sin(2 * math.pi * xc.F0 * t)]))
+    assert math.isfinite(xc.tran_gain_through(run, tmp_path / "x.spice", "driver_n1", b.TYPICAL,
+                                              design)["gain_db"])  # the same deck, finite: read
+
+
 def _k_at(s: np.ndarray) -> np.ndarray:
     """Rollett K, written out here apart from the module's."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
@@ -335,6 +394,16 @@ def test_icq_disagreement_fails(factor):
     fg.agree_rel("icq", 1e-3, 1e-3 * (1 + 0.0099), 0.01)
 
 
+@pytest.mark.parametrize("first,second", [(math.nan, 1e-3), (1e-3, math.nan), (math.inf, 1e-3),
+                                          (1e-3, -math.inf), (math.nan, math.nan)])
+def test_agreements_refuse_a_measure_that_is_no_number(first, second):
+    """Both sides of the relative (DC) and the absolute (gain) agreement."""
+    with pytest.raises(fg.AgreementError, match="non-finite"):
+        fg.agree_rel("icq", first, second, 0.01)
+    with pytest.raises(fg.AgreementError):
+        fg.agree_abs("gain", first, second, 0.1)
+
+
 def test_gain_disagreement_fails():
     """A factor of 2 in power is 3 dB: far past the 0.1 dB agreement gate."""
     with pytest.raises(fg.AgreementError):
@@ -498,6 +567,20 @@ def test_pipeline_holds_the_board_gain_to_a_tenth_of_a_db(board_case, offset_db,
     else:
         out = run(offset_db)
         assert all(m["value"] == pytest.approx(abs(want - sch["gain_db"]), abs=1e-9) for m in out["pex_gain_delta_db"])
+
+
+@pytest.mark.parametrize("side", ["first", "second"])
+def test_pipeline_refuses_a_board_gain_that_is_no_number(board_case, monkeypatch, side):
+    """The extracted gain on the schematic's board: NaN as the .sp gain on the board
+    (first) or as the .tran one (second) is refused, never a pex_gain_delta_db row."""
+    run, *_ = board_case
+    if side == "first":
+        monkeypatch.setattr(fg, "gain_on_board", lambda *a, **k: math.nan)
+        offset = 0.0
+    else:
+        offset = math.nan
+    with pytest.raises(fg.AgreementError, match="schematic's board"):
+        run(offset)
 
 
 def test_board_gain_two_measures_agree_on_a_changed_block(recorded, n1_netlist, tmp_path):

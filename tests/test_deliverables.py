@@ -83,7 +83,7 @@ def _passing_figures(spec: sp.Spec, n: int) -> dict:
     for r in spec.rows_for(n):
         axes = r.axes()
         combos = sp._combinations(axes) or [{}]
-        figs[r.measure] = [{"value": 1.0 if r.limit is None else _inside(r),
+        figs[r.measure] = [{"value": 1.0 if r.limit is None else _inside(r), "unit": r.unit,
                             "conditions": {"units": n, **c}} for c in combos]
     return figs
 
@@ -103,7 +103,7 @@ def full_build(build: Path, items, spec: sp.Spec, *, leave_out: dl.Evidence | No
             elif ev.kind == "figure":
                 n, measure = re.match(r"n(\d+)/(\w+)$", ev.text).groups()
                 figs.setdefault(int(n), {}).setdefault(
-                    measure, [{"value": 1.0, "conditions": {"units": int(n)}}])
+                    measure, [{"value": 1.0, "unit": "1", "conditions": {"units": int(n)}}])
             elif ev.kind == "test":
                 tests[ev.text] = "passed"
     if leave_out is not None and leave_out.kind == "figure":
@@ -289,9 +289,9 @@ def test_figure_evidence(tmp_path, capsys):
     assert _state(capsys, tmp_path, f) == ["thing (not built): a thing"]
     figs = tmp_path / "build" / "n8" / "figures.json"
     figs.parent.mkdir(parents=True)
-    figs.write_text(json.dumps({"gain_db": {"value": 16.0, "conditions": {"units": 8}}}))
+    figs.write_text(json.dumps({"gain_db": {"value": 16.0, "unit": "dB", "conditions": {"units": 8}}}))
     assert _state(capsys, tmp_path, f) == ["thing (not built): a thing"]
-    figs.write_text(json.dumps({"nf_db": {"value": 5.0, "conditions": {"units": 8}}}))
+    figs.write_text(json.dumps({"nf_db": {"value": 5.0, "unit": "dB", "conditions": {"units": 8}}}))
     assert _state(capsys, tmp_path, f) == []
 
 

@@ -1,7 +1,7 @@
 """DRC per metal layer: minimum width and space of Metal1..Metal5, TopMetal1, TopMetal2.
 
 Each case runs the kit's full deck (kobias.signoff.drc.run_drc, density off, plus the
-wide-line completion) on a GDS made in the test (kobias.signoff.drc_layer_cases).
+wide-line completion) on a GDS made in the test (tests/drc_layer_cases.py).
 The rule values are the deck's own (rule_decks/sg13g2_tech_default.json, read by
 drc.deck_rule_values), as installed:
   M1.a 0.16, M1.b 0.18; M2..M5.a 0.20, M2..M5.b 0.21 (Mn_a, Mn_b);
@@ -24,7 +24,7 @@ import re
 
 import pytest
 
-from kobias.signoff import drc_layer_cases as cases
+from tests import drc_layer_cases as cases
 from kobias.signoff import kit
 
 RULES = cases.metal_rules()

@@ -14,12 +14,18 @@ import pytest
 from kobias.layout import build_gds
 from kobias.signoff import layout_check as lc
 from kobias.tiler import driver, floorplan
+from tests.faults import gds_noguard
 
 
-def _gds(tmp_path: Path, n: int, fault: str | None = None) -> Path:
-    p = tmp_path / f"driver_n{n}{'_' + fault if fault else ''}.gds"
-    build_gds(driver(n), str(p), fault)
+def _gds(tmp_path: Path, n: int) -> Path:
+    p = tmp_path / f"driver_n{n}.gds"
+    build_gds(driver(n), str(p))
     return p
+
+
+def _noguard(gds: Path, tmp_path: Path) -> Path:
+    """A copy of the block without its guard ring (the planted fault tests/faults/gds_noguard.py)."""
+    return gds_noguard.damage(gds, tmp_path / f"{gds.stem}_noguard.gds")
 
 
 # --------------------------------------------------------------- the tiler's plan
@@ -273,8 +279,8 @@ def test_far_left_mims_shorten_rfin_without_widening(tmp_path, monkeypatch, n):
         assert w == pytest.approx(w0, abs=1e-6) and rfin == pytest.approx(rfin0, abs=1e-6), (w, w0, rfin, rfin0)
 
 
-def test_n8_without_guard_ring_fails_the_layout_check(tmp_path):
-    v = lc.check_layout(_gds(tmp_path, 8, "noguard"))
+def test_n8_without_guard_ring_fails_the_layout_check(n8, tmp_path):
+    v = lc.check_layout(_noguard(n8, tmp_path))
     assert not v.ok
     assert any(p.startswith("guard ring:") for p in v.problems), v.problems
     assert not any("centroid" in p for p in v.problems)  # the fault is the ring, only
@@ -285,7 +291,7 @@ def test_layout_check_cli_verdict_and_exit(n8, tmp_path, capsys):
     body = json.loads((tmp_path / "ok" / "layout.json").read_text())
     assert body["ok"] is True and body["inputs"]["gds"]["path"] == str(n8.resolve())
     assert math.isfinite(body["area_um2"]) and body["area_um2"] > 0
-    bad = _gds(tmp_path, 8, "noguard")
+    bad = _noguard(n8, tmp_path)
     assert lc.main([str(bad), str(tmp_path / "bad")]) == 1
     assert json.loads((tmp_path / "bad" / "layout.json").read_text())["ok"] is False
     junk = tmp_path / "junk.gds"

@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from kobias.spec import check, load_figures, load_spec
+from tests import lvs_damage
 from tests.report_steps import assert_every_step_passed
 
 REPO = Path(__file__).resolve().parent.parent
@@ -241,16 +242,31 @@ def test_touchstone_file_reads_back(built):
 
 
 def test_extra_unit_in_layout_fails_lvs(built, tmp_path):
-    """The compiler emitting 2 units against the 1-unit schematic: LVS must fail."""
-    import dataclasses
-
-    from kobias.layout import build_gds
+    """The compiler emitting two units more than asked (tests/faults/src_ten_units.patch
+    on a copy of the source: 3 units in driver_n1) against the 1-unit schematic: LVS
+    must fail."""
     from kobias.signoff.lvs import run_lvs
-    from kobias.tiler import driver
+    from tests.faults import HERE, run_module, source_copy
 
-    wrong = dataclasses.replace(driver(2), name="driver_n1")
+    copy = source_copy(tmp_path / "src", HERE / "src_ten_units.patch")
     gds = tmp_path / "driver_n1.gds"
-    build_gds(wrong, str(gds))
+    p = run_module(copy, "kobias.layout", "--units", "1", "--out", str(gds))
+    assert p.returncode == 0, p.stderr
     res = run_lvs(str(gds), str(built / "driver_n1.cdl"), str(tmp_path / "lvs"))
     assert not res.match
     assert any("unit_cell" in p or "subcircuit" in p or "net" in p for p in res.problems), res.problems
+
+
+# ------------------------------------------------ damage that LVS alone must fail (tests/lvs_damage.py)
+def test_lvs_alone_fails_each_size_just_past_the_setups_tolerance(built, tmp_path):
+    """One device's W or L in a copy of the CDL 1.1 tolerances off (npn13G2 le, rppd l,
+    cap_cmim l, sg13_hv_nmos l), each alone: LVS fails on that device; all four 0.9
+    tolerances off together: LVS matches. The GDS is the build's, DRC-clean."""
+    res = lvs_damage.size_edits(built, "driver_n1", tmp_path)
+    lvs_damage.check_size_edits(res)
+
+
+def test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line(built, tmp_path):
+    """vcas/vbias and rfin/rfout swapped in the CDL's top .subckt line: the deck pairs
+    the pins by name and matches; the verdict fails on the block's interface alone."""
+    lvs_damage.check_port_swaps(lvs_damage.port_swaps(built, "driver_n1", tmp_path), "driver_n1")

@@ -8,7 +8,6 @@ the cut base feed's, whose figures step runs beside this file (tests/test_fault_
 """
 from __future__ import annotations
 
-import dataclasses
 import hashlib
 import json
 import math
@@ -16,17 +15,18 @@ import re
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from kobias import reduction as rd
 from kobias.figures import corner_of, gain_with_match
 from kobias.signoff.pex_reduce import R_SHORT_OHM, reduce_netlist
-from kobias.layout import build_gds
 from kobias.signoff.lvs import run_lvs
 from kobias.spec import check, load_figures, load_spec
+from tests import lvs_damage
+from tests.faults import HERE as FAULTS, run_module, source_copy
 from tests.nf_runs import assert_nf_ran_where_the_spec_names_it
 from tests.report_steps import assert_every_step_passed
-from kobias.tiler import driver
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "n8"
@@ -167,11 +167,29 @@ def test_area_is_measured_twice(built):
 
 
 def test_ten_units_against_the_eight_unit_schematic_fails_lvs(built, tmp_path):
-    wrong = dataclasses.replace(driver(10), name=TOP)
+    """The compiler emitting 10 units against the 8-unit schematic: the layout step run
+    on a copy of the source with tests/faults/src_ten_units.patch; LVS fails."""
+    copy = source_copy(tmp_path / "src", FAULTS / "src_ten_units.patch")
     gds = tmp_path / f"{TOP}.gds"
-    build_gds(wrong, str(gds))
+    p = run_module(copy, "kobias.layout", "--units", "8", "--out", str(gds))
+    assert p.returncode == 0, p.stderr
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    units = [i for i in ly.top_cells()[0].each_inst() if i.cell.name == "unit_cell"]
+    assert [c.name for c in ly.top_cells()] == [TOP] and len(units) == 10
     res = run_lvs(str(gds), str(built / f"{TOP}.cdl"), str(tmp_path / "lvs"))
     assert not res.match and res.problems
+
+
+# ------------------------------------------------ damage that LVS alone must fail (tests/lvs_damage.py)
+def test_lvs_alone_fails_each_size_just_past_the_setups_tolerance(built, tmp_path):
+    """As at N=1: each device kind's W or L 1.1 tolerances off alone fails LVS, all four
+    0.9 tolerances off together match; the GDS is the build's, DRC-clean."""
+    lvs_damage.check_size_edits(lvs_damage.size_edits(built, TOP, tmp_path))
+
+
+def test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line(built, tmp_path):
+    lvs_damage.check_port_swaps(lvs_damage.port_swaps(built, TOP, tmp_path), TOP)
 
 
 # ----------------------------------------------------------- what the benches ran, against the spec

@@ -370,23 +370,26 @@ def test_a_run_leaves_no_curves_of_an_earlier_one(benches, tmp_path):
     assert len(list(build.glob("sp_*.s2p"))) == 6
 
 
-def test_a_rows_run_plans_only_what_its_rows_ask():
+def test_a_plan_follows_the_rows_of_the_spec_it_is_given():
     """The full N=8 plan measures the gain (with its .tran second measure) on both views
-    and runs the NF bench; a planted fault's run planned for the two agreement rows
-    (`--rows`) keeps both views and the three corners but drops the NF bench and the
-    extracted view's own-match gain; a row id not of this N is refused; make never
-    passes --rows."""
+    and runs the NF bench; the plan of the cut base feed's run (tests/test_fault_n8.py:
+    the spec cut to the two agreement rows) keeps both views and the three corners but
+    drops the NF bench, the extracted view's own-match gain and the area. The figures
+    step itself has no option to plan for fewer rows than the spec's (no --rows)."""
     from kobias import figures as fgs
     from kobias.spec import load_spec as _load
+    from tests.test_fault_n8 import FAULT_ROWS, fault_spec
     spec = _load()
     full = fgs.plan_from_spec(spec, 8)
     assert full.gain_views == {"schematic", "extracted"} and full.views == ("schematic", "extracted")
     assert {(c, v) for c, _, v in full.noise} == {(c, v) for c in ("typ", "wcs", "bcs")
                                                  for v in ("schematic", "extracted")}
-    fault = fgs.plan_from_spec(spec, 8, ("n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"))
+    assert set(FAULT_ROWS) == {"n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"}
+    two = fault_spec(spec)
+    fault = fgs.plan_from_spec(two, 8)
     assert fault.views == full.views and set(fault.corners) == set(full.corners) == {"typ", "wcs", "bcs"}
     assert fault.gain_views == {"schematic"} and not fault.noise
-    assert fgs.layout_rows(spec, 8, ("n8_pex_gain_delta_db",)) == () and fgs.layout_rows(spec, 8) == ("area_um2",)
-    with pytest.raises(fgs.b.BenchError, match="no rows"):
-        fgs.plan_from_spec(spec, 8, ("n1_pex_gain_delta_db",))
-    assert "--rows" not in (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    assert fgs.layout_rows(two, 8) == () and fgs.layout_rows(spec, 8) == ("area_um2",)
+    with pytest.raises(SystemExit) as e:
+        fgs.main(["--units", "8", "--build", "unused", "--rows", ",".join(FAULT_ROWS)])
+    assert e.value.code == 2

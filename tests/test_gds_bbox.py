@@ -34,8 +34,9 @@ def _child(ly: kdb.Layout, layer: int) -> kdb.Cell:
     return c
 
 
-# Each reference of CHILD's box (100, 200)-(1100, 700) nm and the box it must give,
-# worked out by hand: mirror about x first, then magnify, rotate, move.
+# Each reference of CHILD's box (100, 200)-(1100, 700) nm and the box it must give by
+# GDS's transform order: mirror about x first, then magnify, rotate, move (each line's
+# comment gives the map of a point).
 REFERENCES = [
     # (rotation in quarter turns, mirror, origin) -> (left, bottom, right, top) um
     ((0, False, (3000, 100)), (3.1, 0.3, 4.1, 0.8)),
@@ -190,7 +191,7 @@ def test_a_stream_written_here_with_strans_mag_angle_and_box(tmp_path):
     aref = _rec(0x0B, 0) + _rec(0x12, 6, b"CH") + _rec(0x13, 2, struct.pack(">hh", 2, 1)) + \
         _rec(0x10, 3, _xy((-500, -500), (-100, -500), (-500, -400))) + _rec(0x11, 0)
     top = _structure(b"TOP", sref, aref)
-    gds = tmp_path / "hand.gds"
+    gds = tmp_path / "records.gds"
     gds.write_bytes(_stream([child, top]))
     assert gb.gds_bbox_um(gds) == pytest.approx((-0.5, -0.5, 1.1, 0.6), abs=1e-9)
     # klayout reads the same bytes to the same box

@@ -2,6 +2,12 @@
 guard ring), and every planted fault fails its own gate and differs from the
 clean layout only where it was planted.
 
+The planted faults are deliberate test bugs in tests/faults/, never a switch of the
+generator: gds_spacing, gds_open, gds_short and gds_noguard damage a copy of the built
+GDS (klayout.db, finding their target in the GDS itself), src_missize.patch and
+src_missize_5nm.patch are applied to a copy of the source, whose generator then draws
+the GDS (python -m kobias.layout on the copy).
+
 Runs the kit's decks: 2 DRC (in parallel) and 6 LVS runs, about 50 s in all.
 LVS runs in the deck's hierarchical mode (--run_mode=deep), the project's mode,
 against the CDL exactly as kobias.netlist writes it: in flat mode identical
@@ -16,18 +22,28 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import subprocess
+import sys
+
 import klayout.db as kdb
 import pytest
 
-from kobias.layout import FAULTS, KitMissing, LayoutError, build_gds, check_guard_ring
+from kobias.layout import KitMissing, build_gds, check_guard_ring
 from kobias.layout.__main__ import main as cli
 from kobias.kit import kit_dir as kit_root
 from kobias.netlist import write_hierarchy
+from kobias.provenance import sha256_file
 from kobias.signoff.drc import run_drc
 from kobias.signoff.lvs import run_lvs
 from kobias.tiler import driver
+from tests.faults import HERE as FAULT_DIR, REPO, gds_noguard, gds_open, gds_short, gds_spacing, run_module, \
+    source_copy
 
 N = 1
+# fault -> its damage script (on a copy of the built GDS) or its patch (to a copy of the source)
+DAMAGE = {"spacing": gds_spacing, "open": gds_open, "short": gds_short, "noguard": gds_noguard}
+PATCHES = {"missize": "src_missize.patch", "missize_5nm": "src_missize_5nm.patch"}
+FAULTS = ("spacing", "open", "short", "missize", "noguard", "missize_5nm")
 
 
 def _kit() -> None:
@@ -39,16 +55,22 @@ def _kit() -> None:
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory) -> dict[str, Path]:
-    """The clean driver_n1 and one GDS per planted fault, plus the LVS netlist."""
+    """The clean driver_n1, the LVS netlist, and one GDS per planted fault: a damaged
+    copy of the clean GDS, or the GDS that a patched copy of the source draws."""
     _kit()
     d = tmp_path_factory.mktemp("layout")
     top = driver(N)
-    out = {"cdl": d / "driver_n1.cdl"}
+    out = {"cdl": d / "driver_n1.cdl", "clean": d / "clean.gds"}
     out["cdl"].write_text(write_hierarchy(top, "cdl"))
-    for f in (None,) + FAULTS:
-        p = d / f"{f or 'clean'}.gds"
-        build_gds(top, str(p), f)
-        out[f or "clean"] = p
+    build_gds(top, str(out["clean"]))
+    for kind, script in DAMAGE.items():
+        out[kind] = script.damage(out["clean"], d / f"{kind}.gds")
+    for kind, patch in PATCHES.items():
+        copy = source_copy(d / f"src_{kind}", FAULT_DIR / patch)
+        p = run_module(copy, "kobias.layout", "--units", str(N), "--out", str(d / f"{kind}.gds"))
+        assert p.returncode == 0, f"{patch}: the patched generator failed:\n{p.stdout}\n{p.stderr}"
+        out[kind] = d / f"{kind}.gds"
+    assert set(out) == {"cdl", "clean", *FAULTS}
     return out
 
 
@@ -102,8 +124,9 @@ def test_clean_has_guard_ring(built):
 
 # ------------------------------------------------------------------ planted faults
 def test_spacing_fault_fails_drc_on_m4e_alone(drc):
-    """Two wide Metal4 tracks 0.235 um apart: M4.e (0.24 um, lines wider than
-    0.39 um over more than 1 um) is the rule there, and the only one broken."""
+    """Two wide Metal4 tracks 0.235 um apart (tests/faults/gds_spacing.py): M4.e (0.24 um,
+    lines wider than 0.39 um over more than 1 um) is the rule there, and the only one
+    broken."""
     r = drc["spacing"]
     assert r.count == 1 and not r.clean, r.summary()
     assert r.by_rule == {"M4.e": 1}, r.summary()
@@ -123,6 +146,9 @@ def test_spacing_fault_is_one_grid_step_under_m4e(built):
 
 @pytest.mark.parametrize("kind", ["open", "short", "missize"])
 def test_fault_fails_lvs(built, tmp_path, kind):
+    """gds_open (the first unit's base riser's Via2 at its leaf's edge removed), gds_short
+    (rfout and vcas bridged) and src_missize.patch (the units' RE drawn at twice its
+    length) each fail LVS; the mis-size as a size difference."""
     r = _lvs(built, kind, tmp_path)
     assert not r.match, f"{kind} passed LVS"
     if kind == "missize":
@@ -130,8 +156,8 @@ def test_fault_fails_lvs(built, tmp_path, kind):
 
 
 def test_missize_5nm_is_the_ballast_one_grid_step_longer(built, tmp_path):
-    """The planted fault 'missize_5nm' fails LVS on the units' ballast alone, with
-    'size differs': drawn l = schematic l + 0.005 um, w alike."""
+    """The planted fault src_missize_5nm.patch fails LVS on the units' ballast alone,
+    with 'size differs': drawn l = schematic l + 0.005 um, w alike."""
     unit = next(i.cell for i in driver(N).instances if i.cell.name == "unit_cell")
     l_um, w_um = unit.device("RE").params["l"] * 1e6, unit.device("RE").params["w"] * 1e6
     r = _lvs(built, "missize_5nm", tmp_path)
@@ -143,6 +169,7 @@ def test_missize_5nm_is_the_ballast_one_grid_step_longer(built, tmp_path):
 
 
 def test_noguard_fails_guard_check(built):
+    """The ring taken out of a copy of the GDS (tests/faults/gds_noguard.py)."""
     assert check_guard_ring(str(built["noguard"])) != []
 
 
@@ -176,6 +203,91 @@ def test_missize_is_the_ballast_at_twice_its_length(built):
     a = _layers(built["clean"])[(128, 0)].area() * 1e-6
     b = _layers(built["missize"])[(128, 0)].area() * 1e-6
     assert b - a == pytest.approx(w_um * l_um, abs=1e-3)
+
+
+# ------------------------------------------------------------------ the damage scripts themselves
+def test_damage_leaves_the_built_gds_alone(built, tmp_path):
+    """The damage scripts only read their source: the clean GDS the four damaged copies
+    were made from is still byte for byte the generator's (a fresh build's sha256)."""
+    fresh = tmp_path / "driver_n1.gds"
+    build_gds(driver(N), str(fresh))
+    assert sha256_file(built["clean"]) == sha256_file(fresh)
+
+
+@pytest.mark.parametrize("kind", sorted(DAMAGE))
+def test_damage_script_command_line(built, tmp_path, kind):
+    """`python tests/faults/gds_<kind>.py SRC DST` writes the damaged copy damage() writes
+    (layer by layer, merged) and exits 0."""
+    dst = tmp_path / f"{kind}.gds"
+    p = subprocess.run([sys.executable, str(FAULT_DIR / f"gds_{kind}.py"), str(built["clean"]), str(dst)],
+                       capture_output=True, text=True, cwd=REPO, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, p.stderr
+    assert _diff_layers(built[kind], dst) == set()
+
+
+def _edited_copy(src: Path, dst: Path, edit) -> Path:
+    ly = kdb.Layout()
+    ly.read(str(src))
+    edit(ly, ly.top_cells()[0])
+    ly.write(str(dst))
+    return dst
+
+
+def _no_vcas_label(ly: kdb.Layout, top: kdb.Cell) -> None:
+    """Every text 'vcas' of the top cell erased (its pin box and track stay)."""
+    n = 0
+    for li in ly.layer_indexes():
+        for s in [s for s in top.shapes(li).each() if s.is_text() and s.text.string == "vcas"]:
+            top.shapes(li).erase(s)
+            n += 1
+    assert n == 2, n  # Metal4's pin and text datatypes
+
+
+def _no_units(ly: kdb.Layout, top: kdb.Cell) -> None:
+    """The unit_cell and its instances taken out (its devices stay where the dummies use them)."""
+    ly.prune_cell(ly.cell("unit_cell").cell_index(), -1)
+    assert len(ly.top_cells()) == 1
+
+
+# what each script must find, taken out of the clean GDS, and the reason it gives
+MISSING = {"spacing": (_no_vcas_label, "label 'vcas'"), "short": (_no_vcas_label, "label 'vcas'"),
+           "open": (_no_units, "no instance of unit_cell"), "noguard": (None, "no Activ of its own")}
+
+
+@pytest.mark.parametrize("kind", sorted(DAMAGE))
+def test_damage_script_refuses_a_gds_without_its_target(built, tmp_path, kind):
+    """A GDS without what the script damages (no vcas label for gds_spacing and gds_short,
+    no unit_cell instance for gds_open, no guard ring for gds_noguard: its own damaged
+    copy): damage() raises DamageError naming what is missing and writes no copy, and
+    the command line exits 2 with that reason and writes none either."""
+    edit, reason = MISSING[kind]
+    src = built["noguard"] if edit is None else _edited_copy(built["clean"], tmp_path / "target_less.gds", edit)
+    dst = tmp_path / "out" / "damaged.gds"
+    script = DAMAGE[kind]
+    with pytest.raises(script.DamageError, match=reason):
+        script.damage(src, dst)
+    assert not dst.exists()
+    p = subprocess.run([sys.executable, str(FAULT_DIR / f"gds_{kind}.py"), str(src), str(dst)],
+                       capture_output=True, text=True, cwd=REPO, stdin=subprocess.DEVNULL)
+    assert p.returncode == 2 and reason in p.stderr, (p.returncode, p.stderr)
+    assert not dst.exists()
+
+
+@pytest.mark.parametrize("n", [3, 16])
+def test_damage_scripts_find_their_target_at_any_n(tmp_path, n):
+    """The damage scripts read their target from the GDS, not from N: on the block of
+    another N (odd; the largest) each changes only its own layers, the spacing is one
+    gap of 0.235 um, the open removes Via2 cuts and the ring check fails without the ring."""
+    _kit()
+    clean = tmp_path / f"driver_n{n}.gds"
+    build_gds(driver(n), str(clean))
+    out = {kind: script.damage(clean, tmp_path / f"{kind}.gds") for kind, script in DAMAGE.items()}
+    for kind, path in out.items():
+        changed = _diff_layers(clean, path)
+        assert changed and changed <= FAULT_LAYERS[kind], (kind, sorted(changed))
+    assert [p.distance() for p in _layers(out["spacing"])[(50, 0)].space_check(240).each()] == [235]
+    assert _layers(out["open"])[(29, 0)].area() < _layers(clean)[(29, 0)].area()
+    assert check_guard_ring(str(out["noguard"])) != []
 
 
 # ------------------------------------------------------------------ power path
@@ -240,12 +352,6 @@ def test_bad_units_writes_nothing(tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_unknown_fault_raises(tmp_path):
-    with pytest.raises(LayoutError, match="unknown fault"):
-        build_gds(driver(1), str(tmp_path / "x.gds"), "melted")
-    assert list(tmp_path.iterdir()) == []
-
-
 # ------------------------------------------------------------------ reproducible GDS
 def _gds_dates(path: Path) -> list[bytes]:
     """The date fields of the BGNLIB and BGNSTR records (12 int16 each)."""
@@ -264,8 +370,6 @@ def test_build_gds_is_reproducible(tmp_path):
     """driver_n1 built twice, a second apart: same sha256, and no date in the file."""
     import time
 
-    from kobias.provenance import sha256_file
-
     _kit()
     a, b = tmp_path / "a" / "driver_n1.gds", tmp_path / "b" / "driver_n1.gds"
     build_gds(driver(N), str(a))
@@ -278,11 +382,7 @@ def test_build_gds_is_reproducible(tmp_path):
 
 def test_cli_gds_is_reproducible(tmp_path):
     """Two runs of `python -m kobias.layout --units 1` (two processes): same sha256."""
-    import subprocess
-    import sys
-
     from kobias.kit import require_kit
-    from kobias.provenance import sha256_file
 
     _kit()
     outs = [tmp_path / f"run{i}" / "driver_n1.gds" for i in (1, 2)]

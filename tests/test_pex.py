@@ -11,13 +11,15 @@ from __future__ import annotations
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from kobias.signoff import kit, samples
+from kobias.signoff import kit
+from tests import samples
 
 CASES = Path(__file__).parent / "cases"
 PINS_N1 = ["rfin", "rfout", "vcc", "vcas", "vbias", "gnd"]
@@ -563,6 +565,119 @@ def hbt_pex(tmp_path_factory):
     return rep
 
 
+# ------------------------------------------------------------------ a gate's input missing or cut
+def _work_copy(hbt_pex, tmp_path: Path) -> Path:
+    """A copy of hbt_cell's Magic folder with Magic's own .ext and .res.ext back (as
+    before the npn repair and the attachment)."""
+    work = tmp_path / "hbt_cell.magic"
+    shutil.copytree(hbt_pex.spice.parent / "hbt_cell.magic", work)
+    for name in ("hbt_cell.ext", "hbt_cell.res.ext"):
+        (work / f"{name}.orig").replace(work / name)
+    return work
+
+
+def _repairs(hbt_pex, work: Path):
+    """The npn13G2 repair of the copy (pex_ext.repair_npn, as run_pex_report runs it):
+    (repairs, the flat GDS)."""
+    from kobias.signoff import pex_magic
+    from kobias.signoff.pex_ext import repair_npn
+    from kobias.signoff.pex_flat import flatten_gds
+
+    flat = work / "hbt_cell.flat.gds"
+    marks = flatten_gds(hbt_pex.spice.parent.parent / "hbt.gds", "hbt_cell", flat)
+    return repair_npn(work, flat, marks, pex_magic.read_probes(work)), flat
+
+
+@pytest.mark.parametrize("how", ["missing", "cut before the statistics", "cut inside a line", "empty"])
+def test_extresist_log_missing_or_cut_is_an_error(hbt_pex, tmp_path, how):
+    """pex_magic.resist_problems reads what extresist said about the devices: its log
+    whole gives no problem here; missing, empty or cut it is an error, never "no
+    problems"."""
+    from kobias.signoff import pex_magic
+    from kobias.signoff.pex_geom import PexError
+
+    work = _work_copy(hbt_pex, tmp_path)
+    log = work / "magic_resist.log"
+    text = log.read_text()
+    assert pex_magic.resist_problems(work) == []  # the whole log: read, nothing wrong
+    if how == "missing":
+        log.unlink()
+    elif how == "empty":
+        log.write_text("")
+    elif how == "cut before the statistics":
+        log.write_text(text[:text.index("Total Nets:")])
+    else:
+        log.write_text(text[:text.index("Nets output:") + 6])
+    with pytest.raises(PexError, match="magic_resist.log"):
+        pex_magic.resist_problems(work)
+
+
+@pytest.mark.parametrize("how", ["deleted", "cut"])
+def test_pex_main_fails_without_a_whole_extresist_log(tmp_path, monkeypatch, capsys, how):
+    """The command, its extresist log deleted or cut right after Magic's resist stage:
+    exit 2 with one line, no verdict and no netlist."""
+    from kobias.signoff import pex, pex_magic
+
+    real = pex_magic.run_magic
+
+    def then_garble(work, gds, top, stage, rc, out, log, *a, **k):
+        code = real(work, gds, top, stage, rc, out, log, *a, **k)
+        if stage == "resist":
+            if how == "deleted":
+                log.unlink()
+            else:
+                log.write_text(log.read_text().split("Total Nets:")[0])
+        return code
+
+    monkeypatch.setattr(pex_magic, "run_magic", then_garble)
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    out = tmp_path / "out"
+    assert pex.main([str(gds), str(out), "--top", "hbt_cell", "--ref", str(CASES / "hbt_cell.cdl")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "magic_resist.log" in err[0], err
+    assert not (out / "pex.json").exists() and not (out / "hbt_cell.pex.spice").exists()
+
+
+@pytest.mark.parametrize("which, how", [
+    ("res.ext", "missing"), ("res.ext", "empty"), ("res.ext", "cut inside a line"),
+    ("res.ext", "unparsed line"), ("res.ext", "field not a number"), ("res.ext", "no header"),
+    ("ext", "missing"), ("ext", "cut inside a line"), ("ext", "unparsed line"),
+    ("ext", "node line short"), ("ext", "no header")])
+def test_attach_refuses_a_missing_or_garbled_magic_file(hbt_pex, tmp_path, which, how):
+    """pex_attach on Magic's own files joins every npn13G2 terminal (3 here); a missing
+    .res.ext, or a .res.ext / .ext that is empty, cut inside a line, without its
+    header or with a line that does not parse is an error, never "no attaches"."""
+    from kobias.signoff.pex_attach import attach_npn
+    from kobias.signoff.pex_geom import PexError
+
+    work = _work_copy(hbt_pex, tmp_path)
+    repairs, flat = _repairs(hbt_pex, work)
+    path = work / f"hbt_cell.{which}"
+    text = path.read_text()
+    whole = tmp_path / "whole"
+    shutil.copytree(work, whole)
+    assert len(attach_npn(whole, "hbt_cell", repairs, flat)) == 3  # the whole files: every terminal
+    lines = text.splitlines(keepends=True)
+    if how == "missing":
+        path.unlink()
+    elif how == "empty":
+        path.write_text("")
+    elif how == "cut inside a line":
+        path.write_text(text[:len(text) - len(lines[-1]) // 2 - 1])
+    elif how == "unparsed line":
+        path.write_text("".join(lines[:3] + ["garbage that Magic never writes\n"] + lines[3:]))
+    elif how == "field not a number":
+        k = next(i for i, ln in enumerate(lines) if ln.startswith("resist "))
+        path.write_text("".join(lines[:k] + [lines[k].rsplit(" ", 1)[0] + " 1.2.3\n"] + lines[k + 1:]))
+    elif how == "node line short":
+        k = next(i for i, ln in enumerate(lines) if ln.startswith("node "))
+        path.write_text("".join(lines[:k] + [" ".join(lines[k].split()[:-2]) + "\n"] + lines[k + 1:]))
+    else:  # the header lines gone, the rest whole
+        path.write_text("".join(ln for ln in lines if ln.split()[0] not in ("scale", "tech")))
+    with pytest.raises(PexError, match=rf"hbt_cell\.{re.escape(which)}"):
+        attach_npn(work, "hbt_cell", repairs, flat)
+
+
 def _hierarchical(text: str) -> str:
     """The extraction in the shape of the project's first, faulty R+C extraction
     (Magic's hierarchical extresist): every device terminal on its bare net name
@@ -799,17 +914,30 @@ def test_pex_main_bad_input_one_line_exit_2_and_no_old_verdict(tmp_path, capsys)
     out.mkdir()
     for stale in ("pex.json", "hbt_cell.pex.spice"):
         (out / stale).write_text("from an earlier run\n")
-    assert pex.main([str(tmp_path / "none.gds"), str(out), "--top", "hbt_cell", "--pins", "C,B,GND"]) == 2
+    ref = ["--ref", str(CASES / "hbt_cell.cdl")]
+    assert pex.main([str(tmp_path / "none.gds"), str(out), "--top", "hbt_cell", *ref]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and err[0].startswith("PEX ERROR:") and "none.gds" in err[0], err
     assert not (out / "pex.json").exists() and not (out / "hbt_cell.pex.spice").exists()
     bad = tmp_path / "bad.gds"
     bad.write_bytes(b"not a gds")
-    assert pex.main([str(bad), str(out), "--top", "hbt_cell", "--pins", "C,B,GND"]) == 2
+    assert pex.main([str(bad), str(out), "--top", "hbt_cell", *ref]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and err[0].startswith("PEX ERROR:"), err
-    assert pex.main([str(bad), str(out), "--top", "hbt_cell"]) == 2  # neither --pins nor --ref
-    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
+    # --ref is required: without the schematic no check against it and no base-feed
+    # verdict could run, so there is no run without it (one line, exit 2)
+    with pytest.raises(SystemExit) as e:
+        pex.main([str(gds), str(out), "--top", "hbt_cell"])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert e.value.code == 2 and len(err) == 1 and "--ref" in err[0], err
+    with pytest.raises(SystemExit) as e:  # the pin order comes from --ref alone
+        pex.main([str(gds), str(out), "--top", "hbt_cell", "--pins", "C,B,GND"])
+    assert e.value.code == 2 and len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert pex.main([str(gds), str(out), "--top", "hbt_cell", "--ref", str(tmp_path / "none.cdl")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "none.cdl" in err[0], err
+    assert not (out / "pex.json").exists()
 
 
 def test_pex_main_without_kit_one_line_exit_2(tmp_path, capsys, monkeypatch):
@@ -817,7 +945,7 @@ def test_pex_main_without_kit_one_line_exit_2(tmp_path, capsys, monkeypatch):
 
     gds = samples.hbt_cell(tmp_path / "hbt.gds", nx=2)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
-    assert pex.main([str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--pins", "C,B,GND"]) == 2
+    assert pex.main([str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--ref", str(CASES / "hbt_cell.cdl")]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "nokit" in err[0], err
     assert not (tmp_path / "out" / "pex.json").exists()
@@ -838,7 +966,9 @@ def test_pex_main_input_changed_during_run_is_an_error(tmp_path, monkeypatch):
         return pex.PexReport(spice=spice, mode="RC", mode_reason="stand-in")
 
     monkeypatch.setattr(pex, "run_pex_report", rewrites)
-    assert pex.main([str(gds), str(tmp_path / "out"), "--top", "x", "--pins", "A"]) == 2
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".subckt x A\n.ends x\n")
+    assert pex.main([str(gds), str(tmp_path / "out"), "--top", "x", "--ref", str(cdl)]) == 2
     assert not (tmp_path / "out" / "pex.json").exists() and not (tmp_path / "out" / "x.pex.spice").exists()
 
 
@@ -929,7 +1059,7 @@ def _clamp_cell(path: Path, strap_um: float) -> Path:
     (the PCells are the kit's)."""
     import klayout.db as kdb
 
-    from kobias.signoff.samples import M1, M1_PIN, M1_TXT, _box, _pcell, _pin, _write
+    from tests.samples import M1, M1_PIN, M1_TXT, _box, _pcell, _pin, _write
 
     samples.hbt_cell(path, nx=2, c_strap=(strap_um, 0.3))
     ly = kdb.Layout()
@@ -1024,8 +1154,8 @@ def test_rppd_head_on_a_net_without_a_magic_network(tmp_path):
     c = [a for a in rep.attaches if a.term == "c"]
     assert len(c) == 1 and c[0].how == "branch via Cont" and not rep.heads, rep.attaches
     mt = rpath.magic_tech()
-    hand = mt.sheet[0] * 20.0 / 0.3 + mt.cont_poly
-    assert abs(c[0].r_ohm / hand - 1) < 0.05, (c[0].r_ohm, hand)
+    formula = mt.sheet[0] * 20.0 / 0.3 + mt.cont_poly
+    assert abs(c[0].r_ohm / formula - 1) < 0.05, (c[0].r_ohm, formula)
 
     work = tmp_path / "pex" / "hbt_cell.magic"
     net = c[0].net.rstrip("#")

@@ -170,6 +170,39 @@ def test_each_agreement_term_just_inside_and_just_past(key, inside, past):
     assert len(probs) == 1 and probs[0].startswith({"icq_a": "icq_pct"}.get(key, key)), probs
 
 
+@pytest.mark.parametrize("side", ["full", "reduced"])
+@pytest.mark.parametrize("key", ["icq_a", "gain_db", "kmin", "mu_min", "nf_db"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None])
+def test_a_measure_that_is_no_number_fails_its_corner(side, key, bad):
+    """NaN compares False, so `delta > limit` would pass it: a measure that is NaN,
+    infinite or missing, on either netlist's side, is a problem of its corner (the
+    DC agreement, Icq, and the gain at 900 MHz as much as K, mu and NF)."""
+    full, red = _m(), _m()
+    (full if side == "full" else red)[key] = bad
+    probs = rd.compare(full, red)["problems"]
+    name = {"icq_a": "icq_pct"}.get(key, key)
+    assert any(f"{side} {key} is" in p for p in probs) and any(p.startswith(name) for p in probs), probs
+
+
+@pytest.mark.parametrize("icq", [0.0, -10e-3])
+def test_a_full_icq_that_is_no_current_into_the_block_fails(icq):
+    """The relative Icq difference's base: zero or negative is refused (before: a
+    division by zero, or a negative difference that passes every limit)."""
+    probs = rd.compare(_m(icq=icq), _m(icq=icq))["problems"]
+    assert any("no current into the block" in p for p in probs) and any(p.startswith("icq_pct") for p in probs)
+
+
+def test_the_agreement_limits_are_the_written_ones_and_no_option_moves_them(capsys):
+    """Icq 0.5 %, gain 0.05 dB, K and mu 0.02, NF 0.05 dB (the README's figures, typed
+    here apart from the module); the command has no option for them or for the
+    reduction's own tolerances (argparse refuses each: exit 2)."""
+    assert (rd.ICQ_TOL_PCT, rd.GAIN_TOL_DB, rd.KMIN_TOL, rd.MU_TOL, rd.NF_TOL_DB) == (0.5, 0.05, 0.02, 0.02, 0.05)
+    for opt in (["--wtau", "1"], ["--r-short", "1"], ["--tol", "1"]):
+        with pytest.raises(SystemExit) as e:
+            rd.main(["--units", "1", "--build", "/nokit/n1", *opt])
+        assert e.value.code == 2 and opt[0] in capsys.readouterr().err
+
+
 def _build_with_full_netlist(tmp_path, n: int):
     """A build folder with the test network as driver_nN's full extraction."""
     build = tmp_path / f"n{n}"
@@ -202,6 +235,39 @@ def test_one_corner_alone_past_fails_the_reduction(tmp_path, monkeypatch, capsys
     assert doc["ok"] is False and [p.split(":")[0] for p in doc["problems"]] == ["wcs 27 C"], doc["problems"]
     assert not (build / "pex" / "driver_n1.red.spice").exists()
     assert "FAILED" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("how", ["missing", "empty", "no subckt", "cut before its .ends", "cut inside a line"])
+def test_a_full_netlist_missing_or_cut_fails_with_no_verdict(tmp_path, monkeypatch, capsys, how):
+    """The full extraction is the reduction's input and its reference: missing, empty,
+    without its subcircuit or cut (the reducer and the parser read a subcircuit
+    without its .ends as whole), the command fails (exit 1) before any bench, leaves
+    no reduced netlist and no verdict, and an earlier run's are deleted."""
+    build = _build_with_full_netlist(tmp_path, 1)
+    full = build / "pex" / "driver_n1.pex.spice"
+    text = full.read_text()
+    ran = []
+    monkeypatch.setattr(rd, "agreement", lambda *a: ran.append("agreement") or [])
+    monkeypatch.setattr(rd, "tran_point_seconds", lambda *a: ran.append("tran") or {})
+    # the intact netlist passes this step (the fake agreement then gives no corner)
+    assert rd.whole_netlist(full, "driver_n1") == text
+    if how == "missing":
+        full.unlink()
+    elif how == "empty":
+        full.write_text("")
+    elif how == "no subckt":
+        full.write_text(text.replace(".subckt driver_n1", "* .subckt driver_n1"))
+    elif how == "cut before its .ends":
+        full.write_text(text[:text.index(".ends")])
+    else:
+        full.write_text(text[:text.index(".ends") + 3])
+    for old in ("driver_n1.red.spice", "reduce.json"):
+        (build / "pex" / old).write_text("from an earlier run\n")
+    assert rd.main(["--units", "1", "--build", str(build)]) == 1
+    assert ran == []
+    assert not (build / "pex" / "driver_n1.red.spice").exists() and not (build / "pex" / "reduce.json").exists()
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "FAILED: the full netlist" in err[0], err
 
 
 # ------------------------------------------------------------ the benches use a reduction only where it agreed

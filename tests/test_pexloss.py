@@ -1,9 +1,9 @@
-"""Where the extracted gain goes (kobias.pexloss), on a hand-made 'extraction' of the
-N=1 driver: the schematic's devices with a few known parasitics planted on named nets.
-Taking everything out must give back the schematic's gain; the planted emitter
-resistance must be found on the unit's emitter net and weigh more than the smaller
-base resistance; a capacitor across the ballast (which raises the gain) must show as
-a negative recovery on the emitter net. N=1 runs take a second or two each."""
+"""Where the extracted gain goes (kobias.pexloss), on a stand-in 'extraction' of the N=1
+driver that this file writes: the schematic's devices with a few known parasitics
+planted on named nets. Taking everything out must give back the schematic's gain; the
+planted emitter resistance must be found on the unit's emitter net and weigh more than
+the smaller base resistance; a capacitor across the ballast (which raises the gain)
+must show as a negative recovery on the emitter net. N=1 runs take a second or two each."""
 from __future__ import annotations
 
 
@@ -21,13 +21,13 @@ def _node(net: str) -> str:
     return net.replace("/", "_").lower()
 
 
-def _hand_extraction(sch_text: str) -> str:
+def _planted_extraction(sch_text: str) -> str:
     """The N=1 schematic flattened into one subckt, Magic-style node names, with:
     15 ohm from the unit's emitter to its ballast head (emit), 5 ohm from the unit's
     base to the base line (base), 0.5 ohm in the ballast's ground return (gnd),
     2 pF across the ballast (emit to gnd), 0.3 pF on the collector node (col)."""
     ref = flatten(sch_text, TOP)
-    lines = [f"* hand-made extraction of {TOP} for tests/test_pexloss.py",
+    lines = [f"* stand-in extraction of {TOP} written by tests/test_pexloss.py",
              "*   npn13G2 at (10.00, 3.89) um b: base.h0 -> base 5 ohm (planted)",
              f".subckt {TOP} {' '.join(ref.pins)}"]
     for k, d in enumerate(ref.devices):
@@ -55,7 +55,7 @@ def case(tmp_path_factory):
     sch = d / f"{TOP}.spice"
     sch.write_text(sch_text)
     pex = d / f"{TOP}.pex.spice"
-    pex.write_text(_hand_extraction(sch_text))
+    pex.write_text(_planted_extraction(sch_text))
     ex = pl.load(pex, sch, TOP)
     return ex, sch, d
 
@@ -89,7 +89,7 @@ def test_continuation_of_a_parasitic_is_refused():
         pl._elements([".subckt t a b", "R0 a b 1", "+ tc1=0", ".ends"], "t")
 
 
-def test_attribution_on_the_hand_made_extraction(case):
+def test_attribution_on_the_planted_extraction(case):
     ex, sch, d = case
     out = pl.run_all(ex, sch, d / "runs", jobs=2)
     sch_db, ext_db = out["schematic"].gain_db, out["extracted"].gain_db

@@ -200,8 +200,8 @@ def test_a_failed_report_step_leaves_no_report(build, capsys, tmp_path):
 
 @pytest.mark.parametrize("mode", ["C-only", None, "rc"])
 def test_an_extraction_that_is_not_r_c_does_not_pass(build, capsys, mode):
-    """pex --allow-c-only writes a C-only verdict with an empty problem list (no
-    series R, so nothing about the wiring was checked): the report must not read it
+    """A C-only verdict (no series R, so nothing about the wiring was checked; the pex
+    step refuses one, this verdict is written by the test): the report must not read it
     as PASS; neither a verdict naming no mode, nor one spelled otherwise than "RC"."""
     d = json.loads((build / "pex" / "pex.json").read_text())
     if mode is None:

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from kobias.signoff import kit, samples
+from kobias.signoff import kit
+from tests import samples
 
 CASES = Path(__file__).parent / "cases"
 
@@ -474,14 +475,16 @@ def test_lvs_deck_problems_terms():
 def test_lvs_layout_pin_the_schematic_lacks_fails(tmp_path):
     """A pin M drawn in the layout, not in the schematic. The deck passes it (its
     flag_missing_ports looks for schematic pins in the layout, not the reverse):
-    the pin pairing alone fails it."""
+    the pin pairing fails it, and so does the verdict's check of the layout's pins
+    against the CDL's ports (a cell that is not a driver block: the same set)."""
     from kobias.signoff.lvs import run_lvs
 
     gds = samples.rchain(tmp_path / "rchain.gds", pin_m=True)
     res = run_lvs(str(gds), str(CASES / "rchain.cdl"), str(tmp_path / "lvs"), extra=["--no_series_res"])
     assert "Congratulations! Netlists match." in (tmp_path / "lvs" / "kobias_lvs.log").read_text()
     assert not res.match
-    assert res.problems == ["RCHAIN: pin M / -: unpaired"], res.summary()
+    assert res.problems == ["RCHAIN: pin M / -: unpaired", "rchain: layout pins m are not CDL ports"], \
+        res.summary()
 
 
 def test_lvs_schematic_pin_the_layout_lacks_fails(tmp_path):
@@ -495,8 +498,8 @@ def test_lvs_schematic_pin_the_layout_lacks_fails(tmp_path):
     res = run_lvs(str(gds), str(cdl), str(tmp_path / "lvs"), extra=["--no_series_res"])
     assert not res.match
     assert "RCHAIN: pin - / M: unpaired" in res.problems, res.summary()
-    assert [p for p in res.problems if not p.startswith("the deck ")] == ["RCHAIN: pin - / M: unpaired"], \
-        res.summary()
+    assert [p for p in res.problems if not p.startswith("the deck ")] == \
+        ["RCHAIN: pin - / M: unpaired", "rchain: CDL ports m have no layout pin"], res.summary()
 
 
 def test_lvs_layout_and_schematic_with_pin_m_match(tmp_path):
@@ -754,9 +757,10 @@ def test_pex_falls_back_to_c_only_when_extresist_crashes(tmp_path):
     assert "R+C extraction failed" in reason and (work / "ant.ext").is_file()
 
 
-def test_pex_cli_refuses_c_only_for_signoff(tmp_path, monkeypatch):
+def test_pex_cli_refuses_c_only_for_signoff(tmp_path, monkeypatch, capsys):
     """The sign-off command fails when extraction fell back to C only (no series R),
-    unless asked: the R+C stage is made to fail here as extresist does on dantenna."""
+    and no option makes it accept that: the R+C stage is made to fail here as extresist
+    does on dantenna. The python API says the same in the report's own problems."""
     import json
 
     from kobias.signoff import pex, pex_magic
@@ -770,17 +774,23 @@ def test_pex_cli_refuses_c_only_for_signoff(tmp_path, monkeypatch):
 
     monkeypatch.setattr(pex_magic, "run_magic", rc_stage_crashes)
     gds = samples.hbt_cell(tmp_path / "hbt.gds")
-    args = [str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--pins", "C,B,GND"]
+    args = [str(gds), str(tmp_path / "out"), "--top", "hbt_cell", "--ref", str(CASES / "hbt_cell.cdl")]
     rc = pex.main(args)
     verdict = json.loads((tmp_path / "out" / "pex.json").read_text())
     assert verdict["mode"] == "C-only"
     assert rc == 1 and any("sign-off needs R+C" in p for p in verdict["problems"]), verdict
+    capsys.readouterr()
     args[1] = str(tmp_path / "out2")
-    assert pex.main(args + ["--allow-c-only"]) == 0
+    with pytest.raises(SystemExit) as e:  # no option accepts a C-only extraction
+        pex.main(args + ["--allow-c-only"])
+    assert e.value.code == 2 and "--allow-c-only" in capsys.readouterr().err
+    assert not (tmp_path / "out2" / "pex.json").exists()
+    rep = pex.run_pex_report(str(gds), str(tmp_path / "api"), "hbt_cell", ["C", "B", "GND"])
+    assert rep.mode == "C-only" and any("sign-off needs R+C" in p for p in rep.problems), rep.problems
 
 
 # ------------------------------------------------------------------ R networks in series
-_GOOD_RC = """* hand-written R+C netlist: every device terminal on its node of the network
+_GOOD_RC = """* R+C netlist written for this test: every device terminal on its node of the network
 .subckt blk A B GND
 XR1 A.t0 B.t0 GND.t1 rppd w=1u l=2u m=1 b=0
 XQ1 C B.t1 E.t0 GND.t2 npn13G2 Nx=1 le=0.9u we=0.07u
@@ -881,7 +891,7 @@ def test_magic_tech_values_as_cited():
     assert [rpath.cont_cuts(w - 0.14, 0.16) for w in (6.0, 1.0, 0.5)] == [17, 3, 1]
 
 
-def test_rpath_strap_and_vias_match_hand_estimates():
+def test_rpath_strap_and_vias_match_the_sheet_formula():
     """klayout.pex with Magic's numbers against R = Rsheet * L / W for straight
     straps on Metal1 and TopMetal1, and R_cut / n for a via array (metal spreading
     in the via landing adds a little: within 3 %)."""
@@ -897,8 +907,8 @@ def test_rpath_strap_and_vias_match_hand_estimates():
         ports = [rpath.Port([(k, kdb.Polygon(kdb.Box(0, 0, end, W)))], []),
                  rpath.Port([(k, kdb.Polygon(kdb.Box(L - end, 0, L, W)))], [])]
         r = rpath.effective_r(rpath.extract(geo, ports, 0.001, mt))[1]
-        hand = mt.sheet[k] * (length - end / 1000) / width  # between the ports' centres
-        assert abs(r / hand - 1) < 0.01, (k, length, width, r, hand)
+        formula = mt.sheet[k] * (length - end / 1000) / width  # between the ports' centres
+        assert abs(r / formula - 1) < 0.01, (k, length, width, r, formula)
     # 3 x 3 Via1 array between Metal1 and Metal2 plates
     plate = kdb.Box(0, 0, 1600, 1600)
     cuts = kdb.Region([kdb.Box(200 + i * 480, 200 + j * 480, 390 + i * 480, 390 + j * 480)
@@ -913,7 +923,7 @@ def test_rpath_strap_and_vias_match_hand_estimates():
         rpath.extract(geo, ports, 0.001, mt)
 
 
-def test_pex_hbt_branch_matches_hand_estimate(tmp_path):
+def test_pex_hbt_branch_matches_the_sheet_formula(tmp_path):
     """npn13G2 whose collector reaches pin C through a straight 30 um x 0.3 um Metal1
     strap: the collector branch in the extracted netlist is Rsheet * L / W = 11.0 ohm
     (within 3 %: the PCell's collector bar and the pin's own length)."""
@@ -926,8 +936,8 @@ def test_pex_hbt_branch_matches_hand_estimate(tmp_path):
     assert check_extracted(rep.spice, CASES / "hbt_cell.cdl") == []
     c = [a for a in rep.attaches if a.term == "c"]
     assert len(c) == 1 and c[0].node == "C", rep.attaches
-    hand = rpath.magic_tech().sheet[0] * 30.0 / 0.3
-    assert abs(c[0].r_ohm / hand - 1) < 0.03, (c[0].r_ohm, hand)
+    formula = rpath.magic_tech().sheet[0] * 30.0 / 0.3
+    assert abs(c[0].r_ohm / formula - 1) < 0.03, (c[0].r_ohm, formula)
     text = rep.spice.read_text()
     line = [ln for ln in text.splitlines() if ln.startswith("R") and ln.split()[1:3] == [c[0].term_node, "C"]]
     assert len(line) == 1 and abs(float(line[0].split()[3]) / c[0].r_ohm - 1) < 1e-3, line

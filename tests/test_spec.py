@@ -71,7 +71,8 @@ def full_figures(row: sp.Row, value: float, units: int) -> dict:
     out = []
     for c, t, v in itertools.product(*axes.values()):
         cond = {"units": units, "corner": c, "temp_c": t, "view": v}
-        out.append({"value": value, "conditions": {k: x for k, x in cond.items() if x is not None}})
+        out.append({"value": value, "unit": row.unit,
+                    "conditions": {k: x for k, x in cond.items() if x is not None}})
     return {row.measure: out}
 
 
@@ -371,12 +372,36 @@ def test_spine_row_reuses_measure_with_its_own_limit(spec):
     ({"value": True, "conditions": {"units": 8}}, "finite"),
     ({"value": "15", "conditions": {"units": 8}}, "finite"),
     ({"value": 15.0}, "conditions"),
-    ({"value": 15.0, "conditions": {"units": 1}}, "units=1"),
-    ({"value": 15.0, "conditions": {}}, "units=None"),
+    ({"value": 15.0, "unit": "dB", "conditions": {"units": 1}}, "units=1"),
+    ({"value": 15.0, "unit": "dB", "conditions": {}}, "units=None"),
+    ({"value": 15.0, "conditions": {"units": 8}}, "has no unit"),
+    ({"value": 15.0, "unit": None, "conditions": {"units": 8}}, "has no unit"),
+    ({"value": 15.0, "unit": "", "conditions": {"units": 8}}, "has no unit"),
+    ({"value": 15.0, "unit": " ", "conditions": {"units": 8}}, "has no unit"),
+    ({"value": 15.0, "unit": 1, "conditions": {"units": 8}}, "unit must be text"),
 ])
 def test_bad_figures_are_refused(spec, bad, msg):
     with pytest.raises(sp.FiguresError, match=msg):
         sp.check(spec, {"gain_db": bad}, 8)
+
+
+@pytest.mark.parametrize("row_id, n", [("gain_db", 8), ("kmin", 8), ("icq_ma", 8), ("n1_icq_ma", 1)])
+def test_a_figure_without_its_unit_is_refused_in_one_line(spec, tmp_path, row_id, n):
+    """Every figure of a passing row names its unit; the same file with one figure's
+    unit removed (one combination of one row) is refused, by check() and by the CLI
+    (one line on stderr naming the figure, exit 2), never read as a pass."""
+    row = spec.row(row_id)
+    inside = row.limit + (1.0 if row.sense == "min" else -1.0) * (0.1 if row.unit == "1" else 1.0)
+    figs = full_figures(row, inside, n)
+    assert status(spec, row_id, figs, units=n).status == "PASS"
+    out = _cli("--figures", str(_write_figs(tmp_path / "ok.json", figs)), "--units", str(n))
+    assert out.returncode == 0, out.stderr
+    del figs[row.measure][-1]["unit"]
+    with pytest.raises(sp.FiguresError, match=rf"{row.measure}: value .* has no unit"):
+        sp.check(spec, figs, n)
+    out = _cli("--figures", str(_write_figs(tmp_path / "bad.json", figs)), "--units", str(n))
+    err = out.stderr.strip().splitlines()
+    assert out.returncode == 2 and len(err) == 1 and "has no unit" in err[0] and row.measure in err[0], out
 
 
 def test_figure_in_another_unit_is_refused(spec):
@@ -389,7 +414,7 @@ def test_figure_in_another_unit_is_refused(spec):
 
 
 def test_unknown_measures_are_listed_unused(spec):
-    rep = sp.check(spec, {"icq_ma_pex": {"value": 1.0, "conditions": {"units": 1}}}, 1)
+    rep = sp.check(spec, {"icq_ma_pex": {"value": 1.0, "unit": "mA", "conditions": {"units": 1}}}, 1)
     assert rep.unused == ["icq_ma_pex"]
     assert any("UNUSED" in line and "icq_ma_pex" in line for line in rep.lines())
 

@@ -1,5 +1,5 @@
 """kobias.sweep without the kit flows: each make step is replaced by a stand-in that
-writes what the real step leaves (a GDS drawn here, hand-made drc.json / lvs.json),
+writes what the real step leaves (a GDS drawn here, drc.json / lvs.json written here),
 so the table, the verdicts and the exit status are checked in a second or two."""
 from __future__ import annotations
 

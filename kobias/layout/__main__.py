@@ -1,4 +1,4 @@
-"""python -m kobias.layout --units N --out build/nN/driver_nN.gds [--fault KIND]"""
+"""python -m kobias.layout --units N --out build/nN/driver_nN.gds"""
 from __future__ import annotations
 
 import argparse
@@ -6,18 +6,17 @@ import sys
 
 from ..sizing import SizingError, check_units
 from ..tiler import driver
-from . import FAULTS, KitMissing, LayoutError, build_gds
+from . import KitMissing, LayoutError, build_gds
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kobias.layout", description=__doc__)
     ap.add_argument("--units", required=True, help="number of units N (1..16)")
     ap.add_argument("--out", required=True, help="GDS path to write")
-    ap.add_argument("--fault", choices=FAULTS, default=None, help="plant one layout fault")
     a = ap.parse_args(argv)
     try:
         n = check_units(a.units)
-        build_gds(driver(n), a.out, a.fault)
+        build_gds(driver(n), a.out)
     except (SizingError, LayoutError, KitMissing) as e:
         print(f"kobias.layout: error: {e}", file=sys.stderr)
         return 2

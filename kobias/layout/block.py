@@ -67,16 +67,6 @@ SHIELD_CLEAR = 0.3  # the plate to the risers' Metal3 ends
 RISER_W = 0.6       # a shielded riser's Metal2 between its via pads (2.6 ohm a unit at N=8)
 SHIELD_WING = 8.0   # the plate beyond the shielded risers, where the bank is free
 
-FAULTS = ("spacing", "open", "short", "missize", "noguard", "missize_5nm")
-
-# Planted faults just past their limits (5 nm, the kit's grid):
-# 'spacing': Metal4 tracks 0.235 um apart. Both tracks are wider than 0.39 um and
-# run side by side for more than 1 um, so the kit's M4.e (0.24 um) is the rule
-# there, not M4.b (0.21); M4.f (0.60) needs a line wider than 10 um.
-SPACING_FAULT_GAP = 0.235
-# 'missize_5nm': the units' ballast drawn this much longer than the schematic (m)
-MISSIZE_STEP = 5e-9
-
 # Track order bottom-up: the units' nets nearest the units' row (rfout, their large
 # current, first), the shared gnd and base in the middle, the bias cell's own nets
 # (to the reference and to the pins) nearest it. gnd, the widest track, lies between
@@ -211,7 +201,7 @@ Span = tuple[float, float, float, float]  # x0, x1, y0, y1 of a Metal3 riser in 
 
 
 def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub], tracks: dict[str, Track],
-                     risers: list[Span], cut: bool = False) -> None:
+                     risers: list[Span]) -> None:
     """Join a leaf's SHIELDED exports to their tracks under a gnd plate: each drops to
     Metal2 at the leaf's edge (Via2), runs up on Metal2 to its track, and meets it on
     a Metal3 pad (Via2 and Via3); the Metal3 plate over them, from the leaf's edge to
@@ -220,8 +210,7 @@ def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub
     (the rfout track's field reaches a riser round the plate's edge: 62 aF to vref
     with the plate flush, enough for |S22| 1.02; 2 aF with 8 um wings, at N=8).
     others: the leaf's other exports, none of which may lie under the plate; risers:
-    every other Metal3 riser of the bank, which the wings keep EXPORT_GAP from. cut
-    (planted 'open'): the first export is not joined to its Metal2 riser."""
+    every other Metal3 riser of the bank, which the wings keep EXPORT_GAP from."""
     y = gnd.y0
     if any(s.y0 != y for s in stubs):
         raise LayoutError("shielded exports of one leaf must end at one edge")
@@ -237,10 +226,9 @@ def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub
     if any(a < x1 and b > x0 for a, b in near):
         raise LayoutError("a riser of the bank runs through a shield plate")
     cv.box("Metal3", snap(min(wx0, x0)), py0, snap(max(wx1, x1)), py1)
-    for i, s in enumerate(stubs):
+    for s in stubs:
         t = tracks[s.net]
-        if not (cut and i == 0):
-            via_array(cv, "Via2", s.x0, y - 0.55, s.x1, y - 0.05)
+        via_array(cv, "Via2", s.x0, y - 0.55, s.x1, y - 0.05)
         # full width where the vias are, RISER_W between (under the plate: Metal2 to
         # Metal3 is 67 aF/um2, 2 fF a unit at 1.5 um wide)
         cx = (s.x0 + s.x1) / 2
@@ -253,8 +241,8 @@ def connect_shielded(cv: Canvas, stubs: list[Stub], gnd: Stub, others: list[Stub
     connect_stub(cv, gnd, tracks["gnd"], y - 0.3)
 
 
-def _leaves(ly: db.Layout, top: Cell, fault: str | None) -> dict[str, Leaf]:
-    """One leaf per cell (the units share theirs: a planted fault is in every unit)."""
+def _leaves(ly: db.Layout, top: Cell) -> dict[str, Leaf]:
+    """One leaf per cell (the units share theirs)."""
     leaves: dict[str, Leaf] = {}
     for inst in top.instances:
         c = inst.cell
@@ -262,18 +250,7 @@ def _leaves(ly: db.Layout, top: Cell, fault: str | None) -> dict[str, Leaf]:
             continue
         if c.name not in LEAF_LAYOUTS:
             raise LayoutError(f"{top.name}/{inst.name}: no layout for cell {c.name}")
-        scale = None
-        if fault == "missize" and c.name == "unit_cell":
-            # planted: the unit's ballast drawn at twice its length (in the one
-            # unit_cell every unit instance shares, so the hierarchy stays the
-            # schematic's and LVS reports a size difference, not a new cell)
-            scale = {"RE": 2.0}
-        if fault == "missize_5nm" and c.name == "unit_cell":
-            # planted: the same ballast one grid step (5 nm) longer; um() rounds the
-            # scaled length to 1 nm, so the PCell gets exactly l + 5 nm
-            l_re = c.device("RE").params["l"]
-            scale = {"RE": (l_re + MISSIZE_STEP) / l_re}
-        leaves[c.name] = LEAF_LAYOUTS[c.name](ly, c, c.name, scale)
+        leaves[c.name] = LEAF_LAYOUTS[c.name](ly, c, c.name)
     return leaves
 
 
@@ -353,7 +330,7 @@ def choose_bias(ly: db.Layout, top: Cell, row: list[Placed], up: list[tuple[str,
     names = {d.name for d in c.devices}
     for k, fl in enumerate(FAR_LEFT):
         if all(n in names for n in fl):
-            cands.append(LEAF_LAYOUTS["bias_cell"](ly, c, f"bias_cell$far{k}", None, far_left=fl))
+            cands.append(LEAF_LAYOUTS["bias_cell"](ly, c, f"bias_cell$far{k}", far_left=fl))
     rx0, rx1 = min(p.x for p in row), max(p.x1 for p in row)
 
     def rfin_x(lf: Leaf) -> float:
@@ -375,10 +352,8 @@ def choose_bias(ly: db.Layout, top: Cell, row: list[Placed], up: list[tuple[str,
     return cands[best]
 
 
-def assemble(top: Cell, fault: str | None = None) -> db.Layout:
+def assemble(top: Cell) -> db.Layout:
     """The whole driver block as a layout whose top cell is top.name."""
-    if fault is not None and fault not in FAULTS:
-        raise LayoutError(f"unknown fault {fault!r}; choose from {FAULTS}")
     if not top.instances:
         raise LayoutError(f"{top.name} has no instances to place")
     top.check()
@@ -389,7 +364,7 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
     ly = new_layout()
     tc = ly.create_cell(top.name)
     cv = Canvas(ly, tc)
-    leaves = _leaves(ly, top, fault)
+    leaves = _leaves(ly, top)
     row = place_row(ly, top, leaves)
     cell_of = {i.name: i.cell.name for i in top.instances}
     inst_of = {i.name: i for i in top.instances}
@@ -439,37 +414,20 @@ def assemble(top: Cell, fault: str | None = None) -> db.Layout:
     for p in row:
         ex = [s for name, s in up if name == p.name]
         shielded = [s for s in ex if s.net in SHIELDED]
-        # planted 'open': the first unit's base feed cut at its leaf's edge
-        cut = fault == "open" and p.name == units[0]
         if shielded:
             gnd = [s for s in ex if s.net == "gnd"]
             if len(gnd) != 1:
                 raise LayoutError(f"{p.name}: shielded exports need the leaf's one gnd export beside them")
             others = [s for s in ex if s not in shielded and s is not gnd[0]]
             g = (gnd[0].x0, gnd[0].x1, gnd[0].y0 - 0.3, tracks["gnd"].y1)  # the plate's own riser
-            connect_shielded(cv, shielded, gnd[0], others, tracks, [r for r in risers if r != g], cut)
+            connect_shielded(cv, shielded, gnd[0], others, tracks, [r for r in risers if r != g])
         for s in ex:
             if s not in shielded and not (shielded and s.net == "gnd"):
                 connect_stub(cv, s, tracks[s.net], s.y0 - 0.3)  # overlap the leaf's stub end
     for s in [s for p in above for s in nets(p)]:
         connect_stub(cv, s, tracks[s.net], s.y0 + 0.3, down=True)
-    if fault == "spacing":
-        # planted: vcas track widened up to SPACING_FAULT_GAP from the next track
-        # above it (one grid step under M4.e), over their common run
-        t = tracks["vcas"]
-        nxt = min((u for u in tracks.values() if u.y0 >= t.y1), key=lambda u: u.y0)
-        x0, x1 = max(t.x0, nxt.x0), min(t.x1, nxt.x1)
-        if x1 - x0 <= 1.0 or nxt.y0 - t.y1 <= SPACING_FAULT_GAP:
-            raise LayoutError(f"spacing fault: no room beside {nxt.net} ({x1 - x0:.2f} um run)")
-        cv.box("Metal4", t.x0, t.y1, t.x1, snap(nxt.y0 - SPACING_FAULT_GAP))
-    if fault == "short":
-        # planted: rfout and vcas bridged beside the pins
-        a, b = tracks["rfout"], tracks["vcas"]
-        cv.box("Metal4", x_pin + PIN_LEN + 0.2, a.y0, x_pin + PIN_LEN + 1.0, b.y1)
-
-    if fault != "noguard":
-        draw_guard_ring(cv, bx0, 0.0, block_right, row_top)
-    # the gnd buses lie over the ring (planted 'noguard': the ring alone goes)
+    draw_guard_ring(cv, bx0, 0.0, block_right, row_top)
+    # the gnd buses lie over the ring
     by0, by1 = draw_ground(cv, tracks["gnd"], ring_box(bx0, 0.0, block_right, row_top), bx0, row_top,
                            [t for p in row for t in p.taps()], [t for p in above for t in p.taps()])
     for p in top.pins:

@@ -92,17 +92,15 @@ def _rank(net: str, near_bank: tuple[str, ...]) -> int:
     return near_bank.index(net) if net in near_bank else len(near_bank)
 
 
-def _device_height(d, l_scale, ports, side, flip) -> float:
+def _device_height(d, ports, side, flip) -> float:
     """A device's footprint height, drawn once in a scratch layout."""
     sly = new_layout()
-    p = draw_device(Canvas(sly, sly.create_cell("scratch")), d, 0.0, (l_scale or {}).get(d.name, 1.0), ports,
-                    side, flip)
+    p = draw_device(Canvas(sly, sly.create_cell("scratch")), d, 0.0, ports, side, flip)
     return p.y1 - p.y0
 
 
-def _row_height(devs, l_scale, want, sides, flips) -> float:
-    return max(_device_height(d, l_scale, frozenset(want.get(d.name, ())), sides[i], flips[i])
-               for i, d in enumerate(devs))
+def _row_height(devs, want, sides, flips) -> float:
+    return max(_device_height(d, frozenset(want.get(d.name, ())), sides[i], flips[i]) for i, d in enumerate(devs))
 
 
 def _raised(p: Placed, dy: float) -> Placed:
@@ -136,8 +134,7 @@ def draw_straps(cv: Canvas, placed: list[Placed], straps: list[Strap]) -> None:
         cv.box("Metal2", rx0, min(ya0, yb0), rx1, max(ya1, yb1))
 
 
-def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
-               l_scale: dict[str, float] | None = None, order: list[str] | None = None,
+def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list[str] | None = None,
                straps: list[Strap] | None = None, exports_at: int | None = None,
                export_order: list[str] | None = None, track_order: list[str] | None = None,
                near_bank: tuple[str, ...] = (), track_gaps: dict[str, tuple[float, float]] | None = None) -> Leaf:
@@ -186,7 +183,7 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
         b_net = ro.q.term("b")
         left = b_net in c.pins and b_net != ro.gnd
         room = GND_EXPORT_W + EXPORT_GAP + BASE_EXPORT_W if left else 0.0
-        placed, stubs, x, cuts = build_power_devices(cv, c, ro, l_scale, room)
+        placed, stubs, x, cuts = build_power_devices(cv, c, ro, room)
         x = snap(x + DEV_GAP)
         bus_net, y_floor = ro.gnd, BUS_H - 0.1
         if left:
@@ -218,19 +215,18 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
         flips = [d.kind == "rppd" and _rank(d.term("a"), near_bank) < _rank(d.term("b"), near_bank)
                  for d in devs]
         near = [any(n in near_bank for n in d.nets) for d in devs]
-        y_row = _row_height(devs, l_scale, want, sides, flips) if any(near) else 0.0
+        y_row = _row_height(devs, want, sides, flips) if any(near) else 0.0
         for i, d in enumerate(devs):
             if i == exports_at:
                 exports, x = _export_columns(_export_nets(c, export_order), x)
                 x = snap(x - EXPORT_GAP + DEV_GAP)
             ports = frozenset(want.get(d.name, ()))
             if near[i]:  # drawn with its top at the row's: right under the bank
-                h = _device_height(d, l_scale, ports, sides[i], flips[i])
+                h = _device_height(d, ports, sides[i], flips[i])
                 dy = snap(y_row - h)
-                p = _raised(draw_device(cv.moved(0.0, dy), d, x, (l_scale or {}).get(d.name, 1.0), ports,
-                                        sides[i], flips[i]), dy)
+                p = _raised(draw_device(cv.moved(0.0, dy), d, x, ports, sides[i], flips[i]), dy)
             else:
-                p = draw_device(cv, d, x, (l_scale or {}).get(d.name, 1.0), ports, sides[i], flips[i])
+                p = draw_device(cv, d, x, ports, sides[i], flips[i])
             placed.append(p)
             x = p.x1 + DEV_GAP
         draw_straps(cv, placed, straps or [])
@@ -292,17 +288,15 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None,
                 taps, cuts)
 
 
-def layout_unit_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
-                     l_scale: dict[str, float] | None = None) -> Leaf:
+def layout_unit_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
     """unit_cell: Q1 (npn), RE (ballast), M1 (cascode); out, vcas, base and gnd
     exported at the cell's right end."""
-    return build_leaf(ly, c, cell_name, l_scale)
+    return build_leaf(ly, c, cell_name)
 
 
-def layout_dummy_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
-                      l_scale: dict[str, float] | None = None) -> Leaf:
+def layout_dummy_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
     """dummy_cell: the unit's devices drawn alike, every terminal carried to gnd."""
-    return build_leaf(ly, c, cell_name, l_scale)
+    return build_leaf(ly, c, cell_name)
 
 
 def bias_plan(c: Cell, far_left: tuple[str, ...] = ()) -> tuple[list[str], list[Strap], int]:
@@ -365,12 +359,11 @@ INPUT_NETS = ("rfin", "base")
 INPUT_GAP = 2.0
 
 
-def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
-                     l_scale: dict[str, float] | None = None, far_left: tuple[str, ...] = ()) -> Leaf:
+def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None, far_left: tuple[str, ...] = ()) -> Leaf:
     """bias_cell: T2, the rppd network and the MIMs; its pins exported in the middle
     (order, straps and exports: bias_plan)."""
     order, straps, at = bias_plan(c, far_left)
-    return build_leaf(ly, c, cell_name, l_scale, order, straps, exports_at=at, track_order=list(INPUT_NETS),
+    return build_leaf(ly, c, cell_name, order, straps, exports_at=at, track_order=list(INPUT_NETS),
                       near_bank=INPUT_NETS, track_gaps={"base": (0.0, INPUT_GAP)})
 
 
@@ -382,8 +375,7 @@ STAB_EXPORTS = ["rfin", "vcc", "gnd", "rfout"]
 STAB_TRACKS = ["rfout", "vcc", "hs", "rfin", "gnd"]
 
 
-def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
-                     l_scale: dict[str, float] | None = None) -> Leaf:
+def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
     """stab_cell: RHS, CHS, ROS left to right, the exports rfin, vcc, gnd, rfout at the
     right. Nothing of the input (rfin) crosses or overlaps the output's metal (rfout):
     rfout's track is the lowest, from ROS's rfout head (right of its body) to its export,
@@ -395,7 +387,7 @@ def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     Each export carries its pin's name (a Metal3 label): ROS alone joins rfout and vcc
     inside the cell, so without names the two nets are interchangeable and LVS can only
     pair them by guess (MatchWithWarning)."""
-    lf = build_leaf(ly, c, cell_name, l_scale, STAB_ORDER, export_order=STAB_EXPORTS, track_order=STAB_TRACKS,
+    lf = build_leaf(ly, c, cell_name, STAB_ORDER, export_order=STAB_EXPORTS, track_order=STAB_TRACKS,
                     near_bank=INPUT_NETS[:1])
     cv = Canvas(ly, lf.cell)
     for e in lf.pin_stubs:
@@ -403,11 +395,10 @@ def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None,
     return lf
 
 
-def layout_bias_ref(ly: db.Layout, c: Cell, cell_name: str | None = None,
-                    l_scale: dict[str, float] | None = None) -> Leaf:
+def layout_bias_ref(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
     """bias_ref: T1 and T3 side by side, T1's emitter strapped to T3's collector on
     Metal2 (the clamp's current path), exports at the right."""
-    return build_leaf(ly, c, cell_name, l_scale, ["QT1", "QT3"], [("QT1", "e", "QT3", "c")])
+    return build_leaf(ly, c, cell_name, ["QT1", "QT3"], [("QT1", "e", "QT3", "c")])
 
 
 LEAF_LAYOUTS = {"unit_cell": layout_unit_cell, "dummy_cell": layout_dummy_cell, "bias_cell": layout_bias_cell,

@@ -227,8 +227,7 @@ def draw_npn(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset()) 
 
 
 # ------------------------------------------------------------------ rppd
-def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: frozenset = frozenset(),
-              flip: bool = False) -> Placed:
+def draw_rppd(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset(), flip: bool = False) -> Placed:
     """rppd PCell (body along y). Terminal a = bottom head, b = top head (flip: the
     other way round, the body is symmetric); sub = substrate.
 
@@ -240,12 +239,11 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: fr
     so the head's current spreads with little metal R, and the port is that plate's
     Metal2 carried to the footprint's edge (the bottom head's jog already reaches
     the right edge).
-    l_scale only serves the planted 'missize' fault.
     """
     ly = cv.layout
-    w, l = dev.params["w"], dev.params["l"] * l_scale
+    w, l = dev.params["w"], dev.params["l"]
     if l * 1e6 > LONG_RPPD and not ports:
-        return draw_rppd_lying(cv, dev, x, l_scale)
+        return draw_rppd_lying(cv, dev, x)
     pc = pcell(ly, "rppd", w=um(w), l=um(l))
     bb = pc.dbbox()
     heads = sorted(_boxes(pc, 8, 0), key=lambda b: b.center().y)
@@ -299,13 +297,13 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0, ports: fr
 LONG_RPPD = 30.0  # um: a longer rppd lies along x (draw_rppd_lying)
 
 
-def draw_rppd_lying(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0) -> Placed:
+def draw_rppd_lying(cv: Canvas, dev: Device, x: float) -> Placed:
     """rppd PCell turned a quarter (body along x, head a left, head b right), each
     head stacked up to Metal3 in place as its stub.
 
     A long resistor standing up (R2 of the bias cell: 97 um) would set its leaf's
     height, and with it the height every leaf's exports climb to the top tracks."""
-    w, l = dev.params["w"], dev.params["l"] * l_scale
+    w, l = dev.params["w"], dev.params["l"]
     pc = pcell(cv.layout, "rppd", w=um(w), l=um(l))
     rot = 3  # clockwise: the PCell's bottom head (a) comes to the left
     t = db.DTrans(rot, False, 0, 0)
@@ -472,8 +470,8 @@ def draw_cmim(cv: Canvas, dev: Device, x: float, side: str = "R") -> Placed:
     return Placed(dev.name, x, 0.0, x + (bb.right - fp_left), bb.height(), [s.moved(dx, dy) for s in stubs])
 
 
-def draw_device(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0,
-                ports: frozenset = frozenset(), side: str = "R", flip: bool = False) -> Placed:
+def draw_device(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset(), side: str = "R",
+                flip: bool = False) -> Placed:
     """Draw dev at x; ports: the (terminal, 'L'/'R') side ports to draw (npn13G2, rppd);
     side: the side of a cap_cmim's top plate stub (towards the leaf's exports); flip: a
     standing rppd's terminal a at its top head."""
@@ -482,7 +480,7 @@ def draw_device(cv: Canvas, dev: Device, x: float, l_scale: float = 1.0,
     if dev.kind == "npn13G2":
         return draw_npn(cv, dev, x, ports)
     if dev.kind == "rppd":
-        return draw_rppd(cv, dev, x, l_scale, ports, flip)
+        return draw_rppd(cv, dev, x, ports, flip)
     if dev.kind == "sg13_hv_nmos":
         return draw_nmos(cv, dev, x)
     if dev.kind == "cap_cmim":

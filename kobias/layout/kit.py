@@ -19,7 +19,7 @@ from ..kit import load_sg13_dev
 
 
 class LayoutError(ValueError):
-    """A layout that cannot be drawn from the given cell (bad size, bad N, bad fault)."""
+    """A layout that cannot be drawn from the given cell (bad size, bad N)."""
 
 
 def load_pcells() -> db.Library:

@@ -92,7 +92,7 @@ def bus_stack(cv: Canvas, x0: float, y0: float, x1: float, y1: float, top: str =
     return n
 
 
-def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float] | None = None,
+def build_power_devices(cv: Canvas, c: Cell, ro: Roles,
                         base_room: float = 0.0) -> tuple[list[Placed], list[Stub], float, dict[str, int]]:
     """Draw Q, RE, M and the power path into cv; returns (placed, stubs of the other
     terminals, right edge x, via cuts on the power path). The bus itself (y 0..BUS_H) is drawn by the caller.
@@ -105,7 +105,7 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles, l_scale: dict[str, float
     # ---------------------------------------------------------------- HBT
     qpc = npn_pcell(ly, q)
     bb, bbar, cbar, ebox, ring, hole = npn_parts(ly, qpc)
-    rpc = pcell(ly, "rppd", w=um(r.params["w"]), l=um(r.params["l"] * (l_scale or {}).get(r.name, 1.0)))
+    rpc = pcell(ly, "rppd", w=um(r.params["w"]), l=um(r.params["l"]))
     rbb = rpc.dbbox()
     heads = sorted(_boxes(rpc, 8, 0), key=lambda b: b.center().y)
     rbot, rtop = heads[0], heads[-1]

@@ -37,9 +37,12 @@ that carries the base net's name ('<net>.' prefix, the output node's) but is not
 connected to the output node through parasitic R raises, and so does a unit count
 other than the expected one (n_units, --units).
 
-balanced(rs, tol) gives the worst |R - mean| / mean and whether it is within tol.
+balanced(rs) gives the worst |R - mean| / mean and whether it is within the limit,
+kobias.limits.BASE_FEED_BALANCE_MAX (10 %), the one place it is typed: balanced(),
+off_units(), report() and the extraction's verdict (kobias.signoff.pex) read it there,
+and no argument or option moves it.
 
-CLI: python -m kobias.signoff.base_feed PEX.spice [--units N] [--tol 0.10] [--out-node NODE]
+CLI: python -m kobias.signoff.base_feed PEX.spice [--units N] [--out-node NODE]
      python -m kobias.signoff.base_feed --build build/n8 --units 8
 """
 from __future__ import annotations
@@ -51,6 +54,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..limits import BASE_FEED_BALANCE_MAX
 from .rpath import RNet, effective_r
 from .spice import Flat, SpiceError, flatten
 
@@ -90,9 +94,9 @@ class BaseFeed:
         return [u.r_ohm for u in self.units]
 
 
-def balanced(rs: list[float], tol: float = 0.10) -> tuple[float, bool]:
-    """(worst |R - mean| / mean, worst <= tol). A non-finite R (a unit not fed) or an
-    empty list is never balanced."""
+def balanced(rs: list[float]) -> tuple[float, bool]:
+    """(worst |R - mean| / mean, worst <= BASE_FEED_BALANCE_MAX). A non-finite R (a
+    unit not fed) or an empty list is never balanced."""
     rs = [float(r) for r in rs]
     if not rs or not all(math.isfinite(r) for r in rs):
         return math.inf, False
@@ -101,20 +105,20 @@ def balanced(rs: list[float], tol: float = 0.10) -> tuple[float, bool]:
         # all zero: every unit on the output node itself, equal by construction
         return (0.0, True) if all(r == 0 for r in rs) else (math.inf, False)
     worst = max(abs(r - mean) / mean for r in rs)
-    return worst, worst <= tol
+    return worst, worst <= BASE_FEED_BALANCE_MAX
 
 
-def off_units(bf: BaseFeed, tol: float = 0.10) -> list[tuple[int, UnitFeed, float]]:
+def off_units(bf: BaseFeed) -> list[tuple[int, UnitFeed, float]]:
     """(unit number in the report's order from 1, unit, (R - mean) / mean) of every unit
-    past tol on either side: what makes balanced() false, by unit."""
-    worst, ok = balanced(bf.rs, tol)
+    past BASE_FEED_BALANCE_MAX on either side: what makes balanced() false, by unit."""
+    worst, ok = balanced(bf.rs)
     if ok:
         return []
     mean = sum(bf.rs) / len(bf.rs)
     if not (math.isfinite(mean) and mean > 0):
         return [(k, u, math.inf) for k, u in enumerate(bf.units, 1)]
     return [(k, u, (u.r_ohm - mean) / mean) for k, u in enumerate(bf.units, 1)
-            if not abs(u.r_ohm - mean) / mean <= tol]
+            if not abs(u.r_ohm - mean) / mean <= BASE_FEED_BALANCE_MAX]
 
 
 class _Union:
@@ -271,8 +275,8 @@ def base_feed(pex: str | Path, top: str | None = None, n_units: int | None = Non
     return BaseFeed(out_node, rfb, feeds, order, len(comp), len(elements), notes)
 
 
-def report(bf: BaseFeed, tol: float = 0.10) -> str:
-    worst, ok = balanced(bf.rs, tol)
+def report(bf: BaseFeed) -> str:
+    worst, ok = balanced(bf.rs)
     mean = sum(bf.rs) / len(bf.rs)
     lines = [f"base feed from {bf.out_node}" + (f" (RFB = {bf.rfb})" if bf.rfb else "")
              + f": {bf.n_res} parasitic R, {bf.n_nodes} nodes; units by "
@@ -280,9 +284,11 @@ def report(bf: BaseFeed, tol: float = 0.10) -> str:
              f"{'unit':>4} {'device':>8} {'base node':>20} {'x um':>9} {'R ohm':>9} {'dev %':>7}"]
     for k, u in enumerate(bf.units, 1):
         x = f"{u.x_um:9.2f}" if u.x_um is not None else f"{'-':>9}"
-        lines.append(f"{k:>4} {u.device:>8} {u.node:>20} {x} {u.r_ohm:9.3f} {100 * (u.r_ohm - mean) / mean:+7.2f}")
-    off = ", ".join(f"unit {k} ({u.device}) {100 * d:+.2f} %" for k, u, d in off_units(bf, tol))
-    lines.append(f"mean {mean:.3f} ohm, worst |R - mean|/mean {100 * worst:.2f} % (tol {100 * tol:g} %): "
+        dev = (u.r_ohm - mean) / mean if mean > 0 else 0.0  # mean 0: every unit on the output node
+        lines.append(f"{k:>4} {u.device:>8} {u.node:>20} {x} {u.r_ohm:9.3f} {100 * dev:+7.2f}")
+    off = ", ".join(f"unit {k} ({u.device}) {100 * d:+.2f} %" for k, u, d in off_units(bf))
+    lines.append(f"mean {mean:.3f} ohm, worst |R - mean|/mean {100 * worst:.2f} % "
+                 f"(limit {100 * BASE_FEED_BALANCE_MAX:g} %): "
                  + ("BALANCED" if ok else f"NOT BALANCED: {off}"))
     lines += [f"note: {n}" for n in bf.notes]
     return "\n".join(lines)
@@ -293,7 +299,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("pex", nargs="?", help="extracted netlist (default BUILD/pex/driver_nN.pex.spice)")
     ap.add_argument("--build", help="build folder (build/nN)")
     ap.add_argument("--units", type=int, help="expected number of units")
-    ap.add_argument("--tol", type=float, default=0.10, help="allowed |R - mean|/mean (default 0.10)")
     ap.add_argument("--out-node", help="the bias cell's output node (default: RFB's terminal, found)")
     a = ap.parse_args(argv)
     if a.pex:
@@ -307,8 +312,8 @@ def main(argv: list[str] | None = None) -> int:
     except (BaseFeedError, OSError) as exc:
         print(f"base_feed: {exc}", file=sys.stderr)
         return 1
-    print(report(bf, a.tol))
-    return 0 if balanced(bf.rs, a.tol)[1] else 1
+    print(report(bf))
+    return 0 if balanced(bf.rs)[1] else 1
 
 
 if __name__ == "__main__":

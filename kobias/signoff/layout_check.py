@@ -20,6 +20,17 @@
 Positions are the centres of the emitter windows (EmWind) under each instance of
 unit_cell, dummy_cell and bias_ref in the top cell, in block coordinates.
 
+Every distance is held against its limit in whole nanometres (the GDS's database
+unit; the kit's grid is 5 nm and each limit here is a whole number of grid steps):
+both the measured distance and the limit are rounded to whole nm (half away from
+zero) before they are compared, so a limit holds as written (odd N: twice the
+distance against the pitch, both in whole nm, so half an odd pitch is not rounded).
+In um, floating point put a reference moved exactly 0.010 um (two grid steps,
+CENTROID_TOL_UM) at -0.010000000000003784 um, past 0.010; in nm it is -10, at the
+limit of 10. A distance that is no whole number of nm (a mean of positions) is
+rounded likewise, by less than half a nm. The verdict reports the distances as
+compared (whole nm, written in um).
+
 python -m kobias.signoff.layout_check GDS OUT_DIR  writes OUT_DIR/layout.json (with
 the sha256 of the GDS it judged); exit 0 when every check passes, 1 when one fails,
 2 when the GDS cannot be read as a driver block.
@@ -28,6 +39,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -36,6 +48,7 @@ import klayout.db as db
 
 from ..provenance import record
 
+GRID_NM = 5  # the kit's manufacturing grid
 CENTROID_TOL_UM = 0.01  # two grid steps: what snapping the reference's position leaves
 # metal stack bottom-up (GDS layer, datatype), the vias between, label datatype
 IO_METALS = ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0))
@@ -47,6 +60,20 @@ IO_PAIRS = (("base", "rfout"), ("rfin", "rfout"))
 IO_OVERLAP_MAX_UM2 = 0.0
 SLOT_TOL_UM = 0.01
 EMWIND = (33, 0)
+
+
+def nm(x_um: float) -> int:
+    """A distance in um as whole nm, rounded half away from zero (so that the rounding
+    is the same on both sides of zero); ValueError for a non-finite one."""
+    if not math.isfinite(x_um):
+        raise ValueError(f"distance {x_um!r} um is no number")
+    v = abs(x_um) * 1000.0
+    return int(math.copysign(math.floor(v + 0.5), x_um)) if v else 0
+
+
+# each limit a whole number of grid steps (checked here, so that an edit that breaks it fails at import)
+if any(nm(t) % GRID_NM for t in (CENTROID_TOL_UM, SLOT_TOL_UM)):
+    raise ImportError("kobias.signoff.layout_check: a limit off the kit's 5 nm grid")
 
 
 class LayoutCheckError(ValueError):
@@ -129,13 +156,16 @@ def judge(fl: Floor) -> Verdict:
         v.problems.append(f"the row needs HBTs on both sides of the reference and two on one side: "
                           f"{len(left)} left, {len(right)} right")
     else:
-        v.pitch_um = pitch = max(steps)
-        bad = [s for s in steps if abs(s - pitch) > SLOT_TOL_UM]
+        pitch_nm = max(nm(s) for s in steps)  # the largest step
+        v.pitch_um = pitch_nm / 1000
+        bad = [s for s in steps if abs(nm(s) - pitch_nm) > nm(SLOT_TOL_UM)]
         if bad:
-            v.problems.append(f"slots not on one pitch: steps {sorted(round(s, 3) for s in steps)} um")
+            v.problems.append(f"slots not on one pitch: steps {sorted(nm(s) / 1000 for s in steps)} um "
+                              f"(limit {SLOT_TOL_UM} um from the largest)")
         a_l, a_r = rx - left[0][0], right[0][0] - rx
-        if abs(a_l - a_r) > 2 * CENTROID_TOL_UM:  # what the reference CENTROID_TOL_UM off makes
-            v.problems.append(f"innermost HBTs {a_l:.3f} um left and {a_r:.3f} um right of the reference")
+        if abs(nm(a_l - a_r)) > 2 * nm(CENTROID_TOL_UM):  # what the reference CENTROID_TOL_UM off makes
+            v.problems.append(f"innermost HBTs {nm(a_l) / 1000:.3f} um left and {nm(a_r) / 1000:.3f} um right of "
+                              f"the reference (limit {2 * CENTROID_TOL_UM:.3f} um apart)")
         for side, what in ((left, "left"), (right, "right")):
             if side[-1][1] != "dummy":
                 v.problems.append(f"no dummy at the {what} end of the row")
@@ -143,12 +173,20 @@ def judge(fl: Floor) -> Verdict:
             v.problems.append(f"{len(fl.dummies)} dummies, not one at each end")
     cx = sum(x for x, _ in fl.units) / n
     cy = sum(y for _, y in fl.units) / n
-    v.centroid_dx_um, v.centroid_dy_um = cx - rx, cy - ry
-    v.centroid_tol_x_um = CENTROID_TOL_UM if n % 2 == 0 else v.pitch_um / 2
-    if not abs(v.centroid_dx_um) <= v.centroid_tol_x_um:  # NaN pitch fails too
+    dx_nm, dy_nm = nm(cx - rx), nm(cy - ry)
+    v.centroid_dx_um, v.centroid_dy_um = dx_nm / 1000, dy_nm / 1000
+    # odd N: half the pitch (whole nm; twice the distance against the pitch, so an odd
+    # pitch in nm is not rounded either way)
+    if n % 2 == 0:
+        v.centroid_tol_x_um = CENTROID_TOL_UM
+        inside_x = abs(dx_nm) <= nm(CENTROID_TOL_UM)
+    else:
+        v.centroid_tol_x_um = v.pitch_um / 2  # NaN without a pitch: fails below
+        inside_x = math.isfinite(v.pitch_um) and 2 * abs(dx_nm) <= nm(v.pitch_um)
+    if not inside_x:
         v.problems.append(f"units' centroid {v.centroid_dx_um:+.3f} um from the reference across the row "
-                          f"(limit {v.centroid_tol_x_um:.3f} um for N={n})")
-    if not abs(v.centroid_dy_um) <= CENTROID_TOL_UM:
+                          f"(limit {v.centroid_tol_x_um:.4g} um for N={n})")
+    if not abs(dy_nm) <= nm(CENTROID_TOL_UM):
         v.problems.append(f"units' centroid {v.centroid_dy_um:+.3f} um from the reference along the row's "
                           f"height (limit {CENTROID_TOL_UM} um)")
     v.ok = not v.problems

@@ -12,6 +12,13 @@ pin and subcircuit pair must have status Match and both sides present.
   - KLayout pairs top-level pins by their nets, not their names: two pin labels
     swapped in the layout give a clean cross-reference with every pair 'Match'.
     A pair of two named pins whose names differ is a fail here.
+  - The deck pairs top-level pins by name, so it matches a CDL whose top `.subckt`
+    line lists the block's ports in another order (measured: vcas and vbias, or rfin
+    and rfout, swapped). Every instance of the block connects by position, so the
+    verdict also holds the CDL's top `.subckt` line against the block's interface
+    (kobias.interface.PORTS, in order) and the layout's set of pins against it
+    (interface_problems); a cell that is not a driver block is held to its own CDL
+    ports (the layout's pins must be the same set).
 The deck's own verdict must agree too: it must exit 0 and log its match line.
 A deck that exits non-zero or does not say the netlists match (it says they do
 not, or stopped before it said anything) fails the run whatever the
@@ -28,7 +35,8 @@ from pathlib import Path
 from typing import Sequence
 
 from .. import provenance
-from . import kit
+from ..interface import is_block, port_problems
+from . import kit, lvs_setup
 
 MATCH_LINE = "Congratulations! Netlists match."  # the deck's lines (sg13g2.lvs)
 NO_MATCH_LINE = "Netlists don't match"
@@ -149,6 +157,77 @@ def xref_problems(lvsdb: Path) -> list[str]:
     return problems
 
 
+# ------------------------------------------------------------------ the interface
+def cdl_ports(cdl: Path, top: str) -> list[str]:
+    """The ports of `.subckt top` in a CDL, in order (continuation lines joined). A CDL
+    without exactly one such line cannot be judged: SignoffError."""
+    lines: list[str] = []
+    for raw in Path(cdl).read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    heads = [ln.split() for ln in lines if ln.split()[:1] and ln.split()[0].lower() == ".subckt"]
+    tops = [h for h in heads if len(h) > 1 and h[1].lower() == top.lower()]
+    if len(tops) != 1:
+        raise kit.SignoffError(f"{Path(cdl).name}: {len(tops)} '.subckt {top}' lines, expected one")
+    return [t for t in tops[0][2:] if "=" not in t]
+
+
+def layout_pins(lvsdb: Path, top: str) -> list[str] | None:
+    """The names of the layout's top-level pins, as the deck extracted them (.lvsdb);
+    None when the layout's netlist has no circuit `top` (the deck extracted nothing of
+    it and purged it)."""
+    import klayout.db as kdb
+
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as exc:
+        raise kit.SignoffError(f"cannot read LVS database {lvsdb}: {exc}") from exc
+    if lvs.netlist() is None:
+        raise kit.SignoffError(f"{lvsdb.name}: no layout netlist")
+    c = lvs.netlist().circuit_by_name(top)
+    if c is None:
+        return None
+    return [(c.net_for_pin(p).name if c.net_for_pin(p) else "") or p.name() for p in c.each_pin()]
+
+
+def interface_problems(cdl: Path, lvsdb: Path, top: str) -> list[str]:
+    """The CDL's top .subckt line against the block's interface, in order, and the
+    layout's set of pins against it; a cell that is not a driver block: the layout's
+    pins against its CDL ports, as a set. Each problem names the ports."""
+    ports = cdl_ports(cdl, top)
+    pins = layout_pins(lvsdb, top)
+    if pins is None:
+        return [f"{top}: the layout's netlist has no circuit {top}, so no pins (the deck extracted nothing of it)"]
+    if is_block(top):
+        return (port_problems(f"{top}: CDL .subckt line", ports)
+                + port_problems(f"{top}: layout pins", pins, ordered=False))
+    problems = []
+    want, have = {p.lower() for p in ports}, {p.lower() for p in pins}
+    if want - have:
+        problems.append(f"{top}: CDL ports {' '.join(sorted(want - have))} have no layout pin")
+    if have - want:
+        problems.append(f"{top}: layout pins {' '.join(sorted(have - want))} are not CDL ports")
+    return problems
+
+
+def gds_top(gds: Path) -> str:
+    """The GDS's one top cell."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise kit.SignoffError(f"cannot read {gds}: {exc}") from exc
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise kit.SignoffError(f"{Path(gds).name}: {len(tops)} top cells {tops}, expected one")
+    return tops[0]
+
+
 # ------------------------------------------------------------------ run
 def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
             run_mode: str = "deep", extra: Sequence[str] = ()) -> LvsResult:
@@ -174,8 +253,10 @@ def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
     dbs = sorted(rd.glob("*.lvsdb"))
     if len(dbs) != 1:
         raise kit.SignoffError(f"LVS of {gds_p.name} left {len(dbs)} .lvsdb in {rd} (exit {rc}); see {log}")
-    # Both terms: the cross-reference and the deck's own verdict.
-    problems = xref_problems(dbs[0]) + deck_problems(rc, log.read_text(errors="replace"), log)
+    # Three terms: the cross-reference, the block's interface and the deck's own verdict.
+    top = topcell or gds_top(gds_p)
+    problems = (xref_problems(dbs[0]) + interface_problems(cdl_p, dbs[0], top)
+                + deck_problems(rc, log.read_text(errors="replace"), log))
     extracted = next(iter(sorted(rd.glob("*_extracted.cir"))), None)
     return LvsResult(match=not problems, problems=problems, report=dbs[0],
                      extracted=extracted, seconds=seconds)
@@ -201,9 +282,14 @@ def main(argv: list[str] | None = None) -> int:
         print(f"LVS ERROR: {exc}", file=sys.stderr)
         return 2
     print(res.summary())
+    try:  # the tolerances the deck compared sizes with, as the set-up states them
+        tolerance = {k: {p: list(t) for p, t in v.items()} for k, v in lvs_setup.all_size_tolerances().items()}
+    except (kit.KitMissing, kit.SignoffError) as exc:
+        print(f"LVS ERROR: {exc}", file=sys.stderr)
+        return 2
     verdict.write_text(json.dumps(
         {"match": res.match, "problems": res.problems, "run_mode": a.run_mode, "report": str(res.report),
-         "seconds": round(res.seconds, 1), "inputs": inputs}, indent=1) + "\n")
+         "seconds": round(res.seconds, 1), "size_tolerance": tolerance, "inputs": inputs}, indent=1) + "\n")
     return 0 if res.match else 1
 
 

@@ -18,7 +18,11 @@ counts and sizes as LVS compares them, HBT Nx and neighbours, resistor networks)
 run_pex_report's own `problems` say whether Magic's networks are the nets' wiring:
 extresist found every device where the .ext puts it (pex_magic.resist_problems),
 and every node of its networks lies on the drawn wiring (pex_check.check_network_nodes);
-the command adds them to the verdict's problems.
+and an extraction that fell back to C only (no series R) is a problem there too:
+sign-off needs R+C, and no option accepts less. The command adds them to the
+verdict's problems. A check that cannot run is an error (PexError), never a pass: a
+missing or cut magic_resist.log (pex_magic.resist_problems), a missing <top>.res.ext
+or a .ext / .res.ext with a line that does not parse (pex_attach.check_magic_file).
 
 Time and memory (issue 17; one extraction alone on the 8-core machine): driver_n1 20 s,
 driver_n16 134 s, peak 0.2 and 0.35 GB (before: 57 s and 331 s). The part that grows
@@ -33,7 +37,12 @@ pex.json holds the wall seconds, the seconds per step and the peak memory (peak_
 `python -m kobias.signoff.pex GDS OUT_DIR --top T --ref CDL` writes OUT_DIR/<T>.pex.spice
 and the verdict OUT_DIR/pex.json, which names the sha256 of its inputs and output
 (kobias.provenance). Both are deleted first: a failed run leaves no verdict of an
-earlier one. Bad input or a missing kit: one line on stderr, exit 2.
+earlier one. --ref is required: the pin order comes from the schematic's CDL, the
+result is checked against it (check_extracted) and, for a driver block, the base feed's
+balance is judged (base_feed_verdict); a run without it would skip both. Bad input or
+a missing kit: one line on stderr, exit 2. The python API (run_pex_report) takes the
+pin order itself and checks nothing against a schematic: its caller holds the result
+against what it must (rep.mode == 'RC' and rep.problems == [] at the least).
 """
 from __future__ import annotations
 
@@ -47,6 +56,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import provenance
+from ..limits import BASE_FEED_BALANCE_MAX
 from . import kit, pex_magic, rpath
 from .base_feed import BaseFeedError, balanced, base_feed
 from .base_feed import report as feed_report
@@ -132,7 +142,10 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
     lap("flat copy")
     mode, reason = pex_magic.extract(flat, work, top, pex_magic.write_probes(work, marks), marks, pins=pins)
     lap("magic extract")
-    problems = pex_magic.resist_problems(work) if mode == "RC" else []
+    # C only: no series R, so the figures would read as post-layout while missing the
+    # wiring's resistance, and nothing about Magic's networks could be checked
+    problems = (pex_magic.resist_problems(work) if mode == "RC"
+                else [f"R+C extraction fell back to {mode} ({reason}); sign-off needs R+C"])
     nets = MetalNets.of_gds(flat, top)  # the flat copy's metal nets, for the repair and the attachment
     repairs = repair_npn(work, flat, marks, pex_magic.read_probes(work), nets=nets)
     if len(repairs) != len(marks):
@@ -159,33 +172,34 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
                      rshunt=stats["cap_only"] > 0, seconds=time.monotonic() - t0, steps=steps)
 
 
-# Balanced base feed (issue 7): each unit's base within 10 % of the units' mean
-# resistance from the bias cell's output (RFB's base head), read from the extraction.
-BASE_FEED_TOL = 0.10
+# Balanced base feed (issue 7): each unit's base within kobias.limits.BASE_FEED_BALANCE_MAX
+# (10 %) of the units' mean resistance from the bias cell's output (RFB's base head),
+# read from the extraction (kobias.signoff.base_feed).
 DRIVER_TOP = re.compile(r"^driver_n(\d+)$")
 
 
 def base_feed_verdict(spice: Path, top: str) -> dict | None:
     """The per-unit base-feed resistance of a driver's extraction and its balance
     (None for a top that is not a driver block): units, mean, worst deviation,
-    problems (a unit off by more than BASE_FEED_TOL, or a base not fed)."""
+    problems (a unit off by more than BASE_FEED_BALANCE_MAX, or a base not fed, or
+    the netlist unreadable)."""
     m = DRIVER_TOP.match(top)
     if m is None:
         return None
     try:
         bf = base_feed(spice, top, int(m.group(1)))
-    except BaseFeedError as e:
-        return {"units": [], "mean_ohm": None, "worst": None, "tol": BASE_FEED_TOL,
+    except (BaseFeedError, OSError) as e:
+        return {"units": [], "mean_ohm": None, "worst": None, "tol": BASE_FEED_BALANCE_MAX,
                 "problems": [f"base feed: {e}"], "text": f"base feed: {e}"}
-    worst, ok = balanced(bf.rs, BASE_FEED_TOL)
+    worst, ok = balanced(bf.rs)
     mean = sum(bf.rs) / len(bf.rs)
     return {"out_node": bf.out_node,
             "units": [{"device": u.device, "node": u.node, "x_um": u.x_um, "r_ohm": round(u.r_ohm, 4)}
                       for u in bf.units],
-            "mean_ohm": round(mean, 4), "worst": round(worst, 5), "tol": BASE_FEED_TOL,
+            "mean_ohm": round(mean, 4), "worst": round(worst, 5), "tol": BASE_FEED_BALANCE_MAX,
             "problems": [] if ok else [f"base feed not balanced: a unit's base {100 * worst:.1f} % from the mean "
-                                       f"{mean:.2f} ohm (limit {100 * BASE_FEED_TOL:.0f} %)"],
-            "text": feed_report(bf, BASE_FEED_TOL)}
+                                       f"{mean:.2f} ohm (limit {100 * BASE_FEED_BALANCE_MAX:.0f} %)"],
+            "text": feed_report(bf)}
 
 
 def peak_mb() -> float:
@@ -211,10 +225,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("gds")
     ap.add_argument("out_dir")
     ap.add_argument("--top", required=True)
-    ap.add_argument("--ref", help="schematic CDL: takes the pin order from it and checks the result")
-    ap.add_argument("--pins", help="comma-separated pin order (default: from --ref)")
-    ap.add_argument("--allow-c-only", action="store_true",
-                    help="accept the C-only fallback (debugging; sign-off needs R+C)")
+    ap.add_argument("--ref", required=True,
+                    help="schematic CDL: the pin order comes from it and the result is checked against it")
     a = ap.parse_args(argv)
     out_dir = Path(a.out_dir)
     verdict = out_dir / "pex.json"
@@ -222,13 +234,13 @@ def main(argv: list[str] | None = None) -> int:
         if old.exists():
             old.unlink()  # whatever happens below, no earlier verdict stands for this run
     try:
-        if not a.pins and not a.ref:
-            raise ValueError("give --pins or --ref")
         for name, p in (("GDS", a.gds), ("reference CDL", a.ref)):
-            if p is not None and not Path(p).is_file():
+            if not Path(p).is_file():
                 raise FileNotFoundError(f"{name} {p} does not exist")
-        named = {"gds": a.gds, "cdl": a.ref} if a.ref else {"gds": a.gds}
-        pins = a.pins.split(",") if a.pins else list(flatten(Path(a.ref).read_text(), a.top).pins)
+        named = {"gds": a.gds, "cdl": a.ref}
+        pins = list(flatten(Path(a.ref).read_text(), a.top).pins)
+        if not pins:
+            raise ValueError(f"{a.ref}: subcircuit {a.top} has no pins")
         rep, inputs = provenance.judged(lambda: run_pex_report(a.gds, a.out_dir, a.top, pins), **named)
     except provenance.InputsChanged as exc:
         # the netlist is of an input that is no longer there
@@ -250,20 +262,16 @@ def main(argv: list[str] | None = None) -> int:
         print(f"  npn13G2 terminal branches (metal from the contacts, klayout.pex): {len(with_r)} of "
               f"{len(rep.attaches)}; largest {worst.r_ohm:.2f} ohm ({worst.device} {worst.term}, "
               f"{worst.term_node} -> {worst.node})")
-    probs = check_extracted(rep.spice, a.ref, a.top) if a.ref else []
+    probs = check_extracted(rep.spice, a.ref, a.top)
     for p in rep.problems:
         print(f"  - {p}")
     print("network check (Magic's networks are the nets' wiring): " + ("PASS" if not rep.problems else
                                                                        f"FAIL ({len(rep.problems)})"))
-    if rep.mode != "RC" and not a.allow_c_only:
-        # a C-only netlist has no series R: its figures would read as post-layout
-        # while missing the wiring's resistance, so sign-off refuses it
-        probs.append(f"R+C extraction fell back to {rep.mode} ({rep.mode_reason}); sign-off needs R+C")
     for p in probs:
         print(f"  - {p}")
-    if a.ref:
-        print("check_extracted: " + ("PASS" if not probs else f"FAIL ({len(probs)})"))
-    feed = base_feed_verdict(rep.spice, a.top) if rep.mode == "RC" and a.ref else None
+    print("check_extracted: " + ("PASS" if not probs else f"FAIL ({len(probs)})"))
+    # C only already fails (rep.problems): no series R, no base-feed resistance to judge
+    feed = base_feed_verdict(rep.spice, a.top) if rep.mode == "RC" else None
     if feed is not None:
         print(feed["text"])
         probs += feed["problems"]

@@ -17,9 +17,18 @@ extracting node' and no network). Devices of other kinds on such a net stay on t
 bare net node, which is joined to the network with 0 ohm. A Magic
 node at a via is on one of the via's two metals and .res.ext does not say which:
 the metal nearer the terminal is taken (at most that via's R off).
+
+Its inputs must be whole (check_magic_file): no <top>.res.ext is an error, never "no
+attaches"; so is a .res.ext or .ext with a line that does not parse as Magic writes
+that line (a keyword it does not write, too few fields, a field that is no number
+where Magic writes one, an unclosed quote), an empty one, one without its header
+('scale' first in .res.ext; 'tech' and 'scale' in .ext) or one whose last line has no
+newline (the file was cut inside a line). A file cut exactly at a line boundary after
+its header cannot be told from a whole one by its text.
 """
 from __future__ import annotations
 
+import re
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -46,6 +55,66 @@ class Attach:
 
 
 NEAREST_NODES = 40  # candidates per npn13G2 terminal (geometrically nearest Magic nodes)
+
+# The lines of Magic's .ext and .res.ext files: keyword -> (the fewest fields, the fields
+# that are numbers). A device line's fields after its box vary with the device class;
+# its box (fields 3..6) is numbers. A node or substrate line has 7 fields and two per
+# resist class of the file's resistclasses line.
+_NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+EXT_LINES: dict[str, tuple[int, tuple[int, ...]]] = {
+    "timestamp": (2, (1,)), "version": (2, ()), "tech": (2, ()), "style": (2, ()), "scale": (4, (1, 2, 3)),
+    "resistclasses": (1, ()), "parameters": (2, ()), "port": (8, (2, 3, 4, 5, 6)),
+    "node": (7, (2, 3, 4, 5)), "substrate": (7, (2, 3, 4, 5)), "cap": (4, (3,)), "subcap": (3, (2,)),
+    "device": (8, (3, 4, 5, 6)), "fet": (8, (2, 3, 4, 5)), "use": (9, ()), "merge": (3, ()),
+    "equiv": (3, ()), "killnode": (2, ()), "attr": (7, (2, 3, 4, 5)), "distance": (5, (3, 4)),
+    "resist": (4, (3,)), "abstract": (1, ()),
+}
+RES_EXT_LINES: dict[str, tuple[int, tuple[int, ...]]] = {
+    "scale": (4, (1, 2, 3)), "rnode": (7, (2, 3, 4, 5, 6)), "resist": (4, (3,)), "killnode": (2, ()),
+    "device": (8, (3, 4, 5, 6)), "fet": (8, (2, 3, 4, 5)),
+}
+
+
+def check_magic_file(path: Path, kind: str) -> list[str]:
+    """The lines of a Magic .ext ('ext') or .res.ext ('res.ext') file, each parsed as
+    Magic writes it; PexError for a file that is missing, empty, cut inside a line,
+    without its header, or with a line that does not parse (see the module doc)."""
+    forms = EXT_LINES if kind == "ext" else RES_EXT_LINES
+    if not path.is_file():
+        raise PexError(f"no {path.name}: Magic's {kind} file is missing")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise PexError(f"{path.name} is empty")
+    if not text.endswith("\n"):
+        raise PexError(f"{path.name}: its last line has no newline: the file was cut inside a line")
+    lines = text.splitlines()
+    n_classes = None
+    for k, ln in enumerate(lines, 1):
+        toks = tokens(ln)
+        if not toks:
+            continue
+        why = ""
+        form = forms.get(toks[0])
+        if form is None:
+            why = f"keyword {toks[0]!r} is none that Magic writes in a {kind} file"
+        elif len(toks) < form[0]:
+            why = f"{len(toks)} fields, a {toks[0]} line has at least {form[0]}"
+        elif any(t.count('"') % 2 for t in toks):
+            why = "an unclosed quote"
+        elif any(not _NUM.match(toks[i]) for i in form[1]):
+            why = f"field {next(i for i in form[1] if not _NUM.match(toks[i]))} is no number"
+        elif toks[0] == "resistclasses":
+            n_classes = len(toks) - 1
+        elif toks[0] in ("node", "substrate") and n_classes is not None and len(toks) != 7 + 2 * n_classes:
+            why = f"{len(toks)} fields, a {toks[0]} line has 7 and two per resist class ({n_classes})"
+        if why:
+            raise PexError(f"{path.name} line {k} does not parse ({why}): {ln[:120]!r}")
+    heads = [tokens(ln)[0] for ln in lines if ln.strip()]
+    need = ("tech", "scale") if kind == "ext" else ("scale",)
+    if any(h not in heads for h in need) or (kind != "ext" and heads[0] != "scale"):
+        raise PexError(f"{path.name}: no header ({' and '.join(need)}" + (" first" if kind != "ext" else "")
+                       + "): not a whole Magic file")
+    return lines
 
 
 def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
@@ -76,13 +145,15 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
         heads = []
     res = ext_dir / f"{top}.res.ext"
     ext = ext_dir / f"{top}.ext"
-    if not res.is_file():
-        return []
+    if not res.is_file():  # extresist's networks are what the terminals join: never "no attaches"
+        raise PexError(f"no {res.name} in {ext_dir}: extresist wrote no networks, no npn13G2 terminal can be "
+                       "joined to its net")
+    check_magic_file(ext, "ext")
+    lines = check_magic_file(res, "res.ext")
     if STACK != rpath.STACK:
         raise PexError("pex_geom.STACK and rpath.STACK differ")
     mt = mt or rpath.magic_tech()
     um, _, ext_lines = read_ext(ext)
-    lines = res.read_text().splitlines()
     by_net: dict[str, list[tuple[str, int, int]]] = {}
     for ln in lines:
         toks = tokens(ln)

@@ -102,12 +102,25 @@ def extract(gds: Path, work: Path, top: str, probes: Path | None = None,
 BAD_DEVICE = re.compile(r"^Bad Device Location at (-?\d+),(-?\d+)", re.M)
 
 
+# extresist's last words on a finished run, its statistics (the end of the log of every
+# finished run seen): 'Total Nets: k', 'Nets extracted: ...', 'Nets output: ...'. A log
+# without them was cut, or extresist did not finish: what it said cannot be read from it.
+RESIST_DONE = (re.compile(r"^Total Nets: \d+", re.M), re.compile(r"^Nets output: \d+", re.M))
+
+
 def resist_problems(work: Path) -> list[str]:
-    """What extresist said (magic_resist.log) that makes its networks untrustworthy."""
+    """What extresist said (magic_resist.log) that makes its networks untrustworthy.
+    A log that is missing, or that ends before extresist's statistics (cut, or
+    extresist stopped), is a PexError: what extresist said cannot be read, which is
+    never "no problems"."""
     log = work / "magic_resist.log"
     if not log.is_file():
-        return []
+        raise PexError(f"no {log.name} in {work}: whether extresist found every device where the .ext puts it "
+                       "cannot be told")
     text = log.read_text(errors="replace")
+    if not all(p.search(text) for p in RESIST_DONE):
+        raise PexError(f"{log.name} ends before extresist's statistics ('Total Nets', 'Nets output'): the log "
+                       "was cut or extresist did not finish, so whether it found every device cannot be told")
     where = sorted({m.groups() for m in BAD_DEVICE.finditer(text)})
     if not where:
         return []

@@ -1,7 +1,7 @@
 * TEST CASE (tests/cases: written by the project for its tests; not a build output).
 * base_feed: a three-unit driver in the shape of Magic's flat extraction (kobias
 * node names '<net>.<t|n|h><k>'), with a base network whose two-point resistances
-* are worked out by hand in tests/test_base_feed.py:
+* tests/test_base_feed.py computes from the series/parallel formulas:
 *   a ring t0 -2- n0 -4- n1 -4- n2 -20- t0 (30 ohm round), and a 10 ohm branch from
 *   each ring node n0, n1, n2 to the unit bases h0, h1, h2; two dangling branches
 *   (t1 to R4, t2 to C1) that carry nothing with every other node floating.

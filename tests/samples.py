@@ -1,4 +1,5 @@
-"""Small layouts that the sign-off tests (and the tool-chain check) are run on.
+"""Small layouts that the sign-off tests are run on (tests only: no module of kobias/
+imports this file).
 
 They are built at run time from the kit's SG13_dev PCells, so no GDS is ever
 committed; their schematics are small CDL files under tests/cases/. Each one is
@@ -13,7 +14,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import kit
+from kobias.signoff import kit
 
 # (layer, datatype) of the SG13G2 layers used here
 ACTIV, PSD, CONT, M1, M1_PIN, M1_TXT = (1, 0), (14, 0), (6, 0), (8, 0), (8, 2), (8, 25)
@@ -146,7 +147,8 @@ def hbt_cell(path: str | Path, nx: int = 2, c_strap: tuple[float, float] | None 
 
     c_strap=(length, width) um: the collector pin is not on the PCell's collector
     bar but at the end of a straight Metal1 strap of that size going up from the
-    bar's centre (for a hand estimate of the terminal branch resistance)."""
+    bar's centre (so that the terminal branch resistance can be held against the
+    strap's sheet resistance times its squares)."""
     import klayout.db as kdb
 
     ly = _new_layout()
@@ -196,7 +198,8 @@ def _cell_boxes(cell, ly, layer: tuple[int, int]) -> list:
 
 def antenna_cell(path: str | Path) -> Path:
     """Cell 'ant': one dantenna PCell with pin A. Magic's extresist segfaults on it
-    (measured: exit -11), which is what the C-only fallback of pex is for."""
+    (measured: exit -11); pex then falls back to a C-only extraction, which sign-off
+    refuses (no series R)."""
     import klayout.db as kdb
 
     ly = _new_layout()

@@ -1,4 +1,4 @@
-"""Planted width and spacing cases for each metal layer, for the DRC tests.
+"""Planted width and spacing cases for each metal layer, for the DRC tests (tests/test_drc_layers.py).
 
 For Metal1..Metal5, TopMetal1 and TopMetal2 the kit's deck has a minimum width rule
 (M1.a, Mn.a, TM1.a, TM2.a) and a minimum space-or-notch rule (M1.b, Mn.b, TM1.b,
@@ -27,7 +27,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from kobias.signoff import kit
 
 GRID_NM = 5  # the kit's drawing grid (geometry/3_1_offgrid.drc: 0.005 um)
 PITCH_NM = 60_000  # one case per 60 um square: > 10x the largest spacing rule involved (TM2.bR 5 um)
@@ -89,7 +89,7 @@ def deck_layers() -> dict[str, tuple[int, int]]:
 def metal_rules(values: dict[str, float] | None = None) -> list[MetalRules]:
     """The seven layers' width and space rules with the deck's values and layers."""
     if values is None:
-        from .drc import deck_rule_values
+        from kobias.signoff.drc import deck_rule_values
 
         values = deck_rule_values()
     layers = deck_layers()

@@ -65,7 +65,8 @@ a timeout; CI's own limit is the only guard against a hang.
 ## The circuit
 
 Each unit is an npn13G2 (two emitters) with an rppd emitter ballast, cascoded by an
-sg13_hv_nmos. The bias is the reference's linearising active circuit: the clamp T1 over
+sg13_hv_nmos. The bias is the linearising active circuit of the linearization-bias paper
+("Design of 900 MHz SiGe Power Amplifier with Linearization Bias Circuit", Sec. 2): the clamp T1 over
 T3 (`bias_ref`, in the middle of the units' row), R1 fed through the RF-CF filter, R2
 and R3 by Eq. (1), the follower T2 with its bleed RB, C1 coupling RF into T2, and R4 ||
 C2 at the base. Three additions keep the bias network off the RF path (issue 16): RFB
@@ -86,17 +87,18 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 
 | path | what |
 | --- | --- |
-| `kobias/analysis.py` | the hand analysis as code: Eq. (1), (3), (8), (18)-(21) of the reference, the npn13G2 card's numbers, the mirror loop that sets the bias point |
+| `kobias/analysis.py` | the hand analysis as code: Eq. (1), (3), (8), (18)-(21) of the linearization-bias paper (Sec. 2), the npn13G2 card's numbers, the mirror loop that sets the bias point |
 | `kobias/sizing.py` | every device size of an N-unit driver, each from the analysis with its reason; the bias cell scales with N |
 | `kobias/estimates.py`, `kobias/hand_report.py` | the N=8 rows' hand estimates (first milestone) and `make analysis` / `kobias analysis`, which writes `docs/hand_analysis.md` |
 | `kobias/vbe_check.py`, `benches/dc_shift.sp` | the V_BE-shift analysis checked by a DC bench (N=8, typ and two extreme corners) |
 | `kobias/survey.py` | `make survey`: the N=8 survey simulation (gain, K, Icq, NF, OP1dB, V_BE-shift reduction) behind the milestone, written to `docs/survey_n8.json` |
 | `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `stab_cell` (the on-chip stability network), `dummy_cell`, `resbias_ref` |
+| `kobias/interface.py` | the block's interface, declared once: its ports in order (`rfin rfout vcc vcas vbias gnd`), which the tiler gives the block's Cell (so the netlist writers and the xschem views write them), the benches instantiate by position and the LVS verdict holds the CDL and the layout to |
 | `kobias/tiler.py` | the driver_nN block and its floorplan: the units common-centroid about the mirror reference in one row, end dummies on the units' pitch, the bias cell above the tracks (why: its docstring) |
 | `kobias/netlist.py` | the circuit data model and its SPICE/CDL writers |
 | `kobias/xschem.py` | writes the xschem schematics and symbols, netlists them headless with xschem, converts to CDL |
-| `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db` (`cells.py` the leaves, `block.py` the floorplan drawn), guard ring, planted faults |
-| `kobias/signoff/` | the layout check (`layout_check.py`: guard ring, units' and reference's centroids, dummies, size), KLayout DRC and LVS (verdicts read from their databases), Magic R-C extraction with the npn13G2 repair, the per-unit base-feed resistance of the extraction (`base_feed.py`) |
+| `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db` (`cells.py` the leaves, `block.py` the floorplan drawn), guard ring |
+| `kobias/signoff/` | the layout check (`layout_check.py`: guard ring, units' and reference's centroids, dummies, size), KLayout DRC and LVS (verdicts read from their databases; `lvs_setup.py`: the size tolerance the LVS set-up applies to each device kind, read from the deck), Magic R-C extraction with the npn13G2 repair, the per-unit base-feed resistance of the extraction (`base_feed.py`) |
 | `kobias/pexloss.py` | where the extracted gain goes: the 900 MHz gain with each net's parasitic R shorted or C removed (`python -m kobias.pexloss --units 8 --build build/n8`) |
 | `kobias/sweep.py` | `make sweep`: every N from 1 to 16 through DRC, LVS and extraction, a table of size, area, DRC count, LVS verdict, extraction time (and against N=1's) and peak memory |
 | `kobias/reduction.py` | the reduced extracted network (`kobias/signoff/pex_reduce.py`) held against the full one, and one `.tran` point timed on it and on the schematic (`pex/reduce.json`) |
@@ -112,7 +114,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
 | `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
 | `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`), tests keep them current; `sweep.md` (`make sweep`: every N's size, area, aspect ratio, centroid, DRC, LVS, extraction time and peak memory), `extraction_time.md` (the N=16 extraction against N=1's: where it stands and the attempts) and `layout_n8.png` (the N=8 block, from `make N=8`'s report) |
-| `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere (`make fixtures` cuts Table 2 of the reference) |
+| `tests/` | pytest suite; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere (`make fixtures` cuts Table 2 of the linearization-bias paper); `tests/faults/` the planted faults (below) |
 | `.ci/run` | the CI script |
 | `build/nN/` | everything built for N units (not in git) |
 
@@ -124,7 +126,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | layout | KLayout SG13_dev PCells + `klayout.db` | `driver_n1.gds` |
 | layout check | `klayout.db` on the GDS: guard ring (contacts on each side, a closed Metal1 loop round the hole, every device inside it), units' centroid on the reference's, dummies on the pitch, size | `layout/layout.json` |
 | DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values; a deck run that exits other than 0/1, or 1 with an empty report, is an error, never clean | `drc/` (report databases, `drc.json`) |
-| LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs both a clean cross-reference (every pin paired with the pin of its own name) and the deck's own word (exit 0, its match line) | `lvs/` (`.lvsdb`, `lvs.json`) |
+| LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs a clean cross-reference (every pin paired with the pin of its own name), the block's interface (the CDL's top `.subckt` line lists `kobias/interface.py`'s ports in their order, the layout's pins are that set: the deck pairs pins by name and would match a CDL with two ports swapped) and the deck's own word (exit 0, its match line); `lvs.json` records the size tolerance the set-up compared each device kind with | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to gnd as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | reduction | `kobias/signoff/pex_reduce.py`: every device terminal and pin kept, the nodes between them eliminated (exactly for R-only and C-only nodes, TICER's first order for metal nodes with w tau below 1e-3 at 5 GHz), terminals joined by less than 0.05 ohm merged; `kobias/reduction.py` holds the reduced netlist against the full one at the corners the spec's extracted rows name (Icq 0.5 %, gain at 900 MHz 0.05 dB, Kmin and mu 0.02, NF 0.05 dB) and times one `.tran` point on it and on the schematic; a reduction that disagrees leaves no netlist | `pex/driver_n1.red.spice`, `pex/reduce.json` |
 | benches | ngspice, one thread per run, kit corners from the spec; the extracted view runs the reduced network, and only with its passing agreement | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
@@ -199,6 +201,34 @@ deliverable item (BUILT / NOT-BUILT and what is missing), then the one NOT-YET-M
 of rows not met and items not built. `--deliverables FILE` and `--tests-record FILE`
 read another deliverables file or JUnit record. `python -m kobias.spec --validate` only
 loads the spec and the deliverables file and says whether they are well-formed.
+
+## Planted faults
+
+Every planted fault is a deliberate test bug in `tests/faults/`, applied by a test to a
+copy (of the source, a netlist, a CDL or a built GDS), never a switch of the product:
+`kobias/` has no fault option, parameter or mode, and no command takes an option that
+eases a gate (`tests/test_no_switches.py` scans the package and every command's
+`--help`). Each file's first line says that it is a deliberate test bug and what it
+breaks. The list is fixed (`FAULTS` in `tests/faults/__init__.py`) and runs on every
+CI run:
+
+| fault | file | gate it must fail |
+| --- | --- | --- |
+| a spacing cut (vcas track 0.235 um from the next) | `gds_spacing.py` (GDS copy) | DRC: M4.e alone |
+| a net opened (one unit's base feed cut) | `gds_open.py` (GDS copy) | LVS; at N=8 also both extracted agreement rows |
+| a net shorted (rfout to vcas) | `gds_short.py` (GDS copy) | LVS |
+| the guard ring missing | `gds_noguard.py` (GDS copy) | the layout check's guard ring (LVS still matches) |
+| a key device mis-sized (the ballast at twice its length) | `src_missize.patch` (source copy) | LVS: size differs |
+| the ballast one grid step longer | `src_missize_5nm.patch` (source copy) | LVS: size differs on RE alone |
+| the compiler emitting two units more (10 against 8) | `src_ten_units.patch` (source copy) | LVS |
+| R2 / R3 off by 4x | `netlist_r2r3.py` (netlist copy) | the spec check's Icq rows; R3 x4 alone stays inside both rows and stands in NOT-YET-MET |
+| one device's W or L just past the LVS set-up's tolerance (npn13G2, rppd, cap_cmim, sg13_hv_nmos), at N=1 and N=8 | `cdl_size.py` (CDL copy) | LVS alone (DRC of the same GDS clean); the just-inside edits match |
+| two ports swapped in the top `.subckt` line (vcas/vbias, rfin/rfout), at N=1 and N=8 | `cdl_swap_ports.py` (CDL copy) | LVS alone, on the block's interface |
+
+The LVS set-up's size tolerance is read from the kit's deck (`kobias/signoff/lvs_setup.py`):
+the deck states a comparer only for the inductor (5 %) and the diode (1 %) classes; the
+classes of the four kinds drawn here are compared by KLayout's default, a relative
+1e-6 of the two values' mean (probed on the installed `klayout.db`).
 
 ## The NOT-YET-MET policy
 
