@@ -228,7 +228,8 @@ def _k_at(s: np.ndarray) -> np.ndarray:
 
 
 def _plant_k(sa: np.ndarray, dk: float) -> np.ndarray:
-    """sa with S12 scaled at K's minimum so that K there moves by dk (bisection)."""
+    """Deliberate test bug, on a copy of sa: S12 scaled at K's minimum so that K there
+    moves by dk (bisection)."""
     i = int(np.argmin(_k_at(sa)))
     k0 = _k_at(sa)[i]
 

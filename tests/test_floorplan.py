@@ -333,8 +333,8 @@ def _edited(src: Path, dst: Path, edit) -> Path:
 
 
 def _drop_conts(ly: kdb.Layout, top: kdb.Cell, box: kdb.Box, keep: int = 0) -> int:
-    """Erase the top cell's contacts touching box but the middle `keep` of them (along
-    the box's long side); their count."""
+    """Deliberate test bug, on a layout read from a copy: erase the top cell's contacts
+    touching box but the middle `keep` of them (along the box's long side); their count."""
     shapes = top.shapes(ly.find_layer(6, 0))
     along = (lambda c: (c.y, c.x)) if box.height() > box.width() else (lambda c: (c.x, c.y))
     hits = sorted((s for s in shapes.each() if s.bbox().touches(box)), key=lambda s: along(s.bbox().center()))

@@ -372,8 +372,9 @@ def test_a_reduction_ten_times_too_coarse_fails_the_agreement(built, full_typ, t
 
 
 def _drop_terminal_resistance(text: str, node: str) -> str:
-    """The netlist with `node`'s lowest resistor removed and the node joined to the
-    other end: that terminal's series resistance dropped."""
+    """Deliberate test bug, on a copy of the netlist text: `node`'s lowest resistor
+    removed and the node joined to the other end (that terminal's series resistance
+    dropped)."""
     lines = text.splitlines()
     rs = [(i, ln.split()) for i, ln in enumerate(lines) if ln.startswith("R") and node in ln.split()[1:3]]
     i0, toks = min(rs, key=lambda x: float(x[1][3]))

@@ -79,6 +79,7 @@ ly.write(dst)
 
 
 def _plant(src: Path, dst: Path, *args) -> str:
+    """Deliberate test bug: _PLANT's edit of a copy of the GDS src, written to dst."""
     env = {k: v for k, v in os.environ.items() if k != "KLAYOUT_PATH"}
     p = subprocess.run([sys.executable, "-c", _PLANT, str(src), str(dst), *map(str, args)], env=env,
                        capture_output=True, text=True)

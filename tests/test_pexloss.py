@@ -22,7 +22,8 @@ def _node(net: str) -> str:
 
 
 def _planted_extraction(sch_text: str) -> str:
-    """The N=1 schematic flattened into one subckt, Magic-style node names, with:
+    """Deliberate test bug in a planted extraction: the N=1 schematic flattened into one
+    subckt, Magic-style node names, with:
     15 ohm from the unit's emitter to its ballast head (emit), 5 ohm from the unit's
     base to the base line (base), 0.5 ohm in the ballast's ground return (gnd),
     2 pF across the ballast (emit to gnd), 0.3 pF on the collector node (col)."""

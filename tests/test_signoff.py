@@ -619,6 +619,7 @@ def test_lvs_block_pin_label_removed_fails(block, tmp_path):
 
 # ------------------------------------------------------------------ PEX
 def _plant(text: str, old: str, new: str) -> str:
+    """Deliberate test bug, on a copy of a netlist's text: the first `old` made `new`."""
     assert old in text, f"fixture changed: {old!r} not in it"
     return text.replace(old, new, 1)
 

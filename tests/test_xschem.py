@@ -43,7 +43,8 @@ def n1(kit, tmp_path_factory) -> dict:
 
 
 def _planted(n1: dict, tmp_path: Path, cell: str, edit) -> list[str]:
-    """Copy the N=1 views, edit one leaf .sch, netlist with xschem, compare."""
+    """Deliberate test bug: copy the N=1 views, edit one leaf .sch of the copy, netlist
+    it with xschem, compare."""
     d = tmp_path / "xschem"
     shutil.copytree(n1["xschem"], d)
     sch = d / f"{cell}.sch"
@@ -178,6 +179,7 @@ def test_planted_dropped_device_is_caught(n1, tmp_path, cell, kind, name):
 
 
 def _drop(s: str, kind: str, name: str) -> str:
+    """Deliberate test bug, on a copy of a .sch's text: the device `name` of `kind` left out."""
     return re.sub(r"C \{sg13g2_pr/" + kind + r"\.sym\}[^}]*name=" + name + r"\n[^}]*\}\n", "", s, count=1)
 
 

@@ -1,5 +1,6 @@
-"""bias_cell: the linearising active bias of the reference (Fig. 2, Sec. 2), scaled to N,
-but for its clamp T1 over T3 (bias_ref, drawn among the units: kobias/tiler.py).
+"""bias_cell: the linearising active bias of the linearization-bias paper (Fig. 2,
+Sec. 2), scaled to N, but for its clamp T1 over T3 (bias_ref, drawn among the units:
+kobias/tiler.py).
 
 The clamp (bias_ref) holds Vref = 2 Vbe at T1's base (pins va and vref).
 R1 feeds the clamp from vbias through the RC filter RF-CF, which keeps bias

@@ -228,7 +228,11 @@ CI run:
 The LVS set-up's size tolerance is read from the kit's deck (`kobias/signoff/lvs_setup.py`):
 the deck states a comparer only for the inductor (5 %) and the diode (1 %) classes; the
 classes of the four kinds drawn here are compared by KLayout's default, a relative
-1e-6 of the two values' mean (probed on the installed `klayout.db`).
+1e-6 of the two values' mean (probed on the installed `klayout.db` by
+`tests/test_lvs_inputs.py` at commit 1817838: 1.0001e-6, the comparer's own 0.5e-10
+rounding allowance included). So, for example, the unit's hv MOS at
+l = 0.450000495 um fails LVS and at 0.450000405 um matches (tests/test_flow.py and
+tests/test_flow_n8.py, the same commit).
 
 ## The NOT-YET-MET policy
 
