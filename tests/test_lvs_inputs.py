@@ -139,6 +139,23 @@ def test_a_tolerance_added_to_the_deck_is_read(tmp_path, monkeypatch):
     assert lvs_setup.size_tolerance("cap_cmim")["A"] == (0.0, 0.02)
 
 
+@pytest.mark.parametrize("statement, want", [
+    ("tolerance('rppd', 'l', 0.01)", (0.01, 0.0)),
+    ("tolerance('rppd', 'l', 0.01, 0.02)", (0.01, 0.02)),
+    ("tolerance('rppd', 'l', :relative => 0.03)", (0.0, 0.03)),
+    ("tolerance('rppd', 'l', :relative => 0.03, :absolute => 0.002)", (0.002, 0.03)),
+])
+def test_a_dsl_tolerance_added_to_the_deck_is_read(tmp_path, monkeypatch, statement, want):
+    """The LVS DSL's tolerance() in a copy of the deck, by position and by name (in
+    either order): rppd's l reads it; its other parameters keep the default."""
+    d = _deck_copy(tmp_path, monkeypatch)
+    f = d / "sg13g2.lvs"
+    f.write_text(f.read_text() + f"\n{statement}\n")
+    tol = lvs_setup.size_tolerance("rppd")
+    assert tol["l"] == want
+    assert tol["w"] == (0.0, lvs_setup.klayout_default_relative())
+
+
 def test_a_comparer_set_outside_a_class_cannot_be_read(tmp_path, monkeypatch):
     d = _deck_copy(tmp_path, monkeypatch)
     f = d / "sg13g2.lvs"

@@ -7,7 +7,7 @@ module) and read there, never passed in from a command line.
     machinery: no FAULTS, fault= / faults=, --fault, _fault (r2_fault, r3_fault ...),
     l_scale, nor a 'plant' / 'planted' option, parameter or mode; and no option string
     ("--...") that names a fault, a row restriction or an eased gate, wherever it is
-    parsed (argparse or by hand).
+    parsed (by argparse or by the module's own code).
 (b) every module of kobias/ with an argparse command line (found by scanning for
     ArgumentParser in a module run as __main__) answers --help with exit 0 and a usage,
     each sub-command's too, and none of its options names a fault, a plant, a row
@@ -103,7 +103,7 @@ def test_no_fault_switch_in_the_source():
 
 
 def test_no_option_string_names_a_fault_or_an_eased_gate():
-    """Every "--..." string in kobias/'s source (an argparse option or one parsed by hand)."""
+    """Every "--..." string in kobias/'s source (an argparse option or one the module parses itself)."""
     hits = []
     for path in sources():
         text = path.read_text(errors="replace")

@@ -87,23 +87,36 @@ def deck_tolerances() -> dict[str, dict[str, tuple[float, float]]]:
     outside a class body (netlist.device_class_by_name(...).equal_parameters = ...)
     is not read here: SignoffError."""
     out: dict[str, dict[str, tuple[float, float]]] = {}
-    for c in deck_classes().values():
+    classes = deck_classes()
+    for c in classes.values():
         for p, a, r in _EQUAL.findall(c.body):
             out.setdefault(c.name, {})[p] = (float(a), float(r))
     for f in _deck_files():
         text = f.read_text(errors="replace")
-        bodies = "".join(c.body for c in deck_classes().values())
-        for line in text.splitlines():
-            if _SET_OUTSIDE.search(line) and "self.equal_parameters" not in line and line not in bodies:
+        outside = text
+        for c in classes.values():
+            outside = outside.replace(c.body, "")
+        for line in outside.splitlines():
+            if _SET_OUTSIDE.search(line):
                 raise kit.SignoffError(f"{f.name}: a comparer set outside a device class: {line.strip()}")
         for cls, par, rest in _DSL_TOL.findall(text):
-            nums = [float(x) for x in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", rest)]
-            a = nums[0] if nums else 0.0
-            r = nums[1] if len(nums) > 1 else 0.0
-            if ":relative" in rest and ":absolute" not in rest:
-                a, r = 0.0, nums[0]
-            out.setdefault(cls, {})[par] = (a, r)
+            out.setdefault(cls, {})[par] = _dsl_tolerance(rest)
     return out
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _dsl_tolerance(rest: str) -> tuple[float, float]:
+    """(absolute, relative) of the DSL's tolerance(class, parameter, ...) arguments after
+    the two names: `abs [, rel]` by position, or `:absolute => a, :relative => r`."""
+    named = dict(re.findall(rf":(absolute|relative)\s*=>\s*({_NUM})", rest))
+    if named:
+        return float(named.get("absolute", 0.0)), float(named.get("relative", 0.0))
+    nums = [float(x) for x in re.findall(_NUM, rest)]
+    if not nums:
+        raise kit.SignoffError(f"a tolerance() without a value: {rest!r}")
+    return nums[0], (nums[1] if len(nums) > 1 else 0.0)
 
 
 def _primary_of_custom(c: DeckClass) -> list[str]:
@@ -194,7 +207,8 @@ def size_tolerance(kind: str) -> dict[str, tuple[float, float]]:
         name = cls
     if not primary:
         raise kit.SignoffError(f"{cls}: no primary parameter found (for {kind})")
-    stated = deck_tolerances().get(name, {}) | deck_tolerances().get(kind, {})
+    stated = deck_tolerances()
+    stated = stated.get(name, {}) | stated.get(kind, {})
     default = (0.0, klayout_default_relative())
     return {p: stated.get(p, default) for p in primary}
 

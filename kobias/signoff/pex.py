@@ -48,7 +48,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import re
 import sys
 import time
 from collections import Counter
@@ -56,6 +55,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import provenance
+from ..interface import BLOCK_NAME
 from ..limits import BASE_FEED_BALANCE_MAX
 from . import kit, pex_magic, rpath
 from .base_feed import BaseFeedError, balanced, base_feed
@@ -175,7 +175,6 @@ def run_pex_report(gds: str, out_dir: str, top: str, pins: list[str]) -> PexRepo
 # Balanced base feed (issue 7): each unit's base within kobias.limits.BASE_FEED_BALANCE_MAX
 # (10 %) of the units' mean resistance from the bias cell's output (RFB's base head),
 # read from the extraction (kobias.signoff.base_feed).
-DRIVER_TOP = re.compile(r"^driver_n(\d+)$")
 
 
 def base_feed_verdict(spice: Path, top: str) -> dict | None:
@@ -183,7 +182,7 @@ def base_feed_verdict(spice: Path, top: str) -> dict | None:
     (None for a top that is not a driver block): units, mean, worst deviation,
     problems (a unit off by more than BASE_FEED_BALANCE_MAX, or a base not fed, or
     the netlist unreadable)."""
-    m = DRIVER_TOP.match(top)
+    m = BLOCK_NAME.fullmatch(top)
     if m is None:
         return None
     try:

@@ -14,7 +14,7 @@ from collections import Counter
 from .pex_geom import PexError
 from .spice import KIT_KINDS, is_number
 
-KIT_PARAM_DEFAULTS = {"rppd": {"m": "1", "b": "0"}, "cap_cmim": {"m": "1"},
+KIT_DEFAULT_PARAMS = {"rppd": {"m": "1", "b": "0"}, "cap_cmim": {"m": "1"},
                 "sg13_hv_nmos": {"ng": "1", "m": "1"}, "npn13G2": {}}
 
 
@@ -75,7 +75,7 @@ def finish_netlist(raw: str, top: str, pins: list[str], header: list[str]) -> tu
             have = {p.split("=", 1)[0].lower() for p in params}
             if kind == "npn13G2" and not {"nx", "le", "we"} <= have:
                 raise PexError(f"npn13G2 left unrepaired: {s}")
-            extra = [f"{k}={v}" for k, v in KIT_PARAM_DEFAULTS[kind].items() if k not in have]
+            extra = [f"{k}={v}" for k, v in KIT_DEFAULT_PARAMS[kind].items() if k not in have]
             for n in pos[1:-1]:
                 use(n, "dev")
             stats["devices"][kind] += 1
