@@ -17,7 +17,7 @@ B 5 -82.5 17.5 -77.5 22.5 {name=vbias dir=in}
 B 5 77.5 17.5 82.5 22.5 {name=vcc dir=inout}
 B 5 77.5 37.5 82.5 42.5 {name=va dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=vref dir=inout}
-B 5 77.5 77.5 82.5 82.5 {name=gnd dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=vss dir=inout}
 L 4 -80 0 -60 0 {}
 T {rfin} -55 -6 0 0 0.2 0.2 {}
 L 4 80 0 60 0 {}
@@ -31,6 +31,6 @@ T {va} 55 34 0 1 0.2 0.2 {}
 L 4 80 60 60 60 {}
 T {vref} 55 54 0 1 0.2 0.2 {}
 L 4 80 80 60 80 {}
-T {gnd} 55 74 0 1 0.2 0.2 {}
+T {vss} 55 74 0 1 0.2 0.2 {}
 T {@symname} -55 105 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -14,7 +14,7 @@ L 4 -60 60 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=rfin dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=rfout dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=vcc dir=inout}
-B 5 77.5 37.5 82.5 42.5 {name=gnd dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
 L 4 -80 0 -60 0 {}
 T {rfin} -55 -6 0 0 0.2 0.2 {}
 L 4 80 0 60 0 {}
@@ -22,6 +22,6 @@ T {rfout} 55 -6 0 1 0.2 0.2 {}
 L 4 80 20 60 20 {}
 T {vcc} 55 14 0 1 0.2 0.2 {}
 L 4 80 40 60 40 {}
-T {gnd} 55 34 0 1 0.2 0.2 {}
+T {vss} 55 34 0 1 0.2 0.2 {}
 T {@symname} -55 65 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -14,7 +14,7 @@ L 4 -60 60 -60 -20 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vcas dir=in}
 B 5 77.5 17.5 82.5 22.5 {name=base dir=inout}
-B 5 77.5 37.5 82.5 42.5 {name=gnd dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
 L 4 80 0 60 0 {}
 T {out} 55 -6 0 1 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
@@ -22,6 +22,6 @@ T {vcas} -55 -6 0 0 0.2 0.2 {}
 L 4 80 20 60 20 {}
 T {base} 55 14 0 1 0.2 0.2 {}
 L 4 80 40 60 40 {}
-T {gnd} 55 34 0 1 0.2 0.2 {}
+T {vss} 55 34 0 1 0.2 0.2 {}
 T {@symname} -55 65 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -18,7 +18,7 @@ from string import Template
 
 import numpy as np
 
-from .interface import instance_line
+from .interface import GROUND, instance_line
 from .provenance import record
 
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches"
@@ -98,7 +98,7 @@ def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner =
     (run_dir / "models.inc").write_text(models)
     # the block by position, its ports from the interface (the bench's nets: the
     # output node behind the choke's ammeter is `out`, ground is node 0)
-    dut = instance_line("XDUT", top, {"rfout": "out", "gnd": "0"})
+    dut = instance_line("XDUT", top, {"rfout": "out", GROUND: "0"})
     frame = _fill("common.inc", models="models.inc", vcc=VCC, vcas=VCAS, vbias=VBIAS, top=top, dut=dut)
     (run_dir / "frame.inc").write_text(frame)
     out = run_dir / "result.txt"

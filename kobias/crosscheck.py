@@ -39,9 +39,15 @@ KNEE_V = 0.5  # the README's load line: (VCC - 0.5 V) / (the output's DC current
 VCC_V = 1.5  # the collector supply of the brief
 
 # Supplies from zero: ramp, then two averaging windows at the end (counts of steps).
-RAMP_S = 10e-9  # supplies 0 -> full over 10 ns
+# supplies 0 -> full over 50 ns: over 10 ns the cascodes' gates lagged the drains by
+# decap_cell's RG CD (22 ns at N=8) and ngspice stopped with 'Timestep too small' on the
+# N=8 reduced extraction at bcs; ramps of 30 and 100 ns ran and gave the same Icq
+RAMP_S = 50e-9
 STEP_S = 1e-9  # ngspice's largest step (tmax = tstep); it steps finer on the ramp
-SETTLE_STEPS = 200  # 200 ns: HBT thermal time constant ~5 ns, bias RCs ~1 ns
+# 600 ns: HBT thermal time constant ~5 ns, bias RCs ~1 ns, and the slowest, decap_cell's
+# RG CD, which charges the cascodes' gates: 2.6 ns per unit, 42 ns at N=16 (600 ns is 14
+# of it; 200 ns left N=8 unsettled with a 77 ns RG CD: kobias/sizing.py rg_l)
+SETTLE_STEPS = 600
 WINDOW_STEPS = 20  # 20 ns per averaging window
 SETTLED_REL = 1e-4  # last window against the one before: settled to 0.01 %
 

@@ -373,15 +373,18 @@ def _icq_at(s: Sizes, t: float) -> float:
 def area_um2(s: Sizes) -> tuple[float, str]:
     """Drawn device area (HBT with its own ring, rppd and MIM bodies, the cascode's gate
     and diffusions) of units, dummies, bias cell and stability cell, times
-    ROUTED_PER_DEVICE_AREA."""
+    ROUTED_PER_DEVICE_AREA, plus decap_cell: RG likewise, and CD at its drawn area (a
+    block of MIM squares is its own floorplan, with nothing routed inside it)."""
     hbt = 8e-12 * s.unit_nx  # one emitter with its ring: about 2.5 x 3.2 um
     unit = hbt + s.rbal_w * s.rbal_l + s.cas_w * s.cas_l * 6  # cascode with its diffusions
     rs = [s.r1, s.r2, s.r3, s.rb, s.rfb, s.ros, s.rhs]
     caps = [(s.cf_w, s.cf_l), (s.c1_w, s.c1_l), (s.c2_w, s.c2_l), (s.ca_w, s.ca_l), (s.chs_side, s.chs_side)]
     bias = (sum(w * l for w, l in rs + caps) + s.r4_w * s.r4_l + s.rf_w * s.rf_l
             + 8e-12 * (s.t1_nx + s.t3_nx + s.t2_nx))
-    return (ROUTED_PER_DEVICE_AREA * ((s.n + 2) * unit + bias) * 1e12,
-            f"{ROUTED_PER_DEVICE_AREA} x (drawn device area of units, dummies, bias and stability cells)")
+    decap = ROUTED_PER_DEVICE_AREA * s.rg_w * s.rg_l + s.cd_parts * s.cd_side ** 2
+    return ((ROUTED_PER_DEVICE_AREA * ((s.n + 2) * unit + bias) + decap) * 1e12,
+            f"{ROUTED_PER_DEVICE_AREA} x (drawn device area of units, dummies, bias and stability cells) "
+            "+ decap_cell (CD at its drawn area)")
 
 
 # A designer's rule of thumb for a hand floorplan of a small routed analog block: the

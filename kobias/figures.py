@@ -26,6 +26,13 @@ written (the agreement is part of producing the figure):
          the L-C networks crosscheck designed for the schematic (PEX_BOARD_GAIN_TOL_DB)
   area   klayout.db's bounding box of the GDS  vs  kobias.signoff.gds_bbox, a GDSII
          stream reader sharing no code with the layout check (AREA_EDGE_TOL_UM per edge)
+  K, mu in a package (pkg_kmin, pkg_mu_min; issue 24)   the package deck's `sp` at every
+         point of the spec's package sweep (kobias.package: a series lead at each pin and
+         at the ground, one ngspice run)  vs  the block's 6-terminal Y(f) from .ac drives
+         with the package embedded in numpy at every point: every point's K and mu minima,
+         the worst over the sweep and the point it is at (PKG_K_TOL), and every point's S
+         (PKG_S_TOL). The package deck's ideal point (every lead 0) is also held to the
+         .sp bench's S (PKG_S_TOL).
 Icq is every current the 1.5 V collector supply delivers (the units' choke path and
 the bias follower's collector on the block's vcc pin); the load line of the match
 uses the output's DC current (the choke path). The schematic-vs-extracted agreement
@@ -44,13 +51,17 @@ runs every bench on the full network instead.
 
 The NF bench runs at exactly the (corner, temperature, view) combinations the spec's
 nf_db rows of this N name, at their frequency (which must be benches.F0); the K and
-mu rows' band must be the S-parameter grid's (0.1-5 GHz).
+mu rows' band must be the S-parameter grid's (0.1-5 GHz). The package bench runs at
+exactly the combinations the pkg_kmin and pkg_mu_min rows of this N name, over the
+sweep the spec's `package` section gives (its values are recorded with the figures).
 
 Output: build/nN/figures.json (format: kobias/spec.py; '_inputs' names the
 netlists' sha256, and the GDS's when the area is measured), Touchstone files
 build/nN/sp_<view>_<corner>_<T>C.s2p, the noise figure over the band where NF is
 measured (build/nN/nf_<view>_<corner>_<T>C.csv: through the match designed at f0,
-and NFmin, both for a 290 K source), run folders build/nN/benches/<corner>_<T>C/<view>/.
+and NFmin, both for a 290 K source), K and mu over the band at the package sweep's worst
+point where the package bench runs (build/nN/pkg_<view>_<corner>_<T>C.csv), run folders
+build/nN/benches/<corner>_<T>C/<view>/.
 """
 from __future__ import annotations
 
@@ -61,6 +72,7 @@ import os
 import re
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -69,11 +81,12 @@ import numpy as np
 
 from . import benches as b
 from . import crosscheck as xc
+from . import package as pk
 from .provenance import changed as provenance_changed
 from .provenance import record
 from .signoff.gds_bbox import GdsReadError, gds_bbox_um
 from .sizing import units_arg
-from .spec import DEFAULT_SPEC, Spec, SpecError, load_spec
+from .spec import DEFAULT_SPEC, PACKAGE_MEASURES, PackageSweep, Spec, SpecError, load_spec
 
 # Independent-measure agreement: tight enough to catch a factor of 2, a sign or
 # a wrong source, loose enough for the analyses' own numerical differences
@@ -102,6 +115,35 @@ PEX_BOARD_GAIN_TOL_DB = 0.1
 # they agree exactly on this layout (seen: 0 at N=1 and N=8); a lost or extra shape
 # on an edge is a whole feature (>= 0.16 um), far past it.
 AREA_EDGE_TOL_UM = 0.005
+# The package sweep, the package deck's sp vs the Y embedding (kobias.package), for K's
+# and mu's minimum at every point, the worst over the sweep and the worst point: K_SELF_TOL's
+# 0.01 absolute up to 1 and 1 % of the value above (K reaches 45 on the N=1 schematic,
+# where 0.01 would be round-off's scale, not a tolerance). Seen over every point, three
+# corners, both views: |dK| <= 2.4e-7 and |dmu| <= 2.2e-9 at N=1 and |dK| <= 2.2e-8,
+# |dmu| <= 1.1e-8 at N=8 (make N=1 and make N=8 with decap_cell); before decap_cell, the
+# N=8 reduced extraction at wcs: |dmu| <= 9e-5. A swapped pin, a lead at twice its value
+# or the best point for the worst moves them by 3 % to several units (before decap_cell,
+# vcas 0.5 against 1 nH: K 34.2 against 39.5 on the N=1 schematic; tests/test_package.py
+# plants each).
+PKG_K_TOL = 0.01
+
+
+def pkg_tol(x: float) -> float:
+    """The package sweep's K and mu tolerance at a value x: 0.01, or 1 % above 1."""
+    return PKG_K_TOL * max(1.0, abs(x))
+
+
+# S of each point, relative to max(1, |S|) element by element, and the package deck's
+# ideal point against the .sp bench's S. Seen: 3.7e-4 at N=1 and 3.1e-4 at N=8, the ideal
+# point 6.1e-4 (N=1 extracted) and 1.1e-3 (N=8); before decap_cell up to 1.0e-3 (the N=8
+# schematic at wcs, all pins 3 nH and the ground 0.2 nH, where |S21| reached 53). The
+# 1 F DC blocks and 1 H choke of the S-parameter decks beside 50 ohm leave the solver
+# round-off of that order, and it depends on the circuit's topology: the same package
+# deck with 1 uF and 1 mH agreed with the embedding to 5e-9 on the N=1 schematic, while
+# the .sp bench's own S (1 F, 1 H) stood 5.4e-4 from the embedding with 1 F and 1 H
+# (typ). K and mu do not feel it (above). A lead moved from rfin to rfout, which K does
+# not see at all, moves S by 0.1 and more at 5 GHz.
+PKG_S_TOL = 0.01
 
 
 class AgreementError(RuntimeError):
@@ -307,6 +349,7 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
         "noise": nf,
         "match": m.as_dict(),
         "s_f0": s_f0,  # the block at f0, to be put on another view's board
+        "sp_f": f, "sp_s": s,  # the .sp bench's S over the band (the package deck's ideal point is held to it)
         "tran_design": tg["design"],  # the second measure's own networks for this view
     }
 
@@ -380,11 +423,108 @@ def area_measure(gds: Path) -> dict:
     return {"area_um2": area, "area_check_um2": area_check, "bbox_um": list(first), "bbox_check_um": list(second)}
 
 
+def s_rel_diff(a: np.ndarray, b_: np.ndarray) -> float:
+    """Largest |a - b| / max(1, |b|) element by element (NaN if either is not finite)."""
+    if a.shape != b_.shape:
+        raise AgreementError(f"S shapes {a.shape} and {b_.shape} differ")
+    d = np.abs(a - b_) / np.maximum(1.0, np.abs(b_))
+    return float(np.max(d)) if np.all(np.isfinite(d)) else float("nan")
+
+
+def package_agreement(what: str, names: list[str], f: np.ndarray, s_first: np.ndarray,
+                      s_second: np.ndarray) -> dict:
+    """The package sweep's two measures held together (S[point, f, 2, 2] each, on the
+    grid f): every point's S (PKG_S_TOL), K's and mu's minima (pkg_tol), the worst over the
+    sweep and the point each measure finds worst: the first by its points' minima
+    (kobias.package.worst_over_sweep), the second by numpy's argmin over every point and
+    frequency at once. AgreementError past a tolerance; else the sweep's figures:
+    per point (name, K min, its f, mu min, its f), the worst K and mu with point and
+    frequency by each measure, and the largest differences seen."""
+    if s_first.shape != s_second.shape or s_first.shape[0] != len(names):
+        raise AgreementError(f"{what}: {len(names)} points, S of shapes {s_first.shape} and {s_second.shape}")
+    first = pk.point_stability(s_first)
+    k2 = b.rollett_k(s_second)
+    mu2 = np.minimum(*b.edwards_sinsky_mu(s_second))
+    if not (np.all(np.isfinite(k2)) and np.all(np.isfinite(mu2))):
+        raise AgreementError(f"{what}: the embedding's K or mu is not finite")
+    out = {"points": [], "max_ds_rel": 0.0, "max_dk": 0.0, "max_dmu": 0.0}
+    for i, (name, x) in enumerate(zip(names, first)):
+        ds = s_rel_diff(s_first[i], s_second[i])
+        if not ds <= PKG_S_TOL:
+            raise AgreementError(f"{what}, point {name}: S of the package deck and of the embedded Y differ by "
+                                 f"{ds:.2e} (relative) > {PKG_S_TOL}")
+        k_2, m_2 = float(k2[i].min()), float(mu2[i].min())
+        for fig, a, c in (("K", x["kmin"], k_2), ("mu", x["mu_min"], m_2)):
+            if not abs(a - c) <= pkg_tol(c):
+                raise AgreementError(f"{what}, point {name}: {fig} minimum {a:.4f} (package deck) vs {c:.4f} "
+                                     f"(embedded Y) differ by more than {pkg_tol(c):.4g}")
+        out["max_ds_rel"] = max(out["max_ds_rel"], ds)
+        out["max_dk"] = max(out["max_dk"], abs(x["kmin"] - k_2))
+        out["max_dmu"] = max(out["max_dmu"], abs(x["mu_min"] - m_2))
+        out["points"].append([name, x["kmin"], float(f[x["k_index"]]), x["mu_min"], float(f[x["mu_index"]])])
+    for fig, key, idx, arr in (("K", "kmin", "k_index", k2), ("mu", "mu_min", "mu_index", mu2)):
+        i1 = pk.worst_over_sweep([x[key] for x in first])
+        i2, j2 = pk.worst_of_array(arr)
+        v1, v2 = first[i1][key], float(arr[i2, j2])
+        if not abs(v1 - v2) <= pkg_tol(v2):
+            raise AgreementError(f"{what}: worst {fig} over the sweep {v1:.4f} (package deck, {names[i1]}) vs "
+                                 f"{v2:.4f} (embedded Y, {names[i2]}) differ by more than {pkg_tol(v2):.4g}")
+        # the two may name different points only where those points are equally worst
+        at1, at2 = float(arr[i1].min()), first[i2][key]
+        if i1 != i2 and not (abs(at1 - v2) <= pkg_tol(v2) and abs(at2 - v1) <= pkg_tol(v1)):
+            raise AgreementError(f"{what}: the worst {fig} is at {names[i1]} by the package deck ({v1:.4f}; the "
+                                 f"embedding has {at1:.4f} there) and at {names[i2]} by the embedded Y ({v2:.4f}; "
+                                 f"the deck has {at2:.4f} there)")
+        out[key] = {"value": v1, "point": i1, "f_hz": float(f[first[i1][idx]]),
+                    "check": {"value": v2, "point": i2, "f_hz": float(f[j2])}}
+    return out
+
+
+def package_measure(view: str, netlist: Path, top: str, run_root: Path, out_dir: Path, corner: b.Corner,
+                    sweep: PackageSweep, sp_f: np.ndarray, sp_s: np.ndarray) -> dict:
+    """K and mu of one netlist over the spec's package sweep, measured twice (module
+    docstring) and held together (package_agreement); the package deck's ideal point is
+    held to the .sp bench's S (sp_f, sp_s). Writes K and mu over the band at the worst
+    points (pkg_<view>_<corner>_<T>C.csv in out_dir)."""
+    points = pk.sweep_points(sweep)
+    names = [p.name for p in points]
+    run = run_root / view / "package"
+    t0 = time.monotonic()
+    f, s = pk.sweep_sparams(run / "sp", netlist, top, corner, points)
+    t1 = time.monotonic()
+    fy, y = pk.block_admittance(run / "y", netlist, top, corner)
+    t2 = time.monotonic()
+    if not (np.allclose(fy, f, rtol=1e-9) and len(sp_f) == len(f) and np.allclose(sp_f, f, rtol=1e-9)):
+        raise AgreementError(f"{view}: the package decks' grid differs from the .sp bench's")
+    where = f"{view} package sweep, corner {corner.name} {corner.temp:g} C"
+    ideal = next((i for i, p in enumerate(points) if not any(p.leads_nh)), None)
+    if ideal is None:
+        raise b.BenchError(f"{where}: the sweep has no ideal point")
+    ds = s_rel_diff(s[ideal], sp_s)
+    if not ds <= PKG_S_TOL:
+        raise AgreementError(f"{where}: the ideal point (every lead 0) and the .sp bench's S differ by {ds:.2e} "
+                             f"(relative) > {PKG_S_TOL}")
+    agreed = package_agreement(where, names, f, s, pk.embedded_sweep(fy, y, points))
+    ik, im = agreed["kmin"]["point"], agreed["mu_min"]["point"]
+    k_curve = b.rollett_k(s[ik])
+    mu_curve = np.minimum(*b.edwards_sinsky_mu(s[im]))
+    csv = out_dir / f"pkg_{view}_{corner.name}_{corner.temp:g}C.csv"
+    csv.write_text(f"# kobias {top} {view} corner {corner.name} T={corner.temp:g} C: package sweep, K at its worst "
+                   f"point ({names[ik]}) and min(mu, mu') at its worst point ({names[im]})\n"
+                   "f_hz,k,mu\n" + "\n".join(f"{x:.6e},{k:.6g},{m:.6g}" for x, k, m in zip(f, k_curve, mu_curve))
+                   + "\n")
+    progress(f"[kobias] package sweep: {top} {view} corner {corner.name} {corner.temp:g} C: {len(points)} points, "
+             f"sp {t1 - t0:.1f} s, admittance {t2 - t1:.1f} s; worst K {agreed['kmin']['value']:.4f} at "
+             f"{names[ik]}, worst mu {agreed['mu_min']['value']:.4f} at {names[im]}")
+    return {**agreed, "names": names, "leads_nh": [p.as_dict() for p in points], "ideal_ds_rel": ds,
+            "sweep": sweep.as_dict()}
+
+
 # Figures this module measures (the spec's `measure` names).
 MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "mu_min", "nf_db", "pex_icq_delta_pct",
-            "pex_gain_delta_db")
+            "pex_gain_delta_db", *PACKAGE_MEASURES)
 LAYOUT_MEASURES = ("area_um2",)  # read from the GDS, at no corner or view
-BAND_MEASURES = ("kmin", "mu_min")  # the worst over the S-parameter grid's band
+BAND_MEASURES = ("kmin", "mu_min", *PACKAGE_MEASURES)  # the worst over the S-parameter grid's band
 NOISE_MEASURES = ("nf_db",)  # the NF bench, at f0
 
 
@@ -399,6 +539,8 @@ class Plan:
     # views whose gain_db (and its .tran second measure) a row asks for; the schematic's
     # always (the agreement rows' reference)
     gain_views: frozenset[str] = frozenset({"schematic"})
+    # (corner, temperature, view) combinations at which the package bench runs
+    package: frozenset[tuple[str, float, str]] = frozenset()
 
 
 def plan_from_spec(spec: Spec, n: int) -> Plan:
@@ -408,6 +550,7 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
     must be the benches' f0; the K and mu rows' band must be the S-parameter grid's."""
     corners, temps, views = {"typ"}, {27.0}, {"schematic"}
     noise: set[tuple[str, float, str]] = set()
+    package: set[tuple[str, float, str]] = set()
     gain_views = {"schematic"}
     for row in spec.rows_for(n):
         if row.measure not in MEASURES:
@@ -423,6 +566,12 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
         if row.measure in BAND_MEASURES and row.frequency_hz != SP_BAND_HZ:
             raise b.BenchError(f"row {row.id}: band {row.frequency_hz} Hz, but the S-parameter benches "
                                f"sweep {SP_BAND_HZ} Hz")
+        if row.measure in PACKAGE_MEASURES:
+            if (pk.FSTART_HZ, pk.FSTOP_HZ) != SP_BAND_HZ:
+                raise b.BenchError(f"row {row.id}: the package decks sweep {pk.FSTART_HZ:g}-{pk.FSTOP_HZ:g} Hz, "
+                                   f"not the S-parameter grid's {SP_BAND_HZ} Hz")
+            package |= {(c, float(t), v) for c in ax.get("corner", ("typ",)) for t in ax.get("temp_c", (27.0,))
+                        for v in ax.get("view", ("schematic",))}
         if row.measure in NOISE_MEASURES:
             if row.frequency_hz != b.F0:
                 raise b.BenchError(f"row {row.id}: at {row.frequency_hz} Hz, but the NF bench runs at {b.F0:g} Hz")
@@ -431,7 +580,7 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
     order = {"typ": 0}
     return Plan(corners=tuple(sorted(corners, key=lambda c: (order.get(c, 1), c))),
                 temps=tuple(sorted(temps)), views=tuple(v for v in ("schematic", "extracted") if v in views),
-                noise=frozenset(noise), gain_views=frozenset(gain_views))
+                noise=frozenset(noise), gain_views=frozenset(gain_views), package=frozenset(package))
 
 
 def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
@@ -455,6 +604,8 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
     layout = layout_rows(spec, n)
     if layout and gds is None:
         raise b.BenchError(f"the spec asks for {', '.join(layout)} of {top}, and no GDS was given")
+    if pl.package and spec.package is None:
+        raise b.BenchError(f"the spec asks for the package sweep of {top} and names no sweep (package)")
     out: dict[str, list] = {}
 
     def put(measure, value, unit, **cond):
@@ -481,8 +632,13 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
         cname, temp, view = job
         progress(f"[kobias] benches: {top} {view} corner {cname} {temp:g} C")
         run_root = build / "benches" / f"{cname}_{temp:g}C"
-        return measure_view(view, netlists[view], top, run_root, build, corner_of(spec, cname, temp),
-                            noise=job in pl.noise, gain_check=view in pl.gain_views)
+        corner = corner_of(spec, cname, temp)
+        m = measure_view(view, netlists[view], top, run_root, build, corner,
+                         noise=job in pl.noise, gain_check=view in pl.gain_views)
+        if job in pl.package:
+            m["package"] = package_measure(view, netlists[view], top, run_root, build, corner, spec.package,
+                                           m["sp_f"], m["sp_s"])
+        return m
 
     with ThreadPoolExecutor(max_workers=workers) as ex:
         results = dict(zip(jobs, ex.map(run, jobs)))  # re-raises the first failure
@@ -531,6 +687,8 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
                         top_noise_pct=[[k, p] for k, p in nz["top_noise"][:5]],
                         check={"sp_noise_parameters_db": nz["nf_check_db"],
                                "z_source": nz["nf_check"]["z_source"]}, **axes)
+                if m.get("package") is not None:
+                    put_package(put, m["package"], axes)
             if "extracted" in meas:
                 s_, e_ = meas["schematic"], meas["extracted"]
                 g = board[(cname, temp)]
@@ -541,6 +699,25 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
                     gain_extracted_own_match_db=e_["gain_db"],
                     check={"extracted_tran_schematic_networks_db": g["gain_tran_db"]}, **axes)
     return out
+
+
+def put_package(put, pkg: dict, axes: dict) -> None:
+    """pkg_kmin and pkg_mu_min of one (corner, temperature, view) from package_measure:
+    each the worst over the band and the sweep, with the point it is at (its name and
+    every lead's inductance), the frequency, the number of points run, the spec's sweep
+    values as run, every point's minima, and the second measure's reading (check)."""
+    names = pkg["names"]
+    for measure, key, fkey in (("pkg_kmin", "kmin", 1), ("pkg_mu_min", "mu_min", 3)):
+        w = pkg[key]
+        c = w["check"]
+        put(measure, w["value"], "1", f_min_hz=w["f_hz"], band_hz=list(SP_BAND_HZ),
+            worst_point=names[w["point"]], worst_leads_nh=pkg["leads_nh"][w["point"]],
+            sweep_points_run=len(names), sweep=pkg["sweep"],
+            per_point=[[x[0], x[fkey], x[fkey + 1]] for x in pkg["points"]],
+            check={"y_embedding": c["value"], "worst_point": names[c["point"]], "f_min_hz": c["f_hz"],
+                   "max_dk": pkg["max_dk"], "max_dmu": pkg["max_dmu"], "max_ds_rel": pkg["max_ds_rel"],
+                   "ideal_point_vs_sp_ds_rel": pkg["ideal_ds_rel"], "tol": PKG_K_TOL, "s_tol": PKG_S_TOL},
+            **axes)
 
 
 def main(argv=None) -> int:
@@ -565,7 +742,7 @@ def main(argv=None) -> int:
     old = build / "figures.json"
     if old.exists():
         old.unlink()  # a failed run leaves no figures of an earlier one
-    for stale in (*build.glob("sp_*_*_*C.s2p"), *build.glob("nf_*_*_*C.csv")):
+    for stale in (*build.glob("sp_*_*_*C.s2p"), *build.glob("nf_*_*_*C.csv"), *build.glob("pkg_*_*_*C.csv")):
         stale.unlink()  # nor curves the report would plot beside them
     try:
         spec = load_spec(a.spec)

@@ -12,14 +12,27 @@ Every instance of the block connects by position, so this order is part of the b
   vcc     1.5 V collector supply of the bias follower T2 and the stability network
   vcas    cascode gate bias
   vbias   bias feed of the active bias cell
-  gnd     ground
+  vss     ground (GROUND)
+
+The ground port is vss, not gnd: ngspice takes a node named gnd (or 0) for its global
+ground wherever it appears, a subcircuit's port or a net inside a cell included, so a
+block whose ground was gnd sat on a perfect ground in every bench and every user's
+tile: an inductor between its ground pin and the board's ground changed nothing. Named
+vss, in every cell and view (netlists, CDL, the GDS pin label, the extraction), the
+block's ground is a node of its own that a package bench can lift
+(kobias.package).
 """
 from __future__ import annotations
 
 import re
 from typing import Mapping, Sequence
 
-PORTS: tuple[str, ...] = ("rfin", "rfout", "vcc", "vcas", "vbias", "gnd")
+# The block's ground: a name ngspice does not take for its global ground (above).
+GROUND = "vss"
+# Names ngspice makes its global ground, whatever the subcircuit (none may be a net of a cell).
+SPICE_GLOBAL_GROUND = ("0", "gnd")
+
+PORTS: tuple[str, ...] = ("rfin", "rfout", "vcc", "vcas", "vbias", GROUND)
 
 BLOCK_NAME = re.compile(r"driver_n([1-9]|1[0-6])")
 

@@ -4,7 +4,9 @@ The brief: "The first milestone confirms or revises these figures from hand anal
 ... they are fixed after that." The milestone is done (2026-12-16, docs/hand_analysis.md):
 it confirmed every binding row at the brief's figure and gave the stretch rows their
 first limits; the project's own spine rows rest on the basis each states in
-spec/driver.yaml. From now on no limit changes, so there is no revision path.
+spec/driver.yaml. From now on no limit changes, so there is no revision path. A row
+added after the milestone (issue 24's package and N=1 stability rows) is added with a
+line of its own below; an existing line never changes.
 
 kobias/spec.py refuses a spec
 - whose binding row quotes other words than its line of the brief below (BRIEF_WORDS),
@@ -17,7 +19,7 @@ Besides the rows, the limits of sign-off gates that are no row of the spec live 
 too, each typed once and read by its check (never by a command-line option):
 BASE_FEED_BALANCE_MAX (kobias.signoff.base_feed, and through it the extraction's
 verdict, kobias.signoff.pex).
-Editing this file is changing a limit: it is not done.
+Changing a line of this file is changing a limit: it is not done (a new row gets a new line).
 """
 from __future__ import annotations
 
@@ -67,6 +69,14 @@ FROZEN: dict[str, FrozenLimit] = {
     "n1_gain_db": FrozenLimit("spine", (1,), "gain_db", 15.0, "min", False, "dB"),
     "n1_pex_icq_delta_pct": FrozenLimit("spine", (1,), "pex_icq_delta_pct", 5.0, "max", False, "%"),
     "n1_pex_gain_delta_db": FrozenLimit("spine", (1,), "pex_gain_delta_db", 1.0, "max", False, "dB"),
+    # rows added by issue 24 (after the milestone, each with its own line): K and mu over
+    # 0.1-5 GHz and over the spec's package sweep at N=8 and N=1, and N=1's own K and mu
+    "pkg_kmin": FrozenLimit("spine", (8,), "pkg_kmin", 1.0, "min", True, "1"),
+    "pkg_mu_min": FrozenLimit("spine", (8,), "pkg_mu_min", 1.0, "min", True, "1"),
+    "n1_kmin": FrozenLimit("spine", (1,), "kmin", 1.0, "min", True, "1"),
+    "n1_mu_min": FrozenLimit("spine", (1,), "mu_min", 1.0, "min", True, "1"),
+    "n1_pkg_kmin": FrozenLimit("spine", (1,), "pkg_kmin", 1.0, "min", True, "1"),
+    "n1_pkg_mu_min": FrozenLimit("spine", (1,), "pkg_mu_min", 1.0, "min", True, "1"),
 }
 
 

@@ -14,6 +14,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from .interface import SPICE_GLOBAL_GROUND
+
 # kind -> (terminal names, required params, SPICE element letter for CDL)
 KINDS: dict[str, tuple[tuple[str, ...], tuple[str, ...], str]] = {
     "npn13G2": (("c", "b", "e", "sub"), ("nx",), "Q"),
@@ -106,6 +108,14 @@ class Cell:
         if dup:
             raise NetlistError(f"{self.name}: duplicate names {sorted(dup)}")
         used = {n for d in self.devices for n in d.nets} | {n for i in self.instances for n in i.nets}
+        # ngspice makes a node of these names its global ground inside any subcircuit,
+        # so such a net (a pin above all) could never be lifted off node 0 by a bench
+        # (kobias.interface: the block's ground is GROUND)
+        grounded = sorted(n for n in set(self.pins) | used if n.lower() in SPICE_GLOBAL_GROUND)
+        if grounded:
+            raise NetlistError(f"{self.name}: nets {grounded} are ngspice's global ground in any "
+                               f"subcircuit ({' '.join(SPICE_GLOBAL_GROUND)}, any case); name the "
+                               "ground as kobias.interface.GROUND")
         unused = [p for p in self.pins if p not in used and p not in self.open_pins]
         if unused:
             raise NetlistError(f"{self.name}: pins not connected inside: {unused}")

@@ -3,7 +3,11 @@
 It reads what the steps left (layout/layout.json, drc/drc.json, lvs/lvs.json, pex/pex.json,
 pex/reduce.json, figures.json, the Touchstone files and NF over the band) and the spec check; it runs
 nothing itself. It draws K, mu, |S21| and NF over 0.1-5 GHz of every corner and view
-(small_signal.png) and lists NF's five largest contributions.
+(small_signal.png) and lists NF's five largest contributions. Where the package bench ran
+(issue 24: a lead at each pin and at the ground, the spec's package sweep) it tabulates
+per corner and view the worst K and mu over the sweep, at which inductances and
+frequency, with the second measure's reading, every sweep point's K and mu minima, and
+draws K and mu over the band at the worst points (package.png).
 Each verdict names the sha256 of the files it judged (kobias.provenance): one made
 from other files than those now in the build folder, or missing, reads NOT RUN.
 Exit status: 0 when DRC, LVS and the extraction check passed and every figure was
@@ -278,6 +282,104 @@ def stability_lines(figs: dict) -> list[str]:
     return out
 
 
+def _pkg_key(m: dict) -> tuple:
+    c = m["conditions"]
+    return (c["corner"] != "typ", c["corner"], c.get("temp_c", 27.0), c["view"] != "schematic", c["view"])
+
+
+def package_lines(figs: dict) -> list[str]:
+    """The package sweep per corner and view: the worst K and mu over 0.1-5 GHz and over
+    the sweep, at which point (each lead's inductance) and frequency, the second
+    measure's worst (the block's Y with the package embedded), the points run; then the
+    sweep's values as run and every point's K and mu minima (one column per corner and view)."""
+    ks = sorted(figs.get("pkg_kmin", []), key=_pkg_key)
+    mus = {(m["conditions"]["corner"], m["conditions"].get("temp_c"), m["conditions"]["view"]): m
+           for m in figs.get("pkg_mu_min", [])}
+    if not ks:
+        return []
+    sw = ks[0]["conditions"].get("sweep", {})
+    ground = sw.get("ground", "vss")
+    order = [*sw.get("pins", []), ground]  # figures.json's keys are sorted: the sweep's own order
+    out = [f"A series lead between each pin and its board node and one between {ground} and the board's ground; "
+           f"pins {', '.join(sw.get('pins', []))} at {', '.join(f'{v:g}' for v in sw.get('pin_nh', []))} nH "
+           f"(alone, then together), {ground} at {', '.join(f'{v:g}' for v in sw.get('ground_nh', []))} nH "
+           f"(alone, and under all pins together), and the ideal point (every lead 0). Leads in nH in the order "
+           f"{'/'.join(order)}. Second measure: the block's "
+           "admittance matrix from .ac drives with the package embedded in numpy.", "",
+           "| corner | view | points | worst K | at (point; leads nH) | GHz | second measure | worst mu | at | GHz "
+           "| second measure |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for m in ks:
+        c = m["conditions"]
+        mu = mus.get((c["corner"], c.get("temp_c"), c["view"]))
+        leads = "/".join(f"{c.get('worst_leads_nh', {}).get(p, float('nan')):g}" for p in order)
+        row = (f"| {c['corner']} | {c['view']} | {c.get('sweep_points_run', '-')} | {m['value']:.4f} | "
+               f"{c.get('worst_point', '-')}; {leads} | {c['f_min_hz'] / 1e9:.3f} | {c['check']['y_embedding']:.4f} |")
+        if mu is not None:
+            cm = mu["conditions"]
+            row += (f" {mu['value']:.4f} | {cm.get('worst_point', '-')} | {cm['f_min_hz'] / 1e9:.3f} | "
+                    f"{cm['check']['y_embedding']:.4f} |")
+        else:
+            row += " - | - | - | - |"
+        out.append(row)
+    cols = [(m["conditions"]["corner"], m["conditions"]["view"], m) for m in ks]
+    names = [p[0] for p in ks[0]["conditions"].get("per_point", [])]
+    if names and all([p[0] for p in m["conditions"].get("per_point", [])] == names for _, _, m in cols):
+        out += ["", "K min over 0.1-5 GHz at each sweep point (mu min in brackets):", "",
+                "| point | " + " | ".join(f"{c} {v}" for c, v, _ in cols) + " |",
+                "| --- |" + " --- |" * len(cols)]
+        for i, name in enumerate(names):
+            cells = []
+            for c, v, m in cols:
+                k = m["conditions"]["per_point"][i][1]
+                mu = mus.get((c, m["conditions"].get("temp_c"), v))
+                u = f" ({mu['conditions']['per_point'][i][1]:.3f})" if mu and len(
+                    mu["conditions"].get("per_point", [])) == len(names) else ""
+                cells.append(f"{k:.3f}{u}")
+            out.append(f"| {name} | " + " | ".join(cells) + " |")
+    return out
+
+
+PACKAGE_PLOT = "package.png"
+
+
+def plot_package(build: Path, n: int) -> Path | None:
+    """K and min(mu, mu') over 0.1-5 GHz at the package sweep's worst points, every corner
+    and view the package bench ran (pkg_<view>_<corner>_27C.csv): a small PNG."""
+    files = sorted(build.glob("pkg_*_*_27C.csv"))
+    if not files:
+        return None
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    fig, (ak, am) = plt.subplots(1, 2, figsize=(9, 3.2), sharex=True)
+    mu_seen = [1.0]
+    for p in files:
+        _, view, corner, _ = p.stem.split("_")
+        a = np.loadtxt(p, delimiter=",", comments=("#", "f_hz"), ndmin=2)
+        style = dict(color=CORNER_COLOURS.get(corner, "C7"), ls="-" if view == "schematic" else "--", lw=1)
+        ak.plot(a[:, 0] / 1e9, a[:, 1], label=f"{corner} {view}", **style)
+        am.plot(a[:, 0] / 1e9, a[:, 2], label=f"{corner} {view}", **style)
+        mu_seen += [float(np.min(a[:, 2])), float(np.max(a[:, 2]))]
+    for ax, name in ((ak, "Rollett K"), (am, "min(mu, mu')")):
+        ax.axhline(1.0, color="k", lw=0.6)
+        ax.grid(True, lw=0.3)
+        ax.set(xlabel="f (GHz)", ylabel=name, xlim=(0.1, 5))
+    ak.set_title(f"driver_n{n} in the package: K at the worst point (> 1)", fontsize=9)
+    am.set_title("mu at the worst point (> 1)", fontsize=9)
+    ak.set_yscale("symlog", linthresh=1.0)  # linear from -1 to 1, logarithmic beyond
+    ak.set_ylim(-2, 100)
+    am.set_ylim(max(-2.0, min(mu_seen) - 0.05), min(2.0, max(mu_seen) + 0.05))
+    ak.legend(fontsize=6, ncol=2)
+    out = build / PACKAGE_PLOT
+    fig.tight_layout()
+    fig.savefig(out, dpi=72)
+    plt.close(fig)
+    return out
+
+
 def plot_layout(build: Path, n: int) -> Path | None:
     """A small picture of the block's layout (the kit's layer colours, full
     hierarchy), as wide as it is long: 1200 px across."""
@@ -332,7 +434,7 @@ def main(argv=None) -> int:
             "figures.json names no netlists (_inputs)"
         if why:
             figs, why = None, "not this build's figures: " + why
-    dc, noise, stab = [], [], []
+    dc, noise, stab, pkg = [], [], [], []
     if figs is None:
         ok = False
         spec_lines = [f"{NOT_RUN}: {why}"]
@@ -348,6 +450,7 @@ def main(argv=None) -> int:
         nym = rep.not_yet_met
         dc = dc_lines(figs)
         noise, stab = noise_lines(figs), stability_lines(figs)
+        pkg = package_lines(figs)
         steps.append("| Benches (ngspice, spec corners and views) | PASS | every figure agreed with its "
                      "second measure (kobias.crosscheck) |")
     png = plot_small_signal(build, n)
@@ -368,6 +471,11 @@ def main(argv=None) -> int:
         md += ["## Stability over 0.1-5 GHz (minima and where)", "", *stab, ""]
     if png:
         md += [f"![K, mu, |S21| and NF over 0.1-5 GHz, every corner and view]({png.name})", ""]
+    if pkg:
+        md += ["## Stability in a package: worst over the lead sweep and 0.1-5 GHz", "", *pkg, ""]
+        pkg_png = plot_package(build, n)
+        if pkg_png:
+            md += [f"![K and mu over 0.1-5 GHz at the package sweep's worst points]({pkg_png.name})", ""]
     lay_png = plot_layout(build, n)
     if lay_png:
         md += [f"![layout of driver_n{n}]({lay_png.name})", ""]

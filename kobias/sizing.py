@@ -71,6 +71,9 @@ R2_STEP = 5e3
 # least L_MIN_DRAWN is used: shorter bodies are set by their contact heads).
 RPPD_WIDTHS = (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 64e-6)
 L_MIN_DRAWN = 0.5e-6
+# The largest MIM of one device: the kit's cmim PCell allows 8 pF (1.5 fF/um2, 73 um
+# square); a capacitor above it is split (CD).
+CD_PART_MAX = 5000e-12
 # DC current an rppd may carry per metre of width: half the kit's rating (the PCell's
 # rppd ipspec, 1.2 mA/um), so no resistor runs near its limit.
 RPPD_I_PER_W = 0.6e3
@@ -189,13 +192,43 @@ class Sizes:
     # typ): 300 ohm gave OP1dB 5.6 dBm and Kmin 8.2; 400 ohm 6.1 dBm and 6.5; 500 ohm 6.4
     # dBm and 5.4 (mu' 1.19). With R_FB = 300 ohm at wcs: 400 ohm 5.40 dBm, extracted mu
     # 1.061; 500 ohm 5.63 dBm, extracted mu 1.037
-    ros_unit: float = 3.2e3
+    # 3.2 kohm per unit before decap_cell (issue 24): with the gates' CD (9.8 ohm at 900 MHz
+    # instead of the ideal vcas pin) the survey bench's OP1dB fell from 6.512 to 6.469 dBm
+    # (N=8, typ); ROS 5 % higher (3.36 kohm per unit, 420 ohm at N=8) gives 6.526 dBm, gain
+    # 23.30 dB and Kmin 7.27 (the survey bench, `python -m kobias.survey --units 8`).
+    ros_unit: float = 3.36e3
     # RHS = rhs_unit / N with CHS of chs_area_unit * N (8 x 8 um at N=8, 0.1 pF: 1.8 kohm
     # at 900 MHz, 330 ohm at 5 GHz) on the input: above the band the input's |S11| was
     # 0.95-0.97 without it (mu' 1.05 at 5 GHz), and RHS damps it with no NF cost (3.82 dB
     # with, 3.80 dB without, N=8 typ)
     rhs_unit: float = 1.6e3
     chs_area_unit: float = 8e-12
+    # decap_cell (its docstring): the cascode gates' on-chip RF ground, CD from the gates'
+    # net vg to vss and RG from the vcas pin to vg (docs/package_study.md: the N=8 netlists
+    # of f12e55f with the devices added, the package bench with 0.5-3 nH on each pin; OP1dB
+    # by the survey's .tran point, 1 dB steps, schematic, typ, 6.56 dBm without them).
+    # RG: 0.40 / 1.2 / 4.3 kohm (l = 0.5 / 2 / 8 um at 0.5 um) with CD 20 x 20 um gave the
+    # pins' sweep's worst K 2.03 / 2.15 / 2.20 (reduced extracted, wcs): above about 1 kohm
+    # (ten times the 94 ohm of 3 nH at 5 GHz) the lead no longer reaches the gates. It
+    # carries no DC (the gates draw none), but RG CD is the time the gates take to come up
+    # with the supply: 2.6 ns per unit at 1.2 kohm (42 ns at N=16); 4.3 kohm (77 ns at N=8)
+    # left the .tran from zero of the Icq check unsettled after 200 ns (N=8 reduced
+    # extracted, 10.366 then 10.381 mA). 1.2 kohm.
+    # CD, cd_area_unit per unit (the drain swing's current through the cascodes' C_gd into
+    # the gates goes as N): the gates must be an RF ground at 900 MHz, or the drain swing
+    # moves them under drive and the units saturate early. OP1dB with RG 4.3 kohm and CD of
+    # 20 / 40 / 60 / 80 / 110 um square at N=8 (0.6 to 18 pF): 4.95 (the survey bench, 2 dB
+    # steps) / 6.19 / 6.39 / 6.47 / 6.51 dBm, small-signal gain 23.2 dB throughout. 1500 um2
+    # per unit (18 pF at N=8, 9.8 ohm at 900 MHz) keeps OP1dB where it was. A larger CD ties
+    # the gates harder to vss, which a ground lead lifts: worst K over the sweep with 0.3 nH
+    # on the ground, reduced extracted, wcs: N=8 0.14 (20 um) and -0.09 (110 um); N=1 1.63
+    # (7.07 um) and 0.71 (38.9 um). The package rows' ground margin is traded for OP1dB,
+    # a binding row (docs/package_study.md). CD is split into equal squares of at most
+    # CD_PART_MAX each (the kit's cmim PCell stops at 8 pF), set apart in the layout
+    # (abutted MIMs are not recognised, IHP-Open-PDK #347).
+    rg_w: float = 0.5e-6
+    rg_l: float = 2e-6
+    cd_area_unit: float = 1500e-12
 
     # ------------------------------------------------------------ derived sizes
     @property
@@ -296,6 +329,21 @@ class Sizes:
     # ROS carries the output's RF current: the swing (VCC - V_KNEE) over ROS, at its peak
     ros = property(lambda s: rppd_for(s.ros_unit / s.n, i_dc=(VCC - V_KNEE) * s.n / s.ros_unit))
     rhs = property(lambda s: rppd_for(s.rhs_unit / s.n))
+
+    @property
+    def rg_ohm(self) -> float:
+        return rppd_ohm(self.rg_w, self.rg_l)
+
+    @property
+    def cd_parts(self) -> int:
+        """CD's squares: the fewest of at most CD_PART_MAX each."""
+        return math.ceil(self.cd_area_unit * self.n / CD_PART_MAX - 1e-9)
+
+    @property
+    def cd_side(self) -> float:
+        """The side of each of CD's cd_parts equal squares (cd_area_unit per unit in all),
+        on the 5 nm grid."""
+        return round(math.sqrt(self.cd_area_unit * self.n / self.cd_parts) / 5e-9) * 5e-9
 
     @property
     def chs_side(self) -> float:

@@ -16,6 +16,13 @@ table in kobias/limits.py, which the loader reads itself: a spec that differs, l
 a row of the table or adds a binding, stretch or spine row the table does not name is
 refused.
 
+The package sweep (issue 24): the spec's top-level `package` section names the lead
+inductances the rows measuring pkg_kmin and pkg_mu_min (PACKAGE_MEASURES) are swept over
+(PackageSweep; kobias.package.sweep_points builds the points): exactly {pins, pin_nh,
+ground_nh}, pins every port of kobias.interface but the ground, each once, pin_nh and
+ground_nh non-empty lists of distinct positive inductances in nH. A spec with such rows
+and no section, or with a malformed one, is refused in one line.
+
 The brief's own words: each binding row quotes its line of the brief's list 'Binding
 rows for N=8, at 900 MHz' in `brief_row` (e.g. "NF <= 6 dB"; only binding rows have
 it). `parse_brief_row` reads it as  NAME RELATION NUMBER [UNIT] [from A to B FUNIT]:
@@ -103,6 +110,7 @@ from typing import Any
 import yaml
 
 from . import limits
+from .interface import GROUND, PORTS
 from .limits import FrozenLimit
 from .sizing import N_MAX, N_MIN, units_arg
 
@@ -133,6 +141,10 @@ OPTIONAL_ROW_FIELDS = ("basis", "brief_row", "milestone")
 DECISIONS = ("confirmed", "first-limit")
 SNAKE = re.compile(r"^[a-z][a-z0-9_]*$")
 RESERVED_PREFIX = "_"  # figures.json keys beginning with it are not measures
+# The package sweep (issue 24): the measures its rows name, read from the spec's top-level
+# `package` section (PackageSweep), whose keys are exactly these.
+PACKAGE_MEASURES = ("pkg_kmin", "pkg_mu_min")
+PACKAGE_KEYS = ("pins", "pin_nh", "ground_nh")
 
 # The brief's words for one row (see the module docstring). Units are tried longest
 # first so that "dBm" is not read as "dB" plus "m"; the name may not end in < > = !
@@ -247,6 +259,22 @@ class Row:
 
 
 @dataclass(frozen=True)
+class PackageSweep:
+    """The package sweep's values (spec/driver.yaml `package`): the pins with a lead of
+    their own (every port of kobias.interface but the ground, each once), the lead
+    inductances each pin is swept over and those of the ground's lead, in nH.
+    kobias.package.sweep_points builds the sweep's points from them."""
+    pins: tuple[str, ...]
+    pin_nh: tuple[float, ...]
+    ground_nh: tuple[float, ...]
+    ground: str = GROUND
+
+    def as_dict(self) -> dict:
+        return {"pins": list(self.pins), "pin_nh": list(self.pin_nh), "ground_nh": list(self.ground_nh),
+                "ground": self.ground}
+
+
+@dataclass(frozen=True)
 class Spec:
     path: str
     brief: str
@@ -254,6 +282,7 @@ class Spec:
     corners: dict[str, dict[str, str]]
     rows: tuple[Row, ...]
     milestone: Milestone | None = None
+    package: PackageSweep | None = None
 
     def row(self, row_id: str) -> Row:
         for r in self.rows:
@@ -309,8 +338,63 @@ def parse_spec(data: Any, where: str = "<spec>") -> Spec:
     milestone = _milestone(data.get("milestone"), where)
     _check_decisions(rows, milestone, where)
     _check_frozen(rows, where)
+    package = _package(data.get("package"), where) if "package" in data else None
+    swept = [r.id for r in rows if r.measure in PACKAGE_MEASURES]
+    if swept and package is None:
+        raise SpecError(f"{where}: row(s) {', '.join(swept)} measure the package sweep, and the spec has "
+                        f"no top-level 'package' section ({', '.join(PACKAGE_KEYS)})")
     return Spec(path=where, brief=str(data["brief"]), released=data["released"],
-                corners=corners, rows=rows, milestone=milestone)
+                corners=corners, rows=rows, milestone=milestone, package=package)
+
+
+def _package(raw: Any, where: str) -> PackageSweep:
+    """The `package` section: exactly {pins, pin_nh, ground_nh}; pins every port of the
+    interface but the ground, each once; pin_nh and ground_nh non-empty lists of distinct
+    positive inductances in nH (the ideal point, every lead at 0, is always swept)."""
+    at = f"{where}: package"
+    if not isinstance(raw, dict):
+        raise SpecError(f"{at}: must be a mapping of {', '.join(PACKAGE_KEYS)}, got {raw!r}")
+    missing = [k for k in PACKAGE_KEYS if k not in raw]
+    if missing:
+        raise SpecError(f"{at}: missing key(s) {', '.join(missing)} (it holds exactly {', '.join(PACKAGE_KEYS)})")
+    unknown = sorted(str(k) for k in set(raw) - set(PACKAGE_KEYS))
+    if unknown:
+        raise SpecError(f"{at}: unknown key(s) {', '.join(unknown)} (it holds exactly {', '.join(PACKAGE_KEYS)})")
+    pins = raw["pins"]
+    want = [p for p in PORTS if p != GROUND]
+    if not isinstance(pins, list) or not all(isinstance(p, str) for p in pins):
+        raise SpecError(f"{at}: pins must be a list of the interface's port names ({' '.join(want)}), got {pins!r}")
+    if GROUND in pins:
+        raise SpecError(f"{at}: pins list the ground '{GROUND}'; the ground's lead is swept by ground_nh, "
+                        f"pins are the other ports ({' '.join(want)})")
+    strange = [p for p in pins if p not in PORTS]
+    if strange:
+        raise SpecError(f"{at}: pins {' '.join(strange)} are not ports of the interface ({' '.join(PORTS)})")
+    dup = sorted({p for p in pins if pins.count(p) > 1})
+    if dup:
+        raise SpecError(f"{at}: pins {' '.join(dup)} listed more than once")
+    lacking = [p for p in want if p not in pins]
+    if lacking:
+        raise SpecError(f"{at}: pins lack {' '.join(lacking)}: every port of the interface but the ground "
+                        f"has a lead ({' '.join(want)})")
+    return PackageSweep(pins=tuple(pins), pin_nh=_inductances(raw["pin_nh"], "pin_nh", at),
+                        ground_nh=_inductances(raw["ground_nh"], "ground_nh", at))
+
+
+def _inductances(value: Any, name: str, at: str) -> tuple[float, ...]:
+    if not isinstance(value, list) or not value:
+        raise SpecError(f"{at}: {name} must be a non-empty list of lead inductances in nH, got {value!r}")
+    out = []
+    for v in value:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise SpecError(f"{at}: {name} holds {v!r}, not a finite number of nH")
+        if v <= 0:
+            raise SpecError(f"{at}: {name} holds {v!r}: a lead inductance is positive (the ideal point, "
+                            f"every lead at 0 nH, is always swept)")
+        out.append(float(v))
+    if len(set(out)) != len(out):
+        raise SpecError(f"{at}: {name} lists a value more than once: {value!r}")
+    return tuple(out)
 
 
 def _milestone(raw: Any, where: str) -> Milestone | None:

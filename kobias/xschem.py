@@ -105,7 +105,7 @@ def _header(k: str = "") -> list[str]:
 
 
 # Port direction for the schematic's pin symbols; anything else is inout
-# (base is driven by the bias cell and read by the units; gnd, vcc are supplies).
+# (base is driven by the bias cell and read by the units; vss, vcc are supplies).
 PIN_DIR = {"rfin": "in", "vbias": "in", "vcas": "in", "out": "out", "rfout": "out"}
 PIN_SYMBOL = {"in": "ipin", "out": "opin", "inout": "iopin"}
 
@@ -269,8 +269,8 @@ def write_symbol(cell: Cell, outdir: str | Path) -> Path:
 
 
 def leaf_cells(units: int) -> list[Cell]:
-    """The leaf cells for N units: the driver's five (units, dummies, bias_ref, bias_cell,
-    stab_cell) and the resistor reference."""
+    """The leaf cells for N units: the driver's six (units, dummies, bias_ref, bias_cell,
+    stab_cell, decap_cell) and the resistor reference."""
     return driver(units).subcells() + [resbias_ref(sizes_for(units))]
 
 
@@ -462,7 +462,7 @@ def to_cdl(spice_text: str) -> str:
 
 # ---------------------------------------------------------------- comparison
 def _norm_net(n: str) -> str:
-    """xschem may write a global form (gnd!) or another case; nets compare lowercase."""
+    """xschem may write a global form (a trailing !) or another case; nets compare lowercase."""
     return n.rstrip("!").lower()
 
 

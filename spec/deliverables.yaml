@@ -295,6 +295,18 @@ items:
     evidence:
       - test: "tests/test_analysis.py::test_r3_off_by_4x_alone_moves_icq_past_its_row"
 
+  - id: fault_decap_cut_package_row
+    group: faults
+    what: >-
+      the gates' decoupling capacitor CD cut from a copy of the layout fails the package
+      rows on its extraction (issue 24; it fails LVS: tests/test_decap_fault.py). Not
+      built: cutting CD raises K with a ground lead instead of lowering it (CD ties the
+      gates to the lifted vss; docs/package_study.md), so no package row catches it;
+      what a small or missing CD costs is OP1dB (N=8 survey bench: 4.95 dBm with a
+      0.6 pF CD against 6.47 with 18 pF), whose bench is not in the pipeline yet
+    evidence:
+      - test: "tests/test_decap_fault.py::test_decap_cut_fails_the_package_row_on_its_extraction"
+
   - id: fault_ten_units_fail_lvs
     group: faults
     what: the compiler emitting 10 units against an 8-unit schematic fails LVS

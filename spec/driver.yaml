@@ -74,6 +74,24 @@ corners:
   wcs: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs}
   bcs: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs}
 
+# The package sweep (issue 24) of the rows pkg_kmin, pkg_mu_min, n1_pkg_kmin and
+# n1_pkg_mu_min: the block between 50 ohm ports with a series lead inductance between
+# each pin and its board node (rfin, rfout to the ports through the bench's ideal DC
+# blocks, the ideal choke on the board side of rfout's lead; vcc, vcas, vbias to their
+# ideal supplies) and one between the ground port (vss) and the board's ground
+# (kobias/package.py, benches/package_sp.sp). The sweep's points:
+#   - the ideal point: every lead 0;
+#   - each pin alone at each value of pin_nh (every other lead 0);
+#   - the ground alone at each value of ground_nh (every pin 0);
+#   - all pins together at each value of pin_nh, with the ground at 0 and at each value
+#     of ground_nh.
+# The worst K and mu over 0.1-5 GHz and over every point is the rows' figure. pins: every
+# port of kobias/interface.py but the ground, each once; values in nH, positive.
+package:
+  pins: [rfin, rfout, vcc, vcas, vbias]
+  pin_nh: [0.5, 1.0, 2.0, 3.0]
+  ground_nh: [0.1, 0.2, 0.3]
+
 rows:
   # ---- Binding rows of the brief, N=8 at 900 MHz -------------------------------------
   - id: gain_db
@@ -109,9 +127,9 @@ rows:
     limit: 6.0
     milestone:
       decision: confirmed
-      estimate: 4.8
+      estimate: 4.89
       reason: >-
-        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm). The survey bench's .tran gives more, from the current's rise under drive: 6.51 dBm on the N=8 schematic at typ (docs/survey_n8.json); ROS costs about 1.4 dB of it. 6 dBm stands, and it sets the spine row icq_floor_ma.
+        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm); 4.89 dBm with ROS at 420 ohm (issue 24, decap_cell). The survey bench's .tran gives more, from the current's rise under drive: 6.51 dBm on the N=8 schematic at typ (docs/survey_n8.json at the milestone; 6.53 dBm after issue 24's decap_cell and ROS at 420 ohm); ROS costs about 1.4 dB of it. 6 dBm stands, and it sets the spine row icq_floor_ma.
     sense: min
     strict: false
     unit: dBm
@@ -169,9 +187,9 @@ rows:
     limit: 1.0
     milestone:
       decision: confirmed
-      estimate: 1.23
+      estimate: 1.19
       reason: >-
-        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.23 (kobias/estimates.py kmin_with_shunt). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.46 / 8.10 / 8.83 and extracted 2.53 / 2.44 / 2.64 (typ / wcs / bcs). K > 1 stands.
+        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.23 (kobias/estimates.py kmin_with_shunt); 1.19 with ROS at 420 ohm (issue 24). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.46 / 8.10 / 8.83 and extracted 2.53 / 2.44 / 2.64 (typ / wcs / bcs). K > 1 stands.
     sense: min
     strict: true
     unit: "1"
@@ -192,7 +210,7 @@ rows:
       decision: confirmed
       estimate: 71.8
       reason: >-
-        Eq. (21) with R3 + R_FB, 3/2 di_be1 R2 - di_be2 (R3 + R_FB), against Eq. (20) with the reference's source resistance R_S + R_T || R_D, R_S = R3 + R_FB as in the active version: 72 % (kobias/estimates.py). The survey bench's .tran on the N=8 schematic gives 78.5 % at typ (docs/survey_n8.json). 25 % stands.
+        Eq. (21) with R3 + R_FB, 3/2 di_be1 R2 - di_be2 (R3 + R_FB), against Eq. (20) with the reference's source resistance R_S + R_T || R_D, R_S = R3 + R_FB as in the active version: 72 % (kobias/estimates.py). The survey bench's .tran on the N=8 schematic gives 78.5 % at typ (docs/survey_n8.json at the milestone; 77.9 % after issue 24). 25 % stands.
     sense: min
     strict: false
     unit: "%"
@@ -238,6 +256,49 @@ rows:
       (mu) or source (mu') that could make the block oscillate. Issue 16 asks for K > 1
       and mu > 1 from 0.1 to 5 GHz at every corner and view; the limit is the test's
       own bound, not a design margin, so it cannot be loosened or tightened.
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n8
+
+  # ---- Spine rows for N=8: stable in a package (issue 24) -----------------------------
+  - id: pkg_kmin
+    kind: spine
+    units: [8]
+    measure: pkg_kmin
+    quantity: >-
+      Rollett K's minimum over 0.1-5 GHz and over every point of the package sweep (the
+      spec's `package` section): the block between 50 ohm ports with a series lead
+      inductance at each pin and at its ground, ideal choke and supplies on the board
+    basis: >-
+      1, strict: the brief's K > 1 from 0.1 to 5 GHz, held where the block will sit. K > 1
+      with ideal supplies at the pins says nothing about the block on a board: a bond
+      wire or package lead of 1 nH on vcas took the N=8 reduced extracted block of
+      issue 24's start (no on-chip decoupling) to K = -0.42 at wcs, where the ideal
+      supplies gave 2.27 (kobias/package.py's sweep_sparams on that netlist). The limit is
+      the brief's row's own; the sweep's values are the spec's `package` section.
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n8
+
+  - id: pkg_mu_min
+    kind: spine
+    units: [8]
+    measure: pkg_mu_min
+    quantity: >-
+      the lower of Edwards-Sinsky's mu and mu' at their minima over 0.1-5 GHz and over
+      every point of the package sweep, as pkg_kmin
+    basis: >-
+      1, strict: mu > 1 is the whole test of unconditional stability (row mu_min), held
+      over the package sweep as pkg_kmin holds K (issue 24). The test's own bound, not a
+      design margin.
     brief: null
     limit: 1.0
     sense: min
@@ -309,9 +370,9 @@ rows:
     limit: 25.0
     milestone:
       decision: first-limit
-      estimate: 18.2
+      estimate: 18.5
       reason: >-
-        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 18.2; the first limit is fixed and stands.
+        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 18.2, and 18.5 with ROS at 420 ohm (issue 24); the first limit is fixed and stands.
     sense: min
     strict: false
     unit: "%"
@@ -367,9 +428,9 @@ rows:
     limit: 35000.0
     milestone:
       decision: first-limit
-      estimate: 62775.0
+      estimate: 74069.0
       reason: >-
-        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 62775.0; the first limit is fixed and stands.
+        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 62775.0; with decap_cell (issue 24: its 12,000 um2 of MIM at N=8 counted at its drawn area) 74069.0; the first limit is fixed and stands.
     sense: max
     strict: false
     unit: um2
@@ -498,6 +559,78 @@ rows:
       vcc_v: 1.5
       corners: [typ, wcs, bcs]
       temperatures_c: [27]
+
+  # ---- Spine rows for N=1: stable with ideal supplies and in a package (issue 24) -----
+  - id: n1_kmin
+    kind: spine
+    units: [1]
+    measure: kmin
+    quantity: Rollett stability factor K of the N=1 driver, minimum over the band, ideal choke and supplies
+    basis: >-
+      1, strict: the brief's K > 1 from 0.1 to 5 GHz, held for one unit as for eight (the
+      N=1 block is the spine's first sign-off; its K was measured and printed unused
+      before issue 24).
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n1
+
+  - id: n1_mu_min
+    kind: spine
+    units: [1]
+    measure: mu_min
+    quantity: >-
+      the lower of Edwards-Sinsky's mu and mu' of the N=1 driver at their minima over
+      0.1-5 GHz, ideal choke and supplies
+    basis: >-
+      1, strict: the row mu_min for one unit; mu > 1 is the whole test of unconditional
+      stability, its own bound.
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n1
+
+  - id: n1_pkg_kmin
+    kind: spine
+    units: [1]
+    measure: pkg_kmin
+    quantity: >-
+      Rollett K of the N=1 driver, minimum over 0.1-5 GHz and over every point of the
+      package sweep (the spec's `package` section), as pkg_kmin
+    basis: >-
+      1, strict: the row pkg_kmin for one unit (issue 24): K > 1 from 0.1 to 5 GHz where
+      the block will sit, with a lead at each pin and at its ground.
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n1
+
+  - id: n1_pkg_mu_min
+    kind: spine
+    units: [1]
+    measure: pkg_mu_min
+    quantity: >-
+      the lower of mu and mu' of the N=1 driver at their minima over 0.1-5 GHz and over
+      every point of the package sweep, as pkg_mu_min
+    basis: >-
+      1, strict: the row pkg_mu_min for one unit (issue 24); mu > 1 is the whole test of
+      unconditional stability, its own bound.
+    brief: null
+    limit: 1.0
+    sense: min
+    strict: true
+    unit: "1"
+    frequency_hz: [1.0e+8, 5.0e+9]
+    conditions: *n1
 
   # ---- Info rows for N=1 (as the N=8 ones, at the conditions of n1_icq_ma) -----------
   - id: n1_ibias_ma

@@ -52,7 +52,7 @@ def test_ladder_two_point_resistances_from_the_formulas():
     want = [16.666666667, 14.8, 11.866666667]
     for u, w in zip(bf.units, want):
         assert u.r_ohm == pytest.approx(w, rel=1e-6)
-    # only the base network: 9 R on 9 nodes (gnd's, e2's, e3's and va's left out)
+    # only the base network: 9 R on 9 nodes (vss's, e2's, e3's and va's left out)
     assert (bf.n_res, bf.n_nodes) == (9, 9)
     worst, ok = balanced(bf.rs)
     # mean 14.4444..., worst (14.4444 - 11.8667) / 14.4444 = 0.178462
@@ -150,7 +150,7 @@ def test_cut_unit_base_is_refused():
 
 def test_cut_unit_base_on_another_node_is_refused():
     # the same cut with the lone base on a node of another name (no '<base net>.'
-    # prefix): the HBT still looks like a unit (ballast to gnd), so it is refused
+    # prefix): the HBT still looks like a unit (ballast to vss), so it is refused
     text = (CASES / "base_feed_ladder.spice").read_text()
     text = text.replace("R6 base.n2 base.h2 10\n", "").replace("X14 col2 base.h2", "X14 col2 w_444_10#")
     assert "base.h2" not in text.split(".subckt", 1)[1]
@@ -161,7 +161,7 @@ def test_cut_unit_base_on_another_node_is_refused():
 def test_two_rfb_candidates_are_refused():
     # a second rppd from the base line to the feed node e3: RFB is ambiguous
     text = (CASES / "base_feed_ladder.spice").read_text().replace(
-        ".ends driver_t", "X31 e3.t1 base.n1 gnd rppd l=9.46u w=0.5u m=1 b=0\n.ends driver_t")
+        ".ends driver_t", "X31 e3.t1 base.n1 vss rppd l=9.46u w=0.5u m=1 b=0\n.ends driver_t")
     with pytest.raises(BaseFeedError, match="expected one"):
         base_feed(text)
 
@@ -172,15 +172,15 @@ def test_the_feed_is_rfb_from_e3_not_an_rppd_from_the_emitter():
     line (the bias cell before issue 16: R3 on the base line) is no feed resistor, and
     RFB with R3 gone (e3 then reaches no emitter) is none either."""
     text = (CASES / "base_feed_ladder.spice").read_text()
-    old = text.replace("X1 e2.t0 e3.t0 gnd", "X1 e2.t0 base.t0 gnd").replace(
-        "X6 e3.t2 base.t0 gnd rppd l=9.46u w=0.5u m=1 b=0 postsim=1\n", "")
+    old = text.replace("X1 e2.t0 e3.t0 vss", "X1 e2.t0 base.t0 vss").replace(
+        "X6 e3.t2 base.t0 vss rppd l=9.46u w=0.5u m=1 b=0 postsim=1\n", "")
     with pytest.raises(BaseFeedError, match=r"0 rppd .*expected one \(RFB\)"):
         base_feed(old)
-    no_r3 = text.replace("X1 e2.t0 e3.t0 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1\n", "")
+    no_r3 = text.replace("X1 e2.t0 e3.t0 vss rppd l=0.56u w=32u m=1 b=0 postsim=1\n", "")
     with pytest.raises(BaseFeedError, match=r"0 rppd .*expected one \(RFB\)"):
         base_feed(no_r3)
     # RFB found with its base head, whichever way round it is written
-    flipped = text.replace("X6 e3.t2 base.t0 gnd", "X6 base.t0 e3.t2 gnd")
+    flipped = text.replace("X6 e3.t2 base.t0 vss", "X6 base.t0 e3.t2 vss")
     bf = base_feed(flipped)
     assert (bf.rfb, bf.out_node) == ("X6", "base.t0")
 
@@ -209,20 +209,20 @@ def _star8(rs: list[float]) -> str:
     assert len(rs) == 8 and all(r > 1 for r in rs)
     head = [f"*   npn13G2 at ({10 + 44 * k:.2f}, 3.89) um b: base.h{k} -> base.n0 {r - 1!r} ohm (branch)"
             for k, r in enumerate(rs)]
-    units = [f"X{10 + 2 * k} col{k} base.h{k} emit{k} gnd npn13G2 we=0.07u le=0.9u Nx=2\n"
-             f"X{11 + 2 * k} emit{k} gnd gnd rppd l=0.6u w=6u m=1 b=0\n"
+    units = [f"X{10 + 2 * k} col{k} base.h{k} emit{k} vss npn13G2 we=0.07u le=0.9u Nx=2\n"
+             f"X{11 + 2 * k} emit{k} vss vss rppd l=0.6u w=6u m=1 b=0\n"
              f"R{10 + k} base.n0 base.h{k} {r - 1!r}" for k, r in enumerate(rs)]
     return "\n".join(["* base_feed at N=8: a star network made by tests/test_base_feed.py", *head,
-                      ".subckt driver_n8 rfin rfout vcc vcas vbias gnd",
-                      "X0 vcc va e2.h0 gnd npn13G2 we=0.07u le=0.9u Nx=2",
-                      "X1 e2.t0 e3 gnd rppd l=0.56u w=32u m=1 b=0 postsim=1",
-                      "X2 rfin base.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1",
-                      "X3 e3 gnd gnd rppd l=8.985u w=2u m=1 b=0 postsim=1",
-                      "X6 e3 base.t0 gnd rppd l=1.2u w=0.5u m=1 b=0 postsim=1",
-                      "X5 vbias va gnd rppd l=3.555u w=1u m=1 b=0",
+                      ".subckt driver_n8 rfin rfout vcc vcas vbias vss",
+                      "X0 vcc va e2.h0 vss npn13G2 we=0.07u le=0.9u Nx=2",
+                      "X1 e2.t0 e3 vss rppd l=0.56u w=32u m=1 b=0 postsim=1",
+                      "X2 rfin base.t1 vss rppd l=3u w=1u m=1 b=0 postsim=1",
+                      "X3 e3 vss vss rppd l=8.985u w=2u m=1 b=0 postsim=1",
+                      "X6 e3 base.t0 vss rppd l=1.2u w=0.5u m=1 b=0 postsim=1",
+                      "X5 vbias va vss rppd l=3.555u w=1u m=1 b=0",
                       *units,
-                      "X40 dcol gnd demit gnd npn13G2 we=0.07u le=0.9u Nx=2",
-                      "X41 demit gnd gnd rppd l=0.6u w=6u m=1 b=0",
+                      "X40 dcol vss demit vss npn13G2 we=0.07u le=0.9u Nx=2",
+                      "X41 demit vss vss rppd l=0.6u w=6u m=1 b=0",
                       "R0 e2.h0 e2.t0 0.5", "R1 base.t0 base.n0 1", "R2 base.n0 base.t1 3",
                       ".ends driver_n8", ""])
 

@@ -523,6 +523,9 @@ def board_case(recorded, n1_netlist, tmp_path, monkeypatch):
     pex.write_text(n1_netlist.read_text().replace(".ends driver_n1", "R1 rfin rfin_1 0.5\nC1 rfin_1 0 1f\n"
                                                                      ".ends driver_n1"))
     monkeypatch.setattr(fg, "measure_view", lambda view, *a, **k: copy.deepcopy(sch if view == "schematic" else ext))
+    # the package sweep (issue 24) is tests/test_package.py's: its ideal point is held to
+    # the recorded typical S, which the replay hands every corner; here it measures nothing
+    monkeypatch.setattr(fg, "package_measure", lambda *a, **k: None)
     want = _gt_on_board(ext["s_f0"], sch["match"])
     seen = []
 

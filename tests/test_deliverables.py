@@ -30,6 +30,8 @@ ISSUE_UNBUILT = {
     "bench_pin_sweep_p1db", "bench_vbe_shift",
     "figure_pae_p1db", "figure_ampm_p1db", "figure_area", "datasheet",
     "next_vga_step", "next_two_stage_option", "fault_r3_off_by_4x",
+    # issue 24: a cut CD is caught by LVS, not by the package rows (docs/package_study.md)
+    "fault_decap_cut_package_row",
 }
 # What the brief asks for beside the rows: each group must hold an item.
 GROUPS = {"views", "leaf_cells", "tiler", "benches", "figures", "signoff", "datasheet",

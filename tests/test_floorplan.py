@@ -38,7 +38,8 @@ def test_floorplan_splits_the_units_about_the_reference(n):
     left, right = names[1:i], names[i + 1:-1]
     assert len(left) == n // 2 and len(right) == n - n // 2
     assert all(m for _, m in fp.row[:i]) and not any(m for _, m in fp.row[i:])  # the left half mirrored
-    assert fp.above == ("XB", "XS")  # the bias cell, then the stability network at the right
+    # the decap cell at the left, the bias cell, then the stability network at the right
+    assert fp.above == ("XD", "XB", "XS")
 
 
 def test_floorplan_needs_the_stability_network():
@@ -49,11 +50,27 @@ def test_floorplan_needs_the_stability_network():
 
     top = driver(8)
     without = dataclasses.replace(top, instances=[i for i in top.instances if i.name != "XS"])
-    with pytest.raises(FloorplanError, match="one stab_cell; has 8, 2, 1, 1, 0"):
+    with pytest.raises(FloorplanError, match="one stab_cell and one decap_cell; has 8, 2, 1, 1, 0, 1"):
         floorplan(without)
     xs = next(i for i in top.instances if i.name == "XS")
     twice = dataclasses.replace(top, instances=top.instances + [dataclasses.replace(xs, name="XS2")])
-    with pytest.raises(FloorplanError, match="has 8, 2, 1, 1, 2"):
+    with pytest.raises(FloorplanError, match="has 8, 2, 1, 1, 2, 1"):
+        floorplan(twice)
+
+
+def test_floorplan_needs_the_decap_cell():
+    """A driver without its decap_cell (or with two) is not this block: refused."""
+    import dataclasses
+
+    from kobias.tiler import FloorplanError
+
+    top = driver(8)
+    without = dataclasses.replace(top, instances=[i for i in top.instances if i.name != "XD"])
+    with pytest.raises(FloorplanError, match="one stab_cell and one decap_cell; has 8, 2, 1, 1, 1, 0"):
+        floorplan(without)
+    xd = next(i for i in top.instances if i.name == "XD")
+    twice = dataclasses.replace(top, instances=top.instances + [dataclasses.replace(xd, name="XD2")])
+    with pytest.raises(FloorplanError, match="has 8, 2, 1, 1, 1, 2"):
         floorplan(twice)
 
 
@@ -153,11 +170,11 @@ def test_reference_moved_in_the_gds(n8, tmp_path, dx, ok):
 # --------------------------------------------------------------- input and output apart
 @pytest.mark.parametrize("n", [1, 8, 16])
 def test_input_and_output_metal_do_not_face_each_other(tmp_path, n):
-    """No metal of the base line or of rfin lies over or under rfout's without gnd
+    """No metal of the base line or of rfin lies over or under rfout's without vss
     between (the unit's base track over its cascode's drain plate was 14.25 um2 a
     unit, 2.1 fF: |S12| -51 dB at N=8 extracted); the base line is found."""
     nets, _, problems = lc.io_nets(_gds(tmp_path, n))
-    assert problems == [] and {"base", "rfin", "rfout", "gnd"} <= set(nets)
+    assert problems == [] and {"base", "rfin", "rfout", "vss"} <= set(nets)
     areas, problems = lc.check_io(tmp_path / f"driver_n{n}.gds")
     assert problems == [] and areas == {"base/rfout": 0.0, "rfin/rfout": 0.0}, (areas, problems)
 
@@ -171,20 +188,20 @@ def _track(nets, name: str) -> kdb.Box:
     ("base", 5, False, False),     # one grid step of rfout over the base track: fails
     ("base", 1500, False, False),
     ("rfin", 5, False, False),     # over the rfin track likewise
-    ("base", 1500, True, True),    # the same with gnd Metal5 between: shielded, passes
+    ("base", 1500, True, True),    # the same with vss Metal5 between: shielded, passes
 ])
 def test_output_metal_over_an_input_track_fails(n8, tmp_path, net, w_nm, shield, ok):
     """A TopMetal1 strap of rfout (TopVia1 and Via4 down to its track through a Metal5
-    land) run up over the base or the rfin track, w_nm wide where it crosses it, a gnd
-    Metal5 plate (Via4 to the gnd track) under the strap up to that track: the layout
+    land) run up over the base or the rfin track, w_nm wide where it crosses it, a vss
+    Metal5 plate (Via4 to the vss track) under the strap up to that track: the layout
     check fails on that crossing alone and gives its area (w x the track's height); with
-    the gnd plate reaching on under the crossing it passes."""
+    the vss plate reaching on under the crossing it passes."""
     nets, dbu, _ = lc.io_nets(n8)
     out, trk = _track(nets, "rfout"), _track(nets, net)
     x = min(out.right, trk.right) - 20000  # 20 um in from the tracks' right ends
     assert trk.left < x - 3000 and out.left < x - 1000
-    # the gnd track there (the gnd Metal4 is one polygon with the buses and the strap)
-    g = (nets["gnd"][3] & kdb.Region(kdb.Box(x - 100, out.top + 1, x + 100, trk.bottom - 1))).bbox()
+    # the vss track there (the vss Metal4 is one polygon with the buses and the strap)
+    g = (nets["vss"][3] & kdb.Region(kdb.Box(x - 100, out.top + 1, x + 100, trk.bottom - 1))).bbox()
     assert out.top < g.bottom < g.top < trk.bottom and g.height() >= 2000
 
     def edit(ly, top):
@@ -196,7 +213,7 @@ def test_output_metal_over_an_input_track_fails(n8, tmp_path, net, w_nm, shield,
         top.shapes(tm1).insert(kdb.Box(x - 1000, out.bottom, x + 1000, trk.bottom - 3000))
         top.shapes(tm1).insert(kdb.Box(x - w_nm // 2, trk.bottom - 3000, x + (w_nm + 1) // 2, trk.top + 3000))
         reach = trk.top + 500 if shield else trk.bottom - 500
-        top.shapes(m5).insert(kdb.Box(x - 2000, out.top + 1000, x + 2000, reach))  # gnd plate
+        top.shapes(m5).insert(kdb.Box(x - 2000, out.top + 1000, x + 2000, reach))  # vss plate
         gc = g.center().y
         top.shapes(v4).insert(kdb.Box(x - 95, gc - 95, x + 95, gc + 95))
 
@@ -240,10 +257,97 @@ def test_rfin_track_is_narrow_and_runs_between_its_users(tmp_path, n):
     assert not any(crowd.values()), crowd
 
 
+# --------------------------------------------------------------- the gates' decoupling (issue 24)
+def _decap_named(gds: Path, dst: Path):
+    """(nets, dbu, the decap_cell instance's box, the decap's exports' x spans (dbu) by
+    net) of a block, read from a copy with a top-level Metal3 text 'vg' on the decap
+    cell's vg export (the gates' line is no pin: without it the net has no name)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    (dc,) = [i for i in top.each_inst() if i.cell.name == "decap_cell"]
+    li_t, li_m3 = ly.find_layer(30, 25), ly.find_layer(30, 0)
+    texts = {s.text.string: s.text.transformed(dc.trans) for s in dc.cell.shapes(li_t).each() if s.is_text()}
+    assert sorted(texts) == ["vcas", "vg", "vss"], texts
+    m3 = kdb.Region(dc.cell.begin_shapes_rec(li_m3)).transformed(dc.trans)
+    spans = {}
+    for net, t in texts.items():
+        at = kdb.Point(t.x, t.y)
+        (col,) = [p.bbox() for p in m3.merged().each() if p.bbox().contains(at)]
+        spans[net] = (col.left, col.right)
+    top.shapes(ly.layer(30, 25)).insert(kdb.Text("vg", texts["vg"].trans))
+    ly.write(str(dst))
+    nets, dbu, problems = lc.io_nets(dst)
+    assert problems == [] and {"vg", "vcas", "rfout", "vss", "base"} <= set(nets), (sorted(nets), problems)
+    return nets, dbu, dc.bbox(), spans
+
+
+def _reaches(region: kdb.Region, boxes) -> list[bool]:
+    return [not (region & kdb.Region(b)).is_empty() for b in boxes]
+
+
+@pytest.mark.parametrize("n", [1, 8, 16])
+def test_decap_cell_sits_left_of_the_bias_cell_on_its_own_tracks(tmp_path, n):
+    """The row above is decap_cell | bias_cell | stab_cell. The vcas pin's track, right
+    above rfout's, runs from its pin to the decap cell's vcas export and no further, and
+    vcas's metal reaches no unit. The units' gates' track vg runs over the units' row
+    above vss's, which lies between it and rfout's all along it (no other Metal4 between
+    but vcas's track, from its pin to the decap cell), joins every unit and the decap
+    cell, whose vg export drops straight onto
+    it (the export's Metal3 column reaches the track), and no other leaf of the row
+    above."""
+    gds = _gds(tmp_path, n)
+    nets, dbu, dbox, spans = _decap_named(gds, tmp_path / "named.gds")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    boxes = {c: [i.bbox() for i in top.each_inst() if i.cell.name == c]
+             for c in ("unit_cell", "decap_cell", "bias_cell", "stab_cell")}
+    assert dbox.right < min(b.left for b in boxes["bias_cell"]) < min(b.left for b in boxes["stab_cell"])
+    # the bank: between the units' row and the row above
+    row_top = max(i.bbox().top for i in top.each_inst() if i.cell.name in ("unit_cell", "dummy_cell", "bias_ref"))
+    bank = kdb.Region(kdb.Box(dbox.left - 10**6, row_top, dbox.right + 10**6, dbox.bottom))
+
+    def track(net: str, x: int | None = None) -> kdb.Box:
+        """The net's Metal4 in the bank: its widest polygon, or (y only) where it crosses x."""
+        if x is None:
+            return max((p.bbox() for p in (nets[net][3] & bank).merged().each()), key=lambda b: b.width())
+        (b,) = [p.bbox() for p in (nets[net][3] & bank & kdb.Region(kdb.Box(x, row_top, x + 1, dbox.bottom))).each()]
+        return b
+
+    tracks = {net: track(net) for net in ("rfout", "vcas", "vg")}
+    tracks["vss"] = track("vss", sum(spans["vg"]) // 2)
+    ys = [tracks[k] for k in ("rfout", "vcas", "vss", "vg")]
+    assert all(a.top < b.bottom for a, b in zip(ys, ys[1:])), ys
+    # between rfout's track and vg's, all along vg's: vss's Metal4 the whole way, and no
+    # other net's but vcas's (right above rfout, from the pins to the decap cell)
+    band = kdb.Region(kdb.Box(tracks["vg"].left, tracks["rfout"].top + 1, tracks["vg"].right,
+                              tracks["vg"].bottom - 1))
+    others = {name: (r[3] & band).area() for name, r in nets.items() if name not in ("vss", "vcas")}
+    assert not any(others.values()), others
+    shield = (nets["vss"][3] & band).merged()
+    assert any(p.bbox().left <= tracks["vg"].left and tracks["vg"].right <= p.bbox().right
+               for p in shield.each()), "vss does not run under the whole vg track"
+    vg = nets["vg"][0] + nets["vg"][1] + nets["vg"][2] + nets["vg"][3]
+    assert all(_reaches(vg, boxes["unit_cell"])) and _reaches(vg, boxes["decap_cell"]) == [True]
+    assert not any(_reaches(vg, boxes["bias_cell"] + boxes["stab_cell"]))
+    # the vg export's Metal3 column reaches down to the vg track
+    x0, x1 = spans["vg"]
+    drop = nets["vg"][2] & kdb.Region(kdb.Box(x0, tracks["vg"].bottom, x1, dbox.bottom))
+    assert drop.merged().count() == 1 and drop.bbox() == kdb.Box(x0, tracks["vg"].bottom, x1, dbox.bottom), drop
+    assert tracks["vg"].left <= x0 and x1 <= tracks["vg"].right
+    # the vcas track: from its pin to the decap cell's vcas export, no further
+    pins = [s.text for s in top.shapes(ly.find_layer(50, 25)).each() if s.is_text() and s.text.string == "vcas"]
+    assert len(pins) == 1 and tracks["vcas"].left <= pins[0].x < tracks["vcas"].right
+    assert tracks["vcas"].right == spans["vcas"][1], (tracks["vcas"], spans)
+    vcas = nets["vcas"][0] + nets["vcas"][1] + nets["vcas"][2] + nets["vcas"][3]
+    assert vcas.bbox().right <= dbox.right and not any(_reaches(vcas, boxes["unit_cell"]))
+
+
 def test_base_track_and_risers_keep_off_other_metal(n8):
-    """The base line's track keeps 2.5 um from every other net's Metal4 (gnd below, va
-    above: at the bank's 0.6 um gnd alone took 25 fF of it at N=8), and where the units'
-    base risers pass under the rfout track (under the gnd plate) their Metal2 is 0.6 um
+    """The base line's track keeps 2.5 um from every other net's Metal4 (vss below, va
+    above: at the bank's 0.6 um vss alone took 25 fF of it at N=8), and where the units'
+    base risers pass under the rfout track (under the vss plate) their Metal2 is 0.6 um
     wide (1.5 um wide it faced the plate with 2 fF a unit)."""
     nets, dbu, problems = lc.io_nets(n8)
     assert problems == []

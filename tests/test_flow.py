@@ -65,7 +65,7 @@ def test_extraction_checked(built):
     assert pex["mode"] == "RC", pex  # series R in the netlist, not the C-only fallback
     assert pex["checked_against"].endswith("driver_n1.cdl")
     text = (built / "pex" / "driver_n1.pex.spice").read_text()
-    assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", text, re.M)
+    assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias vss\s*$", text, re.M)
 
 
 def test_the_reduced_network_agrees_with_the_full_one(built):
@@ -89,16 +89,19 @@ def test_the_reduced_network_agrees_with_the_full_one(built):
     red = (built / "pex" / "driver_n1.red.spice").read_text()
     assert doc["outputs"]["reduced"]["sha256"] == hashlib.sha256(red.encode()).hexdigest()
     dev = lambda t: sorted(ln.split()[0] for ln in t.splitlines() if ln.startswith("X"))  # noqa: E731
-    assert dev(red) == dev(full) and len(dev(full)) == 60
-    assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias gnd\s*$", red, re.M)
+    assert dev(red) == dev(full) and len(dev(full)) == 62  # 60, and decap_cell's RG and CD (issue 24)
+    assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias vss\s*$", red, re.M)
     assert doc["nodes"][1] * 20 < doc["nodes"][0], doc["nodes"]
 
 
-# N=1 rows that stand in NOT-YET-MET today, each measured at every combination: none.
+# N=1 rows that stand in NOT-YET-MET today, each measured at every combination.
 # n1_pex_gain_delta_db came inside in issue 16 (1.007 dB at bcs before; 0.55 dB at wcs
 # with R_FB feeding the base line and rfin's wiring cut from 92 to 32 fF). A row that
 # goes out must enter this set in the same commit, with its figure in docs/.
-N1_NOT_YET_MET: set[str] = set()
+# Issue 24: the package rows of the extracted view, worst at every pin at 3 nH with 0.3 nH
+# on vss (K 0.63, mu 0.92 at wcs; the ground lead against the gates' CD, which OP1dB
+# needs: docs/package_study.md).
+N1_NOT_YET_MET: set[str] = {"n1_pkg_kmin", "n1_pkg_mu_min"}
 
 
 def test_spine_rows_met(built):

@@ -361,7 +361,7 @@ def full_typ(built, tmp_path_factory) -> dict:
 
 
 def test_a_reduction_ten_times_too_coarse_fails_the_agreement(built, full_typ, tmp_path):
-    """R_SHORT_OHM x 10 merges the gnd network's hubs into the gnd pin: the agreement at
+    """R_SHORT_OHM x 10 merges the vss network's hubs into the vss pin: the agreement at
     typ fails (measured: Icq 0.68 %, gain 0.076 dB against 0.5 % and 0.05 dB)."""
     coarse = reduce_netlist((built / "pex" / f"{TOP}.pex.spice").read_text(), r_short_ohm=10 * R_SHORT_OHM)
     path = tmp_path / f"{TOP}.red.spice"

@@ -18,6 +18,7 @@ import pytest
 from kobias import benches as b
 from kobias import crosscheck as xc
 from kobias import figures as fg
+from kobias import package as pk
 from kobias.spec import check, load_spec
 
 GRID = np.linspace(100e6, 5e9, 197)  # the .sp grid: 25 MHz steps, 900 MHz on it
@@ -147,6 +148,11 @@ class Benches:
             "f": np.linspace(f0, f1, npts), "nfmin_c_db": np.full(npts, 1.5)})
         mp.setattr(fg, "area_measure", lambda gds: {"area_um2": 1.0, "area_check_um2": 1.0,
                                                     "bbox_um": [0, 0, 1, 1], "bbox_check_um": [0, 0, 1, 1]})
+        # the package sweep (issue 24): the block's 6-terminal Y is its two-port's at rfin and
+        # rfout, the other terminals decoupled from it; the package deck answers the embedding
+        mp.setattr(pk, "block_admittance", lambda run, net, top, c: (GRID.copy(), self.y6(c, net)))
+        mp.setattr(pk, "sweep_sparams", lambda run, net, top, c, pts: (GRID.copy(), pk.embedded_sweep(
+            GRID, self.y6(c, net), pts)))
 
     @staticmethod
     def view(net) -> str:
@@ -158,6 +164,15 @@ class Benches:
     @staticmethod
     def dc() -> dict:
         return {"icq_a": 10e-3, "ichoke_a": 9e-3, "ibias_a": 0.3e-3, "icas_a": 0.0, "pdc_w": 16e-3}
+
+    def y6(self, c, net) -> np.ndarray:
+        """Y[f, 6, 6] whose rfin-rfout two-port is the block's S (the others' rows zero)."""
+        s = self.at(c, net).get("s_sp", self.s(c, net))
+        eye = np.eye(2)
+        y2 = np.linalg.solve((eye + s).swapaxes(-1, -2), (eye - s).swapaxes(-1, -2)).swapaxes(-1, -2) / 50
+        y = np.zeros((len(GRID), 6, 6), complex)
+        y[:, :2, :2] = y2
+        return y
 
     def s(self, c, net) -> np.ndarray:
         s = block_s()

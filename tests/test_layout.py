@@ -36,8 +36,8 @@ from kobias.provenance import sha256_file
 from kobias.signoff.drc import run_drc
 from kobias.signoff.lvs import run_lvs
 from kobias.tiler import driver
-from tests.faults import HERE as FAULT_DIR, REPO, gds_noguard, gds_open, gds_short, gds_spacing, run_module, \
-    source_copy
+from tests.faults import HERE as FAULT_DIR, REPO, changed_layers, gds_layers, gds_noguard, gds_open, gds_short, \
+    gds_spacing, run_module, source_copy
 
 N = 1
 # fault -> its damage script (on a copy of the built GDS) or its patch (to a copy of the source)
@@ -87,19 +87,7 @@ def _lvs(built, kind: str, tmp: Path, mode: str = "deep"):
     return run_lvs(str(built[kind]), str(built["cdl"]), str(tmp / kind), run_mode=mode)
 
 
-def _layers(path: Path) -> dict[tuple[int, int], kdb.Region]:
-    ly = kdb.Layout()
-    ly.read(str(path))
-    top = ly.top_cells()[0]
-    return {(i.layer, i.datatype): kdb.Region(top.begin_shapes_rec(li)).merged()
-            for li, i in zip(ly.layer_indexes(), ly.layer_infos())}
-
-
-def _diff_layers(a: Path, b: Path) -> set[tuple[int, int]]:
-    la, lb = _layers(a), _layers(b)
-    return {k for k in set(la) | set(lb)
-            if not (la.get(k, kdb.Region()) ^ lb.get(k, kdb.Region())).is_empty()}
-
+_layers, _diff_layers = gds_layers, changed_layers
 
 # ------------------------------------------------------------------ clean sign-off
 def test_top_cell_is_named_after_the_cell(built):
@@ -294,7 +282,7 @@ def test_damage_scripts_find_their_target_at_any_n(tmp_path, n):
 def test_power_path_has_many_cuts():
     """The unit's DC path (collector -> cascode source, emitter -> ballast) runs on
     plates with via arrays, not single columns: tens of cuts at every level (the
-    generic router gave 2-12), and the gnd bus reaches the leaf's bottom edge."""
+    generic router gave 2-12), and the vss bus reaches the leaf's bottom edge."""
     _kit()
     from kobias.layout.cells import build_leaf
     from kobias.layout.kit import new_layout
@@ -309,13 +297,13 @@ def test_power_path_has_many_cuts():
 
 
 def test_gnd_pin_sits_on_the_bus(built):
-    """The gnd pin is on the bus below the leaves (y < 0), under the middle of the
+    """The vss pin is on the bus below the leaves (y < 0), under the middle of the
     units: within the mirror reference's span, between the units' two halves."""
     ly = kdb.Layout()
     ly.read(str(built["clean"]))
     top = ly.top_cells()[0]
     li = ly.find_layer(50, 25)
-    texts = [s.dtext for s in top.shapes(li).each() if s.is_text() and s.dtext.string == "gnd"]
+    texts = [s.dtext for s in top.shapes(li).each() if s.is_text() and s.dtext.string == "vss"]
     assert len(texts) == 1 and texts[0].y < 0, texts
     ref = next(i for i in top.each_inst() if i.cell.name == "bias_ref")
     rb = ref.dbbox()
@@ -325,7 +313,10 @@ def test_gnd_pin_sits_on_the_bus(built):
 def test_mim_top_plate_stubs_are_narrow_strips(built):
     """Each MIM's top plate (TopMetal1) leaves its plate as a strip at most 2.5 um wide
     (over the plate's full width, C2's crossed its leaf's track bank as a plate of
-    rfin, 16 x 31 um at N=1); one strip for each of the six MIMs."""
+    rfin, 16 x 31 um at N=1); one strip for each MIM of the block (seven at N=1: the
+    bias cell's five, stab_cell's CHS and decap_cell's CD)."""
+    n_mims = sum(d.kind == "cap_cmim" for i in driver(N).instances for d in i.cell.devices)
+    assert n_mims == 7
     ly = kdb.Layout()
     ly.read(str(built["clean"]))
     top = ly.top_cells()[0]
@@ -333,7 +324,7 @@ def test_mim_top_plate_stubs_are_narrow_strips(built):
     mim = kdb.Region(top.begin_shapes_rec(ly.find_layer(36, 0))).merged()
     plates = tm1.interacting(mim)
     out = (tm1 - mim.sized(round(1.0 / ly.dbu))).merged()
-    assert plates.count() == 6 and out.count() == 6, (plates.count(), out.count())
+    assert plates.count() == n_mims and out.count() == n_mims, (plates.count(), out.count())
     widths = sorted(p.bbox().width() * ly.dbu for p in out.each())
     assert widths[-1] <= 2.5 + 1e-9, widths
 

@@ -30,7 +30,7 @@ def test_every_view_writer_takes_the_ports_from_the_interface():
         for form in ("sim", "cdl"):
             text = write_hierarchy(driver(n), form)
             assert f"\n.subckt driver_n{n} {' '.join(PORTS)}\n" in text
-    assert instance_line("XDUT", "driver_n8", {"rfout": "out", "gnd": "0"}) == \
+    assert instance_line("XDUT", "driver_n8", {"rfout": "out", "vss": "0"}) == \
         "XDUT rfin out vcc vcas vbias 0 driver_n8"
     with pytest.raises(ValueError, match="no port"):
         instance_line("XDUT", "driver_n8", {"rf_out": "out"})
@@ -48,12 +48,12 @@ def test_benches_hold_no_port_list_of_their_own():
 @pytest.mark.parametrize("got, want", [
     (PORTS, []),
     (tuple(p.upper() for p in PORTS), []),  # the CDL reader upper-cases names
-    (("rfin", "rfout", "vcc", "vbias", "vcas", "gnd"), ["vbias vcas out of place"]),
-    (("rfout", "rfin", "vcc", "vcas", "vbias", "gnd"), ["rfout rfin out of place"]),
-    (("rfin", "rfout", "vcc", "vcas", "gnd", "vbias"), ["gnd vbias out of place"]),
-    (("rfin", "rfout", "vcc", "vcas", "vbias"), ["ports gnd missing"]),
+    (("rfin", "rfout", "vcc", "vbias", "vcas", "vss"), ["vbias vcas out of place"]),
+    (("rfout", "rfin", "vcc", "vcas", "vbias", "vss"), ["rfout rfin out of place"]),
+    (("rfin", "rfout", "vcc", "vcas", "vss", "vbias"), ["vss vbias out of place"]),
+    (("rfin", "rfout", "vcc", "vcas", "vbias"), ["ports vss missing"]),
     (PORTS + ("vdd",), ["ports vdd not in the interface"]),
-    (("rfin", "rfin", "rfout", "vcc", "vcas", "vbias", "gnd"), ["ports rfin given more than once"]),
+    (("rfin", "rfin", "rfout", "vcc", "vcas", "vbias", "vss"), ["ports rfin given more than once"]),
 ])
 def test_port_problems_name_the_ports(got, want):
     probs = port_problems("X", got)
@@ -76,7 +76,7 @@ def test_block_names():
 
 def test_cdl_ports_reads_the_top_line_with_continuations(tmp_path):
     cdl = tmp_path / "x.cdl"
-    cdl.write_text(".subckt unit_cell a b\n.ends\n.subckt driver_n1 rfin rfout vcc\n+ vcas vbias gnd\nX1 a b unit_cell\n"
+    cdl.write_text(".subckt unit_cell a b\n.ends\n.subckt driver_n1 rfin rfout vcc\n+ vcas vbias vss\nX1 a b unit_cell\n"
                    ".ends driver_n1\n")
     assert lvs.cdl_ports(cdl, "driver_n1") == list(PORTS)
     assert lvs.cdl_ports(cdl, "DRIVER_N1") == list(PORTS)

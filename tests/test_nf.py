@@ -151,9 +151,9 @@ def test_extracted_contributions_are_named_by_kind_and_size(tmp_path):
     """Magic's flat names (X111, R34871) get the device's subcircuit and size, or a
     parasitic resistor's value and net; names not at the top level stay as they are."""
     net = tmp_path / "x.pex.spice"
-    net.write_text(".subckt driver_n8 rfin rfout vcc vcas vbias gnd\n"
-                   "X111 a_380_23666.t0 w_n30678_512.t0 gnd rppd l=0.7u w=0.5u m=1 b=0 postsim=1\n"
-                   "X22 vcc.h0 w_1.h1 a_5.h0 gnd npn13G2 we=0.07u le=0.9u Nx=8\n"
+    net.write_text(".subckt driver_n8 rfin rfout vcc vcas vbias vss\n"
+                   "X111 a_380_23666.t0 w_n30678_512.t0 vss rppd l=0.7u w=0.5u m=1 b=0 postsim=1\n"
+                   "X22 vcc.h0 w_1.h1 a_5.h0 vss npn13G2 we=0.07u le=0.9u Nx=8\n"
                    "R34871 a_380_23666.t0 a_380_23666.n0 52.9433\n.ends\n")
     got = fg.device_labels(net, ["x111.nr1", "x22.qnpn13g2", "r34871", "xb.xrfb.nr1"])
     assert got == {"x111.nr1": "x111.nr1 (rppd l=0.7u w=0.5u)",

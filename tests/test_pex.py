@@ -22,7 +22,7 @@ from kobias.signoff import kit
 from tests import samples
 
 CASES = Path(__file__).parent / "cases"
-PINS_N1 = ["rfin", "rfout", "vcc", "vcas", "vbias", "gnd"]
+PINS_N1 = ["rfin", "rfout", "vcc", "vcas", "vbias", "vss"]
 
 
 # Run as `python -c _PLANT SRC DST WHAT ...` (a fresh process: no SG13_dev in it).
@@ -331,7 +331,7 @@ def n1_pex(n1, tmp_path_factory):
 
 
 def _roles(text: str) -> dict:
-    """The extraction's unit HBT (Nx=2, base off gnd), the bias follower T2 (collector
+    """The extraction's unit HBT (Nx=2, base off vss), the bias follower T2 (collector
     on vcc), the unit's ballast RE and R3, each as its device; net(node) the node's
     net (R-joined, pin names kept), nodes(net) its network nodes that carry no device
     terminal and no pin."""
@@ -345,7 +345,7 @@ def _roles(text: str) -> dict:
         return joined.get(n, n)
 
     npn = [d for d in flat.devices if d.kind == "npn13G2"]
-    unit = [d for d in npn if number(d.params["nx"]) == 2 and net(d.nets["b"]) != "gnd"]
+    unit = [d for d in npn if number(d.params["nx"]) == 2 and net(d.nets["b"]) != "vss"]
     follower = [d for d in npn if net(d.nets["c"]) == "vcc"]
     assert len(unit) == 1 and len(follower) == 1, (unit, follower)
     rppd = [d for d in flat.devices if d.kind == "rppd"]
@@ -392,14 +392,14 @@ def test_n1_input_wiring_capacitance(n1_pex):
 
 _NETCAP = """* an extraction of a sort
 X1 rfin.t2 w_10_20.t0 cap_cmim l=16u w=16u m=1
-X2 rfin.t0 w_10_20.t1 gnd rppd l=3u w=1u m=1 b=0 postsim=1
-X3 hs.t0 gnd cap_cmim l=3u w=3u m=1
-C1 rfin gnd 10.5f
-C2 rfin.n3 gnd 0.5f
+X2 rfin.t0 w_10_20.t1 vss rppd l=3u w=1u m=1 b=0 postsim=1
+X3 hs.t0 vss cap_cmim l=3u w=3u m=1
+C1 rfin vss 10.5f
+C2 rfin.n3 vss 0.5f
 C3 w_10_20# rfin 2f
-C4 w_10_20.t1 gnd 3000a
+C4 w_10_20.t1 vss 3000a
 C5 w_10_20# vcc 0.001p
-C6 vcc gnd 99f
+C6 vcc vss 99f
 """
 
 
@@ -426,12 +426,12 @@ def test_netcap_needs_one_c2(edit):
         read(text)
 
 
-@pytest.mark.parametrize("to", ["follower_emitter", "unit_collector", "unit_base", "gnd"])
+@pytest.mark.parametrize("to", ["follower_emitter", "unit_collector", "unit_base", "vss"])
 def test_hbt_emitter_on_another_live_net_fails(n1, n1_pex, tmp_path, to):
     """driver_n1's extraction with the unit HBT's emitter moved onto a network node of
     another live net (no node of a device terminal or pin: the metal checks do not
     see it): T2's emitter net (e2, R3's), the unit's own collector (col), its base
-    line (base), or the gnd pin's network. The check names that HBT and does not call
+    line (base), or the vss pin's network. The check names that HBT and does not call
     its emitter floating: the connectivity check alone sees the fault."""
     from kobias.signoff.pex_check import check_extracted
 
@@ -439,7 +439,7 @@ def test_hbt_emitter_on_another_live_net_fails(n1, n1_pex, tmp_path, to):
     r = _roles(text)
     unit, follower = r["unit"], r["follower"]
     target = {"follower_emitter": r["net"](follower.nets["e"]), "unit_collector": r["net"](unit.nets["c"]),
-              "unit_base": r["net"](unit.nets["b"]), "gnd": "gnd"}[to]
+              "unit_base": r["net"](unit.nets["b"]), "vss": "vss"}[to]
     assert target != r["net"](unit.nets["e"])
     node = r["nodes"](target)[0]
     bad = tmp_path / "moved.pex.spice"
@@ -536,9 +536,9 @@ def test_pins_reach_pex_tcl_as_a_tcl_list(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "magicrc", lambda: tmp_path / "rc")
     monkeypatch.setattr(kit, "run", lambda *a, **k: 0)
     pex_magic.run_magic(tmp_path, tmp_path / "x.gds", "x", "extract", True, None, tmp_path / "log",
-                        tmp_path / "probes.txt", pins=["gnd", "vcc", "gnd", "a b", "x}", "$y", "rf_out2"])
+                        tmp_path / "probes.txt", pins=["vss", "vcc", "vss", "a b", "x}", "$y", "rf_out2"])
     text = (tmp_path / "run_extract.tcl").read_text()
-    assert "set pins {gnd vcc rf_out2}\n" in text, text
+    assert "set pins {vss vcc rf_out2}\n" in text, text
 
 
 def test_rpath_needs_scipy(monkeypatch):
@@ -1029,7 +1029,7 @@ def _cell_box(gds: Path) -> tuple[float, float, float, float]:
 def test_network_check_refuses_a_node_off_the_wiring(tmp_path):
     """check_network_nodes on Magic's networks of hbt_cell: they pass; one node planted
     on the empty substrate 3 um left of the cell, joined to GND's network, is refused
-    (as 28 of va's and 51 of gnd's nodes were in driver_n8 before the fix)."""
+    (as 28 of va's and 51 of vss's nodes were in driver_n8 before the fix)."""
     from kobias.signoff.pex import run_pex_report
     from kobias.signoff.pex_check import check_network_nodes
 
@@ -1039,12 +1039,12 @@ def test_network_check_refuses_a_node_off_the_wiring(tmp_path):
     res, flat = work / "hbt_cell.res.ext.orig", work / "hbt_cell.flat.gds"
     assert check_network_nodes(res, flat) == []
     text = res.read_text()
-    gnd = re.search(r'^rnode "(GND[^"]*)" \S+ \S+ (-?\d+) (-?\d+)', text, re.M)
-    assert gnd, text
+    vss = re.search(r'^rnode "(GND[^"]*)" \S+ \S+ (-?\d+) (-?\d+)', text, re.M)
+    assert vss, text
     um = float(text.split()[3]) / 100  # scale line: Magic units in centimicrons
     x = round((_cell_box(flat)[0] - 3.0) / um)
     planted = tmp_path / "planted.res.ext"
-    planted.write_text(text + f'rnode "GND.n99" 0 0 {x} {gnd.group(3)} 0\nresist "{gnd.group(1)}" "GND.n99" 2812.5\n')
+    planted.write_text(text + f'rnode "GND.n99" 0 0 {x} {vss.group(3)} 0\nresist "{vss.group(1)}" "GND.n99" 2812.5\n')
     probs = check_network_nodes(planted, flat)
     assert len(probs) == 1 and probs[0].startswith("resistor network of GND: 1 of its"), probs
     assert "well or substrate" in probs[0], probs

@@ -19,7 +19,7 @@ from kobias.signoff.spice import number
 F_RF = 2e9
 
 
-def _netlist(body: list[str], pins: str = "a b gnd") -> str:
+def _netlist(body: list[str], pins: str = "a b vss") -> str:
     return "* test network\n.subckt t " + pins + "\n" + "\n".join(body) + "\n.ends t\n"
 
 
@@ -33,15 +33,15 @@ def _elements(text: str) -> tuple[list, list]:
 
 
 def _y_between(text: str, keep: list[str], w: float) -> np.ndarray:
-    """The admittance matrix between `keep` (gnd the reference) of a netlist's R and C,
+    """The admittance matrix between `keep` (vss the reference) of a netlist's R and C,
     every other node eliminated by a dense Schur complement."""
     rs, cs = _elements(text)
-    nodes = sorted({n for a, b, _ in rs + cs for n in (a, b)} - {"gnd"})
+    nodes = sorted({n for a, b, _ in rs + cs for n in (a, b)} - {"vss"})
     ix = {n: i for i, n in enumerate(nodes)}
     y = np.zeros((len(nodes), len(nodes)), complex)
     for (a, b, v), adm in [(e, 1 / e[2]) for e in rs] + [(e, 1j * w * e[2]) for e in cs]:
         for p, q, s in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            if p != "gnd" and q != "gnd":
+            if p != "vss" and q != "vss":
                 y[ix[p], ix[q]] += s * adm
     k = [ix[n] for n in keep]
     i = [ix[n] for n in nodes if n not in keep]
@@ -52,10 +52,10 @@ def _y_between(text: str, keep: list[str], w: float) -> np.ndarray:
 
 def _mesh_network() -> str:
     """Two terminals a and b (pins), an rppd's two heads h1 h2 and a MIM's plate t (on a
-    2 ohm path to gnd), joined by a 3x3 resistor grid of internal nodes; a floating metal
-    island f between a and b (C only); 0.63 fF spread over the grid's nodes to gnd (tau
+    2 ohm path to vss), joined by a 3x3 resistor grid of internal nodes; a floating metal
+    island f between a and b (C only); 0.63 fF spread over the grid's nodes to vss (tau
     below a femtosecond, as Magic's metal nodes)."""
-    body = ["X1 h1 h2 gnd rppd w=1u l=5u m=1 b=0", "X2 h2 gnd cap_cmim w=5u l=5u m=1"]
+    body = ["X1 h1 h2 vss rppd w=1u l=5u m=1 b=0", "X2 h2 vss cap_cmim w=5u l=5u m=1"]
     k = 0
     for r in range(3):
         for c in range(3):
@@ -66,10 +66,10 @@ def _mesh_network() -> str:
             if r < 2:
                 body.append(f"R{k} {n} g{r + 1}{c} {0.03 + 0.005 * c:g}")
                 k += 1
-            body.append(f"C{k} {n} gnd {0.05 + 0.01 * (r + c):g}f")
+            body.append(f"C{k} {n} vss {0.05 + 0.01 * (r + c):g}f")
             k += 1
     body += [f"R{k} a g00 0.5", f"R{k + 1} b g22 0.7", f"R{k + 2} h1 g02 1.1", f"R{k + 3} h2 g20 0.9",
-             f"R{k + 4} t g11 0.3", f"R{k + 5} t gnd 2.0", "X3 t gnd cap_cmim w=1u l=1u m=1",
+             f"R{k + 4} t g11 0.3", f"R{k + 5} t vss 2.0", "X3 t vss cap_cmim w=1u l=1u m=1",
              f"C{k + 6} a f 3f", f"C{k + 7} f b 2f", f"C{k + 8} a b 0.5f"]
     return _netlist(body)
 
@@ -79,7 +79,7 @@ def test_reduction_keeps_the_admittance_between_the_terminals():
     red = pr.reduce_netlist(full, r_short_ohm=1e-9)
     keep = ["a", "b", "h1", "h2", "t"]
     kept = {n for a, b, _ in _elements(red.text)[0] + _elements(red.text)[1] for n in (a, b)}
-    assert kept <= set(keep) | {"gnd"} and red.kept_internal == 0, red.text
+    assert kept <= set(keep) | {"vss"} and red.kept_internal == 0, red.text
     assert red.nodes[1] < red.nodes[0]
     # near DC (1 kHz: the floating island needs an w to have a voltage): the R networks exact
     y0f, y0r = _y_between(full, keep, 2 * math.pi * 1e3), _y_between(red.text, keep, 2 * math.pi * 1e3)
@@ -100,7 +100,7 @@ def test_reduction_keeps_the_admittance_between_the_terminals():
 
 
 def test_a_floating_island_between_two_pins_is_its_series_capacitance():
-    red = pr.reduce_netlist(_netlist(["C1 a f 3f", "C2 f b 6f", "R1 a gnd 1", "R2 b gnd 1"]), r_short_ohm=1e-9)
+    red = pr.reduce_netlist(_netlist(["C1 a f 3f", "C2 f b 6f", "R1 a vss 1", "R2 b vss 1"]), r_short_ohm=1e-9)
     _, cs = _elements(red.text)
     assert len(cs) == 1 and cs[0][:2] == ("a", "b") and abs(cs[0][2] - 2e-15) <= 1e-24, red.text
 
@@ -109,21 +109,21 @@ def test_a_slow_rc_node_stays():
     """A node whose time constant is past the tolerance (w tau 0.1 at 5 GHz) is kept
     as it is: TICER's first order would not hold there."""
     tau = 0.1 / (2 * math.pi * pr.F_MAX)
-    body = ["R1 a m 100", "R2 m b 100", f"C1 m gnd {tau / 50:.6e}"]
+    body = ["R1 a m 100", "R2 m b 100", f"C1 m vss {tau / 50:.6e}"]
     red = pr.reduce_netlist(_netlist(body), r_short_ohm=1e-9)
     assert red.kept_internal == 1 and " m " in red.text, red.text
-    fast = ["R1 a m 100", "R2 m b 100", f"C1 m gnd {tau / 50 / 1000:.6e}"]
+    fast = ["R1 a m 100", "R2 m b 100", f"C1 m vss {tau / 50 / 1000:.6e}"]
     assert pr.reduce_netlist(_netlist(fast), r_short_ohm=1e-9).kept_internal == 0
 
 
 def test_a_hub_past_the_fill_bound_stays_and_the_network_is_exact():
     n = pr.DEGREE_MAX + 1
     body = [f"R{i} t{i} hub {1 + i % 5:g}" for i in range(n)]
-    body += [f"X{i} t{i} gnd cap_cmim w=1u l=1u m=1" for i in range(n)]
-    full = _netlist(body, "gnd")
+    body += [f"X{i} t{i} vss cap_cmim w=1u l=1u m=1" for i in range(n)]
+    full = _netlist(body, "vss")
     red = pr.reduce_netlist(full, r_short_ohm=1e-9)
     assert red.kept_internal == 1 and red.res == (n, n), red.summary()
-    one_less = _netlist(body[:n - 1] + body[n:2 * n - 1], "gnd")
+    one_less = _netlist(body[:n - 1] + body[n:2 * n - 1], "vss")
     red2 = pr.reduce_netlist(one_less, r_short_ohm=1e-9)
     assert red2.kept_internal == 0 and red2.res[1] == (n - 1) * (n - 2) // 2, red2.summary()
     keep = [f"t{i}" for i in range(n - 1)]
@@ -133,15 +133,15 @@ def test_a_hub_past_the_fill_bound_stays_and_the_network_is_exact():
 def test_every_device_terminal_and_pin_is_kept():
     red = pr.reduce_netlist(_mesh_network())
     lines = red.text.splitlines()
-    assert ".subckt t a b gnd" in lines
-    assert "X1 h1 h2 gnd rppd w=1u l=5u m=1 b=0" in lines and "X2 h2 gnd cap_cmim w=5u l=5u m=1" in lines
-    assert "X3 t gnd cap_cmim w=1u l=1u m=1" in lines
+    assert ".subckt t a b vss" in lines
+    assert "X1 h1 h2 vss rppd w=1u l=5u m=1 b=0" in lines and "X2 h2 vss cap_cmim w=5u l=5u m=1" in lines
+    assert "X3 t vss cap_cmim w=1u l=1u m=1" in lines
 
 
 def test_terminals_joined_below_the_tolerance_are_one_node():
-    body = ["R1 a t 0.04", "R2 t b 10", "X1 t gnd cap_cmim w=1u l=1u m=1"]
+    body = ["R1 a t 0.04", "R2 t b 10", "X1 t vss cap_cmim w=1u l=1u m=1"]
     red = pr.reduce_netlist(_netlist(body), r_short_ohm=0.05)
-    assert red.merged == 1 and "X1 a gnd cap_cmim" in red.text and ("R0 a b 10" in red.text), red.text
+    assert red.merged == 1 and "X1 a vss cap_cmim" in red.text and ("R0 a b 10" in red.text), red.text
     assert pr.reduce_netlist(_netlist(body), r_short_ohm=0.039).merged == 0  # just inside: kept apart
     with pytest.raises(PexError, match="pins a and b"):
         pr.reduce_netlist(_netlist(["R1 a b 0.01"]), r_short_ohm=0.05)
@@ -207,7 +207,7 @@ def _build_with_full_netlist(tmp_path, n: int):
     """A build folder with the test network as driver_nN's full extraction."""
     build = tmp_path / f"n{n}"
     (build / "pex").mkdir(parents=True)
-    net = _mesh_network().replace(".subckt t a b gnd", f".subckt driver_n{n} a b gnd")
+    net = _mesh_network().replace(".subckt t a b vss", f".subckt driver_n{n} a b vss")
     (build / "pex" / f"driver_n{n}.pex.spice").write_text(net.replace(".ends t", f".ends driver_n{n}"))
     (build / f"driver_n{n}.spice").write_text("* schematic\n")
     return build

@@ -25,8 +25,8 @@ def _planted_extraction(sch_text: str) -> str:
     """Deliberate test bug in a planted extraction: the N=1 schematic flattened into one
     subckt, Magic-style node names, with:
     15 ohm from the unit's emitter to its ballast head (emit), 5 ohm from the unit's
-    base to the base line (base), 0.5 ohm in the ballast's ground return (gnd),
-    2 pF across the ballast (emit to gnd), 0.3 pF on the collector node (col)."""
+    base to the base line (base), 0.5 ohm in the ballast's ground return (vss),
+    2 pF across the ballast (emit to vss), 0.3 pF on the collector node (col)."""
     ref = flatten(sch_text, TOP)
     lines = [f"* stand-in extraction of {TOP} written by tests/test_pexloss.py",
              "*   npn13G2 at (10.00, 3.89) um b: base.h0 -> base 5 ohm (planted)",
@@ -37,14 +37,14 @@ def _planted_extraction(sch_text: str) -> str:
             nets["e"] = "xu0_emit.h0"
             nets["b"] = "base.h0"
         if d.name == "XU0/XRE":
-            nets["b"] = "gnd.t1"
+            nets["b"] = "vss.t1"
         params = " ".join(f"{p}={v}" for p, v in d.params.items())
         lines.append(f"X{k} {' '.join(nets.values())} {d.kind} {params}")
     lines += ["R0 xu0_emit.h0 xu0_emit 15",
               "R1 base.h0 base 5",
-              "R2 gnd.t1 gnd 0.5",
-              "C0 xu0_emit gnd 2p",
-              "C1 xu0_col gnd 0.3p",
+              "R2 vss.t1 vss 0.5",
+              "C0 xu0_emit vss 2p",
+              "C1 xu0_col vss 0.3p",
               f".ends {TOP}"]
     return "\n".join(lines) + "\n"
 
@@ -64,15 +64,15 @@ def case(tmp_path_factory):
 def test_nets_are_named_from_the_schematic(case):
     ex, _, _ = case
     labels = {n.label: n for n in ex.nets.values()}
-    assert "unit_cell/emit" in labels and "base" in labels and "gnd" in labels
+    assert "unit_cell/emit" in labels and "base" in labels and "vss" in labels
     assert not [n.label for n in ex.nets.values() if n.label.startswith("?")]
     emit = labels["unit_cell/emit"]
     assert [ex.elements[i].value for i in emit.res] == [15.0]
     assert [ex.elements[i].value for i in labels["base"].res] == [5.0]
     assert labels["base"].x_um == 10.0
-    # the 2 pF across the ballast touches emit and gnd: in both nets' C groups
+    # the 2 pF across the ballast touches emit and vss: in both nets' C groups
     assert [ex.elements[i].value for i in emit.caps] == [pytest.approx(2e-12)]
-    assert any(ex.elements[i].value == pytest.approx(2e-12) for i in labels["gnd"].caps)
+    assert any(ex.elements[i].value == pytest.approx(2e-12) for i in labels["vss"].caps)
 
 
 def test_variant_text(case):
@@ -81,7 +81,7 @@ def test_variant_text(case):
     c = next(i for i, e in enumerate(ex.elements) if e.name == "C0")
     text = ex.variant({r}, {c})
     assert "R0 xu0_emit.h0 xu0_emit 0.001\n" in text
-    assert "\nC0 " not in text and "* removed: C0 xu0_emit gnd 2p" in text
+    assert "\nC0 " not in text and "* removed: C0 xu0_emit vss 2p" in text
     assert "R1 base.h0 base 5\n" in text
 
 
@@ -109,7 +109,7 @@ def test_attribution_on_the_planted_extraction(case):
     assert rec["C: unit_cell/emit"] < -0.1
     assert rec["C: unit_cell/col"] > 0.1
     assert "C: base" not in rec  # no capacitor planted there: no row
-    # both capacitors end on gnd: gnd's C row is the same variant as 'C: all'
-    assert rec["C: gnd"] == pytest.approx(rec["C: all"], abs=1e-6)
+    # both capacitors end on vss: vss's C row is the same variant as 'C: all'
+    assert rec["C: vss"] == pytest.approx(rec["C: all"], abs=1e-6)
     table = pl.table(out)
     assert "| R: unit_cell/emit |" in table and "| schematic |" in table

@@ -255,3 +255,54 @@ def test_small_signal_plot_and_the_noise_and_stability_tables(build, capsys):
            "xb.xqt2.qnpn13g2 3.3, xref.xqt1.qnpn13g2 1.9, xref.xqt3.qnpn13g2 1.8 |" in text
     assert "290 K" in text.split("## Noise figure at 900 MHz")[1]
     assert "| bcs | schematic | - | 1.257 (3.075) | 1.080 (0.100) |" in text
+
+
+def test_the_package_section_and_the_n1_stability_rows(build, capsys):
+    """With the package figures of three corners and two views (as figures.py writes
+    them) and their curves: the report tabulates the worst K and mu over the sweep per
+    corner and view with the point, its leads and the frequency and the second measure,
+    every point's minima, and links package.png; N=1's K, mu and package rows are rows
+    of its spec check (no longer UNUSED figures)."""
+    import numpy as np
+
+    figs = json.loads((build / "figures.json").read_text())
+    sweep = {"pins": ["rfin", "rfout", "vcc", "vcas", "vbias"], "pin_nh": [0.5, 3.0], "ground_nh": [0.2],
+             "ground": "vss"}
+    names = ["ideal", "vcas 3 nH", "pins 3 nH, vss 0.2 nH"]
+    leads = {"rfin": 3.0, "rfout": 3.0, "vcc": 3.0, "vcas": 3.0, "vbias": 3.0, "vss": 0.2}
+    for m in ("kmin", "mu_min", "pkg_kmin", "pkg_mu_min"):
+        figs[m] = []
+    f = np.linspace(1e8, 5e9, 197)
+    for k, corner in enumerate(("typ", "wcs", "bcs")):
+        for view in ("schematic", "extracted"):
+            cond = {"units": 1, "corner": corner, "temp_c": 27.0, "view": view}
+            figs["kmin"].append({"value": 8.0, "unit": "1", "conditions": {**cond, "f_min_hz": 5e9}})
+            figs["mu_min"].append({"value": 1.02, "unit": "1", "conditions": {
+                **cond, "mu_load_min": 1.1, "mu_load_f_hz": 1e8, "mu_source_min": 1.02, "mu_source_f_hz": 1e8}})
+            worst = 0.62 + k / 100 if view == "extracted" else 7.1
+            for measure, value in (("pkg_kmin", worst), ("pkg_mu_min", worst / 2 + 0.5)):
+                figs[measure].append({"value": value, "unit": "1", "conditions": {
+                    **cond, "f_min_hz": 4.875e9, "band_hz": [1e8, 5e9], "worst_point": names[2],
+                    "worst_leads_nh": leads, "sweep_points_run": 3, "sweep": sweep,
+                    "per_point": [[names[0], 9.5, 5e9], [names[1], 8.25, 5e9], [names[2], value, 4.875e9]],
+                    "check": {"y_embedding": value + 1e-7, "worst_point": names[2], "f_min_hz": 4.875e9}}})
+            (build / f"pkg_{view}_{corner}_27C.csv").write_text(
+                "# test\nf_hz,k,mu\n" + "\n".join(f"{x:.6e},{worst + x / 1e9:.4f},1.0" for x in f))
+    (build / "figures.json").write_text(json.dumps(figs))
+    rc, text = _report(build, capsys)
+    assert rc == 0, text
+    sec = text.split("## Stability in a package: worst over the lead sweep and 0.1-5 GHz")[1].split("\n## ")[0]
+    assert "| wcs | extracted | 3 | 0.6300 | pins 3 nH, vss 0.2 nH; 3/3/3/3/3/0.2 | 4.875 | 0.6300 | 0.8150 | " \
+           "pins 3 nH, vss 0.2 nH | 4.875 | 0.8150 |" in sec, sec
+    assert sum(1 for l in sec.splitlines() if l.startswith("| typ |") or l.startswith("| wcs |")
+               or l.startswith("| bcs |")) == 6, sec
+    assert "pins rfin, rfout, vcc, vcas, vbias at 0.5, 3 nH" in sec and "vss at 0.2 nH" in sec, sec
+    assert "| vcas 3 nH | " + " | ".join(["8.250 (8.250)"] * 6) + " |" in sec, sec
+    png = build / "package.png"
+    assert f"]({png.name})" in sec and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size < 100_000
+    spec_part = text.split("## Figures against the specification")[1].split("\n## ")[0]
+    for rid in ("n1_kmin", "n1_mu_min", "n1_pkg_kmin", "n1_pkg_mu_min"):
+        assert sum(l.startswith(rid + " ") for l in spec_part.splitlines()) == 1, spec_part
+    assert "UNUSED" not in spec_part, spec_part
+    line = next(l for l in spec_part.splitlines() if l.startswith("n1_pkg_kmin "))
+    assert "0.62" in line and "NOT-YET-MET" in line and "corner=typ" in line and "view=extracted" in line, line

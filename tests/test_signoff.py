@@ -572,7 +572,7 @@ def test_lvs_block_cap_cmim_one_grid_step_off_fails(block, tmp_path, planted, ar
     assert sum("size differs" in p for p in res.problems) == 1, res.summary()
 
 
-M1_UNIT = "M1 out vcas col gnd sg13_hv_nmos w=60u l=0.45u ng=12 m=1"  # the unit's cascode
+M1_UNIT = "M1 out vcas col vss sg13_hv_nmos w=60u l=0.45u ng=12 m=1"  # the unit's cascode
 
 
 @pytest.mark.parametrize("planted, shown", [
@@ -667,10 +667,10 @@ def test_check_extracted_on_the_driver_netlist(tmp_path):
     good = write_hierarchy(top, "sim")
     sim.write_text(good)
     assert check_extracted(sim, cdl) == []
-    sim.write_text(_plant(good, "XQ1 col base emit gnd npn13G2", "XQ1 col base efloat gnd npn13G2"))
+    sim.write_text(_plant(good, "XQ1 col base emit vss npn13G2", "XQ1 col base efloat vss npn13G2"))
     probs = check_extracted(sim, cdl)
     assert any("XU0/XQ1: npn13G2 emitter on floating node" in p for p in probs), probs
-    sim.write_text(_plant(good, "XQT2 vcc va e2 gnd npn13G2 Nx=1", "XQT2 vcc va e2 gnd npn13G2"))
+    sim.write_text(_plant(good, "XQT2 vcc va e2 vss npn13G2 Nx=1", "XQT2 vcc va e2 vss npn13G2"))
     probs = check_extracted(sim, cdl)
     assert any("XB/XQT2: npn13G2 without Nx" in p for p in probs), probs
 

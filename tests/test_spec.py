@@ -46,6 +46,19 @@ INFO = {  # id -> (N, measure, unit)
     "ibias_ma": (8, "ibias_ma", "mA"), "pdc_mw": (8, "pdc_mw", "mW"),
     "n1_ibias_ma": (1, "ibias_ma", "mA"), "n1_pdc_mw": (1, "pdc_mw", "mW"),
 }
+# Rows added by issue 24 ("N=8 stable in a package"), after the milestone, each with a
+# line of its own in kobias/limits.py: id -> (N, measure, limit, sense, strict, unit).
+# Every one is a spine row over 0.1-5 GHz at its N's corners and views.
+ROWS_ADDED_BY_ISSUE_24 = {
+    "pkg_kmin": (8, "pkg_kmin", 1.0, "min", True, "1"),
+    "pkg_mu_min": (8, "pkg_mu_min", 1.0, "min", True, "1"),
+    "n1_kmin": (1, "kmin", 1.0, "min", True, "1"),
+    "n1_mu_min": (1, "mu_min", 1.0, "min", True, "1"),
+    "n1_pkg_kmin": (1, "pkg_kmin", 1.0, "min", True, "1"),
+    "n1_pkg_mu_min": (1, "pkg_mu_min", 1.0, "min", True, "1"),
+}
+ISSUE_24_N8 = {i for i, v in ROWS_ADDED_BY_ISSUE_24.items() if v[0] == 8}
+ISSUE_24_N1 = {i for i, v in ROWS_ADDED_BY_ISSUE_24.items() if v[0] == 1}
 
 
 @pytest.fixture(scope="module")
@@ -122,7 +135,7 @@ def test_committed_spec_spine_rows_for_n1(spec):
     assert (tol.limit, tol.sense, tol.unit) == (5.0, "max", "%")
     tol = rows["n1_pex_gain_delta_db"]
     assert (tol.limit, tol.sense, tol.unit) == (1.0, "max", "dB")
-    spine = {"n1_icq_ma", "n1_gain_db", "n1_pex_icq_delta_pct", "n1_pex_gain_delta_db"}
+    spine = {"n1_icq_ma", "n1_gain_db", "n1_pex_icq_delta_pct", "n1_pex_gain_delta_db"} | ISSUE_24_N1
     assert all(rows[i].kind == "spine" and rows[i].basis for i in spine)
     assert {i: r.kind for i, r in rows.items() if i not in spine} == {
         "n1_ibias_ma": "info", "n1_pdc_mw": "info"}  # the rest print only
@@ -222,12 +235,15 @@ ONE_ITEM_CASES = [
     ("n1_pex_icq_delta_pct", 1, 1.0, math.nextafter(5.0, _HI), 5.0),
     ("n1_pex_gain_delta_db", 1, 0.5, math.nextafter(1.0, _HI), 1.0),
 ]
+# the rows added by issue 24, all strict min at 1: K or mu = 1 itself fails
+ONE_ITEM_CASES_ADDED_BY_ISSUE_24 = [(i, n, 1.5, 1.0, math.nextafter(1.0, _HI))
+                                    for i, (n, *_) in ROWS_ADDED_BY_ISSUE_24.items()]
 _COMMITTED = sp.load_spec(SPEC)
 
 
 def _one_item_params():
     out = []
-    for row_id, n, others, past, inside in ONE_ITEM_CASES:
+    for row_id, n, others, past, inside in ONE_ITEM_CASES + ONE_ITEM_CASES_ADDED_BY_ISSUE_24:
         row = _COMMITTED.row(row_id)
         for i, m in enumerate(full_figures(row, others, n)[row.measure]):
             name = "-".join(str(v) for k, v in m["conditions"].items() if k != "units")
@@ -236,9 +252,11 @@ def _one_item_params():
 
 
 def test_one_item_cases_cover_every_gating_row(spec):
-    assert {c[0] for c in ONE_ITEM_CASES} == {r.id for r in spec.rows if r.gates}
-    # the N=8 rows over 3 corners x 2 views, the agreement rows over 3 corners
-    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 2 * 6 + 2 * 6 + 2 * 3
+    cases = ONE_ITEM_CASES + ONE_ITEM_CASES_ADDED_BY_ISSUE_24
+    assert {c[0] for c in cases} == {r.id for r in spec.rows if r.gates}
+    # the N=8 rows over 3 corners x 2 views, the agreement rows over 3 corners; issue
+    # 24's six rows over 3 corners x 2 views
+    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 2 * 6 + 2 * 6 + 2 * 3 + 6 * 6
 
 
 @pytest.mark.parametrize("row_id,n,others,past,inside,index", _one_item_params())
@@ -320,7 +338,7 @@ def test_icq_window_one_combination_under_the_floor_or_over_the_ceiling(spec, in
 def test_missing_figure_is_not_yet_met(spec):
     rep = sp.check(spec, {}, 8)
     assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in list(BRIEF_BINDING) + [
-        "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"]}
+        "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db", *ISSUE_24_N8]}
     assert all(r.status == "NOT-MEASURED" for r in rep.results if not r.row.gates)
 
 
@@ -350,11 +368,11 @@ def test_stretch_rows_gate_nothing(spec):
 def test_rows_apply_to_the_n_being_built(spec):
     assert {r.row.id for r in sp.check(spec, {}, 1).results} == {
         "n1_icq_ma", "n1_gain_db", "n1_pex_icq_delta_pct", "n1_pex_gain_delta_db",
-        "n1_ibias_ma", "n1_pdc_mw"}
+        "n1_ibias_ma", "n1_pdc_mw"} | ISSUE_24_N1
     assert sp.check(spec, {}, 4).results == []
     ids8 = {r.row.id for r in sp.check(spec, {}, 8).results}
     assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {
-        "ibias_ma", "pdc_mw", "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"}
+        "ibias_ma", "pdc_mw", "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"} | ISSUE_24_N8
 
 
 def test_spine_row_reuses_measure_with_its_own_limit(spec):
@@ -940,11 +958,18 @@ SENSES_AFTER_MILESTONE = {
 }
 
 
+# The rows added by issue 24, after the milestone: their limits and senses, merged with
+# the milestone's where a test needs every row.
+LIMITS_ADDED_BY_ISSUE_24 = {i: v[2] for i, v in ROWS_ADDED_BY_ISSUE_24.items()}
+SENSES_ADDED_BY_ISSUE_24 = {i: v[3:] for i, v in ROWS_ADDED_BY_ISSUE_24.items()}
+
+
 def test_milestone_is_done_and_limits_are_fixed(spec):
     assert spec.milestone is not None and spec.milestone.done
     assert (REPO / spec.milestone.report).exists()
     limits = {r.id: r.limit for r in spec.rows if r.limit is not None}
-    assert limits == LIMITS_AFTER_MILESTONE
+    assert limits == {**LIMITS_AFTER_MILESTONE, **LIMITS_ADDED_BY_ISSUE_24}
+    assert not set(LIMITS_AFTER_MILESTONE) & set(LIMITS_ADDED_BY_ISSUE_24)
     for r in spec.rows:
         if r.kind in ("binding", "stretch"):
             assert r.milestone is not None and len(r.milestone.reason) > 80, r.id
@@ -956,8 +981,11 @@ def test_the_loaders_table_is_the_fixed_one():
     """kobias/limits.py, which the loader reads, holds the limits above and the brief's
     words for each binding row, word for word from the brief's list."""
     assert {i: f.limit for i, f in lim.FROZEN.items()} == {
-        i: v for i, v in LIMITS_AFTER_MILESTONE.items() if i not in BRIEF_BINDING}
-    assert {i: (f.sense, f.strict, f.unit) for i, f in lim.FROZEN.items()} == SENSES_AFTER_MILESTONE
+        i: v for i, v in {**LIMITS_AFTER_MILESTONE, **LIMITS_ADDED_BY_ISSUE_24}.items() if i not in BRIEF_BINDING}
+    assert {i: (f.sense, f.strict, f.unit) for i, f in lim.FROZEN.items()} == {
+        **SENSES_AFTER_MILESTONE, **SENSES_ADDED_BY_ISSUE_24}
+    for i, (n, measure, *_) in ROWS_ADDED_BY_ISSUE_24.items():
+        assert (lim.FROZEN[i].kind, lim.FROZEN[i].units, lim.FROZEN[i].measure) == ("spine", (n,), measure), i
     assert set(lim.BRIEF_WORDS) == set(BRIEF_BINDING) and lim.BINDING_UNITS == (8,)
     for line in brief_binding_lines():
         assert lim.BRIEF_WORDS[BRIEF_NAMES[words(line)[0]]] == line, line
@@ -1102,3 +1130,147 @@ def test_icq_window_rows_share_the_measure(spec, raw):
     raw["rows"].append(r)
     with pytest.raises(sp.SpecError, match="same sense"):
         sp.parse_spec(raw, "bad")
+
+
+# ---------------------------------------------------------------- issue 24: the package sweep
+
+
+def test_committed_spec_rows_added_by_issue_24(spec):
+    for row_id, (n, measure, limit, sense, strict, unit) in ROWS_ADDED_BY_ISSUE_24.items():
+        r = spec.row(row_id)
+        assert (r.kind, r.units, r.measure, r.limit, r.sense, r.strict, r.unit) == (
+            "spine", (n,), measure, limit, sense, strict, unit), row_id
+        assert r.brief is None and r.basis and r.frequency_hz == (1e8, 5e9), row_id
+        assert r.axes() == {"corner": ("typ", "wcs", "bcs"), "temp_c": (27.0,),
+                            "view": ("schematic", "extracted")}, row_id
+        assert r.conditions["vcc_v"] == 1.5
+    assert {r.measure for r in spec.rows if r.measure in sp.PACKAGE_MEASURES} == set(sp.PACKAGE_MEASURES)
+
+
+def test_committed_package_section(spec):
+    """Every pin of the interface but the ground, positive values; the comment above the
+    section says what the sweep is."""
+    from kobias.interface import GROUND, PORTS
+    pkg = spec.package
+    assert pkg is not None and pkg.ground == GROUND
+    assert sorted(pkg.pins) == sorted(p for p in PORTS if p != GROUND)
+    assert pkg.pin_nh and pkg.ground_nh and all(v > 0 for v in pkg.pin_nh + pkg.ground_nh)
+    head = SPEC.read_text().split("\npackage:\n")[0].rsplit("\n\n", 1)[1]
+    for words in ("the ideal point", "each pin alone", "the ground alone", "all pins together"):
+        assert words in head, words
+
+
+def _pkg(**change):
+    def f(raw):
+        raw["package"].update(change)
+    return f
+
+
+def _pkg_drop(key):
+    return lambda raw: raw["package"].pop(key)
+
+
+MALFORMED_PACKAGE = {
+    "no section, package rows": (lambda raw: raw.pop("package"), "measure the package sweep"),
+    "not a mapping": (lambda raw: raw.__setitem__("package", [0.5, 1.0]), "package: must be a mapping"),
+    "missing pins": (_pkg_drop("pins"), "package: missing key(s) pins"),
+    "missing pin_nh": (_pkg_drop("pin_nh"), "package: missing key(s) pin_nh"),
+    "missing ground_nh": (_pkg_drop("ground_nh"), "package: missing key(s) ground_nh"),
+    "unknown key": (_pkg(ground_ph=[1.0]), "package: unknown key(s) ground_ph"),
+    "negative pin inductance": (_pkg(pin_nh=[0.5, -1.0]), "pin_nh holds -1.0: a lead inductance is positive"),
+    "zero ground inductance": (_pkg(ground_nh=[0.0, 0.1]), "ground_nh holds 0.0"),
+    "negative ground inductance": (_pkg(ground_nh=[-0.1]), "ground_nh holds -0.1"),
+    "inductance as text": (_pkg(pin_nh=[0.5, "1 nH"]), "pin_nh holds '1 nH', not a finite number"),
+    "inductance a bool": (_pkg(ground_nh=[True]), "ground_nh holds True, not a finite number"),
+    "inductance infinite": (_pkg(pin_nh=[math.inf]), "not a finite number"),
+    "inductance null": (_pkg(ground_nh=[None]), "ground_nh holds None"),
+    "empty values": (_pkg(pin_nh=[]), "pin_nh must be a non-empty list"),
+    "values not a list": (_pkg(ground_nh=0.1), "ground_nh must be a non-empty list"),
+    "value twice": (_pkg(pin_nh=[1.0, 1.0]), "lists a value more than once"),
+    "a pin not in the interface": (_pkg(pins=["rfin", "rfout", "vcc", "vcas", "vbias", "vdd"]),
+                                   "pins vdd are not ports of the interface"),
+    "the ground listed as a pin": (_pkg(pins=["rfin", "rfout", "vcc", "vcas", "vbias", "vss"]),
+                                   "pins list the ground 'vss'"),
+    "gnd listed as a pin": (_pkg(pins=["rfin", "rfout", "vcc", "vcas", "vbias", "gnd"]),
+                            "pins gnd are not ports of the interface"),
+    "a pin missing": (_pkg(pins=["rfin", "rfout", "vcc", "vbias"]), "pins lack vcas"),
+    "a pin twice": (_pkg(pins=["rfin", "rfout", "vcc", "vcas", "vbias", "vcc"]), "pins vcc listed more than once"),
+    "pins not names": (_pkg(pins="rfin rfout vcc vcas vbias"), "pins must be a list"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(MALFORMED_PACKAGE))
+def test_a_malformed_package_section_is_refused_in_one_line(raw, case):
+    change, msg = MALFORMED_PACKAGE[case]
+    change(raw)
+    with pytest.raises(sp.SpecError, match=re.escape(msg)) as e:
+        sp.parse_spec(raw, "copy")
+    assert "\n" not in str(e.value) and str(e.value).startswith("copy: ")
+
+
+def test_the_cli_refuses_a_malformed_package_section_in_one_line(raw, tmp_path):
+    raw["package"]["ground_nh"] = [0.1, -0.2]
+    bad = tmp_path / "driver.yaml"
+    bad.write_text(yaml.safe_dump(raw, sort_keys=False))
+    out = _cli("--spec", str(bad), "--validate")
+    err = out.stderr.strip().splitlines()
+    assert out.returncode == 2 and len(err) == 1 and "package: ground_nh holds -0.2" in err[0], out
+
+
+def test_a_spec_without_package_rows_needs_no_section(raw, monkeypatch):
+    """The section is the sweep of the package rows: a spec without them (here: the rows
+    cut from a copy and from the loader's table, both in this test only) may leave it
+    out; when present it is still checked. The committed rows cannot be cut."""
+    section = raw.pop("package")
+    rows = [r for r in raw["rows"] if r["measure"] not in sp.PACKAGE_MEASURES]
+    cut = sorted(r["id"] for r in raw["rows"] if r["measure"] in sp.PACKAGE_MEASURES)
+    assert cut == ["n1_pkg_kmin", "n1_pkg_mu_min", "pkg_kmin", "pkg_mu_min"]
+    with pytest.raises(sp.SpecError, match="of the frozen table"):
+        sp.parse_spec({**raw, "rows": rows})
+    for i in cut:
+        monkeypatch.delitem(lim.FROZEN, i)
+    raw["rows"] = rows
+    assert sp.parse_spec(copy.deepcopy(raw)).package is None
+    raw["package"] = {**section, "pin_nh": [-1.0]}
+    with pytest.raises(sp.SpecError, match="pin_nh holds -1.0"):
+        sp.parse_spec(raw)
+
+
+def test_the_package_section_is_read_as_written(raw):
+    raw["package"] = {"pins": ["vbias", "vcas", "vcc", "rfout", "rfin"], "pin_nh": [7, 0.25],
+                      "ground_nh": [1.5]}
+    pkg = sp.parse_spec(raw).package
+    assert (pkg.pins, pkg.pin_nh, pkg.ground_nh) == (("vbias", "vcas", "vcc", "rfout", "rfin"), (7.0, 0.25), (1.5,))
+    assert pkg.as_dict() == {"pins": ["vbias", "vcas", "vcc", "rfout", "rfin"], "pin_nh": [7.0, 0.25],
+                             "ground_nh": [1.5], "ground": "vss"}
+
+
+LIMITS_ADDED_BY_ISSUE_24_CANNOT_MOVE = {  # case -> (change, what the error must say)
+    "pkg_kmin limit 0.99": (_fields("pkg_kmin", limit=0.99), "limit 0.99, frozen 1.0"),
+    "pkg_kmin limit 1.01": (_fields("pkg_kmin", limit=1.01), "limit 1.01, frozen 1.0"),
+    "pkg_kmin not strict": (_fields("pkg_kmin", strict=False), "strict False, frozen True"),
+    "pkg_mu_min sense max": (_fields("pkg_mu_min", sense="max"), "sense 'max', frozen 'min'"),
+    "n1_kmin limit 0.5": (_fields("n1_kmin", limit=0.5), "limit 0.5, frozen 1.0"),
+    "n1_mu_min measure": (_fields("n1_mu_min", measure="mu_load_min"), "measure 'mu_load_min', frozen 'mu_min'"),
+    "n1_pkg_kmin for N=4 too": (_fields("n1_pkg_kmin", units=[1, 4]), "units (1, 4), frozen (1,)"),
+    "n1_pkg_mu_min unit": (_fields("n1_pkg_mu_min", unit="dB"), "unit 'dB', frozen '1'"),
+    "pkg_kmin dropped": (_drop_row("pkg_kmin"), "row(s) pkg_kmin of the frozen table"),
+    "n1_pkg_mu_min dropped": (_drop_row("n1_pkg_mu_min"), "row(s) n1_pkg_mu_min of the frozen table"),
+    "n1_kmin dropped": (_drop_row("n1_kmin"), "row(s) n1_kmin of the frozen table"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LIMITS_ADDED_BY_ISSUE_24_CANNOT_MOVE))
+def test_a_moved_limit_of_an_issue_24_row_is_refused(raw, tmp_path, case):
+    change, msg = LIMITS_ADDED_BY_ISSUE_24_CANNOT_MOVE[case]
+    assert_refused_on_load(raw, tmp_path, change, msg)
+
+
+@pytest.mark.parametrize("row_id", sorted(ROWS_ADDED_BY_ISSUE_24))
+def test_issue_24_rows_just_past_and_just_inside(spec, row_id):
+    """K or mu = 1 at one combination fails (strict), the next double above passes."""
+    n = ROWS_ADDED_BY_ISSUE_24[row_id][0]
+    row = spec.row(row_id)
+    assert status(spec, row_id, full_figures(row, 1.0, n), n).status == "NOT-YET-MET"
+    assert status(spec, row_id, full_figures(row, math.nextafter(1.0, math.inf), n), n).status == "PASS"
+    assert status(spec, row_id, full_figures(row, -0.42, n), n).status == "NOT-YET-MET"

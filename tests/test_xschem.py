@@ -22,7 +22,7 @@ from kobias.tiler import driver
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS = REPO / "cells"
-LEAVES = ("unit_cell", "dummy_cell", "bias_cell", "bias_ref", "stab_cell", "resbias_ref")
+LEAVES = ("unit_cell", "dummy_cell", "bias_cell", "bias_ref", "stab_cell", "decap_cell", "resbias_ref")
 
 
 @pytest.fixture(scope="session")
@@ -77,8 +77,8 @@ def test_build_writes_views_netlist_cdl(n1):
     assert n1["spice"].name == "driver_n1.spice" and n1["cdl"].name == "driver_n1.cdl"
     assert "IS MISSING" not in spice
     # xschem wrote the hierarchy: one .subckt per leaf used plus the top
-    assert sorted(xs.parse_spice(spice)) == ["bias_cell", "bias_ref", "driver_n1", "dummy_cell", "stab_cell",
-                                             "unit_cell"]
+    assert sorted(xs.parse_spice(spice)) == ["bias_cell", "bias_ref", "decap_cell", "driver_n1", "dummy_cell",
+                                             "stab_cell", "unit_cell"]
 
 
 def test_netlist_is_the_cell_n1(n1):
@@ -89,7 +89,8 @@ def test_netlist_is_the_cell_n2(kit, tmp_path):
     r = xs.build(2, tmp_path / "n2")
     text = r["spice"].read_text()
     assert xs.compare_to_cell(text, driver(2)) == []
-    assert [e.name for e in xs.parse_spice(text)["driver_n2"].elements] == ["XDL", "XU0", "XU1", "XDR", "XREF", "XB", "XS"]
+    assert [e.name for e in xs.parse_spice(text)["driver_n2"].elements] == ["XDL", "XU0", "XU1", "XDR", "XREF", "XB", "XS",
+                                                                            "XD"]
 
 
 @pytest.mark.parametrize("name", LEAVES)
@@ -113,7 +114,7 @@ CDL_FORMS = {
     "rppd": r"R\w+( \S+){3} rppd w=[\d.]+u l=[\d.]+u m=1",
     "cap_cmim": r"C\w+( \S+){2} cap_cmim w=[\d.]+u l=[\d.]+u m=1",
     "sg13_hv_nmos": r"M\w+( \S+){4} sg13_hv_nmos w=[\d.]+u l=[\d.]+u ng=\d+ m=1",
-    "cell": r"X\w+( \S+)+ (unit_cell|dummy_cell|bias_cell|bias_ref|stab_cell)",
+    "cell": r"X\w+( \S+)+ (unit_cell|dummy_cell|bias_cell|bias_ref|stab_cell|decap_cell)",
 }
 
 
@@ -172,7 +173,8 @@ def test_planted_dropped_wire_is_caught(n1, tmp_path):
 
 
 @pytest.mark.parametrize("cell, kind, name", [("bias_cell", "cap_cmim", "C1"), ("bias_cell", "rppd", "RFB"),
-                                             ("bias_cell", "cap_cmim", "CA"), ("stab_cell", "cap_cmim", "CHS")])
+                                             ("bias_cell", "cap_cmim", "CA"), ("stab_cell", "cap_cmim", "CHS"),
+                                             ("decap_cell", "cap_cmim", "CD"), ("decap_cell", "rppd", "RG")])
 def test_planted_dropped_device_is_caught(n1, tmp_path, cell, kind, name):
     diffs = _planted(n1, tmp_path, cell, lambda s: _drop(s, kind, name))
     assert f"{cell}: {name} missing from the schematic" in diffs, diffs
@@ -191,13 +193,13 @@ def test_planted_dropped_output_shunt_is_refused(n1, tmp_path):
 
 def test_planted_pin_change_is_caught():
     cell_text = write_hierarchy(driver(1), "cdl")
-    spice = "\n".join(l.replace("XU0 rfout vcas base gnd", "XU0 rfout vcas gnd gnd")
+    spice = "\n".join(l.replace("XU0 rfout vg base vss", "XU0 rfout vg vss vss")
                       for l in ("\n" + cell_text).splitlines())
     # the Cell's CDL as an xschem-like netlist: device lines carry the X spiceprefix
     spice = re.sub(r"^([QRCM]\w*) ", r"X\1 ", spice, flags=re.M)
     diffs = xs.compare_to_cell(spice, driver(1))
-    assert diffs == ["driver_n1: XU0 nets ('rfout', 'vcas', 'gnd', 'gnd') != "
-                     "Cell ('rfout', 'vcas', 'base', 'gnd')"], diffs
+    assert diffs == ["driver_n1: XU0 nets ('rfout', 'vg', 'vss', 'vss') != "
+                     "Cell ('rfout', 'vg', 'base', 'vss')"], diffs
 
 
 # ---------------------------------------------------------- xschem failures

@@ -20,14 +20,15 @@ mostly by the follower's low DC resistance behind RFB. R4 || C2
 in series with the RF input is the stability network at the base: R4 loads the input
 below the band, C2 passes the band. Sizes and their reasons: kobias/sizing.py.
 """
+from ..interface import GROUND
 from ..netlist import Cell, Device
 from ..sizing import Sizes
 
-PINS = ("rfin", "base", "vbias", "vcc", "va", "vref", "gnd")
+PINS = ("rfin", "base", "vbias", "vcc", "va", "vref", GROUND)
 
 
 def bias_cell(s: Sizes) -> Cell:
-    g = "gnd"
+    g = GROUND
     (r1w, r1l), (r2w, r2l), (r3w, r3l), (rbw, rbl), (rfw, rfl) = s.r1, s.r2, s.r3, s.rb, s.rfb
     t2 = [Device("QT2" + ("", "B", "C")[i], "npn13G2", ("vcc", "va", "e2", g), {"nx": nx})
           for i, nx in enumerate(s.t2_parts)]

@@ -9,14 +9,15 @@ at the units' centroid. What they carry, about 0.4 mA through R1, and what
 they connect to (va and vref, DC nodes behind R1 and R2, kilo-ohms) make the
 extra wiring to bias_cell harmless: a few ohm of metal against R1.
 """
+from ..interface import GROUND
 from ..netlist import Cell, Device
 from ..sizing import Sizes
 
-PINS = ("va", "vref", "gnd")
+PINS = ("va", "vref", GROUND)
 
 
 def bias_ref(s: Sizes) -> Cell:
-    g = "gnd"
+    g = GROUND
     return Cell(
         name="bias_ref",
         pins=PINS,

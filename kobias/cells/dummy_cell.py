@@ -2,19 +2,20 @@
 
 The same devices as unit_cell so the outermost active unit sees the same
 surroundings (etch, stress, thermal) as the inner ones. It is held off: base and
-gate on gnd, the ballast to gnd. No device has all its terminals on one net,
+gate on vss, the ballast to vss. No device has all its terminals on one net,
 because LVS (KLayout's purge of shorted devices) drops such devices from the
 layout netlist and the dummies would then go unchecked; so the HBT's collector
 and the cascode's drain and source share a floating net dcol, as in a unit.
 """
+from ..interface import GROUND
 from ..netlist import Cell, Device
 from ..sizing import Sizes
 
-PINS = ("gnd",)
+PINS = (GROUND,)
 
 
 def dummy_cell(s: Sizes) -> Cell:
-    g = "gnd"
+    g = GROUND
     return Cell(
         name="dummy_cell",
         pins=PINS,

@@ -6,14 +6,15 @@ network, so the V_BE-shift comparison differs in the bias network alone. Sized i
 kobias/sizing.py for the active version's base-line voltage (the same Icq) with a
 divider that carries what the active bias spends (clamp feed plus T2's current).
 """
+from ..interface import GROUND
 from ..netlist import Cell, Device
 from ..sizing import Sizes
 
-PINS = ("rfin", "base", "vbias", "gnd")
+PINS = ("rfin", "base", "vbias", GROUND)
 
 
 def resbias_ref(s: Sizes) -> Cell:
-    g = "gnd"
+    g = GROUND
     (rtw, rtl), (rdw, rdl), (rsw, rsl) = s.rt, s.rd, s.rs
     return Cell(
         name="resbias_ref",

@@ -6,22 +6,24 @@ small as it is, is enough for K < 1 (0.25 at N=8 without this cell). Two loads f
 - ROS from rfout to vcc: a resistive load on the output at every frequency. It sits
   across the off-chip choke (both ends at the 1.5 V supply in DC), so it carries no
   DC current and costs no headroom. It takes output current from the load: at N=8
-  (400 ohm against the 104 ohm load line, typ) it costs 2.0 dB of gain (26.65 to
+  (400 ohm against the 104 ohm load line, typ; 420 ohm since decap_cell, kobias/sizing.py)
+  it costs 2.0 dB of gain (26.65 to
   24.66 dB) and 1.4 dB of OP1dB (7.5 to 6.1 dBm), the survey bench with and without it.
-- RHS in series with CHS from rfin to gnd: a load on the input above the band. CHS
+- RHS in series with CHS from rfin to vss: a load on the input above the band. CHS
   is 1.8 kohm at 900 MHz and 330 ohm at 5 GHz (N=8), where RHS then damps the input:
   it costs 0.15 dB of gain, 0.04 dB of NF and 0.07 dB of OP1dB at N=8.
 Both scale as 1/N (ROS, RHS) and N (CHS area): the units' admittances do.
 Sizes and the figures that chose them: kobias/sizing.py.
 """
+from ..interface import GROUND
 from ..netlist import Cell, Device
 from ..sizing import Sizes
 
-PINS = ("rfin", "rfout", "vcc", "gnd")
+PINS = ("rfin", "rfout", "vcc", GROUND)
 
 
 def stab_cell(s: Sizes) -> Cell:
-    g = "gnd"
+    g = GROUND
     (ow, ol), (hw, hl) = s.ros, s.rhs
     return Cell(
         name="stab_cell",

@@ -1,12 +1,12 @@
-"""Leaf cell layouts: unit_cell, dummy_cell, bias_ref, bias_cell and stab_cell.
+"""Leaf cell layouts: unit_cell, dummy_cell, bias_ref, bias_cell, stab_cell and decap_cell.
 
 A leaf is one row of its devices (left to right in netlist order, or in an order
 of the leaf's own: bias_plan), a bank of Metal4 tracks above them (one per net),
 and one Metal3 export per pin net from its track to the leaf's top edge (right of
 the devices; the bias cell's in its middle; a unit's base, straight from its HBT,
-and a gnd column at its left end). Neighbours on a DC current path are also
-strapped on Metal2 (draw_straps). A leaf of passives alone (stab_cell) ties its
-substrate to gnd at its gnd export's foot. The input's devices (on rfin or the base
+and a vss column at its left end). Neighbours on a DC current path are also
+strapped on Metal2 (draw_straps). A leaf of passives alone (stab_cell, decap_cell)
+ties its substrate to vss at its vss export's foot. The input's devices (on rfin or the base
 line, INPUT_NETS) hang from the device row's top, right under the bank, and their
 tracks are the bank's lowest (build_leaf's near_bank). kobias.layout.block places the
 leaves as the tiler's floorplan says and wires them.
@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from ..interface import GROUND
 from ..netlist import Cell
 from .devices import Placed, Stub, draw_device, net_width
 from .geom import cont_row, snap, stack, via_array
@@ -37,18 +38,18 @@ class Leaf:
     height: float
     pin_stubs: list[Stub]  # stubs of the cell's pin nets, ending at the top edge
     tracks: dict[str, Track]  # every routed net of the leaf
-    # gnd metal reaching the leaf's bottom edge (y = 0), for the top cell's gnd bus:
+    # vss metal reaching the leaf's bottom edge (y = 0), for the top cell's vss bus:
     # (layer, x0, x1) in leaf coordinates
     ground_taps: list[tuple[str, float, float]] = field(default_factory=list)
     power_cuts: dict[str, int] = field(default_factory=dict)  # via cuts on the power path
 
 
-def _export_columns(nets: list[str], x: float) -> tuple[list[Stub], float]:
-    """One Metal3 export column per net (in this order) from x rightwards; returns them
-    and the x after the last one's gap."""
+def _export_columns(nets: list[str], x: float, widths: dict[str, float] | None = None) -> tuple[list[Stub], float]:
+    """One Metal3 export column per net (in this order) from x rightwards, max(its net's
+    width, 1 um) wide or as widths gives; returns them and the x after the last one's gap."""
     exports: list[Stub] = []
     for net in nets:
-        w = max(net_width(net), 1.0)
+        w = (widths or {}).get(net, max(net_width(net), 1.0))
         exports.append(Stub(net, "Metal3", x, snap(x + w), 0.0))
         x = snap(x + w + EXPORT_GAP)
     return exports, x
@@ -65,13 +66,13 @@ def _export_nets(c: Cell, export_order: list[str] | None, skip: tuple[str, ...] 
 
 
 # A power leaf's base export: the HBT's base column itself, BASE_EXPORT_W wide, rises
-# straight to the leaf's top edge at the leaf's left end, a gnd column (GND_EXPORT_W)
+# straight to the leaf's top edge at the leaf's left end, a vss column (GND_EXPORT_W)
 # beside it (the block's shield plate over the base riser is that column's).
 BASE_EXPORT_W = 1.5
 GND_EXPORT_W = 1.0
 
 
-# Devices that tie the substrate to their own gnd terminal (an HBT's contacted ring,
+# Devices that tie the substrate to their own vss terminal (an HBT's contacted ring,
 # a MOSFET's tap); a leaf without one gets a tie of its own (draw_sub_tie).
 SUB_TIED = ("npn13G2", "sg13_hv_nmos")
 TIE_Y = (0.3, 1.3)  # the tie's Activ, above the leaf's bottom edge (its pSD 0.1 beyond)
@@ -79,7 +80,7 @@ TIE_Y = (0.3, 1.3)  # the tie's Activ, above the leaf's bottom edge (its pSD 0.1
 
 def draw_sub_tie(cv: Canvas, x0: float, x1: float) -> None:
     """A contacted p+ substrate tap (Activ + pSD + Cont, Metal1 stacked to Metal3) at
-    the foot of a gnd column x0..x1 (its Metal3 covers the tie's)."""
+    the foot of a vss column x0..x1 (its Metal3 covers the tie's)."""
     a0, a1 = snap(x0 + 0.1), snap(x1 - 0.1)
     cv.box("Activ", a0, TIE_Y[0], a1, TIE_Y[1])
     cv.box("pSD", a0 - 0.1, TIE_Y[0] - 0.1, a1 + 0.1, TIE_Y[1] + 0.1)
@@ -137,16 +138,17 @@ def draw_straps(cv: Canvas, placed: list[Placed], straps: list[Strap]) -> None:
 def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list[str] | None = None,
                straps: list[Strap] | None = None, exports_at: int | None = None,
                export_order: list[str] | None = None, track_order: list[str] | None = None,
-               near_bank: tuple[str, ...] = (), track_gaps: dict[str, tuple[float, float]] | None = None) -> Leaf:
+               near_bank: tuple[str, ...] = (), track_gaps: dict[str, tuple[float, float]] | None = None,
+               track_widths: dict[str, float] | None = None, export_widths: dict[str, float] | None = None) -> Leaf:
     """One leaf cell: devices in a row, every net joined on its own Metal4 track, and
     one Metal3 export stub per pin net from its track to the leaf's top edge.
 
-    A power stage (an HBT, its ballast to gnd and its cascode: unit_cell,
-    dummy_cell) is drawn by power.build_power_devices over a gnd bus along the
+    A power stage (an HBT, its ballast to vss and its cascode: unit_cell,
+    dummy_cell) is drawn by power.build_power_devices over a vss bus along the
     leaf's bottom; its other terminals join the tracks as here.
 
     Joining pin nets inside the leaf (not only at the top) keeps the leaf a circuit of
-    its own: one layout net per schematic pin, as a hierarchical LVS wants. The gnd
+    its own: one layout net per schematic pin, as a hierarchical LVS wants. The vss
     export also runs down to the leaf's bottom edge (to the bus, or for the top cell's
     bus), right of every device.
 
@@ -163,10 +165,12 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list
     row's top, right under the bank, instead of standing on the leaf's bottom edge, and
     a standing rppd turns its head on the first of them up (every stub of the input is
     then short: on the bottom edge, under a 41 um tall CA, they climbed 20-40 um each);
-    track_gaps: net -> (space below, space above) its track, where wider than the bank's.
+    track_gaps: net -> (space below, space above) its track, where wider than the bank's;
+    track_widths: net -> its track's width, where other than its stubs' (net_width);
+    export_widths: net -> its export column's width, where other than _export_columns'.
 
     A power leaf whose HBT base is a pin (unit_cell) exports it at its left end: the
-    base column rises straight from the HBT to the leaf's top edge, with a gnd column
+    base column rises straight from the HBT to the leaf's top edge, with a vss column
     beside it, and has no track. On a track the base ran over the cascode's drain
     plate, which rises to the output's track (2.1 fF base-rfout a unit, |S12| -51 dB
     at N=8 extracted against the schematic's -80 dB); the output's metal is now all at
@@ -181,15 +185,15 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list
     direct: list[Stub] = []  # exports that are a device's own column (no track)
     if ro is not None:
         b_net = ro.q.term("b")
-        left = b_net in c.pins and b_net != ro.gnd
+        left = b_net in c.pins and b_net != ro.vss
         room = GND_EXPORT_W + EXPORT_GAP + BASE_EXPORT_W if left else 0.0
         placed, stubs, x, cuts = build_power_devices(cv, c, ro, room)
         x = snap(x + DEV_GAP)
-        bus_net, y_floor = ro.gnd, BUS_H - 0.1
+        bus_net, y_floor = ro.vss, BUS_H - 0.1
         if left:
             (bs,) = [s for s in stubs if s.net == b_net]
             stubs.remove(bs)
-            direct = [Stub(ro.gnd, "Metal3", 0.0, GND_EXPORT_W, y_floor),
+            direct = [Stub(ro.vss, "Metal3", 0.0, GND_EXPORT_W, y_floor),
                       Stub(b_net, "Metal3", snap(bs.x1 - BASE_EXPORT_W), bs.x1, bs.y0)]
             if direct[1].x0 < GND_EXPORT_W + EXPORT_GAP - 1e-9:
                 raise LayoutError(f"{c.name}: no room for the base export left of the HBT")
@@ -218,7 +222,7 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list
         y_row = _row_height(devs, want, sides, flips) if any(near) else 0.0
         for i, d in enumerate(devs):
             if i == exports_at:
-                exports, x = _export_columns(_export_nets(c, export_order), x)
+                exports, x = _export_columns(_export_nets(c, export_order), x, export_widths)
                 x = snap(x - EXPORT_GAP + DEV_GAP)
             ports = frozenset(want.get(d.name, ()))
             if near[i]:  # drawn with its top at the row's: right under the bank
@@ -240,22 +244,22 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list
         width = max(p.x1 for p in placed)
     else:
         # export columns right of the devices, one per pin net, clear of every strap
-        exports, x = _export_columns(_export_nets(c, export_order, tuple(e.net for e in direct)), x)
+        exports, x = _export_columns(_export_nets(c, export_order, tuple(e.net for e in direct)), x, export_widths)
         width = x - EXPORT_GAP
     y_dev = max(p.y1 for p in placed)
     # a net reached by the bus alone needs no track: its export rises from the bus
     routed = [e for e in exports if not (e.net == bus_net and all(s.net != e.net for s in stubs))]
-    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP, track_order, gaps=track_gaps)
+    tracks = plan_tracks(stubs + routed, y_dev + BANK_GAP, track_order, widths=track_widths, gaps=track_gaps)
     draw_tracks(cv, tracks)
     for s in stubs:
         connect_stub(cv, s, tracks[s.net])
     top = bank_top(tracks, y_dev) + BANK_GAP
     taps: list[tuple[str, float, float]] = []
-    # gnd terminals on Metal3 also drop straight down to the bus / the leaf's bottom
+    # vss terminals on Metal3 also drop straight down to the bus / the leaf's bottom
     # edge: a device's columns never share x, so nothing of its own is in the way
-    gnd = bus_net or "gnd"
+    vss = bus_net or GROUND
     for s in stubs:
-        if s.net == gnd and s.layer == "Metal3" and s.y0 > y_floor:
+        if s.net == vss and s.layer == "Metal3" and s.y0 > y_floor:
             cv.box("Metal3", s.x0, y_floor, s.x1, s.y0 + 0.01)
             if bus_net is None:
                 taps.append(("Metal3", s.x0, s.x1))
@@ -264,19 +268,19 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list
         if t is not None:
             cv.box("Metal3", e.x0, t.y0, e.x1, top)
             via_array(cv, "Via3", e.x0, t.y0, e.x1, t.y1)
-        if e.net == gnd:
+        if e.net == vss:
             # down to the bus / the leaf's bottom edge (crosses tracks on Metal3 only)
             cv.box("Metal3", e.x0, y_floor, e.x1, t.y0 if t is not None else top)
             if bus_net is None:
                 taps.append(("Metal3", e.x0, e.x1))
-    for e in direct:  # straight up from the device (base) or the bus (gnd)
+    for e in direct:  # straight up from the device (base) or the bus (vss)
         cv.box("Metal3", e.x0, e.y0, e.x1, top)
     if bus_net is None and not any(d.kind in SUB_TIED for d in c.devices):
-        # passives alone (stab_cell): a substrate tie at the gnd export's foot, so the
-        # leaf's substrate (the rppd's sub terminal) is its gnd pin, as in the schematic
-        ge = [e for e in exports if e.net == gnd]
+        # passives alone (stab_cell, decap_cell): a substrate tie at the vss export's foot,
+        # so the leaf's substrate (the rppd's sub terminal) is its vss pin, as in the schematic
+        ge = [e for e in exports if e.net == vss]
         if len(ge) != 1:
-            raise LayoutError(f"{c.name}: a leaf of passives needs one gnd export for its substrate tie")
+            raise LayoutError(f"{c.name}: a leaf of passives needs one vss export for its substrate tie")
         draw_sub_tie(cv, ge[0].x0, ge[0].x1)
     exports = direct + exports
     if bus_net is None:
@@ -289,13 +293,13 @@ def build_leaf(ly: db.Layout, c: Cell, cell_name: str | None = None, order: list
 
 
 def layout_unit_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
-    """unit_cell: Q1 (npn), RE (ballast), M1 (cascode); out, vcas, base and gnd
+    """unit_cell: Q1 (npn), RE (ballast), M1 (cascode); out, vcas, base and vss
     exported at the cell's right end."""
     return build_leaf(ly, c, cell_name)
 
 
 def layout_dummy_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
-    """dummy_cell: the unit's devices drawn alike, every terminal carried to gnd."""
+    """dummy_cell: the unit's devices drawn alike, every terminal carried to vss."""
     return build_leaf(ly, c, cell_name)
 
 
@@ -303,7 +307,7 @@ def bias_plan(c: Cell, far_left: tuple[str, ...] = ()) -> tuple[list[str], list[
     """Device order, Metal2 straps and the exports' place of the bias cell.
 
     Its DC current paths: vbias -> RF -> R1 -> va (the clamp, in bias_ref: about
-    0.4 mA) and vcc -> T2 -> e2 -> R3 -> e3 -> RB -> gnd (95 uA per unit). A metal ohm
+    0.4 mA) and vcc -> T2 -> e2 -> R3 -> e3 -> RB -> vss (95 uA per unit). A metal ohm
     in T2's emitter path adds to R3 (tens of ohms at N = 1, a few at N = 16), so RB,
     R3 and T2's emitters sit in a row, each joined to the next on Metal2, as are R1
     and RF. RFB (e3 to the base line, the feed resistor) carries only the units' base
@@ -368,15 +372,15 @@ def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None, far_l
 
 
 # stab_cell: the input's devices (RHS, CHS) left, the output's (ROS) right, CHS (its
-# gnd plate) between RHS's rfin head and ROS; the exports right of all with rfout last;
+# vss plate) between RHS's rfin head and ROS; the exports right of all with rfout last;
 # its tracks bottom-up with rfout lowest and rfin above vcc: see layout_stab_cell.
 STAB_ORDER = ["RHS", "CHS", "ROS"]
-STAB_EXPORTS = ["rfin", "vcc", "gnd", "rfout"]
-STAB_TRACKS = ["rfout", "vcc", "hs", "rfin", "gnd"]
+STAB_EXPORTS = ["rfin", "vcc", GROUND, "rfout"]
+STAB_TRACKS = ["rfout", "vcc", "hs", "rfin", GROUND]
 
 
 def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
-    """stab_cell: RHS, CHS, ROS left to right, the exports rfin, vcc, gnd, rfout at the
+    """stab_cell: RHS, CHS, ROS left to right, the exports rfin, vcc, vss, rfout at the
     right. Nothing of the input (rfin) crosses or overlaps the output's metal (rfout):
     rfout's track is the lowest, from ROS's rfout head (right of its body) to its export,
     the rightmost column; rfin's track runs above ROS's tracks and ends at the rfin
@@ -401,5 +405,52 @@ def layout_bias_ref(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Lea
     return build_leaf(ly, c, cell_name, ["QT1", "QT3"], [("QT1", "e", "QT3", "c")])
 
 
+# decap_cell: CD's squares left to right, RG (DC only) next to the exports; the exports
+# vcas, vg, vss at the right; its tracks bottom-up vss, vg (the squares' two plates'
+# stubs the shortest), vcas: see layout_decap_cell.
+DECAP_EXPORTS = ["vcas", "vg", GROUND]
+DECAP_TRACKS = [GROUND, "vg", "vcas"]
+# The gates' RF current runs on the leaf's vss and vg tracks from the exports to every
+# square of CD: at N=16 (five 69 um squares) the farthest square's plates leave it about
+# 300 um from the exports, 6.6 ohm of Metal4 (88 mohm/sq) each way at 4 um, against CD's
+# 7.4 ohm at 900 MHz; the bank's 1.5 um would be 18 ohm.
+DECAP_TRACK_W = 4.0
+
+
+def decap_plan(c: Cell) -> list[str]:
+    """decap_cell's device order: CD's squares (the cap_cmim devices, in netlist order),
+    then RG, the one rppd, next to the exports."""
+    caps = [d.name for d in c.devices if d.kind == "cap_cmim"]
+    rs = [d.name for d in c.devices if d.kind == "rppd"]
+    if not caps or len(rs) != 1 or len(caps) + 1 != len(c.devices):
+        raise LayoutError(f"{c.name}: a decap cell is MIMs and one rppd, not {[d.kind for d in c.devices]}")
+    return caps + rs
+
+
+def layout_decap_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
+    """decap_cell: CD's squares, RG left to right (decap_plan), the exports vcas, vg, vss
+    at the right, and the substrate tie at the vss export's foot (a leaf of passives, as
+    stab_cell). The squares stand DEV_GAP apart (abutted MIMs are not recognised,
+    IHP-Open-PDK #347).
+
+    Each square's plates leave it on its right edge (draw_cmim), on the bank's two lowest
+    tracks (vss, then vg), so the gates' RF current (vg export -> CD -> vss export) runs
+    on the leaf's tracks from the exports to each square and back: those tracks and the
+    vg and vss exports are DECAP_TRACK_W wide.
+    RG carries no current (the gates draw none) and stands between CD and the exports
+    with its vcas head on the right: the vcas track, the bank's top, runs from that head
+    to the vcas export, the leftmost, a few um, and nowhere beside vg's (coupling from the
+    vcas metal to vg's would bypass RG).
+
+    Each export carries its pin's name (a Metal3 label), as stab_cell's do."""
+    wide = {GROUND: DECAP_TRACK_W, "vg": DECAP_TRACK_W}
+    lf = build_leaf(ly, c, cell_name, decap_plan(c), export_order=DECAP_EXPORTS, track_order=DECAP_TRACKS,
+                    track_widths=wide, export_widths=wide)
+    cv = Canvas(ly, lf.cell)
+    for e in lf.pin_stubs:
+        cv.text("Metal3", e.net, (e.x0 + e.x1) / 2, e.y0 - 0.5, TEXT_DT)
+    return lf
+
+
 LEAF_LAYOUTS = {"unit_cell": layout_unit_cell, "dummy_cell": layout_dummy_cell, "bias_cell": layout_bias_cell,
-                "bias_ref": layout_bias_ref, "stab_cell": layout_stab_cell}
+                "bias_ref": layout_bias_ref, "stab_cell": layout_stab_cell, "decap_cell": layout_decap_cell}

@@ -16,13 +16,14 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from ..interface import GROUND
 from ..netlist import NPN_LE, NPN_WE, Device, um
 from .geom import GRID, MIN_PAD_AREA, cont_row, snap, stack, via_array
 from .kit import METAL_GAP, TM1_MIN, Canvas, LayoutError, pcell
 
 # Width (um) of stubs and tracks by net: the unit's collector/output path carries
-# ~1.5 mA per unit and gnd more; everything else is bias or control.
-HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout",
+# ~1.5 mA per unit and vss more; everything else is bias or control.
+HIGH_CURRENT = {GROUND, "out", "col", "emit", "rfout",
                 # the bias cell's DC feed and follower: vbias -> RF -> vf -> R1 (0.4 mA),
                 # vcc -> T2 -> e2 (95 uA per unit); the base line (the RF input to the
                 # units' bases, and their base current)
@@ -31,7 +32,7 @@ HIGH_CURRENT = {"gnd", "out", "col", "emit", "rfout",
 # 218-j189 ohm at N=8, schematic, typ): its metal is drawn narrow (net_width), since
 # every fF of wiring on it detunes the schematic's match (pex_gain_delta_db), while a
 # few ohms in series with hundreds cost nothing.
-GND = "gnd"  # the ground net: its terminals also drop to the block's gnd bus
+GND = GROUND  # the ground net: its terminals also drop to the block's vss bus
 
 
 MAX_STUB = 6.0  # um: no strap reaches the 10 um of the wide-metal rules (Mn.f)
@@ -62,7 +63,7 @@ class Placed:
     x1: float
     y1: float
     stubs: list[Stub] = field(default_factory=list)
-    # gnd metal reaching the footprint's bottom edge (y = 0): (layer, x0, x1)
+    # vss metal reaching the footprint's bottom edge (y = 0): (layer, x0, x1)
     ground_taps: list[tuple[str, float, float]] = field(default_factory=list)
     # side ports: (terminal, 'L' or 'R') -> (y0, y1) of a Metal2 strip of that
     # terminal reaching the footprint's left (x0) or right (x1) edge, for a strap
@@ -214,7 +215,7 @@ def draw_npn(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset()) 
     taps = []
     if e_net == GND:
         # a grounded emitter also drops on Metal2, straight down its column past the
-        # base bar and the ring to the footprint's bottom (the block's gnd bus)
+        # base bar and the ring to the footprint's bottom (the block's vss bus)
         # clear of the base bar's Metal2 pad, which the stack grows to the minimum area
         h = bbar.height()
         grow = max(0.0, snap((MIN_PAD_AREA / h - (bx1 - bx0)) / 2 + GRID))
@@ -234,7 +235,7 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset(),
     The top head rises in place; the bottom head jogs right on Metal2 to a column
     beside the body so its stub does not run into the top head's.
     A head with a side port asked for (ports: (terminal, 'L' or 'R')), or on a
-    HIGH_CURRENT net other than gnd, gets a plate:
+    HIGH_CURRENT net other than vss, gets a plate:
     its Metal1 and Metal2 run PLATE um on away from the body (Via1 array over all),
     so the head's current spreads with little metal R, and the port is that plate's
     Metal2 carried to the footprint's edge (the bottom head's jog already reaches
@@ -252,7 +253,7 @@ def draw_rppd(cv: Canvas, dev: Device, x: float, ports: frozenset = frozenset(),
         raise LayoutError(f"{dev.name}: a flipped rppd has no side ports")
     ta, tb = ("b", "a") if flip else ("a", "b")  # the bottom head's terminal, the top's
     a_net, b_net = dev.term(ta), dev.term(tb)
-    # heads with a side port, and heads on a DC current path (HIGH_CURRENT but gnd)
+    # heads with a side port, and heads on a DC current path (HIGH_CURRENT but vss)
     plated = {t for t, _ in ports} | {t for t in ("a", "b") if dev.term(t) in HIGH_CURRENT - {GND}}
     bad = plated - {"a", "b"}
     if bad:

@@ -137,7 +137,7 @@ def check_guard_ring(gds_path: str) -> list[str]:
             problems.append(f"no contact on the ring's {side} side")
     m1 = _region(ly, top, "Metal1")
     # the Metal1 lying on the ring must itself close around the ring's hole (metal
-    # joined to it inside, such as a gnd bus, neither makes nor breaks the loop)
+    # joined to it inside, such as a vss bus, neither makes nor breaks the loop)
     on_ring = (m1 & ring_reg).merged()
     loops = [p for p in on_ring.each()
              if p.holes() > 0 and (hole - db.Region(db.Polygon(list(p.each_point_hull())))).is_empty()]

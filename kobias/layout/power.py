@@ -2,19 +2,19 @@
 
 unit_cell and dummy_cell share this drawing. The DC current of a unit (about 1.1 mA)
 runs collector supply -> cascode drain -> cascode source -> HBT collector -> HBT
-emitter -> ballast RE -> gnd. Every ohm of metal in series with the 37.6 ohm ballast
+emitter -> ballast RE -> vss. Every ohm of metal in series with the 37.6 ohm ballast
 lowers Icq by about 1.3 % (measured on the extracted N=1 driver), so that path is not
 left to the generic router (a trip up to a Metal4 track and back per terminal) but
 drawn short and wide, with many cuts:
 
-  - gnd bus: Metal1..Metal4, stacked with via arrays, along the leaf's bottom edge
-    (y 0..BUS_H). The HBT's contacted ring, the ballast's gnd head and the cascode's
+  - vss bus: Metal1..Metal4, stacked with via arrays, along the leaf's bottom edge
+    (y 0..BUS_H). The HBT's contacted ring, the ballast's vss head and the cascode's
     substrate tap join it directly on Metal1. The top cell joins the buses of the
     leaves to its own bus over the guard ring's lower side.
   - emitter: the PCell's Metal2 emitter bar runs on as a Metal2 strap to the ballast,
     placed right beside the HBT with its emitter head at the bar's height; the head's
     Metal1 is widened into a plate with a Via1 array under the strap.
-  - ballast to gnd: the other head's Metal1 is widened down into the bus, with
+  - ballast to vss: the other head's Metal1 is widened down into the bus, with
     Metal2/Metal3 stacked over it.
   - collector to cascode source: the collector bar's Metal1 is widened into a plate
     (up to the ring) with Via1/Via2 arrays; a Metal3 + Metal4 strap carries it to a
@@ -37,12 +37,12 @@ from .devices import (M1_GATE, MAX_STUB, Placed, Stub, _bar_ey, _boxes, draw_nmo
 from .geom import cont_row, snap, stack, via_array
 from .kit import METAL_GAP, METALS, VIAS, Canvas, LayoutError, pcell
 
-BUS_H = 2.0         # height of the leaf's gnd bus (um)
+BUS_H = 2.0         # height of the leaf's vss bus (um)
 BUS_TOP = "Metal4"  # the bus is Metal1..BUS_TOP
 QR_GAP = 1.5        # HBT footprint to ballast footprint
 RM_GAP = 1.5        # ballast to the cascode's tap
 ESTRAP_H = 2.6      # height of the emitter strap / plate over the ballast head
-CSTRAP_Y0 = 0.4     # collector strap's lowest y above the ballast's gnd stack (gap)
+CSTRAP_Y0 = 0.4     # collector strap's lowest y above the ballast's vss stack (gap)
 WIDE_MAX = 9.5      # no plate of ours reaches the 10 um wide-metal rules (Mn.f)
 BASE_COL = 1.0      # width of the HBT's base column
 
@@ -52,7 +52,7 @@ class Roles:
     q: Device      # npn13G2
     r: Device      # rppd from q's emitter to the bus net
     m: Device      # sg13_hv_nmos whose source is q's collector
-    gnd: str       # the bus net
+    vss: str       # the bus net
     r_emit: str    # RE terminal on the emitter ('a' or 'b')
 
 
@@ -69,12 +69,12 @@ def roles(c: Cell) -> Roles | None:
     emit = [t for t, n in ends.items() if n == e]
     if len(emit) != 1:
         return None
-    gnd = ends["b" if emit[0] == "a" else "a"]
-    if gnd not in c.pins or sub != gnd or r.term("sub") != gnd or m.term("b") != gnd:
+    vss = ends["b" if emit[0] == "a" else "a"]
+    if vss not in c.pins or sub != vss or r.term("sub") != vss or m.term("b") != vss:
         return None
     if m.term("s") != col:
         return None
-    return Roles(q, r, m, gnd, emit[0])
+    return Roles(q, r, m, vss, emit[0])
 
 
 def bus_stack(cv: Canvas, x0: float, y0: float, x1: float, y1: float, top: str = BUS_TOP,
@@ -160,7 +160,7 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles,
     # widened up to the plate's height once clear of the collector plate
     cv.box("Metal2", ebox.right + dxq - 0.1, ey0, hx0 + 0.1, ebox.top + dyq)
     cv.box("Metal2", snap(cpx1 + dxq + METAL_GAP), ey0, hx0 + 0.1, ey1)
-    # gnd head (bottom): Metal1 down into the bus, Metal2/Metal3 stacked over it
+    # vss head (bottom): Metal1 down into the bus, Metal2/Metal3 stacked over it
     gy1 = rbot.top + dyr
     stack(cv, "Metal1", "Metal3", hx0, BUS_H - 0.1, hx1, gy1)
     r_right = rbb.right + dxr
@@ -197,7 +197,7 @@ def build_power_devices(cv: Canvas, c: Cell, ro: Roles,
         dw = min(actv.width(), WIDE_MAX)
         stubs.append(Stub(m.term("d"), "Metal3", actv.left + dxm, snap(actv.left + dw) + dxm, d_bar[0] + dym))
     # collector strap, Metal3 + Metal4 (Via3 arrays) from the HBT's plate (A) to the
-    # source plate (C), through a tall section (B) over the ballast, clear of its gnd
+    # source plate (C), through a tall section (B) over the ballast, clear of its vss
     # stack, and two joins (D: A-B, E: B-C)
     A = (c3x0 + dxq, cpy0 + dyq, cpx1 + dxq, cpy1 + dyq)
     C = (actv.left + dxm, s_bar[0] + dym, actv.right + dxm, s_bar[1] + dym)

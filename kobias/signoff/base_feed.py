@@ -1,7 +1,7 @@
 """Per-unit base-feed resistance of an extracted driver netlist.
 
 The bias cell drives the units' base line through its feed resistor RFB (rppd,
-schematic bias_cell: T2's emitter e2 -> R3 -> e3, bled to gnd by RB, and RFB from e3
+schematic bias_cell: T2's emitter e2 -> R3 -> e3, bled to vss by RB, and RFB from e3
 to base). Read from the extracted netlist (pex/driver_nN.pex.spice, Magic R-C
 extraction, flat):
 
@@ -10,14 +10,14 @@ extraction, flat):
                pin (the base line), and the other on a net that is no pin, holds no
                npn13G2 base and is tied by another rppd (R3) to a net that holds an
                npn13G2 emitter and is no pin (e2): the feed node e3. R4 (base to
-               rfin) ends on a pin; R3 has no base on either end, RB (e3 to gnd) none
-               and a pin; the ballasts RE (emit to gnd) have no base on either end;
+               rfin) ends on a pin; R3 has no base on either end, RB (e3 to vss) none
+               and a pin; the ballasts RE (emit to vss) have no base on either end;
                R1/R2 reach no emitter net through an rppd; ROS and RHS (stab_cell)
                end on pins. Anything other than exactly one such rppd is an error
                (give the node with --out-node).
   unit bases   the base terminal of every npn13G2 on that same resistor network (the
                units' Q1: the bias cell's HBTs have their bases on va/vref, the
-               dummies' are on gnd).
+               dummies' are on vss).
   network      the extraction's plain R elements only (rppd devices are not in it),
                the connected component of the output node. Nodes are Magic's
                '<net>.<t|n|h><k>' names; pex_attach's 'h' nodes are the npn13G2
@@ -150,9 +150,9 @@ def _natural(name: str) -> tuple:
 
 def _unit_like(flat: Flat, uf: _Union) -> list[tuple[str, str]]:
     """(name, base node) of every npn13G2 that looks like a unit: its base on no pin,
-    its emitter on a net (no pin) that an rppd ties to a pin (the ballast to gnd).
+    its emitter on a net (no pin) that an rppd ties to a pin (the ballast to vss).
     The bias cell's T2 (emitter to R3, to e3), T1 (emitter to T3) and T3 (emitter on
-    gnd), and the dummies (base on gnd) do not."""
+    vss), and the dummies (base on vss) do not."""
     pins = set(flat.pins)
     pin_roots = {uf.find(p) for p in pins}
 
@@ -246,7 +246,7 @@ def base_feed(pex: str | Path, top: str | None = None, n_units: int | None = Non
         elif net_of(b) == base_net:
             cut.append(f"{d.name} (base {b})")
     # an HBT that looks like a unit (base on no pin, its emitter on a net that an
-    # rppd ties to a pin: the ballast to gnd) must be on the network: a unit whose
+    # rppd ties to a pin: the ballast to vss) must be on the network: a unit whose
     # base node was renamed or cut off is refused, not dropped from the list
     fed = {name for name, _ in units}
     cut += [f"{name} (base {b})" for name, b in _unit_like(flat, uf) if name not in fed and b not in index

@@ -9,13 +9,15 @@
                dummy at each end of the row
   size         the block's bounding box: width, height, area, aspect ratio (printed)
   in/out       no metal of the input (rfin, and the units' base line) lies over or
-               under metal of the output (rfout) without gnd metal on a layer between
+               under metal of the output (rfout) without vss metal on a layer between
                them (IO_PAIRS): such a plate couples the output back to the input (the
                unit's Metal4 base track over its cascode's Metal3 drain plate, 14 um2 a
                unit, gave 2.1 fF a unit and |S12| -51 dB at N=8 extracted, against the
                schematic's -80 dB). Nets from the GDS's metal (Metal1..TopMetal1 and
                their vias) and the top's pin labels; the base line is the one unnamed
-               net that reaches the most unit_cell instances.
+               net that reaches the most unit_cell instances of those that reach the
+               bias_cell (its feed; the cascodes' gate line vg, unnamed too and at
+               every unit, reaches the decap_cell instead).
 
 Positions are the centres of the emitter windows (EmWind) under each instance of
 unit_cell, dummy_cell and bias_ref in the top cell, in block coordinates.
@@ -46,6 +48,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..interface import GROUND
 from ..provenance import record
 
 GRID_NM = 5  # the kit's manufacturing grid
@@ -196,11 +199,13 @@ def judge(fl: Floor) -> Verdict:
 def io_nets(gds: str | Path) -> tuple[dict[str, list[db.Region]], float, list[str]]:
     """The block's top nets by name from its metal (a Region per IO_METALS layer, in
     database units), the dbu, and what could not be told. Named by the top's labels;
-    'base' is the one unnamed net reaching the most unit_cell instances."""
+    'base' is the one unnamed net reaching the most unit_cell instances of those that
+    reach the bias_cell instance (the base line's feed)."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
     units = [inst.bbox() for inst in top.each_inst() if inst.cell.name == "unit_cell"]
+    feeds = [inst.bbox() for inst in top.each_inst() if inst.cell.name == "bias_cell"]
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     ms = [l2n.make_polygon_layer(ly.layer(*m), f"m{i}") for i, m in enumerate(IO_METALS)]
     vs = [l2n.make_polygon_layer(ly.layer(*v), f"v{i}") for i, v in enumerate(IO_VIAS)]
@@ -225,11 +230,13 @@ def io_nets(gds: str | Path) -> tuple[dict[str, list[db.Region]], float, list[st
         every = db.Region()
         for r in rs:
             every += r
-        unnamed.append((sum(not (every & db.Region(u)).is_empty() for u in units), rs))
+        if any(not (every & db.Region(b)).is_empty() for b in feeds):
+            unnamed.append((sum(not (every & db.Region(u)).is_empty() for u in units), rs))
     problems = []
     reach = sorted((k for k, _ in unnamed), reverse=True)
     if not reach or reach[0] == 0 or (len(reach) > 1 and reach[1] == reach[0]):
-        problems.append(f"no one unnamed net reaches the most units (the base line): reaches {reach[:3]}")
+        problems.append(f"no one unnamed net of the bias_cell reaches the most units (the base line): "
+                        f"reaches {reach[:3]}")
     else:
         nets["base"] = max(unnamed, key=lambda t: t[0])[1]
     return nets, ly.dbu, problems
@@ -237,10 +244,10 @@ def io_nets(gds: str | Path) -> tuple[dict[str, list[db.Region]], float, list[st
 
 def io_overlaps(nets: dict[str, list[db.Region]], pairs=IO_PAIRS) -> dict[str, db.Region]:
     """'a/b' -> where a metal of net a lies over or under one of net b (plan view) with
-    no gnd metal on a layer between them."""
+    no vss metal on a layer between them."""
     out = {}
     for a, b in pairs:
-        g = nets.get("gnd", [db.Region() for _ in IO_METALS])
+        g = nets.get(GROUND, [db.Region() for _ in IO_METALS])
         bad = db.Region()
         for i, ra in enumerate(nets[a]):
             for j, rb in enumerate(nets[b]):

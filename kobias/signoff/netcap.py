@@ -12,8 +12,8 @@ capacitor between two nets counts in both.
          with a terminal on rfin (Magic names the net after a point of its metal,
          'w_3922_512')
 
-total(...) is every C on the net, to_gnd(...) those whose other terminal is gnd (the
-substrate is gnd's).
+total(...) is every C on the net, to_gnd(...) those whose other terminal is vss (the
+substrate is vss's).
 
 CLI: python -m kobias.signoff.netcap PEX.spice [PEX.spice ...]
 """
@@ -25,9 +25,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..interface import GROUND
 from .spice import SpiceError, number
-
-GND = "gnd"
 
 
 def net_of(node: str) -> str:
@@ -45,7 +44,7 @@ class NetCaps:
 
     def row(self, net: str) -> str:
         top = sorted(((v, o) for (m, o), v in self.pair.items() if m == net), reverse=True)[:4]
-        return (f"{net:>6s}: {self.total[net]:7.2f} fF, to gnd {self.to_gnd[net]:7.2f} fF (largest: "
+        return (f"{net:>6s}: {self.total[net]:7.2f} fF, to vss {self.to_gnd[net]:7.2f} fF (largest: "
                 + ", ".join(f"{o} {v:.2f}" for v, o in top) + ")")
 
 
@@ -67,7 +66,7 @@ def read(text: str) -> NetCaps:
             for n, o in ((a, b), (b, a)):
                 nc.total[n] += v
                 nc.pair[(n, o)] += v
-                if o == GND:
+                if o == GROUND:
                     nc.to_gnd[n] += v
         elif head == "X" and "cap_cmim" in t and "rfin" in (net_of(t[1]), net_of(t[2])):
             c2.append(net_of(t[2]) if net_of(t[1]) == "rfin" else net_of(t[1]))

@@ -26,11 +26,11 @@ or a .ext / .res.ext with a line that does not parse (pex_attach.check_magic_fil
 
 Time and memory (issue 17; one extraction alone on the 8-core machine): driver_n1 20 s,
 driver_n16 134 s, peak 0.2 and 0.35 GB (before: 57 s and 331 s). The part that grows
-faster than N is Magic's extresist on gnd, 9.2 s at N=1 and 79.4 s at N=16 (profiled:
+faster than N is Magic's extresist on vss, 9.2 s at N=1 and 79.4 s at N=16 (profiled:
 its copy of the net, its resistor list and breakpoint sorting; no extresist option
 changes that without changing the networks), so N=16 takes 6.7 times N=1. What grew
 with it before is gone: extresist run twice (pex.tcl, extract stage), each probe
-following gnd through the whole chip (pex.tcl), each npn13G2 terminal's metal found by
+following vss through the whole chip (pex.tcl), each npn13G2 terminal's metal found by
 whole-chip region growth (pex_ext.MetalNets), a layout loaded for ext2spice (pex.tcl).
 pex.json holds the wall seconds, the seconds per step and the peak memory (peak_mb).
 

@@ -28,7 +28,7 @@
 #     place any npn13G2 terminal.
 #
 # extresist follows the tech's connectivity when it copies a net, and that connects the
-# substrate ties (ptap, psd) to the well plane's pwell: the substrate ties' net (gnd)
+# substrate ties (ptap, psd) to the well plane's pwell: the substrate ties' net (vss)
 # got a network through the pwell sheet ('resist (pwell,digisub)/well 3000000', the
 # kit's "average" 3 kohm/sq) in parallel with its metal, and the devices' substrate
 # terminals on it. 'extresist skip' takes the well-plane and deep-well types out of
@@ -59,8 +59,8 @@ if {$stage eq "extract"} {
         # netlist went from 7.18 to 7.02 fF), so it stays. It also runs extresist on
         # every net after 'extract all', into a .res.ext that stage resist replaces (its
         # networks need pex_ext.place_npn first): 86 s of the 89.6 s 'extract all' took
-        # on driver_n16, nearly all of it on gnd. So that pass leaves out the pins' nets,
-        # the big ones (5.2 s with gnd left out, the .ext's lines the same)
+        # on driver_n16, nearly all of it on vss. So that pass leaves out the pins' nets,
+        # the big ones (5.2 s with vss left out, the .ext's lines the same)
         extract do resistance
         foreach pin $pins {
             extresist ignore $pin
@@ -71,8 +71,8 @@ if {$stage eq "extract"} {
         # getnode follows the whole net from the point and returns the best name it
         # saw. In this flat cell the net is one Magic node, named after its label when
         # it has one, so a search may end at the first tile named after a pin
-        # ('getnode abort'). The full search of gnd took 17 s a probe on driver_n16,
-        # 0.25 s ending at 'gnd' (all 66 names the same); pex_ext.repair_npn checks
+        # ('getnode abort'). The full search of vss took 17 s a probe on driver_n16,
+        # 0.25 s ending at 'vss' (all 66 names the same); pex_ext.repair_npn checks
         # each name against the .ext's device terminals and nodes
         foreach pin $pins {
             getnode abort $pin

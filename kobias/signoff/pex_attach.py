@@ -313,7 +313,7 @@ def attach_npn(ext_dir: Path, top: str, repairs: list[NpnRepair], gds: Path,
                 locs.setdefault((x, y), []).append(name)
             on_metal, off_metal = [], []  # (name, x, y, port) / (name, x, y, [(cont port, ohm)])
             # the NEAREST_NODES nearest (in um) of the net's Magic nodes are the candidates: a net
-            # such as gnd has thousands, and one solve per candidate on its whole metal is slow
+            # such as vss has thousands, and one solve per candidate on its whole metal is slow
             # in integers (dbu, times 2n: the contacts' centre is sum / 2n), so that distance ties
             # break the same way wherever the layout sits (a translated copy picks the same nodes)
             boxes = r.mark.ports[term]

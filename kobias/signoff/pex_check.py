@@ -404,8 +404,8 @@ def check_network_nodes(res_ext: str | Path, gds: str | Path, top: str | None = 
     whose nodes lie elsewhere was built on the well or substrate plane, which the
     layout only has as the space between the shapes (Magic's pwell and substrate:
     'resist (pwell,digisub)/well', 3 kohm/sq): measured on driver_n8 before the fix,
-    28 of the clamp net va's 54 nodes and 51 of gnd's 18912 lay there, on empty
-    substrate (with the npn13G2 placed right but gnd's pwell sheet kept: 58 of gnd's).
+    28 of the clamp net va's 54 nodes and 51 of vss's 18912 lay there, on empty
+    substrate (with the npn13G2 placed right but vss's pwell sheet kept: 58 of vss's).
     It can miss a well network whose nodes all happen to lie on or near diffusion
     (hbt_cell's pwell sheet under GND did, test_pex): it refuses such networks without
     proving their absence. What keeps them out is pex.tcl's 'extresist skip' of the

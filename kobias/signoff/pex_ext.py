@@ -203,7 +203,7 @@ def place_npn(ext: Path, marks: list[HbtMark]) -> list[tuple[int, tuple[int, int
     device touches. Measured on driver_n8: the base net va got a network of substrate
     (its resistors fractions of the 3000 ohm/sq pwell class, its nodes on empty
     substrate all over the units' row, T2's base 2389 ohm from QT1's collector over
-    62.7 ohm of metal) and gnd, T2's substrate, its share. An emitter window is
+    62.7 ohm of metal) and vss, T2's substrate, its share. An emitter window is
     inside the device's npn area, far from those corners (the npn type lies under the
     whole emitter: Magic's cifin rules for npn13G2), so extresist finds the device
     there. The position is only the device's handle: terminals, sizes and the tiles

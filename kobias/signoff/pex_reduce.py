@@ -23,8 +23,8 @@ that fits it:
 Then terminals joined by a resistor below R_SHORT_OHM are one node (Magic's 0.5
 milliohm joins of a net's '#' node, a resistor head's contact). R_SHORT_OHM is the
 reduction's tolerance, the one that can move a figure: at N=8 0.01 and 0.1 ohm left
-every agreement term below a tenth of its limit (Icq 0.003 %), 0.5 ohm merged the gnd
-network's hubs into the gnd pin and moved Icq by 0.62-0.76 % and the gain by
+every agreement term below a tenth of its limit (Icq 0.003 %), 0.5 ohm merged the vss
+network's hubs into the vss pin and moved Icq by 0.62-0.76 % and the gain by
 0.07-0.09 dB (limits 0.5 % and 0.05 dB), 2 ohm by 1.9-2.5 % and 0.14-0.19 dB. So
 it is 0.05 ohm, and ten times that fails (tests/test_flow_n8.py). kobias.reduction
 holds every reduced netlist against its full one at typ and the extreme corners.

@@ -244,7 +244,7 @@ def effective_r(net: RNet, src: int = 0, nodes: list[int] | None = None) -> list
     (scipy) and one solve per target. scipy is a dependency (pyproject.toml): a
     missing scipy is an error, not a silent switch to a dense solve whose memory and
     time grow with the square and the cube of the network's node count (a terminal's
-    metal on gnd is the whole gnd net's metal, more of it as N grows)."""
+    metal on vss is the whole vss net's metal, more of it as N grows)."""
     import numpy as np
 
     try:

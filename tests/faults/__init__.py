@@ -61,6 +61,26 @@ def run_module(copy: Path, module: str, *args: str, env: dict | None = None) -> 
                           text=True, stdin=subprocess.DEVNULL)
 
 
+def gds_layers(path: Path) -> dict:
+    """(layer, datatype) -> the top cell's merged shapes on it (flattened), of a GDS."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.top_cells()[0]
+    return {(i.layer, i.datatype): kdb.Region(top.begin_shapes_rec(li)).merged()
+            for li, i in zip(ly.layer_indexes(), ly.layer_infos())}
+
+
+def changed_layers(a: Path, b: Path) -> set[tuple[int, int]]:
+    """The (layer, datatype) pairs on which two GDS files' merged shapes differ: what a
+    damage script changed."""
+    import klayout.db as kdb
+
+    la, lb = gds_layers(a), gds_layers(b)
+    return {k for k in set(la) | set(lb) if not (la.get(k, kdb.Region()) ^ lb.get(k, kdb.Region())).is_empty()}
+
+
 # ---------------------------------------------------------------- shared by the damage scripts
 class DamageError(ValueError):
     """The input holds no target the damage script can damage (nothing is written)."""
@@ -178,4 +198,9 @@ FAULTS: dict[str, tuple[str, str, tuple[str, ...]]] = {
     "two ports swapped in the .subckt line": ("cdl_swap_ports.py", "LVS alone (DRC of the GDS clean)",
                                               ("tests/test_flow.py::test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line",
                                                "tests/test_flow_n8.py::test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line")),
+    "decoupling capacitor cut (the gates' CD)": ("gds_decap_cut.py",
+                                                 "LVS; the package rows on its extraction do not catch it (a cut "
+                                                 "CD raises K with a ground lead): fault_decap_cut_package_row "
+                                                 "stands in NOT-YET-MET",
+                                                 ("tests/test_decap_fault.py::test_decap_cut_fails_lvs_on_the_capacitor",)),
 }

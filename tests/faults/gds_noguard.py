@@ -1,4 +1,4 @@
-# DELIBERATE TEST BUG: removes the guard ring (its Activ, pSD, contacts and its own Metal1) from a copy of a built GDS, the gnd buses over it left in place: fails the layout check's guard ring, LVS still matches
+# DELIBERATE TEST BUG: removes the guard ring (its Activ, pSD, contacts and its own Metal1) from a copy of a built GDS, the vss buses over it left in place: fails the layout check's guard ring, LVS still matches
 """Damage script: the block's p+ guard ring taken out, in a COPY of a built driver_nN GDS
 (any N). The source GDS is only read.
 
@@ -7,7 +7,7 @@ merge into one polygon with one hole holding every instance of the top cell. Wha
 removes, of the top cell's own shapes only: every Activ shape on the ring; every pSD
 (14/0) shape lying within PSD_REACH_UM of the ring; every Cont (6/0) and every Metal1
 (8/0) shape lying on the ring alone (its contacts and its own Metal1). Metal1 that
-also reaches off the ring stays: the gnd buses and the strap drawn over the ring's
+also reaches off the ring stays: the vss buses and the strap drawn over the ring's
 sides, with their vias. Nothing of the leaves changes.
 
 It raises DamageError, and writes nothing, when the GDS has no single top cell, no

@@ -5,8 +5,8 @@ write_hierarchy(driver(8), "sim")). The source netlist is never written.
 
 damage(src, dst, r2=4.0, r3=1.0) rewrites the two rppd lines of `.subckt bias_cell`,
 
-    XR2 va vref gnd rppd w=<w>u l=<l>u m=1 b=0
-    XR3 e2 e3 gnd rppd w=<w>u l=<l>u m=1 b=0
+    XR2 va vref vss rppd w=<w>u l=<l>u m=1 b=0
+    XR3 e2 e3 vss rppd w=<w>u l=<l>u m=1 b=0
 
 so that each resistor's resistance is its factor times its own, by the rppd relation
 kobias.sizing uses to size it (sizing.rppd_ohm: R = R_sh l / (w + 6 nm) + 2 R_end / w,

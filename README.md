@@ -76,7 +76,11 @@ T2's emitter;
 CA and CR bypass T2's base (va) and T1's base (vref), so R2's and the clamp's noise do
 not reach the base line. `stab_cell` makes the block stable from 0.1 to 5 GHz with the
 bench's ideal choke: ROS from rfout to vcc loads the output (no DC current: both ends
-sit at the supply), RHS with CHS loads the input above the band. Each cell's docstring
+sit at the supply), RHS with CHS loads the input above the band. `decap_cell` gives the
+cascodes' gates (net vg) an on-chip RF ground: CD (1500 um2 of MIM per unit, 18 pF at
+N=8) from vg to vss, fed from the vcas pin through RG (1.2 kohm), which keeps the pin's
+package lead away from the gates (1 nH on vcas took the extracted N=8 block to K = -0.42
+before it; docs/package_study.md). Each cell's docstring
 says why each device is there; `kobias/sizing.py` gives each size with the figures that
 chose it, and `docs/hand_analysis.md` the gain and NF as sized, term by term.
 
@@ -92,9 +96,10 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/estimates.py`, `kobias/hand_report.py` | the N=8 rows' hand estimates (first milestone) and `make analysis` / `kobias analysis`, which writes `docs/hand_analysis.md` |
 | `kobias/vbe_check.py`, `benches/dc_shift.sp` | the V_BE-shift analysis checked by a DC bench (N=8, typ and two extreme corners) |
 | `kobias/survey.py` | `make survey`: the N=8 survey simulation (gain, K, Icq, NF, OP1dB, V_BE-shift reduction) behind the milestone, written to `docs/survey_n8.json` |
-| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `stab_cell` (the on-chip stability network), `dummy_cell`, `resbias_ref` |
-| `kobias/interface.py` | the block's interface, declared once: its ports in order (`rfin rfout vcc vcas vbias gnd`), which the tiler gives the block's Cell (so the netlist writers and the xschem views write them), the benches instantiate by position and the LVS verdict holds the CDL and the layout to |
-| `kobias/tiler.py` | the driver_nN block and its floorplan: the units common-centroid about the mirror reference in one row, end dummies on the units' pitch, the bias cell above the tracks (why: its docstring) |
+| `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `stab_cell` (the on-chip stability network), `decap_cell` (the cascode gates' decoupling), `dummy_cell`, `resbias_ref` |
+| `kobias/package.py`, `benches/package_sp.sp`, `benches/package_y.sp` | the package bench: the block with a series lead on each pin and on vss, over the spec's `package` sweep, K and mu over 0.1-5 GHz at each point (rows `pkg_kmin`, `pkg_mu_min`, `n1_pkg_*`) |
+| `kobias/interface.py` | the block's interface, declared once: its ports in order (`rfin rfout vcc vcas vbias vss`; the ground port is `vss`, not `gnd`, because ngspice makes a node named `gnd` its global ground even as a subcircuit's port, so no bench could put an impedance in the block's ground path; `Cell.check` refuses a net of that name in any cell), which the tiler gives the block's Cell (so the netlist writers and the xschem views write them), the benches instantiate by position and the LVS verdict holds the CDL and the layout to |
+| `kobias/tiler.py` | the driver_nN block and its floorplan: the units common-centroid about the mirror reference in one row, end dummies on the units' pitch, the decap cell, the bias cell and the stability network above the tracks (why: its docstring) |
 | `kobias/netlist.py` | the circuit data model and its SPICE/CDL writers |
 | `kobias/xschem.py` | writes the xschem schematics and symbols, netlists them headless with xschem, converts to CDL |
 | `kobias/layout/` | the layout: SG13_dev PCells placed and wired with `klayout.db` (`cells.py` the leaves, `block.py` the floorplan drawn), guard ring |
@@ -127,10 +132,10 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | layout check | `klayout.db` on the GDS: guard ring (contacts on each side, a closed Metal1 loop round the hole, every device inside it), units' centroid on the reference's, dummies on the pitch, size | `layout/layout.json` |
 | DRC | kit's KLayout deck, full rule set, density off; then the deck's wide-line spacing rules (M1.e/f, Mn.e/f) between two wide lines, which the deck leaves unchecked (IHP-Open-PDK #1222), with the deck's own values; a deck run that exits other than 0/1, or 1 with an empty report, is an error, never clean | `drc/` (report databases, `drc.json`) |
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs a clean cross-reference (every pin paired with the pin of its own name), the block's interface (the CDL's top `.subckt` line lists `kobias/interface.py`'s ports in their order, the layout's pins are that set: the deck pairs pins by name and would match a CDL with two ports swapped) and the deck's own word (exit 0, its match line); `lvs.json` records the size tolerance the set-up compared each device kind with | `lvs/` (`.lvsdb`, `lvs.json`) |
-| extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to gnd as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
+| extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to vss as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | reduction | `kobias/signoff/pex_reduce.py`: every device terminal and pin kept, the nodes between them eliminated (exactly for R-only and C-only nodes, TICER's first order for metal nodes with w tau below 1e-3 at 5 GHz), terminals joined by less than 0.05 ohm merged; `kobias/reduction.py` holds the reduced netlist against the full one at the corners the spec's extracted rows name (Icq 0.5 %, gain at 900 MHz 0.05 dB, Kmin and mu 0.02, NF 0.05 dB) and times one `.tran` point on it and on the schematic; a reduction that disagrees leaves no netlist | `pex/driver_n1.red.spice`, `pex/reduce.json` |
 | benches | ngspice, one thread per run, kit corners from the spec; the extracted view runs the reduced network, and only with its passing agreement | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
-| report | | `report.md`, `small_signal.png` (K, mu, \|S21\| and NF from 0.1 to 5 GHz, every corner and view), `layout.png` |
+| report | | `report.md` (with the package sweep's worst K and mu per corner and view, where, and K at every point), `small_signal.png` (K, mu, \|S21\| and NF from 0.1 to 5 GHz, every corner and view), `package.png` (K and mu at the package sweep's worst points), `pkg_<view>_<corner>_<T>C.csv`, `layout.png` |
 
 A failing step stops the steps after it, but every step that can still run does, and
 `report.md` says what passed and what did not. N is one of the whole numbers 1 to 16
@@ -169,6 +174,7 @@ first (another analysis, other measurement points, its own match design):
 | S-parameters, K, mu | `.sp` port analysis, the minima of K and of mu (Edwards-Sinsky, load and source side) over 0.1-5 GHz | two driven `.ac` runs on the same grid | \|dS\| 1e-3, K and mu 0.01 |
 | noise figure at 900 MHz | `.noise` of the block between the ideal L-C input match and the load, referred to a 290 K source (ngspice's source sits at the circuit's 27 C: F = 1 + (F_27C - 1) 300.15/290); the five largest contributions in the report | ngspice's `sp` noise parameters (Fmin, Rn, Gamma_opt) at the source impedance of crosscheck's own match design, no matching network | 0.1 dB |
 | extracted gain on the schematic's board (the `pex_gain_delta_db` rows) | the extracted block's `.sp` S at 900 MHz between the match designed for the schematic at that corner (a board is designed once: a re-matched extraction wins back half a lost unit's gain) | small-signal `.tran` of the extracted netlist through the L-C networks designed for the schematic | 0.1 dB |
+| K and mu in a package (`pkg_kmin`, `pkg_mu_min`) | the package deck: one ngspice run per corner and view, `alter` of each lead and `sp` at each point of the spec's sweep; the worst K and mu over the sweep and the band | the block's 6-terminal admittance from six `.ac` drives, the package embedded in numpy at every point; the ideal point also held to the `.sp` bench's S | K and mu 0.01 (1 % above 1) at every point and at the worst, S 1 % |
 | area (`area_um2`) | `klayout.db`'s bounding box of the GDS's top cell | `kobias/signoff/gds_bbox.py`, a GDSII stream reader of its own (no code shared with the layout check) | 5 nm on each edge |
 
 The tests plant each second measure 1.01x and 0.99x of its tolerance away and run
@@ -224,6 +230,7 @@ CI run:
 | R2 / R3 off by 4x | `netlist_r2r3.py` (netlist copy) | the spec check's Icq rows; R3 x4 alone stays inside both rows and stands in NOT-YET-MET |
 | one device's W or L just past the LVS set-up's tolerance (npn13G2, rppd, cap_cmim, sg13_hv_nmos), at N=1 and N=8 | `cdl_size.py` (CDL copy) | LVS alone (DRC of the same GDS clean); the just-inside edits match |
 | two ports swapped in the top `.subckt` line (vcas/vbias, rfin/rfout), at N=1 and N=8 | `cdl_swap_ports.py` (CDL copy) | LVS alone, on the block's interface |
+| the gates' decoupling capacitor CD cut | `gds_decap_cut.py` (GDS copy) | LVS; the package rows on its extraction pass it (a cut CD raises K with a ground lead: N=1, wcs, worst K 1.30 cut against 0.63 intact, docs/package_study.md), so `fault_decap_cut_package_row` stands in NOT-YET-MET |
 
 The LVS set-up's size tolerance is read from the kit's deck (`kobias/signoff/lvs_setup.py`):
 the deck states a comparer only for the inductor (5 %) and the diode (1 %) classes; the

@@ -76,11 +76,11 @@ The units (hybrid-pi from the card: gm with the card's high injection, c_pi = gm
 | R4 \|\| C2 in series | 4 - j58 ohm |
 | RHS + CHS at rfin | 201 - j1842 ohm |
 | Z_in at rfin | 217 - j190 ohm |
-| R_L, ROS | 104 ohm, 400 ohm |
+| R_L, ROS | 104 ohm, 420 ohm |
 
 Where the input power goes: units 4.3 %, R_FB 91.3 %, C1 0.7 %, RHS 2.2 %, R4 1.5 %.
 
-- Gain: 23.38 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 2.01 dB (its share of the collector current).
+- Gain: 23.47 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 1.92 dB (its share of the collector current).
 - NF: 3.79 dB, F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS.
 
 | noise generator | share of the output noise |
@@ -104,16 +104,16 @@ Survey: docs/survey_n8.json (schematic, typ, 27 C; `make survey`)
 
 | row | brief | hand estimate | formula | note | survey | limit | decision |
 |---|---|---|---|---|---|---|---|
-| gain_db | >= 15 | 23.38 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 91 % of the input power, the units 4 % | 23.21 | >= 15 | confirmed |
-| op1db_dbm | >= 6 | 4.802 dBm | P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, current-limited on the load line, ROS taking its share |  | 6.512 | >= 6 | confirmed |
-| nf_db | <= 6 | 3.791 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 37 % | 3.971 | <= 6 | confirmed |
+| gain_db | >= 15 | 23.47 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 91 % of the input power, the units 4 % | 23.3 | >= 15 | confirmed |
+| op1db_dbm | >= 6 | 4.888 dBm | P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, current-limited on the load line, ROS taking its share |  | 6.528 | >= 6 | confirmed |
+| nf_db | <= 6 | 3.791 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 37 % | 3.97 | <= 6 | confirmed |
 | icq_ma | <= 12 | 10.36 mA | N (I_u + I_E2 h/(h+1)): the mirror's unit current plus T2's collector |  | 10.44 | <= 12 | confirmed |
-| kmin | > 1 | 1.23 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 400 ohm; K > 1 needs R_p <= 533 ohm (1.6 dB) | 8.461 | > 1 | confirmed |
-| vbe_shift_reduction_pct | >= 25 | 71.83 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 57 % from the DC source resistances | 78.46 | >= 25 | confirmed |
-| pae_p1db_pct | - | 18.16 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
+| kmin | > 1 | 1.186 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 420 ohm; K > 1 needs R_p <= 533 ohm (1.6 dB) | 7.265 | > 1 | confirmed |
+| vbe_shift_reduction_pct | >= 25 | 71.83 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 57 % from the DC source resistances | 77.86 | >= 25 | confirmed |
+| pae_p1db_pct | - | 18.53 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
 | ampm_p1db_deg | - | 0.5534 deg | arg H(I_u (1 + 0.39)) - arg H(I_u), H = i_out / v_source, match fixed |  | - | <= 5 | first-limit |
 | icq_drift_pct | - | 28.9 % | Eq. (8) I_R1 = (V_BIAS - V_a(T)) / (R1 + RF)(1 + TC1 dT), units by the mirror |  | - | <= 30 | first-limit |
-| area_um2 | - | 6.278e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) |  | - | <= 35000 | first-limit |
+| area_um2 | - | 7.407e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) + decap_cell (CD at its drawn area) |  | - | <= 35000 | first-limit |
 
 Reasons: spec/driver.yaml, each row's milestone.reason.
 
