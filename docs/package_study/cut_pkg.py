@@ -6,7 +6,7 @@ from kobias import package as pk, benches as b
 from kobias.spec import load_spec
 from kobias.figures import corner_of
 spec=load_spec("spec/driver.yaml"); pts=pk.sweep_points(spec.package)
-for net,tag in ((Path("/tmp/lead/cut/pex/driver_n1.pex.spice"),"cut"),(Path("/tmp/lead/n1/pex/driver_n1.pex.spice"),"intact")):
+for net,tag in ((Path("/tmp/lead/cut/pex/driver_n1.pex.spice"),"cut"),(Path("build/n1/pex/driver_n1.pex.spice"),"intact")):
     for c in ("wcs",):
         f,s=pk.sweep_sparams(Path(f"/tmp/lead/cut/run_{tag}_{c}"), net, "driver_n1", corner_of(spec,c,27.0), pts)
         st=pk.point_stability(s)

@@ -230,7 +230,7 @@ CI run:
 | R2 / R3 off by 4x | `netlist_r2r3.py` (netlist copy) | the spec check's Icq rows; R3 x4 alone stays inside both rows and stands in NOT-YET-MET |
 | one device's W or L just past the LVS set-up's tolerance (npn13G2, rppd, cap_cmim, sg13_hv_nmos), at N=1 and N=8 | `cdl_size.py` (CDL copy) | LVS alone (DRC of the same GDS clean); the just-inside edits match |
 | two ports swapped in the top `.subckt` line (vcas/vbias, rfin/rfout), at N=1 and N=8 | `cdl_swap_ports.py` (CDL copy) | LVS alone, on the block's interface |
-| the gates' decoupling capacitor CD cut | `gds_decap_cut.py` (GDS copy) | LVS; the package rows on its extraction pass it (a cut CD raises K with a ground lead: N=1, wcs, worst K 1.30 cut against 0.63 intact, docs/package_study.md), so `fault_decap_cut_package_row` stands in NOT-YET-MET |
+| the gates' decoupling capacitor CD cut | `gds_decap_cut.py` (GDS copy) | LVS; the package rows on its extraction pass it (a cut CD raises K with a ground lead: N=1, wcs, worst K 1.21 cut against 0.64 intact, docs/package_study.md), so `fault_decap_cut_package_row` stands in NOT-YET-MET |
 
 The LVS set-up's size tolerance is read from the kit's deck (`kobias/signoff/lvs_setup.py`):
 the deck states a comparer only for the inductor (5 %) and the diode (1 %) classes; the

@@ -9,6 +9,11 @@ measures it side by side.
 | | N=1 | N=16 | N=16 / N=1 | N=16 peak |
 |---|---|---|---|---|
 | `make sweep`, 4 workers | 18.3 s | 124.0 s | **6.78 (limit 6: not met)** | 346 MB (limit 2 GB: met) |
+| the same after issue 24 (decap_cell: five 69 um MIM squares on vg at N=16), commit 1d7f336, `taskset -c 2-7 make sweep JOBS=4` | 18.9 s | 186.3 s | **9.86 (limit 6: not met)** | 380 MB (met) |
+
+Issue 24's decap cell put 1500 um2 of MIM per unit on the gates' net vg, and its plates
+and the wide vg track are metal that extresist resolves at every N: N=16's extraction
+took 62 s more, N=1's 0.6 s more. Not worked on in issue 24 (noted in its closing note).
 
 What still grows faster than N is Magic's `extresist` on the gnd net: 9.2 s at N=1 and
 79.4 s at N=16 (8.6x). Everything else grows about 5x, so a saving elsewhere only

@@ -74,18 +74,20 @@ N=1 (RG 4.3 kohm, CD 7.07 x 7.07 um), ground up to 0.3 nH: schematic worst K 7.1
 decap_cell: RG 1.2 kohm (rppd 0.5 x 2 um: 4.3 kohm made RG CD 77 ns at N=8 and left the
 Icq check's .tran from zero unsettled after 200 ns), CD 1500 um2 per unit in squares of at
 most 5000 um2 (N=8: three of 63.245 um, 18 pF), ROS 420 ohm at N=8. `make N=8` and `make
-N=1` of the issue-24 commit (the figures step, reduced extracted view; build/nN/report.md):
+N=1` of commit 1d7f336 (the figures step, reduced
+extracted view; build/nN/report.md):
 
 | N | view | ideal-pin K (wcs) | worst K over the sweep | worst mu | where |
 |---|---|---|---|---|---|
-| 8 | schematic | 7.10 | 1.079 (wcs) | 1.031 (wcs) | all pins 3 nH with 0.3 nH on vss; vss 0.3 nH |
-| 8 | extracted | 1.71 | -0.055 (wcs) | -0.299 (wcs) | all pins 3 nH with 0.3 nH on vss |
-| 1 | schematic | 23.5 | 6.29 (bcs) | 1.016 | 0.1 GHz, every point (the ideal block's own) |
-| 1 | extracted | 6.97 | 0.626 (wcs) | 0.919 (wcs) | all pins 3 nH with 0.3 nH on vss |
+| 8 | schematic | 7.10 | 1.079 (wcs) | 1.031 (wcs) | every pin at 3 nH with 0.3 nH on vss; vss 0.3 nH |
+| 8 | extracted | 3.81 | -0.080 (wcs) | -0.347 (wcs) | every pin at 3 nH with 0.3 nH on vss |
+| 1 | schematic | 23.5 | 6.30 (bcs) | 1.016 | 0.1 GHz, every point (the ideal block's own) |
+| 1 | extracted | 8.87 | 0.635 (wcs) | 0.921 (wcs) | every pin at 3 nH with 0.3 nH on vss |
 
-N=8 extracted, wcs, the ground alone: K 0.39 / 0.10 / 0.011 at 0.1 / 0.2 / 0.3 nH. N=1
-extracted, wcs: K 2.17 / 1.02 / 0.64 (the ground alone), 0.99 with every pin at 3 nH and
-0.2 nH on vss. Every pin lead alone leaves K above 1 at both N and views.
+N=8 extracted, wcs, the ground alone: K 0.27 / 0.055 / -0.017 at 0.1 / 0.2 / 0.3 nH. N=1
+extracted, wcs: K 2.24 / 1.035 / 0.65 (the ground alone), 1.008 with every pin at 3 nH
+and 0.2 nH on vss. Every pin lead alone leaves K above 1 at both N and views: the vcas
+lead no longer moves K at all.
 
 ## The ground lead at N=8: analysis
 
@@ -140,8 +142,8 @@ altogether (RG kept) gave 2.7. On the layout: the N=1 build's GDS with CD cut
 (tests/faults/gds_decap_cut.py on a copy; LVS fails on it), extracted by
 `python -m kobias.signoff.pex` (its check fails on the missing device, the netlist is
 written), and the spec's sweep at wcs on the full extracted network
-(docs/package_study/cut_pkg.py): worst K 1.297, mu 1.007 with CD cut, against 0.626 and
-0.919 for the intact layout. A cut CD passes the package rows that the intact block
+(docs/package_study/cut_pkg.py): worst K 1.211, mu 1.005 with CD cut, against 0.636 and
+0.921 for the intact layout (commit 1d7f336's `make N=1`). A cut CD passes the package rows that the intact block
 misses; LVS is what catches it (fault_decap_cut_package_row stands in NOT-YET-MET). The
 trade is OP1dB's, a binding row's. The output network
 is issue 25's to redesign (a stability network that costs less output power than ROS);
