@@ -123,16 +123,18 @@ the output's capacitance to the lifted ground, and the remedy is output conducta
 | 10 | RG alone (no CD) | 0.3 nH: 0.475 (typ); ideal-pin schematic K 1.10 | none |
 | 11 | as built, 2 / 5 / 10 ohm in series with CD (the cascode's classic gate damper) | ground alone 0.3 nH: 0.020 / 0.039 / 0.074 (0.011 without); schematic 1.10 / 1.06 / 1.00 | ideal-pin K 1.59 / 1.48 / 1.35 (1.71 without) |
 | 12 | as built, the rfout-vss capacitors of the extraction moved to the board's ground | ground alone 0.1 / 0.2 / 0.3 nH: 0.99 / 0.49 / 0.31 (every vss capacitor moved: 1.34 / 0.81 / 0.59); the drain junctions dropped (ad, pd = 0) lower it a little (0.34 / 0.051 / -0.042) | a diagnosis, not a design |
+| 13 | as built, a series R-L-C trap from rfout to vss resonant near 5 GHz, with an ideal inductor (a study of what an on-chip spiral could do, not a design) | 1 nH, 1 pF, 30 ohm: the whole sweep 1.29 (wcs), mu 1.066; 2 nH, 0.5 pF, 50 / 25 ohm: 0.99 / 0.65 | OP1dB 6.18 / 6.41 dBm against 6.56 (-0.38 / -0.16 dB), GT -0.6 / -0.2 dB (schematic, typ / wcs) |
 
-Rows 1-10 ran on the f12e55f netlists with the devices added, rows 11-12 on the issue-24
+Rows 1-10 ran on the f12e55f netlists with the devices added, rows 11-13 on the issue-24
 build's (`make N=8`: build/n8/driver_n8.spice and pex/driver_n8.red.spice). Each row's
-command: `python docs/package_study/e5.py '<study(...) call>'` (rows 11-12: e6.py, e7.py's
-capmove and add_rd) on those netlists (row 6 and 7's OP1dB: `python
+command: `python docs/package_study/e5.py '<study(...) call>'` (rows 11-13: e6.py, e7.py's
+capmove and add_rd, e6.py's study with the trap's three lines) on those netlists (row 6 and 7's OP1dB: `python
 docs/package_study/op1.py <netlist>`).
 
 What the attempts show: the package rows at N=8 after extraction need an output damper
 of about 2.4 mS at 900 MHz (rows 6-7) to hold K > 1 with 0.2 nH on the ground, and that
-costs 0.45-0.83 dB of OP1dB, a binding row already without margin (6.51 dBm against 6,
+costs 0.45-0.83 dB of OP1dB; even a resonant trap with an ideal inductor (row 13), which
+holds the whole sweep to 0.3 nH, costs 0.38 dB, a binding row already without margin (6.51 dBm against 6,
 and not met after extraction at wcs: issue 25). The issue asks for OP1dB no worse than
 today's, so the design keeps RG and CD alone, and the package rows of the extracted
 view stand in NOT-YET-MET with their figures at N=8 and N=1 (the table above). CD itself
