@@ -26,6 +26,16 @@ from .sizing import units_arg
 from .spec import DEFAULT_SPEC, FiguresError, SpecError, check, load_spec
 
 
+def save_plot(fig, out: Path) -> Path:
+    """Write a report figure (72 dpi, tight) to out and free it."""
+    import matplotlib.pyplot as plt
+
+    fig.tight_layout()
+    fig.savefig(out, dpi=72)
+    plt.close(fig)
+    return out
+
+
 def _read(path: Path) -> dict | None:
     try:
         return json.loads(path.read_text())
@@ -237,10 +247,7 @@ def plot_small_signal(build: Path, n: int) -> Path | None:
         ax.set_xlim(0.1, 5)
     ak.legend(fontsize=6, ncol=2)
     out = build / PLOT_NAME
-    fig.tight_layout()
-    fig.savefig(out, dpi=72)
-    plt.close(fig)
-    return out
+    return save_plot(fig, out)
 
 
 def noise_lines(figs: dict) -> list[str]:
@@ -374,10 +381,7 @@ def plot_package(build: Path, n: int) -> Path | None:
     am.set_ylim(max(-2.0, min(mu_seen) - 0.05), min(2.0, max(mu_seen) + 0.05))
     ak.legend(fontsize=6, ncol=2)
     out = build / PACKAGE_PLOT
-    fig.tight_layout()
-    fig.savefig(out, dpi=72)
-    plt.close(fig)
-    return out
+    return save_plot(fig, out)
 
 
 def plot_layout(build: Path, n: int) -> Path | None:

@@ -42,35 +42,26 @@ def test_floorplan_splits_the_units_about_the_reference(n):
     assert fp.above == ("XD", "XB", "XS")
 
 
-def test_floorplan_needs_the_stability_network():
-    """A driver without its stab_cell (or with two) is not this block: refused."""
+@pytest.mark.parametrize("name, cell, none, two", [
+    ("XS", "stab_cell", "has 8, 2, 1, 1, 0, 1", "has 8, 2, 1, 1, 2, 1"),
+    ("XD", "decap_cell", "has 8, 2, 1, 1, 1, 0", "has 8, 2, 1, 1, 1, 2"),
+])
+def test_floorplan_needs_one_of_each_cell_above(name, cell, none, two):
+    """A driver without its stab_cell or its decap_cell (or with two) is not this block:
+    refused, the counts of units, dummies, bias_ref, bias_cell, stab_cell and decap_cell
+    named."""
     import dataclasses
 
     from kobias.tiler import FloorplanError
 
     top = driver(8)
-    without = dataclasses.replace(top, instances=[i for i in top.instances if i.name != "XS"])
-    with pytest.raises(FloorplanError, match="one stab_cell and one decap_cell; has 8, 2, 1, 1, 0, 1"):
+    without = dataclasses.replace(top, instances=[i for i in top.instances if i.name != name])
+    with pytest.raises(FloorplanError, match=f"one stab_cell and one decap_cell; {none}"):
         floorplan(without)
-    xs = next(i for i in top.instances if i.name == "XS")
-    twice = dataclasses.replace(top, instances=top.instances + [dataclasses.replace(xs, name="XS2")])
-    with pytest.raises(FloorplanError, match="has 8, 2, 1, 1, 2, 1"):
-        floorplan(twice)
-
-
-def test_floorplan_needs_the_decap_cell():
-    """A driver without its decap_cell (or with two) is not this block: refused."""
-    import dataclasses
-
-    from kobias.tiler import FloorplanError
-
-    top = driver(8)
-    without = dataclasses.replace(top, instances=[i for i in top.instances if i.name != "XD"])
-    with pytest.raises(FloorplanError, match="one stab_cell and one decap_cell; has 8, 2, 1, 1, 1, 0"):
-        floorplan(without)
-    xd = next(i for i in top.instances if i.name == "XD")
-    twice = dataclasses.replace(top, instances=top.instances + [dataclasses.replace(xd, name="XD2")])
-    with pytest.raises(FloorplanError, match="has 8, 2, 1, 1, 1, 2"):
+    inst = next(i for i in top.instances if i.name == name)
+    assert inst.cell.name == cell
+    twice = dataclasses.replace(top, instances=top.instances + [dataclasses.replace(inst, name=name + "2")])
+    with pytest.raises(FloorplanError, match=two):
         floorplan(twice)
 
 

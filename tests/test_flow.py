@@ -274,66 +274,74 @@ def test_lvs_alone_fails_two_ports_swapped_in_the_subckt_line(built, tmp_path):
     the pins by name and matches; the verdict fails on the block's interface alone."""
     lvs_damage.check_port_swaps(lvs_damage.port_swaps(built, "driver_n1", tmp_path), "driver_n1")
 
-# ---- the package row just past and just inside its edge, extracted view (issue 24) ------
+# ---- the package rows just past and just inside their edge, extracted view (issue 24) ----
 EDGE_CORNERS = ("typ", "wcs", "bcs")
+# row -> the package_measure figure it reads (kobias.package.point_stability's key)
+EDGE_ROWS = {"n1_pkg_kmin": "kmin", "n1_pkg_mu_min": "mu_min"}
 
 
-def _edge_rows(spec, ground_nh: float):
-    """The spec cut to n1_pkg_kmin on the extracted view alone, with a sweep that holds
-    the committed pins' smallest value and `ground_nh` on the ground."""
+def _edge_rows(spec, row_id: str, ground_nh: float):
+    """The spec cut to one package row on the extracted view alone, with a sweep that
+    holds the committed pins' smallest value and `ground_nh` on the ground."""
     import dataclasses
 
-    row = dataclasses.replace(spec.row("n1_pkg_kmin"), conditions={**spec.row("n1_pkg_kmin").conditions,
-                                                                  "extraction": ["extracted"]})
+    row = spec.row(row_id)
+    row = dataclasses.replace(row, conditions={**row.conditions, "extraction": ["extracted"]})
     sweep = dataclasses.replace(spec.package, pin_nh=(min(spec.package.pin_nh),), ground_nh=(ground_nh,))
     return dataclasses.replace(spec, rows=(row,), package=sweep)
 
 
-def _edge_worst_k(s, red: Path, tmp: Path) -> float:
-    """The worst K over the edge copy's sweep and the band, lowest of the three corners
-    (the package deck alone: kobias.package's first measure)."""
+def _edge_worst(s, key: str, red: Path, tmp: Path) -> float:
+    """The worst K (key kmin) or mu (mu_min) over the edge copy's sweep and the band,
+    lowest of the three corners (the package deck alone: kobias.package's first measure)."""
     from kobias import figures as fg
     from kobias import package as pk
 
     pts = pk.sweep_points(s.package)
     worst = float("inf")
     for c in EDGE_CORNERS:
-        _, sw = pk.sweep_sparams(tmp / f"{c}_{s.package.ground_nh[0]:.6f}", red, "driver_n1",
+        _, sw = pk.sweep_sparams(tmp / f"{key}_{c}_{s.package.ground_nh[0]:.6f}", red, "driver_n1",
                                  fg.corner_of(s, c, 27.0), pts)
-        worst = min(worst, min(x["kmin"] for x in pk.point_stability(sw)))
+        worst = min(worst, min(x[key] for x in pk.point_stability(sw)))
     return worst
 
 
 @pytest.fixture(scope="module")
-def extracted_edge(built, tmp_path_factory) -> float:
-    """L* (nH) on the ground lead at which n1_pkg_kmin crosses 1 on the reduced extracted
-    N=1 netlist, by bisection to 0.2 % (seen: K 2.2 at 0.1 nH, 0.63 at 0.3 nH, wcs)."""
+def extracted_edges(built, tmp_path_factory) -> dict[str, float]:
+    """Row -> L* (nH) on the ground lead at which the row's figure crosses 1 on the reduced
+    extracted N=1 netlist, by bisection to 0.2 % (seen at wcs: K 2.2 at 0.1 nH, 0.63 at
+    0.3 nH; mu 1.012 at 0.1 nH, 0.96 at 0.3 nH)."""
     spec, red = load_spec(), built / "pex" / "driver_n1.red.spice"
     tmp = tmp_path_factory.mktemp("edge_extracted")
-    lo, hi = 0.05, 0.6
-    k_lo, k_hi = (_edge_worst_k(_edge_rows(spec, v), red, tmp) for v in (lo, hi))
-    assert k_lo > 1 >= k_hi, f"no edge on the ground lead between {lo} and {hi} nH: K {k_lo:.3f}, {k_hi:.3f}"
-    while hi / lo > 1.002:
-        mid = (lo * hi) ** 0.5
-        if _edge_worst_k(_edge_rows(spec, mid), red, tmp) > 1:
-            lo = mid
-        else:
-            hi = mid
-    return (lo * hi) ** 0.5
+    edges = {}
+    for row_id, key in EDGE_ROWS.items():
+        lo, hi = 0.05, 0.6
+        f_lo, f_hi = (_edge_worst(_edge_rows(spec, row_id, v), key, red, tmp) for v in (lo, hi))
+        assert f_lo > 1 >= f_hi, f"{row_id}: no edge on the ground lead in {lo}-{hi} nH: {f_lo:.4f}, {f_hi:.4f}"
+        while hi / lo > 1.002:
+            mid = (lo * hi) ** 0.5
+            if _edge_worst(_edge_rows(spec, row_id, mid), key, red, tmp) > 1:
+                lo = mid
+            else:
+                hi = mid
+        edges[row_id] = (lo * hi) ** 0.5
+    return edges
 
 
+@pytest.mark.parametrize("row_id", list(EDGE_ROWS))
 @pytest.mark.parametrize("factor,status", [(1.02, "NOT-YET-MET"), (0.98, "PASS")])
-def test_the_extracted_package_row_just_past_and_just_inside_its_edge(built, extracted_edge, tmp_path, factor,
-                                                                      status):
-    """A copy of the spec whose sweep holds 1.02 L* on the ground fails n1_pkg_kmin on the
-    extracted view, one holding 0.98 L* passes it: each corner's package bench through
-    kobias.figures.package_measure (both measures and their agreement, the ideal point
-    held to the .sp bench's S) and the spec check."""
+def test_the_extracted_package_row_just_past_and_just_inside_its_edge(built, extracted_edges, tmp_path, row_id,
+                                                                      factor, status):
+    """A copy of the spec whose sweep holds 1.02 L* on the ground fails the package row on
+    the extracted view, one holding 0.98 L* passes it (K's row and mu's, each at its own
+    edge): each corner's package bench through kobias.figures.package_measure (both
+    measures and their agreement, the ideal point held to the .sp bench's S) and the spec
+    check."""
     from kobias import benches as b
     from kobias import figures as fg
 
     spec, red = load_spec(), built / "pex" / "driver_n1.red.spice"
-    s = _edge_rows(spec, factor * extracted_edge)
+    s = _edge_rows(spec, row_id, factor * extracted_edges[row_id])
     figs: dict = {}
 
     def put(measure, value, unit, **cond):
@@ -346,5 +354,5 @@ def test_the_extracted_package_row_just_past_and_just_inside_its_edge(built, ext
         pkg = fg.package_measure("extracted", red, "driver_n1", tmp_path / c, tmp_path, corner, s.package, f, sw)
         fg.put_package(put, pkg, {"corner": c, "temp_c": 27.0, "view": "extracted"})
     (r,) = check(s, figs, 1).results
-    assert r.complete and r.status == status, (extracted_edge, r.value, r.worst)
-    assert figs["pkg_kmin"][0]["conditions"]["sweep"] == s.package.as_dict()
+    assert r.row.id == row_id and r.complete and r.status == status, (extracted_edges, r.value, r.worst)
+    assert figs[s.row(row_id).measure][0]["conditions"]["sweep"] == s.package.as_dict()

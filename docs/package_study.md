@@ -56,7 +56,9 @@ drain swing moves them through C_gd under drive. Survey bench (N=8 schematic, ty
 survey's .tran, `python -m kobias.survey --units 8`): 6.512 dBm at f12e55f; RG 4.3 kohm
 with CD 20 x 20 um 4.950 dBm; with CD 1500 um2 per unit (18 pF) 6.469 dBm; with ROS 5 %
 higher as well (420 ohm) 6.526 dBm, gain 23.30 dB, Kmin 7.27, NF 3.97 dB, V_BE-shift
-reduction 77.8 % (78.5 % at f12e55f). Between, with the study's 1 dB steps: CD 40 / 60 /
+reduction 77.8 % (78.5 % at f12e55f). The 4.950 and 6.469 dBm sizings ran on the working tree
+between f12e55f and 1d7f336 and were never committed; 1d7f336's own `make survey` gives
+6.528 dBm (docs/survey_n8.json). Between, with the study's 1 dB steps: CD 40 / 60 /
 80 / 110 um square 6.19 / 6.39 / 6.47 / 6.51 dBm against 6.56 without.
 The CD and RG steps that chose the sizes are in kobias/sizing.py beside rg_l and
 cd_area_unit. With RG and CD the vcas lead no longer moves K or mu at any value of the
