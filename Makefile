@@ -32,7 +32,16 @@ export OMP_NUM_THREADS := 1
 
 SRC := $(wildcard kobias/*.py kobias/*/*.py kobias/*/*.tcl benches/*) Makefile
 
-.PHONY: all steps venv test survey sweep kit schematic gds layout-check drc lvs pex reduce pex-full figures check report clean analysis fixtures
+# The .tran Pin sweep's form (kobias/largesignal.py): short (the points around compression,
+# OP1dB at 64, 256 and 1024 points per cycle; `make N=8` and CI) or full (`make N=8 large`:
+# the whole curve from -30 dBm to 3 dB past compression, and its plots in the report). The
+# form is a file in the build folder, so a change of form re-runs the figures step.
+ifneq ($(filter large,$(MAKECMDGOALS)),)
+export PINSWEEP := full
+endif
+PINSWEEP ?= short
+
+.PHONY: all large steps venv test survey sweep kit schematic gds layout-check drc lvs pex reduce pex-full figures check report clean analysis fixtures FORCE
 # A failed step leaves no target behind, so a re-run redoes it.
 .DELETE_ON_ERROR:
 
@@ -45,6 +54,9 @@ all: $(VENV)/.ok
 	@$(MAKE) --no-print-directory -k steps; st=$$?; \
 	$(PYTHON) -m kobias.report --units $(N) --build $(BUILD) --spec $(SPEC) && exit $$st
 steps: $(BUILD)/layout/layout.ok $(BUILD)/drc/drc.ok $(BUILD)/lvs/lvs.ok $(BUILD)/figures.json
+
+# make N=8 large: everything `make` does, with the full Pin sweep (PINSWEEP above).
+large: all
 
 $(VENV)/.ok: pyproject.toml
 	@echo "[kobias] venv: $(VENV) (--system-site-packages) with the project and its test tools"
@@ -128,10 +140,15 @@ $(BUILD)/pex/$(TOP).red.spice: $(BUILD)/pex/$(TOP).pex.spice $(BUILD)/$(TOP).spi
 	$(PYTHON) -m kobias.reduction --units $(N) --build $(BUILD) --spec $(SPEC)
 reduce: $(BUILD)/pex/$(TOP).red.spice
 
+# the Pin sweep's form of the last figures run: rewritten only when it changes
+$(BUILD)/.pinsweep: FORCE | $(BUILD)/.units
+	@echo $(PINSWEEP) | cmp -s - $@ || echo $(PINSWEEP) > $@
+FORCE:
+
 # figures: benches on the schematic and the reduced extracted netlist; the block's area from the GDS
-$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).red.spice $(BUILD)/$(TOP).gds $(SPEC)
-	@echo "[kobias] benches: $(TOP)"
-	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD) --gds $(BUILD)/$(TOP).gds --spec $(SPEC)
+$(BUILD)/figures.json: $(BUILD)/$(TOP).spice $(BUILD)/pex/$(TOP).red.spice $(BUILD)/$(TOP).gds $(SPEC) $(BUILD)/.pinsweep
+	@echo "[kobias] benches: $(TOP) (Pin sweep: $(PINSWEEP) form)"
+	$(PYTHON) -m kobias.figures --units $(N) --build $(BUILD) --gds $(BUILD)/$(TOP).gds --spec $(SPEC) --pin-sweep $(PINSWEEP)
 figures: $(BUILD)/figures.json
 
 # For checking the reduction: every bench of the flow on the full extracted network (not

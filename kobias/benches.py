@@ -27,7 +27,15 @@ Z0 = 50.0
 
 # Bench supplies (bench conditions of every figure).
 VCC = 1.5  # collector supply of the brief
-VCAS = 1.8  # cascode gate: HBT Vce = Vcas - Vgs, about 0.7 V, far below BVceo 1.56 V
+# Cascode gate (issue 25): HBT Vce = Vcas - Vgs - the ballast's drop, 0.67 V (wcs) to 0.80 V
+# (bcs) at rest on the N=8 reduced extraction, at most 1.12 V at 3 dB past P1dB, far below
+# BVceo 1.56 V. It sets where the stack's knee falls at the drain's lowest swing: the
+# cascode leaves saturation at Vd = Vcas - Vth, the HBT saturates at Vce ~ 0.3 V. At
+# 1.8 V the HBT swung to Vce 0.24 V at P1dB (wcs), saturating every cycle, and OP1dB was
+# 5.81 dBm at wcs on the reduced extraction (64 points per cycle) and fell with the step;
+# 1.9 / 2.0 / 2.2 V gave 6.10 / 6.23 / 6.10 dBm there, and at bcs (the fast MOS, whose low
+# Vth puts its triode edge higher) 1.9 / 2.0 V 6.48 / 6.25 dBm (docs/op1db_study.md).
+VCAS = 2.0
 VBIAS = 2.5  # bias feed
 # Knee voltage of the cascode stack (HBT Vce,sat plus the cascode's drop) that
 # sets the load line R_opt = (VCC - V_KNEE) / I_out of the ideal output match, I_out
@@ -79,8 +87,15 @@ def _fill(name: str, **kw) -> str:
 
 
 def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
-             **extra) -> dict[str, float]:
-    """Fill benches/<name> and the shared frame, run ngspice, return its 'kobias' lines."""
+             supplies: dict | None = None, **extra) -> dict[str, float]:
+    """Fill benches/<name> and the shared frame, run ngspice, return its 'kobias' lines.
+    `supplies` overrides the bench supplies ({'vbias': 2.61}: the resistor-biased
+    reference's feed, set to the driver's Icq by kobias.vbe_shift)."""
+    sup = {"vcc": VCC, "vcas": VCAS, "vbias": VBIAS}
+    unknown = set(supplies or {}) - set(sup)
+    if unknown:
+        raise BenchError(f"{name}: no bench supply {sorted(unknown)}")
+    sup.update(supplies or {})
     env = kit_env()
     run_dir = Path(run_dir)
     if run_dir.exists():
@@ -92,18 +107,17 @@ def run_deck(name: str, run_dir: Path, netlist: Path, top: str, corner: Corner =
     # which netlist this run simulated, by content: the extracted view must be seen
     # to have run the extraction netlist (and the schematic view none)
     (run_dir / "provenance.json").write_text(json.dumps(
-        {"deck": name, "corner": asdict(corner), **record(netlist=netlist)}, indent=1) + "\n")
+        {"deck": name, "corner": asdict(corner), "supplies": sup, **record(netlist=netlist)}, indent=1) + "\n")
     models = _fill("models.inc", hbt=corner.hbt, mos=corner.mos, res=corner.res, cap=corner.cap,
                    temp=corner.temp, netlist=netlist)
     (run_dir / "models.inc").write_text(models)
     # the block by position, its ports from the interface (the bench's nets: the
     # output node behind the choke's ammeter is `out`, ground is node 0)
     dut = instance_line("XDUT", top, {"rfout": "out", GROUND: "0"})
-    frame = _fill("common.inc", models="models.inc", vcc=VCC, vcas=VCAS, vbias=VBIAS, top=top, dut=dut)
+    frame = _fill("common.inc", models="models.inc", top=top, dut=dut, **sup)
     (run_dir / "frame.inc").write_text(frame)
     out = run_dir / "result.txt"
-    deck = _fill(name, frame="frame.inc", models="models.inc", out=out.name, top=top, vcc=VCC,
-                 vcas=VCAS, vbias=VBIAS, dut=dut, **extra)
+    deck = _fill(name, frame="frame.inc", models="models.inc", out=out.name, top=top, dut=dut, **sup, **extra)
     (run_dir / name).write_text(deck)
     p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
@@ -129,11 +143,13 @@ def need(values: dict, keys: list[str], what: str) -> None:
 
 
 # ----------------------------------------------------------------- benches
-def dc_supplies(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL) -> dict:
+def dc_supplies(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
+                supplies: dict | None = None) -> dict:
     """The quiescent point by .op: icq_a (every current of the 1.5 V collector supply:
     the choke path and the block's vcc pin), ichoke_a (the choke alone), ibias_a (the
-    bias feed), icas_a (the cascode gate) and pdc_w (the DC power of all three)."""
-    v = run_deck("dc_op.sp", run_dir, netlist, top, corner)
+    bias feed), icas_a (the cascode gate) and pdc_w (the DC power of all three).
+    `supplies`: run_deck's override of the bench supplies."""
+    v = run_deck("dc_op.sp", run_dir, netlist, top, corner, supplies=supplies)
     need(v, ["icq_a", "ichoke_a", "ibias_a", "icas_a", "pdc_w"], "dc_op")
     return v
 
@@ -172,12 +188,14 @@ def dc_shift(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL, n
 
 
 def sparams(run_dir: Path, netlist: Path, top: str, corner: Corner = TYPICAL,
-            fstart: float = 100e6, fstop: float = 5e9, npts: int = 197) -> tuple[np.ndarray, np.ndarray]:
+            fstart: float = 100e6, fstop: float = 5e9, npts: int = 197,
+            supplies: dict | None = None) -> tuple[np.ndarray, np.ndarray]:
     """(f, S[f,2,2]) of the block with ideal choke and DC blocks, 50 ohm.
 
     A linear 25 MHz grid from 0.1 to 5 GHz: both band edges of the K row and
-    f0 = 900 MHz fall on grid points, so nothing is interpolated."""
-    run_deck("sp.sp", run_dir, netlist, top, corner, fstart=fstart, fstop=fstop, npts=npts)
+    f0 = 900 MHz fall on grid points, so nothing is interpolated. `supplies`: run_deck's
+    override of the bench supplies."""
+    run_deck("sp.sp", run_dir, netlist, top, corner, supplies=supplies, fstart=fstart, fstop=fstop, npts=npts)
     data = Path(run_dir) / "result.txt"
     if not data.exists():
         raise BenchError("sp: ngspice wrote no S-parameters")

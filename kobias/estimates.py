@@ -16,7 +16,7 @@ import math
 from dataclasses import dataclass
 
 from . import analysis as an
-from .sizing import I_E2_UNIT, V_KNEE, VBIAS, VCC, Sizes, rppd_ohm, sizes_for
+from .sizing import I_E2_UNIT, V_KNEE, VBIAS, VCAS, VCC, Sizes, rppd_ohm, sizes_for
 
 F0 = 900e6
 T0 = 290.0  # IEEE noise reference temperature
@@ -25,9 +25,18 @@ TAU_F = 2.08e-13  # tf
 CJE4 = 8.418e-15  # cje at Nx = 4, scales (Nx/4)^0.975
 CBEO4 = 8.0e-16  # cbeo at Nx = 4, scales (Nx/4)^0.975
 CBC4 = 2.36e-15 + 1.53e-15 + 3.56e-15  # cbco + cjc + cjep at Nx = 4, scale Nx/4
-# The cascode's overdrive, for its g_m = 2 I_D / V_ov: sg13_hv_nmos at VCAS = 1.8 V with its
-# source at 0.69 V (the N=8 .op) and a threshold of about 0.8 V. Not a card number.
+# The cascode's overdrive, for its g_m = 2 I_D / V_ov: sg13_hv_nmos at its operating point
+# (1.2 mA, V_ov = 2 I / g_m = 0.29 V in the kit notes' sg13_hv_nmos line). Not a card number.
 CAS_VOV = 0.3
+# The stack's knee at the drain's lowest swing (op1db_terms): the HBT held at its edge of
+# saturation, V_CE = V_CE_SAT (below it the card's .tran averages depend on the step, the
+# kit notes), the ballast's drop, and the cascode in triode, R_on = 1 / (k' W/L (V_GS -
+# V_TH)) with V_GS = VCAS - V_CE_SAT - the ballast's drop. k' and V_TH from the kit notes'
+# sg13_hv_nmos line (W = 100 um, L = 0.45 um at 1.2 mA, V_ds 1 V: V_GS 0.89 V, g_m 8.2 mS:
+# V_ov = 0.29 V, V_TH = 0.60 V, k' = 2 I L / (W V_ov^2) = 128 uA/V2). Not card numbers.
+V_CE_SAT = 0.3
+CAS_VTH = 0.60
+CAS_KP = 2 * 1.2e-3 * 0.45 / (100 * 0.29 ** 2)
 MIM_F_PER_M2 = 1.5e-3  # cap_cmim, 1.5 fF/um^2
 XIS, EA = 2.30, 1.056  # I_S temperature law of the card
 RPPD_TC1 = 170e-6  # rppd body tc1, 1/K (res_rppd in libs.tech/ngspice/models/resistors_mod.lib)
@@ -153,13 +162,17 @@ def load_line(s: Sizes) -> float:
     return (VCC - V_KNEE) / (s.n * s.bias_point.i_u)
 
 
-def r_os(s: Sizes) -> float:
-    """ROS as drawn (typical)."""
-    return rppd_ohm(*s.ros)
+def r_os(s: Sizes, w: float = 2 * math.pi * F0) -> float:
+    """The stab_cell's output loss as one resistor at w: ROS as drawn (typical) in parallel
+    with the real part of the high-pass damper RHP + CHP (issue 25), 1 / (1/R_OS + Re Y_hp).
+    The damper's susceptance is the match's to tune out, as the cascode's is."""
+    y_hp = 1.0 / (rppd_ohm(*s.rhp) + 1.0 / (1j * w * _mim(s.chp_side, s.chp_side)))
+    return 1.0 / (1.0 / rppd_ohm(*s.ros) + y_hp.real)
 
 
 def output_share(s: Sizes) -> float:
-    """The load's part of the collector current: R_OS / (R_OS + R_L)."""
+    """The load's part of the collector current: R_OS / (R_OS + R_L), R_OS the output's
+    loss at f0 (r_os)."""
     return r_os(s) / (r_os(s) + load_line(s))
 
 
@@ -185,10 +198,39 @@ def gain_units_alone_db(s: Sizes, w: float = 2 * math.pi * F0) -> float:
     return 10 * math.log10(abs(s.n * u.y21(w)) ** 2 * load_line(s) / y.real)
 
 
+def op1db_terms(s: Sizes) -> dict[str, float]:
+    """OP1dB of the class-A stage as sized, term by term (issue 25). The load line R_L =
+    (VCC - V_KNEE) / I_out of the bench's match with ROS beside it; the swing the class-A
+    current drives, v_I = I_out (R_L || R_OS); the swing the stack allows, v_V = VCC -
+    V_knee, V_knee = V_CE_SAT + I_pk R_E + I_pk R_on at the drain's lowest point, where each
+    unit carries I_pk = 2 I_u and the cascode is in triode with V_GS = VCAS - V_CE_SAT -
+    I_pk R_E. The fundamental on the load is the smaller swing: P = v^2 / (2 R_L). The
+    class-AB lift (the units' DC current rising under drive, which the active bias lets
+    happen) is not in it: the hand value is the class-A floor."""
+    i_u = s.bias_point.i_u
+    i_out = s.n * i_u
+    r_l, ros = load_line(s), r_os(s)
+    r_par = r_l * ros / (r_l + ros)
+    i_pk = 2 * i_u
+    v_e = i_pk * s.rbal_ohm
+    v_gs = VCAS - V_CE_SAT - v_e
+    r_on = 1.0 / (CAS_KP * s.cas_w / s.cas_l * (v_gs - CAS_VTH))
+    v_knee = V_CE_SAT + v_e + i_pk * r_on
+    v_i, v_v = i_out * r_par, VCC - v_knee
+    v = min(v_i, v_v)
+    return {"i_out_a": i_out, "r_load_ohm": r_l, "r_os_ohm": ros, "share": ros / (ros + r_l),
+            "v_swing_current_v": v_i, "i_pk_unit_a": i_pk, "v_ce_sat_v": V_CE_SAT, "v_ballast_v": v_e,
+            "r_on_ohm": r_on, "v_cascode_v": i_pk * r_on, "v_knee_v": v_knee, "v_swing_knee_v": v_v,
+            "limited_by": "current" if v_i <= v_v else "knee",
+            "p_current_dbm": 10 * math.log10(v_i ** 2 / (2 * r_l) / 1e-3),
+            "p_knee_dbm": 10 * math.log10(v_v ** 2 / (2 * r_l) / 1e-3),
+            "op1db_dbm": 10 * math.log10(v ** 2 / (2 * r_l) / 1e-3)}
+
+
 def op1db_dbm(s: Sizes) -> tuple[float, str]:
-    p = 0.5 * (VCC - V_KNEE) * s.n * s.bias_point.i_u * output_share(s) ** 2
-    return 10 * math.log10(p / 1e-3), ("P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, "
-                                       "current-limited on the load line, ROS taking its share")
+    t = op1db_terms(s)
+    return t["op1db_dbm"], ("P = min(I_out (R_L || R_OS), VCC - V_knee)^2 / (2 R_L), V_knee = V_CE,sat + "
+                            "I_pk (R_E + R_on): class A, ROS taking its share (op1db_terms)")
 
 
 def noise_terms(s: Sizes, w: float = 2 * math.pi * F0) -> dict[str, float]:
@@ -264,7 +306,7 @@ def nf_db(s: Sizes, w: float = 2 * math.pi * F0) -> tuple[float, str]:
 def two_port(s: Sizes, w: float = 2 * math.pi * F0, r_p: float | None = None) -> tuple[complex, complex, complex, complex]:
     """(y11, y12, y21, y22) of the block from rfin to rfout, hand values: y11 = Y_in,
     y21 = N y21 t, y12 = j w N C_bc t (the worst case: no credit for the cascode's
-    isolation), y22 = 1/R_p (ROS as sized unless r_p is given)."""
+    isolation), y22 = 1/R_p (the stab_cell's output loss as sized, r_os, unless r_p is given)."""
     net = input_network(s, w)
     u = unit_model(s, s.bias_point.i_u)
     y12 = 1j * w * s.n * CBC4 * s.unit_nx / 4.0 * net.t
@@ -377,8 +419,9 @@ def area_um2(s: Sizes) -> tuple[float, str]:
     block of MIM squares is its own floorplan, with nothing routed inside it)."""
     hbt = 8e-12 * s.unit_nx  # one emitter with its ring: about 2.5 x 3.2 um
     unit = hbt + s.rbal_w * s.rbal_l + s.cas_w * s.cas_l * 6  # cascode with its diffusions
-    rs = [s.r1, s.r2, s.r3, s.rb, s.rfb, s.ros, s.rhs]
-    caps = [(s.cf_w, s.cf_l), (s.c1_w, s.c1_l), (s.c2_w, s.c2_l), (s.ca_w, s.ca_l), (s.chs_side, s.chs_side)]
+    rs = [s.r1, s.r2, s.r3, s.rb, s.rfb, s.ros, s.rhs, s.rhp]
+    caps = [(s.cf_w, s.cf_l), (s.c1_w, s.c1_l), (s.c2_w, s.c2_l), (s.ca_w, s.ca_l), (s.chs_side, s.chs_side),
+            (s.chp_side, s.chp_side)]
     bias = (sum(w * l for w, l in rs + caps) + s.r4_w * s.r4_l + s.rf_w * s.rf_l
             + 8e-12 * (s.t1_nx + s.t3_nx + s.t2_nx))
     decap = ROUTED_PER_DEVICE_AREA * s.rg_w * s.rg_l + s.cd_parts * s.cd_side ** 2

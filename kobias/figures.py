@@ -33,6 +33,18 @@ written (the agreement is part of producing the figure):
          the worst over the sweep and the point it is at (PKG_K_TOL), and every point's S
          (PKG_S_TOL). The package deck's ideal point (every lead 0) is also held to the
          .sp bench's S (PKG_S_TOL).
+  OP1dB, PAE and AM-PM at P1dB (issue 25)   the .tran Pin sweep on the view's own match
+         (kobias.largesignal: exact integration over whole cycles, a settling check,
+         OP1dB at 64, 256 and 1024 points per cycle, the lowest reported and the spread of
+         the two finest as op1db_step_spread_db)  vs  two second measures: its -30 dBm gain
+         against the .ac transducer gain of the same networks (largesignal.GAIN_AC_TOL_DB),
+         every point's fundamental against ngspice's fourier of the same waveform
+         (largesignal.FOURIER_TOL_DB)
+  V_BE-shift reduction   the unit HBT's cycle-average V_BE at the row's two Pin points,
+         the driver's (its Pin sweep) against the resistor-biased reference at the same
+         Icq (kobias.vbe_shift: the reference schematic with the same stab_cell, its feed
+         set to this view's Icq, K > 1), held for sign and size against Eq. (21) and
+         Eq. (20) of the hand analysis
 Icq is every current the 1.5 V collector supply delivers (the units' choke path and
 the bias follower's collector on the block's vcc pin); the load line of the match
 uses the output's DC current (the choke path). The schematic-vs-extracted agreement
@@ -55,12 +67,19 @@ mu rows' band must be the S-parameter grid's (0.1-5 GHz). The package bench runs
 exactly the combinations the pkg_kmin and pkg_mu_min rows of this N name, over the
 sweep the spec's `package` section gives (its values are recorded with the figures).
 
+The Pin sweep runs at exactly the combinations the op1db_dbm, op1db_step_spread_db,
+pae_p1db_pct, ampm_p1db_deg and vbe_shift_reduction_pct rows of this N name (at f0),
+the V_BE shift at the Pin points its row's conditions name (pin_dbm); `--pin-sweep full`
+(`make N=8 large`) runs the whole curve for the plots.
+
 Output: build/nN/figures.json (format: kobias/spec.py; '_inputs' names the
 netlists' sha256, and the GDS's when the area is measured), Touchstone files
 build/nN/sp_<view>_<corner>_<T>C.s2p, the noise figure over the band where NF is
 measured (build/nN/nf_<view>_<corner>_<T>C.csv: through the match designed at f0,
 and NFmin, both for a 290 K source), K and mu over the band at the package sweep's worst
-point where the package bench runs (build/nN/pkg_<view>_<corner>_<T>C.csv), run folders
+point where the package bench runs (build/nN/pkg_<view>_<corner>_<T>C.csv), every Pin
+sweep point, its figures and the V_BE reference where the sweep runs
+(build/nN/pinsweep_<view>_<corner>_<T>C.json), run folders
 build/nN/benches/<corner>_<T>C/<view>/.
 """
 from __future__ import annotations
@@ -81,6 +100,7 @@ import numpy as np
 
 from . import benches as b
 from . import crosscheck as xc
+from . import largesignal as ls
 from . import package as pk
 from .provenance import changed as provenance_changed
 from .provenance import record
@@ -348,6 +368,7 @@ def measure_view(view: str, netlist: Path, top: str, run_root: Path, out_dir: Pa
         "stability": st, "mu_min_ac": st_ac["mu_min"],
         "noise": nf,
         "match": m.as_dict(),
+        "match_obj": m,  # for the Pin sweep's networks (not written to figures.json)
         "s_f0": s_f0,  # the block at f0, to be put on another view's board
         "sp_f": f, "sp_s": s,  # the .sp bench's S over the band (the package deck's ideal point is held to it)
         "tran_design": tg["design"],  # the second measure's own networks for this view
@@ -520,9 +541,46 @@ def package_measure(view: str, netlist: Path, top: str, run_root: Path, out_dir:
             "sweep": sweep.as_dict()}
 
 
+# The .tran Pin sweep's figures (kobias.largesignal; the V_BE shift against the
+# reference, kobias.vbe_shift): measured at exactly the combinations their rows name.
+LARGE_MEASURES = ("op1db_dbm", "op1db_step_spread_db", "pae_p1db_pct", "ampm_p1db_deg")
+VBE_MEASURES = ("vbe_shift_reduction_pct",)
+def large_measure(view: str, netlist: Path, top: str, n: int, run_root: Path, out_dir: Path, corner: b.Corner,
+                  match: b.Match, icq_a: float, form: str, vbe_pins: tuple[float, ...]) -> dict:
+    """The .tran Pin sweep of one netlist on its own match (kobias.largesignal.sweep) and,
+    where vbe_pins are given, the V_BE shift against the resistor-biased reference at this
+    view's Icq (kobias.vbe_shift). Writes pinsweep_<view>_<corner>_<T>C.json in out_dir."""
+    from . import vbe_shift as vs
+    from .sizing import sizes_for
+
+    probes = ls.SCHEMATIC_PROBES if view == "schematic" else ls.extracted_probes(netlist, sizes_for(n).unit_nx)
+    where = f"{view} corner {corner.name} {corner.temp:g} C"
+    t0 = time.monotonic()
+    sw = ls.sweep(run_root / view / "pinsweep", netlist, top, corner, match, probes, form,
+                  vbe_pins=vbe_pins or (ls.PIN_REF_DBM,), where=where)
+    vbe = None
+    if vbe_pins:
+        grid = {q: tuple(vbe_pins) for q in ls.VBE_PPC}
+        if form == "full":  # the reference's V_BE over the driver's whole curve, for the plot
+            q0 = ls.VBE_PPC[0]
+            grid[q0] = tuple(sorted({p["pin_dbm"] for p in sw["points"][str(q0)]} | set(vbe_pins)))
+        ref = vs.reference_measure(run_root / view / "vbe_reference", n, corner, icq_a, grid)
+        vbe = {**vs.reduction(sw["vbe_points"], ref, n, pins=tuple(vbe_pins)), "reference": ref}
+    c = sw["op1db"]
+    progress(f"[kobias] Pin sweep: {top} {where}: OP1dB {c['op1db_dbm']:.3f} dBm (by points per cycle "
+             + ", ".join(f"{q}: {v:.3f}" for q, v in c["by_ppc"].items())
+             + f"; spread {c['spread_db']:.3f} dB), PAE {sw['pae_p1db_pct']:.1f} %, AM-PM {sw['ampm_p1db_deg']:+.2f} deg"
+             + (f", V_BE-shift reduction {vbe['vbe_shift_reduction_pct']:.1f} %" if vbe else "")
+             + f" ({time.monotonic() - t0:.0f} s)")
+    doc = {"top": top, "view": view, "corner": corner.name, "temp_c": corner.temp, "netlist": str(netlist),
+           "sweep": sw, "vbe": vbe}
+    (out_dir / f"pinsweep_{view}_{corner.name}_{corner.temp:g}C.json").write_text(json.dumps(doc, indent=1) + "\n")
+    return doc
+
+
 # Figures this module measures (the spec's `measure` names).
 MEASURES = ("icq_ma", "ibias_ma", "pdc_mw", "gain_db", "kmin", "mu_min", "nf_db", "pex_icq_delta_pct",
-            "pex_gain_delta_db", *PACKAGE_MEASURES)
+            "pex_gain_delta_db", *PACKAGE_MEASURES, *LARGE_MEASURES, *VBE_MEASURES)
 LAYOUT_MEASURES = ("area_um2",)  # read from the GDS, at no corner or view
 BAND_MEASURES = ("kmin", "mu_min", *PACKAGE_MEASURES)  # the worst over the S-parameter grid's band
 NOISE_MEASURES = ("nf_db",)  # the NF bench, at f0
@@ -541,6 +599,11 @@ class Plan:
     gain_views: frozenset[str] = frozenset({"schematic"})
     # (corner, temperature, view) combinations at which the package bench runs
     package: frozenset[tuple[str, float, str]] = frozenset()
+    # ... at which the .tran Pin sweep runs (LARGE_MEASURES and VBE_MEASURES rows), and
+    # the V_BE shift with its reference (VBE_MEASURES rows) at the Pin points they name
+    large: frozenset[tuple[str, float, str]] = frozenset()
+    vbe: frozenset[tuple[str, float, str]] = frozenset()
+    vbe_pins: tuple[float, ...] = ()
 
 
 def plan_from_spec(spec: Spec, n: int) -> Plan:
@@ -551,6 +614,9 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
     corners, temps, views = {"typ"}, {27.0}, {"schematic"}
     noise: set[tuple[str, float, str]] = set()
     package: set[tuple[str, float, str]] = set()
+    large: set[tuple[str, float, str]] = set()
+    vbe: set[tuple[str, float, str]] = set()
+    vbe_pins: set[tuple[float, ...]] = set()
     gain_views = {"schematic"}
     for row in spec.rows_for(n):
         if row.measure not in MEASURES:
@@ -572,6 +638,19 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
                                    f"not the S-parameter grid's {SP_BAND_HZ} Hz")
             package |= {(c, float(t), v) for c in ax.get("corner", ("typ",)) for t in ax.get("temp_c", (27.0,))
                         for v in ax.get("view", ("schematic",))}
+        combos = {(c, float(t), v) for c in ax.get("corner", ("typ",)) for t in ax.get("temp_c", (27.0,))
+                  for v in ax.get("view", ("schematic",))}
+        if row.measure in LARGE_MEASURES + VBE_MEASURES:
+            if row.frequency_hz != b.F0:
+                raise b.BenchError(f"row {row.id}: at {row.frequency_hz} Hz, but the Pin sweep runs at {b.F0:g} Hz")
+            large |= combos
+        if row.measure in VBE_MEASURES:
+            pins = row.conditions.get("pin_dbm")
+            if not (isinstance(pins, list) and len(pins) == 2 and all(isinstance(x, (int, float)) for x in pins)
+                    and pins[0] < pins[1]):
+                raise b.BenchError(f"row {row.id}: conditions.pin_dbm must be [from, to] in dBm, got {pins!r}")
+            vbe |= combos
+            vbe_pins.add(tuple(float(x) for x in pins))
         if row.measure in NOISE_MEASURES:
             if row.frequency_hz != b.F0:
                 raise b.BenchError(f"row {row.id}: at {row.frequency_hz} Hz, but the NF bench runs at {b.F0:g} Hz")
@@ -580,7 +659,14 @@ def plan_from_spec(spec: Spec, n: int) -> Plan:
     order = {"typ": 0}
     return Plan(corners=tuple(sorted(corners, key=lambda c: (order.get(c, 1), c))),
                 temps=tuple(sorted(temps)), views=tuple(v for v in ("schematic", "extracted") if v in views),
-                noise=frozenset(noise), gain_views=frozenset(gain_views), package=frozenset(package))
+                noise=frozenset(noise), gain_views=frozenset(gain_views), package=frozenset(package),
+                large=frozenset(large), vbe=frozenset(vbe), vbe_pins=_one_pin_pair(vbe_pins))
+
+
+def _one_pin_pair(pairs: set[tuple[float, ...]]) -> tuple[float, ...]:
+    if len(pairs) > 1:
+        raise b.BenchError(f"the V_BE-shift rows name different Pin points: {sorted(pairs)}")
+    return next(iter(pairs), ())
 
 
 def corner_of(spec: Spec, name: str, temp: float) -> b.Corner:
@@ -593,9 +679,11 @@ def layout_rows(spec: Spec, n: int) -> tuple[str, ...]:
     return tuple(sorted({r.measure for r in spec.rows_for(n) if r.measure in LAYOUT_MEASURES}))
 
 
-def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None) -> dict:
+def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Path | None = None,
+            form: str = "short") -> dict:
     """Run the plan; return figures.json content (measure -> list of measurements).
-    `gds` is the block's layout, read when the spec asks for a layout measure."""
+    `gds` is the block's layout, read when the spec asks for a layout measure; `form` is
+    the Pin sweep's (kobias.largesignal: short, or full for `make N=8 large`)."""
     top = f"driver_n{n}"
     pl = plan_from_spec(spec, n)
     missing = [v for v in pl.views if v not in netlists]
@@ -638,6 +726,9 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
         if job in pl.package:
             m["package"] = package_measure(view, netlists[view], top, run_root, build, corner, spec.package,
                                            m["sp_f"], m["sp_s"])
+        if job in pl.large:
+            m["large"] = large_measure(view, netlists[view], top, n, run_root, build, corner, m["match_obj"],
+                                       m["icq_a"], form, pl.vbe_pins if job in pl.vbe else ())
         return m
 
     with ThreadPoolExecutor(max_workers=workers) as ex:
@@ -689,6 +780,8 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
                                "z_source": nz["nf_check"]["z_source"]}, **axes)
                 if m.get("package") is not None:
                     put_package(put, m["package"], axes)
+                if m.get("large") is not None:
+                    put_large(put, m["large"], axes)
             if "extracted" in meas:
                 s_, e_ = meas["schematic"], meas["extracted"]
                 g = board[(cname, temp)]
@@ -699,6 +792,33 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
                     gain_extracted_own_match_db=e_["gain_db"],
                     check={"extracted_tran_schematic_networks_db": g["gain_tran_db"]}, **axes)
     return out
+
+
+def put_large(put, doc: dict, axes: dict) -> None:
+    """op1db_dbm (the lowest over the step counts), op1db_step_spread_db, pae_p1db_pct and
+    ampm_p1db_deg (its magnitude; the signed value beside it) of one (corner, temperature,
+    view), and vbe_shift_reduction_pct where the V_BE shift ran."""
+    sw = doc["sweep"]
+    c = sw["op1db"]
+    fine = sw["by_ppc"][str(sw["at_ppc"])]
+    common = {"form": sw["form"], "pinsweep": f"pinsweep_{axes['view']}_{axes['corner']}_{axes['temp_c']:g}C.json"}
+    put("op1db_dbm", c["op1db_dbm"], "dBm", by_ppc=c["by_ppc"], worst_ppc=c["worst_ppc"], spread_db=c["spread_db"],
+        pin_1db_dbm=fine["pin_1db_dbm"], gain_ref_db=fine["gain_ref_db"],
+        check={"gain_m30_tran_db": sw["gain_m30_tran_db"], "gain_ac_db": sw["gain_ac_db"],
+               "tol_db": ls.GAIN_AC_TOL_DB, "fourier_tol_db": ls.FOURIER_TOL_DB}, **common, **axes)
+    put("op1db_step_spread_db", c["spread_db"], "dB", finest_ppc=c["finest_ppc"], by_ppc=c["by_ppc"],
+        **common, **axes)
+    put("pae_p1db_pct", sw["pae_p1db_pct"], "%", at_ppc=sw["at_ppc"], pdc_w=fine["pdc_w"],
+        supplies="VCC I(VCC) + VCAS I(VCAS) + VBIAS I(VBIAS), cycle averages under drive", **common, **axes)
+    put("ampm_p1db_deg", abs(sw["ampm_p1db_deg"]), "deg", signed_deg=sw["ampm_p1db_deg"], at_ppc=sw["at_ppc"],
+        sign="negative: the phase lag grows with drive", **common, **axes)
+    v = doc.get("vbe")
+    if v is not None:
+        ref = v["reference"]
+        put("vbe_shift_reduction_pct", v["vbe_shift_reduction_pct"], "%", worst_ppc=v.get("worst_ppc"),
+            by_ppc=v.get("by_ppc"), pin_dbm=sw["vbe_pins"], reference_icq_ma=1e3 * ref["icq_a"],
+            reference_vbias_v=ref["vbias_v"], reference_kmin=ref["kmin"], reference_view="schematic",
+            hand=v.get("hand"), **common, **axes)
 
 
 def put_package(put, pkg: dict, axes: dict) -> None:
@@ -729,6 +849,9 @@ def main(argv=None) -> int:
                                   "that kobias.reduction held against the full one)")
     ap.add_argument("--gds", help="the block's layout, for the area (default BUILD/driver_nN.gds)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="specification table (spec/driver.yaml)")
+    ap.add_argument("--pin-sweep", choices=("short", "full"), default="short",
+                    help="the .tran Pin sweep's form: short (the points around compression; CI, make N=8) or "
+                         "full (the whole curve to 3 dB past compression, for the plots; make N=8 large)")
     a = ap.parse_args(argv)
     n = a.units
     build = Path(a.build)
@@ -742,14 +865,15 @@ def main(argv=None) -> int:
     old = build / "figures.json"
     if old.exists():
         old.unlink()  # a failed run leaves no figures of an earlier one
-    for stale in (*build.glob("sp_*_*_*C.s2p"), *build.glob("nf_*_*_*C.csv"), *build.glob("pkg_*_*_*C.csv")):
+    for stale in (*build.glob("sp_*_*_*C.s2p"), *build.glob("nf_*_*_*C.csv"), *build.glob("pkg_*_*_*C.csv"),
+                  *build.glob("pinsweep_*_*_*C.json")):
         stale.unlink()  # nor curves the report would plot beside them
     try:
         spec = load_spec(a.spec)
         if layout_rows(spec, n) and not gds.exists():
             print(f"kobias.figures: {gds} does not exist (build it first)", file=sys.stderr)
             return 1
-        res = figures(n, build, netlists, spec, gds)
+        res = figures(n, build, netlists, spec, gds, form=a.pin_sweep)
     except SpecError as e:
         print(f"kobias.figures: bad spec: {e}", file=sys.stderr)
         return 2

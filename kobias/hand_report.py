@@ -246,6 +246,33 @@ def network_section() -> list[str]:
     return out + [""]
 
 
+def op1db_section() -> list[str]:
+    """OP1dB of N=8 as sized, term by term (estimates.op1db_terms), beside the figures
+    pipeline's .tran where build/n8/figures.json holds it."""
+    s = sizes_for(8)
+    t = est.op1db_terms(s)
+    out = ["## 5b. OP1dB of N=8 as sized, term by term", "",
+           "Class A on the bench's load line, ROS beside it, the stack's knee at the drain's lowest "
+           "swing (kobias/estimates.py op1db_terms; VCC 1.5 V, VCAS "
+           f"{est.VCAS:g} V):", "",
+           "| term | value |", "|---|---|",
+           f"| output current I_out = N I_u | {1e3 * t['i_out_a']:.2f} mA |",
+           f"| load line R_L = (VCC - V_KNEE) / I_out | {t['r_load_ohm']:.1f} ohm |",
+           f"| ROS, and the load's share R_OS / (R_OS + R_L) | {t['r_os_ohm']:.0f} ohm, {t['share']:.3f} |",
+           f"| swing the class-A current drives, I_out (R_L \\|\\| R_OS) | {t['v_swing_current_v']:.3f} V |",
+           f"| peak current per unit, I_pk = 2 I_u | {1e3 * t['i_pk_unit_a']:.2f} mA |",
+           f"| knee: HBT at its edge of saturation, V_CE,sat | {t['v_ce_sat_v']:.3f} V |",
+           f"| knee: the ballast, I_pk R_E | {t['v_ballast_v']:.3f} V |",
+           f"| knee: the cascode in triode, I_pk R_on (R_on {t['r_on_ohm']:.1f} ohm) | {t['v_cascode_v']:.3f} V |",
+           f"| swing the stack allows, VCC - V_knee | {t['v_swing_knee_v']:.3f} V |",
+           f"| P, current-limited / knee-limited | {t['p_current_dbm']:.2f} / {t['p_knee_dbm']:.2f} dBm |",
+           f"| OP1dB (the smaller; {t['limited_by']}-limited) | {t['op1db_dbm']:.2f} dBm |", "",
+           "The class-AB lift, the units' DC current rising under drive where the active bias holds "
+           "the base, is not in the hand value: the .tran's OP1dB above it is that lift, up to the "
+           "knee-limited power.", ""]
+    return out
+
+
 def milestone_section() -> list[str]:
     from .spec import load_spec
     s = sizes_for(8)
@@ -298,7 +325,7 @@ def build(run_dir: Path, jobs: int) -> str:
              "Linearization Bias Circuit\", Sec. 2-3.", ""]
     lines += paper_section() + kit_section()
     op, _ = op_section(run_dir / "op", jobs)
-    lines += op + vbe_section(run_dir / "vbe") + network_section() + milestone_section()
+    lines += op + vbe_section(run_dir / "vbe") + network_section() + op1db_section() + milestone_section()
     return "\n".join(lines)
 
 

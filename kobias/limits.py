@@ -5,7 +5,8 @@ The brief: "The first milestone confirms or revises these figures from hand anal
 it confirmed every binding row at the brief's figure and gave the stretch rows their
 first limits; the project's own spine rows rest on the basis each states in
 spec/driver.yaml. From now on no limit changes, so there is no revision path. A row
-added after the milestone (issue 24's package and N=1 stability rows) is added with a
+added after the milestone (issue 24's package and N=1 stability rows, issue 25's OP1dB
+convergence) is added with a
 line of its own below; an existing line never changes.
 
 kobias/spec.py refuses a spec
@@ -77,6 +78,8 @@ FROZEN: dict[str, FrozenLimit] = {
     "n1_mu_min": FrozenLimit("spine", (1,), "mu_min", 1.0, "min", True, "1"),
     "n1_pkg_kmin": FrozenLimit("spine", (1,), "pkg_kmin", 1.0, "min", True, "1"),
     "n1_pkg_mu_min": FrozenLimit("spine", (1,), "pkg_mu_min", 1.0, "min", True, "1"),
+    # row added by issue 25: OP1dB converged in the time step (the two finest step counts)
+    "op1db_step_spread_db": FrozenLimit("spine", (8,), "op1db_step_spread_db", 0.1, "max", False, "dB"),
 }
 
 

@@ -7,7 +7,9 @@ nothing itself. It draws K, mu, |S21| and NF over 0.1-5 GHz of every corner and 
 (issue 24: a lead at each pin and at the ground, the spec's package sweep) it tabulates
 per corner and view the worst K and mu over the sweep, at which inductances and
 frequency, with the second measure's reading, every sweep point's K and mu minima, and
-draws K and mu over the band at the worst points (package.png).
+draws K and mu over the band at the worst points (package.png). Where the figures step left
+the .tran Pin sweep (pinsweep_<view>_<corner>_<T>C.json) it tabulates OP1dB, PAE, AM-PM and
+the V_BE shift per corner and view, and draws the full form's curves (kobias.report_largesignal).
 Each verdict names the sha256 of the files it judged (kobias.provenance): one made
 from other files than those now in the build folder, or missing, reads NOT RUN.
 Exit status: 0 when DRC, LVS and the extraction check passed and every figure was
@@ -21,6 +23,7 @@ import json
 import sys
 from pathlib import Path
 
+from . import report_largesignal
 from .provenance import changed
 from .sizing import units_arg
 from .spec import DEFAULT_SPEC, FiguresError, SpecError, check, load_spec
@@ -480,6 +483,7 @@ def main(argv=None) -> int:
         pkg_png = plot_package(build, n)
         if pkg_png:
             md += [f"![K and mu over 0.1-5 GHz at the package sweep's worst points]({pkg_png.name})", ""]
+    md += report_largesignal.section(build, n)
     lay_png = plot_layout(build, n)
     if lay_png:
         md += [f"![layout of driver_n{n}]({lay_png.name})", ""]

@@ -26,6 +26,7 @@ RPPD_L_MIN = 0.5e-6  # the kit's rppd minimum length
 # Bench supplies the bias is designed for (benches.VCC, VBIAS say the same).
 VCC = 1.5  # the brief's collector supply
 VBIAS = 2.5  # bias feed
+VCAS = 2.0  # cascode gate (its reason: kobias/benches.py VCAS)
 V_KNEE = 0.5  # cascode stack knee: HBT V_CE,sat plus the cascode's drop
 
 # The unit's quiescent collector current. The N=8 window: OP1dB >= +6 dBm needs,
@@ -187,8 +188,8 @@ class Sizes:
     c2_area_unit: float = 45e-6 * 45e-6 / 8
     r_feed_unit: float = R_FEED_UNIT  # R_FB = r_feed_unit / N (R_FEED_UNIT's reason above)
     r_feed_max: float = R_FEED_MAX
-    # stab_cell (its docstring): ROS = ros_unit / N on the output: 400 ohm at N=8 against
-    # the 104 ohm load line, about 1 dB of gain and OP1dB. With R_FB = 500 ohm (N=8,
+    # stab_cell (its docstring): ROS = ros_unit / N on the output. Its history: 400 ohm at
+    # N=8 against the 104 ohm load line, about 1 dB of gain and OP1dB. With R_FB = 500 ohm (N=8,
     # typ): 300 ohm gave OP1dB 5.6 dBm and Kmin 8.2; 400 ohm 6.1 dBm and 6.5; 500 ohm 6.4
     # dBm and 5.4 (mu' 1.19). With R_FB = 300 ohm at wcs: 400 ohm 5.40 dBm, extracted mu
     # 1.061; 500 ohm 5.63 dBm, extracted mu 1.037
@@ -196,7 +197,26 @@ class Sizes:
     # instead of the ideal vcas pin) the survey bench's OP1dB fell from 6.512 to 6.469 dBm
     # (N=8, typ); ROS 5 % higher (3.36 kohm per unit, 420 ohm at N=8) gives 6.526 dBm, gain
     # 23.30 dB and Kmin 7.27 (the survey bench, `python -m kobias.survey --units 8`).
-    ros_unit: float = 3.36e3
+    # Issue 25: ROS doubled (6.72 kohm per unit, 840 ohm at N=8) and the high-pass damper RHP +
+    # CHP beside it (below) take its place above the band. ROS's 2.4 mS at 900 MHz took 20 %
+    # of the output current from the load at every frequency, where K and mu want the loss
+    # mostly at 5 GHz (mu's minimum was at 5 GHz, where the output's capacitance shorts ROS).
+    # N=8 reduced extraction of 4a560bd with the devices added (no parasitics of their own),
+    # VCAS 2.0 V, wcs, 64 points per cycle (docs/op1db_study.md): ROS x1.5 / x2 / x3 with RHP
+    # 70 ohm + CHP 14 x 14 um: OP1dB 6.41 / 6.56 / 6.73 dBm, mu 1.121 / 1.111 / 1.073, Kmin
+    # 7.50 / 6.37 / 5.09, against 6.23 dBm, mu 1.082, Kmin 4.04 with ROS alone (420 ohm). x2
+    # keeps mu where it was with ROS alone.
+    ros_unit: float = 6.72e3
+    # The high-pass damper from rfout to vcc, RHP = rhp_unit / N in series with CHP of
+    # chp_area_unit * N (70 ohm and 14 x 14 um, 0.29 pF, at N=8): 0.69 mS at 900 MHz (CHP's
+    # 600 ohm in series), 5.8 mS at 5 GHz. To vcc, not vss, like ROS: its RF current returns
+    # through the supply pin, not the ground lead. With 0.2 nH on the ground it holds what
+    # ROS alone could not (the package sweep, N=8 schematic, wcs: worst K 1.08 with ROS
+    # alone, 2.6 with ROS x1.5 and RHP 100 ohm + CHP 14 um). RHP 50 / 70 / 100 ohm with
+    # CHP 12 / 14 / 20 um (ROS x2, extracted, wcs): OP1dB 6.64 / 6.56 / 6.10 dBm, mu 1.095 /
+    # 1.111 / 1.117.
+    rhp_unit: float = 560.0
+    chp_area_unit: float = 14e-6 * 14e-6 / 8
     # RHS = rhs_unit / N with CHS of chs_area_unit * N (8 x 8 um at N=8, 0.1 pF: 1.8 kohm
     # at 900 MHz, 330 ohm at 5 GHz) on the input: above the band the input's |S11| was
     # 0.95-0.97 without it (mu' 1.05 at 5 GHz), and RHS damps it with no NF cost (3.82 dB
@@ -329,6 +349,20 @@ class Sizes:
     # ROS carries the output's RF current: the swing (VCC - V_KNEE) over ROS, at its peak
     ros = property(lambda s: rppd_for(s.ros_unit / s.n, i_dc=(VCC - V_KNEE) * s.n / s.ros_unit))
     rhs = property(lambda s: rppd_for(s.rhs_unit / s.n))
+    # RHP carries the output's RF current through CHP: the swing (VCC - V_KNEE) over |RHP + CHP| at f0
+    rhp = property(lambda s: rppd_for(s.rhp_unit / s.n, i_dc=(VCC - V_KNEE) * s.y_hp_f0))
+
+    @property
+    def chp_side(self) -> float:
+        """CHP, square, chp_area_unit per unit, on the 5 nm grid."""
+        return round(math.sqrt(self.chp_area_unit * self.n) / 5e-9) * 5e-9
+
+    @property
+    def y_hp_f0(self) -> float:
+        """|1 / (RHP + 1/(j w CHP))| at 900 MHz (CHP 1.5 fF/um2)."""
+        w = 2 * math.pi * 900e6
+        c = 1.5e-3 * self.chp_side ** 2
+        return abs(1.0 / (self.rhp_unit / self.n + 1.0 / (1j * w * c)))
 
     @property
     def rg_ohm(self) -> float:

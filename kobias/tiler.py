@@ -81,17 +81,21 @@ def driver(n) -> Cell:
 
 def driver_resbias(n) -> Cell:
     """The resistor-biased reference driver (bench only, never laid out): the same
-    units and dummies, their gates decoupled by the same decap_cell, with resbias_ref in
-    place of the bias cell, and the driver's pins (vcc stays open: nothing of the
-    reference hangs on it)."""
+    units and dummies, their gates decoupled by the same decap_cell, the same stab_cell
+    on rfin, rfout and vcc (without it the reference's Kmin is -0.07 to -0.02 at 0.1 GHz
+    and mu 0.62, N=8 over the corners: it may oscillate), with resbias_ref in place of
+    the bias cell and its mirror reference, and the driver's pins, vcc no longer open
+    (stab_cell's output dampers hang on it). Its vbias is a bench supply set per corner
+    and view so that its Icq is the driver's (kobias.vbe_shift)."""
     s: Sizes = sizes_for(n)
     unit, dummy, ref = unit_cell(s), dummy_cell(s), resbias_ref(s)
     insts = [Instance("XDL", dummy, (GROUND,))]
     insts += [Instance(f"XU{i}", unit, ("rfout", "vg", "base", GROUND)) for i in range(s.n)]
     insts += [Instance("XDR", dummy, (GROUND,))]
     insts += [Instance("XR", ref, ("rfin", "base", "vbias", GROUND))]
+    insts += [Instance("XS", stab_cell(s), ("rfin", "rfout", "vcc", GROUND))]
     insts += [Instance("XD", decap_cell(s), ("vcas", "vg", GROUND))]
-    return Cell(name=f"driver_res_n{s.n}", pins=PINS, instances=insts, open_pins=("vcc",),
+    return Cell(name=f"driver_res_n{s.n}", pins=PINS, instances=insts,
                 doc=f"{s.n}-unit driver with the resistor-biased reference (bench only)")
 
 

@@ -174,6 +174,10 @@ items:
     brief: "a harmonic-balance-free Pin sweep by .tran for P1dB"
     evidence:
       - figure: "n8/op1db_dbm"
+      - figure: "n8/op1db_step_spread_db"
+      - test: "tests/test_flow_n8.py::test_pin_sweep_ran_as_the_spec_names_it"
+      - test: "tests/test_flow_n8.py::test_op1db_against_a_sweep_on_its_own_board"
+      - test: "tests/test_largesignal.py::test_unsettled_output_is_a_settle_error_never_a_figure"
 
   - id: bench_vbe_shift
     group: benches
@@ -181,6 +185,7 @@ items:
     brief: "the DC V_BE shift from -30 to -10 dBm input"
     evidence:
       - figure: "n8/vbe_shift_reduction_pct"
+      - test: "tests/test_vbe_shift.py::test_flipped_sign_of_dvbe_fails_the_hold"
 
   - id: bench_icq_temperature
     group: benches
@@ -219,6 +224,7 @@ items:
     brief: "Stretch rows: PAE at P1dB"
     evidence:
       - figure: "n8/pae_p1db_pct"
+      - test: "tests/test_flow_n8.py::test_pin_sweep_ran_as_the_spec_names_it"
 
   - id: figure_ampm_p1db
     group: figures
@@ -226,6 +232,7 @@ items:
     brief: "AM-PM at P1dB"
     evidence:
       - figure: "n8/ampm_p1db_deg"
+      - test: "tests/test_gates.py::test_ampm_row_holds_the_magnitude_and_keeps_the_sign"
 
   - id: figure_area
     group: figures
@@ -303,7 +310,8 @@ items:
       built: cutting CD raises K with a ground lead instead of lowering it (CD ties the
       gates to the lifted vss; docs/package_study.md), so no package row catches it;
       what a small or missing CD costs is OP1dB (N=8 survey bench: 4.95 dBm with a
-      0.6 pF CD against 6.47 with 18 pF), whose bench is not in the pipeline yet
+      0.6 pF CD against 6.47 with 18 pF); the Pin sweep is in the figures pipeline since
+      issue 25, but no test runs it on the extraction of a cut CD
     evidence:
       - test: "tests/test_decap_fault.py::test_decap_cut_fails_the_package_row_on_its_extraction"
 

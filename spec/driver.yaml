@@ -104,9 +104,9 @@ rows:
     limit: 15.0
     milestone:
       decision: confirmed
-      estimate: 23.4
+      estimate: 24.2
       reason: >-
-        G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in with a conjugate input match (kobias/estimates.py gain_db, the network as sized after issue 16): 23.4 dB. The units alone would give 39 dB; R_FB (300 ohm at N=8, RF-low at e3) takes 91 % of the input power, and ROS costs 20 log(1 + R_L/R_OS) = 2.0 dB at the output. Before issue 16 the base line was loaded by T2's follower (R3 + r_e2, 41 ohm): 13.9 dB. Measured on the N=8 schematic 23.21 / 22.78 / 23.54 dB and extracted 23.34 / 22.86 / 23.71 dB (typ / wcs / bcs). 15 dB stands.
+        G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in with a conjugate input match (kobias/estimates.py gain_db, the network as sized after issue 16): 23.4 dB. The units alone would give 39 dB; R_FB (300 ohm at N=8, RF-low at e3) takes 91 % of the input power, and ROS costs 20 log(1 + R_L/R_OS) = 2.0 dB at the output. Before issue 16 the base line was loaded by T2's follower (R3 + r_e2, 41 ohm): 13.9 dB. Measured on the N=8 schematic 23.21 / 22.78 / 23.54 dB and extracted 23.34 / 22.86 / 23.71 dB (typ / wcs / bcs). 15 dB stands. Issue 25 (ROS 840 ohm with the high-pass damper RHP + CHP beside it, their loss at 900 MHz 1/724 ohm): 24.2 dB by the same formula.
     sense: min
     strict: false
     unit: dB
@@ -127,12 +127,36 @@ rows:
     limit: 6.0
     milestone:
       decision: confirmed
-      estimate: 4.89
+      estimate: 5.64
       reason: >-
-        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm); 4.89 dBm with ROS at 420 ohm (issue 24, decap_cell). The survey bench's .tran gives more, from the current's rise under drive: 6.51 dBm on the N=8 schematic at typ (docs/survey_n8.json at the milestone; 6.53 dBm after issue 24's decap_cell and ROS at 420 ohm); ROS costs about 1.4 dB of it. 6 dBm stands, and it sets the spine row icq_floor_ma.
+        Class A on the load line with ROS taking its share: P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2 = 4.8 dBm at 1.2 mA per unit (kobias/estimates.py op1db_dbm); 4.89 dBm with ROS at 420 ohm (issue 24, decap_cell). The survey bench's .tran gives more, from the current's rise under drive: 6.51 dBm on the N=8 schematic at typ (docs/survey_n8.json at the milestone; 6.53 dBm after issue 24's decap_cell and ROS at 420 ohm); ROS costs about 1.4 dB of it. 6 dBm stands, and it sets the spine row icq_floor_ma. Issue 25: term by term (kobias/estimates.py op1db_terms, docs/hand_analysis.md): current-limited 5.64 dBm with the output's loss at 724 ohm (ROS 840 ohm and the damper), knee-limited 6.56 dBm at VCAS 2.0 V; the .tran's class-AB lift carries it past the current limit.
     sense: min
     strict: false
     unit: dBm
+    frequency_hz: 9.0e+8
+    conditions: *n8
+
+  # ---- Spine row for N=8: OP1dB converged in the time step (issue 25) --------------------
+  - id: op1db_step_spread_db
+    kind: spine
+    units: [8]
+    measure: op1db_step_spread_db
+    quantity: >-
+      |OP1dB at the finest step count - OP1dB at the next finer one| of the .tran Pin sweep
+      (points per cycle: 64 and 256 in CI's short form, 64, 256 and 1024 in `make N=8
+      large`), at each corner and view; op1db_dbm reports the lowest of them
+    basis: >-
+      0.1 dB. The kit's VBIC card makes .tran averages depend on the time step once the
+      unit HBT saturates (the kit notes): before issue 25 the N=8 schematic's OP1dB at wcs
+      fell 6.06 / 6.02 / 5.92 / 5.83 / 5.67 dBm from 64 to 4096 points per cycle, so a figure
+      read at one step count was not a figure. 0.1 dB is the issue's bound for a converged
+      OP1dB, a tenth of the 1 dB that defines the point; the row stands in NOT-YET-MET as
+      not converged where the two finest counts differ by more.
+    brief: null
+    limit: 0.1
+    sense: max
+    strict: false
+    unit: dB
     frequency_hz: 9.0e+8
     conditions: *n8
 
@@ -187,9 +211,9 @@ rows:
     limit: 1.0
     milestone:
       decision: confirmed
-      estimate: 1.19
+      estimate: 0.82
       reason: >-
-        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.23 (kobias/estimates.py kmin_with_shunt); 1.19 with ROS at 420 ohm (issue 24). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.46 / 8.10 / 8.83 and extracted 2.53 / 2.44 / 2.64 (typ / wcs / bcs). K > 1 stands.
+        Hand two-port at 900 MHz with no credit for the cascode's isolation (y12 = j w N C_bc t) and g22 = 1/R_OS: K = (2 g11 g22 - Re y12 y21)/|y12 y21| = 1.23 (kobias/estimates.py kmin_with_shunt); 1.19 with ROS at 420 ohm (issue 24). Without ROS the output has no loss and K fell below 1 from 100 MHz (-8.4 before issue 16). Measured Kmin over 0.1-5 GHz on the N=8 schematic 8.46 / 8.10 / 8.83 and extracted 2.53 / 2.44 / 2.64 (typ / wcs / bcs). K > 1 stands. Issue 25: 0.82 with the output's loss at 900 MHz 1/724 ohm (ROS 840 ohm and the damper); this worst-case y12 gives the cascode no credit, and the measured Kmin stays far above 1.
     sense: min
     strict: true
     unit: "1"
@@ -202,8 +226,11 @@ rows:
     units: [8]
     measure: vbe_shift_reduction_pct
     quantity: >-
-      reduction of the DC base-voltage shift against the resistor-biased reference,
-      100 * (1 - |dVB(active)| / |dVB(resistor)|), dVB taken from Pin -30 to -10 dBm
+      reduction of the DC V_BE shift against the resistor-biased reference,
+      100 * (1 - |dV_BE(active)| / |dV_BE(resistor)|), dV_BE the cycle-average V_BE of one
+      unit HBT (base to emitter at the device) from Pin -30 to -10 dBm; the reference
+      (tiler.driver_resbias, the same units and stab_cell) at the driver's Icq
+      (kobias/vbe_shift.py)
     brief: 25.0
     limit: 25.0
     milestone:
@@ -370,9 +397,9 @@ rows:
     limit: 25.0
     milestone:
       decision: first-limit
-      estimate: 18.5
+      estimate: 22.1
       reason: >-
-        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 18.2, and 18.5 with ROS at 420 ohm (issue 24); the first limit is fixed and stands.
+        (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB: 6.8 dBm out, 15.6 mW from the 1.5 V supply and 1.0 mW from the bias feed give 29 %. The first limit is 25 %: the estimate less the part a real knee and bias noise filter take. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 18.2, and 18.5 with ROS at 420 ohm (issue 24); the first limit is fixed and stands. Issue 25 (ROS 840 ohm and the damper): 22.1.
     sense: min
     strict: false
     unit: "%"
@@ -428,9 +455,9 @@ rows:
     limit: 35000.0
     milestone:
       decision: first-limit
-      estimate: 74069.0
+      estimate: 75938.0
       reason: >-
-        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 62775.0; with decap_cell (issue 24: its 12,000 um2 of MIM at N=8 counted at its drawn area) 74069.0; the first limit is fixed and stands.
+        The drawn device area of units, dummies and bias cell (3116 um2 at N=8) times 10, a designer's rule of thumb for a routed analog block (not a measurement): 31,160 um2. The first limit is 35,000 um2. Today's single-row layout is 90,021 um2. As sized after issue 16 (R_FB, CA, CR and the stab_cell) the same hand formula gives 62775.0; with decap_cell (issue 24: its 12,000 um2 of MIM at N=8 counted at its drawn area) 74069.0; the first limit is fixed and stands. Issue 25 (RHP and CHP in the stab_cell): 75938.0.
     sense: max
     strict: false
     unit: um2

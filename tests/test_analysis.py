@@ -402,7 +402,7 @@ def test_committed_report_is_current(tmp_path):
     DC check again)."""
     text = hr.build(tmp_path, 3)
     assert (REPO / "docs" / "hand_analysis.md").read_text() == text + "\n"
-    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.4", "## 5. Gain and NF", "## 6. First milestone"):
+    for must in ("Table 2 calculated", "| 16 | 8+8 |", "| 8 | 10.5", "## 5. Gain and NF", "## 6. First milestone"):
         assert must in text, must
 
 
@@ -432,3 +432,19 @@ def test_kobias_analysis_command_is_the_report(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert cli.main(["analysis", "--run-dir", str(tmp_path / "run")]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def test_hand_op1db_is_the_smaller_swing_term_by_term(monkeypatch):
+    """estimates.op1db_terms (issue 25): the knee is the sum of its three terms, OP1dB the
+    power of the smaller of the two swings, and a lower cascode gate puts the cascode's
+    triode drop up (the knee term the bench's VCAS moved)."""
+    s = sizes_for(8)
+    t = est.op1db_terms(s)
+    assert t["v_knee_v"] == pytest.approx(t["v_ce_sat_v"] + t["v_ballast_v"] + t["v_cascode_v"], abs=1e-12)
+    assert t["op1db_dbm"] == min(t["p_current_dbm"], t["p_knee_dbm"]) == est.op1db_dbm(s)[0]
+    p = lambda v: 10 * math.log10(v ** 2 / (2 * t["r_load_ohm"]) / 1e-3)  # noqa: E731
+    assert t["p_current_dbm"] == pytest.approx(p(t["v_swing_current_v"]), abs=1e-12)
+    assert t["p_knee_dbm"] == pytest.approx(p(1.5 - t["v_knee_v"]), abs=1e-12)
+    monkeypatch.setattr(est, "VCAS", 1.8)
+    low = est.op1db_terms(s)
+    assert low["v_cascode_v"] > t["v_cascode_v"] and low["v_knee_v"] > t["v_knee_v"]

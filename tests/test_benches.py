@@ -228,25 +228,30 @@ def _k_at(s: np.ndarray) -> np.ndarray:
 
 
 def _plant_k(sa: np.ndarray, dk: float) -> np.ndarray:
-    """Deliberate test bug, on a copy of sa: S12 scaled at K's minimum so that K there
-    moves by dk (bisection)."""
-    i = int(np.argmin(_k_at(sa)))
-    k0 = _k_at(sa)[i]
+    """Deliberate test bug, on a copy of sa: S12 scaled at K's minimum so that K's minimum
+    over the grid moves by dk (bisection). Raising it moves every point below the new
+    minimum up to it (where K is flat near its minimum, raising one point alone would
+    leave its neighbour the minimum)."""
+    k = _k_at(sa)
+    target = float(np.min(k)) + dk
+    idx = [int(np.argmin(k))] if dk <= 0 else [int(j) for j in np.flatnonzero(k < target)]
+    out = sa.copy()
+    for i in idx:
+        def moved(alpha: float, i=i) -> np.ndarray:
+            o = out.copy()
+            o[i, 0, 1] *= alpha
+            return o
 
-    def moved(alpha: float) -> np.ndarray:
-        out = sa.copy()
-        out[i, 0, 1] *= alpha
-        return out
-
-    lo, hi = 0.5, 2.0
-    sign = np.sign(_k_at(moved(hi))[i] - _k_at(moved(lo))[i])
-    for _ in range(200):
-        mid = (lo + hi) / 2
-        if sign * (_k_at(moved(mid))[i] - k0 - dk) < 0:
-            lo = mid
-        else:
-            hi = mid
-    return moved((lo + hi) / 2)
+        lo, hi = 0.5, 2.0
+        sign = np.sign(_k_at(moved(hi))[i] - _k_at(moved(lo))[i])
+        for _ in range(200):
+            mid = (lo + hi) / 2
+            if sign * (_k_at(moved(mid))[i] - target) < 0:
+                lo = mid
+            else:
+                hi = mid
+        out = moved((lo + hi) / 2)
+    return out
 
 
 @pytest.mark.parametrize("dk,fails", [(-0.0101, True), (-0.0099, False), (0.0101, True), (0.0099, False), (-0.5, True)])
@@ -291,7 +296,7 @@ def test_icq_is_the_whole_collector_supply(n1_netlist, tmp_path):
 .include {n1_netlist}
 .temp 27
 V1 sup 0 1.5
-V2 cas 0 1.8
+V2 cas 0 {b.VCAS}
 V3 bia 0 2.5
 X1 inp sup sup cas bia 0 driver_n1
 R1 inp 0 1e12

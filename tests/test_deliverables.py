@@ -23,12 +23,12 @@ ITEMS_FILE = REPO / "spec" / "deliverables.yaml"
 
 # What issue 15 lists as not built (views, benches, Monte Carlo, figures, datasheet,
 # the next release, the fault "R3 off by 4x" on its own, the area in figures.json),
-# less the NF bench (issue 16 built it into the figures pipeline).
+# less the NF bench (issue 16 built it into the figures pipeline) and the Pin sweep, the
+# V_BE shift, PAE and AM-PM (issue 25 built them into the figures pipeline).
 ISSUE_UNBUILT = {
     "view_lef", "view_xschem_symbol", "view_veriloga_model", "veriloga_agreement",
     "bench_monte_carlo_icq", "ci_short_monte_carlo", "bench_icq_temperature",
-    "bench_pin_sweep_p1db", "bench_vbe_shift",
-    "figure_pae_p1db", "figure_ampm_p1db", "figure_area", "datasheet",
+    "figure_area", "datasheet",
     "next_vga_step", "next_two_stage_option", "fault_r3_off_by_4x",
     # issue 24: a cut CD is caught by LVS, not by the package rows (docs/package_study.md)
     "fault_decap_cut_package_row",

@@ -44,12 +44,15 @@ def test_each_listed_test_exists_and_applies_its_fault(name):
 
 @pytest.mark.parametrize("path", [p for p in FILES if p.suffix == ".patch"], ids=lambda p: p.name)
 def test_each_patch_applies_to_a_copy_and_leaves_the_source_alone(path, tmp_path):
-    before = {p: p.read_bytes() for p in (REPO / "kobias").rglob("*.py")}
+    def source(root: Path) -> list[Path]:  # what a patch may change: the package and the decks
+        return [*(root / "kobias").rglob("*.py"), *(p for p in (root / "benches").iterdir() if p.is_file())]
+
+    before = {p: p.read_bytes() for p in source(REPO)}
     copy = source_copy(tmp_path / "src", path)
-    changed = [p.relative_to(copy) for p in (copy / "kobias").rglob("*.py")
+    changed = [p.relative_to(copy) for p in source(copy)
                if p.read_bytes() != (REPO / p.relative_to(copy)).read_bytes()]
     assert changed, f"{path.name} changed nothing"
-    assert {p: p.read_bytes() for p in (REPO / "kobias").rglob("*.py")} == before
+    assert {p: p.read_bytes() for p in source(REPO)} == before
 
 
 def test_a_patch_that_does_not_apply_is_an_error(tmp_path):

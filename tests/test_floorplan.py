@@ -541,3 +541,34 @@ def test_ring_one_device_moved_out(n8, tmp_path, past_um, ok):
     else:
         p = _ring_only(v)
         assert p.startswith(f"guard ring: bias_cell/{moved['name']} at ") and "lies outside the ring's hole" in p, p
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_a_leaf_above_clears_the_units_exports_and_stops(step):
+    """block._clear_of moves a leaf of the row above until its exports clear the units'
+    row's by EXPORT_GAP, and stops where an overlap is float round-off alone: at N=2 the
+    stab_cell's rfin export at x = 63.345 um overlapped a unit's vss export by 1e-14 um,
+    and the move put it back on the same grid point for ever (the layout hung). A
+    regression is caught by an alarm, not left to hang."""
+    import signal
+
+    from kobias.layout.block import EXPORT_GAP, _clear_of
+    from kobias.layout.devices import Stub
+
+    def hung(*_):
+        raise TimeoutError("_clear_of did not return")
+
+    old = signal.signal(signal.SIGALRM, hung)
+    signal.alarm(10)
+    try:
+        if step > 0:  # the N=2 case, its numbers as seen
+            mine = [Stub("rfin", "Metal3", 32.64, 33.64, 23.225)]
+            up = [("vss", Stub("vss", "Metal3", 93.48500000000001, 94.98500000000001, 15.64))]
+            assert _clear_of(63.345, mine, up, 1) == 63.345
+        mine = [Stub("vg", "Metal3", 0.0, 1.0, 0.0)]
+        up = [("u", Stub("u", "Metal3", 10.0, 11.0, 0.0))]
+        got = _clear_of(10.2, mine, up, step)  # a real overlap: moved just clear, to the side asked
+        assert got == pytest.approx(11.0 + EXPORT_GAP if step > 0 else 10.0 - EXPORT_GAP - 1.0)
+    finally:
+        signal.alarm(0)
+        signal.signal(signal.SIGALRM, old)

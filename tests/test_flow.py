@@ -98,10 +98,11 @@ def test_the_reduced_network_agrees_with_the_full_one(built):
 # n1_pex_gain_delta_db came inside in issue 16 (1.007 dB at bcs before; 0.55 dB at wcs
 # with R_FB feeding the base line and rfin's wiring cut from 92 to 32 fF). A row that
 # goes out must enter this set in the same commit, with its figure in docs/.
-# Issue 24: the package rows of the extracted view, worst at every pin at 3 nH with 0.3 nH
-# on vss (K 0.63, mu 0.92 at wcs; the ground lead against the gates' CD, which OP1dB
-# needs: docs/package_study.md).
-N1_NOT_YET_MET: set[str] = {"n1_pkg_kmin", "n1_pkg_mu_min"}
+# Issue 24 left the package rows of the extracted view out (K 0.63, mu 0.92 at wcs, every
+# pin at 3 nH with 0.3 nH on vss: docs/package_study.md); issue 25's high-pass damper in
+# the stab_cell (RHP + CHP from rfout to vcc) brought them in (K 1.71, mu 1.014: the
+# latter the ideal block's own at 0.1 GHz; docs/op1db_study.md).
+N1_NOT_YET_MET: set[str] = set()
 
 
 def test_spine_rows_met(built):
@@ -309,8 +310,9 @@ def _edge_worst(s, key: str, red: Path, tmp: Path) -> float:
 @pytest.fixture(scope="module")
 def extracted_edges(built, tmp_path_factory) -> dict[str, float]:
     """Row -> L* (nH) on the ground lead at which the row's figure crosses 1 on the reduced
-    extracted N=1 netlist, by bisection to 0.2 % (seen at wcs: K 2.2 at 0.1 nH, 0.63 at
-    0.3 nH; mu 1.012 at 0.1 nH, 0.96 at 0.3 nH)."""
+    extracted N=1 netlist, by bisection to 0.2 % (issue 24's design at wcs: K 2.2 at 0.1 nH,
+    0.63 at 0.3 nH; mu 1.012 at 0.1 nH, 0.96 at 0.3 nH; since issue 25's high-pass damper
+    both rows hold the spec's whole sweep, so the edges lie past its 0.3 nH)."""
     spec, red = load_spec(), built / "pex" / "driver_n1.red.spice"
     tmp = tmp_path_factory.mktemp("edge_extracted")
     edges = {}

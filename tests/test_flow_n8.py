@@ -263,11 +263,19 @@ def test_benches_ran_the_specs_frequency_supplies_and_band(built):
     assert supplies[0] == vcc
     runs = _runs(built)
     assert len(runs) >= 6 * 8, len(runs)  # 3 corners x 2 views x 8 decks
+    ref_feed = {(m["conditions"]["corner"], m["conditions"]["view"]): m["conditions"]["reference_vbias_v"]
+                for m in figs["vbe_shift_reduction_pct"]}
     for folder, deck, text in runs:
         if re.search(r"^\.include frame\.inc$", text, re.M):
             text += (folder / "frame.inc").read_text()
         got = tuple(_supply(text, name) for name in ("VCC", "VCAS", "VBIAS"))
-        assert got == supplies, (folder, got)
+        if "vbe_reference" in folder.parts:  # the resistor-biased reference: its feed set to the driver's Icq
+            corner, view = folder.relative_to(built / "benches").parts[0].split("_")[0], \
+                folder.relative_to(built / "benches").parts[1]
+            assert got[:2] == supplies[:2] and got[2] == pytest.approx(ref_feed[(corner, view)], abs=1e-6), \
+                (folder, got)
+        else:
+            assert got == supplies, (folder, got)
     single = 0
     for deck in ("z_in.sp", "z_out.sp"):
         for text in _decks(built, deck):
@@ -311,8 +319,7 @@ def test_nf_bench_ran_where_the_spec_names_it(built):
 def test_no_figure_claims_pin_points_no_deck_ran(built):
     """The spec's Pin points (the vbe_shift row's pin_dbm) against the Pin levels of
     the decks that ran: a figure of a row with Pin points stands only beside decks
-    that ran each of them, and a row whose Pin points no deck ran has no figure (no
-    Pin sweep is in the figures pipeline yet: only the small-signal .tran runs)."""
+    that ran each of them, and a row whose Pin points no deck ran has no figure."""
     spec = load_spec()
     pin_rows = [r for r in spec.rows_for(8) if r.conditions.get("pin_dbm")]
     assert pin_rows, "the spec names no Pin points for N=8"
@@ -345,8 +352,12 @@ def test_the_reduced_network_agrees_and_the_benches_ran_it(built):
     red = built / "pex" / f"{TOP}.red.spice"
     sha = hashlib.sha256(red.read_bytes()).hexdigest()
     assert doc["outputs"]["reduced"]["sha256"] == sha
-    ext_runs = [json.loads(p.read_text())["netlist"] for p in built.glob("benches/*/extracted/**/provenance.json")]
+    ext_prov = [p for p in built.glob("benches/*/extracted/**/provenance.json")]
+    ext_runs = [json.loads(p.read_text())["netlist"] for p in ext_prov if "vbe_reference" not in p.parts]
     assert len(ext_runs) >= 3 * 8 and all(r["sha256"] == sha for r in ext_runs), len(ext_runs)
+    # the V_BE shift's resistor-biased reference (bench only, never laid out) runs its own schematic
+    ref_runs = [json.loads(p.read_text())["netlist"] for p in ext_prov if "vbe_reference" in p.parts]
+    assert ref_runs and all(r["sha256"] != sha and "driver_res_n8" in r["path"] for r in ref_runs)
     t = doc["tran_point"]
     assert t["cycles"] == 30 and t["points_per_cycle"] == 64 and len(t["reduced_all_s"]) == 3
     assert abs(t["reduced_gain_db"] - t["schematic_gain_db"]) <= 1.0, t  # the same board, both views
@@ -412,3 +423,82 @@ def test_one_terminals_resistance_dropped_fails_the_agreement(built, full_typ, t
     m0 = rd.measure(tmp_path / "flow", built / "pex" / f"{TOP}.red.spice", TOP,
                     corner_of(load_spec(), "typ", 27.0), full_typ["match"])
     assert rd.compare(full_typ, m0)["problems"] == []
+
+
+# ----------------------------------------------------------- the Pin sweep (issue 25)
+def _sweeps(built: Path) -> dict:
+    return {(d["corner"], d["view"]): d for d in (json.loads(p.read_text()) for p in built.glob("pinsweep_*.json"))}
+
+
+def test_pin_sweep_ran_as_the_spec_names_it(built):
+    """Every (corner, view) of the Pin-sweep rows has its sweep, at the rows' frequency,
+    at 64, 256 and 1024 points per cycle (the decks' own step and source), every point
+    settled; the figures are the sweep's (the lowest OP1dB over the counts, the spread of
+    the two finest); the V_BE shift at the spec's Pin points, the reference at the
+    driver's Icq within 1 % and stable."""
+    spec = load_spec()
+    rows = {r.id: r for r in spec.rows_for(8)}
+    f0 = rows["op1db_dbm"].frequency_hz
+    pins = [float(p) for p in rows["vbe_shift_reduction_pct"].conditions["pin_dbm"]]
+    figs, sweeps = _figs(built), _sweeps(built)
+    combos = {(c, v) for c in rows["op1db_dbm"].axes()["corner"] for v in rows["op1db_dbm"].axes()["view"]}
+    assert set(sweeps) == combos
+    for (c, v), d in sweeps.items():
+        sw = d["sweep"]
+        assert sw["ppc"] == [64, 256, 1024] and sw["vbe_pins"] == pins, (c, v)
+        ops = {int(q): x for q, x in sw["op1db"]["by_ppc"].items()}
+        assert _at(figs, "op1db_dbm", c, v)["value"] == min(ops.values())
+        assert _at(figs, "op1db_step_spread_db", c, v)["value"] == pytest.approx(abs(ops[1024] - ops[256]), abs=1e-12)
+        for q, pts in sw["points"].items():
+            for p in pts:
+                assert p["ppc"] == int(q) and p["cycles"] in (30, 60, 120), p
+                ch = p["last_change"]
+                assert abs(ch["pout_db"]) <= 0.01 and abs(ch["vline_v"]) <= 1e-4 and abs(ch["vbe_v"]) <= 1e-4, p
+                assert abs(p["pout_dbm"] - p["fourier_db"]) <= 0.05, p
+        assert abs(sw["gain_m30_tran_db"] - sw["gain_ac_db"]) <= 0.1
+        ref = d["vbe"]["reference"]
+        icq = _at(figs, "icq_ma", c, v)["value"] * 1e-3
+        assert abs(ref["icq_a"] / icq - 1) <= 0.01 and ref["kmin"] > 1 and ref["mu_min"] > 1, (c, v, ref["icq_a"], icq)
+        assert {round(p["pin_dbm"], 3) for q in ("64", "256") for p in d["vbe"]["reference"]["points"][q]} >= set(pins)
+    decks = [(folder, text) for folder, deck, text in _runs(built) if deck == "pin_tran.sp"]
+    assert decks
+    for folder, text in decks:
+        (vamp, f_s), = re.findall(r"^VS src 0 dc 0 sin\(0 (\S+) (\S+)\)$", text, re.M)
+        assert _num(f_s) == f0, folder
+        (step, tstop, tmax), = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+        q = int(folder.parts[-3].removeprefix("ppc"))
+        assert _num(step) == _num(tmax) == pytest.approx(1 / (f0 * q), rel=1e-6), folder
+        ncyc = _num(tstop) * f0
+        assert abs(ncyc - round(ncyc)) < 1e-6 and round(ncyc) in (30, 60, 120), folder
+        pin = float(folder.parts[-2].removeprefix("pin").removesuffix("dBm"))
+        assert _pin_dbm(text) == pytest.approx(pin, abs=1e-6), folder
+
+
+def test_op1db_against_a_sweep_on_its_own_board(built, tmp_path):
+    """OP1dB of the schematic at typ, a second time on a board of crosscheck's own design
+    (its .ac impedances, not the .sp match) through the survey's .tran deck (pin_sweep.sp,
+    a single-bin DFT on ngspice's interpolated grid, its own settling): within 0.15 dB of
+    the pipeline's 64 points per cycle. A factor of 2 in power is 3 dB, min for max or a
+    swapped port far more."""
+    from kobias import benches as b
+    from kobias import crosscheck as xc
+    from kobias import survey as sv
+
+    figs, sweeps = _figs(built), _sweeps(built)
+    d = sweeps[("typ", "schematic")]["sweep"]
+    lo, hi = d["by_ppc"]["64"]["bracket_dbm"]
+    net = built / f"{TOP}.spice"
+    corner = corner_of(load_spec(), "typ", 27.0)
+    ichoke = _at(figs, "icq_ma", "typ", "schematic")["conditions"]["ichoke_ma"] * 1e-3
+    des = xc.design_networks(tmp_path / "design", net, TOP, corner, ichoke)
+    w = 2 * math.pi * b.F0
+    x_blk = -1 / (w * xc.C_BLOCK)
+    nets = {"net_in": "\n".join(xc.l_section("s0", "s9", complex(*des["z_in"]).conjugate() - 1j * x_blk, w, "IN")),
+            "net_out": "\n".join([f"LFEED out fv {des['l_out']:.9e}", "RFEED fv vcc 1e-3 noisy=0",
+                                  *xc.l_section("q", "o1", des["r_opt"] - 1j * x_blk, w, "OUT")]),
+            "c_block": f"{xc.C_BLOCK:.6e}"}
+    pts = [sv.tran_point(tmp_path / f"p{p:+g}", net, TOP, corner, nets, p) for p in (-30.0, lo, hi)]
+    assert all(p["settled"] for p in pts), pts
+    second = sv._cross(pts[0]["gain_db"], pts[1], pts[2])
+    first = d["by_ppc"]["64"]["op1db_dbm"]
+    assert abs(second - first) <= 0.15, (first, second)

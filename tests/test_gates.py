@@ -1,6 +1,8 @@
 """Issue 16's new gates on synthetic figures and S-parameters (no ngspice): K and mu over
 0.1-5 GHz (kobias.figures.band_stability and the spec rows kmin, mu_min), and the NF
-figure with its second measure (kobias.figures.noise_measure, the row nf_db).
+figure with its second measure (kobias.figures.noise_measure, the row nf_db); issue 25's
+Pin-sweep rows (op1db_dbm, op1db_step_spread_db, vbe_shift_reduction_pct) as the
+figures pipeline reads a sweep's result.
 
 Each gate: just past and just inside its limit on each side, and one frequency point,
 one corner or one view alone failing while the rest pass, through the figures pipeline
@@ -20,6 +22,8 @@ from kobias import crosscheck as xc
 from kobias import figures as fg
 from kobias import package as pk
 from kobias.spec import check, load_spec
+
+from kobias.largesignal import convergence as ls_convergence  # noqa: E402
 
 GRID = np.linspace(100e6, 5e9, 197)  # the .sp grid: 25 MHz steps, 900 MHz on it
 I_F0 = 32
@@ -153,6 +157,17 @@ class Benches:
         mp.setattr(pk, "block_admittance", lambda run, net, top, c: (GRID.copy(), self.y6(c, net)))
         mp.setattr(pk, "sweep_sparams", lambda run, net, top, c, pts: (GRID.copy(), pk.embedded_sweep(
             GRID, self.y6(c, net), pts)))
+        # the Pin sweep and the V_BE shift (issue 25): answered from `plant` ('op1db' per step
+        # count, 'pae', 'ampm', 'vbe_red'); the figures pipeline's own reading of them is tested
+        from kobias import largesignal as ls
+        from kobias import vbe_shift as vs
+        self.sweep_calls: list[tuple[str, str, str]] = []
+        mp.setattr(ls, "extracted_probes", lambda net, nx: ls.SCHEMATIC_PROBES)
+        mp.setattr(ls, "sweep", self.sweep)
+        mp.setattr(vs, "reference_measure", lambda run, n, c, icq, grid: {
+            "icq_a": icq, "vbias_v": 2.5, "kmin": 4.0, "points": {}})
+        mp.setattr(vs, "reduction", lambda active, ref, n, pins: {
+            "vbe_shift_reduction_pct": active["red"], "worst_ppc": 256, "by_ppc": {}, "hand": {}})
 
     @staticmethod
     def view(net) -> str:
@@ -191,6 +206,20 @@ class Benches:
         g = fg.gain_on_board(s0, {"f0": b.F0, "r_load": design["r_opt"], "l_out": design["l_out"],
                                   "z_source": [design["z_in"][0], -design["z_in"][1]]})
         return {"gain_db": g, "gain_prev_db": g}
+
+    def sweep(self, run, net, top, c, match, probes, form, vbe_pins=(), where=""):
+        """A Pin sweep's result: OP1dB 6.5 dBm at 64, 256 and 1024 points per cycle unless
+        planted ('op1db': {ppc: dBm}), PAE 26 %, AM-PM -4 deg, V_BE-shift reduction 60 %."""
+        self.sweep_calls.append((c.name, self.view(net), form))
+        p = self.at(c, net)
+        ops = {64: 6.5, 256: 6.5, 1024: 6.5, **p.get("op1db", {})}
+        fine = {"pin_1db_dbm": -15.0, "gain_ref_db": 23.0, "pdc_w": 0.018, "pae_pct": p.get("pae", 26.0),
+                "ampm_deg": p.get("ampm", -4.0)}
+        conv = ls_convergence({q: {"op1db_dbm": v} for q, v in ops.items()})
+        return {"form": form, "ppc": sorted(ops), "op1db": conv, "by_ppc": {"1024": fine}, "at_ppc": 1024,
+                "pae_p1db_pct": fine["pae_pct"], "ampm_p1db_deg": fine["ampm_deg"], "gain_m30_tran_db": 23.0,
+                "gain_ac_db": 23.01, "vbe_points": {"red": p.get("vbe_red", 60.0)}, "vbe_pins": list(vbe_pins),
+                "points": {}}
 
     def nf(self, c, net) -> float:
         return self.at(c, net).get("nf", NF)
@@ -408,3 +437,63 @@ def test_a_plan_follows_the_rows_of_the_spec_it_is_given():
     with pytest.raises(SystemExit) as e:
         fgs.main(["--units", "8", "--build", "unused", "--rows", ",".join(FAULT_ROWS)])
     assert e.value.code == 2
+
+
+# ------------------------------------------------------------------ issue 25: the Pin sweep's rows
+def test_the_pin_sweep_runs_at_every_combination_its_rows_name(benches):
+    figs = benches.figures()
+    assert sorted(benches.sweep_calls) == sorted((c, v, "short") for c, v in COMBOS)
+    rows = _rows(figs)
+    for rid in ("op1db_dbm", "op1db_step_spread_db", "vbe_shift_reduction_pct"):
+        assert rows[rid].status == "PASS" and not rows[rid].missing, rid
+    assert rows["op1db_dbm"].value == 6.5 and rows["vbe_shift_reduction_pct"].value == 60.0
+    assert {m["conditions"]["pin_dbm"] == [-30.0, -10.0] for m in figs["vbe_shift_reduction_pct"]} == {True}
+
+
+@pytest.mark.parametrize("corner, view", COMBOS)
+@pytest.mark.parametrize("op1db, status", [(6.0 - 1e-6, "NOT-YET-MET"), (6.0, "PASS")])
+def test_op1db_just_past_at_one_corner_and_view_alone(benches, corner, view, op1db, status):
+    """The limit is inclusive (>= 6 dBm): 6.0 passes, a hair below fails, at one
+    (corner, view) while the other five stand at 6.5."""
+    benches.plant[(corner, view)] = {"op1db": {64: op1db, 256: op1db, 1024: op1db}}
+    r = _rows(benches.figures())["op1db_dbm"]
+    assert r.status == status and r.value == op1db
+    assert (r.worst["corner"], r.worst["view"]) == (corner, view)
+
+
+@pytest.mark.parametrize("ppc", [64, 256, 1024])
+def test_op1db_is_the_lowest_over_the_step_counts(benches, ppc):
+    """One step count alone below the limit takes the row: the figure is the lowest count's."""
+    benches.plant[("wcs", "extracted")] = {"op1db": {ppc: 5.9}}
+    r = _rows(benches.figures())["op1db_dbm"]
+    assert r.status == "NOT-YET-MET" and r.value == 5.9
+
+
+@pytest.mark.parametrize("corner, view", COMBOS)
+@pytest.mark.parametrize("spread, status", [(0.1 + 1e-6, "NOT-YET-MET"), (0.1, "PASS")])
+def test_not_converged_at_one_corner_and_view_alone(benches, corner, view, spread, status):
+    """The two finest step counts 0.1 dB apart pass, a hair more fails (not converged), at one
+    (corner, view) alone; the coarsest count's distance does not count."""
+    benches.plant[(corner, view)] = {"op1db": {64: 9.0, 256: 6.5 + spread, 1024: 6.5}}
+    rows = _rows(benches.figures())
+    r = rows["op1db_step_spread_db"]
+    assert r.status == status and r.value == pytest.approx(spread, abs=1e-12)
+    assert rows["op1db_dbm"].status == "PASS"
+
+
+@pytest.mark.parametrize("corner, view", COMBOS)
+@pytest.mark.parametrize("red, status", [(25.0 - 1e-6, "NOT-YET-MET"), (25.0, "PASS")])
+def test_vbe_shift_reduction_just_past_at_one_corner_and_view_alone(benches, corner, view, red, status):
+    benches.plant[(corner, view)] = {"vbe_red": red}
+    r = _rows(benches.figures())["vbe_shift_reduction_pct"]
+    assert r.status == status and r.value == red
+
+
+@pytest.mark.parametrize("signed", [-5.5, 5.5])
+def test_ampm_row_holds_the_magnitude_and_keeps_the_sign(benches, signed):
+    benches.plant[("bcs", "extracted")] = {"ampm": signed}
+    figs = benches.figures()
+    (m,) = [m for m in figs["ampm_p1db_deg"] if m["conditions"]["corner"] == "bcs"
+            and m["conditions"]["view"] == "extracted"]
+    assert m["value"] == 5.5 and m["conditions"]["signed_deg"] == signed
+    assert _rows(figs)["ampm_p1db_deg"].value == 5.5

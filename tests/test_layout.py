@@ -313,10 +313,10 @@ def test_gnd_pin_sits_on_the_bus(built):
 def test_mim_top_plate_stubs_are_narrow_strips(built):
     """Each MIM's top plate (TopMetal1) leaves its plate as a strip at most 2.5 um wide
     (over the plate's full width, C2's crossed its leaf's track bank as a plate of
-    rfin, 16 x 31 um at N=1); one strip for each MIM of the block (seven at N=1: the
-    bias cell's five, stab_cell's CHS and decap_cell's CD)."""
+    rfin, 16 x 31 um at N=1); one strip for each MIM of the block (eight at N=1: the
+    bias cell's five, stab_cell's CHS and CHP, decap_cell's CD)."""
     n_mims = sum(d.kind == "cap_cmim" for i in driver(N).instances for d in i.cell.devices)
-    assert n_mims == 7
+    assert n_mims == 8
     ly = kdb.Layout()
     ly.read(str(built["clean"]))
     top = ly.top_cells()[0]

@@ -15,6 +15,7 @@ under test), the GDS one box (the area is not under test either).
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import shutil
@@ -48,7 +49,13 @@ def run(tmp_path_factory) -> dict:
     ly.write(str(gds))
     build = d / "build"
     build.mkdir()
-    figs = fg.figures(8, build, {"schematic": sch, "extracted": ext}, load_spec(), gds)
+    # the spec without the Pin sweep's rows (issue 25): this file holds the NF bench, and the
+    # sweep's .tran points on every corner and view would be most of its time (the N=8
+    # flow runs them, tests/test_flow_n8.py)
+    spec = load_spec()
+    spec = dataclasses.replace(spec, rows=tuple(r for r in spec.rows
+                                                if r.measure not in fg.LARGE_MEASURES + fg.VBE_MEASURES))
+    figs = fg.figures(8, build, {"schematic": sch, "extracted": ext}, spec, gds)
     (build / "figures.json").write_text(json.dumps(figs))
     return {"build": build, "figs": figs, "netlists": {"schematic": sch, "extracted": ext}}
 

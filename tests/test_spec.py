@@ -59,6 +59,13 @@ ROWS_ADDED_BY_ISSUE_24 = {
 }
 ISSUE_24_N8 = {i for i, v in ROWS_ADDED_BY_ISSUE_24.items() if v[0] == 8}
 ISSUE_24_N1 = {i for i, v in ROWS_ADDED_BY_ISSUE_24.items() if v[0] == 1}
+# The row added by issue 25 (OP1dB converged in the time step), with its line in
+# kobias/limits.py: id -> (N, measure, limit, sense, strict, unit).
+ROWS_ADDED_BY_ISSUE_25 = {
+    "op1db_step_spread_db": (8, "op1db_step_spread_db", 0.1, "max", False, "dB"),
+}
+ROWS_ADDED = {**ROWS_ADDED_BY_ISSUE_24, **ROWS_ADDED_BY_ISSUE_25}
+ADDED_N8 = {i for i, v in ROWS_ADDED.items() if v[0] == 8}
 
 
 @pytest.fixture(scope="module")
@@ -238,6 +245,8 @@ ONE_ITEM_CASES = [
 # the rows added by issue 24, all strict min at 1: K or mu = 1 itself fails
 ONE_ITEM_CASES_ADDED_BY_ISSUE_24 = [(i, n, 1.5, 1.0, math.nextafter(1.0, _HI))
                                     for i, (n, *_) in ROWS_ADDED_BY_ISSUE_24.items()]
+# the row added by issue 25: max, inclusive (0.1 dB between the two finest step counts passes)
+ONE_ITEM_CASES_ADDED_BY_ISSUE_24 += [("op1db_step_spread_db", 8, 0.02, math.nextafter(0.1, _HI), 0.1)]
 _COMMITTED = sp.load_spec(SPEC)
 
 
@@ -255,8 +264,8 @@ def test_one_item_cases_cover_every_gating_row(spec):
     cases = ONE_ITEM_CASES + ONE_ITEM_CASES_ADDED_BY_ISSUE_24
     assert {c[0] for c in cases} == {r.id for r in spec.rows if r.gates}
     # the N=8 rows over 3 corners x 2 views, the agreement rows over 3 corners; issue
-    # 24's six rows over 3 corners x 2 views
-    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 2 * 6 + 2 * 6 + 2 * 3 + 6 * 6
+    # 24's six rows and issue 25's one over 3 corners x 2 views
+    assert len(_one_item_params()) == 6 * 6 + 3 * 2 + 2 * 6 + 2 * 6 + 2 * 3 + 6 * 6 + 1 * 6
 
 
 @pytest.mark.parametrize("row_id,n,others,past,inside,index", _one_item_params())
@@ -338,7 +347,7 @@ def test_icq_window_one_combination_under_the_floor_or_over_the_ceiling(spec, in
 def test_missing_figure_is_not_yet_met(spec):
     rep = sp.check(spec, {}, 8)
     assert set(rep.not_yet_met) == {f"{r} (N=8)" for r in list(BRIEF_BINDING) + [
-        "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db", *ISSUE_24_N8]}
+        "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db", *ADDED_N8]}
     assert all(r.status == "NOT-MEASURED" for r in rep.results if not r.row.gates)
 
 
@@ -372,7 +381,7 @@ def test_rows_apply_to_the_n_being_built(spec):
     assert sp.check(spec, {}, 4).results == []
     ids8 = {r.row.id for r in sp.check(spec, {}, 8).results}
     assert ids8 == set(BRIEF_BINDING) | set(BRIEF_STRETCH) | {
-        "ibias_ma", "pdc_mw", "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"} | ISSUE_24_N8
+        "ibias_ma", "pdc_mw", "icq_floor_ma", "mu_min", "n8_pex_icq_delta_pct", "n8_pex_gain_delta_db"} | ADDED_N8
 
 
 def test_spine_row_reuses_measure_with_its_own_limit(spec):
@@ -962,14 +971,16 @@ SENSES_AFTER_MILESTONE = {
 # the milestone's where a test needs every row.
 LIMITS_ADDED_BY_ISSUE_24 = {i: v[2] for i, v in ROWS_ADDED_BY_ISSUE_24.items()}
 SENSES_ADDED_BY_ISSUE_24 = {i: v[3:] for i, v in ROWS_ADDED_BY_ISSUE_24.items()}
+LIMITS_ADDED_BY_ISSUE_25 = {i: v[2] for i, v in ROWS_ADDED_BY_ISSUE_25.items()}
+SENSES_ADDED_BY_ISSUE_25 = {i: v[3:] for i, v in ROWS_ADDED_BY_ISSUE_25.items()}
 
 
 def test_milestone_is_done_and_limits_are_fixed(spec):
     assert spec.milestone is not None and spec.milestone.done
     assert (REPO / spec.milestone.report).exists()
     limits = {r.id: r.limit for r in spec.rows if r.limit is not None}
-    assert limits == {**LIMITS_AFTER_MILESTONE, **LIMITS_ADDED_BY_ISSUE_24}
-    assert not set(LIMITS_AFTER_MILESTONE) & set(LIMITS_ADDED_BY_ISSUE_24)
+    assert limits == {**LIMITS_AFTER_MILESTONE, **LIMITS_ADDED_BY_ISSUE_24, **LIMITS_ADDED_BY_ISSUE_25}
+    assert not set(LIMITS_AFTER_MILESTONE) & (set(LIMITS_ADDED_BY_ISSUE_24) | set(LIMITS_ADDED_BY_ISSUE_25))
     for r in spec.rows:
         if r.kind in ("binding", "stretch"):
             assert r.milestone is not None and len(r.milestone.reason) > 80, r.id
@@ -981,10 +992,11 @@ def test_the_loaders_table_is_the_fixed_one():
     """kobias/limits.py, which the loader reads, holds the limits above and the brief's
     words for each binding row, word for word from the brief's list."""
     assert {i: f.limit for i, f in lim.FROZEN.items()} == {
-        i: v for i, v in {**LIMITS_AFTER_MILESTONE, **LIMITS_ADDED_BY_ISSUE_24}.items() if i not in BRIEF_BINDING}
+        i: v for i, v in {**LIMITS_AFTER_MILESTONE, **LIMITS_ADDED_BY_ISSUE_24, **LIMITS_ADDED_BY_ISSUE_25}.items()
+        if i not in BRIEF_BINDING}
     assert {i: (f.sense, f.strict, f.unit) for i, f in lim.FROZEN.items()} == {
-        **SENSES_AFTER_MILESTONE, **SENSES_ADDED_BY_ISSUE_24}
-    for i, (n, measure, *_) in ROWS_ADDED_BY_ISSUE_24.items():
+        **SENSES_AFTER_MILESTONE, **SENSES_ADDED_BY_ISSUE_24, **SENSES_ADDED_BY_ISSUE_25}
+    for i, (n, measure, *_) in ROWS_ADDED.items():
         assert (lim.FROZEN[i].kind, lim.FROZEN[i].units, lim.FROZEN[i].measure) == ("spine", (n,), measure), i
     assert set(lim.BRIEF_WORDS) == set(BRIEF_BINDING) and lim.BINDING_UNITS == (8,)
     for line in brief_binding_lines():
@@ -1274,3 +1286,27 @@ def test_issue_24_rows_just_past_and_just_inside(spec, row_id):
     assert status(spec, row_id, full_figures(row, 1.0, n), n).status == "NOT-YET-MET"
     assert status(spec, row_id, full_figures(row, math.nextafter(1.0, math.inf), n), n).status == "PASS"
     assert status(spec, row_id, full_figures(row, -0.42, n), n).status == "NOT-YET-MET"
+
+
+# ---------------------------------------------------------------- issue 25: OP1dB converged
+def test_committed_spec_row_added_by_issue_25(spec):
+    for row_id, (n, measure, limit, sense, strict, unit) in ROWS_ADDED_BY_ISSUE_25.items():
+        r = spec.row(row_id)
+        assert (r.kind, r.units, r.measure, r.limit, r.sense, r.strict, r.unit) == (
+            "spine", (n,), measure, limit, sense, strict, unit), row_id
+        assert r.brief is None and r.basis and r.frequency_hz == 9e8, row_id
+        assert r.axes() == spec.row("op1db_dbm").axes(), row_id
+
+
+LIMITS_ADDED_BY_ISSUE_25_CANNOT_MOVE = {  # case -> (change, what the error must say)
+    "spread limit 0.2": (_fields("op1db_step_spread_db", limit=0.2), "limit 0.2, frozen 0.1"),
+    "spread strict": (_fields("op1db_step_spread_db", strict=True), "strict True, frozen False"),
+    "spread sense min": (_fields("op1db_step_spread_db", sense="min"), "sense 'min', frozen 'max'"),
+    "spread dropped": (_drop_row("op1db_step_spread_db"), "row(s) op1db_step_spread_db of the frozen table"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LIMITS_ADDED_BY_ISSUE_25_CANNOT_MOVE))
+def test_a_moved_limit_of_the_issue_25_row_is_refused(raw, tmp_path, case):
+    change, msg = LIMITS_ADDED_BY_ISSUE_25_CANNOT_MOVE[case]
+    assert_refused_on_load(raw, tmp_path, change, msg)

@@ -174,6 +174,8 @@ def test_planted_dropped_wire_is_caught(n1, tmp_path):
 
 @pytest.mark.parametrize("cell, kind, name", [("bias_cell", "cap_cmim", "C1"), ("bias_cell", "rppd", "RFB"),
                                              ("bias_cell", "cap_cmim", "CA"), ("stab_cell", "cap_cmim", "CHS"),
+                                             ("stab_cell", "rppd", "ROS"), ("stab_cell", "rppd", "RHP"),
+                                             ("stab_cell", "cap_cmim", "CHP"),
                                              ("decap_cell", "cap_cmim", "CD"), ("decap_cell", "rppd", "RG")])
 def test_planted_dropped_device_is_caught(n1, tmp_path, cell, kind, name):
     diffs = _planted(n1, tmp_path, cell, lambda s: _drop(s, kind, name))
@@ -186,9 +188,10 @@ def _drop(s: str, kind: str, name: str) -> str:
 
 
 def test_planted_dropped_output_shunt_is_refused(n1, tmp_path):
-    """ROS is stab_cell's only device on rfout: without it xschem itself refuses the net."""
+    """ROS and RHP are stab_cell's only devices on rfout: without both xschem itself refuses
+    the net (one alone is a device missing from the schematic, above)."""
     with pytest.raises(xs.XschemError, match="undriven node: rfout"):
-        _planted(n1, tmp_path, "stab_cell", lambda s: _drop(s, "rppd", "ROS"))
+        _planted(n1, tmp_path, "stab_cell", lambda s: _drop(_drop(s, "rppd", "ROS"), "rppd", "RHP"))
 
 
 def test_planted_pin_change_is_caught():

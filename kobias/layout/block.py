@@ -323,9 +323,13 @@ def _clear_of(x: float, stubs: list[Stub], up: list[tuple[str, Stub]], step: int
         moved = False
         for s in stubs:
             for _, u in up:
-                if x + s.x1 > u.x0 - EXPORT_GAP and x + s.x0 < u.x1 + EXPORT_GAP:
-                    x = snap(u.x1 + EXPORT_GAP - s.x0) if step > 0 else snap(u.x0 - EXPORT_GAP - s.x1)
-                    moved = True
+                # 1 pm of slack: a move lands on the 5 nm grid, and an overlap of round-off
+                # alone would move it to where it already is, for ever (seen at N=2)
+                if x + s.x1 > u.x0 - EXPORT_GAP + 1e-6 and x + s.x0 < u.x1 + EXPORT_GAP - 1e-6:
+                    new = snap(u.x1 + EXPORT_GAP - s.x0) if step > 0 else snap(u.x0 - EXPORT_GAP - s.x1)
+                    if (new - x) * step <= 0:
+                        raise LayoutError(f"a leaf of the row above cannot clear the units' exports at x = {x}")
+                    x, moved = new, True
     return x
 
 

@@ -371,16 +371,17 @@ def layout_bias_cell(ly: db.Layout, c: Cell, cell_name: str | None = None, far_l
                       near_bank=INPUT_NETS, track_gaps={"base": (0.0, INPUT_GAP)})
 
 
-# stab_cell: the input's devices (RHS, CHS) left, the output's (ROS) right, CHS (its
-# vss plate) between RHS's rfin head and ROS; the exports right of all with rfout last;
-# its tracks bottom-up with rfout lowest and rfin above vcc: see layout_stab_cell.
-STAB_ORDER = ["RHS", "CHS", "ROS"]
+# stab_cell: the input's devices (RHS, CHS) left, the output's (ROS, then the high-pass
+# damper RHP, CHP) right, CHS (its vss plate) between RHS's rfin head and ROS; the exports
+# right of all with rfout last; its tracks bottom-up with rfout lowest and rfin above vcc
+# and the damper's own node: see layout_stab_cell.
+STAB_ORDER = ["RHS", "CHS", "ROS", "RHP", "CHP"]
 STAB_EXPORTS = ["rfin", "vcc", GROUND, "rfout"]
-STAB_TRACKS = ["rfout", "vcc", "hs", "rfin", GROUND]
+STAB_TRACKS = ["rfout", "vcc", "hp", "hs", "rfin", GROUND]
 
 
 def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Leaf:
-    """stab_cell: RHS, CHS, ROS left to right, the exports rfin, vcc, vss, rfout at the
+    """stab_cell: RHS, CHS, ROS, RHP, CHP left to right, the exports rfin, vcc, vss, rfout at the
     right. Nothing of the input (rfin) crosses or overlaps the output's metal (rfout):
     rfout's track is the lowest, from ROS's rfout head (right of its body) to its export,
     the rightmost column; rfin's track runs above ROS's tracks and ends at the rfin
@@ -388,7 +389,7 @@ def layout_stab_cell(ly: db.Layout, c: Cell, cell_name: str | None = None) -> Le
     right end) the rfout export then drops to the rfout track past the right end of every
     input track.
 
-    Each export carries its pin's name (a Metal3 label): ROS alone joins rfout and vcc
+    Each export carries its pin's name (a Metal3 label): ROS joins rfout and vcc
     inside the cell, so without names the two nets are interchangeable and LVS can only
     pair them by guess (MatchWithWarning)."""
     lf = build_leaf(ly, c, cell_name, STAB_ORDER, export_order=STAB_EXPORTS, track_order=STAB_TRACKS,

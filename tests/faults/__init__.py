@@ -5,8 +5,8 @@ Every file in this folder but this one is a fault. Its first line says it is a
 deliberate test bug and what it breaks (tests/test_faults.py holds every file to that,
 and the list below to the files). Kinds:
 
-  *.patch   a patch to the source, applied by source_copy() to a copy of kobias/ in a
-            temporary folder; the copy runs with run_module() (PYTHONPATH puts it before
+  *.patch   a patch to the source (kobias/ or benches/), applied by source_copy() to a
+            copy of kobias/ and benches/ in a temporary folder; the copy runs with run_module() (PYTHONPATH puts it before
             the installed package). A patch that no longer applies fails its test.
   *.py      a damage script with damage(src, dst, ...) that writes a damaged copy of a
             GDS, CDL or SPICE netlist (also `python tests/faults/X.py SRC DST`).
@@ -203,4 +203,15 @@ FAULTS: dict[str, tuple[str, str, tuple[str, ...]]] = {
                                                  "CD raises K with a ground lead): fault_decap_cut_package_row "
                                                  "stands in NOT-YET-MET",
                                                  ("tests/test_decap_fault.py::test_decap_cut_fails_lvs_on_the_capacitor",)),
+    "Pin sweep's source never settles (a growing sine)": ("deck_pin_unsettled.patch",
+                                                          "the Pin sweep's settling check: SettleError, no figure",
+                                                          ("tests/test_largesignal.py::test_unsettled_output_is_a_settle_error_never_a_figure",)),
+    "Pin sweep's source amplitude x2": ("deck_pin_amplitude_x2.patch",
+                                        "the sweep's -30 dBm .tran gain against the .ac gain of the same networks "
+                                        "(largesignal.GAIN_AC_TOL_DB)",
+                                        ("tests/test_largesignal.py::test_doubled_source_amplitude_fails_the_sweeps_gain_agreement",)),
+    "measured V_BE shift's sign flipped": ("src_vbe_sign.patch",
+                                           "the hand hold of the V_BE-shift reduction (kobias.vbe_shift.HoldError; "
+                                           "`python -m kobias.vbe_shift --hold` exits 1)",
+                                           ("tests/test_vbe_shift.py::test_flipped_sign_of_dvbe_fails_the_hold",)),
 }

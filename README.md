@@ -53,6 +53,13 @@ end to end (extraction, the reduced network's agreement with the full one, and b
 at three corners, both views), N = 4 through the layout check, DRC and LVS, and N = 16
 through those and the extraction.
 
+`make N=8 large` does what `make N=8` does with the full form of the .tran Pin sweep: the
+whole curve from -30 dBm to 3 dB past compression at every corner and view, and the plots
+(Pout, gain, PAE and AM-PM against Pin; the unit HBT's V_BE against Pin for the active
+and the resistor-biased driver) in `build/n8/report.md`. `make N=8` and CI run the short
+form: the -30 dBm reference and the points around compression, OP1dB at 64, 256 and 1024
+points per cycle and the V_BE points at 64 and 256.
+
 CI is `bash .ci/run`: it installs what is missing (Debian packages, the venv with every
 package the project, its tests and the kit's scripts import, declared in
 `pyproject.toml`; a test holds the two lists equal), sets the kit environment (the kit's
@@ -76,13 +83,19 @@ T2's emitter;
 CA and CR bypass T2's base (va) and T1's base (vref), so R2's and the clamp's noise do
 not reach the base line. `stab_cell` makes the block stable from 0.1 to 5 GHz with the
 bench's ideal choke: ROS from rfout to vcc loads the output (no DC current: both ends
-sit at the supply), RHS with CHS loads the input above the band. `decap_cell` gives the
+sit at the supply; 840 ohm at N=8), the high-pass damper RHP + CHP from rfout to vcc
+(70 ohm and 0.29 pF at N=8) loads it above the band, where the output's capacitance
+shorts ROS, at a third of ROS's cost at 900 MHz (issue 25: OP1dB after extraction at wcs
+6.23 dBm with ROS alone at 420 ohm, 6.56 with the pair; docs/op1db_study.md), and RHS
+with CHS loads the input above the band. `decap_cell` gives the
 cascodes' gates (net vg) an on-chip RF ground: CD (1500 um2 of MIM per unit, 18 pF at
 N=8) from vg to vss, fed from the vcas pin through RG (1.2 kohm), which keeps the pin's
 package lead away from the gates (1 nH on vcas took the extracted N=8 block to K = -0.42
 before it; docs/package_study.md). Each cell's docstring
 says why each device is there; `kobias/sizing.py` gives each size with the figures that
-chose it, and `docs/hand_analysis.md` the gain and NF as sized, term by term.
+chose it, and `docs/hand_analysis.md` the gain, NF and OP1dB as sized, term by term. The
+cascodes' gate supply is 2.0 V (`kobias/benches.py` VCAS: at 1.8 V the unit HBT swung
+into saturation well before P1dB; docs/op1db_study.md).
 
 ## Layout of the repository
 
@@ -95,6 +108,8 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/sizing.py` | every device size of an N-unit driver, each from the analysis with its reason; the bias cell scales with N |
 | `kobias/estimates.py`, `kobias/hand_report.py` | the N=8 rows' hand estimates (first milestone) and `make analysis` / `kobias analysis`, which writes `docs/hand_analysis.md` |
 | `kobias/vbe_check.py`, `benches/dc_shift.sp` | the V_BE-shift analysis checked by a DC bench (N=8, typ and two extreme corners) |
+| `kobias/largesignal.py`, `benches/pin_tran.sp`, `benches/pin_ac.sp` | the .tran Pin sweep of the figures pipeline: OP1dB at 64, 256 and 1024 points per cycle (the lowest reported, the spread of the two finest the row `op1db_step_spread_db`), PAE and AM-PM at P1dB, each point settled and integrated exactly over whole cycles |
+| `kobias/vbe_shift.py` | the V_BE-shift reduction against the resistor-biased reference (its feed set to the driver's Icq at each corner and view, K > 1 required) and its hold against Eq. (20) and (21) |
 | `kobias/survey.py` | `make survey`: the N=8 survey simulation (gain, K, Icq, NF, OP1dB, V_BE-shift reduction) behind the milestone, written to `docs/survey_n8.json` |
 | `kobias/cells/` | the leaf cells as data, one file each: `unit_cell`, `bias_ref` (the clamp T1/T3, the mirror reference), `bias_cell` (the rest of the bias), `stab_cell` (the on-chip stability network), `decap_cell` (the cascode gates' decoupling), `dummy_cell`, `resbias_ref` |
 | `kobias/package.py`, `benches/package_sp.sp`, `benches/package_y.sp` | the package bench: the block with a series lead on each pin and on vss, over the spec's `package` sweep, K and mu over 0.1-5 GHz at each point (rows `pkg_kmin`, `pkg_mu_min`, `n1_pkg_*`) |
@@ -115,7 +130,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | `kobias/limits.py` | the frozen limits: the brief's words of each binding row, limit, sense and unit of each stretch and spine row; the spec loader refuses any other |
 | `kobias/deliverables.py`, `spec/deliverables.yaml` | the brief's deliverables (views, cells, benches, faults, datasheet, next release) and the evidence that shows each built |
 | `kobias/units_input.py` | N as typed: exactly the whole numbers 1..16 written plainly (make, `kobias build`, every `--units`) |
-| `kobias/report.py` | the sign-off report of one build |
+| `kobias/report.py`, `kobias/report_largesignal.py` | the sign-off report of one build; its large-signal section (the Pin sweep's tables, and its plots from `make N=8 large`) |
 | `kobias/kit.py` | finds the kit and builds the environment for kit tools (or `nokit`) |
 | `cells/` | the xschem schematics and symbols of the leaf cells for N=1 (generated, committed; a test keeps them current) |
 | `docs/` | generated short reports: `hand_analysis.md` (`make analysis`), `survey_n8.json` (`make survey`), tests keep them current; `sweep.md` (`make sweep`: every N's size, area, aspect ratio, centroid, DRC, LVS, extraction time and peak memory), `extraction_time.md` (the N=16 extraction against N=1's: where it stands and the attempts) and `layout_n8.png` (the N=8 block, from `make N=8`'s report) |
@@ -134,7 +149,7 @@ schematic/netlist -> layout -> sign-off -> figures -> report.
 | LVS | kit's KLayout deck, hierarchical, pins and device sizes; the verdict needs a clean cross-reference (every pin paired with the pin of its own name), the block's interface (the CDL's top `.subckt` line lists `kobias/interface.py`'s ports in their order, the layout's pins are that set: the deck pairs pins by name and would match a CDL with two ports swapped) and the deck's own word (exit 0, its match line); `lvs.json` records the size tolerance the set-up compared each device kind with | `lvs/` (`.lvsdb`, `lvs.json`) |
 | extraction | Magic R-C, npn13G2 repaired and checked (each npn13G2 device line moved into its emitter before extresist: a mirrored PCell's recorded corner lies off the device, extresist then logs 'Bad Device Location' and builds the nets on the substrate; extresist skips the well and substrate planes, which it would otherwise join to vss as a 3 kohm/sq sheet; a network node off the wiring is refused) | `pex/driver_n1.pex.spice`, `pex/pex.json` |
 | reduction | `kobias/signoff/pex_reduce.py`: every device terminal and pin kept, the nodes between them eliminated (exactly for R-only and C-only nodes, TICER's first order for metal nodes with w tau below 1e-3 at 5 GHz), terminals joined by less than 0.05 ohm merged; `kobias/reduction.py` holds the reduced netlist against the full one at the corners the spec's extracted rows name (Icq 0.5 %, gain at 900 MHz 0.05 dB, Kmin and mu 0.02, NF 0.05 dB) and times one `.tran` point on it and on the schematic; a reduction that disagrees leaves no netlist | `pex/driver_n1.red.spice`, `pex/reduce.json` |
-| benches | ngspice, one thread per run, kit corners from the spec; the extracted view runs the reduced network, and only with its passing agreement | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `figures.json` |
+| benches | ngspice, one thread per run, kit corners from the spec; the extracted view runs the reduced network, and only with its passing agreement; at N=8 also the .tran Pin sweep and the V_BE shift against the resistor-biased reference (short form: the points around compression; `make N=8 large`: the whole curve to 3 dB past P1dB, with plots) | `benches/<corner>/<view>/<bench>/`, `sp_*.s2p` (Touchstone), `pinsweep_<view>_<corner>_<T>C.json`, `figures.json` |
 | report | | `report.md` (with the package sweep's worst K and mu per corner and view, where, and K at every point), `small_signal.png` (K, mu, \|S21\| and NF from 0.1 to 5 GHz, every corner and view), `package.png` (K and mu at the package sweep's worst points), `pkg_<view>_<corner>_<T>C.csv`, `layout.png` |
 
 A failing step stops the steps after it, but every step that can still run does, and
@@ -143,7 +158,7 @@ written plainly: a bad N of any form (`N=0`, `N=17`, `N=x`, `N="1 x"`, `N=" 8"`,
 `N=+8`) stops at once with one line and exit 2 and writes nothing (make,
 `kobias build --units` and every `--units` option alike); a missing kit or a malformed spec (`make N=1 SPEC=file`)
 ends with one line and exit 2 before anything is built. Bench conditions: VCC 1.5 V,
-cascode gate 1.8 V, bias feed 2.5 V, ideal choke and ideal external match (load line
+cascode gate 2.0 V, bias feed 2.5 V, ideal choke and ideal external match (load line
 (VCC - 0.5 V)/I_out at the output, I_out the output's DC current through the choke,
 with the output susceptance Im(Y22) tuned out; conjugate match at the input), all
 bench elements outside the block.
@@ -175,6 +190,8 @@ first (another analysis, other measurement points, its own match design):
 | noise figure at 900 MHz | `.noise` of the block between the ideal L-C input match and the load, referred to a 290 K source (ngspice's source sits at the circuit's 27 C: F = 1 + (F_27C - 1) 300.15/290); the five largest contributions in the report | ngspice's `sp` noise parameters (Fmin, Rn, Gamma_opt) at the source impedance of crosscheck's own match design, no matching network | 0.1 dB |
 | extracted gain on the schematic's board (the `pex_gain_delta_db` rows) | the extracted block's `.sp` S at 900 MHz between the match designed for the schematic at that corner (a board is designed once: a re-matched extraction wins back half a lost unit's gain) | small-signal `.tran` of the extracted netlist through the L-C networks designed for the schematic | 0.1 dB |
 | K and mu in a package (`pkg_kmin`, `pkg_mu_min`) | the package deck: one ngspice run per corner and view, `alter` of each lead and `sp` at each point of the spec's sweep; the worst K and mu over the sweep and the band | the block's 6-terminal admittance from six `.ac` drives, the package embedded in numpy at every point; the ideal point also held to the `.sp` bench's S | K and mu 0.01 (1 % above 1) at every point and at the worst, S 1 % |
+| OP1dB, PAE and AM-PM at P1dB (N=8) | the .tran Pin sweep on the view's own match (`kobias/largesignal.py`): the fundamental and every DC average by exact integration of ngspice's time points over whole cycles, each point settled (its last 10 cycles against the 10 before: 0.01 dB, 0.1 mV, each supply's DC power 0.1 % of the total), OP1dB at 64, 256 and 1024 points per cycle, the lowest reported | the -30 dBm .tran gain against the `.ac` transducer gain of the same networks; every point's fundamental against ngspice's `fourier` of the same waveform | 0.1 dB; 0.05 dB |
+| V_BE-shift reduction (N=8) | the unit HBT's cycle-average V_BE at -30 and -10 dBm, the driver's Pin sweep against the resistor-biased reference (`tiler.driver_resbias`, the same units and stab_cell, schematic) with its feed set to the driver's Icq at that corner and view; the lowest over 64 and 256 points per cycle | each shift held for sign and size against Eq. (20) (reference) and Eq. (21) (active) of the hand analysis, the rectified base current from the reference's divider | same sign, within a factor of 2; Icq 1 %; the reference's K and mu > 1 |
 | area (`area_um2`) | `klayout.db`'s bounding box of the GDS's top cell | `kobias/signoff/gds_bbox.py`, a GDSII stream reader of its own (no code shared with the layout check) | 5 nm on each edge |
 
 The tests plant each second measure 1.01x and 0.99x of its tolerance away and run
@@ -185,6 +202,7 @@ The extracted view must run an extraction netlist (parasitic R and C) and the
 schematic view one without any; each bench run folder names the netlist it ran.
 `make N=8 pex-full` runs every bench on the full extracted network instead of the
 reduced one, into `build/n8/pex-full/` (for checking the reduction; not part of `make`).
+It runs the Pin sweep there too: on the full network that is hours, not minutes.
 
 ## Where figures and reports go
 
@@ -230,7 +248,10 @@ CI run:
 | R2 / R3 off by 4x | `netlist_r2r3.py` (netlist copy) | the spec check's Icq rows; R3 x4 alone stays inside both rows and stands in NOT-YET-MET |
 | one device's W or L just past the LVS set-up's tolerance (npn13G2, rppd, cap_cmim, sg13_hv_nmos), at N=1 and N=8 | `cdl_size.py` (CDL copy) | LVS alone (DRC of the same GDS clean); the just-inside edits match |
 | two ports swapped in the top `.subckt` line (vcas/vbias, rfin/rfout), at N=1 and N=8 | `cdl_swap_ports.py` (CDL copy) | LVS alone, on the block's interface |
-| the gates' decoupling capacitor CD cut | `gds_decap_cut.py` (GDS copy) | LVS; the package rows on its extraction pass it (a cut CD raises K with a ground lead: N=1, wcs, worst K 1.21 cut against 0.64 intact, docs/package_study.md), so `fault_decap_cut_package_row` stands in NOT-YET-MET |
+| the Pin bench's source given a growing envelope | `deck_pin_unsettled.patch` (bench copy) | the Pin sweep's settling check: no figure |
+| the Pin bench's source amplitude doubled | `deck_pin_amplitude_x2.patch` (bench copy) | the sweep's -30 dBm .tran gain against the .ac gain |
+| the measured V_BE shift's sign flipped | `src_vbe_sign.patch` (source copy) | the V_BE-shift hold against Eq. (20) and (21) |
+| the gates' decoupling capacitor CD cut | `gds_decap_cut.py` (GDS copy) | LVS; the package rows on its extraction pass it (a cut CD raises K with a ground lead: N=1, wcs, worst K 1.21 cut against 0.64 intact before issue 25, docs/package_study.md), so `fault_decap_cut_package_row` stands in NOT-YET-MET |
 
 The LVS set-up's size tolerance is read from the kit's deck (`kobias/signoff/lvs_setup.py`):
 the deck states a comparer only for the inductor (5 %) and the diode (1 %) classes; the

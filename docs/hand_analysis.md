@@ -46,10 +46,10 @@ Icq is the whole 1.5 V supply current over N; the units' current is the choke pa
 
 | N | Icq mA | Icq/N mA | vs N=1 | hand I_u mA | units mA (active) | units mA (reference) | reference vs active |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.308 | 1.3079 | +0.00 % | 1.200 | 1.211 | 1.185 | -2.1 % |
-| 4 | 5.216 | 1.3039 | -0.30 % | 1.200 | 4.832 | 4.699 | -2.8 % |
-| 8 | 10.437 | 1.3046 | -0.25 % | 1.200 | 9.672 | 9.372 | -3.1 % |
-| 16 | 20.883 | 1.3052 | -0.20 % | 1.200 | 19.355 | 18.692 | -3.4 % |
+| 1 | 1.321 | 1.3211 | +0.00 % | 1.200 | 1.225 | 1.198 | -2.2 % |
+| 4 | 5.265 | 1.3162 | -0.36 % | 1.200 | 4.881 | 4.742 | -2.8 % |
+| 8 | 10.536 | 1.3170 | -0.31 % | 1.200 | 9.770 | 9.457 | -3.2 % |
+| 16 | 21.081 | 1.3176 | -0.26 % | 1.200 | 19.552 | 18.855 | -3.6 % |
 
 ## 4. The V_BE shift checked by a DC bench (N=8)
 
@@ -57,12 +57,12 @@ A DC source in the bench draws di_be2 from the array's base (benches/dc_shift.sp
 
 | kind | corner | di_be2 uA | hand mV | bench mV | ratio | verdict | Eq. 21 with R3 + R_FB mV |
 |---|---|---|---|---|---|---|---|
-| active | typ | 4.465 | -1.5222 | -1.4439 | 0.949 | ok | -1.0085 |
-| resistor | typ | 4.305 | -3.4519 | -3.0358 | 0.879 | ok |  |
-| active | wcs | 8.104 | -2.7631 | -2.7095 | 0.981 | ok | -1.8306 |
-| resistor | wcs | 5.762 | -4.6200 | -4.1759 | 0.904 | ok |  |
-| active | bcs | 2.411 | -0.8220 | -0.7370 | 0.897 | ok | -0.5446 |
-| resistor | bcs | 3.002 | -2.4068 | -2.0103 | 0.835 | ok |  |
+| active | typ | 4.556 | -1.5533 | -1.4707 | 0.947 | ok | -1.0291 |
+| resistor | typ | 4.385 | -3.5163 | -3.0814 | 0.876 | ok |  |
+| active | wcs | 8.254 | -2.8141 | -2.7517 | 0.978 | ok | -1.8644 |
+| resistor | wcs | 5.842 | -4.6849 | -4.2171 | 0.900 | ok |  |
+| active | bcs | 2.466 | -0.8406 | -0.7528 | 0.896 | ok | -0.5569 |
+| resistor | bcs | 3.074 | -2.4646 | -2.0527 | 0.833 | ok |  |
 
 ## 5. Gain and NF of the N=8 network as sized (hand, typical card, 27 C, 900 MHz)
 
@@ -76,11 +76,11 @@ The units (hybrid-pi from the card: gm with the card's high injection, c_pi = gm
 | R4 \|\| C2 in series | 4 - j58 ohm |
 | RHS + CHS at rfin | 201 - j1842 ohm |
 | Z_in at rfin | 217 - j190 ohm |
-| R_L, ROS | 104 ohm, 420 ohm |
+| R_L, ROS | 104 ohm, 724 ohm |
 
 Where the input power goes: units 4.3 %, R_FB 91.3 %, C1 0.7 %, RHS 2.2 %, R4 1.5 %.
 
-- Gain: 23.47 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 1.92 dB (its share of the collector current).
+- Gain: 24.22 dB = G_T = |N y21 t|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out. The units alone on the load line: 39.0 dB; ROS takes 20 log(1 + R_L/R_OS) = 1.17 dB (its share of the collector current).
 - NF: 3.79 dB, F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS.
 
 | noise generator | share of the output noise |
@@ -98,22 +98,42 @@ Where the input power goes: units 4.3 %, R_FB 91.3 %, C1 0.7 %, RHS 2.2 %, R4 1.
 
 The survey's five largest (docs/survey_n8.json, .noise, 27 C source): rs 40.9 %, xb.xrfb.nr1 33.8 %, xb.xqt2.qnpn13g2 4.6 %, xref.xqt1.qnpn13g2 2.6 %, xref.xqt3.qnpn13g2 2.5 %.
 
+## 5b. OP1dB of N=8 as sized, term by term
+
+Class A on the bench's load line, ROS beside it, the stack's knee at the drain's lowest swing (kobias/estimates.py op1db_terms; VCC 1.5 V, VCAS 2 V):
+
+| term | value |
+|---|---|
+| output current I_out = N I_u | 9.60 mA |
+| load line R_L = (VCC - V_KNEE) / I_out | 104.2 ohm |
+| ROS, and the load's share R_OS / (R_OS + R_L) | 724 ohm, 0.874 |
+| swing the class-A current drives, I_out (R_L \|\| R_OS) | 0.874 V |
+| peak current per unit, I_pk = 2 I_u | 2.40 mA |
+| knee: HBT at its edge of saturation, V_CE,sat | 0.300 V |
+| knee: the ballast, I_pk R_E | 0.090 V |
+| knee: the cascode in triode, I_pk R_on (R_on 57.8 ohm) | 0.139 V |
+| swing the stack allows, VCC - V_knee | 0.971 V |
+| P, current-limited / knee-limited | 5.64 / 6.56 dBm |
+| OP1dB (the smaller; current-limited) | 5.64 dBm |
+
+The class-AB lift, the units' DC current rising under drive where the active bias holds the base, is not in the hand value: the .tran's OP1dB above it is that lift, up to the knee-limited power.
+
 ## 6. First milestone: N=8 rows
 
 Survey: docs/survey_n8.json (schematic, typ, 27 C; `make survey`)
 
 | row | brief | hand estimate | formula | note | survey | limit | decision |
 |---|---|---|---|---|---|---|---|
-| gain_db | >= 15 | 23.47 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 91 % of the input power, the units 4 % | 23.3 | >= 15 | confirmed |
-| op1db_dbm | >= 6 | 4.888 dBm | P = (VCC - V_knee) I_out / 2 (R_OS/(R_OS + R_L))^2: class A, current-limited on the load line, ROS taking its share |  | 6.528 | >= 6 | confirmed |
-| nf_db | <= 6 | 3.791 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 37 % | 3.97 | <= 6 | confirmed |
-| icq_ma | <= 12 | 10.36 mA | N (I_u + I_E2 h/(h+1)): the mirror's unit current plus T2's collector |  | 10.44 | <= 12 | confirmed |
-| kmin | > 1 | 1.186 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 420 ohm; K > 1 needs R_p <= 533 ohm (1.6 dB) | 7.265 | > 1 | confirmed |
-| vbe_shift_reduction_pct | >= 25 | 71.83 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 57 % from the DC source resistances | 77.86 | >= 25 | confirmed |
-| pae_p1db_pct | - | 18.53 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
+| gain_db | >= 15 | 24.22 dB | G_T = \|N y21 t\|^2 R_L (R_OS/(R_OS + R_L))^2 / Re Y_in, conjugate input match, t = 1/(1 + Z_ser Y_base), R_L = (VCC - V_knee)/I_out | units alone 39.0 dB; R_FB takes 91 % of the input power, the units 4 % | 24.02 | >= 15 | confirmed |
+| op1db_dbm | >= 6 | 5.644 dBm | P = min(I_out (R_L \|\| R_OS), VCC - V_knee)^2 / (2 R_L), V_knee = V_CE,sat + I_pk (R_E + R_on): class A, ROS taking its share (op1db_terms) |  | 7.173 | >= 6 | confirmed |
+| nf_db | <= 6 | 3.789 dB | F = 1 + sum of each generator's noise at the base line over the 290 K source's, conjugate match: RHS, R4, R_FB (4kT/R_FB), the clamp via T2 and R_FB, the units (r_b', R_E', 2qI_B, 2qI_C), ROS | largest after the source: R_FB 37 % | 3.969 | <= 6 | confirmed |
+| icq_ma | <= 12 | 10.36 mA | N (I_u + I_E2 h/(h+1)): the mirror's unit current plus T2's collector |  | 10.54 | <= 12 | confirmed |
+| kmin | > 1 | 0.8169 1 | K = (2 g11 g22 - Re y12 y21)/\|y12 y21\|, g22 = 1/R_OS, y12 = j w N C_bc t (no cascode credit) | at 900 MHz with ROS = 724 ohm; K > 1 needs R_p <= 533 ohm (1.6 dB) | 9.134 | > 1 | confirmed |
+| vbe_shift_reduction_pct | >= 25 | 71.83 % | Eq. (21) with R3 + R_FB vs Eq. (20) | 57 % from the DC source resistances | 75.05 | >= 25 | confirmed |
+| pae_p1db_pct | - | 22.07 % | (P_out - P_in)/(VCC Icq + VBIAS I_R1) at the class-A P1dB |  | - | >= 25 | first-limit |
 | ampm_p1db_deg | - | 0.5534 deg | arg H(I_u (1 + 0.39)) - arg H(I_u), H = i_out / v_source, match fixed |  | - | <= 5 | first-limit |
 | icq_drift_pct | - | 28.9 % | Eq. (8) I_R1 = (V_BIAS - V_a(T)) / (R1 + RF)(1 + TC1 dT), units by the mirror |  | - | <= 30 | first-limit |
-| area_um2 | - | 7.407e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) + decap_cell (CD at its drawn area) |  | - | <= 35000 | first-limit |
+| area_um2 | - | 7.594e+04 um2 | 10 x (drawn device area of units, dummies, bias and stability cells) + decap_cell (CD at its drawn area) |  | - | <= 35000 | first-limit |
 
 Reasons: spec/driver.yaml, each row's milestone.reason.
 

@@ -91,6 +91,27 @@ extracted, wcs: K 2.24 / 1.035 / 0.65 (the ground alone), 1.008 with every pin a
 and 0.2 nH on vss. Every pin lead alone leaves K above 1 at both N and views: the vcas
 lead no longer moves K at all.
 
+## Since issue 25: the high-pass damper
+
+Issue 25 doubled ROS (840 ohm at N=8) and put a high-pass damper, RHP in series with CHP,
+from rfout to vcc beside it (70 ohm and 14 x 14 um at N=8; it scales as ROS does), for
+OP1dB (docs/op1db_study.md). Its 5 GHz conductance is the output conductance the analysis
+below asks for, and its RF current returns through vcc, not the ground lead. The
+figures step of the working tree before issue 25's first commit (`make N=8`, `make N=1`,
+VCAS 2.0 V), worst over the sweep and the band:
+
+| N | view | worst K (typ / wcs / bcs) | worst mu (typ / wcs / bcs) | where |
+|---|---|---|---|---|
+| 8 | schematic | 2.35 / 2.69 / 2.03 | 1.125 / 1.114 / 1.126 | vss 0.3 nH (K); one pin at 3 nH (mu: the ideal block's own) |
+| 8 | extracted | **0.18 / 0.13 / 0.25** | **-0.35 / -0.34 / -0.34** | every pin at 3 nH with 0.3 nH on vss |
+| 1 | schematic | 12.5 / 14.8 / 10.2 | 1.015 / 1.014 / 1.017 | vss 0.3 nH; the ideal block's own mu |
+| 1 | extracted | 2.02 / 2.35 / 1.71 | 1.015 / 1.014 / 1.017 | vss 0.3 nH; the ideal block's own mu |
+
+At N=1 the package rows are met on both views; at N=8 the schematic holds the sweep
+with margin and the extraction still does not: its own capacitances from rfout and the
+units to vss (attempt 12 below) are not reached by a damper to vcc. pkg_kmin and
+pkg_mu_min (N=8) stand in NOT-YET-MET with these figures.
+
 ## The ground lead at N=8: analysis
 
 With the supply pins decoupled the block is a three-terminal amplifier (rfin, rfout,
