@@ -232,7 +232,7 @@ items:
     brief: "AM-PM at P1dB"
     evidence:
       - figure: "n8/ampm_p1db_deg"
-      - test: "tests/test_gates.py::test_ampm_row_holds_the_magnitude_and_keeps_the_sign"
+      - test: "tests/test_flow_n8.py::test_pin_sweep_ran_as_the_spec_names_it"
 
   - id: figure_area
     group: figures

@@ -89,7 +89,8 @@ def test_the_reduced_network_agrees_with_the_full_one(built):
     red = (built / "pex" / "driver_n1.red.spice").read_text()
     assert doc["outputs"]["reduced"]["sha256"] == hashlib.sha256(red.encode()).hexdigest()
     dev = lambda t: sorted(ln.split()[0] for ln in t.splitlines() if ln.startswith("X"))  # noqa: E731
-    assert dev(red) == dev(full) and len(dev(full)) == 62  # 60, and decap_cell's RG and CD (issue 24)
+    # 60, decap_cell's RG and CD (issue 24), the stab_cell's RHP and CHP (issue 25)
+    assert dev(red) == dev(full) and len(dev(full)) == 64
     assert re.search(r"^\.subckt driver_n1 rfin rfout vcc vcas vbias vss\s*$", red, re.M)
     assert doc["nodes"][1] * 20 < doc["nodes"][0], doc["nodes"]
 

@@ -23,6 +23,7 @@ from kobias.figures import corner_of, gain_with_match
 from kobias.signoff.pex_reduce import R_SHORT_OHM, reduce_netlist
 from kobias.signoff.lvs import run_lvs
 from kobias.spec import check, load_figures, load_spec
+from kobias.vbe_shift import VBIAS_SEARCH_V
 from tests import lvs_damage
 from tests.faults import HERE as FAULTS, run_module, source_copy
 from tests.nf_runs import assert_nf_ran_where_the_spec_names_it
@@ -272,8 +273,11 @@ def test_benches_ran_the_specs_frequency_supplies_and_band(built):
         if "vbe_reference" in folder.parts:  # the resistor-biased reference: its feed set to the driver's Icq
             corner, view = folder.relative_to(built / "benches").parts[0].split("_")[0], \
                 folder.relative_to(built / "benches").parts[1]
-            assert got[:2] == supplies[:2] and got[2] == pytest.approx(ref_feed[(corner, view)], abs=1e-6), \
-                (folder, got)
+            assert got[:2] == supplies[:2], (folder, got)
+            if "trim" in folder.parts:  # the .op runs of the trim itself: the search's own feeds
+                assert VBIAS_SEARCH_V[0] <= got[2] <= VBIAS_SEARCH_V[1], (folder, got)
+            else:
+                assert got[2] == pytest.approx(ref_feed[(corner, view)], abs=1e-6), (folder, got)
         else:
             assert got == supplies, (folder, got)
     single = 0

@@ -29,6 +29,7 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -229,6 +230,9 @@ def gds_top(gds: Path) -> str:
 
 
 # ------------------------------------------------------------------ run
+_KLAYOUT_DB = threading.Lock()  # klayout.db in this process: one thread at a time
+
+
 def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
             run_mode: str = "deep", extra: Sequence[str] = ()) -> LvsResult:
     gds_p, cdl_p = Path(gds).resolve(), Path(cdl).resolve()
@@ -254,9 +258,12 @@ def run_lvs(gds: str, cdl: str, run_dir: str, topcell: str | None = None,
     if len(dbs) != 1:
         raise kit.SignoffError(f"LVS of {gds_p.name} left {len(dbs)} .lvsdb in {rd} (exit {rc}); see {log}")
     # Three terms: the cross-reference, the block's interface and the deck's own verdict.
-    top = topcell or gds_top(gds_p)
-    problems = (xref_problems(dbs[0]) + interface_problems(cdl_p, dbs[0], top)
-                + deck_problems(rc, log.read_text(errors="replace"), log))
+    # klayout.db reads the GDS and the .lvsdb in this process: one thread at a time (two
+    # LVS runs in threads, tests/lvs_damage.py, crashed in Layout.read on CI's two cores)
+    with _KLAYOUT_DB:
+        top = topcell or gds_top(gds_p)
+        problems = (xref_problems(dbs[0]) + interface_problems(cdl_p, dbs[0], top)
+                    + deck_problems(rc, log.read_text(errors="replace"), log))
     extracted = next(iter(sorted(rd.glob("*_extracted.cir"))), None)
     return LvsResult(match=not problems, problems=problems, report=dbs[0],
                      extracted=extracted, seconds=seconds)

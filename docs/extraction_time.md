@@ -10,6 +10,7 @@ measures it side by side.
 |---|---|---|---|---|
 | `make sweep`, 4 workers | 18.3 s | 124.0 s | **6.78 (limit 6: not met)** | 346 MB (limit 2 GB: met) |
 | the same after issue 24 (decap_cell: five 69 um MIM squares on vg at N=16), commit 1d7f336, `taskset -c 2-7 make sweep JOBS=4` | 18.9 s | 186.3 s | **9.86 (limit 6: not met)** | 380 MB (met) |
+| the same after issue 25 (the stab_cell's high-pass damper RHP + CHP), commit d308c7e, `taskset -c 2-7 make sweep JOBS=4` (beside a CI run on cores 0-1) | 21.3 s | 189.8 s | **8.91 (limit 6: not met)** | 382 MB (met) |
 
 Issue 24's decap cell put 1500 um2 of MIM per unit on the gates' net vg, and its plates
 and the wide vg track are metal that extresist resolves at every N: N=16's extraction
