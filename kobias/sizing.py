@@ -210,9 +210,9 @@ class Sizes:
     # The high-pass damper from rfout to vcc, RHP = rhp_unit / N in series with CHP of
     # chp_area_unit * N (70 ohm and 14 x 14 um, 0.29 pF, at N=8): 0.69 mS at 900 MHz (CHP's
     # 600 ohm in series), 5.8 mS at 5 GHz. To vcc, not vss, like ROS: its RF current returns
-    # through the supply pin, not the ground lead. With 0.2 nH on the ground it holds what
-    # ROS alone could not (the package sweep, N=8 schematic, wcs: worst K 1.08 with ROS
-    # alone, 2.6 with ROS x1.5 and RHP 100 ohm + CHP 14 um). RHP 50 / 70 / 100 ohm with
+    # through the supply pin, not the ground lead, and holds the package sweep's ground lead
+    # on the schematic (N=8, wcs: worst K 1.08 with ROS alone, 2.69 as built; `make N=8`
+    # of bdd14c7). RHP 50 / 70 / 100 ohm with
     # CHP 12 / 14 / 20 um (ROS x2, extracted, wcs): OP1dB 6.64 / 6.56 / 6.10 dBm, mu 1.095 /
     # 1.111 / 1.117.
     rhp_unit: float = 560.0

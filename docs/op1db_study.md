@@ -39,7 +39,10 @@ ROS (420 ohm) took 20 % of the output current from the load at every frequency.
 
 | | sch typ | sch wcs | sch bcs | ext typ | ext wcs |
 |---|---|---|---|---|---|
-| VCAS 1.8 V, ROS 420 ohm (as issue 24 left it), OP1dB 64 points per cycle (dBm) | 6.51 | 6.06 | 6.79 | 6.21 | 5.81 |
+| VCAS 1.8 V, ROS 420 ohm (as issue 24 left it), OP1dB 64 points per cycle (dBm) | 6.51 (issue) | 6.06 (study.py; issue 6.06) | 6.79 (issue) | 6.21 (issue) | 5.81 (study.py; issue 5.80) |
+
+"issue": the issue's own table (a Pin sweep written apart from the project); "study.py":
+this study's runs.
 
 ## Attempts, each with its figure
 
@@ -103,31 +106,43 @@ ROS (420 ohm) took 20 % of the output current from the load at every frequency.
    ROS x2 with 70 ohm + 14 um: ROS x3 gives 0.17 dB more but mu 1.073; x2 keeps mu where
    ROS alone had it with margin.
 
-## The design taken, drawn (the issue-25 working tree's `make N=8`)
+## The design taken, as built
 
 VCAS 2.0 V (kobias/benches.py), ROS 840 ohm, RHP 70 ohm + CHP 14 x 14 um at N=8
 (kobias/sizing.py: ros_unit, rhp_unit, chp_area_unit; kobias/cells/stab_cell.py). The
-layout draws RHP and CHP in the stab_cell (DRC clean, LVS match). The figures pipeline's
-Pin sweep (kobias.largesignal) on that build's reduced extraction, before the commit
-(`python docs/op1db_study/conv.py`-style runs of largesignal.sweep, short form):
+layout draws RHP and CHP in the stab_cell; `make sweep` of d308c7e: all 16 N DRC-clean,
+LVS-matched and extracted (docs/sweep.md).
 
-| ext | OP1dB 64 / 256 / 1024 points per cycle (dBm) | reported (lowest) | spread, two finest | PAE at P1dB | AM-PM at P1dB |
-|---|---|---|---|---|---|
-| typ | 6.694 / 6.693 / 6.660 | 6.660 | 0.033 dB | 25.75 % | -6.81 deg |
-| wcs | 6.556 / 6.545 / 6.489 | 6.489 | 0.056 dB | 25.17 % | -5.58 deg |
-| bcs | 6.678 / 6.682 / 6.674 | 6.674 | 0.008 dB | 25.15 % | -7.49 deg |
+`make N=8` of commit bdd14c7 (build/n8/figures.json; the figures pipeline's Pin sweep,
+kobias.largesignal, short form; OP1dB in dBm at 64 / 256 / 1024 points per cycle, the
+lowest reported; the spread is the spec's op1db_step_spread_db, 256 against 1024):
 
-Schematic wcs (the same design): 256 / 1024 / 2048 points per cycle 6.940 / 6.866 /
-6.790 dBm. The spread of the two finest counts the spec holds (256 and 1024) is within
-its 0.1 dB, but the figure still falls by about 0.075 dB per halving of the step past
-1024 points per cycle: at P1dB the unit HBT still reaches Vce 0.25-0.30 V at the
-current's peak (every attempt above left it there: the 1 dB point is where the HBT
-meets its knee), and the kit's card is step-dependent there. Sign-off uses the card as
-installed; the lowest of the three counts is the figure, and the margin at wcs (0.49 dB
-after extraction) is larger than the drift seen to 2048 points.
+| view | corner | OP1dB by step count | OP1dB | spread (dB) | PAE (%) | AM-PM (deg) | V_BE-shift reduction (%) | gain (dB) | NF (dB) | Kmin | mu | Icq (mA) | package K / mu |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | typ | 7.207 / 7.206 / 7.172 | 7.172 | 0.034 | 27.8 | -5.74 | 62.9 | 24.02 | 3.97 | 9.13 | 1.125 | 10.54 | 2.35 / 1.125 |
+| schematic | wcs | 6.958 / 6.939 / 6.866 | 6.866 | 0.073 | 26.4 | -4.64 | 62.5 | 23.45 | 4.01 | 10.09 | 1.114 | 10.70 | 2.69 / 1.114 |
+| schematic | bcs | 7.412 / 7.421 / 7.398 | 7.398 | 0.023 | 28.3 | -6.46 | 62.6 | 24.47 | 4.04 | 8.15 | 1.126 | 10.63 | 2.03 / 1.126 |
+| extracted | typ | 6.694 / 6.693 / 6.660 | 6.660 | 0.033 | 25.7 | -6.81 | 60.2 | 23.93 | 4.62 | 5.94 | 1.118 | 10.18 | **0.18 / -0.35** |
+| extracted | wcs | 6.556 / 6.545 / 6.489 | **6.489** | 0.056 | 25.2 | -5.58 | 60.6 | 23.32 | 4.64 | 6.72 | 1.110 | 10.30 | **0.13 / -0.34** |
+| extracted | bcs | 6.678 / 6.682 / 6.674 | 6.674 | 0.008 | 25.1 | -7.49 | 59.0 | 24.43 | 4.71 | 5.23 | 1.120 | 10.29 | **0.25 / -0.34** |
+
+The extracted view's agreement rows: Icq 3.7 %, gain on the schematic's board 0.63 dB
+(limits 5 % and 1 dB). Every row of N=8 is met but the two package rows (bold); PAE meets
+its 25 % stretch limit at every corner and view; AM-PM does not meet its 5 deg (it grows
+with VCAS and with the damper: -3.6 deg at wcs on the schematic before, in the issue's
+own measurement). `make N=8 large` of the working tree that became d308c7e (the same
+design) drew the whole curves (build/n8/pinsweep.png, vbe.png); its OP1dB figures were
+the same to the last digit.
+
+Schematic wcs at finer steps (kobias.largesignal's own point, `python docs/op1db_study/conv.py
+build/n8/driver_n8.spice wcs schematic -16,-15 256,1024,2048 6` on bdd14c7's build): 256 /
+1024 / 2048 points per cycle 6.940 / 6.866 / 6.790 dBm. The spread of the two finest counts
+the spec holds (256 and 1024) is within its 0.1 dB, but the figure still falls by about
+0.075 dB per halving of the step past 1024 points per cycle: at P1dB the unit HBT still
+reaches Vce 0.25-0.30 V at the current's peak (every attempt above left it there: the
+1 dB point is where the HBT meets its knee), and the kit's card is step-dependent there.
+Sign-off uses the card as installed; the lowest of the three counts is the figure, and
+the margin at wcs after extraction (0.49 dB) is larger than the drift seen to 2048 points.
 
 The extracted package rows stay NOT-YET-MET (docs/package_study.md), their worst K
-raised from -0.080 to about 0.13-0.25.
-
-The as-built figures of `make N=8` after the commit, every corner and both views, are in
-the closing table of this page's commit message and in build/n8/report.md.
+raised from -0.080 to 0.13; at N=1 the damper brought the package rows in on both views.
