@@ -714,6 +714,9 @@ def figures(n: int, build: Path, netlists: dict[str, Path], spec: Spec, gds: Pat
     # Every (corner, temperature, view) is its own job in its own run folder; jobs run
     # in parallel up to the cores this process may use, each ngspice on one thread.
     jobs = [(c, t, v) for c in pl.corners for t in pl.temps for v in pl.views]
+    # the longest first: the extracted view's jobs (its Pin sweep is most of the step's
+    # time, about four times the schematic's at N=8), so that the pool does not end on one
+    jobs.sort(key=lambda j: (j[2] != "extracted", j not in pl.large))
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
 
     def run(job):
