@@ -11,7 +11,7 @@
   (tests/faults/deck_pin_unsettled.patch, tests/faults/deck_pin_amplitude_x2.patch on a
   copy of benches/, and a result.txt whose v(q) column is doubled) that the module must
   refuse;
-- extracted_probes on a hand-written flat netlist.
+- extracted_probes on a flat netlist written in the test.
 """
 from __future__ import annotations
 
@@ -371,7 +371,7 @@ def test_doubled_fundamental_in_the_waveform_fails_the_fourier_check(board, tmp_
 
 # ------------------------------------------------------------- extracted_probes
 FLAT = """\
-* a flat extraction, hand-written: two dummies (bases on vss) before the units
+* a flat extraction written in the test: two dummies (bases on vss) before the units
 .subckt driver_n3 rfin rfout vcc vcas vbias vss
 X1 c_d1 vss e_d1 vss npn13G2 we=0.07u le=0.9u Nx=2
 X2 c_d2 vss e_d2 vss npn13G2 we=0.07u le=0.9u Nx=2

@@ -94,8 +94,8 @@ package lead away from the gates (1 nH on vcas took the extracted N=8 block to K
 before it; docs/package_study.md). Each cell's docstring
 says why each device is there; `kobias/sizing.py` gives each size with the figures that
 chose it, and `docs/hand_analysis.md` the gain, NF and OP1dB as sized, term by term. The
-cascodes' gate supply is 2.0 V (`kobias/benches.py` VCAS: at 1.8 V the unit HBT swung
-into saturation well before P1dB; docs/op1db_study.md).
+cascodes' gate supply is 2.0 V (`kobias/benches.py` VCAS: at 1.8 V the unit HBT's Vce fell
+to 0.31 V 2 dB before P1dB and to 0.24 V at it; docs/op1db_study.md).
 
 ## Layout of the repository
 
